@@ -1,0 +1,262 @@
+Latrel summer and first-tap testbench
+
+.param ib_scale=1
+.param rpoly_tt=399.58
+.param tslot=4n
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddl vddl 0 {vdd}
+
+* BIAS REFERENCE
+* The bias block makes every ib track res_high_po, so each reference current is taken from a
+* load-size kit resistor held at 1 V and copied into ib. ib_scale moves them all together.
+vref rref 0 1
+xrref rref rsense 0 sky130_fd_pr__res_high_po w=5.73 l=5.77
+vsense rsense 0 0
+fsum 0 ib_sum vsense {ib_scale*20u*rpoly_tt}
+fdac0 0 ib_dac0 vsense {ib_scale*10u*rpoly_tt}
+fdac1 0 ib_dac1 vsense {ib_scale*10u*rpoly_tt}
+fdac2 0 ib_dac2 vsense {ib_scale*10u*rpoly_tt}
+
+* INPUT
+vinp inp_src 0 dc 1.3 ac 0.5
+vinn inn_src 0 dc 1.3 ac 0.5 180
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+* TAP CODE
+* The five bit sources count up one code per slot, so slot n holds code n.
+vb0 b0_src 0 pulse(0 {vdd} {tslot} 100p 100p {tslot-100p} {2*tslot})
+vb1 b1_src 0 pulse(0 {vdd} {2*tslot} 100p 100p {2*tslot-100p} {4*tslot})
+vb2 b2_src 0 pulse(0 {vdd} {4*tslot} 100p 100p {4*tslot-100p} {8*tslot})
+vb3 b3_src 0 pulse(0 {vdd} {8*tslot} 100p 100p {8*tslot-100p} {16*tslot})
+vb4 b4_src 0 pulse(0 {vdd} {16*tslot} 100p 100p {16*tslot-100p} {32*tslot})
+rb0 b0_src b0 50
+rb1 b1_src b1 50
+rb2 b2_src b2 50
+rb3 b3_src b3 50
+rb4 b4_src b4 50
+
+* LATCH DRIVE
+* In every slot rn is low up to 0.1 ns and from 3.0 ns, and sn is low from 1.2 to 1.9 ns as a
+* StrongARM output would be for the rest of its clock phase, so the latches set at 1.2 ns and reset
+* at 3.0 ns.
+vsn sn_src 0 pulse({vdd} 0 1.2n 100p 100p 600p {tslot})
+vrn rn_src 0 pulse(0 {vdd} 0 100p 100p 2.9n {tslot})
+rsn sn_src sn 50
+rrn rn_src rn 50
+xlatch0 sn rn q0 qb0 qo0 vddl vss sr_latch
+xlatch1 sn rn q1 qb1 qo1 vddl vss sr_latch
+xlatch2 sn rn q2 qb2 qo2 vddl vss sr_latch
+cw_q0 q0 vss 10f $ wire estimate
+cw_qb0 qb0 vss 10f $ wire estimate
+cw_q1 q1 vss 10f $ wire estimate
+cw_qb1 qb1 vss 10f $ wire estimate
+cw_q2 q2 vss 10f $ wire estimate
+cw_qb2 qb2 vss 10f $ wire estimate
+
+* DUT
+xsum inp inn outp outn ib_sum vdd vss summer
+xdac0 b4 b3 b2 b1 b0 is0 icomp ib_dac0 vdd vss tap_dac
+xdac1 b4 b3 b2 b1 b0 is1 icomp ib_dac1 vdd vss tap_dac
+xdac2 b4 b3 b2 b1 b0 is2 icomp ib_dac2 vdd vss tap_dac
+xsw0 q0 qb0 outp outn is0 vss tap_switch
+xsw1 q1 qb1 outp outn is1 vss tap_switch
+xsw2 q2 qb2 outp outn is2 vss tap_switch
+xcomp vdd vdd outp outn icomp vss tap_switch
+
+* SLICER LOAD
+* The slicers of this half are in precharge while the other half updates the taps.
+vclk clk_src 0 0
+rclk clk_src clk 50
+vth th_src 0 1.3
+rth th_src th 50
+xsa0 outp outn th th clk sa0p sa0n vddl vss strongarm
+xsa1 outp outn th th clk sa1p sa1n vddl vss strongarm
+xsa2 outp outn th th clk sa2p sa2n vddl vss strongarm
+xsa3 outp outn th th clk sa3p sa3n vddl vss strongarm
+cw_outp outp vss 20f $ wire estimate
+cw_outn outn vss 20f $ wire estimate
+
+* PROBES
+edout dout 0 outp outn 1
+ecm cm_half 0 outp 0 0.5
+ecm2 cm cm_half outn 0 0.5
+edin din 0 inp inn 1
+
+.control
+set num_threads=1
+let fail = 0
+
+* SUPPLY AND GAIN
+op
+let supply = -1000 * i(vdd)
+set supply_ma = "$&supply"
+ac lin 1 1 1
+let gain = db(v(dout) / v(din))
+set gain_dc_db = "$&gain"
+ac lin 1 625e6 625e6
+let gain = db(v(dout) / v(din))
+set gain_625_db = "$&gain"
+
+* TRANSIENT
+tran 2p 128n 0 5p
+let vh = v(vdd)[0] / 2
+let tslot = 4n
+
+* LATCH EDGES AND LEVELS AT CODE 31
+* The set edge is judged against the low level before it and the reset edge against the set level.
+* The settled level of the set edge is taken late in the phase, after sn has returned high.
+let t0 = 31 * tslot
+let before = -1e3
+let tb1 = t0 + 0.6n
+let tb2 = t0 + 1.1n
+meas tran before avg v(dout) from=$&tb1 to=$&tb2
+if before < -1e2
+  echo "summer: no level before the set edge at code 31"
+  let fail = 1
+end
+set level0 = "$&before"
+let edge = 0
+while edge < 2
+  if edge = 0
+    let tfrom = t0 + 1.1n
+    let tto = t0 + 2.95n
+  else
+    let tfrom = t0 + 2.95n
+    let tto = t0 + 3.95n
+  end
+  let tq = -1
+  let tqb = -1
+  if edge = 0
+    meas tran tq when v(q0)=$&vh rise=1 from=$&tfrom to=$&tto
+    meas tran tqb when v(qb0)=$&vh fall=1 from=$&tfrom to=$&tto
+  else
+    meas tran tq when v(q0)=$&vh fall=1 from=$&tfrom to=$&tto
+    meas tran tqb when v(qb0)=$&vh rise=1 from=$&tfrom to=$&tto
+  end
+  if tq < 0 | tqb < 0
+    echo "summer: a latch edge at code 31 was not found"
+    let fail = 1
+  end
+  let after = -1e3
+  let ta1 = tto - 0.45n
+  meas tran after avg v(dout) from=$&ta1 to=$&tto
+  if after < -1e2
+    echo "summer: no settled level after a latch edge at code 31"
+    let fail = 1
+  end
+  let tlate = max(tq, tqb)
+  if edge = 0
+    set tfrom0 = "$&tfrom"
+    set tlate0 = "$&tlate"
+    set level1 = "$&after"
+  else
+    set tfrom1 = "$&tfrom"
+    set tlate1 = "$&tlate"
+    set level2 = "$&after"
+  end
+  let edge = edge + 1
+end
+
+* LEVELS AT EVERY CODE
+linearize v(dout) v(cm)
+let tslot = 4n
+let npoints = length(time)
+let step = time[1] - time[0]
+if npoints < floor(32 * tslot / step)
+  echo "summer: the transient ended early"
+  let fail = 1
+end
+let tap = vector(32)
+let cm_low = vector(32)
+let cm_high = vector(32)
+let code = 0
+while code < 32
+  let t0 = code * tslot
+  let ih1 = floor((t0 + 2.45n) / step)
+  let ih2 = floor((t0 + 2.95n) / step)
+  let il1 = floor((t0 + 3.5n) / step)
+  let il2 = floor((t0 + 3.95n) / step)
+  let dhigh = mean(v(dout)[ih1,ih2])
+  let dlow = mean(v(dout)[il1,il2])
+  let tap[code] = 1000 * (dlow - dhigh) / 2
+  let cm_high[code] = mean(v(cm)[ih1,ih2])
+  let cm_low[code] = mean(v(cm)[il1,il2])
+  let code = code + 1
+end
+
+* SETTLING AT CODE 31
+* Each edge is judged up to 450 ps after the later of q and qb, where the other half samples. The
+* settling time is the last exit from the 10 % band before then.
+let index = vector(npoints)
+let settle = -1
+let edge = 0
+while edge < 2
+  if edge = 0
+    let tfrom = $tfrom0
+    let tlate = $tlate0
+    let before = $level0
+    let after = $level1
+  else
+    let tfrom = $tfrom1
+    let tlate = $tlate1
+    let before = $level1
+    let after = $level2
+  end
+  let tsample = tlate + 450p
+  let band = 0.1 * abs(after - before)
+  let error = abs(v(dout) - after)
+  let outside = (error gt band) * (time ge tfrom) * (time le tsample)
+  let last = vecmax(outside * index)
+  let isample = floor(tsample / step)
+  if last < 1
+    echo "summer: the output step at code 31 was not found"
+    let fail = 1
+    let tsettled = tlate
+  else
+    if last >= isample
+      echo "summer: the output is outside its 10 % band 450 ps after the latch edge"
+      let tsettled = tsample
+    else
+      let tsettled = time[last] + step * (error[last] - band) / (error[last] - error[last + 1])
+    end
+  end
+  let settle = max(settle, tsettled - tlate)
+  let edge = edge + 1
+end
+
+* FIGURES
+let steps = tap[1,31] - tap[0,30]
+let tap_outer_mv = tap[31]
+let tap_code0_mv = abs(tap[0])
+let tap_min_step_mv = vecmin(steps)
+let cm_min_v = min(vecmin(cm_low), vecmin(cm_high))
+let cm_max_v = max(vecmax(cm_low), vecmax(cm_high))
+let cm_shift_mv = 1000 * (cm_max_v - cm_min_v)
+let settle_ps = 1e12 * settle
+if fail > 0
+  echo "summer: a measurement failed, no figures printed"
+  quit 1
+end
+let code = 0
+while code < 32
+  let value = tap[code]
+  echo "tap_mv_$&code = $&value"
+  let code = code + 1
+end
+echo "tap_outer_mv = $&tap_outer_mv"
+echo "tap_code0_mv = $&tap_code0_mv"
+echo "tap_min_step_mv = $&tap_min_step_mv"
+echo "cm_min_v = $&cm_min_v"
+echo "cm_max_v = $&cm_max_v"
+echo "cm_shift_mv = $&cm_shift_mv"
+echo "gain_dc_db = $gain_dc_db"
+echo "gain_625_db = $gain_625_db"
+echo "supply_ma = $supply_ma"
+echo "settle_ps = $&settle_ps"
+
+.endc
+.end

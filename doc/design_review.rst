@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the requirements, working concrete cases at the
+worst corner with kit figures (short operating points on nfet_01v8 and pfet_01v8, the sky130_fd_sc_hd Liberty
+tables and a small linear channel and CTLE model). No circuit of the plan was simulated in that review. Every
+finding below changed the plan, and no requirement was eased. A second reading of the plan and the specification
+added cases S1 to S4, also without simulation. They were then checked against the circuits as built.
+
+Each row names the run that covers it. A run marked *not built yet* is on the pending list that CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A NAND SR latch lets qb fall one gate after q rises, and the tap switch splits its current while both are
+       high. Two NAND stages with 20 to 40 fF take 220 to 320 ps at ss_cold, which put the first-tap loop at 746
+       to 860 ps against 720 ps. The lane's real overdrive is nearer 8 mV than 20 mV.
+     - blocks clock_to_tap
+     - Loop re-split from kit numbers: StrongARM 250 ps, latch 230 ps to the later of q and qb, tap and summer
+       180 ps, 60 ps spare. The latch drives q and qb in one stage each and carries only the tap switch and a
+       buffer.
+     - sr_latch bench (StrongARM, q and qb times at 20 and 8 mV overdrive); timing bench *not built yet*
+   * - R2
+     - A 7-bit signed threshold DAC stops at 63 codes (252 mV), so the error slicer cannot reach dLev plus
+       offset. dLev pins at the rail, the tap random-walks and the data thresholds sit low.
+     - blocks prbs_every_corner
+     - 8-bit signed DAC, LSB at most 4 mV and range at least 330 mV (raised to 420 mV by S3), INL at most 1 LSB
+       over 100 codes. The code calculation uses each DAC's measured curve and refuses a rail code.
+     - thr_dac bench (LSB, range, INL at five corners); codes calculation test of a rail code; logic case
+       *not built yet*
+   * - R3
+     - On an 8 dB channel the first post-cursor is only 0.2 of the cursor, so the precoded-events row had no
+       channel. A tap DAC from a fixed current falls short of 0.75 of the cursor at fast corners.
+     - blocks precoded_events
+     - The model scales each corner's post-cursor to 0.75, 0.85 and 1.0 of the cursor. Tap and threshold units
+       track res_high_po, and code 31 is at least 0.75 of the largest outer cursor at every corner.
+     - summer bench at five corners; bias bench (I·R tracking); model bench *not built yet*
+   * - R4
+     - At ss_cold with a low input common mode a run of outer symbols drives the CTLE source node near ground.
+       The tail leaves saturation and the output common mode follows the pattern.
+     - risks prbs_every_corner
+     - Transmitter common mode 1.3 V, accepted range 1.25 to 1.40 V, input pair may be nfet_01v8_lvt, tail
+       Vds at least Vdsat + 50 mV at 250 mV per side.
+     - ctle bench DC transfer at both ends of the common-mode range (tail headroom, compression)
+   * - R5
+     - Residual ISI and crosstalk are as large as the eye allowance, and the eye depends on boost and aggressor
+       phase, which the plan set neither of. At the highest boost the first post-cursor can go negative.
+     - risks eye_height
+     - Aggressors share the victim's transmit clock with a skew. Boost is restricted to settings whose first
+       post-cursor is at least 0.05 of the cursor. Aim at 50 mV of eye.
+     - lane bench prints the eye and the first post-cursor; skew sweep in the model *not built yet*
+   * - R6
+     - The codes had no slicer offsets, so a code found on a model cancels nothing in the transistor slicers.
+     - risks prbs_every_corner
+     - The lane bench measures every slicer's offset on the transistor slicer bank, with the CTLE in
+       calibration, by a noiseless search of one decision a step, and the codes include it.
+     - lane bench prints each slicer's offset and its residual at the applied code
+   * - R7
+     - With resistor loads and a fixed bias the summer output common mode spans 1.21 to 1.55 V over corners,
+       wider than planned.
+     - minor
+     - Window restated as 1.20 to 1.55 V at every corner and tap code. StrongARM, threshold DAC and tap switch
+       are sized for it.
+     - summer bench prints the output common mode at codes 0 and 31
+   * - R8
+     - After reset the decoder's carried symbol is 0, the first decoded symbol is wrong and the PRBS checker can
+       seed from it and never lock.
+     - minor
+     - The carried symbol is invalid after reset and after a change of rx_decode_en, such a word never seeds the
+       checker, and the checker reseeds after a set count of errors.
+     - logic bench *not built yet*
+   * - R9
+     - A slicer that ignores its code makes each majority a coin toss and the search ends on a non-rail code.
+     - minor
+     - Transition check after the search, and an unknown majority count is a failure.
+     - logic bench *not built yet*
+   * - R10
+     - A read-modify-write of PRECODE that clears tx_precode and keeps rx_decode_en leaves decoding on with no
+       precoding.
+     - minor
+     - rx_decode_en takes the written value AND the next tx_precode.
+     - logic bench *not built yet*
+   * - R11
+     - The res_high_po termination spans 85 to 117 ohm over corners, outside the planned band.
+     - minor
+     - Band stated as the kit gives it (+17/-16 %) and carried into the model. No trim.
+     - rx_term bench (differential resistance and pad capacitance at five corners)
+   * - S1
+     - A switch across the CTLE outputs cannot null live data during offset calibration. The loads need a switch
+       near 20 ohm, and an NMOS switch at 1.25 V common mode is nearly off at 1.71 V.
+     - blocks calibration with live data
+     - In calibration the CTLE input pair is turned off and its current dumped into matched devices that hold the
+       output common mode, and the outputs are shorted.
+     - ctle bench cal_residual_mv with live outer symbols (at most one threshold LSB)
+   * - S2
+     - The cal switch hides CTLE offset from the zero codes, and an error slicer at +dLev only moves the lowest
+       threshold by the offset's multiple.
+     - risks prbs at slow corners
+     - Adapt the +3 and -3 levels separately by alternating the error slicer, and derive the data thresholds
+       from both.
+     - logic bench case with CTLE mismatch *not built yet*
+   * - S3
+     - A threshold range of 330 mV leaves 6 to 30 mV above dLev, less than an ordinary untrimmed offset, so a good
+       die fails calibration at a rail.
+     - blocks bring-up
+     - Threshold range raised to at least 420 mV at every corner, LSB still at most 4 mV.
+     - thr_dac bench range figures
+   * - S4
+     - Boost was chosen per corner from simulation, which a chip cannot do, and no register sets it.
+     - risks every lane row
+     - One boost setting for every corner, written by a boost field with a reset value.
+     - lane bench runs every corner at the same boost; register field in rx_logic *not built yet*

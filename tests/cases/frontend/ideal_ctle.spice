@@ -1,0 +1,54 @@
+* Ideal stand-ins for the front end cells, used to check the CTLE bench's measurements
+.param ideal_cubic=0 ideal_cubic_slope=0 ideal_cm_slope=0
+.param ideal_leak=0.01 ideal_offset=0 ideal_cal_di=40u
+
+.subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
+r1 r0 r1 20k
+.ends
+
+* Level 1 device with vdsat exactly 0.2 V at the tail gate bias below
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__nfet_01v8 d g s b idealn w=10u l=1u
+.model idealn nmos level=1 vto=0.5 kp=200u gamma=0 lambda=0
+.ends
+
+.subckt rx_pad pad vdd vss
+c1 pad vss 200f
+.ends
+
+.subckt rx_term inp inn vss
+rp inp ct 50
+rn inn ct 50
+c1 ct vss 2p
+.ends
+
+* 250 ohm loads, 2 mA a side for 50 uA into ib, and a differential transconductance of 2 mS (0.5 V/V).
+* The boost pins add k times a high-pass term with its corner at 625 MHz, k = 2 boost1 + boost0,
+* so the peaking is 20 log10 |1 + k (1 + j)/2|.
+.subckt ctle inp inn outp outn cal boost1 boost0 ib vdd vss
+rib ib vss 10k
+rlp vdd outp 250
+rln vdd outn 250
+ex x vss inp inn 1
+ch x h 1p
+rh h vss {1/(2*3.14159265358979*625e6*1p)}
+bp outp vss i = 4m*v(ib) + (v(cal) > 0.9 ? {ideal_cal_di}*2*v(ib) : 0) - 1m*(v(cal) > 0.9 ?
++ {ideal_leak}*(v(inp,inn) + {ideal_offset}) : v(inp,inn) + (2*v(boost1) + v(boost0))/v(vdd)*v(h)
++ - ({ideal_cubic} + {ideal_cubic_slope}*((v(inp) + v(inn))/2 - 1.3))*v(inp,inn)*v(inp,inn)*v(inp,inn))
+bn outn vss i = 4m*v(ib) + (v(cal) > 0.9 ? {ideal_cal_di}*2*v(ib) : 0) + 1m*(v(cal) > 0.9 ?
++ {ideal_leak}*(v(inp,inn) + {ideal_offset}) : v(inp,inn) + (2*v(boost1) + v(boost0))/v(vdd)*v(h)
++ - ({ideal_cubic} + {ideal_cubic_slope}*((v(inp) + v(inn))/2 - 1.3))*v(inp,inn)*v(inp,inn)*v(inp,inn))
+vgate gt vss 0.7
+xmtp drainp gt vss vss sky130_fd_pr__nfet_01v8
+xmtn drainn gt vss vss sky130_fd_pr__nfet_01v8
+esp sp vss vol = '0.45 + 0.2*v(inp,inn) + {ideal_cm_slope}*((v(inp) + v(inn))/2 - 1.3)'
+esn sn vss vol = '0.45 - 0.2*v(inp,inn) + {ideal_cm_slope}*((v(inp) + v(inn))/2 - 1.3)'
+vdp sp drainp 0
+vdn sn drainn 0
+.ends
+
+.subckt summer inp inn outp outn ib vdd vss
+rib ib vss 10k
+rlp vdd outp 400
+rln vdd outn 400
+.ends

@@ -1,0 +1,68 @@
+* Ideal stand-ins for the summer and tap cells, used to check the summer bench's measurements
+.param ideal_gain=0.8 ideal_iu=6u ideal_comp=1 ideal_polarity=1 ideal_leak=0
+.param ideal_bump_code=1000 ideal_bump=0
+.param ideal_set_lag=1p ideal_reset_lag=1p ideal_never_set=0
+
+.subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
+r1 r0 r1 399.58
+.ends
+
+* LOADS OF 400 OHM AND 80 FF WITH A FIXED TRANSCONDUCTANCE
+* The tail current scales with ib, so a bench that drops the 20 uA reference shows a wrong level.
+.subckt summer inp inn outp outn ib vdd vss
+rib ib vss 10k
+rl1 vdd outp 400
+rl2 vdd outn 400
+c1 outp vss 80f
+c2 outn vss 80f
+bp outp vss i = 0.75m*v(ib)/0.2 - ideal_gain/400*0.5*(v(inp) - v(inn))
+bn outn vss i = 0.75m*v(ib)/0.2 + ideal_gain/400*0.5*(v(inp) - v(inn))
+.ends
+
+* CODE TIMES A UNIT CURRENT
+.subckt tap_dac b4 b3 b2 b1 b0 iout icomp ib vdd vss
+rib ib vss 10k
+bcode code vss v = 16*u(v(b4)-0.9) + 8*u(v(b3)-0.9) + 4*u(v(b2)-0.9) + 2*u(v(b1)-0.9) + u(v(b0)-0.9)
+bout iout vss i = ideal_iu*v(ib)/0.1*(v(code) + ideal_bump*u(0.5 - abs(v(code) - ideal_bump_code))
++ + ideal_leak*u(0.5 - v(code)))
+bcomp icomp vss i = ideal_comp*ideal_iu*v(ib)/0.1*(31 - v(code))
+.ends
+
+* STEERING BY THE MEAN OF Q AND NOT QB
+* The source node is held at 0.7 V and its current is copied into dp and dn.
+.subckt tap_switch q qb dp dn is vss
+vhold is vss 0.7
+bshare share vss v = 0.5 + 0.5*ideal_polarity*(0.5*tanh((v(q) - 0.9)/20m) - 0.5*tanh((v(qb) - 0.9)/20m))
+bp dp vss i = -v(share)*i(vhold)
+bn dn vss i = -(1 - v(share))*i(vhold)
+.ends
+
+* SR LATCH WITH A SET OR RESET LAG ON QB
+* The smaller of two delayed copies rises with the longer delay, the larger with the shorter.
+.subckt sr_latch sn rn q qb qo vdd vss
+bstate vss state i = 1m*((1 - ideal_never_set)*0.5*(1 + tanh((0.5*v(vdd) - v(sn))/10m))*(v(vdd) - v(state))
++ - 0.5*(1 + tanh((0.5*v(vdd) - v(rn))/10m))*v(state))
+cstate state vss 1f
+rhold state vss 100meg
+bq qsrc vss v = 2*v(state)
+rq qsrc qline 50
+tq qline vss q vss z0=50 td=20p
+rqload q vss 50
+bset setsrc vss v = 2*v(state)
+breset resetsrc vss v = 2*v(state)
+rset setsrc setline 50
+rreset resetsrc resetline 50
+tset setline vss setcopy vss z0=50 td={20p + ideal_set_lag}
+treset resetline vss resetcopy vss z0=50 td={20p + ideal_reset_lag}
+rsetload setcopy vss 50
+rresetload resetcopy vss 50
+bqb qb vss v = v(vdd) - (ideal_set_lag >= ideal_reset_lag ? min(v(setcopy), v(resetcopy)) : max(v(setcopy), v(resetcopy)))
+rqo q qo 1k
+rqoload qo vss 1meg
+.ends
+
+* SLICER INPUTS WITH NO LOAD
+.subckt strongarm inp inn thp thn clk outp outn vdd vss
+rp outp vss 1meg
+rn outn vss 1meg
+.ends

@@ -1,0 +1,204 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from latrel import channel
+from latrel.spice import SimulationError, read_wrdata
+
+CASES = Path(__file__).parent / "cases" / "channel"
+NETWORKS = CASES / "networks.spice"
+UI = channel.UNIT_INTERVAL
+START = 200e-12
+
+
+@pytest.fixture(scope="module")
+def model():
+    network = channel.s_parameters(step=20e6, stop=10e9)
+    time, victim = channel.transient_pulse(step=2.5e-12, stop=8e-9, start=START)
+    return network, time, victim
+
+
+@pytest.fixture(scope="module")
+def pads():
+    return {name: channel.s_parameters(NETWORKS, name, step=50e6, stop=40e9)
+            for name in ("pads", "swapped", "crossed_a", "crossed_b")}
+
+
+# CHANNEL MODEL
+
+def test_victim_loss_at_nyquist(model):
+    figures = channel.channel_figures(model[0])
+    assert figures["victim_db"] == pytest.approx(-8.0, abs=0.3)
+
+
+def test_far_end_crosstalk_from_each_aggressor(model):
+    figures = channel.channel_figures(model[0])
+    assert figures["fext_a_db"] == pytest.approx(-26.0, abs=2.0)
+    assert figures["fext_b_db"] == pytest.approx(-26.0, abs=2.0)
+
+
+def test_loss_rises_smoothly(model):
+    network = model[0]
+    frequency = network.frequency.f
+    loss = -20 * np.log10(np.abs(channel.sdd(network, "nv", "fv")))
+    band = (frequency >= 20e6) & (frequency <= 5e9)
+    assert np.all(np.diff(loss[band]) > 0)
+    # A single pole never adds more than 6 dB an octave
+    octave = loss[frequency == 5e9][0] - loss[frequency == 2.5e9][0]
+    assert octave > 6.5
+
+
+def test_transient_pulse_agrees_with_inverse_fft(model):
+    network, time, victim = model
+    frequency = network.frequency.f
+    fft_time, fft_victim = channel.fft_pulse(frequency, channel.sdd(network, "nv", "fv"), start=START)
+    reference = np.interp(time, fft_time, fft_victim)
+    agreement = channel.compare_pulses(time, reference, victim)
+    assert abs(agreement["peak_error"]) < 0.03
+    assert agreement["rms_error"] < 0.02
+    # Nothing arrives before the pulse starts
+    assert np.max(np.abs(fft_victim[fft_time < START])) < 1e-3 * np.max(np.abs(fft_victim))
+
+
+# MEASUREMENTS ON RESISTIVE PADS
+
+def test_straight_pads(pads):
+    network = pads["pads"]
+    assert np.allclose(channel.sdd(network, "nv", "fv"), 0.25, atol=1e-6)
+    assert np.allclose(channel.sdd(network, "na", "fa"), 0.5, atol=1e-6)
+    assert np.allclose(channel.sdd(network, "nv", "nv"), 0, atol=1e-6)
+    figures = channel.channel_figures(network)
+    assert figures["victim_db"] == pytest.approx(-12.041, abs=0.01)
+    assert figures["fext_a_db"] < -150
+    assert figures["fext_b_db"] < -150
+
+
+def test_swapped_victim_changes_sign(pads):
+    assert np.allclose(channel.sdd(pads["swapped"], "nv", "fv"), -0.25, atol=1e-6)
+    assert channel.channel_figures(pads["swapped"])["victim_db"] == pytest.approx(-12.041, abs=0.01)
+
+
+def test_crosstalk_is_taken_from_the_right_aggressor(pads):
+    from_a = channel.channel_figures(pads["crossed_a"])
+    assert from_a["fext_a_db"] == pytest.approx(-12.041, abs=0.01)
+    assert from_a["fext_b_db"] < -150
+    from_b = channel.channel_figures(pads["crossed_b"])
+    assert from_b["fext_b_db"] == pytest.approx(-18.062, abs=0.01)
+    assert from_b["fext_a_db"] < -150
+
+
+def test_transient_pulse_through_pads():
+    time, victim = channel.transient_pulse(NETWORKS, "pads", start=START, step=5e-12, stop=2e-9)
+    expected = channel.pulse_shape(time, 0.25, START)
+    assert np.max(np.abs(victim - expected)) < 1e-4
+    time, victim = channel.transient_pulse(NETWORKS, "swapped", start=START, step=5e-12, stop=2e-9)
+    assert np.max(np.abs(victim + expected)) < 1e-4
+
+
+def test_transient_pulse_from_an_aggressor():
+    time, victim = channel.transient_pulse(NETWORKS, "crossed_b", drive="b", start=START, step=5e-12, stop=2e-9)
+    assert np.max(np.abs(victim - channel.pulse_shape(time, 0.125, START))) < 1e-4
+    time, victim = channel.transient_pulse(NETWORKS, "crossed_b", drive="a", start=START, step=5e-12, stop=2e-9)
+    assert np.max(np.abs(victim)) < 1e-9
+
+
+def test_fft_pulse_through_pads(pads):
+    network = pads["pads"]
+    time, victim = channel.fft_pulse(network.frequency.f, channel.sdd(network, "nv", "fv"), start=START)
+    expected = channel.pulse_shape(time, 0.25, START)
+    keep = time < 3e-9
+    assert channel.cursor(time, victim)[1] == pytest.approx(0.25, rel=0.01)
+    assert np.sqrt(np.mean((victim[keep] - expected[keep]) ** 2)) < 0.005 * 0.25
+    # The 50 % point of the rising edge sits half an edge after the start
+    rising = time[np.argmax(victim > 0.125)]
+    assert rising == pytest.approx(START + channel.EDGE / 2, abs=3e-12)
+
+
+# PULSE AND SPECTRUM HELPERS
+
+def test_pulse_spectrum_matches_direct_transform():
+    time = np.arange(0, 2e-9, 0.05e-12)
+    shape = channel.pulse_shape(time, 1.0, START)
+    for frequency in (0.0, 300e6, 1.1e9, 4.3e9):
+        direct = np.trapezoid(shape * np.exp(-2j * np.pi * frequency * time), time)
+        assert channel.pulse_spectrum(frequency, 1.0, START) == pytest.approx(direct, abs=1e-15)
+    assert channel.pulse_spectrum(0.0) == pytest.approx(UI)
+
+
+def test_group_delay_of_a_pure_delay():
+    frequency = np.linspace(0, 5e9, 501)
+    transfer = 0.5 * np.exp(-2j * np.pi * frequency * 270e-12)
+    assert channel.group_delay(frequency, transfer, 625e6) == pytest.approx(270e-12, rel=1e-6)
+
+
+def test_compare_pulses_catches_scale_sign_and_shift():
+    time = np.arange(0, 6e-9, 1e-12)
+    reference = channel.pulse_shape(time, 0.5, 1e-9)
+    same = channel.compare_pulses(time, reference, reference)
+    assert same["peak_error"] == 0 and same["rms_error"] == 0
+    assert channel.compare_pulses(time, reference, 2 * reference)["peak_error"] == pytest.approx(1.0)
+    assert channel.compare_pulses(time, reference, -reference)["peak_error"] == pytest.approx(-2.0)
+    shifted = channel.pulse_shape(time, 0.5, 1e-9 + UI)
+    assert channel.compare_pulses(time, reference, shifted)["rms_error"] > 0.2
+    with pytest.raises(ValueError):
+        channel.compare_pulses(time, np.zeros_like(time), reference)
+    with pytest.raises(ValueError):
+        channel.compare_pulses(time, reference, reference[:-1])
+
+
+# FAILURES
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(ValueError, match="no channel netlist"):
+        channel.s_parameters(tmp_path / "absent.spice", step=1e9, stop=2e9)
+
+
+def test_ngspice_error_raises():
+    with pytest.raises(SimulationError):
+        channel.s_parameters(CASES / "broken.spice", "broken", step=1e9, stop=2e9)
+    with pytest.raises(SimulationError):
+        channel.transient_pulse(CASES / "broken.spice", "broken", stop=1e-9)
+
+
+def test_inductors_that_are_not_positive_definite_raise():
+    with pytest.raises(SimulationError, match="positive definite"):
+        channel.s_parameters(CASES / "broken.spice", "overcoupled", step=1e9, stop=2e9)
+
+
+def test_garbled_ac_output_raises():
+    with pytest.raises(ValueError):
+        read_wrdata(CASES / "ac_garbled.txt")
+
+
+def test_incomplete_ac_tables_raise():
+    frequency = np.array([0.0, 1e6, 2e6])
+    full = {"frequency": frequency}
+    for node in channel.PORTS:
+        full[f"re_{node}"] = np.zeros(3)
+        full[f"im_{node}"] = np.zeros(3)
+    tables = {port: dict(full) for port in channel.PORTS}
+    assert channel.s_from_port_voltages(tables).nports == 12
+
+    short = dict(tables)
+    del short["fv_n"]
+    with pytest.raises(ValueError, match="fv_n"):
+        channel.s_from_port_voltages(short)
+
+    lacking = {port: dict(full) for port in channel.PORTS}
+    del lacking["nv_p"]["im_fv_p"]
+    with pytest.raises(ValueError, match="im_fv_p"):
+        channel.s_from_port_voltages(lacking)
+
+    regridded = {port: dict(full) for port in channel.PORTS}
+    regridded["nb_n"]["frequency"] = frequency * 2
+    with pytest.raises(ValueError, match="grid"):
+        channel.s_from_port_voltages(regridded)
+
+    with pytest.raises(ValueError, match="requested"):
+        channel.s_from_port_voltages(tables, frequency[:2])
+
+
+def test_frequency_outside_grid_raises(pads):
+    with pytest.raises(ValueError, match="outside"):
+        channel.channel_figures(pads["pads"], at=50e9)

@@ -1,0 +1,81 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from latrel.spice import SimulationError, run
+
+ROOT = Path(__file__).parent.parent
+IDEAL = Path(__file__).parent / "cases" / "frontend" / "ideal_ctle.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def bench_deck(folder, cells=None, **params):
+    """CTLE bench with the ideal stand-ins in place of the cells."""
+    text = IDEAL.read_text() if cells is None else cells
+    for name, value in params.items():
+        pattern = re.compile(rf"\b{name}=\S+")
+        if not pattern.search(text):
+            raise KeyError(name)
+        text = pattern.sub(f"{name}={value}", text, count=1)
+    (folder / "ideal_ctle.spice").write_text(text)
+    lines = (ROOT / "benches" / "ctle.sp").read_text().splitlines()
+    deck = [lines[0], ".param vdd=1.8", ".include ideal_ctle.spice"] + lines[1:]
+    path = folder / "ctle.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def figures(folder, **params):
+    log = run(bench_deck(folder, **params), folder)
+    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+
+
+def boost_peaking_db(k):
+    return 20 * math.log10(abs(1 + k * (1 + 1j) / 2))
+
+
+def compression_db(cubic):
+    return 20 * math.log10((1 - cubic * 1e-4) / (1 - cubic * 0.47 ** 2))
+
+
+def test_known_figures(tmp_path):
+    result = figures(tmp_path)
+    for k in range(4):
+        assert result[f"peaking_b{k}_db"] == pytest.approx(boost_peaking_db(k), abs=0.02)
+    assert result["peaking_db"] == result["peaking_b3_db"]
+    assert result["dc_gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert result["out_cm_v"] == pytest.approx(1.3, abs=1e-4)
+    assert result["supply_ma"] == pytest.approx(4.0, abs=1e-3)
+    assert result["tail_headroom_mv"] == pytest.approx(150, abs=0.5)
+    assert result["compression_db"] == pytest.approx(0, abs=0.01)
+    assert result["cal_cm_shift_mv"] == pytest.approx(10, abs=0.05)
+    assert result["cal_residual_mv"] == pytest.approx(2.5, abs=0.05)
+    assert result["cal_peak_mv"] == pytest.approx(2.5, abs=0.05)
+
+
+@pytest.mark.parametrize("slope, worst_mv", [(1, 100), (-1, 50)])
+def test_headroom_takes_the_worse_common_mode(tmp_path, slope, worst_mv):
+    result = figures(tmp_path, ideal_cm_slope=slope)
+    assert result["tail_headroom_mv"] == pytest.approx(worst_mv, abs=0.5)
+
+
+@pytest.mark.parametrize("slope, worst_cubic", [(2, 0.7), (-2, 0.6)])
+def test_compression_takes_the_worse_common_mode(tmp_path, slope, worst_cubic):
+    result = figures(tmp_path, ideal_cubic=0.5, ideal_cubic_slope=slope)
+    assert result["compression_db"] == pytest.approx(compression_db(worst_cubic), abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_cal_residual_takes_the_larger_half(tmp_path, offset):
+    result = figures(tmp_path, ideal_offset=offset)
+    assert result["cal_residual_mv"] == pytest.approx(0.5 * 0.01 * 0.6 * 1000, abs=0.05)
+
+
+def test_missing_ctle_fails(tmp_path):
+    text = IDEAL.read_text()
+    start = text.index(".subckt ctle")
+    end = text.index(".ends", start) + len(".ends")
+    with pytest.raises(SimulationError):
+        run(bench_deck(tmp_path, cells=text[:start] + text[end:]), tmp_path)

@@ -1,0 +1,96 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from latrel.spice import SimulationError, run
+
+ROOT = Path(__file__).parent.parent
+IDEAL = Path(__file__).parent / "cases" / "slicer" / "ideal_cells.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def bench_deck(bench, folder, vdd=1.8, **params):
+    """Bench with the ideal stand-ins in place of the cells, as signoff would assemble it."""
+    cells = IDEAL.read_text()
+    for name, value in params.items():
+        pattern = re.compile(rf"\b{name}=\S+")
+        if not pattern.search(cells):
+            raise KeyError(name)
+        cells = pattern.sub(f"{name}={value}", cells)
+    (folder / "ideal_cells.spice").write_text(cells)
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    deck = [lines[0], f".param vdd={vdd}", ".include ideal_cells.spice"] + lines[1:]
+    path = folder / f"{bench}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def figures(bench, folder, **params):
+    log = run(bench_deck(bench, folder, **params), folder)
+    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+
+
+# THRESHOLD DAC BENCH
+
+def test_thr_dac_known_lsb_and_range(tmp_path):
+    result = figures("thr_dac", tmp_path, ideal_lsb="3.5m")
+    assert result["lsb_mv"] == pytest.approx(3.5, abs=0.01)
+    assert result["range_pos_mv"] == pytest.approx(127 * 3.5, abs=0.1)
+    assert result["range_neg_mv"] == pytest.approx(128 * 3.5, abs=0.1)
+    assert result["inl_lsb"] < 0.01
+    assert result["monotonic"] == 1
+    assert result["supply_ua"] == pytest.approx(110, abs=1)
+
+
+@pytest.mark.parametrize("first, second", [(0.6, -0.3), (-0.3, 0.6)])
+def test_thr_dac_inl_is_the_worst_bump(tmp_path, first, second):
+    result = figures("thr_dac", tmp_path, ideal_bump_code=-40, ideal_bump=first,
+                     ideal_bump2_code=70, ideal_bump2=second)
+    assert result["inl_lsb"] == pytest.approx(0.6, abs=0.02)
+    assert result["monotonic"] == 1
+
+
+def test_thr_dac_flags_a_missing_code(tmp_path):
+    result = figures("thr_dac", tmp_path, ideal_bump_code=20, ideal_bump=-1.5)
+    assert result["monotonic"] == 0
+    assert result["inl_lsb"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_thr_dac_without_a_code_response_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        figures("thr_dac", tmp_path, ideal_flat=1)
+
+
+# SLICER TRIM BENCH
+
+@pytest.mark.parametrize("offset_mv, code, residual_mv", [(20, -6, -1.0), (-20, 5, -2.5)])
+def test_slicer_trim_finds_the_code(tmp_path, offset_mv, code, residual_mv):
+    result = figures("slicer", tmp_path, ideal_vos=f"{offset_mv}m")
+    assert result["raw_offset_mv"] == pytest.approx(20, abs=0.5)
+    assert result["trim_code"] == code
+    assert result["residual_mv"] == pytest.approx(residual_mv, abs=0.3)
+    assert result["offset_mv"] == pytest.approx(abs(residual_mv), abs=0.3)
+
+
+def test_slicer_offset_beyond_the_search_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        figures("slicer", tmp_path, ideal_vos="300m")
+
+
+# STRONGARM AND LATCH TIMING BENCH
+
+@pytest.mark.parametrize("rise, fall", [("60p", "120p"), ("120p", "60p")])
+def test_latch_timing_takes_the_slower_edge(tmp_path, rise, fall):
+    result = figures("sr_latch", tmp_path, ideal_vos=0, ideal_q_rise=rise, ideal_q_fall=fall,
+                     ideal_qb_rise="80p", ideal_qb_fall="40p")
+    for overdrive in ("20mv", "8mv"):
+        assert result[f"sa_{overdrive}_ps"] == pytest.approx(100, abs=8)
+        assert result[f"q_{overdrive}_ps"] - result[f"sa_{overdrive}_ps"] == pytest.approx(120, abs=8)
+        assert result[f"qb_{overdrive}_ps"] - result[f"sa_{overdrive}_ps"] == pytest.approx(80, abs=8)
+    assert result["latch_later_ps"] == pytest.approx(120, abs=8)
+
+
+def test_latch_timing_without_a_decision_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        figures("sr_latch", tmp_path, ideal_vos="100m")

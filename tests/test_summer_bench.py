@@ -1,0 +1,116 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from latrel.spice import SimulationError, run
+
+ROOT = Path(__file__).parent.parent
+IDEAL = Path(__file__).parent / "cases" / "summer" / "ideal_cells.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+# Stand-in values: 400 ohm loads, 100 fF on each output (80 fF in the cell, 20 fF of wire in the
+# bench), 6 uA a unit, three taps and a 1.5 mA tail.
+LOAD = 400
+TAU = LOAD * 100e-15
+UNIT = 6e-6
+
+
+def bench_deck(folder, vdd=1.8, **params):
+    """Summer bench with the ideal stand-ins in place of the cells."""
+    cells = IDEAL.read_text()
+    for name, value in params.items():
+        pattern = re.compile(rf"\b{name}=\S+")
+        if not pattern.search(cells):
+            raise KeyError(name)
+        cells = pattern.sub(f"{name}={value}", cells, count=1)
+    (folder / "ideal_cells.spice").write_text(cells)
+    lines = (ROOT / "benches" / "summer.sp").read_text().splitlines()
+    deck = [lines[0], f".param vdd={vdd}", ".include ideal_cells.spice"] + lines[1:]
+    path = folder / "summer.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def figures(folder, **params):
+    log = run(bench_deck(folder, **params), folder)
+    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+
+
+def test_known_tap_curve_gain_and_supply(tmp_path):
+    result = figures(tmp_path)
+    step_mv = 3 * UNIT * LOAD * 1000
+    assert result["tap_outer_mv"] == pytest.approx(31 * step_mv, abs=0.5)
+    assert result["tap_code0_mv"] < 0.05
+    assert result["tap_min_step_mv"] == pytest.approx(step_mv, abs=0.1)
+    assert result["tap_mv_16"] == pytest.approx(16 * step_mv, abs=0.3)
+    cm = 1.8 - LOAD * (1.5e-3 + 93 * UNIT) / 2
+    assert result["cm_min_v"] == pytest.approx(cm, abs=1e-3)
+    assert result["cm_max_v"] == pytest.approx(cm, abs=1e-3)
+    assert result["cm_shift_mv"] < 0.5
+    assert result["gain_dc_db"] == pytest.approx(20 * math.log10(0.8), abs=0.02)
+    pole = 1 / math.sqrt(1 + (2 * math.pi * 625e6 * TAU) ** 2)
+    assert result["gain_625_db"] == pytest.approx(20 * math.log10(0.8 * pole), abs=0.02)
+    assert result["supply_ma"] == pytest.approx(1.5 + 93 * UNIT * 1000, abs=0.005)
+    assert result["settle_ps"] == pytest.approx(1e12 * TAU * math.log(10), abs=4)
+
+
+def test_swapped_tap_polarity_gives_a_negative_tap(tmp_path):
+    result = figures(tmp_path, ideal_polarity=-1)
+    assert result["tap_outer_mv"] == pytest.approx(-31 * 3 * UNIT * LOAD * 1000, abs=0.5)
+
+
+@pytest.mark.parametrize("leak", [0.5, -0.5])
+def test_code0_is_a_magnitude(tmp_path, leak):
+    result = figures(tmp_path, ideal_leak=leak)
+    assert result["tap_code0_mv"] == pytest.approx(0.5 * 3 * UNIT * LOAD * 1000, abs=0.05)
+
+
+@pytest.mark.parametrize("code", [5, 25])
+def test_smallest_step_finds_a_step_back(tmp_path, code):
+    result = figures(tmp_path, ideal_bump_code=code, ideal_bump=-1.5)
+    assert result["tap_min_step_mv"] == pytest.approx(-0.5 * 3 * UNIT * LOAD * 1000, abs=0.1)
+
+
+@pytest.mark.parametrize("comp, low_code", [(0, 31), (2, 0)])
+def test_common_mode_window_in_both_orders(tmp_path, comp, low_code):
+    result = figures(tmp_path, ideal_comp=comp)
+    # Without compensation the tap current alone sets the shift, so the extremes are at codes 0 and 31
+    taps = {0: 0.0, 31: 93 * UNIT}
+    if comp == 2:
+        taps = {0: 2 * 93 * UNIT, 31: 93 * UNIT}
+    levels = {code: 1.8 - LOAD * (1.5e-3 + current) / 2 for code, current in taps.items()}
+    assert result["cm_min_v"] == pytest.approx(min(levels.values()), abs=1e-3)
+    assert result["cm_max_v"] == pytest.approx(max(levels.values()), abs=1e-3)
+    assert result["cm_min_v"] == pytest.approx(levels[low_code], abs=1e-3)
+    assert result["cm_shift_mv"] == pytest.approx(1000 * abs(levels[0] - levels[31]), abs=1)
+
+
+@pytest.mark.parametrize("set_lag, reset_lag", [("40p", "1p"), ("1p", "40p")])
+def test_settling_is_the_worse_edge_from_the_later_gate(tmp_path, set_lag, reset_lag):
+    # On the lagging edge half the step comes 40 ps (one time constant) before the later gate edge,
+    # so that edge settles in ln(5 (1 + 1/e)) time constants and the other in ln(10).
+    result = figures(tmp_path, ideal_set_lag=set_lag, ideal_reset_lag=reset_lag)
+    assert result["settle_ps"] == pytest.approx(1e12 * TAU * math.log(10), abs=4)
+
+
+def test_settling_measured_from_the_later_gate(tmp_path):
+    result = figures(tmp_path, ideal_set_lag="40p", ideal_reset_lag="40p")
+    expected = 1e12 * TAU * math.log(5 * (1 + math.exp(-1)))
+    assert result["settle_ps"] == pytest.approx(expected, abs=4)
+
+
+def test_a_latch_that_never_sets_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        figures(tmp_path, ideal_never_set=1)
+
+
+def test_a_missing_cell_fails(tmp_path):
+    deck = bench_deck(tmp_path)
+    cells = (tmp_path / "ideal_cells.spice").read_text()
+    start = cells.index(".subckt tap_switch")
+    end = cells.index(".ends", start) + len(".ends")
+    (tmp_path / "ideal_cells.spice").write_text(cells[:start] + cells[end:])
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path)
