@@ -158,7 +158,7 @@ let ko_rise = -1
 let ko_fall = -1
 let skew_eo = -1
 let skew_oe = -1
-let lead = -1
+let lead = -999
 meas tran iavg avg i(vvdd) from=20n to=58.4n
 meas tran ke_rise trig v(cke) val=$vlow_s rise=20 targ v(cke) val=$vhigh_s rise=20
 meas tran ke_fall trig v(cke) val=$vhigh_s fall=20 targ v(cke) val=$vlow_s fall=20
@@ -167,7 +167,7 @@ meas tran ko_fall trig v(cko) val=$vhigh_s fall=20 targ v(cko) val=$vlow_s fall=
 meas tran skew_eo trig v(cke) val=$vmid_s rise=20 targ v(cko) val=$vmid_s rise=20
 meas tran skew_oe trig v(cko) val=$vmid_s rise=20 targ v(cke) val=$vmid_s rise=21
 meas tran lead trig v(cked) val=$vmid_s rise=20 targ v(cke) val=$vmid_s rise=20
-if lead < 0 or iavg > 0 or ke_rise < 0 or ke_fall < 0 or ko_rise < 0 or ko_fall < 0 or skew_eo < 0 or skew_oe < 0
+if lead < -900 or iavg > 0 or ke_rise < 0 or ke_fall < 0 or ko_rise < 0 or ko_fall < 0 or skew_eo < 0 or skew_oe < 0
   echo "error: clock or supply measurement failed"
   quit 1
 end

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Word check and timing margins of the digital bench, from the runs it wrote in SIGNOFF_DIR."""
 import os
 import sys
 from pathlib import Path

@@ -2,6 +2,7 @@
 """Transistor lane bench: block simulations, first codes, then the whole lane at one corner."""
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,19 +16,20 @@ from latrel.energy import picojoules_per_bit, supply_energy          # noqa: E40
 from latrel.eye import eye_heights                                   # noqa: E402
 from latrel.pam4 import decode, gray_decode                          # noqa: E402
 from latrel.spice import Session, SimulationError, read_wrdata, run  # noqa: E402
-from latrel.transmitter import lane_sequence, write_transmitter      # noqa: E402
+from latrel.transmitter import differential_level, lane_sequence, write_transmitter  # noqa: E402
 from latrel.waveform import crossings, logic_values, value_at        # noqa: E402
 
 UI = 800e-12
 SWING = 1.0                 # Vppd into 100 ohm
 OUTER_LEVEL = SWING / 2     # differential volts of an outer symbol at a matched load
-BOOST = 3                   # one setting for every corner, as a chip with a fixed boost field would run
+BOOST = 0                   # one setting for every corner, as a chip with a fixed boost field would run
 SKEW_A = 200e-12            # aggressor skews against the victim's symbol clock
 SKEW_B = 600e-12
 START = 4e-9                # first transmitted symbol, after bias and common mode settle
 HALVES = ("e", "o")
 SLICERS = ("t0", "t1", "t2", "error")
 TRAN = "tran 5p {stop:.4e} 0 20p"
+PLATEAU = 0.95              # sample in the middle of the pulse response's top, not at its peak
 
 # Offset search: code steps and the time each step waits for its threshold DAC before two decisions
 SEARCH_STEPS = (32, 16, 8, 4, 2, 1)
@@ -126,7 +128,7 @@ def echoed_points(log, tag, keys, key_types=(int, int)):
 
 # BLOCK SIMULATIONS
 
-def pulse_response(env, folder):
+def pulse_response(env, folder, boost=BOOST):
     """Pulse response at both summer outputs: channel, pads, termination, CTLE, summers, tap at 0.
 
     Each summer carries its real loads with the clocks low: four StrongARM inputs, its own tap
@@ -137,12 +139,12 @@ def pulse_response(env, folder):
     symbols = np.full(36, background)
     symbols[12] = pulse
     pulse_start = START + 12 * UI
-    height = OUTER_LEVEL * (pulse - background) / 3
+    height = differential_level(pulse, SWING) - differential_level(background, SWING)
     stop = START + 24 * UI
 
     lines = ["pulse response"] + includes(env, hierarchy=False)
-    lines += ["vvdd vdd 0 {vdd}", "iiref vdd iref 50u", "vlow low 0 0", f"vboost1 boost1 0 {{vdd * {(BOOST >> 1) & 1}}}",
-              f"vboost0 boost0 0 {{vdd * {BOOST & 1}}}", "vthr thr 0 1.35"]
+    lines += ["vvdd vdd 0 {vdd}", "iiref vdd iref 50u", "vlow low 0 0", f"vboost1 boost1 0 {{vdd * {(boost >> 1) & 1}}}",
+              f"vboost0 boost0 0 {{vdd * {boost & 1}}}", "vthr thr 0 1.35"]
     lines += transmitters(folder, symbols, [("a", None, 0), ("b", None, 0)])
     lines += ["xpadp rxp vdd 0 rx_pad", "xpadn rxn vdd 0 rx_pad", "xterm rxp rxn 0 rx_term",
               "xbias iref ib_ctle ib_sume ib_sumo ib_tape0 ib_tape1 ib_tape2 ib_tapo0 ib_tapo1 ib_tapo2 "
@@ -173,7 +175,8 @@ def pulse_response(env, folder):
         baseline = value_at(time, differential, [pulse_start])[0]
         responses[half] = 1e3 * (differential - baseline) / height
     ctle_cm = float(value_at(time, (data["v(ctle_p)"] + data["v(ctle_n)"]) / 2, [pulse_start])[0])
-    cursors = {half: lane_codes.cursor_timing(time, responses[half], pulse_start, unit_interval=UI)
+    cursors = {half: lane_codes.cursor_timing(time, responses[half], pulse_start, unit_interval=UI,
+                                              plateau=PLATEAU)
                for half in HALVES}
     return cursors, ctle_cm
 
@@ -274,7 +277,7 @@ class Lane:
         for node, value in control_levels(zero, cal=1).items():
             lines.append(f"v{node} {node} 0 {{vdd * {value}}}")
         lines.append("xlane " + " ".join(lane_ports()) + " latrel_lane")
-        lines += [".options method=gear reltol=1e-3", ".end"]
+        lines += [".options method=gear reltol=2e-3", ".end"]
         (folder / "lane.sp").write_text("\n".join(lines) + "\n")
         self.session = Session("lane.sp", folder)
 
@@ -315,8 +318,9 @@ class Lane:
             for half in HALVES:
                 nodes = half_nodes(half)
                 edges, _ = crossings(time, data[f"v({nodes['clock']})"], self.vdd / 2, direction=1)
-                instants = edges[edges > bounds[step + 1] - 2 * 2 * UI][:2] + 0.9 * UI
-                if instants.size < 2 or instants[-1] > time[-1]:
+                instants = edges + 0.9 * UI
+                instants = instants[(instants > bounds[step + 1] - 2 * 2 * UI) & (instants < time[-1])][-2:]
+                if instants.size < 2:
                     raise SimulationError(f"too few decisions in offset search step {step}")
                 for k, node in enumerate(nodes["decisions"]):
                     decided = logic_values(time, data[f"v({node})"], instants, self.vdd, band=0.2 * self.vdd)
@@ -389,16 +393,24 @@ def main():
     vdd = env["vdd"]
     work = Path(env["dir"])
 
-    # Block simulations
-    curves = dac_curves(env, work / "dac")
-    cursors, ctle_cm = pulse_response(env, work / "pulse")
-    tap = tap_curve(env, work / "tap", ctle_cm)
-
     sequence = lane_sequence(True)
     generator = np.random.default_rng(7)
     aggressors = [("a", generator.integers(0, 4, sequence.sent.size), SKEW_A),
                   ("b", generator.integers(0, 4, sequence.sent.size), SKEW_B)]
-    lane = Lane(env, work / "lane", sequence, aggressors)
+
+    # Block simulations run while ngspice parses the lane, each in its own process
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        lane_parse = pool.submit(Lane, env, work / "lane", sequence, aggressors)
+        dac_run = pool.submit(dac_curves, env, work / "dac")
+        try:
+            cursors, ctle_cm = pulse_response(env, work / "pulse")
+            tap = tap_curve(env, work / "tap", ctle_cm)
+            curves = dac_run.result()
+        except BaseException:
+            if lane_parse.exception() is None:
+                lane_parse.result().close()
+            raise
+        lane = lane_parse.result()
     try:
         flips, clock_delay = lane.offsets_search()
 

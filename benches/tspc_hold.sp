@@ -1,7 +1,5 @@
 tspc_dff state held with the clock stopped
 
-.param tedge=100p
-
 * SUPPLY
 vvdd vdd 0 {vdd}
 
@@ -25,16 +23,17 @@ set num_threads=1
 tran 10p 17n 0 10p
 
 * HOLD WINDOWS
-let qlow_a = -1
-let qhigh_b = -1
-let qlow_c = -1
-let qhigh_d = -1
-let chigh_a = -1
-let clow_b = -1
-let blow_c = -1
-let cstart_a = -1
-let cstart_b = -1
-let bstart_c = -1
+* A failed measure keeps the value -999 set here.
+let qlow_a = -999
+let qhigh_b = -999
+let qlow_c = -999
+let qhigh_d = -999
+let chigh_a = -999
+let clow_b = -999
+let blow_c = -999
+let cstart_a = -999
+let cstart_b = -999
+let bstart_c = -999
 meas tran vsupply max v(vdd)
 meas tran qlow_a min v(q) from=2.2n to=5n
 meas tran qhigh_b max v(q) from=6.2n to=9n
@@ -50,13 +49,13 @@ meas tran bstart_c find v(xdut.b) at=9.6n
 meas tran chigh_a max v(xdut.c) from=2.2n to=5n
 meas tran clow_b min v(xdut.c) from=6.2n to=9n
 meas tran blow_c min v(xdut.b) from=9.6n to=12.2n
-if qlow_a < 0 or qhigh_b < 0 or qlow_c < 0 or qhigh_d < 0 or chigh_a < 0 or clow_b < 0 or blow_c < 0 or cstart_a < 0 or cstart_b < 0 or bstart_c < 0
+if qlow_a < -900 or qhigh_b < -900 or qlow_c < -900 or qhigh_d < -900 or chigh_a < -900 or clow_b < -900 or blow_c < -900 or cstart_a < -900 or cstart_b < -900 or bstart_c < -900
   echo "error: hold measurement failed"
   quit 1
 end
 
-* The output must stay within 10 % of vdd of its rail, and the floating node within 10 % of
-* vdd of where it started.
+* The output must stay within 0.1 vdd of its rail and the floating node within 0.1 vdd of
+* its settled value.
 let droop = max(max(vsupply - qlow_a, qhigh_b), max(vsupply - qlow_c, qhigh_d))
 let node_droop = max(max(chigh_a - cstart_a, cstart_b - clow_b), bstart_c - blow_c)
 let ok = 0

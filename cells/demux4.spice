@@ -1,7 +1,7 @@
 .subckt demux4 d ck ld q0 q1 q2 q3 vdd vss
 
 * SHIFT REGISTER
-* Clocked by the half's own sampling clock, so each stage takes the latch output at the next
+* Clocked by the half's digital clock, so each stage takes the latch output at the next
 * sampling edge while the latch still holds the previous decision.
 xs0 d ck s0 vdd vss tspc_dff
 xs1 s0 ck s1 vdd vss tspc_dff

@@ -21,10 +21,14 @@ class Cursor:
 
 
 def cursor_timing(time, response, pulse_start, unit_interval=800e-12, precursors=1, postcursors=4,
-                  resolution=1e-12):
-    """Find the pulse response peak and sample the response once a UI around it.
+                  resolution=1e-12, plateau=None):
+    """Find the cursor of a pulse response and sample the response once a UI around it.
 
-    delay is the time from the start of the transmitted pulse to the peak,
+    The cursor is the peak, or with plateau (a fraction such as 0.95) the
+    middle of the span around the peak where the response stays above that
+    fraction of the peak. A CTLE that leaves a flat-topped pulse puts its
+    peak anywhere on the top, and the middle keeps the most timing margin.
+    delay is the time from the start of the transmitted pulse to the cursor,
     which is the sampling phase the bench applies to its clock sources.
     """
     time = as_time_axis(time)
@@ -45,6 +49,19 @@ def cursor_timing(time, response, pulse_start, unit_interval=800e-12, precursors
     if peak == grid.size - 1:
         raise ValueError("the pulse response still rises at the end of the record")
     peak_time = float(grid[peak])
+    if plateau is not None:
+        if not (np.isfinite(plateau) and 0 < plateau < 1):
+            raise ValueError("plateau must be a fraction between 0 and 1")
+        above = values >= plateau * values[peak]
+        first = peak
+        while first > 0 and above[first - 1]:
+            first -= 1
+        last = peak
+        while last < grid.size - 1 and above[last + 1]:
+            last += 1
+        if last == grid.size - 1:
+            raise ValueError("the pulse response stays on its top to the end of the record")
+        peak_time = float((grid[first] + grid[last]) / 2)
 
     instants = peak_time + unit_interval * np.arange(-precursors, postcursors + 1)
     if instants[0] < time[0] or instants[-1] > time[-1]:

@@ -34,6 +34,14 @@ def _positive(value, name):
     return number
 
 
+def differential_level(index, swing=SWING):
+    """Differential volts of a level index at a matched 100 ohm load (outer levels +-swing/2)."""
+    index = _number(index, "index")
+    if index not in (0, 1, 2, 3):
+        raise ValueError(f"level index must be 0 to 3, got {index}")
+    return _positive(swing, "swing") * (2 * index - 3) / 6.0
+
+
 def pwl_waveform(indices, period=SYMBOL_PERIOD, swing=SWING, common_mode=COMMON_MODE,
                  ramp=RAMP, delay=0.0, skew=0.0):
     """Open-circuit source voltages (time, v_p, v_n) for a run of level indices.

@@ -126,3 +126,42 @@ def test_garbled_curves_are_refused():
 def test_bad_inputs_are_refused(pulse, cursor, outer, tap, offsets):
     with pytest.raises(ValueError):
         half_codes(pulse, cursor, outer, tap, dac_curves(), offsets)
+
+
+def flat_topped(time, start, rise_end, fall_start, stop, height=300.0, bump=(650e-12, 6.0)):
+    """Trapezoid from start, flat from rise_end to fall_start, zero at stop, with a small bump."""
+    response = np.interp(time, [0.0, start, rise_end, fall_start, stop, time[-1]], [0.0, 0.0, height, height, 0.0, 0.0])
+    return response + bump[1] * np.exp(-(((time - start - bump[0]) / 50e-12) ** 2))
+
+
+def test_plateau_middle_of_a_flat_top():
+    time = uneven_axis(8e-9)
+    response = flat_topped(time, 1e-9, 1.4e-9, 2.2e-9, 2.8e-9)
+    peak = cursor_timing(time, response, 1e-9, precursors=0, postcursors=3)
+    middle = cursor_timing(time, response, 1e-9, precursors=0, postcursors=3, plateau=0.95)
+    # The bump sets the peak near 650 ps, while the top spans about 380 to 1230 ps
+    assert peak.delay == pytest.approx(650e-12, abs=5e-12)
+    assert middle.delay == pytest.approx((380e-12 + 1230e-12) / 2, abs=10e-12)
+    assert middle.samples[0] == pytest.approx(300.0, abs=7.0)
+
+
+def test_plateau_follows_an_uneven_top_in_both_directions():
+    time = uneven_axis(8e-9)
+    early = cursor_timing(time, flat_topped(time, 1e-9, 1.2e-9, 1.6e-9, 2.6e-9), 1e-9, postcursors=2, plateau=0.9)
+    late = cursor_timing(time, flat_topped(time, 1e-9, 1.6e-9, 2.0e-9, 2.2e-9), 1e-9, postcursors=2, plateau=0.9)
+    assert early.delay < late.delay
+
+
+def test_plateau_must_be_a_fraction():
+    time = uneven_axis(8e-9)
+    response = flat_topped(time, 1e-9, 1.4e-9, 2.2e-9, 2.8e-9)
+    for bad in (0.0, 1.0, -0.5, float("nan")):
+        with pytest.raises(ValueError):
+            cursor_timing(time, response, 1e-9, plateau=bad)
+
+
+def test_plateau_that_never_ends_is_refused():
+    time = uneven_axis(4e-9)
+    response = np.interp(time, [0.0, 1e-9, 1.5e-9, 4e-9], [0.0, 0.0, 300.0, 300.0])
+    with pytest.raises(ValueError, match="top to the end"):
+        cursor_timing(time, response, 1e-9, plateau=0.95)

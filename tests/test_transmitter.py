@@ -86,3 +86,21 @@ def test_lane_sequence_with_precoding(state):
 def test_lane_sequence_refuses_bad_options(options):
     with pytest.raises(ValueError):
         lane_sequence(**options)
+
+
+def test_differential_level_of_each_index():
+    from latrel.transmitter import differential_level
+    assert differential_level(3) == pytest.approx(0.5)
+    assert differential_level(0) == pytest.approx(-0.5)
+    assert differential_level(1) == pytest.approx(-1 / 6)
+    # A step of one index is a third of the outer level, so index 1 to 3 is 2/3 V
+    assert differential_level(3) - differential_level(1) == pytest.approx(2 / 3)
+    assert differential_level(2, swing=2.0) == pytest.approx(1 / 3)
+
+
+def test_differential_level_refuses_a_bad_index():
+    from latrel.transmitter import differential_level
+    with pytest.raises(ValueError):
+        differential_level(4)
+    with pytest.raises(ValueError):
+        differential_level("x")

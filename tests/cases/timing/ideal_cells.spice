@@ -1,0 +1,114 @@
+* Ideal stand-ins for the first-tap loop cells, used to check the timing bench's measurements
+.param ideal_sa_delay=100p ideal_sa_small_extra=0 ideal_q_rise=60p ideal_q_fall=60p ideal_qb_rise=60p ideal_qb_fall=60p
+.param ideal_never_set=0 ideal_polarity=1 ideal_c_early=80f ideal_c_late=80f ideal_split=8.97n
+
+.subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
+r1 r0 r1 399.58
+.ends
+
+* SWITCHES OF ABOUT 500 OHM FOR THE CLOCK DRIVER
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=0.15 ad=0 as=0 pd=0 ps=0
+bon d s i = 1m*(1 + tanh((v(g) - v(s) - 0.9)/20m))*v(d, s)
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=0.15 ad=0 as=0 pd=0 ps=0
+bon s d i = 1m*(1 + tanh((v(s) - v(g) - 0.9)/20m))*v(s, d)
+.ends
+
+* CODE TO THRESHOLD
+.subckt thr_dac d7 d6 d5 d4 d3 d2 d1 d0 thp thn ib vdd vss
+rib ib vss 10k
+bcode code vss v = -128*u(v(d7)-0.9) + 64*u(v(d6)-0.9) + 32*u(v(d5)-0.9) + 16*u(v(d4)-0.9)
++ + 8*u(v(d3)-0.9) + 4*u(v(d2)-0.9) + 2*u(v(d1)-0.9) + u(v(d0)-0.9)
+bthp thp vss v = 1.35 + 0.5*3.5m*v(ib)/0.1*v(code)
+bthn thn vss v = 1.35 - 0.5*3.5m*v(ib)/0.1*v(code)
+.ends
+
+* COMPARATOR WITH A KNOWN DELAY
+* Decisions closer than 12 mV to the threshold take ideal_sa_small_extra longer.
+.subckt strongarm inp inn thp thn clk outp outn vdd vss
+bdecision decision vss v = 0.5*(1 + tanh((v(inp) - v(inn) - v(thp) + v(thn))/1m))
+bsmall small vss v = 0.5*(1 + tanh((12m - abs(v(inp) - v(inn) - v(thp) + v(thn)))/0.5m))
+benable enable vss v = 0.5*(1 + tanh((v(clk) - 0.5*v(vdd))/10m))
+bn nsource vss v = 2*v(vdd)*(1 - v(enable)*v(decision))
+bp psource vss v = 2*v(vdd)*(1 - v(enable)*(1 - v(decision)))
+rn nsource nline 50
+rp psource pline 50
+tn nline vss nfast vss z0=50 td={ideal_sa_delay}
+tp pline vss pfast vss z0=50 td={ideal_sa_delay}
+rnfast nfast vss 50
+rpfast pfast vss 50
+rn2 nsource nline2 50
+rp2 psource pline2 50
+tn2 nline2 vss nslow vss z0=50 td={ideal_sa_delay + ideal_sa_small_extra}
+tp2 pline2 vss pslow vss z0=50 td={ideal_sa_delay + ideal_sa_small_extra}
+rnslow nslow vss 50
+rpslow pslow vss 50
+bout_n outn vss v = v(small) > 0.5 ? v(nslow) : v(nfast)
+bout_p outp vss v = v(small) > 0.5 ? v(pslow) : v(pfast)
+.ends
+
+* SR LATCH WITH KNOWN EDGE DELAYS
+* The larger of two delayed copies rises with the shorter delay and falls with the longer.
+.subckt sr_latch sn rn q qb qo vdd vss
+bstate vss state i = 1m*((1 - ideal_never_set)*0.5*(1 + tanh((0.5*v(vdd) - v(sn))/10m))*(v(vdd) - v(state))
++ - 0.5*(1 + tanh((0.5*v(vdd) - v(rn))/10m))*v(state))
+cstate state vss 1f
+rhold state vss 100meg
+bq1 q1s vss v = 2*v(state)
+bq2 q2s vss v = 2*v(state)
+bqb1 qb1s vss v = 2*(v(vdd) - v(state))
+bqb2 qb2s vss v = 2*(v(vdd) - v(state))
+rq1 q1s q1l 50
+rq2 q2s q2l 50
+rqb1 qb1s qb1l 50
+rqb2 qb2s qb2l 50
+tq1 q1l vss q1 vss z0=50 td={min(ideal_q_rise, ideal_q_fall)}
+tq2 q2l vss q2 vss z0=50 td={max(ideal_q_rise, ideal_q_fall)}
+tqb1 qb1l vss qb1 vss z0=50 td={min(ideal_qb_rise, ideal_qb_fall)}
+tqb2 qb2l vss qb2 vss z0=50 td={max(ideal_qb_rise, ideal_qb_fall)}
+rq1load q1 vss 50
+rq2load q2 vss 50
+rqb1load qb1 vss 50
+rqb2load qb2 vss 50
+bq q vss v = ideal_q_rise < ideal_q_fall ? max(v(q1), v(q2)) : min(v(q1), v(q2))
+bqb qb vss v = ideal_qb_rise < ideal_qb_fall ? max(v(qb1), v(qb2)) : min(v(qb1), v(qb2))
+bqo qo vss v = v(q)
+.ends
+
+* STEERING BY THE MEAN OF Q AND NOT QB
+* The source node is held at 0.7 V and its current is copied into dp and dn.
+.subckt tap_switch q qb dp dn is vss
+vhold is vss 0.7
+bshare share vss v = 0.5 + 0.5*ideal_polarity*(0.5*tanh((v(q) - 0.9)/20m) - 0.5*tanh((v(qb) - 0.9)/20m))
+bp dp vss i = -v(share)*i(vhold)
+bn dn vss i = -(1 - v(share))*i(vhold)
+.ends
+
+* CODE TIMES A UNIT CURRENT OF 2 UA
+.subckt tap_dac b4 b3 b2 b1 b0 iout icomp ib vdd vss
+rib ib vss 10k
+bcode code vss v = 16*u(v(b4)-0.9) + 8*u(v(b3)-0.9) + 4*u(v(b2)-0.9) + 2*u(v(b1)-0.9) + u(v(b0)-0.9)
+bout iout vss i = 2u*v(ib)/0.1*v(code)
+bcomp icomp vss i = 2u*v(ib)/0.1*(31 - v(code))
+.ends
+
+* LOADS OF 400 OHM WITH A CAPACITANCE CHANGED AT IDEAL_SPLIT
+* Copy a of the bench steps before the change and copy b after it, so each copy gets its own time
+* constant. The change is a copy of a 10 fF capacitor's current, scaled.
+.subckt summer inp inn outp outn ib vdd vss
+rib ib vss 10k
+rl1 vdd outp 400
+rl2 vdd outn 400
+bp outp vss i = 0.75m*v(ib)/0.2
+bn outn vss i = 0.75m*v(ib)/0.2
+c1 outp vss {ideal_c_early}
+c2 outn vss {ideal_c_early}
+ecopyp copyp vss outp vss 1
+ecopyn copyn vss outn vss 1
+vsensep copyp senp 0
+vsensen copyn senn 0
+cunitp senp vss 10f
+cunitn senn vss 10f
+bextp outp vss i = (time < ideal_split ? 0 : (ideal_c_late - ideal_c_early)/10f)*i(vsensep)
+bextn outn vss i = (time < ideal_split ? 0 : (ideal_c_late - ideal_c_early)/10f)*i(vsensen)
+.ends

@@ -1,0 +1,111 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from latrel.spice import SimulationError, run
+
+ROOT = Path(__file__).parent.parent
+IDEAL = Path(__file__).parent / "cases" / "timing" / "ideal_cells.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+# Stand-in summer: 400 ohm loads with 80 fF in the cell and 20 fF of wire in the bench
+SA_DELAY = 100
+TAU = 400 * 100e-15 * 1e12
+
+
+def bench_deck(folder, vdd=1.8, **params):
+    """Timing bench with the ideal stand-ins in place of the cells."""
+    cells = IDEAL.read_text()
+    for name, value in params.items():
+        pattern = re.compile(rf"\b{name}=\S+")
+        if not pattern.search(cells):
+            raise KeyError(name)
+        cells = pattern.sub(f"{name}={value}", cells, count=1)
+    (folder / "ideal_cells.spice").write_text(cells)
+    lines = (ROOT / "benches" / "timing.sp").read_text().splitlines()
+    deck = [lines[0], f".param vdd={vdd}", ".include ideal_cells.spice"] + lines[1:]
+    path = folder / "timing.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def figures(folder, **params):
+    log = run(bench_deck(folder, **params), folder)
+    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+
+
+def settling(first, second, tau=TAU):
+    """Time from the clock to 10 % error when half the step starts at each gate edge."""
+    early, late = sorted((first, second))
+    return early + tau * math.log(5 * (1 + math.exp((late - early) / tau)))
+
+
+def test_known_delays(tmp_path):
+    result = figures(tmp_path)
+    expected = SA_DELAY + 60 + TAU * math.log(10)
+    for suffix in ("", "_8mv"):
+        assert result[f"sa{suffix}_ps"] == pytest.approx(SA_DELAY, abs=3)
+        assert result[f"q{suffix}_ps"] == pytest.approx(SA_DELAY + 60, abs=3)
+        assert result[f"qb{suffix}_ps"] == pytest.approx(SA_DELAY + 60, abs=3)
+        assert result[f"tap_all{suffix}_ps"] == pytest.approx(expected, abs=4)
+        assert result[f"tap_single{suffix}_ps"] == pytest.approx(expected, abs=4)
+        assert result[f"clock_to_tap{suffix}_ps"] == pytest.approx(expected, abs=4)
+    assert result["tap_ps"] == result["clock_to_tap_ps"]
+
+
+def test_small_overdrive_figures_come_from_the_8mv_decisions(tmp_path):
+    result = figures(tmp_path, ideal_sa_small_extra="50p")
+    assert result["sa_ps"] == pytest.approx(SA_DELAY, abs=3)
+    assert result["sa_8mv_ps"] == pytest.approx(SA_DELAY + 50, abs=3)
+    assert result["clock_to_tap_ps"] == pytest.approx(SA_DELAY + 60 + TAU * math.log(10), abs=4)
+    assert result["clock_to_tap_8mv_ps"] == pytest.approx(SA_DELAY + 110 + TAU * math.log(10), abs=4)
+
+
+@pytest.mark.parametrize("q_rise, q_fall", [(40, 100), (100, 40)])
+def test_worse_decision_direction_in_both_orders(tmp_path, q_rise, q_fall):
+    # A 1 moves q up and qb down, a 0 the reverse, and half the step follows each gate.
+    result = figures(tmp_path, ideal_q_rise=f"{q_rise}p", ideal_q_fall=f"{q_fall}p",
+                     ideal_qb_rise="70p", ideal_qb_fall="70p")
+    one = settling(q_rise, 70)
+    zero = settling(q_fall, 70)
+    assert result["q_ps"] == pytest.approx(SA_DELAY + 100, abs=3)
+    assert result["qb_ps"] == pytest.approx(SA_DELAY + 70, abs=3)
+    assert result["clock_to_tap_ps"] == pytest.approx(SA_DELAY + max(one, zero), abs=4)
+    assert result["clock_to_tap_8mv_ps"] == pytest.approx(SA_DELAY + max(one, zero), abs=4)
+
+
+@pytest.mark.parametrize("c_early, c_late", [(80, 130), (130, 80)])
+def test_worse_of_three_and_one_switch_in_both_orders(tmp_path, c_early, c_late):
+    result = figures(tmp_path, ideal_c_early=f"{c_early}f", ideal_c_late=f"{c_late}f")
+    tap_all = SA_DELAY + 60 + 400 * (c_early + 20) * 1e-3 * math.log(10)
+    tap_single = SA_DELAY + 60 + 400 * (c_late + 20) * 1e-3 * math.log(10)
+    assert result["tap_all_ps"] == pytest.approx(tap_all, abs=4)
+    assert result["tap_single_ps"] == pytest.approx(tap_single, abs=4)
+    assert result["clock_to_tap_ps"] == pytest.approx(max(tap_all, tap_single), abs=4)
+
+
+def test_a_tap_of_the_wrong_sign_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        figures(tmp_path, ideal_polarity=-1)
+
+
+def test_a_latch_that_never_sets_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        figures(tmp_path, ideal_never_set=1)
+
+
+def test_a_summer_that_never_settles_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        figures(tmp_path, ideal_c_early="2p")
+
+
+def test_a_missing_cell_fails(tmp_path):
+    deck = bench_deck(tmp_path)
+    cells = (tmp_path / "ideal_cells.spice").read_text()
+    start = cells.index(".subckt tap_switch")
+    end = cells.index(".ends", start) + len(".ends")
+    (tmp_path / "ideal_cells.spice").write_text(cells[:start] + cells[end:])
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path)

@@ -1,0 +1,21 @@
+# Bench and simulator notes
+
+## A port past the hundredth connects to the wrong net
+Cause: in ngspice 45 a subcircuit with more than 100 ports connects a port whose name equals a .param (vdd, which the corner header defines) to the wrong net when the port stands past the hundredth place. The lane's supply was left floating and charged through the ESD diodes to 0.75 V, with no error.
+Fix: latrel_lane takes vdd and vss first.
+
+## Lane parsing dominates the run
+Cause: ngspice's subcircuit expansion of the kit's devices grows faster than linearly (250 devices take 3 s, 1,000 take 31 s, the lane's 1,600 take 65 s), so a lane deck run once for each step of the offset search spent most of its time parsing.
+Fix: the lane bench keeps one ngspice session in pipe mode, pauses the transient at each search step to move the codes, and restarts it for the lane run.
+
+## A stop condition stays armed
+Cause: after a transient pauses at `stop when time > T`, `resume` stops again at once.
+Fix: the breakpoints are deleted before each new stop condition.
+
+## Operating-point loops are slow
+Cause: 256 separate operating points of the threshold DACs with the bias loop took 206 s.
+Fix: one DC sweep walks the codes, with the code bits following the swept source through bench B sources, in 30 s.
+
+## ngspice exits 0 after control-section failures
+Cause: a failed meas, a missing vector and an invalid `let` leave the exit status at 0, and a short element line is only a warning.
+Fix: every log is scanned for failure wording as well as the exit status, and expected outputs are removed before each run.
