@@ -367,6 +367,10 @@ class Lane:
 
 def received_symbols(data, vdd):
     """Level indices from the demux words, read at clk156 rising edges."""
+    needed = ["v(clk156)"] + [f"v(dout_{half}{bit})" for half in HALVES for bit in range(12)]
+    missing = [name for name in needed if name not in data]
+    if missing:
+        raise SimulationError(f"the lane run did not save {', '.join(missing[:3])}")
     time = data[next(iter(data))]
     edges, _ = crossings(time, data["v(clk156)"], vdd / 2, direction=1)
     edges = edges[edges > START]

@@ -1,0 +1,192 @@
+Latrel StrongARM kickback on the summer output
+
+.param rpoly_tt=399.58
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* BIAS REFERENCE
+* The bias block makes every ib track res_high_po, so each reference current is taken from a
+* load-size kit resistor held at 1 V and copied into ib.
+vref rref 0 1
+xrref rref rsense 0 sky130_fd_pr__res_high_po w=5.73 l=5.77
+vsense rsense 0 0
+fsum 0 ib_sum vsense {20u*rpoly_tt}
+ftap0 0 ib_tap0 vsense {10u*rpoly_tt}
+ftap1 0 ib_tap1 vsense {10u*rpoly_tt}
+ftap2 0 ib_tap2 vsense {10u*rpoly_tt}
+fthr0 0 ib_thr0 vsense {10u*rpoly_tt}
+fthr1 0 ib_thr1 vsense {10u*rpoly_tt}
+fthr2 0 ib_thr2 vsense {10u*rpoly_tt}
+fthr3 0 ib_thr3 vsense {10u*rpoly_tt}
+
+* INPUT
+* A steady differential input around 1.3 V. The control section moves it so that the summer output
+* sits 6 mV below the threshold of slicer 0.
+vinp inps 0 dc 1.235
+vinn inns 0 dc 1.365
+rinp inps inp 50
+rinn inns inn 50
+
+* CLOCK
+* An inverted source with 100 ps ramps through 50 ohm drives a copy of the slicer clock driver's last
+* stage, so the clock pin rises near 1.0 ns + k*1.6 ns with the edge of the real load.
+vclk clks 0 pulse({vdd} 0 0.95n 100p 100p 700p 1.6n)
+rclk clks clkin 50
+xdrv_p clk clkin vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as in clkbuf
+xdrv_n clk clkin vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cw_clk clk vss 20f $ wire estimate
+
+* SUMMER AND TAP DACS AT CODE 0
+xsum inp inn sump sumn ib_sum vdd vss summer
+xdac0 0 0 0 0 0 is0 icomp0 ib_tap0 vdd vss tap_dac
+xdac1 0 0 0 0 0 is1 icomp1 ib_tap1 vdd vss tap_dac
+xdac2 0 0 0 0 0 is2 icomp2 ib_tap2 vdd vss tap_dac
+xcomp0 vdd vdd sump sumn icomp0 vss tap_switch
+xcomp1 vdd vdd sump sumn icomp1 vss tap_switch
+xcomp2 vdd vdd sump sumn icomp2 vss tap_switch
+
+* OTHER HALF TAP SWITCHES
+* Held at a 1 decision, so their drains load the summer as in the lane.
+xtap0 vdd 0 sump sumn is0 vss tap_switch
+xtap1 vdd 0 sump sumn is1 vss tap_switch
+xtap2 vdd 0 sump sumn is2 vss tap_switch
+cw_sump sump vss 20f $ wire estimate
+cw_sumn sumn vss 20f $ wire estimate
+
+* SLICERS AT -34, 0, +34 AND +51 CODES
+xthr0 vdd vdd 0 vdd vdd vdd vdd 0 thp0 thn0 ib_thr0 vdd vss thr_dac
+xthr1 0 0 0 0 0 0 0 0 thp1 thn1 ib_thr1 vdd vss thr_dac
+xthr2 0 0 vdd 0 0 0 vdd 0 thp2 thn2 ib_thr2 vdd vss thr_dac
+xthr3 0 0 vdd vdd 0 0 vdd vdd thp3 thn3 ib_thr3 vdd vss thr_dac
+xsa0 sump sumn thp0 thn0 clk outp0 outn0 vdd vss strongarm
+xsa1 sump sumn thp1 thn1 clk outp1 outn1 vdd vss strongarm
+xsa2 sump sumn thp2 thn2 clk outp2 outn2 vdd vss strongarm
+xsa3 sump sumn thp3 thn3 clk outp3 outn3 vdd vss strongarm
+xlatch0 outn0 outp0 q0 qb0 qo0 vdd vss sr_latch
+xlatch1 outn1 outp1 q1 qb1 qo1 vdd vss sr_latch
+xlatch2 outn2 outp2 q2 qb2 qo2 vdd vss sr_latch
+xlatch3 outn3 outp3 q3 qb3 qo3 vdd vss sr_latch
+cw_q0 q0 vss 10f $ wire estimate
+cw_qb0 qb0 vss 10f $ wire estimate
+cw_q1 q1 vss 10f $ wire estimate
+cw_qb1 qb1 vss 10f $ wire estimate
+cw_q2 q2 vss 10f $ wire estimate
+cw_qb2 qb2 vss 10f $ wire estimate
+cw_q3 q3 vss 10f $ wire estimate
+cw_qb3 qb3 vss 10f $ wire estimate
+
+* PROBES
+edout dout 0 sump sumn 1
+edthr dthr 0 thp0 thn0 1
+
+.control
+set num_threads=1
+let fail = 0
+
+* INPUT FOR A 6 MV MARGIN
+* Two operating points give the summer gain, and the input is then set so that the output is 6 mV
+* below the slicer 0 threshold. The clock is low here, so every slicer is in precharge.
+let vcm = 1.3
+let x1 = -0.13
+let x2 = -0.11
+let vp = vcm + x1 / 2
+let vn = vcm - x1 / 2
+alter vinp dc = $&vp
+alter vinn dc = $&vn
+op
+let y1 = v(dout)
+let th = v(dthr)
+set first = "$&y1"
+set threshold = "$&th"
+let vp = vcm + x2 / 2
+let vn = vcm - x2 / 2
+alter vinp dc = $&vp
+alter vinn dc = $&vn
+op
+let y2 = v(dout)
+let y1 = $first
+let th = $threshold
+let gain = (y2 - y1) / (x2 - x1)
+if gain < 0.3
+  echo "kickback: summer gain $&gain is too low to set the input"
+  let fail = 1
+  let gain = 1
+end
+let x = x1 + (th - 0.006 - y1) / gain
+let vp = vcm + x / 2
+let vn = vcm - x / 2
+alter vinp dc = $&vp
+alter vinn dc = $&vn
+set summer_gain = "$&gain"
+
+* TRANSIENT
+tran 1p 8.2n 0 2p
+let vh = v(vdd)[0] / 2
+let vlow = 0.2 * v(vdd)[0]
+let vhigh = 0.8 * v(vdd)[0]
+
+* EDGES 1 TO 5
+let kick = 0
+let margin = 0
+let decided = 1
+let edge = 1
+while edge <= 5
+  let tclk = -1
+  meas tran tclk when v(clk)=$&vh rise=$&edge
+  if tclk < 0
+    echo "kickback: clock edge $&edge not found"
+    let fail = 1
+    let tclk = 1n
+  end
+  let tbase = tclk - 10p
+  let tend = tclk + 100p
+  let tdecide = tclk + 600p
+  let base = -9
+  let high = -9
+  let low = 9
+  let thbase = -9
+  let outp_late = -1
+  let outn_late = -1
+  meas tran base find v(dout) at=$&tbase
+  meas tran thbase find v(dthr) at=$&tbase
+  meas tran high max v(dout) from=$&tbase to=$&tend
+  meas tran low min v(dout) from=$&tbase to=$&tend
+  meas tran outp_late find v(outp0) at=$&tdecide
+  meas tran outn_late find v(outn0) at=$&tdecide
+  if base < -8 | thbase < -8 | high < -8 | low > 8 | outp_late < 0 | outn_late < 0
+    echo "kickback: a measurement at edge $&edge failed"
+    let fail = 1
+  end
+  let kick = max(kick, max(high - base, base - low))
+  let margin = max(margin, base - thbase)
+  if edge = 1
+    let margin = base - thbase
+  end
+
+  * Input below threshold, so outp must fall and outn stay high.
+  if outp_late > vlow | outn_late < vhigh
+    let decided = 0
+  end
+  let edge = edge + 1
+end
+
+* FIGURES
+let kick_mv = 1000 * kick
+let margin_mv = 1000 * margin
+if margin_mv > -4 | margin_mv < -8
+  echo "kickback: input margin $&margin_mv mV is not about -6 mV"
+  let fail = 1
+end
+if fail > 0
+  echo "kickback: a measurement failed, no figures printed"
+  quit 1
+end
+echo "kick_mv = $&kick_mv"
+echo "decision_ok = $&decided"
+echo "margin_mv = $&margin_mv"
+echo "summer_gain = $summer_gain"
+
+.endc
+.end

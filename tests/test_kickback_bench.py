@@ -1,0 +1,80 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from latrel.spice import SimulationError, run
+
+ROOT = Path(__file__).parent.parent
+IDEAL = Path(__file__).parent / "cases" / "kickback" / "ideal_cells.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def bench_deck(folder, vdd=1.8, **params):
+    """Kickback bench with the ideal stand-ins in place of the cells."""
+    cells = IDEAL.read_text()
+    for name, value in params.items():
+        pattern = re.compile(rf"\b{name}=\S+")
+        if not pattern.search(cells):
+            raise KeyError(name)
+        cells = pattern.sub(f"{name}={value}", cells, count=1)
+    (folder / "ideal_cells.spice").write_text(cells)
+    lines = (ROOT / "benches" / "kickback.sp").read_text().splitlines()
+    deck = [lines[0], f".param vdd={vdd}", ".include ideal_cells.spice"] + lines[1:]
+    path = folder / "kickback.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def figures(folder, **params):
+    log = run(bench_deck(folder, **params), folder)
+    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+
+
+def test_known_kick_and_margin(tmp_path):
+    result = figures(tmp_path)
+    assert result["kick_mv"] == pytest.approx(3, abs=0.2)
+    assert result["margin_mv"] == pytest.approx(-6, abs=0.2)
+    assert result["summer_gain"] == pytest.approx(1, abs=0.01)
+    assert result["decision_ok"] == 1
+
+
+@pytest.mark.parametrize("odd, even", [("4m", "-10m"), ("-10m", "4m")])
+def test_worst_edge_in_both_orders(tmp_path, odd, even):
+    # A kick away from the threshold is still counted, and the decision stays right.
+    result = figures(tmp_path, ideal_kick_odd=odd, ideal_kick_even=even)
+    assert result["kick_mv"] == pytest.approx(10, abs=0.2)
+    assert result["decision_ok"] == 1
+
+
+@pytest.mark.parametrize("odd, even", [("2m", "9m"), ("9m", "2m")])
+def test_a_kick_past_the_threshold_flips_the_decision(tmp_path, odd, even):
+    result = figures(tmp_path, ideal_kick_odd=odd, ideal_kick_even=even)
+    assert result["kick_mv"] == pytest.approx(9, abs=0.2)
+    assert result["decision_ok"] == 0
+
+
+def test_input_follows_the_summer_gain(tmp_path):
+    result = figures(tmp_path, ideal_gain=0.5)
+    assert result["summer_gain"] == pytest.approx(0.5, abs=0.01)
+    assert result["margin_mv"] == pytest.approx(-6, abs=0.2)
+
+
+def test_a_slicer_that_never_decides_is_not_ok(tmp_path):
+    result = figures(tmp_path, ideal_sa_dead=1)
+    assert result["decision_ok"] == 0
+
+
+def test_a_dead_summer_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        figures(tmp_path, ideal_gain=0)
+
+
+def test_a_missing_cell_fails(tmp_path):
+    deck = bench_deck(tmp_path)
+    cells = (tmp_path / "ideal_cells.spice").read_text()
+    start = cells.index(".subckt thr_dac")
+    end = cells.index(".ends", start) + len(".ends")
+    (tmp_path / "ideal_cells.spice").write_text(cells[:start] + cells[end:])
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path)

@@ -7,3 +7,7 @@ Fix: the StrongARM outputs drive only inverters and the pull-ups go through a se
 ## Trim search lost its state
 Cause: vectors made with `let` live in the current plot and disappear after each reset or tran.
 Fix: each result is copied out as text and the plot is dropped with `destroy all`.
+
+## Kickback flipped a decision at ss_cold
+Cause: as the clocked tail falls, the input pair draws its channel charge from the summer, more from the higher input. With four slicers at different thresholds on one 400 ohm summer, the summer output stepped about 22 mV during the decision, and a symbol 14 mV inside the lowest threshold was misread in the lane.
+Fix: neutralisation devices from each input to the opposite drain, and devices the size of the input pair on a resistor-delayed copy of the clock that give the charge back. The kick is 6.5 to 7.7 mV at tt and the slow corners (kickback bench) and the 6 mV case decides right. The fast corners were not run with the kickback bench before this change landed.
