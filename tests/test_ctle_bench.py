@@ -1,35 +1,20 @@
 import math
-import re
 from pathlib import Path
 
 import pytest
 
 from latrel.spice import SimulationError, run
+from stand_ins import stand_in_deck, stand_in_figures
 
-ROOT = Path(__file__).parent.parent
 IDEAL = Path(__file__).parent / "cases" / "frontend" / "ideal_ctle.spice"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 def bench_deck(folder, cells=None, **params):
-    """CTLE bench with the ideal stand-ins in place of the cells."""
-    text = IDEAL.read_text() if cells is None else cells
-    for name, value in params.items():
-        pattern = re.compile(rf"\b{name}=\S+")
-        if not pattern.search(text):
-            raise KeyError(name)
-        text = pattern.sub(f"{name}={value}", text, count=1)
-    (folder / "ideal_ctle.spice").write_text(text)
-    lines = (ROOT / "benches" / "ctle.sp").read_text().splitlines()
-    deck = [lines[0], ".param vdd=1.8", ".include ideal_ctle.spice"] + lines[1:]
-    path = folder / "ctle.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
+    return stand_in_deck("ctle", IDEAL, folder, cells=cells, **params)
 
 
 def figures(folder, **params):
-    log = run(bench_deck(folder, **params), folder)
-    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+    return stand_in_figures("ctle", IDEAL, folder, **params)
 
 
 def boost_peaking_db(k):

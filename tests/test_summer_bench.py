@@ -1,14 +1,12 @@
 import math
-import re
 from pathlib import Path
 
 import pytest
 
 from latrel.spice import SimulationError, run
+from stand_ins import stand_in_deck, stand_in_figures
 
-ROOT = Path(__file__).parent.parent
 IDEAL = Path(__file__).parent / "cases" / "summer" / "ideal_cells.spice"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 # Stand-in values: 400 ohm loads, 100 fF on each output (80 fF in the cell, 20 fF of wire in the
 # bench), 6 uA a unit, three taps and a 1.5 mA tail.
@@ -18,24 +16,11 @@ UNIT = 6e-6
 
 
 def bench_deck(folder, vdd=1.8, **params):
-    """Summer bench with the ideal stand-ins in place of the cells."""
-    cells = IDEAL.read_text()
-    for name, value in params.items():
-        pattern = re.compile(rf"\b{name}=\S+")
-        if not pattern.search(cells):
-            raise KeyError(name)
-        cells = pattern.sub(f"{name}={value}", cells, count=1)
-    (folder / "ideal_cells.spice").write_text(cells)
-    lines = (ROOT / "benches" / "summer.sp").read_text().splitlines()
-    deck = [lines[0], f".param vdd={vdd}", ".include ideal_cells.spice"] + lines[1:]
-    path = folder / "summer.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
+    return stand_in_deck("summer", IDEAL, folder, vdd=vdd, **params)
 
 
 def figures(folder, **params):
-    log = run(bench_deck(folder, **params), folder)
-    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+    return stand_in_figures("summer", IDEAL, folder, **params)
 
 
 def test_known_tap_curve_gain_and_supply(tmp_path):

@@ -106,7 +106,7 @@ def gmid_deck(header, device, vdd):
     spec = DEVICES[device]
     sign = spec["polarity"]
     model = spec["model"]
-    lines = [f"* gm/ID sweep {device}", header, f"vg g 0 0"]
+    lines = [f"* gm/ID sweep {device}", header, "vg g 0 0"]
     names = []
     for l_index, length in enumerate(spec["lengths"]):
         for d_index, vds in enumerate(VDS_VALUES):

@@ -1,0 +1,32 @@
+import re
+from pathlib import Path
+
+from latrel.spice import run
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def stand_in_deck(bench, ideal, folder, vdd=1.8, cells=None, every=False, **params):
+    """A committed bench deck with ideal stand-in cells in place of the real ones, as signoff assembles it.
+
+    Each keyword replaces the first name=value in the stand-ins (every one with every=True), and a
+    name that is not there raises, so a test can't pass on a value it never set.
+    """
+    text = Path(ideal).read_text() if cells is None else cells
+    for name, value in params.items():
+        pattern = re.compile(rf"\b{name}=\S+")
+        if not pattern.search(text):
+            raise KeyError(name)
+        text = pattern.sub(f"{name}={value}", text, count=0 if every else 1)
+    (folder / Path(ideal).name).write_text(text)
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    deck = [lines[0], f".param vdd={vdd}", f".include {Path(ideal).name}"] + lines[1:]
+    path = folder / f"{bench}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def stand_in_figures(bench, ideal, folder, **options):
+    log = run(stand_in_deck(bench, ideal, folder, **options), folder)
+    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}

@@ -20,7 +20,24 @@ its end. The slice can then run a dominant first tap.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from ngspice on schematics with junction areas and estimated wire loads, made by
+`signoff run signoff/latrel.toml` (bench and corner named). No block is drawn or extracted yet, and the
+peak-distortion model and the logic are not built yet, so the lane runs with codes that its bench calculates.
+
+| figure | specification | result | run |
+|---|---|---|---|
+| symbol errors, 127 precoded PRBS7 symbols with both aggressors, tt | 0 | LANE_TT_ERRORS (350 bits simulated) | lane, tt, transistor lane |
+| symbol errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 | LANE_CORNER_ERRORS | lane, each corner |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | LANE_EYES | lane, each corner |
+| energy, clock buffers included | at most 26 pJ/bit at tt | LANE_ENERGY pJ/bit | lane, tt |
+| CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 11.0 and 10.9 dB | ctle, ss_cold and ss_hot |
+| first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 234 and 236 mV (0.05 and 0.07 mV at code 0, smallest step 6.8 mV) | summer, ss_cold and ss_hot |
+| slicer offset after trim, worst of six mismatch samples | at most 12 mV | 3.75 mV over five corners | slicer, every corner |
+| clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 391 and 401 ps | timing, ss_cold and ss_hot |
+| precoded error events, burst counter, model rows | see the specification | not built yet | |
+
+Slicers are not extracted, so the rows that name extracted slicers are met on the schematic only. The
+pending list (signoff/pending, printed by CI) says what is open and why.
 
 ## Getting started
 
@@ -36,7 +53,10 @@ make lane     # set up the Python environment and run the transistor lane at the
 make check    # set up, run the tests, print the pending list and run signoff on every configuration
 ```
 
-`make lane` prints the symbol errors over the compared symbols and the number of bits simulated.
+`make lane` prints the symbol errors over the compared symbols and the number of bits simulated. Until the logic
+exists, the lane's codes (boost, tap, thresholds) come from the lane bench's own first calculation on its block
+simulations. A lane run takes about 20 CPU minutes at one corner, more than the 6 minutes planned, because ngspice
+spends most of it on the kit's 1,600 devices at every time step.
 `make check` is what CI runs (`.ci/run`).
 
 ## Layout of the repository
