@@ -26,7 +26,8 @@ Each row names the run that covers it. A run marked *not built yet* is on the pe
      - Loop re-split from kit numbers: StrongARM 250 ps, latch 230 ps to the later of q and qb, tap and summer
        180 ps, 60 ps spare. The latch drives q and qb in one stage each and carries only the tap switch and a
        buffer.
-     - sr_latch bench (StrongARM, q and qb times at 20 and 8 mV overdrive); timing bench *not built yet*
+     - sr_latch bench (StrongARM, q and qb times at 20 and 8 mV overdrive); timing bench (clock to tap
+       settled within 10 % at 20 and 8 mV, with the StrongARM, q and qb times, five corners)
    * - R2
      - A 7-bit signed threshold DAC stops at 63 codes (252 mV), so the error slicer cannot reach dLev plus
        offset. dLev pins at the rail, the tap random-walks and the data thresholds sit low.
@@ -55,7 +56,8 @@ Each row names the run that covers it. A run marked *not built yet* is on the pe
      - risks eye_height
      - Aggressors share the victim's transmit clock with a skew. Boost is restricted to settings whose first
        post-cursor is at least 0.05 of the cursor. Aim at 50 mV of eye.
-     - lane bench prints the eye and the first post-cursor; skew sweep in the model *not built yet*
+     - lane bench prints the eye and the first post-cursor; kickback bench (a slicer 6 mV inside its
+       threshold among four kicking slicers); skew sweep in the model *not built yet*
    * - R6
      - The codes had no slicer offsets, so a code found on a model cancels nothing in the transistor slicers.
      - risks prbs_every_corner

@@ -26,10 +26,10 @@ peak-distortion model and the logic are not built yet, so the lane runs with cod
 
 | figure | specification | result | run |
 |---|---|---|---|
-| symbol errors, 127 precoded PRBS7 symbols with both aggressors, tt | 0 | LANE_TT_ERRORS (350 bits simulated) | lane, tt, transistor lane |
-| symbol errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 | LANE_CORNER_ERRORS | lane, each corner |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | LANE_EYES | lane, each corner |
-| energy, clock buffers included | at most 26 pJ/bit at tt | LANE_ENERGY pJ/bit | lane, tt |
+| symbol errors, 127 precoded PRBS7 symbols with both aggressors, tt | 0 | 0 of 127 (350 bits simulated), eye 40.2 mV | lane, tt, with the StrongARM before its kickback change (the run after it did not finish in this session) |
+| symbol errors at ss_cold | 0 | 0 of 127 | lane, ss_cold, signoff run |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 48.8 mV at ss_cold (ss_hot not finished) | lane, ss_cold, signoff run |
+| energy, clock buffers included | at most 26 pJ/bit at tt | 8.35 pJ/bit at tt (7.26 at ss_cold) | lane, tt before the kickback change, and ss_cold |
 | CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 11.0 and 10.9 dB | ctle, ss_cold and ss_hot |
 | first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 234 and 236 mV (0.05 and 0.07 mV at code 0, smallest step 6.8 mV) | summer, ss_cold and ss_hot |
 | slicer offset after trim, worst of six mismatch samples | at most 12 mV | 3.75 mV over five corners | slicer, every corner |
@@ -38,6 +38,8 @@ peak-distortion model and the logic are not built yet, so the lane runs with cod
 
 Slicers are not extracted, so the rows that name extracted slicers are met on the schematic only. The
 pending list (signoff/pending, printed by CI) says what is open and why.
+
+![Eye at ss_cold](doc/img/eye_ss_cold.png)
 
 ## Getting started
 

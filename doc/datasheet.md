@@ -12,7 +12,7 @@ loop closes in one UI without logic in it. A thermometer-to-binary encoder and T
 The far-end transmitter may precode with 1/(1+D) mod 4. The receiver then decodes 1+D mod 4, so a run of DFE
 errors leaves one decoded error where it starts and one where it ends.
 
-All figures below are from ngspice on schematics with junction areas and estimated wire loads. No block is drawn
+All figures below are from ngspice on schematics, from `signoff run signoff/latrel.toml` unless a row says otherwise, with junction areas and estimated wire loads. No block is drawn
 or extracted yet. The logic (rx_logic) is not built yet, so the lane runs with codes that the lane bench
 calculates from its own block simulations at each corner (first calculation, described below).
 
@@ -44,16 +44,16 @@ Within a word the odd half's symbol k was sampled 0.8 ns before the even half's 
 | summer | lvt pair 40/0.35 um with split-tail degeneration, 400 ohm loads | gain +0.5 and -0.5 dB, output CM 1.30 V |
 | tap_dac | 5-bit binary units that always conduct, steered on the drain side between iout and icomp | tap 234 and 235 mV at code 31 |
 | tap_switch | NMOS pair w = 4 um | part of the loop figure |
-| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails | 71 and 84 ps at 20 mV |
+| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails, neutralisation and a charge return on a delayed clock against kickback | 82 and 99 ps at 20 mV, kick on the summer 7.3 and 6.5 mV |
 | thr_dac | binary NMOS cells of 0.625 uA into 2.9 kohm loads, 0.5 pF MIM on each output | LSB 3.60 and 3.63 mV, range ±457 and ±461 mV |
-| sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb 189 and 177 ps |
+| sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb 176 and 169 ps |
 | therm2bin | AOI21 and inverter for b0, b1 = t1 | |
 | tspc_dff, demux4, clkdiv4 | four-stage shift register on each half's digital clock, output register loaded at 156.25 MHz | no word errors at five corners |
 | clkbuf | separate inverter chains for the slicers and the digital part | 56.8 ps edge at ss_hot, skew under 2 ps |
 | bias | vdd/6 forced across res_high_po by a PMOS-pair loop, PMOS mirror outputs | I·R within ±5.6 % of typical |
 
 The first-tap loop, clock edge at the slicer to the other summer settled within 10 % at 20 mV overdrive, takes
-394 ps at ss_cold and 404 ps at ss_hot against 720 ps (437 and 430 ps at 8 mV).
+391 ps at ss_cold and 401 ps at ss_hot against 720 ps (timing bench, signoff run).
 
 ## Lane
 
@@ -72,7 +72,15 @@ The lane bench runs at each corner:
 Boost is 0 at every corner. A chip can't choose its boost from a simulation, and at boost 1 and above the first
 post-cursor of this channel turns negative, which the unsigned tap can't cancel.
 
-LANE_TABLE
+| corner | symbol errors (127 compared, 350 bits) | smallest eye | outer cursor | tap code | energy | run |
+|---|---|---|---|---|---|---|
+| ss_cold | 0 | 48.8 mV | 193 mV | 0 | 7.26 pJ/bit | signoff run, lane bench |
+| tt | 0 | 40.2 mV | 151 mV | 2 | 8.35 pJ/bit | lane bench, StrongARM before its kickback change |
+| ff_hot | 0 | 22.5 mV | 122 mV | 2 | 10.2 pJ/bit | lane bench, StrongARM before its kickback change |
+
+Before the kickback change, ss_cold misread one symbol (two decoded errors) with a 42.8 mV eye, because the
+StrongARMs kicked the summer output by 18 mV during the decision. The lane runs at ss_hot and ff_cold, and at tt
+and ff_hot with the present StrongARM, did not finish in this session. CI runs them.
 
 A run of 350 bits proves no low error rate. It shows that the lane decodes every symbol of two PRBS7 periods.
 
