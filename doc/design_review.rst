@@ -56,7 +56,8 @@ Each row names the run that covers it. A run marked *not built yet* is on the pe
      - risks eye_height
      - Aggressors share the victim's transmit clock with a skew. Boost is restricted to settings whose first
        post-cursor is at least 0.05 of the cursor. Aim at 50 mV of eye.
-     - lane bench prints the eye and the first post-cursor; kickback bench (a slicer 6 mV inside its
+     - lane bench prints the eye and the first post-cursor at five corners (at ff_cold one decision is lost to
+       aggressor B's crosstalk at the bench skew, still open); kickback bench (a slicer 6 mV inside its
        threshold among four kicking slicers); skew sweep in the model *not built yet*
    * - R6
      - The codes had no slicer offsets, so a code found on a model cancels nothing in the transistor slicers.

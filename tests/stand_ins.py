@@ -30,3 +30,13 @@ def stand_in_deck(bench, ideal, folder, vdd=1.8, cells=None, every=False, **para
 def stand_in_figures(bench, ideal, folder, **options):
     log = run(stand_in_deck(bench, ideal, folder, **options), folder)
     return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+
+
+def without_cell(deck, cell):
+    """Drop one subcircuit from the stand-in cells beside a deck, as a missing cell file would."""
+    path = Path(deck).parent / "ideal_cells.spice"
+    text = path.read_text()
+    start = text.index(f".subckt {cell}")
+    end = text.index(".ends", start) + len(".ends")
+    path.write_text(text[:start] + text[end:])
+    return deck

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from latrel.spice import SimulationError, run
-from stand_ins import stand_in_deck, stand_in_figures
+from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "kickback" / "ideal_cells.spice"
 
@@ -56,10 +56,6 @@ def test_a_dead_summer_fails(tmp_path):
 
 
 def test_a_missing_cell_fails(tmp_path):
-    deck = bench_deck(tmp_path)
-    cells = (tmp_path / "ideal_cells.spice").read_text()
-    start = cells.index(".subckt thr_dac")
-    end = cells.index(".ends", start) + len(".ends")
-    (tmp_path / "ideal_cells.spice").write_text(cells[:start] + cells[end:])
+    deck = without_cell(bench_deck(tmp_path), "thr_dac")
     with pytest.raises(SimulationError):
         run(deck, tmp_path)

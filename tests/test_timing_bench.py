@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from latrel.spice import SimulationError, run
-from stand_ins import stand_in_deck, stand_in_figures
+from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "timing" / "ideal_cells.spice"
 
@@ -87,10 +87,6 @@ def test_a_summer_that_never_settles_fails(tmp_path):
 
 
 def test_a_missing_cell_fails(tmp_path):
-    deck = bench_deck(tmp_path)
-    cells = (tmp_path / "ideal_cells.spice").read_text()
-    start = cells.index(".subckt tap_switch")
-    end = cells.index(".ends", start) + len(".ends")
-    (tmp_path / "ideal_cells.spice").write_text(cells[:start] + cells[end:])
+    deck = without_cell(bench_deck(tmp_path), "tap_switch")
     with pytest.raises(SimulationError):
         run(deck, tmp_path)

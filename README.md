@@ -21,15 +21,17 @@ its end. The slice can then run a dominant first tap.
 ## Results
 
 Every figure is from ngspice on schematics with junction areas and estimated wire loads, made by
-`signoff run signoff/latrel.toml` (bench and corner named). No block is drawn or extracted yet, and the
-peak-distortion model and the logic are not built yet, so the lane runs with codes that its bench calculates.
+`signoff run signoff/latrel.toml` or, for the lane, by `signoff sim signoff/latrel.toml lane --corner CORNER`
+on the same configuration (bench and corner named). The lane runs are deterministic, and the ss_cold lane gave
+the same figures in both. No block is drawn or extracted yet, and the peak-distortion model and the logic are
+not built yet, so the lane runs with codes that its bench calculates.
 
 | figure | specification | result | run |
 |---|---|---|---|
-| symbol errors, 127 precoded PRBS7 symbols with both aggressors, tt | 0 | 0 of 127 (350 bits simulated), eye 40.2 mV | lane, tt, with the StrongARM before its kickback change (the run after it did not finish in this session) |
-| symbol errors at ss_cold | 0 | 0 of 127 | lane, ss_cold, signoff run |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 48.8 mV at ss_cold (ss_hot not finished) | lane, ss_cold, signoff run |
-| energy, clock buffers included | at most 26 pJ/bit at tt | 8.35 pJ/bit at tt (7.26 at ss_cold) | lane, tt before the kickback change, and ss_cold |
+| symbol errors, 127 precoded PRBS7 symbols with both aggressors, tt | 0 | 0 of 127 (350 bits simulated) | lane, tt |
+| symbol errors at every corner | 0 | 0 at tt, ss_cold, ss_hot and ff_hot, 2 at ff_cold (not met, see the pending list) | lane, each corner |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 48.8 mV at ss_cold, 50.0 mV at ss_hot (43.3 at tt, 23.2 at ff_hot, 13.9 at ff_cold) | lane, each corner |
+| energy, clock buffers included | at most 26 pJ/bit at tt | 8.55 pJ/bit at tt | lane, tt |
 | CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 11.0 and 10.9 dB | ctle, ss_cold and ss_hot |
 | first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 234 and 236 mV (0.05 and 0.07 mV at code 0, smallest step 6.8 mV) | summer, ss_cold and ss_hot |
 | slicer offset after trim, worst of six mismatch samples | at most 12 mV | 3.75 mV over five corners | slicer, every corner |
@@ -39,7 +41,9 @@ peak-distortion model and the logic are not built yet, so the lane runs with cod
 Slicers are not extracted, so the rows that name extracted slicers are met on the schematic only. The
 pending list (signoff/pending, printed by CI) says what is open and why.
 
-![Eye at ss_cold](doc/img/eye_ss_cold.png)
+The eye below is from the lane at tt (lane bench, schematic), made by tools/plot_eye.py from the run folder.
+
+![Eye at tt](doc/img/eye_tt.png)
 
 ## Getting started
 
@@ -57,8 +61,8 @@ make check    # set up, run the tests, print the pending list and run signoff on
 
 `make lane` prints the symbol errors over the compared symbols and the number of bits simulated. Until the logic
 exists, the lane's codes (boost, tap, thresholds) come from the lane bench's own first calculation on its block
-simulations. A lane run takes about 20 CPU minutes at one corner, more than the 6 minutes planned, because ngspice
-spends most of it on the kit's 1,600 devices at every time step.
+simulations. A lane run takes about 30 minutes of one core at one corner, far more than the 6 minutes planned, because
+ngspice spends most of it on the kit's 1,600 devices at every time step.
 `make check` is what CI runs (`.ci/run`).
 
 ## Layout of the repository

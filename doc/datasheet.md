@@ -69,18 +69,25 @@ The lane bench runs at each corner:
 4. the whole transistor lane with 32 preamble symbols, 127 compared precoded PRBS7 symbols and 16 drain symbols
    (350 bits), both aggressors sending their own data at skews of 200 and 600 ps.
 
-Boost is 0 at every corner. A chip can't choose its boost from a simulation, and at boost 1 and above the first
-post-cursor of this channel turns negative, which the unsigned tap can't cancel.
+Boost is 0 at every corner. A chip can't choose its boost from a simulation, and at the slow corners the first
+post-cursor of this channel turns negative at boost 1 and above, which the unsigned tap can't cancel.
 
-| corner | symbol errors (127 compared, 350 bits) | smallest eye | outer cursor | tap code | energy | run |
-|---|---|---|---|---|---|---|
-| ss_cold | 0 | 48.8 mV | 193 mV | 0 | 7.26 pJ/bit | signoff run, lane bench |
-| tt | 0 | 40.2 mV | 151 mV | 2 | 8.35 pJ/bit | lane bench, StrongARM before its kickback change |
-| ff_hot | 0 | 22.5 mV | 122 mV | 2 | 10.2 pJ/bit | lane bench, StrongARM before its kickback change |
+The table comes from the lane bench at each corner on the schematics, run with
+`signoff sim signoff/latrel.toml lane --corner CORNER`.
+
+| corner | symbol errors (127 compared, 350 bits) | smallest eye | outer cursor | tap code | energy |
+|---|---|---|---|---|---|
+| tt | 0 | 43.3 mV | 150 mV | 2 | 8.55 pJ/bit |
+| ss_cold | 0 | 48.8 mV | 193 mV | 0 | 7.26 pJ/bit |
+| ss_hot | 0 | 50.0 mV | 174 mV | 0 | 6.79 pJ/bit |
+| ff_cold | 2 | 13.9 mV | 134 mV | 2 | 10.9 pJ/bit |
+| ff_hot | 0 | 23.2 mV | 119 mV | 2 | 10.4 pJ/bit |
 
 Before the kickback change, ss_cold misread one symbol (two decoded errors) with a 42.8 mV eye, because the
-StrongARMs kicked the summer output by 18 mV during the decision. The lane runs at ss_hot and ff_cold, and at tt
-and ff_hot with the present StrongARM, did not finish in this session. CI runs them.
+StrongARMs kicked the summer output by 18 mV during the decision. At ff_cold the even half misreads one symbol,
+because far-end crosstalk from aggressor B at its 600 ps bench skew lowers the summer output by up to 30 mV at
+the even sampling instant. The fast corners have the smallest outer cursor, from less termination resistance and
+less boost capacitance. This row is open until the model sets the worst skew, the boost and the phase.
 
 A run of 350 bits proves no low error rate. It shows that the lane decodes every symbol of two PRBS7 periods.
 
