@@ -478,6 +478,13 @@ def main():
     energy = supply_energy(time, data["i(vvdd)"], vdd, *window)
 
     # FIGURES
+    print(f"symbol_errors = {symbol_errors}")
+    print(f"symbols_checked = {sequence.compared}")
+    print(f"bits_simulated = {2 * sequence.sent.size}")
+    for k, height in enumerate(eyes.heights):
+        print(f"eye{k}_mv = {height:.2f}")
+    print(f"eye_min_mv = {eyes.smallest:.2f}")
+    print(f"energy_pj_per_bit = {picojoules_per_bit(energy, 2 * sequence.compared):.3f}")
     print(f"boost = {BOOST}")
     for half in HALVES:
         cursor = cursors[half]
@@ -499,13 +506,6 @@ def main():
     print(f"latency_symbols = {line_result.latency}")
     print(f"line_symbol_errors = {line_result.errors}")
     print(f"bit_errors = {bit_errors}")
-    print(f"symbol_errors = {symbol_errors}")
-    print(f"symbols_checked = {sequence.compared}")
-    print(f"bits_simulated = {2 * sequence.sent.size}")
-    for k, height in enumerate(eyes.heights):
-        print(f"eye{k}_mv = {height:.2f}")
-    print(f"eye_min_mv = {eyes.smallest:.2f}")
-    print(f"energy_pj_per_bit = {picojoules_per_bit(energy, 2 * sequence.compared):.3f}")
 
 
 if __name__ == "__main__":
