@@ -32,11 +32,8 @@ def stand_in_figures(bench, ideal, folder, **options):
     return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
 
 
-def without_cell(deck, cell):
-    """Drop one subcircuit from the stand-in cells beside a deck, as a missing cell file would."""
-    path = Path(deck).parent / "ideal_cells.spice"
-    text = path.read_text()
-    start = text.index(f".subckt {cell}")
+def without_cell(text, cell):
+    """Stand-in cells with one subcircuit taken out, as a missing cell file would leave them."""
+    start = text.index(f".subckt {cell} ")
     end = text.index(".ends", start) + len(".ends")
-    path.write_text(text[:start] + text[end:])
-    return deck
+    return text[:start] + text[end:]

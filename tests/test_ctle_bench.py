@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from latrel.spice import SimulationError, run
-from stand_ins import stand_in_deck, stand_in_figures
+from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "frontend" / "ideal_ctle.spice"
 
@@ -59,8 +59,5 @@ def test_cal_residual_takes_the_larger_half(tmp_path, offset):
 
 
 def test_missing_ctle_fails(tmp_path):
-    text = IDEAL.read_text()
-    start = text.index(".subckt ctle")
-    end = text.index(".ends", start) + len(".ends")
     with pytest.raises(SimulationError):
-        run(bench_deck(tmp_path, cells=text[:start] + text[end:]), tmp_path)
+        run(bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "ctle")), tmp_path)

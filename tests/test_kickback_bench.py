@@ -56,6 +56,6 @@ def test_a_dead_summer_fails(tmp_path):
 
 
 def test_a_missing_cell_fails(tmp_path):
-    deck = without_cell(bench_deck(tmp_path), "thr_dac")
+    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "thr_dac"))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from latrel.spice import SimulationError, run
-from stand_ins import stand_in_deck, stand_in_figures
+from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "frontend" / "ideal_term.spice"
 
@@ -34,6 +34,5 @@ def test_capacitance_scales(tmp_path):
 
 
 def test_missing_termination_fails(tmp_path):
-    cells = IDEAL.read_text().split(".subckt rx_term")[0]
     with pytest.raises(SimulationError):
-        run(bench_deck(tmp_path, cells=cells), tmp_path)
+        run(bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "rx_term")), tmp_path)

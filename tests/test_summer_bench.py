@@ -92,6 +92,6 @@ def test_a_latch_that_never_sets_fails(tmp_path):
 
 
 def test_a_missing_cell_fails(tmp_path):
-    deck = without_cell(bench_deck(tmp_path), "tap_switch")
+    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "tap_switch"))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)

@@ -87,6 +87,6 @@ def test_a_summer_that_never_settles_fails(tmp_path):
 
 
 def test_a_missing_cell_fails(tmp_path):
-    deck = without_cell(bench_deck(tmp_path), "tap_switch")
+    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "tap_switch"))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)
