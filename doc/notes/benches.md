@@ -19,3 +19,11 @@ Fix: one DC sweep walks the codes, with the code bits following the swept source
 ## ngspice exits 0 after control-section failures
 Cause: a failed meas, a missing vector and an invalid `let` leave the exit status at 0, and a short element line is only a warning.
 Fix: every log is scanned for failure wording as well as the exit status, and expected outputs are removed before each run.
+
+## Four lanes ran out of time in CI
+Cause: the lane bench had a 40-minute limit, sized from a lane run alone. In a whole signoff run the five corner lanes share the cores with the block benches, and every lane but ss_cold hit the limit.
+Fix: the lane bench's limit is 100 minutes. A lane takes about 30 minutes of one core, and the whole CI run takes about 40 minutes.
+
+## A small residual read as a unit slip
+Cause: the CTLE's calibration residual is 0.005 to 0.06 mV. signoff treats a figure that small in mV as one printed without its unit prefix, and failed the row.
+Fix: the ctle bench lists cal_residual_mv under as_printed, so the figure is taken in mV as printed. The row's limit is unchanged.
