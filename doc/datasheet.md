@@ -12,8 +12,8 @@ loop closes in one UI without logic in it. A thermometer-to-binary encoder and T
 The far-end transmitter may precode with 1/(1+D) mod 4. The receiver then decodes 1+D mod 4, so a run of DFE
 errors leaves one decoded error where it starts and one where it ends.
 
-All figures below are from ngspice on schematics, from `signoff run signoff/latrel.toml` unless a row says otherwise, with junction areas and estimated wire loads. No block is drawn
-or extracted yet. The logic (rx_logic) is not built yet, so the lane runs with codes that the lane bench
+All figures below are from ngspice on schematics with junction areas and estimated wire loads, from
+`signoff run signoff/latrel.toml` unless a row says otherwise. No block is drawn or extracted yet. The logic (rx_logic) is not built yet, so the lane runs with codes that the lane bench
 calculates from its own block simulations at each corner (first calculation, described below).
 
 ## Lane ports
@@ -39,7 +39,7 @@ Within a word the odd half's symbol k was sampled 0.8 ns before the even half's 
 | block | design | figure at the slow corners (ss_cold, ss_hot) |
 |---|---|---|
 | rx_pad | kit ESD diodes (pd2nw and pw2nd wrappers) and 200 fF estimated pad capacitance | 205 to 210 fF a side at 1.3 V |
-| rx_term | 2 x 50 ohm res_high_po (parallel segments, the kit's head resistance is large), 2 pF MIM centre tap | 110 and 116 ohm (84 ohm at ff_cold) |
+| rx_term | 2 x 50 ohm res_high_po (parallel segments, the kit's head resistance is large), 2 pF MIM centre tap | 110 and 116 ohm (83.7 ohm at ff_cold, under its band, see the termination notes) |
 | ctle | lvt pair 160/0.35 um, 2 x 430 ohm loads a side, Rs 690 ohm, boost by switched MIM from each source to vss, 40:1 tails | 11.0 and 10.9 dB peaking at boost 3 |
 | summer | lvt pair 40/0.35 um with split-tail degeneration, 400 ohm loads | gain +0.5 and -0.5 dB, output CM 1.30 V |
 | tap_dac | 5-bit binary units that always conduct, steered on the drain side between iout and icomp | tap 234 and 235 mV at code 31 |
@@ -84,7 +84,7 @@ The table comes from the lane bench at each corner on the schematics, run with
 | ff_hot | 0 | 23.2 mV | 119 mV | 2 | 10.4 pJ/bit |
 
 Before the kickback change, ss_cold misread one symbol (two decoded errors) with a 42.8 mV eye, because the
-StrongARMs kicked the summer output by 18 mV during the decision. At ff_cold the even half misreads one symbol,
+StrongARMs kicked the summer output during the decision (see the slicer notes). At ff_cold the even half misreads one symbol,
 because far-end crosstalk from aggressor B at its 600 ps bench skew lowers the summer output by up to 30 mV at
 the even sampling instant. The fast corners have the smallest outer cursor, from less termination resistance and
 less boost capacitance. This row is open until the model sets the worst skew, the boost and the phase.
