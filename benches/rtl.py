@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from latrel.bringup import (BRING_UP_LIMIT, CALIBRATION_CAUSES, PRECODE_DECODE, PRECODE_TX,  # noqa: E402
+                            REFUSED, SETTLED_RUN, SimulationError, bring_up_steps, run)
+from latrel.symbol_lane import (HALVES, decision_point_mv, level_code, load_parameters,  # noqa: E402
+                                matching_tap, outer_cursor_mv, peak_distortion_eye_mv, zero_code)
+
+CASES = ROOT / "tests" / "cases" / "rtl"
+LSB_MV = 3.7                # largest threshold DAC step of the case files
+
+# Tolerances of a bring-up against the codes worked out from the case's own parameters. The outer data
+# thresholds take the level measured on the error slicer's DAC, whose step differs from theirs by up to
+# 2.5 % (3.4 mV at 2/3 of a 200 mV cursor), and add a code of rounding and a code of the level's median.
+TAP_CODES = 1               # sign-sign LMS dithers on a quantised tap
+ZERO_CODES = 1              # a 64-sample vote with noise may end one code either side
+LEVEL_CODES = 2             # outer level, a median of the samples at the error slicer
+CENTRE_MV = 2.0 * LSB_MV    # middle threshold against the eye centre
+OUTER_MV = 3.0 * LSB_MV     # outer data thresholds against 2/3 of the cursor
+
+
+# CHECKS
+
+def best_boost(parameters):
+    eyes = [peak_distortion_eye_mv(parameters, boost) for boost in range(4)]
+    return int(np.argmax(eyes)), eyes
+
+
+def bring_up_problems(parameters, result, name="bring_up"):
+    """Everything wrong with a bring-up that should reach ready, as a list of reasons."""
+    record = result["record"]
+    if "unknown_output" in result:
+        return [result["unknown_output"]]
+    status = record[name]
+    if status["state"] != "ready":
+        cause = f" ({status['cause']})" if status["cause"] else ""
+        return [f"ended in {status['state']}{cause} after {status['cycles']} cycles"]
+
+    problems = []
+    codes = record["codes"]
+    boost = codes["boost"]
+    best, eyes = best_boost(parameters)
+    if boost != best:
+        problems.append(f"chose boost {boost}, peak-distortion eye {eyes[boost]:.1f} mV, "
+                        f"against boost {best} with {eyes[best]:.1f} mV")
+
+    centre = parameters["ctle_offset_mv"]
+    for half in HALVES:
+        tap = codes["tap"][half]
+        matching = matching_tap(parameters, boost, half)
+        if abs(tap - matching) > TAP_CODES:
+            problems.append(f"tap_{half} {tap} against {matching} for the first post-cursor")
+
+        zeros = codes["zero_codes"][half]
+        for slicer in range(4):
+            expected = zero_code(parameters, half, slicer)
+            if abs(zeros[slicer] - expected) > ZERO_CODES:
+                problems.append(f"zero code {half}{slicer} {zeros[slicer]} against {expected}")
+
+        levels = codes["levels"][half]
+        for side, size in ((1, levels["up"]), (-1, levels["down"])):
+            code = zeros[3] + side * size
+            expected = level_code(parameters, boost, half, side)
+            if abs(code - expected) > LEVEL_CODES:
+                problems.append(f"{'upper' if side > 0 else 'lower'} level of half {half} at code {code} "
+                                f"against {expected}")
+
+        cursor = outer_cursor_mv(parameters, boost, half)
+        thresholds = codes["thresholds"][half]
+        for slicer, fraction, tolerance in ((0, -2 / 3, OUTER_MV), (1, 0.0, CENTRE_MV), (2, 2 / 3, OUTER_MV)):
+            point = decision_point_mv(parameters, half, slicer, thresholds[slicer])
+            wanted = centre + fraction * cursor
+            if abs(point - wanted) > tolerance:
+                problems.append(f"slicer {half}{slicer} decides at {point:.1f} mV against {wanted:.1f} mV")
+
+    settled = record["settled"]
+    if not settled["prbs_lock"]:
+        problems.append("PRBS lock lost after ready")
+    errors = settled["errors"] - record["at_ready"]["errors"]
+    if errors:
+        problems.append(f"ERRORS rose by {errors} in {SETTLED_RUN} cycles after lock")
+    return problems
+
+
+def failure_problems(result, causes, name="bring_up"):
+    """A bring-up that must fail with one of causes and never reach ready."""
+    if "unknown_output" in result:
+        return [result["unknown_output"]]
+    status = result["record"][name]
+    later = result["record"]["later"]
+    problems = []
+    if status["state"] != "fail":
+        problems.append(f"ended in {status['state']} after {status['cycles']} cycles, not in fail")
+    elif status["cause"] not in causes:
+        problems.append(f"failed with '{status['cause']}', expected {' or '.join(causes)}")
+    if later["ready"] or later["state"] != "fail":
+        problems.append(f"in {later['state']} 2000 cycles after the failure")
+    return problems
+
+
+# CASES
+
+def job(parameters_file, seed, precode=True, steps=None, **lane_options):
+    return {"parameters": str(CASES / parameters_file), "seed": seed, "precoding": precode,
+            "steps": steps if steps is not None else bring_up_steps(precode), **lane_options}
+
+
+def failing_steps():
+    return [{"start": True}, {"until": "done", "limit": BRING_UP_LIMIT, "as": "bring_up"},
+            {"run": 2000}, {"status": "later"}]
+
+
+def bring_up_case(parameters_file, seed, precode=True):
+    def case(folder, name):
+        result = run(job(parameters_file, seed, precode), folder, name=name)
+        return bring_up_problems(load_parameters(CASES / parameters_file), result), result
+    return case
+
+
+def failing_case(parameters_file, seed, causes, **lane_options):
+    def case(folder, name):
+        result = run(job(parameters_file, seed, steps=failing_steps(), **lane_options), folder, name=name)
+        return failure_problems(result, causes), result
+    return case
+
+
+def precode_write_case(folder, name):
+    """A read-modify-write that clears tx_precode while rx_decode_en is set must leave decoding off."""
+    steps = [{"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE}, {"read": "PRECODE", "as": "set"},
+             {"write": "PRECODE", "value": 0b111 & ~PRECODE_TX}, {"read": "PRECODE", "as": "cleared"},
+             {"read": "STATUS", "as": "status"}]
+    result = run(job("lane_tt.json", 5, steps=steps), folder, name=name)
+    if "unknown_output" in result:
+        return [result["unknown_output"]], result
+    record = result["record"]
+    problems = []
+    if record["set"] & 0b111 != 0b111:
+        problems.append(f"PRECODE read {record['set']:#05b} after enabling, expected 0b111")
+    if record["cleared"] & 0b111 != 0b001:
+        problems.append(f"PRECODE read {record['cleared']:#05b} after clearing tx_precode, expected 0b001")
+    if not record["status"] & REFUSED:
+        problems.append("refused not set by rx_decode_en written with tx_precode clear")
+    return problems, result
+
+
+def refused_enable_case(folder, name):
+    """rx_decode_en written while tx_precode is 0 is refused, sticky until cleared."""
+    steps = [{"write": "PRECODE", "value": PRECODE_DECODE}, {"read": "PRECODE", "as": "refused_write"},
+             {"run": 20}, {"read": "STATUS", "as": "status"},
+             {"write": "STATUS", "value": REFUSED}, {"read": "STATUS", "as": "cleared"},
+             {"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE}, {"read": "PRECODE", "as": "accepted"},
+             {"read": "STATUS", "as": "after"}]
+    result = run(job("lane_tt.json", 6, steps=steps), folder, name=name)
+    if "unknown_output" in result:
+        return [result["unknown_output"]], result
+    record = result["record"]
+    problems = []
+    if record["refused_write"] & 0b110:
+        problems.append(f"PRECODE read {record['refused_write']:#05b} after a refused enable, expected 0b001")
+    if not record["status"] & REFUSED:
+        problems.append("refused not set")
+    if record["cleared"] & REFUSED:
+        problems.append("refused not cleared by writing it")
+    if record["accepted"] & 0b111 != 0b111:
+        problems.append(f"PRECODE read {record['accepted']:#05b} after a valid enable, expected 0b111")
+    if record["after"] & REFUSED:
+        problems.append("refused set by a valid enable")
+    return problems, result
+
+
+def mode_change_case(folder, name):
+    """The far end turns its precoder off and on again mid-stream, and the registers follow."""
+    parameters_file = "lane_tt.json"
+    steps = bring_up_steps(True) + [
+        {"tx_precoding": False}, {"run": 40}, {"write": "PRECODE", "value": 0},
+        {"run": 600}, {"status": "off_relock"}, {"run": 1000}, {"status": "off_settled"},
+        {"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE}, {"run": 20}, {"tx_precoding": True, "state": 2},
+        {"run": 600}, {"status": "on_relock"}, {"run": 1000}, {"status": "on_settled"}]
+    result = run(job(parameters_file, 7, steps=steps), folder, name=name)
+    problems = bring_up_problems(load_parameters(CASES / parameters_file), result)
+    record = result["record"]
+    before = record.get("settled")
+    for mode in ("off", "on"):
+        relock, settled = record.get(f"{mode}_relock"), record.get(f"{mode}_settled")
+        if before is None or relock is None or settled is None:
+            problems.append(f"precoding {mode}: not reached")
+            continue
+        # Words decoded in the wrong mode while still locked must be counted before the checker reseeds
+        if relock["errors"] <= before["errors"]:
+            problems.append(f"precoding {mode}: ERRORS did not count the words decoded in the wrong mode")
+        before = settled
+        if not relock["prbs_lock"] or not settled["prbs_lock"]:
+            problems.append(f"precoding {mode}: PRBS not locked 600 and 1600 cycles after the change")
+        if settled["errors"] != relock["errors"]:
+            problems.append(f"precoding {mode}: ERRORS rose by {settled['errors'] - relock['errors']} after relock")
+    return problems, result
+
+
+def boost_override_case(folder, name):
+    """A written boost with the override set skips the choice, and BOOST reads it back as in use."""
+    parameters_file = "lane_tt.json"
+    steps = [{"write": "BOOST", "value": 0b001 | 1 << 1}] + bring_up_steps(True) + [{"read": "BOOST", "as": "boost"}]
+    result = run(job(parameters_file, 21, steps=steps), folder, name=name)
+    problems = bring_up_problems(load_parameters(CASES / parameters_file), result)
+    record = result["record"]
+    if "boost" in record and (record["boost"] >> 4) & 0x3 != 1:
+        problems.append(f"BOOST reads {record['boost']:#08b}, setting 1 not in use")
+    if "codes" in record and any(entry["figure"] for entry in record["codes"]["boost_figures"]):
+        problems.append("boost figures measured although the override was set")
+    return problems, result
+
+
+CASE_LIST = [
+    ("bring_up_precoded", bring_up_case("lane_tt.json", 11, precode=True)),
+    ("bring_up_plain", bring_up_case("lane_ff.json", 12, precode=False)),
+    ("random_slicer", failing_case("lane_tt.json", 13, CALIBRATION_CAUSES, faults={"o2": "random"})),
+    ("unknown_slicer", failing_case("lane_tt.json", 14, CALIBRATION_CAUSES, faults={"e1": "x"})),
+    ("level_beyond_dac", failing_case("beyond_reach.json", 15, ("level rail",))),
+    ("precode_clear_write", precode_write_case),
+    ("refused_enable", refused_enable_case),
+    ("precoder_mode_change", mode_change_case),
+    ("ctle_offset", bring_up_case("ctle_offset.json", 16)),
+    ("slicer_offsets", bring_up_case("random_offsets.json", 17)),
+    ("best_boost_not_reset", bring_up_case("lane_ss.json", 18)),
+    ("slow_threshold_dac", bring_up_case("slow_dac.json", 19)),
+    ("lock_time_out", failing_case("lane_tt.json", 20, ("lock time-out",), pattern="random")),
+    ("boost_override", boost_override_case),
+]
+
+
+def reset_test(folder):
+    result = run({"cycles_after": 64}, folder, testcase="reset_outputs", name="reset")
+    return result["unknown"]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "rtl")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    failures = 0
+    broken = []
+
+    # Names on the command line run those cases alone, while designing
+    selected = [(name, case) for name, case in CASE_LIST if not sys.argv[1:] or name in sys.argv[1:]]
+    if not selected:
+        sys.exit(f"no case named {' '.join(sys.argv[1:])}")
+
+    for name, case in selected:
+        try:
+            problems, result = case(folder, name)
+        except SimulationError as exc:
+            broken.append(name)
+            failures += 1
+            print(f"case {name} FAIL: simulation could not run: {exc}")
+            continue
+        if problems:
+            failures += 1
+            print(f"case {name} FAIL: {'; '.join(problems)}")
+        else:
+            print(f"case {name} pass")
+        bring_up = result.get("record", {}).get("bring_up")
+        if bring_up:
+            cause = ""
+            if bring_up["state"] == "fail":
+                slicer = f", slicer {bring_up['fail_slicer']}" if bring_up["cause"] in CALIBRATION_CAUSES else ""
+                cause = f" ({bring_up['cause']}{slicer})"
+            boost = result["record"].get("codes", {}).get("boost")
+            chosen = f", boost {boost}" if boost is not None and bring_up["state"] == "ready" else ""
+            print(f"  {bring_up['state']}{cause}{chosen} after {bring_up['cycles']} cycles, "
+                  f"{result['cpu_s']:.1f} s of CPU")
+
+    try:
+        unknown = reset_test(folder)
+    except SimulationError as exc:
+        broken.append("reset")
+        unknown = None
+        print(f"reset test could not run: {exc}")
+    if unknown:
+        print(f"unknown after reset: {', '.join(unknown[:12])}{' ...' if len(unknown) > 12 else ''}")
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(selected)}")
+    if unknown is not None:
+        print(f"reset_unknown_outputs = {len(unknown)}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"CPU time of the bench and its simulations: {sum(u.ru_utime + u.ru_stime for u in usage):.0f} s")
+    if broken:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,253 @@
+// Level, threshold and first-tap adaptation of one half.
+module rx_adapt_half #(
+    parameter int LEVEL_INIT      = 24,            // codes, below the smallest outer cursor expected
+    parameter int MEASURE_SAMPLES = 1024
+) (
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic                clear,
+    input  logic                enable,
+    input  logic                coarse,
+    input  logic                side,              // error slicer on -dLev when set
+    input  logic                sample_ok,         // error slicer settled on its side
+    input  logic [3:0][1:0]     level,             // own decisions, k = 0 oldest
+    input  logic [3:0]          error,
+    input  logic [3:0][1:0]     previous,          // d[n-1], decided by the other half
+    input  logic [3:0][7:0]     zero,
+    input  logic                measure_clear,
+    input  logic                correlate,         // sum sign(e[n]) sign(d[n-1])
+    input  logic                measure,           // freeze, move the error slicer in by 3/16 and count
+    output logic [3:0][7:0]     code,              // t0, t1, t2, error slicer
+    output logic [4:0]          tap,
+    output logic [7:0]          level_up,
+    output logic [7:0]          level_down,
+    output logic                level_rail,
+    output logic                threshold_rail,
+    output logic                tap_rail,
+    output logic signed [15:0]  correlation,
+    output logic [15:0]         intruding,         // outer samples within 13/16 of their level
+    output logic [15:0]         measured
+);
+
+    // Levels carry six fraction bits and the tap seven, so the fine steps dither below one code.
+    localparam int LEVEL_FRACTION = 6;
+    localparam int TAP_FRACTION   = 7;
+    localparam logic [13:0] LEVEL_START = 14'(LEVEL_INIT << LEVEL_FRACTION);
+    localparam logic [13:0] LEVEL_LOW   = 14'(1 << LEVEL_FRACTION);
+    localparam logic [13:0] LEVEL_HIGH  = 14'(254 << LEVEL_FRACTION);
+    localparam logic [11:0] TAP_HIGH    = 12'((31 << TAP_FRACTION) - 1);
+
+    logic [13:0] up, down;
+    logic [11:0] tap_sum;
+    logic [2:0]  fresh;                                // threshold pipeline cycles left after a restart
+
+    // ERROR SAMPLES
+    // A sample counts when the error slicer is settled on the side of its decided outer level. The sign
+    // product is +1 when the error bit agrees with the sign of the previous decision.
+    wire [3:0] valid, high, low, agree, disagree;
+
+    for (genvar k = 0; k < 4; k++) begin : sample
+        assign valid[k]     = sample_ok && (side ? level[k] == 2'd0 : level[k] == 2'd3);
+        assign high[k]      = valid[k] && error[k];
+        assign low[k]       = valid[k] && !error[k];
+        assign agree[k]     = valid[k] && error[k] == previous[k][1];
+        assign disagree[k]  = valid[k] && error[k] != previous[k][1];
+    end
+
+    logic signed [3:0] level_step, sign_product;
+    logic [2:0] valid_count, intruding_count;
+
+    assign level_step   = 4'(high[0]) + 4'(high[1]) + 4'(high[2]) + 4'(high[3])
+                          - 4'(low[0]) - 4'(low[1]) - 4'(low[2]) - 4'(low[3]);
+    assign sign_product = 4'(agree[0]) + 4'(agree[1]) + 4'(agree[2]) + 4'(agree[3])
+                          - 4'(disagree[0]) - 4'(disagree[1]) - 4'(disagree[2]) - 4'(disagree[3]);
+    assign valid_count  = 3'(valid[0]) + 3'(valid[1]) + 3'(valid[2]) + 3'(valid[3]);
+    assign intruding_count = side ? 3'(high[0]) + 3'(high[1]) + 3'(high[2]) + 3'(high[3])
+                               : 3'(low[0]) + 3'(low[1]) + 3'(low[2]) + 3'(low[3]);
+
+    // SIGN-SIGN UPDATES
+    // Steps of 1/4 and 1/32 of a code for the levels and 1/16 and 1/64 for the tap, coarse and fine
+    logic signed [15:0] level_delta, tap_delta, up_next, down_next, tap_next;
+
+    assign level_delta = coarse ? 16'(level_step) <<< 4 : 16'(level_step) <<< 1;
+    assign tap_delta   = coarse ? 16'(sign_product) <<< 3 : 16'(sign_product) <<< 1;
+    assign up_next     = side ? $signed({2'b00, up}) : $signed({2'b00, up}) + level_delta;
+    assign down_next   = side ? $signed({2'b00, down}) - level_delta : $signed({2'b00, down});
+    assign tap_next    = $signed({4'b0000, tap_sum}) + tap_delta;
+
+    // THRESHOLDS
+    // Between the levels +L and -M the level step is h = (L + M)/6 and the eye centre (L - M)/2, so the
+    // data thresholds are L - h, (L - M)/2 and -(M - h), and an offset between the two outer levels
+    // moves every threshold with it. The path is pipelined over three cycles, which the slow
+    // adaptation never notices.
+    logic [10:0]        level_sum;                 // L + M, two fraction bits
+    logic signed [14:0] difference;                // L - M, six fraction bits
+    logic [9:0]         up_fine, down_fine;        // two fraction bits
+    logic [10:0]        up_code, down_code;
+    logic [20:0]        step_scaled;
+    logic [9:0]         step_fine;                 // h, two fraction bits
+    logic signed [10:0] upper_offset, lower_offset, centre;
+    logic signed [10:0] t0, t1, t2, error_up, error_down, inner_up, inner_down;
+
+    assign step_scaled = 21'(level_sum) * 21'd683 + 21'd2048;        // 683/4096 is 1/6
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            level_sum <= '0;
+            difference <= '0;
+            up_fine <= '0;
+            down_fine <= '0;
+            up_code <= '0;
+            down_code <= '0;
+            step_fine <= '0;
+            upper_offset <= '0;
+            lower_offset <= '0;
+            centre <= '0;
+            t0 <= '0;
+            t1 <= '0;
+            t2 <= '0;
+            error_up <= '0;
+            error_down <= '0;
+            inner_up <= '0;
+            inner_down <= '0;
+        end else begin
+            level_sum  <= 11'(up[13:4]) + 11'(down[13:4]);
+            difference <= $signed({1'b0, up}) - $signed({1'b0, down});
+            up_fine    <= up[13:4];
+            down_fine  <= down[13:4];
+            up_code    <= 11'((up + 14'd32) >> LEVEL_FRACTION);
+            down_code  <= 11'((down + 14'd32) >> LEVEL_FRACTION);
+
+            step_fine    <= step_scaled[21 - 1:12];
+            upper_offset <= 11'(($signed({1'b0, up_fine}) - $signed({1'b0, step_fine}) + 12'sd2) >>> 2);
+            lower_offset <= 11'(($signed({1'b0, down_fine}) - $signed({1'b0, step_fine}) + 12'sd2) >>> 2);
+            centre       <= 11'((difference + 15'sd64) >>> 7);
+
+            t0         <= 11'($signed(zero[0])) - lower_offset;
+            t1         <= 11'($signed(zero[1])) + centre;
+            t2         <= 11'($signed(zero[2])) + upper_offset;
+            error_up   <= 11'($signed(zero[3])) + up_code;
+            error_down <= 11'($signed(zero[3])) - down_code;
+            inner_up   <= 11'($signed(zero[3])) + up_code - (up_code >> 3) - (up_code >> 4);
+            inner_down <= 11'($signed(zero[3])) - down_code + (down_code >> 3) + (down_code >> 4);
+        end
+    end
+
+    function automatic logic [7:0] clamp_code(input logic signed [10:0] value);
+        if (value > 11'sd127)       clamp_code = 8'h7f;
+        else if (value < -11'sd128) clamp_code = 8'h80;
+        else                        clamp_code = value[7:0];
+    endfunction
+
+    function automatic logic at_rail(input logic signed [10:0] value);
+        at_rail = value >= 11'sd127 || value <= -11'sd128;
+    endfunction
+
+    // STATE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            up <= LEVEL_START;
+            down <= LEVEL_START;
+            tap_sum <= '0;
+            level_rail <= 1'b0;
+            threshold_rail <= 1'b0;
+            tap_rail <= 1'b0;
+            fresh <= 3'd5;
+        end else if (clear) begin
+            up <= LEVEL_START;
+            down <= LEVEL_START;
+            tap_sum <= '0;
+            level_rail <= 1'b0;
+            threshold_rail <= 1'b0;
+            tap_rail <= 1'b0;
+            fresh <= 3'd5;
+        end else if (enable && !measure) begin
+            if (fresh != 0) fresh <= fresh - 3'd1;
+
+            if (up_next < $signed({2'b00, LEVEL_LOW})) begin
+                up <= LEVEL_LOW;
+                level_rail <= 1'b1;
+            end else if (up_next > $signed({2'b00, LEVEL_HIGH})) begin
+                up <= LEVEL_HIGH;
+                level_rail <= 1'b1;
+            end else begin
+                up <= up_next[13:0];
+            end
+
+            if (down_next < $signed({2'b00, LEVEL_LOW})) begin
+                down <= LEVEL_LOW;
+                level_rail <= 1'b1;
+            end else if (down_next > $signed({2'b00, LEVEL_HIGH})) begin
+                down <= LEVEL_HIGH;
+                level_rail <= 1'b1;
+            end else begin
+                down <= down_next[13:0];
+            end
+
+            // The tap rests on code 0 when the first post-cursor is negative, which is no fault.
+            if (tap_next < 16'sd0) begin
+                tap_sum <= '0;
+            end else if (tap_next > $signed({4'b0000, TAP_HIGH})) begin
+                tap_sum <= TAP_HIGH;
+                tap_rail <= 1'b1;
+            end else begin
+                tap_sum <= tap_next[11:0];
+            end
+
+            if (fresh == 0) begin
+                if (at_rail(error_up) || at_rail(error_down)) level_rail <= 1'b1;
+                if (at_rail(t0) || at_rail(t1) || at_rail(t2)) threshold_rail <= 1'b1;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code <= '0;
+        end else begin
+            code[0] <= clamp_code(t0);
+            code[1] <= clamp_code(t1);
+            code[2] <= clamp_code(t2);
+            if (measure) code[3] <= clamp_code(side ? inner_down : inner_up);
+            else         code[3] <= clamp_code(side ? error_down : error_up);
+        end
+    end
+
+    // TAP CODE
+    // The code moves only when the sum is 3/4 of a code away from it, so a post-cursor between two codes
+    // does not toggle the tap every few symbols.
+    logic [11:0] tap_up, tap_down;
+
+    assign tap_up   = {tap, 7'd0} + 12'd96;
+    assign tap_down = {tap, 7'd0} - 12'd96;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                                tap <= '0;
+        else if (clear)                            tap <= '0;
+        else if (tap != 5'd31 && tap_sum >= tap_up) tap <= tap + 5'd1;
+        else if (tap != 5'd0 && tap_sum <= tap_down) tap <= tap - 5'd1;
+    end
+
+    assign level_up   = up_code[7:0];
+    assign level_down = down_code[7:0];
+
+    // BOOST FIGURES
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            correlation <= '0;
+            intruding <= '0;
+            measured <= '0;
+        end else if (measure_clear) begin
+            correlation <= '0;
+            intruding <= '0;
+            measured <= '0;
+        end else if (enable) begin
+            if (correlate) correlation <= correlation + 16'(sign_product);
+            if (measure && measured < 16'(MEASURE_SAMPLES)) begin
+                intruding <= intruding + 16'(intruding_count);
+                measured <= measured + 16'(valid_count);
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,150 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from latrel.bringup import (PRECODE_DECODE, PRECODE_TX, REFUSED, SimulationError, UnknownOutput, bring_up,
+                            decode_codes, decode_status, run, signed_byte, word_and_unknown)
+from latrel.symbol_lane import HALVES, level_code, load_parameters, matching_tap, zero_code
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "rtl"
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("rtl_bench", ROOT / "benches" / "rtl.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# REGISTER FIELDS
+
+def test_status_fields():
+    word = 6 | (7 << 4) | (1 << 9) | (1 << 10) | REFUSED | (0b101 << 12)
+    status = decode_status(word)
+    assert status["state"] == "fail" and status["cause"] == "level rail"
+    assert status["fail"] and not status["ready"] and status["prbs_lock"] and status["refused"]
+    assert status["fail_slicer"] == "o1"
+    assert decode_status(5 | (1 << 8))["ready"]
+
+
+def test_status_with_unknown_bits():
+    assert decode_status(5, unknown=1 << 10)["prbs_lock"] is None
+    with pytest.raises(UnknownOutput):
+        decode_status(5, unknown=1 << 2)
+
+
+def test_unknown_bits_are_found():
+    assert word_and_unknown("10X1z0") == (0b100100, 0b001010)
+    assert word_and_unknown("0101") == (5, 0)
+
+
+def test_code_fields():
+    words = {"CODES_TAP": 2 | (5 << 8) | (31 << 16), "CODES_LEVEL": 0x2a2b2c2d,
+             "CODES_THR_E": 0xff01e27f, "CODES_THR_O": 0x80000000, "CODES_ZERO_E": 0xfe, "CODES_ZERO_O": 0x01,
+             "FIGURES_LOW": (0x8000 | 7) << 16 | 100, "FIGURES_HIGH": 0x7fff}
+    codes = decode_codes(words)
+    assert codes["boost"] == 2 and codes["tap"] == {"e": 5, "o": 31}
+    assert codes["levels"]["e"] == {"up": 0x2d, "down": 0x2c} and codes["levels"]["o"] == {"up": 0x2b, "down": 0x2a}
+    assert codes["thresholds"]["e"] == [127, -30, 1, -1] and codes["thresholds"]["o"] == [0, 0, 0, -128]
+    assert codes["zero_codes"]["e"][0] == -2 and codes["zero_codes"]["o"][0] == 1
+    assert codes["boost_figures"][0] == {"figure": 100, "refused": False}
+    assert codes["boost_figures"][1] == {"figure": 7, "refused": True}
+    assert codes["boost_figures"][2]["figure"] == 0x7fff
+    assert signed_byte(0x80) == -128 and signed_byte(0x7f) == 127
+
+
+# ICARUS
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    result = run({"cycles_after": 16}, tmp_path, testcase="reset_outputs", name="reset")
+    assert result["unknown"] == []
+    assert result["samples"] == 20
+
+
+def test_precode_register_follows_the_written_tx_precode(tmp_path):
+    steps = [{"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE}, {"read": "PRECODE", "as": "on"},
+             {"write": "PRECODE", "value": PRECODE_DECODE}, {"read": "PRECODE", "as": "off"},
+             {"read": "STATUS", "as": "status"}, {"read": "BOOST", "as": "boost"}, {"read": "TERM", "as": "term"}]
+    job = {"parameters": str(CASES / "lane_tt.json"), "seed": 1, "precoding": True, "steps": steps}
+    record = run(job, tmp_path, name="precode")["record"]
+    assert record["on"] == 0b111
+    assert record["off"] == 0b001
+    assert record["status"] & REFUSED
+    assert record["boost"] == 0 and record["term"] == 4
+
+
+def test_a_broken_job_fails(tmp_path):
+    job = {"parameters": str(CASES / "lane_tt.json"), "seed": 1, "precoding": True, "steps": [{"jump": 3}]}
+    with pytest.raises(SimulationError):
+        run(job, tmp_path, name="broken")
+    job = {"parameters": str(tmp_path / "missing.json"), "seed": 1, "precoding": True, "steps": []}
+    with pytest.raises(SimulationError):
+        run(job, tmp_path, name="missing")
+
+
+def test_bring_up_refuses_a_missing_parameter_file(tmp_path):
+    with pytest.raises(ValueError):
+        bring_up(tmp_path / "missing.json", tmp_path)
+
+
+# BENCH CHECKS
+
+def ideal_result(parameters, boost):
+    """A bring-up record with the codes the bench works out itself, as the logic should find them."""
+    codes = {"boost": boost, "tap": {}, "levels": {}, "thresholds": {}, "zero_codes": {}}
+    for half in HALVES:
+        zeros = [zero_code(parameters, half, slicer) for slicer in range(4)]
+        up = level_code(parameters, boost, half, 1) - zeros[3]
+        down = zeros[3] - level_code(parameters, boost, half, -1)
+        curves = parameters["thresholds_mv"][half]
+        offsets = parameters["offsets_mv"][half]
+        cursor = parameters["boosts"][boost]["victim"][half][parameters["boosts"][boost]["cursor"]] * 0.5
+        thresholds = []
+        for slicer, fraction in enumerate((-2 / 3, 0.0, 2 / 3)):
+            wanted = parameters["ctle_offset_mv"] + fraction * cursor
+            thresholds.append(int(abs(curves[slicer] + offsets[slicer] - wanted).argmin()) - 128)
+        codes["tap"][half] = matching_tap(parameters, boost, half)
+        codes["levels"][half] = {"up": up, "down": down}
+        codes["thresholds"][half] = thresholds + [zeros[3] + up]
+        codes["zero_codes"][half] = zeros
+    status = {"state": "ready", "cause": None, "cycles": 1000}
+    return {"record": {"bring_up": status, "codes": codes, "at_ready": {"errors": 3},
+                       "settled": {"errors": 3, "prbs_lock": True}}}
+
+
+def test_bench_accepts_ideal_codes_and_catches_each_slip():
+    bench = bench_module()
+    parameters = load_parameters(CASES / "lane_tt.json")
+    assert bench.best_boost(parameters)[0] == 1
+    good = ideal_result(parameters, 1)
+    assert bench.bring_up_problems(parameters, good) == []
+
+    slips = [
+        lambda r: r["record"]["codes"].update(boost=2),
+        lambda r: r["record"]["codes"]["tap"].update(e=r["record"]["codes"]["tap"]["e"] + 2),
+        lambda r: r["record"]["codes"]["zero_codes"]["o"].__setitem__(1, 9),
+        lambda r: r["record"]["codes"]["levels"]["e"].update(up=r["record"]["codes"]["levels"]["e"]["up"] + 3),
+        lambda r: r["record"]["codes"]["thresholds"]["o"].__setitem__(2, 15),
+        lambda r: r["record"]["codes"]["thresholds"]["e"].__setitem__(1, -4),
+        lambda r: r["record"]["settled"].update(errors=4),
+        lambda r: r["record"]["settled"].update(prbs_lock=False),
+        lambda r: r["record"]["bring_up"].update(state="fail", cause="lock time-out"),
+    ]
+    for slip in slips:
+        result = ideal_result(parameters, 1)
+        slip(result)
+        assert bench.bring_up_problems(parameters, result), slip
+
+
+def test_bench_failure_check_needs_the_named_cause():
+    bench = bench_module()
+    record = {"bring_up": {"state": "fail", "cause": "level rail", "cycles": 10},
+              "later": {"state": "fail", "ready": False}}
+    assert bench.failure_problems({"record": record}, ("level rail",)) == []
+    assert bench.failure_problems({"record": record}, ("lock time-out",))
+    record["later"] = {"state": "ready", "ready": True}
+    assert bench.failure_problems({"record": record}, ("level rail",))
+    record["bring_up"]["state"] = "ready"
+    assert bench.failure_problems({"record": record}, ("level rail",))
