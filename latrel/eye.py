@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from latrel.checks import as_indices, as_vector
+from latrel.checks import as_indices, as_time_axis, as_vector
+from latrel.waveform import value_at
 
 
 @dataclass(frozen=True)
@@ -37,3 +38,53 @@ def eye_heights(samples, indices):
     heights = lowest[1:] - highest[:-1]
     centres = (lowest[1:] + highest[:-1]) / 2
     return Eyes(heights, centres, float(heights.min()), float(heights[1]))
+
+
+def phase_scan(time, waveforms, edges, indices, offsets):
+    """Smallest eye against a common shift of every sampling instant.
+
+    waveforms, edges and indices hold one entry per half: the differential
+    slicer input, that half's clock edges, and the sent level index at each
+    edge. offsets are the shifts (s) added to every edge.
+    """
+    time = as_time_axis(time)
+    offsets = as_vector(offsets, "offsets")
+    if not len(waveforms) == len(edges) == len(indices) or not waveforms:
+        raise ValueError("waveforms, edges and indices need one entry per half")
+    levels = np.concatenate([as_indices(level) for level in indices])
+    smallest = np.empty(offsets.size)
+    for k, offset in enumerate(offsets):
+        samples = [value_at(time, waveform, as_vector(edge, "edges") + offset)
+                   for waveform, edge in zip(waveforms, edges)]
+        smallest[k] = eye_heights(np.concatenate(samples), levels).smallest
+    return smallest
+
+
+def timing_margins(offsets, smallest):
+    """Early and late shift from offset 0 at which the smallest eye closes.
+
+    The closing point is interpolated between scan points. An eye closed at
+    offset 0 has no margin on either side. An eye still open at an end of the
+    scan raises, because the margin on that side was not found.
+    """
+    offsets = as_vector(offsets, "offsets", minimum_length=2)
+    smallest = as_vector(smallest, "smallest", length=offsets.size)
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets must rise")
+    if not offsets[0] < 0 < offsets[-1]:
+        raise ValueError("the scan must span offset 0")
+    at_zero = float(np.interp(0.0, offsets, smallest))
+    if at_zero <= 0:
+        return 0.0, 0.0
+
+    def closing(side):
+        order = np.flatnonzero(offsets > 0) if side > 0 else np.flatnonzero(offsets < 0)[::-1]
+        previous_offset, previous_height = 0.0, at_zero
+        for k in order:
+            if smallest[k] <= 0:
+                fraction = previous_height / (previous_height - smallest[k])
+                return abs(previous_offset + fraction * (offsets[k] - previous_offset))
+            previous_offset, previous_height = offsets[k], smallest[k]
+        raise ValueError(f"the eye is still open at the {'late' if side > 0 else 'early'} end of the scan")
+
+    return closing(-1), closing(+1)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from latrel.eye import eye_heights
+from latrel.eye import eye_heights, phase_scan, timing_margins
 
 SAMPLES = {0: [-300.0, -280.0], 1: [-120.0, -90.0], 2: [95.0, 110.0], 3: [290.0, 310.0]}
 
@@ -58,3 +58,66 @@ def test_bad_thresholds_are_refused():
     eyes = eye_heights(*flatten(SAMPLES))
     with pytest.raises(ValueError):
         eyes.centre_offsets([0.0, 1.0])
+
+
+# PHASE SCAN
+
+def ramp_lane(slope_early, slope_late):
+    """Two halves whose samples spread away from their levels linearly with the shift from the edge."""
+    time = np.linspace(0.0, 10e-9, 10001)
+    edges = np.array([2e-9, 4e-9, 6e-9, 8e-9])
+    levels = np.array([0, 1, 2, 3])
+    centre = {0: -300.0, 1: -100.0, 2: 100.0, 3: 300.0}
+    waveform = np.zeros_like(time)
+    for edge, level in zip(edges, levels):
+        near = np.abs(time - edge) < 0.9e-9
+        shift = time[near] - edge
+        spread = np.where(shift < 0, -slope_early * shift, slope_late * shift)
+        # Inner levels move towards the middle eye, so it closes first
+        towards = -1.0 if level >= 2 else 1.0
+        waveform[near] = centre[level] + towards * spread
+    return time, waveform, edges, levels
+
+
+def test_phase_scan_finds_the_known_eye():
+    time, waveform, edges, levels = ramp_lane(0.5e12, 0.25e12)
+    offsets = np.array([-200e-12, 0.0, 200e-12])
+    smallest = phase_scan(time, [waveform, waveform], [edges, edges], [levels, levels], offsets)
+    # Middle eye 200 mV, minus both inner levels' spread
+    assert smallest == pytest.approx([200 - 2 * 100, 200.0, 200 - 2 * 50], abs=0.5)
+
+
+def test_timing_margins_each_side():
+    offsets = np.linspace(-400e-12, 400e-12, 81)
+    smallest = np.where(offsets < 0, 50 + 0.5e12 * offsets, 50 - 0.25e12 * offsets)
+    early, late = timing_margins(offsets, smallest)
+    assert early == pytest.approx(100e-12, rel=1e-6)
+    assert late == pytest.approx(200e-12, rel=1e-6)
+    early, late = timing_margins(offsets, smallest[::-1])
+    assert early == pytest.approx(200e-12, rel=1e-6)
+    assert late == pytest.approx(100e-12, rel=1e-6)
+
+
+def test_timing_margins_of_a_closed_eye_are_zero():
+    offsets = np.array([-100e-12, 0.0, 100e-12])
+    assert timing_margins(offsets, [-5.0, -1.0, -5.0]) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("offsets, smallest", [
+    ([-100e-12, 0.0, 100e-12], [10.0, 20.0, 5.0]),
+    ([0.0, 100e-12, 200e-12], [20.0, 10.0, -1.0]),
+    ([100e-12, 0.0, -100e-12], [-1.0, 20.0, -1.0]),
+    ([-100e-12, 0.0, 100e-12], [-1.0, 20.0]),
+    ([-100e-12, 0.0, 100e-12], [-1.0, np.nan, -1.0]),
+])
+def test_timing_margins_refuse_bad_scans(offsets, smallest):
+    with pytest.raises(ValueError):
+        timing_margins(offsets, smallest)
+
+
+def test_phase_scan_refuses_mismatched_halves():
+    time, waveform, edges, levels = ramp_lane(0.5e12, 0.25e12)
+    with pytest.raises(ValueError):
+        phase_scan(time, [waveform, waveform], [edges], [levels, levels], [0.0])
+    with pytest.raises(ValueError):
+        phase_scan(time, [waveform], [edges + 5e-9], [levels], [0.0])

@@ -98,4 +98,4 @@ def test_code_bits_twos_complement():
 def test_lane_ports_put_supplies_first():
     ports = lane.lane_ports()
     assert ports[:2] == ["vdd", "vss"]
-    assert len(ports) == len(set(ports)) == 110
+    assert len(ports) == len(set(ports)) == 113
