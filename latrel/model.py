@@ -1,0 +1,833 @@
+import argparse
+import json
+import sys
+from dataclasses import dataclass
+from math import floor, isfinite
+from pathlib import Path
+
+import numpy as np
+from scipy.special import erfc
+
+from latrel.checks import as_count, as_indices, as_vector
+from latrel.eye import eye_heights
+
+BLOCKS_FORMAT = "latrel-blocks-1"
+PARAMETERS_FORMAT = "latrel-lane-model-1"
+HALVES = ("e", "o")
+AGGRESSORS = ("a", "b")
+BOOSTS = 4
+TAP_CODES = 32
+DAC_CODES = 256
+DAC_LOW = -128
+SLICERS = 4
+RECORD_UIS = 16
+LEVELS = np.array([-1.0, -1 / 3, 1 / 3, 1.0])     # of the outer level, index 0..3
+
+# FIXED IMPAIRMENTS
+# Each is a shift of the sample or the decision point that can fall on either side of an eye, so
+# the budget takes it twice from the eye height.
+KICKBACK_MV = 8.5               # largest summer kick of the five corners on the kickback bench
+OFFSET_RESIDUAL_LSB = 1.0       # the zero-code search resolves the flip point to one code
+THRESHOLD_LSB = 1.0             # rounding of the scaled levels and DAC INL
+LSB_CODES = (-100, 100)         # span over which a DAC step is averaged
+
+# SWEEPS AND FIGURES
+SKEW_STEPS = 32                 # 25 ps grid of each aggressor skew across one UI
+POSTCURSOR_RATIOS = (0.75, 0.85, 1.0)
+EVENT_SER = 1e-3
+EVENT_SYMBOLS = 1 << 21
+EVENT_SEED = 1
+DER_NOISE_MV = 2.0
+DER_JITTER_UI = 0.02
+JITTER_SPAN = 7.0              # jitter integrated over +-7 sigma
+JITTER_STEP = 0.125            # in steps of sigma / 8
+PDF_BIN_MV = 0.01
+BRINGUP_NOISE_MV = 2.0
+
+
+# BLOCK RESULTS
+
+@dataclass(frozen=True)
+class Blocks:
+    corner: str
+    vdd: float
+    unit_interval: float
+    outer_level: float
+    time_step: float
+    victim: list            # [boost][half], summer output mV per V of pulse, fine grid from the pulse start
+    aggressor: list         # [boost][aggressor][half], same grid
+    ctle_cm: list
+    tap_outer_mv: np.ndarray
+    thresholds_mv: dict     # half: (4, 256), index code + 128
+    dac_tau: float
+    offsets_mv: dict
+    clock_insertion: float
+    sampling_instant: float
+    aperture: float
+    term_code: int
+    term_ohm: float
+
+    @property
+    def steps_per_ui(self):
+        return int(round(self.unit_interval / self.time_step))
+
+    @property
+    def lsb_mv(self):
+        """Largest threshold DAC step of the eight, averaged over codes -100..100."""
+        low, high = (code - DAC_LOW for code in LSB_CODES)
+        steps = [(curves[:, high] - curves[:, low]) / (high - low) for curves in self.thresholds_mv.values()]
+        return float(np.max(np.abs(steps)))
+
+    @property
+    def tap_polarity(self):
+        """+1 when the tap cancels the first post-cursor as its code rises, -1 when it adds to it."""
+        return float(np.sign(self.tap_outer_mv[-1] - self.tap_outer_mv[0]))
+
+
+def _field(mapping, key, where):
+    if not isinstance(mapping, dict):
+        raise ValueError(f"{where} is not a mapping")
+    if key not in mapping:
+        raise ValueError(f"{where} has no {key!r}")
+    return mapping[key]
+
+
+def _number(mapping, key, where, positive=False, minimum=None):
+    value = _field(mapping, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not isfinite(value):
+        raise ValueError(f"{where}.{key} must be a finite number, got {value!r}")
+    if positive and value <= 0:
+        raise ValueError(f"{where}.{key} must be positive, got {value}")
+    if minimum is not None and value < minimum:
+        raise ValueError(f"{where}.{key} must be at least {minimum}, got {value}")
+    return float(value)
+
+
+def _per_half(mapping, key, where, **vector_options):
+    halves = _field(mapping, key, where)
+    if not isinstance(halves, dict) or sorted(halves) != sorted(HALVES):
+        raise ValueError(f"{where}.{key} must hold exactly the halves {HALVES}")
+    return {half: as_vector(halves[half], f"{where}.{key}.{half}", **vector_options) for half in HALVES}
+
+
+def check_blocks(blocks):
+    """Validate a blocks dict (format latrel-blocks-1) and return it as Blocks."""
+    where = "blocks"
+    if _field(blocks, "format", where) != BLOCKS_FORMAT:
+        raise ValueError(f"blocks format is {blocks['format']!r}, not {BLOCKS_FORMAT!r}")
+    corner = _field(blocks, "corner", where)
+    if not isinstance(corner, str) or not corner:
+        raise ValueError("blocks.corner must be a name")
+    unit_interval = _number(blocks, "unit_interval_s", where, positive=True)
+    time_step = _number(blocks, "time_step_s", where, positive=True)
+    steps = unit_interval / time_step
+    if abs(steps - round(steps)) > 1e-6 * steps or round(steps) < 8:
+        raise ValueError(f"the time step {time_step:g} s must divide the UI {unit_interval:g} s into 8 or more steps")
+    shortest = RECORD_UIS * int(round(steps))
+
+    records = _field(blocks, "boosts", where)
+    if not isinstance(records, list) or len(records) != BOOSTS:
+        raise ValueError(f"blocks.boosts must list {BOOSTS} boost settings")
+    victim, aggressor, ctle_cm = [], [], []
+    for boost, record in enumerate(records):
+        here = f"blocks.boosts[{boost}]"
+        victim.append(_per_half(record, "victim_mv_per_v", here, minimum_length=shortest))
+        aggressor.append({name: _per_half(record, f"aggressor_{name}_mv_per_v", here, minimum_length=shortest)
+                          for name in AGGRESSORS})
+        ctle_cm.append(_number(record, "ctle_cm_v", here, positive=True))
+        lengths = {response.size for response in victim[-1].values()}
+        lengths |= {response.size for name in AGGRESSORS for response in aggressor[-1][name].values()}
+        if len(lengths) != 1:
+            raise ValueError(f"{here} responses differ in length {sorted(lengths)}")
+
+    thresholds = _field(blocks, "thresholds_mv", where)
+    if not isinstance(thresholds, dict) or sorted(thresholds) != sorted(HALVES):
+        raise ValueError(f"blocks.thresholds_mv must hold exactly the halves {HALVES}")
+    curves = {}
+    for half in HALVES:
+        try:
+            curve = np.asarray(thresholds[half], dtype=float)
+        except (TypeError, ValueError) as exc:
+            raise ValueError(f"blocks.thresholds_mv.{half} is not numeric") from exc
+        if curve.shape != (SLICERS, DAC_CODES) or not np.all(np.isfinite(curve)):
+            raise ValueError(f"blocks.thresholds_mv.{half} must be 4 finite curves of 256 codes")
+        curves[half] = curve
+
+    term_code = _field(blocks, "term_code", where)
+    if isinstance(term_code, bool) or not isinstance(term_code, int) or not 0 <= term_code <= 7:
+        raise ValueError(f"blocks.term_code must be a code 0..7, got {term_code!r}")
+
+    result = Blocks(
+        corner=corner,
+        vdd=_number(blocks, "vdd", where, positive=True),
+        unit_interval=unit_interval,
+        outer_level=_number(blocks, "outer_level_v", where, positive=True),
+        time_step=time_step,
+        victim=victim,
+        aggressor=aggressor,
+        ctle_cm=ctle_cm,
+        tap_outer_mv=as_vector(_field(blocks, "tap_outer_mv", where), "blocks.tap_outer_mv", length=TAP_CODES),
+        thresholds_mv=curves,
+        dac_tau=_number(blocks, "dac_tau_s", where, positive=True),
+        offsets_mv=_per_half(blocks, "offsets_mv", where, length=SLICERS),
+        clock_insertion=_number(blocks, "clock_insertion_s", where, minimum=0.0),
+        sampling_instant=_number(blocks, "sampling_instant_s", where),
+        aperture=_number(blocks, "aperture_s", where, minimum=0.0),
+        term_code=term_code,
+        term_ohm=_number(blocks, "term_ohm", where, positive=True),
+    )
+    if result.lsb_mv <= 0:
+        raise ValueError("the threshold DACs have no step between codes -100 and 100")
+    return result
+
+
+def read_blocks(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no blocks file {path}")
+    try:
+        blocks = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise ValueError(f"{path.name} is not JSON: {exc}") from exc
+    return check_blocks(blocks)
+
+
+# SAMPLING
+
+def sample(response, time_step, instants):
+    """Fine-grid response (grid from the pulse start) at the given instants, 0 before the start."""
+    instants = np.asarray(instants, dtype=float)
+    end = (response.size - 1) * time_step
+    if np.any(instants > end * (1 + 1e-12)):
+        raise ValueError(f"an instant lies beyond the {end:.4g} s record")
+    grid = time_step * np.arange(response.size)
+    return np.interp(instants, grid, response, left=0.0)
+
+
+def per_ui(response, time_step, unit_interval, delay, skew=0.0):
+    """Samples once a UI at delay - skew + (k - cursor) UI for k = 0, 1, ..., cursor = floor(delay / UI).
+
+    delay is the sampling instant after the start of the sampled symbol and skew the lateness of an
+    aggressor's symbol clock. The count follows the record at skew 0, so a victim and its aggressors
+    sampled at one delay line up.
+    """
+    end = (response.size - 1) * time_step
+    if not (isfinite(delay) and 0 <= delay <= end):
+        raise ValueError(f"sampling delay {delay!r} lies outside the record")
+    if not (isfinite(skew) and 0 <= skew < unit_interval):
+        raise ValueError(f"skew {skew!r} must lie in one UI from 0")
+    slack = 1e-3 * time_step
+    cursor = int(floor((delay + slack) / unit_interval))
+    count = cursor + int(floor((end - delay + slack) / unit_interval)) + 1
+    instants = delay - skew + (np.arange(count) - cursor) * unit_interval
+    return sample(response, time_step, np.minimum(instants, end)), cursor
+
+
+def fold(response, steps_per_ui):
+    """Rows of one UI: folded[m, j] is the response m UI and j time steps after the pulse start."""
+    rows = response.size // steps_per_ui
+    return response[:rows * steps_per_ui].reshape(rows, steps_per_ui)
+
+
+def nearest_tap_codes(targets_mv, tap_outer_mv):
+    targets = np.atleast_1d(np.asarray(targets_mv, dtype=float))
+    return np.argmin(np.abs(tap_outer_mv[None, :] - targets[:, None]), axis=1)
+
+
+def superpose(pulse, cursor, levels):
+    """y[n] = sum_k pulse[k] levels[n - k + cursor], the sequence held at its first and last value."""
+    pad = pulse.size
+    held = np.concatenate((np.full(pad, levels[0]), levels, np.full(pad, levels[-1])))
+    start = pad + cursor
+    return np.convolve(held, pulse)[start:start + levels.size]
+
+
+# RESULTS
+
+@dataclass(frozen=True)
+class Phase:
+    boost: int
+    skew_a: float
+    skew_b: float
+    delay: float            # sampling instant after the symbol start at the transmitter
+    clock_phase: float      # ck0 source edge after the start of a symbol the even half samples
+    eye_mv: float           # smallest eye, both halves, peak distortion
+    tap_codes: dict
+
+
+@dataclass(frozen=True)
+class Budget:
+    phase: Phase
+    limiting_half: str
+    cursor_mv: dict                 # outer cursor
+    postcursor_ratio: dict          # first post-cursor over cursor, before the tap
+    spacing_mv: dict                # eye with no distortion, 2/3 of the outer cursor
+    residual_isi_mv: dict           # eye lost to the victim's own ISI after the tap
+    crosstalk_mv: dict              # aggressor: half: eye lost
+    eyes_mv: np.ndarray             # eyes 0|1, 1|2, 2|3 of the limiting half
+    smallest_mv: float
+    offset_residual_mv: float       # eye lost, both sides
+    threshold_lsb_mv: float
+    kickback_mv: float
+    eye_after_fixed_mv: float
+    timing_span: float              # sampling delays over which the smallest eye stays open
+    early_margin: float
+    late_margin: float
+    aperture: float
+
+
+@dataclass(frozen=True)
+class SkewSweep:
+    boost: int
+    skews: np.ndarray
+    eyes_mv: np.ndarray             # [skew A, skew B], smallest eye at the best phase
+    delays: np.ndarray
+    worst: Phase
+
+
+@dataclass(frozen=True)
+class LaneEye:
+    eyes: object                    # latrel.eye.Eyes
+    samples_mv: np.ndarray
+    indices: np.ndarray
+
+
+@dataclass(frozen=True)
+class EventCase:
+    half: str
+    ratio: float
+    tap: float                      # mV per unit of level, sign as the tap acts
+    noise_mv: float
+    raw_errors: int
+    symbols: int
+    events: int
+    over_two: int
+
+    @property
+    def over_two_pct(self):
+        return 100.0 * self.over_two / self.events
+
+
+@dataclass(frozen=True)
+class Events:
+    cases: list
+    worst: EventCase
+
+    @property
+    def over_two_pct(self):
+        return self.worst.over_two_pct
+
+
+# THE MODEL
+
+class LaneModel:
+    """Peak-distortion budget, sampling phase, worst skew and burst figures of one corner."""
+
+    def __init__(self, blocks):
+        self.blocks = blocks if isinstance(blocks, Blocks) else check_blocks(blocks)
+        self._terms = {}
+
+    def _check_boost(self, boost):
+        boost = as_count(boost, "boost")
+        if boost >= BOOSTS:
+            raise ValueError(f"boost must be 0..{BOOSTS - 1}, got {boost}")
+        return boost
+
+    def _check_skew(self, skew, name):
+        try:
+            skew = float(skew)
+        except (TypeError, ValueError) as exc:
+            raise ValueError(f"{name} must be a number") from exc
+        if not (isfinite(skew) and 0 <= skew < self.blocks.unit_interval):
+            raise ValueError(f"{name} {skew!r} must lie in one UI from 0")
+        return skew
+
+    def _check_taps(self, tap_codes):
+        if not isinstance(tap_codes, dict) or sorted(tap_codes) != sorted(HALVES):
+            raise ValueError(f"tap codes must map exactly the halves {HALVES}")
+        codes = {half: as_count(tap_codes[half], f"tap code {half}") for half in HALVES}
+        if max(codes.values()) >= TAP_CODES:
+            raise ValueError(f"tap codes must be 0..{TAP_CODES - 1}, got {codes}")
+        return codes
+
+    def clock_phase(self, delay):
+        """Source phase that puts the slicer's effective sampling instant at delay."""
+        return delay - self.blocks.clock_insertion - self.blocks.sampling_instant
+
+    # PEAK DISTORTION ON THE FINE GRID
+
+    def terms(self, boost):
+        """Folded responses of one boost, with the aggressors' peak distortion at each phase in the UI.
+
+        Delay index i = c S + j (S steps a UI) puts the cursor on row c and column j of a folded
+        response. An aggressor at skew s is sampled at phase (delay - s) mod UI, and its peak
+        distortion sums every row of that column, so it depends on nothing else.
+        """
+        boost = self._check_boost(boost)
+        if boost not in self._terms:
+            blocks = self.blocks
+            victim = {half: fold(blocks.victim[boost][half], blocks.steps_per_ui) for half in HALVES}
+            rows = victim[HALVES[0]].shape[0]
+            crosstalk = {name: {half: blocks.outer_level * np.abs(fold(blocks.aggressor[boost][name][half],
+                                                                       blocks.steps_per_ui)).sum(axis=0)
+                                for half in HALVES}
+                         for name in AGGRESSORS}
+            delays = blocks.time_step * np.arange((rows - 1) * blocks.steps_per_ui)
+            self._terms[boost] = {"victim": victim, "crosstalk": crosstalk, "delays": delays}
+        return self._terms[boost]
+
+    def victim_eye(self, boost, tap_codes=None):
+        """Eye of each half against sampling delay with the victim's own ISI only.
+
+        The tap takes the code nearest the first post-cursor at each delay unless tap_codes fixes it.
+        Returns delays and, per half, the eye, the outer cursor, the tap code and the eye lost to ISI.
+        """
+        blocks = self.blocks
+        terms = self.terms(boost)
+        result = {}
+        for half in HALVES:
+            folded = blocks.outer_level * terms["victim"][half]
+            cursor = folded[:-1].reshape(-1)
+            post = folded[1:].reshape(-1)
+            total = np.tile(np.abs(folded).sum(axis=0), folded.shape[0] - 1)
+            if tap_codes is None:
+                codes = nearest_tap_codes(post, blocks.tap_outer_mv)
+            else:
+                codes = np.full(post.size, self._check_taps(tap_codes)[half])
+            residual = post - blocks.tap_outer_mv[codes]
+            isi = 2 * (total - np.abs(cursor) - np.abs(post) + np.abs(residual))
+            result[half] = {"eye": 2 / 3 * cursor - isi, "cursor": cursor, "post": post, "codes": codes,
+                            "isi": isi}
+        return terms["delays"], result
+
+    def crosstalk_loss(self, boost, name, half, skew, delays):
+        """Eye lost to one aggressor at each sampling delay, both sides of the eye."""
+        blocks = self.blocks
+        phases = blocks.time_step * np.arange(blocks.steps_per_ui)
+        worst = self.terms(boost)["crosstalk"][name][half]
+        return 2 * np.interp(np.mod(delays - skew, blocks.unit_interval), phases, worst,
+                             period=blocks.unit_interval)
+
+    def eye_against_delay(self, boost, skew_a, skew_b, tap_codes=None):
+        """Smallest eye of both halves with both aggressors, against sampling delay."""
+        skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
+        delays, victim = self.victim_eye(boost, tap_codes)
+        eyes = [victim[half]["eye"] - sum(self.crosstalk_loss(boost, name, half, skews[name], delays)
+                                          for name in AGGRESSORS)
+                for half in HALVES]
+        return delays, np.minimum(*eyes), victim
+
+    def best_phase(self, boost, skew_a, skew_b):
+        """Sampling delay that maximizes the smallest eye at this skew pair, as an eye-monitor CDR settles."""
+        boost = self._check_boost(boost)
+        delays, eye, victim = self.eye_against_delay(boost, skew_a, skew_b)
+        best = int(np.argmax(eye))
+        codes = {half: int(victim[half]["codes"][best]) for half in HALVES}
+        return Phase(boost, float(skew_a), float(skew_b), float(delays[best]), self.clock_phase(float(delays[best])),
+                     float(eye[best]), codes)
+
+    def skew_sweep(self, boost, steps=SKEW_STEPS):
+        """Best-phase smallest eye over a grid of both aggressor skews across one UI, and its worst pair."""
+        boost = self._check_boost(boost)
+        steps = as_count(steps, "steps", minimum=1)
+        skews = self.blocks.unit_interval * np.arange(steps) / steps
+        delays, victim = self.victim_eye(boost)
+        losses = {name: {half: [self.crosstalk_loss(boost, name, half, skew, delays) for skew in skews]
+                         for half in HALVES}
+                  for name in AGGRESSORS}
+
+        eyes = np.empty((steps, steps))
+        best = np.empty((steps, steps), dtype=np.int64)
+        for a in range(steps):
+            with_a = {half: victim[half]["eye"] - losses["a"][half][a] for half in HALVES}
+            for b in range(steps):
+                eye = np.minimum(*(with_a[half] - losses["b"][half][b] for half in HALVES))
+                best[a, b] = int(np.argmax(eye))
+                eyes[a, b] = eye[best[a, b]]
+
+        a, b = np.unravel_index(int(np.argmin(eyes)), eyes.shape)
+        worst = self.best_phase(boost, skews[a], skews[b])
+        return SkewSweep(boost, skews, eyes, delays[best], worst)
+
+    def boost_sweep(self, steps=SKEW_STEPS):
+        sweeps = [self.skew_sweep(boost, steps) for boost in range(BOOSTS)]
+        best = int(np.argmax([sweep.worst.eye_mv for sweep in sweeps]))
+        return sweeps, best
+
+    def budget(self, boost, skew_a, skew_b, delay, tap_codes=None):
+        """Voltage and timing budget at one boost, skew pair and sampling delay.
+
+        The tap takes the code nearest each half's first post-cursor at delay unless tap_codes
+        fixes it. The timing span keeps those codes while the delay moves.
+        """
+        blocks = self.blocks
+        boost = self._check_boost(boost)
+        skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
+        delays, victim = self.victim_eye(boost)
+        index = int(round(delay / blocks.time_step))
+        if not (isfinite(delay) and 0 <= index < delays.size):
+            raise ValueError(f"sampling delay {delay!r} lies outside the swept record")
+        if tap_codes is None:
+            tap_codes = {half: int(victim[half]["codes"][index]) for half in HALVES}
+        delays, eye, fixed = self.eye_against_delay(boost, skews["a"], skews["b"], tap_codes)
+
+        # Voltage at delay
+        at = np.array([delays[index]])
+        crosstalk = {name: {half: float(self.crosstalk_loss(boost, name, half, skews[name], at)[0]) for half in HALVES}
+                     for name in AGGRESSORS}
+        cursor = {half: float(fixed[half]["cursor"][index]) for half in HALVES}
+        isi = {half: float(fixed[half]["isi"][index]) for half in HALVES}
+        spacing = {half: 2 / 3 * cursor[half] for half in HALVES}
+        distortion = {half: (isi[half] + crosstalk["a"][half] + crosstalk["b"][half]) / 2 for half in HALVES}
+        limiting = min(HALVES, key=lambda half: spacing[half] - 2 * distortion[half])
+        levels = cursor[limiting] * LEVELS
+        eyes = (levels[1:] - distortion[limiting]) - (levels[:-1] + distortion[limiting])
+        smallest = float(eyes.min())
+
+        # Fixed impairments
+        offset = 2 * OFFSET_RESIDUAL_LSB * blocks.lsb_mv
+        threshold = 2 * THRESHOLD_LSB * blocks.lsb_mv
+        kickback = 2 * KICKBACK_MV
+
+        # Timing with the codes held
+        early, late = open_span(delays, eye, index)
+
+        phase = Phase(boost, skews["a"], skews["b"], float(delays[index]), self.clock_phase(float(delays[index])),
+                      float(eye[index]), dict(tap_codes))
+        post = {half: float(fixed[half]["post"][index]) / cursor[half] if cursor[half] else float("nan")
+                for half in HALVES}
+        return Budget(phase, limiting, cursor, post, spacing, isi, crosstalk, eyes, smallest,
+                      offset, threshold, kickback, smallest - offset - threshold - kickback,
+                      early + late, early, late, blocks.aperture)
+
+    # SAMPLES ONCE A UI
+
+    def per_ui(self, boost, delay, skews=None):
+        """Victim and aggressor samples once a UI at one delay, mV per V, and the cursor index."""
+        boost = self._check_boost(boost)
+        blocks = self.blocks
+        skews = skews or {"a": 0.0, "b": 0.0}
+        samples = {"victim": {}}
+        for half in HALVES:
+            samples["victim"][half], cursor = per_ui(blocks.victim[boost][half], blocks.time_step,
+                                                     blocks.unit_interval, delay)
+        for name in AGGRESSORS:
+            skew = self._check_skew(skews[name], f"skew_{name}")
+            samples[name] = {half: per_ui(blocks.aggressor[boost][name][half], blocks.time_step,
+                                          blocks.unit_interval, delay, skew)[0]
+                             for half in HALVES}
+        return samples, cursor
+
+    def lane_eye(self, boost, delay, victim, aggressors, tap_codes, first_compared, compared, first_half="e"):
+        """Eyes on the lane's own symbols by superposition, measured as latrel.eye measures the lane.
+
+        victim holds the level indices sent on the line. aggressors maps "a" and "b" to (indices,
+        skew), or to None for an aggressor that sends its common mode. Symbol n is sampled by
+        first_half when n is even and by the other half otherwise, at delay after its start, with
+        each half's tap acting on the previous symbol as sent.
+        """
+        blocks = self.blocks
+        sent = as_indices(victim, "victim symbols")
+        if first_half not in HALVES:
+            raise ValueError(f"first_half must be one of {HALVES}")
+        first_compared = as_count(first_compared, "first_compared", minimum=1)
+        compared = as_count(compared, "compared", minimum=1)
+        if first_compared + compared > sent.size:
+            raise ValueError("the compared symbols run past the sequence")
+        if not isinstance(aggressors, dict) or sorted(aggressors) != sorted(AGGRESSORS):
+            raise ValueError(f"aggressors must map exactly {AGGRESSORS}")
+        skews, streams = {}, {}
+        for name in AGGRESSORS:
+            if aggressors[name] is None:
+                skews[name], streams[name] = 0.0, None
+                continue
+            symbols, skew = aggressors[name]
+            streams[name] = as_indices(symbols, f"aggressor {name} symbols")
+            if streams[name].size != sent.size:
+                raise ValueError(f"aggressor {name} sends {streams[name].size} symbols, the victim {sent.size}")
+            skews[name] = self._check_skew(skew, f"skew_{name}")
+        tap_mv = {half: blocks.tap_outer_mv[code] for half, code in self._check_taps(tap_codes).items()}
+
+        samples, cursor = self.per_ui(boost, delay, skews)
+        level_v = blocks.outer_level * LEVELS
+        summed = {}
+        for half in HALVES:
+            output = superpose(samples["victim"][half], cursor, level_v[sent])
+            for name in AGGRESSORS:
+                if streams[name] is not None:
+                    output += superpose(samples[name][half], cursor, level_v[streams[name]])
+            previous = np.concatenate(([sent[0]], sent[:-1]))
+            summed[half] = output - tap_mv[half] * LEVELS[previous]
+
+        other = HALVES[1] if first_half == HALVES[0] else HALVES[0]
+        index = np.arange(first_compared, first_compared + compared)
+        values = np.where(index % 2 == 0, summed[first_half][index], summed[other][index])
+        return LaneEye(eye_heights(values, sent[index]), values, sent[index])
+
+    # BURSTS, REACH AND ERROR RATIO
+
+    def event_pulse(self, boost, delay, half, ratio):
+        """Per-UI pulse in mV per unit of level with its first post-cursor set to ratio times the cursor."""
+        samples, cursor = self.per_ui(boost, delay)
+        pulse = samples["victim"][half] * self.blocks.outer_level / 3
+        if cursor + 1 >= pulse.size:
+            raise ValueError("the sampling delay leaves no first post-cursor in the record")
+        if pulse[cursor] <= 0:
+            raise ValueError(f"the cursor of half {half} is not positive at delay {delay:.4g} s")
+        pulse[cursor + 1] = ratio * pulse[cursor]
+        return pulse, cursor
+
+    def precoded_events(self, boost, delay, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, ratios=POSTCURSOR_RATIOS):
+        """Share of error events with more than two decoded errors, worst over post-cursor ratio and half.
+
+        The tap matches the first post-cursor in size and takes the sign of the measured tap curve,
+        so a tap that adds ISI shows here. Noise is set for a raw symbol error ratio of EVENT_SER, or
+        left at 0 when the noiseless ratio is already higher.
+        """
+        from latrel import burst
+
+        cases = []
+        for ratio in ratios:
+            for half in HALVES:
+                pulse, cursor = self.event_pulse(boost, delay, half, ratio)
+                tap = self.blocks.tap_polarity * pulse[cursor + 1]
+                noiseless = burst.simulate(pulse, cursor, tap, 0.0, symbols, seed, True)
+                if noiseless.raw_errors / noiseless.symbols > EVENT_SER:
+                    noise = 0.0
+                else:
+                    noise = float(burst.noise_for_ser(pulse, cursor, tap, EVENT_SER, symbols, seed))
+                result = noiseless if noise == 0 else burst.simulate(pulse, cursor, tap, noise, symbols, seed, True)
+                per_event = np.asarray(result.decoded_errors_per_event)
+                if per_event.size == 0:
+                    raise ValueError(f"no error events in {symbols} symbols at ratio {ratio}, half {half}")
+                cases.append(EventCase(half, float(ratio), float(tap), noise, int(result.raw_errors),
+                                       int(result.symbols), int(per_event.size),
+                                       int(np.count_nonzero(per_event > 2))))
+        worst = max(cases, key=lambda case: case.over_two_pct)
+        return Events(cases, worst)
+
+    def reach(self, boost):
+        """Tap at code 31 over the largest outer cursor, the peak of either half's pulse response."""
+        boost = self._check_boost(boost)
+        largest = self.blocks.outer_level * max(self.blocks.victim[boost][half].max() for half in HALVES)
+        if largest <= 0:
+            raise ValueError(f"no positive pulse response at boost {boost}")
+        return float(self.blocks.tap_outer_mv[-1] / largest)
+
+    def detector_error_ratio(self, boost, delay, skew_a, skew_b, noise_mv=DER_NOISE_MV, jitter_ui=DER_JITTER_UI,
+                             bin_mv=PDF_BIN_MV):
+        """Estimated symbol error ratio of the slicers from a statistical eye.
+
+        Every other symbol and both aggressors' symbols are independent and uniform over the four
+        levels, so the interference at an instant has the distribution of sum_k w_k a_k, built on a
+        grid of bin_mv. Gaussian noise of noise_mv rms is added analytically. Gaussian sampling jitter
+        of jitter_ui rms is integrated on a grid of sampling offsets, with the tap code and the
+        thresholds held at their values for the nominal delay. Thresholds lie midway between the
+        cursor-scaled levels with no offset, and the tap cancels on right decisions.
+        """
+        blocks = self.blocks
+        boost = self._check_boost(boost)
+        skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
+        if not (noise_mv > 0 and jitter_ui >= 0):
+            raise ValueError("the noise must be positive and the jitter not negative")
+        nominal, cursor = self.per_ui(boost, delay, skews)
+        if cursor + 1 >= nominal["victim"][HALVES[0]].size:
+            raise ValueError("the sampling delay leaves no first post-cursor in the record")
+        end = (blocks.victim[boost][HALVES[0]].size - 1) * blocks.time_step
+        level_v = blocks.outer_level * LEVELS
+        if jitter_ui > 0:
+            spread = np.arange(-JITTER_SPAN, JITTER_SPAN + JITTER_STEP / 2, JITTER_STEP)
+            weights = np.exp(-spread ** 2 / 2)
+            offsets, weights = spread * jitter_ui * blocks.unit_interval, weights / weights.sum()
+        else:
+            offsets, weights = np.zeros(1), np.ones(1)
+
+        ratios = []
+        for half in HALVES:
+            outer_cursor = blocks.outer_level * nominal["victim"][half][cursor]
+            code = int(nearest_tap_codes(blocks.outer_level * nominal["victim"][half][cursor + 1],
+                                         blocks.tap_outer_mv)[0])
+            thresholds = outer_cursor * (LEVELS[1:] + LEVELS[:-1]) / 2
+            error = 0.0
+            for offset, weight in zip(offsets, weights):
+                instant = delay + offset
+                count = nominal["victim"][half].size
+                instants = np.minimum(instant + (np.arange(count) - cursor) * blocks.unit_interval, end)
+                victim = sample(blocks.victim[boost][half], blocks.time_step, instants)
+                interference = np.delete(victim, cursor)
+                interference[cursor] -= blocks.tap_outer_mv[code] / blocks.outer_level
+                for name in AGGRESSORS:
+                    aggressor = sample(blocks.aggressor[boost][name][half], blocks.time_step, instants - skews[name])
+                    interference = np.concatenate((interference, aggressor))
+                values, probability = interference_distribution(interference, level_v, bin_mv)
+                error += weight * symbol_error(victim[cursor] * level_v, thresholds, values, probability, noise_mv)
+            ratios.append(error)
+        return float(np.mean(ratios))
+
+    # BRING-UP PARAMETERS AND FIGURES
+
+    def lane_parameters(self, skew_a, skew_b, noise_mv_rms=BRINGUP_NOISE_MV, ctle_offset_mv=0.0):
+        """Parameters of the symbol-level lane (format latrel-lane-model-1) at one skew pair.
+
+        Each boost is sampled at its own best phase at this pair. Offsets, DAC curves, tap curve and
+        DAC settling are the block results as measured. The noise is stated, not measured.
+        """
+        blocks = self.blocks
+        skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
+        records, delays = [], []
+        for boost in range(BOOSTS):
+            phase = self.best_phase(boost, skews["a"], skews["b"])
+            samples, cursor = self.per_ui(boost, phase.delay, skews)
+            record = {"victim_mv_per_v": {half: samples["victim"][half].tolist() for half in HALVES},
+                      "cursor": cursor}
+            for name in AGGRESSORS:
+                record[f"aggressor_{name}_mv_per_v"] = {half: samples[name][half].tolist() for half in HALVES}
+            records.append(record)
+            delays.append(f"{1e12 * phase.delay:.0f}")
+        return {
+            "format": PARAMETERS_FORMAT,
+            "corner": blocks.corner,
+            "generated_by": (f"latrel.model from the {blocks.corner} block simulations, aggressor skews "
+                             f"A {1e12 * skews['a']:.0f} ps and B {1e12 * skews['b']:.0f} ps, each boost at its "
+                             f"best sampling delay ({', '.join(delays)} ps), noise stated"),
+            "unit_interval_s": blocks.unit_interval,
+            "outer_level_v": blocks.outer_level,
+            "boost_reset": 0,
+            "boosts": records,
+            "tap_outer_mv": blocks.tap_outer_mv.tolist(),
+            "thresholds_mv": {half: blocks.thresholds_mv[half].tolist() for half in HALVES},
+            "offsets_mv": {half: blocks.offsets_mv[half].tolist() for half in HALVES},
+            "dac_tau_s": blocks.dac_tau,
+            "noise_mv_rms": float(noise_mv_rms),
+            "ctle_offset_mv": float(ctle_offset_mv),
+        }
+
+    def write_lane_parameters(self, path, skew_a, skew_b, **options):
+        path = Path(path)
+        path.write_text(json.dumps(self.lane_parameters(skew_a, skew_b, **options), indent=1) + "\n")
+        return path
+
+    def figures(self, boost=None, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, sweeps=None):
+        """The model bench's figures as (name, value) pairs, at boost or else at the best boost."""
+        if sweeps is None:
+            sweeps, best = self.boost_sweep()
+        else:
+            best = int(np.argmax([sweep.worst.eye_mv for sweep in sweeps]))
+        chosen = best if boost is None else self._check_boost(boost)
+        worst = sweeps[chosen].worst
+        budget = self.budget(chosen, worst.skew_a, worst.skew_b, worst.delay)
+        events = self.precoded_events(chosen, worst.delay, symbols, seed)
+        der = self.detector_error_ratio(chosen, worst.delay, worst.skew_a, worst.skew_b)
+
+        pairs = [("events_over_two_pct", events.over_two_pct),
+                 ("error_events", events.worst.events),
+                 ("postcursor_ratio_used", events.worst.ratio),
+                 ("event_noise_mv", events.worst.noise_mv),
+                 ("der_ppm", 1e6 * der),
+                 ("boost", chosen),
+                 ("best_boost", best),
+                 ("eye_min_mv", worst.eye_mv),
+                 ("eye_best_boost_mv", sweeps[best].worst.eye_mv),
+                 ("eye_after_fixed_mv", budget.eye_after_fixed_mv),
+                 ("worst_skew_a_ps", 1e12 * worst.skew_a),
+                 ("worst_skew_b_ps", 1e12 * worst.skew_b),
+                 ("sampling_delay_ps", 1e12 * worst.delay),
+                 ("clock_phase_ps", 1e12 * worst.clock_phase),
+                 ("timing_span_ps", 1e12 * budget.timing_span)]
+        for sweep in sweeps:
+            phase = sweep.worst
+            samples, cursor = self.per_ui(sweep.boost, phase.delay)
+            ratio = min(samples["victim"][half][cursor + 1] / samples["victim"][half][cursor] for half in HALVES)
+            pairs += [(f"eye_boost{sweep.boost}_mv", phase.eye_mv),
+                      (f"postcursor_ratio_boost{sweep.boost}", ratio),
+                      (f"reach_boost{sweep.boost}", self.reach(sweep.boost))]
+        return pairs
+
+
+def open_span(delays, eye, index):
+    """Early and late distance from delays[index] to where the eye closes, interpolated between grid points."""
+    if eye[index] <= 0:
+        return 0.0, 0.0
+    first = index
+    while first > 0 and eye[first - 1] > 0:
+        first -= 1
+    last = index
+    while last < eye.size - 1 and eye[last + 1] > 0:
+        last += 1
+    start, stop = delays[first], delays[last]
+    if first > 0:
+        start -= (delays[first] - delays[first - 1]) * eye[first] / (eye[first] - eye[first - 1])
+    if last < eye.size - 1:
+        stop += (delays[last + 1] - delays[last]) * eye[last] / (eye[last] - eye[last + 1])
+    return float(delays[index] - start), float(stop - delays[index])
+
+
+def interference_distribution(weights_mv_per_v, level_v, bin_mv):
+    """Distribution of sum_k w_k a_k for independent a_k uniform over level_v, on a grid of bin_mv."""
+    weights = np.asarray(weights_mv_per_v, dtype=float)
+    extent = int(np.ceil(np.abs(weights).sum() * np.abs(level_v).max() / bin_mv)) + weights.size + 1
+    probability = np.zeros(2 * extent + 1)
+    probability[extent] = 1.0
+    for weight in weights:
+        shifts = np.rint(weight * level_v / bin_mv).astype(np.int64)
+        if not np.any(shifts):
+            continue
+        probability = sum(np.roll(probability, shift) for shift in shifts) / level_v.size
+    values = bin_mv * (np.arange(probability.size) - extent)
+    keep = probability > 0
+    return values[keep], probability[keep]
+
+
+def symbol_error(levels_mv, thresholds_mv, values_mv, probability, noise_mv):
+    """Error probability of equally likely levels against midpoint thresholds, interference and noise."""
+    tail = lambda x: 0.5 * erfc(x / (noise_mv * np.sqrt(2)))    # noqa: E731
+    error = 0.0
+    for index, level in enumerate(levels_mv):
+        received = level + values_mv
+        if index > 0:
+            error += np.sum(probability * tail(received - thresholds_mv[index - 1]))
+        if index < len(levels_mv) - 1:
+            error += np.sum(probability * tail(thresholds_mv[index] - received))
+    return float(error / len(levels_mv))
+
+
+def write_eye_table(path, sweeps):
+    """Best-phase smallest eye against boost and both skews as CSV."""
+    lines = ["boost,skew_a_ps,skew_b_ps,sampling_delay_ps,eye_mv"]
+    for sweep in sweeps:
+        for a, skew_a in enumerate(sweep.skews):
+            for b, skew_b in enumerate(sweep.skews):
+                lines.append(f"{sweep.boost},{1e12 * skew_a:.1f},{1e12 * skew_b:.1f},"
+                             f"{1e12 * sweep.delays[a, b]:.1f},{sweep.eyes_mv[a, b]:.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Peak-distortion model of one corner from its block results.")
+    parser.add_argument("blocks", help="blocks.json written by the block simulations")
+    parser.add_argument("--boost", type=int, help="boost for the event and error-ratio figures (default the best)")
+    parser.add_argument("--parameters", help="write the bring-up parameters here, at the worst skew pair")
+    parser.add_argument("--eye-table", help="write the eye against boost and skew here as CSV")
+    arguments = parser.parse_args(argv)
+
+    try:
+        model = LaneModel(read_blocks(arguments.blocks))
+        sweeps, _ = model.boost_sweep()
+        pairs = model.figures(arguments.boost, sweeps=sweeps)
+        if arguments.parameters:
+            chosen = dict(pairs)["boost"]
+            worst = sweeps[chosen].worst
+            model.write_lane_parameters(arguments.parameters, worst.skew_a, worst.skew_b)
+        if arguments.eye_table:
+            write_eye_table(arguments.eye_table, sweeps)
+    except ValueError as exc:
+        print(f"model failed: {exc}", file=sys.stderr)
+        return 1
+    for name, value in pairs:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
