@@ -230,6 +230,7 @@ CASE_LIST = [
     ("ctle_offset", bring_up_case("ctle_offset.json", 16)),
     ("slicer_offsets", bring_up_case("random_offsets.json", 17)),
     ("best_boost_not_reset", bring_up_case("lane_ss.json", 18)),
+    ("every_boost_over_equalizes", bring_up_case("over_equalized.json", 21)),
     ("slow_threshold_dac", bring_up_case("slow_dac.json", 19)),
     ("lock_time_out", failing_case("lane_tt.json", 20, ("lock time-out",), pattern="random")),
     ("boost_override", boost_override_case),

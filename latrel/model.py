@@ -6,6 +6,7 @@ from math import floor, isfinite
 from pathlib import Path
 
 import numpy as np
+from scipy.ndimage import minimum_filter1d
 from scipy.special import erfc
 
 from latrel.checks import as_count, as_indices, as_vector
@@ -43,6 +44,9 @@ JITTER_SPAN = 7.0              # jitter integrated over +-7 sigma
 JITTER_STEP = 0.125            # in steps of sigma / 8
 PDF_BIN_MV = 0.01
 BRINGUP_NOISE_MV = 2.0
+# The phase must keep its eye over three sigma of the jitter that the error ratio estimate assumes,
+# so a narrow spike of eye on a pulse edge never wins over the top of the pulse.
+TIMING_WINDOW_UI = 3 * DER_JITTER_UI
 
 
 # BLOCK RESULTS
@@ -253,6 +257,7 @@ class Phase:
     clock_phase: float      # ck0 source edge after the start of a symbol the even half samples
     eye_mv: float           # smallest eye, both halves, peak distortion
     tap_codes: dict
+    held_mv: float = float("nan")   # smallest eye held over the timing window around delay
 
 
 @dataclass(frozen=True)
@@ -323,8 +328,11 @@ class Events:
 class LaneModel:
     """Peak-distortion budget, sampling phase, worst skew and burst figures of one corner."""
 
-    def __init__(self, blocks):
+    def __init__(self, blocks, timing_window_ui=TIMING_WINDOW_UI):
         self.blocks = blocks if isinstance(blocks, Blocks) else check_blocks(blocks)
+        if not (isfinite(timing_window_ui) and 0 <= timing_window_ui < 0.5):
+            raise ValueError("the timing window must lie in 0..0.5 UI")
+        self.window_steps = int(round(timing_window_ui * self.blocks.steps_per_ui))
         self._terms = {}
 
     def _check_boost(self, boost):
@@ -417,17 +425,27 @@ class LaneModel:
                 for half in HALVES]
         return delays, np.minimum(*eyes), victim
 
+    def held(self, eye):
+        """Smallest eye over the timing window around each delay, the record's ends counted as closed."""
+        if self.window_steps == 0:
+            return eye
+        return minimum_filter1d(eye, 2 * self.window_steps + 1, mode="constant", cval=-np.inf)
+
     def best_phase(self, boost, skew_a, skew_b):
-        """Sampling delay that maximizes the smallest eye at this skew pair, as an eye-monitor CDR settles."""
+        """Sampling delay that maximizes the smallest eye held over the timing window at this skew pair.
+
+        This is where a CDR with an eye monitor settles.
+        """
         boost = self._check_boost(boost)
         delays, eye, victim = self.eye_against_delay(boost, skew_a, skew_b)
-        best = int(np.argmax(eye))
+        held = self.held(eye)
+        best = int(np.argmax(held))
         codes = {half: int(victim[half]["codes"][best]) for half in HALVES}
         return Phase(boost, float(skew_a), float(skew_b), float(delays[best]), self.clock_phase(float(delays[best])),
-                     float(eye[best]), codes)
+                     float(eye[best]), codes, float(held[best]))
 
     def skew_sweep(self, boost, steps=SKEW_STEPS):
-        """Best-phase smallest eye over a grid of both aggressor skews across one UI, and its worst pair."""
+        """Best-phase smallest held eye over a grid of both aggressor skews across one UI, and its worst pair."""
         boost = self._check_boost(boost)
         steps = as_count(steps, "steps", minimum=1)
         skews = self.blocks.unit_interval * np.arange(steps) / steps
@@ -441,7 +459,7 @@ class LaneModel:
         for a in range(steps):
             with_a = {half: victim[half]["eye"] - losses["a"][half][a] for half in HALVES}
             for b in range(steps):
-                eye = np.minimum(*(with_a[half] - losses["b"][half][b] for half in HALVES))
+                eye = self.held(np.minimum(*(with_a[half] - losses["b"][half][b] for half in HALVES)))
                 best[a, b] = int(np.argmax(eye))
                 eyes[a, b] = eye[best[a, b]]
 
@@ -451,7 +469,7 @@ class LaneModel:
 
     def boost_sweep(self, steps=SKEW_STEPS):
         sweeps = [self.skew_sweep(boost, steps) for boost in range(BOOSTS)]
-        best = int(np.argmax([sweep.worst.eye_mv for sweep in sweeps]))
+        best = int(np.argmax([sweep.worst.held_mv for sweep in sweeps]))
         return sweeps, best
 
     def budget(self, boost, skew_a, skew_b, delay, tap_codes=None):
@@ -712,7 +730,7 @@ class LaneModel:
         if sweeps is None:
             sweeps, best = self.boost_sweep()
         else:
-            best = int(np.argmax([sweep.worst.eye_mv for sweep in sweeps]))
+            best = int(np.argmax([sweep.worst.held_mv for sweep in sweeps]))
         chosen = best if boost is None else self._check_boost(boost)
         worst = sweeps[chosen].worst
         budget = self.budget(chosen, worst.skew_a, worst.skew_b, worst.delay)
@@ -727,6 +745,7 @@ class LaneModel:
                  ("boost", chosen),
                  ("best_boost", best),
                  ("eye_min_mv", worst.eye_mv),
+                 ("eye_held_mv", worst.held_mv),
                  ("eye_best_boost_mv", sweeps[best].worst.eye_mv),
                  ("eye_after_fixed_mv", budget.eye_after_fixed_mv),
                  ("worst_skew_a_ps", 1e12 * worst.skew_a),

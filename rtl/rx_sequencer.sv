@@ -101,14 +101,16 @@ module rx_sequencer #(
     // BOOST FIGURE
     // Outer samples of both halves that fall within 13/16 of their level, counted over the same number of
     // samples at every setting, so the setting with the fewest has the most open eye. A setting is refused
-    // while a tap sits at code 0 with a negative first post-cursor correlation.
+    // while a tap sits at code 0 with a negative first post-cursor correlation. Setting 0 is never refused,
+    // because no setting equalizes less, so a channel that every setting over-equalizes still gets one.
     logic [16:0] figure_sum;
     logic [14:0] figure;
     logic        refuse;
 
     assign figure_sum = 17'(intruding[0]) + 17'(intruding[1]);
     assign figure     = figure_sum > 17'h7fff ? 15'h7fff : figure_sum[14:0];
-    assign refuse     = (tap[0] == 5'd0 && correlation[0][15]) || (tap[1] == 5'd0 && correlation[1][15]);
+    assign refuse     = trial != 2'd0 &&
+                        ((tap[0] == 5'd0 && correlation[0][15]) || (tap[1] == 5'd0 && correlation[1][15]));
 
     // SETTLING CHECK
     logic [5:0][7:0] watched;

@@ -175,7 +175,8 @@ def test_worst_skew_pair_lands_both_aggressors_on_the_cursor(heights):
     # A sharp victim peak and wide crosstalk plateaus leave the phase no room to dodge them
     centre = 1.0e-9
     model = LaneModel(make_blocks(victim=triangle(300.0, centre, 60e-12),
-                                  a=plateau(heights[0], 2.1e-9, 100e-12), b=plateau(heights[1], 2.3e-9, 100e-12)))
+                                  a=plateau(heights[0], 2.1e-9, 100e-12), b=plateau(heights[1], 2.3e-9, 100e-12)),
+                      timing_window_ui=0)
     sweep = model.skew_sweep(0)
     worst = sweep.worst
     assert worst.eye_mv == pytest.approx(100.0 - 60.0 - 30.0, abs=0.5)
@@ -416,8 +417,26 @@ def test_eye_table_rows(tmp_path):
     sweep = model.skew_sweep(0, steps=2)
     lines = write_eye_table(tmp_path / "eyes.csv", [sweep]).read_text().splitlines()
     assert lines[0] == "boost,skew_a_ps,skew_b_ps,sampling_delay_ps,eye_mv"
-    assert lines[1:] == ["0,0.0,0.0,1000.0,100.000", "0,0.0,400.0,1000.0,100.000",
-                         "0,400.0,0.0,1000.0,100.000", "0,400.0,400.0,1000.0,100.000"]
+    # The eye held over +-48 ps of a 300 ps triangle keeps 1 - 48/300 of its 100 mV
+    assert lines[1:] == ["0,0.0,0.0,1000.0,84.000", "0,0.0,400.0,1000.0,84.000",
+                         "0,400.0,0.0,1000.0,84.000", "0,400.0,400.0,1000.0,84.000"]
+
+
+@pytest.mark.parametrize("spike_first", [True, False])
+def test_timing_window_prefers_a_wide_top_to_a_narrow_spike(spike_first):
+    # A tall narrow spike and a lower wide top, far enough apart that neither is the other's cursor
+    spike_at, top_at = (0.75e-9, 1.2e-9) if spike_first else (1.2e-9, 0.75e-9)
+    blocks = make_blocks(victim=triangle(420.0, spike_at, 30e-12) + plateau(240.0, top_at, 150e-12))
+    assert LaneModel(blocks, timing_window_ui=0).best_phase(0, 0.0, 0.0).delay == pytest.approx(spike_at, abs=2e-12)
+    held = LaneModel(blocks).best_phase(0, 0.0, 0.0)
+    assert abs(held.delay - top_at) <= 150e-12 - 48e-12 + 1e-12
+    assert held.held_mv == pytest.approx(held.eye_mv, abs=0.5)
+
+
+def test_timing_window_is_refused_outside_half_a_ui():
+    for window in (-0.01, 0.5, float("nan")):
+        with pytest.raises(ValueError):
+            LaneModel(make_blocks(), timing_window_ui=window)
 
 
 # BAD INPUT

@@ -19,3 +19,10 @@ Fix: the per-sample logic is in continuous assignments, the calibration engines 
 ## Reserved words and the reset pattern
 Cause: `before`, `checker` and `inside` are SystemVerilog keywords, which Icarus reports only as syntax errors. read_slang refused an always_ff with an asynchronous reset that assigned a register after its if-else chain.
 Fix: other names (`prbs_checker`, `intruding`), and the threshold codes have their own always_ff.
+
+## Every boost refused at the slow corners
+The bring-up on the ss_cold and ss_hot models (block simulations of the schematics) ended in the fail cause "no boost setting". At the slow corners the first post-cursor is slightly negative even at boost 0 (about -0.05 of the cursor), so the tap sat at code 0 with a negative correlation at every setting and each one was refused.
+
+Cause: the refusal was meant to skip settings that over-equalize, but it had no setting to fall back to when all of them do.
+
+Fix: setting 0 is never refused, because no setting equalizes less. A logic-bench case (every_boost_over_equalizes) has a negative first post-cursor at every boost and must reach ready at boost 0.

@@ -8,11 +8,11 @@ Cause: two terms take most of the eye. The first is the victim's tail after the 
 Fix: not fixed. The tail must be cut in the CTLE (a zero near 95 MHz) or by a second tap, and the plan has neither. The prbs_every_corner row carries the risk until the lane has run at the worst pair.
 
 ## Eye-maximizing phase on the rising edge
-At ff_hot, boosts 1 and 2, the best phase at the worst pair lies on the rising edge of the pulse, 150 to 200 ps before its top (which spans about 600 to 1050 ps). The first post-cursor then falls on the trailing edge at 0.27 to 0.34 of the cursor, and the tap cancels it. ss_hot shows the same at boosts 1 and 3. The phase maximizes the peak-distortion eye as intended, but its timing margin is small. The detector error ratio estimate there is 8,200 ppm, against 1.6 to 28 ppm at the other corners.
+At ff_hot, boosts 1 and 2, the best phase at the worst pair lay on the rising edge of the pulse, 150 to 200 ps before its top. The first post-cursor then falls on the trailing edge at 0.27 to 0.34 of the cursor, and the tap cancels it. At tt the logic chose boost 2 at such a phase (418 ps, 3.9 mV by peak distortion), and the transistor lane there lost 47 of 127 symbols with every eye closed (lane bench, tt, schematic). On the pulse top the model matches that lane's summer outputs within 2 mV rms, so the model's sums were right but a point sample on a steep edge is not what the slicer sees within its aperture and the clock's jitter.
 
-Cause: the phase criterion looks only at the eye height, so a steep rising edge with a large cancelled post-cursor can beat the top of the pulse by a small amount. At ff_hot, boost 1, the edge gives -7.5 mV at 475 ps and the top -7.7 mV at 767 ps. At boost 2 the difference is 2 mV.
+Cause: the phase criterion looked only at the eye height at one instant, so a narrow spike of eye on an edge could beat the top of the pulse.
 
-Fix: none in the model, since the criterion is the one a CDR with an eye monitor settles on. The timing span and the error ratio estimate are printed beside the phase so that a lane run there can be judged.
+Fix: the phase now maximizes the smallest eye held over a window of three sigma of the 0.02 UI rms jitter that the error ratio estimate assumes (48 ps either side). The worst skew pair and the best boost are judged on the same held eye, and the figures print it as eye_held_mv beside the point eye.
 
 ## Jitter quadrature put an error floor on clean eyes
 Cause: a 15-point Gauss-Hermite rule puts its outermost node at 6.4 sigma with a weight of 8.6e-10. An eye that closes just inside that node read an error ratio of 5.9e-10, set by that node alone (about 2e-10 expected).
