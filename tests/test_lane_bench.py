@@ -11,6 +11,8 @@ spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
 
+from benches.blocks import echoed_points  # noqa: E402  (importable once the lane bench put the root on the path)
+
 VDD = 1.8
 WORD = 6.4e-9
 
@@ -74,7 +76,7 @@ def test_received_symbols_needs_a_running_clock():
 def test_echoed_points_known_values(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("ngspice 3 -> op\ntap_point 0 1 -1.5e-3\nother line\ntap_point 31 0 0.25\n")
-    points = lane.echoed_points(log, "tap_point", 2)
+    points = echoed_points(log, "tap_point", 2)
     assert points == {(0, 1): pytest.approx(-1.5e-3), (31, 0): pytest.approx(0.25)}
 
 
@@ -84,7 +86,7 @@ def test_echoed_points_garbled_fails(tmp_path, text):
     log = tmp_path / "run.log"
     log.write_text(text)
     with pytest.raises(SimulationError):
-        lane.echoed_points(log, "tap_point", 2)
+        echoed_points(log, "tap_point", 2)
 
 
 def test_code_bits_twos_complement():
@@ -99,3 +101,85 @@ def test_lane_ports_put_supplies_first():
     ports = lane.lane_ports()
     assert ports[:2] == ["vdd", "vss"]
     assert len(ports) == len(set(ports)) == 113
+
+
+def test_control_levels_carry_every_code():
+    codes = {"boost": 2, "term": 6, "tap": {"e": 31, "o": 1},
+             "thresholds": {"e": [-128, 0, 1, 127], "o": [-1, 2, 3, 4]}}
+    levels = lane.control_levels(codes, cal=0)
+    assert (levels["boost1"], levels["boost0"]) == (1, 0)
+    assert (levels["term2"], levels["term1"], levels["term0"]) == (1, 1, 0)
+    assert [levels[f"tap_e{bit}"] for bit in range(4, -1, -1)] == [1, 1, 1, 1, 1]
+    assert [levels[f"tap_o{bit}"] for bit in range(4, -1, -1)] == [0, 0, 0, 0, 1]
+    assert [levels[f"thr_e0_{bit}"] for bit in range(7, -1, -1)] == [1, 0, 0, 0, 0, 0, 0, 0]
+    assert [levels[f"thr_o0_{bit}"] for bit in range(7, -1, -1)] == [1] * 8
+    assert levels["cal"] == 0
+    assert set(levels) | {"vdd", "vss", "rxp", "rxn", "ck0", "ck180", "iref", "div_rst_n", "clk156"} \
+        | {f"dout_{half}{bit}" for half in "eo" for bit in range(12)} == set(lane.lane_ports())
+
+
+# BRING-UP ROUNDS
+
+class FakeModel:
+    """Worst skew pair of each boost, as a skew sweep would give it."""
+
+    def __init__(self, worst):
+        self.worst = worst
+        self.written = []
+
+    def write_lane_parameters(self, path, skew_a, skew_b):
+        self.written.append((skew_a, skew_b))
+        return path
+
+    def skew_sweep(self, boost):
+        skew_a, skew_b = self.worst[boost]
+        return type("Sweep", (), {"worst": type("Phase", (), {"skew_a": skew_a, "skew_b": skew_b})})
+
+
+def fake_bring_up(boosts, ready=None):
+    calls = []
+
+    def bring(parameters, folder):
+        number = len(calls)
+        calls.append(parameters)
+        return {"ready": True if ready is None else ready[number], "boost": boosts[number]}
+    return bring
+
+
+WORST = {0: (100e-12, 200e-12), 1: (300e-12, 400e-12), 2: (500e-12, 600e-12), 3: (0.0, 700e-12)}
+
+
+def test_rounds_stop_when_the_boost_repeats(tmp_path):
+    model = FakeModel(WORST)
+    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([1, 1, 3]))
+    assert [entry["skews"] for entry in rounds] == [(0.0, 0.0), WORST[1]]
+    assert [entry["result"]["boost"] for entry in rounds] == [1, 1]
+    assert model.written == [(0.0, 0.0), WORST[1]]
+
+
+def test_rounds_end_after_three(tmp_path):
+    model = FakeModel(WORST)
+    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([0, 2, 3, 1]))
+    assert [entry["skews"] for entry in rounds] == [(0.0, 0.0), WORST[0], WORST[2]]
+    assert rounds[-1]["result"]["boost"] == 3
+
+
+def test_rounds_stop_at_a_failed_bring_up(tmp_path):
+    model = FakeModel(WORST)
+    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([2, None, 2], ready=[True, False, True]))
+    assert len(rounds) == 2 and not rounds[-1]["result"]["ready"]
+
+
+# LINE COMPARISON
+
+def test_line_comparison_finds_the_first_half():
+    sequence = lane.lane_sequence(True)
+    sent = sequence.sent
+    # The odd half happens to carry the even-numbered symbols, two symbols late
+    stream = np.concatenate((np.zeros(2, dtype=int), sent))[:sent.size]
+    words = {"o": stream[0::2], "e": stream[1::2]}
+    result, interleaved, first = lane.line_comparison(sequence, words)
+    assert result.errors == 0 and result.latency == 2 and first == "o"
+    words = {"e": stream[0::2], "o": stream[1::2]}
+    result, interleaved, first = lane.line_comparison(sequence, words)
+    assert result.errors == 0 and result.latency == 2 and first == "e"

@@ -1,0 +1,445 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from latrel.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
+blocks = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(blocks)
+
+VDD = 1.8
+UI = blocks.UI
+
+
+# PULSE WINDOWS
+
+def pulse_record(shapes, step=5e-12):
+    """Summer outputs holding each shape (a function of time from its pulse start, volts) times its height."""
+    plan = blocks.pulse_plan()
+    stop = plan["linearity"][0] + (blocks.LINEARITY_UI + 1) * UI
+    time = np.arange(0.0, stop, step)
+    even = np.full(time.size, 0.05)
+    for name, (start, height) in plan.items():
+        after = np.clip(time - start, 0.0, None)
+        even = even + height * np.where(time >= start, shapes[name](after), 0.0)
+    return {"time": time, "v(sume_p)": 1.4 + even / 2, "v(sume_n)": 1.4 - even / 2,
+            "v(sumo_p)": 1.4 + 0.8 * even / 2, "v(sumo_n)": 1.4 - 0.8 * even / 2}
+
+
+def triangle(peak, at=400e-12, width=300e-12):
+    return lambda t: peak * np.clip(1 - np.abs(t - at) / width, 0.0, None)
+
+
+def test_pulse_windows_per_volt_from_each_start():
+    shapes = {"victim": triangle(0.3), "aggressor_a": triangle(0.04, at=300e-12), "aggressor_b": triangle(-0.02),
+              "linearity": triangle(0.3)}
+    windows = blocks.pulse_windows(pulse_record(shapes), blocks.pulse_plan())
+    assert windows["victim"]["e"].size == int(round(blocks.RECORD_UI * UI / blocks.TIME_STEP)) + 1
+    assert windows["linearity"]["e"].size == int(round(blocks.LINEARITY_UI * UI / blocks.TIME_STEP)) + 1
+    assert windows["victim"]["e"][0] == pytest.approx(0.0, abs=1e-9)
+    assert windows["victim"]["e"][400] == pytest.approx(300.0, rel=1e-3)
+    assert windows["victim"]["o"][400] == pytest.approx(240.0, rel=1e-3)
+    assert windows["aggressor_a"]["e"][300] == pytest.approx(40.0, rel=1e-3)
+    assert windows["aggressor_b"]["e"][400] == pytest.approx(-20.0, rel=1e-3)
+    assert blocks.worst_nonlinearity(windows) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pulse_plan_windows_do_not_overlap():
+    plan = sorted(blocks.pulse_plan().values())
+    for (start, _), (following, _) in zip(plan, plan[1:]):
+        assert following - start >= blocks.RECORD_UI * UI
+
+
+@pytest.mark.parametrize("compressed", ["e", "o"])
+def test_worst_nonlinearity_takes_the_worse_half(compressed):
+    windows = {"victim": {}, "linearity": {}}
+    for half in blocks.HALVES:
+        response = 100 * np.sin(np.linspace(0, np.pi, 801))
+        windows["victim"][half] = response
+        windows["linearity"][half] = response[:401] * (0.96 if half == compressed else 0.99)
+    assert blocks.worst_nonlinearity(windows) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_pulse_windows_missing_output_fails():
+    record = pulse_record({name: triangle(0.1) for name in blocks.pulse_plan()})
+    del record["v(sumo_n)"]
+    with pytest.raises(SimulationError, match="sumo_n"):
+        blocks.pulse_windows(record, blocks.pulse_plan())
+
+
+def test_pulse_windows_short_record_fails():
+    record = pulse_record({name: triangle(0.1) for name in blocks.pulse_plan()})
+    keep = record["time"] < blocks.pulse_plan()["linearity"][0]
+    with pytest.raises(SimulationError, match="linearity"):
+        blocks.pulse_windows({name: values[keep] for name, values in record.items()}, blocks.pulse_plan())
+
+
+def test_nonlinearity_garbled_fails():
+    with pytest.raises(ValueError):
+        blocks.nonlinearity_pct(np.zeros(10), np.zeros(5))
+    with pytest.raises(ValueError):
+        blocks.nonlinearity_pct([1.0, np.nan], [1.0])
+
+
+# TAP CONTRIBUTION
+
+def tap_log(path, low, high, common=1.38, skip=None):
+    lines = ["ngspice 1 -> op"]
+    for code in range(32):
+        for state, value in ((0, low[code]), (1, high[code])):
+            if (code, state) == skip:
+                continue
+            lines += [f"tap_point {code} {state} {value:.9e}", f"tap_common {code} {state} {common:.6f}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_tap_sweep_points_known_values(tmp_path):
+    codes = np.arange(32)
+    low, high = 0.004 * codes, -0.004 * codes
+    curve, common = blocks.tap_sweep_points(tap_log(tmp_path / "tap.log", low, high))
+    assert curve[31] == pytest.approx(124.0)
+    assert curve[1] == pytest.approx(4.0)
+    assert common == pytest.approx(1.38)
+
+
+def test_tap_sweep_points_swapped_switch_gives_a_falling_curve(tmp_path):
+    codes = np.arange(32)
+    curve, _ = blocks.tap_sweep_points(tap_log(tmp_path / "tap.log", -0.004 * codes, 0.004 * codes))
+    assert curve[31] == pytest.approx(-124.0)
+
+
+def test_tap_sweep_points_missing_point_fails(tmp_path):
+    codes = np.arange(32)
+    with pytest.raises(SimulationError, match="64 points"):
+        blocks.tap_sweep_points(tap_log(tmp_path / "tap.log", 0.004 * codes, -0.004 * codes, skip=(17, 1)))
+
+
+def test_tap_sweep_points_garbled_line_fails(tmp_path):
+    log = tmp_path / "tap.log"
+    log.write_text("tap_point 3 0 oops\n")
+    with pytest.raises(SimulationError, match="garbled"):
+        blocks.tap_sweep_points(log)
+
+
+def path_record(first, outputs, step=5e-12):
+    """Bank decisions (1 = top level) and summer differential output (volts) in each tap phase."""
+    end = sum(blocks.TAP_PHASES)
+    time = np.arange(0.0, end + step, step)
+    second = time >= blocks.TAP_PHASES[0]
+    level = np.where(second, 1 - first, first) * VDD
+    output = np.where(second, outputs[1], outputs[0])
+    return {"time": time, "v(sump)": 1.4 + output / 2, "v(sumn)": 1.4 - output / 2,
+            "v(t0)": level, "v(t1)": level, "v(t2)": level}
+
+
+@pytest.mark.parametrize("first", [1, 0])
+def test_tap_path_sign_follows_the_decisions(first):
+    # The summer output falls by 0.24 V from the bottom to the top decision, in either phase order
+    outputs = (-0.12, 0.12) if first == 1 else (0.12, -0.12)
+    assert blocks.tap_path_contribution(path_record(first, outputs), VDD) == pytest.approx(120.0)
+
+
+def test_tap_path_swapped_switch_is_negative():
+    assert blocks.tap_path_contribution(path_record(1, (0.12, -0.12)), VDD) == pytest.approx(-120.0)
+
+
+def test_tap_path_bank_split_fails():
+    record = path_record(1, (-0.12, 0.12))
+    record["v(t2)"] = np.zeros_like(record["time"])
+    with pytest.raises(SimulationError, match="outer level"):
+        blocks.tap_path_contribution(record, VDD)
+
+
+def test_tap_path_same_level_in_both_phases_fails():
+    record = path_record(1, (-0.12, 0.12))
+    for node in ("t0", "t1", "t2"):
+        record[f"v({node})"] = np.full_like(record["time"], VDD)
+    with pytest.raises(SimulationError, match="same level"):
+        blocks.tap_path_contribution(record, VDD)
+
+
+def test_scaled_tap_curve_takes_sign_and_size_from_the_path():
+    sweep = np.linspace(0.0, 240.0, 32)
+    assert blocks.scaled_tap_curve(sweep, 120.0)[31] == pytest.approx(120.0)
+    assert blocks.scaled_tap_curve(sweep, -240.0)[16] == pytest.approx(-sweep[16])
+    assert blocks.scaled_tap_curve(-sweep, -240.0)[16] == pytest.approx(sweep[16] * -1)
+    with pytest.raises(SimulationError, match="too little"):
+        blocks.scaled_tap_curve(np.zeros(32), 120.0)
+    with pytest.raises(ValueError):
+        blocks.scaled_tap_curve(sweep[:31], 120.0)
+
+
+# THRESHOLD DAC SETTLING
+
+def exponential_step(time, start, initial, final, tau):
+    return np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+
+
+@pytest.mark.parametrize("tau", [0.8e-9, 1.6e-9, 3.0e-9])
+def test_settling_time_constant_known_answer(tau):
+    time = np.linspace(0, 20e-9, 4001)
+    values = exponential_step(time, 1e-9, -150.0, 150.0, tau)
+    assert blocks.settling_time_constant(time, values, 1.3e-9, 16e-9) == pytest.approx(tau, rel=1e-3)
+
+
+def test_settling_time_constant_unsettled_fails():
+    time = np.linspace(0, 20e-9, 4001)
+    values = exponential_step(time, 1e-9, -150.0, 150.0, 8e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        blocks.settling_time_constant(time, values, 1.3e-9, 16e-9)
+
+
+def test_settling_time_constant_flat_fails():
+    time = np.linspace(0, 20e-9, 4001)
+    with pytest.raises(ValueError):
+        blocks.settling_time_constant(time, np.ones_like(time), 1.3e-9, 16e-9)
+
+
+def dac_step_record(taus):
+    time = np.linspace(0, blocks.DAC_STEP_TIME + 2 * blocks.DAC_HOLD, 6001)
+    up, down = blocks.DAC_STEP_TIME, blocks.DAC_STEP_TIME + blocks.DAC_HOLD
+    record = {"time": time}
+    for name, tau in zip(blocks.dac_names(), taus):
+        rising = exponential_step(time, up, -0.15, 0.15, tau)
+        record[f"v(p{name})-v(n{name})"] = np.where(time < down, rising, exponential_step(time, down, 0.15, -0.15, tau))
+    return record
+
+
+@pytest.mark.parametrize("slowest", [0, 7])
+def test_settling_constants_finds_the_slowest_dac(slowest):
+    taus = [1.5e-9] * 8
+    taus[slowest] = 2.0e-9
+    found = blocks.settling_constants(dac_step_record(taus))
+    assert max(found, key=found.get) == blocks.dac_names()[slowest]
+    assert max(found.values()) == pytest.approx(2.0e-9, rel=1e-3)
+
+
+def test_settling_constants_missing_dac_fails():
+    record = dac_step_record([1.5e-9] * 8)
+    del record["v(po3)-v(no3)"]
+    with pytest.raises(SimulationError, match="po3"):
+        blocks.settling_constants(record)
+
+
+# OFFSET SEARCH
+
+def searched_flip(flip):
+    """Run the search logic against a noiseless slicer that decides 1 up to code flip, None past the range."""
+    low = high = None
+    trial = blocks.next_trial(low, high)
+    steps = 0
+    while trial is not None:
+        if trial <= flip:
+            low = trial
+        else:
+            high = trial
+        steps += 1
+        if (low is not None and low >= blocks.OFFSET_LIMIT) or (high is not None and high <= -blocks.OFFSET_LIMIT):
+            return None, steps
+        trial = blocks.next_trial(low, high)
+    return low, steps
+
+
+@pytest.mark.parametrize("flip", [-32, -31, -9, -3, -1, 0, 1, 2, 5, 17, 31])
+def test_search_ends_on_the_flip_code(flip):
+    found, steps = searched_flip(flip)
+    assert found == flip
+    assert steps <= 12
+
+
+@pytest.mark.parametrize("flip", [-33, 32, 90])
+def test_search_beyond_its_range_stops(flip):
+    assert searched_flip(flip)[0] is None
+
+
+def test_search_of_an_offset_near_zero_takes_two_decisions():
+    assert searched_flip(0) == (0, 2)
+    assert searched_flip(-1) == (-1, 2)
+
+
+def test_search_schedule_scales_with_the_step():
+    tau = 1.6e-9
+    assert blocks.search_schedule(0, tau) == 0.0
+    assert blocks.search_schedule(1, tau) == pytest.approx(blocks.SETTLE_MARGIN * tau * np.log(2))
+    assert blocks.search_schedule(16, tau) == pytest.approx(blocks.SETTLE_MARGIN * tau * np.log(32))
+
+
+def linear_curves(lsb=4.0, offset=0.0):
+    codes = np.arange(-128, 128)
+    return {half: np.array([offset + lsb * codes] * 4) for half in blocks.HALVES}
+
+
+def test_offsets_from_flips_known_values():
+    flips = {"e": [2, 2, -1, 0], "o": [-3, 0, 0, 0]}
+    offsets = blocks.offsets_from_flips(linear_curves(), flips)
+    # Flip between codes 2 and 3 puts minus the offset at 10 mV
+    assert offsets["e"][0] == pytest.approx(-10.0)
+    assert offsets["e"][2] == pytest.approx(2.0)
+    assert offsets["o"][0] == pytest.approx(10.0)
+
+
+def test_offsets_from_flips_top_code_fails():
+    with pytest.raises(ValueError, match="upper neighbour"):
+        blocks.offsets_from_flips(linear_curves(), {"e": [127, 0, 0, 0], "o": [0, 0, 0, 0]})
+
+
+def test_offsets_from_flips_short_curve_fails():
+    curves = linear_curves()
+    curves["o"] = curves["o"][:, :200]
+    with pytest.raises(ValueError):
+        blocks.offsets_from_flips(curves, {"e": [0, 0, 0, 0], "o": [0, 0, 0, 0]})
+
+
+def test_latch_decisions_reads_undecided_as_none():
+    time = np.linspace(0, 3e-9, 301)
+    values = np.interp(time, [0, 1e-9, 2e-9, 3e-9], [0, 0, VDD, VDD])
+    assert blocks.latch_decisions(time, values, [0.5e-9, 1.5e-9, 2.5e-9], VDD) == [0, None, 1]
+    with pytest.raises(SimulationError, match="outside"):
+        blocks.latch_decisions(time, values, [4e-9], VDD)
+
+
+# APERTURE
+
+def window_heights(positions, instant, width, floor=None):
+    sigma = width / (2 * np.sqrt(2 * np.log(2)))
+    sensitivity = np.exp(-0.5 * ((positions - instant) / sigma) ** 2)
+    heights = 0.02 / sensitivity
+    if floor is not None:
+        heights[heights > floor] = np.inf
+    return heights
+
+
+@pytest.mark.parametrize("instant, width", [(30e-12, 40e-12), (55e-12, 25e-12), (-10e-12, 60e-12)])
+def test_sensitivity_window_known_answer(instant, width):
+    positions = np.arange(-100e-12, 150e-12, 4e-12)
+    found_instant, found_width = blocks.sensitivity_window(positions, window_heights(positions, instant, width, 0.64))
+    assert found_instant == pytest.approx(instant, abs=0.5e-12)
+    assert found_width == pytest.approx(width, rel=0.03)
+
+
+def test_sensitivity_window_lopsided_window():
+    positions = np.arange(0, 120e-12, 5e-12)
+    sensitivity = np.interp(positions, [0, 20e-12, 30e-12, 90e-12, 120e-12], [0.01, 0.01, 1.0, 0.01, 0.01])
+    instant, width = blocks.sensitivity_window(positions, 1 / sensitivity)
+    assert instant == pytest.approx(30e-12, abs=3e-12)
+    # Half height at 25 and 60 ps
+    assert width == pytest.approx(35e-12, abs=1e-12)
+
+
+def test_sensitivity_window_peak_at_grid_edge_fails():
+    positions = np.arange(0, 100e-12, 5e-12)
+    with pytest.raises(ValueError, match="edge"):
+        blocks.sensitivity_window(positions, window_heights(positions, 0.0, 30e-12))
+
+
+def test_sensitivity_window_narrow_grid_fails():
+    positions = np.arange(20e-12, 40e-12, 4e-12)
+    with pytest.raises(ValueError, match="half"):
+        blocks.sensitivity_window(positions, window_heights(positions, 30e-12, 60e-12))
+
+
+def test_sensitivity_window_nothing_flipped_fails():
+    positions = np.arange(0, 100e-12, 5e-12)
+    with pytest.raises(ValueError, match="no pulse"):
+        blocks.sensitivity_window(positions, np.full(positions.size, np.inf))
+
+
+def test_sensitivity_window_garbled_fails():
+    positions = np.arange(0, 100e-12, 5e-12)
+    with pytest.raises(ValueError):
+        blocks.sensitivity_window(positions, np.ones(3))
+    with pytest.raises(ValueError):
+        blocks.sensitivity_window(positions[::-1], window_heights(positions, 50e-12, 30e-12))
+
+
+def test_fine_grid_spans_the_flipped_positions():
+    coarse = np.arange(-96, 160, 16) * 1e-12
+    flipped = (coarse >= 0) & (coarse <= 48e-12)
+    grid = blocks.fine_grid(coarse, flipped, 12)
+    assert grid[0] == pytest.approx(-16e-12) and grid[-1] == pytest.approx(64e-12) and grid.size == 12
+
+
+def test_fine_grid_refuses_a_window_at_the_scan_edge():
+    coarse = np.arange(-96, 160, 16) * 1e-12
+    with pytest.raises(ValueError, match="edge"):
+        blocks.fine_grid(coarse, coarse >= 100e-12, 12)
+    with pytest.raises(ValueError, match="no coarse"):
+        blocks.fine_grid(coarse, np.zeros(coarse.size, dtype=bool), 12)
+
+
+# DECKS
+
+ENV = {"corner": "tt", "header": "/nowhere/header.spice", "netlist": "/nowhere/cells.spice", "vdd": VDD, "term_code": 4}
+
+
+def test_tap_path_deck_starts_the_latches_decided():
+    deck = blocks.tap_path_deck(ENV)
+    assert ".ic v(xbank.q0)=1.8 v(xbank.qb0)=0" in deck
+    assert "xbank inp inn cko" in deck and "sump sumn is0 is1 is2 vdd 0 slicer_bank" in deck
+
+
+def test_offset_deck_holds_every_slicer_and_calibrates():
+    deck = blocks.offset_deck(ENV)
+    assert "xctle rxp rxn ctle_p ctle_n high low low ib_ctle vdd 0 ctle" in deck
+    assert deck.count(" slicer_bank") == 2 and deck.count(" sr_latch") == 2 and deck.count(" therm2bin") == 2
+    assert sum(line.startswith("vce") or line.startswith("vco") for line in deck.splitlines()) == 64
+    assert blocks.instance_line("xterm", "rxp", "rxn", 4, "vdd", "0") in deck
+
+
+def test_bias_lines_refuse_an_unknown_output():
+    with pytest.raises(ValueError, match="no bias output"):
+        blocks.bias_lines(["ib_thrx9"])
+
+
+def test_pulse_response_gives_the_lane_its_cursors(monkeypatch, tmp_path):
+    grid = blocks.TIME_STEP * np.arange(int(round(blocks.RECORD_UI * UI / blocks.TIME_STEP)) + 1)
+    response = 300.0 * np.clip(1 - np.abs(grid - 700e-12) / 400e-12, 0.0, None)
+    result = {"victim": {"e": response, "o": 0.5 * response}, "ctle_cm_v": 1.36}
+    monkeypatch.setattr(blocks, "pulse_responses", lambda env, folder, boost: result)
+    cursors, common = blocks.pulse_response(ENV, tmp_path)
+    assert common == 1.36
+    assert cursors["e"].delay == pytest.approx(700e-12, abs=2e-12)
+    assert cursors["e"].samples[cursors["e"].cursor] == pytest.approx(300.0, rel=1e-2)
+    assert cursors["o"].samples[cursors["o"].cursor] == pytest.approx(150.0, rel=1e-2)
+    assert cursors["e"].samples[0] == pytest.approx(0.0)
+
+
+# THRESHOLD DAC CURVES
+
+def dac_points(lsb_mv=3.6, bow_mv=0.0):
+    """Operating points (volts) of an ideal two's complement DAC with an optional bow across the codes."""
+    codes = blocks.DAC_BASIS + blocks.DAC_CHECKS
+    return {code: 1e-3 * (-0.14 + lsb_mv * code + bow_mv * (code / 128) ** 2) for code in codes}
+
+
+def test_dac_curve_from_points_known_line():
+    curve, worst = blocks.dac_curve_from_points(dac_points())
+    assert curve.size == 256
+    assert curve[128] == pytest.approx(-0.14)
+    assert curve[255] == pytest.approx(-0.14 + 3.6 * 127)
+    assert curve[0] == pytest.approx(-0.14 - 3.6 * 128)
+    assert curve[128 - 37] == pytest.approx(-0.14 - 3.6 * 37)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dac_curve_from_points_refuses_a_bowed_dac():
+    with pytest.raises(ValueError, match="sum of its bits"):
+        blocks.dac_curve_from_points(dac_points(bow_mv=2.0))
+
+
+def test_dac_curve_from_points_missing_code_fails():
+    points = dac_points()
+    del points[64]
+    with pytest.raises(ValueError, match="64"):
+        blocks.dac_curve_from_points(points)
+
+
+def test_dac_code_deck_sets_every_code():
+    deck = blocks.dac_code_deck(ENV, [0, -1, 5])
+    assert deck.count("\nop\n") == 3
+    assert "alter vd7 dc = 1.8" in deck and 'echo "dac_point 7 5 $&value"' in deck

@@ -1,0 +1,61 @@
+# Block simulation notes
+
+## An ideal source held the StrongARM thresholds in the pulse deck
+Cause: the lane bench's pulse deck tied the threshold inputs of the eight StrongARMs on the summers to
+an ideal 1.35 V source.
+Fix: one thr_dac a half at code 0, on its own bias output, holds them. With the clocks low the
+threshold pairs carry no signal, and eight DACs would double the deck's parse time.
+
+## Gear at a 10 ps step moved the pulse responses
+Cause: against a trapezoidal run at a 2 ps step and reltol 1e-4, gear at a 10 ps step limit was off by
+up to 1.7 mV/V on the victim and 0.85 mV/V on the crosstalk, which is a few picoseconds on the edges
+and 0.7 mV/V on the flat parts. Shorter steps cost time and gained little.
+Fix: trapezoidal integration at reltol 3e-4. Its error is 0.7 mV/V on the victim (0.23 % of the
+cursor) and 0.32 mV/V on the crosstalk, and it does not change between a 40 ps and a 100 ps step limit,
+so the deck runs at 100 ps in about 30 s a boost.
+
+## A code count on the tap DAC reads low at small codes
+Cause: after a code change the summer output takes about a nanosecond to settle, and longest at the
+small codes. A transient that counted the tap code up at 400 ps a code read 4.7 mV at code 1 against
+7.3 mV from an operating point, and was up to 1.9 mV off at the higher codes.
+Fix: the curve comes from one operating point a code with the tap switches held from bench levels, as
+the lane bench did. A transient through the other half's slicer bank at a fixed code 31 gives the
+contribution with the bank's own latches on the switches, and the curve is scaled to it. A slip
+between latch and summer therefore reaches the model as a falling curve.
+
+## The slicer bank starts half way
+Cause: the operating point leaves the bank's SR latches metastable, with q and qb near 0.7 V and both
+tap switches conducting. After the first decision the summer output swung to -445 mV and needed about
+3 ns to come within 1 % of -238 mV.
+Fix: the deck sets the latches with .ic to the level that their first clock edge decides.
+
+## The offset search waited for settling it did not need
+Cause: a binary search over codes -32 to 31 from code 0 stepped the threshold DACs by up to 16 codes,
+and each step waited for them to settle within half an LSB. It took 34 ns of transient for offsets
+below one LSB.
+Fix: the search gallops out from code 0 (1, 2, 4 codes and on) and then halves. The schematic's
+offsets take two decisions and 6 ns. An offset beyond 32 codes stops the bench.
+
+## A loose step setting decided wrongly
+Cause: in the aperture deck, gear at reltol 2e-3 and a 50 ps step limit made a slicer decide 1 with
+its input 10 mV below its threshold.
+Fix: the aperture deck runs at reltol 1e-3 and a 20 ps step limit, and a cycle without a pulse checks
+every slicer's static decision in every round. The sampling instant moved by 0.3 ps and the aperture
+by 1.8 ps at reltol 3e-4 and 10 ps.
+
+## The DAC sweep is slow under signoff
+Cause: signoff runs ngspice with ngbehavior=hsa. Under it a DC sweep of the eight threshold DACs over
+all 256 codes falls back to gmin stepping at about 100 codes (15 without), and took 77 s at tt and
+238 s at ss_cold against 22 s without. A higher itl2, rshunt, Gray-ordered codes and other bit
+expressions did not help.
+Fix: the DAC steers binary-weighted currents into its loads, so each bit adds its own share. Operating
+points at code 0 and at each bit alone give the shares, and eleven other codes (-1 and 127 among them)
+check their sum. On the swept curves the sum of the shares was within 0.003 LSB at every code at tt
+and ss_cold, and the check stops the bench beyond 0.1 LSB. The curves take 6 to 19 s.
+
+## An offset below one LSB lands on either side of code 0
+Cause: on the schematic every slicer's offset lies within one LSB of code 0, so its flip code is 0 or
+-1 depending on fractions of a millivolt. At ff_cold the offset deck at reltol 2e-3 gave -1 for the
+even half and 0 for the odd half, and at reltol 1e-4 the other way round.
+Fix: none needed. The deck keeps reltol 2e-3, the lane transient's own setting, and the model's
+offsets carry the resulting one-LSB uncertainty (about 1.6 to 2.0 mV either way).
