@@ -31,7 +31,7 @@ HALVES = ("e", "o")
 TRAN = "tran 5p {stop:.4e} 0 20p"
 AGGRESSOR_SEED = 7
 ROUNDS = 3                  # bring-up rounds at most, until the boost repeats
-SCAN = np.arange(-400, 401, 10) * 1e-12
+SCAN = np.arange(-800, 801, 10) * 1e-12     # one UI either side, so the eye closes within the scan
 
 
 # DECK PIECES
@@ -340,7 +340,7 @@ def main(model_only):
     print(f"timing_margin_early_ps = {1e12 * early:.1f}")
     print(f"timing_margin_late_ps = {1e12 * late:.1f}")
     for offset, height in zip(SCAN, scan):
-        if round(1e12 * offset) % 50 == 0:
+        if round(1e12 * offset) % 100 == 0:
             print(f"eye_at_{'m' if offset < 0 else 'p'}{abs(round(1e12 * offset))}ps_mv = {height:.2f}")
     print(f"term_code = {blocks['term_code']}")
     for half in HALVES:

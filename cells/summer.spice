@@ -11,7 +11,7 @@ xm2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 p
 
 * DEGENERATION
 * Split tail, so the resistor carries no DC current and costs no headroom.
-xrd sp sn vss sky130_fd_pr__res_high_po w=5.73 l=5.77 $ matches the loads, gain near 0 dB with 1/gm of about 160 ohm
+xrd sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3.25 $ 257 ohm at tt with a 59 ohm head, 0.64 of a load at every corner, +2.56 dB at ss_cold, the highest corner
 
 * TAIL MIRROR
 xm3 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA/um, tables/gmid_nfet_01v8_ss_cold.csv

@@ -11,3 +11,37 @@ Fix: smaller units with shared drains and switches sized by bit, which gives 118
 ## Broken model bin with nf > 1
 Cause: nfet_01v8 with nf > 1 at w = 1 um, l = 1 um selected a bin with a negative Dsub, which is fatal in ngspice.
 Fix: such devices use m= with half-shared diffusion areas.
+
+## Settling figures jump where the overshoot meets the band
+Cause: the summer output overshoots a code-31 tap step by 9 to 10 % of the step at tt and at the fast corners, so a few mV
+more or less overshoot moves the last exit from the 10 % band by 40 to 50 ps. Driven from the CTLE instead of a 50 ohm
+source, the summer's inputs take up to 10 mV of the step back through the pair's gate-drain capacitance, the overshoot
+shrinks and stays inside the band. summer_settle fell from 75.6 to 36.5 ps at ff_cold and from 88.7 to 39.9 ps at ff_hot,
+and clock_to_tap from 301.8 to 252.6 ps at tt. At the slow corners, where the rows are judged, both moved by 2 to 4 ps.
+Fix: none in the circuit. The benches keep the CTLE's output resistance because the lane has it, and a jump of this size
+in either figure is read as the band edge, not as a change of speed.
+
+## Summer gain short of the slow-corner eye
+Cause: the degeneration resistor matched the 400 ohm loads, so the summer ran near 0 dB (-0.52 dB at ss_hot). The eye is judged in mV at the slicer inputs, and at the worst aggressor skew pair the model left the ss_hot eye short of the 40 mV of the eye-height row. The threshold DAC range has room for a larger outer cursor.
+
+Fix: xrd is shortened to l = 3.25 um, which is 257 ohm at tt with a 59 ohm head. It keeps the width of the loads, so it stays at 0.64 of a load within 1 % over corners. The gain rises by 1.9 to 2.1 dB at every corner. The pair's gm/ID falls with temperature, which spreads the gain over 1.6 dB, so ss_cold sets the size. It is held 0.44 dB inside the +3 dB limit, and ss_hot reaches only +1.38 dB.
+
+| corner | gain before (dB) | gain after (dB) | compression at 0.25 V (dB) |
+|---|---|---|---|
+| tt | -0.20 | 1.79 | 0.22 |
+| ss_cold | 0.43 | 2.56 | 0.31 |
+| ss_hot | -0.52 | 1.38 | 0.25 |
+| ff_cold | 0.13 | 2.20 | 0.21 |
+| ff_hot | -0.91 | 0.92 | 0.17 |
+
+Gains are from the summer bench at tap code 0. Compression is the small-signal slope over the chord at +-0.25 V differential, from a DC sweep of the summer input through 215 ohm (the CTLE's output resistance) at the CTLE's output common mode. It was 0.09 to 0.14 dB with the old resistor and is 0.49 dB at ss_cold at +-0.3 V. With the tap at code 31 it is the same at ss_cold and ss_hot.
+
+What the gain costs:
+- The outer cursor at the summer output grows with the gain but the tap does not, so code 31 reaches 1.9 to 2.1 dB less of it. tap_outer itself falls by under 1 % (222 mV at ss_cold).
+- Less of the pair's Cgs is bootstrapped by its source, so the differential input capacitance at 625 MHz rises from 31 to 36 fF at ss_cold. CTLE peaking at ss_cold drops from 10.97 to 10.91 dB.
+- Output common mode, supply current and settling do not move, because the resistor carries no DC current. clock_to_tap is 387 and 391 ps at ss_cold and ss_hot, and kickback decisions at tt and ff_cold are unchanged.
+
+## Summer gain rises with tap code
+Cause: at code 0 every DAC unit steers into the complement switch, whose two devices share one source and sit on both outputs. For a differential swing that source is a virtual ground, so each output sees the device's output resistance (8.7 kohm at ss_cold) beside its load. At code 31 the current flows in the tap switches, whose sources sit on the DAC units, and that load is gone. The gain at code 31 is 0.4 dB above that at code 0 (2.96 against 2.56 dB at ss_cold, 0.83 against 0.43 dB with the old resistor).
+
+Fix: not fixed. summer_gain is taken at code 0, the lowest gain, so the row does not see the rise. Splitting the complement current into one source for each output would remove it, and that change is in the tap DAC.
