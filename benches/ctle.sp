@@ -1,6 +1,6 @@
 CTLE block testbench with pads, termination and both summers as load
 
-.param cm_in=1.3 ib_scale=1
+.param cm_in=1.3
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}
@@ -10,29 +10,40 @@ vb1 boost1 0 {vdd}
 vb0 boost0 0 {vdd}
 
 * BIAS
-* The bias block holds I*R of res_high_po nearly constant, so every ib here is a copy of the current
-* that 1 V drives through a kit resistor replica (50 uA at tt). ib_scale moves it for tracking checks.
-vtrack track 0 1
-xrtrack track tracksense 0 sky130_fd_pr__res_high_po w=1 l=60.4
-vtracksense tracksense 0 0
-fctle 0 ib_ctle vtracksense {ib_scale}
-fsume 0 ib_sume vtracksense {0.4*ib_scale}
-fsumo 0 ib_sumo vtracksense {0.4*ib_scale}
+iiref 0 iref 50u
+xbias iref ib_ctle ib_sume ib_sumo ib_tape0 ib_tape1 ib_tape2 ib_tapo0 ib_tapo1 ib_tapo2
++ ib_thre0 ib_thre1 ib_thre2 ib_thre3 ib_thro0 ib_thro1 ib_thro2 ib_thro3 vdd 0 bias
+
+* UNUSED BIAS OUTPUTS
+* Each ends in a copy of the mirror input that takes it in the lane.
+xltape0 ib_tape0 ib_tape0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltape1 ib_tape1 ib_tape1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltape2 ib_tape2 ib_tape2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltapo0 ib_tapo0 ib_tapo0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltapo1 ib_tapo1 ib_tapo1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltapo2 ib_tapo2 ib_tapo2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xlthre0 ib_thre0 ib_thre0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthre1 ib_thre1 ib_thre1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthre2 ib_thre2 ib_thre2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthre3 ib_thre3 ib_thre3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro0 ib_thro0 ib_thro0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro1 ib_thro1 ib_thro1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro2 ib_thro2 ib_thro2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro3 ib_thro3 ib_thro3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TRANSMITTER
-* Open-circuit differential voltage is dif for dc and ac, plus pat in the transient
+* Plain sources behind 50 ohm a side. vdifp and vdifn each carry half of the open-circuit
+* differential, so one alter of both sets the ac drive, the DC-transfer ramp or the data pattern.
 vcm cm 0 {cm_in}
-vdif dif 0 dc 0 ac 1
-vpat pat dif pulse(0 0 0 100p 100p 1.5n 3.2n)
-etxp txp cm pat 0 0.5
-etxn txn cm pat 0 -0.5
+vdifp txp cm dc 0 ac 0.5 pulse(0 0 0 100p 100p 1.5n 3.2n)
+vdifn cm txn dc 0 ac 0.5 pulse(0 0 0 100p 100p 1.5n 3.2n)
 rtxp txp rxp 50
 rtxn txn rxn 50
 
 * RECEIVER FRONT END
 xpadp rxp vdd 0 rx_pad
 xpadn rxn vdd 0 rx_pad
-xterm rxp rxn 0 rx_term
+xterm rxp rxn vdd 0 0 vdd 0 rx_term $ reset code 4
 xctle rxp rxn outp outn cal boost1 boost0 ib_ctle vddc 0 ctle
 
 * LOAD
@@ -138,13 +149,21 @@ end
 echo "dc_gain_db = $&g_own"
 
 * DC TRANSFER
-* Tail headroom is Vds minus the model's vdsat of both tail devices, worst over the points of each sweep
-* with at most 0.5 V differential at the CTLE input.
+* The common mode and the differential come from separate sources, so a 2 us ramp of the open-circuit
+* differential from -1.4 to +1.4 V takes the place of a DC sweep. Tail headroom is Vds minus the
+* model's vdsat of both tail devices, worst over the points of each ramp with at most 0.5 V
+* differential at the CTLE input.
+alter @vdifp[pulse] = [ -0.7 0.7 0 2e-6 1e-8 1e-6 1e-5 ]
+alter @vdifn[pulse] = [ -0.7 0.7 0 2e-6 1e-8 1e-6 1e-5 ]
 set headroom = 1e30
 set compression = -1e30
 foreach cmv 1.25 1.40
   alter vcm dc = $cmv
-  dc vdif -1.4 1.4 0.01
+  tran 2n 2u 0 2n
+  if vecmax(time) < 1.99e-6
+    echo "error: DC-transfer ramp did not finish at input common mode $cmv"
+    quit 1
+  end
   let vin = v(rxp) - v(rxn)
   let vout = v(outp) - v(outn)
   if vecmax(abs(vin)) < 0.5
@@ -160,10 +179,10 @@ foreach cmv 1.25 1.40
   let vo_lo = -1e30
   let vs_hi = -1e30
   let vs_lo = -1e30
-  meas dc vo_hi find vout when vin=0.47
-  meas dc vo_lo find vout when vin=-0.47
-  meas dc vs_hi find vout when vin=0.01
-  meas dc vs_lo find vout when vin=-0.01
+  meas tran vo_hi find vout when vin=0.47
+  meas tran vo_lo find vout when vin=-0.47
+  meas tran vs_hi find vout when vin=0.01
+  meas tran vs_lo find vout when vin=-0.01
   let failed = (vo_hi eq -1e30) + (vo_lo eq -1e30) + (vs_hi eq -1e30) + (vs_lo eq -1e30)
   if failed > 0
     echo "error: DC transfer measure failed at input common mode $cmv"
@@ -193,7 +212,8 @@ echo "cal_cm_shift_mv = $&cm_shift"
 
 * Outer symbols, two UI each, edges at multiples of 1.6 ns. The settled residual is taken from 300 ps
 * after each edge to the next one, and the edge feedthrough peak is printed beside it.
-alter @vpat[pulse] = [ -1 1 0 1e-10 1e-10 1.5e-9 3.2e-9 ]
+alter @vdifp[pulse] = [ -0.5 0.5 0 1e-10 1e-10 1.5e-9 3.2e-9 ]
+alter @vdifn[pulse] = [ -0.5 0.5 0 1e-10 1e-10 1.5e-9 3.2e-9 ]
 tran 2e-12 12.8e-9
 let resid = abs(v(outp) - v(outn))*1000
 let phase = time - 1.6e-9*floor(time/1.6e-9)

@@ -1,33 +1,36 @@
 Latrel StrongARM kickback on the summer output
 
-.param rpoly_tt=399.58
-
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* BIAS REFERENCE
-* The bias block makes every ib track res_high_po, so each reference current is taken from a
-* load-size kit resistor held at 1 V and copied into ib.
-vref rref 0 1
-xrref rref rsense 0 sky130_fd_pr__res_high_po w=5.73 l=5.77
-vsense rsense 0 0
-fsum 0 ib_sum vsense {20u*rpoly_tt}
-ftap0 0 ib_tap0 vsense {10u*rpoly_tt}
-ftap1 0 ib_tap1 vsense {10u*rpoly_tt}
-ftap2 0 ib_tap2 vsense {10u*rpoly_tt}
-fthr0 0 ib_thr0 vsense {10u*rpoly_tt}
-fthr1 0 ib_thr1 vsense {10u*rpoly_tt}
-fthr2 0 ib_thr2 vsense {10u*rpoly_tt}
-fthr3 0 ib_thr3 vsense {10u*rpoly_tt}
+* BIAS
+iiref 0 iref 50u
+xbias iref ib_ctle ib_sum ib_sumo ib_tap0 ib_tap1 ib_tap2 ib_tapo0 ib_tapo1 ib_tapo2
++ ib_thr0 ib_thr1 ib_thr2 ib_thr3 ib_thro0 ib_thro1 ib_thro2 ib_thro3 vdd vss bias
+
+* UNUSED BIAS OUTPUTS
+* Each ends in a copy of the mirror input that takes it in the lane.
+xlsumo ib_sumo ib_sumo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xltapo0 ib_tapo0 ib_tapo0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltapo1 ib_tapo1 ib_tapo1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltapo2 ib_tapo2 ib_tapo2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xlthro0 ib_thro0 ib_thro0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro1 ib_thro1 ib_thro1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro2 ib_thro2 ib_thro2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro3 ib_thro3 ib_thro3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT
-* A steady differential input around 1.3 V. The control section moves it so that the summer output
-* sits 6 mV below the threshold of slicer 0.
-vinp inps 0 dc 1.235
-vinn inns 0 dc 1.365
-rinp inps inp 50
-rinn inns inn 50
+* Plain sources behind 50 ohm drive the CTLE at boost 0. The control section sets the steady
+* differential so that the summer output sits 6 mV below the threshold of slicer 0.
+vcm cm 0 1.3
+vdifp txp cm dc -0.12
+vdifn cm txn dc -0.12
+rtxp txp rxp 50
+rtxn txn rxn 50
+xctle rxp rxn ctlep ctlen vss vss vss ib_ctle vdd vss ctle
+cw_ctlep ctlep vss 30f $ wire estimate, route to both summers
+cw_ctlen ctlen vss 30f $ wire estimate, route to both summers
 
 * CLOCK
 * An inverted source with 100 ps ramps through 50 ohm drives a copy of the slicer clock driver's last
@@ -39,7 +42,7 @@ xdrv_n clk clkin vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 cw_clk clk vss 20f $ wire estimate
 
 * SUMMER AND TAP DACS AT CODE 0
-xsum inp inn sump sumn ib_sum vdd vss summer
+xsum ctlep ctlen sump sumn ib_sum vdd vss summer
 xdac0 0 0 0 0 0 is0 icomp0 ib_tap0 vdd vss tap_dac
 xdac1 0 0 0 0 0 is1 icomp1 ib_tap1 vdd vss tap_dac
 xdac2 0 0 0 0 0 is2 icomp2 ib_tap2 vdd vss tap_dac
@@ -77,52 +80,49 @@ cw_qb2 qb2 vss 10f $ wire estimate
 cw_q3 q3 vss 10f $ wire estimate
 cw_qb3 qb3 vss 10f $ wire estimate
 
-* PROBES
-edout dout 0 sump sumn 1
-edthr dthr 0 thp0 thn0 1
-
 .control
 set num_threads=1
 let fail = 0
 
 * INPUT FOR A 6 MV MARGIN
-* Two operating points give the summer gain, and the input is then set so that the output is 6 mV
-* below the slicer 0 threshold. The clock is low here, so every slicer is in precharge.
-let vcm = 1.3
-let x1 = -0.13
-let x2 = -0.11
-let vp = vcm + x1 / 2
-let vn = vcm - x1 / 2
-alter vinp dc = $&vp
-alter vinn dc = $&vn
+* Two operating points give the gain from the CTLE input to the summer output, and the input is then
+* set so that the output is 6 mV below the slicer 0 threshold. The clock is low here, so every slicer
+* is in precharge.
+let x1 = -0.26
+let x2 = -0.22
+let half = x1 / 2
+alter vdifp dc = $&half
+alter vdifn dc = $&half
 op
-let y1 = v(dout)
-let th = v(dthr)
+let y1 = v(sump) - v(sumn)
+let th = v(thp0) - v(thn0)
 set first = "$&y1"
 set threshold = "$&th"
-let vp = vcm + x2 / 2
-let vn = vcm - x2 / 2
-alter vinp dc = $&vp
-alter vinn dc = $&vn
+let half = x2 / 2
+alter vdifp dc = $&half
+alter vdifn dc = $&half
 op
-let y2 = v(dout)
+let y2 = v(sump) - v(sumn)
 let y1 = $first
 let th = $threshold
+let x1 = -0.26
+let x2 = -0.22
 let gain = (y2 - y1) / (x2 - x1)
-if gain < 0.3
-  echo "kickback: summer gain $&gain is too low to set the input"
+if gain < 0.2
+  echo "kickback: gain $&gain from the CTLE input is too low to set the input"
   let fail = 1
   let gain = 1
 end
 let x = x1 + (th - 0.006 - y1) / gain
-let vp = vcm + x / 2
-let vn = vcm - x / 2
-alter vinp dc = $&vp
-alter vinn dc = $&vn
-set summer_gain = "$&gain"
+let half = x / 2
+alter vdifp dc = $&half
+alter vdifn dc = $&half
+set input_gain = "$&gain"
 
 * TRANSIENT
 tran 1p 8.2n 0 2p
+let dout = v(sump) - v(sumn)
+let dthr = v(thp0) - v(thn0)
 let vh = v(vdd)[0] / 2
 let vlow = 0.2 * v(vdd)[0]
 let vhigh = 0.8 * v(vdd)[0]
@@ -149,10 +149,10 @@ while edge <= 5
   let thbase = -9
   let outp_late = -1
   let outn_late = -1
-  meas tran base find v(dout) at=$&tbase
-  meas tran thbase find v(dthr) at=$&tbase
-  meas tran high max v(dout) from=$&tbase to=$&tend
-  meas tran low min v(dout) from=$&tbase to=$&tend
+  meas tran base find dout at=$&tbase
+  meas tran thbase find dthr at=$&tbase
+  meas tran high max dout from=$&tbase to=$&tend
+  meas tran low min dout from=$&tbase to=$&tend
   meas tran outp_late find v(outp0) at=$&tdecide
   meas tran outn_late find v(outn0) at=$&tdecide
   if base < -8 | thbase < -8 | high < -8 | low > 8 | outp_late < 0 | outn_late < 0
@@ -186,7 +186,7 @@ end
 echo "kick_mv = $&kick_mv"
 echo "decision_ok = $&decided"
 echo "margin_mv = $&margin_mv"
-echo "summer_gain = $summer_gain"
+echo "input_gain = $input_gain"
 
 .endc
 .end

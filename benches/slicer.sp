@@ -5,13 +5,29 @@ StrongARM slicer offset before and after threshold trim
 * SUPPLIES
 vdd vdd 0 {vdd}
 
-* BIAS REFERENCE
-* The bias block makes ib track res_high_po, so the reference current is taken from a load-size
-* kit resistor held at a fixed voltage and copied into ib.
-vref rref 0 0.292
-xrref rref rsense 0 sky130_fd_pr__res_high_po w=0.69 l=5.1
-vsense rsense 0 0
-fib vdd ib vsense 0.1
+* BIAS
+* The slicer's threshold DAC takes ib_thre0, and the tap DAC behind its latch load ib_tapo0.
+iiref 0 iref 50u
+xbias iref ib_ctle ib_sume ib_sumo ib_tape0 ib_tape1 ib_tape2 ib_tapo0 ib_tapo1 ib_tapo2
++ ib_thre0 ib_thre1 ib_thre2 ib_thre3 ib_thro0 ib_thro1 ib_thro2 ib_thro3 vdd 0 bias
+
+* UNUSED BIAS OUTPUTS
+* Each ends in a copy of the mirror input that takes it in the lane.
+xlctle ib_ctle ib_ctle 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlsume ib_sume ib_sume 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlsumo ib_sumo ib_sumo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xltape0 ib_tape0 ib_tape0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltape1 ib_tape1 ib_tape1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltape2 ib_tape2 ib_tape2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltapo1 ib_tapo1 ib_tapo1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltapo2 ib_tapo2 ib_tapo2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xlthre1 ib_thre1 ib_thre1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthre2 ib_thre2 ib_thre2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthre3 ib_thre3 ib_thre3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro0 ib_thro0 ib_thro0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro1 ib_thro1 ib_thro1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro2 ib_thro2 ib_thro2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro3 ib_thro3 ib_thro3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * THRESHOLD CODE
 vd7 d7 0 {vdd*b7}
@@ -22,7 +38,7 @@ vd3 d3 0 {vdd*b3}
 vd2 d2 0 {vdd*b2}
 vd1 d1 0 {vdd*b1}
 vd0 d0 0 {vdd*b0}
-xdac d7 d6 d5 d4 d3 d2 d1 d0 thp thn ib vdd 0 thr_dac
+xdac d7 d6 d5 d4 d3 d2 d1 d0 thp thn ib_thre0 vdd 0 thr_dac
 
 * CLOCK
 * Rising edges at 1.0, 2.6 and 4.2 ns, 100 ps ramps through 50 ohm.
@@ -32,17 +48,20 @@ rclk clks clk 50
 * INPUT AT 1.35 V COMMON MODE
 vinp inps 0 {1.35 + vin/2}
 vinn inns 0 {1.35 - vin/2}
-rinp inps inp 50
-rinn inns inn 50
+xrinp inps inp 0 sky130_fd_pr__res_high_po w=5.73 l=5.77 $ a summer load, so the slicer sees the summer's output resistance
+xrinn inns inn 0 sky130_fd_pr__res_high_po w=5.73 l=5.77
 
 * SLICER
 xsa inp inn thp thn clk outp outn vdd 0 strongarm
 xlatch outn outp q qb qo vdd 0 sr_latch
 
 * TAP SWITCH LOAD
+* The latch steers the other half's tap DAC at code 31 into a node held at the summer output
+* common mode, and its unused share goes there through the compensation switch.
 vtap tapd 0 1.35
-itap tapis 0 100u
+xtapdac vdd vdd vdd vdd vdd tapis tapic ib_tapo0 vdd 0 tap_dac
 xtap q qb tapd tapd tapis 0 tap_switch
+xtapcomp vdd vdd tapd tapd tapic 0 tap_switch
 cw_q q 0 10f $ wire estimate
 cw_qb qb 0 10f $ wire estimate
 cw_qo qo 0 10f $ wire estimate

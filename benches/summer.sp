@@ -1,30 +1,43 @@
 Latrel summer and first-tap testbench
 
-.param ib_scale=1
-.param rpoly_tt=399.58
 .param tslot=4n
 
 * SUPPLIES
+* The front end (bias, CTLE and the odd summer) has its own supply, so supply_ma is this summer and its taps.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vddl vddl 0 {vdd}
+vddf vddf 0 {vdd}
 
-* BIAS REFERENCE
-* The bias block makes every ib track res_high_po, so each reference current is taken from a
-* load-size kit resistor held at 1 V and copied into ib. ib_scale moves them all together.
-vref rref 0 1
-xrref rref rsense 0 sky130_fd_pr__res_high_po w=5.73 l=5.77
-vsense rsense 0 0
-fsum 0 ib_sum vsense {ib_scale*20u*rpoly_tt}
-fdac0 0 ib_dac0 vsense {ib_scale*10u*rpoly_tt}
-fdac1 0 ib_dac1 vsense {ib_scale*10u*rpoly_tt}
-fdac2 0 ib_dac2 vsense {ib_scale*10u*rpoly_tt}
+* BIAS
+iiref 0 iref 50u
+xbias iref ib_ctle ib_sum ib_sumo ib_dac0 ib_dac1 ib_dac2 ib_tapo0 ib_tapo1 ib_tapo2
++ ib_thre0 ib_thre1 ib_thre2 ib_thre3 ib_thro0 ib_thro1 ib_thro2 ib_thro3 vddf vss bias
+
+* UNUSED BIAS OUTPUTS
+* Each ends in a copy of the mirror input that takes it in the lane.
+xltapo0 ib_tapo0 ib_tapo0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltapo1 ib_tapo1 ib_tapo1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xltapo2 ib_tapo2 ib_tapo2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
+xlthre0 ib_thre0 ib_thre0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthre1 ib_thre1 ib_thre1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthre2 ib_thre2 ib_thre2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthre3 ib_thre3 ib_thre3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro0 ib_thro0 ib_thro0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro1 ib_thro1 ib_thro1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro2 ib_thro2 ib_thro2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthro3 ib_thro3 ib_thro3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT
+* Plain sources behind 50 ohm drive the CTLE at boost 0, which feeds both summers as in the lane.
 vinp inp_src 0 dc 1.3 ac 0.5
 vinn inn_src 0 dc 1.3 ac 0.5 180
-rinp inp_src inp 50
-rinn inn_src inn 50
+rinp inp_src rxp 50
+rinn inn_src rxn 50
+xctle rxp rxn inp inn vss vss vss ib_ctle vddf vss ctle
+cw_ctle_p inp vss 30f $ wire estimate, route to both summers
+cw_ctle_n inn vss 30f $ wire estimate, route to both summers
+xsumo inp inn sumo_p sumo_n ib_sumo vddf vss summer
 
 * TAP CODE
 * The five bit sources count up one code per slot, so slot n holds code n.
@@ -80,12 +93,6 @@ xsa3 outp outn th th clk sa3p sa3n vddl vss strongarm
 cw_outp outp vss 20f $ wire estimate
 cw_outn outn vss 20f $ wire estimate
 
-* PROBES
-edout dout 0 outp outn 1
-ecm cm_half 0 outp 0 0.5
-ecm2 cm cm_half outn 0 0.5
-edin din 0 inp inn 1
-
 .control
 set num_threads=1
 let fail = 0
@@ -95,14 +102,15 @@ op
 let supply = -1000 * i(vdd)
 set supply_ma = "$&supply"
 ac lin 1 1 1
-let gain = db(v(dout) / v(din))
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 set gain_dc_db = "$&gain"
 ac lin 1 625e6 625e6
-let gain = db(v(dout) / v(din))
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 set gain_625_db = "$&gain"
 
 * TRANSIENT
 tran 2p 128n 0 5p
+let dout = v(outp) - v(outn)
 let vh = v(vdd)[0] / 2
 let tslot = 4n
 
@@ -113,7 +121,7 @@ let t0 = 31 * tslot
 let before = -1e3
 let tb1 = t0 + 0.6n
 let tb2 = t0 + 1.1n
-meas tran before avg v(dout) from=$&tb1 to=$&tb2
+meas tran before avg dout from=$&tb1 to=$&tb2
 if before < -1e2
   echo "summer: no level before the set edge at code 31"
   let fail = 1
@@ -143,7 +151,7 @@ while edge < 2
   end
   let after = -1e3
   let ta1 = tto - 0.45n
-  meas tran after avg v(dout) from=$&ta1 to=$&tto
+  meas tran after avg dout from=$&ta1 to=$&tto
   if after < -1e2
     echo "summer: no settled level after a latch edge at code 31"
     let fail = 1
@@ -162,7 +170,9 @@ while edge < 2
 end
 
 * LEVELS AT EVERY CODE
-linearize v(dout) v(cm)
+linearize v(outp) v(outn)
+let dout = v(outp) - v(outn)
+let cm = (v(outp) + v(outn)) / 2
 let tslot = 4n
 let npoints = length(time)
 let step = time[1] - time[0]
@@ -180,11 +190,11 @@ while code < 32
   let ih2 = floor((t0 + 2.95n) / step)
   let il1 = floor((t0 + 3.5n) / step)
   let il2 = floor((t0 + 3.95n) / step)
-  let dhigh = mean(v(dout)[ih1,ih2])
-  let dlow = mean(v(dout)[il1,il2])
+  let dhigh = mean(dout[ih1,ih2])
+  let dlow = mean(dout[il1,il2])
   let tap[code] = 1000 * (dlow - dhigh) / 2
-  let cm_high[code] = mean(v(cm)[ih1,ih2])
-  let cm_low[code] = mean(v(cm)[il1,il2])
+  let cm_high[code] = mean(cm[ih1,ih2])
+  let cm_low[code] = mean(cm[il1,il2])
   let code = code + 1
 end
 
@@ -208,7 +218,7 @@ while edge < 2
   end
   let tsample = tlate + 450p
   let band = 0.1 * abs(after - before)
-  let error = abs(v(dout) - after)
+  let error = abs(dout - after)
   let outside = (error gt band) * (time ge tfrom) * (time le tsample)
   let last = vecmax(outside * index)
   let isample = floor(tsample / step)

@@ -1,31 +1,8 @@
 Latrel first-tap loop timing testbench
 
-.param rpoly_tt=399.58
-
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-
-* BIAS REFERENCE
-* The bias block makes every ib track res_high_po, so each reference current is taken from a
-* load-size kit resistor held at 1 V and copied into ib.
-vref rref 0 1
-xrref rref rsense 0 sky130_fd_pr__res_high_po w=5.73 l=5.77
-vsense rsense 0 0
-fthra0 0 ib_thra0 vsense {10u*rpoly_tt}
-fthra1 0 ib_thra1 vsense {10u*rpoly_tt}
-fthra2 0 ib_thra2 vsense {10u*rpoly_tt}
-fthrb0 0 ib_thrb0 vsense {10u*rpoly_tt}
-fthrb1 0 ib_thrb1 vsense {10u*rpoly_tt}
-fthrb2 0 ib_thrb2 vsense {10u*rpoly_tt}
-fsuma 0 ib_suma vsense {20u*rpoly_tt}
-fsumb 0 ib_sumb vsense {20u*rpoly_tt}
-ftapa0 0 ib_tapa0 vsense {10u*rpoly_tt}
-ftapa1 0 ib_tapa1 vsense {10u*rpoly_tt}
-ftapa2 0 ib_tapa2 vsense {10u*rpoly_tt}
-ftapb0 0 ib_tapb0 vsense {10u*rpoly_tt}
-ftapb1 0 ib_tapb1 vsense {10u*rpoly_tt}
-ftapb2 0 ib_tapb2 vsense {10u*rpoly_tt}
 
 * CLOCK
 * An inverted source with 100 ps ramps through 50 ohm drives a copy of the slicer clock driver's last
@@ -40,25 +17,82 @@ xdrvb_n clkb clkinb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 p
 cw_clka clka vss 20f $ wire estimate
 cw_clkb clkb vss 20f $ wire estimate
 
-* ERROR SLICERS
-* Only their load on the clock and the input matters here.
-vthe thes 0 1.35
-rthe thes the 50
-xerra inpa inna the the clka epa ena vdd vss strongarm
-xerrb inpb innb the the clkb epb enb vdd vss strongarm
+* COPY A BIAS
+* The slicing half takes the even outputs and the other half the odd ones.
+iirefa 0 irefa 50u
+xbiasa irefa ib_ctlea ib_sumsa ib_suma ib_tapsa0 ib_tapsa1 ib_tapsa2 ib_tapa0 ib_tapa1 ib_tapa2
++ ib_thra0 ib_thra1 ib_thra2 ib_thra3 ib_thoa0 ib_thoa1 ib_thoa2 ib_thoa3 vdd vss bias
+xltha0 ib_thoa0 ib_thoa0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xltha1 ib_thoa1 ib_thoa1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xltha2 ib_thoa2 ib_thoa2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xltha3 ib_thoa3 ib_thoa3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* SLICER INPUTS
-* A source through 50 ohm stands in for the slicing half's summer, at 1.35 V common mode. It changes
-* 0.5 ns before each clock edge, during precharge. Copy a makes decisions +20, -20, +8 and -8 mV at
-* edges 1 to 4 and copy b the same at edges 5 to 8, so each copy is quiet while the other is measured.
-vinpa inpsa 0 pwl(0 1.34 2.1n 1.34 2.2n 1.36 3.7n 1.36 3.8n 1.34 5.3n 1.34 5.4n 1.354 6.9n 1.354 7.0n 1.346)
-vinna innsa 0 pwl(0 1.36 2.1n 1.36 2.2n 1.34 3.7n 1.34 3.8n 1.36 5.3n 1.36 5.4n 1.346 6.9n 1.346 7.0n 1.354)
-vinpb inpsb 0 pwl(0 1.34 8.5n 1.34 8.6n 1.36 10.1n 1.36 10.2n 1.34 11.7n 1.34 11.8n 1.354 13.3n 1.354 13.4n 1.346)
-vinnb innsb 0 pwl(0 1.36 8.5n 1.36 8.6n 1.34 10.1n 1.34 10.2n 1.36 11.7n 1.36 11.8n 1.346 13.3n 1.346 13.4n 1.354)
-rinpa inpsa inpa 50
-rinna innsa inna 50
-rinpb inpsb inpb 50
-rinnb innsb innb 50
+* COPY A CTLE AND SLICING HALF SUMMER
+* Plain sources behind 50 ohm drive the CTLE at boost 0. The control section sets their levels for the
+* overdrive wanted at the slicers. The summer's own tap DACs are at code 0, and their switches are held
+* as the other half's latches would hold them.
+vcma cma 0 1.3
+vdifpa txpa cma dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
+vdifna cma txna dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
+rtxpa txpa rxpa 50
+rtxna txna rxna 50
+xctlea rxpa rxna ctlepa ctlena vss vss vss ib_ctlea vdd vss ctle
+cw_ctlepa ctlepa vss 30f $ wire estimate, route to both summers
+cw_ctlena ctlena vss 30f $ wire estimate, route to both summers
+xsumsa ctlepa ctlena inpa inna ib_sumsa vdd vss summer
+xdacsa0 vss vss vss vss vss issa0 icompsa0 ib_tapsa0 vdd vss tap_dac
+xdacsa1 vss vss vss vss vss issa1 icompsa1 ib_tapsa1 vdd vss tap_dac
+xdacsa2 vss vss vss vss vss issa2 icompsa2 ib_tapsa2 vdd vss tap_dac
+xtapsa0 vdd vss inpa inna issa0 vss tap_switch
+xtapsa1 vdd vss inpa inna issa1 vss tap_switch
+xtapsa2 vdd vss inpa inna issa2 vss tap_switch
+xcompsa0 vdd vdd inpa inna icompsa0 vss tap_switch
+xcompsa1 vdd vdd inpa inna icompsa1 vss tap_switch
+xcompsa2 vdd vdd inpa inna icompsa2 vss tap_switch
+cw_inpa inpa vss 20f $ wire estimate
+cw_inna inna vss 20f $ wire estimate
+
+* COPY A ERROR SLICER
+* Near +dLev, so it decides 0 throughout and only its load and kickback matter.
+xthra3 vss vss vdd vss vss vdd vdd vss thpa3 thna3 ib_thra3 vdd vss thr_dac
+xerra inpa inna thpa3 thna3 clka epa ena vdd vss strongarm
+xlatcherra ena epa qea qbea toea vdd vss sr_latch
+
+* COPY B BIAS
+iirefb 0 irefb 50u
+xbiasb irefb ib_ctleb ib_sumsb ib_sumb ib_tapsb0 ib_tapsb1 ib_tapsb2 ib_tapb0 ib_tapb1 ib_tapb2
++ ib_thrb0 ib_thrb1 ib_thrb2 ib_thrb3 ib_thob0 ib_thob1 ib_thob2 ib_thob3 vdd vss bias
+xlthb0 ib_thob0 ib_thob0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthb1 ib_thob1 ib_thob1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthb2 ib_thob2 ib_thob2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlthb3 ib_thob3 ib_thob3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* COPY B CTLE AND SLICING HALF SUMMER
+vcmb cmb 0 1.3
+vdifpb txpb cmb dc 0 pwl(0 0 8.5n 0 8.6n 0 10.1n 0 10.2n 0 11.7n 0 11.8n 0 13.3n 0 13.4n 0)
+vdifnb cmb txnb dc 0 pwl(0 0 8.5n 0 8.6n 0 10.1n 0 10.2n 0 11.7n 0 11.8n 0 13.3n 0 13.4n 0)
+rtxpb txpb rxpb 50
+rtxnb txnb rxnb 50
+xctleb rxpb rxnb ctlepb ctlenb vss vss vss ib_ctleb vdd vss ctle
+cw_ctlepb ctlepb vss 30f $ wire estimate, route to both summers
+cw_ctlenb ctlenb vss 30f $ wire estimate, route to both summers
+xsumsb ctlepb ctlenb inpb innb ib_sumsb vdd vss summer
+xdacsb0 vss vss vss vss vss issb0 icompsb0 ib_tapsb0 vdd vss tap_dac
+xdacsb1 vss vss vss vss vss issb1 icompsb1 ib_tapsb1 vdd vss tap_dac
+xdacsb2 vss vss vss vss vss issb2 icompsb2 ib_tapsb2 vdd vss tap_dac
+xtapsb0 vdd vss inpb innb issb0 vss tap_switch
+xtapsb1 vdd vss inpb innb issb1 vss tap_switch
+xtapsb2 vdd vss inpb innb issb2 vss tap_switch
+xcompsb0 vdd vdd inpb innb icompsb0 vss tap_switch
+xcompsb1 vdd vdd inpb innb icompsb1 vss tap_switch
+xcompsb2 vdd vdd inpb innb icompsb2 vss tap_switch
+cw_inpb inpb vss 20f $ wire estimate
+cw_innb innb vss 20f $ wire estimate
+
+* COPY B ERROR SLICER
+xthrb3 vss vss vdd vss vss vdd vdd vss thpb3 thnb3 ib_thrb3 vdd vss thr_dac
+xerrb inpb innb thpb3 thnb3 clkb epb enb vdd vss strongarm
+xlatcherrb enb epb qeb qbeb toeb vdd vss sr_latch
 
 * COPY A, ALL THREE SLICERS AT ONE THRESHOLD
 * Every decision flips all three latches, the step of an outer symbol.
@@ -110,12 +144,18 @@ cw_tob1 tob1 vss 10f $ wire estimate
 cw_tob2 tob2 vss 10f $ wire estimate
 
 * OTHER HALF SUMMERS
-* Tap code 31 on every DAC, the largest current and so the slowest settling.
+* Tap code 31 on every DAC, the largest current and so the slowest settling. Their inputs see a
+* steady source through a copy of the CTLE loads, at the CTLE output common mode that the control
+* section measures, so the data of the slicing half does not reach them.
 vhold holds 0 1.3
-rsuminpa holds suminpa 50
-rsuminna holds suminna 50
-rsuminpb holds suminpb 50
-rsuminnb holds suminnb 50
+xrholdpa1 holds suminpa vss sky130_fd_pr__res_high_po w=2 l=1.42
+xrholdpa2 holds suminpa vss sky130_fd_pr__res_high_po w=2 l=1.42
+xrholdna1 holds suminna vss sky130_fd_pr__res_high_po w=2 l=1.42
+xrholdna2 holds suminna vss sky130_fd_pr__res_high_po w=2 l=1.42
+xrholdpb1 holds suminpb vss sky130_fd_pr__res_high_po w=2 l=1.42
+xrholdpb2 holds suminpb vss sky130_fd_pr__res_high_po w=2 l=1.42
+xrholdnb1 holds suminnb vss sky130_fd_pr__res_high_po w=2 l=1.42
+xrholdnb2 holds suminnb vss sky130_fd_pr__res_high_po w=2 l=1.42
 xsuma suminpa suminna sumpa sumna ib_suma vdd vss summer
 xsumb suminpb suminnb sumpb sumnb ib_sumb vdd vss summer
 xdaca0 vdd vdd vdd vdd vdd isa0 icompa0 ib_tapa0 vdd vss tap_dac
@@ -154,17 +194,59 @@ cw_sumnb sumnb vss 20f $ wire estimate
 * The operating point otherwise leaves every latch balanced at mid-rail with its tap switches half
 * on, and the tap DACs take nanoseconds to recover from that. The first decisions are all 0 except
 * slicer 0 of copy b.
-.ic v(qa0)=0 v(qba0)={vdd} v(qa1)=0 v(qba1)={vdd} v(qa2)=0 v(qba2)={vdd}
-.ic v(qb0)={vdd} v(qbb0)=0 v(qb1)=0 v(qbb1)={vdd} v(qb2)=0 v(qbb2)={vdd}
-
-* PROBES
-edouta douta 0 sumpa sumna 1
-edoutb doutb 0 sumpb sumnb 1
+.ic v(qa0)=0 v(qba0)={vdd} v(qa1)=0 v(qba1)={vdd} v(qa2)=0 v(qba2)={vdd} v(qea)=0 v(qbea)={vdd}
+.ic v(qb0)={vdd} v(qbb0)=0 v(qb1)=0 v(qbb1)={vdd} v(qb2)=0 v(qbb2)={vdd} v(qeb)=0 v(qbeb)={vdd}
 
 .control
 set num_threads=1
 let fail = 0
+
+* INPUT LEVELS
+* Two operating points give the gain from the CTLE input of copy a to the overdrive of its slicer 1,
+* the summer output less the threshold. Both copies have the same circuit, so each gets the same
+* levels: -20 mV before its first edge, then +20, -20, +8 and -8 mV, changed 0.5 ns before an edge
+* while the slicers are in precharge.
+let x1 = -0.04
+let x2 = 0.04
+let half = x1 / 2
+alter vdifpa dc = $&half
+alter vdifna dc = $&half
+op
+let y1 = v(inpa) - v(inna) - v(thpa1) + v(thna1)
+let cm = (v(ctlepa) + v(ctlena)) / 2
+set first = "$&y1"
+set ctle_cm = "$&cm"
+let half = x2 / 2
+alter vdifpa dc = $&half
+alter vdifna dc = $&half
+op
+let y2 = v(inpa) - v(inna) - v(thpa1) + v(thna1)
+let y1 = $first
+let x1 = -0.04
+let x2 = 0.04
+let gain = (y2 - y1) / (x2 - x1)
+if gain < 0.2
+  echo "timing: gain $&gain from the CTLE input to the slicer is too low to set the overdrive"
+  let fail = 1
+  let gain = 1
+end
+let m20 = (x1 + (-0.02 - y1) / gain) / 2
+let p20 = (x1 + (0.02 - y1) / gain) / 2
+let m8 = (x1 + (-0.008 - y1) / gain) / 2
+let p8 = (x1 + (0.008 - y1) / gain) / 2
+alter vdifpa dc = 0
+alter vdifna dc = 0
+alter @vdifpa[pwl] = [ 0 $&m20 2.1e-9 $&m20 2.2e-9 $&p20 3.7e-9 $&p20 3.8e-9 $&m20 5.3e-9 $&m20 5.4e-9 $&p8 6.9e-9 $&p8 7.0e-9 $&m8 ]
+alter @vdifna[pwl] = [ 0 $&m20 2.1e-9 $&m20 2.2e-9 $&p20 3.7e-9 $&p20 3.8e-9 $&m20 5.3e-9 $&m20 5.4e-9 $&p8 6.9e-9 $&p8 7.0e-9 $&m8 ]
+alter @vdifpb[pwl] = [ 0 $&m20 8.5e-9 $&m20 8.6e-9 $&p20 10.1e-9 $&p20 10.2e-9 $&m20 11.7e-9 $&m20 11.8e-9 $&p8 13.3e-9 $&p8 13.4e-9 $&m8 ]
+alter @vdifnb[pwl] = [ 0 $&m20 8.5e-9 $&m20 8.6e-9 $&p20 10.1e-9 $&p20 10.2e-9 $&m20 11.7e-9 $&m20 11.8e-9 $&p8 13.3e-9 $&p8 13.4e-9 $&m8 ]
+alter vhold dc = $ctle_cm
+echo "ctle_cm_v = $ctle_cm"
+echo "input_gain = $&gain"
+
 tran 2p 15.4n 0 5p
+let douta = v(sumpa) - v(sumna)
+let doutb = v(sumpb) - v(sumnb)
 let vh = v(vdd)[0] / 2
 let npoints = length(time)
 let index = vector(npoints)
@@ -246,9 +328,9 @@ while edge <= 8
   let before = -1e3
   let after = -1e3
   let late = -1e3
-  meas tran before avg v(dout$copy) from=$&t1 to=$&t2
-  meas tran after avg v(dout$copy) from=$&t3 to=$&t4
-  meas tran late avg v(dout$copy) from=$&t5 to=$&t6
+  meas tran before avg dout$copy from=$&t1 to=$&t2
+  meas tran after avg dout$copy from=$&t3 to=$&t4
+  meas tran late avg dout$copy from=$&t5 to=$&t6
   if before < -1e2 | after < -1e2 | late < -1e2
     echo "timing: no summer level around edge $&edge"
     let fail = 1
@@ -264,7 +346,7 @@ while edge <= 8
     let fail = 1
   end
   let band = 0.1 * abs(step)
-  let error = abs(v(dout$copy) - after)
+  let error = abs(dout$copy - after)
   let outside = (error gt band) * (time ge tclk) * (time le tend)
   let last = vecmax(outside * index)
   let iend = vecmax((time le tend) * index)

@@ -61,3 +61,14 @@ def test_cal_residual_takes_the_larger_half(tmp_path, offset):
 def test_missing_ctle_fails(tmp_path):
     with pytest.raises(SimulationError):
         run(bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "ctle")), tmp_path)
+
+
+def test_ctle_current_comes_from_the_bias_cell(tmp_path):
+    result = figures(tmp_path, ideal_bias=2)
+    assert result["supply_ma"] == pytest.approx(8.0, abs=1e-3)
+    assert result["out_cm_v"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_missing_bias_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run(bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "bias")), tmp_path)

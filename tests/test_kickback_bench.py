@@ -20,7 +20,7 @@ def test_known_kick_and_margin(tmp_path):
     result = figures(tmp_path)
     assert result["kick_mv"] == pytest.approx(3, abs=0.2)
     assert result["margin_mv"] == pytest.approx(-6, abs=0.2)
-    assert result["summer_gain"] == pytest.approx(1, abs=0.01)
+    assert result["input_gain"] == pytest.approx(1, abs=0.01)
     assert result["decision_ok"] == 1
 
 
@@ -41,7 +41,7 @@ def test_a_kick_past_the_threshold_flips_the_decision(tmp_path, odd, even):
 
 def test_input_follows_the_summer_gain(tmp_path):
     result = figures(tmp_path, ideal_gain=0.5)
-    assert result["summer_gain"] == pytest.approx(0.5, abs=0.01)
+    assert result["input_gain"] == pytest.approx(0.5, abs=0.01)
     assert result["margin_mv"] == pytest.approx(-6, abs=0.2)
 
 
@@ -55,7 +55,8 @@ def test_a_dead_summer_fails(tmp_path):
         figures(tmp_path, ideal_gain=0)
 
 
-def test_a_missing_cell_fails(tmp_path):
-    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "thr_dac"))
+@pytest.mark.parametrize("cell", ["thr_dac", "bias", "ctle"])
+def test_a_missing_cell_fails(tmp_path, cell):
+    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), cell))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)

@@ -95,3 +95,18 @@ def test_a_missing_cell_fails(tmp_path):
     deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "tap_switch"))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)
+
+
+def test_tap_and_tail_currents_come_from_the_bias_cell(tmp_path):
+    result = figures(tmp_path, ideal_bias=2)
+    assert result["tap_outer_mv"] == pytest.approx(2 * 31 * 3 * UNIT * LOAD * 1000, abs=1)
+    cm = 1.8 - LOAD * 2 * (1.5e-3 + 93 * UNIT) / 2
+    assert result["cm_min_v"] == pytest.approx(cm, abs=1e-3)
+    assert result["supply_ma"] == pytest.approx(2 * (1.5 + 93 * UNIT * 1000), abs=0.01)
+
+
+@pytest.mark.parametrize("cell", ["bias", "ctle"])
+def test_a_missing_front_end_cell_fails(tmp_path, cell):
+    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), cell))
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path)

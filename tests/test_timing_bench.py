@@ -90,3 +90,18 @@ def test_a_missing_cell_fails(tmp_path):
     deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "tap_switch"))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)
+
+
+@pytest.mark.parametrize("gain", [0.4, 1.6])
+def test_overdrive_is_set_at_the_slicer_through_the_summer_gain(tmp_path, gain):
+    result = figures(tmp_path, ideal_gain=gain, ideal_sa_small_extra="50p")
+    assert result["input_gain"] == pytest.approx(gain, rel=1e-3)
+    assert result["sa_ps"] == pytest.approx(SA_DELAY, abs=3)
+    assert result["sa_8mv_ps"] == pytest.approx(SA_DELAY + 50, abs=3)
+
+
+@pytest.mark.parametrize("cell", ["bias", "ctle"])
+def test_a_missing_front_end_cell_fails(tmp_path, cell):
+    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), cell))
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path)

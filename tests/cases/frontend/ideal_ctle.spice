@@ -1,13 +1,13 @@
 * Ideal stand-ins for the front end cells, used to check the CTLE bench's measurements
 .param ideal_cubic=0 ideal_cubic_slope=0 ideal_cm_slope=0
-.param ideal_leak=0.01 ideal_offset=0 ideal_cal_di=40u
+.param ideal_leak=0.01 ideal_offset=0 ideal_cal_di=40u ideal_bias=1
 
 .subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
 r1 r0 r1 20k
 .ends
 
 * Level 1 device with vdsat exactly 0.2 V at the tail gate bias below
-.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 mult=1 ad=0 as=0 pd=0 ps=0
 msky130_fd_pr__nfet_01v8 d g s b idealn w=10u l=1u
 .model idealn nmos level=1 vto=0.5 kp=200u gamma=0 lambda=0
 .ends
@@ -16,7 +16,7 @@ msky130_fd_pr__nfet_01v8 d g s b idealn w=10u l=1u
 c1 pad vss 200f
 .ends
 
-.subckt rx_term inp inn vss
+.subckt rx_term inp inn term2 term1 term0 vdd vss
 rp inp ct 50
 rn inn ct 50
 c1 ct vss 2p
@@ -51,4 +51,30 @@ vdn sn drainn 0
 rib ib vss 10k
 rlp vdd outp 400
 rln vdd outn 400
+.ends
+
+* BIAS
+* Copies of iref, scaled by ideal_bias: one for the CTLE, 0.4 for each summer and 0.2 for each DAC,
+* as the cell gives them at tt.
+.subckt bias iref ib_ctle ib_sume ib_sumo ib_tape0 ib_tape1 ib_tape2 ib_tapo0 ib_tapo1 ib_tapo2 ib_thre0 ib_thre1
++ ib_thre2 ib_thre3 ib_thro0 ib_thro1 ib_thro2 ib_thro3 vdd vss
+vsense iref ref 0
+rref ref vss 10k
+fctle vdd ib_ctle vsense {ideal_bias}
+fsume vdd ib_sume vsense {0.4*ideal_bias}
+fsumo vdd ib_sumo vsense {0.4*ideal_bias}
+ftape0 vdd ib_tape0 vsense {0.2*ideal_bias}
+ftape1 vdd ib_tape1 vsense {0.2*ideal_bias}
+ftape2 vdd ib_tape2 vsense {0.2*ideal_bias}
+ftapo0 vdd ib_tapo0 vsense {0.2*ideal_bias}
+ftapo1 vdd ib_tapo1 vsense {0.2*ideal_bias}
+ftapo2 vdd ib_tapo2 vsense {0.2*ideal_bias}
+fthre0 vdd ib_thre0 vsense {0.2*ideal_bias}
+fthre1 vdd ib_thre1 vsense {0.2*ideal_bias}
+fthre2 vdd ib_thre2 vsense {0.2*ideal_bias}
+fthre3 vdd ib_thre3 vsense {0.2*ideal_bias}
+fthro0 vdd ib_thro0 vsense {0.2*ideal_bias}
+fthro1 vdd ib_thro1 vsense {0.2*ideal_bias}
+fthro2 vdd ib_thro2 vsense {0.2*ideal_bias}
+fthro3 vdd ib_thro3 vsense {0.2*ideal_bias}
 .ends

@@ -1,10 +1,22 @@
 * Ideal stand-ins for the summer and tap cells, used to check the summer bench's measurements
 .param ideal_gain=0.8 ideal_iu=6u ideal_comp=1 ideal_polarity=1 ideal_leak=0
 .param ideal_bump_code=1000 ideal_bump=0
-.param ideal_set_lag=1p ideal_reset_lag=1p ideal_never_set=0
+.param ideal_set_lag=1p ideal_reset_lag=1p ideal_never_set=0 ideal_bias=1
 
 .subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
 r1 r0 r1 399.58
+.ends
+
+* MIRROR INPUT AS A PLAIN LOAD
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0 mult=1
+rds d s 10k
+.ends
+
+* UNITY BUFFER
+.subckt ctle inp inn outp outn cal boost1 boost0 ib vdd vss
+rib ib vss 10k
+ep outp vss inp vss 1
+en outn vss inn vss 1
 .ends
 
 * LOADS OF 400 OHM AND 80 FF WITH A FIXED TRANSCONDUCTANCE
@@ -65,4 +77,30 @@ rqoload qo vss 1meg
 .subckt strongarm inp inn thp thn clk outp outn vdd vss
 rp outp vss 1meg
 rn outn vss 1meg
+.ends
+
+* BIAS
+* Copies of iref, scaled by ideal_bias: one for the CTLE, 0.4 for each summer and 0.2 for each DAC,
+* as the cell gives them at tt.
+.subckt bias iref ib_ctle ib_sume ib_sumo ib_tape0 ib_tape1 ib_tape2 ib_tapo0 ib_tapo1 ib_tapo2 ib_thre0 ib_thre1
++ ib_thre2 ib_thre3 ib_thro0 ib_thro1 ib_thro2 ib_thro3 vdd vss
+vsense iref ref 0
+rref ref vss 10k
+fctle vdd ib_ctle vsense {ideal_bias}
+fsume vdd ib_sume vsense {0.4*ideal_bias}
+fsumo vdd ib_sumo vsense {0.4*ideal_bias}
+ftape0 vdd ib_tape0 vsense {0.2*ideal_bias}
+ftape1 vdd ib_tape1 vsense {0.2*ideal_bias}
+ftape2 vdd ib_tape2 vsense {0.2*ideal_bias}
+ftapo0 vdd ib_tapo0 vsense {0.2*ideal_bias}
+ftapo1 vdd ib_tapo1 vsense {0.2*ideal_bias}
+ftapo2 vdd ib_tapo2 vsense {0.2*ideal_bias}
+fthre0 vdd ib_thre0 vsense {0.2*ideal_bias}
+fthre1 vdd ib_thre1 vsense {0.2*ideal_bias}
+fthre2 vdd ib_thre2 vsense {0.2*ideal_bias}
+fthre3 vdd ib_thre3 vsense {0.2*ideal_bias}
+fthro0 vdd ib_thro0 vsense {0.2*ideal_bias}
+fthro1 vdd ib_thro1 vsense {0.2*ideal_bias}
+fthro2 vdd ib_thro2 vsense {0.2*ideal_bias}
+fthro3 vdd ib_thro3 vsense {0.2*ideal_bias}
 .ends

@@ -1,13 +1,14 @@
 * Ideal stand-ins for the first-tap loop cells, used to check the timing bench's measurements
 .param ideal_sa_delay=100p ideal_sa_small_extra=0 ideal_q_rise=60p ideal_q_fall=60p ideal_qb_rise=60p ideal_qb_fall=60p
 .param ideal_never_set=0 ideal_polarity=1 ideal_c_early=80f ideal_c_late=80f ideal_split=8.97n
+.param ideal_gain=0.8 ideal_bias=1
 
 .subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
 r1 r0 r1 399.58
 .ends
 
 * SWITCHES OF ABOUT 500 OHM FOR THE CLOCK DRIVER
-.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=0.15 ad=0 as=0 pd=0 ps=0
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=0.15 ad=0 as=0 pd=0 ps=0 mult=1
 bon d s i = 1m*(1 + tanh((v(g) - v(s) - 0.9)/20m))*v(d, s)
 .ends
 .subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=0.15 ad=0 as=0 pd=0 ps=0
@@ -92,15 +93,23 @@ bout iout vss i = 2u*v(ib)/0.1*v(code)
 bcomp icomp vss i = 2u*v(ib)/0.1*(31 - v(code))
 .ends
 
+* UNITY BUFFER
+.subckt ctle inp inn outp outn cal boost1 boost0 ib vdd vss
+rib ib vss 10k
+ep outp vss inp vss 1
+en outn vss inn vss 1
+.ends
+
 * LOADS OF 400 OHM WITH A CAPACITANCE CHANGED AT IDEAL_SPLIT
-* Copy a of the bench steps before the change and copy b after it, so each copy gets its own time
-* constant. The change is a copy of a 10 fF capacitor's current, scaled.
+* A fixed transconductance sets the gain. Copy a of the bench steps before the change and copy b
+* after it, so each copy gets its own time constant. The change is a copy of a 10 fF capacitor's
+* current, scaled.
 .subckt summer inp inn outp outn ib vdd vss
 rib ib vss 10k
 rl1 vdd outp 400
 rl2 vdd outn 400
-bp outp vss i = 0.75m*v(ib)/0.2
-bn outn vss i = 0.75m*v(ib)/0.2
+bp outp vss i = 0.75m*v(ib)/0.2 - ideal_gain/400*0.5*(v(inp) - v(inn))
+bn outn vss i = 0.75m*v(ib)/0.2 + ideal_gain/400*0.5*(v(inp) - v(inn))
 c1 outp vss {ideal_c_early}
 c2 outn vss {ideal_c_early}
 ecopyp copyp vss outp vss 1
@@ -111,4 +120,30 @@ cunitp senp vss 10f
 cunitn senn vss 10f
 bextp outp vss i = (time < ideal_split ? 0 : (ideal_c_late - ideal_c_early)/10f)*i(vsensep)
 bextn outn vss i = (time < ideal_split ? 0 : (ideal_c_late - ideal_c_early)/10f)*i(vsensen)
+.ends
+
+* BIAS
+* Copies of iref, scaled by ideal_bias: one for the CTLE, 0.4 for each summer and 0.2 for each DAC,
+* as the cell gives them at tt.
+.subckt bias iref ib_ctle ib_sume ib_sumo ib_tape0 ib_tape1 ib_tape2 ib_tapo0 ib_tapo1 ib_tapo2 ib_thre0 ib_thre1
++ ib_thre2 ib_thre3 ib_thro0 ib_thro1 ib_thro2 ib_thro3 vdd vss
+vsense iref ref 0
+rref ref vss 10k
+fctle vdd ib_ctle vsense {ideal_bias}
+fsume vdd ib_sume vsense {0.4*ideal_bias}
+fsumo vdd ib_sumo vsense {0.4*ideal_bias}
+ftape0 vdd ib_tape0 vsense {0.2*ideal_bias}
+ftape1 vdd ib_tape1 vsense {0.2*ideal_bias}
+ftape2 vdd ib_tape2 vsense {0.2*ideal_bias}
+ftapo0 vdd ib_tapo0 vsense {0.2*ideal_bias}
+ftapo1 vdd ib_tapo1 vsense {0.2*ideal_bias}
+ftapo2 vdd ib_tapo2 vsense {0.2*ideal_bias}
+fthre0 vdd ib_thre0 vsense {0.2*ideal_bias}
+fthre1 vdd ib_thre1 vsense {0.2*ideal_bias}
+fthre2 vdd ib_thre2 vsense {0.2*ideal_bias}
+fthre3 vdd ib_thre3 vsense {0.2*ideal_bias}
+fthro0 vdd ib_thro0 vsense {0.2*ideal_bias}
+fthro1 vdd ib_thro1 vsense {0.2*ideal_bias}
+fthro2 vdd ib_thro2 vsense {0.2*ideal_bias}
+fthro3 vdd ib_thro3 vsense {0.2*ideal_bias}
 .ends

@@ -14,7 +14,9 @@ Fix: the breakpoints are deleted before each new stop condition.
 
 ## Operating-point loops are slow
 Cause: 256 separate operating points of the threshold DACs with the bias loop took 206 s.
-Fix: one DC sweep walks the codes, with the code bits following the swept source through bench B sources, in 30 s.
+Fix: one transient walks the codes, with plain pulse sources counting the code bits in 16 ns slots, in about 50 s with the
+bias cell and a clocked StrongARM load. A DC sweep through B sources was faster (30 s) but put controlled sources at the
+DAC's inputs.
 
 ## ngspice exits 0 after control-section failures
 Cause: a failed meas, a missing vector and an invalid `let` leave the exit status at 0, and a short element line is only a warning.
@@ -27,3 +29,15 @@ Fix: the lane bench's limit is 100 minutes. A lane takes about 30 minutes of one
 ## A small residual read as a unit slip
 Cause: the CTLE's calibration residual is 0.005 to 0.06 mV. signoff treats a figure that small in mV as one printed without its unit prefix, and failed the row.
 Fix: the ctle bench lists cal_residual_mv under as_printed, so the figure is taken in mV as printed. The row's limit is unchanged.
+
+## A DC sweep moves one source
+Cause: the CTLE bench's transmitter is now plain sources, one for the common mode and one for half of the differential on
+each side, and ngspice's DC analysis sweeps a single source.
+Fix: a 2 us ramp of both half sources in a transient takes the place of the sweep. Its lag of about 0.2 mV at the output is
+the same at every point, so it cancels in the compression figure (0.0093 dB with the old sweep, 0.0095 dB with the ramp at
+tt).
+
+## Stand-in threshold DAC stalled the trim search
+Cause: an RC on the stand-in thr_dac's outputs made ngspice crawl while the stand-in slicer sat at its flip point, where
+its decision is 20 uV wide and the threshold had become a dynamic node.
+Fix: the stand-in output follows the code directly, and only the settling tests switch its RC in.
