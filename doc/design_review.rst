@@ -120,3 +120,91 @@ Each row names the run that covers it. A run marked *not built yet* is on the pe
      - risks every lane row
      - One boost setting for every corner, written by a boost field with a reset value.
      - lane bench runs every corner at the same boost; register field in rx_logic *not built yet*
+
+Review of the first lane
+------------------------
+
+The first lane was read in the same way: every leaf cell, the block benches, the lane bench, its notes and its
+figures at five corners, then the specification and the revised plan, by hand and without simulation. Each case
+below changed the plan, and none eased a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The block benches took their currents from controlled sources that copy a kit resistor, so the block rows
+       never saw the bias cell or its drift over corners.
+     - risks the block rows
+     - Every block bench instantiates the bias cell fed by 50 uA. No controlled source stands in for an IP
+       block.
+     - ctle, summer, slicer, timing, thr_dac, sr_latch and kickback benches at five corners
+   * - V2
+     - The timing bench drove the slicing half's StrongARMs from 50 ohm sources, not from the 400 ohm summer
+       output, so kickback and input settling inside the loop were missed.
+     - minor
+     - The slicing half hangs on its summer.
+     - timing bench at ss_cold and ss_hot, 20 and 8 mV overdrive
+   * - V3
+     - At boost 1 and above the first post-cursor is negative at the slow corners, peaking falls by about 2 dB
+       from ss_cold to ff_cold at every setting, and the lane ran boost 0 everywhere. The chip had no way to
+       choose.
+     - blocks prbs_every_corner
+     - rx_logic chooses the boost from its own slicers, with a writable override. The model prints the eye at
+       the logic's choice beside the best setting.
+     - ctle bench peaking per setting at five corners; logic bench case whose best boost is not the reset
+       value; model and lane benches print both eyes at five corners
+   * - V4
+     - With real random offsets a slicer's trial code can land within a fraction of an LSB of its flip point,
+       where the first lane's offset search stopped with "decided both ways".
+     - blocks the lane with mismatch
+     - The offset search takes a split decision near the flip point as the flip point. The logic bench draws
+       random slicer offsets of the size the slicer row sees before trim.
+     - offset search in the block simulations; logic bench case with random offsets; lane at tt with two
+       mismatch samples (recorded in the lane notes)
+   * - V5
+     - At ff_cold one decision is lost to aggressor B at its bench skew, and by superposition the eye at the
+       worst skew pair may close. The fast-corner aim of 30 mV was not budgeted.
+     - blocks prbs_every_corner
+     - The fast corners are budgeted by peak distortion at the worst skew pair before any redesign, and the lane
+       runs at that pair.
+     - model bench (peak-distortion eye at the worst skew pair at five corners); lane bench at that pair
+   * - V6
+     - A trim switch on the line side sees 1.06 to 1.59 V a side and would cut off with the data.
+     - risks term_resistance
+     - Trim switches sit at the centre-tap end (PMOS with the well on the centre tap). The code is picked from a
+       DC measurement at the pins, as production test would.
+     - rx_term bench at five corners, trimmed, large-signal at 1.25 and 1.40 V common mode with 0.2 V a side
+   * - V7
+     - The lane bench could not meet its CPU aim: the lane transient alone took about 20 CPU minutes, the offset
+       search 52 ns more inside the whole lane, and the model bench repeats the block simulations.
+     - risks the CI time
+     - The offset search moves to the smallest deck with the summers and slicer banks on their real loads, the
+       lane transient uses the KLU solver, and the lane bench prints its time split.
+     - lane bench time split at five corners; CI wall and CPU time in the README
+   * - V8
+     - The error slicer's threshold DAC needs about 10 ns to settle after a swap of 2 dLev. Swapping every word
+       would force the first error bits one way and push dLev high.
+     - risks the thresholds
+     - The error slicer stays on one side for long blocks and the logic ignores its samples while the DAC
+       settles.
+     - thr_dac bench settling figure at five corners; logic bench case with the slow corner's time constant
+   * - V9
+     - The worst skew depends on the boost, and the boost on the skew at which the bring-up runs.
+     - minor
+     - The lane bench runs the bring-up at zero skew, then at the worst skew pair for the boost chosen, until the
+       boost repeats, three rounds at most.
+     - lane bench prints each round's skew pair and boost
+   * - V10
+     - The first lane sampled at the middle of the pulse response's top, 50 to 100 ps late at the fast corners,
+       and the slicer's own sampling instant lies after its clock edge.
+     - blocks prbs_every_corner at the fast corners
+     - The model picks the phase that maximizes the smallest eye with crosstalk at the skew in use, counting the
+       sampling instant measured on the transistor slicer.
+     - sampling instant and aperture in the block simulations at five corners; lane phase scan and timing
+       margins at five corners

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Eye of the transistor lane at the slicer inputs, from a lane bench run folder."""
+"""Eyes of the transistor lane at the slicer inputs, one panel a corner, from lane bench run folders."""
 import argparse
 import sys
 from pathlib import Path
@@ -17,36 +17,51 @@ from latrel.waveform import crossings         # noqa: E402
 UI = 800e-12
 
 
+def figures(log):
+    """name = number lines of a lane bench log."""
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="the lane bench's folder of one corner (holds lane/lane.txt)")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--label", default="tt")
+    parser.add_argument("runs", nargs="+", help="the lane bench's folder of each corner (lane/lane.txt, command.log)")
     parser.add_argument("--skip", type=float, default=30e-9, help="start-up time left out")
-    parser.add_argument("--output", default="doc/img/eye_tt.png")
+    parser.add_argument("--output", default="doc/img/eyes.png")
     args = parser.parse_args()
 
-    data = read_wrdata(Path(args.run) / "lane" / "lane.txt")
-    time = data[next(iter(data))]
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    for axis, half, name in zip(axes, ("e", "o"), ("even half", "odd half")):
-        edges, _ = crossings(time, data[f"v(xlane.ck{half})"], args.vdd / 2, direction=1)
-        edges = edges[edges > args.skip]
-        differential = 1e3 * (data[f"v(xlane.sum{half}_p)"] - data[f"v(xlane.sum{half}_n)"])
+    figure, axes = plt.subplots(1, len(args.runs), figsize=(2.6 * len(args.runs), 3.0), sharey=True, squeeze=False)
+    for axis, run in zip(axes[0], args.runs):
+        run = Path(run)
+        data = read_wrdata(run / "lane" / "lane.txt")
+        printed = figures(run / "command.log")
+        time = data[next(iter(data))]
+        clock = data["v(xlane.cke)"]
+        edges, _ = crossings(time, clock, (clock.max() + clock.min()) / 2, direction=1)
+        edges = edges[(edges > args.skip) & (edges < time[-1] - UI)]
+        differential = 1e3 * (data["v(xlane.sume_p)"] - data["v(xlane.sume_n)"])
 
-        # Two UI around each sampling edge of this half
+        # Two UI around each sampling edge of the even half
         window = np.linspace(-UI, UI, 321)
-        for edge in edges[:-1]:
+        for edge in edges:
             axis.plot(1e12 * window, np.interp(edge + window, time, differential), color="tab:blue",
                       linewidth=0.4, alpha=0.5)
         axis.axvline(0, color="black", linewidth=0.8)
-        axis.set_title(f"summer output, {name}")
-        axis.set_xlabel("time from the slicer clock edge (ps)")
+        axis.set_title(f"{run.name}, boost {printed.get('boost', float('nan')):.0f}, "
+                       f"eye {printed.get('eye_min_mv', float('nan')):.1f} mV", fontsize=8)
+        axis.set_xlabel("ps from the clock edge", fontsize=8)
+        axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("differential (mV)")
-    figure.suptitle(f"Transistor lane at {args.label}, schematic, lane bench run", fontsize=10)
+    axes[0][0].set_ylabel("even summer output, differential (mV)", fontsize=8)
+    figure.suptitle("Transistor lane at the worst skew pair, schematic, lane bench runs", fontsize=9)
     figure.tight_layout()
-    figure.savefig(args.output, dpi=90)
+    figure.savefig(args.output, dpi=64)
 
 
 if __name__ == "__main__":

@@ -1,20 +1,20 @@
 # Latrel datasheet
 
 Latrel is a PAM4 receiver slice on SKY130 for one 1.25 GBd (2.5 Gb/s) lane of a chip-to-chip attachment from a
-switch ASIC. The line is DC coupled into a 100 ohm res_high_po termination whose centre tap is held by a MIM
-capacitor, so the transmitter sets the input common mode (1.25 to 1.40 V). A source-degenerated CTLE with four
+switch ASIC. The line is DC coupled into a trimmed 100 ohm res_high_po termination whose centre tap is held by a
+MIM capacitor, so the transmitter sets the input common mode (1.25 to 1.40 V). A source-degenerated CTLE with four
 boost settings drives two half-rate summers. Each half has three data StrongARM slicers at -2/3 dLev, 0 and
-+2/3 dLev and an error slicer at dLev, each with an 8-bit signed threshold DAC and an SR latch. The data latches
-of one half drive the current-steering first-tap switches of the other half's summer directly, so the first-tap
-loop closes in one UI without logic in it. A thermometer-to-binary encoder and TSPC 1:4 demultiplexers give
-24 bits at 156.25 MHz.
++2/3 dLev and an error slicer at +dLev or -dLev, each with an 8-bit signed threshold DAC and an SR latch. The data
+latches of one half drive the current-steering first-tap switches of the other half's summer directly, so the
+first-tap loop closes in one UI without logic in it. A thermometer-to-binary encoder and TSPC 1:4 demultiplexers
+give 24 bits at 156.25 MHz, and rx_logic (SystemVerilog) assembles 16-symbol words, decodes them and trains the
+lane.
 
 The far-end transmitter may precode with 1/(1+D) mod 4. The receiver then decodes 1+D mod 4, so a run of DFE
 errors leaves one decoded error where it starts and one where it ends.
 
-All figures below are from ngspice on schematics with junction areas and estimated wire loads, from
-`signoff run signoff/latrel.toml` unless a row says otherwise. No block is drawn or extracted yet. The logic (rx_logic) is not built yet, so the lane runs with codes that the lane bench
-calculates from its own block simulations at each corner (first calculation, described below).
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted
+layout. No block is drawn or extracted yet, so the rows that name extracted slicers are met on the schematic only.
 
 ## Lane ports
 
@@ -26,78 +26,175 @@ calculates from its own block simulations at each corner (first calculation, des
 | iref | in | 50 uA into the pin |
 | cal | in | 1 during offset calibration: the CTLE input pair is turned off, its current dumped into matched devices, and its outputs shorted |
 | boost1, boost0 | in | CTLE boost, 0 lowest |
+| term2, term1, term0 | in | termination trim, 0 lowest resistance, written at production test |
 | tap_e4..0, tap_o4..0 | in | first-tap magnitude of each half's summer, unsigned |
 | thr_e0_7..0 .. thr_o3_7..0 | in | two's-complement threshold codes, index 0 to 2 the data slicers (-2/3 dLev, 0, +2/3 dLev), 3 the error slicer |
 | div_rst_n | in | synchronous reset of clkdiv4 (clocks running), which fixes word alignment |
 | dout_e11..0, dout_o11..0 | out | four symbols a half, symbol k (k = 0 oldest) with its level index on bits 3k+2 (MSB) and 3k+1 and its error bit on 3k |
 | clk156 | out | 156.25 MHz. dout changes on its falling edge |
 
-Within a word the odd half's symbol k was sampled 0.8 ns before the even half's symbol k.
+The two clock phases come from the bench, which delays them to the sampling phase that the model finds. There is
+no CDR in the slice.
 
 ## Blocks
 
 | block | design | figure at the slow corners (ss_cold, ss_hot) |
 |---|---|---|
 | rx_pad | kit ESD diodes (pd2nw and pw2nd wrappers) and 200 fF estimated pad capacitance | 205 to 210 fF a side at 1.3 V |
-| rx_term | 2 x 50 ohm res_high_po (parallel segments, the kit's head resistance is large), 2 pF MIM centre tap | 110 and 116 ohm (83.7 ohm at ff_cold, under its band, see the termination notes) |
-| ctle | lvt pair 160/0.35 um, 2 x 430 ohm loads a side, Rs 690 ohm, boost by switched MIM from each source to vss, 40:1 tails | 11.0 and 10.9 dB peaking at boost 3 |
-| summer | lvt pair 40/0.35 um with split-tail degeneration, 400 ohm loads | gain +0.5 and -0.5 dB, output CM 1.30 V |
-| tap_dac | 5-bit binary units that always conduct, steered on the drain side between iout and icomp | tap 234 and 235 mV at code 31 |
+| rx_term | 237 ohm res_high_po units, four fixed and three switched branches a side, PMOS trim switches at the centre tap, 2 pF MIM centre tap | 101.2 and 98.3 ohm trimmed (98.3 to 101.2 ohm at five corners) |
+| ctle | lvt pair 160/0.35 um, 2 x 430 ohm loads a side, Rs 690 ohm, boost by switched MIM from each source to vss, 40:1 tails | 10.9 dB peaking at boost 3 |
+| summer | lvt pair 40/0.35 um with split-tail degeneration of 0.64 of a load, 400 ohm loads | gain +2.56 and +1.38 dB, output CM 1.32 V |
+| tap_dac | 5-bit binary units that always conduct, steered on the drain side between iout and icomp | tap 222 and 224 mV at code 31 |
 | tap_switch | NMOS pair w = 4 um | part of the loop figure |
-| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails, neutralisation and a charge return on a delayed clock against kickback | 82 and 99 ps at 20 mV, kick on the summer 7.3 and 6.5 mV |
-| thr_dac | binary NMOS cells of 0.625 uA into 2.9 kohm loads, 0.5 pF MIM on each output | LSB 3.60 and 3.63 mV, range ±457 and ±461 mV |
-| sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb 176 and 169 ps |
+| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails, neutralisation and a charge return on a delayed clock against kickback | sampling instant 44 and 37 ps after the clock edge, aperture 41 and 45 ps |
+| thr_dac | binary NMOS cells of 0.625 uA into 2.9 kohm loads, 0.5 pF MIM on each output | LSB 3.40 and 3.43 mV, settling time constant 1.9 and 2.1 ns |
+| sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb within the loop figure |
 | therm2bin | AOI21 and inverter for b0, b1 = t1 | |
 | tspc_dff, demux4, clkdiv4 | four-stage shift register on each half's digital clock, output register loaded at 156.25 MHz | no word errors at five corners |
-| clkbuf | separate inverter chains for the slicers and the digital part | 56.8 ps edge at ss_hot, skew under 2 ps |
+| clkbuf | separate inverter chains for the slicers and the digital part | insertion 237 and 246 ps |
 | bias | vdd/6 forced across res_high_po by a PMOS-pair loop, PMOS mirror outputs | I·R within ±5.6 % of typical |
 
-The first-tap loop, clock edge at the slicer to the other summer settled within 10 % at 20 mV overdrive, takes
-391 ps at ss_cold and 401 ps at ss_hot against 720 ps (timing bench, signoff run).
+Block figures are from the block benches and from the lane bench's block simulations (schematic). The first-tap
+loop, clock edge at the slicer to the other summer settled within 10 % at 20 mV overdrive, takes 387 ps at ss_cold
+and 391 ps at ss_hot against 720 ps (timing bench, schematic).
+
+## rx_logic
+
+rx_logic runs on clk156 with an asynchronous reset that is released on the second clock edge. It takes dout_e and
+dout_o each cycle and completes the 2:1 step to 16-symbol words at 78.125 MHz as a word-valid enable every second
+cycle. The decoder works on 16 symbols at once and carries the last symbol of a word into the next. That symbol is
+invalid after reset and after any change of rx_decode_en, and a word that uses it never seeds the PRBS7 checker.
+The checker reseeds after a set count of errors in one word.
+
+### Registers
+
+A synchronous port in the clk156 domain (reg_write, reg_addr[3:0], reg_wdata and reg_rdata[31:0]). Read data
+appears one cycle after the address.
+
+| address | register | fields |
+|---|---|---|
+| 0x0 | CTRL | [0] start (pulse, restarts at calibration and clears ERRORS), [1] soft reset (pulse, register values kept), [2] prbs select (0: PRBS7 lock required for ready, 1: checker off, ready after adaptation) |
+| 0x1 | STATUS | [3:0] state (0 idle, 1 calibration, 2 boost choice, 3 adaptation, 4 PRBS lock, 5 ready, 6 fail), [7:4] fail cause, [8] ready, [9] fail, [10] PRBS lock, [11] refused (sticky, write 1 to clear), [14:12] slicer under search when a calibration cause was raised (bit 14 for the odd half) |
+| 0x2 | PRECODE | [0] capability, read-only 1; [1] tx_precode, reset 0; [2] rx_decode_en, reset 0, whose next value is the written value AND the written tx_precode. Writing 1 with tx_precode 0 sets refused |
+| 0x3 | ERRORS | [23:0] bit errors while locked, saturating; any write clears it |
+| 0x4 | BOOST | [0] override enable (reset 0), [2:1] override setting (reset 0), [5:4] setting in use (read-only) |
+| 0x5 | TERM | [2:0] trim code, reset 4 (100.6 ohm at tt) |
+| 0x6 | CODES_TAP | [1:0] boost, [12:8] tap_e, [20:16] tap_o |
+| 0x7 | CODES_LEVEL | upper and lower level of the even half, then of the odd half, one byte each, in codes from the error slicer's zero code |
+| 0x8, 0x9 | CODES_THR_E, CODES_THR_O | threshold codes 0 to 3, one byte each, two's complement |
+| 0xA, 0xB | CODES_ZERO_E, CODES_ZERO_O | zero codes 0 to 3 |
+| 0xC, 0xD | FIGURES | boost figure of each setting, 16 bits each: [14:0] count, [15] setting refused |
+
+### Bring-up
+
+A write of start steps the sequencer through offset calibration, boost choice, adaptation and PRBS lock to ready.
+Every step has a time-out in cycles and a fail cause.
+
+- Offset calibration closes cal, sets both taps to 0 and finds each slicer's zero code by binary search with a
+  majority of 64 samples a step. A data slicer is observed through therm2bin while the other slicers of its half
+  are forced by extreme codes. The transition is then confirmed at the zero code -3 and +3.
+- Boost choice runs adaptation at each setting and keeps the one with the fewest outer samples inside 13/16 of
+  their level. A setting whose tap sits at code 0 with a negative first post-cursor correlation is refused, except
+  setting 0, which no setting equalizes less than. The BOOST override skips the choice.
+- Adaptation runs one loop. The +3 and -3 levels follow the error slicer separately, which stays on one side for
+  64 cycles and ignores its samples for 8 cycles after a swap while its threshold DAC settles. The first tap
+  follows sign-sign LMS, and the data thresholds are the zero codes plus the scaled levels.
+
+| cause | name | condition |
+|---|---|---|
+| 1 | calibration rail | a search ends within 3 codes of a rail code |
+| 2 | calibration unconfirmed | fewer than 56 ones of 64 at zero - 3, or more than 8 at zero + 3 |
+| 3 | calibration unknown count | a vote count is unknown |
+| 4 | calibration time-out | 1,024 cycles |
+| 5 | no boost setting | every setting meets a rail |
+| 6 | boost time-out | 24,576 cycles |
+| 7 | level rail | an error slicer code reaches -128 or 127 |
+| 8 | threshold rail | a data threshold code reaches -128 or 127 |
+| 9 | tap rail | the tap reaches the top of code 31 |
+| 10 | adaptation time-out | levels and taps not within 1 code over 512 cycles after 16,384 cycles |
+| 11 | lock time-out | no PRBS lock in 4,096 cycles |
+
+The logic bench (bench rtl, cocotb on Icarus) closes these loops around the symbol-level lane model. Its 15 cases
+cover bring-up with and without precoding, a slicer that decides at random and one that gives X, an outer level
+beyond the threshold DAC's reach, the PRECODE writes, a precoder change mid-stream, CTLE offset, random slicer
+offsets, a channel whose best boost is not the reset value, one that every boost over-equalizes, the slow
+threshold DAC, a lock time-out and the boost override. A separate Icarus test checks that no output is unknown
+after reset. The training trace below is one bring-up on a case file (logic bench, model).
+
+![Training trace](img/training_trace.png)
 
 ## Lane
 
 The lane bench runs at each corner:
 
-1. the threshold DAC curves, the pulse response at both summer outputs (channel, pads, termination, CTLE and
-   summers with their real loads, tap at 0, aggressors quiet) and the tap contribution against code;
-2. an offset search of every slicer on the transistor lane with the CTLE in calibration while the transmitter
-   keeps sending, one decision a step;
-3. the first calculation of the codes: the sampling phase in the middle of the pulse response's top (within 5 %
-   of its peak), dLev as the outer cursor, the tap code nearest the first post-cursor, and each threshold code
-   through its own DAC curve with its offset cancelled;
-4. the whole transistor lane with 32 preamble symbols, 127 compared precoded PRBS7 symbols and 16 drain symbols
-   (350 bits), both aggressors sending their own data at skews of 200 and 600 ps.
+1. the block simulations (schematic): pulse and crosstalk responses at both summer outputs for every boost, the
+   tap contribution against code, each threshold DAC's curve and settling, each slicer's offset on the slicer
+   banks with the CTLE in calibration, the slicer's sampling instant and aperture, and the termination trim code
+   from a DC measurement;
+2. the model and rx_logic's bring-up on it in Icarus: first at zero aggressor skew, then at the worst skew pair
+   for the boost chosen, until the boost repeats or three rounds have run;
+3. the whole transistor lane with the codes and boost of the last round, at that round's skew pair and at the
+   sampling phase that the model picks, with 32 preamble symbols, 127 compared precoded PRBS7 symbols and
+   16 drain symbols (350 bits).
 
-Boost is 0 at every corner. A chip can't choose its boost from a simulation, and at the slow corners the first
-post-cursor of this channel turns negative at boost 1 and above, which the unsigned tap can't cancel.
+The model picks the phase that maximizes the smallest peak-distortion eye held over ±48 ps (three sigma of
+0.02 UI rms jitter), counting the slicer's own sampling instant after its clock edge. The eye is measured at that
+instant on the summer outputs.
 
-The table comes from the lane bench at each corner on the schematics, run with
-`signoff sim signoff/latrel.toml lane --corner CORNER`.
+The table comes from the lane bench at each corner (schematic), run with
+`signoff sim signoff/latrel.toml lane --corner CORNER`. The skew pair is that of aggressors A and B against the
+victim's symbol clock, and the rounds list each bring-up's skew pair and the boost it chose.
 
-| corner | symbol errors (127 compared, 350 bits) | smallest eye | outer cursor | tap code | energy |
-|---|---|---|---|---|---|
-| tt | 0 | 43.3 mV | 150 mV | 2 | 8.55 pJ/bit |
-| ss_cold | 0 | 48.8 mV | 193 mV | 0 | 7.26 pJ/bit |
-| ss_hot | 0 | 50.0 mV | 174 mV | 0 | 6.79 pJ/bit |
-| ff_cold | 2 | 13.9 mV | 134 mV | 2 | 10.9 pJ/bit |
-| ff_hot | 0 | 23.2 mV | 119 mV | 2 | 10.4 pJ/bit |
+| corner | rounds (skew A, B in ps: boost) | boost | taps e/o | term code | symbol errors (127, 350 bits) | smallest eye | middle eye, lane / model | timing margin early / late | energy |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0, 0: 0; 200, 500: 2; 475, 50: 0 | 0 | 2/2 | 4 | 0 | 52.6 mV | 76.3 / 74.8 mV | 214 / 350 ps | 8.50 pJ/bit |
+| ss_cold | 0, 0: 0; 475, 175: 2; 750, 450: 0 | 0 | 0/0 | 2 | 0 | 67.0 mV | 102.0 / 99.2 mV | 251 / 120 ps | 7.11 pJ/bit |
+| ss_hot | 0, 0: 0; 475, 175: 1; 475, 100: 0 | 0 | 0/0 | 0 | 0 | 50.0 mV | 75.0 / 78.1 mV | 242 / 294 ps | 6.79 pJ/bit |
+| ff_cold | 0, 0: 1; 500, 200: 2; 475, 125: 1 | 1 | 2/1 | 7 | 0 | 53.6 mV | 78.9 / 81.8 mV | 197 / 333 ps | 10.9 pJ/bit |
+| ff_hot | 0, 0: 0; 500, 225: 3; 475, 75: 1 | 1 | 0/0 | 6 | 0 | 49.5 mV | 73.5 / 77.2 mV | 207 / 119 ps | 10.4 pJ/bit |
 
-Before the kickback change, ss_cold misread one symbol (two decoded errors) with a 42.8 mV eye, because the
-StrongARMs kicked the summer output during the decision (see the slicer notes). At ff_cold the even half misreads one symbol,
-because far-end crosstalk from aggressor B at its 600 ps bench skew lowers the summer output by up to 30 mV at
-the even sampling instant. The fast corners have the smallest outer cursor, from less termination resistance and
-less boost capacitance. This row is open until the model sets the worst skew, the boost and the phase.
+The timing margins are read from the lane's own waveforms: the shift of every sampling instant at which the
+smallest eye closes. The boost choice moves between rounds at every corner, because the worst pair for one boost
+is a pair where another looks better to the logic (see the lane notes).
+
+![Eyes at five corners](img/eyes.png)
 
 A run of 350 bits proves no low error rate. It shows that the lane decodes every symbol of two PRBS7 periods.
+
+## Model
+
+The model is a peak-distortion budget built from each corner's block simulations (bench model, and the first part
+of the lane bench). It sweeps both aggressor skews over one UI in 25 ps steps at every boost.
+
+| corner | boost used | peak-distortion eye at its worst pair, point / held | events over two decoded errors | detector error ratio estimate |
+|---|---|---|---|---|
+| tt | 0 | -15.3 / -26.6 mV | 0 % | 52 ppm |
+| ss_cold | 0 | -3.9 / -20.0 mV | 0 % | 7.0 ppm |
+| ss_hot | 0 | -11.6 / -21.5 mV | 0 % | 39 ppm |
+| ff_cold | 1 | -5.4 / -20.0 mV | 0 % | 2,590 ppm |
+| ff_hot | 1 | -5.7 / -19.6 mV | 0 % | 17 ppm |
+
+Peak distortion lines up the worst case of every symbol at once, so it closes the eye at every corner while the
+lane's 127 symbols leave 50 to 67 mV. The residual ISI after the first tap (a slow tail of about 1.7 ns) and
+aggressor A at its worst skew take most of it (model notes).
+
+With precoding on, the first post-cursor set to 0.75, 0.85 and 1.0 of the cursor with a matching tap, and noise
+set for a raw symbol error ratio of 1e-3, no error event in about 2 million symbols gave more than two decoded
+errors at any corner (model). The burst counter gives a run ratio of 0.750 at taps 1.0 and 0.7 and no
+propagation at 0.4 on a noiseless single-tap channel, agrees with the three-state Markov chain within 0.0033, and
+shows at most two decoded errors per event under precoding (bench burst, model).
+
+The detector error ratio is an estimate from a statistical eye with 2 mV rms noise and 0.02 UI rms jitter at the
+chosen boost, worst skew pair and phase (model). It leaves out offsets, kickback and error propagation.
 
 ## Porting note
 
 - Rate: the loop budget (720 ps of an 800 ps UI at ss) and the TSPC demultiplexer set the rate. A faster lane
   needs a faster latch or a loop-unrolled first tap.
 - Lane count: one lane. Eight lanes share nothing but the bias reference and the clock phases.
-- Tap range: code 31 gives 234 mV of outer-symbol contribution at the slow corners, 0.75 of the largest outer
-  cursor at every corner. The tap is unsigned.
+- Tap range: code 31 gives 222 to 254 mV of outer-symbol contribution over corners. The model's reach, code 31
+  over the outer cursor, is printed by the model bench for every boost. The tap is unsigned. With precoding the
+  model shows no error event with more than two decoded errors up to a first tap of 1.0 of the cursor.
 - FEC: none. Precoding limits DFE error bursts to two decoded errors an event, which suits a symbol-based FEC
   ahead of the slice, but no FEC is part of it.
-- The decoder's gate count beside the published 281 NAND2 equivalents for 16 symbols waits for rx_logic.
+- The decoder's gate count beside the published 281 NAND2 equivalents for 16 symbols waits for the logic's flow.

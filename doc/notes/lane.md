@@ -22,6 +22,35 @@ superposition of simulated pulse responses at five corners on the lane's own sym
 from the victim as from the crosstalk, and at ff_cold the smallest eye at the best phase fell from 34 mV to
 33 and 30 mV. It was not adopted.
 
-Not fixed yet. The worst aggressor skew, the boost and the sampling phase are the model's to choose at each
-corner, and the lane is then run at that skew. Until then prbs_every_corner stays on the pending list with this
-cause.
+Fixed by the runs below. The lane now runs at the worst skew pair that the model finds for the boost that rx_logic
+chooses, at the model's phase, and ff_cold is error-free there.
+
+## The lane at the worst skew pair
+The lane bench now runs rx_logic's bring-up on the model at zero skew, then at the worst skew pair for the boost
+chosen, until the boost repeats or three rounds have run, and runs the transistor lane at the last round's pair
+with that round's codes. Three runs were needed before every corner held (lane bench, schematic, 350 bits a
+corner).
+
+- First run, phase at the largest peak-distortion eye at one instant: at tt the bring-up ended at boost 2 with the
+  phase 418 ps after the symbol start, on the rising edge of the pulse (half of its peak, 1.1 mV/ps of outer
+  signal). The lane lost 47 of 127 symbols and every eye closed. On the pulse top the model matched the lane's
+  summer outputs within 2 mV rms, so the sums were right, but a point sample on a steep edge is not what the
+  slicer sees within its aperture and the clock's jitter.
+- Second run, phase held over ±48 ps (model notes): tt, ss_cold and ss_hot were error-free with eyes of 43.1,
+  52.8 and 40.5 mV, the last only 0.5 mV above the specification's 40 mV. ff_cold ended at boost 3, again on a
+  rising edge (405 ps), and lost 39 symbols.
+- Third run, with the summer's gain raised by about 2 dB (summer notes): every corner error-free, smallest eyes
+  52.6 mV at tt, 67.0 and 50.0 mV at the slow corners, 53.6 and 49.5 mV at the fast ones, and the model's middle
+  eye within 2.0 to 5.1 % of the lane's. ff_cold now ends at boost 1.
+
+The boost choice still moves between rounds at every corner (0, 2, 0 at tt; 1, 2, 1 at ff_cold), because the worst
+pair for one boost is a pair where another boost looks better to the logic. The lane runs the third round's
+codes at the pair where they were found.
+
+## Lane time
+The lane transient with the KLU solver gives the same summer waveforms as the default solver within 1e-5 mV on a
+34 ns run at tt and takes about 30 % less analysis time, so the lane deck uses it. A larger step limit (50 ps)
+or trapezoidal integration saved under 6 % and moved the summer outputs by up to 5 mV, so they were not taken.
+The offset search moved out of the lane into the block simulations' own deck. A lane bench run now costs about
+20 CPU minutes a corner (blocks 4 to 6, bring-up and model about 1, lane transient 14 to 16, measured with five
+lanes sharing 8 cores), printed by the bench as cpu_blocks_s, cpu_bring_up_s, cpu_model_s and cpu_lane_s.
