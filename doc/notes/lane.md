@@ -54,3 +54,17 @@ or trapezoidal integration saved under 6 % and moved the summer outputs by up to
 The offset search moved out of the lane into the block simulations' own deck. A lane bench run now costs about
 20 CPU minutes a corner (blocks 4 to 6, bring-up and model about 1, lane transient 14 to 16, measured with five
 lanes sharing 8 cores), printed by the bench as cpu_blocks_s, cpu_bring_up_s, cpu_model_s and cpu_lane_s.
+
+## The lane with mismatch stops in the aperture search
+We ran the lane bench once outside CI at tt with two fixed-seed mismatch samples
+(`signoff sim signoff/latrel.toml lane --corner tt --samples 2`). Both samples stopped in the block simulations
+with "aperture slicer 3 does not decide 0 without a pulse", before the offset search results, the bring-up or the
+lane transient were used, so no residual offsets were recorded.
+
+Cause: the sampling-instant search holds each StrongARM's input a small underdrive below its threshold and expects
+it to decide 0 with no input pulse. With mismatch a slicer's own offset (up to about 20 mV before trim on the
+slicer bench) is larger than the underdrive and decides it the other way.
+
+Fix: not made yet. The aperture deck must first trim each of its slicers to its flip point, as the offset search
+does, and then sweep the pulse. Until then the lane with mismatch is not run, and the slicer_offset row (slicer
+bench, six samples at five corners) is the only mismatch figure.
