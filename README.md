@@ -20,30 +20,36 @@ its end. The slice can then run a dominant first tap.
 
 ## Results
 
-Every figure is from ngspice on schematics with junction areas and estimated wire loads, made by
-`signoff run signoff/latrel.toml` or, for the lane, by `signoff sim signoff/latrel.toml lane --corner CORNER`
-on the same configuration (bench and corner named). The lane runs are deterministic, and the ss_cold lane gave
-the same figures in both. No block is drawn or extracted yet, and the peak-distortion model and the logic are
-not built yet, so the lane runs with codes that its bench calculates.
+Every figure is from ngspice on schematics with junction areas and estimated wire loads, or from the model and the
+logic bench where the row says so. The lane figures were made by `signoff sim signoff/latrel.toml lane --corner
+CORNER` on the configuration that CI runs. At each corner the lane bench runs the block simulations, the model and
+rx_logic's bring-up on it, and then the transistor lane with the boost and codes that rx_logic found, at the worst
+aggressor skew pair that the model finds for that boost and at the model's sampling phase. The whole CI run gave the
+same lane figures. No block is drawn or extracted yet.
 
 | figure | specification | result | run |
 |---|---|---|---|
-| symbol errors, 127 precoded PRBS7 symbols with both aggressors, tt | 0 | 0 of 127 (350 bits simulated) | lane, tt |
-| symbol errors at every corner | 0 | 0 at tt, ss_cold, ss_hot and ff_hot, 2 at ff_cold (not met, see the pending list) | lane, each corner |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 48.8 mV at ss_cold, 50.0 mV at ss_hot (43.3 at tt, 23.2 at ff_hot, 13.9 at ff_cold) | lane, each corner |
-| energy, clock buffers included | at most 26 pJ/bit at tt | 8.55 pJ/bit at tt | lane, tt |
-| CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 11.0 and 10.9 dB | ctle, ss_cold and ss_hot |
-| first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 234 and 236 mV (0.05 and 0.07 mV at code 0, smallest step 6.8 mV) | summer, ss_cold and ss_hot |
-| slicer offset after trim, worst of six mismatch samples | at most 12 mV | 3.75 mV over five corners | slicer, every corner |
-| clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 391 and 401 ps | timing, ss_cold and ss_hot |
-| precoded error events, burst counter, model rows | see the specification | not built yet | |
+| symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (350 bits simulated at each) | lane, each corner, schematic |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 67.0 mV at ss_cold, 50.0 mV at ss_hot (52.6 at tt, 53.6 at ff_cold, 49.5 at ff_hot) | lane, each corner, schematic |
+| model against transistors, middle eye on the lane's symbols | within 20 % | 2.0 to 5.1 % | lane, each corner, model and schematic |
+| energy, clock buffers included | at most 26 pJ/bit at tt | 8.50 pJ/bit at tt | lane, tt, schematic |
+| CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 10.9 and 10.8 dB | ctle, ss_cold and ss_hot, schematic |
+| first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 222 and 224 mV | summer, ss_cold and ss_hot, schematic |
+| slicer offset after trim, worst of six mismatch samples | at most 12 mV | 3.25 mV over five corners | slicer, every corner, schematic |
+| clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 387 and 391 ps | timing, ss_cold and ss_hot, schematic |
+| error events with more than two decoded errors, precoded, tap 0.75 to 1.0 of the cursor, raw SER 1e-3 | at most 5 % | 0 % at every corner | model, each corner |
+| burst counter run ratio, noiseless single tap | 0.75 ± 0.02 at taps 1.0 and 0.7, 0 at 0.4 | 0.750, 0.750 and 0 | burst, model |
+| burst counter against the Markov chain, with noise | within 0.03 | 0.0033 | burst, model |
+| decoded errors per event under precoding | at most 2 | 2 | burst, model |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 15, 0 | rtl, Icarus |
+| termination, trimmed | 84 to 117 ohm | 98.3 to 101.2 ohm at five corners | rx_term, each corner, schematic |
+| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 7 to 2,600 ppm, not met | lane, each corner, model |
+| error-free at 1.6 GBd (stretch) | 0 errors at tt | not built yet | |
 
-Slicers are not extracted, so the rows that name extracted slicers are met on the schematic only. The
-pending list (signoff/pending, printed by CI) says what is open and why.
+The pending list (signoff/pending, printed by CI) says what is open and why. The eyes below are from the lane
+bench at each corner (schematic), drawn by tools/plot_eye.py from the run folders.
 
-The eye below is from the lane at tt (lane bench, schematic), made by tools/plot_eye.py from the run folder.
-
-![Eye at tt](doc/img/eye_tt.png)
+![Eyes at five corners](doc/img/eyes.png)
 
 ## Getting started
 
@@ -59,19 +65,25 @@ make lane     # set up the Python environment and run the transistor lane at the
 make check    # set up, run the tests, print the pending list and run signoff on every configuration
 ```
 
-`make lane` prints the symbol errors over the compared symbols and the number of bits simulated. Until the logic
-exists, the lane's codes (boost, tap, thresholds) come from the lane bench's own first calculation on its block
-simulations. A lane run takes about 30 minutes of one core at one corner, far more than the 6 minutes planned, because
-ngspice spends most of it on the kit's 1,600 devices at every time step.
-`make check` is what CI runs (`.ci/run`).
+`make lane` prints the symbol errors over the compared symbols and the number of bits simulated. A lane run takes
+about 20 minutes of one core at one corner: 4 to 6 minutes of block simulations, about a minute for the model and
+three bring-ups of rx_logic in Icarus, and 14 to 16 minutes of lane transient, because ngspice spends most of it on
+the kit's 1,600 devices at every time step. `make check` is what CI runs (`.ci/run`).
+
+The last CI run before this landing (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 51 minutes of wall
+time and 282 CPU minutes. That is over the 30-minute aim and over the 180 CPU minutes that a 2-core CI machine
+allows in its 120 minutes. The five lane benches take about 100 CPU minutes, the block benches with their currents
+from the bias cell about 80 (the slicer bench's 30 mismatch runs alone 32), the model bench and its planted fault
+about 56 (block simulations repeated at every corner, twice), and the tests about 4. Cutting this is open work.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, leaf blocks and the levels above them |
-| benches/ | ngspice decks and the lane bench script, the channel model |
-| latrel/ | Python package: PRBS, PAM4 coding, transmitter, eye, energy, code calculation, channel fit |
+| benches/ | ngspice decks, the block simulations, the lane, logic and burst bench scripts, the channel model |
+| rtl/ | rx_logic in SystemVerilog, one module a file |
+| latrel/ | Python package: PRBS, PAM4 coding, transmitter, eye, energy, channel fit, the model, the burst counter, the symbol-level lane and the bring-up call |
 | tables/ | gm/ID and inverter delay tables, made by tools/sizing_tables.py |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |

@@ -42,19 +42,21 @@ no CDR in the slice.
 |---|---|---|
 | rx_pad | kit ESD diodes (pd2nw and pw2nd wrappers) and 200 fF estimated pad capacitance | 205 to 210 fF a side at 1.3 V |
 | rx_term | 237 ohm res_high_po units, four fixed and three switched branches a side, PMOS trim switches at the centre tap, 2 pF MIM centre tap | 101.2 and 98.3 ohm trimmed (98.3 to 101.2 ohm at five corners) |
-| ctle | lvt pair 160/0.35 um, 2 x 430 ohm loads a side, Rs 690 ohm, boost by switched MIM from each source to vss, 40:1 tails | 10.9 dB peaking at boost 3 |
+| ctle | lvt pair 160/0.35 um, 2 x 430 ohm loads a side, Rs 690 ohm, boost by switched MIM from each source to vss, 40:1 tails | 10.9 and 10.8 dB peaking at boost 3 |
 | summer | lvt pair 40/0.35 um with split-tail degeneration of 0.64 of a load, 400 ohm loads | gain +2.56 and +1.38 dB, output CM 1.32 V |
 | tap_dac | 5-bit binary units that always conduct, steered on the drain side between iout and icomp | tap 222 and 224 mV at code 31 |
 | tap_switch | NMOS pair w = 4 um | part of the loop figure |
-| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails, neutralisation and a charge return on a delayed clock against kickback | sampling instant 44 and 37 ps after the clock edge, aperture 41 and 45 ps |
-| thr_dac | binary NMOS cells of 0.625 uA into 2.9 kohm loads, 0.5 pF MIM on each output | LSB 3.40 and 3.43 mV, settling time constant 1.9 and 2.1 ns |
-| sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb within the loop figure |
+| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails, neutralisation and a charge return on a delayed clock against kickback | 82 and 99 ps at 20 mV, sampling instant 44 and 37 ps after the clock edge, aperture 41 and 45 ps, offset after trim at most 3.25 mV |
+| thr_dac | binary NMOS cells of 0.625 uA into 2.9 kohm loads, 0.5 pF MIM on each output | LSB 3.40 and 3.43 mV, range +432 and +436 mV, settling time constant 1.96 and 2.09 ns |
+| sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb 174 and 167 ps |
 | therm2bin | AOI21 and inverter for b0, b1 = t1 | |
 | tspc_dff, demux4, clkdiv4 | four-stage shift register on each half's digital clock, output register loaded at 156.25 MHz | no word errors at five corners |
 | clkbuf | separate inverter chains for the slicers and the digital part | insertion 237 and 246 ps |
 | bias | vdd/6 forced across res_high_po by a PMOS-pair loop, PMOS mirror outputs | I·R within ±5.6 % of typical |
 
-Block figures are from the block benches and from the lane bench's block simulations (schematic). The first-tap
+Block figures are from the block benches and from the lane bench's block simulations (schematic), all with
+their currents from the bias cell. Every block row also held at six crossed corners run outside CI (crossed-corner
+notes). The first-tap
 loop, clock edge at the slicer to the other summer settled within 10 % at 20 mV overdrive, takes 387 ps at ss_cold
 and 391 ps at ss_hot against 720 ps (timing bench, schematic).
 
