@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PACKAGES := numpy scipy numba scikit-rf pytest cocotb gdstk matplotlib
 
-.PHONY: setup lane check test signoff tables plots clean
+.PHONY: setup lane check test signoff gds extracted margins tables plots clean
 
 setup: $(VENV)/.done
 
@@ -14,7 +14,7 @@ $(VENV)/.done:
 	touch $@
 
 # TYPICAL LANE
-lane: setup
+lane: extracted
 	signoff sim signoff/latrel.toml lane --corner tt
 
 # TESTS AND SIGN-OFF
@@ -23,10 +23,28 @@ check: test signoff
 test: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
+# The drawn bank's run is short, so it goes beside the lane's and its report follows.
+signoff: extracted
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/latrel.toml
+	signoff run signoff/slicer_bank.toml > build/slicer_bank_signoff.log 2>&1 & bank=$$!; \
+	signoff run signoff/latrel.toml; lane=$$?; \
+	wait $$bank; drawn=$$?; cat build/slicer_bank_signoff.log; \
+	test $$lane -eq 0 -a $$drawn -eq 0
+
+# DRAWN SLICER BANK
+gds: setup
+	$(PY) layout/slicer_bank.py build/gds/slicer_bank.gds
+
+extracted: gds
+	signoff extract layout/extract.toml slicer_bank
+	$(PY) tools/merge_devices.py build/extracted/slicer_bank.spice build/extracted/slicer_bank_merged.spice
+
+# SWEEPS OUTSIDE CI
+margins: setup
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		signoff sim sweeps/latrel_sweeps.toml digital_margin --corner $$corner || exit 1; \
+	done
 
 # GENERATED FILES
 tables: setup

@@ -44,7 +44,7 @@ VICTIM_BACKGROUND = 1
 VICTIM_LEVELS = (3, 0)      # +2/3 V and -1/3 V from the background
 AGGRESSOR_HEIGHT = OUTER_LEVEL
 LINEARITY_LIMIT_PCT = 3.0
-PULSE_OPTIONS = ".options method=trap reltol=3e-4"
+PULSE_OPTIONS = ".options method=trap reltol=3e-4 klu"
 PULSE_TRAN = "tran 5p {stop:.4e} 0 100p"
 PLATEAU = 0.95
 
@@ -71,7 +71,7 @@ DECISION_DELAY = 0.55e-9        # latch read this long after its clock edge
 INSERTION_BOUND = 0.5e-9        # clock source to slicer clock, until the first edge is seen
 INSERTION_MARGIN = 30e-12
 SEARCH_LIMIT = 150e-9           # end of the paused transient
-OFFSET_OPTIONS = ".options method=gear reltol=2e-3"
+OFFSET_OPTIONS = ".options method=gear reltol=2e-3 klu"
 
 # Aperture search
 APERTURE_SLICERS = 4
@@ -80,7 +80,7 @@ APERTURE_COARSE = np.arange(-96, 160, 16) * 1e-12   # pulse centre against the s
 APERTURE_COARSE_HEIGHT = 0.1
 APERTURE_FINE = 12
 APERTURE_INSERTION_GUESS = 200e-12
-APERTURE_OPTIONS = ".options method=gear reltol=1e-3"
+APERTURE_OPTIONS = ".options method=gear reltol=1e-3 klu"
 APERTURE_TRAN = "tran 2p {stop:.5e} 0 20p"
 APERTURE_UNDERDRIVE = 0.01      # static input below the threshold, differential volts
 APERTURE_RANGE = (0.008, 0.256) # pulse heights searched, differential volts
@@ -90,9 +90,8 @@ APERTURE_PULSE = (10e-12, 5e-12, 10e-12)    # rise, top, fall at the source
 
 # DECK PIECES
 
-def includes(env, cells=()):
-    lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    return lines + [f".include {ROOT / 'cells' / (name + '.spice')}" for name in cells]
+def includes(env):
+    return [f".include {env['header']}", f".include {env['netlist']}"]
 
 
 def channel_includes():
@@ -374,7 +373,7 @@ def tap_path_deck(env):
     the other, so its own latches set the tap switches.
     """
     vdd = env["vdd"]
-    lines = ["tap contribution through the slicer bank"] + includes(env, ["slicer_bank"])
+    lines = ["tap contribution through the slicer bank"] + includes(env)
     lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0", "vhigh high 0 {vdd}"]
     lines += bias_lines(["ib_ctle", "ib_sume"] + [f"ib_tape{k}" for k in range(3)] + [f"ib_thro{k}" for k in range(3)])
     lines += [line.replace("b4 b3 b2 b1 b0", "high high high high high") for line in tap_source_lines()]
@@ -401,7 +400,7 @@ def tap_path_deck(env):
                    (moment + UI - CLOCK_EDGE / 2, 1), (moment + UI + CLOCK_EDGE / 2, 0)]
     lines += ["vck0 ck0 0 0", f"vck180 ck180_src 0 {pwl(points, vdd)}", "rck180 ck180_src ck180 50",
               "xclock ck0 ck180 cke cko cked ckod vdd 0 clkbuf"]
-    lines += [".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [".options method=gear reltol=1e-4 klu", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", f"tran 5p {sum(TAP_PHASES):.4e} 0 50p",
               "wrdata path.txt v(sump) v(sumn) v(t0) v(t1) v(t2)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -506,7 +505,7 @@ def dac_code_deck(env, codes):
     lines += [f"vd{bit} d{bit} 0 0" for bit in range(8)]
     bits = " ".join(f"d{bit}" for bit in range(7, -1, -1))
     lines += [f"xdac{name} {bits} p{name} n{name} ib_thr{name} vdd 0 thr_dac" for name in dac_names()]
-    lines += [".control", "set num_threads=1"]
+    lines += [".options klu", ".control", "set num_threads=1"]
     for code in codes:
         lines += [f"alter v{node} dc = {vdd * level}" for node, level in code_bits("d", code, 8).items()]
         lines.append("op")
@@ -553,7 +552,7 @@ def dac_settle_deck(env, folder):
               resistor_source("inn", "inn", "in_src")]
     lines += code_steps([DAC_STEP_TIME, DAC_STEP_TIME + DAC_HOLD], [low, high, low], env["vdd"]) + dac_instances()
     outputs = " ".join(f"v(p{name})-v(n{name})" for name in dac_names())
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 10p {stop:.4e} 0 100p", f"wrdata settle.txt {outputs}", ".endc", ".end"]
     (Path(folder) / "settle.sp").write_text("\n".join(lines) + "\n")
     return Path(folder) / "settle.sp"
@@ -647,7 +646,7 @@ def offset_deck(env):
     demux4 and clkdiv4 are left out. They load only cked and ckod, and with them the slicer clock moved
     by 0.7 ps at tt.
     """
-    lines = ["slicer offsets in calibration"] + includes(env, ["slicer_bank"])
+    lines = ["slicer offsets in calibration"] + includes(env)
     lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0", "vhigh high 0 {vdd}"]
     lines += bias_lines(["ib_ctle", "ib_sume", "ib_sumo"] + [f"ib_tap{half}{k}" for half in HALVES for k in range(3)]
                         + [f"ib_thr{half}{k}" for half in HALVES for k in range(4)])

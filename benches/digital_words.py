@@ -183,14 +183,18 @@ def figures(runs):
             raise ValueError(f"no run at the nominal offset {nominal}")
     late = [run for run in runs if round(constant(run, "offset_ns"), 6) == LATE][0]
     after, before = load_spacing(late, float(np.max(column(late, "v(ck0s)"))))
-    return {
+    values = {
         "word_errors": results[EARLY] + results[LATE],
         "words_checked": checked[EARLY] + checked[LATE],
-        "setup_margin_ps": 1000 * margin(results, LATE, +1),
-        "hold_margin_ps": 1000 * margin(results, EARLY, -1),
         "load_after_shift_ps": 1e12 * after,
         "load_before_shift_ps": 1e12 * before,
     }
+
+    # Margins need the sweep deck's runs beyond the two nominal offsets
+    if set(results) - {EARLY, LATE}:
+        values["setup_margin_ps"] = 1000 * margin(results, LATE, +1)
+        values["hold_margin_ps"] = 1000 * margin(results, EARLY, -1)
+    return values
 
 
 def main():

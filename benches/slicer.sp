@@ -41,7 +41,8 @@ vd0 d0 0 {vdd*b0}
 xdac d7 d6 d5 d4 d3 d2 d1 d0 thp thn ib_thre0 vdd 0 thr_dac
 
 * CLOCK
-* Rising edges at 1.0, 2.6 and 4.2 ns, 100 ps ramps through 50 ohm.
+* Rising edges at 1.0 and 2.6 ns, 100 ps ramps through 50 ohm. The latch is read at 3.3 ns, after the
+* second decision, so each decision follows one at the same input.
 vclk clks 0 pulse(0 {vdd} 0.95n 100p 100p 700p 1.6n)
 rclk clks clk 50
 
@@ -66,6 +67,7 @@ cw_q q 0 10f $ wire estimate
 cw_qb qb 0 10f $ wire estimate
 cw_qo qo 0 10f $ wire estimate
 
+.options klu
 .control
 set num_threads=1
 let vh = 0
@@ -80,11 +82,11 @@ let lo = -0.256
 let hi = 0.256
 alterparam vin = $&hi
 reset
-tran 5p 5n
+tran 20p 3.4n
 let vddv = v(vdd)[0]
 set vtext = "$&vddv"
 let qv = -10
-meas tran qv find v(q) at=4.95n
+meas tran qv find v(q) at=3.3n
 set qtext = "$&qv"
 destroy all
 let vh = $vtext / 2
@@ -95,9 +97,9 @@ if qv < -1 | qv < vh
 end
 alterparam vin = $&lo
 reset
-tran 5p 5n
+tran 20p 3.4n
 let qv = -10
-meas tran qv find v(q) at=4.95n
+meas tran qv find v(q) at=3.3n
 set qtext = "$&qv"
 destroy all
 let qv = $qtext
@@ -112,9 +114,9 @@ while k < 10
   let mid = (lo + hi) / 2
   alterparam vin = $&mid
   reset
-  tran 5p 5n
+  tran 20p 3.4n
   let qv = -10
-  meas tran qv find v(q) at=4.95n
+  meas tran qv find v(q) at=3.3n
   set qtext = "$&qv"
   destroy all
   let qv = $qtext
@@ -173,9 +175,9 @@ while weight >= 1
     let i = i - 1
   end
   reset
-  tran 5p 5n
+  tran 20p 3.4n
   let qv = -10
-  meas tran qv find v(q) at=4.95n
+  meas tran qv find v(q) at=3.3n
   set qtext = "$&qv"
   destroy all
   let qv = $qtext
@@ -234,9 +236,9 @@ while k < 7
   let mid = (lo + hi) / 2
   alterparam vin = $&mid
   reset
-  tran 5p 5n
+  tran 20p 3.4n
   let qv = -10
-  meas tran qv find v(q) at=4.95n
+  meas tran qv find v(q) at=3.3n
   set qtext = "$&qv"
   destroy all
   let qv = $qtext

@@ -109,7 +109,7 @@ let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 set gain_625_db = "$&gain"
 
 * TRANSIENT
-tran 2p 128n 0 5p
+tran 2p 128n 0 10p
 let dout = v(outp) - v(outn)
 let vh = v(vdd)[0] / 2
 let tslot = 4n

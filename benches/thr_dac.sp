@@ -61,6 +61,7 @@ xsa inp inn thp thn clk outp outn vdd 0 strongarm
 xlatch outn outp q qb qo vdd 0 sr_latch
 cw_qo qo 0 10f $ wire estimate
 
+.options klu
 .control
 set num_threads=1
 let fail = 0

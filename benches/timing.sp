@@ -96,24 +96,8 @@ xlatcherrb enb epb qeb qbeb toeb vdd vss sr_latch
 
 * COPY A, ALL THREE SLICERS AT ONE THRESHOLD
 * Every decision flips all three latches, the step of an outer symbol.
-xthra0 0 0 0 0 0 0 0 0 thpa0 thna0 ib_thra0 vdd vss thr_dac
-xthra1 0 0 0 0 0 0 0 0 thpa1 thna1 ib_thra1 vdd vss thr_dac
-xthra2 0 0 0 0 0 0 0 0 thpa2 thna2 ib_thra2 vdd vss thr_dac
-xsaa0 inpa inna thpa0 thna0 clka spa0 sna0 vdd vss strongarm
-xsaa1 inpa inna thpa1 thna1 clka spa1 sna1 vdd vss strongarm
-xsaa2 inpa inna thpa2 thna2 clka spa2 sna2 vdd vss strongarm
-xlatcha0 sna0 spa0 qa0 qba0 toa0 vdd vss sr_latch
-xlatcha1 sna1 spa1 qa1 qba1 toa1 vdd vss sr_latch
-xlatcha2 sna2 spa2 qa2 qba2 toa2 vdd vss sr_latch
-xtapa0 qa0 qba0 sumpa sumna isa0 vss tap_switch
-xtapa1 qa1 qba1 sumpa sumna isa1 vss tap_switch
-xtapa2 qa2 qba2 sumpa sumna isa2 vss tap_switch
-cw_qa0 qa0 vss 10f $ wire estimate
-cw_qba0 qba0 vss 10f $ wire estimate
-cw_qa1 qa1 vss 10f $ wire estimate
-cw_qba1 qba1 vss 10f $ wire estimate
-cw_qa2 qa2 vss 10f $ wire estimate
-cw_qba2 qba2 vss 10f $ wire estimate
+xbanka inpa inna clka 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_thra0 ib_thra1 ib_thra2
++ toa0 toa1 toa2 sumpa sumna isa0 isa1 isa2 vdd vss slicer_bank
 cw_toa0 toa0 vss 10f $ wire estimate
 cw_toa1 toa1 vss 10f $ wire estimate
 cw_toa2 toa2 vss 10f $ wire estimate
@@ -121,24 +105,8 @@ cw_toa2 toa2 vss 10f $ wire estimate
 * COPY B, ONE SLICER TOGGLING
 * Slicer 0 at code -60 stays at 1 and slicer 2 at code +60 stays at 0, so their tap currents cancel
 * and only slicer 1 moves the summer.
-xthrb0 vdd vdd 0 0 0 vdd 0 0 thpb0 thnb0 ib_thrb0 vdd vss thr_dac
-xthrb1 0 0 0 0 0 0 0 0 thpb1 thnb1 ib_thrb1 vdd vss thr_dac
-xthrb2 0 0 vdd vdd vdd vdd 0 0 thpb2 thnb2 ib_thrb2 vdd vss thr_dac
-xsab0 inpb innb thpb0 thnb0 clkb spb0 snb0 vdd vss strongarm
-xsab1 inpb innb thpb1 thnb1 clkb spb1 snb1 vdd vss strongarm
-xsab2 inpb innb thpb2 thnb2 clkb spb2 snb2 vdd vss strongarm
-xlatchb0 snb0 spb0 qb0 qbb0 tob0 vdd vss sr_latch
-xlatchb1 snb1 spb1 qb1 qbb1 tob1 vdd vss sr_latch
-xlatchb2 snb2 spb2 qb2 qbb2 tob2 vdd vss sr_latch
-xtapb0 qb0 qbb0 sumpb sumnb isb0 vss tap_switch
-xtapb1 qb1 qbb1 sumpb sumnb isb1 vss tap_switch
-xtapb2 qb2 qbb2 sumpb sumnb isb2 vss tap_switch
-cw_qb0 qb0 vss 10f $ wire estimate
-cw_qbb0 qbb0 vss 10f $ wire estimate
-cw_qb1 qb1 vss 10f $ wire estimate
-cw_qbb1 qbb1 vss 10f $ wire estimate
-cw_qb2 qb2 vss 10f $ wire estimate
-cw_qbb2 qbb2 vss 10f $ wire estimate
+xbankb inpb innb clkb vdd vdd 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 ib_thrb0 ib_thrb1 ib_thrb2
++ tob0 tob1 tob2 sumpb sumnb isb0 isb1 isb2 vdd vss slicer_bank
 cw_tob0 tob0 vss 10f $ wire estimate
 cw_tob1 tob1 vss 10f $ wire estimate
 cw_tob2 tob2 vss 10f $ wire estimate
@@ -194,8 +162,10 @@ cw_sumnb sumnb vss 20f $ wire estimate
 * The operating point otherwise leaves every latch balanced at mid-rail with its tap switches half
 * on, and the tap DACs take nanoseconds to recover from that. The first decisions are all 0 except
 * slicer 0 of copy b.
-.ic v(qa0)=0 v(qba0)={vdd} v(qa1)=0 v(qba1)={vdd} v(qa2)=0 v(qba2)={vdd} v(qea)=0 v(qbea)={vdd}
-.ic v(qb0)={vdd} v(qbb0)=0 v(qb1)=0 v(qbb1)={vdd} v(qb2)=0 v(qbb2)={vdd} v(qeb)=0 v(qbeb)={vdd}
+.ic v(xbanka.q0)=0 v(xbanka.qb0)={vdd} v(xbanka.q1)=0 v(xbanka.qb1)={vdd} v(xbanka.q2)=0 v(xbanka.qb2)={vdd}
+.ic v(qea)=0 v(qbea)={vdd}
+.ic v(xbankb.q0)={vdd} v(xbankb.qb0)=0 v(xbankb.q1)=0 v(xbankb.qb1)={vdd} v(xbankb.q2)=0 v(xbankb.qb2)={vdd}
+.ic v(qeb)=0 v(qbeb)={vdd}
 
 .control
 set num_threads=1
@@ -212,7 +182,7 @@ let half = x1 / 2
 alter vdifpa dc = $&half
 alter vdifna dc = $&half
 op
-let y1 = v(inpa) - v(inna) - v(thpa1) + v(thna1)
+let y1 = v(inpa) - v(inna) - v(xbanka.thp1) + v(xbanka.thn1)
 let cm = (v(ctlepa) + v(ctlena)) / 2
 set first = "$&y1"
 set ctle_cm = "$&cm"
@@ -220,7 +190,7 @@ let half = x2 / 2
 alter vdifpa dc = $&half
 alter vdifna dc = $&half
 op
-let y2 = v(inpa) - v(inna) - v(thpa1) + v(thna1)
+let y2 = v(inpa) - v(inna) - v(xbanka.thp1) + v(xbanka.thn1)
 let y1 = $first
 let x1 = -0.04
 let x2 = 0.04
@@ -294,13 +264,13 @@ while edge <= 8
     let tq = -1
     let tqb = -1
     if rising = 1
-      meas tran tsa when v(sn$copy$&slicer)=$&vh fall=1 from=$&tclk to=$&tto
-      meas tran tq when v(q$copy$&slicer)=$&vh rise=1 from=$&tclk to=$&tto
-      meas tran tqb when v(qb$copy$&slicer)=$&vh fall=1 from=$&tclk to=$&tto
+      meas tran tsa when v(xbank{$copy}.outn$&slicer)=$&vh fall=1 from=$&tclk to=$&tto
+      meas tran tq when v(xbank{$copy}.q$&slicer)=$&vh rise=1 from=$&tclk to=$&tto
+      meas tran tqb when v(xbank{$copy}.qb$&slicer)=$&vh fall=1 from=$&tclk to=$&tto
     else
-      meas tran tsa when v(sp$copy$&slicer)=$&vh fall=1 from=$&tclk to=$&tto
-      meas tran tq when v(q$copy$&slicer)=$&vh fall=1 from=$&tclk to=$&tto
-      meas tran tqb when v(qb$copy$&slicer)=$&vh rise=1 from=$&tclk to=$&tto
+      meas tran tsa when v(xbank{$copy}.outp$&slicer)=$&vh fall=1 from=$&tclk to=$&tto
+      meas tran tq when v(xbank{$copy}.q$&slicer)=$&vh fall=1 from=$&tclk to=$&tto
+      meas tran tqb when v(xbank{$copy}.qb$&slicer)=$&vh rise=1 from=$&tclk to=$&tto
     end
     if tsa < 0 | tq < 0 | tqb < 0
       echo "timing: slicer $copy$&slicer missed its decision at edge $&edge"

@@ -208,3 +208,18 @@ below changed the plan, and none eased a requirement.
        sampling instant measured on the transistor slicer.
      - sampling instant and aperture in the block simulations at five corners; lane phase scan and timing
        margins at five corners
+   * - V11
+     - The first drawn bank ran the shared clock line beside inn alone (11 fF to inn against 0.3 fF to inp) and
+       drew the StrongARM without a mirror. Its extracted slicers were offset by 7 mV at code 0 and decided the
+       wrong way at 8 mV overdrive in the timing bench.
+     - risks the trim range and the loop figure
+     - The StrongARM and the latch are drawn mirror-symmetric about the column's centre line, clk runs between
+       vss shields, and inp and inn run as a pair. The drawn bank has a row on its systematic offset.
+     - bank bench at five corners (offset at code 0, clock to q at ss), extracted; timing bench at ss, extracted
+   * - V12
+     - Magic extracts every DAC unit as a device, 1,479 devices for a bank against 267 instances on the
+       schematic, which would have roughly doubled the lane's transient.
+     - risks the CI time
+     - The extraction's parallel devices with equal terminals and size are merged into devices with m, and
+       fully shorted dummies are dropped. signoff matches the merged netlist against the schematic.
+     - tests of tools/merge_devices.py; signoff pex and LVS of the merged netlist in both configurations

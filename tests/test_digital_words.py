@@ -114,6 +114,21 @@ def test_early_offset_reads_the_same_words(sequence):
     assert (wrong, checked) == (0, 8)
 
 
+def test_nominal_runs_alone_give_words_and_no_margin(sequence):
+    values = digital_words.figures([synthetic_run(*sequence, offset_ns=0.6),
+                                    synthetic_run(*sequence, offset_ns=0.2)])
+    assert (values["word_errors"], values["words_checked"]) == (0, 16)
+    assert "setup_margin_ps" not in values and "hold_margin_ps" not in values
+
+
+def test_sweep_runs_give_margins(sequence):
+    runs = [synthetic_run(*sequence, offset_ns=offset) for offset in (0.6, 0.2, 0.8, 0.1)]
+    runs.append(synthetic_run(*sequence, offset_ns=1.0, shift=1))
+    values = digital_words.figures(runs)
+    assert values["setup_margin_ps"] == pytest.approx(200)
+    assert values["hold_margin_ps"] == pytest.approx(100)
+
+
 def test_setup_margin_stops_at_first_failure():
     for results in ({0.6: 0, 0.8: 0, 1.0: 0, 1.1: 4, 1.2: 0},
                     {1.2: 0, 1.1: 4, 1.0: 0, 0.8: 0, 0.6: 0}):

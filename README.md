@@ -20,23 +20,24 @@ its end. The slice can then run a dominant first tap.
 
 ## Results
 
-Every figure is from ngspice on schematics with junction areas and estimated wire loads, or from the model and the
-logic bench where the row says so. The lane figures were made by `signoff sim signoff/latrel.toml lane --corner
-CORNER` on the configuration that CI runs. At each corner the lane bench runs the block simulations, the model and
-rx_logic's bring-up on it, and then the transistor lane with the boost and codes that rx_logic found, at the worst
-aggressor skew pair that the model finds for that boost and at the model's sampling phase. The whole CI run gave the
-same lane figures. No block is drawn or extracted yet.
+The slicer banks are drawn and extracted. Every bench that holds a slicer bank (the lane, its block simulations, the
+timing bench and the bank bench) simulates the extracted bank, and every other block is simulated on its schematic
+with junction areas and estimated wire loads. Figures from the model and the logic bench say so. The lane figures
+were made by `signoff sim signoff/latrel.toml lane --corner CORNER` on the configuration that CI runs. At each
+corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
+lane with the boost and codes that rx_logic found, at the worst aggressor skew pair that the model finds for that
+boost and at the model's sampling phase.
 
 | figure | specification | result | run |
 |---|---|---|---|
-| symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (350 bits simulated at each) | lane, each corner, schematic |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 67.0 mV at ss_cold, 50.0 mV at ss_hot (52.6 at tt, 53.6 at ff_cold, 49.5 at ff_hot) | lane, each corner, schematic |
-| model against transistors, middle eye on the lane's symbols | within 20 % | 2.0 to 5.1 % | lane, each corner, model and schematic |
-| energy, clock buffers included | at most 26 pJ/bit at tt | 8.50 pJ/bit at tt | lane, tt, schematic |
+| symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (350 bits simulated at each) | lane, each corner, slicers extracted |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 70.3 mV at ss_cold, 53.7 mV at ss_hot (50.4 at tt, 49.9 at ff_cold, 34.1 at ff_hot) | lane, each corner, slicers extracted |
+| model against transistors, middle eye on the lane's symbols | within 20 % | 0.3 to 1.7 % | lane, each corner, model and slicers extracted |
+| energy, clock buffers included | at most 26 pJ/bit at tt | 8.85 pJ/bit at tt | lane, tt, slicers extracted |
+| clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 573 and 516 ps | timing, ss_cold and ss_hot, slicers extracted |
 | CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 10.9 and 10.8 dB | ctle, ss_cold and ss_hot, schematic |
 | first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 222 and 224 mV | summer, ss_cold and ss_hot, schematic |
-| slicer offset after trim, worst of six mismatch samples | at most 12 mV | 3.25 mV over five corners | slicer, every corner, schematic |
-| clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 387 and 391 ps | timing, ss_cold and ss_hot, schematic |
+| slicer offset after trim, worst of six mismatch samples | at most 12 mV | 3.75 mV over five corners | slicer, every corner, schematic |
 | error events with more than two decoded errors, precoded, tap 0.75 to 1.0 of the cursor, raw SER 1e-3 | at most 5 % | 0 % at every corner | model, each corner |
 | burst counter run ratio, noiseless single tap | 0.75 ± 0.02 at taps 1.0 and 0.7, 0 at 0.4 | 0.750, 0.750 and 0 | burst, model |
 | burst counter against the Markov chain, with noise | within 0.03 | 0.0033 | burst, model |
@@ -46,10 +47,23 @@ same lane figures. No block is drawn or extracted yet.
 | detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 7 to 2,600 ppm, not met | lane, each corner, model |
 | error-free at 1.6 GBd (stretch) | 0 errors at tt | not built yet | |
 
+The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows are the project's:
+
+| figure | limit | result | run |
+|---|---|---|---|
+| Magic DRC (full rules) and the kit's KLayout deck | no error | no error | slicer_bank drc |
+| LVS against cells/slicer_bank.spice | match | match | slicer_bank lvs |
+| area | | 12,572 um2 (111.5 x 112.7 um) | slicer_bank lvs |
+| systematic offset of the drawn slicers at code 0, worst of three | at most 3 mV | 1.1 mV at five corners | bank, each corner, extracted |
+| clock to the later latch output at 20 mV overdrive, worst of three | at most 480 ps at ss | 441 and 444 ps | bank, ss_cold and ss_hot, extracted |
+
 The pending list (signoff/pending, printed by CI) says what is open and why. The eyes below are from the lane
-bench at each corner (schematic), drawn by tools/plot_eye.py from the run folders.
+bench at each corner with the slicer banks extracted, drawn by tools/plot_eye.py from the run folders. The layout
+plot is drawn from the GDS by tools/plot_layout.py.
 
 ![Eyes at five corners](doc/img/eyes.png)
+
+![Slicer bank layout](doc/img/slicer_bank_layout.png)
 
 ## Getting started
 
@@ -61,20 +75,26 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 On a fresh machine:
 
 ```
-make lane     # set up the Python environment and run the transistor lane at the typical corner
-make check    # set up, run the tests, print the pending list and run signoff on every configuration
+make lane     # set up, draw and extract the slicer bank, and run the transistor lane at the typical corner
+make check    # the same set-up, then the tests, the pending list and signoff on every configuration
 ```
 
 `make lane` prints the symbol errors over the compared symbols and the number of bits simulated. A lane run takes
-about 20 minutes of one core at one corner: 4 to 6 minutes of block simulations, about a minute for the model and
-three bring-ups of rx_logic in Icarus, and 14 to 16 minutes of lane transient, because ngspice spends most of it on
-the kit's 1,600 devices at every time step. `make check` is what CI runs (`.ci/run`).
+about 19 minutes of one core at one corner: about 4 minutes of block simulations, about a minute for the model and
+three bring-ups of rx_logic in Icarus, and 13 to 14 minutes of lane transient. `make check` is what CI runs
+(`.ci/run`). It runs signoff on both configurations, the lane's (signoff/latrel.toml) and the drawn bank's
+(signoff/slicer_bank.toml), side by side, and prints the bank's report after the lane's. Other targets:
 
-The last CI run before this landing (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 51 minutes of wall
-time and 282 CPU minutes. That is over the 30-minute aim and over the 180 CPU minutes that a 2-core CI machine
-allows in its 120 minutes. The five lane benches take about 100 CPU minutes, the block benches with their currents
-from the bias cell about 80 (the slicer bench's 30 mismatch runs alone 32), the model bench and its planted fault
-about 56 (block simulations repeated at every corner, twice), and the tests about 4. Cutting this is open work.
+| target | does |
+|---|---|
+| `make gds` | draws the slicer bank (layout/slicer_bank.py) into build/gds/slicer_bank.gds |
+| `make extracted` | extracts it with Magic and merges its parallel unit devices (tools/merge_devices.py) into the netlist that both configurations simulate |
+| `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
+
+The last CI run measured before this change (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 51 minutes
+of wall time and 282 CPU minutes, over the 30-minute aim and over the 180 CPU minutes that a 2-core CI machine allows
+in its 120 minutes. The cuts since then are in the bench notes (KLU on the block simulations, shorter slicer and
+summer runs, the digital margin sweep moved to `make margins`, a looser lane tolerance).
 
 ## Layout of the repository
 
@@ -82,9 +102,12 @@ about 56 (block simulations repeated at every corner, twice), and the tests abou
 |---|---|
 | cells/ | one SPICE subcircuit a file, leaf blocks and the levels above them |
 | benches/ | ngspice decks, the block simulations, the lane, logic and burst bench scripts, the channel model |
+| tools/ | plots, sizing tables and the device merge of the extracted bank |
 | rtl/ | rx_logic in SystemVerilog, one module a file |
 | latrel/ | Python package: PRBS, PAM4 coding, transmitter, eye, energy, channel fit, the model, the burst counter, the symbol-level lane and the bring-up call |
 | tables/ | gm/ID and inverter delay tables, made by tools/sizing_tables.py |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| layout/ | the gdstk script of the slicer bank, its threshold DAC and primitives, and the Magic extraction's configuration |
+| sweeps/ | a configuration for sweeps outside CI |
 | doc/ | datasheet, design review, design notes, plots |
 | tests/ | pytest tests and the inputs they use (tests/cases/) |

@@ -14,7 +14,9 @@ The far-end transmitter may precode with 1/(1+D) mod 4. The receiver then decode
 errors leaves one decoded error where it starts and one where it ends.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted
-layout. No block is drawn or extracted yet, so the rows that name extracted slicers are met on the schematic only.
+layout. The slicer bank (one half's three data slicers, their threshold DACs and latches, and the tap switches they
+drive) is drawn, and every bench that holds a slicer bank simulates its extraction. The other blocks are simulated
+on their schematics.
 
 ## Lane ports
 
@@ -46,7 +48,7 @@ no CDR in the slice.
 | summer | lvt pair 40/0.35 um with split-tail degeneration of 0.64 of a load, 400 ohm loads | gain +2.56 and +1.38 dB, output CM 1.32 V |
 | tap_dac | 5-bit binary units that always conduct, steered on the drain side between iout and icomp | tap 222 and 224 mV at code 31 |
 | tap_switch | NMOS pair w = 4 um | part of the loop figure |
-| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails, neutralisation and a charge return on a delayed clock against kickback | 82 and 99 ps at 20 mV, sampling instant 44 and 37 ps after the clock edge, aperture 41 and 45 ps, offset after trim at most 3.25 mV |
+| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails, neutralisation and a charge return on a delayed clock against kickback | 82 and 99 ps at 20 mV, sampling instant 44 and 37 ps after the clock edge, aperture 41 and 45 ps, offset after trim at most 3.75 mV |
 | thr_dac | binary NMOS cells of 0.625 uA into 2.9 kohm loads, 0.5 pF MIM on each output | LSB 3.40 and 3.43 mV, range +432 and +436 mV, settling time constant 1.96 and 2.09 ns |
 | sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb 174 and 167 ps |
 | therm2bin | AOI21 and inverter for b0, b1 = t1 | |
@@ -56,9 +58,31 @@ no CDR in the slice.
 
 Block figures are from the block benches and from the lane bench's block simulations (schematic), all with
 their currents from the bias cell. Every block row also held at six crossed corners run outside CI (crossed-corner
-notes). The first-tap
-loop, clock edge at the slicer to the other summer settled within 10 % at 20 mV overdrive, takes 387 ps at ss_cold
-and 391 ps at ss_hot against 720 ps (timing bench, schematic).
+notes, schematic). The first-tap loop, clock edge at the slicer to the other summer settled within 10 % at 20 mV
+overdrive, takes 573 ps at ss_cold and 516 ps at ss_hot against 720 ps (timing bench, slicer banks extracted). On
+the schematics it took 291 ps at ss_cold. Most of the difference is the wiring of the drawn latch.
+
+## Drawn slicer bank
+
+The bank is drawn by layout/slicer_bank.py with gdstk and checked by signoff in its own configuration
+(signoff/slicer_bank.toml).
+
+| item | result | run |
+|---|---|---|
+| outline, area | 111.5 x 112.7 um, 12,572 um2 | slicer_bank lvs |
+| DRC, Magic full rules and the kit's KLayout deck | no error (antenna rules not run) | slicer_bank drc |
+| LVS against cells/slicer_bank.spice | match | slicer_bank lvs |
+| extraction | capacitance only, 1.38 pF of wiring in 1,206 capacitors | slicer_bank pex, `make extracted` |
+| systematic offset of the drawn slicers at code 0, worst of three | 1.1 mV at five corners (at most 3 mV) | bank, each corner, extracted |
+| clock to the later latch output at 20 mV overdrive, worst of three | 441 and 444 ps at ss_cold and ss_hot (at most 480 ps) | bank, extracted |
+| wiring on inp, inn / clk / q, qb | 23.9, 23.8 / 46.2 / 11.9, 14.0 fF | extraction |
+
+Each column holds a threshold DAC, a StrongARM, an SR latch and a tap switch pair. The StrongARM and the latch
+are drawn mirror-symmetric about the column's centre line, and clk runs between vss shields, so the clock edge
+reaches both inputs alike. The DAC's unit array is interleaved about its centre with a ring of dummies. The
+extracted netlist has its parallel unit devices merged into devices with m, as many as the schematic has.
+
+![Slicer bank layout](img/slicer_bank_layout.png)
 
 ## rx_logic
 
@@ -129,7 +153,7 @@ after reset. The training trace below is one bring-up on a case file (logic benc
 
 The lane bench runs at each corner:
 
-1. the block simulations (schematic): pulse and crosstalk responses at both summer outputs for every boost, the
+1. the block simulations (slicer banks extracted, the rest schematic): pulse and crosstalk responses at both summer outputs for every boost, the
    tap contribution against code, each threshold DAC's curve and settling, each slicer's offset on the slicer
    banks with the CTLE in calibration, the slicer's sampling instant and aperture, and the termination trim code
    from a DC measurement;
@@ -143,17 +167,17 @@ The model picks the phase that maximizes the smallest peak-distortion eye held o
 0.02 UI rms jitter), counting the slicer's own sampling instant after its clock edge. The eye is measured at that
 instant on the summer outputs.
 
-The table comes from the lane bench at each corner (schematic), run with
+The table comes from the lane bench at each corner with the slicer banks extracted, run with
 `signoff sim signoff/latrel.toml lane --corner CORNER`. The skew pair is that of aggressors A and B against the
 victim's symbol clock, and the rounds list each bring-up's skew pair and the boost it chose.
 
 | corner | rounds (skew A, B in ps: boost) | boost | taps e/o | term code | symbol errors (127, 350 bits) | smallest eye | middle eye, lane / model | timing margin early / late | energy |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0, 0: 0; 200, 500: 2; 475, 50: 0 | 0 | 2/2 | 4 | 0 | 52.6 mV | 76.3 / 74.8 mV | 214 / 350 ps | 8.50 pJ/bit |
-| ss_cold | 0, 0: 0; 475, 175: 2; 750, 450: 0 | 0 | 0/0 | 2 | 0 | 67.0 mV | 102.0 / 99.2 mV | 251 / 120 ps | 7.11 pJ/bit |
-| ss_hot | 0, 0: 0; 475, 175: 1; 475, 100: 0 | 0 | 0/0 | 0 | 0 | 50.0 mV | 75.0 / 78.1 mV | 242 / 294 ps | 6.79 pJ/bit |
-| ff_cold | 0, 0: 1; 500, 200: 2; 475, 125: 1 | 1 | 2/1 | 7 | 0 | 53.6 mV | 78.9 / 81.8 mV | 197 / 333 ps | 10.9 pJ/bit |
-| ff_hot | 0, 0: 0; 500, 225: 3; 475, 75: 1 | 1 | 0/0 | 6 | 0 | 49.5 mV | 73.5 / 77.2 mV | 207 / 119 ps | 10.4 pJ/bit |
+| tt | 0, 0: 0; 200, 500: 2; 475, 50: 0 | 0 | 2/2 | 4 | 0 | 50.4 mV | 75.0 / 74.8 mV | 185 / 362 ps | 8.85 pJ/bit |
+| ss_cold | 0, 0: 0; 475, 175: 2; 750, 450: 0 | 0 | 0/0 | 2 | 0 | 70.3 mV | 99.6 / 99.2 mV | 215 / 376 ps | 7.38 pJ/bit |
+| ss_hot | 0, 0: 0; 475, 175: 1; 475, 100: 0 | 0 | 0/0 | 0 | 0 | 53.7 mV | 79.5 / 78.1 mV | 214 / 309 ps | 7.06 pJ/bit |
+| ff_cold | 0, 0: 1; 500, 200: 2; 475, 125: 1 | 1 | 2/1 | 7 | 0 | 49.9 mV | 82.7 / 81.8 mV | 184 / 353 ps | 11.2 pJ/bit |
+| ff_hot | 0, 0: 0; 500, 225: 3; 475, 75: 0 | 0 | 2/3 | 6 | 0 | 34.1 mV | 55.0 / 54.6 mV | 147 / 362 ps | 10.7 pJ/bit |
 
 The timing margins are read from the lane's own waveforms: the shift of every sampling instant at which the
 smallest eye closes. The boost choice moves between rounds at every corner, because the worst pair for one boost
@@ -170,14 +194,14 @@ of the lane bench). It sweeps both aggressor skews over one UI in 25 ps steps at
 
 | corner | boost used | peak-distortion eye at its worst pair, point / held | events over two decoded errors | detector error ratio estimate |
 |---|---|---|---|---|
-| tt | 0 | -15.3 / -26.6 mV | 0 % | 52 ppm |
+| tt | 0 | -15.3 / -26.5 mV | 0 % | 52 ppm |
 | ss_cold | 0 | -3.9 / -20.0 mV | 0 % | 7.0 ppm |
 | ss_hot | 0 | -11.6 / -21.5 mV | 0 % | 39 ppm |
-| ff_cold | 1 | -5.4 / -20.0 mV | 0 % | 2,590 ppm |
-| ff_hot | 1 | -5.7 / -19.6 mV | 0 % | 17 ppm |
+| ff_cold | 1 | -5.3 / -20.0 mV | 0 % | 2,590 ppm |
+| ff_hot | 0 | -13.7 / -26.5 mV | 0 % | 93 ppm |
 
 Peak distortion lines up the worst case of every symbol at once, so it closes the eye at every corner while the
-lane's 127 symbols leave 50 to 67 mV. The residual ISI after the first tap (a slow tail of about 1.7 ns) and
+lane's 127 symbols leave 34 to 70 mV. The residual ISI after the first tap (a slow tail of about 1.7 ns) and
 aggressor A at its worst skew take most of it (model notes).
 
 With precoding on, the first post-cursor set to 0.75, 0.85 and 1.0 of the cursor with a matching tap, and noise

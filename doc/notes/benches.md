@@ -41,3 +41,24 @@ tt).
 Cause: an RC on the stand-in thr_dac's outputs made ngspice crawl while the stand-in slicer sat at its flip point, where
 its decision is 20 uV wide and the threshold had become a dynamic node.
 Fix: the stand-in output follows the code directly, and only the settling tests switch its RC in.
+
+## CI took 51 minutes and 282 CPU minutes
+Cause: the benches were measured one at a time at tt on one core. The digital bench took 514 s, two thirds of it in its word-margin sweep of twelve runs. The slicer bench took 64 s a mismatch sample, 27 transients of 5 ns each at a 5 ps step. The summer bench took 130 s at a 5 ps step over 128 ns. The block simulations of the model and lane benches took 225 s, of which the four pulse decks took 27 s each, and the lane transient 867 s.
+Fix:
+- The block simulation decks use KLU. Their waveforms agree with the default solver's within 1 uV, a pulse deck takes 19 s, and the model bench at tt went from 290 to 210 CPU seconds. KLU was slower on the small kickback deck and stopped with "out of memory" on the timing bench's ideal stand-ins, so those decks keep the default solver.
+- The slicer bench reads the latch after the second decision instead of the third, at a 20 ps step. Six samples at tt take 94 s instead of 375 s. The worst residual moved by one search step at tt (2.75 to 3.25 mV) and not at ss_cold.
+- The summer bench's largest step is 10 ps. At ss_cold it takes 73 s instead of 130 s, the settling figure moved from 132.1 to 132.8 ps and the tap figures by 0.01 mV at most.
+- The digital bench keeps its two 84 ns runs, which compare every word. The margin sweep moved to `make margins` (benches/digital_margin.sp in a configuration under sweeps/, which CI does not run), so the bench takes 124 s.
+- The lane transient runs at reltol 4e-3. Against 2e-3 at tt, the summer outputs at the clock edges moved by 1.7 mV at most (0.6 mV rms) with the same decisions, and the transient took 650 s instead of 891 s.
+- A reltol of 1e-3 on the pulse decks moved their outputs by over 100 mV, so they keep 3e-4.
+
+## Word margins of the digital slice
+`make margins` at five corners (schematic) gave no word errors at either nominal latch output time, and these margins in ps:
+
+| corner | setup | hold |
+|---|---|---|
+| tt | 600 | 250 |
+| ss_cold | 500 | 250 |
+| ss_hot | 600 | 250 |
+| ff_cold | 700 | 250 |
+| ff_hot | 700 | 250 |

@@ -68,3 +68,20 @@ slicer bench) is larger than the underdrive and decides it the other way.
 Fix: not made yet. The aperture deck must first trim each of its slicers to its flip point, as the offset search
 does, and then sweep the pulse. Until then the lane with mismatch is not run, and the slicer_offset row (slicer
 bench, six samples at five corners) is the only mismatch figure.
+
+## The lane with the slicer banks extracted
+Both halves now simulate the drawn bank's extraction, in the lane and in its block simulations. We ran the lane
+bench at the five corners (`signoff sim signoff/latrel.toml lane --corner CORNER`). Every corner decoded its 127
+compared symbols with no error, and the model's middle eye agreed with the lane's within 0.3 to 1.7 %.
+
+- The smallest eye is 70.3 mV at ss_cold and 53.7 mV at ss_hot, 50.4 mV at tt and 49.9 mV at ff_cold, a few mV
+  from the schematic runs.
+- At ff_hot the last bring-up round now keeps boost 0, where the schematic run kept boost 1, and the smallest eye
+  is 34.1 mV instead of 49.5 mV. The extracted bank moved the offsets and the tap curve that the model carries,
+  and with them the logic's figure for each boost. The eye stays above the 30 mV that we aim at for the fast
+  corners, and the specification's 40 mV applies at the slow corners only.
+- The offset search found 1.8 and -1.7 mV on the data slicers of the two halves at tt, and residuals under 2 mV
+  at the applied codes. With the first drawn bank, whose clock line ran beside inn alone, it had found -16.5 mV
+  on every slicer (slicer bank layout notes).
+- A lane run cost 1,090 to 1,160 CPU seconds with five lanes and three other benches sharing the 8 cores. The
+  transient took 800 to 835 s of it at reltol 4e-3.
