@@ -18,7 +18,11 @@ lane: extracted
 	signoff sim signoff/latrel.toml lane --corner tt
 
 # TESTS AND SIGN-OFF
-check: test signoff
+# The tests run beside signoff, and their report is printed when they end.
+check: extracted
+	( $(PY) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status; cat build/pytest.log ) & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; test $$status -eq 0 -a "$$(cat build/pytest.status)" = 0
 
 test: setup
 	$(PY) -m pytest -q tests

@@ -96,6 +96,17 @@ of wall time and 282 CPU minutes, over the 30-minute aim and over the 180 CPU mi
 in its 120 minutes. The cuts since then are in the bench notes (KLU on the block simulations, shorter slicer and
 summer runs, the digital margin sweep moved to `make margins`, a looser lane tolerance).
 
+## Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project. It must turn a passing
+check into a failing one.
+
+| patch | slip | caught by |
+|---|---|---|
+| tap_sign_current_decision.patch | rx_logic's tap LMS takes the sign of the current decision instead of the previous one | logic bench (latrel) |
+| tap_dac_msb_swapped.patch | the gates of the tap DAC's most significant steering pair swapped | precoded_events, model bench at five corners (latrel) |
+| dac_ring_via_missing.patch | the via stack from each threshold DAC's guard ring to the vss strap left out | LVS of the drawn bank (slicer_bank) |
+
 ## Layout of the repository
 
 | folder | contents |

@@ -62,3 +62,7 @@ Fix:
 | ss_hot | 600 | 250 |
 | ff_cold | 700 | 250 |
 | ff_hot | 700 | 250 |
+
+## The tap switch fault stopped running
+Cause: the planted fault that swapped the tap switch gates patches cells/tap_switch.spice. The tap switches are now part of the drawn bank, so under the patch the bank's extraction no longer matches its schematic, and signoff gave precoded_events no value at any corner instead of simulating it. A run that gives no value is no catch.
+Fix: the circuit fault on the model row moved to a block that is not drawn. tests/faults/tap_dac_msb_swapped.patch swaps the gates of the tap DAC's most significant steering pair, so the measured tap curve takes the wrong sign. On the model bench at tt it gave 68.6 % of events with more than two decoded errors against at most 5 %.
