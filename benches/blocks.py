@@ -686,6 +686,15 @@ def search_schedule(step, tau):
     return SETTLE_MARGIN * tau * np.log(2 * step) if step > 0 else 0.0
 
 
+def clipped_flip(low, high):
+    """The flip code taken at the search limit once the search has left its range, else None."""
+    if low is not None and low >= OFFSET_LIMIT:
+        return OFFSET_LIMIT
+    if high is not None and high <= -OFFSET_LIMIT:
+        return -OFFSET_LIMIT - 1
+    return None
+
+
 def next_trial(low, high):
     """Next code of a search that gallops out from 0 and then halves.
 
@@ -744,6 +753,7 @@ class OffsetSearch:
         low = dict.fromkeys(keys)
         high = dict.fromkeys(keys)
         split = dict.fromkeys(keys, False)
+        clipped = dict.fromkeys(keys, False)
         trial = dict.fromkeys(keys, 0)
         edges = {"e": CLOCK_DELAY, "o": CLOCK_DELAY + UI}
         now, settle, first, steps = 0.0, 0.0, True, 0
@@ -781,8 +791,12 @@ class OffsetSearch:
                     low[key] = trial[key]
                 else:
                     high[key] = trial[key]
-                if (low[key] is not None and low[key] >= OFFSET_LIMIT) or (high[key] is not None and high[key] <= -OFFSET_LIMIT):
-                    raise SimulationError(f"the offset of slicer {half}{k} lies beyond {OFFSET_LIMIT} codes")
+                # An offset past the search range stops that slicer's search at the limit. The lane bench
+                # refuses such a result, and the model bench reports it beside figures that need no offset.
+                limit = clipped_flip(low[key], high[key])
+                if limit is not None:
+                    low[key], clipped[key], trial[key] = limit, True, None
+                    continue
                 trial[key] = next_trial(low[key], high[key])
             steps += 1
             if all(value is None for value in trial.values()):
@@ -802,6 +816,7 @@ class OffsetSearch:
             raise SimulationError("too few clock edges at the slicers in the offset search")
         return {"flips": {half: np.array([low[(half, k)] for k in range(4)]) for half in HALVES},
                 "split": {half: np.array([split[(half, k)] for k in range(4)]) for half in HALVES},
+                "clipped": {half: np.array([clipped[(half, k)] for k in range(4)]) for half in HALVES},
                 "insertion_s": float(np.median(delays)), "steps": steps, "simulated_s": float(time[-1])}
 
     def close(self):
@@ -1124,6 +1139,7 @@ def run_blocks(env, folder):
         "thresholds_mv": {half: [rounded(curve) for curve in thresholds[half]] for half in HALVES},
         "dac_tau_s": max(taus.values()),
         "offsets_mv": {half: rounded(offsets_mv[half]) for half in HALVES},
+        "offsets_clipped": int(sum(np.count_nonzero(search["clipped"][half]) for half in HALVES)),
         "clock_insertion_s": search["insertion_s"],
         "sampling_instant_s": window["sampling_instant_s"],
         "aperture_s": window["aperture_s"],

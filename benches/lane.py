@@ -247,6 +247,9 @@ def main(model_only):
     # BLOCKS AND MODEL
     blocks = run_blocks(env, work / "blocks")
     split("blocks")
+    print(f"offsets_clipped = {blocks['offsets_clipped']}")
+    if blocks["offsets_clipped"] and not model_only:
+        raise SimulationError(f"{blocks['offsets_clipped']} slicer offsets lie beyond the offset search range")
     model = LaneModel(blocks)
     rounds = bring_up_rounds(model, work / "bringup")
     split("bring_up")

@@ -239,8 +239,9 @@ def searched_flip(flip):
         else:
             high = trial
         steps += 1
-        if (low is not None and low >= blocks.OFFSET_LIMIT) or (high is not None and high <= -blocks.OFFSET_LIMIT):
-            return None, steps
+        limit = blocks.clipped_flip(low, high)
+        if limit is not None:
+            return limit, steps
         trial = blocks.next_trial(low, high)
     return low, steps
 
@@ -252,9 +253,17 @@ def test_search_ends_on_the_flip_code(flip):
     assert steps <= 12
 
 
-@pytest.mark.parametrize("flip", [-33, 32, 90])
-def test_search_beyond_its_range_stops(flip):
-    assert searched_flip(flip)[0] is None
+@pytest.mark.parametrize("flip, limit", [(-33, -33), (-90, -33), (32, 32), (90, 32)])
+def test_search_beyond_its_range_stops_at_the_limit(flip, limit):
+    found, steps = searched_flip(flip)
+    assert found == limit
+    assert steps <= 8
+
+
+def test_search_inside_its_range_is_not_clipped():
+    assert blocks.clipped_flip(31, None) is None
+    assert blocks.clipped_flip(None, -31) is None
+    assert blocks.clipped_flip(-32, -31) is None
 
 
 def test_search_of_an_offset_near_zero_takes_two_decisions():

@@ -66,3 +66,7 @@ Fix:
 ## The tap switch fault stopped running
 Cause: the planted fault that swapped the tap switch gates patches cells/tap_switch.spice. The tap switches are now part of the drawn bank, so under the patch the bank's extraction no longer matches its schematic, and signoff gave precoded_events no value at any corner instead of simulating it. A run that gives no value is no catch.
 Fix: the circuit fault on the model row moved to a block that is not drawn. tests/faults/tap_dac_msb_swapped.patch swaps the gates of the tap DAC's most significant steering pair, so the measured tap curve takes the wrong sign. On the model bench at tt it gave 68.6 % of events with more than two decoded errors against at most 5 %.
+
+## An offset past the search range stopped the model bench
+Cause: under the tap DAC fault the tap carries 16 LSB at code 0, so the error slicers see more than 32 codes of offset in calibration at ss_cold and ss_hot. The offset search raised an error there, the model bench printed nothing, and signoff counted the fault as uncaught at those corners.
+Fix: a slicer whose offset leaves the search range keeps the range's end as its flip code, and the bench prints offsets_clipped, the number of such slicers. The lane bench stops when it is not 0, because the lane needs the offsets. The model bench goes on, since precoded_events and der_ppm use no offset, and under the fault it gave 68.6 % at both slow corners.
