@@ -91,10 +91,19 @@ three bring-ups of rx_logic in Icarus, and 13 to 14 minutes of lane transient. `
 | `make extracted` | extracts it with Magic and merges its parallel unit devices (tools/merge_devices.py) into the netlist that both configurations simulate |
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 
-The last CI run measured before this change (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 51 minutes
-of wall time and 282 CPU minutes, over the 30-minute aim and over the 180 CPU minutes that a 2-core CI machine allows
-in its 120 minutes. The cuts since then are in the bench notes (KLU on the block simulations, shorter slicer and
-summer runs, the digital margin sweep moved to `make margins`, a looser lane tolerance).
+The last CI run (`.ci/run` on a clean clone of 7439dc4 with an empty HOME, 8 cores) took 33 minutes of wall time
+and 241 CPU minutes, user and system time of every process. Its split:
+
+- The spec check took 27 minutes. The five lane benches set its length, at about 21 minutes each with the other
+  benches sharing the cores, and cost about 107 CPU minutes together.
+- The model bench took about 27 CPU minutes at five corners, and the faults took 5 minutes and about 27 CPU minutes,
+  nearly all of it the model bench again under the tap DAC fault.
+- The drawn bank's configuration, the other block benches and the tests took the rest. The tests run beside
+  signoff.
+
+That is over the 30-minute aim and over the 180 CPU minutes that a 2-core CI machine allows in its 120 minutes.
+The cuts made so far are in the bench notes (KLU on the block simulations, shorter slicer and summer runs, the
+digital margin sweep moved to `make margins`, a looser lane tolerance). Cutting further is open work.
 
 ## Planted faults
 
