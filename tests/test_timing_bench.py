@@ -7,17 +7,25 @@ from latrel.spice import SimulationError, run
 from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "timing" / "ideal_cells.spice"
+BANK = Path(__file__).resolve().parents[1] / "cells" / "slicer_bank.spice"
 
 # Stand-in summer: 400 ohm loads with 80 fF in the cell and 20 fF of wire in the bench
 SA_DELAY = 100
 TAU = 400 * 100e-15 * 1e12
 
 
+def stand_in_cells():
+    """The ideal leaf cells under the real slicer bank, whose subcircuit holds only instances of them."""
+    return IDEAL.read_text() + BANK.read_text()
+
+
 def bench_deck(folder, vdd=1.8, **params):
+    params.setdefault("cells", stand_in_cells())
     return stand_in_deck("timing", IDEAL, folder, vdd=vdd, **params)
 
 
 def figures(folder, **params):
+    params.setdefault("cells", stand_in_cells())
     return stand_in_figures("timing", IDEAL, folder, **params)
 
 
@@ -87,7 +95,7 @@ def test_a_summer_that_never_settles_fails(tmp_path):
 
 
 def test_a_missing_cell_fails(tmp_path):
-    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "tap_switch"))
+    deck = bench_deck(tmp_path, cells=without_cell(stand_in_cells(), "tap_switch"))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)
 
@@ -102,6 +110,6 @@ def test_overdrive_is_set_at_the_slicer_through_the_summer_gain(tmp_path, gain):
 
 @pytest.mark.parametrize("cell", ["bias", "ctle"])
 def test_a_missing_front_end_cell_fails(tmp_path, cell):
-    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), cell))
+    deck = bench_deck(tmp_path, cells=without_cell(stand_in_cells(), cell))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)

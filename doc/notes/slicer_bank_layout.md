@@ -104,7 +104,7 @@ Fix: tools/merge_devices.py merges MOS devices with the same terminals, model an
 
 ## signoff extract returned the merged netlist
 Cause: once signoff/slicer_bank.toml named the merged netlist as its extraction, `signoff extract` on that configuration handed the same file back instead of running Magic, so a layout change did not reach the netlist.
-Fix: `make extracted` runs Magic through layout/extract.toml, a configuration with no `extracted` key kept outside signoff/, and merges its output.
+Fix: `make extracted` runs Magic through layout/extract.toml, which holds the bank's cells, schematics and corners with no `extracted` key and lies outside signoff/, and merges its output. signoff/slicer_bank.toml includes that file and adds the merged netlist, its bench, rows and fault.
 
 ## Latch slower with its wiring
 Cause: the drawn latch nodes carry 4 to 7 fF of wiring each, against none on the schematic, where only q and qb had 10 fF estimates. From the StrongARM edge to the later latch output takes about 299 ps at ss_cold on the extracted bank against 151 ps on the schematic.
