@@ -91,8 +91,9 @@ three bring-ups of rx_logic in Icarus, and 13 to 14 minutes of lane transient. `
 | `make extracted` | extracts it with Magic and merges its parallel unit devices (tools/merge_devices.py) into the netlist that both configurations simulate |
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 
-The last CI run (`.ci/run` on a clean clone of 7439dc4 with an empty HOME, 8 cores) took 33 minutes of wall time
-and 241 CPU minutes, user and system time of every process. Its split:
+The last CI run (`.ci/run` on a clean clone of ed2750b with an empty HOME, 8 cores) took 34 minutes of wall time
+and 244 CPU minutes, user and system time of every process. The run before it, of 7439dc4, took 33 minutes and
+241 CPU minutes. The split of the earlier run:
 
 - The spec check took 27 minutes. The five lane benches set its length, at about 21 minutes each with the other
   benches sharing the cores, and cost about 107 CPU minutes together.
