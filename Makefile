@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PACKAGES := numpy scipy numba scikit-rf pytest cocotb gdstk matplotlib
 
-.PHONY: setup lane check test signoff gds extracted margins tables plots clean
+.PHONY: setup lane check test signoff gds extracted margins bathtub tables plots clean
 
 setup: $(VENV)/.done
 
@@ -49,6 +49,11 @@ margins: setup
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 		signoff sim sweeps/latrel_sweeps.toml digital_margin --corner $$corner || exit 1; \
 	done
+
+# One corner at a time, because each run of the bench starts three ngspice processes.
+bathtub: extracted
+	signoff sim sweeps/latrel_sweeps.toml bathtub --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1
+	$(PY) tools/plot_bathtub.py
 
 # GENERATED FILES
 tables: setup

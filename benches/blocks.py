@@ -36,7 +36,7 @@ BAND = 0.2                  # of vdd around vdd/2, where a latch output counts a
 SUMMER_CM = 1.4             # slicer input common mode where no summer drives it, inside its 1.20 to 1.55 V
 
 # Pulse deck: the victim, aggressors A and B, then the victim at another height and sign
-PULSE_START = 2 * UI
+PULSE_START_UI = 2
 PULSE_SPACING_UI = 18
 RECORD_UI = 16
 LINEARITY_UI = 8
@@ -119,12 +119,17 @@ def code_bits(prefix, code, width):
     return {f"{prefix}{bit}": (word >> bit) & 1 for bit in range(width - 1, -1, -1)}
 
 
-def clock_sources(phase_delay=CLOCK_DELAY):
+def unit_interval(env):
+    """Symbol period of the run, 800 ps unless env sets unit_interval."""
+    return float(env.get("unit_interval", UI))
+
+
+def clock_sources(phase_delay=CLOCK_DELAY, ui=UI):
     """Bench clock phases through 50 ohm into clkbuf, ck180 one UI after ck0."""
     lines = []
-    for name, delay in (("ck0", phase_delay), ("ck180", phase_delay + UI)):
+    for name, delay in (("ck0", phase_delay), ("ck180", phase_delay + ui)):
         lines += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
-                  f"{UI - CLOCK_EDGE:.4e} {2 * UI:.4e})", f"r{name} {name}_src {name} 50"]
+                  f"{ui - CLOCK_EDGE:.4e} {2 * ui:.4e})", f"r{name} {name}_src {name} 50"]
     return lines + ["xclock ck0 ck180 cke cko cked ckod vdd 0 clkbuf"]
 
 
@@ -146,10 +151,10 @@ def resistor_source(name, node, source):
     return f"xr{name} {source} {node} 0 {SUMMER_LOAD}"
 
 
-def pulse_source(folder, prefix, start, height):
+def pulse_source(folder, prefix, start, height, ui=UI):
     """Bench transmitter at its common mode, sending one UI of height volts differential into a matched load."""
-    edges = (start, start + UI)
-    moments = [0.0, edges[0] - RAMP / 2, edges[0] + RAMP / 2, edges[1] - RAMP / 2, edges[1] + RAMP / 2, edges[1] + UI]
+    edges = (start, start + ui)
+    moments = [0.0, edges[0] - RAMP / 2, edges[0] + RAMP / 2, edges[1] - RAMP / 2, edges[1] + RAMP / 2, edges[1] + ui]
     side = np.array([0.0, 0.0, height, height, 0.0, 0.0])
     write_pwl_source(folder / f"{prefix}_p.inc", f"v{prefix}_p", f"{prefix}_p_src", "0", moments, COMMON_MODE + side)
     write_pwl_source(folder / f"{prefix}_n.inc", f"v{prefix}_n", f"{prefix}_n_src", "0", moments, COMMON_MODE - side)
@@ -204,9 +209,9 @@ def rising_edges(time, values, vdd, after=None):
 
 # PULSE RESPONSES
 
-def pulse_plan():
+def pulse_plan(ui=UI):
     """Start and height (volts into a matched load) of each pulse in the deck."""
-    starts = PULSE_START + PULSE_SPACING_UI * UI * np.arange(4)
+    starts = PULSE_START_UI * ui + PULSE_SPACING_UI * ui * np.arange(4)
     background = differential_level(VICTIM_BACKGROUND, SWING)
     return {"victim": (starts[0], differential_level(VICTIM_LEVELS[0], SWING) - background),
             "aggressor_a": (starts[1], AGGRESSOR_HEIGHT),
@@ -216,12 +221,13 @@ def pulse_plan():
 
 def pulse_deck(env, folder, boost):
     """Channel, pads, termination, CTLE and both summers on their lane loads, tap at code 0, clocks low."""
-    plan = pulse_plan()
-    symbols = np.full(int(round(plan["linearity"][0] / UI)) + 2, VICTIM_BACKGROUND)
+    ui = unit_interval(env)
+    plan = pulse_plan(ui)
+    symbols = np.full(int(round(plan["linearity"][0] / ui)) + 2, VICTIM_BACKGROUND)
     for name, level in zip(("victim", "linearity"), VICTIM_LEVELS):
-        symbols[int(round(plan[name][0] / UI))] = level
-    write_transmitter(folder, "tv", symbols)
-    stop = plan["linearity"][0] + LINEARITY_UI * UI + 0.1e-9
+        symbols[int(round(plan[name][0] / ui))] = level
+    write_transmitter(folder, "tv", symbols, period=ui)
+    stop = plan["linearity"][0] + LINEARITY_UI * ui + 0.1e-9
 
     lines = ["pulse responses"] + includes(env) + channel_includes()
     lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0",
@@ -230,7 +236,7 @@ def pulse_deck(env, folder, boost):
     # Transmitters and the aggressors' far-end receivers
     lines += [".include tv_p.inc", ".include tv_n.inc", "rtv_p tv_p_src nv_p 50", "rtv_n tv_n_src nv_n 50"]
     for name in ("a", "b"):
-        lines += pulse_source(folder, f"t{name}", plan[f"aggressor_{name}"][0], AGGRESSOR_HEIGHT)
+        lines += pulse_source(folder, f"t{name}", plan[f"aggressor_{name}"][0], AGGRESSOR_HEIGHT, ui)
         lines += [f"rt{name}_p t{name}_p_src n{name}_p 50", f"rt{name}_n t{name}_n_src n{name}_n 50",
                   f"vf{name}cm f{name}_cm 0 {COMMON_MODE}",
                   f"rf{name}_p f{name}_p f{name}_cm 50", f"rf{name}_n f{name}_n f{name}_cm 50"]
@@ -265,7 +271,7 @@ def pulse_deck(env, folder, boost):
     return folder / "pulse.sp"
 
 
-def pulse_windows(data, plan):
+def pulse_windows(data, plan, ui=UI):
     """Summer output (differential mV) per volt of pulse height on the TIME_STEP grid from each pulse start.
 
     The linearity window is shorter than the others, since only the pulse's main part is compared.
@@ -275,7 +281,7 @@ def pulse_windows(data, plan):
     windows = {}
     for name, (start, height) in plan.items():
         length = LINEARITY_UI if name == "linearity" else RECORD_UI
-        grid = start + TIME_STEP * np.arange(int(round(length * UI / TIME_STEP)) + 1)
+        grid = start + TIME_STEP * np.arange(int(round(length * ui / TIME_STEP)) + 1)
         if start < time[0] or grid[-1] > time[-1]:
             raise SimulationError(f"the pulse record does not hold the {name} window")
         if not np.isfinite(height) or height == 0:
@@ -307,8 +313,9 @@ def pulse_responses(env, folder, boost):
     deck = pulse_deck(env, folder, boost)
     run(deck, folder, outputs=["pulse.txt"])
     data = read_wrdata(folder / "pulse.txt")
-    plan = pulse_plan()
-    windows = pulse_windows(data, plan)
+    ui = unit_interval(env)
+    plan = pulse_plan(ui)
+    windows = pulse_windows(data, plan, ui)
     require(data, ["v(ctle_p)", "v(ctle_n)"], "pulse")
     time = scale_of(data)
     start = plan["victim"][0]
@@ -325,11 +332,12 @@ def worst_nonlinearity(windows):
 def pulse_response(env, folder, boost=0):
     """Cursor timing of each half's pulse response at one boost, and the CTLE output common mode."""
     result = pulse_responses(env, folder, boost)
-    lead = int(round(UI / TIME_STEP))
+    ui = unit_interval(env)
+    lead = int(round(ui / TIME_STEP))
     grid = TIME_STEP * np.arange(-lead, result["victim"]["e"].size)
     # The response is zero before the pulse leaves the transmitter, which gives the precursor its record
     cursors = {half: lane_codes.cursor_timing(grid, np.concatenate([np.zeros(lead), result["victim"][half]]), 0.0,
-                                              unit_interval=UI, plateau=PLATEAU)
+                                              unit_interval=ui, plateau=PLATEAU)
                for half in HALVES}
     return cursors, result["ctle_cm_v"]
 
@@ -372,7 +380,7 @@ def tap_path_deck(env):
     The bank decides from a bench level behind the summer's load resistors, first one way and then
     the other, so its own latches set the tap switches.
     """
-    vdd = env["vdd"]
+    vdd, ui = env["vdd"], unit_interval(env)
     lines = ["tap contribution through the slicer bank"] + includes(env)
     lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0", "vhigh high 0 {vdd}"]
     lines += bias_lines(["ib_ctle", "ib_sume"] + [f"ib_tape{k}" for k in range(3)] + [f"ib_thro{k}" for k in range(3)])
@@ -397,7 +405,7 @@ def tap_path_deck(env):
     for phase in (0.0, second):
         moment = phase + TAP_CLOCK
         points += [(moment - CLOCK_EDGE / 2, 0), (moment + CLOCK_EDGE / 2, 1),
-                   (moment + UI - CLOCK_EDGE / 2, 1), (moment + UI + CLOCK_EDGE / 2, 0)]
+                   (moment + ui - CLOCK_EDGE / 2, 1), (moment + ui + CLOCK_EDGE / 2, 0)]
     lines += ["vck0 ck0 0 0", f"vck180 ck180_src 0 {pwl(points, vdd)}", "rck180 ck180_src ck180 50",
               "xclock ck0 ck180 cke cko cked ckod vdd 0 clkbuf"]
     lines += [".options method=gear reltol=1e-4 klu", ".control", "set num_threads=1", "set wr_singlescale",
@@ -650,7 +658,7 @@ def offset_deck(env):
     lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0", "vhigh high 0 {vdd}"]
     lines += bias_lines(["ib_ctle", "ib_sume", "ib_sumo"] + [f"ib_tap{half}{k}" for half in HALVES for k in range(3)]
                         + [f"ib_thr{half}{k}" for half in HALVES for k in range(4)])
-    lines += clock_sources()
+    lines += clock_sources(ui=unit_interval(env))
 
     # Line, held at the transmitter's common mode through its 50 ohm
     lines += [f"vline line 0 {COMMON_MODE}", "rlinep line rxp 50", "rlinen line rxn 50",
@@ -724,7 +732,7 @@ class OffsetSearch:
     def __init__(self, env, folder):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        self.env, self.folder, self.vdd = env, folder, env["vdd"]
+        self.env, self.folder, self.vdd, self.ui = env, folder, env["vdd"], unit_interval(env)
         (folder / "offsets.sp").write_text(offset_deck(env))
         self.session = Session("offsets.sp", folder)
         self.vectors = ["v(ck0)", "v(cke)", "v(cko)"] + [f"v(t{half}{k})" for half in HALVES for k in range(4)]
@@ -755,14 +763,15 @@ class OffsetSearch:
         split = dict.fromkeys(keys, False)
         clipped = dict.fromkeys(keys, False)
         trial = dict.fromkeys(keys, 0)
-        edges = {"e": CLOCK_DELAY, "o": CLOCK_DELAY + UI}
+        ui = self.ui
+        edges = {"e": CLOCK_DELAY, "o": CLOCK_DELAY + ui}
         now, settle, first, steps = 0.0, 0.0, True, 0
         insertion = INSERTION_BOUND
         self.set_codes({half: [trial[(half, k)] for k in range(4)] for half in HALVES})
         while True:
             # First clock edge of each half after the thresholds have settled
             ready = now + settle
-            sources = {half: edges[half] + 2 * UI * max(0, int(np.ceil((ready - edges[half]) / (2 * UI))))
+            sources = {half: edges[half] + 2 * ui * max(0, int(np.ceil((ready - edges[half]) / (2 * ui))))
                        for half in HALVES}
             stop = max(sources.values()) + insertion + DECISION_DELAY
             if stop > SEARCH_LIMIT:
@@ -811,7 +820,7 @@ class OffsetSearch:
         # Insertion delay, ck0 at the clkbuf pin to the slicer clock pin
         source = rising_edges(time, data["v(ck0)"], self.vdd)
         slicer = rising_edges(time, data["v(cke)"], self.vdd)
-        delays = [t - s for s in source for t in slicer if 0 < t - s < UI]
+        delays = [t - s for s in source for t in slicer if 0 < t - s < ui]
         if len(delays) < 2:
             raise SimulationError("too few clock edges at the slicers in the offset search")
         return {"flips": {half: np.array([low[(half, k)] for k in range(4)]) for half in HALVES},
@@ -845,9 +854,9 @@ def aperture_slots():
     return [(slicer, cycle) for cycle in range(1, APERTURE_CYCLES + 1) for slicer in range(APERTURE_SLICERS)]
 
 
-def aperture_source_edge(cycle):
+def aperture_source_edge(cycle, ui=UI):
     """Middle of the ck0 source edge that starts a cycle."""
-    return CLOCK_DELAY + CLOCK_EDGE / 2 + 2 * UI * cycle
+    return CLOCK_DELAY + CLOCK_EDGE / 2 + 2 * ui * cycle
 
 
 def aperture_deck(env):
@@ -858,9 +867,10 @@ def aperture_deck(env):
     slicer one pulse slot in each cycle.
     """
     rise, top, fall = APERTURE_PULSE
+    ui = unit_interval(env)
     lines = ["slicer sampling instant and aperture"] + includes(env)
     lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0"]
-    lines += bias_lines([f"ib_thre{k}" for k in range(APERTURE_SLICERS)]) + clock_sources()
+    lines += bias_lines([f"ib_thre{k}" for k in range(APERTURE_SLICERS)]) + clock_sources(ui=ui)
     lines += [f"vcmp cmp 0 {SUMMER_CM - APERTURE_UNDERDRIVE / 2}", f"vcmn cmn 0 {SUMMER_CM + APERTURE_UNDERDRIVE / 2}"]
     for k in range(APERTURE_SLICERS):
         chain = {"p": "cmp", "n": "cmn"}
@@ -870,7 +880,7 @@ def aperture_deck(env):
             for side in "pn":
                 node = f"s{side}{k}_{cycle}"
                 lines.append(f"vap{side}{k}_{cycle} {node} {chain[side]} "
-                             f"pulse(0 0 {aperture_source_edge(cycle):.5e} {rise:.3e} {fall:.3e} {top:.3e} 1)")
+                             f"pulse(0 0 {aperture_source_edge(cycle, ui):.5e} {rise:.3e} {fall:.3e} {top:.3e} 1)")
                 chain[side] = node
         lines += [resistor_source(f"inp{k}", f"inp{k}", chain["p"]), resistor_source(f"inn{k}", f"inn{k}", chain["n"]),
                   f"xthr{k} low low low low low low low low thp{k} thn{k} ib_thre{k} vdd 0 thr_dac",
@@ -941,7 +951,7 @@ class ApertureSearch:
     def __init__(self, env, folder):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        self.env, self.folder, self.vdd = env, folder, env["vdd"]
+        self.env, self.folder, self.vdd, self.ui = env, folder, env["vdd"], unit_interval(env)
         (folder / "aperture.sp").write_text(aperture_deck(env))
         self.session = Session("aperture.sp", folder)
         self.vectors = ["v(cke)"] + [f"v(qo{k})" for k in range(APERTURE_SLICERS)]
@@ -964,13 +974,13 @@ class ApertureSearch:
         for index, (slicer, cycle) in enumerate(slots):
             height = heights[index] if index < len(positions) else 0.0
             position = positions[index] if index < len(positions) else 0.0
-            delay = aperture_source_edge(cycle) + self.edge_offset + position - (rise + top + fall) / 2
+            delay = aperture_source_edge(cycle, self.ui) + self.edge_offset + position - (rise + top + fall) / 2
             for side, sign in (("p", 1), ("n", -1)):
                 commands.append(f"alter @vap{side}{slicer}_{cycle}[pulse] = [ 0 {sign * height / 2:.6e} {delay:.5e} "
                                 f"{rise:.3e} {fall:.3e} {top:.3e} 1 ]")
         self.session.command("\n".join(commands))
         last = slots[len(positions) - 1][1]
-        stop = aperture_source_edge(last) + INSERTION_BOUND + DECISION_DELAY
+        stop = aperture_source_edge(last, self.ui) + INSERTION_BOUND + DECISION_DELAY
         self.session.command(APERTURE_TRAN.format(stop=stop))
         self.session.command(f"wrdata aperture.txt {' '.join(self.vectors)}")
         self.rounds += 1
@@ -979,7 +989,7 @@ class ApertureSearch:
         time = scale_of(data)
         edges = []
         for cycle in range(last + 1):
-            found = rising_edges(time, data["v(cke)"], self.vdd, after=aperture_source_edge(cycle))
+            found = rising_edges(time, data["v(cke)"], self.vdd, after=aperture_source_edge(cycle, self.ui))
             if found.size == 0:
                 raise SimulationError(f"no slicer clock edge in aperture cycle {cycle}")
             edges.append(found[0])
@@ -996,7 +1006,7 @@ class ApertureSearch:
         time = scale_of(data)
         delays = []
         for index, (slicer, cycle) in enumerate(aperture_slots()[:APERTURE_SLICERS]):
-            start = aperture_source_edge(cycle) + self.edge_offset + positions[index] - (rise + top + fall) / 2
+            start = aperture_source_edge(cycle, self.ui) + self.edge_offset + positions[index] - (rise + top + fall) / 2
             window = (time >= start - 20e-12) & (time <= start + rise + top + fall + 60e-12)
             moments = time[window]
             values = data[f"v(inp{slicer})"][window] - data[f"v(inn{slicer})"][window]
@@ -1014,7 +1024,8 @@ class ApertureSearch:
         coarse = APERTURE_COARSE
         flipped, edges, data = self.round(coarse, np.full(coarse.size, APERTURE_COARSE_HEIGHT))
         delay = self.pin_delay(data, coarse)
-        self.edge_offset += float(np.mean(edges[1:] - np.array([aperture_source_edge(c) for c in range(1, edges.size)])))
+        sources = np.array([aperture_source_edge(c, self.ui) for c in range(1, edges.size)])
+        self.edge_offset += float(np.mean(edges[1:] - sources))
         self.edge_offset -= APERTURE_INSERTION_GUESS + delay
         shift = APERTURE_INSERTION_GUESS - (self.edge_offset + delay)
         try:
@@ -1058,7 +1069,8 @@ def rounded(values, digits=4):
 def run_blocks(env, folder):
     """Block simulations for the model at the corner of env; writes folder/blocks.json and returns its dict.
 
-    env holds corner, header, netlist and vdd, and term_code with term_ohm when the trim is already known.
+    env holds corner, header, netlist and vdd, unit_interval for another symbol rate, and term_code with
+    term_ohm when the trim is already known.
     At most WORKERS ngspice processes run at a time. The offset search waits for the DAC time constant,
     and the aperture search for the summer's output common mode, while their own decks parse.
     """
@@ -1131,7 +1143,7 @@ def run_blocks(env, folder):
 
     blocks = {
         "format": "latrel-blocks-1", "corner": env["corner"], "vdd": env["vdd"],
-        "unit_interval_s": UI, "outer_level_v": OUTER_LEVEL, "time_step_s": TIME_STEP,
+        "unit_interval_s": unit_interval(env), "outer_level_v": OUTER_LEVEL, "time_step_s": TIME_STEP,
         "boosts": [{f"{name}_mv_per_v": {half: rounded(response[name][half]) for half in HALVES}
                     for name in ("victim", "aggressor_a", "aggressor_b")} | {"ctle_cm_v": response["ctle_cm_v"]}
                    for response in responses],
@@ -1169,7 +1181,8 @@ def summary(blocks):
     for boost, entry in enumerate(blocks["boosts"]):
         response = np.asarray(entry["victim_mv_per_v"]["e"])
         grid = blocks["time_step_s"] * np.arange(response.size)
-        cursor = lane_codes.cursor_timing(grid, response, 0.0, unit_interval=UI, precursors=0, plateau=PLATEAU)
+        cursor = lane_codes.cursor_timing(grid, response, 0.0, unit_interval=blocks["unit_interval_s"], precursors=0,
+                                          plateau=PLATEAU)
         outer = blocks["outer_level_v"]
         figures += [(f"cursor_b{boost}_mv", outer * cursor.samples[cursor.cursor]),
                     (f"postcursor_ratio_b{boost}", cursor.samples[cursor.cursor + 1] / cursor.samples[cursor.cursor]),

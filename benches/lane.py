@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Lane bench: block simulations, the model and rx_logic's bring-up on it, then the whole transistor lane.
 
-Run as `lane.py model` it stops after the model (bench model).
+Run as `lane.py model` it stops after the model (bench model). `--baud RATE` runs everything at another
+symbol rate than 1.25 GBd.
 """
+import argparse
 import os
 import resource
 import sys
@@ -13,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.blocks import run_blocks                                # noqa: E402
+from benches.blocks import TIME_STEP, run_blocks                     # noqa: E402
 from benches.termination import trim_levels                          # noqa: E402
 from latrel.bringup import bring_up                                  # noqa: E402
 from latrel.compare import compare                                   # noqa: E402
@@ -26,12 +28,16 @@ from latrel.transmitter import lane_sequence, write_transmitter      # noqa: E40
 from latrel.waveform import crossings, logic_values, value_at        # noqa: E402
 
 UI = 800e-12
+BAUD = 1.25e9
+# The benches' clock edges (100 ps) and latch reads (0.55 ns after the edge) are fixed times, so a rate
+# beyond this range needs its own check first
+BAUD_RANGE = (1.0e9, 2.0e9)
 START = 4e-9                # first transmitted symbol, after bias and common mode settle
 HALVES = ("e", "o")
 TRAN = "tran 5p {stop:.4e} 0 20p"
 AGGRESSOR_SEED = 7
 ROUNDS = 3                  # bring-up rounds at most, until the boost repeats
-SCAN = np.arange(-800, 801, 10) * 1e-12     # one UI either side, so the eye closes within the scan
+SCAN_STEP_PS = 10
 
 
 # DECK PIECES
@@ -74,17 +80,38 @@ def control_levels(codes, cal):
     return levels
 
 
-def clock_pulse(phase, offset):
-    period = 2 * UI
-    return f"0 {{vdd}} {(phase + offset) % period:.4e} 100p 100p {UI - 100e-12:.4e} {period:.4e}"
+def unit_interval(baud):
+    """Symbol period of a rate in symbols a second, refused unless it is a whole number of time steps."""
+    try:
+        rate = float(baud)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"the symbol rate must be a number, got {baud!r}") from exc
+    if not (np.isfinite(rate) and BAUD_RANGE[0] <= rate <= BAUD_RANGE[1]):
+        raise ValueError(f"the symbol rate {baud!r} lies outside {BAUD_RANGE[0]:g} to {BAUD_RANGE[1]:g} Bd")
+    steps = 1 / (rate * TIME_STEP)
+    if abs(steps - round(steps)) > 1e-6:
+        raise ValueError(f"the symbol rate {baud!r} gives a UI of {1e12 / rate:.3f} ps, "
+                         f"not a whole number of {1e12 * TIME_STEP:g} ps steps")
+    return 1 / rate
 
 
-def transmitters(folder, victim, aggressors):
+def scan_offsets(ui):
+    """Sampling offsets on a 10 ps grid out to one UI either side, so the eye closes within the scan."""
+    reach = int(1e12 * ui + 1e-6) // SCAN_STEP_PS
+    return np.arange(-reach, reach + 1) * SCAN_STEP_PS * 1e-12
+
+
+def clock_pulse(phase, offset, ui=UI):
+    period = 2 * ui
+    return f"0 {{vdd}} {(phase + offset) % period:.4e} 100p 100p {ui - 100e-12:.4e} {period:.4e}"
+
+
+def transmitters(folder, victim, aggressors, ui=UI):
     """Bench transmitters, 50 ohm a side, through the coupled channel to rxp and rxn."""
-    write_transmitter(folder, "tv", victim, delay=START)
+    write_transmitter(folder, "tv", victim, delay=START, period=ui)
     lines = [".include tv_p.inc", ".include tv_n.inc", "rtv_p tv_p_src nv_p 50", "rtv_n tv_n_src nv_n 50"]
     for name, symbols, skew in aggressors:
-        write_transmitter(folder, f"t{name}", symbols, delay=START, skew=skew)
+        write_transmitter(folder, f"t{name}", symbols, delay=START, skew=skew, period=ui)
         lines += [f".include t{name}_p.inc", f".include t{name}_n.inc",
                   f"rt{name}_p t{name}_p_src n{name}_p 50", f"rt{name}_n t{name}_n_src n{name}_n 50",
                   f"vf{name}cm f{name}_cm 0 1.3",
@@ -109,20 +136,20 @@ def saved_vectors():
     return vectors
 
 
-def lane_deck(env, folder, sequence, aggressors, codes, phase, delay):
+def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
     """The whole transistor lane with static codes, clocks at phase, the transmitters sending.
 
     delay is the sampling instant after a symbol's start at the transmitter, which sets the stop time.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    stop = START + (sequence.sent.size + 2) * UI + delay
+    stop = START + (sequence.sent.size + 2) * ui + delay
     lines = ["latrel lane"] + includes(env)
     lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", "iiref vdd iref 50u",
               "vrst div_rst_src 0 pwl(0 0 2n 0 2.1n {vdd})", "rrst div_rst_src div_rst_n 50",
-              f"vck0 ck0_src 0 pulse({clock_pulse(phase, 0.0)})",
-              f"vck180 ck180_src 0 pulse({clock_pulse(phase, UI)})",
+              f"vck0 ck0_src 0 pulse({clock_pulse(phase, 0.0, ui)})",
+              f"vck180 ck180_src 0 pulse({clock_pulse(phase, ui, ui)})",
               "rck0 ck0_src ck0 50", "rck180 ck180_src ck180 50"]
-    lines += transmitters(folder, sequence.sent, aggressors)
+    lines += transmitters(folder, sequence.sent, aggressors, ui)
     for node, value in control_levels(codes, cal=0).items():
         lines.append(f"v{node} {node} 0 {{vdd * {value}}}")
     lines.append("xlane " + " ".join(lane_ports()) + " latrel_lane")
@@ -200,14 +227,14 @@ def line_comparison(sequence, words):
     return best
 
 
-def sampled_halves(data, vdd, sequence, arrival, instant):
+def sampled_halves(data, vdd, sequence, arrival, instant, ui=UI):
     """Each half's differential summer output, sampling instants and sent levels over the compared symbols."""
     time = data[next(iter(data))]
     waveforms, instants, levels = [], [], []
     for half in HALVES:
         p, n = half_nodes(half)["sum"]
         edges, _ = crossings(time, data[f"v({half_nodes(half)['clock']})"], vdd / 2, direction=1)
-        index = np.rint((edges + instant - arrival) / UI).astype(int)
+        index = np.rint((edges + instant - arrival) / ui).astype(int)
         keep = (index >= sequence.first_compared) & (index < sequence.first_compared + sequence.compared)
         waveforms.append(1e3 * (data[f"v({p})"] - data[f"v({n})"]))
         instants.append(edges[keep] + instant)
@@ -215,13 +242,13 @@ def sampled_halves(data, vdd, sequence, arrival, instant):
     return time, waveforms, instants, levels
 
 
-def environment():
+def environment(bench="lane bench"):
     env = {"corner": os.environ.get("SIGNOFF_CORNER"), "header": os.environ.get("SIGNOFF_HEADER"),
            "netlist": os.environ.get("SIGNOFF_NETLIST"), "dir": os.environ.get("SIGNOFF_DIR"),
            "vdd": os.environ.get("SIGNOFF_VDD")}
     missing = [key for key, value in env.items() if not value]
     if missing:
-        raise SystemExit(f"lane bench: {', '.join(missing)} not set; run it through signoff")
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set; run it through signoff")
     env["vdd"] = float(env["vdd"])
     return env
 
@@ -231,8 +258,9 @@ def cpu_seconds():
     return sum(part.ru_utime + part.ru_stime for part in usage)
 
 
-def main(model_only):
+def main(model_only, ui=UI):
     env = environment()
+    env["unit_interval"] = ui
     vdd = env["vdd"]
     work = Path(env["dir"])
     spent = {}
@@ -282,13 +310,13 @@ def main(model_only):
     phase = model.best_phase(boost, skew_a, skew_b)
 
     # THE LANE
-    sequence = lane_sequence(True)
+    sequence = lane_sequence(True, period=ui)
     generator = np.random.default_rng(AGGRESSOR_SEED)
     aggressors = [("a", generator.integers(0, 4, sequence.sent.size), skew_a),
                   ("b", generator.integers(0, 4, sequence.sent.size), skew_b)]
     codes = {"boost": boost, "term": blocks["term_code"], "tap": result["tap"], "thresholds": result["thresholds"]}
     deck = lane_deck(env, work / "lane", sequence, aggressors, codes, START + phase.clock_phase,
-                     phase.delay)
+                     phase.delay, ui)
     run(deck, deck.parent, outputs=["lane.txt"])
     data = read_wrdata(deck.parent / "lane.txt")
     split("lane")
@@ -305,11 +333,12 @@ def main(model_only):
 
     # Eyes at the slicer inputs after the tap, at the slicer's own sampling instant
     arrival = START + phase.delay
-    time, waveforms, instants, levels = sampled_halves(data, vdd, sequence, arrival, blocks["sampling_instant_s"])
+    time, waveforms, instants, levels = sampled_halves(data, vdd, sequence, arrival, blocks["sampling_instant_s"], ui)
     samples = [value_at(time, waveform, at) for waveform, at in zip(waveforms, instants)]
     eyes = eye_heights(np.concatenate(samples), np.concatenate(levels))
-    scan = phase_scan(time, waveforms, instants, levels, SCAN)
-    early, late = timing_margins(SCAN, scan)
+    offsets = scan_offsets(ui)
+    scan = phase_scan(time, waveforms, instants, levels, offsets)
+    early, late = timing_margins(offsets, scan)
 
     # Model on the lane's own symbols
     model_half = first_half if line_result.latency % 2 == 0 else ("o" if first_half == "e" else "e")
@@ -319,7 +348,7 @@ def main(model_only):
     middle_error = 100 * abs(model_eye.middle - eyes.middle) / abs(eyes.middle)
 
     # Supply energy over the compared symbols
-    window = (arrival + sequence.first_compared * UI, arrival + (sequence.first_compared + sequence.compared) * UI)
+    window = (arrival + sequence.first_compared * ui, arrival + (sequence.first_compared + sequence.compared) * ui)
     energy = supply_energy(time, data["i(vvdd)"], vdd, *window)
 
     # FIGURES
@@ -344,7 +373,7 @@ def main(model_only):
     print(f"clock_phase_ps = {1e12 * phase.clock_phase:.1f}")
     print(f"timing_margin_early_ps = {1e12 * early:.1f}")
     print(f"timing_margin_late_ps = {1e12 * late:.1f}")
-    for offset, height in zip(SCAN, scan):
+    for offset, height in zip(offsets, scan):
         if round(1e12 * offset) % 100 == 0:
             print(f"eye_at_{'m' if offset < 0 else 'p'}{abs(round(1e12 * offset))}ps_mv = {height:.2f}")
     print(f"term_code = {blocks['term_code']}")
@@ -366,11 +395,22 @@ def main(model_only):
         print(f"cpu_{part}_s = {seconds:.1f}")
 
 
-if __name__ == "__main__":
-    if sys.argv[1:] not in ([], ["model"]):
-        raise SystemExit("usage: lane.py [model]")
+def arguments(argv):
+    """(model_only, UI) from `[model] [--baud RATE]`; argparse exits with its usage on anything else."""
+    parser = argparse.ArgumentParser(prog="lane.py", description="Lane bench, or with model only its model.")
+    parser.add_argument("stage", nargs="?", choices=["model"], help="stop after the model")
+    parser.add_argument("--baud", default=BAUD, help="symbol rate, symbols a second (default 1.25e9)")
+    parsed = parser.parse_args(argv)
     try:
-        main(model_only=sys.argv[1:] == ["model"])
+        return parsed.stage == "model", unit_interval(parsed.baud)
+    except ValueError as exc:
+        parser.error(str(exc))
+
+
+if __name__ == "__main__":
+    model_only, ui = arguments(sys.argv[1:])
+    try:
+        main(model_only, ui)
     except (SimulationError, ValueError) as exc:
         print(f"lane bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 import json
 import logging
+import math
 import os
 import sys
 import time
@@ -10,13 +11,13 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 from cocotb.types import LogicArray
 
-from latrel.symbol_lane import HALVES, Codes, SymbolLane, load_parameters
+from latrel.symbol_lane import HALVES, SYMBOLS_PER_CYCLE, Codes, SymbolLane, load_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["rx_calibration.sv", "rx_adapt_half.sv", "rx_gearbox.sv", "rx_decoder.sv", "rx_prbs_checker.sv",
            "rx_registers.sv", "rx_sequencer.sv", "rx_logic.sv"]
 TOP = "rx_logic"
-CLOCK_PS = 6400
+CLOCK_PS = 6400             # clk156 at 1.25 GBd, eight UIs
 BRING_UP_LIMIT = 60000      # clk156 cycles, above the sum of the sequencer's own time-outs
 SETTLED_RUN = 1024          # cycles run after ready before ERRORS is read
 
@@ -191,8 +192,8 @@ class Driver:
         return status
 
 
-async def reset(dut):
-    cocotb.start_soon(Clock(dut.clk156, CLOCK_PS, unit="ps").start())
+async def reset(dut, clock_ps=CLOCK_PS):
+    cocotb.start_soon(Clock(dut.clk156, clock_ps, unit="ps").start())
     dut.rst_n.value = 0
     dut.reg_write.value = 0
     dut.reg_addr.value = REGISTERS["STATUS"]
@@ -246,7 +247,7 @@ async def run_job(dut):
                           pattern=job.get("pattern", "prbs7"), faults=job.get("faults"))
         result["precoder_state"] = lane.transmitter.state
         result["start_symbol"] = lane.transmitter.start_symbol
-        await reset(dut)
+        await reset(dut, job.get("clock_ps", CLOCK_PS))
         driver = Driver(dut, lane, job.get("trace_every", 16))
         result["boost_reset"] = (await driver.read("BOOST") >> 1) & 0x3
         await run_steps(driver, job["steps"], record)
@@ -363,6 +364,14 @@ def run(job, folder, testcase="run_job", name="bring_up"):
     return result
 
 
+def clock_period_ps(unit_interval):
+    """clk156 period of a lane, eight UIs, in whole picoseconds as the Icarus timescale needs."""
+    period = 1e12 * SYMBOLS_PER_CYCLE * unit_interval
+    if not (math.isfinite(period) and period > 0) or abs(period - round(period)) > 1e-6:
+        raise ValueError(f"a UI of {unit_interval!r} s gives no whole clk156 period in picoseconds")
+    return int(round(period))
+
+
 def bring_up_steps(precode=True):
     return [{"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE if precode else 0},
             {"start": True},
@@ -377,7 +386,8 @@ def bring_up(params_path, folder, seed=1, precode=True):
     """Bring rx_logic up on the symbol-level lane of a parameter file and return what it chose."""
     params_path = Path(params_path).resolve()
     parameters = load_parameters(params_path)
-    job = {"parameters": str(params_path), "seed": seed, "precoding": bool(precode), "steps": bring_up_steps(precode)}
+    job = {"parameters": str(params_path), "seed": seed, "precoding": bool(precode), "steps": bring_up_steps(precode),
+           "clock_ps": clock_period_ps(parameters["unit_interval_s"])}
     result = run(job, folder)
     if result["boost_reset"] != parameters["boost_reset"]:
         raise ValueError(f"rx_logic resets boost to {result['boost_reset']}, the parameters say "

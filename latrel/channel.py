@@ -6,6 +6,7 @@ import skrf
 
 from latrel.checks import as_time_axis, as_vector
 from latrel.spice import SimulationError, read_wrdata, run
+from latrel.transmitter import SYMBOL_PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL_NETLIST = (ROOT / "benches" / "channel_segment.spice", ROOT / "benches" / "channel.spice")
@@ -14,8 +15,8 @@ PORTS = ("na_p", "na_n", "nv_p", "nv_n", "nb_p", "nb_n",
          "fa_p", "fa_n", "fv_p", "fv_n", "fb_p", "fb_n")
 PAIRS = ("a", "v", "b")
 REFERENCE_OHMS = 50.0           # per side, 100 ohm differential
-NYQUIST = 625e6
-UNIT_INTERVAL = 800e-12
+NYQUIST = 625e6                 # of the 1.25 GBd lane, where the channel's loss is specified
+UNIT_INTERVAL = SYMBOL_PERIOD
 EDGE = 100e-12                  # 0-100 % ramp of a 60 ps 20-80 % edge
 
 # scikit-rf pairs neighbouring ports, so PORTS order gives differential ports

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from latrel.checks import as_count, as_time_axis, as_vector
+from latrel.transmitter import SYMBOL_PERIOD
 
 TAP_CODES = 32
 DAC_CODES = 256
@@ -20,7 +21,7 @@ class Cursor:
     cursor: int             # index of the peak in samples
 
 
-def cursor_timing(time, response, pulse_start, unit_interval=800e-12, precursors=1, postcursors=4,
+def cursor_timing(time, response, pulse_start, unit_interval=SYMBOL_PERIOD, precursors=1, postcursors=4,
                   resolution=1e-12, plateau=None):
     """Find the cursor of a pulse response and sample the response once a UI around it.
 

@@ -33,7 +33,7 @@ THRESHOLD_LSB = 1.0             # rounding of the scaled levels and DAC INL
 LSB_CODES = (-100, 100)         # span over which a DAC step is averaged
 
 # SWEEPS AND FIGURES
-SKEW_STEPS = 32                 # 25 ps grid of each aggressor skew across one UI
+SKEW_STEPS = 32                 # grid of each aggressor skew across one UI, 25 ps at 1.25 GBd
 POSTCURSOR_RATIOS = (0.75, 0.85, 1.0)
 EVENT_SER = 1e-3
 EVENT_SYMBOLS = 1 << 21

@@ -247,8 +247,8 @@ class SymbolLane:
     bring-up parameters plus ctle_offset_mv and Gaussian noise. A slicer decides 1 when
     that exceeds its DAC threshold, which follows each code change with dac_tau_s, plus its
     offset. In calibration the CTLE input pair is off, so only the offset and noise remain.
-    Samples of a cycle use the codes read at its start, the even half at 0.8, 2.4, 4.0 and
-    5.6 ns into it and the odd half 0.8 ns after each, and come out on dout one cycle later.
+    Samples of a cycle use the codes read at its start, the even half at 1, 3, 5 and 7 UI into it
+    and the odd half one UI after each, and come out on dout one cycle later.
     The line is made BLOCK symbols at a time, so a change of the transmitter's precoder
     reaches the decisions within BLOCK plus the longest precursor span.
     """
@@ -275,8 +275,8 @@ class SymbolLane:
         # Threshold DAC settling at the sample instants of each half and over a whole cycle
         unit_interval = self.parameters["unit_interval_s"]
         tau = self.parameters["dac_tau_s"]
-        sample_times = np.array([[0.8e-9 + 2 * k * unit_interval for k in range(4)],
-                                 [0.8e-9 + (2 * k + 1) * unit_interval for k in range(4)]])
+        sample_times = np.array([[unit_interval + 2 * k * unit_interval for k in range(4)],
+                                 [unit_interval + (2 * k + 1) * unit_interval for k in range(4)]])
         self.sample_decay = np.repeat(np.exp(-sample_times / tau), SLICERS, axis=0)   # (8 slicers, 4 samples)
         self.cycle_decay = np.exp(-SYMBOLS_PER_CYCLE * unit_interval / tau)
 

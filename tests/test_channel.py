@@ -10,6 +10,7 @@ CASES = Path(__file__).parent / "cases" / "channel"
 NETWORKS = CASES / "networks.spice"
 UI = channel.UNIT_INTERVAL
 START = 200e-12
+PEAK_RATIO_625PS = (0.90, 0.96)    # 0.93 through this channel; a width left at 800 ps gives 1
 
 
 @pytest.fixture(scope="module")
@@ -59,6 +60,19 @@ def test_transient_pulse_agrees_with_inverse_fft(model):
     assert agreement["rms_error"] < 0.02
     # Nothing arrives before the pulse starts
     assert np.max(np.abs(fft_victim[fft_time < START])) < 1e-3 * np.max(np.abs(fft_victim))
+
+
+def test_transient_pulse_of_a_625ps_symbol_agrees_with_inverse_fft(model):
+    network, time, victim = model
+    fast_time, fast_victim = channel.transient_pulse(step=2.5e-12, stop=8e-9, start=START, width=625e-12)
+    fft_time, fft_victim = channel.fft_pulse(network.frequency.f, channel.sdd(network, "nv", "fv"), start=START,
+                                             width=625e-12)
+    agreement = channel.compare_pulses(fast_time, np.interp(fast_time, fft_time, fft_victim), fast_victim)
+    assert abs(agreement["peak_error"]) < 0.03
+    assert agreement["rms_error"] < 0.02
+    # The shorter symbol loses more of its peak through the same loss
+    ratio = channel.cursor(fast_time, fast_victim)[1] / channel.cursor(time, victim)[1]
+    assert PEAK_RATIO_625PS[0] < ratio < PEAK_RATIO_625PS[1]
 
 
 # MEASUREMENTS ON RESISTIVE PADS

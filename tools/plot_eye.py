@@ -14,8 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from latrel.spice import read_wrdata          # noqa: E402
 from latrel.waveform import crossings         # noqa: E402
 
-UI = 800e-12
-
 
 def figures(log):
     """name = number lines of a lane bench log."""
@@ -44,11 +42,12 @@ def main():
         time = data[next(iter(data))]
         clock = data["v(xlane.cke)"]
         edges, _ = crossings(time, clock, (clock.max() + clock.min()) / 2, direction=1)
-        edges = edges[(edges > args.skip) & (edges < time[-1] - UI)]
+        ui = float(np.median(np.diff(edges))) / 2     # each half samples every other symbol
+        edges = edges[(edges > args.skip) & (edges < time[-1] - ui)]
         differential = 1e3 * (data["v(xlane.sume_p)"] - data["v(xlane.sume_n)"])
 
         # Two UI around each sampling edge of the even half
-        window = np.linspace(-UI, UI, 321)
+        window = np.linspace(-ui, ui, 321)
         for edge in edges:
             axis.plot(1e12 * window, np.interp(edge + window, time, differential), color="tab:blue",
                       linewidth=0.4, alpha=0.5)

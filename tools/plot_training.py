@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from latrel.bringup import CLOCK_PS, bring_up  # noqa: E402
+from latrel.bringup import bring_up, clock_period_ps  # noqa: E402
+from latrel.symbol_lane import load_parameters        # noqa: E402
 
 OUTPUT = ROOT / "doc" / "img" / "training_trace.png"
 PARAMETERS = ROOT / "tests" / "cases" / "rtl" / "lane_tt.json"
@@ -29,10 +30,11 @@ def main():
     if not result.get("trace"):
         sys.exit(f"the bring-up left no trace: {result['fail_cause']}")
     trace = np.array(result["trace"])
-    time_us = trace[:, 0] * CLOCK_PS * 1e-6
+    clock_ps = clock_period_ps(load_parameters(arguments.parameters)["unit_interval_s"])
+    time_us = trace[:, 0] * clock_ps * 1e-6
     cal, boost, tap_e, tap_o = trace[:, 1], trace[:, 2], trace[:, 3], trace[:, 4]
     thresholds = {"e": trace[:, 5:9], "o": trace[:, 9:13]}
-    ready_us = result["cycles"] * CLOCK_PS * 1e-6
+    ready_us = result["cycles"] * clock_ps * 1e-6
 
     figure, (boost_axes, tap_axes, code_axes) = plt.subplots(
         3, 1, figsize=(7.0, 6.4), dpi=90, sharex=True, gridspec_kw={"height_ratios": [1, 1.3, 3]})
@@ -58,7 +60,7 @@ def main():
                        label=f"thr_{half}3 (error slicer)" if half == "e" else None)
     code_axes.set_ylim(-130, 130)
     code_axes.set_ylabel("threshold code")
-    code_axes.set_xlabel("time (us at 156.25 MHz)")
+    code_axes.set_xlabel(f"time (us at {1e6 / clock_ps:.2f} MHz)")
     code_axes.legend(loc="lower right", fontsize=7, ncol=3)
 
     for axes in (boost_axes, tap_axes, code_axes):

@@ -1,0 +1,42 @@
+export DESIGN_NAME     = rx_logic
+export DESIGN_NICKNAME = rx_logic
+export PLATFORM        = sky130hd
+
+LATREL_FLOW := $(realpath $(dir $(DESIGN_CONFIG)))
+LATREL_ROOT := $(realpath $(LATREL_FLOW)/..)
+CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# SYNTHESIS
+export VERILOG_FILES      = $(sort $(wildcard $(LATREL_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(LATREL_FLOW)/constraint.sdc
+# Adders are left to ABC. With the platform's full-adder map, or without -noabc, they become ripple
+# chains of fa_1 cells, about 1 ns a bit at the slow corner.
+export SYNTH_ARGS         = -noabc
+export ADDER_MAP_FILE     :=
+
+# CORNERS
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(CELL_LIBRARY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(CELL_LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.55
+# Unpadded, the detailed router was left with 3,250 violations, mostly met1 shorts at pin access,
+# after three iterations of 5 to 6 minutes each.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# REPAIR
+# Port delays count from the tree's mean arrival, so timing is repaired after the tree is built and the
+# SDC is read again (post_cts.tcl). The stock repair inside CTS would work on the ideal-clock budgets.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(LATREL_FLOW)/post_cts.tcl
+export LATREL_SDC             = $(SDC_FILE)
+export SETUP_SLACK_MARGIN     = 0.1
+export HOLD_SLACK_MARGIN      = 0.1
+
+# RUN
+export OR_SEED   = 7
+export NUM_CORES = 2

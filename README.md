@@ -43,9 +43,13 @@ boost and at the model's sampling phase.
 | burst counter against the Markov chain, with noise | within 0.03 | 0.0033 | burst, model |
 | decoded errors per event under precoding | at most 2 | 2 | burst, model |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 15, 0 | rtl, Icarus |
+| rx_logic routed, setup slack with a 5 % derate | at least 0 at the slow and fast corners | -5.58 ns at ss_100C_1v60, not met; 1.01 ns at ff_n40C_1v95 | flow, OpenROAD-flow-scripts, sky130hd |
+| rx_logic routed, hold slack with a 5 % derate | at least 0 at the slow and fast corners | 0.24 and 0.10 ns | flow |
+| routing and antenna violations, derate applied | 0, at least 5 % | 0, 5 % | flow |
+| decoder size, 16 symbols | reported beside the published 281 NAND2 equivalents | 619 NAND2 equivalents, 366 without flip-flops | flow, Yosys |
 | termination, trimmed | 84 to 117 ohm | 98.3 to 101.2 ohm at five corners | rx_term, each corner, schematic |
-| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 7 to 2,600 ppm, not met | lane, each corner, model |
-| error-free at 1.6 GBd (stretch) | 0 errors at tt | not built yet | |
+| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 7.0 to 2,595 ppm, not met; 7.0 to 23.9 ppm at best over three attempts | model, each corner; bathtub (sweeps), model |
+| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (350 bits), smallest eye 26.7 mV | lane_1g6, tt, slicers extracted |
 
 The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows are the project's:
 
@@ -90,6 +94,7 @@ three bring-ups of rx_logic in Icarus, and 13 to 14 minutes of lane transient. `
 | `make gds` | draws the slicer bank (layout/slicer_bank.py) into build/gds/slicer_bank.gds |
 | `make extracted` | extracts it with Magic and merges its parallel unit devices (tools/merge_devices.py) into the netlist that both configurations simulate |
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
+| `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
 The last CI run (`.ci/run` on a clean clone of ed2750b with an empty HOME, 8 cores) took 34 minutes of wall time
 and 244 CPU minutes, user and system time of every process. The run before it, of 7439dc4, took 33 minutes and
@@ -115,6 +120,7 @@ check into a failing one.
 |---|---|---|
 | tap_sign_current_decision.patch | rx_logic's tap LMS takes the sign of the current decision instead of the previous one | logic bench (latrel) |
 | tap_dac_msb_swapped.patch | the gates of the tap DAC's most significant steering pair swapped | precoded_events, model bench at five corners (latrel) |
+| tap_dac_unit_count.patch | the tap DAC's bit 3 unit source with m=6 for m=16 | tap_monotonic, summer bench at ss_cold and ss_hot (latrel) |
 | dac_ring_via_missing.patch | the via stack from each threshold DAC's guard ring to the vss strap left out | LVS of the drawn bank (slicer_bank) |
 
 ## Layout of the repository

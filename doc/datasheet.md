@@ -18,6 +18,24 @@ layout. The slicer bank (one half's three data slicers, their threshold DACs and
 drive) is drawn, and every bench that holds a slicer bank simulates its extraction. The other blocks are simulated
 on their schematics.
 
+## Key figures
+
+| figure | value | corner | run | from |
+|---|---|---|---|---|
+| symbol rate, line rate | 1.25 GBd, 2.5 Gb/s | | | |
+| supply | 1.8 V ±5 %, one rail | | | |
+| temperature | -40 to 105 °C | | | |
+| symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew | 0 | five corners | lane | transistors, slicer banks extracted |
+| smallest eye at the slicer inputs after the tap | 53.7 mV (70.3 at ss_cold) | ss_hot | lane | transistors, slicer banks extracted |
+| energy, clock buffers included | 8.85 pJ/bit (22 mW) | tt | lane | transistors, slicer banks extracted |
+| first-tap loop, clock edge to tap settled within 10 % | 573 ps of the 800 ps UI | ss_cold | timing | transistors, slicer banks extracted |
+| slicer offset after trim | at most 3.75 mV | five corners, six mismatch samples | slicer | schematic |
+| termination, trimmed | 98.3 to 101.2 ohm | five corners | rx_term | schematic |
+| drawn slicer bank | 111.5 x 112.7 um | | slicer_bank lvs | layout |
+| rx_logic, routed on sky130hd | 15,066 cells, 229,680 um2 core, setup slack -5.58 ns at the slow corner (not met) | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
+| error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 26.7 mV | tt | lane_1g6 | transistors, slicer banks extracted |
+| detector error ratio estimate (stretch) | 7 to 2,600 ppm, against 1 ppm | five corners | model | model, 2 mV rms noise, 0.02 UI rms jitter |
+
 ## Lane ports
 
 | port | direction | meaning |
@@ -37,6 +55,59 @@ on their schematics.
 
 The two clock phases come from the bench, which delays them to the sampling phase that the model finds. There is
 no CDR in the slice.
+
+## rx_logic ports
+
+| port | direction | meaning |
+|---|---|---|
+| clk156 | in | the lane's clk156 |
+| rst_n | in | asynchronous reset, active low, released on the second clk156 edge after it rises |
+| dout_e[11:0], dout_o[11:0] | in | the lane's dout, taken on the rising edge of clk156 |
+| reg_write, reg_addr[3:0], reg_wdata[31:0] | in | register port, synchronous to clk156 |
+| reg_rdata[31:0] | out | read data, one cycle after the address |
+| cal, boost[1:0], term[2:0] | out | to the lane's cal, boost1..0 and term2..0 |
+| tap_e[4:0], tap_o[4:0] | out | to the lane's tap_e4..0 and tap_o4..0 |
+| thr_e0..thr_e3, thr_o0..thr_o3 [7:0] | out | to the lane's threshold codes |
+
+Every output of rx_logic comes from a register, so the lane's code inputs change once a clk156 cycle.
+
+## Integration
+
+- Supply and reference: vdd is the lane's one 1.8 V rail, and iref takes 50 uA from a reference that the chip
+  trims. The bias cell derives every tail and DAC current from it, and they track the res_high_po loads.
+- Input: DC coupled from a transmitter with 50 ohm a side whose common mode lies in 1.25 to 1.40 V. The benches
+  drive 1.0 Vppd into 100 ohm through the channel model below.
+- Clocks: ck0 and ck180 are 625 MHz phases of the transmit symbol clock, delivered to the slice with the sampling
+  phase already set. The slice has no CDR and no phase interpolator. In the benches the phase comes from the
+  model (the phase that maximizes the smallest eye held over ±48 ps), and the chip must supply an equivalent.
+- Word alignment: div_rst_n is taken low for a few ck0 cycles with the clocks running, then high. This resets
+  clkdiv4, so the symbols of each half land in the dout bits in a fixed order.
+- Logic clock: clk156 from the lane clocks rx_logic. dout changes on its falling edge and is taken on the rising
+  edge, which leaves half a cycle (3.2 ns) for the wires between the two.
+
+### Bring-up sequence
+
+1. Apply vdd and iref, start ck0 and ck180, and pulse div_rst_n.
+2. Release rst_n of rx_logic.
+3. If the far end precodes, write PRECODE with tx_precode 1 and rx_decode_en 1.
+4. Write CTRL with start set. The logic calibrates the slicer offsets, chooses the boost, adapts the tap and the
+   thresholds and, unless CTRL selects the checker off, locks its PRBS7 checker.
+5. Poll STATUS until ready or fail. On fail, the cause field says which step stopped (table under Bring-up).
+   ERRORS then counts bit errors while the checker is locked.
+
+A bring-up took 11,966 to 12,422 clk156 cycles (77 to 80 us) at five corners (lane bench, rx_logic in Icarus on
+the model).
+
+## Channel of the benches
+
+The benches drive the slice through the project's own channel model, not a measured channel, and no compliance
+with a standard is claimed. It is a coupled RLGC ladder of six conductors (aggressor A, victim, aggressor B, each a
+pair) in 25 sections of 1.6 mm with skin-effect and dielectric branches. It gives 8.0 dB of differential loss and
+-26 dB of far-end crosstalk from each aggressor at 625 MHz, and 2.3 dB of loss at DC. The aggressors run from the
+victim's symbol clock with a fixed skew each, as lanes of one switch ASIC do. The plot is drawn by
+tools/plot_channel.py from an ngspice ac run of the model.
+
+![Channel loss and crosstalk](img/channel_loss.png)
 
 ## Blocks
 
@@ -91,6 +162,22 @@ dout_o each cycle and completes the 2:1 step to 16-symbol words at 78.125 MHz as
 cycle. The decoder works on 16 symbols at once and carries the last symbol of a word into the next. That symbol is
 invalid after reset and after any change of rx_decode_en, and a word that uses it never seeds the PRBS7 checker.
 The checker reseeds after a set count of errors in one word.
+
+### Implementation
+
+The flow bench takes rx_logic through OpenROAD-flow-scripts on sky130hd to a routed block and times it with one
+Liberty loaded at a time, the routed parasitics and a 5 % on-chip-variation derate (`signoff sim
+signoff/latrel.toml flow`, 43 minutes on two cores).
+
+| figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
+|---|---|---|
+| setup slack | -5.58 ns, not met | 1.01 ns |
+| hold slack | 0.24 ns | 0.10 ns |
+
+The routed block has 15,066 cells in a core of 229,680 um2, and the router and the antenna check leave no
+violation. The slow corner misses setup on the adaptation, PRBS checker and threshold arithmetic, which Yosys maps
+into ripple chains (logic flow notes). The kit's Liberty has no slow corner at 1.71 V, so the logic is timed at
+1.60 V and 100 °C, which is slower than the lane's own slow corners.
 
 ### Registers
 
@@ -187,6 +274,25 @@ is a pair where another looks better to the logic (see the lane notes).
 
 A run of 350 bits proves no low error rate. It shows that the lane decodes every symbol of two PRBS7 periods.
 
+### At 1.6 GBd (stretch)
+
+The same circuit, with the bench clocks at 800 MHz and clk156 at 200 MHz, ran the whole lane bench at tt once
+(`signoff sim signoff/latrel.toml lane_1g6 --corner tt`, slicer banks extracted, 127 compared symbols, 350 bits).
+
+| figure | 1.6 GBd | 1.25 GBd |
+|---|---|---|
+| symbol errors | 0 of 127 | 0 of 127 |
+| rounds (skew A, B in ps: boost) | 0, 0: 0; 371, 156: 2; 332, 20: 0 | 0, 0: 0; 200, 500: 2; 475, 50: 0 |
+| boost, taps e/o | 0, 1/1 | 0, 2/2 |
+| smallest eye | 26.7 mV | 50.4 mV |
+| middle eye, lane / model | 66.2 / 65.5 mV | 75.0 / 74.8 mV |
+| timing margin early / late | 74 / 293 ps | 185 / 362 ps |
+| detector error ratio estimate (model) | 2,651 ppm | 52 ppm |
+| energy | 7.29 pJ/bit | 8.85 pJ/bit |
+
+The taps settled at code 1, so this run says little about the first-tap loop at a 625 ps UI. The lane ran boost 0
+at the worst pair of boost 2, and boost 0's own worst pair was not run on transistors (lane notes).
+
 ## Model
 
 The model is a peak-distortion budget built from each corner's block simulations (bench model, and the first part
@@ -211,16 +317,41 @@ propagation at 0.4 on a noiseless single-tap channel, agrees with the three-stat
 shows at most two decoded errors per event under precoding (bench burst, model).
 
 The detector error ratio is an estimate from a statistical eye with 2 mV rms noise and 0.02 UI rms jitter at the
-chosen boost, worst skew pair and phase (model). It leaves out offsets, kickback and error propagation.
+chosen boost, worst skew pair and phase (model). It leaves out offsets, kickback and error propagation. The plot
+below scans it, and the smallest held eye, across the sampling phase with the tap and thresholds held at the lane's
+phase (`make bathtub`, the bathtub bench of the sweeps configuration at five corners, model). No phase reaches
+1 ppm. Choosing the phase and then the boost for the least estimate, and then the thresholds and tap, gave at best
+14.3, 7.0, 23.9, 13.3 and 21.0 ppm at tt, ss_cold, ss_hot, ff_cold and ff_hot. The victim's tail after the first
+post-cursor and the crosstalk at the worst skew pair together exceed half the level spacing by 2 to 8 mV. A second
+tap on the second post-cursor would bring the estimate to 0.004 to 0.36 ppm (model), and is not part of the slice.
+At ff_cold the lane's phase lies on the rising edge of the pulse, where jitter costs most (2,595 ppm against
+13.3 ppm at the phase of the least estimate).
+
+![Estimated error ratio and held eye against sampling phase](img/bathtub.png)
 
 ## Porting note
 
-- Rate: the loop budget (720 ps of an 800 ps UI at ss) and the TSPC demultiplexer set the rate. A faster lane
-  needs a faster latch or a loop-unrolled first tap.
-- Lane count: one lane. Eight lanes share nothing but the bias reference and the clock phases.
-- Tap range: code 31 gives 222 to 254 mV of outer-symbol contribution over corners. The model's reach, code 31
-  over the outer cursor, is printed by the model bench for every boost. The tap is unsigned. With precoding the
-  model shows no error event with more than two decoded errors up to a first tap of 1.0 of the cursor.
-- FEC: none. Precoding limits DFE error bursts to two decoded errors an event, which suits a symbol-based FEC
-  ahead of the slice, but no FEC is part of it.
-- The decoder's gate count beside the published 281 NAND2 equivalents for 16 symbols waits for the logic's flow.
+- Rate: the slice runs at 1.25 GBd. The first-tap loop, clock edge to the other half's summer settled within
+  10 %, takes 573 ps of the 800 ps UI at ss_cold (timing bench, slicer banks extracted), so the loop sets the
+  rate. The same circuit decoded 127 symbols at 1.6 GBd at tt with no error (lane_1g6, below), with the
+  taps at code 1, so that run hardly exercised the loop. At 1.6 GBd the UI of 625 ps leaves about 50 ps of the loop budget at the slow corners, so a
+  faster lane needs a faster latch or an unrolled first tap. The TSPC demultiplexers hold their state for 3.2 ns
+  at ff_hot, which sets the slowest clk156 that they allow.
+- Lane count: one lane a slice. A port of several lanes places one slice a lane. Slices share nothing but the
+  iref reference and the clock phases, and each lane needs its own sampling phase, because the slice has no CDR.
+  The neighbouring lanes' crosstalk is that of the channel model (two aggressors at -26 dB); coupling between
+  slices on the chip was not simulated.
+- Tap range: the first tap is unsigned and has 5 bits. Its reach, the tap at code 31 over the outer cursor, is
+  0.94 (ss_cold) to 1.55 (ff_hot) of the cursor at boost 0 and 0.55 to 1.02 at boost 3 (model bench, five
+  corners). With precoding, first post-cursors of 0.75, 0.85 and 1.0 of the cursor with a matching tap gave no
+  error event with more than two decoded errors at a raw symbol error ratio of 1e-3, about 2 million symbols a
+  corner (model bench, precoded_events). A channel whose first post-cursor after the CTLE lies between 0 and 0.94
+  of the cursor at boost 0 (0.55 at boost 3) is therefore in reach at every corner. A larger one needs a wider tap DAC, and a negative one
+  is left to the boost choice, which refuses a setting that over-equalizes.
+- FEC: none. Precoding limits a DFE error burst to two decoded errors, which suits a symbol-based FEC in the logic
+  after the slice, but no FEC is part of it and none was simulated.
+- Decoder size: Yosys maps rx_decoder (16 symbols, its carried symbol and output register) to 619 NAND2
+  equivalents on sky130_fd_sc_hd, 366 of them for the logic without the 38 flip-flops (flow bench, area over that
+  of nand2_1 at tt). The published figure of 281 NAND2 equivalents for 16 symbols is for a transmitter's
+  1/(1+D) mod 4 precoder, which is a prefix chain. The receiver's 1+D decoder adds neighbouring symbols with no
+  chain, and its logic count also holds the decode bypass, the Gray step and the register enables.

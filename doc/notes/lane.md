@@ -85,3 +85,49 @@ compared symbols with no error, and the model's middle eye agreed with the lane'
   on every slicer (slicer bank layout notes).
 - A lane run cost 1,090 to 1,160 CPU seconds with five lanes and three other benches sharing the 8 cores. The
   transient took 800 to 835 s of it at reltol 4e-3.
+
+## Lane at 1.6 GBd
+The lane bench takes the symbol rate as `--baud RATE` (default 1.25e9), and the bench `lane_1g6` runs it at
+1.6e9. The UI then is 625 ps, ck0 and ck180 run at 800 MHz and clk156 at 200 MHz. The rate reaches every part
+of the bench: the transmitters, the pulse, tap, offset and aperture decks of the block simulations, the model's
+UI and skew grid (32 steps across the UI, 19.5 ps at 1.6 GBd), rx_logic's clock in the bring-up and the phase
+scan of the lane (±620 ps). The circuit is the one signed off at 1.25 GBd. A rate outside 1 to 2 GBd, or one
+whose UI is not a whole number of picoseconds, is refused, because the model works on a 1 ps grid.
+
+The 1.25 GBd results did not move. We ran `signoff sim signoff/latrel.toml model --corner tt` before and after
+the change, and every figure and the whole blocks.json came out the same apart from the CPU times.
+
+We ran `signoff sim signoff/latrel.toml lane_1g6 --corner tt` once (extracted slicer banks, 350 bits). It decoded
+the 127 compared symbols with no error, so no further attempt was needed.
+
+| figure | 1.6 GBd | 1.25 GBd (lane bench, tt) |
+|---|---|---|
+| symbol errors of symbols checked | 0 of 127 | 0 of 127 |
+| bring-up rounds, skews A, B (ps): boost | 0, 0: 0; 371, 156: 2; 332, 20: 0 | 0, 0: 0; 200, 500: 2; 475, 50: 0 |
+| boost, tap codes e/o | 0, 1/1 | 0, 2/2 |
+| smallest eye | 26.7 mV | 50.4 mV |
+| middle eye, lane / model | 66.2 / 65.5 mV | 75.0 / 74.8 mV |
+| timing margin early / late | 73.7 / 292.6 ps | 185 / 362 ps |
+| model peak-distortion eye at the worst pair, boost 0 | -52.4 mV | -15.3 mV |
+| model error ratio estimate | 2,651 ppm | 52 ppm |
+| energy | 7.29 pJ/bit | 8.85 pJ/bit |
+| CPU time | 1,061 s | 1,090 to 1,160 s |
+
+The eyes of the 1.6 GBd run are 26.7, 66.2 and 35.9 mV, and the model on the lane's own symbols gives 27.3 mV for
+the smallest. Its CPU time splits into 231 s of block simulations, 31 s of bring-up, 34 s of model and 765 s of
+lane transient, with other benches sharing the 8 cores.
+
+- The bring-up chose boost 0, 2 and then 0 again, as it does at 1.25 GBd, so the lane ran boost 0 at the worst pair
+  of boost 2 (332, 20 ps). At the worst pair of boost 0 itself (371, 156 ps) the model on the lane's own symbols
+  gives 26.4 mV. That pair was not run on transistors.
+- By peak distortion the eye at the worst pair is closed, and more so than at 1.25 GBd. At boost 0 the residual ISI
+  after the tap grows from 74.6 to 87.8 mV and aggressor A's share from 48.9 to 75.1 mV. The PRBS7 stream and the
+  seeded aggressors never line up that case, and the error ratio estimate (2 mV rms noise, 0.02 UI rms jitter) is
+  50 times that at 1.25 GBd.
+- At the lane's phase (624 ps) the model puts the first post-cursor at 0.05 of the 187 mV outer cursor, so both
+  taps sit at code 1 (7.2 mV). The first-tap loop carries little, and this run does not show that the tap settles
+  within the 625 ps UI. The timing bench measures the loop at the slow corners only (573 and 516 ps with the
+  slicer banks extracted). A 625 ps UI would leave 52 ps of margin at ss_cold.
+- The early timing margin shrank to 73.7 ps, and the eye dips to 19.4 mV 100 ps after the sampling instant.
+- The offset search found -5.43 mV on the odd half's data slicers (flip at code 1) against -1.72 mV at 1.25 GBd.
+  The residuals after the zero-code search stay under 2 mV.

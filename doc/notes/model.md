@@ -48,3 +48,81 @@ With the aggressors aligned (both skews 0) the same boosts give 41.8 mV at ff_co
 
 ## Detector error ratio estimate
 The estimate is a statistical eye at the chosen boost, worst skew pair and phase. Every other victim symbol and every aggressor symbol is independent and uniform over the four levels, so the interference is the distribution of their weighted sum, built on a 0.01 mV grid. Gaussian noise of 2 mV rms is added analytically. Gaussian jitter of 0.02 UI rms moves the sampling instant of all three responses together, while the tap code and the thresholds stay at their values for the nominal phase. Thresholds lie midway between the cursor-scaled levels and the tap cancels on right decisions, so offsets, kickback and error propagation are not in the figure. It is an estimate from the model, never a measured rate.
+
+## Detector error ratio attempts
+We scanned the estimate against sampling phase at the five corners with the bathtub bench (`make bathtub`, in the sweeps configuration that CI does not run). The bench runs the block simulations (schematic, with the drawn slicer bank extracted) and the model bench's bring-up rounds, and takes the boost, worst skew pair and phase of the der_ppm figure. The tap code and the thresholds stay at their values for the lane's phase across the scan, as a receiver holds them.
+
+![Estimated error ratio and eye against sampling phase](../img/bathtub.png)
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| boost | 0 | 0 | 0 | 1 | 0 |
+| skew A, B (ps) | 200, 500 | 475, 175 | 475, 175 | 500, 200 | 500, 225 |
+| sampling delay (ps) | 785 | 1049 | 1057 | 480 | 1058 |
+| held eye (mV) | -26.5 | -20.0 | -21.5 | -20.0 | -26.5 |
+| estimate (ppm) | 52.1 | 7.0 | 39.3 | 2,595 | 93.2 |
+| estimate without jitter (ppm) | 28.9 | 0.14 | 10.4 | 0.95 | 34.9 |
+| phase span below 1e-3 (ps) | 124 | 88 | 80 | 0 | 70 |
+
+The bottom of no curve reaches 1 ppm, so no phase of the lane's own settings does.
+
+### What closes the eye
+At each bench point we split the interference into its terms. The lines below are peak distortion on one side of an eye in mV, against half the level spacing (a third of the outer cursor). The halves have the same responses in the block results, so one column serves both.
+
+| term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| half the level spacing | 63.2 | 73.4 | 60.7 | 59.3 | 54.0 |
+| victim tail after the first post-cursor | 37.1 | 36.3 | 29.5 | 45.0 | 31.4 |
+| first post-cursor left by the tap | 0.2 | 1.7 | 3.0 | 2.8 | 3.4 |
+| crosstalk A | 24.5 | 32.9 | 30.1 | 2.1 | 23.3 |
+| crosstalk B | 9.1 | 4.3 | 3.8 | 12.0 | 2.7 |
+| estimate without the tail (ppm) | <1e-6 | <1e-6 | <1e-6 | 503 | <1e-6 |
+| estimate without crosstalk (ppm) | <1e-6 | 0.28 | 0.12 | 2,059 | 1.16 |
+
+- The tail takes half to three quarters of the spacing and the crosstalk a quarter to just over a half. Except at ff_cold neither closes the eye alone. Together they exceed it by 2 to 8 mV, so only rare symbol patterns cross a threshold, and the 2 mV of noise sets how rare.
+- Jitter raises the estimate 1.8 to 3.8 times at tt, ss_hot and ff_hot, 49 times at ss_cold and 2,700 times at ff_cold. At ff_cold the bench's phase lies on the rising edge, 300 ps before the top of the pulse, and the window of three sigma in the phase criterion did not keep it off the edge.
+- Thresholds midway between the levels are where a level search on the data ends, less what jitter takes off the mean level. The jitter-averaged level means lie within 0.05 mV of the midway thresholds except at ss_cold (0.4 mV inward, 7.2 against 7.0 ppm). With independent uniform symbols the interference is symmetric, and moving each threshold alone by up to 8 mV in 0.1 mV steps found nothing better than midway by more than 0.2 %.
+- The logic's own codes are worse than midway. At the pair and phase of its last bring-up round, where it found them, the estimate with its threshold and tap codes is 8.7e-5 against 1.9e-5 ppm at tt, 4.8e-7 against 1.6e-7 ppm at ss_cold, 0.011 against 0.006 ppm at ss_hot, 1.1 against 0.027 ppm at ff_cold and 9.8 against 0.34 ppm at ff_hot. Its outer thresholds miss midway by up to 4 mV (DAC rounding), and at ff_cold and ff_hot one half's tap is one code off. These figures are far below the worst pair's because the rounds ended at another pair (475 and 50 ps at tt against 200 and 500 ps).
+
+### Three attempts
+Every attempt is a rule that the bring-up could follow at 1.25 GBd with the design and limits as they are. Each keeps the previous one's choices, and each is taken at the worst skew pair by held eye for its boost. They ran as scripts outside the product on the block results of the bathtub runs, with the model's own estimate (2 mV rms noise, 0.02 UI rms jitter). The figures are the estimate in ppm.
+
+| attempt | rule | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| bench | phase of the largest held eye, the logic's boost | 52.1 | 7.0 | 39.3 | 2,595 | 93.2 |
+| 1 | phase of the least estimate at the bench's boost and pair, tap and thresholds re-chosen there | 41.7 | 7.0 | 23.9 | 13.3 | 93.2 |
+| 2 | boost of the least estimate, each at its own worst pair and attempt 1's phase | 14.3 | 7.0 | 23.9 | 13.3 | 21.0 |
+| 3 | thresholds and tap codes of the least estimate at attempt 2's point | 14.3 | 7.0 | 23.9 | 13.3 | 21.0 |
+
+Attempt 1 moved the phase by +10 ps at tt, -266 ps at ss_hot (to 791 ps, a second dip of the bathtub) and +298 ps at ff_cold (to 778 ps, off the rising edge onto the top). At ss_cold and ff_hot the least estimate is the bench's own phase.
+
+Attempt 2 gives these least estimates (ppm) at each boost:
+
+| boost | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 41.7 | 7.0 | 23.9 | 92.3 | 93.2 |
+| 1 | 14.3 | 93.1 | 293 | 13.3 | 21.0 |
+| 2 | 1,196 | 9,612 | 53,591 | 26.8 | 105 |
+| 3 | 8,256 | 38,894 | 54,978 | 438 | 701 |
+
+Boost 1 wins at tt and ff_hot, where the logic chose 0. At tt boost 1 leaves a negative first post-cursor (11.4 mV) that the unsigned tap can't cancel, and still gives the least estimate. Attempt 3 changed no tap code and moved the outer thresholds by 0.2 mV at most, which changed the estimate by under 0.2 %.
+
+No attempt meets 1 ppm at any corner. The best figures are 7.0 to 23.9 ppm, so we propose no change of rule for this row. Attempt 1's phase rule alone takes ff_cold from 2,595 to 13.3 ppm, though, which is worth having whatever the row.
+
+### What 1 ppm needs
+At attempt 3's points we scaled one term at a time until the estimate reached 1 ppm, with the tap and midway thresholds re-chosen at each scale.
+
+| term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| victim tail after the first post-cursor, one side (mV) | 32.7 | 36.3 | 32.1 | 38.4 | 31.0 |
+| scale of the tail for 1 ppm | 0.80 | 0.87 | 0.80 | 0.86 | 0.82 |
+| tail to remove (mV) | 6.4 | 4.6 | 6.3 | 5.2 | 5.4 |
+| crosstalk A plus B, one side (mV) | 38.1 | 37.3 | 37.8 | 35.2 | 32.3 |
+| scale of the crosstalk for 1 ppm | 0.85 | 0.77 | 0.85 | 0.87 | 0.84 |
+| crosstalk to remove (mV) | 5.8 | 8.7 | 5.8 | 4.7 | 5.0 |
+| second post-cursor (mV) | 12.3 | 13.3 | 12.1 | 14.9 | 11.9 |
+| estimate with it cancelled (ppm) | 0.040 | 0.36 | 0.011 | 0.004 | 0.005 |
+
+So 4.6 to 6.4 mV must come off the tail, or 4.7 to 8.7 mV off the crosstalk (twice that in eye height). A second tap on the second post-cursor (12 to 15 mV) would take the estimate to 0.36 ppm or less, and a CTLE zero that cut the slow tail by 13 to 20 % would reach 1 ppm. Both change the design beyond the plan, and neither was made. Far-end crosstalk 1.3 to 2.3 dB lower would also do, but the channel sets it.
+
+The worst pair here is the one with the smallest held eye. The estimate was not searched over pairs with the phase re-chosen at each, so these figures are not a bound over skew.
