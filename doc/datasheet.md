@@ -34,7 +34,7 @@ on their schematics.
 | drawn slicer bank | 111.5 x 112.7 um | | slicer_bank lvs | layout |
 | rx_logic, routed on sky130hd | 15,066 cells, 229,680 um2 core, setup slack -5.58 ns at the slow corner (not met) | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
 | error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 26.7 mV | tt | lane_1g6 | transistors, slicer banks extracted |
-| detector error ratio estimate (stretch) | 7 to 2,600 ppm, against 1 ppm | five corners | model | model, 2 mV rms noise, 0.02 UI rms jitter |
+| detector error ratio estimate (stretch) | 7.0 to 2,595 ppm at the lane's settings, 7.0 to 23.9 ppm at best, against 1 ppm | five corners | model, bathtub | model, 2 mV rms noise, 0.02 UI rms jitter |
 
 ## Lane ports
 
@@ -69,7 +69,8 @@ no CDR in the slice.
 | tap_e[4:0], tap_o[4:0] | out | to the lane's tap_e4..0 and tap_o4..0 |
 | thr_e0..thr_e3, thr_o0..thr_o3 [7:0] | out | to the lane's threshold codes |
 
-Every output of rx_logic comes from a register, so the lane's code inputs change once a clk156 cycle.
+The lane codes (cal, boost, term, taps and thresholds) come from one output register, so the lane's DACs and
+switches see no combinational glitch, and they reset to boost 0 (BOOST_RESET), trim code 4 and all codes 0.
 
 ## Integration
 
@@ -240,10 +241,10 @@ after reset. The training trace below is one bring-up on a case file (logic benc
 
 The lane bench runs at each corner:
 
-1. the block simulations (slicer banks extracted, the rest schematic): pulse and crosstalk responses at both summer outputs for every boost, the
-   tap contribution against code, each threshold DAC's curve and settling, each slicer's offset on the slicer
-   banks with the CTLE in calibration, the slicer's sampling instant and aperture, and the termination trim code
-   from a DC measurement;
+1. the block simulations (slicer banks extracted, the rest schematic): pulse and crosstalk responses at both
+   summer outputs for every boost, the tap contribution against code, each threshold DAC's curve and settling,
+   each slicer's offset on the slicer banks with the CTLE in calibration, the slicer's sampling instant and
+   aperture, and the termination trim code from a DC measurement;
 2. the model and rx_logic's bring-up on it in Icarus: first at zero aggressor skew, then at the worst skew pair
    for the boost chosen, until the boost repeats or three rounds have run;
 3. the whole transistor lane with the codes and boost of the last round, at that round's skew pair and at the
@@ -303,7 +304,7 @@ of the lane bench). It sweeps both aggressor skews over one UI in 25 ps steps at
 | tt | 0 | -15.3 / -26.5 mV | 0 % | 52 ppm |
 | ss_cold | 0 | -3.9 / -20.0 mV | 0 % | 7.0 ppm |
 | ss_hot | 0 | -11.6 / -21.5 mV | 0 % | 39 ppm |
-| ff_cold | 1 | -5.3 / -20.0 mV | 0 % | 2,590 ppm |
+| ff_cold | 1 | -5.3 / -20.0 mV | 0 % | 2,595 ppm |
 | ff_hot | 0 | -13.7 / -26.5 mV | 0 % | 93 ppm |
 
 Peak distortion lines up the worst case of every symbol at once, so it closes the eye at every corner while the
@@ -333,10 +334,10 @@ At ff_cold the lane's phase lies on the rising edge of the pulse, where jitter c
 
 - Rate: the slice runs at 1.25 GBd. The first-tap loop, clock edge to the other half's summer settled within
   10 %, takes 573 ps of the 800 ps UI at ss_cold (timing bench, slicer banks extracted), so the loop sets the
-  rate. The same circuit decoded 127 symbols at 1.6 GBd at tt with no error (lane_1g6, below), with the
-  taps at code 1, so that run hardly exercised the loop. At 1.6 GBd the UI of 625 ps leaves about 50 ps of the loop budget at the slow corners, so a
-  faster lane needs a faster latch or an unrolled first tap. The TSPC demultiplexers hold their state for 3.2 ns
-  at ff_hot, which sets the slowest clk156 that they allow.
+  rate. The same circuit decoded 127 symbols at 1.6 GBd at tt with no error (lane_1g6, under Lane), with the taps
+  at code 1, so that run hardly exercised the loop. At 1.6 GBd the UI of 625 ps leaves about 50 ps of the loop
+  budget at the slow corners, so a faster lane needs a faster latch or an unrolled first tap. The TSPC
+  demultiplexers hold their state for 3.2 ns at ff_hot, which sets the slowest clk156 that they allow.
 - Lane count: one lane a slice. A port of several lanes places one slice a lane. Slices share nothing but the
   iref reference and the clock phases, and each lane needs its own sampling phase, because the slice has no CDR.
   The neighbouring lanes' crosstalk is that of the channel model (two aggressors at -26 dB); coupling between
@@ -345,9 +346,9 @@ At ff_cold the lane's phase lies on the rising edge of the pulse, where jitter c
   0.94 (ss_cold) to 1.55 (ff_hot) of the cursor at boost 0 and 0.55 to 1.02 at boost 3 (model bench, five
   corners). With precoding, first post-cursors of 0.75, 0.85 and 1.0 of the cursor with a matching tap gave no
   error event with more than two decoded errors at a raw symbol error ratio of 1e-3, about 2 million symbols a
-  corner (model bench, precoded_events). A channel whose first post-cursor after the CTLE lies between 0 and 0.94
-  of the cursor at boost 0 (0.55 at boost 3) is therefore in reach at every corner. A larger one needs a wider tap DAC, and a negative one
-  is left to the boost choice, which refuses a setting that over-equalizes.
+  corner (model bench, precoded_events). A channel whose first post-cursor after the CTLE lies between 0 and
+  0.94 of the cursor at boost 0 (0.55 at boost 3) is therefore in reach at every corner. A larger one needs a
+  wider tap DAC, and a negative one is left to the boost choice, which refuses a setting that over-equalizes.
 - FEC: none. Precoding limits a DFE error burst to two decoded errors, which suits a symbol-based FEC in the logic
   after the slice, but no FEC is part of it and none was simulated.
 - Decoder size: Yosys maps rx_decoder (16 symbols, its carried symbol and output register) to 619 NAND2

@@ -70,3 +70,12 @@ Fix: the circuit fault on the model row moved to a block that is not drawn. test
 ## An offset past the search range stopped the model bench
 Cause: under the tap DAC fault the tap carries 16 LSB at code 0, so the error slicers see more than 32 codes of offset in calibration at ss_cold and ss_hot. The offset search raised an error there, the model bench printed nothing, and signoff counted the fault as uncaught at those corners.
 Fix: a slicer whose offset leaves the search range keeps the range's end as its flip code, and the bench prints offsets_clipped, the number of such slicers. The lane bench stops when it is not 0, because the lane needs the offsets. The model bench goes on, since precoded_events and der_ppm use no offset, and under the fault it gave 68.6 % at both slow corners.
+
+## CI took 83 minutes with the flow bench
+Cause: the flow bench's rows come last in the row order, so signoff started it 23 minutes into the spec check, after
+the lanes and the 30 slicer mismatch samples. It then ran 51 minutes on the two cores its flow uses, 26 minutes of
+them in detailed routing, while the other six cores stood idle. The whole run took 83 minutes and 348 CPU minutes
+(clean clone of 5685f59), against 34 minutes and 244 CPU minutes before the flow bench and the 1.6 GBd lane.
+Fix: not made yet. More flow cores would shorten the tail, but the flow's result must first be checked to be the
+same with them. Restructured logic arithmetic would also give the flow's repair and routing less to do.
+

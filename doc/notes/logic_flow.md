@@ -81,6 +81,7 @@ Attempts, each a run:
 3. -noabc and an empty ADDER_MAP_FILE: -5.9 ns synthesised, -5.15 ns after the post-CTS repair, -5.58 ns routed. This is the configuration in flow/config.mk and the result in the table above.
 4. The sample counts of rx_adapt_half registered a cycle ahead of the update, with the side, step size and qualifiers of the same cycle (the logic bench passed its 15 cases with it). With the flow of attempt 3 the repair after CTS stopped at -3.86 ns with 624 endpoints still failing: the PRBS checker's error count (a 32-bit popcount into a saturating 24-bit add), the 15-bit level difference of the threshold pipeline and the adaptation updates. The change was taken back out, because it does not close the corner alone and it changes the bring-up that the lane results were made with.
 5. ORFS's operator swapping (SWAP_ARITH_OPERATORS = 1, which needs SYNTH_HIERARCHICAL and OPENROAD_HIERARCHICAL): synthesis took 2 minutes, and global placement reported -6.59 ns.
+6. Synthesis by module (SYNTH_HIERARCHICAL = 1), so that ABC maps each module alone: global placement reported -5.50 ns.
 
 Yosys's ABC pass on rx_adapt_half alone, with the platform's Kogge-Stone carry map and three ABC scripts, left 48 to 89 maj3 cells and -1.5 to -1.8 ns. A lone 14-bit adder mapped the same way takes 2.4 ns at the slow corner, so the chains come from ABC's rewriting of the whole cone, not from the adders themselves.
 
