@@ -46,8 +46,13 @@ def read(path):
 # ORFS FLOW
 
 def route_rx_logic(work, env):
-    run(["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-         f"WORK_HOME={work}", "FLOW_VARIANT=base", "finish"], work / "make.log", env, work)
+    make = ["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+            f"WORK_HOME={work}", "FLOW_VARIANT=base"]
+    run(make + ["grt"], work / "make.log", env, work)
+
+    # Detailed routing takes every core. signoff starts this bench after the lanes, so it runs nearly
+    # alone, and on two cores the router was half of the whole CI run's length.
+    run(make + [f"NUM_CORES={os.cpu_count() or 1}", "finish"], work / "make_route.log", env, work)
     variant = "sky130hd/rx_logic/base"
     return {kind: work / kind / variant for kind in ("results", "reports", "logs")}
 

@@ -39,4 +39,5 @@ export HOLD_SLACK_MARGIN      = 0.1
 
 # RUN
 export OR_SEED   = 7
+# Up to global routing; benches/flow.py gives detailed routing every core
 export NUM_CORES = 2

@@ -76,6 +76,7 @@ Cause: the flow bench's rows come last in the row order, so signoff started it 2
 the lanes and the 30 slicer mismatch samples. It then ran 51 minutes on the two cores its flow uses, 26 minutes of
 them in detailed routing, while the other six cores stood idle. The whole run took 83 minutes and 348 CPU minutes
 (clean clone of 5685f59), against 34 minutes and 244 CPU minutes before the flow bench and the 1.6 GBd lane.
-Fix: not made yet. More flow cores would shorten the tail, but the flow's result must first be checked to be the
-same with them. Restructured logic arithmetic would also give the flow's repair and routing less to do.
+Fix: the flow runs to global routing on two cores as before and then gives detailed routing and the steps after
+it every core (benches/flow.py). The first CI run with this change is the check that the figures stay the same.
+Restructured logic arithmetic would also give the flow's repair and routing less to do.
 
