@@ -126,3 +126,7 @@ At attempt 3's points we scaled one term at a time until the estimate reached 1 
 So 4.6 to 6.4 mV must come off the tail, or 4.7 to 8.7 mV off the crosstalk (twice that in eye height). A second tap on the second post-cursor (12 to 15 mV) would take the estimate to 0.36 ppm or less, and a CTLE zero that cut the slow tail by 13 to 20 % would reach 1 ppm. Both change the design beyond the plan, and neither was made. Far-end crosstalk 1.3 to 2.3 dB lower would also do, but the channel sets it.
 
 The worst pair here is the one with the smallest held eye. The estimate was not searched over pairs with the phase re-chosen at each, so these figures are not a bound over skew.
+
+## Sampling phase on the pulse edge at ff_cold
+Cause: the lane's phase rule maximizes the smallest peak-distortion eye held over ±48 ps. At ff_cold with boost 1 that put the phase at 480 ps, on the rising edge of the pulse and 300 ps ahead of its top. The held eye is a worst case and hardly changes along that edge, but the statistical estimate there grows from 0.95 ppm without jitter to 2,595 ppm with 0.02 UI rms of it.
+Fix: not made. The phase of the least estimate (778 ps) gives 13.3 ppm at ff_cold (first attempt above). Taking it into the bring-up would change the lane's phase at every corner, so it needs the lane rerun at five corners first.
