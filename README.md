@@ -96,19 +96,19 @@ three bring-ups of rx_logic in Icarus, and 13 to 14 minutes of lane transient. `
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
-The last CI run (`.ci/run` on a clean clone of 5685f59 with an empty HOME, 8 cores) took 83 minutes of wall time
-and 348 CPU minutes, user and system time of every process. Its split:
+The last CI run (`.ci/run` on a clean clone of 9df1295 with an empty HOME, 8 cores) took 67 minutes of wall time
+and 369 CPU minutes, user and system time of every process. Its split:
 
-- The spec check took 73.5 minutes. The five lanes and the 1.6 GBd lane started first and ended after about
-  23 minutes. The flow bench started only 23 minutes in, because signoff starts the runs in row order and its
-  rows come last, and it then ran alone for most of its 51 minutes on two cores (87 CPU minutes).
-- The faults took 8.5 minutes, most of it the model bench again under the tap DAC fault.
+- The spec check took 57 minutes. The five lanes and the 1.6 GBd lane started first and ended after about
+  23 minutes. The flow bench started only 26 minutes in, because signoff starts the runs in row order and its
+  rows come last, and it took 32 minutes (84 CPU minutes), with detailed routing on every core.
+- The faults took 8 minutes, most of it the model bench again under the tap DAC fault.
 - The tests (8 minutes beside signoff) and the drawn bank's configuration ran beside the spec check.
 
 That is far over the 30-minute aim and over the 180 CPU minutes that a 2-core CI machine allows in its
-120 minutes. The run before the flow bench and the 1.6 GBd lane were added, of ed2750b, took 34 minutes and
-244 CPU minutes. The cuts made so far are in the bench notes. Cutting further is open work, and the flow bench is
-now the first place to look (bench notes).
+120 minutes. The run before, of 5685f59 with the whole flow on two cores, took 83 minutes, and the run before the
+flow bench and the 1.6 GBd lane were added, of ed2750b, 34 minutes and 244 CPU minutes. The cuts made so far are
+in the bench notes. Cutting further is open work.
 
 ## Planted faults
 
