@@ -193,7 +193,7 @@ class Driver:
 
 
 async def reset(dut, clock_ps=CLOCK_PS):
-    cocotb.start_soon(Clock(dut.clk156, clock_ps, unit="ps").start())
+    cocotb.start_soon(Clock(dut.clk156, clock_ps, unit="ps", impl="gpi").start())
     dut.rst_n.value = 0
     dut.reg_write.value = 0
     dut.reg_addr.value = REGISTERS["STATUS"]

@@ -148,3 +148,12 @@ def test_bench_failure_check_needs_the_named_cause():
     assert bench.failure_problems({"record": record}, ("level rail",))
     record["bring_up"]["state"] = "ready"
     assert bench.failure_problems({"record": record}, ("level rail",))
+
+
+def test_job_counts_one_cycle_for_each_falling_clock_edge(tmp_path):
+    steps = [{"run": 40}, {"status": "after"}]
+    job = {"parameters": str(CASES / "lane_tt.json"), "seed": 1, "precoding": True, "steps": steps, "clock_ps": 5000}
+    result = run(job, tmp_path, name="clock")
+    assert result["cycles"] == 1 + 40 + 3
+    assert result["record"]["after"]["cycle"] == result["cycles"]
+    assert result["record"]["after"]["state"] == "idle"
