@@ -334,6 +334,7 @@ class LaneModel:
             raise ValueError("the timing window must lie in 0..0.5 UI")
         self.window_steps = int(round(timing_window_ui * self.blocks.steps_per_ui))
         self._terms = {}
+        self._sweeps = {}
 
     def _check_boost(self, boost):
         boost = as_count(boost, "boost")
@@ -445,9 +446,17 @@ class LaneModel:
                      float(eye[best]), codes, float(held[best]))
 
     def skew_sweep(self, boost, steps=SKEW_STEPS):
-        """Best-phase smallest held eye over a grid of both aggressor skews across one UI, and its worst pair."""
+        """Best-phase smallest held eye over a grid of both aggressor skews across one UI, and its worst pair.
+
+        The bring-up rounds and the figures ask for the same sweeps, so each is kept once made.
+        """
         boost = self._check_boost(boost)
         steps = as_count(steps, "steps", minimum=1)
+        if (boost, steps) not in self._sweeps:
+            self._sweeps[boost, steps] = self._skew_sweep(boost, steps)
+        return self._sweeps[boost, steps]
+
+    def _skew_sweep(self, boost, steps):
         skews = self.blocks.unit_interval * np.arange(steps) / steps
         delays, victim = self.victim_eye(boost)
         losses = {name: {half: [self.crosstalk_loss(boost, name, half, skew, delays) for skew in skews]

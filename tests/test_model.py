@@ -508,3 +508,13 @@ def test_bad_requests_are_refused(call):
             model.budget(0, 0.0, 0.0, 15 * UI)
         elif call == "bool boost":
             model.skew_sweep(True)
+
+
+def test_skew_sweep_is_made_once_for_each_boost_and_grid():
+    model = LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12)))
+    first = model.skew_sweep(0, steps=2)
+    assert model.skew_sweep(0, steps=2) is first
+    assert model.skew_sweep(0, steps=4) is not first and model.skew_sweep(0, steps=4).skews.size == 4
+    assert model.skew_sweep(1, steps=2).boost == 1
+    sweeps, _ = model.boost_sweep(steps=2)
+    assert sweeps[0] is first
