@@ -82,3 +82,43 @@ router had the same 2,097 violations after its first optimization pass, and the 
 67 minutes and 369 CPU minutes.
 Restructured logic arithmetic would also give the flow's repair and routing less to do.
 
+
+## Cost of the block simulations and the model step
+The lane bench (five corners and the 1.6 GBd run), the model bench and the planted fault on the model row each start with the same block simulations, three bring-up rounds of rx_logic on the model and the model's figures, so that work runs 16 times in every CI run. Benches share no results, so only the cost of each run can fall.
+
+Cause: we measured one model bench run at tt on 56d70ae (`signoff sim`, 3 min 30 s wall, 339 CPU s). The bench printed 255 CPU s for the block simulations, 37 s for the bring-up and 36 s for the model. Run one at a time with the same decks (56d70ae, tt, one worker), the block simulations took these CPU seconds:
+
+| part | CPU s |
+|---|---|
+| pulse decks, four boosts | 149.6 |
+| aperture search, six transients | 57.5 |
+| offset search | 22.9 |
+| tap sweep and tap path | 19.0 |
+| DAC curves | 10.1 |
+| DAC settling | 7.7 |
+| termination | 0.4 |
+| total | 267.3 |
+
+- Parsing is cheap with the signoff start-up file (`ng_nomodcheck`): 2.4 s of a pulse deck. Without it a plain ngspice run spends 13 s there, so scratch runs must load the same file to be compared.
+- A pulse deck at boost 0 spent about 10 s on its operating point (1,570 iterations of dynamic gmin stepping after direct iteration failed) and 21 s on its transient (1,115 time points, 3,128 iterations).
+- An aperture round is a 6.1 ns transient of about 6 s, with 0.75 s of operating point.
+- In the model step (cProfile, 56d70ae's tt block results) the figures took 33 s. The precoded-events figure took 27 s of them, 126 runs of the burst counter on 2^21 symbols, 114 of them in the noise search. The statistical eye took 4 s and six skew sweeps 3.5 s. Compiling the burst kernels takes 3.6 s when numba's on-disk cache is missing.
+- A bring-up round compiles rx_logic in 0.1 s and then runs 12,400 to 13,500 clk156 cycles in 9.4 to 10.2 CPU s of cocotb, with about 2 s more to start vvp and its Python.
+
+Fix:
+- The bring-up drives clk156 with cocotb's GPI clock instead of a Python coroutine. The same job gives the same result file except its CPU time, and a round takes 7.8 to 8.9 CPU s. At tt the bring-up printed 31 and 32 CPU s in two runs, against 37 s on 56d70ae, and 32 to 35 s at the other four corners against 37 to 39 s (model bench, five corners, a4f8583, against the runs of main).
+- The model makes each skew sweep once. The bring-up rounds asked for two of the four sweeps that the figures make again, which saves about 1.2 s.
+
+Every block result of the five-corner run of 0345dc1 and a4f8583 equals 56d70ae's, and so does every printed figure and every bring-up code. The block simulations printed 274 CPU s at tt, against 255 s on 56d70ae for the same decks, because their CPU time rises with the load on the machine. The whole bench took 344 CPU s at tt in that run (blocks 274, bring-up 31, model 39), so it stays well above the 180 s that CI needs.
+
+What was tried and not kept:
+- Source stepping (`gminsteps=0`) on the pulse decks took them from 149.6 to 116.9 CPU s at tt. It moved the victim responses by 0.06 mV/V at most, the crosstalk by 0.42 mV/V and the CTLE output common mode by 0.13 mV. The bring-up then chose other threshold codes in two rounds (one code on three slicers), and took 12,430 cycles instead of 12,422, so it was dropped. On the aperture, offset and DAC decks source stepping was slower than gmin stepping.
+- A 200 ps largest step on a pulse deck cut its transient by 18 %, but moved the victim response by 0.55 mV/V. A change twenty times smaller already moved the codes.
+- A second transient in one ngspice session gave responses 55 mV/V off at boost 1, with 12 % nonlinearity. With `reset` before each boost the four boosts matched the separate runs, but that saves only the parse less the reset, about 1.5 s a boost, and puts the four transients in series.
+- Compiling rx_logic once a run saves 0.1 s a round.
+- The aperture grid and rounds and the offset schedule set the sampling instant, and with it the lane's clock phase, and the offsets. The codes moved with much smaller changes than these, so they were not tried.
+
+Left open:
+- The noise search of the precoded-events figure draws the same symbols and unit noise at each of its 19 steps. Drawing them once in the burst counter (latrel/burst.py) gives the same figures and would save about 20 of the model step's 36 CPU s.
+- The burst kernels are compiled with numba's on-disk cache, which the first bench of a CI run writes into latrel/__pycache__ and the later benches read. Without it each run pays 3.6 s more.
+- The threshold codes follow the pulse responses to 0.03 mV/V, so a cut in the pulse or aperture transients needs its own acceptance rule before it can pass.
