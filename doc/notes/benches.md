@@ -106,10 +106,10 @@ Cause: we measured one model bench run at tt on 56d70ae (`signoff sim`, 3 min 30
 - A bring-up round compiles rx_logic in 0.1 s and then runs 12,400 to 13,500 clk156 cycles in 9.4 to 10.2 CPU s of cocotb, with about 2 s more to start vvp and its Python.
 
 Fix:
-- The bring-up drives clk156 with cocotb's GPI clock instead of a Python coroutine. The same job gives the same result file except its CPU time, and a round takes 7.8 to 8.9 CPU s. At tt the bring-up printed 31 and 32 CPU s in two runs, against 37 s on 56d70ae, and 32 to 35 s at the other four corners against 37 to 39 s (model bench, five corners, a4f8583, against the runs of main).
+- The bring-up drives clk156 with cocotb's GPI clock instead of a Python coroutine. The same job gives the same result file except its CPU time, and a round takes 7.8 to 8.9 CPU s. In the five-corner model bench run of a4f8583 the bring-up printed 30.9 to 34.8 CPU s, against 36.5 to 39.1 s in main's runs of the same bench.
 - The model makes each skew sweep once. The bring-up rounds asked for two of the four sweeps that the figures make again, which saves about 1.2 s.
 
-Every block result of the five-corner run of 0345dc1 and a4f8583 equals 56d70ae's, and so does every printed figure and every bring-up code. The block simulations printed 274 CPU s at tt, against 255 s on 56d70ae for the same decks, because their CPU time rises with the load on the machine. The whole bench took 344 CPU s at tt in that run (blocks 274, bring-up 31, model 39), so it stays well above the 180 s that CI needs.
+In that run every block result at the five corners equals 56d70ae's, every printed figure equals main's, and the bring-up rounds on those results give the same boost, tap, threshold and zero codes, skew pairs and cycle counts as 56d70ae's logic. The block simulations printed 274 CPU s at tt, against 255 s on 56d70ae for the same decks, because their CPU time rises with the load on the machine. The whole bench took 344 CPU s at tt in that run (blocks 274, bring-up 31, model 39), so it stays well above the 180 s that CI needs.
 
 What was tried and not kept:
 - Source stepping (`gminsteps=0`) on the pulse decks took them from 149.6 to 116.9 CPU s at tt. It moved the victim responses by 0.06 mV/V at most, the crosstalk by 0.42 mV/V and the CTLE output common mode by 0.13 mV. The bring-up then chose other threshold codes in two rounds (one code on three slicers), and took 12,430 cycles instead of 12,422, so it was dropped. On the aperture, offset and DAC decks source stepping was slower than gmin stepping.
