@@ -112,13 +112,13 @@ Fix:
 In that run every block result at the five corners equals 56d70ae's, every printed figure equals main's, and the bring-up rounds on those results give the same boost, tap, threshold and zero codes, skew pairs and cycle counts as 56d70ae's logic. The block simulations printed 274 CPU s at tt, against 255 s on 56d70ae for the same decks, because their CPU time rises with the load on the machine. The whole bench took 344 CPU s at tt in that run (blocks 274, bring-up 31, model 39), so it stays well above the 180 s that CI needs.
 
 What was tried and not kept:
-- Source stepping (`gminsteps=0`) on the pulse decks took them from 149.6 to 116.9 CPU s at tt. It moved the victim responses by 0.06 mV/V at most, the crosstalk by 0.42 mV/V and the CTLE output common mode by 0.13 mV. The bring-up then chose other threshold codes in two rounds (one code on three slicers), and took 12,430 cycles instead of 12,422, so it was dropped. On the aperture, offset and DAC decks source stepping was slower than gmin stepping.
-- A 200 ps largest step on a pulse deck cut its transient by 18 %, but moved the victim response by 0.55 mV/V. A change twenty times smaller already moved the codes.
-- A second transient in one ngspice session gave responses 55 mV/V off at boost 1, with 12 % nonlinearity. With `reset` before each boost the four boosts matched the separate runs, but that saves only the parse less the reset, about 1.5 s a boost, and puts the four transients in series.
+- Source stepping (`gminsteps=0`) on the pulse decks took them from 149.6 to 116.9 CPU s at tt (one worker, as in the table). It moved the victim responses by 0.06 mV/V at most, the crosstalk by 0.42 mV/V and the CTLE output common mode by 0.13 mV. In a model bench run at tt the bring-up then chose other threshold codes in two rounds (one code on three slicers) and took 12,430 cycles instead of 12,422, so it was dropped. On the aperture, offset and DAC decks source stepping was slower than gmin stepping.
+- A 200 ps largest step on a pulse deck cut its transient by 18 %, but moved the victim response by 0.55 mV/V, nine times the change that already moved the codes.
+- A second transient in one ngspice session gave responses 55 mV/V off at boost 1, with 12 % nonlinearity. With `reset` before it, boost 1 matched its separate run to the stored rounding, but that saves only the parse less the reset, about 1.5 s a boost, and puts the four transients in series.
 - Compiling rx_logic once a run saves 0.1 s a round.
 - The aperture grid and rounds and the offset schedule set the sampling instant, and with it the lane's clock phase, and the offsets. The codes moved with much smaller changes than these, so they were not tried.
 
 Left open:
-- The noise search of the precoded-events figure draws the same symbols and unit noise at each of its 19 steps. Drawing them once in the burst counter (latrel/burst.py) gives the same figures and would save about 20 of the model step's 36 CPU s.
+- The noise search of the precoded-events figure draws the same symbols and unit noise at each of its 19 steps. Drawing them once in the burst counter (latrel/burst.py) should give the same figures, and the profile puts the drawing and the convolution at about 19 of the model step's 36 CPU s. It was not tried.
 - The burst kernels are compiled with numba's on-disk cache, which the first bench of a CI run writes into latrel/__pycache__ and the later benches read. Without it each run pays 3.6 s more.
-- The threshold codes follow the pulse responses to 0.03 mV/V, so a cut in the pulse or aperture transients needs its own acceptance rule before it can pass.
+- A change of 0.06 mV/V in the pulse responses moved threshold codes, so a cut in the pulse or aperture transients needs its own acceptance rule before it can pass.
