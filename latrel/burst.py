@@ -41,7 +41,7 @@ class Bursts:
 
 # SYMBOL KERNELS
 
-@njit(cache=True)
+@njit
 def _precode(source, previous):
     line = np.empty_like(source)
     for n in range(source.size):
@@ -50,7 +50,7 @@ def _precode(source, previous):
     return line
 
 
-@njit(cache=True)
+@njit
 def _decide(received, sent, source, flips, thresholds, tap, precoded, inject_gap, state,
             run_lengths, decoded_counts):
     previous, in_event, length, decoded_here, streak = state[0], state[1], state[2], state[3], state[4]
@@ -132,6 +132,73 @@ def _as_pulse(pulse, cursor):
     return pulse, cursor
 
 
+def _drawn_blocks(pulse, cursor, symbols, seed, precoded, noisy, inject_gap):
+    """Sent symbols, noiseless samples, unit noise and forced-error signs of each block, in the draw order of the link."""
+    # A trailing zero keeps one symbol of history for the DFE even when the pulse has no post-cursor.
+    response = np.append(pulse, 0.0)
+    span = response.size - 1
+    history = span - cursor
+    rng = np.random.default_rng(seed)
+
+    carried_source = carried_line = None
+    done = 0
+    while done < symbols:
+        block = min(BLOCK, symbols - done)
+
+        # sent symbols, with the window's history and pre-cursors
+        fresh = rng.integers(0, 4, block if done else block + span)
+        if precoded:
+            line = _precode(fresh, 0 if done == 0 else int(carried_line[-1]))
+        else:
+            line = fresh
+        if done:
+            source = np.concatenate((carried_source, fresh))
+            line = np.concatenate((carried_line, line))
+        else:
+            source = fresh
+
+        clean = np.convolve(2.0 * line - 3.0, response, "valid")
+        unit_noise = rng.standard_normal(block) if noisy else None
+        if inject_gap:
+            flips = 2 * rng.integers(0, 2, block) - 1
+        else:
+            flips = np.zeros(block, dtype=np.int64)
+
+        decided = slice(history, history + block)
+        yield int(line[history - 1]), clean, unit_noise, flips, line[decided], source[decided]
+
+        carried_source, carried_line = source[-span:], line[-span:]
+        done += block
+
+
+def _count(blocks, pulse, cursor, tap, noise_rms, symbols, precoded, inject_gap):
+    thresholds = pulse[cursor] * np.array([-2.0, 0.0, 2.0])
+    state = np.zeros(5, dtype=np.int64)
+    lengths, counts = [], []
+    raw_total = decoded_total = injected_total = 0
+    for index, (previous, clean, unit_noise, flips, sent, source) in enumerate(blocks):
+        if index == 0:
+            state[0] = previous
+        received = clean if unit_noise is None else clean + noise_rms * unit_noise
+        run_lengths = np.empty(clean.size, dtype=np.int64)
+        decoded_counts = np.empty(clean.size, dtype=np.int64)
+        events, raw, decoded, injected = _decide(received, sent, source, flips, thresholds, tap, bool(precoded),
+                                                 inject_gap, state, run_lengths, decoded_counts)
+        lengths.append(run_lengths[:events])
+        counts.append(decoded_counts[:events])
+        raw_total += raw
+        decoded_total += decoded
+        injected_total += injected
+
+    # an event still open at the last symbol ends there
+    if state[1]:
+        lengths.append(np.array([state[2]]))
+        counts.append(np.array([state[3]]))
+
+    return Bursts(symbols, int(raw_total), int(decoded_total), int(injected_total),
+                  np.concatenate(lengths).astype(np.int64), np.concatenate(counts).astype(np.int64))
+
+
 def simulate(pulse, cursor, tap, noise_rms, symbols, seed, precoded, inject_gap=0):
     """Symbol-by-symbol PAM4 link with a one-tap DFE, counting error events.
 
@@ -151,71 +218,15 @@ def simulate(pulse, cursor, tap, noise_rms, symbols, seed, precoded, inject_gap=
     if not isinstance(precoded, (bool, np.bool_)):
         raise ValueError(f"precoded must be True or False, got {precoded!r}")
 
-    # A trailing zero keeps one symbol of history for the DFE even when the pulse has no post-cursor.
-    response = np.append(pulse, 0.0)
-    span = response.size - 1
-    history = span - cursor
-    thresholds = pulse[cursor] * np.array([-2.0, 0.0, 2.0])
-    rng = np.random.default_rng(seed)
-
-    state = np.zeros(5, dtype=np.int64)
-    lengths, counts = [], []
-    raw_total = decoded_total = injected_total = 0
-    carried_source = carried_line = None
-    done = 0
-    while done < symbols:
-        block = min(BLOCK, symbols - done)
-
-        # sent symbols, with the window's history and pre-cursors
-        fresh = rng.integers(0, 4, block if done else block + span)
-        if precoded:
-            line = _precode(fresh, 0 if done == 0 else int(carried_line[-1]))
-        else:
-            line = fresh
-        if done:
-            source = np.concatenate((carried_source, fresh))
-            line = np.concatenate((carried_line, line))
-        else:
-            source = fresh
-            state[0] = line[history - 1]
-
-        received = np.convolve(2.0 * line - 3.0, response, "valid")
-        if noise_rms > 0:
-            received += noise_rms * rng.standard_normal(block)
-        if inject_gap:
-            flips = 2 * rng.integers(0, 2, block) - 1
-        else:
-            flips = np.zeros(block, dtype=np.int64)
-
-        decided = slice(history, history + block)
-        run_lengths = np.empty(block, dtype=np.int64)
-        decoded_counts = np.empty(block, dtype=np.int64)
-        events, raw, decoded, injected = _decide(received, line[decided], source[decided], flips, thresholds,
-                                                 tap, bool(precoded), inject_gap, state, run_lengths,
-                                                 decoded_counts)
-        lengths.append(run_lengths[:events])
-        counts.append(decoded_counts[:events])
-        raw_total += raw
-        decoded_total += decoded
-        injected_total += injected
-
-        carried_source, carried_line = source[-span:], line[-span:]
-        done += block
-
-    # an event still open at the last symbol ends there
-    if state[1]:
-        lengths.append(np.array([state[2]]))
-        counts.append(np.array([state[3]]))
-
-    return Bursts(symbols, int(raw_total), int(decoded_total), int(injected_total),
-                  np.concatenate(lengths).astype(np.int64), np.concatenate(counts).astype(np.int64))
+    blocks = _drawn_blocks(pulse, cursor, symbols, seed, precoded, noise_rms > 0, inject_gap)
+    return _count(blocks, pulse, cursor, tap, noise_rms, symbols, precoded, inject_gap)
 
 
 def noise_for_ser(pulse, cursor, tap, target_ser, symbols, seed, steps=40):
     """Noise rms, in the pulse's unit, that gives the target raw symbol error ratio.
 
-    Bisection on a log scale between 1e-3 and 10 times the cursor. Every step reuses the same
-    seed, so the symbols and the unit noise draws stay the same and only their scale moves.
+    Bisection on a log scale between 1e-3 and 10 times the cursor. The symbols and the unit noise
+    are drawn once, as simulate draws them for the seed, and every step only scales the noise.
     The search runs without precoding because the precoded line is as uniform as the source,
     so the raw decisions have the same statistics.
     """
@@ -228,8 +239,12 @@ def noise_for_ser(pulse, cursor, tap, target_ser, symbols, seed, steps=40):
         raise ValueError(f"{symbols} symbols hold fewer than 100 errors at a ratio of {target_ser}")
     steps = as_count(steps, "steps", minimum=1)
 
+    tap = _as_finite(tap, "tap")
+    seed = as_count(seed, "seed")
+    drawn = list(_drawn_blocks(pulse, cursor, symbols, seed, False, True, 0))
+
     def ratio(noise_rms):
-        return simulate(pulse, cursor, tap, noise_rms, symbols, seed, False).symbol_error_ratio
+        return _count(drawn, pulse, cursor, tap, noise_rms, symbols, False, 0).symbol_error_ratio
 
     low, high = 1e-3 * pulse[cursor], 10.0 * pulse[cursor]
     if ratio(low) > target_ser:

@@ -142,6 +142,27 @@ def test_noise_for_ser_counts_propagated_errors():
     assert found < 0.9 * 1.0 / norm.isf(1e-2 / 1.5)
 
 
+
+def test_noise_search_matches_a_search_on_fresh_draws(monkeypatch):
+    # Three blocks, so the symbols and noise drawn once must carry across blocks as simulate's do
+    monkeypatch.setattr(burst, "BLOCK", 4096)
+    pulse, tap = [0.2, 1.0, 0.6, -0.1], 0.6
+
+    def ratio(noise_rms):
+        return simulate(pulse, 1, tap, noise_rms, 10_000, 5, False).symbol_error_ratio
+
+    low, high = 1e-3, 10.0
+    for _ in range(40):
+        middle = np.sqrt(low * high)
+        if ratio(middle) > 1e-2:
+            high = middle
+        else:
+            low = middle
+        if high < 1.0001 * low:
+            break
+    assert noise_for_ser(pulse, 1, tap, 1e-2, 10_000, 5) == np.sqrt(low * high)
+    assert noise_for_ser(pulse, 1, tap, 1e-2, 10_000, 6) != np.sqrt(low * high)
+
 # GARBLED INPUT
 
 @pytest.mark.parametrize("call", [
@@ -165,6 +186,8 @@ def test_noise_for_ser_counts_propagated_errors():
     lambda: noise_for_ser([1.0, 0.5], 0, 0.5, 1e-3, 1000, 1),
     lambda: noise_for_ser([1.0, 0.5], 3, 0.5, 1e-3, 100_000, 1),
     lambda: noise_for_ser([1.0, 1.2], 0, 0.0, 1e-3, 100_000, 1),
+    lambda: noise_for_ser([1.0, 0.5], 0, None, 1e-2, 100_000, 1),
+    lambda: noise_for_ser([1.0, 0.5], 0, 0.5, 1e-2, 100_000, -1),
     lambda: markov_chain(0.7, 0.0),
     lambda: markov_chain(0.7, -0.3),
     lambda: markov_chain(np.nan, 0.3),
