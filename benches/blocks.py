@@ -37,7 +37,7 @@ SUMMER_CM = 1.4             # slicer input common mode where no summer drives it
 
 # Pulse deck: the victim, aggressors A and B, then the victim at another height and sign
 PULSE_START_UI = 2
-PULSE_SPACING_UI = 18
+PULSE_SPACING_UI = 16
 RECORD_UI = 16
 LINEARITY_UI = 8
 VICTIM_BACKGROUND = 1
