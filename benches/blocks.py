@@ -55,6 +55,7 @@ TAP_PHASES = (3.2e-9, 5.6e-9)
 TAP_CLOCK = 0.4e-9              # one clock edge at the source this long after each phase starts
 TAP_READ = 0.1e-9               # before each phase ends
 TAP_INPUT_V = 0.15              # per side at the bank's input, far beyond every threshold at code 0
+TAP_PATH_OPTIONS = ".options method=gear reltol=1e-3 klu"
 
 # Threshold DACs: operating points at code 0, each bit alone and some checks, then a step of about 2 dLev
 DAC_BASIS = [0, 1, 2, 4, 8, 16, 32, 64, -128]
@@ -410,7 +411,7 @@ def tap_path_deck(env):
                    (moment + ui - CLOCK_EDGE / 2, 1), (moment + ui + CLOCK_EDGE / 2, 0)]
     lines += ["vck0 ck0 0 0", f"vck180 ck180_src 0 {pwl(points, vdd)}", "rck180 ck180_src ck180 50",
               "xclock ck0 ck180 cke cko cked ckod vdd 0 clkbuf"]
-    lines += [".options method=gear reltol=1e-4 klu", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [TAP_PATH_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", f"tran 5p {sum(TAP_PHASES):.4e} 0 50p",
               "wrdata path.txt v(sump) v(sumn) v(t0) v(t1) v(t2)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
