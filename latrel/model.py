@@ -796,11 +796,17 @@ def interference_distribution(weights_mv_per_v, level_v, bin_mv):
     extent = int(np.ceil(np.abs(weights).sum() * np.abs(level_v).max() / bin_mv)) + weights.size + 1
     probability = np.zeros(2 * extent + 1)
     probability[extent] = 1.0
+    low = high = extent             # occupied bins
     for weight in weights:
         shifts = np.rint(weight * level_v / bin_mv).astype(np.int64)
         if not np.any(shifts):
             continue
-        probability = sum(np.roll(probability, shift) for shift in shifts) / level_v.size
+        occupied = probability[low:high + 1]
+        summed = np.zeros_like(probability)
+        for shift in shifts:
+            summed[low + shift:high + 1 + shift] += occupied
+        probability = summed / level_v.size
+        low, high = low + shifts.min(), high + shifts.max()
     values = bin_mv * (np.arange(probability.size) - extent)
     keep = probability > 0
     return values[keep], probability[keep]

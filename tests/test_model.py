@@ -1,4 +1,5 @@
 import copy
+import itertools
 import json
 import sys
 from pathlib import Path
@@ -366,6 +367,18 @@ def test_interference_distribution_of_two_terms():
     assert values.max() == pytest.approx(60.0) and values.min() == pytest.approx(-60.0)
     assert probability[values == 60.0] == pytest.approx(1 / 16)
 
+
+
+@pytest.mark.parametrize("weights", [[12.0, -40.0, 0.01, 7.0], [7.0, 0.01, -40.0, 12.0]])
+def test_interference_distribution_matches_every_combination(weights):
+    levels = np.array([-0.5, -1 / 6, 1 / 6, 0.5])
+    sums = {}
+    for combination in itertools.product(levels, repeat=len(weights)):
+        value = 0.5 * sum(np.rint(weight * level / 0.5) for weight, level in zip(weights, combination))
+        sums[value] = sums.get(value, 0.0) + 0.25 ** len(weights)
+    values, probability = interference_distribution(weights, levels, 0.5)
+    assert dict(zip(values.tolist(), probability.tolist())) == pytest.approx(sums)
+    assert values.min() == pytest.approx(-29.5) and values.max() == pytest.approx(29.5)
 
 # BRING-UP PARAMETERS AND FIGURES
 
