@@ -37,16 +37,14 @@ SUMMER_CM = 1.4             # slicer input common mode where no summer drives it
 
 # Pulse deck: the victim, aggressors A and B, then the victim at another height and sign
 PULSE_START_UI = 2
-PULSE_SPACING_UI = 16
+PULSE_SPACING_UI = 18
 RECORD_UI = 16
 LINEARITY_UI = 8
 VICTIM_BACKGROUND = 1
 VICTIM_LEVELS = (3, 0)      # +2/3 V and -1/3 V from the background
 AGGRESSOR_HEIGHT = OUTER_LEVEL
 LINEARITY_LIMIT_PCT = 3.0
-# Direct iteration fails on this deck, and source stepping then reaches the operating point in less
-# CPU time than ngspice's default dynamic gmin stepping (about 27 s a deck instead of 34 at tt).
-PULSE_OPTIONS = ".options method=trap reltol=3e-4 klu gminsteps=0"
+PULSE_OPTIONS = ".options method=trap reltol=3e-4 klu"
 PULSE_TRAN = "tran 5p {stop:.4e} 0 100p"
 PLATEAU = 0.95
 

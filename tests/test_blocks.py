@@ -51,7 +51,7 @@ def test_pulse_windows_per_volt_from_each_start():
 def test_pulse_plan_windows_do_not_overlap():
     plan = sorted(blocks.pulse_plan().values())
     for (start, _), (following, _) in zip(plan, plan[1:]):
-        assert (following - start) / UI >= blocks.RECORD_UI - 1e-9
+        assert following - start >= blocks.RECORD_UI * UI
 
 
 @pytest.mark.parametrize("compressed", ["e", "o"])
@@ -73,7 +73,7 @@ def test_pulse_windows_missing_output_fails():
 
 def test_pulse_windows_short_record_fails():
     record = pulse_record({name: triangle(0.1) for name in blocks.pulse_plan()})
-    keep = record["time"] < blocks.pulse_plan()["linearity"][0] + UI
+    keep = record["time"] < blocks.pulse_plan()["linearity"][0]
     with pytest.raises(SimulationError, match="linearity"):
         blocks.pulse_windows({name: values[keep] for name, values in record.items()}, blocks.pulse_plan())
 
