@@ -118,7 +118,58 @@ What was tried and not kept:
 - Compiling rx_logic once a run saves 0.1 s a round.
 - The aperture grid and rounds and the offset schedule set the sampling instant, and with it the lane's clock phase, and the offsets. The codes moved with much smaller changes than these, so they were not tried.
 
-Left open:
-- The noise search of the precoded-events figure draws the same symbols and unit noise at each of its 19 steps. Drawing them once in the burst counter (latrel/burst.py) should give the same figures, and the profile puts the drawing and the convolution at about 19 of the model step's 36 CPU s. It was not tried.
-- The burst kernels are compiled with numba's on-disk cache, which the first bench of a CI run writes into latrel/__pycache__ and the later benches read. Without it each run pays 3.6 s more.
+Left open after that first round:
 - A change of 0.06 mV/V in the pulse responses moved threshold codes, so a cut in the pulse or aperture transients needs its own acceptance rule before it can pass.
+
+### Second round, with an acceptance rule
+
+The bring-up's sign-sign loops turn any numerical change into a one-code dither, so bit-equal codes are no longer asked for. A cut is kept only if it meets every limit below at all five corners, against the block results and bring-up codes of 56d70ae, which a4f8583 gives as well.
+
+| quantity | largest change allowed |
+|---|---|
+| bring-up, last round | ready, same boost and skew pair |
+| tap, threshold and zero codes | one code |
+| pulse responses | 1 mV/V |
+| tap curve | 0.5 mV |
+| DAC curves | 0.2 mV |
+| offsets | 0.5 mV |
+| sampling instant and aperture | 2 ps |
+| CTLE output common mode | 1 mV |
+| model figures | precoded events still 0 %, eye figures 1 mV, change in der_ppm stated |
+
+Each lever was first measured alone at tt: one deck or search per process, with the signoff start-up file and a4f8583's tt header and cells, three processes at a time. The machine ran at a load average of 9 to 17 on its 8 cores during these runs, so the same deck can take up to 50 % more CPU time in one run than in another (5.9 and 8.8 s for the DAC settling deck).
+
+Kept:
+
+| lever | commit | saving at tt | largest change |
+|---|---|---|---|
+| the precoded-events noise search draws its symbols and unit noise once and only scales the noise at each step | bd227a6 | model step 35.0 to 17.8 CPU s on a4f8583's tt block results | none, every figure equal |
+| the burst kernels are compiled in every run, with no on-disk cache | bd227a6 | costs 2.2 CPU s a run | none |
+| the interference distribution of the statistical eye shifts only its occupied bins | 472e031 | detector error ratio 4.3 to 2.7 CPU s | none, der_ppm equal |
+| tap path deck at reltol 1e-3 instead of 1e-4 | 63da0d1 | tap path 11.9 to 7.2 CPU s | tap curve 0.042 mV (ss_hot) |
+
+Dropped:
+- Source stepping (`gminsteps=0`) on the pulse decks took a deck at boost 0 from 34.1 to 26.8 CPU s. Alone it moved the victim responses at tt by 0.05 mV/V at most (boosts 0 and 2) and the CTLE output common mode by 0.13 mV. At ff_hot, though, a change of 0.005 mV/V at boost 1 moved that boost's best sampling phase (post-cursor ratio 0.219 to 0.075), and with it eye_boost1_mv and eye_best_boost_mv by 1.6 mV.
+- A 200 ps largest step saved 11 % of a pulse deck at boost 0 with a victim change of 0.55 mV/V. With source stepping the victim moved by 1.14 mV/V at boost 2 and 1.02 mV/V at boost 3. A 100 ps step gave exactly the responses of source stepping alone at boost 2, so it saves nothing.
+- reltol 1e-3 and 6e-4 on the pulse decks moved the victim by 3.4 and 1.8 mV/V at boost 3.
+- Skipping direct iteration as well (`noopiter`) gave source stepping's result and saved 0.7 s a deck, and `itl1=1000` gave gmin stepping's result 5 s slower.
+- A pulse spacing of 16 UI, the record's own length, shortens each pulse transient from 51.3 to 46.5 ns. It kept the responses within 0.5 mV/V, but lowered every eye figure by 0.4 to 0.5 mV, and at ff_cold it moved the best phase at boost 2, which raised eye_boost2_mv by 9.8 mV.
+- With source stepping and the 16 UI spacing together, the five-corner model bench run of b2c78a2 gave the tt error slicer e3 a threshold of -53 instead of 51 and swapped the ff_cold skew pair to 125 and 475 ps.
+- Four halving rounds in the aperture search instead of five saved 7.9 of 53.8 CPU s. The sampling instant stayed within 0.1 ps and the aperture within 1 ps at four corners, but at ff_hot they moved by -4.4 and 2.3 ps.
+- Eight fine aperture positions instead of twelve saved 7 s and widened the aperture by 3.5 ps at tt. A 50 ps largest aperture step saved nothing and moved the instant by 0.7 ps. reltol 2e-3 saved 3.8 s and moved the instant by -1.2 ps at tt. It was not run at the other corners, because the four-round search showed how much more ff_hot moves.
+- A 50 ps largest step in the offset search changed the flip codes of both error slicers, took five decisions instead of two and doubled the search's CPU time.
+- Sweeping the tap codes in Gray order gave the same curve in the same time (8.0 against 7.4 s).
+- A 200 ps largest step on the DAC settling deck moved the time constant by 5.6 ps and saved less than the spread of two runs of the unchanged deck (5.9 and 8.8 s).
+- Nothing was tried on the DAC curve deck.
+
+Result: we ran the model bench at the five corners once more at 611c3da, which holds only the kept levers (`signoff sim`, `-j 2`, load average 12 to 17), and ran the bring-up rounds again on its block results. Every block result equals 56d70ae's except the tap curve, which moved by 0.042 mV at most. All three bring-up rounds at every corner give the same skew pairs, boosts, tap, threshold and zero codes and cycle counts as 56d70ae's, and the last one is ready. The precoded-events figure stays at 0 % at every corner, and no eye figure moved by more than 0.013 mV.
+
+| corner | blocks, CPU s | bring-up, CPU s | model, CPU s | total, CPU s | der_ppm, 56d70ae | der_ppm, 611c3da |
+|---|---|---|---|---|---|---|
+| tt | 258.2 | 30.6 | 16.7 | 305.5 | 52.10 | 52.10 |
+| ss_cold | 293.0 | 32.7 | 17.0 | 342.7 | 7.004 | 7.006 |
+| ss_hot | 274.6 | 30.3 | 15.6 | 320.5 | 39.25 | 39.24 |
+| ff_cold | 287.0 | 30.2 | 14.4 | 331.6 | 2594.9 | 2594.4 |
+| ff_hot | 243.1 | 31.9 | 13.5 | 288.5 | 93.17 | 93.18 |
+
+The model step fell from 36 to 39 CPU s to 13.5 to 17 s. The block simulations run the same decks as before apart from the tap path, so they stay near 270 CPU s, and the bench at tt stays near 300 CPU s, well above 200 s. The per-boost eye figures pick each boost's best sampling phase among nearly equal candidates, so a change far below every limit on the block results (0.005 mV/V) can move one of them by several millivolts. As long as that rule holds for the eye figures, only exact cuts can pass in the pulse and aperture decks.
