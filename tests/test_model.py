@@ -1,4 +1,5 @@
 import copy
+import itertools
 import json
 import sys
 from pathlib import Path
@@ -367,6 +368,18 @@ def test_interference_distribution_of_two_terms():
     assert probability[values == 60.0] == pytest.approx(1 / 16)
 
 
+
+@pytest.mark.parametrize("weights", [[12.0, -40.0, 0.01, 7.0], [7.0, 0.01, -40.0, 12.0]])
+def test_interference_distribution_matches_every_combination(weights):
+    levels = np.array([-0.5, -1 / 6, 1 / 6, 0.5])
+    sums = {}
+    for combination in itertools.product(levels, repeat=len(weights)):
+        value = 0.5 * sum(np.rint(weight * level / 0.5) for weight, level in zip(weights, combination))
+        sums[value] = sums.get(value, 0.0) + 0.25 ** len(weights)
+    values, probability = interference_distribution(weights, levels, 0.5)
+    assert dict(zip(values.tolist(), probability.tolist())) == pytest.approx(sums)
+    assert values.min() == pytest.approx(-29.5) and values.max() == pytest.approx(29.5)
+
 # BRING-UP PARAMETERS AND FIGURES
 
 def test_lane_parameters(tmp_path):
@@ -508,3 +521,13 @@ def test_bad_requests_are_refused(call):
             model.budget(0, 0.0, 0.0, 15 * UI)
         elif call == "bool boost":
             model.skew_sweep(True)
+
+
+def test_skew_sweep_is_made_once_for_each_boost_and_grid():
+    model = LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12)))
+    first = model.skew_sweep(0, steps=2)
+    assert model.skew_sweep(0, steps=2) is first
+    assert model.skew_sweep(0, steps=4) is not first and model.skew_sweep(0, steps=4).skews.size == 4
+    assert model.skew_sweep(1, steps=2).boost == 1
+    sweeps, _ = model.boost_sweep(steps=2)
+    assert sweeps[0] is first
