@@ -120,6 +120,18 @@ def transmitters(folder, victim, aggressors, ui=UI):
     return lines
 
 
+def aggressor_streams(sequence, skew_a, skew_b):
+    """Seeded symbols of aggressors A and B with their skews, drawn from the start of the victim's run-in.
+
+    Both streams are drawn at full length before the run-in is dropped, so the same aggressor symbols
+    run under the compared ones whatever part of the preamble is sent.
+    """
+    generator = np.random.default_rng(AGGRESSOR_SEED)
+    drawn = sequence.run_in + sequence.sent.size
+    return [("a", generator.integers(0, 4, drawn)[sequence.run_in:], skew_a),
+            ("b", generator.integers(0, 4, drawn)[sequence.run_in:], skew_b)]
+
+
 def half_nodes(half):
     return {"sum": (f"xlane.sum{half}_p", f"xlane.sum{half}_n"),
             "clock": f"xlane.ck{half}",
@@ -311,9 +323,7 @@ def main(model_only, ui=UI):
 
     # THE LANE
     sequence = lane_sequence(True, period=ui)
-    generator = np.random.default_rng(AGGRESSOR_SEED)
-    aggressors = [("a", generator.integers(0, 4, sequence.sent.size), skew_a),
-                  ("b", generator.integers(0, 4, sequence.sent.size), skew_b)]
+    aggressors = aggressor_streams(sequence, skew_a, skew_b)
     codes = {"boost": boost, "term": blocks["term_code"], "tap": result["tap"], "thresholds": result["thresholds"]}
     deck = lane_deck(env, work / "lane", sequence, aggressors, codes, START + phase.clock_phase,
                      phase.delay, ui)

@@ -12,7 +12,8 @@ SWING = 1.0            # Vppd into 100 ohm
 COMMON_MODE = 1.30
 RAMP = 100e-12         # 0-100 % linear ramp, 60 ps 20-80 %
 
-PREAMBLE_SYMBOLS = 32
+RUN_IN_SYMBOLS = 24     # stream and precoder steps before the first sent symbol
+PREAMBLE_SYMBOLS = 8
 COMPARED_SYMBOLS = 127
 DRAIN_SYMBOLS = 16
 
@@ -130,6 +131,7 @@ class LaneSequence:
     first_compared: int
     compared: int
     precoded: bool
+    run_in: int             # symbols of the stream before symbols[0], not sent
 
 
 def lane_sequence(precoding, seed=ALL_ONES, precoder_state=0, period=SYMBOL_PERIOD, delay=0.0):
@@ -138,7 +140,8 @@ def lane_sequence(precoding, seed=ALL_ONES, precoder_state=0, period=SYMBOL_PERI
     The compared symbols carry 254 bits, exactly two PRBS7 periods, so every
     bit pairing appears once. Preamble and drain continue the same stream,
     and the precoder runs over all of it so the decoder has a valid previous
-    symbol at the first compared one.
+    symbol at the first compared one. precoder_state is the state before the
+    run-in.
     """
     if not isinstance(precoding, (bool, np.bool_)):
         raise ValueError("precoding must be True or False")
@@ -146,12 +149,16 @@ def lane_sequence(precoding, seed=ALL_ONES, precoder_state=0, period=SYMBOL_PERI
     if _number(delay, "delay") < 0:
         raise ValueError("delay must be zero or positive")
 
-    total = PREAMBLE_SYMBOLS + COMPARED_SYMBOLS + DRAIN_SYMBOLS
+    # The stream and the precoder start RUN_IN_SYMBOLS before the first sent symbol, so the compared
+    # symbols and the precoder state entering them stay those of a 32-symbol preamble, of which only
+    # the last PREAMBLE_SYMBOLS are simulated.
+    total = RUN_IN_SYMBOLS + PREAMBLE_SYMBOLS + COMPARED_SYMBOLS + DRAIN_SYMBOLS
     stream = prbs7(2 * total, seed)
     symbols = gray_encode(stream)
     sent = precode(symbols, precoder_state) if precoding else symbols.copy()
 
-    first_bit = 2 * PREAMBLE_SYMBOLS
+    first_bit = 2 * (RUN_IN_SYMBOLS + PREAMBLE_SYMBOLS)
     bits = stream[first_bit:first_bit + 2 * COMPARED_SYMBOLS].copy()
-    times = delay + period * np.arange(total)
-    return LaneSequence(bits, symbols, sent, times, PREAMBLE_SYMBOLS, COMPARED_SYMBOLS, bool(precoding))
+    times = delay + period * np.arange(total - RUN_IN_SYMBOLS)
+    return LaneSequence(bits, symbols[RUN_IN_SYMBOLS:], sent[RUN_IN_SYMBOLS:], times, PREAMBLE_SYMBOLS,
+                        COMPARED_SYMBOLS, bool(precoding), RUN_IN_SYMBOLS)

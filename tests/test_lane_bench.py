@@ -97,6 +97,18 @@ def test_code_bits_twos_complement():
     assert [bits[f"t{bit}"] for bit in range(4, -1, -1)] == [0, 0, 1, 0, 1]
 
 
+def test_aggressors_keep_their_symbols_under_the_compared_ones():
+    sequence = lane.lane_sequence(True)
+    aggressors = lane.aggressor_streams(sequence, 475e-12, 50e-12)
+    generator = np.random.default_rng(7)
+    whole_a, whole_b = generator.integers(0, 4, 175), generator.integers(0, 4, 175)
+    assert [name for name, _, _ in aggressors] == ["a", "b"]
+    assert [skew for _, _, skew in aggressors] == [475e-12, 50e-12]
+    assert np.array_equal(aggressors[0][1], whole_a[24:]) and np.array_equal(aggressors[1][1], whole_b[24:])
+    assert all(symbols.size == sequence.sent.size for _, symbols, _ in aggressors)
+    assert not np.array_equal(aggressors[0][1], aggressors[1][1])
+
+
 def test_lane_ports_put_supplies_first():
     ports = lane.lane_ports()
     assert ports[:2] == ["vdd", "vss"]

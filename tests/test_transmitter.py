@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from latrel.pam4 import decode, gray_encode
-from latrel.prbs import check_prbs7
+from latrel.pam4 import decode, gray_encode, precode
+from latrel.prbs import check_prbs7, prbs7
 from latrel.spice import read_wrdata, run
 from latrel.transmitter import lane_sequence, pwl_waveform, write_transmitter
 
@@ -62,23 +62,37 @@ def test_ngspice_sees_one_volt_peak_to_peak_across_100_ohm(tmp_path):
 
 def test_lane_sequence_without_precoding():
     sequence = lane_sequence(False)
-    assert sequence.sent.size == 175 and sequence.symbols.size == 175
-    assert (sequence.first_compared, sequence.compared) == (32, 127)
+    assert sequence.sent.size == 151 and sequence.symbols.size == 151 and sequence.run_in == 24
+    assert (sequence.first_compared, sequence.compared) == (8, 127)
     assert np.array_equal(sequence.sent, sequence.symbols)
     assert np.array_equal(sequence.bits[:127], sequence.bits[127:])
     assert check_prbs7(sequence.bits) == (0, 247)
-    assert np.array_equal(gray_encode(sequence.bits), sequence.symbols[32:159])
+    assert np.array_equal(gray_encode(sequence.bits), sequence.symbols[8:135])
     assert np.allclose(np.diff(sequence.times), 800e-12)
+
+
+def test_lane_sequence_sends_the_tail_of_the_whole_stream():
+    stream = prbs7(350)
+    sequence = lane_sequence(False)
+    # The compared bits follow a 32-symbol preamble of the all-ones stream
+    assert np.array_equal(sequence.bits, stream[64:318])
+    assert np.array_equal(sequence.symbols, gray_encode(stream)[24:])
 
 
 @pytest.mark.parametrize("state", [0, 3])
 def test_lane_sequence_with_precoding(state):
     sequence = lane_sequence(True, precoder_state=state, delay=2e-9)
-    compared = slice(32, 159)
+    compared = slice(8, 135)
     assert not np.array_equal(sequence.sent, sequence.symbols)
-    assert np.array_equal(decode(sequence.sent[compared], sequence.sent[31]), sequence.symbols[compared])
-    assert decode(sequence.sent, state)[0] == sequence.symbols[0]
+    # The precoder ran over the run-in, so the state entering the sent symbols is its last output
+    assert np.array_equal(sequence.sent, precode(gray_encode(prbs7(350)), state)[24:])
+    assert np.array_equal(decode(sequence.sent[compared], sequence.sent[7]), sequence.symbols[compared])
+    assert np.array_equal(decode(sequence.sent[1:], sequence.sent[0]), sequence.symbols[1:])
     assert sequence.times[0] == pytest.approx(2e-9)
+
+
+def test_lane_sequence_precoder_state_reaches_the_sent_symbols():
+    assert not np.array_equal(lane_sequence(True, precoder_state=0).sent, lane_sequence(True, precoder_state=3).sent)
 
 
 @pytest.mark.parametrize("options", [dict(precoding=1), dict(precoding=True, seed=0),
