@@ -102,8 +102,16 @@ def scan_offsets(ui):
 
 
 def clock_pulse(phase, offset, ui=UI):
-    period = 2 * ui
-    return f"0 {{vdd}} {(phase + offset) % period:.4e} 100p 100p {ui - 100e-12:.4e} {period:.4e}"
+    """Pulse fields of a bench clock at phase + offset, every time in whole femtoseconds.
+
+    On one grid the rising edge of ck0 falls on the same instant as the falling edge of ck180. Rounded
+    to four digits each, they lay up to 0.05 ps apart, and ngspice took about ten steps of under 1 ps at
+    every such pair of breakpoints, nearly a third of the lane transient's time points.
+    """
+    period = round(2e15 * ui)
+    delay = (round(1e15 * phase) + round(1e15 * offset)) % period
+    width = round(1e15 * ui) - 100_000
+    return f"0 {{vdd}} {delay / 1e3:.3f}p 100p 100p {width / 1e3:.3f}p {period / 1e3:.3f}p"
 
 
 def transmitters(folder, victim, aggressors, ui=UI):

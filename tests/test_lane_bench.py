@@ -97,6 +97,27 @@ def test_code_bits_twos_complement():
     assert [bits[f"t{bit}"] for bit in range(4, -1, -1)] == [0, 0, 1, 0, 1]
 
 
+def picoseconds(field):
+    assert field.endswith("p")
+    return float(field[:-1])
+
+
+def test_clock_pulse_known_fields():
+    assert lane.clock_pulse(4.49966e-9, 0.0) == "0 {vdd} 1299.660p 100p 100p 700.000p 1600.000p"
+    assert lane.clock_pulse(4.49966e-9, 800e-12) == "0 {vdd} 499.660p 100p 100p 700.000p 1600.000p"
+
+
+@pytest.mark.parametrize("phase", [4.49966e-9, 4.4999999e-9, 5.123456789e-9, 3.3333333e-10])
+def test_ck0_rises_as_ck180_falls(phase):
+    ck0 = [picoseconds(field) for field in lane.clock_pulse(phase, 0.0).split()[2:]]
+    ck180 = [picoseconds(field) for field in lane.clock_pulse(phase, 800e-12).split()[2:]]
+    # ck180 falls at its delay plus rise time plus width; ck0 rises at its delay, one period apart at most
+    falling = ck180[0] + ck180[1] + ck180[3]
+    assert round(1000 * ((falling - ck0[0]) % 1600)) == 0
+    assert (ck180[0] - ck0[0]) % 1600 == pytest.approx(800, abs=1e-9)
+    assert ck0[0] == pytest.approx(1e12 * phase % 1600, abs=1e-3)
+
+
 def test_aggressors_keep_their_symbols_under_the_compared_ones():
     sequence = lane.lane_sequence(True)
     aggressors = lane.aggressor_streams(sequence, 475e-12, 50e-12)

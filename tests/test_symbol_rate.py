@@ -63,7 +63,7 @@ def test_phase_scan_reaches_one_ui_either_side():
 
 def test_lane_clocks_at_1g6():
     fields = lane.clock_pulse(1.3e-9, FAST, FAST).split()
-    delay, width, period = (float(fields[index]) for index in (2, 5, 6))
+    delay, width, period = (1e-12 * float(fields[index].removesuffix("p")) for index in (2, 5, 6))
     # ck180 one UI after ck0, wrapped into one 1.25 ns clock period
     assert delay == pytest.approx((1.3e-9 + FAST) % 1.25e-9)
     assert width == pytest.approx(525e-12)
