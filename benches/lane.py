@@ -34,7 +34,7 @@ BAUD = 1.25e9
 BAUD_RANGE = (1.0e9, 2.0e9)
 START = 4e-9                # first transmitted symbol, after bias and common mode settle
 HALVES = ("e", "o")
-TRAN = "tran 5p {stop:.4e} 0 20p"
+TRAN = "tran 5p {stop:.4e} 0 40p"
 AGGRESSOR_SEED = 7
 ROUNDS = 3                  # bring-up rounds at most, until the boost repeats
 SCAN_STEP_PS = 10
@@ -173,10 +173,10 @@ def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
     for node, value in control_levels(codes, cal=0).items():
         lines.append(f"v{node} {node} 0 {{vdd * {value}}}")
     lines.append("xlane " + " ".join(lane_ports()) + " latrel_lane")
-    # KLU gives the same waveforms as the default solver on this deck in about 30 % less time. At reltol 4e-3
-    # the summer outputs at the clock edges moved by 1.7 mV at most against 2e-3 at tt, with the same
-    # decisions, in 27 % less time.
-    lines += [".options method=gear reltol=4e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
+    # KLU gives the same waveforms as the default solver on this deck in about 30 % less time. Trapezoidal
+    # integration at reltol 4e-3 and steps of up to 40 ps took 22 % less time than gear at 20 ps at tt, with
+    # the same decisions and the summer outputs at the sampling instants within 2.5 mV.
+    lines += [".options method=trap reltol=4e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "save " + " ".join(saved_vectors()), TRAN.format(stop=stop),
               "wrdata lane.txt " + " ".join(saved_vectors()), ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(lines) + "\n")
