@@ -174,8 +174,8 @@ def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
         lines.append(f"v{node} {node} 0 {{vdd * {value}}}")
     lines.append("xlane " + " ".join(lane_ports()) + " latrel_lane")
     # KLU gives the same waveforms as the default solver on this deck in about 30 % less time. Trapezoidal
-    # integration at reltol 4e-3 and steps of up to 40 ps took 22 % less time than gear at 20 ps at tt, with
-    # the same decisions and the summer outputs at the sampling instants within 2.5 mV.
+    # integration at reltol 4e-3 and steps of up to 40 ps took 22 % fewer Newton iterations than gear at 20 ps
+    # at tt, with the same decisions and the summer outputs at the sampling instants within 2.5 mV.
     lines += [".options method=trap reltol=4e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "save " + " ".join(saved_vectors()), TRAN.format(stop=stop),
               "wrdata lane.txt " + " ".join(saved_vectors()), ".endc", ".end"]

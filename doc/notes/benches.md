@@ -82,3 +82,81 @@ router had the same 2,097 violations after its first optimization pass, and the 
 67 minutes and 369 CPU minutes.
 Restructured logic arithmetic would also give the flow's repair and routing less to do.
 
+
+## The lane transient's cost
+The lane transient was the largest single item in CI. Its deck covered 146 ns (START, 32 preamble, 127 compared
+and 16 drain symbols) on about 1,600 kit devices with the slicer banks extracted. The reference is the lane bench
+at tt on 56d70ae (`signoff sim signoff/latrel.toml lane --corner tt`): cpu_lane_s = 978.7, with 15,922 time points.
+Every change below keeps the compared symbols, the precoder state entering them and the aggressor symbols under
+them.
+
+A change is kept when the lane decodes the same symbols, every summer output at the sampling instants stays within
+3 mV of the reference, every eye within 3 mV, middle_eye_error_pct within 1 point and the energy within 1 %.
+Only tt has reference waveforms, so the other corners are judged by their figures.
+
+### Levers on the tt deck
+Each lever was run on a copy of the reference deck by ngspice alone (`rusage all`), while 4 to 10 other jobs shared
+the 8 cores. The CPU time of one Newton iteration varied by up to 30 % between these runs, so the iteration count,
+which does not depend on the load, is the measure of work. The copies ran in ngspice's default compatibility mode
+and not under signoff's start-up file (ngbehavior=hsa), so each is compared with a plain run of the unchanged deck
+in the same mode. The largest change is taken over the 127 compared symbols of both halves.
+
+| run | time points | iterations | CPU s | largest change | kept |
+|---|---|---|---|---|---|
+| unchanged deck | 15,922 | 55,437 | 902 | | |
+| 8 of the 32 preamble symbols sent | 13,819 | 48,142 | 762 | 1.09 mV | yes |
+| clocks on one grid | 11,374 | 45,180 | 775 | 0.97 mV | yes |
+| clocks on one grid, trap, 40 ps | 7,979 | 35,315 | 607 | 2.12 mV | yes |
+| the same with trtol = 14 | 7,476 | 32,979 | 575 | 2.37 mV | no |
+| the same with abstol = 1e-9 | 7,965 | 35,090 | 595 | 2.12 mV | no |
+| the same with bypass = 1 | 7,967 | 35,032 | 504 | 213 mV | no |
+
+- Preamble. The PRBS7 stream, the precoder and both aggressors start 24 symbols before the first sent symbol, and
+  only the last 8 preamble symbols are sent. The cut is a multiple of 8, so every compared symbol keeps its half
+  and its place in the demultiplexer's word, and latency_symbols stays 11. The first compared symbol moved by
+  1.09 mV, the next four by 0.54 to 0.29 mV and the rest by under 0.3 mV (0.2 mV rms), as the victim's tail from
+  the dropped symbols decays. The same deck under signoff's start-up file took 48,153 iterations and gave the same
+  changes against the bench's reference. The model's pulse record is 16 UI long, so its own middle eye moves as
+  well (74.80 to 74.71 mV at tt). Sending 16 symbols would leave the model unchanged but save 12.8 ns instead of
+  19.2 ns. Iterations fell by 13 %.
+- Clocks on one grid. Each clock's delay was written rounded to four digits, so the rising edge of ck0 lay up to
+  0.05 ps from the falling edge of ck180 (0.04 ps at tt). After each such pair of breakpoints ngspice took about
+  ten steps of under 1 ps, 4,813 of the 15,922 time points. Both delays are now written in whole femtoseconds from
+  one rounded phase. Time points fell by 29 % and iterations by 19 %.
+- Integration. Trapezoidal integration with steps of up to 40 ps took 22 % fewer iterations than gear at 20 ps on
+  the deck with the clocks on one grid, and moved the summer outputs by 2.42 mV at most against it. Earlier runs
+  of the tt deck of 56d70ae, before the clock change, had given only 3 % for trap and 9 % for the 40 ps step,
+  because the breakpoints then set most of the steps.
+- A trtol of 14 saved another 7 % of the iterations and moved the outputs by up to 1.6 mV against the run
+  without it. Added to the 2.26 mV that the kept changes give at tt, that could pass 3 mV, so trtol stays at its
+  default. An abstol of 1 nA saved under 1 %. Device bypass saved 17 % of the CPU time but closed every eye, with
+  88 symbol errors.
+- The drain stays at 16 symbols. At tt, ss_cold, ff_cold and 1.6 GBd the word that carries the last compared
+  symbol is read 5.7 UI before the transient stops in the worst word alignment, so a cut of 3 symbols would save
+  about 2 % and leave under 3 UI for the hot corners, which were not measured. START stays at 4 ns, in which
+  div_rst_n is released at 2.1 ns and bias and common mode settle. A shorter START was not tried, and neither was
+  a smaller set of saved vectors, since the deck saves only 42.
+
+### The lane bench after the changes
+We ran the lane bench at tt, ss_cold and ff_cold (`signoff sim signoff/latrel.toml lane --corner tt,ss_cold,ff_cold
+-j 2`) and the 1.6 GBd bench at tt (`signoff sim signoff/latrel.toml lane_1g6 --corner tt`) on f09466d, with a load
+of 11 to 17 on the 8 cores. Each decoded its 127 compared symbols with no error, at the same boost, skew pair and
+taps as before. At tt the received symbols, the latency and the half are those of the reference, and the summer
+outputs moved by 2.26 mV at most (0.68 mV rms). At tt the figures before are the reference's. At the other
+corners they are those of the lane notes and the datasheet (extracted slicer banks, 350 bits), and the model
+error before is worked out from the datasheet's middle eyes.
+
+| figure | tt | ss_cold | ff_cold | 1.6 GBd, tt |
+|---|---|---|---|---|
+| eye_min_mv, before / after | 50.42 / 49.64 | 70.3 / 71.11 | 49.9 / 48.55 | 26.7 / 26.35 |
+| middle eye, lane before / after | 75.03 / 75.08 | 99.6 / 100.02 | 82.7 / 82.49 | 66.2 / 65.90 |
+| third eye, before / after | 55.91 / 53.82 | (none) / 92.01 | (none) / 59.19 | 35.9 / 34.26 |
+| middle_eye_error_pct, before / after | 0.31 / 0.49 | 0.4 / 0.93 | 1.1 / 1.00 | 1.1 / 1.05 |
+| energy_pj_per_bit, before / after | 8.854 / 8.852 | 7.38 / 7.379 | 11.2 / 11.215 | 7.29 / 7.293 |
+| timing margin early / late, after (ps) | 185.2 / 361.0 | 214.4 / 376.2 | 182.2 / 352.2 | 74.3 / 294.2 |
+| cpu_lane_s, before / after | 978.7 / 513.5 | 800 to 835 / 563.8 | 800 to 835 / 582.9 | 765 / 527.3 |
+
+The lane transient now covers 127.1 ns at 1.25 GBd and the bench prints bits_simulated = 302. At tt it took
+513.5 CPU s against 978.7 s for the reference under a similar load (cpu_blocks_s 271.6 against 255.4), 47 % less,
+but above the 8 CPU minutes that we aimed at. The times before at the other corners come from a five-corner run
+with three other benches sharing the cores, so only the tt pair compares like with like.
