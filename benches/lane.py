@@ -34,7 +34,7 @@ BAUD = 1.25e9
 BAUD_RANGE = (1.0e9, 2.0e9)
 START = 4e-9                # first transmitted symbol, after bias and common mode settle
 HALVES = ("e", "o")
-TRAN = "tran 5p {stop:.4e} 0 20p"
+TRAN = "tran 5p {stop:.4e} 0 40p"
 AGGRESSOR_SEED = 7
 ROUNDS = 3                  # bring-up rounds at most, until the boost repeats
 SCAN_STEP_PS = 10
@@ -102,8 +102,16 @@ def scan_offsets(ui):
 
 
 def clock_pulse(phase, offset, ui=UI):
-    period = 2 * ui
-    return f"0 {{vdd}} {(phase + offset) % period:.4e} 100p 100p {ui - 100e-12:.4e} {period:.4e}"
+    """Pulse fields of a bench clock at phase + offset, every time in whole femtoseconds.
+
+    On one grid the rising edge of ck0 falls on the same instant as the falling edge of ck180. Rounded
+    to four digits each, they lay up to 0.05 ps apart, and ngspice took about ten steps of under 1 ps at
+    every such pair of breakpoints, nearly a third of the lane transient's time points.
+    """
+    period = round(2e15 * ui)
+    delay = (round(1e15 * phase) + round(1e15 * offset)) % period
+    width = round(1e15 * ui) - 100_000
+    return f"0 {{vdd}} {delay / 1e3:.3f}p 100p 100p {width / 1e3:.3f}p {period / 1e3:.3f}p"
 
 
 def transmitters(folder, victim, aggressors, ui=UI):
@@ -118,6 +126,18 @@ def transmitters(folder, victim, aggressors, ui=UI):
                   f"rf{name}_p f{name}_p f{name}_cm 50", f"rf{name}_n f{name}_n f{name}_cm 50"]
     lines.append("xchannel na_p na_n nv_p nv_n nb_p nb_n fa_p fa_n rxp rxn fb_p fb_n 0 channel")
     return lines
+
+
+def aggressor_streams(sequence, skew_a, skew_b):
+    """Seeded symbols of aggressors A and B with their skews, drawn from the start of the victim's run-in.
+
+    Both streams are drawn at full length before the run-in is dropped, so the same aggressor symbols
+    run under the compared ones whatever part of the preamble is sent.
+    """
+    generator = np.random.default_rng(AGGRESSOR_SEED)
+    drawn = sequence.run_in + sequence.sent.size
+    return [("a", generator.integers(0, 4, drawn)[sequence.run_in:], skew_a),
+            ("b", generator.integers(0, 4, drawn)[sequence.run_in:], skew_b)]
 
 
 def half_nodes(half):
@@ -153,10 +173,10 @@ def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
     for node, value in control_levels(codes, cal=0).items():
         lines.append(f"v{node} {node} 0 {{vdd * {value}}}")
     lines.append("xlane " + " ".join(lane_ports()) + " latrel_lane")
-    # KLU gives the same waveforms as the default solver on this deck in about 30 % less time. At reltol 4e-3
-    # the summer outputs at the clock edges moved by 1.7 mV at most against 2e-3 at tt, with the same
-    # decisions, in 27 % less time.
-    lines += [".options method=gear reltol=4e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
+    # KLU gives the same waveforms as the default solver on this deck in about 30 % less time. Trapezoidal
+    # integration at reltol 4e-3 and steps of up to 40 ps took 22 % fewer Newton iterations than gear at 20 ps
+    # at tt, with the same decisions and the summer outputs at the sampling instants within 2.5 mV.
+    lines += [".options method=trap reltol=4e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "save " + " ".join(saved_vectors()), TRAN.format(stop=stop),
               "wrdata lane.txt " + " ".join(saved_vectors()), ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(lines) + "\n")
@@ -311,9 +331,7 @@ def main(model_only, ui=UI):
 
     # THE LANE
     sequence = lane_sequence(True, period=ui)
-    generator = np.random.default_rng(AGGRESSOR_SEED)
-    aggressors = [("a", generator.integers(0, 4, sequence.sent.size), skew_a),
-                  ("b", generator.integers(0, 4, sequence.sent.size), skew_b)]
+    aggressors = aggressor_streams(sequence, skew_a, skew_b)
     codes = {"boost": boost, "term": blocks["term_code"], "tap": result["tap"], "thresholds": result["thresholds"]}
     deck = lane_deck(env, work / "lane", sequence, aggressors, codes, START + phase.clock_phase,
                      phase.delay, ui)
