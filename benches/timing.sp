@@ -69,8 +69,8 @@ xlthb3 ib_thob3 ib_thob3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 
 
 * COPY B CTLE AND SLICING HALF SUMMER
 vcmb cmb 0 1.3
-vdifpb txpb cmb dc 0 pwl(0 0 8.5n 0 8.6n 0 10.1n 0 10.2n 0 11.7n 0 11.8n 0 13.3n 0 13.4n 0)
-vdifnb cmb txnb dc 0 pwl(0 0 8.5n 0 8.6n 0 10.1n 0 10.2n 0 11.7n 0 11.8n 0 13.3n 0 13.4n 0)
+vdifpb txpb cmb dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
+vdifnb cmb txnb dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
 rtxpb txpb rxpb 50
 rtxnb txnb rxnb 50
 xctleb rxpb rxnb ctlepb ctlenb vss vss vss ib_ctleb vdd vss ctle
@@ -140,19 +140,24 @@ xcompb1 vdd vdd sumpb sumnb icompb1 vss tap_switch
 xcompb2 vdd vdd sumpb sumnb icompb2 vss tap_switch
 
 * OTHER HALF SLICER LOAD
-* Three data slicers and the error slicer, held in precharge while this half updates the taps.
-vclko clkos 0 0
-rclko clkos clko 50
-vth ths 0 1.3
-rth ths th 50
-xloada0 sumpa sumna th th clko lpa0 lna0 vdd vss strongarm
-xloada1 sumpa sumna th th clko lpa1 lna1 vdd vss strongarm
-xloada2 sumpa sumna th th clko lpa2 lna2 vdd vss strongarm
-xloada3 sumpa sumna th th clko lpa3 lna3 vdd vss strongarm
-xloadb0 sumpb sumnb th th clko lpb0 lnb0 vdd vss strongarm
-xloadb1 sumpb sumnb th th clko lpb1 lnb1 vdd vss strongarm
-xloadb2 sumpb sumnb th th clko lpb2 lnb2 vdd vss strongarm
-xloadb3 sumpb sumnb th th clko lpb3 lnb3 vdd vss strongarm
+* Three data slicers and the error slicer, held in precharge while this half updates the taps. The
+* copies run at the same time, so each has its own clock and threshold sources.
+vclkoa clkosa 0 0
+rclkoa clkosa clkoa 50
+vtha thsa 0 1.3
+rtha thsa tha 50
+vclkob clkosb 0 0
+rclkob clkosb clkob 50
+vthb thsb 0 1.3
+rthb thsb thb 50
+xloada0 sumpa sumna tha tha clkoa lpa0 lna0 vdd vss strongarm
+xloada1 sumpa sumna tha tha clkoa lpa1 lna1 vdd vss strongarm
+xloada2 sumpa sumna tha tha clkoa lpa2 lna2 vdd vss strongarm
+xloada3 sumpa sumna tha tha clkoa lpa3 lna3 vdd vss strongarm
+xloadb0 sumpb sumnb thb thb clkob lpb0 lnb0 vdd vss strongarm
+xloadb1 sumpb sumnb thb thb clkob lpb1 lnb1 vdd vss strongarm
+xloadb2 sumpb sumnb thb thb clkob lpb2 lnb2 vdd vss strongarm
+xloadb3 sumpb sumnb thb thb clkob lpb3 lnb3 vdd vss strongarm
 cw_sumpa sumpa vss 20f $ wire estimate
 cw_sumna sumna vss 20f $ wire estimate
 cw_sumpb sumpb vss 20f $ wire estimate
@@ -208,13 +213,13 @@ alter vdifpa dc = 0
 alter vdifna dc = 0
 alter @vdifpa[pwl] = [ 0 $&m20 2.1e-9 $&m20 2.2e-9 $&p20 3.7e-9 $&p20 3.8e-9 $&m20 5.3e-9 $&m20 5.4e-9 $&p8 6.9e-9 $&p8 7.0e-9 $&m8 ]
 alter @vdifna[pwl] = [ 0 $&m20 2.1e-9 $&m20 2.2e-9 $&p20 3.7e-9 $&p20 3.8e-9 $&m20 5.3e-9 $&m20 5.4e-9 $&p8 6.9e-9 $&p8 7.0e-9 $&m8 ]
-alter @vdifpb[pwl] = [ 0 $&m20 8.5e-9 $&m20 8.6e-9 $&p20 10.1e-9 $&p20 10.2e-9 $&m20 11.7e-9 $&m20 11.8e-9 $&p8 13.3e-9 $&p8 13.4e-9 $&m8 ]
-alter @vdifnb[pwl] = [ 0 $&m20 8.5e-9 $&m20 8.6e-9 $&p20 10.1e-9 $&p20 10.2e-9 $&m20 11.7e-9 $&m20 11.8e-9 $&p8 13.3e-9 $&p8 13.4e-9 $&m8 ]
+alter @vdifpb[pwl] = [ 0 $&m20 2.1e-9 $&m20 2.2e-9 $&p20 3.7e-9 $&p20 3.8e-9 $&m20 5.3e-9 $&m20 5.4e-9 $&p8 6.9e-9 $&p8 7.0e-9 $&m8 ]
+alter @vdifnb[pwl] = [ 0 $&m20 2.1e-9 $&m20 2.2e-9 $&p20 3.7e-9 $&p20 3.8e-9 $&m20 5.3e-9 $&m20 5.4e-9 $&p8 6.9e-9 $&p8 7.0e-9 $&m8 ]
 alter vhold dc = $ctle_cm
 echo "ctle_cm_v = $ctle_cm"
 echo "input_gain = $&gain"
 
-tran 2p 15.4n 0 5p
+tran 2p 9.0n 0 5p
 let douta = v(sumpa) - v(sumna)
 let doutb = v(sumpb) - v(sumnb)
 let vh = v(vdd)[0] / 2
@@ -231,10 +236,11 @@ let tap_single = -1 * unitvec(2)
 
 * DECISIONS AT CLOCK EDGES 1 TO 8
 * Edges 1 and 2 (5 and 6) are the 20 mV decisions of copy a (b), edges 3 and 4 (7 and 8) the 8 mV
-* ones. Odd edges decide 1, even edges 0.
+* ones. Odd edges decide 1, even edges 0. The copies meet only at ideal sources and run at the same
+* time, so edges 5 to 8 are the clock edges of edges 1 to 4.
 let edge = 1
 while edge <= 8
-  let tedge = 1n + 1.6n * edge
+  let tedge = 1n + 1.6n * (edge - 4 * floor((edge - 1) / 4))
   let tfrom = tedge - 0.3n
   let tto = tedge + 1.5n
   if edge <= 4

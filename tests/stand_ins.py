@@ -7,11 +7,12 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
-def stand_in_deck(bench, ideal, folder, vdd=1.8, cells=None, every=False, **params):
+def stand_in_deck(bench, ideal, folder, vdd=1.8, cells=None, every=False, edits=None, **params):
     """A committed bench deck with ideal stand-in cells in place of the real ones, as signoff assembles it.
 
     Each keyword replaces the first name=value in the stand-ins (every one with every=True), and a
-    name that is not there raises, so a test can't pass on a value it never set.
+    name that is not there raises, so a test can't pass on a value it never set. edits maps whole
+    lines of the deck to their replacements, and a line that is not there raises too.
     """
     text = Path(ideal).read_text() if cells is None else cells
     for name, value in params.items():
@@ -21,6 +22,10 @@ def stand_in_deck(bench, ideal, folder, vdd=1.8, cells=None, every=False, **para
         text = pattern.sub(f"{name}={value}", text, count=0 if every else 1)
     (folder / Path(ideal).name).write_text(text)
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    for old, new in (edits or {}).items():
+        if old not in lines:
+            raise KeyError(old)
+        lines = [new if line == old else line for line in lines]
     deck = [lines[0], f".param vdd={vdd}", f".include {Path(ideal).name}"] + lines[1:]
     path = folder / f"{bench}.sp"
     path.write_text("\n".join(deck) + "\n")

@@ -13,6 +13,10 @@ BANK = Path(__file__).resolve().parents[1] / "cells" / "slicer_bank.spice"
 SA_DELAY = 100
 TAU = 400 * 100e-15 * 1e12
 
+# Copy b's other-half summer takes the stand-in with ideal_c_late, because both copies step at once
+LATE_SUMMER = {"xsumb suminpb suminnb sumpb sumnb ib_sumb vdd vss summer":
+               "xsumb suminpb suminnb sumpb sumnb ib_sumb vdd vss summer_late"}
+
 
 def stand_in_cells():
     """The ideal leaf cells under the real slicer bank, whose subcircuit holds only instances of them."""
@@ -21,12 +25,12 @@ def stand_in_cells():
 
 def bench_deck(folder, vdd=1.8, **params):
     params.setdefault("cells", stand_in_cells())
-    return stand_in_deck("timing", IDEAL, folder, vdd=vdd, **params)
+    return stand_in_deck("timing", IDEAL, folder, vdd=vdd, edits=LATE_SUMMER, **params)
 
 
 def figures(folder, **params):
     params.setdefault("cells", stand_in_cells())
-    return stand_in_figures("timing", IDEAL, folder, **params)
+    return stand_in_figures("timing", IDEAL, folder, edits=LATE_SUMMER, **params)
 
 
 def settling(first, second, tau=TAU):

@@ -1,6 +1,6 @@
 * Ideal stand-ins for the first-tap loop cells, used to check the timing bench's measurements
 .param ideal_sa_delay=100p ideal_sa_small_extra=0 ideal_q_rise=60p ideal_q_fall=60p ideal_qb_rise=60p ideal_qb_fall=60p
-.param ideal_never_set=0 ideal_polarity=1 ideal_c_early=80f ideal_c_late=80f ideal_split=8.97n
+.param ideal_never_set=0 ideal_polarity=1 ideal_c_early=80f ideal_c_late=80f
 .param ideal_gain=0.8 ideal_bias=1
 
 .subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
@@ -100,10 +100,9 @@ ep outp vss inp vss 1
 en outn vss inn vss 1
 .ends
 
-* LOADS OF 400 OHM WITH A CAPACITANCE CHANGED AT IDEAL_SPLIT
-* A fixed transconductance sets the gain. Copy a of the bench steps before the change and copy b
-* after it, so each copy gets its own time constant. The change is a copy of a 10 fF capacitor's
-* current, scaled.
+* LOADS OF 400 OHM
+* A fixed transconductance sets the gain. The tests give copy b's other-half summer the second
+* stand-in, so each copy gets its own time constant.
 .subckt summer inp inn outp outn ib vdd vss
 rib ib vss 10k
 rl1 vdd outp 400
@@ -112,14 +111,16 @@ bp outp vss i = 0.75m*v(ib)/0.2 - ideal_gain/400*0.5*(v(inp) - v(inn))
 bn outn vss i = 0.75m*v(ib)/0.2 + ideal_gain/400*0.5*(v(inp) - v(inn))
 c1 outp vss {ideal_c_early}
 c2 outn vss {ideal_c_early}
-ecopyp copyp vss outp vss 1
-ecopyn copyn vss outn vss 1
-vsensep copyp senp 0
-vsensen copyn senn 0
-cunitp senp vss 10f
-cunitn senn vss 10f
-bextp outp vss i = (time < ideal_split ? 0 : (ideal_c_late - ideal_c_early)/10f)*i(vsensep)
-bextn outn vss i = (time < ideal_split ? 0 : (ideal_c_late - ideal_c_early)/10f)*i(vsensen)
+.ends
+
+.subckt summer_late inp inn outp outn ib vdd vss
+rib ib vss 10k
+rl1 vdd outp 400
+rl2 vdd outn 400
+bp outp vss i = 0.75m*v(ib)/0.2 - ideal_gain/400*0.5*(v(inp) - v(inn))
+bn outn vss i = 0.75m*v(ib)/0.2 + ideal_gain/400*0.5*(v(inp) - v(inn))
+c1 outp vss {ideal_c_late}
+c2 outn vss {ideal_c_late}
 .ends
 
 * BIAS
