@@ -120,7 +120,8 @@ alter vdifn dc = $&half
 set input_gain = "$&gain"
 
 * TRANSIENT
-tran 1p 8.2n 0 2p
+* A largest step of 5 ps keeps the kick within 0.15 mV of a 2 ps run, and 10 ps lost 0.5 mV of it.
+tran 1p 8.2n 0 5p
 let dout = v(sump) - v(sumn)
 let dthr = v(thp0) - v(thn0)
 let vh = v(vdd)[0] / 2
