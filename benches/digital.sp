@@ -2,6 +2,7 @@ digital lane slice: clkbuf, clkdiv4, therm2bin and demux4 for both halves
 
 .include benches/digital_slice.spice
 
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,10 +25,16 @@ set vmid_s = "$&vmid"
 set vhigh_s = "$&vhigh"
 
 * LATE DATA
-* The latch output changes 0.6 ns after the slicer clock edge.
-let shift = dbuf + 0.6n
-alterparam ddata = $&shift
-reset
+* The latch output changes 0.6 ns after the slicer clock edge. The latch sources are moved by alter,
+* because alterparam and reset would parse the slice again.
+let even_td = tstart + dbuf + 0.6n
+let odd_td = even_td + 0.8n
+foreach source vt0e vt1e vt2e verre
+  alter $source td = $&even_td
+end
+foreach source vt0o vt1o vt2o verro
+  alter $source td = $&odd_td
+end
 tran 20p 84n 0 100p
 let iavg = 1
 let ke_rise = -1
@@ -69,9 +76,14 @@ wrdata digital_0.6 offset_ns clock_delay_ns v(ck0s) v(ck180s) v(cked) v(ckod) v(
 + v(dout_e0) v(dout_e1) v(dout_e2) v(dout_e3) v(dout_e4) v(dout_e5) v(dout_e6) v(dout_e7) v(dout_e8) v(dout_e9) v(dout_e10) v(dout_e11) v(dout_o0) v(dout_o1) v(dout_o2) v(dout_o3) v(dout_o4) v(dout_o5) v(dout_o6) v(dout_o7) v(dout_o8) v(dout_o9) v(dout_o10) v(dout_o11)
 
 * EARLY DATA
-let shift = $dbuf_s + 0.2n
-alterparam ddata = $&shift
-reset
+let even_td = tstart + $dbuf_s + 0.2n
+let odd_td = even_td + 0.8n
+foreach source vt0e vt1e vt2e verre
+  alter $source td = $&even_td
+end
+foreach source vt0o vt1o vt2o verro
+  alter $source td = $&odd_td
+end
 tran 20p 84n 0 100p
 let offset_ns = time*0 + 0.2
 let clock_delay_ns = time*0 + $dbuf_s*1e9

@@ -2,6 +2,7 @@
 .include cells/clkdiv4.spice
 
 .param tck=1n tstart={tck+50p} ddata=0.6n
+.csparam tstart={tstart}
 
 * SUPPLY AND RESET
 vvdd vdd 0 {vdd}
