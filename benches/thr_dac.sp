@@ -67,7 +67,7 @@ set num_threads=1
 let fail = 0
 
 * CODE SWEEP
-tran 100p 4.096u 0 200p
+tran 100p 4.096u 0 1n
 let vsupply = v(vdd)[0]
 set vsupply = "$&vsupply"
 linearize v(thp) v(thn) i(vdac) i(vib)
