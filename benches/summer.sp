@@ -93,6 +93,7 @@ xsa3 outp outn th th clk sa3p sa3n vddl vss strongarm
 cw_outp outp vss 20f $ wire estimate
 cw_outn outn vss 20f $ wire estimate
 
+.options klu
 .control
 set num_threads=1
 let fail = 0
@@ -101,6 +102,8 @@ let fail = 0
 op
 let supply = -1000 * i(vdd)
 set supply_ma = "$&supply"
+let vsupply = v(vdd)
+set vsupply = "$&vsupply"
 ac lin 1 1 1
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 set gain_dc_db = "$&gain"
@@ -108,16 +111,23 @@ ac lin 1 625e6 625e6
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 set gain_625_db = "$&gain"
 
-* TRANSIENT
-tran 2p 128n 0 10p
+* CODE 31
+* The settling edges are simulated in one slot at code 31 from its operating point, at a largest
+* step of 10 ps. The code sweep below takes 20 ps, which moves the levels by less than 0.2 mV but the
+* settling time at the fast corners by tens of ps.
+alter @vb0[pulse] = [ $vsupply $vsupply 0 1e-10 1e-10 1e-9 2e-9 ]
+alter @vb1[pulse] = [ $vsupply $vsupply 0 1e-10 1e-10 1e-9 2e-9 ]
+alter @vb2[pulse] = [ $vsupply $vsupply 0 1e-10 1e-10 1e-9 2e-9 ]
+alter @vb3[pulse] = [ $vsupply $vsupply 0 1e-10 1e-10 1e-9 2e-9 ]
+alter @vb4[pulse] = [ $vsupply $vsupply 0 1e-10 1e-10 1e-9 2e-9 ]
+tran 2p 4n 0 10p
 let dout = v(outp) - v(outn)
 let vh = v(vdd)[0] / 2
-let tslot = 4n
 
 * LATCH EDGES AND LEVELS AT CODE 31
 * The set edge is judged against the low level before it and the reset edge against the set level.
 * The settled level of the set edge is taken late in the phase, after sn has returned high.
-let t0 = 31 * tslot
+let t0 = 0
 let before = -1e3
 let tb1 = t0 + 0.6n
 let tb2 = t0 + 1.1n
@@ -169,34 +179,10 @@ while edge < 2
   let edge = edge + 1
 end
 
-* LEVELS AT EVERY CODE
 linearize v(outp) v(outn)
 let dout = v(outp) - v(outn)
-let cm = (v(outp) + v(outn)) / 2
-let tslot = 4n
 let npoints = length(time)
 let step = time[1] - time[0]
-if npoints < floor(32 * tslot / step)
-  echo "summer: the transient ended early"
-  let fail = 1
-end
-let tap = vector(32)
-let cm_low = vector(32)
-let cm_high = vector(32)
-let code = 0
-while code < 32
-  let t0 = code * tslot
-  let ih1 = floor((t0 + 2.45n) / step)
-  let ih2 = floor((t0 + 2.95n) / step)
-  let il1 = floor((t0 + 3.5n) / step)
-  let il2 = floor((t0 + 3.95n) / step)
-  let dhigh = mean(dout[ih1,ih2])
-  let dlow = mean(dout[il1,il2])
-  let tap[code] = 1000 * (dlow - dhigh) / 2
-  let cm_high[code] = mean(cm[ih1,ih2])
-  let cm_low[code] = mean(cm[il1,il2])
-  let code = code + 1
-end
 
 * SETTLING AT CODE 31
 * Each edge is judged up to 450 ps after the later of q and qb, where the other half samples. The
@@ -238,6 +224,46 @@ while edge < 2
   let edge = edge + 1
 end
 
+if fail > 0
+  echo "summer: a measurement failed, no figures printed"
+  quit 1
+end
+set settle_text = "$&settle"
+
+* CODE SWEEP
+* Reset restores the counting bit sources.
+reset
+tran 2p 128n 0 20p
+
+* LEVELS AT EVERY CODE
+linearize v(outp) v(outn)
+let dout = v(outp) - v(outn)
+let cm = (v(outp) + v(outn)) / 2
+let tslot = 4n
+let npoints = length(time)
+let step = time[1] - time[0]
+if npoints < floor(32 * tslot / step)
+  echo "summer: the transient ended early"
+  let fail = 1
+end
+let tap = vector(32)
+let cm_low = vector(32)
+let cm_high = vector(32)
+let code = 0
+while code < 32
+  let t0 = code * tslot
+  let ih1 = floor((t0 + 2.45n) / step)
+  let ih2 = floor((t0 + 2.95n) / step)
+  let il1 = floor((t0 + 3.5n) / step)
+  let il2 = floor((t0 + 3.95n) / step)
+  let dhigh = mean(dout[ih1,ih2])
+  let dlow = mean(dout[il1,il2])
+  let tap[code] = 1000 * (dlow - dhigh) / 2
+  let cm_high[code] = mean(cm[ih1,ih2])
+  let cm_low[code] = mean(cm[il1,il2])
+  let code = code + 1
+end
+
 * FIGURES
 let steps = tap[1,31] - tap[0,30]
 let tap_outer_mv = tap[31]
@@ -246,7 +272,7 @@ let tap_min_step_mv = vecmin(steps)
 let cm_min_v = min(vecmin(cm_low), vecmin(cm_high))
 let cm_max_v = max(vecmax(cm_low), vecmax(cm_high))
 let cm_shift_mv = 1000 * (cm_max_v - cm_min_v)
-let settle_ps = 1e12 * settle
+let settle_ps = 1e12 * $settle_text
 if fail > 0
   echo "summer: a measurement failed, no figures printed"
   quit 1
