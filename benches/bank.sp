@@ -65,6 +65,7 @@ xlt0 0 t0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt1 0 t1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt2 0 t2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+.options klu
 .control
 set num_threads=1
 tran 2p 5n
@@ -124,29 +125,65 @@ echo "latch_later_ps = $&latch_later_ps"
 echo "sa_spread_ps = $&sa_spread_ps"
 
 * OFFSET SEARCH
-* Each slicer's own flip point at code 0, read after the second decision. Every transient reloads
-* the circuit and its plot is dropped, so the search keeps its state in text variables.
+* Each slicer's own flip point at code 0, read after the second decision. The input steps go once by
+* alterparam and reset, so the extracted bank is parsed once more and not at every step. Each search
+* step moves vin by alter, and the clock starts 0.8 ns earlier, since nothing moves before its first
+* edge. A run decides all three slicers at one input, so a step at an input that an earlier search
+* has run takes that run's latch levels. Each plot is dropped, and the search state stays in text
+* variables and in vectors of the constant plot.
 destroy all
 set worst = 0
 alterparam swing = 0
+reset
+let vddv = 2 * $vhtext
+alter @vclk[pulse] = [ 0 $&vddv 0.15e-9 1e-10 1e-10 7e-10 1.6e-9 ]
+let inputs = 0 * vector(24)
+let levels0 = 0 * vector(24)
+let levels1 = 0 * vector(24)
+let levels2 = 0 * vector(24)
+let runs = 0
 foreach slicer 0 1 2
   set lo = -0.032
   set hi = 0.032
   foreach step 1 2 3 4 5 6 7 8
     let mid = ($lo + $hi) / 2
     set midtext = "$&mid"
-    alterparam vin = $midtext
-    reset
-    tran 20p 3.4n
-    let qv = -10
-    meas tran qv find v(xbank.q$slicer) at=3.3n
-    set qtext = "$&qv"
-    destroy all
-    if $qtext < -1
-      echo "bank: slicer $slicer gave no latch level in the offset search"
-      quit 1
+    let found = -1
+    let i = 0
+    while i < runs
+      if abs(inputs[i] - mid) < 1e-9
+        let found = i
+      end
+      let i = i + 1
     end
-    if $qtext > $vhtext
+    if found < 0
+      let half = $midtext / 2
+      alter vdinp dc = $&half
+      alter vdinn dc = $&half
+      tran 20p 2.6n
+      let q0v = -10
+      let q1v = -10
+      let q2v = -10
+      meas tran q0v find v(xbank.q0) at=2.5n
+      meas tran q1v find v(xbank.q1) at=2.5n
+      meas tran q2v find v(xbank.q2) at=2.5n
+      set q0text = "$&q0v"
+      set q1text = "$&q1v"
+      set q2text = "$&q2v"
+      destroy all
+      if $q0text < -1 | $q1text < -1 | $q2text < -1
+        echo "bank: a slicer gave no latch level in the offset search"
+        quit 1
+      end
+      let found = runs
+      let inputs[found] = $midtext
+      let levels0[found] = $q0text
+      let levels1[found] = $q1text
+      let levels2[found] = $q2text
+      let runs = runs + 1
+    end
+    let qv = levels{$slicer}[found]
+    if qv > $vhtext
       set hi = $midtext
     else
       set lo = $midtext
@@ -161,8 +198,8 @@ foreach slicer 0 1 2
   echo "flip_mv_$slicer = $&flip_mv"
   let worst = max($worst, abs(flip_mv))
   set worst = "$&worst"
-  destroy all
 end
+echo "search_runs = $&runs"
 echo "offset_mv = $worst"
 .endc
 .end
