@@ -219,7 +219,7 @@ alter vhold dc = $ctle_cm
 echo "ctle_cm_v = $ctle_cm"
 echo "input_gain = $&gain"
 
-tran 2p 9.0n 0 5p
+tran 2p 9.0n 0 7p
 let douta = v(sumpa) - v(sumna)
 let doutb = v(sumpb) - v(sumnb)
 let vh = v(vdd)[0] / 2
