@@ -82,3 +82,98 @@ router had the same 2,097 violations after its first optimization pass, and the 
 67 minutes and 369 CPU minutes.
 Restructured logic arithmetic would also give the flow's repair and routing less to do.
 
+
+## Cost of the block benches, the drawn bank and the tests
+The block benches, the drawn bank's configuration and the tests took about 86 CPU minutes of a CI run. We measured
+every bench one corner at a time on one core with `signoff sim -j 1` (user CPU seconds), at 56d70ae and again after
+each cut, at the corners of the rows that the bench feeds. Other work loaded the machine, so a time can be off by
+about 10 %. With signoff's start-up file the parse is small everywhere (4 s of the digital deck, 6 s of the timing
+deck, 2 s of the slicer deck). Most of a transient goes into the transistor models: in the 84 ns digital runs the
+device evaluation took 72 % of the analysis and the matrix factorization 14 to 17 %, so a faster solver gains
+little and the number of time points and operating points is what counts.
+
+Before, at 56d70ae:
+
+| bench | runs a CI | CPU s a run | CPU s a CI | where the time goes |
+|---|---|---|---|---|
+| digital | 5 | 217 | 1,084 | two 84 ns transients of about 4,000 points, 101 and 118 s at tt |
+| summer | 5, and 2 for the tap DAC fault | 152 | 1,061 | one 128 ns transient at a 10 ps largest step |
+| slicer | 30 samples | 25.1 | 752 | 27 transients of 3.4 ns, each an operating point by gmin stepping (0.27 s) and 199 points (0.55 s) |
+| timing | 2 | 313 | 625 | one 15.4 ns transient of both copies at a 5 ps largest step |
+| drawn bank's configuration | 1 | 563 | 563 | bank bench 100 s a corner (a 33 s decision transient and 24 offset steps of 3 s), DRC, LVS, extraction and the layout fault |
+| kickback | 5 | 73 | 364 | one 8.2 ns transient at a 2 ps largest step |
+| thr_dac | 5 | 61 | 303 | 4.1 us code sweep at a 200 ps largest step and a 70 ns settling run |
+| ctle | 5 | 17 | 85 | |
+| sr_latch | 2 | 16 | 32 | |
+| bias, rx_term, tspc_hold | 5, 5, 1 | 4.3, 2.0, 2.6 | 34 | |
+| tests | 1 | 277 | 277 | test_timing_bench 82 s, test_channel 22 s, 741 tests |
+| total | | | 5,180 (86 min) | |
+
+The ctle, sr_latch, bias, rx_term and tspc_hold times and the test total are from the same commit measured on main.
+The fault's two summer runs are counted at the summer's mean time a run.
+
+We kept these cuts, each measured against the run before it:
+
+- Timing: the two copies share only ideal sources, so they now step at the same time, and the transient is 9 ns
+  instead of 15.4 ns. Each copy's slicer loads got their own clock and threshold sources. 625 to 504 CPU s. The
+  clock_to_tap row moved by 0.00 ps at ss_cold (573.13) and by 0.06 ps at ss_hot (516.00 to 515.94). The printed
+  8 mV figure moved from 639.7 to 630.4 ps at ss_cold, because its band exit jumps with the time grid.
+- Timing: largest step 7 ps instead of 5 ps. 504 to 385 CPU s. Against the first run clock_to_tap moved by
+  0.63 ps at ss_cold (573.13 to 572.51) and 0.14 ps at ss_hot, and the 8 mV figure is 631.7 ps at ss_cold. The
+  stand-in tests hold their 3 ps bounds.
+- Kickback: largest step 5 ps instead of 2 ps. 364 to 194 CPU s. The decisions are the same at five corners, the
+  kick moved by 0.13 mV at most (6.27 to 6.13 mV at ss_hot) and the input margin by 0.10 mV.
+- thr_dac: code sweep at a largest step of 1 ns instead of 200 ps. 303 to 142 CPU s. LSB, range and monotonic
+  figures are the same at five corners, the INL moved by 3e-5 LSB and the supply by 0.44 uA.
+- Summer: the settling edges run in one 4 ns slot at code 31 from its operating point, still at 10 ps, and the
+  128 ns code sweep, which reads only levels, runs at 20 ps. KLU for both. 758 to 331 CPU s at five corners. The
+  tap levels moved by 0.11 mV at most, settle_ps by 0.6 ps (36.85 to 36.25 ps at ff_cold), the common-mode shift by
+  0.06 mV. The tap DAC fault still fails tap_monotonic at both slow corners (-29.2 mV).
+- Digital: KLU, and the latch sources moved by alter instead of alterparam and reset. 1,084 to 995 CPU s. On the
+  first 24 ns of a run at tt KLU took 31 s against 41 s, and each parse that goes is about 4 s. The words and every
+  clock figure are the same within 0.005 ps.
+- Slicer: input and code set by alter instead of alterparam and reset, and the first clock edge 0.8 ns after the
+  operating point instead of 1.6 ns. Six samples at tt and at ss_cold gave the same trim codes, residuals and raw
+  offsets. 25.1 to 19.1 CPU s a sample.
+- Slicer: the sparse solver instead of KLU. With alter between transients KLU crashed ngspice (malloc) on the
+  stand-in deck of a slicer test. The twelve samples gave the same figures again, at 21.4 CPU s a sample, which is
+  no slower than KLU within the noise of the machine (a single sample run alone took 17.2 s sparse and 19.2 s KLU).
+- Bank bench: the offset search moves vin by alter, starts its clock early as the slicer bench does, and uses KLU.
+  A run decides all three slicers at one input, so a step at an input that an earlier slicer's search has run
+  takes that run's latch levels. Every figure is the same at five corners, and the searches took 8 runs instead
+  of 24. The configuration went from 563 to 241 CPU s and still catches the layout fault.
+- Tests: test_timing_bench takes 48 s instead of 82 s with the shorter timing deck. Its stand-in summer no longer
+  switches its capacitance at a time, so copy b's other-half summer gets a second stand-in cell. The summer and
+  thr_dac stand-in tests got faster with their decks, and the bank bench got stand-in tests (6 s). The whole suite
+  of 747 tests took 198 CPU s. test_channel (20 s) is unchanged.
+
+Tried and not kept:
+
+- Digital at reltol 2e-3: 14 % faster than KLU alone, but the clock edge figures moved by up to 10 ps and the
+  clock skew by 7 ps against its 10 ps budget. Gear integration took 1,544 points where trapezoidal took 1,023 (24 ns at tt).
+- Summer at 20 ps for the whole run: settle_ps went from 36.8 to 75.3 ps at ff_cold and from 39.2 to 90.6 ps at
+  ff_hot. Hence the separate settling run.
+- Kickback at 10 ps: 0.55 mV less kick at tt.
+- Timing at 10 ps: 28 % faster than 5 ps with clock_to_tap within 0.14 ps, but the stand-in tests, whose edges are
+  ideal, read q 3.3 ps late against their 3 ps bound.
+- Slicer at a largest step of 100 ps: one sample's residual moved by 1.5 mV.
+- noopiter on the slicer, which skips the direct Newton attempt before gmin stepping: 17 % faster with the same
+  figures, but ngspice crashed with KLU on a stand-in slicer deck, and the sparse solver with noopiter was slower.
+
+After:
+
+| bench | runs a CI | CPU s a run | CPU s a CI |
+|---|---|---|---|
+| digital | 5 | 199 | 995 |
+| summer | 5, and 2 for the fault | 66 | 463 |
+| slicer | 30 samples | 21.4 | 641 |
+| timing | 2 | 193 | 385 |
+| drawn bank's configuration | 1 | 241 | 241 |
+| kickback | 5 | 39 | 194 |
+| thr_dac | 5 | 28 | 142 |
+| ctle, sr_latch, bias, rx_term, tspc_hold | as before | | 151 |
+| tests | 1 | 198 | 198 |
+| total | | | 3,410 (57 min) |
+
+We aimed at 45 CPU minutes for this part and reached 57. The digital bench is now the largest part, and its time
+is the models' evaluation over two 84 ns runs that compare every word.
