@@ -223,3 +223,59 @@ below changed the plan, and none eased a requirement.
      - The extraction's parallel devices with equal terminals and size are merged into devices with m, and
        fully shorted dummies are dropped. signoff matches the merged netlist against the schematic.
      - tests of tools/merge_devices.py; signoff pex and LVS of the merged netlist in both configurations
+
+Review after the specification
+------------------------------
+
+The landed slice was read again after every row but one was met: the pending list, the configurations and the CI
+script, the logic's flow notes and RTL, the model notes, the drawn bank's notes, the lane's figures and phase scans
+from a clean-clone CI run, and the lane transient's cost against the channel's alone. The rows below are the ones
+that concern the logic's timing and the CI budget. Rows W3 to W6, W8 and W10 to W13 concern the margin mode and
+the next drawn block, which are not built yet, and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - rx_logic missed setup by 5.58 ns at ss_100C_1v60 with the 5 % derate. The side register, the sample
+       qualifiers, the level step count, a 16-bit level update and its clamp sat in one clk156 cycle, and the PRBS
+       checker added a 32-bit popcount into a saturating 24-bit count in one cycle. ABC mapped both into ripple
+       chains of about 0.86 ns a bit, and 624 endpoints still failed after the sixth attempt.
+     - blocks flow_setup_slow
+     - Counts, steps and qualifiers are registered before every add, the error counter adds a narrow count
+       with a registered carry, bounds are compared beside the adds, and the slow three- and four-stack cell
+       families are kept out of mapping and repair. No multicycle exception, no slower clock or library.
+     - flow bench slack rows at both corners; logic bench cases and reset test; the bring-up codes at five
+       corners on the same block simulations, before and after (logic notes)
+   * - W2
+     - CI cost 369 CPU minutes and 67 minutes on 8 cores, about three hours on a 2-core CI machine against its
+       120 minutes.
+     - blocks every landing on a small CI machine
+     - A budget table in the bench notes, one line a bench, every part measured and cut, every row, corner,
+       fault and compared symbol kept.
+     - the clean-clone CI run's wall and CPU time and split in the README; pending key ci_time until both
+       figures are met
+   * - W7
+     - The budget can't close with cuts to the lanes alone, since the flow and the block benches, the drawn bank
+       and the tests already took more than 180 CPU minutes.
+     - blocks W2's fix
+     - Every bench was measured and cut: the block simulations and the model step, the lane transient (the
+       preamble run in before the transient, the bench clocks on one grid, trapezoidal steps of up to 40 ps),
+       the block benches and the drawn bank, the tests and the flow.
+     - the budget table in the bench notes, before and after, with the clean-clone run
+   * - W9
+     - A split error counter reads and clears wrongly around a pending carry: a read returns the wrapped low
+       field, a clear is followed by a late carry, a carry into an all-ones upper field wraps, and a reseed that
+       waits for the registered count checks each word against stale state.
+     - minor
+     - ERRORS is read from a copy loaded only with no carry pending, a write cancels a pending carry,
+       saturation is judged on the upper field, the checker's state advances every word and a reseed applies a
+       word late.
+     - logic bench cases for a read and a clear in the carry cycle, a count driven to saturation and lock with
+       injected errors
