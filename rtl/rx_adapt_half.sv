@@ -39,7 +39,7 @@ module rx_adapt_half #(
 
     logic [13:0] up, down;
     logic [11:0] tap_sum;
-    logic [2:0]  fresh;                                // threshold pipeline cycles left after a restart
+    logic [3:0]  fresh;                                // threshold pipeline cycles left after a restart
 
     // ERROR SAMPLES
     // A sample counts when the error slicer is settled on the side of its decided outer level. The sign
@@ -65,41 +65,99 @@ module rx_adapt_half #(
     assign intruding_count = side ? 3'(high[0]) + 3'(high[1]) + 3'(high[2]) + 3'(high[3])
                                : 3'(low[0]) + 3'(low[1]) + 3'(low[2]) + 3'(low[3]);
 
-    // SIGN-SIGN UPDATES
-    // Steps of 1/4 and 1/32 of a code for the levels and 1/16 and 1/64 for the tap, coarse and fine
-    logic signed [15:0] level_delta, tap_delta, up_next, down_next, tap_next;
+    // REGISTERED STEPS
+    // Every update below adds a step counted and gated in the cycle before, so no sample logic sits in
+    // front of an adder. Steps of 1/4 and 1/32 of a code for the levels and 1/16 and 1/64 for the tap,
+    // coarse and fine
+    logic signed [7:0] level_delta, up_step, down_step;
+    logic signed [6:0] tap_delta, tap_step;
+    logic signed [3:0] correlation_step;
+    logic [2:0]        valid_step, intruding_step;
+    logic              adapting, counting;
 
-    assign level_delta = coarse ? 16'(level_step) <<< 4 : 16'(level_step) <<< 1;
-    assign tap_delta   = coarse ? 16'(sign_product) <<< 3 : 16'(sign_product) <<< 1;
-    assign up_next     = side ? $signed({2'b00, up}) : $signed({2'b00, up}) + level_delta;
-    assign down_next   = side ? $signed({2'b00, down}) - level_delta : $signed({2'b00, down});
-    assign tap_next    = $signed({4'b0000, tap_sum}) + tap_delta;
+    assign level_delta = coarse ? 8'(level_step) <<< 4 : 8'(level_step) <<< 1;
+    assign tap_delta   = coarse ? 7'(sign_product) <<< 3 : 7'(sign_product) <<< 1;
+    assign adapting    = enable && !measure && !clear;
+    assign counting    = enable && measure && !measure_clear;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            up_step <= '0;
+            down_step <= '0;
+            tap_step <= '0;
+            correlation_step <= '0;
+            valid_step <= '0;
+            intruding_step <= '0;
+        end else begin
+            up_step          <= adapting && !side ? level_delta : 8'sd0;
+            down_step        <= adapting && side ? level_delta : 8'sd0;
+            tap_step         <= adapting ? tap_delta : 7'sd0;
+            correlation_step <= enable && correlate && !measure_clear ? sign_product : 4'sd0;
+            valid_step       <= counting ? valid_count : 3'd0;
+            intruding_step   <= counting ? intruding_count : 3'd0;
+        end
+    end
+
+    // LEVEL AND TAP SUMS
+    // A level stays within codes 1 and 254 and moves by at most a code a cycle, so its next value needs no
+    // sign bit and the bounds are tests on its upper bits. The tap sum stays within 0 and TAP_HIGH and
+    // moves by at most a quarter code, so the sign and the top five bits give its bounds.
+    logic [13:0] up_next, down_next;
+    logic [12:0] tap_next;
+    logic        up_below, up_above, down_below, down_above, tap_below, tap_above;
+
+    assign up_next    = up + 14'(up_step);
+    assign down_next  = down - 14'(down_step);
+    assign tap_next   = {1'b0, tap_sum} + 13'(tap_step);
+    assign up_below   = up_next[13:6] == 8'd0;                           // below LEVEL_LOW
+    assign up_above   = up_next[13:7] == 7'h7f && up_next[6:0] != 7'd0;  // above LEVEL_HIGH
+    assign down_below = down_next[13:6] == 8'd0;
+    assign down_above = down_next[13:7] == 7'h7f && down_next[6:0] != 7'd0;
+    assign tap_below  = tap_next[12];
+    assign tap_above  = !tap_next[12] && tap_next[11:7] == 5'h1f;
 
     // THRESHOLDS
     // Between the levels +L and -M the level step is h = (L + M)/6 and the eye centre (L - M)/2, so the
     // data thresholds are L - h, (L - M)/2 and -(M - h), and an offset between the two outer levels
-    // moves every threshold with it. The path is pipelined over three cycles, which the slow
-    // adaptation never notices.
+    // moves every threshold with it. Each stage holds one short add. h takes five stages (683/4096 is
+    // 1/6, taken as 8 * 85 + 3), which the slow adaptation never notices.
     logic [10:0]        level_sum;                 // L + M, two fraction bits
-    logic signed [14:0] difference;                // L - M, six fraction bits
-    logic [9:0]         up_fine, down_fine;        // two fraction bits
-    logic [10:0]        up_code, down_code;
-    logic [20:0]        step_scaled;
+    logic [13:0]        level_five;                // 5 (L + M)
+    logic [12:0]        level_three;               // 3 (L + M)
+    logic [17:0]        level_85;                  // 85 (L + M)
+    logic [13:0]        level_three_round;         // 3 (L + M) + 2048
+    logic [12:0]        step_low;
+    logic [9:0]         step_high;
+    logic               step_carry;
     logic [9:0]         step_fine;                 // h, two fraction bits
+    logic signed [8:0]  difference;                // L - M in codes, before the fraction's borrow
+    logic               fraction_carry;            // no borrow from the six fraction bits
+    logic [10:0]        up_round, down_round;      // L + 1/2 and M + 1/2, two fraction bits
+    logic [10:0]        up_code, down_code;
+    logic [10:0]        inner_up_size, inner_down_size;
     logic signed [10:0] upper_offset, lower_offset, centre;
     logic signed [10:0] t0, t1, t2, error_up, error_down, inner_up, inner_down;
 
-    assign step_scaled = 21'(level_sum) * 21'd683 + 21'd2048;        // 683/4096 is 1/6
+    assign step_low = 13'({level_85[8:0], 3'b000}) + 13'(level_three_round[11:0]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             level_sum <= '0;
+            level_five <= '0;
+            level_three <= '0;
+            level_85 <= '0;
+            level_three_round <= '0;
+            step_high <= '0;
+            step_carry <= 1'b0;
+            step_fine <= '0;
             difference <= '0;
-            up_fine <= '0;
-            down_fine <= '0;
+            fraction_carry <= 1'b0;
+            up_round <= '0;
+            down_round <= '0;
             up_code <= '0;
             down_code <= '0;
-            step_fine <= '0;
+            inner_up_size <= '0;
+            inner_down_size <= '0;
             upper_offset <= '0;
             lower_offset <= '0;
             centre <= '0;
@@ -111,25 +169,38 @@ module rx_adapt_half #(
             inner_up <= '0;
             inner_down <= '0;
         end else begin
-            level_sum  <= 11'(up[13:4]) + 11'(down[13:4]);
-            difference <= $signed({1'b0, up}) - $signed({1'b0, down});
-            up_fine    <= up[13:4];
-            down_fine  <= down[13:4];
-            up_code    <= 11'((up + 14'd32) >> LEVEL_FRACTION);
-            down_code  <= 11'((down + 14'd32) >> LEVEL_FRACTION);
+            // levels
+            level_sum      <= 11'(up[13:4]) + 11'(down[13:4]);
+            difference     <= $signed({1'b0, up[13:6]}) - $signed({1'b0, down[13:6]});
+            fraction_carry <= up[5:0] >= down[5:0];
+            up_round       <= 11'(up[13:4]) + 11'd2;
+            down_round     <= 11'(down[13:4]) + 11'd2;
+            up_code        <= 11'(up[13:6]) + 11'(up[5]);
+            down_code      <= 11'(down[13:6]) + 11'(down[5]);
 
-            step_fine    <= step_scaled[21 - 1:12];
-            upper_offset <= 11'(($signed({1'b0, up_fine}) - $signed({1'b0, step_fine}) + 12'sd2) >>> 2);
-            lower_offset <= 11'(($signed({1'b0, down_fine}) - $signed({1'b0, step_fine}) + 12'sd2) >>> 2);
-            centre       <= 11'((difference + 15'sd64) >>> 7);
+            // level step h, rounded: (683 (L + M) + 2048) >> 12
+            level_five        <= 14'(level_sum) + 14'({level_sum, 2'b00});
+            level_three       <= 13'(level_sum) + 13'({level_sum, 1'b0});
+            level_85          <= 18'(level_five) + 18'({level_five, 4'b0000});
+            level_three_round <= 14'(level_three) + 14'd2048;
+            step_carry        <= step_low[12];
+            step_high         <= 10'(level_85[17:9]) + 10'(level_three_round[12]);
+            step_fine         <= step_high + 10'(step_carry);
+
+            // offsets from the zero codes
+            centre          <= 11'(($signed({difference[8], difference}) + $signed({9'd0, fraction_carry})) >>> 1);
+            upper_offset    <= 11'(($signed({1'b0, up_round}) - $signed({1'b0, step_fine})) >>> 2);
+            lower_offset    <= 11'(($signed({1'b0, down_round}) - $signed({1'b0, step_fine})) >>> 2);
+            inner_up_size   <= up_code - (up_code >> 3) - (up_code >> 4);
+            inner_down_size <= down_code - (down_code >> 3) - (down_code >> 4);
 
             t0         <= 11'($signed(zero[0])) - lower_offset;
             t1         <= 11'($signed(zero[1])) + centre;
             t2         <= 11'($signed(zero[2])) + upper_offset;
             error_up   <= 11'($signed(zero[3])) + up_code;
             error_down <= 11'($signed(zero[3])) - down_code;
-            inner_up   <= 11'($signed(zero[3])) + up_code - (up_code >> 3) - (up_code >> 4);
-            inner_down <= 11'($signed(zero[3])) - down_code + (down_code >> 3) + (down_code >> 4);
+            inner_up   <= 11'($signed(zero[3])) + inner_up_size;
+            inner_down <= 11'($signed(zero[3])) - inner_down_size;
         end
     end
 
@@ -152,7 +223,7 @@ module rx_adapt_half #(
             level_rail <= 1'b0;
             threshold_rail <= 1'b0;
             tap_rail <= 1'b0;
-            fresh <= 3'd5;
+            fresh <= 4'd8;
         end else if (clear) begin
             up <= LEVEL_START;
             down <= LEVEL_START;
@@ -160,43 +231,44 @@ module rx_adapt_half #(
             level_rail <= 1'b0;
             threshold_rail <= 1'b0;
             tap_rail <= 1'b0;
-            fresh <= 3'd5;
-        end else if (enable && !measure) begin
-            if (fresh != 0) fresh <= fresh - 3'd1;
-
-            if (up_next < $signed({2'b00, LEVEL_LOW})) begin
+            fresh <= 4'd8;
+        end else begin
+            if (up_below) begin
                 up <= LEVEL_LOW;
                 level_rail <= 1'b1;
-            end else if (up_next > $signed({2'b00, LEVEL_HIGH})) begin
+            end else if (up_above) begin
                 up <= LEVEL_HIGH;
                 level_rail <= 1'b1;
             end else begin
-                up <= up_next[13:0];
+                up <= up_next;
             end
 
-            if (down_next < $signed({2'b00, LEVEL_LOW})) begin
+            if (down_below) begin
                 down <= LEVEL_LOW;
                 level_rail <= 1'b1;
-            end else if (down_next > $signed({2'b00, LEVEL_HIGH})) begin
+            end else if (down_above) begin
                 down <= LEVEL_HIGH;
                 level_rail <= 1'b1;
             end else begin
-                down <= down_next[13:0];
+                down <= down_next;
             end
 
             // The tap rests on code 0 when the first post-cursor is negative, which is no fault.
-            if (tap_next < 16'sd0) begin
+            if (tap_below) begin
                 tap_sum <= '0;
-            end else if (tap_next > $signed({4'b0000, TAP_HIGH})) begin
+            end else if (tap_above) begin
                 tap_sum <= TAP_HIGH;
                 tap_rail <= 1'b1;
             end else begin
                 tap_sum <= tap_next[11:0];
             end
 
-            if (fresh == 0) begin
-                if (at_rail(error_up) || at_rail(error_down)) level_rail <= 1'b1;
-                if (at_rail(t0) || at_rail(t1) || at_rail(t2)) threshold_rail <= 1'b1;
+            if (enable && !measure) begin
+                if (fresh != 0) fresh <= fresh - 4'd1;
+                if (fresh == 0) begin
+                    if (at_rail(error_up) || at_rail(error_down)) level_rail <= 1'b1;
+                    if (at_rail(t0) || at_rail(t1) || at_rail(t2)) threshold_rail <= 1'b1;
+                end
             end
         end
     end
@@ -218,8 +290,8 @@ module rx_adapt_half #(
     // does not toggle the tap every few symbols.
     logic [11:0] tap_up, tap_down;
 
-    assign tap_up   = {tap, 7'd0} + 12'd96;
-    assign tap_down = {tap, 7'd0} - 12'd96;
+    assign tap_up   = {tap, 7'd96};
+    assign tap_down = {tap - 5'd1, 7'd32};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)                                tap <= '0;
@@ -241,11 +313,11 @@ module rx_adapt_half #(
             correlation <= '0;
             intruding <= '0;
             measured <= '0;
-        end else if (enable) begin
-            if (correlate) correlation <= correlation + 16'(sign_product);
-            if (measure && measured < 16'(MEASURE_SAMPLES)) begin
-                intruding <= intruding + 16'(intruding_count);
-                measured <= measured + 16'(valid_count);
+        end else begin
+            correlation <= correlation + 16'(correlation_step);
+            if (measured < 16'(MEASURE_SAMPLES)) begin
+                intruding <= intruding + 16'(intruding_step);
+                measured <= measured + 16'(valid_step);
             end
         end
     end

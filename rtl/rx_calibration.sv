@@ -60,16 +60,23 @@ module rx_calibration #(
     end
 
     // SAMPLE COUNTS
-    wire  [3:0] data_ones_now;
+    // The ones of a cycle are counted and registered before they are added. A change of pass is followed by
+    // a settling wait, so a count taken with the pass before it is never used.
+    logic [2:0] data_count, error_count;
     logic [6:0] data_total, error_total;
 
-    for (genvar k = 0; k < 4; k++) begin : sample
-        assign data_ones_now[k] = level[k] > pass;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            data_count <= '0;
+            error_count <= '0;
+        end else if (busy) begin
+            data_count  <= 3'(level[0] > pass) + 3'(level[1] > pass) + 3'(level[2] > pass) + 3'(level[3] > pass);
+            error_count <= 3'(error[0]) + 3'(error[1]) + 3'(error[2]) + 3'(error[3]);
+        end
     end
 
-    assign data_total  = data_ones + 7'(data_ones_now[0]) + 7'(data_ones_now[1]) + 7'(data_ones_now[2])
-                         + 7'(data_ones_now[3]);
-    assign error_total = error_ones + 7'(error[0]) + 7'(error[1]) + 7'(error[2]) + 7'(error[3]);
+    assign data_total  = data_ones + 7'(data_count);
+    assign error_total = error_ones + 7'(error_count);
 
     // VOTES
     // A slicer decides 1 while its threshold is below the input, so its count of ones falls as the code
@@ -115,15 +122,21 @@ module rx_calibration #(
         end
     end
 
-    // A search must end three codes or more inside the rails, so that the confirmation codes exist.
+    // A search must end three codes or more inside the rails, so that the confirmation codes exist. The
+    // rail test is read after the last search step only, which sets bit 0, so it is taken from the found
+    // code and not through the trial code.
     logic [7:0] data_next, error_next;
     logic       data_rail, error_rail;
+
+    function automatic logic outside(input logic [7:0] value);
+        outside = value < 8'd3 || value > 8'd252;
+    endfunction
 
     always_comb begin
         data_next  = data_raise  ? data_trial  : data_found;
         error_next = error_raise ? error_trial : error_found;
-        data_rail  = data_next < 8'd3 || data_next > 8'd252;
-        error_rail = !error_searched && (error_next < 8'd3 || error_next > 8'd252);
+        data_rail  = data_raise ? outside(data_found | 8'd1) : outside(data_found);
+        error_rail = !error_searched && (error_raise ? outside(error_found | 8'd1) : outside(error_found));
     end
 
     // SEARCH SEQUENCE

@@ -149,6 +149,7 @@ module rx_logic #(
             side <= 1'b0;
             block_count <= '0;
             settle_count <= 5'(SETTLE_CYCLES);
+            sample_ok <= 1'b0;
             boost_last <= BOOST_RESET;
             measure_last <= 1'b0;
         end else begin
@@ -157,18 +158,19 @@ module rx_logic #(
             if (adapt_clear || !adapt_enable || boost_in_use != boost_last || measure != measure_last) begin
                 block_count <= '0;
                 settle_count <= 5'(SETTLE_CYCLES);
+                sample_ok <= 1'b0;
             end else if (block_count == 7'(BLOCK_CYCLES - 1)) begin
                 block_count <= '0;
                 side <= !side;
                 settle_count <= 5'(SETTLE_CYCLES);
+                sample_ok <= 1'b0;
             end else begin
                 block_count <= block_count + 7'd1;
                 if (settle_count != 0) settle_count <= settle_count - 5'd1;
+                sample_ok <= settle_count <= 5'd1;
             end
         end
     end
-
-    assign sample_ok = settle_count == 0;
 
     // ADAPTATION
     logic [1:0] level_rail, threshold_rail, tap_rail;
@@ -199,29 +201,15 @@ module rx_logic #(
     logic [1:0] cal_done, cal_fail;
     logic [1:0][1:0] cal_cause, cal_slicer;
 
-    // The engines see the samples only while calibrating, so they are quiet the rest of the time.
-    logic [1:0][3:0][1:0] cal_level;
-    logic [1:0][3:0]      cal_error;
-
-    always_ff @(posedge clk156 or negedge reset_n) begin
-        if (!reset_n) begin
-            cal_level <= '0;
-            cal_error <= '0;
-        end else if (cal_active) begin
-            cal_level <= {level_o, level_e};
-            cal_error <= {error_o, error_e};
-        end
-    end
-
     rx_calibration #(.SETTLE_CYCLES(SETTLE_CYCLES)) cal_e (
         .clk(clk156), .rst_n(reset_n), .clear(soft_reset), .start(cal_start),
-        .level(cal_level[0]), .error(cal_error[0]), .code(cal_code[0]), .zero(zero[0]),
+        .level(level_e), .error(error_e), .code(cal_code[0]), .zero(zero[0]),
         .busy(), .done(cal_done[0]), .fail(cal_fail[0]), .cause(cal_cause[0]), .slicer(cal_slicer[0])
     );
 
     rx_calibration #(.SETTLE_CYCLES(SETTLE_CYCLES)) cal_o (
         .clk(clk156), .rst_n(reset_n), .clear(soft_reset), .start(cal_start),
-        .level(cal_level[1]), .error(cal_error[1]), .code(cal_code[1]), .zero(zero[1]),
+        .level(level_o), .error(error_o), .code(cal_code[1]), .zero(zero[1]),
         .busy(), .done(cal_done[1]), .fail(cal_fail[1]), .cause(cal_cause[1]), .slicer(cal_slicer[1])
     );
 

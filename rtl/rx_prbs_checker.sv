@@ -40,77 +40,116 @@ module rx_prbs_checker #(
     end
 
     // WORD ERRORS
-    // Words come every second cycle, so the error count of a word is taken in the cycle after it.
-    logic [31:0] mismatch;
-    logic [6:0]  word_seed, word_state;
-    logic        word_seed_ok, pending;
-    logic [5:0]  word_errors;
+    // A word is compared with the state as it arrives, its errors are summed in the next cycle, and it is
+    // judged when the next word arrives two cycles after it. The state therefore advances with every word
+    // without waiting for the sum. A reseed asked for by a word is taken from the word that arrives as it
+    // is judged, and that word, compared with the state that the reseed replaces, is not judged.
     wire  [6:0]  seed;
+    wire  [31:0] mismatch;
+    logic [3:0][3:0] group_errors;                 // eight bits each
+    logic [5:0]  word_errors;
+    logic        compared, summed, reseed, demand;
 
     for (genvar i = 0; i < 7; i++) begin : seed_bits
         assign seed[i] = bits[31 - i];
     end
 
-    always_comb begin
-        word_errors = '0;
-        for (int i = 0; i < 32; i++) word_errors = word_errors + 6'(mismatch[i]);
-    end
+    assign mismatch = expected ^ bits;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            mismatch <= '0;
-            word_seed <= '0;
-            word_state <= '0;
-            word_seed_ok <= 1'b0;
-            pending <= 1'b0;
+            group_errors <= '0;
+            word_errors <= '0;
         end else begin
-            pending <= bits_valid && enable && !clear;
             if (bits_valid) begin
-                mismatch <= expected ^ bits;
-                word_seed <= seed;
-                word_state <= state_next;
-                word_seed_ok <= seed_ok;
+                for (int group = 0; group < 4; group++) begin
+                    group_errors[group] <= 4'(mismatch[8 * group]) + 4'(mismatch[8 * group + 1])
+                                           + 4'(mismatch[8 * group + 2]) + 4'(mismatch[8 * group + 3])
+                                           + 4'(mismatch[8 * group + 4]) + 4'(mismatch[8 * group + 5])
+                                           + 4'(mismatch[8 * group + 6]) + 4'(mismatch[8 * group + 7]);
+                end
             end
+            word_errors <= 6'(group_errors[0]) + 6'(group_errors[1]) + 6'(group_errors[2])
+                           + 6'(group_errors[3]);
         end
     end
 
-    // SEED, LOCK AND COUNT
+    assign demand = summed && word_errors >= 6'(RESEED_ERRORS);
+    assign reseed = !seeded || demand;
+
+    // SEED AND LOCK
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= '0;
             seeded <= 1'b0;
             good_words <= '0;
             locked <= 1'b0;
-            errors <= '0;
+            compared <= 1'b0;
+            summed <= 1'b0;
         end else if (clear || !enable) begin
             seeded <= 1'b0;
             good_words <= '0;
             locked <= 1'b0;
-            if (clear || errors_clear) errors <= '0;
+            compared <= 1'b0;
+            summed <= 1'b0;
         end else begin
-            if (errors_clear) errors <= '0;
+            summed <= compared;
+            compared <= 1'b0;
 
-            if (pending) begin
-                if (!seeded || word_errors >= 6'(RESEED_ERRORS)) begin
-                    // Seven zeros never occur in PRBS7, so such a seed is refused.
-                    seeded <= word_seed_ok && word_seed != 7'd0;
-                    state <= word_seed;
+            if (summed) begin
+                if (demand) begin
+                    seeded <= 1'b0;
                     good_words <= '0;
                     locked <= 1'b0;
-                end else begin
-                    state <= word_state;
-                    if (word_errors != 0) begin
-                        if (!locked) good_words <= '0;
-                    end else if (!locked) begin
-                        if (good_words == 4'(LOCK_WORDS - 1)) locked <= 1'b1;
-                        good_words <= good_words + 4'd1;
-                    end
+                end else if (word_errors != 0) begin
+                    if (!locked) good_words <= '0;
+                end else if (!locked) begin
+                    if (good_words == 4'(LOCK_WORDS - 1)) locked <= 1'b1;
+                    good_words <= good_words + 4'd1;
                 end
+            end
 
-                if (locked && !errors_clear) begin
-                    if (errors > 24'hffffff - 24'(word_errors)) errors <= 24'hffffff;
-                    else                                        errors <= errors + 24'(word_errors);
+            if (bits_valid) begin
+                if (reseed) begin
+                    // Seven zeros never occur in PRBS7, so such a seed is refused.
+                    seeded <= seed_ok && seed != 7'd0;
+                    state <= seed;
+                end else begin
+                    state <= state_next;
+                    compared <= 1'b1;
                 end
+            end
+        end
+    end
+
+    // ERROR COUNT
+    // The low byte takes a word's errors and carries into the upper 16 bits a cycle later. ERRORS reads a
+    // copy that loads only while no carry is pending, so it never shows the low byte wrapped. A clear drops
+    // a pending carry, and a carry into an all-ones upper field holds the count at its top.
+    logic [7:0]  errors_low;
+    logic [15:0] errors_high;
+    logic        carry;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            errors_low <= '0;
+            errors_high <= '0;
+            carry <= 1'b0;
+            errors <= '0;
+        end else if (clear || errors_clear) begin
+            errors_low <= '0;
+            errors_high <= '0;
+            carry <= 1'b0;
+            errors <= '0;
+        end else begin
+            if (!carry) errors <= {errors_high, errors_low};
+
+            carry <= 1'b0;
+            if (enable && summed && locked) {carry, errors_low} <= 9'(errors_low) + 9'(word_errors);
+
+            if (carry) begin
+                if (errors_high == 16'hffff) errors_low <= 8'hff;
+                else                         errors_high <= errors_high + 16'd1;
             end
         end
     end

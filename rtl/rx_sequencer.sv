@@ -105,22 +105,38 @@ module rx_sequencer #(
     // because no setting equalizes less, so a channel that every setting over-equalizes still gets one.
     logic [16:0] figure_sum;
     logic [14:0] figure;
-    logic        refuse;
+    logic        refuse, measured_done;
 
     assign figure_sum = 17'(intruding[0]) + 17'(intruding[1]);
-    assign figure     = figure_sum > 17'h7fff ? 15'h7fff : figure_sum[14:0];
     assign refuse     = trial != 2'd0 &&
                         ((tap[0] == 5'd0 && correlation[0][15]) || (tap[1] == 5'd0 && correlation[1][15]));
 
+    // The figure is summed a cycle after the counts stop, and the choice follows in the cycle after.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            figure <= '0;
+            measured_done <= 1'b0;
+        end else begin
+            figure <= figure_sum > 17'h7fff ? 15'h7fff : figure_sum[14:0];
+            measured_done <= measured[0] >= 16'(MEASURE_SAMPLES) && measured[1] >= 16'(MEASURE_SAMPLES);
+        end
+    end
+
     // SETTLING CHECK
+    // The codes are compared with the window's start a cycle ahead, so the check ends on a register.
     logic [5:0][7:0] watched;
     logic            settled;
 
-    always_comb begin
-        watched = {3'd0, tap[1], 3'd0, tap[0], levels};
-        settled = 1'b1;
-        for (int i = 0; i < 6; i++) begin
-            if (watched[i] > window_start[i] + 8'd1 || window_start[i] > watched[i] + 8'd1) settled = 1'b0;
+    assign watched = {3'd0, tap[1], 3'd0, tap[0], levels};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            settled <= 1'b0;
+        end else begin
+            settled <= 1'b1;
+            for (int i = 0; i < 6; i++) begin
+                if (watched[i] > window_start[i] + 8'd1 || window_start[i] > watched[i] + 8'd1) settled <= 1'b0;
+            end
         end
     end
 
@@ -228,9 +244,7 @@ module rx_sequencer #(
                         if (timed_out) begin
                             state <= FAIL;
                             fail_cause <= BOOST_TIME_OUT;
-                        end else if (rail != NO_CAUSE || (phase == PHASE_MEASURE &&
-                                     measured[0] >= 16'(MEASURE_SAMPLES) &&
-                                     measured[1] >= 16'(MEASURE_SAMPLES))) begin
+                        end else if (rail != NO_CAUSE || (phase == PHASE_MEASURE && measured_done)) begin
                             // A setting that meets a rail is refused, and its cause is kept in case none is left.
                             if (rail != NO_CAUSE) begin
                                 boost_figures[trial] <= 16'h8000;
