@@ -218,6 +218,105 @@ def boost_override_case(folder, name):
     return problems, result
 
 
+# ERROR COUNT
+# Without precoding each injected symbol error is one bit error, so these cases know every count exactly.
+# Five errors every fourth cycle are never more than one injection in a 16-symbol word.
+ERRORS_TO_250 = [5, 0, 0, 0] * 50
+PRBS_LOCK = 1 << 10
+
+
+def plain_bring_up(parameters_file, seed, steps, folder, name):
+    result = run(job(parameters_file, seed, precode=False, steps=bring_up_steps(False) + steps), folder, name=name)
+    if "unknown_output" in result:
+        return [result["unknown_output"]], result
+    status = result["record"]["bring_up"]
+    if status["state"] != "ready":
+        return [f"bring-up ended in {status['state']} ({status['cause']})"], result
+    return [], result
+
+
+def counted_across(reads, before, after):
+    """Problems of ERRORS read every cycle while a count moves from before to after."""
+    problems = []
+    if any(value not in (before, after) for value in reads):
+        problems.append(f"ERRORS read {', '.join(f'{value:#x}' for value in reads)} while going from {before:#x} "
+                        f"to {after:#x}")
+    elif any(later < earlier for earlier, later in zip(reads, reads[1:])) or reads[-1] != after:
+        problems.append(f"ERRORS read {', '.join(f'{value:#x}' for value in reads)}, not rising to {after:#x}")
+    return problems
+
+
+def errors_carry_case(folder, name):
+    """ERRORS at 250 takes 6 more errors: read every cycle across the carry, then cleared in each cycle near it."""
+    steps = [{"write": "ERRORS", "value": 0}, {"run": 20}, {"inject": ERRORS_TO_250}, {"run": 210},
+             {"read": "ERRORS", "as": "before"}, {"inject": [6]}, {"reads": "ERRORS", "count": 16, "as": "across"}]
+    offsets = range(12)
+    for offset in offsets:
+        steps += [{"write": "ERRORS", "value": 0}, {"run": 20}, {"inject": ERRORS_TO_250}, {"run": 210},
+                  {"inject": [6]}, {"run": offset}, {"write": "ERRORS", "value": 0}, {"run": 30},
+                  {"read": "ERRORS", "as": f"cleared_{offset}"}]
+    problems, result = plain_bring_up("lane_ff.json", 12, steps, folder, name)
+    if problems:
+        return problems, result
+    record = result["record"]
+    if record["before"] != 250:
+        problems.append(f"ERRORS read {record['before']} after 250 injected errors")
+    problems += counted_across(record["across"], 250, 256)
+    # A clear written before the word is counted leaves its 6 errors, one written after leaves none.
+    # Anything else, such as 256, is a carry that outlived the clear.
+    cleared = [record[f"cleared_{offset}"] for offset in offsets]
+    if cleared != sorted(cleared, reverse=True) or cleared[0] != 6 or cleared[-1] != 0 or set(cleared) - {0, 6}:
+        problems.append(f"ERRORS read {', '.join(str(value) for value in cleared)} after a clear 0 to "
+                        f"{offsets[-1]} cycles after the carrying word was injected, expected 6 and then 0")
+    return problems, result
+
+
+def errors_saturation_case(folder, name):
+    """ERRORS one word short of the top of its upper field saturates at 0xffffff and stays there."""
+    top = 0xffff << 8
+    steps = [{"write": "ERRORS", "value": 0}, {"run": 20}, {"deposit": "prbs_checker.errors_high", "value": 0xffff},
+             {"inject": ERRORS_TO_250}, {"run": 210}, {"read": "ERRORS", "as": "before"},
+             {"inject": [6]}, {"reads": "ERRORS", "count": 16, "as": "across"},
+             {"inject": [5, 0, 0, 0] * 10}, {"run": 50}, {"reads": "ERRORS", "count": 8, "as": "after"}]
+    problems, result = plain_bring_up("lane_ff.json", 12, steps, folder, name)
+    if problems:
+        return problems, result
+    record = result["record"]
+    if record["before"] != top + 250:
+        problems.append(f"ERRORS read {record['before']:#x} after 250 errors on the deposited upper field, "
+                        f"expected {top + 250:#x}")
+    problems += counted_across(record["across"], top + 250, 0xffffff)
+    if any(value != 0xffffff for value in record["after"]):
+        problems.append(f"ERRORS read {', '.join(f'{value:#x}' for value in record['after'])} after more errors "
+                        "at saturation")
+    return problems, result
+
+
+def lock_with_errors_case(folder, name):
+    """Sixteen errors in a row drop the PRBS lock, which must come back within 200 cycles and stay."""
+    steps = [{"write": "ERRORS", "value": 0}, {"run": 20}, {"inject": [8, 8]},
+             {"reads": "STATUS", "count": 200, "as": "statuses"}, {"read": "ERRORS", "as": "counted"},
+             {"run": 1000}, {"status": "later"}]
+    problems, result = plain_bring_up("lane_ff.json", 12, steps, folder, name)
+    if problems:
+        return problems, result
+    record = result["record"]
+    locks = [bool(word & PRBS_LOCK) for word in record["statuses"]]
+    if all(locks):
+        problems.append("PRBS lock never dropped after 16 injected errors")
+    elif not locks[-1] or locks[locks.index(False):].index(True) > 150:
+        problems.append("PRBS lock not regained within 150 cycles of losing it")
+    if record["counted"] not in (8, 16):
+        problems.append(f"ERRORS read {record['counted']} after 16 injected errors, expected the 8 or 16 of the "
+                        "word that dropped lock")
+    later = record["later"]
+    if not later["prbs_lock"] or later["state"] != "ready":
+        problems.append(f"in {later['state']} with PRBS lock {later['prbs_lock']} 1000 cycles later")
+    elif later["errors"] != record["counted"]:
+        problems.append(f"ERRORS rose from {record['counted']} to {later['errors']} after relock")
+    return problems, result
+
+
 CASE_LIST = [
     ("bring_up_precoded", bring_up_case("lane_tt.json", 11, precode=True)),
     ("bring_up_plain", bring_up_case("lane_ff.json", 12, precode=False)),
@@ -234,6 +333,9 @@ CASE_LIST = [
     ("slow_threshold_dac", bring_up_case("slow_dac.json", 19)),
     ("lock_time_out", failing_case("lane_tt.json", 20, ("lock time-out",), pattern="random")),
     ("boost_override", boost_override_case),
+    ("errors_carry_cycle", errors_carry_case),
+    ("errors_saturation", errors_saturation_case),
+    ("lock_with_errors", lock_with_errors_case),
 ]
 
 

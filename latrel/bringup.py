@@ -97,6 +97,17 @@ def decode_codes(words):
             "boost_figures": figures}
 
 
+def inject_errors(dout_e, dout_o, count):
+    """Flip the level LSB of the first count symbols of a cycle in stream order, one step of level each.
+
+    Without precoding each flip is exactly one bit error after Gray decoding.
+    """
+    words = [dout_e, dout_o]
+    for n in range(count):
+        words[n % 2] ^= 1 << (3 * (n // 2) + 1)
+    return words[0], words[1]
+
+
 # COCOTB SIDE
 
 class Driver:
@@ -108,6 +119,7 @@ class Driver:
         self.cycles = 0
         self.trace_every = trace_every
         self.trace = []
+        self.injections = []        # symbols to flip in each coming cycle
         # The output register that drives every lane code, read once a cycle for speed
         self.lane_codes = dut.lane_codes
 
@@ -124,6 +136,8 @@ class Driver:
         await FallingEdge(self.dut.clk156)
         codes = self.codes()
         dout_e, dout_o, unknown_e, unknown_o = self.lane.step(codes)
+        if self.injections:
+            dout_e, dout_o = inject_errors(dout_e, dout_o, self.injections.pop(0))
         for handle, word, unknown in ((self.dut.dout_e, dout_e, unknown_e), (self.dut.dout_o, dout_o, unknown_o)):
             if unknown:
                 handle.value = LogicArray("".join("X" if unknown >> bit & 1 else str(word >> bit & 1)
@@ -215,6 +229,15 @@ async def run_steps(driver, steps, record):
             await driver.write(step["write"], step["value"])
         elif "read" in step:
             record[step["as"]] = await driver.read(step["read"])
+        elif "reads" in step:
+            record[step["as"]] = [await driver.read(step["reads"]) for _ in range(step["count"])]
+        elif "inject" in step:
+            driver.injections.extend(step["inject"])
+        elif "deposit" in step:
+            handle = driver.dut
+            for name in step["deposit"].split("."):
+                handle = getattr(handle, name)
+            handle.value = step["value"]
         elif "start" in step:
             await driver.write("CTRL", START)
         elif "until" in step:
