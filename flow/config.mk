@@ -14,9 +14,10 @@ export SDC_FILE           = $(LATREL_FLOW)/constraint.sdc
 # chains of fa_1 cells, about 1 ns a bit at the slow corner.
 export SYNTH_ARGS         = -noabc
 export ADDER_MAP_FILE     :=
-# ABC picks maj3 for carries from the typical Liberty, and a maj3_1 carry takes 0.9 ns at the slow corner against
-# about 0.4 ns for an a21oi and o21ai pair, so maj3 is kept out of the mapping and out of repair.
-export DONT_USE_CELLS     = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
+# ABC maps from the typical Liberty. At the slow corner a maj3_1 carry takes 0.9 ns against about 0.4 ns for an
+# a21oi and o21ai pair, and an or4 1.3 to 1.6 ns, so both are kept out of the mapping and out of repair.
+export DONT_USE_CELLS     = $(foreach size,1 2 4,sky130_fd_sc_hd__maj3_$(size) sky130_fd_sc_hd__or4_$(size) \
+                              sky130_fd_sc_hd__or4b_$(size) sky130_fd_sc_hd__or4bb_$(size))
 
 # CORNERS
 export CORNERS        = slow fast
