@@ -250,10 +250,12 @@ def errors_carry_case(folder, name):
     """ERRORS at 250 takes 6 more errors: read every cycle across the carry, then cleared in each cycle near it."""
     steps = [{"write": "ERRORS", "value": 0}, {"run": 20}, {"inject": ERRORS_TO_250}, {"run": 210},
              {"read": "ERRORS", "as": "before"}, {"inject": [6]}, {"reads": "ERRORS", "count": 16, "as": "across"}]
+    # Every trial takes the same even number of cycles, so the injected word has the same phase in each
+    # and the clears step through every cycle around its count and carry.
     offsets = range(12)
     for offset in offsets:
         steps += [{"write": "ERRORS", "value": 0}, {"run": 20}, {"inject": ERRORS_TO_250}, {"run": 210},
-                  {"inject": [6]}, {"run": offset}, {"write": "ERRORS", "value": 0}, {"run": 30},
+                  {"inject": [6]}, {"run": offset}, {"write": "ERRORS", "value": 0}, {"run": 29 - offset},
                   {"read": "ERRORS", "as": f"cleared_{offset}"}]
     problems, result = plain_bring_up("lane_ff.json", 12, steps, folder, name)
     if problems:
