@@ -65,56 +65,69 @@ module rx_adapt_half #(
     assign intruding_count = side ? 3'(high[0]) + 3'(high[1]) + 3'(high[2]) + 3'(high[3])
                                : 3'(low[0]) + 3'(low[1]) + 3'(low[2]) + 3'(low[3]);
 
-    // REGISTERED STEPS
-    // Every update below adds a step counted and gated in the cycle before, so no sample logic sits in
-    // front of an adder. Steps of 1/4 and 1/32 of a code for the levels and 1/16 and 1/64 for the tap,
-    // coarse and fine
-    logic signed [7:0] level_delta, up_step, down_step;
-    logic signed [6:0] tap_delta, tap_step;
-    logic signed [3:0] correlation_step;
+    // REGISTERED COUNTS
+    // Every update below adds a count registered and gated in the cycle before, so no sample logic sits in
+    // front of an adder.
+    logic signed [3:0] level_count, tap_count, correlation_step;
     logic [2:0]        valid_step, intruding_step;
-    logic              adapting, counting;
+    logic              count_down, count_coarse, adapting, counting;
 
-    assign level_delta = coarse ? 8'(level_step) <<< 4 : 8'(level_step) <<< 1;
-    assign tap_delta   = coarse ? 7'(sign_product) <<< 3 : 7'(sign_product) <<< 1;
-    assign adapting    = enable && !measure && !clear;
-    assign counting    = enable && measure && !measure_clear;
+    assign adapting = enable && !measure && !clear;
+    assign counting = enable && measure && !measure_clear;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            up_step <= '0;
-            down_step <= '0;
-            tap_step <= '0;
+            level_count <= '0;
+            tap_count <= '0;
+            count_down <= 1'b0;
+            count_coarse <= 1'b0;
             correlation_step <= '0;
             valid_step <= '0;
             intruding_step <= '0;
         end else begin
-            up_step          <= adapting && !side ? level_delta : 8'sd0;
-            down_step        <= adapting && side ? level_delta : 8'sd0;
-            tap_step         <= adapting ? tap_delta : 7'sd0;
+            level_count      <= adapting ? level_step : 4'sd0;
+            tap_count        <= adapting ? sign_product : 4'sd0;
+            count_down       <= side;
+            count_coarse     <= coarse;
             correlation_step <= enable && correlate && !measure_clear ? sign_product : 4'sd0;
             valid_step       <= counting ? valid_count : 3'd0;
             intruding_step   <= counting ? intruding_count : 3'd0;
         end
     end
 
-    // LEVEL AND TAP SUMS
-    // A level stays within codes 1 and 254 and moves by at most a code a cycle, so its next value needs no
-    // sign bit and the bounds are tests on its upper bits. The tap sum stays within 0 and TAP_HIGH and
-    // moves by at most a quarter code, so the sign and the top five bits give its bounds.
-    logic [13:0] up_next, down_next;
-    logic [12:0] tap_next;
-    logic        up_below, up_above, down_below, down_above, tap_below, tap_above;
+    // LEVEL AND TAP STEPS
+    // Steps of 1/4 and 1/32 of a code for the levels and 1/16 and 1/64 for the tap, coarse and fine. A level
+    // stays within codes 1 and 254 and moves by at most a code a cycle, and the tap sum stays within 0 and
+    // TAP_HIGH and moves by at most a quarter code. So each bound is a short compare of the upper or lower
+    // bits of the sum with a bound that depends on the step alone, taken beside the add.
+    logic signed [7:0] level_delta, up_step, down_change;
+    logic signed [6:0] tap_step;
+    logic [13:0]       up_next, down_next;
+    logic [12:0]       tap_next;
+    logic              up_below, up_above, down_below, down_above, tap_below, tap_above;
+
+    assign level_delta = count_coarse ? 8'(level_count) <<< 4 : 8'(level_count) <<< 1;
+    assign up_step     = count_down ? 8'sd0 : level_delta;
+    assign down_change = count_down ? -level_delta : 8'sd0;
+    assign tap_step    = count_coarse ? 7'(tap_count) <<< 3 : 7'(tap_count) <<< 1;
+
+    function automatic logic below_low(input logic [13:0] level, input logic signed [7:0] change);
+        below_low = level[13:7] == 7'd0 && {1'b0, level[6:0]} < 8'd64 - change;          // LEVEL_LOW
+    endfunction
+
+    function automatic logic above_high(input logic [13:0] level, input logic signed [7:0] change);
+        above_high = level[13:8] == 6'h3f && level[7:0] > 8'h80 - change;                // LEVEL_HIGH
+    endfunction
 
     assign up_next    = up + 14'(up_step);
-    assign down_next  = down - 14'(down_step);
+    assign down_next  = down + 14'(down_change);
     assign tap_next   = {1'b0, tap_sum} + 13'(tap_step);
-    assign up_below   = up_next[13:6] == 8'd0;                           // below LEVEL_LOW
-    assign up_above   = up_next[13:7] == 7'h7f && up_next[6:0] != 7'd0;  // above LEVEL_HIGH
-    assign down_below = down_next[13:6] == 8'd0;
-    assign down_above = down_next[13:7] == 7'h7f && down_next[6:0] != 7'd0;
-    assign tap_below  = tap_next[12];
-    assign tap_above  = !tap_next[12] && tap_next[11:7] == 5'h1f;
+    assign up_below   = below_low(up, up_step);
+    assign up_above   = above_high(up, up_step);
+    assign down_below = below_low(down, down_change);
+    assign down_above = above_high(down, down_change);
+    assign tap_below  = tap_step < 7'sd0 && tap_sum[11:6] == 6'd0 && 7'(tap_sum[5:0]) < -tap_step;
+    assign tap_above  = tap_sum[11:8] == 4'hf && tap_sum[7:0] > 8'h7f - 8'(tap_step);    // TAP_HIGH
 
     // THRESHOLDS
     // Between the levels +L and -M the level step is h = (L + M)/6 and the eye centre (L - M)/2, so the
@@ -304,22 +317,30 @@ module rx_adapt_half #(
     assign level_down = down_code[7:0];
 
     // BOOST FIGURES
+    // The counts stop within three samples of MEASURE_SAMPLES, so they need one bit more than it.
+    localparam int COUNT_BITS = $clog2(MEASURE_SAMPLES) + 1;
+
+    logic [COUNT_BITS - 1:0] intruding_sum, measured_sum;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             correlation <= '0;
-            intruding <= '0;
-            measured <= '0;
+            intruding_sum <= '0;
+            measured_sum <= '0;
         end else if (measure_clear) begin
             correlation <= '0;
-            intruding <= '0;
-            measured <= '0;
+            intruding_sum <= '0;
+            measured_sum <= '0;
         end else begin
             correlation <= correlation + 16'(correlation_step);
-            if (measured < 16'(MEASURE_SAMPLES)) begin
-                intruding <= intruding + 16'(intruding_step);
-                measured <= measured + 16'(valid_step);
+            if (measured_sum < COUNT_BITS'(MEASURE_SAMPLES)) begin
+                intruding_sum <= intruding_sum + COUNT_BITS'(intruding_step);
+                measured_sum <= measured_sum + COUNT_BITS'(valid_step);
             end
         end
     end
+
+    assign intruding = 16'(intruding_sum);
+    assign measured  = 16'(measured_sum);
 
 endmodule

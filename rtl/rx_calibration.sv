@@ -29,7 +29,6 @@ module rx_calibration #(
     logic [3:0] step;
     logic [4:0] wait_count;
     logic [4:0] vote_count;
-    logic [6:0] data_ones, error_ones;
     logic [7:0] data_found, error_found;           // offset binary, code + 128
     logic       error_searched;
 
@@ -60,23 +59,26 @@ module rx_calibration #(
     end
 
     // SAMPLE COUNTS
-    // The ones of a cycle are counted and registered before they are added. A change of pass is followed by
-    // a settling wait, so a count taken with the pass before it is never used.
-    logic [2:0] data_count, error_count;
+    // The ones of each cycle are added as they are registered, so a vote's totals are registers when the
+    // vote ends. A cycle's samples belong to the vote when the next cycle counts, and a vote's first count
+    // starts from zero. A change of pass is followed by a settling wait, so no count uses the pass before it.
     logic [6:0] data_total, error_total;
+    logic       counted, counts_next;
+
+    assign counted     = busy && wait_count == 0 && vote_count != 5'(VOTE_CYCLES - 1);
+    assign counts_next = busy && !clear && !start && (wait_count == 5'd1 || counted);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            data_count <= '0;
-            error_count <= '0;
-        end else if (busy) begin
-            data_count  <= 3'(level[0] > pass) + 3'(level[1] > pass) + 3'(level[2] > pass) + 3'(level[3] > pass);
-            error_count <= 3'(error[0]) + 3'(error[1]) + 3'(error[2]) + 3'(error[3]);
+            data_total <= '0;
+            error_total <= '0;
+        end else if (counts_next) begin
+            data_total  <= (counted ? data_total : 7'd0) + 7'(level[0] > pass) + 7'(level[1] > pass)
+                           + 7'(level[2] > pass) + 7'(level[3] > pass);
+            error_total <= (counted ? error_total : 7'd0) + 7'(error[0]) + 7'(error[1]) + 7'(error[2])
+                           + 7'(error[3]);
         end
     end
-
-    assign data_total  = data_ones + 7'(data_count);
-    assign error_total = error_ones + 7'(error_count);
 
     // VOTES
     // A slicer decides 1 while its threshold is below the input, so its count of ones falls as the code
@@ -156,8 +158,6 @@ module rx_calibration #(
             step <= '0;
             wait_count <= '0;
             vote_count <= '0;
-            data_ones <= '0;
-            error_ones <= '0;
             data_found <= '0;
             error_found <= '0;
             error_searched <= 1'b0;
@@ -178,8 +178,6 @@ module rx_calibration #(
             step <= '0;
             wait_count <= 5'(SETTLE_CYCLES);
             vote_count <= '0;
-            data_ones <= '0;
-            error_ones <= '0;
             data_found <= '0;
             error_found <= '0;
             error_searched <= 1'b0;
@@ -189,13 +187,15 @@ module rx_calibration #(
                 wait_count <= wait_count - 5'd1;
             end else if (!vote_done) begin
                 vote_count <= vote_count + 5'd1;
-                data_ones <= data_total;
-                error_ones <= error_total;
             end else begin
                 vote_count <= '0;
-                data_ones <= '0;
-                error_ones <= '0;
                 wait_count <= 5'(SETTLE_CYCLES);
+
+                // A search step keeps its codes ahead of the checks below, which end the search if they fail.
+                if (step <= LAST_SEARCH && !data_unknown && !error_unknown) begin
+                    data_found <= data_next;
+                    error_found <= error_next;
+                end
 
                 if (data_unknown || error_unknown) begin
                     busy <= 1'b0;
@@ -213,8 +213,6 @@ module rx_calibration #(
                     cause <= CAUSE_UNCONFIRMED;
                     slicer <= data_unconfirmed ? pass : 2'd3;
                 end else if (step <= LAST_SEARCH) begin
-                    data_found <= data_next;
-                    error_found <= error_next;
                     step <= step + 4'd1;
                 end else if (step == CONFIRM_LOW) begin
                     step <= step + 4'd1;

@@ -97,29 +97,36 @@ module rx_registers #(
     end
 
     // READS
+    // reg_addr arrives late in the cycle, so it is decoded once into one select a register, which picks
+    // among read words formed ahead of it.
+    logic [15:0]       selected;
+    logic [15:0][31:0] words;
+
+    assign selected            = 16'd1 << address;
+    assign words[CTRL]         = {29'd0, prbs_off, 2'b00};
+    assign words[STATUS]       = {17'd0, fail_slicer, refused, prbs_locked, fail, ready, fail_cause, state};
+    assign words[PRECODE]      = {29'd0, decode_en, tx_precode, 1'b1};
+    assign words[ERRORS]       = {8'd0, errors};
+    assign words[BOOST]        = {26'd0, boost_in_use, 1'b0, boost_setting, boost_override};
+    assign words[TERM]         = {29'd0, term};
+    assign words[CODES_TAP]    = {11'd0, tap_o, 3'd0, tap_e, 6'd0, boost_in_use};
+    assign words[CODES_LEVEL]  = levels;
+    assign words[CODES_THR_E]  = thresholds_e;
+    assign words[CODES_THR_O]  = thresholds_o;
+    assign words[CODES_ZERO_E] = zero_e;
+    assign words[CODES_ZERO_O] = zero_o;
+    assign words[FIGURES_LOW]  = {boost_figures[1], boost_figures[0]};
+    assign words[FIGURES_HIGH] = {boost_figures[3], boost_figures[2]};
+    assign words[15:14]        = '0;
+
+    function automatic logic [31:0] pick(input logic [15:0] select, input logic [15:0][31:0] word);
+        pick = '0;
+        for (int i = 0; i < 16; i++) pick |= {32{select[i]}} & word[i];
+    endfunction
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            read_data <= '0;
-        end else begin
-            case (address)
-                CTRL:         read_data <= {29'd0, prbs_off, 2'b00};
-                STATUS:       read_data <= {17'd0, fail_slicer, refused, prbs_locked, fail, ready,
-                                            fail_cause, state};
-                PRECODE:      read_data <= {29'd0, decode_en, tx_precode, 1'b1};
-                ERRORS:       read_data <= {8'd0, errors};
-                BOOST:        read_data <= {26'd0, boost_in_use, 1'b0, boost_setting, boost_override};
-                TERM:         read_data <= {29'd0, term};
-                CODES_TAP:    read_data <= {11'd0, tap_o, 3'd0, tap_e, 6'd0, boost_in_use};
-                CODES_LEVEL:  read_data <= levels;
-                CODES_THR_E:  read_data <= thresholds_e;
-                CODES_THR_O:  read_data <= thresholds_o;
-                CODES_ZERO_E: read_data <= zero_e;
-                CODES_ZERO_O: read_data <= zero_o;
-                FIGURES_LOW:  read_data <= {boost_figures[1], boost_figures[0]};
-                FIGURES_HIGH: read_data <= {boost_figures[3], boost_figures[2]};
-                default:      read_data <= '0;
-            endcase
-        end
+        if (!rst_n) read_data <= '0;
+        else        read_data <= pick(selected, words);
     end
 
 endmodule

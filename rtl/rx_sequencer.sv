@@ -105,20 +105,25 @@ module rx_sequencer #(
     // because no setting equalizes less, so a channel that every setting over-equalizes still gets one.
     logic [16:0] figure_sum;
     logic [14:0] figure;
-    logic        refuse, measured_done;
+    logic        refuse, better, measured_done, figure_done;
 
     assign figure_sum = 17'(intruding[0]) + 17'(intruding[1]);
     assign refuse     = trial != 2'd0 &&
                         ((tap[0] == 5'd0 && correlation[0][15]) || (tap[1] == 5'd0 && correlation[1][15]));
 
-    // The figure is summed a cycle after the counts stop, and the choice follows in the cycle after.
+    // The figure is summed in the cycle after the counts stop and compared in the next, and the choice
+    // follows it. The counts, the taps, the correlations and the best figure stay put meanwhile.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             figure <= '0;
+            better <= 1'b0;
             measured_done <= 1'b0;
+            figure_done <= 1'b0;
         end else begin
             figure <= figure_sum > 17'h7fff ? 15'h7fff : figure_sum[14:0];
+            better <= !refuse && (!have_best || figure < best_figure);
             measured_done <= measured[0] >= 16'(MEASURE_SAMPLES) && measured[1] >= 16'(MEASURE_SAMPLES);
+            figure_done <= measured_done;
         end
     end
 
@@ -244,14 +249,14 @@ module rx_sequencer #(
                         if (timed_out) begin
                             state <= FAIL;
                             fail_cause <= BOOST_TIME_OUT;
-                        end else if (rail != NO_CAUSE || (phase == PHASE_MEASURE && measured_done)) begin
+                        end else if (rail != NO_CAUSE || (phase == PHASE_MEASURE && figure_done)) begin
                             // A setting that meets a rail is refused, and its cause is kept in case none is left.
                             if (rail != NO_CAUSE) begin
                                 boost_figures[trial] <= 16'h8000;
                                 if (rail_cause == NO_CAUSE) rail_cause <= rail;
                             end else begin
                                 boost_figures[trial] <= {refuse, figure};
-                                if (!refuse && (!have_best || figure < best_figure)) begin
+                                if (better) begin
                                     have_best <= 1'b1;
                                     best_figure <= figure;
                                     chosen <= trial;
