@@ -14,10 +14,12 @@ export SDC_FILE           = $(LATREL_FLOW)/constraint.sdc
 # chains of fa_1 cells, about 1 ns a bit at the slow corner.
 export SYNTH_ARGS         = -noabc
 export ADDER_MAP_FILE     :=
-# ABC maps from the typical Liberty. At the slow corner a maj3_1 carry takes 0.9 ns against about 0.4 ns for an
-# a21oi and o21ai pair, and an or4 1.3 to 1.6 ns, so both are kept out of the mapping and out of repair.
-export DONT_USE_CELLS     = $(foreach size,1 2 4,sky130_fd_sc_hd__maj3_$(size) sky130_fd_sc_hd__or4_$(size) \
-                              sky130_fd_sc_hd__or4b_$(size) sky130_fd_sc_hd__or4bb_$(size))
+# ABC maps from the typical Liberty, on which the cells with three or four transistors in series to the supply
+# look cheap. At the slow corner a maj3_1 carry takes 0.9 ns against about 0.4 ns for an a21oi and o21ai pair, and
+# an or3_1 or or4_1 0.9 to 1.6 ns, so those families are kept out of the mapping and out of repair.
+SLOW_STACKS = maj3 or3 or3b or4 or4b or4bb nor4 nor4b nor4bb a2111o a2111oi o41ai xor3 xnor3
+export DONT_USE_CELLS = $(foreach cell,$(SLOW_STACKS),$(foreach size,1 2 4,sky130_fd_sc_hd__$(cell)_$(size))) \
+                        sky130_fd_sc_hd__a2111oi_0
 
 # CORNERS
 export CORNERS        = slow fast

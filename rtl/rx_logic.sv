@@ -143,6 +143,7 @@ module rx_logic #(
     logic [6:0] block_count;
     logic [4:0] settle_count;
     logic [1:0] boost_last;
+    logic       boost_changed;                     // the lane codes take the new boost this cycle
 
     always_ff @(posedge clk156 or negedge reset_n) begin
         if (!reset_n) begin
@@ -151,11 +152,13 @@ module rx_logic #(
             settle_count <= 5'(SETTLE_CYCLES);
             sample_ok <= 1'b0;
             boost_last <= BOOST_RESET;
+            boost_changed <= 1'b0;
             measure_last <= 1'b0;
         end else begin
             boost_last <= boost_in_use;
+            boost_changed <= boost_in_use != boost_last;
             measure_last <= measure;
-            if (adapt_clear || !adapt_enable || boost_in_use != boost_last || measure != measure_last) begin
+            if (adapt_clear || !adapt_enable || boost_changed || measure != measure_last) begin
                 block_count <= '0;
                 settle_count <= 5'(SETTLE_CYCLES);
                 sample_ok <= 1'b0;
