@@ -19,7 +19,7 @@ export ADDER_MAP_FILE     :=
 # an or3_1 or or4_1 0.9 to 1.6 ns, so those families are kept out of the mapping and out of repair.
 SLOW_STACKS = maj3 or3 or3b or4 or4b or4bb nor4 nor4b nor4bb a2111o a2111oi o41ai xor3 xnor3
 export DONT_USE_CELLS = $(foreach cell,$(SLOW_STACKS),$(foreach size,1 2 4,sky130_fd_sc_hd__$(cell)_$(size))) \
-                        sky130_fd_sc_hd__a2111oi_0
+                        sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__a222oi_1
 
 # CORNERS
 export CORNERS        = slow fast
@@ -42,6 +42,9 @@ export POST_CTS_TCL           = $(LATREL_FLOW)/post_cts.tcl
 export LATREL_SDC             = $(SDC_FILE)
 export SETUP_SLACK_MARGIN     = 0.1
 export HOLD_SLACK_MARGIN      = 0.1
+# The repair after the tree leaves the same worst path that the repair inside global routing did not move, so
+# global routing only routes.
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # RUN
 export OR_SEED   = 7
