@@ -103,7 +103,7 @@ module rx_adapt_half #(
     logic signed [7:0] level_delta, up_step, down_change;
     logic signed [6:0] tap_step;
     logic [13:0]       up_next, down_next;
-    logic [12:0]       tap_next;
+    logic [11:0]       tap_next;
     logic              up_below, up_above, down_below, down_above, tap_below, tap_above;
 
     assign level_delta = count_coarse ? 8'(level_count) <<< 4 : 8'(level_count) <<< 1;
@@ -119,9 +119,27 @@ module rx_adapt_half #(
         above_high = level[13:8] == 6'h3f && level[7:0] > 8'h80 - change;                // LEVEL_HIGH
     endfunction
 
-    assign up_next    = up + 14'(up_step);
-    assign down_next  = down + 14'(down_change);
-    assign tap_next   = {1'b0, tap_sum} + 13'(tap_step);
+    // The low bits take the step, and the upper bits pick their value plus or minus one, made ahead, by the
+    // low sum's carry or borrow, so no carry runs the whole width in the update's cycle.
+    function automatic logic [13:0] level_add(input logic [13:0] level, input logic signed [7:0] change);
+        logic signed [8:0] low;
+        low = $signed({2'b00, level[6:0]}) + 9'(change);
+        if (low[8])      level_add = {level[13:7] - 7'd1, low[6:0]};
+        else if (low[7]) level_add = {level[13:7] + 7'd1, low[6:0]};
+        else             level_add = {level[13:7], low[6:0]};
+    endfunction
+
+    function automatic logic [11:0] tap_add(input logic [11:0] sum, input logic signed [6:0] change);
+        logic signed [7:0] low;
+        low = $signed({2'b00, sum[5:0]}) + 8'(change);
+        if (low[7])      tap_add = {sum[11:6] - 6'd1, low[5:0]};
+        else if (low[6]) tap_add = {sum[11:6] + 6'd1, low[5:0]};
+        else             tap_add = {sum[11:6], low[5:0]};
+    endfunction
+
+    assign up_next    = level_add(up, up_step);
+    assign down_next  = level_add(down, down_change);
+    assign tap_next   = tap_add(tap_sum, tap_step);
     assign up_below   = below_low(up, up_step);
     assign up_above   = above_high(up, up_step);
     assign down_below = below_low(down, down_change);
@@ -137,7 +155,7 @@ module rx_adapt_half #(
     logic [10:0]        level_sum;                 // L + M, two fraction bits
     logic [13:0]        level_five;                // 5 (L + M)
     logic [12:0]        level_three;               // 3 (L + M)
-    logic [17:0]        level_85;                  // 85 (L + M)
+    logic [9:0]         level_85_low, level_85_high;   // 85 (L + M), bits 8:0 with a carry and bits 17:9
     logic [13:0]        level_three_round;         // 3 (L + M) + 2048
     logic [12:0]        step_low;
     logic [9:0]         step_high;
@@ -151,14 +169,15 @@ module rx_adapt_half #(
     logic signed [10:0] upper_offset, lower_offset, centre;
     logic signed [10:0] t0, t1, t2, error_up, error_down, inner_up, inner_down;
 
-    assign step_low = 13'({level_85[8:0], 3'b000}) + 13'(level_three_round[11:0]);
+    assign step_low = 13'({level_85_low[8:0], 3'b000}) + 13'(level_three_round[11:0]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             level_sum <= '0;
             level_five <= '0;
             level_three <= '0;
-            level_85 <= '0;
+            level_85_low <= '0;
+            level_85_high <= '0;
             level_three_round <= '0;
             step_high <= '0;
             step_carry <= 1'b0;
@@ -194,10 +213,11 @@ module rx_adapt_half #(
             // level step h, rounded: (683 (L + M) + 2048) >> 12
             level_five        <= 14'(level_sum) + 14'({level_sum, 2'b00});
             level_three       <= 13'(level_sum) + 13'({level_sum, 1'b0});
-            level_85          <= 18'(level_five) + 18'({level_five, 4'b0000});
+            level_85_low      <= 10'(level_five[8:0]) + 10'({level_five[4:0], 4'b0000});
+            level_85_high     <= 10'(level_five[13:5]) + 10'(level_five[13:9]);
             level_three_round <= 14'(level_three) + 14'd2048;
             step_carry        <= step_low[12];
-            step_high         <= 10'(level_85[17:9]) + 10'(level_three_round[12]);
+            step_high         <= level_85_high + 10'(level_85_low[9]) + 10'(level_three_round[12]);
             step_fine         <= step_high + 10'(step_carry);
 
             // offsets from the zero codes
