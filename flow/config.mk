@@ -33,6 +33,9 @@ export PLACE_DENSITY    = 0.55
 # after three iterations of 5 to 6 minutes each.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# The detailed router's shorts and spacing faults are on met1, where the platform's global routing still plans
+# 80 % of the tracks, so our own copy of its settings leaves half of met1 to pins and rails.
+export FASTROUTE_TCL = $(LATREL_FLOW)/fastroute.tcl
 
 # REPAIR
 # Port delays count from the tree's mean arrival, so timing is repaired after the tree is built and the
