@@ -128,20 +128,23 @@ module rx_sequencer #(
     end
 
     // SETTLING CHECK
-    // The codes are compared with the window's start a cycle ahead, so the check ends on a register.
+    // Each code is compared with the window's start in one cycle and the results are combined in the next,
+    // so the check at the end of a window sees the codes of two cycles before.
     logic [5:0][7:0] watched;
+    logic [5:0]      near;
     logic            settled;
 
     assign watched = {3'd0, tap[1], 3'd0, tap[0], levels};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            near <= '0;
             settled <= 1'b0;
         end else begin
-            settled <= 1'b1;
             for (int i = 0; i < 6; i++) begin
-                if (watched[i] > window_start[i] + 8'd1 || window_start[i] > watched[i] + 8'd1) settled <= 1'b0;
+                near[i] <= (watched[i] <= window_start[i] + 8'd1) && (window_start[i] <= watched[i] + 8'd1);
             end
+            settled <= &near;
         end
     end
 
