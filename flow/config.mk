@@ -28,6 +28,9 @@ export FAST_LIB_FILES = $(CELL_LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 35
+# A met4 strap can end 0.8 um past the core's edge, and its met3 via pads then touch the met3 pins on the die's
+# edge, so the core keeps 3 um from the die.
+export CORE_MARGIN      = 3
 export PLACE_DENSITY    = 0.55
 # Unpadded, the detailed router was left with 3,250 violations, mostly met1 shorts at pin access,
 # after three iterations of 5 to 6 minutes each.
@@ -45,9 +48,6 @@ export POST_CTS_TCL           = $(LATREL_FLOW)/post_cts.tcl
 export LATREL_SDC             = $(SDC_FILE)
 export SETUP_SLACK_MARGIN     = 0.1
 export HOLD_SLACK_MARGIN      = 0.1
-# The repair after the tree leaves the same worst path that the repair inside global routing did not move, so
-# global routing only routes.
-export SKIP_INCREMENTAL_REPAIR = 1
 
 # RUN
 export OR_SEED   = 7
