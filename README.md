@@ -42,9 +42,9 @@ boost and at the model's sampling phase.
 | burst counter run ratio, noiseless single tap | 0.75 ± 0.02 at taps 1.0 and 0.7, 0 at 0.4 | 0.750, 0.750 and 0 | burst, model |
 | burst counter against the Markov chain, with noise | within 0.03 | 0.0033 | burst, model |
 | decoded errors per event under precoding | at most 2 | 2 | burst, model |
-| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 15, 0 | rtl, Icarus |
-| rx_logic routed, setup slack with a 5 % derate | at least 0 at the slow and fast corners | -5.58 ns at ss_100C_1v60, not met; 1.01 ns at ff_n40C_1v95 | flow, OpenROAD-flow-scripts, sky130hd |
-| rx_logic routed, hold slack with a 5 % derate | at least 0 at the slow and fast corners | 0.24 and 0.10 ns | flow |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 18, 0 | rtl, Icarus |
+| rx_logic routed, setup slack with a 5 % derate | at least 0 at the slow and fast corners | 0.13 ns at ss_100C_1v60, 1.29 ns at ff_n40C_1v95 | flow, OpenROAD-flow-scripts, sky130hd |
+| rx_logic routed, hold slack with a 5 % derate | at least 0 at the slow and fast corners | 0.39 and 0.14 ns | flow |
 | routing and antenna violations, derate applied | 0, at least 5 % | 0, 5 % | flow |
 | decoder size, 16 symbols | reported beside the published 281 NAND2 equivalents | 619 NAND2 equivalents, 366 without flip-flops | flow, Yosys |
 | termination, trimmed | 84 to 117 ohm | 98.3 to 101.2 ohm at five corners | rx_term, each corner, schematic |

@@ -32,7 +32,7 @@ on their schematics.
 | slicer offset after trim | at most 3.75 mV | five corners, six mismatch samples | slicer | schematic |
 | termination, trimmed | 98.3 to 101.2 ohm | five corners | rx_term | schematic |
 | drawn slicer bank | 111.5 x 112.7 um | | slicer_bank lvs | layout |
-| rx_logic, routed on sky130hd | 15,066 cells, 229,680 um2 core, setup slack -5.58 ns at the slow corner (not met) | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
+| rx_logic, routed on sky130hd | 13,270 cells, 236,076 um2 core, setup slack 0.13 ns at the slow corner | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
 | error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 26.7 mV | tt | lane_1g6 | transistors, slicer banks extracted |
 | detector error ratio estimate (stretch) | 7.0 to 2,595 ppm at the lane's settings, 7.0 to 23.9 ppm at best, against 1 ppm | five corners | model, bathtub | model, 2 mV rms noise, 0.02 UI rms jitter |
 
@@ -168,17 +168,17 @@ The checker reseeds after a set count of errors in one word.
 
 The flow bench takes rx_logic through OpenROAD-flow-scripts on sky130hd to a routed block and times it with one
 Liberty loaded at a time, the routed parasitics and a 5 % on-chip-variation derate (`signoff sim
-signoff/latrel.toml flow`, 43 minutes on two cores).
+signoff/latrel.toml flow`, 19 minutes and 55 CPU minutes on eight cores).
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| setup slack | -5.58 ns, not met | 1.01 ns |
-| hold slack | 0.24 ns | 0.10 ns |
+| setup slack | 0.13 ns | 1.29 ns |
+| hold slack | 0.39 ns | 0.14 ns |
 
-The routed block has 15,066 cells in a core of 229,680 um2, and the router and the antenna check leave no
-violation. The slow corner misses setup on the adaptation, PRBS checker and threshold arithmetic, which Yosys maps
-into ripple chains (logic flow notes). The kit's Liberty has no slow corner at 1.71 V, so the logic is timed at
-1.60 V and 100 °C, which is slower than the lane's own slow corners.
+The routed block has 13,270 cells in a core of 236,076 um2, and the router and the antenna check leave no
+violation. Each cycle of the adaptation, PRBS checker and threshold arithmetic holds at most one short add, and
+the logic notes give the latency that this adds to each loop. The kit's Liberty has no slow corner at 1.71 V, so
+the logic is timed at 1.60 V and 100 °C, which is slower than the lane's own slow corners.
 
 ### Registers
 
@@ -190,7 +190,7 @@ appears one cycle after the address.
 | 0x0 | CTRL | [0] start (pulse, restarts at calibration and clears ERRORS), [1] soft reset (pulse, register values kept), [2] prbs select (0: PRBS7 lock required for ready, 1: checker off, ready after adaptation) |
 | 0x1 | STATUS | [3:0] state (0 idle, 1 calibration, 2 boost choice, 3 adaptation, 4 PRBS lock, 5 ready, 6 fail), [7:4] fail cause, [8] ready, [9] fail, [10] PRBS lock, [11] refused (sticky, write 1 to clear), [14:12] slicer under search when a calibration cause was raised (bit 14 for the odd half) |
 | 0x2 | PRECODE | [0] capability, read-only 1; [1] tx_precode, reset 0; [2] rx_decode_en, reset 0, whose next value is the written value AND the written tx_precode. Writing 1 with tx_precode 0 sets refused |
-| 0x3 | ERRORS | [23:0] bit errors while locked, saturating; any write clears it |
+| 0x3 | ERRORS | [23:0] bit errors while locked, saturating at 0xffffff; any write clears it |
 | 0x4 | BOOST | [0] override enable (reset 0), [2:1] override setting (reset 0), [5:4] setting in use (read-only) |
 | 0x5 | TERM | [2:0] trim code, reset 4 (100.6 ohm at tt) |
 | 0x6 | CODES_TAP | [1:0] boost, [12:8] tap_e, [20:16] tap_o |
@@ -198,6 +198,9 @@ appears one cycle after the address.
 | 0x8, 0x9 | CODES_THR_E, CODES_THR_O | threshold codes 0 to 3, one byte each, two's complement |
 | 0xA, 0xB | CODES_ZERO_E, CODES_ZERO_O | zero codes 0 to 3 |
 | 0xC, 0xD | FIGURES | boost figure of each setting, 16 bits each: [14:0] count, [15] setting refused |
+
+ERRORS takes a word's errors three clk156 cycles after the word reaches the PRBS checker, or four when they carry
+into its upper 16 bits. It never shows a partly carried count, and a write clears a carry that is still pending.
 
 ### Bring-up
 
@@ -228,11 +231,12 @@ Every step has a time-out in cycles and a fail cause.
 | 10 | adaptation time-out | levels and taps not within 1 code over 512 cycles after 16,384 cycles |
 | 11 | lock time-out | no PRBS lock in 4,096 cycles |
 
-The logic bench (bench rtl, cocotb on Icarus) closes these loops around the symbol-level lane model. Its 15 cases
+The logic bench (bench rtl, cocotb on Icarus) closes these loops around the symbol-level lane model. Its 18 cases
 cover bring-up with and without precoding, a slicer that decides at random and one that gives X, an outer level
 beyond the threshold DAC's reach, the PRECODE writes, a precoder change mid-stream, CTLE offset, random slicer
 offsets, a channel whose best boost is not the reset value, one that every boost over-equalizes, the slow
-threshold DAC, a lock time-out and the boost override. A separate Icarus test checks that no output is unknown
+threshold DAC, a lock time-out and the boost override, and ERRORS around a carry into its upper field, at
+saturation and through a relock after injected errors. A separate Icarus test checks that no output is unknown
 after reset. The training trace below is one bring-up on a case file (logic bench, model).
 
 ![Training trace](img/training_trace.png)

@@ -1,5 +1,38 @@
 # Logic notes
 
+## Pipelined arithmetic
+Every register-to-register path of rx_logic must fit one clk156 cycle at ss_100C_1v60 with the 5 % derate. At that corner Yosys's ABC pass turns any add that shares its inputs with other arithmetic into a ripple chain of 0.4 to 0.9 ns a bit, so each cycle now holds at most one add of up to about 14 bits, and no sample logic sits in front of an adder.
+
+- The adaptation counts its samples (level step, sign product, valid and intruding counts) and registers them, gated by the enables of that cycle. The level, tap, correlation and boost-figure sums add the registered step a cycle later.
+- A level stays within codes 1 and 254 and moves at most one code a cycle, and the tap sum stays within 0 and 31 codes and moves at most a quarter code. So each clamp bound is a short compare of a few upper or lower bits of the old value with a bound that depends on the step alone, taken beside the add. The upper bits of each sum pick their value plus or minus one, made ahead, by the carry or borrow of the low bits. The tap hysteresis compares against {tap, 96} and {tap - 1, 32}, which needs no adder.
+- The threshold pipeline holds one add of at most about 12 bits a stage. The level step h = (683 (L + M) + 2048) / 4096 is taken as 8 x 85 (L + M) + 3 (L + M) + 2048 over four stages, with 85 (L + M) summed in two halves and the carry of the low 12 bits added in the last. The eye centre is the difference of the integer codes plus the borrow of the six fraction bits.
+- The calibration engines register the count of ones of each cycle in place of the samples, so their vote sums keep their timing.
+- The sequencer registers the boost figure and the end of its count, and compares the settling window a cycle ahead.
+- The PRBS checker counts each word's errors in groups of eight as the word arrives, sums the groups in the next cycle and judges the word when the next one arrives (below).
+
+| path | latency added | note |
+|---|---|---|
+| level and tap updates | 1 cycle | step registered before the add |
+| error slicer code from the levels | 1 cycle | the level update's cycle only |
+| middle data threshold | 1 cycle | the level update's cycle only |
+| outer data thresholds | 4 cycles | level update and three more stages for h |
+| error slicer code while counting the boost figure | 2 cycles | levels are frozen while it counts |
+| correlation and boost-figure counts | 1 cycle | |
+| boost choice | 2 cycles | counts a cycle later, then the figure summed |
+| settling check of the adaptation | compares codes a cycle old | |
+| offset calibration | none | |
+| PRBS judgement of a word | 1 cycle | a reseed takes its seed from the next word |
+| ERRORS | 2 cycles, 3 while a carry is pending | the judgement's cycle and the copy's |
+
+The loops stay as they were. A level moves by 1/32 of a code for each fine sample, at most 1/8 of a code a cycle, and takes hundreds of cycles to settle, while its loop through the code registers, the DAC and the slicer samples was already about seven cycles long. One more cycle lets a sign-sign level overshoot by one more update, at most 1/8 of a code, well inside the code's rounding. The tap moves by at most 1/16 of a code a cycle against its 3/4-code hysteresis. The outer thresholds are not inside a loop. They follow the levels a few cycles later, and the levels move by less than a code in that time. The boost and adaptation steps each end a cycle or two later, which shifts the lane's pattern and noise against the steps, so a code that sits on a rounding point can come out one code apart.
+
+That is what the bring-up shows. On the model with the block simulations of 56d70ae at the five corners, through the lane bench's three bring-up rounds, the zero codes are the same as with the single-cycle logic everywhere, and ss_hot's last round is the same in every code. In the last round tt and ff_cold differ by one tap code and by one code on some thresholds, and ss_cold picks another sampling phase (475 and 100 ps instead of 750 and 450 ps) with thresholds one code apart. At ff_hot the last round chooses boost 1 instead of 0, with tap 0 instead of 2 and 3: there the single-cycle logic refused settings 1 to 3 because a tap rested on code 0 with a negative correlation, a near tie that the pipelined logic no longer meets, and its figures were 68 and 57 for settings 0 and 1. Earlier rounds also differ, among them the boost at ss_cold's second round and at ff_hot's first two. The lanes therefore must be run again with the pipelined logic.
+
+## Split error counter
+The error count is a low byte and an upper 16-bit field. A judged word's errors are added to the low byte, and its carry is added to the upper field in the next cycle. ERRORS reads a copy that loads only while no carry is pending, so a read never shows the low byte wrapped (250 plus 6 reads 250 and then 256, never 0). A write to ERRORS clears both fields and the pending carry, so no carry lands after a clear. A carry into an all-ones upper field sets the low byte to all ones instead, which holds the count at 0xffffff.
+
+The checker's state advances with every word as the word arrives, without waiting for the word's sum. A word that asks for a reseed is judged as the next word arrives, so the seed is taken from that next word, and that word, which was compared with the state the reseed replaces, is not judged. Lock then needs eight error-free words after the seed, as before. The logic bench injects errors into the decided levels without precoding, where each injected symbol is one bit error, to check the carry cycle, saturation (on an upper field deposited at all ones) and relock.
+
 ## Boost chosen by the second post-cursor correlation
 Cause: the first boost figure was the sign-sign correlation of the error with the decision two symbols back, summed over both halves. On precoded PRBS7 only about 32 outer symbols of each sign come round in each 127-symbol period, and the precoder's start state changes which neighbours they have, so the correlation followed the pattern more than the channel. Over six seeds of the tt case the figure at boost 1 ranged from 410 to 1191 of 4096, and at ff one seed in six chose boost 3 (peak-distortion eye -15 mV against 12 mV at boost 2) and took 2 errors after lock.
 Fix: the figure is now a count of outer samples that fall inside the eye. After adaptation at each setting the error slicer is moved into the eye by a fraction of its level and the outer samples beyond it are counted, 1024 of them a half. At 1/8 of the level the ss case (boost 3 best by 47 mV of peak-distortion eye) still chose boost 2 in one seed of six, at 1/16 in three, and at 1/4 the best settings counted 0 and the tie went to the lower boost. At 3/16 all 24 runs (tt, ff and ss cases, 6 precoded seeds each, and 3 unprecoded seeds of ff and ss) chose the boost with the largest peak-distortion eye, with the best count at 1 to 39 against at least 31 for the next.

@@ -8,9 +8,12 @@ rx_logic is taken from the SystemVerilog in rtl/ to a routed sky130hd block by t
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, read by Yosys's read_slang |
 | SYNTH_ARGS, ADDER_MAP_FILE | -noabc, empty | adders left to ABC instead of ripple chains of fa_1 (see below) |
+| DONT_USE_CELLS | maj3, or3, or3b, or4, or4b, or4bb, nor4, nor4b, nor4bb, a2111o, a2111oi, o41ai, xor3, xnor3 and a222oi, every size | ABC maps from the typical Liberty, and these cells with three or four transistors in series to the supply are slow at ss_100C_1v60 (see below) |
 | CORNERS | slow fast | ss_100C_1v60 and ff_n40C_1v95 from the PDK's sky130_fd_sc_hd Liberty, so setup and hold are repaired at both |
-| CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.55 | small floorplan (479 um square core) with room for repair buffers |
+| CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.55 | small floorplan (about 490 um square core) with room for repair buffers |
+| CORE_MARGIN | 3 um | keeps the met3 via pads of a met4 strap at the core's edge clear of the met3 pins on the die's edge (see below) |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2, 1 | pin access for the detailed router (see below) |
+| FASTROUTE_TCL | flow/fastroute.tcl | the platform's global routing settings with met1 derated by 0.5 instead of 0.2, so it leaves more of met1 to pin access and the followpin rails (see below) |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC is read again once the tree is built, then timing is repaired |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns, 0.1 ns | margin over the later one-corner timing |
 | OR_SEED | 7 | fixed router seed |
@@ -46,23 +49,37 @@ The published 281 NAND2 equivalents for 16 symbols are for a transmitter's preco
 
 ## Results
 
-Run on 2026-12-20 with `signoff sim signoff/latrel.toml flow` (the bench runs at the tt row corner and times its own two corners).
+Run on 2026-12-21 with `signoff sim signoff/latrel.toml flow` in a clean clone of 8b14b53 on an otherwise idle 8-core machine (the bench runs at the tt row corner and times its own two corners).
 
 | figure | value | limit | row |
 |---|---|---|---|
-| setup_slack_slow_ns | -5.5831 | >= 0 | missed |
-| hold_slack_slow_ns | 0.2440 | >= 0 | met |
-| setup_slack_fast_ns | 1.0103 | >= 0 | met |
-| hold_slack_fast_ns | 0.0996 | >= 0 | met |
+| setup_slack_slow_ns | 0.1314 | >= 0 | met |
+| hold_slack_slow_ns | 0.3889 | >= 0 | met |
+| setup_slack_fast_ns | 1.2893 | >= 0 | met |
+| hold_slack_fast_ns | 0.1425 | >= 0 | met |
 | route_violations | 0 (router 0, antenna 0) | <= 0 | met |
 | derate_pct | 5.00 | >= 5 | met |
-| cell_count | 15,066 (tap cells and 3,068 repair buffers included, fill cells not) | | |
-| core_area_um2 | 229,680 | | |
+| cell_count | 13,270 (tap cells and repair buffers included, fill cells not) | | |
+| core_area_um2 | 236,076 | | |
 | unconstrained endpoints | 0 at both corners | | |
+| flow_wall_s, flow_cpu_s | 1,131 s, 3,274 s | | |
 
-The whole bench took 2,591 s of wall time and 4,609 s of CPU time on two cores, of which detailed routing took 1,576 s and global routing with its repair 494 s. ORFS's own final report gives the same setup slack (-5.583 ns) at its slow corner.
+The worst setup path at the slow corner is the register read: reg_addr[0], 3.0 ns after the clock, through the address decode and the read select into read_data[7]. The worst fast setup path is dout_o into word_o (half a period). The worst hold path at the slow corner is the removal check of the released reset at adapt_e.up_code, and at the fast corner the step from adapt_e.level_three to level_three_round.
 
-The worst setup path at the slow corner runs from the `side` register through the sample qualifiers, the level step count, the 16-bit level update and its clamp into adapt_o.up, with an arrival of 13.09 ns against 7.50 ns required. The worst fast setup path is dout_e into word_e (half a period), and the worst fast hold is the removal check of the released reset at the sequencer's registers.
+## Flow cost
+
+The bench took 1,131 s of wall time and 3,274 s of CPU time in the run above, against 2,591 s and 4,609 s for the old logic on two cores. By step, in CPU seconds: synthesis 45, floorplan 30, placement 230 (of which global placement 146), tree and its repair 76, global routing with pin access and repair 533, detailed routing 2,236 and the final steps with extraction 69, plus the decoder count and the two timing sessions. Detailed routing is two thirds of the bench: pin access 236 s, four optimization iterations of 449, 392, 324 and 191 s that took the violations from 3,403 to 976, 755, 20 and 0, and then the antenna repair rounds, each with its own detailed routing.
+
+Each lever was measured in its own run of the whole flow or of its stage (commits named in the attempts above).
+
+| lever | run | effect | kept |
+|---|---|---|---|
+| logic pipelined, slow cell families kept out | 79f7ad0 | global routing 479 CPU s with its repair, and the router's 0th optimization iteration left 4,286 violations | yes, for timing |
+| no repair inside global routing | 45d5b47 against 79f7ad0 | global routing 333 instead of 479 CPU s, but with eea4b68 it left -0.53 ns after global routing | no |
+| met1 derated by 0.5 in global routing | eea4b68 against 45d5b47 (with the carry-select sums of 1bac9ba in between) | violations after the 0th and 1st iterations 3,374 and 937 instead of 4,062 and 1,470, those iterations 899 instead of 1,043 CPU s | yes |
+| CORE_MARGIN 3 um | 8b14b53 | needed for a clean route (see below), no cost | yes |
+
+The bench does not reach the 20 CPU minutes aimed at. The untried levers are the core utilisation and placement density on the smaller logic, the cell padding, timing-driven and routability-driven global placement (146 s), and the number of antenna repair rounds after detailed routing.
 
 ## Adders mapped to ripple chains of fa_1
 Cause: with the platform's adder map, and with Yosys's own ABC pass inside synth, the adders became chains of fa_1 cells at about 1 ns a bit at ss_100C_1v60. After placement the worst setup slack at the slow corner was -13.4 ns (a 19.3 ns path), and the run was stopped at CTS.
@@ -85,4 +102,17 @@ Attempts, each a run:
 
 Yosys's ABC pass on rx_adapt_half alone, with the platform's Kogge-Stone carry map and three ABC scripts, left 48 to 89 maj3 cells and -1.5 to -1.8 ns. A lone 14-bit adder mapped the same way takes 2.4 ns at the slow corner, so the chains come from ABC's rewriting of the whole cone, not from the adders themselves.
 
-Fix: not fixed yet. Closing the slow corner needs the arithmetic of rx_prbs_checker, rx_adapt_half and the threshold pipeline restructured (registered popcount, narrower adds a cycle, carry-save or registered compares), then the logic bench, the lane at five corners and the flow run again. A multicycle exception would not be true, since these registers update every cycle.
+Attempts 7 to 9 were synthesised with the flow's own synth step and timed at ss_100C_1v60 with ideal wires and the SDC, and attempts 9 to 12 then ran the whole flow in a scratch clone of the commit named.
+
+7. The arithmetic pipelined so that each cycle holds at most one short add (logic notes), with the flow of attempt 3. The worst synthesised slack went from -5.90 to -1.30 ns. What was left were ten-bit adds mapped as chains of maj3_1 at 0.7 to 0.9 ns a bit, and or3, or4 and a2111oi gates of 0.8 to 1.6 ns each.
+8. maj3 kept out of synthesis and repair (DONT_USE_CELLS): -0.51 ns synthesised, then -0.34 ns with or4 kept out too. The level and tap bounds were then taken beside their adds, the calibration totals made registers and the boost choice compared a cycle later: -0.11 ns.
+9. The or3, nor4, a2111o, o41ai and three-input XOR families kept out as well (79f7ad0): every register-to-register path had at least 0.27 ns synthesised, and the register read path (reg_addr, 3.0 ns after the clock, into read_data) -0.09 ns. In the flow the repair after the tree reached -0.047 ns and global routing's repair -0.075 ns, both on that read path through an a222oi_1, which has no larger size. The run was stopped in detailed routing.
+10. a222oi kept out too, and global routing without its repair (45d5b47): the repair after the tree reached +0.003 ns. The detailed router then stalled on 38 met3 spacing violations at the die's edge (below), and the run was stopped.
+11. The upper bits of the level and tap sums chosen by the carry of their low bits, and 85 (L + M) summed in two halves (1bac9ba synthesised: register-to-register paths at least 0.74 ns, register port paths at least 0.18 ns), with met1 derated in global routing (eea4b68): the repair after the tree reached +0.10 ns, but global routing without its repair left -0.53 ns on the sequencer's settling check, ten gates that each took up to 0.78 ns under the routed loads. The run was stopped in detailed routing.
+12. The settling check over two cycles, global routing's repair back, and CORE_MARGIN = 3 um (8b14b53): the repair after the tree reached +0.052 ns and global routing's repair -0.039 ns, and the routed block met setup at both corners with 0.13 ns at the slow one (results above).
+
+Fix: the pipelined arithmetic of attempt 7, the cell families of attempts 8 to 10 kept out, and the repair in global routing kept. A multicycle exception would not be true, since these registers update every cycle, and none is used.
+
+## Detailed router stalled on met3 at the die's edge
+Cause: with a core of 1,062 sites (run of 45d5b47) the last VDD met4 strap ran from 489.1 to 490.7 um, 0.8 um past the core's edge at 489.9 um, because the platform's straps keep their 27.14 um pitch from the core's left edge. Its met3 via pads at the followpins touched the met3 pins of thr_o0 and dout_o on the die's edge (490.3 to 491.1 um), and 38 met3 spacing violations stayed from the fourth optimization iteration on. A core a few sites wider or narrower misses the pins, so the fault comes and goes with the logic's area.
+Fix: CORE_MARGIN = 3 um, so at least 1.4 um of met3 lies between a strap's via pads and the pins whatever the core width.
