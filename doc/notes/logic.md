@@ -26,7 +26,7 @@ Every register-to-register path of rx_logic must fit one clk156 cycle at ss_100C
 
 The loops stay as they were. A level moves by 1/32 of a code for each fine sample, at most 1/8 of a code a cycle, and takes hundreds of cycles to settle, while its loop through the code registers, the DAC and the slicer samples was already about seven cycles long. One more cycle lets a sign-sign level overshoot by one more update, at most 1/8 of a code, well inside the code's rounding. The tap moves by at most 1/16 of a code a cycle against its 3/4-code hysteresis. The outer thresholds are not inside a loop. They follow the levels a few cycles later, and the levels move by less than a code in that time. The boost and adaptation steps each end a cycle or two later, which shifts the lane's pattern and noise against the steps, so a code that sits on a rounding point can come out one code apart.
 
-That is what the bring-up shows. On the model with the block simulations of 56d70ae at the five corners, through the lane bench's three bring-up rounds, the zero codes are the same as with the single-cycle logic everywhere, and ss_hot's last round is the same in every code. In the last round tt and ff_cold differ by one tap code and by one code on some thresholds, and ss_cold picks another sampling phase (475 and 100 ps instead of 750 and 450 ps) with thresholds one code apart. At ff_hot the last round chooses boost 1 instead of 0, with tap 0 instead of 2 and 3: there the single-cycle logic refused settings 1 to 3 because a tap rested on code 0 with a negative correlation, a near tie that the pipelined logic no longer meets, and its figures were 68 and 57 for settings 0 and 1. Earlier rounds also differ, among them the boost at ss_cold's second round and at ff_hot's first two. The lanes therefore must be run again with the pipelined logic.
+That is what the bring-up shows. On the model with one saved set of block simulations for each of the five corners, through the lane bench's three bring-up rounds, the zero codes are the same as with the single-cycle logic everywhere, and ss_hot's last round is the same in every code. In the last round tt and ff_cold differ by one tap code and by one code on some thresholds, and ss_cold picks another sampling phase (475 and 100 ps instead of 750 and 450 ps) with thresholds one code apart. At ff_hot the last round chooses boost 1 instead of 0, with tap 0 instead of 2 and 3: there the single-cycle logic refused settings 1 to 3 because a tap rested on code 0 with a negative correlation, a near tie that the pipelined logic no longer meets, and its figures were 68 and 57 for settings 0 and 1. Earlier rounds also differ, among them the boost at ss_cold's second round and at ff_hot's first two. The lanes therefore must be run again with the pipelined logic.
 
 ## Split error counter
 The error count is a low byte and an upper 16-bit field. A judged word's errors are added to the low byte, and its carry is added to the upper field in the next cycle. ERRORS reads a copy that loads only while no carry is pending, so a read never shows the low byte wrapped (250 plus 6 reads 250 and then 256, never 0). A write to ERRORS clears both fields and the pending carry, so no carry lands after a clear. A carry into an all-ones upper field sets the low byte to all ones instead, which holds the count at 0xffffff.
