@@ -39,7 +39,7 @@ module rx_adapt_half #(
 
     logic [13:0] up, down;
     logic [11:0] tap_sum;
-    logic [2:0]  fresh;                                // threshold pipeline cycles left after a restart
+    logic [3:0]  fresh;                                // threshold pipeline cycles left after a restart
 
     // ERROR SAMPLES
     // A sample counts when the error slicer is settled on the side of its decided outer level. The sign
@@ -65,41 +65,131 @@ module rx_adapt_half #(
     assign intruding_count = side ? 3'(high[0]) + 3'(high[1]) + 3'(high[2]) + 3'(high[3])
                                : 3'(low[0]) + 3'(low[1]) + 3'(low[2]) + 3'(low[3]);
 
-    // SIGN-SIGN UPDATES
-    // Steps of 1/4 and 1/32 of a code for the levels and 1/16 and 1/64 for the tap, coarse and fine
-    logic signed [15:0] level_delta, tap_delta, up_next, down_next, tap_next;
+    // REGISTERED COUNTS
+    // Every update below adds a count registered and gated in the cycle before, so no sample logic sits in
+    // front of an adder.
+    logic signed [3:0] level_count, tap_count, correlation_step;
+    logic [2:0]        valid_step, intruding_step;
+    logic              count_down, count_coarse, adapting, counting;
 
-    assign level_delta = coarse ? 16'(level_step) <<< 4 : 16'(level_step) <<< 1;
-    assign tap_delta   = coarse ? 16'(sign_product) <<< 3 : 16'(sign_product) <<< 1;
-    assign up_next     = side ? $signed({2'b00, up}) : $signed({2'b00, up}) + level_delta;
-    assign down_next   = side ? $signed({2'b00, down}) - level_delta : $signed({2'b00, down});
-    assign tap_next    = $signed({4'b0000, tap_sum}) + tap_delta;
+    assign adapting = enable && !measure && !clear;
+    assign counting = enable && measure && !measure_clear;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            level_count <= '0;
+            tap_count <= '0;
+            count_down <= 1'b0;
+            count_coarse <= 1'b0;
+            correlation_step <= '0;
+            valid_step <= '0;
+            intruding_step <= '0;
+        end else begin
+            level_count      <= adapting ? level_step : 4'sd0;
+            tap_count        <= adapting ? sign_product : 4'sd0;
+            count_down       <= side;
+            count_coarse     <= coarse;
+            correlation_step <= enable && correlate && !measure_clear ? sign_product : 4'sd0;
+            valid_step       <= counting ? valid_count : 3'd0;
+            intruding_step   <= counting ? intruding_count : 3'd0;
+        end
+    end
+
+    // LEVEL AND TAP STEPS
+    // Steps of 1/4 and 1/32 of a code for the levels and 1/16 and 1/64 for the tap, coarse and fine. A level
+    // stays within codes 1 and 254 and moves by at most a code a cycle, and the tap sum stays within 0 and
+    // TAP_HIGH and moves by at most a quarter code. So each bound is a short compare of the upper or lower
+    // bits of the sum with a bound that depends on the step alone, taken beside the add.
+    logic signed [7:0] level_delta, up_step, down_change;
+    logic signed [6:0] tap_step;
+    logic [13:0]       up_next, down_next;
+    logic [11:0]       tap_next;
+    logic              up_below, up_above, down_below, down_above, tap_below, tap_above;
+
+    assign level_delta = count_coarse ? 8'(level_count) <<< 4 : 8'(level_count) <<< 1;
+    assign up_step     = count_down ? 8'sd0 : level_delta;
+    assign down_change = count_down ? -level_delta : 8'sd0;
+    assign tap_step    = count_coarse ? 7'(tap_count) <<< 3 : 7'(tap_count) <<< 1;
+
+    function automatic logic below_low(input logic [13:0] level, input logic signed [7:0] change);
+        below_low = level[13:7] == 7'd0 && {1'b0, level[6:0]} < 8'd64 - change;          // LEVEL_LOW
+    endfunction
+
+    function automatic logic above_high(input logic [13:0] level, input logic signed [7:0] change);
+        above_high = level[13:8] == 6'h3f && level[7:0] > 8'h80 - change;                // LEVEL_HIGH
+    endfunction
+
+    // The low bits take the step, and the upper bits pick their value plus or minus one, made ahead, by the
+    // low sum's carry or borrow, so no carry runs the whole width in the update's cycle.
+    function automatic logic [13:0] level_add(input logic [13:0] level, input logic signed [7:0] change);
+        logic signed [8:0] low;
+        low = $signed({2'b00, level[6:0]}) + 9'(change);
+        if (low[8])      level_add = {level[13:7] - 7'd1, low[6:0]};
+        else if (low[7]) level_add = {level[13:7] + 7'd1, low[6:0]};
+        else             level_add = {level[13:7], low[6:0]};
+    endfunction
+
+    function automatic logic [11:0] tap_add(input logic [11:0] sum, input logic signed [6:0] change);
+        logic signed [7:0] low;
+        low = $signed({2'b00, sum[5:0]}) + 8'(change);
+        if (low[7])      tap_add = {sum[11:6] - 6'd1, low[5:0]};
+        else if (low[6]) tap_add = {sum[11:6] + 6'd1, low[5:0]};
+        else             tap_add = {sum[11:6], low[5:0]};
+    endfunction
+
+    assign up_next    = level_add(up, up_step);
+    assign down_next  = level_add(down, down_change);
+    assign tap_next   = tap_add(tap_sum, tap_step);
+    assign up_below   = below_low(up, up_step);
+    assign up_above   = above_high(up, up_step);
+    assign down_below = below_low(down, down_change);
+    assign down_above = above_high(down, down_change);
+    assign tap_below  = tap_step < 7'sd0 && tap_sum[11:6] == 6'd0 && 7'(tap_sum[5:0]) < -tap_step;
+    assign tap_above  = tap_sum[11:8] == 4'hf && tap_sum[7:0] > 8'h7f - 8'(tap_step);    // TAP_HIGH
 
     // THRESHOLDS
     // Between the levels +L and -M the level step is h = (L + M)/6 and the eye centre (L - M)/2, so the
     // data thresholds are L - h, (L - M)/2 and -(M - h), and an offset between the two outer levels
-    // moves every threshold with it. The path is pipelined over three cycles, which the slow
-    // adaptation never notices.
+    // moves every threshold with it. Each stage holds one short add. h takes five stages (683/4096 is
+    // 1/6, taken as 8 * 85 + 3), which the slow adaptation never notices.
     logic [10:0]        level_sum;                 // L + M, two fraction bits
-    logic signed [14:0] difference;                // L - M, six fraction bits
-    logic [9:0]         up_fine, down_fine;        // two fraction bits
-    logic [10:0]        up_code, down_code;
-    logic [20:0]        step_scaled;
+    logic [13:0]        level_five;                // 5 (L + M)
+    logic [12:0]        level_three;               // 3 (L + M)
+    logic [9:0]         level_85_low, level_85_high;   // 85 (L + M), bits 8:0 with a carry and bits 17:9
+    logic [13:0]        level_three_round;         // 3 (L + M) + 2048
+    logic [12:0]        step_low;
+    logic [9:0]         step_high;
+    logic               step_carry;
     logic [9:0]         step_fine;                 // h, two fraction bits
+    logic signed [8:0]  difference;                // L - M in codes, before the fraction's borrow
+    logic               fraction_carry;            // no borrow from the six fraction bits
+    logic [10:0]        up_round, down_round;      // L + 1/2 and M + 1/2, two fraction bits
+    logic [10:0]        up_code, down_code;
+    logic [10:0]        inner_up_size, inner_down_size;
     logic signed [10:0] upper_offset, lower_offset, centre;
     logic signed [10:0] t0, t1, t2, error_up, error_down, inner_up, inner_down;
 
-    assign step_scaled = 21'(level_sum) * 21'd683 + 21'd2048;        // 683/4096 is 1/6
+    assign step_low = 13'({level_85_low[8:0], 3'b000}) + 13'(level_three_round[11:0]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             level_sum <= '0;
+            level_five <= '0;
+            level_three <= '0;
+            level_85_low <= '0;
+            level_85_high <= '0;
+            level_three_round <= '0;
+            step_high <= '0;
+            step_carry <= 1'b0;
+            step_fine <= '0;
             difference <= '0;
-            up_fine <= '0;
-            down_fine <= '0;
+            fraction_carry <= 1'b0;
+            up_round <= '0;
+            down_round <= '0;
             up_code <= '0;
             down_code <= '0;
-            step_fine <= '0;
+            inner_up_size <= '0;
+            inner_down_size <= '0;
             upper_offset <= '0;
             lower_offset <= '0;
             centre <= '0;
@@ -111,25 +201,39 @@ module rx_adapt_half #(
             inner_up <= '0;
             inner_down <= '0;
         end else begin
-            level_sum  <= 11'(up[13:4]) + 11'(down[13:4]);
-            difference <= $signed({1'b0, up}) - $signed({1'b0, down});
-            up_fine    <= up[13:4];
-            down_fine  <= down[13:4];
-            up_code    <= 11'((up + 14'd32) >> LEVEL_FRACTION);
-            down_code  <= 11'((down + 14'd32) >> LEVEL_FRACTION);
+            // levels
+            level_sum      <= 11'(up[13:4]) + 11'(down[13:4]);
+            difference     <= $signed({1'b0, up[13:6]}) - $signed({1'b0, down[13:6]});
+            fraction_carry <= up[5:0] >= down[5:0];
+            up_round       <= 11'(up[13:4]) + 11'd2;
+            down_round     <= 11'(down[13:4]) + 11'd2;
+            up_code        <= 11'(up[13:6]) + 11'(up[5]);
+            down_code      <= 11'(down[13:6]) + 11'(down[5]);
 
-            step_fine    <= step_scaled[21 - 1:12];
-            upper_offset <= 11'(($signed({1'b0, up_fine}) - $signed({1'b0, step_fine}) + 12'sd2) >>> 2);
-            lower_offset <= 11'(($signed({1'b0, down_fine}) - $signed({1'b0, step_fine}) + 12'sd2) >>> 2);
-            centre       <= 11'((difference + 15'sd64) >>> 7);
+            // level step h, rounded: (683 (L + M) + 2048) >> 12
+            level_five        <= 14'(level_sum) + 14'({level_sum, 2'b00});
+            level_three       <= 13'(level_sum) + 13'({level_sum, 1'b0});
+            level_85_low      <= 10'(level_five[8:0]) + 10'({level_five[4:0], 4'b0000});
+            level_85_high     <= 10'(level_five[13:5]) + 10'(level_five[13:9]);
+            level_three_round <= 14'(level_three) + 14'd2048;
+            step_carry        <= step_low[12];
+            step_high         <= level_85_high + 10'(level_85_low[9]) + 10'(level_three_round[12]);
+            step_fine         <= step_high + 10'(step_carry);
+
+            // offsets from the zero codes
+            centre          <= 11'(($signed({difference[8], difference}) + $signed({9'd0, fraction_carry})) >>> 1);
+            upper_offset    <= 11'(($signed({1'b0, up_round}) - $signed({1'b0, step_fine})) >>> 2);
+            lower_offset    <= 11'(($signed({1'b0, down_round}) - $signed({1'b0, step_fine})) >>> 2);
+            inner_up_size   <= up_code - (up_code >> 3) - (up_code >> 4);
+            inner_down_size <= down_code - (down_code >> 3) - (down_code >> 4);
 
             t0         <= 11'($signed(zero[0])) - lower_offset;
             t1         <= 11'($signed(zero[1])) + centre;
             t2         <= 11'($signed(zero[2])) + upper_offset;
             error_up   <= 11'($signed(zero[3])) + up_code;
             error_down <= 11'($signed(zero[3])) - down_code;
-            inner_up   <= 11'($signed(zero[3])) + up_code - (up_code >> 3) - (up_code >> 4);
-            inner_down <= 11'($signed(zero[3])) - down_code + (down_code >> 3) + (down_code >> 4);
+            inner_up   <= 11'($signed(zero[3])) + inner_up_size;
+            inner_down <= 11'($signed(zero[3])) - inner_down_size;
         end
     end
 
@@ -152,7 +256,7 @@ module rx_adapt_half #(
             level_rail <= 1'b0;
             threshold_rail <= 1'b0;
             tap_rail <= 1'b0;
-            fresh <= 3'd5;
+            fresh <= 4'd8;
         end else if (clear) begin
             up <= LEVEL_START;
             down <= LEVEL_START;
@@ -160,43 +264,44 @@ module rx_adapt_half #(
             level_rail <= 1'b0;
             threshold_rail <= 1'b0;
             tap_rail <= 1'b0;
-            fresh <= 3'd5;
-        end else if (enable && !measure) begin
-            if (fresh != 0) fresh <= fresh - 3'd1;
-
-            if (up_next < $signed({2'b00, LEVEL_LOW})) begin
+            fresh <= 4'd8;
+        end else begin
+            if (up_below) begin
                 up <= LEVEL_LOW;
                 level_rail <= 1'b1;
-            end else if (up_next > $signed({2'b00, LEVEL_HIGH})) begin
+            end else if (up_above) begin
                 up <= LEVEL_HIGH;
                 level_rail <= 1'b1;
             end else begin
-                up <= up_next[13:0];
+                up <= up_next;
             end
 
-            if (down_next < $signed({2'b00, LEVEL_LOW})) begin
+            if (down_below) begin
                 down <= LEVEL_LOW;
                 level_rail <= 1'b1;
-            end else if (down_next > $signed({2'b00, LEVEL_HIGH})) begin
+            end else if (down_above) begin
                 down <= LEVEL_HIGH;
                 level_rail <= 1'b1;
             end else begin
-                down <= down_next[13:0];
+                down <= down_next;
             end
 
             // The tap rests on code 0 when the first post-cursor is negative, which is no fault.
-            if (tap_next < 16'sd0) begin
+            if (tap_below) begin
                 tap_sum <= '0;
-            end else if (tap_next > $signed({4'b0000, TAP_HIGH})) begin
+            end else if (tap_above) begin
                 tap_sum <= TAP_HIGH;
                 tap_rail <= 1'b1;
             end else begin
                 tap_sum <= tap_next[11:0];
             end
 
-            if (fresh == 0) begin
-                if (at_rail(error_up) || at_rail(error_down)) level_rail <= 1'b1;
-                if (at_rail(t0) || at_rail(t1) || at_rail(t2)) threshold_rail <= 1'b1;
+            if (enable && !measure) begin
+                if (fresh != 0) fresh <= fresh - 4'd1;
+                if (fresh == 0) begin
+                    if (at_rail(error_up) || at_rail(error_down)) level_rail <= 1'b1;
+                    if (at_rail(t0) || at_rail(t1) || at_rail(t2)) threshold_rail <= 1'b1;
+                end
             end
         end
     end
@@ -218,8 +323,8 @@ module rx_adapt_half #(
     // does not toggle the tap every few symbols.
     logic [11:0] tap_up, tap_down;
 
-    assign tap_up   = {tap, 7'd0} + 12'd96;
-    assign tap_down = {tap, 7'd0} - 12'd96;
+    assign tap_up   = {tap, 7'd96};
+    assign tap_down = {tap - 5'd1, 7'd32};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)                                tap <= '0;
@@ -232,22 +337,30 @@ module rx_adapt_half #(
     assign level_down = down_code[7:0];
 
     // BOOST FIGURES
+    // The counts stop within three samples of MEASURE_SAMPLES, so they need one bit more than it.
+    localparam int COUNT_BITS = $clog2(MEASURE_SAMPLES) + 1;
+
+    logic [COUNT_BITS - 1:0] intruding_sum, measured_sum;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             correlation <= '0;
-            intruding <= '0;
-            measured <= '0;
+            intruding_sum <= '0;
+            measured_sum <= '0;
         end else if (measure_clear) begin
             correlation <= '0;
-            intruding <= '0;
-            measured <= '0;
-        end else if (enable) begin
-            if (correlate) correlation <= correlation + 16'(sign_product);
-            if (measure && measured < 16'(MEASURE_SAMPLES)) begin
-                intruding <= intruding + 16'(intruding_count);
-                measured <= measured + 16'(valid_count);
+            intruding_sum <= '0;
+            measured_sum <= '0;
+        end else begin
+            correlation <= correlation + 16'(correlation_step);
+            if (measured_sum < COUNT_BITS'(MEASURE_SAMPLES)) begin
+                intruding_sum <= intruding_sum + COUNT_BITS'(intruding_step);
+                measured_sum <= measured_sum + COUNT_BITS'(valid_step);
             end
         end
     end
+
+    assign intruding = 16'(intruding_sum);
+    assign measured  = 16'(measured_sum);
 
 endmodule

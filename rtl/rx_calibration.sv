@@ -29,7 +29,6 @@ module rx_calibration #(
     logic [3:0] step;
     logic [4:0] wait_count;
     logic [4:0] vote_count;
-    logic [6:0] data_ones, error_ones;
     logic [7:0] data_found, error_found;           // offset binary, code + 128
     logic       error_searched;
 
@@ -60,16 +59,26 @@ module rx_calibration #(
     end
 
     // SAMPLE COUNTS
-    wire  [3:0] data_ones_now;
+    // The ones of each cycle are added as they are registered, so a vote's totals are registers when the
+    // vote ends. A cycle's samples belong to the vote when the next cycle counts, and a vote's first count
+    // starts from zero. A change of pass is followed by a settling wait, so no count uses the pass before it.
     logic [6:0] data_total, error_total;
+    logic       counted, counts_next;
 
-    for (genvar k = 0; k < 4; k++) begin : sample
-        assign data_ones_now[k] = level[k] > pass;
+    assign counted     = busy && wait_count == 0 && vote_count != 5'(VOTE_CYCLES - 1);
+    assign counts_next = busy && !clear && !start && (wait_count == 5'd1 || counted);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            data_total <= '0;
+            error_total <= '0;
+        end else if (counts_next) begin
+            data_total  <= (counted ? data_total : 7'd0) + 7'(level[0] > pass) + 7'(level[1] > pass)
+                           + 7'(level[2] > pass) + 7'(level[3] > pass);
+            error_total <= (counted ? error_total : 7'd0) + 7'(error[0]) + 7'(error[1]) + 7'(error[2])
+                           + 7'(error[3]);
+        end
     end
-
-    assign data_total  = data_ones + 7'(data_ones_now[0]) + 7'(data_ones_now[1]) + 7'(data_ones_now[2])
-                         + 7'(data_ones_now[3]);
-    assign error_total = error_ones + 7'(error[0]) + 7'(error[1]) + 7'(error[2]) + 7'(error[3]);
 
     // VOTES
     // A slicer decides 1 while its threshold is below the input, so its count of ones falls as the code
@@ -115,15 +124,21 @@ module rx_calibration #(
         end
     end
 
-    // A search must end three codes or more inside the rails, so that the confirmation codes exist.
+    // A search must end three codes or more inside the rails, so that the confirmation codes exist. The
+    // rail test is read after the last search step only, which sets bit 0, so it is taken from the found
+    // code and not through the trial code.
     logic [7:0] data_next, error_next;
     logic       data_rail, error_rail;
+
+    function automatic logic outside(input logic [7:0] value);
+        outside = value < 8'd3 || value > 8'd252;
+    endfunction
 
     always_comb begin
         data_next  = data_raise  ? data_trial  : data_found;
         error_next = error_raise ? error_trial : error_found;
-        data_rail  = data_next < 8'd3 || data_next > 8'd252;
-        error_rail = !error_searched && (error_next < 8'd3 || error_next > 8'd252);
+        data_rail  = data_raise ? outside(data_found | 8'd1) : outside(data_found);
+        error_rail = !error_searched && (error_raise ? outside(error_found | 8'd1) : outside(error_found));
     end
 
     // SEARCH SEQUENCE
@@ -143,8 +158,6 @@ module rx_calibration #(
             step <= '0;
             wait_count <= '0;
             vote_count <= '0;
-            data_ones <= '0;
-            error_ones <= '0;
             data_found <= '0;
             error_found <= '0;
             error_searched <= 1'b0;
@@ -165,8 +178,6 @@ module rx_calibration #(
             step <= '0;
             wait_count <= 5'(SETTLE_CYCLES);
             vote_count <= '0;
-            data_ones <= '0;
-            error_ones <= '0;
             data_found <= '0;
             error_found <= '0;
             error_searched <= 1'b0;
@@ -176,13 +187,15 @@ module rx_calibration #(
                 wait_count <= wait_count - 5'd1;
             end else if (!vote_done) begin
                 vote_count <= vote_count + 5'd1;
-                data_ones <= data_total;
-                error_ones <= error_total;
             end else begin
                 vote_count <= '0;
-                data_ones <= '0;
-                error_ones <= '0;
                 wait_count <= 5'(SETTLE_CYCLES);
+
+                // A search step keeps its codes ahead of the checks below, which end the search if they fail.
+                if (step <= LAST_SEARCH && !data_unknown && !error_unknown) begin
+                    data_found <= data_next;
+                    error_found <= error_next;
+                end
 
                 if (data_unknown || error_unknown) begin
                     busy <= 1'b0;
@@ -200,8 +213,6 @@ module rx_calibration #(
                     cause <= CAUSE_UNCONFIRMED;
                     slicer <= data_unconfirmed ? pass : 2'd3;
                 end else if (step <= LAST_SEARCH) begin
-                    data_found <= data_next;
-                    error_found <= error_next;
                     step <= step + 4'd1;
                 end else if (step == CONFIRM_LOW) begin
                     step <= step + 4'd1;
