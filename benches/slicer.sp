@@ -69,7 +69,7 @@ cw_q q 0 10f $ wire estimate
 cw_qb qb 0 10f $ wire estimate
 cw_qo qo 0 10f $ wire estimate
 
-* No KLU: with alter between transients it was slower here, and it crashed ngspice on a stand-in deck.
+.options klu
 .control
 set num_threads=1
 let vh = 0
