@@ -1,5 +1,7 @@
 StrongARM slicer offset before and after threshold trim
 
+.param vin=0 b7=0 b6=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 
@@ -28,29 +30,25 @@ xlthro2 ib_thro2 ib_thro2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=
 xlthro3 ib_thro3 ib_thro3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * THRESHOLD CODE
-* Code 0 to start, and the control section sets the bits.
-vd7 d7 0 0
-vd6 d6 0 0
-vd5 d5 0 0
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
+vd7 d7 0 {vdd*b7}
+vd6 d6 0 {vdd*b6}
+vd5 d5 0 {vdd*b5}
+vd4 d4 0 {vdd*b4}
+vd3 d3 0 {vdd*b3}
+vd2 d2 0 {vdd*b2}
+vd1 d1 0 {vdd*b1}
+vd0 d0 0 {vdd*b0}
 xdac d7 d6 d5 d4 d3 d2 d1 d0 thp thn ib_thre0 vdd 0 thr_dac
 
 * CLOCK
-* Rising edges at 0.2 and 1.8 ns, 100 ps ramps through 50 ohm. The latch is read at 2.5 ns, after the
-* second decision, so each decision follows one at the same input. Nothing moves before the first
-* edge, so it comes soon after the operating point.
-vclk clks 0 pulse(0 {vdd} 0.15n 100p 100p 700p 1.6n)
+* Rising edges at 1.0 and 2.6 ns, 100 ps ramps through 50 ohm. The latch is read at 3.3 ns, after the
+* second decision, so each decision follows one at the same input.
+vclk clks 0 pulse(0 {vdd} 0.95n 100p 100p 700p 1.6n)
 rclk clks clk 50
 
 * INPUT AT 1.35 V COMMON MODE
-* Half the differential input on each side, set by the control section.
-vcm cm 0 1.35
-vinp inps cm 0
-vinn cm inns 0
+vinp inps 0 {1.35 + vin/2}
+vinn inns 0 {1.35 - vin/2}
 xrinp inps inp 0 sky130_fd_pr__res_high_po w=5.73 l=5.77 $ a summer load, so the slicer sees the summer's output resistance
 xrinn inns inn 0 sky130_fd_pr__res_high_po w=5.73 l=5.77
 
@@ -77,19 +75,18 @@ let qv = 0
 let bad = 0
 
 * INPUT ENDPOINTS AT CODE 0
-* The input and code sources are moved by alter between transients, which keeps the circuit and its
-* mismatch sample without parsing it again. Each result is copied out as text and its plot dropped,
-* so that the search variables stay in the constant plot.
+* Every transient reloads the circuit with the current parameters and keeps its mismatch sample.
+* Each result is copied out as text and its plot dropped, so that the search variables stay in
+* the constant plot where the next reset cannot hide them.
 let lo = -0.256
 let hi = 0.256
-let half = hi / 2
-alter vinp dc = $&half
-alter vinn dc = $&half
-tran 20p 2.6n
+alterparam vin = $&hi
+reset
+tran 20p 3.4n
 let vddv = v(vdd)[0]
 set vtext = "$&vddv"
 let qv = -10
-meas tran qv find v(q) at=2.5n
+meas tran qv find v(q) at=3.3n
 set qtext = "$&qv"
 destroy all
 let vh = $vtext / 2
@@ -98,12 +95,11 @@ if qv < -1 | qv < vh
   echo "slicer: no decision 1 at +256 mV input"
   let bad = 1
 end
-let half = lo / 2
-alter vinp dc = $&half
-alter vinn dc = $&half
-tran 20p 2.6n
+alterparam vin = $&lo
+reset
+tran 20p 3.4n
 let qv = -10
-meas tran qv find v(q) at=2.5n
+meas tran qv find v(q) at=3.3n
 set qtext = "$&qv"
 destroy all
 let qv = $qtext
@@ -116,12 +112,11 @@ end
 let k = 0
 while k < 10
   let mid = (lo + hi) / 2
-  let half = mid / 2
-  alter vinp dc = $&half
-  alter vinn dc = $&half
-  tran 20p 2.6n
+  alterparam vin = $&mid
+  reset
+  tran 20p 3.4n
   let qv = -10
-  meas tran qv find v(q) at=2.5n
+  meas tran qv find v(q) at=3.3n
   set qtext = "$&qv"
   destroy all
   let qv = $qtext
@@ -139,8 +134,7 @@ let raw_offset = (lo + hi) / 2
 
 * TRIM SEARCH AT ZERO INPUT
 * u is the offset-binary code (code + 128), so d7 is its inverted top bit.
-alter vinp dc = 0
-alter vinn dc = 0
+alterparam vin = 0
 let u = 0
 let weight = 128
 while weight >= 1
@@ -152,14 +146,38 @@ while weight >= 1
     if i = 7
       let bit = 1 - bit
     end
-    let level = bit * $vtext
-    alter vd$&i dc = $&level
+    let bitval = bit
+    if i = 7
+      alterparam b7 = $&bitval
+    end
+    if i = 6
+      alterparam b6 = $&bitval
+    end
+    if i = 5
+      alterparam b5 = $&bitval
+    end
+    if i = 4
+      alterparam b4 = $&bitval
+    end
+    if i = 3
+      alterparam b3 = $&bitval
+    end
+    if i = 2
+      alterparam b2 = $&bitval
+    end
+    if i = 1
+      alterparam b1 = $&bitval
+    end
+    if i = 0
+      alterparam b0 = $&bitval
+    end
     let p = p / 2
     let i = i - 1
   end
-  tran 20p 2.6n
+  reset
+  tran 20p 3.4n
   let qv = -10
-  meas tran qv find v(q) at=2.5n
+  meas tran qv find v(q) at=3.3n
   set qtext = "$&qv"
   destroy all
   let qv = $qtext
@@ -181,8 +199,31 @@ while i >= 0
   if i = 7
     let bit = 1 - bit
   end
-  let level = bit * $vtext
-  alter vd$&i dc = $&level
+  let bitval = bit
+  if i = 7
+    alterparam b7 = $&bitval
+  end
+  if i = 6
+    alterparam b6 = $&bitval
+  end
+  if i = 5
+    alterparam b5 = $&bitval
+  end
+  if i = 4
+    alterparam b4 = $&bitval
+  end
+  if i = 3
+    alterparam b3 = $&bitval
+  end
+  if i = 2
+    alterparam b2 = $&bitval
+  end
+  if i = 1
+    alterparam b1 = $&bitval
+  end
+  if i = 0
+    alterparam b0 = $&bitval
+  end
   let p = p / 2
   let i = i - 1
 end
@@ -193,12 +234,11 @@ let hi = 0.032
 let k = 0
 while k < 7
   let mid = (lo + hi) / 2
-  let half = mid / 2
-  alter vinp dc = $&half
-  alter vinn dc = $&half
-  tran 20p 2.6n
+  alterparam vin = $&mid
+  reset
+  tran 20p 3.4n
   let qv = -10
-  meas tran qv find v(q) at=2.5n
+  meas tran qv find v(q) at=3.3n
   set qtext = "$&qv"
   destroy all
   let qv = $qtext
