@@ -301,12 +301,6 @@ We kept these cuts, each measured against the run before it:
 - Digital: KLU, and the latch sources moved by alter instead of alterparam and reset. 1,084 to 995 CPU s. On the
   first 24 ns of a run at tt KLU took 31 s against 41 s, and each parse that goes is about 4 s. The words and every
   clock figure are the same within 0.005 ps.
-- Slicer: input and code set by alter instead of alterparam and reset, and the first clock edge 0.8 ns after the
-  operating point instead of 1.6 ns. Six samples at tt and at ss_cold gave the same trim codes, residuals and raw
-  offsets. 25.1 to 19.1 CPU s a sample.
-- Slicer: the sparse solver instead of KLU. With alter between transients KLU crashed ngspice (malloc) on the
-  stand-in deck of a slicer test. The twelve samples gave the same figures again, at 21.4 CPU s a sample, which is
-  no slower than KLU within the noise of the machine (a single sample run alone took 17.2 s sparse and 19.2 s KLU).
 - Bank bench: the offset search moves vin by alter, starts its clock early as the slicer bench does, and uses KLU.
   A run decides all three slicers at one input, so a step at an input that an earlier slicer's search has run
   takes that run's latch levels. Every figure is the same at five corners, and the searches took 8 runs instead
@@ -328,6 +322,12 @@ Tried and not kept:
 - Slicer at a largest step of 100 ps: one sample's residual moved by 1.5 mV.
 - noopiter on the slicer, which skips the direct Newton attempt before gmin stepping: 17 % faster with the same
   figures, but ngspice crashed with KLU on a stand-in slicer deck, and the sparse solver with noopiter was slower.
+- Slicer: input and code set by alter instead of alterparam and reset, and the first clock edge 0.8 ns after the
+  operating point instead of 1.6 ns. Six samples at tt and at ss_cold gave the same trim codes, residuals and raw
+  offsets, at 19.1 CPU s a sample with KLU and 21.4 s with the sparse solver instead of 25.1 s. With KLU and alter
+  ngspice crashed (malloc) on the stand-in deck of a slicer test, and with the sparse solver it still aborted
+  (signal 6) in 2 of 12 runs of the slicer trim tests. The deck went back to alterparam and reset, which passed
+  eight runs of the slicer tests in a row. A crash in one of the 30 sample runs would void a CI run.
 
 After:
 
@@ -335,14 +335,14 @@ After:
 |---|---|---|---|
 | digital | 5 | 199 | 995 |
 | summer | 5, and 2 for the fault | 66 | 463 |
-| slicer | 30 samples | 21.4 | 641 |
+| slicer | 30 samples | 25.1 | 752 |
 | timing | 2 | 193 | 385 |
 | drawn bank's configuration | 1 | 241 | 241 |
 | kickback | 5 | 39 | 194 |
 | thr_dac | 5 | 28 | 142 |
 | ctle, sr_latch, bias, rx_term, tspc_hold | as before | | 151 |
 | tests | 1 | 198 | 198 |
-| total | | | 3,410 (57 min) |
+| total | | | 3,521 (59 min) |
 
 We aimed at 45 CPU minutes for this part and reached 57. The digital bench is now the largest part, and its time
 is the models' evaluation over two 84 ns runs that compare every word.
