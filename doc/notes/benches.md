@@ -344,5 +344,5 @@ After:
 | tests | 1 | 198 | 198 |
 | total | | | 3,521 (59 min) |
 
-We aimed at 45 CPU minutes for this part and reached 57. The digital bench is now the largest part, and its time
+We aimed at 45 CPU minutes for this part and reached 59. The digital bench is now the largest part, and its time
 is the models' evaluation over two 84 ns runs that compare every word.
