@@ -39,9 +39,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # The detailed router's shorts and spacing faults are on met1, where the platform's global routing still plans
 # 80 % of the tracks, so our own copy of its settings leaves half of met1 to pins and rails.
 export FASTROUTE_TCL = $(LATREL_FLOW)/fastroute.tcl
-# Two antenna faults left after detailed routing cost a second routing pass of about 9 CPU minutes, so global
-# routing repairs antennas again with margin (post_grt.tcl).
-export POST_GLOBAL_ROUTE_TCL = $(LATREL_FLOW)/post_grt.tcl
 
 # REPAIR
 # Port delays count from the tree's mean arrival, so timing is repaired after the tree is built and the
