@@ -68,7 +68,7 @@ The worst setup path at the slow corner is the register read: reg_addr[0], 3.0 n
 
 ## Flow cost
 
-The bench took 1,131 s of wall time and 3,274 s of CPU time in the run above, against 2,591 s and 4,609 s for the old logic on two cores. By step, in CPU seconds: synthesis 45, floorplan 30, placement 230 (of which global placement 146), tree and its repair 76, global routing with pin access and repair 533, detailed routing 2,236 and the final steps with extraction 69, plus the decoder count and the two timing sessions. Detailed routing is two thirds of the bench: pin access 236 s, four optimization iterations of 449, 392, 324 and 191 s that took the violations from 3,403 to 976, 755, 20 and 0, and then the antenna repair rounds, each with its own detailed routing.
+The bench took 1,131 s of wall time and 3,274 s of CPU time in the run above, against 32 minutes and 84 CPU minutes for the old logic in the last clean-clone CI run (9df1295). By step, in CPU seconds: synthesis 45, floorplan 30, placement 230 (of which global placement 146), tree and its repair 76, global routing with pin access and repair 533, detailed routing 2,236 and the final steps with extraction 69, plus the decoder count and the two timing sessions. Detailed routing is two thirds of the bench: pin access 236 s, four optimization iterations of 449, 392, 324 and 191 s that took the violations from 3,403 to 976, 755, 20 and 0, and then the antenna repair rounds, each with its own detailed routing.
 
 Each lever was measured in its own run of the whole flow or of its stage (commits named in the attempts above).
 
@@ -78,8 +78,10 @@ Each lever was measured in its own run of the whole flow or of its stage (commit
 | no repair inside global routing | 45d5b47 against 79f7ad0 | global routing 333 instead of 479 CPU s, but with eea4b68 it left -0.53 ns after global routing | no |
 | met1 derated by 0.5 in global routing | eea4b68 against 45d5b47 (with the carry-select sums of 1bac9ba in between) | violations after the 0th and 1st iterations 3,374 and 937 instead of 4,062 and 1,470, those iterations 899 instead of 1,043 CPU s | yes |
 | CORE_MARGIN 3 um | 8b14b53 | needed for a clean route (see below), no cost | yes |
+| antenna repair with a 20 % ratio margin after global routing | 443568d against 8b14b53 | 11 diodes in 31 s, but detailed routing still left 3 antenna faults and so its second pass | no |
+| core utilisation 45 % and placement density 0.65 | cb10fea with those two values, against 8b14b53 | 935 sites by 157 rows; global routing's repair left -0.114 instead of -0.039 ns, and the router's 0th iteration 2,836 instead of 3,403 violations, but its first three iterations took 1,360 instead of 1,165 CPU s on a machine then shared with other runs; stopped in detailed routing | no |
 
-The bench does not reach the 20 CPU minutes aimed at. The untried levers are the core utilisation and placement density on the smaller logic, the cell padding, timing-driven and routability-driven global placement (146 s), and the number of antenna repair rounds after detailed routing.
+The bench does not reach the 20 CPU minutes aimed at: it takes 55. The untried levers are the cell padding and timing-driven and routability-driven global placement (146 s). Detailed routing, which none of the levers above cut by more than about 15 %, would have to shrink to about a third for the aim.
 
 ## Adders mapped to ripple chains of fa_1
 Cause: with the platform's adder map, and with Yosys's own ABC pass inside synth, the adders became chains of fa_1 cells at about 1 ns a bit at ss_100C_1v60. After placement the worst setup slack at the slow corner was -13.4 ns (a 19.3 ns path), and the run was stopped at CTS.
