@@ -277,5 +277,5 @@ the next drawn block, which are not built yet, and are not in this table.
      - ERRORS is read from a copy loaded only with no carry pending, a write cancels a pending carry,
        saturation is judged on the upper field, the checker's state advances every word and a reseed applies a
        word late.
-     - logic bench cases for a read and a clear in the carry cycle, a count driven to saturation and lock with
-       injected errors
+     - logic bench cases errors_carry_cycle (a read and a clear in the carry cycle), errors_saturation (a count
+       driven to saturation) and lock_with_errors (lock and relock with injected errors)

@@ -30,7 +30,7 @@ def figures(log):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", nargs="+", help="the lane bench's folder of each corner (lane/lane.txt, command.log)")
-    parser.add_argument("--skip", type=float, default=30e-9, help="start-up time left out")
+    parser.add_argument("--skip", type=float, default=10.4e-9, help="start-up and preamble time left out")
     parser.add_argument("--output", default="doc/img/eyes.png")
     args = parser.parse_args()
 

@@ -22,17 +22,17 @@ its end. The slice can then run a dominant first tap.
 
 The slicer banks are drawn and extracted. Every bench that holds a slicer bank (the lane, its block simulations, the
 timing bench and the bank bench) simulates the extracted bank, and every other block is simulated on its schematic
-with junction areas and estimated wire loads. Figures from the model and the logic bench say so. The lane figures
-were made by `signoff sim signoff/latrel.toml lane --corner CORNER` on the configuration that CI runs. At each
+with junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
+the table comes from the clean-clone CI run of 78930ed (`.ci/run`, signoff on both configurations). At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
 lane with the boost and codes that rx_logic found, at the worst aggressor skew pair that the model finds for that
 boost and at the model's sampling phase.
 
 | figure | specification | result | run |
 |---|---|---|---|
-| symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (350 bits simulated at each) | lane, each corner, slicers extracted |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 70.3 mV at ss_cold, 53.7 mV at ss_hot (50.4 at tt, 49.9 at ff_cold, 34.1 at ff_hot) | lane, each corner, slicers extracted |
-| model against transistors, middle eye on the lane's symbols | within 20 % | 0.3 to 1.7 % | lane, each corner, model and slicers extracted |
+| symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicers extracted |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 60.8 mV at ss_cold, 53.4 mV at ss_hot (49.1 at tt, 49.9 at ff_cold, 46.1 at ff_hot) | lane, each corner, slicers extracted |
+| model against transistors, middle eye on the lane's symbols | within 20 % | 0.6 to 2.4 % | lane, each corner, model and slicers extracted |
 | energy, clock buffers included | at most 26 pJ/bit at tt | 8.85 pJ/bit at tt | lane, tt, slicers extracted |
 | clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 573 and 516 ps | timing, ss_cold and ss_hot, slicers extracted |
 | CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 10.9 and 10.8 dB | ctle, ss_cold and ss_hot, schematic |
@@ -48,8 +48,8 @@ boost and at the model's sampling phase.
 | routing and antenna violations, derate applied | 0, at least 5 % | 0, 5 % | flow |
 | decoder size, 16 symbols | reported beside the published 281 NAND2 equivalents | 619 NAND2 equivalents, 366 without flip-flops | flow, Yosys |
 | termination, trimmed | 84 to 117 ohm | 98.3 to 101.2 ohm at five corners | rx_term, each corner, schematic |
-| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 7.0 to 2,595 ppm, not met; 7.0 to 23.9 ppm at best over three attempts | model, each corner; bathtub (sweeps), model |
-| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (350 bits), smallest eye 26.7 mV | lane_1g6, tt, slicers extracted |
+| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 7.0 to 4,511 ppm, not met; 7.0 to 23.9 ppm at best over three attempts (before the pipelined logic) | model, each corner; bathtub (sweeps), model |
+| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 26.3 mV | lane_1g6, tt, slicers extracted |
 
 The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows are the project's:
 
@@ -62,7 +62,8 @@ The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows 
 | clock to the later latch output at 20 mV overdrive, worst of three | at most 480 ps at ss | 441 and 444 ps | bank, ss_cold and ss_hot, extracted |
 
 The pending list (signoff/pending, printed by CI) says what is open and why. The eyes below are from the lane
-bench at each corner with the slicer banks extracted, drawn by tools/plot_eye.py from the run folders. The layout
+bench at each corner with the slicer banks extracted, in the CI run of 78930ed, drawn by tools/plot_eye.py from its
+run folders. The layout
 plot is drawn from the GDS by tools/plot_layout.py.
 
 ![Eyes at five corners](doc/img/eyes.png)
@@ -84,8 +85,8 @@ make check    # the same set-up, then the tests, the pending list and signoff on
 ```
 
 `make lane` prints the symbol errors over the compared symbols and the number of bits simulated. A lane run takes
-about 19 minutes of one core at one corner: about 4 minutes of block simulations, about a minute for the model and
-three bring-ups of rx_logic in Icarus, and 13 to 14 minutes of lane transient. `make check` is what CI runs
+about 15 minutes of one core at one corner: 4 to 5 minutes of block simulations, about a minute for three bring-ups
+of rx_logic in Icarus and the model, and 8 to 10 minutes of lane transient. `make check` is what CI runs
 (`.ci/run`). It runs signoff on both configurations, the lane's (signoff/latrel.toml) and the drawn bank's
 (signoff/slicer_bank.toml), side by side, and prints the bank's report after the lane's. Other targets:
 
@@ -96,19 +97,23 @@ three bring-ups of rx_logic in Icarus, and 13 to 14 minutes of lane transient. `
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
-The last CI run (`.ci/run` on a clean clone of 9df1295 with an empty HOME, 8 cores) took 67 minutes of wall time
-and 369 CPU minutes, user and system time of every process. Its split:
+The last CI run (`.ci/run` on a clean clone of 78930ed with an empty HOME, 8 cores) took 52 minutes of wall time
+and 279 CPU minutes, user and system time of every process (369 in the run of 9df1295 before the cuts). Both
+configurations ended in SIGNOFF PASS. Its split, in CPU minutes:
 
-- The spec check took 57 minutes. The five lanes and the 1.6 GBd lane started first and ended after about
-  23 minutes. The flow bench started only 26 minutes in, because signoff starts the runs in row order and its
-  rows come last, and it took 32 minutes (84 CPU minutes), with detailed routing on every core.
-- The faults took 8 minutes, most of it the model bench again under the tap DAC fault.
-- The tests (8 minutes beside signoff) and the drawn bank's configuration ran beside the spec check.
+| part | CPU minutes |
+|---|---|
+| five lanes and the 1.6 GBd lane | 88 |
+| model bench and the same bench under the tap DAC fault | 61 |
+| flow bench | 58 |
+| block benches, their fault and the logic bench with its fault | 59 |
+| drawn bank's configuration, tests, set-up | 10 |
 
-That is far over the 30-minute aim and over the 180 CPU minutes that a 2-core CI machine allows in its
-120 minutes. The run before, of 5685f59 with the whole flow on two cores, took 83 minutes, and the run before the
-flow bench and the 1.6 GBd lane were added, of ed2750b, 34 minutes and 244 CPU minutes. The cuts made so far are
-in the bench notes. Cutting further is open work.
+The spec check took 42.5 minutes and the faults 8.5 minutes after it. The flow bench started about 22 minutes in,
+because signoff starts the runs in row order and the flow's rows come last, and took 22 minutes. A scratch flow
+run outside CI shared the machine for the first 8 minutes. That is still over the 30-minute aim and over the
+180 CPU minutes that a 2-core CI machine allows in its 120 minutes. The budget table, the cuts and what is still
+over are in the bench notes.
 
 ## Planted faults
 

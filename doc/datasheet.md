@@ -26,15 +26,15 @@ on their schematics.
 | supply | 1.8 V ±5 %, one rail | | | |
 | temperature | -40 to 105 °C | | | |
 | symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew | 0 | five corners | lane | transistors, slicer banks extracted |
-| smallest eye at the slicer inputs after the tap | 53.7 mV (70.3 at ss_cold) | ss_hot | lane | transistors, slicer banks extracted |
+| smallest eye at the slicer inputs after the tap | 53.4 mV (60.8 at ss_cold) | ss_hot | lane | transistors, slicer banks extracted |
 | energy, clock buffers included | 8.85 pJ/bit (22 mW) | tt | lane | transistors, slicer banks extracted |
 | first-tap loop, clock edge to tap settled within 10 % | 573 ps of the 800 ps UI | ss_cold | timing | transistors, slicer banks extracted |
 | slicer offset after trim | at most 3.75 mV | five corners, six mismatch samples | slicer | schematic |
 | termination, trimmed | 98.3 to 101.2 ohm | five corners | rx_term | schematic |
 | drawn slicer bank | 111.5 x 112.7 um | | slicer_bank lvs | layout |
 | rx_logic, routed on sky130hd | 13,270 cells, 236,076 um2 core, setup slack 0.13 ns at the slow corner | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
-| error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 26.7 mV | tt | lane_1g6 | transistors, slicer banks extracted |
-| detector error ratio estimate (stretch) | 7.0 to 2,595 ppm at the lane's settings, 7.0 to 23.9 ppm at best, against 1 ppm | five corners | model, bathtub | model, 2 mV rms noise, 0.02 UI rms jitter |
+| error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 26.3 mV | tt | lane_1g6 | transistors, slicer banks extracted |
+| detector error ratio estimate (stretch) | 7.0 to 4,511 ppm at the lane's settings, 7.0 to 23.9 ppm at best (before the pipelined logic), against 1 ppm | five corners | model, bathtub | model, 2 mV rms noise, 0.02 UI rms jitter |
 
 ## Lane ports
 
@@ -252,24 +252,25 @@ The lane bench runs at each corner:
 2. the model and rx_logic's bring-up on it in Icarus: first at zero aggressor skew, then at the worst skew pair
    for the boost chosen, until the boost repeats or three rounds have run;
 3. the whole transistor lane with the codes and boost of the last round, at that round's skew pair and at the
-   sampling phase that the model picks, with 32 preamble symbols, 127 compared precoded PRBS7 symbols and
-   16 drain symbols (350 bits).
+   sampling phase that the model picks, with 8 preamble symbols, 127 compared precoded PRBS7 symbols and
+   16 drain symbols (302 bits). The transmitters' streams and the precoder start 24 symbols before the first
+   symbol sent, so the compared symbols and the aggressor symbols under them are those of a longer run.
 
 The model picks the phase that maximizes the smallest peak-distortion eye held over ±48 ps (three sigma of
 0.02 UI rms jitter), counting the slicer's own sampling instant after its clock edge. The eye is measured at that
 instant on the summer outputs.
 
-The table comes from the lane bench at each corner with the slicer banks extracted, run with
-`signoff sim signoff/latrel.toml lane --corner CORNER`. The skew pair is that of aggressors A and B against the
+The table comes from the lane bench at each corner with the slicer banks extracted, in the clean-clone CI run of
+78930ed (`signoff run signoff/latrel.toml`). The skew pair is that of aggressors A and B against the
 victim's symbol clock, and the rounds list each bring-up's skew pair and the boost it chose.
 
-| corner | rounds (skew A, B in ps: boost) | boost | taps e/o | term code | symbol errors (127, 350 bits) | smallest eye | middle eye, lane / model | timing margin early / late | energy |
+| corner | rounds (skew A, B in ps: boost) | boost | taps e/o | term code | symbol errors (127, 302 bits) | smallest eye | middle eye, lane / model | timing margin early / late | energy |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0, 0: 0; 200, 500: 2; 475, 50: 0 | 0 | 2/2 | 4 | 0 | 50.4 mV | 75.0 / 74.8 mV | 185 / 362 ps | 8.85 pJ/bit |
-| ss_cold | 0, 0: 0; 475, 175: 2; 750, 450: 0 | 0 | 0/0 | 2 | 0 | 70.3 mV | 99.6 / 99.2 mV | 215 / 376 ps | 7.38 pJ/bit |
-| ss_hot | 0, 0: 0; 475, 175: 1; 475, 100: 0 | 0 | 0/0 | 0 | 0 | 53.7 mV | 79.5 / 78.1 mV | 214 / 309 ps | 7.06 pJ/bit |
-| ff_cold | 0, 0: 1; 500, 200: 2; 475, 125: 1 | 1 | 2/1 | 7 | 0 | 49.9 mV | 82.7 / 81.8 mV | 184 / 353 ps | 11.2 pJ/bit |
-| ff_hot | 0, 0: 0; 500, 225: 3; 475, 75: 0 | 0 | 2/3 | 6 | 0 | 34.1 mV | 55.0 / 54.6 mV | 147 / 362 ps | 10.7 pJ/bit |
+| tt | 0, 0: 0; 200, 500: 2; 475, 50: 0 | 0 | 1/2 | 4 | 0 | 49.1 mV | 77.3 / 76.9 mV | 181 / 348 ps | 8.85 pJ/bit |
+| ss_cold | 0, 0: 0; 475, 175: 1; 475, 100: 0 | 0 | 0/0 | 2 | 0 | 60.8 mV | 100.9 / 98.4 mV | 189 / 327 ps | 7.38 pJ/bit |
+| ss_hot | 0, 0: 0; 475, 175: 1; 475, 100: 0 | 0 | 0/0 | 0 | 0 | 53.4 mV | 79.2 / 78.1 mV | 215 / 306 ps | 7.06 pJ/bit |
+| ff_cold | 0, 0: 1; 500, 200: 2; 475, 125: 1 | 1 | 1/1 | 7 | 0 | 49.9 mV | 84.8 / 84.1 mV | 176 / 343 ps | 11.2 pJ/bit |
+| ff_hot | 0, 0: 1; 500, 200: 2; 475, 100: 1 | 1 | 0/0 | 6 | 0 | 46.1 mV | 74.8 / 76.2 mV | 178 / 326 ps | 10.7 pJ/bit |
 
 The timing margins are read from the lane's own waveforms: the shift of every sampling instant at which the
 smallest eye closes. The boost choice moves between rounds at every corner, because the worst pair for one boost
@@ -277,21 +278,21 @@ is a pair where another looks better to the logic (see the lane notes).
 
 ![Eyes at five corners](img/eyes.png)
 
-A run of 350 bits proves no low error rate. It shows that the lane decodes every symbol of two PRBS7 periods.
+A run of 302 bits proves no low error rate. It shows that the lane decodes every symbol of two PRBS7 periods.
 
 ### At 1.6 GBd (stretch)
 
 The same circuit, with the bench clocks at 800 MHz and clk156 at 200 MHz, ran the whole lane bench at tt once
-(`signoff sim signoff/latrel.toml lane_1g6 --corner tt`, slicer banks extracted, 127 compared symbols, 350 bits).
+(lane_1g6 in the clean-clone CI run of 78930ed, slicer banks extracted, 127 compared symbols, 302 bits).
 
 | figure | 1.6 GBd | 1.25 GBd |
 |---|---|---|
 | symbol errors | 0 of 127 | 0 of 127 |
 | rounds (skew A, B in ps: boost) | 0, 0: 0; 371, 156: 2; 332, 20: 0 | 0, 0: 0; 200, 500: 2; 475, 50: 0 |
-| boost, taps e/o | 0, 1/1 | 0, 2/2 |
-| smallest eye | 26.7 mV | 50.4 mV |
-| middle eye, lane / model | 66.2 / 65.5 mV | 75.0 / 74.8 mV |
-| timing margin early / late | 74 / 293 ps | 185 / 362 ps |
+| boost, taps e/o | 0, 1/1 | 0, 1/2 |
+| smallest eye | 26.3 mV | 49.1 mV |
+| middle eye, lane / model | 65.9 / 65.2 mV | 77.3 / 76.9 mV |
+| timing margin early / late | 74 / 294 ps | 181 / 348 ps |
 | detector error ratio estimate (model) | 2,651 ppm | 52 ppm |
 | energy | 7.29 pJ/bit | 8.85 pJ/bit |
 
@@ -309,10 +310,10 @@ of the lane bench). It sweeps both aggressor skews over one UI in 25 ps steps at
 | ss_cold | 0 | -3.9 / -20.0 mV | 0 % | 7.0 ppm |
 | ss_hot | 0 | -11.6 / -21.5 mV | 0 % | 39 ppm |
 | ff_cold | 1 | -5.3 / -20.0 mV | 0 % | 2,595 ppm |
-| ff_hot | 0 | -13.7 / -26.5 mV | 0 % | 93 ppm |
+| ff_hot | 1 | -4.0 / -19.6 mV | 0 % | 4,511 ppm |
 
 Peak distortion lines up the worst case of every symbol at once, so it closes the eye at every corner while the
-lane's 127 symbols leave 34 to 70 mV. The residual ISI after the first tap (a slow tail of about 1.7 ns) and
+lane's 127 symbols leave 46 to 61 mV. The residual ISI after the first tap (a slow tail of about 1.7 ns) and
 aggressor A at its worst skew take most of it (model notes).
 
 With precoding on, the first post-cursor set to 0.75, 0.85 and 1.0 of the cursor with a matching tap, and noise

@@ -346,3 +346,59 @@ After:
 
 We aimed at 45 CPU minutes for this part and reached 59. The digital bench is now the largest part, and its time
 is the models' evaluation over two 84 ns runs that compare every word.
+
+## CI budget
+CI must fit 180 CPU minutes, so that a 2-core machine finishes inside its 120 minutes, and aims at 30 minutes on
+8 cores. The table has one line a bench. "Before" is measured on 56d70ae, one bench at a time at one corner and
+multiplied by its runs (the flow from the clean-clone CI of 9df1295). "After" is the clean-clone CI run of 78930ed,
+the CPU time of every process sampled once a second and summed by run folder. The budget column is each line's
+share of 180 CPU minutes, which a new mode or drawn block must take its cost from. CPU times rise by 10 to 30 % when
+every core is busy, so a line measured alone reads low.
+
+| bench | runs a CI | before, CPU min | after, CPU min | budget, CPU min |
+|---|---|---|---|---|
+| lane, five corners | 5 | 109 | 74.0 | 50 |
+| lane_1g6 | 1 | 18 | 14.1 | 10 |
+| model | 5 | 30 | 28.5 | 17 |
+| model under tap_dac_msb_swapped | 5 | 30 | 32.6 | 17 |
+| flow | 1 | 87 | 57.9 | 30 |
+| digital | 5 | 18 | 16.5 | 12 |
+| slicer | 30 samples | 13 | 13.3 | 10 |
+| timing | 2 | 10 | 6.8 | 6 |
+| summer, and under tap_dac_unit_count | 5 and 2 | 18 | 7.3 | 6 |
+| kickback | 5 | 6 | 3.0 | 3 |
+| thr_dac | 5 | 5 | 2.9 | 3 |
+| ctle, sr_latch, bias, rx_term, tspc_hold | 5, 2, 5, 5, 1 | 2.5 | 2.1 | 2 |
+| rtl, and under tap_sign_current_decision | 2 | 4.7 | 6.9 | 4 |
+| burst | 1 | 0.2 | 0.2 | 0.2 |
+| drawn bank's configuration | 1 | 9.4 | 4.3 | 4 |
+| tests | 1 | 4.6 | 3.4 | 3 |
+| set-up, extraction, signoff itself | 1 | 2 | 2.5 | 2.8 |
+| total | | 368 (369 in the CI of 9df1295) | 279 (user and system time of the whole run) | 180 |
+
+The run of 78930ed took 52 min 15 s of wall time and 16,719 CPU s. A scratch flow run outside CI shared the
+machine for its first 8 minutes (about 38 CPU minutes that are not in the total), so its wall time reads somewhat
+long. The spec check took 42.5 minutes, the faults 8.5 minutes after it, and the tests and the drawn bank's
+configuration ran beside the spec check. The flow bench started about 22 minutes in, because signoff starts runs
+in row order and the flow's rows come last, and took 22 minutes (1,343 s wall, 3,520 s CPU).
+
+Cuts made, each measured alone and kept only with the same decisions and figures within the tolerance that its
+section above states:
+
+- block simulations and the model step: the bring-up's clock driven by the simulator, each skew sweep made once,
+  the noise search's draws made once, the tap path at reltol 1e-3 (about 25 CPU s a run, 16 runs);
+- lane transient: 8 sent preamble symbols after a 24-symbol run-in, the bench clocks on one grid, trapezoidal steps
+  of up to 40 ps (979 to 514 CPU s at tt);
+- block benches: shorter or coarser transients where the figures held, alter in place of a new parse, KLU where it
+  was faster and stable;
+- flow: the pipelined logic with fewer repair buffers (15,066 to 13,270 cells) and global routing that leaves more
+  of met1 to pin access (84 to 58 CPU minutes, logic flow notes).
+
+What is still over its budget, and why:
+
+- The block simulations cost 4 to 5 CPU minutes a run and run 16 times (five lanes, the 1.6 GBd lane, the model
+  bench and its fault). Every solver change tried on the pulse, aperture and offset decks moved bring-up codes or
+  model eyes beyond the acceptance rule, so they stay as they are.
+- The lane transient is 8 to 10 CPU minutes a corner on about 1,600 kit devices, most of it in the transistor
+  models.
+- The flow's detailed routing takes about 37 CPU minutes. Cell padding and the placement settings were not tried.

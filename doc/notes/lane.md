@@ -131,3 +131,23 @@ lane transient, with other benches sharing the 8 cores.
 - The early timing margin shrank to 73.7 ps, and the eye dips to 19.4 mV 100 ps after the sampling instant.
 - The offset search found -5.43 mV on the odd half's data slicers (flip at code 1) against -1.72 mV at 1.25 GBd.
   The residuals after the zero-code search stay under 2 mV.
+
+## Lanes with the pipelined logic
+The pipelined rx_logic adapts a cycle or more later than the single-cycle logic, so its bring-up on the same block
+simulations ends one code apart on some taps and thresholds, and at ff_hot it chooses boost 1 where the old logic
+refused settings 1 to 3 on a near tie (logic notes). The lane bench also sends 8 preamble symbols after a 24-symbol
+run-in of the streams and the precoder instead of 32 (bench notes). The clean-clone CI run of 78930ed ran the five
+lanes again (slicer banks extracted, 127 compared symbols, 302 bits each):
+
+| corner | boost | taps e/o | symbol errors | smallest eye | before |
+|---|---|---|---|---|---|
+| tt | 0 | 1/2 | 0 | 49.1 mV | 50.4 mV, taps 2/2 |
+| ss_cold | 0 | 0/0 | 0 | 60.8 mV | 70.3 mV |
+| ss_hot | 0 | 0/0 | 0 | 53.4 mV | 53.7 mV |
+| ff_cold | 1 | 1/1 | 0 | 49.9 mV | 49.9 mV, taps 2/1 |
+| ff_hot | 1 | 0/0 | 0 | 46.1 mV | 34.1 mV at boost 0, taps 2/3 |
+
+- At ss_cold the last round ran at the pair 475, 100 ps instead of 750, 450 ps, because the second round chose
+  boost 1 instead of 2. The eye there is 9.5 mV smaller, still 20.8 mV above the specification's 40 mV.
+- At ff_hot boost 1 gives the larger lane eye, but the model's error ratio estimate at the lane's settings is
+  higher (4,511 ppm against 93 ppm at boost 0). The cause was not looked into in this run.

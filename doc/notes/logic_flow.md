@@ -64,6 +64,9 @@ Run on 2026-12-21 with `signoff sim signoff/latrel.toml flow` in a clean clone o
 | unconstrained endpoints | 0 at both corners | | |
 | flow_wall_s, flow_cpu_s | 1,131 s, 3,274 s | | |
 
+The clean-clone CI run of 78930ed, whose flow and logic equal 8b14b53's, gave every figure above again. There the
+bench took 1,343 s of wall time and 3,520 s of CPU time, sharing the machine with the lanes for its first steps.
+
 The worst setup path at the slow corner is the register read: reg_addr[0], 3.0 ns after the clock, through the address decode and the read select into read_data[7]. The worst fast setup path is dout_o into word_o (half a period). The worst hold path at the slow corner is the removal check of the released reset at adapt_e.up_code, and at the fast corner the step from adapt_e.level_three to level_three_round.
 
 ## Flow cost
