@@ -130,3 +130,26 @@ The worst pair here is the one with the smallest held eye. The estimate was not 
 ## Sampling phase on the pulse edge at ff_cold
 Cause: the lane's phase rule maximizes the smallest peak-distortion eye held over ±48 ps. At ff_cold with boost 1 that put the phase at 480 ps, on the rising edge of the pulse and 300 ps ahead of its top. The held eye is a worst case and hardly changes along that edge, but the statistical estimate there grows from 0.95 ppm without jitter to 2,595 ppm with 0.02 UI rms of it.
 Fix: not made. The phase of the least estimate (778 ps) gives 13.3 ppm at ff_cold (first attempt above). Taking it into the bring-up would change the lane's phase at every corner, so it needs the lane rerun at five corners first.
+
+## Low-frequency equalizer study
+Before the low-frequency section was drawn into the CTLE we estimated what it would buy. A candidate section of ideal R and C was put into the transistor CTLE between each half of Rs and the middle node: 23 k ohm a side for strength k, with the capacitance between the two section nodes that puts the zero at 95 MHz. An AC run of the CTLE with its pads, termination and both summers as load gave the ratio of its transfer at each strength and boost to its transfer at strength 0. At tt and boost 0 the DC gain fell by 0.44, 0.86, 1.25 and 1.62 dB for k = 1 to 4, while the gain at 300 and 625 MHz moved by under 0.1 dB. The pulse responses of the CI run of fce3095's block simulations (schematic, slicer bank extracted) were filtered by those ratios, and the model took each boost's worst skew pair by held eye and searched the phase of the least estimate (50 ps steps over ±300 ps, then 10 ps steps over ±40 ps). The estimate assumes 2 mV rms noise and 0.02 UI rms jitter, as the detector error ratio estimate above does.
+
+Estimate in ppm at the least-estimate phase, at boost 0 and at the best of boosts 0 to 2 (boost in brackets):
+
+| section | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| none | 41.7 / 14.6 (1) | 7.0 / 7.0 (0) | 25.0 / 25.0 (0) | 93.3 / 13.6 (1) | 93.2 / 21.3 (1) |
+| k = 1 | 1.2 / 1.2 (0) | 0.23 / 0.23 (0) | 2.1 / 2.1 (0) | 1.6 / 0.08 (1) | 7.3 / 1.1 (1) |
+| k = 2 | 0.0016 / 0.0016 (0) | 0.0083 / 0.0083 (0) | 0.03 / 0.03 (0) | 0.0031 / 0.0008 (1) | 0.28 / 0.0036 (1) |
+| k = 3 | <1e-4 / <1e-4 (0) | <1e-4 / <1e-4 (0) | 0.0063 / 0.0063 (0) | <1e-4 / <1e-4 (0) | 0.0003 / 0.0002 (1) |
+| k = 4 | <1e-4 / <1e-4 (0) | <1e-4 / <1e-4 (0) | 0.0024 / 0.0024 (0) | <1e-4 / <1e-4 (0) | <1e-4 / <1e-4 (0) |
+| second tap, no section | 0.0008 / 0.0008 (0) | 0.0032 / 0.0032 (0) | 0.02 / 0.02 (0) | 0.0038 / 0.0014 (1) | 0.64 / 0.04 (1) |
+
+The second-tap line cancels the second post-cursor with the first tap's DAC curve rounded to its nearest code.
+
+- Two steps of the section bring every corner below 1 ppm, and three steps leave at least two decades of room. A second tap does about as well as two steps, so it is not built. It would load the summer output, which carries the first-tap loop, and needs a third tap DAC and switch pair a half.
+- The first post-cursor at boost 0 stays positive at tt, ss_cold, ff_cold and ff_hot for every strength, but at ss_hot it reaches -7.4 mV at k = 2 with the held-eye phase. The estimate there is still 0.03 ppm, so the unsigned tap's refusal of a negative post-cursor must not veto the section. The logic judges the section by its count alone.
+- The held-eye phase rule is a poor guide once the section opens the eye. At tt with k = 2 it chose 499 ps, on the rising edge, with 1,700 ppm against 0.0016 ppm at 779 ps. The phase must follow the estimate.
+- The section costs no supply current, because the split tails keep DC current out of the degeneration, and adds no load to the summer. Its cost is MIM area and the DC gain it takes at its higher settings.
+
+We therefore build the section with four settings (0 to 3) of about 0.5 dB each and no second tap. The study ran as a scratch script outside the project, with ideal R and C for the section. The model bench now prints the same estimates at each setting from the drawn-in transistor section.
