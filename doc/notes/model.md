@@ -132,7 +132,7 @@ Cause: the lane's phase rule maximizes the smallest peak-distortion eye held ove
 Fix: not made. The phase of the least estimate (778 ps) gives 13.3 ppm at ff_cold (first attempt above). Taking it into the bring-up would change the lane's phase at every corner, so it needs the lane rerun at five corners first.
 
 ## Low-frequency equalizer study
-Before the low-frequency section was drawn into the CTLE we estimated what it would buy. A candidate section of ideal R and C was put into the transistor CTLE between each half of Rs and the middle node: 23 k ohm a side for strength k, with the capacitance between the two section nodes that puts the zero at 95 MHz. An AC run of the CTLE with its pads, termination and both summers as load gave the ratio of its transfer at each strength and boost to its transfer at strength 0. At tt and boost 0 the DC gain fell by 0.44, 0.86, 1.25 and 1.62 dB for k = 1 to 4, while the gain at 300 and 625 MHz moved by under 0.1 dB. The pulse responses of the CI run of fce3095's block simulations (schematic, slicer bank extracted) were filtered by those ratios, and the model took each boost's worst skew pair by held eye and searched the phase of the least estimate (50 ps steps over ±300 ps, then 10 ps steps over ±40 ps). The estimate assumes 2 mV rms noise and 0.02 UI rms jitter, as the detector error ratio estimate above does.
+Before the low-frequency section was drawn into the CTLE we estimated what it would buy. A candidate section of ideal R and C was put into the transistor CTLE between each half of Rs and the middle node: 23 k ohm a side for strength k, with the capacitance between the two section nodes that puts the zero at 95 MHz. An AC run of the CTLE with its pads, termination and both summers as load gave the ratio of its transfer at each strength and boost to its transfer at strength 0. At tt and boost 0 the DC gain fell by 0.44, 0.86, 1.25 and 1.62 dB for k = 1 to 4, while the gain at 300 and 625 MHz moved by at most 0.11 dB. The pulse responses of the CI run of fce3095's block simulations (schematic, slicer bank extracted) were filtered by those ratios, and the model took each boost's worst skew pair by held eye and searched the phase of the least estimate (50 ps steps over ±300 ps, then 10 ps steps over ±40 ps). The estimate assumes 2 mV rms noise and 0.02 UI rms jitter, as the detector error ratio estimate above does.
 
 Estimate in ppm at the least-estimate phase, at boost 0 and at the best of boosts 0 to 2 (boost in brackets):
 
@@ -152,4 +152,4 @@ The second-tap line cancels the second post-cursor with the first tap's DAC curv
 - The held-eye phase rule is a poor guide once the section opens the eye. At tt with k = 2 it chose 499 ps, on the rising edge, with 1,700 ppm against 0.0016 ppm at 779 ps. The phase must follow the estimate.
 - The section costs no supply current, because the split tails keep DC current out of the degeneration, and adds no load to the summer. Its cost is MIM area and the DC gain it takes at its higher settings.
 
-We therefore build the section with four settings (0 to 3) of about 0.5 dB each and no second tap. The study ran as a scratch script outside the project, with ideal R and C for the section. The model bench now prints the same estimates at each setting from the drawn-in transistor section.
+We therefore build the section with four settings (0 to 3) of about 0.5 dB each and no second tap. The study ran as a scratch script outside the project, with ideal R and C for the section. The model bench prints the same estimates at each setting from the transistor section.
