@@ -246,7 +246,7 @@ def pulse_deck(env, folder, boost):
     # Line, CTLE and bias
     lines += ["xpadp rxp vdd 0 rx_pad", "xpadn rxn vdd 0 rx_pad",
               instance_line("xterm", "rxp", "rxn", env["term_code"], "vdd", "0"),
-              "xctle rxp rxn ctle_p ctle_n low boost1 boost0 ib_ctle vdd 0 ctle",
+              "xctle rxp rxn ctle_p ctle_n low boost1 boost0 low low ib_ctle vdd 0 ctle",
               "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
     used = ["ib_ctle", "ib_sume", "ib_sumo"] + [f"ib_tap{half}{k}" for half in HALVES for k in range(3)]
     used += [f"ib_thr{half}0" for half in HALVES]
@@ -348,7 +348,7 @@ def pulse_response(env, folder, boost=0):
 def tap_source_lines():
     """CTLE on a quiet line driving one summer with its three tap DACs and their compensation switches."""
     lines = [f"vline line 0 {COMMON_MODE}", "rlinep line linep 50", "rlinen line linen 50",
-             "xctle linep linen ctle_p ctle_n low low low ib_ctle vdd 0 ctle",
+             "xctle linep linen ctle_p ctle_n low low low low low ib_ctle vdd 0 ctle",
              "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f",
              "xsum ctle_p ctle_n sump sumn ib_sume vdd 0 summer"]
     for k in range(3):
@@ -665,7 +665,7 @@ def offset_deck(env):
     lines += [f"vline line 0 {COMMON_MODE}", "rlinep line rxp 50", "rlinen line rxn 50",
               "xpadp rxp vdd 0 rx_pad", "xpadn rxn vdd 0 rx_pad",
               instance_line("xterm", "rxp", "rxn", env["term_code"], "vdd", "0"),
-              "xctle rxp rxn ctle_p ctle_n high low low ib_ctle vdd 0 ctle",
+              "xctle rxp rxn ctle_p ctle_n high low low low low ib_ctle vdd 0 ctle",
               "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
 
     for half, other in (("e", "o"), ("o", "e")):

@@ -8,6 +8,8 @@ vddc vddc 0 {vdd}
 vcal cal 0 0
 vb1 boost1 0 {vdd}
 vb0 boost0 0 {vdd}
+vl1 lfeq1 0 0
+vl0 lfeq0 0 0
 
 * BIAS
 iiref 0 iref 50u
@@ -44,7 +46,7 @@ rtxn txn rxn 50
 xpadp rxp vdd 0 rx_pad
 xpadn rxn vdd 0 rx_pad
 xterm rxp rxn vdd 0 0 vdd 0 rx_term $ reset code 4
-xctle rxp rxn outp outn cal boost1 boost0 ib_ctle vddc 0 ctle
+xctle rxp rxn outp outn cal boost1 boost0 lfeq1 lfeq0 ib_ctle vddc 0 ctle
 
 * LOAD
 cw_ctle_p outp 0 30f $ wire estimate, route to both summers
@@ -68,6 +70,29 @@ let out_cm = (v(outp) + v(outn))/2
 let supply = -i(vddc)*1000
 echo "out_cm_v = $&out_cm"
 echo "supply_ma = $&supply"
+
+* LFEQ SWITCHES
+* Both bypass switches are on at lfeq 0. Their on resistance is 1/gds at the operating point, worst
+* over the input common mode range of the DC transfer.
+set switch_ohm = -1
+foreach cmv 1.25 1.40
+  alter vcm dc = $cmv
+  op
+  let g1 = 0
+  let g2 = 0
+  let g1 = @m.xctle.xs1.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let g2 = @m.xctle.xs2.msky130_fd_pr__nfet_01v8_lvt[gds]
+  if (g1 le 0) or (g2 le 0)
+    echo "error: lfeq switch conductance missing at input common mode $cmv"
+    quit 1
+  end
+  let ohm = 1/((g1 + g2)/2 - abs(g1 - g2)/2)
+  if ohm > $switch_ohm
+    set switch_ohm = $&ohm
+  end
+end
+alter vcm dc = 1.3
+echo "lfeq_switch_ohm = $switch_ohm"
 
 * BOOST 0
 * Gain runs from the matched line voltage (half of the open-circuit source) to the CTLE outputs,
@@ -147,6 +172,53 @@ if g_own eq -1e30
   quit 1
 end
 echo "dc_gain_db = $&g_own"
+
+* LOW-FREQUENCY EQUALIZER
+* The shelf of lfeq k is the rise of the gain from 50 to 300 MHz at k less the same rise at lfeq 0,
+* at boost 0 and again at boost 3. The loop ends at boost 3 with lfeq set back to 0 for what follows.
+foreach boost 0 3
+  let level = $vsupply*floor($boost/2)
+  alter vb1 dc = $&level
+  let level = $vsupply*($boost - 2*floor($boost/2))
+  alter vb0 dc = $&level
+  foreach k 0 1 2 3
+    let level = $vsupply*floor($k/2)
+    alter vl1 dc = $&level
+    let level = $vsupply*($k - 2*floor($k/2))
+    alter vl0 dc = $&level
+    ac dec 20 1e5 1e10
+    let gain = vdb(outp,outn) - db(0.5)
+    let own = vdb(outp,outn) - vdb(rxp,rxn)
+    let g_low = -1e30
+    let g_high = -1e30
+    let g_own = -1e30
+    meas ac g_low find gain at=50e6
+    meas ac g_high find gain at=300e6
+    meas ac g_own find own at=1e5
+    let failed = (g_low eq -1e30) + (g_high eq -1e30) + (g_own eq -1e30)
+    if failed > 0
+      echo "error: ac measure failed at boost $boost, lfeq $k"
+      quit 1
+    end
+    let rise = g_high - g_low
+    if $k eq 0
+      set rise0 = $&rise
+      if $boost eq 0
+        echo "lfeq0_dc_gain_db = $&g_own"
+      end
+    else
+      let shelf = rise - $rise0
+      if $boost eq 0
+        echo "lfeq{$k}_shelf_db = $&shelf"
+        echo "lfeq{$k}_dc_gain_db = $&g_own"
+      else
+        echo "lfeq{$k}_shelf_b3_db = $&shelf"
+      end
+    end
+  end
+end
+alter vl1 dc = 0
+alter vl0 dc = 0
 
 * DC TRANSFER
 * The common mode and the differential come from separate sources, so a 2 us ramp of the open-circuit

@@ -28,7 +28,7 @@ vdifp txp cm dc -0.12
 vdifn cm txn dc -0.12
 rtxp txp rxp 50
 rtxn txn rxn 50
-xctle rxp rxn ctlep ctlen vss vss vss ib_ctle vdd vss ctle
+xctle rxp rxn ctlep ctlen vss vss vss vss vss ib_ctle vdd vss ctle
 cw_ctlep ctlep vss 30f $ wire estimate, route to both summers
 cw_ctlen ctlen vss 30f $ wire estimate, route to both summers
 

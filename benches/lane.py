@@ -43,7 +43,8 @@ SCAN_STEP_PS = 10
 # DECK PIECES
 
 def lane_ports():
-    ports = ["vdd", "vss", "rxp", "rxn", "ck0", "ck180", "iref", "cal", "boost1", "boost0", "term2", "term1", "term0"]
+    ports = ["vdd", "vss", "rxp", "rxn", "ck0", "ck180", "iref", "cal", "boost1", "boost0", "lfeq1", "lfeq0",
+             "term2", "term1", "term0"]
     for half in HALVES:
         ports += [f"tap_{half}{bit}" for bit in range(4, -1, -1)]
     for half in HALVES:
@@ -72,7 +73,8 @@ def code_bits(prefix, code, width):
 
 def control_levels(codes, cal):
     """Logic levels of the lane's static control pins, as rx_logic holds them."""
-    levels = {"cal": cal, **code_bits("boost", codes["boost"], 2), **trim_levels(codes["term"])}
+    levels = {"cal": cal, **code_bits("boost", codes["boost"], 2), **code_bits("lfeq", codes["lfeq"], 2),
+              **trim_levels(codes["term"])}
     for half in HALVES:
         levels.update(code_bits(f"tap_{half}", codes["tap"][half], 5))
         for slicer in range(4):

@@ -34,7 +34,7 @@ vinp inp_src 0 dc 1.3 ac 0.5
 vinn inn_src 0 dc 1.3 ac 0.5 180
 rinp inp_src rxp 50
 rinn inn_src rxn 50
-xctle rxp rxn inp inn vss vss vss ib_ctle vddf vss ctle
+xctle rxp rxn inp inn vss vss vss vss vss ib_ctle vddf vss ctle
 cw_ctle_p inp vss 30f $ wire estimate, route to both summers
 cw_ctle_n inn vss 30f $ wire estimate, route to both summers
 xsumo inp inn sumo_p sumo_n ib_sumo vddf vss summer

@@ -36,7 +36,7 @@ vdifpa txpa cma dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.
 vdifna cma txna dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
 rtxpa txpa rxpa 50
 rtxna txna rxna 50
-xctlea rxpa rxna ctlepa ctlena vss vss vss ib_ctlea vdd vss ctle
+xctlea rxpa rxna ctlepa ctlena vss vss vss vss vss ib_ctlea vdd vss ctle
 cw_ctlepa ctlepa vss 30f $ wire estimate, route to both summers
 cw_ctlena ctlena vss 30f $ wire estimate, route to both summers
 xsumsa ctlepa ctlena inpa inna ib_sumsa vdd vss summer
@@ -73,7 +73,7 @@ vdifpb txpb cmb dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.
 vdifnb cmb txnb dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
 rtxpb txpb rxpb 50
 rtxnb txnb rxnb 50
-xctleb rxpb rxnb ctlepb ctlenb vss vss vss ib_ctleb vdd vss ctle
+xctleb rxpb rxnb ctlepb ctlenb vss vss vss vss vss ib_ctleb vdd vss ctle
 cw_ctlepb ctlepb vss 30f $ wire estimate, route to both summers
 cw_ctlenb ctlenb vss 30f $ wire estimate, route to both summers
 xsumsb ctlepb ctlenb inpb innb ib_sumsb vdd vss summer

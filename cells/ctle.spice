@@ -1,4 +1,4 @@
-.subckt ctle inp inn outp outn cal boost1 boost0 ib vdd vss
+.subckt ctle inp inn outp outn cal boost1 boost0 lfeq1 lfeq0 ib vdd vss
 
 * LOADS
 xrlp1 vdd outp vss sky130_fd_pr__res_high_po w=2 l=1.42 $ 2 x 430 ohm, 0.44 V drop at 2 mA puts the output near 1.36 V at tt
@@ -16,9 +16,27 @@ xmnn outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=1
 
 * DEGENERATION
 * Rs is two mirrored halves so that both sources see a resistor head.
-xrsp sp sm vss sky130_fd_pr__res_high_po w=4 l=2.98 $ Rs 690 ohm sets the DC gain near -5.5 dB
-xrsn sn sm vss sky130_fd_pr__res_high_po w=4 l=2.98
+xrsp sp la vss sky130_fd_pr__res_high_po w=4 l=2.98 $ Rs 690 ohm sets the DC gain near -5.5 dB
+xrsn sn lc vss sky130_fd_pr__res_high_po w=4 l=2.98
 xcs0 sp sn sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 $ boost 0 zero near 700 MHz
+
+* LOW-FREQUENCY EQUALIZER
+* Two binary sections in series between the Rs halves, each a resistor across a MIM capacitor with its
+* zero near 95 MHz, so a section adds its resistance below the zero and nothing well above it. A section
+* floats between the two sides, so its capacitor is a quarter of the MIM that the same zero would need from
+* each side to vss. The lvt bypass switches sit at the source level and are on at setting 0.
+xr1 la lb vss sky130_fd_pr__res_high_po w=5.73 l=0.85 m=2 $ 2 x 121 ohm in parallel, about 0.5 dB of DC gain
+xc1 la lb sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 m=16 $ 27.8 pF across 60.5 ohm, zero at 95 MHz at tt
+xs1 la lfeq0b lb vss sky130_fd_pr__nfet_01v8_lvt w=800 l=0.15 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ at most 2.7 ohm (ss_hot), so setting 0 adds under 1 % to Rs
+xr2 lb lc vss sky130_fd_pr__res_high_po w=5.73 l=0.85 $ 121 ohm, twice the first section
+xc2 lb lc sky130_fd_pr__cap_mim_m3_2 w=29.3 l=29.3 m=8 $ 13.9 pF for the same zero, placed over xc1 as m3_2 so it takes no extra area
+xs2 lc lfeq1b lb vss sky130_fd_pr__nfet_01v8_lvt w=800 l=0.15 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ same as xs1, drains outward so la and lc load alike
+
+* LFEQ INVERTERS
+xl0n lfeq0b lfeq0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl0p lfeq0b lfeq0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl1n lfeq1b lfeq1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl1p lfeq1b lfeq1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BOOST SEGMENTS
 * These capacitors are switched to vss, because a switch between the sources (0.6 to 1.05 V) is nearly

@@ -1,4 +1,4 @@
-.subckt latrel_lane vdd vss rxp rxn ck0 ck180 iref cal boost1 boost0 term2 term1 term0
+.subckt latrel_lane vdd vss rxp rxn ck0 ck180 iref cal boost1 boost0 lfeq1 lfeq0 term2 term1 term0
 + tap_e4 tap_e3 tap_e2 tap_e1 tap_e0 tap_o4 tap_o3 tap_o2 tap_o1 tap_o0
 + thr_e0_7 thr_e0_6 thr_e0_5 thr_e0_4 thr_e0_3 thr_e0_2 thr_e0_1 thr_e0_0
 + thr_e1_7 thr_e1_6 thr_e1_5 thr_e1_4 thr_e1_3 thr_e1_2 thr_e1_1 thr_e1_0
@@ -22,7 +22,7 @@ xpadn rxn vdd vss rx_pad
 xterm rxp rxn term2 term1 term0 vdd vss rx_term
 
 * CTLE
-xctle rxp rxn ctle_p ctle_n cal boost1 boost0 ib_ctle vdd vss ctle
+xctle rxp rxn ctle_p ctle_n cal boost1 boost0 lfeq1 lfeq0 ib_ctle vdd vss ctle
 cw_ctle_p ctle_p vss 30f $ wire estimate, route to both summers
 cw_ctle_n ctle_n vss 30f $ wire estimate, route to both summers
 

@@ -394,7 +394,7 @@ def test_tap_path_deck_starts_the_latches_decided():
 
 def test_offset_deck_holds_every_slicer_and_calibrates():
     deck = blocks.offset_deck(ENV)
-    assert "xctle rxp rxn ctle_p ctle_n high low low ib_ctle vdd 0 ctle" in deck
+    assert "xctle rxp rxn ctle_p ctle_n high low low low low ib_ctle vdd 0 ctle" in deck
     assert deck.count(" slicer_bank") == 2 and deck.count(" sr_latch") == 2 and deck.count(" therm2bin") == 2
     assert sum(line.startswith("vce") or line.startswith("vco") for line in deck.splitlines()) == 64
     assert blocks.instance_line("xterm", "rxp", "rxn", 4, "vdd", "0") in deck

@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ from latrel.spice import SimulationError, run
 from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "frontend" / "ideal_ctle.spice"
+ROWS = Path(__file__).resolve().parents[1] / "signoff" / "latrel.toml"
 
 
 def bench_deck(folder, cells=None, **params):
@@ -25,6 +27,18 @@ def compression_db(cubic):
     return 20 * math.log10((1 - cubic * 1e-4) / (1 - cubic * 0.47 ** 2))
 
 
+def stand_in_gain_db(frequency, boost, lfeq, step):
+    high = 1j * frequency / 625e6 / (1 + 1j * frequency / 625e6)
+    low = 1 / (1 + 1j * frequency / 95e6)
+    return 20 * math.log10(abs(1 + boost * high - lfeq * step * low))
+
+
+def shelf_db(lfeq, boost=0, step=0.06):
+    def rise(setting):
+        return stand_in_gain_db(300e6, boost, setting, step) - stand_in_gain_db(50e6, boost, setting, step)
+    return rise(lfeq) - rise(0)
+
+
 def test_known_figures(tmp_path):
     result = figures(tmp_path)
     for k in range(4):
@@ -38,6 +52,37 @@ def test_known_figures(tmp_path):
     assert result["cal_cm_shift_mv"] == pytest.approx(10, abs=0.05)
     assert result["cal_residual_mv"] == pytest.approx(2.5, abs=0.05)
     assert result["cal_peak_mv"] == pytest.approx(2.5, abs=0.05)
+    assert result["lfeq_switch_ohm"] == pytest.approx(500, abs=0.5)
+
+
+def test_lfeq_figures(tmp_path):
+    result = figures(tmp_path)
+    assert result["lfeq0_dc_gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    for k in (1, 2, 3):
+        assert result[f"lfeq{k}_shelf_db"] == pytest.approx(shelf_db(k), abs=0.01)
+        assert result[f"lfeq{k}_shelf_b3_db"] == pytest.approx(shelf_db(k, boost=3), abs=0.01)
+        assert result[f"lfeq{k}_dc_gain_db"] == pytest.approx(20 * math.log10(0.5 * (1 - 0.06 * k)), abs=0.01)
+
+
+def test_idle_lfeq_fails_its_rows(tmp_path):
+    result = figures(tmp_path, ideal_lfeq_step=0)
+    rows = {row["figure"]: row for row in tomllib.loads(ROWS.read_text())["spec"]}
+    for k in (1, 2, 3):
+        row = rows[f"ctle.lfeq{k}_shelf_db"]
+        assert result[f"lfeq{k}_shelf_db"] == pytest.approx(0, abs=1e-3)
+        assert result[f"lfeq{k}_shelf_db"] < row["min"]
+
+
+@pytest.mark.parametrize("slope, worst_ohm", [(1, 500 / 0.9), (-1, 500 / 0.95)])
+def test_switch_resistance_takes_the_worse_common_mode(tmp_path, slope, worst_ohm):
+    result = figures(tmp_path, ideal_switch_cm=slope)
+    assert result["lfeq_switch_ohm"] == pytest.approx(worst_ohm, abs=0.5)
+
+
+def test_missing_lfeq_switch_fails(tmp_path):
+    cells = IDEAL.read_text().replace("xs2 lc vdd lb vss sky130_fd_pr__nfet_01v8_lvt\n", "")
+    with pytest.raises(SimulationError):
+        run(bench_deck(tmp_path, cells=cells), tmp_path)
 
 
 @pytest.mark.parametrize("slope, worst_mv", [(1, 100), (-1, 50)])

@@ -133,14 +133,22 @@ def test_aggressors_keep_their_symbols_under_the_compared_ones():
 def test_lane_ports_put_supplies_first():
     ports = lane.lane_ports()
     assert ports[:2] == ["vdd", "vss"]
-    assert len(ports) == len(set(ports)) == 113
+    assert len(ports) == len(set(ports)) == 115
+
+
+def test_lane_ports_follow_the_cell():
+    text = (ROOT / "cells" / "latrel_lane.spice").read_text()
+    header = text[:text.index("\n\n")].replace("\n+", " ").split()
+    assert header[:2] == [".subckt", "latrel_lane"]
+    assert header[2:] == lane.lane_ports()
 
 
 def test_control_levels_carry_every_code():
-    codes = {"boost": 2, "term": 6, "tap": {"e": 31, "o": 1},
+    codes = {"boost": 2, "lfeq": 1, "term": 6, "tap": {"e": 31, "o": 1},
              "thresholds": {"e": [-128, 0, 1, 127], "o": [-1, 2, 3, 4]}}
     levels = lane.control_levels(codes, cal=0)
     assert (levels["boost1"], levels["boost0"]) == (1, 0)
+    assert (levels["lfeq1"], levels["lfeq0"]) == (0, 1)
     assert (levels["term2"], levels["term1"], levels["term0"]) == (1, 1, 0)
     assert [levels[f"tap_e{bit}"] for bit in range(4, -1, -1)] == [1, 1, 1, 1, 1]
     assert [levels[f"tap_o{bit}"] for bit in range(4, -1, -1)] == [0, 0, 0, 0, 1]

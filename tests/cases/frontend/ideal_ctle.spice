@@ -1,6 +1,7 @@
 * Ideal stand-ins for the front end cells, used to check the CTLE bench's measurements
 .param ideal_cubic=0 ideal_cubic_slope=0 ideal_cm_slope=0
 .param ideal_leak=0.01 ideal_offset=0 ideal_cal_di=40u ideal_bias=1
+.param ideal_lfeq_step=0.06 ideal_switch_cm=0
 
 .subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
 r1 r0 r1 20k
@@ -10,6 +11,12 @@ r1 r0 r1 20k
 .subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 mult=1 ad=0 as=0 pd=0 ps=0
 msky130_fd_pr__nfet_01v8 d g s b idealn w=10u l=1u
 .model idealn nmos level=1 vto=0.5 kp=200u gamma=0 lambda=0
+.ends
+
+* Level 1 switch device, 500 ohm with 1.3 V of gate drive
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1 nf=1 mult=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__nfet_01v8_lvt d g s b ideallvt w=10u l=1u
+.model ideallvt nmos level=1 vto=0.3 kp=200u gamma=0 lambda=0
 .ends
 
 .subckt rx_pad pad vdd vss
@@ -24,19 +31,25 @@ c1 ct vss 2p
 
 * 250 ohm loads, 2 mA a side for 50 uA into ib, and a differential transconductance of 2 mS (0.5 V/V).
 * The boost pins add k times a high-pass term with its corner at 625 MHz, k = 2 boost1 + boost0,
-* so the peaking is 20 log10 |1 + k (1 + j)/2|.
-.subckt ctle inp inn outp outn cal boost1 boost0 ib vdd vss
+* so the peaking is 20 log10 |1 + k (1 + j)/2|. The lfeq pins take away m times ideal_lfeq_step of a
+* low-pass term with its corner at 95 MHz, m = 2 lfeq1 + lfeq0. The bypass switches sit at 0.5 V plus
+* ideal_switch_cm times the input common mode's offset from 1.3 V.
+.subckt ctle inp inn outp outn cal boost1 boost0 lfeq1 lfeq0 ib vdd vss
 rib ib vss 10k
 rlp vdd outp 250
 rln vdd outn 250
 ex x vss inp inn 1
 ch x h 1p
 rh h vss {1/(2*3.14159265358979*625e6*1p)}
+rl x l {1/(2*3.14159265358979*95e6*1p)}
+cl l vss 1p
 bp outp vss i = 4m*v(ib) + (v(cal) > 0.9 ? {ideal_cal_di}*2*v(ib) : 0) - 1m*(v(cal) > 0.9 ?
 + {ideal_leak}*(v(inp,inn) + {ideal_offset}) : v(inp,inn) + (2*v(boost1) + v(boost0))/v(vdd)*v(h)
++ - {ideal_lfeq_step}*(2*v(lfeq1) + v(lfeq0))/v(vdd)*v(l)
 + - ({ideal_cubic} + {ideal_cubic_slope}*((v(inp) + v(inn))/2 - 1.3))*v(inp,inn)*v(inp,inn)*v(inp,inn))
 bn outn vss i = 4m*v(ib) + (v(cal) > 0.9 ? {ideal_cal_di}*2*v(ib) : 0) + 1m*(v(cal) > 0.9 ?
 + {ideal_leak}*(v(inp,inn) + {ideal_offset}) : v(inp,inn) + (2*v(boost1) + v(boost0))/v(vdd)*v(h)
++ - {ideal_lfeq_step}*(2*v(lfeq1) + v(lfeq0))/v(vdd)*v(l)
 + - ({ideal_cubic} + {ideal_cubic_slope}*((v(inp) + v(inn))/2 - 1.3))*v(inp,inn)*v(inp,inn)*v(inp,inn))
 vgate gt vss 0.7
 xmtp drainp gt vss vss sky130_fd_pr__nfet_01v8
@@ -45,6 +58,9 @@ esp sp vss vol = '0.45 + 0.2*v(inp,inn) + {ideal_cm_slope}*((v(inp) + v(inn))/2 
 esn sn vss vol = '0.45 - 0.2*v(inp,inn) + {ideal_cm_slope}*((v(inp) + v(inn))/2 - 1.3)'
 vdp sp drainp 0
 vdn sn drainn 0
+ela la vss vol = '0.5 + {ideal_switch_cm}*((v(inp) + v(inn))/2 - 1.3)'
+xs1 la vdd lb vss sky130_fd_pr__nfet_01v8_lvt
+xs2 lc vdd lb vss sky130_fd_pr__nfet_01v8_lvt
 .ends
 
 .subckt summer inp inn outp outn ib vdd vss

@@ -23,7 +23,7 @@ bthn thn vss v = 1.35 - 0.5*3.5m*v(ib)/0.1*v(code)
 .ends
 
 * UNITY BUFFER
-.subckt ctle inp inn outp outn cal boost1 boost0 ib vdd vss
+.subckt ctle inp inn outp outn cal boost1 boost0 lfeq1 lfeq0 ib vdd vss
 rib ib vss 10k
 ep outp vss inp vss 1
 en outn vss inn vss 1

@@ -13,7 +13,7 @@ rds d s 10k
 .ends
 
 * UNITY BUFFER
-.subckt ctle inp inn outp outn cal boost1 boost0 ib vdd vss
+.subckt ctle inp inn outp outn cal boost1 boost0 lfeq1 lfeq0 ib vdd vss
 rib ib vss 10k
 ep outp vss inp vss 1
 en outn vss inn vss 1

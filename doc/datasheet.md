@@ -46,6 +46,7 @@ on their schematics.
 | iref | in | 50 uA into the pin |
 | cal | in | 1 during offset calibration: the CTLE input pair is turned off, its current dumped into matched devices, and its outputs shorted |
 | boost1, boost0 | in | CTLE boost, 0 lowest |
+| lfeq1, lfeq0 | in | CTLE low-frequency shelf below 95 MHz, about 0.5 dB a step, 0 none |
 | term2, term1, term0 | in | termination trim, 0 lowest resistance, written at production test |
 | tap_e4..0, tap_o4..0 | in | first-tap magnitude of each half's summer, unsigned |
 | thr_e0_7..0 .. thr_o3_7..0 | in | two's-complement threshold codes, index 0 to 2 the data slicers (-2/3 dLev, 0, +2/3 dLev), 3 the error slicer |

@@ -402,3 +402,7 @@ What is still over its budget, and why:
 - The lane transient is 8 to 10 CPU minutes a corner on about 1,600 kit devices, most of it in the transistor
   models.
 - The flow's detailed routing takes about 37 CPU minutes. Cell padding and the placement settings were not tried.
+
+## The timing bench stops at tt
+Cause: at tt the other half's summer output still moves by about 5 % of its step between 1.3 and 1.5 ns after each clock edge (0.256 against 0.242 V at the first edge), past the bench's 2 % drift check, so the bench prints no figures. The CTLE cell from before the low-frequency equalizer gives the same stop in a scratch copy of the tt deck. clock_to_tap is judged at ss_cold and ss_hot only, where the bench runs through (572.5 and 515.8 ps).
+Not fixed: the check stays as it is, and the bench is run at the corners of its row.
