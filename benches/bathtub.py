@@ -27,19 +27,20 @@ def main():
     rounds = bring_up_rounds(model, work / "bringup")
     result = rounds[-1]["result"]
 
-    # Boost and skew pair as the model bench takes them for its error ratio figure
+    # Setting and skew pair as the model bench takes them for its error ratio figure
     if result["ready"]:
-        boost = result["boost"]
+        setting = (result["boost"], result["lfeq"])
     else:
-        print(f"bring-up failed: {result['fail_cause']}, scanning the model's best boost", file=sys.stderr)
-        boost = model.boost_sweep()[1]
-    worst = model.skew_sweep(boost).worst
+        print(f"bring-up failed: {result['fail_cause']}, scanning the model's best setting", file=sys.stderr)
+        setting = model.setting_sweep()[1]
+    worst = model.skew_sweep(setting).worst
 
     # SCAN
-    scan = error_scan(model, boost, worst.skew_a, worst.skew_b, worst.delay)
-    bring_up = {key: result.get(key) for key in ("ready", "boost", "tap", "thresholds", "zero_codes", "levels")}
-    bring_up["rounds"] = [{"skews_s": list(entry["skews"]), "boost": entry["result"]["boost"]} for entry in rounds]
-    record = scan_record(env["corner"], boost, worst.skew_a, worst.skew_b, worst.delay, model.blocks.unit_interval,
+    scan = error_scan(model, setting, worst.skew_a, worst.skew_b, worst.delay)
+    bring_up = {key: result.get(key) for key in ("ready", "boost", "lfeq", "tap", "thresholds", "zero_codes", "levels")}
+    bring_up["rounds"] = [{"skews_s": list(entry["skews"]), "boost": entry["result"]["boost"],
+                           "lfeq": entry["result"]["lfeq"]} for entry in rounds]
+    record = scan_record(env["corner"], setting, worst.skew_a, worst.skew_b, worst.delay, model.blocks.unit_interval,
                          scan, extra={"bring_up": bring_up, "eye_held_at_delay_mv": worst.held_mv,
                                       "generated_by": f"benches/bathtub.py on the {env['corner']} block simulations"})
     (work / "bathtub.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -48,7 +49,8 @@ def main():
     centre = int(np.argmin(np.abs(scan.offsets)))
     least = int(np.argmin(scan.error_ratio))
     print(f"bring_up_ready = {int(result['ready'])}")
-    print(f"boost = {boost}")
+    print(f"boost = {setting[0]}")
+    print(f"lfeq = {setting[1]}")
     print(f"skew_a_ps = {1e12 * worst.skew_a:.0f}")
     print(f"skew_b_ps = {1e12 * worst.skew_b:.0f}")
     print(f"sampling_delay_ps = {1e12 * worst.delay:.1f}")

@@ -27,6 +27,7 @@ OUTER_LEVEL = SWING / 2
 TIME_STEP = 1e-12
 HALVES = ("e", "o")
 BOOSTS = range(4)
+LFEQS = range(4)
 WORKERS = 3                 # ngspice processes at a time
 LOGIC_OHM = 5e3             # sky130_fd_sc_hd__dfxtp_1 output, mean of 6.6k rising and 3.2k falling (tt Liberty, 20-80 %)
 LOGIC_EDGE = 50e-12
@@ -47,6 +48,10 @@ LINEARITY_LIMIT_PCT = 3.0
 PULSE_OPTIONS = ".options method=trap reltol=3e-4 klu"
 PULSE_TRAN = "tran 5p {stop:.4e} 0 100p"
 PLATEAU = 0.95
+
+# Low-frequency equalizer: CTLE transfer at every boost and lfeq, one ac sweep each
+LFEQ_AC = "ac dec 20 1e6 2e10"
+LFEQ_SPAN = (1e6, 2e10)
 
 # Tap: one operating point a code, then the other half's bank at code 31, top level and then bottom
 TAP_PHASES = (3.2e-9, 5.6e-9)
@@ -246,7 +251,7 @@ def pulse_deck(env, folder, boost):
     # Line, CTLE and bias
     lines += ["xpadp rxp vdd 0 rx_pad", "xpadn rxn vdd 0 rx_pad",
               instance_line("xterm", "rxp", "rxn", env["term_code"], "vdd", "0"),
-              "xctle rxp rxn ctle_p ctle_n low boost1 boost0 ib_ctle vdd 0 ctle",
+              "xctle rxp rxn ctle_p ctle_n low boost1 boost0 low low ib_ctle vdd 0 ctle",
               "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
     used = ["ib_ctle", "ib_sume", "ib_sumo"] + [f"ib_tap{half}{k}" for half in HALVES for k in range(3)]
     used += [f"ib_thr{half}0" for half in HALVES]
@@ -343,12 +348,81 @@ def pulse_response(env, folder, boost=0):
     return cursors, result["ctle_cm_v"]
 
 
+# LOW-FREQUENCY EQUALIZER
+
+def lfeq_deck(env):
+    """CTLE between the pads and both summers, its differential transfer swept at every boost and lfeq."""
+    vdd = env["vdd"]
+    pins = ("boost1", "boost0", "lfeq1", "lfeq0")
+    lines = ["ctle transfer at every boost and lfeq"] + includes(env)
+    lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0"] + [f"v{pin} {pin} 0 0" for pin in pins]
+    lines += bias_lines(["ib_ctle", "ib_sume", "ib_sumo"])
+    lines += [f"vcm cm 0 {COMMON_MODE}", "vdifp txp cm dc 0 ac 0.5", "vdifn cm txn dc 0 ac 0.5",
+              "rtxp txp rxp 50", "rtxn txn rxn 50", "xpadp rxp vdd 0 rx_pad", "xpadn rxn vdd 0 rx_pad",
+              instance_line("xterm", "rxp", "rxn", env["term_code"], "vdd", "0"),
+              "xctle rxp rxn ctle_p ctle_n low boost1 boost0 lfeq1 lfeq0 ib_ctle vdd 0 ctle",
+              "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
+    for half in HALVES:
+        lines += [f"xsum{half} ctle_p ctle_n sum{half}_p sum{half}_n ib_sum{half} vdd 0 summer",
+                  f"cs{half}_p sum{half}_p 0 50f", f"cs{half}_n sum{half}_n 0 50f"]
+
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for boost in BOOSTS:
+        for lfeq in LFEQS:
+            bits = dict(zip(pins, ((boost >> 1) & 1, boost & 1, (lfeq >> 1) & 1, lfeq & 1)))
+            lines += [f"alter v{pin} dc = {vdd * bit}" for pin, bit in bits.items()]
+            lines += [LFEQ_AC, "let h_re = real(v(ctle_p) - v(ctle_n))", "let h_im = imag(v(ctle_p) - v(ctle_n))",
+                      f"wrdata {lfeq_file(boost, lfeq)} h_re h_im"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lfeq_file(boost, lfeq):
+    return f"ctle_b{boost}_l{lfeq}.txt"
+
+
+def lfeq_ratios(folder):
+    """H(boost, lfeq) / H(boost, 0) of the CTLE on the common frequency grid of the sweeps."""
+    folder = Path(folder)
+    frequency, transfer = None, {}
+    for boost in BOOSTS:
+        for lfeq in LFEQS:
+            name = lfeq_file(boost, lfeq)
+            try:
+                data = read_wrdata(folder / name)
+            except ValueError as exc:
+                raise SimulationError(f"lfeq sweep: {exc}") from exc
+            require(data, ["frequency", "h_re", "h_im"], f"lfeq sweep {name}")
+            if frequency is None:
+                frequency = data["frequency"]
+                if frequency[0] > LFEQ_SPAN[0] * 1.001 or frequency[-1] < LFEQ_SPAN[1] * 0.999 \
+                        or np.any(np.diff(frequency) <= 0):
+                    raise SimulationError(f"{name} does not sweep {LFEQ_SPAN[0]:g} to {LFEQ_SPAN[1]:g} Hz upwards")
+            elif data["frequency"].shape != frequency.shape or not np.allclose(data["frequency"], frequency):
+                raise SimulationError(f"{name} has another frequency grid")
+            transfer[boost, lfeq] = data["h_re"] + 1j * data["h_im"]
+            if np.any(transfer[boost, lfeq] == 0):
+                raise SimulationError(f"{name} has no transfer at some frequency")
+
+    ratios = [[transfer[boost, lfeq] / transfer[boost, 0] for lfeq in LFEQS] for boost in BOOSTS]
+    return {"frequency_hz": frequency.tolist(),
+            "boosts": [[{"re": ratio.real.tolist(), "im": ratio.imag.tolist()} for ratio in row] for row in ratios]}
+
+
+def lfeq_run(env, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ctle_ac.sp").write_text(lfeq_deck(env))
+    run(folder / "ctle_ac.sp", folder, outputs=[lfeq_file(boost, lfeq) for boost in BOOSTS for lfeq in LFEQS])
+    return lfeq_ratios(folder)
+
+
 # TAP CONTRIBUTION
 
 def tap_source_lines():
     """CTLE on a quiet line driving one summer with its three tap DACs and their compensation switches."""
     lines = [f"vline line 0 {COMMON_MODE}", "rlinep line linep 50", "rlinen line linen 50",
-             "xctle linep linen ctle_p ctle_n low low low ib_ctle vdd 0 ctle",
+             "xctle linep linen ctle_p ctle_n low low low low low ib_ctle vdd 0 ctle",
              "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f",
              "xsum ctle_p ctle_n sump sumn ib_sume vdd 0 summer"]
     for k in range(3):
@@ -665,7 +739,7 @@ def offset_deck(env):
     lines += [f"vline line 0 {COMMON_MODE}", "rlinep line rxp 50", "rlinen line rxn 50",
               "xpadp rxp vdd 0 rx_pad", "xpadn rxn vdd 0 rx_pad",
               instance_line("xterm", "rxp", "rxn", env["term_code"], "vdd", "0"),
-              "xctle rxp rxn ctle_p ctle_n high low low ib_ctle vdd 0 ctle",
+              "xctle rxp rxn ctle_p ctle_n high low low low low ib_ctle vdd 0 ctle",
               "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
 
     for half, other in (("e", "o"), ("o", "e")):
@@ -1124,7 +1198,8 @@ def run_blocks(env, folder):
         offsets = pool.submit(offsets_task, settling)
         aperture = pool.submit(aperture_task, tap)
         pulses = [pool.submit(timed, "pulse", pulse_responses, env, folder / f"pulse{boost}", boost) for boost in BOOSTS]
-        futures = [settling, tap, curves, offsets, aperture] + pulses
+        lfeq = pool.submit(timed, "lfeq", lfeq_run, env, folder / "lfeq")
+        futures = [settling, tap, curves, offsets, aperture, lfeq] + pulses
         errors = [future.exception() for future in futures]
     failures = [error for error in errors if error is not None]
     if failures:
@@ -1143,11 +1218,12 @@ def run_blocks(env, folder):
     offsets_mv = offsets_from_flips(thresholds, search["flips"])
 
     blocks = {
-        "format": "latrel-blocks-1", "corner": env["corner"], "vdd": env["vdd"],
+        "format": "latrel-blocks-2", "corner": env["corner"], "vdd": env["vdd"],
         "unit_interval_s": unit_interval(env), "outer_level_v": OUTER_LEVEL, "time_step_s": TIME_STEP,
         "boosts": [{f"{name}_mv_per_v": {half: rounded(response[name][half]) for half in HALVES}
                     for name in ("victim", "aggressor_a", "aggressor_b")} | {"ctle_cm_v": response["ctle_cm_v"]}
                    for response in responses],
+        "lfeq_ratio": lfeq.result(),
         "tap_outer_mv": rounded(tap_mv),
         "thresholds_mv": {half: [rounded(curve) for curve in thresholds[half]] for half in HALVES},
         "dac_tau_s": max(taus.values()),
@@ -1191,6 +1267,9 @@ def summary(blocks):
         for name in ("a", "b"):
             crosstalk = np.asarray(entry[f"aggressor_{name}_mv_per_v"]["e"])
             figures.append((f"xtalk_{name}_peak_b{boost}_mv", outer * np.max(np.abs(crosstalk))))
+    for boost, row in enumerate(blocks["lfeq_ratio"]["boosts"]):
+        for lfeq, ratio in enumerate(row[1:], start=1):
+            figures.append((f"lfeq_shelf_b{boost}_l{lfeq}_db", 20 * np.log10(abs(complex(ratio["re"][0], ratio["im"][0])))))
     details = blocks["details"]
     figures.append(("pulse_nonlinearity_pct", max(details["pulse_nonlinearity_pct"])))
     figures += [("tap_code31_mv", blocks["tap_outer_mv"][-1]), ("tap_sweep_code31_mv", details["tap_sweep_code31_mv"])]

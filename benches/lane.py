@@ -36,7 +36,7 @@ START = 4e-9                # first transmitted symbol, after bias and common mo
 HALVES = ("e", "o")
 TRAN = "tran 5p {stop:.4e} 0 40p"
 AGGRESSOR_SEED = 7
-ROUNDS = 3                  # bring-up rounds at most, until the boost repeats
+ROUNDS = 3                  # bring-up rounds at most, until the boost and lfeq repeat
 SCAN_STEP_PS = 10
 
 
@@ -186,10 +186,10 @@ def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
 # BRING-UP ON THE MODEL
 
 def bring_up_rounds(model, folder, bring=bring_up):
-    """rx_logic's bring-up at zero skew, then at the worst skew pair for the boost it chose.
+    """rx_logic's bring-up at zero skew, then at the worst skew pair for the boost and lfeq it chose.
 
-    Rounds stop when the boost repeats, after ROUNDS at most. The lane runs at the skew pair of the
-    last round, with that round's codes.
+    Rounds stop when the boost and lfeq repeat, after ROUNDS at most. The lane runs at the skew pair
+    of the last round, with that round's codes.
     """
     rounds = []
     skews = (0.0, 0.0)
@@ -200,10 +200,11 @@ def bring_up_rounds(model, folder, bring=bring_up):
         rounds.append({"skews": skews, "result": result})
         if not result["ready"]:
             break
-        if number > 0 and result["boost"] == rounds[-2]["result"]["boost"]:
+        setting = (result["boost"], result["lfeq"])
+        if number > 0 and setting == (rounds[-2]["result"]["boost"], rounds[-2]["result"]["lfeq"]):
             break
         if number + 1 < ROUNDS:
-            worst = model.skew_sweep(result["boost"]).worst
+            worst = model.skew_sweep(setting).worst
             skews = (worst.skew_a, worst.skew_b)
     return rounds
 
@@ -308,12 +309,13 @@ def main(model_only, ui=UI):
         print(f"round{number}_skew_a_ps = {1e12 * entry['skews'][0]:.0f}")
         print(f"round{number}_skew_b_ps = {1e12 * entry['skews'][1]:.0f}")
         print(f"round{number}_boost = {-1 if entry['result']['boost'] is None else entry['result']['boost']}")
+        print(f"round{number}_lfeq = {-1 if entry['result']['lfeq'] is None else entry['result']['lfeq']}")
     print(f"bring_up_ready = {int(result['ready'])}")
     if not result["ready"]:
         print(f"bring-up failed: {result['fail_cause']}", file=sys.stderr)
 
-    # A failed bring-up leaves the model's own figures at its best boost, and no lane to run
-    figures = model.figures(boost=result["boost"] if result["ready"] else None)
+    # A failed bring-up leaves the model's own figures at its best setting, and no lane to run
+    figures = model.figures((result["boost"], result["lfeq"]) if result["ready"] else None)
     split("model")
     if model_only:
         for name, value in figures:
@@ -325,16 +327,20 @@ def main(model_only, ui=UI):
         return
     if not result["ready"]:
         sys.exit(1)
-    boost = result["boost"]
+    boost, lfeq = result["boost"], result["lfeq"]
     skew_a, skew_b = last["skews"]
-    phase = model.best_phase(boost, skew_a, skew_b)
+    held = model.best_phase((boost, lfeq), skew_a, skew_b)
+    search = model.least_estimate_phase((boost, lfeq), skew_a, skew_b, held.delay)
+    delay, clock_phase = search.delay, model.clock_phase(search.delay)
+    der = model.detector_error_ratio((boost, lfeq), delay, skew_a, skew_b)
+    split("phase")
 
     # THE LANE
     sequence = lane_sequence(True, period=ui)
     aggressors = aggressor_streams(sequence, skew_a, skew_b)
-    codes = {"boost": boost, "term": blocks["term_code"], "tap": result["tap"], "thresholds": result["thresholds"]}
-    deck = lane_deck(env, work / "lane", sequence, aggressors, codes, START + phase.clock_phase,
-                     phase.delay, ui)
+    codes = {"boost": boost, "lfeq": lfeq, "term": blocks["term_code"], "tap": result["tap"],
+             "thresholds": result["thresholds"]}
+    deck = lane_deck(env, work / "lane", sequence, aggressors, codes, START + clock_phase, delay, ui)
     run(deck, deck.parent, outputs=["lane.txt"])
     data = read_wrdata(deck.parent / "lane.txt")
     split("lane")
@@ -350,7 +356,7 @@ def main(model_only, ui=UI):
     bit_errors = int(np.count_nonzero(gray_decode(decoded) != sequence.bits))
 
     # Eyes at the slicer inputs after the tap, at the slicer's own sampling instant
-    arrival = START + phase.delay
+    arrival = START + delay
     time, waveforms, instants, levels = sampled_halves(data, vdd, sequence, arrival, blocks["sampling_instant_s"], ui)
     samples = [value_at(time, waveform, at) for waveform, at in zip(waveforms, instants)]
     eyes = eye_heights(np.concatenate(samples), np.concatenate(levels))
@@ -360,7 +366,7 @@ def main(model_only, ui=UI):
 
     # Model on the lane's own symbols
     model_half = first_half if line_result.latency % 2 == 0 else ("o" if first_half == "e" else "e")
-    model_eye = model.lane_eye(boost, phase.delay, sequence.sent,
+    model_eye = model.lane_eye((boost, lfeq), delay, sequence.sent,
                                {name: (symbols, skew) for name, symbols, skew in aggressors},
                                result["tap"], sequence.first_compared, sequence.compared, model_half).eyes
     middle_error = 100 * abs(model_eye.middle - eyes.middle) / abs(eyes.middle)
@@ -381,14 +387,18 @@ def main(model_only, ui=UI):
     print(f"model_own_eye_min_mv = {model_eye.smallest:.2f}")
     print(f"energy_pj_per_bit = {picojoules_per_bit(energy, 2 * sequence.compared):.3f}")
     print(f"boost = {boost}")
+    print(f"lfeq = {lfeq}")
     for name, value in figures:
-        if name in ("eye_min_mv", "eye_held_mv", "eye_best_boost_mv", "best_boost", "worst_skew_a_ps",
-                    "worst_skew_b_ps", "events_over_two_pct", "der_ppm"):
+        if name in ("eye_min_mv", "eye_held_mv", "eye_best_boost_mv", "best_boost", "best_lfeq", "worst_skew_a_ps",
+                    "worst_skew_b_ps", "events_over_two_pct", "der_ppm") or name.startswith("der_l"):
             print(f"model_{name} = {value:.6g}")
     print(f"skew_a_ps = {1e12 * skew_a:.0f}")
     print(f"skew_b_ps = {1e12 * skew_b:.0f}")
-    print(f"sampling_delay_ps = {1e12 * phase.delay:.1f}")
-    print(f"clock_phase_ps = {1e12 * phase.clock_phase:.1f}")
+    print(f"sampling_delay_ps = {1e12 * delay:.1f}")
+    print(f"clock_phase_ps = {1e12 * clock_phase:.1f}")
+    print(f"held_eye_delay_ps = {1e12 * held.delay:.1f}")
+    print(f"der_ppm = {1e6 * der:.6g}")
+    print(f"der_best_ppm = {1e6 * search.error_ratio:.6g}")
     print(f"timing_margin_early_ps = {1e12 * early:.1f}")
     print(f"timing_margin_late_ps = {1e12 * late:.1f}")
     for offset, height in zip(offsets, scan):

@@ -21,10 +21,10 @@ class Settings:
     thresholds_mv: dict             # half: the three data thresholds, low to high
 
 
-def nominal_settings(model, boost, delay, skews):
+def nominal_settings(model, setting, delay, skews):
     """Tap codes and midway thresholds that the error ratio estimate holds for a sampling delay."""
     blocks = model.blocks
-    samples, cursor = model.per_ui(boost, delay, skews)
+    samples, cursor = model.per_ui(setting, delay, skews)
     codes, thresholds = {}, {}
     for half in HALVES:
         victim = blocks.outer_level * samples["victim"][half]
@@ -44,13 +44,13 @@ class Interference:
     the pulse starts sees the previous symbol as interference, as the slicer would.
     """
 
-    def __init__(self, model, boost, skew_a, skew_b, bin_mv=PDF_BIN_MV):
+    def __init__(self, model, setting, skew_a, skew_b, bin_mv=PDF_BIN_MV):
         self.model = model
-        self.boost = model._check_boost(boost)
+        self.responses = model.responses(setting)
         self.skews = {"a": model._check_skew(skew_a, "skew_a"), "b": model._check_skew(skew_b, "skew_b")}
         self.bin_mv = bin_mv
         blocks = model.blocks
-        self.end = (blocks.victim[self.boost][HALVES[0]].size - 1) * blocks.time_step
+        self.end = (self.responses["victim"][HALVES[0]].size - 1) * blocks.time_step
 
     def instants(self, instant):
         """Sampling instants once a UI through the record and the index of the cursor among them."""
@@ -66,12 +66,12 @@ class Interference:
         """Cursor in mV per V at the instant, and the values and probabilities of the interference."""
         blocks = self.model.blocks
         instants, cursor = self.instants(instant)
-        victim = sample(blocks.victim[self.boost][half], blocks.time_step, instants)
+        victim = sample(self.responses["victim"][half], blocks.time_step, instants)
         interference = np.delete(victim, cursor)
         if cursor < interference.size:
             interference[cursor] -= blocks.tap_outer_mv[tap_code] / blocks.outer_level
         for name in AGGRESSORS:
-            aggressor = sample(blocks.aggressor[self.boost][name][half], blocks.time_step, instants - self.skews[name])
+            aggressor = sample(self.responses[name][half], blocks.time_step, instants - self.skews[name])
             interference = np.concatenate((interference, aggressor))
         values, probability = interference_distribution(interference, blocks.outer_level * LEVELS, self.bin_mv)
         return float(victim[cursor]), values, probability
@@ -102,7 +102,7 @@ class Scan:
     settings: Settings
 
 
-def error_scan(model, boost, skew_a, skew_b, delay, settings=None, span_ui=SCAN_SPAN_UI, noise_mv=DER_NOISE_MV,
+def error_scan(model, setting, skew_a, skew_b, delay, settings=None, span_ui=SCAN_SPAN_UI, noise_mv=DER_NOISE_MV,
                jitter_ui=DER_JITTER_UI, bin_mv=PDF_BIN_MV):
     """Error ratio and eye against sampling phase, with the tap codes and thresholds of delay held.
 
@@ -114,10 +114,10 @@ def error_scan(model, boost, skew_a, skew_b, delay, settings=None, span_ui=SCAN_
         raise ValueError("the noise must be positive and the jitter not negative")
     if not 0 < span_ui <= 1:
         raise ValueError("the scan must span 0..1 UI either side")
-    interference = Interference(model, boost, skew_a, skew_b, bin_mv)
+    interference = Interference(model, setting, skew_a, skew_b, bin_mv)
     skews = interference.skews
     if settings is None:
-        settings = nominal_settings(model, boost, delay, skews)
+        settings = nominal_settings(model, setting, delay, skews)
 
     if jitter_ui > 0:
         step = jitter_ui * blocks.unit_interval * JITTER_STEP
@@ -138,7 +138,7 @@ def error_scan(model, boost, skew_a, skew_b, delay, settings=None, span_ui=SCAN_
         halves[half] = np.convolve(raw, kernel, mode="valid")
     offsets = step * phases
 
-    delays, eye, _ = model.eye_against_delay(boost, skews["a"], skews["b"], settings.tap_codes)
+    delays, eye, _ = model.eye_against_delay(setting, skews["a"], skews["b"], settings.tap_codes)
     held = model.held(eye)
     eye_mv = np.interp(delay + offsets, delays, eye, left=np.nan, right=np.nan)
     held_mv = np.interp(delay + offsets, delays, np.where(np.isfinite(held), held, np.nan), left=np.nan,
@@ -163,13 +163,14 @@ def opening(offsets, error_ratio, target):
 
 # SCAN FILES
 
-def scan_record(corner, boost, skew_a, skew_b, delay, unit_interval, scan, noise_mv=DER_NOISE_MV,
+def scan_record(corner, setting, skew_a, skew_b, delay, unit_interval, scan, noise_mv=DER_NOISE_MV,
                 jitter_ui=DER_JITTER_UI, extra=None):
     """The scan as a JSON-ready dict (format latrel-bathtub-1)."""
     def listed(values):
         return [None if not np.isfinite(value) else float(value) for value in values]
 
-    record = {"format": SCAN_FORMAT, "corner": corner, "boost": int(boost), "skew_a_s": float(skew_a),
+    record = {"format": SCAN_FORMAT, "corner": corner, "boost": int(setting[0]), "lfeq": int(setting[1]),
+              "skew_a_s": float(skew_a),
               "skew_b_s": float(skew_b), "delay_s": float(delay), "unit_interval_s": float(unit_interval),
               "noise_mv": float(noise_mv), "jitter_ui": float(jitter_ui),
               "tap_codes": {half: int(code) for half, code in scan.settings.tap_codes.items()},

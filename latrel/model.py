@@ -12,16 +12,21 @@ from scipy.special import erfc
 from latrel.checks import as_count, as_indices, as_vector
 from latrel.eye import eye_heights
 
-BLOCKS_FORMAT = "latrel-blocks-1"
-PARAMETERS_FORMAT = "latrel-lane-model-1"
+BLOCKS_FORMAT = "latrel-blocks-2"
+PARAMETERS_FORMAT = "latrel-lane-model-2"
 HALVES = ("e", "o")
 AGGRESSORS = ("a", "b")
 BOOSTS = 4
+LFEQS = 4
+SETTINGS = tuple((boost, lfeq) for boost in range(BOOSTS) for lfeq in range(LFEQS))
 TAP_CODES = 32
 DAC_CODES = 256
 DAC_LOW = -128
 SLICERS = 4
 RECORD_UIS = 16
+# A ratio outside this range is no shelf of a few dB, so the sweep that gave it is wrong
+LFEQ_RATIO_BOUNDS = (0.1, 10.0)
+LFEQ_REFERENCE_TOLERANCE = 1e-9
 LEVELS = np.array([-1.0, -1 / 3, 1 / 3, 1.0])     # of the outer level, index 0..3
 
 # FIXED IMPAIRMENTS
@@ -43,6 +48,12 @@ DER_JITTER_UI = 0.02
 JITTER_SPAN = 7.0              # jitter integrated over +-7 sigma
 JITTER_STEP = 0.125            # in steps of sigma / 8
 PDF_BIN_MV = 0.01
+# Least-estimate phase: a coarse search around the held-eye phase, then a fine one around its least
+COARSE_BIN_MV = 0.05
+COARSE_STEP = 50e-12
+COARSE_REACH = 300e-12
+FINE_STEP = 10e-12
+FINE_REACH = 40e-12
 BRINGUP_NOISE_MV = 2.0
 # The phase must keep its eye over three sigma of the jitter that the error ratio estimate assumes,
 # so a narrow spike of eye on a pulse edge never wins over the top of the pulse.
@@ -58,8 +69,10 @@ class Blocks:
     unit_interval: float
     outer_level: float
     time_step: float
-    victim: list            # [boost][half], summer output mV per V of pulse, fine grid from the pulse start
+    victim: list            # [boost][half], summer output mV per V of pulse at lfeq 0, fine grid from the pulse start
     aggressor: list         # [boost][aggressor][half], same grid
+    lfeq_frequency: np.ndarray
+    lfeq_ratio: list        # [boost][lfeq], complex CTLE transfer over its transfer at lfeq 0
     ctle_cm: list
     tap_outer_mv: np.ndarray
     thresholds_mv: dict     # half: (4, 256), index code + 128
@@ -114,8 +127,34 @@ def _per_half(mapping, key, where, **vector_options):
     return {half: as_vector(halves[half], f"{where}.{key}.{half}", **vector_options) for half in HALVES}
 
 
+def _lfeq_ratios(blocks, where):
+    entry = _field(blocks, "lfeq_ratio", where)
+    where = f"{where}.lfeq_ratio"
+    frequency = as_vector(_field(entry, "frequency_hz", where), f"{where}.frequency_hz", minimum_length=2)
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{where}.frequency_hz must rise from above 0")
+    rows = _field(entry, "boosts", where)
+    if not isinstance(rows, list) or len(rows) != BOOSTS:
+        raise ValueError(f"{where}.boosts must list {BOOSTS} boost settings")
+    ratios = []
+    for boost, row in enumerate(rows):
+        if not isinstance(row, list) or len(row) != LFEQS:
+            raise ValueError(f"{where}.boosts[{boost}] must list {LFEQS} lfeq settings")
+        ratios.append([])
+        for lfeq, parts in enumerate(row):
+            here = f"{where}.boosts[{boost}][{lfeq}]"
+            ratio = (as_vector(_field(parts, "re", here), f"{here}.re", length=frequency.size)
+                     + 1j * as_vector(_field(parts, "im", here), f"{here}.im", length=frequency.size))
+            if not np.all((np.abs(ratio) > LFEQ_RATIO_BOUNDS[0]) & (np.abs(ratio) < LFEQ_RATIO_BOUNDS[1])):
+                raise ValueError(f"{here} leaves {LFEQ_RATIO_BOUNDS[0]:g} to {LFEQ_RATIO_BOUNDS[1]:g} in size")
+            if lfeq == 0 and np.max(np.abs(ratio - 1)) > LFEQ_REFERENCE_TOLERANCE:
+                raise ValueError(f"{here} is not 1, so it is not the reference setting")
+            ratios[-1].append(ratio)
+    return frequency, ratios
+
+
 def check_blocks(blocks):
-    """Validate a blocks dict (format latrel-blocks-1) and return it as Blocks."""
+    """Validate a blocks dict (format latrel-blocks-2) and return it as Blocks."""
     where = "blocks"
     if _field(blocks, "format", where) != BLOCKS_FORMAT:
         raise ValueError(f"blocks format is {blocks['format']!r}, not {BLOCKS_FORMAT!r}")
@@ -157,6 +196,8 @@ def check_blocks(blocks):
             raise ValueError(f"blocks.thresholds_mv.{half} must be 4 finite curves of 256 codes")
         curves[half] = curve
 
+    lfeq_frequency, lfeq_ratio = _lfeq_ratios(blocks, where)
+
     term_code = _field(blocks, "term_code", where)
     if isinstance(term_code, bool) or not isinstance(term_code, int) or not 0 <= term_code <= 7:
         raise ValueError(f"blocks.term_code must be a code 0..7, got {term_code!r}")
@@ -169,6 +210,8 @@ def check_blocks(blocks):
         time_step=time_step,
         victim=victim,
         aggressor=aggressor,
+        lfeq_frequency=lfeq_frequency,
+        lfeq_ratio=lfeq_ratio,
         ctle_cm=ctle_cm,
         tap_outer_mv=as_vector(_field(blocks, "tap_outer_mv", where), "blocks.tap_outer_mv", length=TAP_CODES),
         thresholds_mv=curves,
@@ -227,6 +270,23 @@ def per_ui(response, time_step, unit_interval, delay, skew=0.0):
     return sample(response, time_step, np.minimum(instants, end)), cursor
 
 
+def filtered(response, time_step, frequency, ratio):
+    """y = IFFT(FFT(x) R(f)) for a response x and a filter R given on a rising frequency grid.
+
+    The record is zero-padded to at least four times its length, so the filter's own tail does not
+    wrap onto its start. R is interpolated in log frequency onto the FFT grid and held beyond the
+    grid's ends, and it takes the real part of its lowest point at DC.
+    """
+    size = 1 << int(np.ceil(np.log2(4 * response.size)))
+    bins = np.fft.rfftfreq(size, time_step)
+    on_bins = np.empty(bins.size, dtype=complex)
+    on_bins[0] = ratio[0].real
+    on_bins[1:] = (np.interp(np.log(bins[1:]), np.log(frequency), ratio.real)
+                   + 1j * np.interp(np.log(bins[1:]), np.log(frequency), ratio.imag))
+    on_bins[-1] = on_bins[-1].real
+    return np.fft.irfft(np.fft.rfft(response, size) * on_bins, size)[:response.size]
+
+
 def fold(response, steps_per_ui):
     """Rows of one UI: folded[m, j] is the response m UI and j time steps after the pulse start."""
     rows = response.size // steps_per_ui
@@ -250,7 +310,7 @@ def superpose(pulse, cursor, levels):
 
 @dataclass(frozen=True)
 class Phase:
-    boost: int
+    setting: tuple          # boost, lfeq
     skew_a: float
     skew_b: float
     delay: float            # sampling instant after the symbol start at the transmitter
@@ -283,11 +343,21 @@ class Budget:
 
 @dataclass(frozen=True)
 class SkewSweep:
-    boost: int
+    setting: tuple
     skews: np.ndarray
     eyes_mv: np.ndarray             # [skew A, skew B], smallest eye at the best phase
     delays: np.ndarray
     worst: Phase
+
+
+@dataclass(frozen=True)
+class PhaseSearch:
+    delay: float                    # sampling delay of the least estimate on the fine grid
+    error_ratio: float
+    coarse_delays: np.ndarray
+    coarse_error_ratios: np.ndarray
+    fine_delays: np.ndarray
+    fine_error_ratios: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -335,12 +405,36 @@ class LaneModel:
         self.window_steps = int(round(timing_window_ui * self.blocks.steps_per_ui))
         self._terms = {}
         self._sweeps = {}
+        self._responses = {}
 
-    def _check_boost(self, boost):
-        boost = as_count(boost, "boost")
-        if boost >= BOOSTS:
-            raise ValueError(f"boost must be 0..{BOOSTS - 1}, got {boost}")
-        return boost
+    def _check_setting(self, setting):
+        if not isinstance(setting, (tuple, list)) or len(setting) != 2:
+            raise ValueError(f"a setting is a (boost, lfeq) pair, got {setting!r}")
+        boost, lfeq = as_count(setting[0], "boost"), as_count(setting[1], "lfeq")
+        if boost >= BOOSTS or lfeq >= LFEQS:
+            raise ValueError(f"boost must be 0..{BOOSTS - 1} and lfeq 0..{LFEQS - 1}, got {boost} and {lfeq}")
+        return boost, lfeq
+
+    def responses(self, setting):
+        """Victim and aggressor responses of each half at one setting, mV per V on the fine grid.
+
+        lfeq 0 gives the measured records themselves, and every other lfeq filters them by the
+        CTLE's transfer over its transfer at lfeq 0.
+        """
+        setting = self._check_setting(setting)
+        if setting not in self._responses:
+            blocks = self.blocks
+            boost, lfeq = setting
+            measured = {"victim": blocks.victim[boost]} | {name: blocks.aggressor[boost][name] for name in AGGRESSORS}
+            if lfeq == 0:
+                self._responses[setting] = measured
+            else:
+                ratio = blocks.lfeq_ratio[boost][lfeq]
+                self._responses[setting] = {
+                    kind: {half: filtered(records[half], blocks.time_step, blocks.lfeq_frequency, ratio)
+                           for half in HALVES}
+                    for kind, records in measured.items()}
+        return self._responses[setting]
 
     def _check_skew(self, skew, name):
         try:
@@ -365,34 +459,35 @@ class LaneModel:
 
     # PEAK DISTORTION ON THE FINE GRID
 
-    def terms(self, boost):
-        """Folded responses of one boost, with the aggressors' peak distortion at each phase in the UI.
+    def terms(self, setting):
+        """Folded responses of one setting, with the aggressors' peak distortion at each phase in the UI.
 
         Delay index i = c S + j (S steps a UI) puts the cursor on row c and column j of a folded
         response. An aggressor at skew s is sampled at phase (delay - s) mod UI, and its peak
         distortion sums every row of that column, so it depends on nothing else.
         """
-        boost = self._check_boost(boost)
-        if boost not in self._terms:
+        setting = self._check_setting(setting)
+        if setting not in self._terms:
             blocks = self.blocks
-            victim = {half: fold(blocks.victim[boost][half], blocks.steps_per_ui) for half in HALVES}
+            responses = self.responses(setting)
+            victim = {half: fold(responses["victim"][half], blocks.steps_per_ui) for half in HALVES}
             rows = victim[HALVES[0]].shape[0]
-            crosstalk = {name: {half: blocks.outer_level * np.abs(fold(blocks.aggressor[boost][name][half],
+            crosstalk = {name: {half: blocks.outer_level * np.abs(fold(responses[name][half],
                                                                        blocks.steps_per_ui)).sum(axis=0)
                                 for half in HALVES}
                          for name in AGGRESSORS}
             delays = blocks.time_step * np.arange((rows - 1) * blocks.steps_per_ui)
-            self._terms[boost] = {"victim": victim, "crosstalk": crosstalk, "delays": delays}
-        return self._terms[boost]
+            self._terms[setting] = {"victim": victim, "crosstalk": crosstalk, "delays": delays}
+        return self._terms[setting]
 
-    def victim_eye(self, boost, tap_codes=None):
+    def victim_eye(self, setting, tap_codes=None):
         """Eye of each half against sampling delay with the victim's own ISI only.
 
         The tap takes the code nearest the first post-cursor at each delay unless tap_codes fixes it.
         Returns delays and, per half, the eye, the outer cursor, the tap code and the eye lost to ISI.
         """
         blocks = self.blocks
-        terms = self.terms(boost)
+        terms = self.terms(setting)
         result = {}
         for half in HALVES:
             folded = blocks.outer_level * terms["victim"][half]
@@ -409,19 +504,19 @@ class LaneModel:
                             "isi": isi}
         return terms["delays"], result
 
-    def crosstalk_loss(self, boost, name, half, skew, delays):
+    def crosstalk_loss(self, setting, name, half, skew, delays):
         """Eye lost to one aggressor at each sampling delay, both sides of the eye."""
         blocks = self.blocks
         phases = blocks.time_step * np.arange(blocks.steps_per_ui)
-        worst = self.terms(boost)["crosstalk"][name][half]
+        worst = self.terms(setting)["crosstalk"][name][half]
         return 2 * np.interp(np.mod(delays - skew, blocks.unit_interval), phases, worst,
                              period=blocks.unit_interval)
 
-    def eye_against_delay(self, boost, skew_a, skew_b, tap_codes=None):
+    def eye_against_delay(self, setting, skew_a, skew_b, tap_codes=None):
         """Smallest eye of both halves with both aggressors, against sampling delay."""
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
-        delays, victim = self.victim_eye(boost, tap_codes)
-        eyes = [victim[half]["eye"] - sum(self.crosstalk_loss(boost, name, half, skews[name], delays)
+        delays, victim = self.victim_eye(setting, tap_codes)
+        eyes = [victim[half]["eye"] - sum(self.crosstalk_loss(setting, name, half, skews[name], delays)
                                           for name in AGGRESSORS)
                 for half in HALVES]
         return delays, np.minimum(*eyes), victim
@@ -432,34 +527,34 @@ class LaneModel:
             return eye
         return minimum_filter1d(eye, 2 * self.window_steps + 1, mode="constant", cval=-np.inf)
 
-    def best_phase(self, boost, skew_a, skew_b):
+    def best_phase(self, setting, skew_a, skew_b):
         """Sampling delay that maximizes the smallest eye held over the timing window at this skew pair.
 
         This is where a CDR with an eye monitor settles.
         """
-        boost = self._check_boost(boost)
-        delays, eye, victim = self.eye_against_delay(boost, skew_a, skew_b)
+        setting = self._check_setting(setting)
+        delays, eye, victim = self.eye_against_delay(setting, skew_a, skew_b)
         held = self.held(eye)
         best = int(np.argmax(held))
         codes = {half: int(victim[half]["codes"][best]) for half in HALVES}
-        return Phase(boost, float(skew_a), float(skew_b), float(delays[best]), self.clock_phase(float(delays[best])),
+        return Phase(setting, float(skew_a), float(skew_b), float(delays[best]), self.clock_phase(float(delays[best])),
                      float(eye[best]), codes, float(held[best]))
 
-    def skew_sweep(self, boost, steps=SKEW_STEPS):
+    def skew_sweep(self, setting, steps=SKEW_STEPS):
         """Best-phase smallest held eye over a grid of both aggressor skews across one UI, and its worst pair.
 
         The bring-up rounds and the figures ask for the same sweeps, so each is kept once made.
         """
-        boost = self._check_boost(boost)
+        setting = self._check_setting(setting)
         steps = as_count(steps, "steps", minimum=1)
-        if (boost, steps) not in self._sweeps:
-            self._sweeps[boost, steps] = self._skew_sweep(boost, steps)
-        return self._sweeps[boost, steps]
+        if (setting, steps) not in self._sweeps:
+            self._sweeps[setting, steps] = self._skew_sweep(setting, steps)
+        return self._sweeps[setting, steps]
 
-    def _skew_sweep(self, boost, steps):
+    def _skew_sweep(self, setting, steps):
         skews = self.blocks.unit_interval * np.arange(steps) / steps
-        delays, victim = self.victim_eye(boost)
-        losses = {name: {half: [self.crosstalk_loss(boost, name, half, skew, delays) for skew in skews]
+        delays, victim = self.victim_eye(setting)
+        losses = {name: {half: [self.crosstalk_loss(setting, name, half, skew, delays) for skew in skews]
                          for half in HALVES}
                   for name in AGGRESSORS}
 
@@ -473,34 +568,35 @@ class LaneModel:
                 eyes[a, b] = eye[best[a, b]]
 
         a, b = np.unravel_index(int(np.argmin(eyes)), eyes.shape)
-        worst = self.best_phase(boost, skews[a], skews[b])
-        return SkewSweep(boost, skews, eyes, delays[best], worst)
+        worst = self.best_phase(setting, skews[a], skews[b])
+        return SkewSweep(setting, skews, eyes, delays[best], worst)
 
-    def boost_sweep(self, steps=SKEW_STEPS):
-        sweeps = [self.skew_sweep(boost, steps) for boost in range(BOOSTS)]
-        best = int(np.argmax([sweep.worst.held_mv for sweep in sweeps]))
+    def setting_sweep(self, steps=SKEW_STEPS):
+        """Skew sweeps of every setting, and the first setting whose worst pair keeps the largest held eye."""
+        sweeps = {setting: self.skew_sweep(setting, steps) for setting in SETTINGS}
+        best = max(SETTINGS, key=lambda setting: sweeps[setting].worst.held_mv)
         return sweeps, best
 
-    def budget(self, boost, skew_a, skew_b, delay, tap_codes=None):
-        """Voltage and timing budget at one boost, skew pair and sampling delay.
+    def budget(self, setting, skew_a, skew_b, delay, tap_codes=None):
+        """Voltage and timing budget at one setting, skew pair and sampling delay.
 
         The tap takes the code nearest each half's first post-cursor at delay unless tap_codes
         fixes it. The timing span keeps those codes while the delay moves.
         """
         blocks = self.blocks
-        boost = self._check_boost(boost)
+        setting = self._check_setting(setting)
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
-        delays, victim = self.victim_eye(boost)
+        delays, victim = self.victim_eye(setting)
         index = int(round(delay / blocks.time_step))
         if not (isfinite(delay) and 0 <= index < delays.size):
             raise ValueError(f"sampling delay {delay!r} lies outside the swept record")
         if tap_codes is None:
             tap_codes = {half: int(victim[half]["codes"][index]) for half in HALVES}
-        delays, eye, fixed = self.eye_against_delay(boost, skews["a"], skews["b"], tap_codes)
+        delays, eye, fixed = self.eye_against_delay(setting, skews["a"], skews["b"], tap_codes)
 
         # Voltage at delay
         at = np.array([delays[index]])
-        crosstalk = {name: {half: float(self.crosstalk_loss(boost, name, half, skews[name], at)[0]) for half in HALVES}
+        crosstalk = {name: {half: float(self.crosstalk_loss(setting, name, half, skews[name], at)[0]) for half in HALVES}
                      for name in AGGRESSORS}
         cursor = {half: float(fixed[half]["cursor"][index]) for half in HALVES}
         isi = {half: float(fixed[half]["isi"][index]) for half in HALVES}
@@ -519,7 +615,7 @@ class LaneModel:
         # Timing with the codes held
         early, late = open_span(delays, eye, index)
 
-        phase = Phase(boost, skews["a"], skews["b"], float(delays[index]), self.clock_phase(float(delays[index])),
+        phase = Phase(setting, skews["a"], skews["b"], float(delays[index]), self.clock_phase(float(delays[index])),
                       float(eye[index]), dict(tap_codes))
         post = {half: float(fixed[half]["post"][index]) / cursor[half] if cursor[half] else float("nan")
                 for half in HALVES}
@@ -529,23 +625,23 @@ class LaneModel:
 
     # SAMPLES ONCE A UI
 
-    def per_ui(self, boost, delay, skews=None):
+    def per_ui(self, setting, delay, skews=None):
         """Victim and aggressor samples once a UI at one delay, mV per V, and the cursor index."""
-        boost = self._check_boost(boost)
+        responses = self.responses(setting)
         blocks = self.blocks
         skews = skews or {"a": 0.0, "b": 0.0}
         samples = {"victim": {}}
         for half in HALVES:
-            samples["victim"][half], cursor = per_ui(blocks.victim[boost][half], blocks.time_step,
+            samples["victim"][half], cursor = per_ui(responses["victim"][half], blocks.time_step,
                                                      blocks.unit_interval, delay)
         for name in AGGRESSORS:
             skew = self._check_skew(skews[name], f"skew_{name}")
-            samples[name] = {half: per_ui(blocks.aggressor[boost][name][half], blocks.time_step,
+            samples[name] = {half: per_ui(responses[name][half], blocks.time_step,
                                           blocks.unit_interval, delay, skew)[0]
                              for half in HALVES}
         return samples, cursor
 
-    def lane_eye(self, boost, delay, victim, aggressors, tap_codes, first_compared, compared, first_half="e"):
+    def lane_eye(self, setting, delay, victim, aggressors, tap_codes, first_compared, compared, first_half="e"):
         """Eyes on the lane's own symbols by superposition, measured as latrel.eye measures the lane.
 
         victim holds the level indices sent on the line. aggressors maps "a" and "b" to (indices,
@@ -575,7 +671,7 @@ class LaneModel:
             skews[name] = self._check_skew(skew, f"skew_{name}")
         tap_mv = {half: blocks.tap_outer_mv[code] for half, code in self._check_taps(tap_codes).items()}
 
-        samples, cursor = self.per_ui(boost, delay, skews)
+        samples, cursor = self.per_ui(setting, delay, skews)
         level_v = blocks.outer_level * LEVELS
         summed = {}
         for half in HALVES:
@@ -593,9 +689,9 @@ class LaneModel:
 
     # BURSTS, REACH AND ERROR RATIO
 
-    def event_pulse(self, boost, delay, half, ratio):
+    def event_pulse(self, setting, delay, half, ratio):
         """Per-UI pulse in mV per unit of level with its first post-cursor set to ratio times the cursor."""
-        samples, cursor = self.per_ui(boost, delay)
+        samples, cursor = self.per_ui(setting, delay)
         pulse = samples["victim"][half] * self.blocks.outer_level / 3
         if cursor + 1 >= pulse.size:
             raise ValueError("the sampling delay leaves no first post-cursor in the record")
@@ -604,7 +700,7 @@ class LaneModel:
         pulse[cursor + 1] = ratio * pulse[cursor]
         return pulse, cursor
 
-    def precoded_events(self, boost, delay, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, ratios=POSTCURSOR_RATIOS):
+    def precoded_events(self, setting, delay, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, ratios=POSTCURSOR_RATIOS):
         """Share of error events with more than two decoded errors, worst over post-cursor ratio and half.
 
         The tap matches the first post-cursor in size and takes the sign of the measured tap curve,
@@ -616,7 +712,7 @@ class LaneModel:
         cases = []
         for ratio in ratios:
             for half in HALVES:
-                pulse, cursor = self.event_pulse(boost, delay, half, ratio)
+                pulse, cursor = self.event_pulse(setting, delay, half, ratio)
                 tap = self.blocks.tap_polarity * pulse[cursor + 1]
                 noiseless = burst.simulate(pulse, cursor, tap, 0.0, symbols, seed, True)
                 if noiseless.raw_errors / noiseless.symbols > EVENT_SER:
@@ -633,15 +729,15 @@ class LaneModel:
         worst = max(cases, key=lambda case: case.over_two_pct)
         return Events(cases, worst)
 
-    def reach(self, boost):
+    def reach(self, setting):
         """Tap at code 31 over the largest outer cursor, the peak of either half's pulse response."""
-        boost = self._check_boost(boost)
-        largest = self.blocks.outer_level * max(self.blocks.victim[boost][half].max() for half in HALVES)
+        setting = self._check_setting(setting)
+        largest = self.blocks.outer_level * max(self.responses(setting)["victim"][half].max() for half in HALVES)
         if largest <= 0:
-            raise ValueError(f"no positive pulse response at boost {boost}")
+            raise ValueError(f"no positive pulse response at setting {setting}")
         return float(self.blocks.tap_outer_mv[-1] / largest)
 
-    def detector_error_ratio(self, boost, delay, skew_a, skew_b, noise_mv=DER_NOISE_MV, jitter_ui=DER_JITTER_UI,
+    def detector_error_ratio(self, setting, delay, skew_a, skew_b, noise_mv=DER_NOISE_MV, jitter_ui=DER_JITTER_UI,
                              bin_mv=PDF_BIN_MV):
         """Estimated symbol error ratio of the slicers from a statistical eye.
 
@@ -653,14 +749,14 @@ class LaneModel:
         cursor-scaled levels with no offset, and the tap cancels on right decisions.
         """
         blocks = self.blocks
-        boost = self._check_boost(boost)
+        responses = self.responses(setting)
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
         if not (noise_mv > 0 and jitter_ui >= 0):
             raise ValueError("the noise must be positive and the jitter not negative")
-        nominal, cursor = self.per_ui(boost, delay, skews)
+        nominal, cursor = self.per_ui(setting, delay, skews)
         if cursor + 1 >= nominal["victim"][HALVES[0]].size:
             raise ValueError("the sampling delay leaves no first post-cursor in the record")
-        end = (blocks.victim[boost][HALVES[0]].size - 1) * blocks.time_step
+        end = (responses["victim"][HALVES[0]].size - 1) * blocks.time_step
         level_v = blocks.outer_level * LEVELS
         if jitter_ui > 0:
             spread = np.arange(-JITTER_SPAN, JITTER_SPAN + JITTER_STEP / 2, JITTER_STEP)
@@ -680,47 +776,76 @@ class LaneModel:
                 instant = delay + offset
                 count = nominal["victim"][half].size
                 instants = np.minimum(instant + (np.arange(count) - cursor) * blocks.unit_interval, end)
-                victim = sample(blocks.victim[boost][half], blocks.time_step, instants)
+                victim = sample(responses["victim"][half], blocks.time_step, instants)
                 interference = np.delete(victim, cursor)
                 interference[cursor] -= blocks.tap_outer_mv[code] / blocks.outer_level
                 for name in AGGRESSORS:
-                    aggressor = sample(blocks.aggressor[boost][name][half], blocks.time_step, instants - skews[name])
+                    aggressor = sample(responses[name][half], blocks.time_step, instants - skews[name])
                     interference = np.concatenate((interference, aggressor))
                 values, probability = interference_distribution(interference, level_v, bin_mv)
                 error += weight * symbol_error(victim[cursor] * level_v, thresholds, values, probability, noise_mv)
             ratios.append(error)
         return float(np.mean(ratios))
 
+    def least_estimate_phase(self, setting, skew_a, skew_b, around):
+        """Sampling delay with the least error ratio estimate near around, by a coarse then a fine search.
+
+        The coarse search steps COARSE_STEP over +-COARSE_REACH on a COARSE_BIN_MV grid, and the fine one
+        FINE_STEP over +-FINE_REACH around the coarse least with the estimate's own bin. Delays that
+        leave no first post-cursor in the record are left out.
+        """
+        blocks = self.blocks
+        if not isfinite(around):
+            raise ValueError(f"the search must start from a delay, got {around!r}")
+        last = (self.responses(setting)["victim"][HALVES[0]].size - 1) * blocks.time_step - 2 * blocks.unit_interval
+
+        def grid(centre, step, reach):
+            count = int(round(reach / step))
+            delays = centre + step * np.arange(-count, count + 1)
+            return delays[(delays >= 0) & (delays <= last)]
+
+        coarse = grid(around, COARSE_STEP, COARSE_REACH)
+        if coarse.size == 0:
+            raise ValueError(f"no delay within {1e12 * COARSE_REACH:.0f} ps of {1e12 * around:.0f} ps lies in the record")
+        coarse_ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b, bin_mv=COARSE_BIN_MV)
+                                  for delay in coarse])
+        fine = grid(coarse[int(np.argmin(coarse_ratios))], FINE_STEP, FINE_REACH)
+        fine_ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b) for delay in fine])
+        best = int(np.argmin(fine_ratios))
+        return PhaseSearch(float(fine[best]), float(fine_ratios[best]), coarse, coarse_ratios, fine, fine_ratios)
+
     # BRING-UP PARAMETERS AND FIGURES
 
     def lane_parameters(self, skew_a, skew_b, noise_mv_rms=BRINGUP_NOISE_MV, ctle_offset_mv=0.0):
-        """Parameters of the symbol-level lane (format latrel-lane-model-1) at one skew pair.
+        """Parameters of the symbol-level lane (format latrel-lane-model-2) at one skew pair.
 
-        Each boost is sampled at its own best phase at this pair. Offsets, DAC curves, tap curve and
-        DAC settling are the block results as measured. The noise is stated, not measured.
+        Each boost and lfeq is sampled at its own best phase at this pair. Offsets, DAC curves, tap
+        curve and DAC settling are the block results as measured. The noise is stated, not measured.
         """
         blocks = self.blocks
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
-        records, delays = [], []
-        for boost in range(BOOSTS):
-            phase = self.best_phase(boost, skews["a"], skews["b"])
-            samples, cursor = self.per_ui(boost, phase.delay, skews)
+        records = [[None] * LFEQS for _ in range(BOOSTS)]
+        delays = []
+        for boost, lfeq in SETTINGS:
+            phase = self.best_phase((boost, lfeq), skews["a"], skews["b"])
+            samples, cursor = self.per_ui((boost, lfeq), phase.delay, skews)
             record = {"victim_mv_per_v": {half: samples["victim"][half].tolist() for half in HALVES},
                       "cursor": cursor}
             for name in AGGRESSORS:
                 record[f"aggressor_{name}_mv_per_v"] = {half: samples[name][half].tolist() for half in HALVES}
-            records.append(record)
+            records[boost][lfeq] = record
             delays.append(f"{1e12 * phase.delay:.0f}")
         return {
             "format": PARAMETERS_FORMAT,
             "corner": blocks.corner,
             "generated_by": (f"latrel.model from the {blocks.corner} block simulations, aggressor skews "
-                             f"A {1e12 * skews['a']:.0f} ps and B {1e12 * skews['b']:.0f} ps, each boost at its "
-                             f"best sampling delay ({', '.join(delays)} ps), noise stated"),
+                             f"A {1e12 * skews['a']:.0f} ps and B {1e12 * skews['b']:.0f} ps, each boost and lfeq "
+                             f"at its best sampling delay ({', '.join(delays)} ps, boost major), noise stated"),
             "unit_interval_s": blocks.unit_interval,
             "outer_level_v": blocks.outer_level,
             "boost_reset": 0,
-            "boosts": records,
+            "lfeq_reset": 0,
+            "responses": records,
             "tap_outer_mv": blocks.tap_outer_mv.tolist(),
             "thresholds_mv": {half: blocks.thresholds_mv[half].tolist() for half in HALVES},
             "offsets_mv": {half: blocks.offsets_mv[half].tolist() for half in HALVES},
@@ -734,25 +859,40 @@ class LaneModel:
         path.write_text(json.dumps(self.lane_parameters(skew_a, skew_b, **options), indent=1) + "\n")
         return path
 
-    def figures(self, boost=None, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, sweeps=None):
-        """The model bench's figures as (name, value) pairs, at boost or else at the best boost."""
+    def first_postcursor_mv(self, setting, delay):
+        """First post-cursor of the smaller half at one delay, mV for the outer symbol, before the tap."""
+        samples, cursor = self.per_ui(setting, delay)
+        return float(min(self.blocks.outer_level * samples["victim"][half][cursor + 1] for half in HALVES))
+
+    def figures(self, setting=None, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, sweeps=None):
+        """The model bench's figures as (name, value) pairs, at a setting or else at the best one.
+
+        The error ratio estimate is also given at every lfeq of the chosen boost, each at its own worst
+        skew pair and phase.
+        """
         if sweeps is None:
-            sweeps, best = self.boost_sweep()
+            sweeps, best = self.setting_sweep()
         else:
-            best = int(np.argmax([sweep.worst.held_mv for sweep in sweeps]))
-        chosen = best if boost is None else self._check_boost(boost)
+            best = max(SETTINGS, key=lambda setting: sweeps[setting].worst.held_mv)
+        chosen = best if setting is None else self._check_setting(setting)
+        boost, lfeq = chosen
         worst = sweeps[chosen].worst
         budget = self.budget(chosen, worst.skew_a, worst.skew_b, worst.delay)
         events = self.precoded_events(chosen, worst.delay, symbols, seed)
-        der = self.detector_error_ratio(chosen, worst.delay, worst.skew_a, worst.skew_b)
+        der = {}
+        for other in range(LFEQS):
+            phase = sweeps[boost, other].worst
+            der[other] = self.detector_error_ratio((boost, other), phase.delay, phase.skew_a, phase.skew_b)
 
         pairs = [("events_over_two_pct", events.over_two_pct),
                  ("error_events", events.worst.events),
                  ("postcursor_ratio_used", events.worst.ratio),
                  ("event_noise_mv", events.worst.noise_mv),
-                 ("der_ppm", 1e6 * der),
-                 ("boost", chosen),
-                 ("best_boost", best),
+                 ("der_ppm", 1e6 * der[lfeq]),
+                 ("boost", boost),
+                 ("lfeq", lfeq),
+                 ("best_boost", best[0]),
+                 ("best_lfeq", best[1]),
                  ("eye_min_mv", worst.eye_mv),
                  ("eye_held_mv", worst.held_mv),
                  ("eye_best_boost_mv", sweeps[best].worst.eye_mv),
@@ -762,13 +902,16 @@ class LaneModel:
                  ("sampling_delay_ps", 1e12 * worst.delay),
                  ("clock_phase_ps", 1e12 * worst.clock_phase),
                  ("timing_span_ps", 1e12 * budget.timing_span)]
-        for sweep in sweeps:
-            phase = sweep.worst
-            samples, cursor = self.per_ui(sweep.boost, phase.delay)
+        pairs += [(f"der_l{other}_ppm", 1e6 * der[other]) for other in range(LFEQS)]
+        for other in range(BOOSTS):
+            phase = sweeps[other, 0].worst
+            samples, cursor = self.per_ui((other, 0), phase.delay)
             ratio = min(samples["victim"][half][cursor + 1] / samples["victim"][half][cursor] for half in HALVES)
-            pairs += [(f"eye_boost{sweep.boost}_mv", phase.eye_mv),
-                      (f"postcursor_ratio_boost{sweep.boost}", ratio),
-                      (f"reach_boost{sweep.boost}", self.reach(sweep.boost))]
+            pairs += [(f"eye_boost{other}_mv", phase.eye_mv),
+                      (f"postcursor_ratio_boost{other}", ratio),
+                      (f"reach_boost{other}", self.reach((other, 0)))]
+        pairs += [(f"h1_b{other}_l{level}_mv", self.first_postcursor_mv((other, level), sweeps[other, level].worst.delay))
+                  for other, level in SETTINGS]
         return pairs
 
 
@@ -826,12 +969,12 @@ def symbol_error(levels_mv, thresholds_mv, values_mv, probability, noise_mv):
 
 
 def write_eye_table(path, sweeps):
-    """Best-phase smallest eye against boost and both skews as CSV."""
-    lines = ["boost,skew_a_ps,skew_b_ps,sampling_delay_ps,eye_mv"]
-    for sweep in sweeps:
+    """Best-phase smallest eye against boost, lfeq and both skews as CSV."""
+    lines = ["boost,lfeq,skew_a_ps,skew_b_ps,sampling_delay_ps,eye_mv"]
+    for (boost, lfeq), sweep in sorted(sweeps.items()):
         for a, skew_a in enumerate(sweep.skews):
             for b, skew_b in enumerate(sweep.skews):
-                lines.append(f"{sweep.boost},{1e12 * skew_a:.1f},{1e12 * skew_b:.1f},"
+                lines.append(f"{boost},{lfeq},{1e12 * skew_a:.1f},{1e12 * skew_b:.1f},"
                              f"{1e12 * sweep.delays[a, b]:.1f},{sweep.eyes_mv[a, b]:.3f}")
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
@@ -841,17 +984,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Peak-distortion model of one corner from its block results.")
     parser.add_argument("blocks", help="blocks.json written by the block simulations")
     parser.add_argument("--boost", type=int, help="boost for the event and error-ratio figures (default the best)")
+    parser.add_argument("--lfeq", type=int, default=0, help="lfeq with --boost (default 0)")
     parser.add_argument("--parameters", help="write the bring-up parameters here, at the worst skew pair")
-    parser.add_argument("--eye-table", help="write the eye against boost and skew here as CSV")
+    parser.add_argument("--eye-table", help="write the eye against boost, lfeq and skew here as CSV")
     arguments = parser.parse_args(argv)
 
     try:
         model = LaneModel(read_blocks(arguments.blocks))
-        sweeps, _ = model.boost_sweep()
-        pairs = model.figures(arguments.boost, sweeps=sweeps)
+        sweeps, _ = model.setting_sweep()
+        setting = None if arguments.boost is None else (arguments.boost, arguments.lfeq)
+        pairs = model.figures(setting, sweeps=sweeps)
         if arguments.parameters:
-            chosen = dict(pairs)["boost"]
-            worst = sweeps[chosen].worst
+            chosen = dict(pairs)
+            worst = sweeps[chosen["boost"], chosen["lfeq"]].worst
             model.write_lane_parameters(arguments.parameters, worst.skew_a, worst.skew_b)
         if arguments.eye_table:
             write_eye_table(arguments.eye_table, sweeps)

@@ -34,13 +34,15 @@ def make_blocks(victim, a=None, tap=None):
               "aggressor_b_mv_per_v": {"e": quiet.tolist(), "o": quiet.tolist()},
               "ctle_cm_v": 1.3}
     curve = (3.5 * np.arange(-128, 128)).tolist()
-    return {"format": "latrel-blocks-1", "corner": "tt", "vdd": 1.8, "unit_interval_s": UI,
+    return {"format": "latrel-blocks-2", "corner": "tt", "vdd": 1.8, "unit_interval_s": UI,
             "outer_level_v": OUTER, "time_step_s": STEP, "boosts": [copy.deepcopy(record) for _ in range(4)],
             "tap_outer_mv": (2.0 * np.arange(32) if tap is None else np.asarray(tap)).tolist(),
             "thresholds_mv": {"e": [curve] * 4, "o": [curve] * 4}, "dac_tau_s": 1.9e-9,
             "offsets_mv": {"e": [0.0] * 4, "o": [0.0] * 4},
             "clock_insertion_s": 100e-12, "sampling_instant_s": 30e-12, "aperture_s": 20e-12,
-            "term_code": 3, "term_ohm": 100.0}
+            "term_code": 3, "term_ohm": 100.0,
+            "lfeq_ratio": {"frequency_hz": [1e6, 2e10],
+                           "boosts": [[{"re": [1.0, 1.0], "im": [0.0, 0.0]}] * 4 for _ in range(4)]}}
 
 
 def q_tail(x):
@@ -55,7 +57,7 @@ CLEAN = triangle(60.0, PEAK, UI)
 def scan_of(victim, delay=PEAK, tap=None, a=None, **options):
     model = LaneModel(make_blocks(victim, a=a, tap=tap))
     options.setdefault("span_ui", 0.25)
-    return model, error_scan(model, 0, 0.0, 0.0, delay, **options)
+    return model, error_scan(model, (0, 0), 0.0, 0.0, delay, **options)
 
 
 # KNOWN ANSWERS
@@ -91,7 +93,7 @@ def test_scan_at_its_own_phase_is_the_model_estimate():
     spike = triangle(8.0, PEAK + 100e-12, 300e-12)
     model, scan = scan_of(victim, a=spike, span_ui=0.1)
     centre = int(np.argmin(np.abs(scan.offsets)))
-    assert scan.error_ratio[centre] == pytest.approx(model.detector_error_ratio(0, PEAK, 0.0, 0.0), rel=1e-6)
+    assert scan.error_ratio[centre] == pytest.approx(model.detector_error_ratio((0, 0), PEAK, 0.0, 0.0), rel=1e-6)
 
 
 @pytest.mark.parametrize("late", [False, True])
@@ -99,8 +101,8 @@ def test_bathtub_bottom_lies_on_the_pulse_peak(late):
     # The scan centres 100 ps off the peak on either side, with the peak's thresholds, and must find the peak
     delay = PEAK + (100e-12 if late else -100e-12)
     model = LaneModel(make_blocks(CLEAN))
-    settings = nominal_settings(model, 0, PEAK, {"a": 0.0, "b": 0.0})
-    scan = error_scan(model, 0, 0.0, 0.0, delay, settings=settings, span_ui=0.3)
+    settings = nominal_settings(model, (0, 0), PEAK, {"a": 0.0, "b": 0.0})
+    scan = error_scan(model, (0, 0), 0.0, 0.0, delay, settings=settings, span_ui=0.3)
     assert delay + scan.offsets[int(np.argmin(scan.error_ratio))] == pytest.approx(PEAK, abs=2.5e-12)
     assert delay + scan.offsets[int(np.nanargmax(scan.eye_mv))] == pytest.approx(PEAK, abs=2.5e-12)
 
@@ -115,7 +117,7 @@ def test_tap_cancels_the_first_postcursor_and_a_swapped_sign_would_not():
 
     # A tap curve that falls with its code adds the post-cursor a second time
     model = LaneModel(make_blocks(victim, tap=-2.0 * np.arange(32)))
-    swapped = error_scan(model, 0, 0.0, 0.0, PEAK, settings=Settings({"e": 5, "o": 5}, cancelled.settings.thresholds_mv),
+    swapped = error_scan(model, (0, 0), 0.0, 0.0, PEAK, settings=Settings({"e": 5, "o": 5}, cancelled.settings.thresholds_mv),
                          noise_mv=3.0, jitter_ui=0.0, span_ui=0.05)
     assert swapped.error_ratio[centre] > 10 * clean.error_ratio[centre]
 
@@ -123,8 +125,8 @@ def test_tap_cancels_the_first_postcursor_and_a_swapped_sign_would_not():
 def test_crosstalk_at_its_skew_raises_the_floor():
     spike = triangle(10.0, PEAK, 100e-12)
     model = LaneModel(make_blocks(CLEAN, a=spike))
-    on = error_scan(model, 0, 0.0, 0.0, PEAK, noise_mv=2.0, jitter_ui=0.0, span_ui=0.05)
-    off = error_scan(model, 0, 400e-12, 0.0, PEAK, noise_mv=2.0, jitter_ui=0.0, span_ui=0.05)
+    on = error_scan(model, (0, 0), 0.0, 0.0, PEAK, noise_mv=2.0, jitter_ui=0.0, span_ui=0.05)
+    off = error_scan(model, (0, 0), 400e-12, 0.0, PEAK, noise_mv=2.0, jitter_ui=0.0, span_ui=0.05)
     centre = int(np.argmin(np.abs(on.offsets)))
     assert on.error_ratio[centre] > 100 * off.error_ratio[centre]
     assert off.error_ratio[centre] == pytest.approx(1.5 * q_tail(5.0), rel=1e-3)
@@ -132,7 +134,7 @@ def test_crosstalk_at_its_skew_raises_the_floor():
 
 def test_nominal_settings_follow_the_cursor():
     model = LaneModel(make_blocks(CLEAN))
-    settings = nominal_settings(model, 0, PEAK - 80e-12, {"a": 0.0, "b": 0.0})
+    settings = nominal_settings(model, (0, 0), PEAK - 80e-12, {"a": 0.0, "b": 0.0})
     assert np.allclose(settings.thresholds_mv["o"], [-18.0, 0.0, 18.0])
 
 
@@ -148,7 +150,7 @@ def test_opening_is_the_span_around_the_lane_phase(order):
 
 def record_of(corner="tt"):
     _, scan = scan_of(CLEAN, span_ui=0.05)
-    return scan_record(corner, 0, 0.0, 0.0, PEAK, UI, scan)
+    return scan_record(corner, (0, 0), 0.0, 0.0, PEAK, UI, scan)
 
 
 def test_scan_record_round_trip(tmp_path):

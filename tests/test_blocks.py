@@ -394,10 +394,80 @@ def test_tap_path_deck_starts_the_latches_decided():
 
 def test_offset_deck_holds_every_slicer_and_calibrates():
     deck = blocks.offset_deck(ENV)
-    assert "xctle rxp rxn ctle_p ctle_n high low low ib_ctle vdd 0 ctle" in deck
+    assert "xctle rxp rxn ctle_p ctle_n high low low low low ib_ctle vdd 0 ctle" in deck
     assert deck.count(" slicer_bank") == 2 and deck.count(" sr_latch") == 2 and deck.count(" therm2bin") == 2
     assert sum(line.startswith("vce") or line.startswith("vco") for line in deck.splitlines()) == 64
     assert blocks.instance_line("xterm", "rxp", "rxn", 4, "vdd", "0") in deck
+
+
+# LOW-FREQUENCY EQUALIZER
+
+def test_lfeq_deck_sweeps_every_setting():
+    deck = blocks.lfeq_deck(ENV)
+    lines = deck.splitlines()
+    assert "xctle rxp rxn ctle_p ctle_n low boost1 boost0 lfeq1 lfeq0 ib_ctle vdd 0 ctle" in lines
+    assert blocks.instance_line("xterm", "rxp", "rxn", 4, "vdd", "0") in lines
+    assert deck.count(" summer") == 2 and "set num_threads=1" in lines
+    assert sum(line == blocks.LFEQ_AC for line in lines) == 16
+    # boost 2, lfeq 1: the four pins set just before the sweep that writes its file
+    end = lines.index("wrdata ctle_b2_l1.txt h_re h_im")
+    assert lines[end - 7:end - 3] == ["alter vboost1 dc = 1.8", "alter vboost0 dc = 0.0",
+                                      "alter vlfeq1 dc = 0.0", "alter vlfeq0 dc = 1.8"]
+
+
+def write_sweeps(folder, transfer, frequency=None):
+    frequency = np.logspace(6, np.log10(2e10), 87) if frequency is None else frequency
+    for boost in blocks.BOOSTS:
+        for lfeq in blocks.LFEQS:
+            values = transfer(boost, lfeq, frequency)
+            rows = [" frequency h_re h_im"] + [f" {f:.8e} {v.real:.8e} {v.imag:.8e}" for f, v in zip(frequency, values)]
+            (folder / blocks.lfeq_file(boost, lfeq)).write_text("\n".join(rows) + "\n")
+
+
+def first_order(boost, lfeq, frequency):
+    """A CTLE whose DC gain falls by 5 % each lfeq step, with its zero near 95 MHz, and more gain each boost."""
+    gain = (0.5 + 0.1 * boost) * (1 - 0.05 * lfeq)
+    return gain * (1 + 1j * frequency / 95e6 * (1 - 0.05 * lfeq)) / (1 + 1j * frequency / 2e9)
+
+
+def test_lfeq_ratios_known_answer(tmp_path):
+    write_sweeps(tmp_path, first_order)
+    ratios = blocks.lfeq_ratios(tmp_path)
+    frequency = np.asarray(ratios["frequency_hz"])
+    assert frequency[0] == pytest.approx(1e6) and frequency[-1] == pytest.approx(2e10)
+    ratio = np.asarray(ratios["boosts"][3][2]["re"]) + 1j * np.asarray(ratios["boosts"][3][2]["im"])
+    expected = first_order(3, 2, frequency) / first_order(3, 0, frequency)
+    assert np.allclose(ratio, expected, rtol=1e-6)
+    assert abs(ratio[0]) == pytest.approx(0.9, rel=1e-4)
+    assert np.allclose(ratios["boosts"][1][0]["re"], 1.0) and np.allclose(ratios["boosts"][1][0]["im"], 0.0)
+
+
+def test_lfeq_ratios_missing_sweep_fails(tmp_path):
+    write_sweeps(tmp_path, first_order)
+    (tmp_path / blocks.lfeq_file(2, 3)).unlink()
+    with pytest.raises(SimulationError, match="ctle_b2_l3"):
+        blocks.lfeq_ratios(tmp_path)
+
+
+@pytest.mark.parametrize("case", ["short grid", "other grid", "garbled", "zero"])
+def test_lfeq_ratios_garbled_sweep_fails(tmp_path, case):
+    if case == "short grid":
+        write_sweeps(tmp_path, first_order, np.logspace(6, 9, 40))
+    else:
+        write_sweeps(tmp_path, first_order)
+    name = tmp_path / blocks.lfeq_file(1, 1)
+    if case == "other grid":
+        grid = np.logspace(6, np.log10(2e10), 60)
+        rows = [" frequency h_re h_im"] + [f" {f:.8e} 1 0" for f in grid]
+        name.write_text("\n".join(rows) + "\n")
+    elif case == "garbled":
+        name.write_text(name.read_text().replace("e+06", "e+0x", 1))
+    elif case == "zero":
+        rows = name.read_text().splitlines()
+        rows[5] = " ".join(rows[5].split()[:1] + ["0", "0"])
+        name.write_text("\n".join(rows) + "\n")
+    with pytest.raises(SimulationError):
+        blocks.lfeq_ratios(tmp_path)
 
 
 def test_bias_lines_refuse_an_unknown_output():

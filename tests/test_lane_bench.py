@@ -154,7 +154,7 @@ def test_control_levels_carry_every_code():
 # BRING-UP ROUNDS
 
 class FakeModel:
-    """Worst skew pair of each boost, as a skew sweep would give it."""
+    """Worst skew pair of each boost and lfeq, as a skew sweep would give it."""
 
     def __init__(self, worst):
         self.worst = worst
@@ -164,42 +164,51 @@ class FakeModel:
         self.written.append((skew_a, skew_b))
         return path
 
-    def skew_sweep(self, boost):
-        skew_a, skew_b = self.worst[boost]
+    def skew_sweep(self, setting):
+        skew_a, skew_b = self.worst[setting]
         return type("Sweep", (), {"worst": type("Phase", (), {"skew_a": skew_a, "skew_b": skew_b})})
 
 
-def fake_bring_up(boosts, ready=None):
+def fake_bring_up(settings, ready=None):
     calls = []
 
     def bring(parameters, folder):
         number = len(calls)
         calls.append(parameters)
-        return {"ready": True if ready is None else ready[number], "boost": boosts[number]}
+        boost, lfeq = settings[number]
+        return {"ready": True if ready is None else ready[number], "boost": boost, "lfeq": lfeq}
     return bring
 
 
-WORST = {0: (100e-12, 200e-12), 1: (300e-12, 400e-12), 2: (500e-12, 600e-12), 3: (0.0, 700e-12)}
+WORST = {(0, 0): (100e-12, 200e-12), (1, 0): (300e-12, 400e-12), (2, 1): (500e-12, 600e-12),
+         (3, 0): (0.0, 700e-12), (1, 2): (25e-12, 650e-12)}
 
 
-def test_rounds_stop_when_the_boost_repeats(tmp_path):
+def test_rounds_stop_when_the_boost_and_lfeq_repeat(tmp_path):
     model = FakeModel(WORST)
-    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([1, 1, 3]))
-    assert [entry["skews"] for entry in rounds] == [(0.0, 0.0), WORST[1]]
-    assert [entry["result"]["boost"] for entry in rounds] == [1, 1]
-    assert model.written == [(0.0, 0.0), WORST[1]]
+    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([(1, 2), (1, 2), (3, 0)]))
+    assert [entry["skews"] for entry in rounds] == [(0.0, 0.0), WORST[1, 2]]
+    assert [entry["result"]["lfeq"] for entry in rounds] == [2, 2]
+    assert model.written == [(0.0, 0.0), WORST[1, 2]]
+
+
+def test_rounds_go_on_when_only_the_lfeq_changes(tmp_path):
+    model = FakeModel(WORST)
+    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([(1, 0), (1, 2), (1, 2)]))
+    assert [entry["skews"] for entry in rounds] == [(0.0, 0.0), WORST[1, 0], WORST[1, 2]]
 
 
 def test_rounds_end_after_three(tmp_path):
     model = FakeModel(WORST)
-    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([0, 2, 3, 1]))
-    assert [entry["skews"] for entry in rounds] == [(0.0, 0.0), WORST[0], WORST[2]]
+    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([(0, 0), (2, 1), (3, 0), (1, 0)]))
+    assert [entry["skews"] for entry in rounds] == [(0.0, 0.0), WORST[0, 0], WORST[2, 1]]
     assert rounds[-1]["result"]["boost"] == 3
 
 
 def test_rounds_stop_at_a_failed_bring_up(tmp_path):
     model = FakeModel(WORST)
-    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([2, None, 2], ready=[True, False, True]))
+    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([(2, 1), (None, None), (2, 1)],
+                                                                  ready=[True, False, True]))
     assert len(rounds) == 2 and not rounds[-1]["result"]["ready"]
 
 

@@ -10,8 +10,8 @@ import pytest
 from scipy.special import erfc
 
 import latrel
-from latrel.model import (LaneModel, check_blocks, interference_distribution, main, per_ui, read_blocks,
-                          superpose, write_eye_table)
+from latrel.model import (SETTINGS, LaneModel, check_blocks, filtered, interference_distribution, main, per_ui,
+                          read_blocks, superpose, write_eye_table)
 
 UI = 800e-12
 STEP = 1e-12
@@ -54,13 +54,18 @@ def make_blocks(victim=None, victim_odd=None, a=None, b=None, tap=None, lsb=3.5)
               "aggressor_b_mv_per_v": {"e": b.tolist(), "o": b.tolist()},
               "ctle_cm_v": 1.3}
     curve = (lsb * np.arange(-128, 128)).tolist()
-    return {"format": "latrel-blocks-1", "corner": "tt", "vdd": 1.8, "unit_interval_s": UI,
+    return {"format": "latrel-blocks-2", "corner": "tt", "vdd": 1.8, "unit_interval_s": UI,
             "outer_level_v": 0.5, "time_step_s": STEP, "boosts": [copy.deepcopy(record) for _ in range(4)],
             "tap_outer_mv": (2.0 * np.arange(32) if tap is None else np.asarray(tap)).tolist(),
             "thresholds_mv": {"e": [curve] * 4, "o": [curve] * 4}, "dac_tau_s": 1.9e-9,
             "offsets_mv": {"e": [5.0, -3.0, 0.0, 2.0], "o": [0.0, 1.0, -2.0, 4.0]},
             "clock_insertion_s": 100e-12, "sampling_instant_s": 30e-12, "aperture_s": 20e-12,
-            "term_code": 3, "term_ohm": 100.0}
+            "term_code": 3, "term_ohm": 100.0, "lfeq_ratio": unit_ratios()}
+
+
+def unit_ratios(frequency=(1e6, 2e10)):
+    ones = {"re": [1.0] * len(frequency), "im": [0.0] * len(frequency)}
+    return {"frequency_hz": list(frequency), "boosts": [[copy.deepcopy(ones) for _ in range(4)] for _ in range(4)]}
 
 
 def q_tail(x):
@@ -109,7 +114,7 @@ def test_superposition_holds_the_ends():
 def test_known_peak_distortion_budget():
     # Outer cursor 150 mV, levels 100 mV apart, tap code 15 cancels the 30 mV post-cursor, 30 mV of ISI left
     model = LaneModel(make_blocks())
-    budget = model.budget(0, 0.0, 0.0, 1.2e-9)
+    budget = model.budget((0, 0), 0.0, 0.0, 1.2e-9)
     assert budget.phase.tap_codes == {"e": 15, "o": 15}
     assert budget.cursor_mv["e"] == pytest.approx(150.0)
     assert budget.postcursor_ratio["o"] == pytest.approx(0.2)
@@ -124,8 +129,8 @@ def test_known_peak_distortion_budget():
 
 
 def test_unsigned_tap_cannot_cancel_a_negative_postcursor():
-    positive = LaneModel(make_blocks(victim=staircase([0, 300, 60]))).budget(0, 0.0, 0.0, 1.2e-9)
-    negative = LaneModel(make_blocks(victim=staircase([0, 300, -60]))).budget(0, 0.0, 0.0, 1.2e-9)
+    positive = LaneModel(make_blocks(victim=staircase([0, 300, 60]))).budget((0, 0), 0.0, 0.0, 1.2e-9)
+    negative = LaneModel(make_blocks(victim=staircase([0, 300, -60]))).budget((0, 0), 0.0, 0.0, 1.2e-9)
     assert positive.smallest_mv == pytest.approx(100.0)
     assert negative.phase.tap_codes["e"] == 0
     assert negative.smallest_mv == pytest.approx(40.0)
@@ -133,7 +138,7 @@ def test_unsigned_tap_cannot_cancel_a_negative_postcursor():
 
 def test_crosstalk_takes_both_sides_of_the_eye():
     aggressor = staircase([0, 0, 20, -10])
-    budget = LaneModel(make_blocks(a=aggressor, b=0.5 * aggressor)).budget(0, 0.0, 0.0, 1.2e-9)
+    budget = LaneModel(make_blocks(a=aggressor, b=0.5 * aggressor)).budget((0, 0), 0.0, 0.0, 1.2e-9)
     assert budget.crosstalk_mv["a"]["e"] == pytest.approx(30.0)
     assert budget.crosstalk_mv["b"]["o"] == pytest.approx(15.0)
     assert budget.smallest_mv == pytest.approx(70.0 - 45.0)
@@ -144,7 +149,7 @@ def test_smaller_half_limits_in_either_order(smaller):
     weak = staircase([0, 240, 48, -20, 10])
     strong = staircase([0, 300, 60, -20, 10])
     victims = {"victim": weak, "victim_odd": strong} if smaller == "e" else {"victim": strong, "victim_odd": weak}
-    budget = LaneModel(make_blocks(**victims)).budget(0, 0.0, 0.0, 1.2e-9)
+    budget = LaneModel(make_blocks(**victims)).budget((0, 0), 0.0, 0.0, 1.2e-9)
     assert budget.limiting_half == smaller
     assert budget.smallest_mv == pytest.approx(80.0 - 30.0)
 
@@ -152,8 +157,8 @@ def test_smaller_half_limits_in_either_order(smaller):
 def test_timing_span_of_a_triangular_pulse():
     # Eye open wherever the single triangle is above zero: 2 half-widths, centred on the peak
     model = LaneModel(make_blocks(victim=tent(300.0, 1.0e-9, 200.5e-12)))
-    phase = model.best_phase(0, 0.0, 0.0)
-    budget = model.budget(0, 0.0, 0.0, phase.delay)
+    phase = model.best_phase((0, 0), 0.0, 0.0)
+    budget = model.budget((0, 0), 0.0, 0.0, phase.delay)
     assert phase.delay == pytest.approx(1.0e-9, abs=1e-12)
     assert phase.eye_mv == pytest.approx(100.0)
     assert budget.timing_span == pytest.approx(401e-12, abs=0.01e-12)
@@ -166,7 +171,7 @@ def test_timing_span_of_a_triangular_pulse():
 def test_best_phase_balances_the_halves(order):
     early, late = triangle(300.0, 1.0e-9, 300e-12), triangle(300.0, 1.1e-9, 300e-12)
     victims = (early, late) if order == "even first" else (late, early)
-    phase = LaneModel(make_blocks(victim=victims[0], victim_odd=victims[1])).best_phase(0, 0.0, 0.0)
+    phase = LaneModel(make_blocks(victim=victims[0], victim_odd=victims[1])).best_phase((0, 0), 0.0, 0.0)
     assert phase.delay == pytest.approx(1.05e-9, abs=1e-12)
     assert phase.eye_mv == pytest.approx(100.0 * (1 - 50 / 300), abs=0.5)
 
@@ -178,7 +183,7 @@ def test_worst_skew_pair_lands_both_aggressors_on_the_cursor(heights):
     model = LaneModel(make_blocks(victim=triangle(300.0, centre, 60e-12),
                                   a=plateau(heights[0], 2.1e-9, 100e-12), b=plateau(heights[1], 2.3e-9, 100e-12)),
                       timing_window_ui=0)
-    sweep = model.skew_sweep(0)
+    sweep = model.skew_sweep((0, 0))
     worst = sweep.worst
     assert worst.eye_mv == pytest.approx(100.0 - 60.0 - 30.0, abs=0.5)
     assert worst.eye_mv == pytest.approx(sweep.eyes_mv.min())
@@ -194,14 +199,15 @@ def test_worst_skew_pair_lands_both_aggressors_on_the_cursor(heights):
     assert sweep.eyes_mv[index_a, index_b] == pytest.approx(100.0 - heights[0], abs=0.5)
 
 
-def test_best_boost_is_the_one_with_the_largest_worst_eye():
+def test_best_setting_is_the_one_with_the_largest_worst_eye():
     blocks = make_blocks()
     blocks["boosts"][2]["victim_mv_per_v"]["e"] = staircase([0, 360, 72, -20, 10]).tolist()
     blocks["boosts"][2]["victim_mv_per_v"]["o"] = staircase([0, 360, 72, -20, 10]).tolist()
     blocks["boosts"][3]["victim_mv_per_v"]["o"] = staircase([0, 400, 80, -60, 10]).tolist()
-    sweeps, best = LaneModel(blocks).boost_sweep(steps=4)
-    assert best == 2
-    assert [round(sweep.worst.eye_mv, 6) for sweep in sweeps] == [70.0, 70.0, 90.0, 63.333333]
+    sweeps, best = LaneModel(blocks).setting_sweep(steps=4)
+    # Every lfeq passes the pulse unchanged, so the first lfeq of the best boost wins the tie
+    assert best == (2, 0)
+    assert [round(sweeps[boost, 3].worst.eye_mv, 6) for boost in range(4)] == [70.0, 70.0, 90.0, 63.333333]
 
 
 # EYE ON THE LANE'S SYMBOLS
@@ -214,8 +220,8 @@ def test_lane_eye_with_matching_tap_is_the_level_spacing():
     model = LaneModel(make_blocks(victim=staircase([0, 300, 60])))
     sent = lane_symbols(1)
     quiet = {"a": None, "b": None}
-    matched = model.lane_eye(0, 1.2e-9, sent, quiet, {"e": 15, "o": 15}, 32, 127)
-    untapped = model.lane_eye(0, 1.2e-9, sent, quiet, {"e": 0, "o": 0}, 32, 127)
+    matched = model.lane_eye((0, 0), 1.2e-9, sent, quiet, {"e": 15, "o": 15}, 32, 127)
+    untapped = model.lane_eye((0, 0), 1.2e-9, sent, quiet, {"e": 0, "o": 0}, 32, 127)
     assert matched.eyes.middle == pytest.approx(100.0)
     assert np.allclose(matched.eyes.heights, 100.0)
     assert untapped.eyes.middle == pytest.approx(100.0 - 60.0)
@@ -227,7 +233,7 @@ def test_lane_eye_matches_a_direct_sum():
     aggressor_a, aggressor_b = staircase([0, 5, 20, -8]), staircase([3, -12, 6])
     model = LaneModel(make_blocks(victim=victim, victim_odd=odd, a=aggressor_a, b=aggressor_b))
     sent, stream_a, stream_b = lane_symbols(1), lane_symbols(2), lane_symbols(3)
-    result = model.lane_eye(0, 1.2e-9, sent, {"a": (stream_a, 0.0), "b": (stream_b, 0.0)}, {"e": 12, "o": 10},
+    result = model.lane_eye((0, 0), 1.2e-9, sent, {"a": (stream_a, 0.0), "b": (stream_b, 0.0)}, {"e": 12, "o": 10},
                             32, 127, first_half="o")
 
     levels = lambda indices: 0.5 * (2 * indices - 3) / 3    # noqa: E731
@@ -248,17 +254,17 @@ def test_lane_eye_refuses_bad_symbols():
     model = LaneModel(make_blocks())
     sent = lane_symbols(1)
     with pytest.raises(ValueError):
-        model.lane_eye(0, 1.2e-9, np.append(sent[:-1], 4), {"a": None, "b": None}, {"e": 0, "o": 0}, 32, 127)
+        model.lane_eye((0, 0), 1.2e-9, np.append(sent[:-1], 4), {"a": None, "b": None}, {"e": 0, "o": 0}, 32, 127)
     with pytest.raises(ValueError):
-        model.lane_eye(0, 1.2e-9, sent, {"a": (sent[:-3], 0.0), "b": None}, {"e": 0, "o": 0}, 32, 127)
+        model.lane_eye((0, 0), 1.2e-9, sent, {"a": (sent[:-3], 0.0), "b": None}, {"e": 0, "o": 0}, 32, 127)
     with pytest.raises(ValueError):
-        model.lane_eye(0, 1.2e-9, sent, {"a": None}, {"e": 0, "o": 0}, 32, 127)
+        model.lane_eye((0, 0), 1.2e-9, sent, {"a": None}, {"e": 0, "o": 0}, 32, 127)
     with pytest.raises(ValueError):
-        model.lane_eye(0, 1.2e-9, sent, {"a": None, "b": None}, {"e": 0, "o": 0}, 100, 127)
+        model.lane_eye((0, 0), 1.2e-9, sent, {"a": None, "b": None}, {"e": 0, "o": 0}, 100, 127)
     with pytest.raises(ValueError):
-        model.lane_eye(0, 1.2e-9, sent, {"a": None, "b": None}, {"e": 32, "o": 0}, 32, 127)
+        model.lane_eye((0, 0), 1.2e-9, sent, {"a": None, "b": None}, {"e": 32, "o": 0}, 32, 127)
     with pytest.raises(ValueError):
-        model.lane_eye(0, 1.2e-9, sent, {"a": None, "b": None}, {"e": 3}, 32, 127)
+        model.lane_eye((0, 0), 1.2e-9, sent, {"a": None, "b": None}, {"e": 3}, 32, 127)
 
 
 # PRECODED EVENTS
@@ -293,7 +299,7 @@ def use_burst(monkeypatch, fake):
 def test_worst_postcursor_ratio_is_reported(monkeypatch, over_two, worst_ratio):
     fake = FakeBurst(over_two)
     use_burst(monkeypatch, fake)
-    events = LaneModel(make_blocks()).precoded_events(0, 1.2e-9, symbols=100_000)
+    events = LaneModel(make_blocks()).precoded_events((0, 0), 1.2e-9, symbols=100_000)
     assert events.over_two_pct == pytest.approx(9.0)
     assert events.worst.ratio == worst_ratio
     assert events.worst.events == 100
@@ -306,14 +312,14 @@ def test_worst_postcursor_ratio_is_reported(monkeypatch, over_two, worst_ratio):
 def test_falling_tap_curve_adds_the_postcursor(monkeypatch):
     fake = FakeBurst({0.75: 0, 0.85: 0, 1.0: 0}, noiseless_ser=0.2)
     use_burst(monkeypatch, fake)
-    events = LaneModel(make_blocks(tap=-2.0 * np.arange(32))).precoded_events(0, 1.2e-9, symbols=100_000)
+    events = LaneModel(make_blocks(tap=-2.0 * np.arange(32))).precoded_events((0, 0), 1.2e-9, symbols=100_000)
     assert all(tap == pytest.approx(-50.0 * ratio) for ratio, tap, _, _ in fake.calls)
     assert all(case.noise_mv == 0.0 and case.raw_errors == 20_000 for case in events.cases)
 
 
 def test_precoded_events_with_the_burst_counter():
     healthy = LaneModel(make_blocks(victim=staircase([0, 300, 60, 6])))
-    events = healthy.precoded_events(0, 1.2e-9, symbols=1 << 17)
+    events = healthy.precoded_events((0, 0), 1.2e-9, symbols=1 << 17)
     assert events.worst.events >= 30
     assert events.over_two_pct <= 5.0
     assert all(abs(case.raw_errors / case.symbols - 1e-3) < 3e-4 for case in events.cases)
@@ -321,7 +327,7 @@ def test_precoded_events_with_the_burst_counter():
 
 def test_swapped_tap_switch_fails_the_precoded_events():
     swapped = LaneModel(make_blocks(victim=staircase([0, 300, 60, 6]), tap=-2.0 * np.arange(32)))
-    events = swapped.precoded_events(0, 1.2e-9, symbols=1 << 17)
+    events = swapped.precoded_events((0, 0), 1.2e-9, symbols=1 << 17)
     assert events.over_two_pct > 5.0
 
 
@@ -329,14 +335,14 @@ def test_swapped_tap_switch_fails_the_precoded_events():
 def test_reach_is_code_31_over_the_largest_cursor(larger):
     large, small = triangle(300.0, 1.0e-9, 300e-12), triangle(240.0, 1.1e-9, 300e-12)
     victims = {"victim": large, "victim_odd": small} if larger == "e" else {"victim": small, "victim_odd": large}
-    assert LaneModel(make_blocks(**victims)).reach(0) == pytest.approx(62.0 / 150.0)
+    assert LaneModel(make_blocks(**victims)).reach((0, 0)) == pytest.approx(62.0 / 150.0)
 
 
 # DETECTOR ERROR RATIO
 
 def test_error_ratio_of_a_clean_eye():
     model = LaneModel(make_blocks(victim=staircase([0, 300])))
-    ratio = model.detector_error_ratio(0, 1.2e-9, 0.0, 0.0, noise_mv=10.0)
+    ratio = model.detector_error_ratio((0, 0), 1.2e-9, 0.0, 0.0, noise_mv=10.0)
     assert ratio == pytest.approx(1.5 * q_tail(5.0), rel=1e-6)
 
 
@@ -345,9 +351,9 @@ def test_error_ratio_counts_crosstalk_at_its_skew():
     model = LaneModel(make_blocks(victim=staircase([0, 300]), b=aggressor))
     interference = np.array([-30.0, -10.0, 10.0, 30.0])
     expected = 1.5 * np.mean(q_tail((50.0 - interference) / 10.0))
-    assert model.detector_error_ratio(0, 1.2e-9, 0.0, 0.0, noise_mv=10.0) == pytest.approx(expected, rel=1e-3)
+    assert model.detector_error_ratio((0, 0), 1.2e-9, 0.0, 0.0, noise_mv=10.0) == pytest.approx(expected, rel=1e-3)
     # skewed by half a UI, the crosstalk moves off the sampled instants
-    assert model.detector_error_ratio(0, 1.2e-9, 0.0, 400e-12, noise_mv=10.0) == pytest.approx(
+    assert model.detector_error_ratio((0, 0), 1.2e-9, 0.0, 400e-12, noise_mv=10.0) == pytest.approx(
         1.5 * q_tail(5.0), rel=1e-6)
 
 
@@ -355,10 +361,31 @@ def test_jitter_on_a_triangular_pulse():
     # Outer levels fall below their threshold a third of the way down the slope, 100 ps from the peak,
     # and inner levels never do, so half the symbols err with probability 2 Q(100 ps / sigma)
     model = LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12)))
-    steady = model.detector_error_ratio(0, 1.0e-9, 0.0, 0.0, noise_mv=0.01, jitter_ui=0.0)
-    jittered = model.detector_error_ratio(0, 1.0e-9, 0.0, 0.0, noise_mv=0.01, jitter_ui=0.05)
+    steady = model.detector_error_ratio((0, 0), 1.0e-9, 0.0, 0.0, noise_mv=0.01, jitter_ui=0.0)
+    jittered = model.detector_error_ratio((0, 0), 1.0e-9, 0.0, 0.0, noise_mv=0.01, jitter_ui=0.05)
     assert steady == 0.0
     assert jittered == pytest.approx(q_tail(100.0 / 40.0), rel=0.05)
+
+
+@pytest.mark.parametrize("around", [0.87e-9, 1.15e-9])
+def test_least_estimate_phase_finds_the_peak(around):
+    # Jitter alone moves a symmetric triangle's samples off its peak, so the least estimate lies on it
+    model = LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12)))
+    search = model.least_estimate_phase((0, 0), 0.0, 0.0, around)
+    assert search.coarse_delays.size == 13 and search.fine_delays.size == 9
+    assert search.coarse_delays[0] == pytest.approx(around - 300e-12)
+    assert search.delay == pytest.approx(1.0e-9, abs=1e-13)
+    assert search.error_ratio == pytest.approx(model.detector_error_ratio((0, 0), 1.0e-9, 0.0, 0.0))
+    assert search.error_ratio == min(search.fine_error_ratios) <= min(search.coarse_error_ratios)
+    assert np.all(search.fine_error_ratios > 0)
+
+
+def test_least_estimate_phase_stays_in_the_record():
+    model = LaneModel(make_blocks(victim=triangle(300.0, 0.2e-9, 300e-12)))
+    search = model.least_estimate_phase((0, 0), 0.0, 0.0, 0.1e-9)
+    assert search.coarse_delays.min() >= 0 and search.coarse_delays.size == 9
+    with pytest.raises(ValueError):
+        model.least_estimate_phase((0, 0), 0.0, 0.0, float("nan"))
 
 
 def test_interference_distribution_of_two_terms():
@@ -387,10 +414,12 @@ def test_lane_parameters(tmp_path):
     model = LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12), a=aggressor))
     path = model.write_lane_parameters(tmp_path / "lane_model.json", 200e-12, 600e-12)
     parameters = json.loads(path.read_text())
-    assert parameters["format"] == "latrel-lane-model-1"
-    assert parameters["boost_reset"] == 0 and parameters["noise_mv_rms"] == 2.0
-    assert len(parameters["boosts"]) == 4
-    record = parameters["boosts"][1]
+    assert parameters["format"] == "latrel-lane-model-2"
+    assert parameters["boost_reset"] == 0 and parameters["lfeq_reset"] == 0 and parameters["noise_mv_rms"] == 2.0
+    assert "boosts" not in parameters
+    assert len(parameters["responses"]) == 4 and all(len(row) == 4 for row in parameters["responses"])
+    record = parameters["responses"][1][2]
+    assert sorted(record) == ["aggressor_a_mv_per_v", "aggressor_b_mv_per_v", "cursor", "victim_mv_per_v"]
     cursor = record["cursor"]
     assert cursor == 1
     assert record["victim_mv_per_v"]["e"][cursor] == pytest.approx(300.0)
@@ -414,25 +443,29 @@ def test_figures_and_command(monkeypatch, tmp_path, capsys):
     assert pairs["clock_phase_ps"] == pytest.approx(870.0)
     assert {f"eye_boost{boost}_mv" for boost in range(4)} <= set(pairs)
     assert 0 < pairs["der_ppm"] < 1e-3
+    assert (pairs["boost"], pairs["lfeq"]) == (0, 0) and pairs["der_ppm"] == pairs["der_l0_ppm"]
+    # The triangle ends within a UI of its peak, so every setting has no first post-cursor
+    assert {f"h1_b{boost}_l{lfeq}_mv" for boost, lfeq in SETTINGS} <= set(pairs)
+    assert pairs["h1_b2_l3_mv"] == pytest.approx(0.0)
 
     (tmp_path / "blocks.json").write_text(json.dumps(blocks))
-    assert main([str(tmp_path / "blocks.json"), "--boost", "1", "--eye-table", str(tmp_path / "eyes.csv"),
-                 "--parameters", str(tmp_path / "lane_model.json")]) == 0
+    assert main([str(tmp_path / "blocks.json"), "--boost", "1", "--lfeq", "2", "--eye-table",
+                 str(tmp_path / "eyes.csv"), "--parameters", str(tmp_path / "lane_model.json")]) == 0
     printed = capsys.readouterr().out
-    assert "boost = 1\n" in printed and "events_over_two_pct = 3\n" in printed
+    assert "boost = 1\n" in printed and "lfeq = 2\n" in printed and "events_over_two_pct = 3\n" in printed
     table = (tmp_path / "eyes.csv").read_text().splitlines()
-    assert len(table) == 1 + 4 * 32 * 32
+    assert len(table) == 1 + 16 * 32 * 32
     assert json.loads((tmp_path / "lane_model.json").read_text())["corner"] == "tt"
 
 
 def test_eye_table_rows(tmp_path):
     model = LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12)))
-    sweep = model.skew_sweep(0, steps=2)
-    lines = write_eye_table(tmp_path / "eyes.csv", [sweep]).read_text().splitlines()
-    assert lines[0] == "boost,skew_a_ps,skew_b_ps,sampling_delay_ps,eye_mv"
+    sweep = model.skew_sweep((0, 1), steps=2)
+    lines = write_eye_table(tmp_path / "eyes.csv", {(0, 1): sweep}).read_text().splitlines()
+    assert lines[0] == "boost,lfeq,skew_a_ps,skew_b_ps,sampling_delay_ps,eye_mv"
     # The eye held over +-48 ps of a 300 ps triangle keeps 1 - 48/300 of its 100 mV
-    assert lines[1:] == ["0,0.0,0.0,1000.0,84.000", "0,0.0,400.0,1000.0,84.000",
-                         "0,400.0,0.0,1000.0,84.000", "0,400.0,400.0,1000.0,84.000"]
+    assert lines[1:] == ["0,1,0.0,0.0,1000.0,84.000", "0,1,0.0,400.0,1000.0,84.000",
+                         "0,1,400.0,0.0,1000.0,84.000", "0,1,400.0,400.0,1000.0,84.000"]
 
 
 @pytest.mark.parametrize("spike_first", [True, False])
@@ -440,8 +473,8 @@ def test_timing_window_prefers_a_wide_top_to_a_narrow_spike(spike_first):
     # A tall narrow spike and a lower wide top, far enough apart that neither is the other's cursor
     spike_at, top_at = (0.75e-9, 1.2e-9) if spike_first else (1.2e-9, 0.75e-9)
     blocks = make_blocks(victim=triangle(420.0, spike_at, 30e-12) + plateau(240.0, top_at, 150e-12))
-    assert LaneModel(blocks, timing_window_ui=0).best_phase(0, 0.0, 0.0).delay == pytest.approx(spike_at, abs=2e-12)
-    held = LaneModel(blocks).best_phase(0, 0.0, 0.0)
+    assert LaneModel(blocks, timing_window_ui=0).best_phase((0, 0), 0.0, 0.0).delay == pytest.approx(spike_at, abs=2e-12)
+    held = LaneModel(blocks).best_phase((0, 0), 0.0, 0.0)
     assert abs(held.delay - top_at) <= 150e-12 - 48e-12 + 1e-12
     assert held.held_mv == pytest.approx(held.eye_mv, abs=0.5)
 
@@ -450,6 +483,86 @@ def test_timing_window_is_refused_outside_half_a_ui():
     for window in (-0.01, 0.5, float("nan")):
         with pytest.raises(ValueError):
             LaneModel(make_blocks(), timing_window_ui=window)
+
+
+# LOW-FREQUENCY EQUALIZER
+
+ZERO_HZ = 95e6
+SHELF = 0.85                # DC gain of the shelf, 1 at high frequency
+GRID = np.logspace(6, np.log10(2e10), 88)
+
+
+def shelf(frequency):
+    """SHELF (1 + j f / fz) / (1 + j f / fp) with fp = fz / SHELF."""
+    return SHELF * (1 + 1j * frequency / ZERO_HZ) / (1 + 1j * frequency * SHELF / ZERO_HZ)
+
+
+def test_unit_ratio_returns_the_pulse():
+    pulse = triangle(300.0, 1.0e-9, 300e-12) + staircase([0, 0, 40, -20, 10])
+    assert np.allclose(filtered(pulse, STEP, GRID, np.ones(GRID.size, dtype=complex)), pulse, atol=1e-9)
+
+
+@pytest.mark.parametrize("start, width", [(0.5e-9, 0.8e-9), (2.0e-9, 1.6e-9)])
+def test_first_order_shelf_on_a_rectangle(start, width):
+    # h(t) = delta(t) - (1 - SHELF) wp exp(-wp t), so the response is the pulse less an exponential charge
+    height = 200.0
+    pulse = np.where((TIME >= start - STEP / 2) & (TIME < start + width - STEP / 2), height, 0.0)
+    rate = 2 * np.pi * ZERO_HZ / SHELF
+    inside = np.clip(TIME - start, 0.0, width)
+    after = np.clip(TIME - start - width, 0.0, None)
+    expected = pulse - (1 - SHELF) * height * (np.exp(-rate * after) - np.exp(-rate * (inside + after)))
+    result = filtered(pulse, STEP, GRID, shelf(GRID))
+    assert np.max(np.abs(result - expected)) < 1e-3 * height
+    assert np.max(np.abs(result[TIME < start - 50e-12])) < 1e-4 * height
+    # A tenth of a UI into the pulse its tail has taken (1 - SHELF) (1 - exp(-wp t)) of the height
+    index = int(round((start + 80e-12) / STEP))
+    assert result[index] == pytest.approx(height * (1 - (1 - SHELF) * (1 - np.exp(-rate * 80e-12))), rel=1e-3)
+
+
+def shelf_blocks(boost, lfeq, victim=None):
+    blocks = make_blocks(victim=victim)
+    blocks["lfeq_ratio"] = unit_ratios(GRID.tolist())
+    ratio = shelf(GRID)
+    blocks["lfeq_ratio"]["boosts"][boost][lfeq] = {"re": ratio.real.tolist(), "im": ratio.imag.tolist()}
+    return blocks
+
+
+def test_setting_responses_are_the_records_filtered():
+    victim = triangle(300.0, 1.0e-9, 300e-12)
+    model = LaneModel(shelf_blocks(1, 2, victim=victim))
+    assert model.responses((1, 0))["victim"]["e"] is model.blocks.victim[1]["e"]
+    assert np.array_equal(model.responses((1, 2))["victim"]["o"], filtered(victim, STEP, GRID, shelf(GRID)))
+    assert np.allclose(model.responses((2, 2))["victim"]["e"], victim, atol=1e-9)
+    # The shelf takes its tail off the first post-cursor, so the outer symbol's h1 turns negative
+    samples, cursor = model.per_ui((1, 2), 1.0e-9)
+    assert samples["victim"]["e"][cursor + 1] < -4.0
+    assert model.first_postcursor_mv((1, 2), 1.0e-9) == pytest.approx(0.5 * samples["victim"]["e"][cursor + 1])
+
+
+def garble_ratio(blocks, case):
+    entry = blocks["lfeq_ratio"]
+    if case == "no ratio":
+        del blocks["lfeq_ratio"]
+    elif case == "NaN":
+        entry["boosts"][2][1]["re"][3] = float("nan")
+    elif case == "short":
+        entry["boosts"][0][3]["im"] = entry["boosts"][0][3]["im"][:-1]
+    elif case == "missing lfeq":
+        entry["boosts"][3] = entry["boosts"][3][:3]
+    elif case == "falling grid":
+        entry["frequency_hz"] = entry["frequency_hz"][::-1]
+    elif case == "reference not 1":
+        entry["boosts"][1][0]["re"][0] = 0.95
+    elif case == "zero":
+        entry["boosts"][1][2]["re"] = [0.0] * len(entry["frequency_hz"])
+    return blocks
+
+
+@pytest.mark.parametrize("case", ["no ratio", "NaN", "short", "missing lfeq", "falling grid", "reference not 1",
+                                  "zero"])
+def test_garbled_ratio_is_refused(case):
+    with pytest.raises(ValueError):
+        check_blocks(garble_ratio(shelf_blocks(1, 2), case))
 
 
 # BAD INPUT
@@ -507,27 +620,32 @@ def test_missing_or_truncated_file_is_refused(tmp_path, capsys):
     assert "model failed" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("call", ["boost 4", "skew of a UI", "negative skew", "delay outside", "bool boost"])
+@pytest.mark.parametrize("call", ["boost 4", "lfeq 4", "bare boost", "skew of a UI", "negative skew", "delay outside",
+                                  "bool boost"])
 def test_bad_requests_are_refused(call):
     model = LaneModel(make_blocks())
     with pytest.raises(ValueError):
         if call == "boost 4":
-            model.best_phase(4, 0.0, 0.0)
+            model.best_phase((4, 0), 0.0, 0.0)
+        elif call == "lfeq 4":
+            model.per_ui((0, 4), 1.2e-9)
+        elif call == "bare boost":
+            model.best_phase(1, 0.0, 0.0)
         elif call == "skew of a UI":
-            model.best_phase(0, UI, 0.0)
+            model.best_phase((0, 0), UI, 0.0)
         elif call == "negative skew":
-            model.budget(0, 0.0, -10e-12, 1.2e-9)
+            model.budget((0, 0), 0.0, -10e-12, 1.2e-9)
         elif call == "delay outside":
-            model.budget(0, 0.0, 0.0, 15 * UI)
+            model.budget((0, 0), 0.0, 0.0, 15 * UI)
         elif call == "bool boost":
-            model.skew_sweep(True)
+            model.skew_sweep((True, 0))
 
 
 def test_skew_sweep_is_made_once_for_each_boost_and_grid():
     model = LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12)))
-    first = model.skew_sweep(0, steps=2)
-    assert model.skew_sweep(0, steps=2) is first
-    assert model.skew_sweep(0, steps=4) is not first and model.skew_sweep(0, steps=4).skews.size == 4
-    assert model.skew_sweep(1, steps=2).boost == 1
-    sweeps, _ = model.boost_sweep(steps=2)
-    assert sweeps[0] is first
+    first = model.skew_sweep((0, 0), steps=2)
+    assert model.skew_sweep((0, 0), steps=2) is first
+    assert model.skew_sweep((0, 0), steps=4) is not first and model.skew_sweep((0, 0), steps=4).skews.size == 4
+    assert model.skew_sweep((1, 2), steps=2).setting == (1, 2)
+    sweeps, _ = model.setting_sweep(steps=2)
+    assert sweeps[0, 0] is first

@@ -150,7 +150,7 @@ def test_block_clocks_at_625ps():
 
 def test_blocks_at_a_ui_of_no_whole_step_are_refused():
     with pytest.raises(ValueError, match="divide the UI"):
-        check_blocks({"format": "latrel-blocks-1", "corner": "tt", "unit_interval_s": 1 / 1.3e9,
+        check_blocks({"format": "latrel-blocks-2", "corner": "tt", "unit_interval_s": 1 / 1.3e9,
                       "time_step_s": 1e-12})
 
 
