@@ -394,6 +394,10 @@ section above states:
 - flow: the pipelined logic with fewer repair buffers (15,066 to 13,270 cells) and global routing that leaves more
   of met1 to pin access (84 to 58 CPU minutes, logic flow notes).
 
+The lfeq settings add about 8 CPU minutes to a CI, measured at tt: the ac deck of the block simulations takes
+about 4 CPU s and the model step about 12 CPU s more in each of the 16 runs, and the least-estimate phase search
+about 30 to 36 CPU s in each of the six lane runs (model notes).
+
 What is still over its budget, and why:
 
 - The block simulations cost 4 to 5 CPU minutes a run and run 16 times (five lanes, the 1.6 GBd lane, the model

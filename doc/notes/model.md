@@ -130,3 +130,42 @@ The worst pair here is the one with the smallest held eye. The estimate was not 
 ## Sampling phase on the pulse edge at ff_cold
 Cause: the lane's phase rule maximizes the smallest peak-distortion eye held over ±48 ps. At ff_cold with boost 1 that put the phase at 480 ps, on the rising edge of the pulse and 300 ps ahead of its top. The held eye is a worst case and hardly changes along that edge, but the statistical estimate there grows from 0.95 ppm without jitter to 2,595 ppm with 0.02 UI rms of it.
 Fix: not made. The phase of the least estimate (778 ps) gives 13.3 ppm at ff_cold (first attempt above). Taking it into the bring-up would change the lane's phase at every corner, so it needs the lane rerun at five corners first.
+
+## Responses at every lfeq
+The model needs the victim and crosstalk responses at every boost and lfeq, 16 settings. A pulse deck costs about 37 CPU s and the block simulations run 16 times in CI, so pulses are simulated at lfeq 0 only. One small-signal deck is added instead. It holds the ctle bench's front end (transmitter behind 50 Ω a side, both pads, the termination at its trim code, the CTLE, both summers as load and the bias cell on the 50 µA reference) and sweeps the CTLE's differential transfer H(boost, lfeq) from 1 MHz to 20 GHz at 20 points a decade, all 16 settings by alter in one ngspice run. blocks.json (format latrel-blocks-2) keeps the complex ratio H(boost, lfeq) / H(boost, 0) on that grid, and the model derives each response as
+
+    y = IFFT( FFT(x) · R(f) )
+
+where x is the measured lfeq-0 record (victim and both aggressors, each half), zero-padded to at least four times its length, and R is the ratio interpolated in log frequency onto the FFT grid, held beyond its ends and real at DC. lfeq 0 takes the records themselves. This treats the summer as linear between the CTLE output and the record, as the superposition of pulse responses already does.
+
+We checked lfeq 0 against the model before the change on the tt blocks.json of the clean-clone CI run of 78930ed, with a unit ratio added. Every figure of the model bench at boost 0 and lfeq 0 printed the same.
+
+| part | CPU s a run, tt |
+|---|---|
+| ac deck, 16 settings | 3.3 alone, 4.3 s wall inside the block simulations |
+| model step (16 skew sweeps, the estimate at four lfeq) | 30.9, against 18.7 before |
+| least-estimate phase search, lane bench only | 30 to 36 |
+
+### Figures with a stand-in section
+The CTLE's lfeq section is not in cells yet. The figures below come from a scratch copy of the tree whose CTLE carries an ideal stand-in section, R = 23·k Ω a side between each Rs half and sm with C = 1/(2π · 95 MHz · 2R) between the section nodes (k = 2·lfeq1 + lfeq0), and whose bring-up reads format 2 through its lfeq-0 records, so it always returns lfeq 0. They are schematic figures (slicer bank extracted) at tt and say nothing yet about the drawn section. The stand-in's pieces are conductances set by the control pins, because an ngspice voltage-controlled switch (sw) showed its off resistance in ac whatever its control voltage.
+
+The ac deck gave a shelf of -0.44, -0.86 and -1.25 dB at 1 MHz for lfeq 1 to 3 at every boost, and -0.18 to -0.08 dB at 95 MHz for lfeq 1 from boost 0 to boost 3.
+
+A pulse deck run directly at boost 0 and lfeq 3 differs from the derived responses by at most 1.25 mV per V in the victim (peak 378 mV per V, of which lfeq 3 moved up to 17.9) and 0.27 mV per V in crosstalk (lfeq 3 moved it by 0.8). Sampled once a UI at 495 ps, the outer symbol's cursor, first and second post-cursor are 152.8, 37.3 and 8.6 mV derived against 153.1, 37.5 and 8.6 mV direct.
+
+The model bench at tt (scratch copy above) printed these estimates at boost 0, each lfeq at its own worst skew pair by held eye. The last two columns come from the least-estimate phase search at the same pair, run by hand on the same blocks.json.
+
+| lfeq | worst pair A, B (ps) | held-eye phase (ps) | der_l (ppm) | least-estimate phase (ps) | estimate there (ppm) | first post-cursor there (mV) |
+|---|---|---|---|---|---|---|
+| 0 | 200, 500 | 785 | 52.1 | 795 | 41.7 | 14.8 |
+| 1 | 500, 200 | 1052 | 3.71 | 792 | 1.16 | 11.6 |
+| 2 | 500, 200 | 499 | 1,701 | 779 | 0.0017 | 8.2 |
+| 3 | 500, 200 | 495 | 1,460 | 795 | 1.0e-5 | 5.8 |
+
+- With the stand-in, lfeq 2 and 3 take tt below 1 ppm at boost 0 once the phase is the least estimate's. The worst pair is still the held eye's, and the estimate was not searched over pairs.
+- The h1_b{B}_l{L}_mv figures are taken at each setting's own held-eye phase, so they jump where that phase moves (37 and 38 mV at boost 0, lfeq 2 and 3, on the rising edge).
+
+## Held-eye phase on the rising edge at lfeq 2 and 3
+Cause: at boost 0, lfeq 2 and 3 (tt, stand-in section) the held-eye phase of the worst pair lies at 495 to 499 ps, on the rising edge of the pulse, as at ff_cold before. The estimate there is 1,460 to 1,701 ppm, against 0.0017 ppm and less at the least-estimate phase near 790 ps.
+
+Fix: the lane bench now samples at the phase of the least estimate, a search on a 0.05 mV grid in 50 ps steps over ±300 ps around the held-eye phase and then on the estimate's own 0.01 mV grid in 10 ps steps over ±40 ps around the coarse least. It prints der_ppm at its own phase, der_best_ppm at the best phase of the fine search and held_eye_delay_ps. The model bench's der_ppm and der_l{L}_ppm stay at the held-eye phase. The lane has not run with it at any corner yet.
