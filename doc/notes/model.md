@@ -142,7 +142,7 @@ We checked lfeq 0 against the model before the change on the tt blocks.json of t
 
 | part | CPU s a run, tt |
 |---|---|
-| ac deck, 16 settings | 3.3 alone, 4.3 s wall inside the block simulations |
+| ac deck, 16 settings | 3.3 (4.3 s of wall time inside the block simulations) |
 | model step (16 skew sweeps, the estimate at four lfeq) | 30.9, against 18.7 before |
 | least-estimate phase search, lane bench only | 30 to 36 |
 
@@ -153,19 +153,24 @@ The ac deck gave a shelf of -0.44, -0.86 and -1.25 dB at 1 MHz for lfeq 1 to 3 a
 
 A pulse deck run directly at boost 0 and lfeq 3 differs from the derived responses by at most 1.25 mV per V in the victim (peak 378 mV per V, of which lfeq 3 moved up to 17.9) and 0.27 mV per V in crosstalk (lfeq 3 moved it by 0.8). Sampled once a UI at 495 ps, the outer symbol's cursor, first and second post-cursor are 152.8, 37.3 and 8.6 mV derived against 153.1, 37.5 and 8.6 mV direct.
 
-The model bench at tt (scratch copy above) printed these estimates at boost 0, each lfeq at its own worst skew pair by held eye. The last two columns come from the least-estimate phase search at the same pair, run by hand on the same blocks.json.
+The model bench at tt (scratch copy above) printed der_l0_ppm to der_l3_ppm at boost 0, each lfeq at its own worst skew pair by held eye. The boost 1 rows and the last three columns were run by hand with the same model on the same blocks.json, the search at the same pair.
 
-| lfeq | worst pair A, B (ps) | held-eye phase (ps) | der_l (ppm) | least-estimate phase (ps) | estimate there (ppm) | first post-cursor there (mV) |
+| boost, lfeq | worst pair A, B (ps) | held-eye phase (ps) | estimate there (ppm) | least-estimate phase (ps) | estimate there (ppm) | first post-cursor there (mV) |
 |---|---|---|---|---|---|---|
-| 0 | 200, 500 | 785 | 52.1 | 795 | 41.7 | 14.8 |
-| 1 | 500, 200 | 1052 | 3.71 | 792 | 1.16 | 11.6 |
-| 2 | 500, 200 | 499 | 1,701 | 779 | 0.0017 | 8.2 |
-| 3 | 500, 200 | 495 | 1,460 | 795 | 1.0e-5 | 5.8 |
+| 0, 0 | 200, 500 | 785 | 52.1 | 795 | 41.7 | 14.8 |
+| 0, 1 | 500, 200 | 1052 | 3.71 | 792 | 1.16 | 11.6 |
+| 0, 2 | 500, 200 | 499 | 1,701 | 779 | 0.0017 | 8.2 |
+| 0, 3 | 500, 200 | 495 | 1,460 | 795 | 1.0e-5 | 5.8 |
+| 1, 0 | 475, 150 | 1054 | 27.5 | 784 | 14.6 | -11.6 |
+| 1, 1 | 475, 150 | 454 | 12,290 | 784 | 4.32 | -14.7 |
+| 1, 2 | 475, 125 | 781 | 0.070 | 781 | 0.070 | -18.0 |
+| 1, 3 | 475, 125 | 1056 | 3.11 | 776 | 0.045 | -21.4 |
 
-- With the stand-in, lfeq 2 and 3 take tt below 1 ppm at boost 0 once the phase is the least estimate's. The worst pair is still the held eye's, and the estimate was not searched over pairs.
+- With the stand-in, lfeq 2 and 3 take tt below 1 ppm at boost 0 and 1 once the phase is the least estimate's. The worst pair is still the held eye's, and the estimate was not searched over pairs.
+- At boost 1 the shelf pushes the first post-cursor further below zero (-11.6 to -21.4 mV), which the unsigned tap can't cancel, and the estimate still falls.
 - The h1_b{B}_l{L}_mv figures are taken at each setting's own held-eye phase, so they jump where that phase moves (37 and 38 mV at boost 0, lfeq 2 and 3, on the rising edge).
 
-## Held-eye phase on the rising edge at lfeq 2 and 3
-Cause: at boost 0, lfeq 2 and 3 (tt, stand-in section) the held-eye phase of the worst pair lies at 495 to 499 ps, on the rising edge of the pulse, as at ff_cold before. The estimate there is 1,460 to 1,701 ppm, against 0.0017 ppm and less at the least-estimate phase near 790 ps.
+## Held-eye phase on the rising edge with lfeq
+Cause: at boost 0, lfeq 2 and 3 and at boost 1, lfeq 1 (tt, stand-in section) the held-eye phase of the worst pair lies at 454 to 499 ps, on the rising edge of the pulse, as at ff_cold before. The estimate there is 1,460 to 12,290 ppm, against 4.3 ppm and less at the least-estimate phase near 780 to 795 ps.
 
 Fix: the lane bench now samples at the phase of the least estimate, a search on a 0.05 mV grid in 50 ps steps over ±300 ps around the held-eye phase and then on the estimate's own 0.01 mV grid in 10 ps steps over ±40 ps around the coarse least. It prints der_ppm at its own phase, der_best_ppm at the best phase of the fine search and held_eye_delay_ps. The model bench's der_ppm and der_l{L}_ppm stay at the held-eye phase. The lane has not run with it at any corner yet.
