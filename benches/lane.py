@@ -209,6 +209,16 @@ def bring_up_rounds(model, folder, bring=bring_up):
     return rounds
 
 
+def phase_round(model, folder, setting, skew_a, skew_b, delay, bring=bring_up):
+    """The bring-up with one setting sampled at delay, which must choose that setting again."""
+    parameters = model.write_lane_parameters(folder / "phase.json", skew_a, skew_b, fixed={setting: delay})
+    result = bring(parameters, folder / "phase")
+    if not result["ready"] or (result["boost"], result["lfeq"]) != tuple(setting):
+        raise SimulationError(f"the bring-up at the least-estimate phase chose boost {result['boost']} and lfeq "
+                              f"{result['lfeq']} against {setting[0]} and {setting[1]} before")
+    return result
+
+
 # LANE RESULTS
 
 def received_symbols(data, vdd):
@@ -333,6 +343,10 @@ def main(model_only, ui=UI):
     search = model.least_estimate_phase((boost, lfeq), skew_a, skew_b, held.delay)
     delay, clock_phase = search.delay, model.clock_phase(search.delay)
     der = model.detector_error_ratio((boost, lfeq), delay, skew_a, skew_b)
+
+    # The codes so far were found on samples at the held-eye phase, so the bring-up runs once more
+    # with the chosen setting sampled where the lane will sample it.
+    result = phase_round(model, work / "bringup", (boost, lfeq), skew_a, skew_b, delay)
     split("phase")
 
     # THE LANE

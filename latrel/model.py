@@ -816,31 +816,37 @@ class LaneModel:
 
     # BRING-UP PARAMETERS AND FIGURES
 
-    def lane_parameters(self, skew_a, skew_b, noise_mv_rms=BRINGUP_NOISE_MV, ctle_offset_mv=0.0):
+    def lane_parameters(self, skew_a, skew_b, noise_mv_rms=BRINGUP_NOISE_MV, ctle_offset_mv=0.0, fixed=None):
         """Parameters of the symbol-level lane (format latrel-lane-model-2) at one skew pair.
 
-        Each boost and lfeq is sampled at its own best phase at this pair. Offsets, DAC curves, tap
-        curve and DAC settling are the block results as measured. The noise is stated, not measured.
+        Each boost and lfeq is sampled at its own best phase at this pair, unless fixed maps it to a
+        sampling delay. Offsets, DAC curves, tap curve and DAC settling are the block results as
+        measured. The noise is stated, not measured.
         """
         blocks = self.blocks
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
+        fixed = {self._check_setting(setting): delay for setting, delay in (fixed or {}).items()}
         records = [[None] * LFEQS for _ in range(BOOSTS)]
         delays = []
         for boost, lfeq in SETTINGS:
-            phase = self.best_phase((boost, lfeq), skews["a"], skews["b"])
-            samples, cursor = self.per_ui((boost, lfeq), phase.delay, skews)
+            if (boost, lfeq) in fixed:
+                delay = fixed[boost, lfeq]
+            else:
+                delay = self.best_phase((boost, lfeq), skews["a"], skews["b"]).delay
+            samples, cursor = self.per_ui((boost, lfeq), delay, skews)
             record = {"victim_mv_per_v": {half: samples["victim"][half].tolist() for half in HALVES},
                       "cursor": cursor}
             for name in AGGRESSORS:
                 record[f"aggressor_{name}_mv_per_v"] = {half: samples[name][half].tolist() for half in HALVES}
             records[boost][lfeq] = record
-            delays.append(f"{1e12 * phase.delay:.0f}")
+            delays.append(f"{1e12 * delay:.0f}")
         return {
             "format": PARAMETERS_FORMAT,
             "corner": blocks.corner,
             "generated_by": (f"latrel.model from the {blocks.corner} block simulations, aggressor skews "
                              f"A {1e12 * skews['a']:.0f} ps and B {1e12 * skews['b']:.0f} ps, each boost and lfeq "
-                             f"at its best sampling delay ({', '.join(delays)} ps, boost major), noise stated"),
+                             f"at its best sampling delay or a fixed one ({', '.join(delays)} ps, boost major), "
+                             "noise stated"),
             "unit_interval_s": blocks.unit_interval,
             "outer_level_v": blocks.outer_level,
             "boost_reset": 0,

@@ -212,6 +212,25 @@ def test_rounds_stop_at_a_failed_bring_up(tmp_path):
     assert len(rounds) == 2 and not rounds[-1]["result"]["ready"]
 
 
+class FixedModel(FakeModel):
+    def write_lane_parameters(self, path, skew_a, skew_b, fixed=None):
+        self.written.append((skew_a, skew_b, fixed))
+        return path
+
+
+def test_phase_round_samples_the_setting_at_the_lane_delay(tmp_path):
+    model = FixedModel(WORST)
+    result = lane.phase_round(model, tmp_path, (1, 2), 25e-12, 650e-12, 790e-12, fake_bring_up([(1, 2)]))
+    assert (result["boost"], result["lfeq"]) == (1, 2)
+    assert model.written == [(25e-12, 650e-12, {(1, 2): 790e-12})]
+
+
+@pytest.mark.parametrize("setting, ready", [((1, 3), True), ((0, 2), True), ((1, 2), False)])
+def test_phase_round_that_moves_or_fails_stops_the_lane(tmp_path, setting, ready):
+    with pytest.raises(SimulationError, match="least-estimate phase"):
+        lane.phase_round(FixedModel(WORST), tmp_path, (1, 2), 0.0, 0.0, 790e-12, fake_bring_up([setting], [ready]))
+
+
 # LINE COMPARISON
 
 def test_line_comparison_finds_the_first_half():

@@ -431,6 +431,16 @@ def test_lane_parameters(tmp_path):
     assert "200 ps" in parameters["generated_by"] and "600 ps" in parameters["generated_by"]
 
 
+def test_lane_parameters_at_a_fixed_delay():
+    model = LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12)))
+    parameters = model.lane_parameters(0.0, 0.0, fixed={(2, 1): 0.9e-9})
+    # 100 ps down the triangle's slope, the cursor keeps two thirds of its 300 mV per V
+    assert parameters["responses"][2][1]["victim_mv_per_v"]["e"][1] == pytest.approx(200.0)
+    assert parameters["responses"][2][0]["victim_mv_per_v"]["e"][1] == pytest.approx(300.0)
+    with pytest.raises(ValueError):
+        model.lane_parameters(0.0, 0.0, fixed={(2, 4): 0.9e-9})
+
+
 def test_figures_and_command(monkeypatch, tmp_path, capsys):
     use_burst(monkeypatch, FakeBurst({0.75: 1, 0.85: 3, 1.0: 2}))
     blocks = make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12))

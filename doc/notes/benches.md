@@ -396,7 +396,8 @@ section above states:
 
 The lfeq settings add about 8 CPU minutes to a CI, measured at tt: the ac deck of the block simulations takes
 about 4 CPU s and the model step about 12 CPU s more in each of the 16 runs, and the least-estimate phase search
-about 30 to 36 CPU s in each of the six lane runs (model notes).
+about 30 to 36 CPU s in each of the six lane runs, with one more bring-up round there (about 14 CPU s, model
+notes).
 
 What is still over its budget, and why:
 
