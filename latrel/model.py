@@ -396,7 +396,10 @@ class Events:
 # THE MODEL
 
 class LaneModel:
-    """Peak-distortion budget, sampling phase, worst skew and burst figures of one corner."""
+    """Peak-distortion budget, sampling phase, worst skew and burst figures of one corner.
+
+    Every method that depends on the CTLE takes a setting, the pair (boost, lfeq).
+    """
 
     def __init__(self, blocks, timing_window_ui=TIMING_WINDOW_UI):
         self.blocks = blocks if isinstance(blocks, Blocks) else check_blocks(blocks)
