@@ -50,6 +50,7 @@ JITTER_STEP = 0.125            # in steps of sigma / 8
 PDF_BIN_MV = 0.01
 # Least-estimate phase: a coarse search around the held-eye phase, then a fine one around its least
 COARSE_BIN_MV = 0.05
+COARSE_JITTER_STEP = 0.5        # sigma / 2, which moves the coarse estimates by a few percent and never their least
 COARSE_STEP = 50e-12
 COARSE_REACH = 300e-12
 FINE_STEP = 10e-12
@@ -741,7 +742,7 @@ class LaneModel:
         return float(self.blocks.tap_outer_mv[-1] / largest)
 
     def detector_error_ratio(self, setting, delay, skew_a, skew_b, noise_mv=DER_NOISE_MV, jitter_ui=DER_JITTER_UI,
-                             bin_mv=PDF_BIN_MV):
+                             bin_mv=PDF_BIN_MV, jitter_step=JITTER_STEP):
         """Estimated symbol error ratio of the slicers from a statistical eye.
 
         Every other symbol and both aggressors' symbols are independent and uniform over the four
@@ -762,7 +763,7 @@ class LaneModel:
         end = (responses["victim"][HALVES[0]].size - 1) * blocks.time_step
         level_v = blocks.outer_level * LEVELS
         if jitter_ui > 0:
-            spread = np.arange(-JITTER_SPAN, JITTER_SPAN + JITTER_STEP / 2, JITTER_STEP)
+            spread = np.arange(-JITTER_SPAN, JITTER_SPAN + jitter_step / 2, jitter_step)
             weights = np.exp(-spread ** 2 / 2)
             offsets, weights = spread * jitter_ui * blocks.unit_interval, weights / weights.sum()
         else:
@@ -790,12 +791,13 @@ class LaneModel:
             ratios.append(error)
         return float(np.mean(ratios))
 
-    def least_estimate_phase(self, setting, skew_a, skew_b, around):
+    def least_estimate_phase(self, setting, skew_a, skew_b, around, fine=True):
         """Sampling delay with the least error ratio estimate near around, by a coarse then a fine search.
 
-        The coarse search steps COARSE_STEP over +-COARSE_REACH on a COARSE_BIN_MV grid, and the fine one
-        FINE_STEP over +-FINE_REACH around the coarse least with the estimate's own bin. Delays that
-        leave no first post-cursor in the record are left out.
+        The coarse search steps COARSE_STEP over +-COARSE_REACH on a COARSE_BIN_MV grid with the jitter
+        in steps of COARSE_JITTER_STEP sigma, and the fine one FINE_STEP over +-FINE_REACH around the
+        coarse least with the estimate's own grids. Without fine, the coarse least is estimated once
+        on the full grids. Delays that leave no first post-cursor in the record are left out.
         """
         blocks = self.blocks
         if not isfinite(around):
@@ -810,9 +812,11 @@ class LaneModel:
         coarse = grid(around, COARSE_STEP, COARSE_REACH)
         if coarse.size == 0:
             raise ValueError(f"no delay within {1e12 * COARSE_REACH:.0f} ps of {1e12 * around:.0f} ps lies in the record")
-        coarse_ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b, bin_mv=COARSE_BIN_MV)
+        coarse_ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b, bin_mv=COARSE_BIN_MV,
+                                                            jitter_step=COARSE_JITTER_STEP)
                                   for delay in coarse])
-        fine = grid(coarse[int(np.argmin(coarse_ratios))], FINE_STEP, FINE_REACH)
+        least = coarse[int(np.argmin(coarse_ratios))]
+        fine = grid(least, FINE_STEP, FINE_REACH) if fine else np.array([least])
         fine_ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b) for delay in fine])
         best = int(np.argmin(fine_ratios))
         return PhaseSearch(float(fine[best]), float(fine_ratios[best]), coarse, coarse_ratios, fine, fine_ratios)
@@ -876,8 +880,8 @@ class LaneModel:
     def figures(self, setting=None, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, sweeps=None):
         """The model bench's figures as (name, value) pairs, at a setting or else at the best one.
 
-        The error ratio estimate is also given at every lfeq of the chosen boost, each at its own worst
-        skew pair and phase.
+        The error ratio estimate is taken at the phase of the least estimate, at every lfeq of the
+        chosen boost and each lfeq's own worst skew pair. Only the chosen setting gets the fine search.
         """
         if sweeps is None:
             sweeps, best = self.setting_sweep()
@@ -891,13 +895,18 @@ class LaneModel:
         der = {}
         for other in range(LFEQS):
             phase = sweeps[boost, other].worst
-            der[other] = self.detector_error_ratio((boost, other), phase.delay, phase.skew_a, phase.skew_b)
+            der[other] = self.least_estimate_phase((boost, other), phase.skew_a, phase.skew_b, phase.delay,
+                                                   fine=other == lfeq)
+        least = min(range(LFEQS), key=lambda other: der[other].error_ratio)
 
         pairs = [("events_over_two_pct", events.over_two_pct),
                  ("error_events", events.worst.events),
                  ("postcursor_ratio_used", events.worst.ratio),
                  ("event_noise_mv", events.worst.noise_mv),
-                 ("der_ppm", 1e6 * der[lfeq]),
+                 ("der_ppm", 1e6 * der[lfeq].error_ratio),
+                 ("der_delay_ps", 1e12 * der[lfeq].delay),
+                 ("der_least_ppm", 1e6 * der[least].error_ratio),
+                 ("der_least_lfeq", least),
                  ("boost", boost),
                  ("lfeq", lfeq),
                  ("best_boost", best[0]),
@@ -911,7 +920,9 @@ class LaneModel:
                  ("sampling_delay_ps", 1e12 * worst.delay),
                  ("clock_phase_ps", 1e12 * worst.clock_phase),
                  ("timing_span_ps", 1e12 * budget.timing_span)]
-        pairs += [(f"der_l{other}_ppm", 1e6 * der[other]) for other in range(LFEQS)]
+        pairs += [(f"der_l{other}_ppm", 1e6 * der[other].error_ratio) for other in range(LFEQS)]
+        pairs += [(f"h1_der_l{other}_mv", self.first_postcursor_mv((boost, other), der[other].delay))
+                  for other in range(LFEQS)]
         for other in range(BOOSTS):
             phase = sweeps[other, 0].worst
             samples, cursor = self.per_ui((other, 0), phase.delay)
