@@ -21,7 +21,7 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk156]
 set slicer_words [get_ports {dout_e[*] dout_o[*]}]
 set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
-set lane_codes [get_ports {cal boost[*] term[*] tap_e[*] tap_o[*] thr_e*[*] thr_o*[*]}]
+set lane_codes [get_ports {cal boost[*] lfeq[*] term[*] tap_e[*] tap_o[*] thr_e*[*] thr_o*[*]}]
 
 # dout: the demux latches launch on the falling edge, 0.3 to 1.5 ns after it at the block edge
 set_input_delay {*}$outside -clock_fall -max 1.5 $slicer_words

@@ -1,6 +1,7 @@
 // Latrel receiver logic: word assembly, 1+D decoding, PRBS check, bring-up and adaptation of the lane codes.
 module rx_logic #(
     parameter logic [1:0] BOOST_RESET = 2'd0,
+    parameter logic [1:0] LFEQ_RESET  = 2'd0,
     parameter logic [2:0] TERM_RESET  = 3'd4,
     parameter int BLOCK_CYCLES  = 64,              // error slicer cycles on one side
     parameter int SETTLE_CYCLES = 8                // cycles of error slicer samples ignored after a code jump
@@ -17,6 +18,7 @@ module rx_logic #(
 
     output logic        cal,
     output logic [1:0]  boost,
+    output logic [1:0]  lfeq,
     output logic [2:0]  term,
     output logic [4:0]  tap_e,
     output logic [4:0]  tap_o,
@@ -69,30 +71,32 @@ module rx_logic #(
 
     // REGISTERS
     logic        start, soft_reset, prbs_off, tx_precode, decode_en, errors_clear;
-    logic        boost_override;
-    logic [1:0]  boost_setting, boost_in_use;
+    logic        boost_override, lfeq_override;
+    logic [1:0]  boost_setting, boost_in_use, lfeq_setting, lfeq_in_use;
     logic [2:0]  term_code;
     logic [3:0]  state, fail_cause;
     logic [2:0]  fail_slicer;
     logic        ready, fail, prbs_locked;
     logic [23:0] errors;
     logic [3:0][15:0] boost_figures;
+    logic [3:0][7:0]  lfeq_figures;
 
     logic [1:0][4:0]      tap;
     logic [1:0][3:0][7:0] adapt_code, cal_code, zero;
     logic [3:0][7:0]      levels;
 
-    rx_registers #(.BOOST_RESET(BOOST_RESET), .TERM_RESET(TERM_RESET)) registers (
+    rx_registers #(.BOOST_RESET(BOOST_RESET), .LFEQ_RESET(LFEQ_RESET), .TERM_RESET(TERM_RESET)) registers (
         .clk(clk156), .rst_n(reset_n),
         .write(reg_write), .address(reg_addr), .write_data(reg_wdata), .read_data(reg_rdata),
         .start(start), .soft_reset(soft_reset), .prbs_off(prbs_off), .tx_precode(tx_precode),
         .decode_en(decode_en), .errors_clear(errors_clear), .boost_override(boost_override),
-        .boost_setting(boost_setting), .term(term_code),
+        .boost_setting(boost_setting), .lfeq_override(lfeq_override), .lfeq_setting(lfeq_setting),
+        .term(term_code),
         .state(state), .ready(ready), .fail(fail), .fail_cause(fail_cause), .fail_slicer(fail_slicer),
-        .prbs_locked(prbs_locked), .errors(errors), .boost_in_use(boost_in_use),
+        .prbs_locked(prbs_locked), .errors(errors), .boost_in_use(boost_in_use), .lfeq_in_use(lfeq_in_use),
         .tap_e(tap[0]), .tap_o(tap[1]), .levels(levels),
         .thresholds_e(adapt_code[0]), .thresholds_o(adapt_code[1]),
-        .zero_e(zero[0]), .zero_o(zero[1]), .boost_figures(boost_figures)
+        .zero_e(zero[0]), .zero_o(zero[1]), .boost_figures(boost_figures), .lfeq_figures(lfeq_figures)
     );
 
     // DATA PATH
@@ -137,13 +141,13 @@ module rx_logic #(
 
     // ERROR SLICER SIDE
     // The error slicer stays on one side for a block, and its samples are ignored while its DAC settles
-    // after a swap, a boost change, a restart of the levels and a move into the eye for the boost figure.
+    // after a swap, a boost or lfeq change, a restart of the levels and a move into the eye for a figure.
     logic       adapt_clear, adapt_enable, coarse, measure_clear, correlate, measure, measure_last;
     logic       side, sample_ok;
     logic [6:0] block_count;
     logic [4:0] settle_count;
-    logic [1:0] boost_last;
-    logic       boost_changed;                     // the lane codes take the new boost this cycle
+    logic [1:0] boost_last, lfeq_last;
+    logic       setting_changed;                   // the lane codes take a new boost or lfeq this cycle
 
     always_ff @(posedge clk156 or negedge reset_n) begin
         if (!reset_n) begin
@@ -152,13 +156,15 @@ module rx_logic #(
             settle_count <= 5'(SETTLE_CYCLES);
             sample_ok <= 1'b0;
             boost_last <= BOOST_RESET;
-            boost_changed <= 1'b0;
+            lfeq_last <= LFEQ_RESET;
+            setting_changed <= 1'b0;
             measure_last <= 1'b0;
         end else begin
             boost_last <= boost_in_use;
-            boost_changed <= boost_in_use != boost_last;
+            lfeq_last <= lfeq_in_use;
+            setting_changed <= boost_in_use != boost_last || lfeq_in_use != lfeq_last;
             measure_last <= measure;
-            if (adapt_clear || !adapt_enable || boost_changed || measure != measure_last) begin
+            if (adapt_clear || !adapt_enable || setting_changed || measure != measure_last) begin
                 block_count <= '0;
                 settle_count <= 5'(SETTLE_CYCLES);
                 sample_ok <= 1'b0;
@@ -217,9 +223,10 @@ module rx_logic #(
     );
 
     // SEQUENCER
-    rx_sequencer #(.BOOST_RESET(BOOST_RESET)) sequencer (
+    rx_sequencer #(.BOOST_RESET(BOOST_RESET), .LFEQ_RESET(LFEQ_RESET)) sequencer (
         .clk(clk156), .rst_n(reset_n), .clear(soft_reset), .start(start), .prbs_off(prbs_off),
         .boost_override(boost_override), .boost_setting(boost_setting),
+        .lfeq_override(lfeq_override), .lfeq_setting(lfeq_setting),
         .cal_start(cal_start), .cal_active(cal_active), .cal_done(cal_done), .cal_fail(cal_fail),
         .cal_cause(cal_cause), .cal_slicer(cal_slicer),
         .adapt_clear(adapt_clear), .adapt_enable(adapt_enable), .coarse(coarse),
@@ -227,26 +234,27 @@ module rx_logic #(
         .level_rail(level_rail), .threshold_rail(threshold_rail), .tap_rail(tap_rail),
         .tap(tap), .levels(levels), .correlation(correlation), .intruding(intruding),
         .measured(measured), .prbs_locked(prbs_locked),
-        .checking(checking), .boost(boost_in_use), .state(state), .ready(ready), .fail(fail),
-        .fail_cause(fail_cause), .fail_slicer(fail_slicer), .boost_figures(boost_figures)
+        .checking(checking), .boost(boost_in_use), .lfeq(lfeq_in_use), .state(state), .ready(ready), .fail(fail),
+        .fail_cause(fail_cause), .fail_slicer(fail_slicer), .boost_figures(boost_figures),
+        .lfeq_figures(lfeq_figures)
     );
 
     // LANE CODES
     // Held in one register, so the lane DACs never see a combinational glitch.
-    logic [79:0] lane_codes;                        // cal, boost, term, taps, thresholds
+    logic [81:0] lane_codes;                        // lfeq, cal, boost, term, taps, thresholds
 
     always_ff @(posedge clk156 or negedge reset_n) begin
         if (!reset_n) begin
-            lane_codes <= {1'b0, BOOST_RESET, TERM_RESET, 74'd0};
+            lane_codes <= {LFEQ_RESET, 1'b0, BOOST_RESET, TERM_RESET, 74'd0};
         end else begin
-            lane_codes <= {cal_active, boost_in_use, term_code,
+            lane_codes <= {lfeq_in_use, cal_active, boost_in_use, term_code,
                            cal_active ? 5'd0 : tap[0], cal_active ? 5'd0 : tap[1],
                            cal_active ? cal_code[0] : adapt_code[0],
                            cal_active ? cal_code[1] : adapt_code[1]};
         end
     end
 
-    assign {cal, boost, term, tap_e, tap_o} = lane_codes[79:64];
+    assign {lfeq, cal, boost, term, tap_e, tap_o} = lane_codes[81:64];
     assign {thr_e3, thr_e2, thr_e1, thr_e0} = lane_codes[63:32];
     assign {thr_o3, thr_o2, thr_o1, thr_o0} = lane_codes[31:0];
 

@@ -1,6 +1,7 @@
 // Control and status registers on a synchronous write and read port.
 module rx_registers #(
     parameter logic [1:0] BOOST_RESET = 2'd0,
+    parameter logic [1:0] LFEQ_RESET  = 2'd0,
     parameter logic [2:0] TERM_RESET  = 3'd4
 ) (
     input  logic        clk,
@@ -19,6 +20,8 @@ module rx_registers #(
     output logic        errors_clear,
     output logic        boost_override,
     output logic [1:0]  boost_setting,
+    output logic        lfeq_override,
+    output logic [1:0]  lfeq_setting,
     output logic [2:0]  term,
 
     // STATUS IN
@@ -30,6 +33,7 @@ module rx_registers #(
     input  logic        prbs_locked,
     input  logic [23:0] errors,
     input  logic [1:0]  boost_in_use,
+    input  logic [1:0]  lfeq_in_use,
     input  logic [4:0]  tap_e,
     input  logic [4:0]  tap_o,
     input  logic [3:0][7:0] levels,                // up e, down e, up o, down o
@@ -37,7 +41,8 @@ module rx_registers #(
     input  logic [3:0][7:0] thresholds_o,
     input  logic [3:0][7:0] zero_e,
     input  logic [3:0][7:0] zero_o,
-    input  logic [3:0][15:0] boost_figures         // bit 15 rejected
+    input  logic [3:0][15:0] boost_figures,        // bit 15 rejected
+    input  logic [3:0][7:0]  lfeq_figures          // bit 7 rejected
 );
 
     localparam logic [3:0] CTRL        = 4'h0;
@@ -54,6 +59,8 @@ module rx_registers #(
     localparam logic [3:0] CODES_ZERO_O = 4'hb;
     localparam logic [3:0] FIGURES_LOW  = 4'hc;
     localparam logic [3:0] FIGURES_HIGH = 4'hd;
+    localparam logic [3:0] LFEQ         = 4'he;
+    localparam logic [3:0] FIGURES_LFEQ = 4'hf;
 
     logic refused;
 
@@ -71,6 +78,8 @@ module rx_registers #(
             refused <= 1'b0;
             boost_override <= 1'b0;
             boost_setting <= BOOST_RESET;
+            lfeq_override <= 1'b0;
+            lfeq_setting <= LFEQ_RESET;
             term <= TERM_RESET;
         end else begin
             start <= write && address == CTRL && write_data[0];
@@ -90,6 +99,10 @@ module rx_registers #(
                         boost_setting <= write_data[2:1];
                     end
                     TERM: term <= write_data[2:0];
+                    LFEQ: begin
+                        lfeq_override <= write_data[0];
+                        lfeq_setting <= write_data[2:1];
+                    end
                     default: ;
                 endcase
             end
@@ -109,7 +122,7 @@ module rx_registers #(
     assign words[ERRORS]       = {8'd0, errors};
     assign words[BOOST]        = {26'd0, boost_in_use, 1'b0, boost_setting, boost_override};
     assign words[TERM]         = {29'd0, term};
-    assign words[CODES_TAP]    = {11'd0, tap_o, 3'd0, tap_e, 6'd0, boost_in_use};
+    assign words[CODES_TAP]    = {11'd0, tap_o, 3'd0, tap_e, 4'd0, lfeq_in_use, boost_in_use};
     assign words[CODES_LEVEL]  = levels;
     assign words[CODES_THR_E]  = thresholds_e;
     assign words[CODES_THR_O]  = thresholds_o;
@@ -117,7 +130,8 @@ module rx_registers #(
     assign words[CODES_ZERO_O] = zero_o;
     assign words[FIGURES_LOW]  = {boost_figures[1], boost_figures[0]};
     assign words[FIGURES_HIGH] = {boost_figures[3], boost_figures[2]};
-    assign words[15:14]        = '0;
+    assign words[LFEQ]         = {26'd0, lfeq_in_use, 1'b0, lfeq_setting, lfeq_override};
+    assign words[FIGURES_LFEQ] = lfeq_figures;
 
     function automatic logic [31:0] pick(input logic [15:0] select, input logic [15:0][31:0] word);
         pick = '0;

@@ -1,12 +1,14 @@
-// Bring-up sequencer: calibration, boost choice, adaptation, PRBS lock, with a time-out on each step.
+// Bring-up sequencer: calibration, boost and lfeq choice, adaptation, PRBS lock, with a time-out on each step.
 module rx_sequencer #(
     parameter logic [1:0] BOOST_RESET   = 2'd0,
+    parameter logic [1:0] LFEQ_RESET    = 2'd0,
     parameter int COARSE_CYCLES   = 768,
     parameter int FINE_CYCLES     = 768,
     parameter int WINDOW_CYCLES   = 512,           // settling check in adaptation
     parameter int MEASURE_SAMPLES = 1024,
     parameter int CAL_TIMEOUT     = 1024,
     parameter int BOOST_TIMEOUT   = 24576,
+    parameter int LFEQ_TIMEOUT    = 24576,
     parameter int ADAPT_TIMEOUT   = 16384,
     parameter int LOCK_TIMEOUT    = 4096
 ) (
@@ -17,6 +19,8 @@ module rx_sequencer #(
     input  logic        prbs_off,
     input  logic        boost_override,
     input  logic [1:0]  boost_setting,
+    input  logic        lfeq_override,
+    input  logic [1:0]  lfeq_setting,
 
     // CALIBRATION
     output logic        cal_start,
@@ -46,12 +50,14 @@ module rx_sequencer #(
     // STATUS
     output logic        checking,                  // PRBS lock and ready, when the checker runs
     output logic [1:0]  boost,
+    output logic [1:0]  lfeq,
     output logic [3:0]  state,
     output logic        ready,
     output logic        fail,
     output logic [3:0]  fail_cause,
     output logic [2:0]  fail_slicer,
-    output logic [3:0][15:0] boost_figures
+    output logic [3:0][15:0] boost_figures,
+    output logic [3:0][7:0]  lfeq_figures
 );
 
     localparam logic [3:0] IDLE   = 4'd0;
@@ -61,6 +67,7 @@ module rx_sequencer #(
     localparam logic [3:0] LOCK   = 4'd4;
     localparam logic [3:0] READY  = 4'd5;
     localparam logic [3:0] FAIL   = 4'd6;
+    localparam logic [3:0] LFEQ   = 4'd7;           // numbered after the first six to keep their codes
 
     localparam logic [3:0] NO_CAUSE          = 4'd0;
     localparam logic [3:0] CAL_RAIL          = 4'd1;
@@ -74,6 +81,7 @@ module rx_sequencer #(
     localparam logic [3:0] TAP_RAIL          = 4'd9;
     localparam logic [3:0] ADAPT_TIME_OUT    = 4'd10;
     localparam logic [3:0] LOCK_TIME_OUT     = 4'd11;
+    localparam logic [3:0] LFEQ_TIME_OUT     = 4'd12;
 
     localparam logic [1:0] PHASE_COARSE  = 2'd0;
     localparam logic [1:0] PHASE_FINE    = 2'd1;
@@ -81,11 +89,11 @@ module rx_sequencer #(
 
     logic [15:0] step_cycles, phase_cycles;
     logic [1:0]  phase;
-    logic [1:0]  trial;                            // boost setting under trial
-    logic [1:0]  chosen;
+    logic [1:0]  trial;                            // boost or lfeq setting under trial
+    logic [1:0]  chosen, lfeq_chosen;
     logic [14:0] best_figure;
     logic        have_best;
-    logic [3:0]  rail_cause;                       // first rail met during the boost choice
+    logic [3:0]  rail_cause;                       // first rail met during a choice
     logic [5:0][7:0] window_start;
 
     // RAILS
@@ -105,7 +113,7 @@ module rx_sequencer #(
     // because no setting equalizes less, so a channel that every setting over-equalizes still gets one.
     logic [16:0] figure_sum;
     logic [14:0] figure;
-    logic        refuse, better, measured_done, figure_done;
+    logic        refuse, better, lower, measured_done, figure_done;
 
     assign figure_sum = 17'(intruding[0]) + 17'(intruding[1]);
     assign refuse     = trial != 2'd0 &&
@@ -113,15 +121,19 @@ module rx_sequencer #(
 
     // The figure is summed in the cycle after the counts stop and compared in the next, and the choice
     // follows it. The counts, the taps, the correlations and the best figure stay put meanwhile.
+    // The lfeq choice takes the plain comparison (lower), without the refusal. At the slow corners the
+    // low-frequency shelf pulls a small first post-cursor below zero, and that must not veto the setting.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             figure <= '0;
             better <= 1'b0;
+            lower <= 1'b0;
             measured_done <= 1'b0;
             figure_done <= 1'b0;
         end else begin
             figure <= figure_sum > 17'h7fff ? 15'h7fff : figure_sum[14:0];
             better <= !refuse && (!have_best || figure < best_figure);
+            lower <= !have_best || figure < best_figure;
             measured_done <= measured[0] >= 16'(MEASURE_SAMPLES) && measured[1] >= 16'(MEASURE_SAMPLES);
             figure_done <= measured_done;
         end
@@ -155,6 +167,7 @@ module rx_sequencer #(
         case (state)
             CAL:     timed_out = step_cycles >= 16'(CAL_TIMEOUT);
             CHOOSE:  timed_out = step_cycles >= 16'(BOOST_TIMEOUT);
+            LFEQ:    timed_out = step_cycles >= 16'(LFEQ_TIMEOUT);
             ADAPT:   timed_out = step_cycles >= 16'(ADAPT_TIMEOUT);
             LOCK:    timed_out = step_cycles >= 16'(LOCK_TIMEOUT);
             default: timed_out = 1'b0;
@@ -165,16 +178,27 @@ module rx_sequencer #(
     assign checking     = state == LOCK || state == READY;
     assign fail         = state == FAIL;
     assign cal_active   = state == CAL;
-    assign adapt_enable = state == CHOOSE || state == ADAPT || state == LOCK || state == READY;
-    assign coarse       = (state == CHOOSE || state == ADAPT) && phase == PHASE_COARSE;
+    assign adapt_enable = state == CHOOSE || state == LFEQ || state == ADAPT || state == LOCK || state == READY;
+    assign coarse       = (state == CHOOSE || state == LFEQ || state == ADAPT) && phase == PHASE_COARSE;
     assign correlate    = state == CHOOSE && phase == PHASE_FINE;
-    assign measure      = state == CHOOSE && phase == PHASE_MEASURE;
+    assign measure      = (state == CHOOSE || state == LFEQ) && phase == PHASE_MEASURE;
 
     always_comb begin
         if (boost_override)       boost = boost_setting;
         else if (state == CHOOSE) boost = trial;
         else                      boost = chosen;
     end
+
+    always_comb begin
+        if (lfeq_override)      lfeq = lfeq_setting;
+        else if (state == LFEQ) lfeq = trial;
+        else                    lfeq = lfeq_chosen;
+    end
+
+    // The step after the boost choice, or after calibration when the boost is overridden
+    logic [3:0] after_boost;
+
+    assign after_boost = lfeq_override ? ADAPT : LFEQ;
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -185,6 +209,7 @@ module rx_sequencer #(
             phase_cycles <= '0;
             trial <= '0;
             chosen <= BOOST_RESET;
+            lfeq_chosen <= LFEQ_RESET;
             best_figure <= '0;
             have_best <= 1'b0;
             rail_cause <= NO_CAUSE;
@@ -192,6 +217,7 @@ module rx_sequencer #(
             fail_cause <= NO_CAUSE;
             fail_slicer <= '0;
             boost_figures <= '0;
+            lfeq_figures <= '0;
             cal_start <= 1'b0;
             adapt_clear <= 1'b0;
             measure_clear <= 1'b0;
@@ -201,6 +227,7 @@ module rx_sequencer #(
             step_cycles <= '0;
             phase_cycles <= '0;
             chosen <= BOOST_RESET;
+            lfeq_chosen <= LFEQ_RESET;
             fail_cause <= NO_CAUSE;
             fail_slicer <= '0;
             cal_start <= 1'b0;
@@ -219,6 +246,8 @@ module rx_sequencer #(
                 fail_cause <= NO_CAUSE;
                 fail_slicer <= '0;
                 boost_figures <= '0;
+                lfeq_figures <= '0;
+                lfeq_chosen <= LFEQ_RESET;
                 cal_start <= 1'b1;
                 adapt_clear <= 1'b1;
             end else begin
@@ -233,7 +262,7 @@ module rx_sequencer #(
                                 default: fail_cause <= CAL_UNKNOWN;
                             endcase
                         end else if (&cal_done) begin
-                            state <= boost_override ? ADAPT : CHOOSE;
+                            state <= boost_override ? after_boost : CHOOSE;
                             step_cycles <= '0;
                             phase <= PHASE_COARSE;
                             phase_cycles <= '0;
@@ -272,13 +301,59 @@ module rx_sequencer #(
                             measure_clear <= 1'b1;
                             if (trial == 2'd3) begin
                                 if (have_best || (rail == NO_CAUSE && !refuse)) begin
-                                    state <= ADAPT;
+                                    // The lfeq choice starts afresh, after the updates above
+                                    state <= after_boost;
                                     step_cycles <= '0;
+                                    trial <= '0;
+                                    have_best <= 1'b0;
+                                    rail_cause <= NO_CAUSE;
                                 end else begin
                                     state <= FAIL;
                                     if (rail_cause != NO_CAUSE) fail_cause <= rail_cause;
                                     else if (rail != NO_CAUSE)  fail_cause <= rail;
                                     else                        fail_cause <= BOOST_NONE;
+                                end
+                            end else begin
+                                trial <= trial + 2'd1;
+                            end
+                        end else if (phase == PHASE_COARSE && phase_cycles >= 16'(COARSE_CYCLES - 1)) begin
+                            phase <= PHASE_FINE;
+                            phase_cycles <= '0;
+                            measure_clear <= 1'b1;
+                        end else if (phase == PHASE_FINE && phase_cycles >= 16'(FINE_CYCLES - 1)) begin
+                            phase <= PHASE_MEASURE;
+                            phase_cycles <= '0;
+                        end
+                    end
+
+                    LFEQ: begin
+                        if (timed_out) begin
+                            state <= FAIL;
+                            fail_cause <= LFEQ_TIME_OUT;
+                        end else if (rail != NO_CAUSE || (phase == PHASE_MEASURE && figure_done)) begin
+                            if (rail != NO_CAUSE) begin
+                                lfeq_figures[trial] <= 8'h80;
+                                if (rail_cause == NO_CAUSE) rail_cause <= rail;
+                            end else begin
+                                lfeq_figures[trial] <= {1'b0, |figure[14:7] ? 7'h7f : figure[6:0]};
+                                if (lower) begin
+                                    have_best <= 1'b1;
+                                    best_figure <= figure;
+                                    lfeq_chosen <= trial;
+                                end
+                            end
+
+                            phase <= PHASE_COARSE;
+                            phase_cycles <= '0;
+                            adapt_clear <= 1'b1;
+                            measure_clear <= 1'b1;
+                            if (trial == 2'd3) begin
+                                if (have_best || rail == NO_CAUSE) begin
+                                    state <= ADAPT;
+                                    step_cycles <= '0;
+                                end else begin
+                                    state <= FAIL;
+                                    fail_cause <= rail_cause != NO_CAUSE ? rail_cause : rail;
                                 end
                             end else begin
                                 trial <= trial + 2'd1;
