@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from latrel.bringup import (BRING_UP_LIMIT, CALIBRATION_CAUSES, PRECODE_DECODE, PRECODE_TX,  # noqa: E402
                             REFUSED, SETTLED_RUN, SimulationError, bring_up_steps, run)
-from latrel.symbol_lane import (HALVES, decision_point_mv, level_code, load_parameters,  # noqa: E402
-                                matching_tap, outer_cursor_mv, peak_distortion_eye_mv, zero_code)
+from latrel.symbol_lane import (HALVES, LFEQS, decision_point_mv, level_code, load_parameters,  # noqa: E402
+                                matching_tap, outer_cursor_mv, peak_distortion_eye_mv, response, zero_code)
 
 CASES = ROOT / "tests" / "cases" / "rtl"
 LSB_MV = 3.7                # largest threshold DAC step of the case files
@@ -26,16 +26,71 @@ LEVEL_CODES = 2             # outer level, a median of the samples at the error 
 CENTRE_MV = 2.0 * LSB_MV    # middle threshold against the eye centre
 OUTER_MV = 3.0 * LSB_MV     # outer data thresholds against 2/3 of the cursor
 
+# lfeq is judged by the logic's own figure, the share of outer samples inside 13/16 of their level, worked out
+# from the case's pulses. The logic counts about 2048 outer samples a setting, so each count spreads by about
+# its square root, and its tap dithers by a code. A choice passes when its expected count is within three such
+# spreads, and 8 samples for the tap, of the best one's.
+FIGURE_SAMPLES = 2048       # both halves' MEASURE_SAMPLES
+FIGURE_SPREADS = 3.0
+FIGURE_TAP_SAMPLES = 8
+INNER_FRACTION = 13 / 16
+CHECK_SYMBOLS = 40000       # symbols of the figure's own run, each half
+
 
 # CHECKS
 
-def best_boost(parameters):
-    eyes = [peak_distortion_eye_mv(parameters, boost) for boost in range(4)]
+def best_boost(parameters, lfeq=None):
+    """Boost with the largest peak-distortion eye at the lfeq that the boost choice runs at."""
+    lfeq = parameters["lfeq_reset"] if lfeq is None else lfeq
+    eyes = [peak_distortion_eye_mv(parameters, boost, lfeq) for boost in range(4)]
     return int(np.argmax(eyes)), eyes
 
 
-def bring_up_problems(parameters, result, name="bring_up"):
-    """Everything wrong with a bring-up that should reach ready, as a list of reasons."""
+def intruding_share(parameters, boost, lfeq, symbols=CHECK_SYMBOLS, seed=1):
+    """Share of outer samples inside 13/16 of their level at one setting, as the logic's figure counts them.
+
+    Every symbol is decided right, the tap matches the first post-cursor, each level sits at the median of
+    its outer samples (where sign-sign adaptation leaves it), the aggressors send random symbols and the
+    case's own noise is added.
+    """
+    setting = response(parameters, boost, lfeq)
+    rng = np.random.default_rng(seed)
+    outer = parameters["outer_level_v"]
+    cursor = setting["cursor"]
+    span = setting["victim"]["e"].size
+    inside = outer_samples = 0
+    for half in HALVES:
+        lines = (2 * rng.integers(0, 4, (3, symbols)) - 3) / 3
+        summed = sum(np.convolve(lines[row] * outer, setting[name][half])[cursor:cursor + symbols]
+                     for row, name in enumerate(("victim", "aggressor_a", "aggressor_b")))
+        tap = parameters["tap_outer_mv"][matching_tap(parameters, boost, lfeq, half)]
+        summed[1:] -= tap * lines[0][:-1]
+        summed += rng.normal(0.0, parameters["noise_mv_rms"], symbols)
+        summed, victim = summed[span:-span], lines[0][span:-span]
+        up, down = summed[victim == 1], -summed[victim == -1]
+        for values in (up, down):
+            inside += np.count_nonzero(values < INNER_FRACTION * np.median(values))
+            outer_samples += values.size
+    return inside / outer_samples
+
+
+def best_lfeq(parameters, boost):
+    shares = [intruding_share(parameters, boost, lfeq) for lfeq in range(LFEQS)]
+    return int(np.argmin(shares)), shares
+
+
+def lfeq_tolerance(shares, chosen, best):
+    """Largest share above the best one's that a choice may have, from the count's spread."""
+    counts = FIGURE_SAMPLES * np.array([shares[chosen], shares[best]])
+    return (FIGURE_SPREADS * np.sqrt(counts.sum()) + FIGURE_TAP_SAMPLES) / FIGURE_SAMPLES
+
+
+def bring_up_problems(parameters, result, name="bring_up", boost_lfeq=None, lfeq_override=None):
+    """Everything wrong with a bring-up that should reach ready, as a list of reasons.
+
+    boost_lfeq is the lfeq that the boost choice ran at (lfeq_reset unless overridden), and lfeq_override
+    the written setting that replaces the lfeq choice.
+    """
     record = result["record"]
     if "unknown_output" in result:
         return [result["unknown_output"]]
@@ -46,16 +101,25 @@ def bring_up_problems(parameters, result, name="bring_up"):
 
     problems = []
     codes = record["codes"]
-    boost = codes["boost"]
-    best, eyes = best_boost(parameters)
+    boost, lfeq = codes["boost"], codes["lfeq"]
+    best, eyes = best_boost(parameters, boost_lfeq if boost_lfeq is not None else lfeq_override)
     if boost != best:
         problems.append(f"chose boost {boost}, peak-distortion eye {eyes[boost]:.1f} mV, "
                         f"against boost {best} with {eyes[best]:.1f} mV")
 
+    if lfeq_override is not None:
+        if lfeq != lfeq_override:
+            problems.append(f"lfeq {lfeq} in use against the written override {lfeq_override}")
+    else:
+        best, shares = best_lfeq(parameters, boost)
+        if shares[lfeq] - shares[best] > lfeq_tolerance(shares, lfeq, best):
+            problems.append(f"chose lfeq {lfeq}, {100 * shares[lfeq]:.2f} % of outer samples inside 13/16 of "
+                            f"their level, against lfeq {best} with {100 * shares[best]:.2f} %")
+
     centre = parameters["ctle_offset_mv"]
     for half in HALVES:
         tap = codes["tap"][half]
-        matching = matching_tap(parameters, boost, half)
+        matching = matching_tap(parameters, boost, lfeq, half)
         if abs(tap - matching) > TAP_CODES:
             problems.append(f"tap_{half} {tap} against {matching} for the first post-cursor")
 
@@ -68,12 +132,12 @@ def bring_up_problems(parameters, result, name="bring_up"):
         levels = codes["levels"][half]
         for side, size in ((1, levels["up"]), (-1, levels["down"])):
             code = zeros[3] + side * size
-            expected = level_code(parameters, boost, half, side)
+            expected = level_code(parameters, boost, lfeq, half, side)
             if abs(code - expected) > LEVEL_CODES:
                 problems.append(f"{'upper' if side > 0 else 'lower'} level of half {half} at code {code} "
                                 f"against {expected}")
 
-        cursor = outer_cursor_mv(parameters, boost, half)
+        cursor = outer_cursor_mv(parameters, boost, lfeq, half)
         thresholds = codes["thresholds"][half]
         for slicer, fraction, tolerance in ((0, -2 / 3, OUTER_MV), (1, 0.0, CENTRE_MV), (2, 2 / 3, OUTER_MV)):
             point = decision_point_mv(parameters, half, slicer, thresholds[slicer])
@@ -218,6 +282,24 @@ def boost_override_case(folder, name):
     return problems, result
 
 
+def lfeq_override_case(folder, name):
+    """The lfeq override skips the lfeq choice, the boost choice runs at it, and LFEQ reads it back in use."""
+    parameters_file = "lane_tt.json"
+    setting = 3
+    steps = [{"write": "LFEQ", "value": 0b001 | setting << 1}] + bring_up_steps(True) + [{"read": "LFEQ", "as": "lfeq"}]
+    result = run(job(parameters_file, 24, steps=steps), folder, name=name)
+    problems = bring_up_problems(load_parameters(CASES / parameters_file), result, lfeq_override=setting)
+    record = result["record"]
+    if "lfeq" in record and (record["lfeq"] >> 4) & 0x3 != setting:
+        problems.append(f"LFEQ reads {record['lfeq']:#08b}, setting {setting} not in use")
+    if "codes" in record and any(entry["figure"] or entry["refused"] for entry in record["codes"]["lfeq_figures"]):
+        problems.append("lfeq figures measured although the override was set")
+    # The trace starts after the write, so the lane must see the written lfeq in every row
+    if any(row[3] != setting for row in result.get("trace", [])):
+        problems.append(f"the lane ran at another lfeq than the written {setting}")
+    return problems, result
+
+
 # ERROR COUNT
 # Without precoding each injected symbol error is one bit error, so these cases know every count exactly.
 # Five errors every fourth cycle are never more than one injection in a 16-symbol word.
@@ -338,6 +420,9 @@ CASE_LIST = [
     ("errors_carry_cycle", errors_carry_case),
     ("errors_saturation", errors_saturation_case),
     ("lock_with_errors", lock_with_errors_case),
+    ("lfeq_negative_postcursor", bring_up_case("slow_tail.json", 22)),
+    ("lfeq_zero_best", bring_up_case("undershoot.json", 23)),
+    ("lfeq_override", lfeq_override_case),
 ]
 
 
@@ -376,8 +461,10 @@ def main():
             if bring_up["state"] == "fail":
                 slicer = f", slicer {bring_up['fail_slicer']}" if bring_up["cause"] in CALIBRATION_CAUSES else ""
                 cause = f" ({bring_up['cause']}{slicer})"
-            boost = result["record"].get("codes", {}).get("boost")
-            chosen = f", boost {boost}" if boost is not None and bring_up["state"] == "ready" else ""
+            codes = result["record"].get("codes", {})
+            chosen = ""
+            if codes and bring_up["state"] == "ready":
+                chosen = f", boost {codes['boost']}, lfeq {codes['lfeq']}"
             print(f"  {bring_up['state']}{cause}{chosen} after {bring_up['cycles']} cycles, "
                   f"{result['cpu_s']:.1f} s of CPU")
 

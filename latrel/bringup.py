@@ -18,24 +18,25 @@ SOURCES = ["rx_calibration.sv", "rx_adapt_half.sv", "rx_gearbox.sv", "rx_decoder
            "rx_registers.sv", "rx_sequencer.sv", "rx_logic.sv"]
 TOP = "rx_logic"
 CLOCK_PS = 6400             # clk156 at 1.25 GBd, eight UIs
-BRING_UP_LIMIT = 60000      # clk156 cycles, above the sum of the sequencer's own time-outs
+BRING_UP_LIMIT = 72000      # clk156 cycles, above the sum of the sequencer's own time-outs
 SETTLED_RUN = 1024          # cycles run after ready before ERRORS is read
 
 REGISTERS = {"CTRL": 0x0, "STATUS": 0x1, "PRECODE": 0x2, "ERRORS": 0x3, "BOOST": 0x4, "TERM": 0x5,
              "CODES_TAP": 0x6, "CODES_LEVEL": 0x7, "CODES_THR_E": 0x8, "CODES_THR_O": 0x9,
-             "CODES_ZERO_E": 0xa, "CODES_ZERO_O": 0xb, "FIGURES_LOW": 0xc, "FIGURES_HIGH": 0xd}
-STATES = ("idle", "calibration", "boost choice", "adaptation", "prbs lock", "ready", "fail")
+             "CODES_ZERO_E": 0xa, "CODES_ZERO_O": 0xb, "FIGURES_LOW": 0xc, "FIGURES_HIGH": 0xd, "LFEQ": 0xe,
+             "FIGURES_LFEQ": 0xf}
+STATES = ("idle", "calibration", "boost choice", "adaptation", "prbs lock", "ready", "fail", "lfeq choice")
 READY, FAIL = 5, 6
 CAUSES = (None, "calibration rail", "calibration unconfirmed", "calibration unknown count",
           "calibration time-out", "no boost setting", "boost time-out", "level rail", "threshold rail",
-          "tap rail", "adaptation time-out", "lock time-out")
+          "tap rail", "adaptation time-out", "lock time-out", "lfeq time-out")
 CALIBRATION_CAUSES = CAUSES[1:5]
 PRECODE_TX = 0b010
 PRECODE_DECODE = 0b100
 REFUSED = 1 << 11
 START = 0b001
 
-OUTPUT_PORTS = ["reg_rdata", "cal", "boost", "term", "tap_e", "tap_o"] + [
+OUTPUT_PORTS = ["reg_rdata", "cal", "boost", "lfeq", "term", "tap_e", "tap_o"] + [
     f"thr_{half}{slicer}" for half in HALVES for slicer in range(4)]
 
 
@@ -87,14 +88,18 @@ def decode_codes(words):
     for word in (words["FIGURES_LOW"], words["FIGURES_HIGH"]):
         for part in (word & 0xffff, word >> 16):
             figures.append({"figure": part & 0x7fff, "refused": bool(part & 0x8000)})
+    # One byte a setting, the count saturating at 127
+    lfeq_figures = [{"figure": part & 0x7f, "refused": bool(part & 0x80)} for part in bytes_of(words["FIGURES_LFEQ"])]
     return {"boost": tap & 0x3,
+            "lfeq": (tap >> 2) & 0x3,
             "tap": {"e": (tap >> 8) & 0x1f, "o": (tap >> 16) & 0x1f},
             "levels": {"e": {"up": levels[0], "down": levels[1]}, "o": {"up": levels[2], "down": levels[3]}},
             "thresholds": {half: [signed_byte(b) for b in bytes_of(words[f"CODES_THR_{half.upper()}"])]
                            for half in HALVES},
             "zero_codes": {half: [signed_byte(b) for b in bytes_of(words[f"CODES_ZERO_{half.upper()}"])]
                            for half in HALVES},
-            "boost_figures": figures}
+            "boost_figures": figures,
+            "lfeq_figures": lfeq_figures}
 
 
 def inject_errors(dout_e, dout_o, count):
@@ -129,8 +134,8 @@ class Driver:
         except ValueError as exc:
             raise UnknownOutput(f"rx_logic drives an unknown lane code at cycle {self.cycles}") from exc
         thresholds = [signed_byte(word >> (8 * index)) for index in range(8)]
-        return Codes(word >> 79 & 1, word >> 77 & 0x3, {"e": word >> 69 & 0x1f, "o": word >> 64 & 0x1f},
-                     {"e": thresholds[4:], "o": thresholds[:4]})
+        return Codes(word >> 79 & 1, word >> 77 & 0x3, word >> 80 & 0x3,
+                     {"e": word >> 69 & 0x1f, "o": word >> 64 & 0x1f}, {"e": thresholds[4:], "o": thresholds[:4]})
 
     async def cycle(self):
         await FallingEdge(self.dut.clk156)
@@ -146,7 +151,7 @@ class Driver:
                 handle.value = word
         self.cycles += 1
         if self.cycles % self.trace_every == 0:
-            self.trace.append([self.cycles, codes.cal, codes.boost, codes.tap["e"], codes.tap["o"]]
+            self.trace.append([self.cycles, codes.cal, codes.boost, codes.lfeq, codes.tap["e"], codes.tap["o"]]
                               + codes.thresholds["e"] + codes.thresholds["o"])
 
     async def write(self, name, value):
@@ -190,7 +195,7 @@ class Driver:
 
     async def read_codes(self):
         names = ["CODES_TAP", "CODES_LEVEL", "CODES_THR_E", "CODES_THR_O", "CODES_ZERO_E", "CODES_ZERO_O",
-                 "FIGURES_LOW", "FIGURES_HIGH"]
+                 "FIGURES_LOW", "FIGURES_HIGH", "FIGURES_LFEQ"]
         words = {}
         for name in names:
             words[name] = await self.read(name)
@@ -273,6 +278,7 @@ async def run_job(dut):
         await reset(dut, job.get("clock_ps", CLOCK_PS))
         driver = Driver(dut, lane, job.get("trace_every", 16))
         result["boost_reset"] = (await driver.read("BOOST") >> 1) & 0x3
+        result["lfeq_reset"] = (await driver.read("LFEQ") >> 1) & 0x3
         await run_steps(driver, job["steps"], record)
         result["complete"] = True
     except UnknownOutput as exc:
@@ -412,16 +418,22 @@ def bring_up(params_path, folder, seed=1, precode=True):
     job = {"parameters": str(params_path), "seed": seed, "precoding": bool(precode), "steps": bring_up_steps(precode),
            "clock_ps": clock_period_ps(parameters["unit_interval_s"])}
     result = run(job, folder)
-    if result["boost_reset"] != parameters["boost_reset"]:
-        raise ValueError(f"rx_logic resets boost to {result['boost_reset']}, the parameters say "
-                         f"{parameters['boost_reset']}")
+    check_resets(result, parameters)
     return summary(result)
+
+
+def check_resets(result, parameters):
+    """The logic's reset boost and lfeq must be the ones the parameters were made for."""
+    for name in ("boost", "lfeq"):
+        if result.get(f"{name}_reset") != parameters[f"{name}_reset"]:
+            raise ValueError(f"rx_logic resets {name} to {result.get(f'{name}_reset')}, the parameters say "
+                             f"{parameters[f'{name}_reset']}")
 
 
 def summary(result):
     if "unknown_output" in result:
         return {"ready": False, "fail_cause": result["unknown_output"], "state": "unknown output",
-                "boost": None, "tap": None, "thresholds": None, "zero_codes": None,
+                "boost": None, "lfeq": None, "tap": None, "thresholds": None, "zero_codes": None,
                 "cycles": result.get("cycles"), "cpu_s": result["cpu_s"], "trace": result.get("trace", [])}
     record = result["record"]
     status = record["bring_up"]
@@ -432,11 +444,13 @@ def summary(result):
             (None if status["state"] == "ready" else f"stopped in {status['state']}"),
             "state": status["state"],
             "boost": codes["boost"],
+            "lfeq": codes["lfeq"],
             "tap": codes["tap"],
             "thresholds": codes["thresholds"],
             "zero_codes": codes["zero_codes"],
             "levels": codes["levels"],
             "boost_figures": codes["boost_figures"],
+            "lfeq_figures": codes["lfeq_figures"],
             "cycles": status["cycles"],
             "prbs_lock": record["settled"]["prbs_lock"],
             "errors_after_lock": None if None in errors else errors[1] - errors[0],

@@ -8,13 +8,14 @@ from latrel.checks import as_count, as_vector
 from latrel.pam4 import gray_encode
 from latrel.prbs import prbs7
 
-FORMAT = "latrel-lane-model-1"
+FORMAT = "latrel-lane-model-2"
 HALVES = ("e", "o")
 SLICERS = 4                 # t0, t1, t2 and the error slicer
 TAP_CODES = 32
 DAC_CODES = 256
 DAC_LOW = -128
 BOOSTS = 4
+LFEQS = 4
 SYMBOLS_PER_CYCLE = 8       # e0 o0 e1 o1 e2 o2 e3 o3
 CHUNK = 4096                # transmitted symbols made at a time
 FAULTS = ("random", "x")
@@ -36,6 +37,21 @@ def _number(value, name, positive=False):
     return float(value)
 
 
+def _setting(setting, name, length=None):
+    """One pulse record (victim and both aggressors at both halves) with its cursor."""
+    if not isinstance(setting, dict):
+        raise ValueError(f"{name} must be a JSON object")
+    cursor = as_count(setting.get("cursor"), f"{name} cursor")
+    victim = _half_lists(setting.get("victim_mv_per_v"), f"{name} victim_mv_per_v")
+    length = victim["e"].size
+    if victim["o"].size != length or cursor >= length:
+        raise ValueError(f"{name}: the victim lists must have one length and hold the cursor")
+    aggressors = {side: _half_lists(setting.get(f"aggressor_{side}_mv_per_v"), f"{name} aggressor_{side}_mv_per_v",
+                                    length)
+                  for side in ("a", "b")}
+    return {"cursor": cursor, "victim": victim, "aggressor_a": aggressors["a"], "aggressor_b": aggressors["b"]}
+
+
 def check_parameters(parameters):
     """Validate a bring-up parameter dict and return it with numpy arrays in place of lists."""
     if not isinstance(parameters, dict):
@@ -44,8 +60,9 @@ def check_parameters(parameters):
         return parameters
     if parameters.get("format") != FORMAT:
         raise ValueError(f"format must be {FORMAT!r}, got {parameters.get('format')!r}")
-    missing = {"corner", "unit_interval_s", "outer_level_v", "boost_reset", "boosts", "tap_outer_mv",
-               "thresholds_mv", "offsets_mv", "dac_tau_s", "noise_mv_rms", "ctle_offset_mv"} - set(parameters)
+    missing = {"corner", "unit_interval_s", "outer_level_v", "boost_reset", "lfeq_reset", "responses",
+               "tap_outer_mv", "thresholds_mv", "offsets_mv", "dac_tau_s", "noise_mv_rms",
+               "ctle_offset_mv"} - set(parameters)
     if missing:
         raise ValueError(f"missing parameters: {', '.join(sorted(missing))}")
 
@@ -57,27 +74,20 @@ def check_parameters(parameters):
     if checked["noise_mv_rms"] < 0:
         raise ValueError("noise_mv_rms must not be negative")
     checked["ctle_offset_mv"] = _number(parameters["ctle_offset_mv"], "ctle_offset_mv")
-    boost_reset = parameters["boost_reset"]
-    if isinstance(boost_reset, bool) or boost_reset not in range(BOOSTS):
-        raise ValueError(f"boost_reset must be 0..3, got {boost_reset!r}")
+    for name, count in (("boost_reset", BOOSTS), ("lfeq_reset", LFEQS)):
+        value = parameters[name]
+        if isinstance(value, bool) or value not in range(count):
+            raise ValueError(f"{name} must be 0..{count - 1}, got {value!r}")
 
-    boosts = parameters["boosts"]
-    if not isinstance(boosts, list) or len(boosts) != BOOSTS:
-        raise ValueError("boosts must list the four boost settings")
-    checked["boosts"] = []
-    for setting, boost in enumerate(boosts):
-        if not isinstance(boost, dict):
-            raise ValueError(f"boost {setting} must be a JSON object")
-        cursor = as_count(boost.get("cursor"), f"boost {setting} cursor")
-        victim = _half_lists(boost.get("victim_mv_per_v"), f"boost {setting} victim_mv_per_v")
-        length = victim["e"].size
-        if victim["o"].size != length or cursor >= length:
-            raise ValueError(f"boost {setting}: the victim lists must have one length and hold the cursor")
-        aggressors = {name: _half_lists(boost.get(f"aggressor_{name}_mv_per_v"),
-                                        f"boost {setting} aggressor_{name}_mv_per_v", length)
-                      for name in ("a", "b")}
-        checked["boosts"].append({"cursor": cursor, "victim": victim, "aggressor_a": aggressors["a"],
-                                  "aggressor_b": aggressors["b"]})
+    # responses[boost][lfeq]
+    responses = parameters["responses"]
+    if not isinstance(responses, list) or len(responses) != BOOSTS:
+        raise ValueError("responses must list the four boost settings")
+    checked["responses"] = []
+    for boost, row in enumerate(responses):
+        if not isinstance(row, list) or len(row) != LFEQS:
+            raise ValueError(f"responses[{boost}] must list the four lfeq settings")
+        checked["responses"].append([_setting(record, f"boost {boost} lfeq {lfeq}") for lfeq, record in enumerate(row)])
 
     checked["tap_outer_mv"] = as_vector(parameters["tap_outer_mv"], "tap_outer_mv", length=TAP_CODES)
     thresholds = parameters["thresholds_mv"]
@@ -119,27 +129,34 @@ def zero_code(parameters, half, slicer):
     return int(below[-1]) + DAC_LOW
 
 
-def outer_cursor_mv(parameters, boost, half):
-    setting = parameters["boosts"][boost]
+def response(parameters, boost, lfeq):
+    """Pulse record of one boost and lfeq pair."""
+    if boost not in range(BOOSTS) or lfeq not in range(LFEQS):
+        raise ValueError(f"boost {boost!r} and lfeq {lfeq!r} must be settings 0..3")
+    return parameters["responses"][boost][lfeq]
+
+
+def outer_cursor_mv(parameters, boost, lfeq, half):
+    setting = response(parameters, boost, lfeq)
     return float(setting["victim"][half][setting["cursor"]] * parameters["outer_level_v"])
 
 
-def first_postcursor_mv(parameters, boost, half):
-    setting = parameters["boosts"][boost]
+def first_postcursor_mv(parameters, boost, lfeq, half):
+    setting = response(parameters, boost, lfeq)
     if setting["cursor"] + 1 >= setting["victim"][half].size:
         return 0.0
     return float(setting["victim"][half][setting["cursor"] + 1] * parameters["outer_level_v"])
 
 
-def matching_tap(parameters, boost, half):
+def matching_tap(parameters, boost, lfeq, half):
     """Tap code nearest the outer first post-cursor, 0 when the post-cursor is negative."""
-    target = first_postcursor_mv(parameters, boost, half)
+    target = first_postcursor_mv(parameters, boost, lfeq, half)
     return int(np.argmin(np.abs(parameters["tap_outer_mv"] - target)))
 
 
-def level_code(parameters, boost, half, side):
+def level_code(parameters, boost, lfeq, half, side):
     """Error slicer code whose threshold plus offset sits on the outer level (side +1 or -1)."""
-    target = parameters["ctle_offset_mv"] + side * outer_cursor_mv(parameters, boost, half)
+    target = parameters["ctle_offset_mv"] + side * outer_cursor_mv(parameters, boost, lfeq, half)
     curve = parameters["thresholds_mv"][half][3] + parameters["offsets_mv"][half][3]
     return int(np.argmin(np.abs(curve - target))) + DAC_LOW
 
@@ -151,9 +168,9 @@ def decision_point_mv(parameters, half, slicer, code):
     return float(parameters["thresholds_mv"][half][slicer][code - DAC_LOW] + parameters["offsets_mv"][half][slicer])
 
 
-def peak_distortion_eye_mv(parameters, boost):
+def peak_distortion_eye_mv(parameters, boost, lfeq):
     """Smallest data eye with a matched tap, every other cursor and crosstalk at its worst, both halves."""
-    setting = parameters["boosts"][boost]
+    setting = response(parameters, boost, lfeq)
     cursor = setting["cursor"]
     outer = parameters["outer_level_v"]
     eyes = []
@@ -236,6 +253,7 @@ class Transmitter:
 class Codes:
     cal: int
     boost: int
+    lfeq: int
     tap: dict               # half -> 0..31
     thresholds: dict        # half -> four signed codes, index 3 the error slicer
 
@@ -283,16 +301,19 @@ class SymbolLane:
         # Kernels reversed and padded at the front, so that a window of line volts ending
         # `cursor` symbols after a decided symbol, oldest first, dots with them
         self.outer = self.parameters["outer_level_v"]
-        self.span = max(boost["victim"]["e"].size for boost in self.parameters["boosts"])
-        self.kernels = []
-        for boost in self.parameters["boosts"]:
-            kernel = np.zeros((3, 2, self.span))
-            length = boost["victim"]["e"].size
-            for row, name in enumerate(("victim", "aggressor_a", "aggressor_b")):
-                for index, half in enumerate(HALVES):
-                    kernel[row, index, self.span - length:] = boost[name][half][::-1]
-            self.kernels.append((kernel, boost["cursor"]))
-        self.lead = max(boost["cursor"] for boost in self.parameters["boosts"]) + 1
+        settings = [setting for row in self.parameters["responses"] for setting in row]
+        self.span = max(setting["victim"]["e"].size for setting in settings)
+        self.kernels = {}
+        for boost in range(BOOSTS):
+            for lfeq in range(LFEQS):
+                setting = self.parameters["responses"][boost][lfeq]
+                kernel = np.zeros((3, 2, self.span))
+                length = setting["victim"]["e"].size
+                for row, name in enumerate(("victim", "aggressor_a", "aggressor_b")):
+                    for index, half in enumerate(HALVES):
+                        kernel[row, index, self.span - length:] = setting[name][half][::-1]
+                self.kernels[boost, lfeq] = (kernel, setting["cursor"])
+        self.lead = max(setting["cursor"] for setting in settings) + 1
 
         # Line volts of victim, aggressor A and aggressor B over [D - span, D + BLOCK + lead)
         # for the block that starts with decided symbol D
@@ -318,16 +339,21 @@ class SymbolLane:
         return np.array(rows)
 
     def _make_block(self):
-        """Victim and crosstalk at the summer outputs for the block's symbols at every boost, in mV."""
-        self.block_linear = np.empty((BOOSTS, self.BLOCK))
-        for setting, (kernel, cursor) in enumerate(self.kernels):
-            windows = np.lib.stride_tricks.sliding_window_view(
-                self.line[:, cursor + 1:self.span + self.BLOCK + cursor], self.span, axis=1)
-            sums = np.einsum("rnk,rhk->hn", windows, kernel)
-            self.block_linear[setting] = np.where(np.arange(self.BLOCK) % 2 == 0, sums[0], sums[1])
+        """Start a block: its victim symbols and noise. Summer outputs are made per setting when first used."""
+        self.block_linear = {}
         self.block_victim = self.line[0, self.span:self.span + self.BLOCK].copy()
         self.block_noise = self.rng.normal(0.0, self.parameters["noise_mv_rms"], self.BLOCK)
         self.block_position = 0
+
+    def _linear(self, boost, lfeq):
+        """Victim and crosstalk at the summer outputs for the block's symbols at one setting, in mV."""
+        if (boost, lfeq) not in self.block_linear:
+            kernel, cursor = self.kernels[boost, lfeq]
+            windows = np.lib.stride_tricks.sliding_window_view(
+                self.line[:, cursor + 1:self.span + self.BLOCK + cursor], self.span, axis=1)
+            sums = np.einsum("rnk,rhk->hn", windows, kernel)
+            self.block_linear[boost, lfeq] = np.where(np.arange(self.BLOCK) % 2 == 0, sums[0], sums[1])
+        return self.block_linear[boost, lfeq]
 
     def _next_block(self):
         self.line = np.roll(self.line, -self.BLOCK, axis=1)
@@ -343,9 +369,11 @@ class SymbolLane:
 
     def step(self, codes):
         """Take the codes rx_logic drives at a cycle's start and return (dout_e, dout_o, unknown_e, unknown_o)."""
-        boost = codes.boost
+        boost, lfeq = codes.boost, codes.lfeq
         if boost not in range(BOOSTS):
             raise ValueError(f"boost {boost} is not a setting")
+        if lfeq not in range(LFEQS):
+            raise ValueError(f"lfeq {lfeq} is not a setting")
         taps = [codes.tap["e"], codes.tap["o"]]
         if not all(0 <= tap < TAP_CODES for tap in taps):
             raise ValueError(f"tap codes {taps} are outside 0..31")
@@ -367,7 +395,7 @@ class SymbolLane:
         self.last_victim = self.block_victim[window]
         summed = self.block_noise[window] + self.parameters["ctle_offset_mv"]
         if not codes.cal:
-            summed = summed + self.block_linear[boost, window]
+            summed = summed + self._linear(boost, lfeq)[window]
         summed = summed.tolist()
 
         # Decisions in symbol order, each after the tap of the other half's last decision.

@@ -1,11 +1,13 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from latrel.bringup import (PRECODE_DECODE, PRECODE_TX, REFUSED, SimulationError, UnknownOutput, bring_up,
-                            decode_codes, decode_status, run, signed_byte, word_and_unknown)
-from latrel.symbol_lane import HALVES, level_code, load_parameters, matching_tap, zero_code
+                            check_resets, decode_codes, decode_status, run, signed_byte, word_and_unknown)
+from latrel.symbol_lane import (HALVES, check_parameters, level_code, load_parameters, matching_tap, response,
+                                zero_code)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rtl"
@@ -27,6 +29,8 @@ def test_status_fields():
     assert status["fail"] and not status["ready"] and status["prbs_lock"] and status["refused"]
     assert status["fail_slicer"] == "o1"
     assert decode_status(5 | (1 << 8))["ready"]
+    lfeq = decode_status(7 | (12 << 4) | (1 << 9))
+    assert lfeq["state"] == "lfeq choice" and lfeq["cause"] == "lfeq time-out"
 
 
 def test_status_with_unknown_bits():
@@ -41,17 +45,19 @@ def test_unknown_bits_are_found():
 
 
 def test_code_fields():
-    words = {"CODES_TAP": 2 | (5 << 8) | (31 << 16), "CODES_LEVEL": 0x2a2b2c2d,
+    words = {"CODES_TAP": 2 | (1 << 2) | (5 << 8) | (31 << 16), "CODES_LEVEL": 0x2a2b2c2d,
              "CODES_THR_E": 0xff01e27f, "CODES_THR_O": 0x80000000, "CODES_ZERO_E": 0xfe, "CODES_ZERO_O": 0x01,
-             "FIGURES_LOW": (0x8000 | 7) << 16 | 100, "FIGURES_HIGH": 0x7fff}
+             "FIGURES_LOW": (0x8000 | 7) << 16 | 100, "FIGURES_HIGH": 0x7fff, "FIGURES_LFEQ": 0x7f80_2a05}
     codes = decode_codes(words)
-    assert codes["boost"] == 2 and codes["tap"] == {"e": 5, "o": 31}
+    assert codes["boost"] == 2 and codes["lfeq"] == 1 and codes["tap"] == {"e": 5, "o": 31}
     assert codes["levels"]["e"] == {"up": 0x2d, "down": 0x2c} and codes["levels"]["o"] == {"up": 0x2b, "down": 0x2a}
     assert codes["thresholds"]["e"] == [127, -30, 1, -1] and codes["thresholds"]["o"] == [0, 0, 0, -128]
     assert codes["zero_codes"]["e"][0] == -2 and codes["zero_codes"]["o"][0] == 1
     assert codes["boost_figures"][0] == {"figure": 100, "refused": False}
     assert codes["boost_figures"][1] == {"figure": 7, "refused": True}
     assert codes["boost_figures"][2]["figure"] == 0x7fff
+    assert codes["lfeq_figures"] == [{"figure": 5, "refused": False}, {"figure": 42, "refused": False},
+                                     {"figure": 0, "refused": True}, {"figure": 127, "refused": False}]
     assert signed_byte(0x80) == -128 and signed_byte(0x7f) == 127
 
 
@@ -66,13 +72,19 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 def test_precode_register_follows_the_written_tx_precode(tmp_path):
     steps = [{"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE}, {"read": "PRECODE", "as": "on"},
              {"write": "PRECODE", "value": PRECODE_DECODE}, {"read": "PRECODE", "as": "off"},
-             {"read": "STATUS", "as": "status"}, {"read": "BOOST", "as": "boost"}, {"read": "TERM", "as": "term"}]
+             {"read": "STATUS", "as": "status"}, {"read": "BOOST", "as": "boost"}, {"read": "TERM", "as": "term"},
+             {"write": "LFEQ", "value": 0b101}, {"read": "LFEQ", "as": "lfeq"}, {"read": "CODES_TAP", "as": "tap"}]
     job = {"parameters": str(CASES / "lane_tt.json"), "seed": 1, "precoding": True, "steps": steps}
-    record = run(job, tmp_path, name="precode")["record"]
+    result = run(job, tmp_path, name="precode")
+    record = result["record"]
     assert record["on"] == 0b111
     assert record["off"] == 0b001
     assert record["status"] & REFUSED
     assert record["boost"] == 0 and record["term"] == 4
+    assert result["boost_reset"] == 0 and result["lfeq_reset"] == 0
+    # An override takes effect at once, in LFEQ and in the CODES read-back, with the sequencer idle
+    assert record["lfeq"] == 0b100101
+    assert (record["tap"] >> 2) & 0x3 == 2 and record["tap"] & 0x3 == 0
 
 
 def test_a_broken_job_fails(tmp_path):
@@ -89,23 +101,32 @@ def test_bring_up_refuses_a_missing_parameter_file(tmp_path):
         bring_up(tmp_path / "missing.json", tmp_path)
 
 
+def test_reset_settings_must_match_the_parameters():
+    parameters = load_parameters(CASES / "lane_tt.json")
+    check_resets({"boost_reset": 0, "lfeq_reset": 0}, parameters)
+    for result in ({"boost_reset": 0, "lfeq_reset": 2}, {"boost_reset": 1, "lfeq_reset": 0}, {"boost_reset": 0}):
+        with pytest.raises(ValueError):
+            check_resets(result, parameters)
+
+
 # BENCH CHECKS
 
-def ideal_result(parameters, boost):
+def ideal_result(parameters, boost, lfeq):
     """A bring-up record with the codes the bench works out itself, as the logic should find them."""
-    codes = {"boost": boost, "tap": {}, "levels": {}, "thresholds": {}, "zero_codes": {}}
+    codes = {"boost": boost, "lfeq": lfeq, "tap": {}, "levels": {}, "thresholds": {}, "zero_codes": {}}
     for half in HALVES:
         zeros = [zero_code(parameters, half, slicer) for slicer in range(4)]
-        up = level_code(parameters, boost, half, 1) - zeros[3]
-        down = zeros[3] - level_code(parameters, boost, half, -1)
+        up = level_code(parameters, boost, lfeq, half, 1) - zeros[3]
+        down = zeros[3] - level_code(parameters, boost, lfeq, half, -1)
         curves = parameters["thresholds_mv"][half]
         offsets = parameters["offsets_mv"][half]
-        cursor = parameters["boosts"][boost]["victim"][half][parameters["boosts"][boost]["cursor"]] * 0.5
+        setting = response(parameters, boost, lfeq)
+        cursor = setting["victim"][half][setting["cursor"]] * 0.5
         thresholds = []
         for slicer, fraction in enumerate((-2 / 3, 0.0, 2 / 3)):
             wanted = parameters["ctle_offset_mv"] + fraction * cursor
             thresholds.append(int(abs(curves[slicer] + offsets[slicer] - wanted).argmin()) - 128)
-        codes["tap"][half] = matching_tap(parameters, boost, half)
+        codes["tap"][half] = matching_tap(parameters, boost, lfeq, half)
         codes["levels"][half] = {"up": up, "down": down}
         codes["thresholds"][half] = thresholds + [zeros[3] + up]
         codes["zero_codes"][half] = zeros
@@ -118,7 +139,7 @@ def test_bench_accepts_ideal_codes_and_catches_each_slip():
     bench = bench_module()
     parameters = load_parameters(CASES / "lane_tt.json")
     assert bench.best_boost(parameters)[0] == 1
-    good = ideal_result(parameters, 1)
+    good = ideal_result(parameters, 1, 0)
     assert bench.bring_up_problems(parameters, good) == []
 
     slips = [
@@ -133,9 +154,65 @@ def test_bench_accepts_ideal_codes_and_catches_each_slip():
         lambda r: r["record"]["bring_up"].update(state="fail", cause="lock time-out"),
     ]
     for slip in slips:
-        result = ideal_result(parameters, 1)
+        result = ideal_result(parameters, 1, 0)
         slip(result)
         assert bench.bring_up_problems(parameters, result), slip
+
+
+@pytest.mark.parametrize("case, boost, good, bad", [("slow_tail.json", 0, [2, 3], [0]),
+                                                    ("undershoot.json", 2, [0], [2, 3])])
+def test_bench_judges_lfeq_by_the_count(case, boost, good, bad):
+    bench = bench_module()
+    parameters = load_parameters(CASES / case)
+    assert bench.best_boost(parameters)[0] == boost
+    for lfeq in good:
+        assert bench.bring_up_problems(parameters, ideal_result(parameters, boost, lfeq)) == []
+    for lfeq in bad:
+        problems = bench.bring_up_problems(parameters, ideal_result(parameters, boost, lfeq))
+        assert any("lfeq" in problem for problem in problems)
+
+
+def test_bench_holds_an_overridden_lfeq_to_the_written_one():
+    bench = bench_module()
+    parameters = load_parameters(CASES / "undershoot.json")
+    result = ideal_result(parameters, 2, 3)
+    assert not any("lfeq" in problem for problem in bench.bring_up_problems(parameters, result, lfeq_override=3))
+    assert any("override" in problem for problem in bench.bring_up_problems(parameters, result, lfeq_override=1))
+
+
+def share_parameters(second_postcursor=80.0):
+    """Cursor 150 mV, first post-cursor 60 mV (tap 12), second post-cursor 40 mV at the outer level, no noise."""
+    victim = [0.0, 300.0, 120.0, second_postcursor]
+    setting = {"cursor": 1, "victim_mv_per_v": {"e": victim, "o": victim},
+               "aggressor_a_mv_per_v": {"e": [0.0] * 4, "o": [0.0] * 4},
+               "aggressor_b_mv_per_v": {"e": [0.0] * 4, "o": [0.0] * 4}}
+    flat = dict(setting, victim_mv_per_v={"e": [0.0, 300.0, 120.0, 0.0], "o": [0.0, 300.0, 120.0, 0.0]})
+    curve = list(2.0 * np.arange(-128, 128))
+    return {"format": "latrel-lane-model-2", "corner": "test", "unit_interval_s": 8e-10, "outer_level_v": 0.5,
+            "boost_reset": 0, "lfeq_reset": 0, "responses": [[setting, flat, setting, setting]] * 4,
+            "tap_outer_mv": [5.0 * code for code in range(32)], "thresholds_mv": {"e": [curve] * 4, "o": [curve] * 4},
+            "offsets_mv": {"e": [0.0] * 4, "o": [0.0] * 4}, "dac_tau_s": 1e-12, "noise_mv_rms": 0.0,
+            "ctle_offset_mv": 0.0}
+
+
+def test_intruding_share_known_answers():
+    bench = bench_module()
+    # Outer samples sit at 150 mV plus 40, 13.3, -13.3 or -40 mV, a quarter each, and only 110 mV is inside
+    # 13/16 of the median (122 to 133 mV), so a quarter of them count
+    parameters = check_parameters(share_parameters())
+    assert bench.intruding_share(parameters, 0, 0) == pytest.approx(0.25, abs=0.01)
+    assert bench.intruding_share(parameters, 0, 1) == 0.0
+    assert bench.best_lfeq(parameters, 2)[0] == 1
+    # Half the second post-cursor (20 mV) stays outside 13/16 of the level
+    assert bench.intruding_share(check_parameters(share_parameters(40.0)), 0, 0) == 0.0
+    with pytest.raises(ValueError):
+        bench.intruding_share(parameters, 0, 4)
+
+
+def test_lfeq_tolerance_known_answer():
+    bench = bench_module()
+    # 204.8 and 102.4 counts: 3 sqrt(307.2) + 8 = 60.6 of 2048
+    assert bench.lfeq_tolerance([0.1, 0.05], 0, 1) == pytest.approx(60.58 / 2048, rel=1e-3)
 
 
 def test_bench_failure_check_needs_the_named_cause():
@@ -154,6 +231,7 @@ def test_job_counts_one_cycle_for_each_falling_clock_edge(tmp_path):
     steps = [{"run": 40}, {"status": "after"}]
     job = {"parameters": str(CASES / "lane_tt.json"), "seed": 1, "precoding": True, "steps": steps, "clock_ps": 5000}
     result = run(job, tmp_path, name="clock")
-    assert result["cycles"] == 1 + 40 + 3
+    # The BOOST and LFEQ reset reads, the run, then STATUS, ERRORS and PRECODE
+    assert result["cycles"] == 2 + 40 + 3
     assert result["record"]["after"]["cycle"] == result["cycles"]
     assert result["record"]["after"]["state"] == "idle"

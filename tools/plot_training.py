@@ -32,18 +32,20 @@ def main():
     trace = np.array(result["trace"])
     clock_ps = clock_period_ps(load_parameters(arguments.parameters)["unit_interval_s"])
     time_us = trace[:, 0] * clock_ps * 1e-6
-    cal, boost, tap_e, tap_o = trace[:, 1], trace[:, 2], trace[:, 3], trace[:, 4]
-    thresholds = {"e": trace[:, 5:9], "o": trace[:, 9:13]}
+    cal, boost, lfeq, tap_e, tap_o = trace[:, 1], trace[:, 2], trace[:, 3], trace[:, 4], trace[:, 5]
+    thresholds = {"e": trace[:, 6:10], "o": trace[:, 10:14]}
     ready_us = result["cycles"] * clock_ps * 1e-6
 
     figure, (boost_axes, tap_axes, code_axes) = plt.subplots(
         3, 1, figsize=(7.0, 6.4), dpi=90, sharex=True, gridspec_kw={"height_ratios": [1, 1.3, 3]})
 
-    # BOOST AND CALIBRATION
-    boost_axes.step(time_us, boost, where="post", color="C4")
+    # BOOST, LFEQ AND CALIBRATION
+    boost_axes.step(time_us, boost, where="post", color="C4", label="boost")
+    boost_axes.step(time_us, lfeq, where="post", color="C5", linestyle="--", label="lfeq")
     boost_axes.set_ylim(-0.5, 3.5)
     boost_axes.set_yticks(range(4))
-    boost_axes.set_ylabel("boost")
+    boost_axes.set_ylabel("setting")
+    boost_axes.legend(loc="upper right", fontsize=8, ncol=2)
 
     # TAPS
     tap_axes.step(time_us, tap_e, where="post", color="C0", label="tap_e")
