@@ -66,11 +66,13 @@ no CDR in the slice.
 | reg_write, reg_addr[3:0], reg_wdata[31:0] | in | register port, synchronous to clk156 |
 | reg_rdata[31:0] | out | read data, one cycle after the address |
 | cal, boost[1:0], term[2:0] | out | to the lane's cal, boost1..0 and term2..0 |
+| lfeq[1:0] | out | to the CTLE's low-frequency equalizer setting, 0 the least shelf |
 | tap_e[4:0], tap_o[4:0] | out | to the lane's tap_e4..0 and tap_o4..0 |
 | thr_e0..thr_e3, thr_o0..thr_o3 [7:0] | out | to the lane's threshold codes |
 
-The lane codes (cal, boost, term, taps and thresholds) come from one output register, so the lane's DACs and
-switches see no combinational glitch, and they reset to boost 0 (BOOST_RESET), trim code 4 and all codes 0.
+The lane codes (cal, boost, lfeq, term, taps and thresholds) come from one output register, so the lane's DACs
+and switches see no combinational glitch, and they reset to boost 0 (BOOST_RESET), lfeq 0 (LFEQ_RESET), trim
+code 4 and all codes 0.
 
 ## Integration
 
@@ -91,13 +93,15 @@ switches see no combinational glitch, and they reset to boost 0 (BOOST_RESET), t
 1. Apply vdd and iref, start ck0 and ck180, and pulse div_rst_n.
 2. Release rst_n of rx_logic.
 3. If the far end precodes, write PRECODE with tx_precode 1 and rx_decode_en 1.
-4. Write CTRL with start set. The logic calibrates the slicer offsets, chooses the boost, adapts the tap and the
-   thresholds and, unless CTRL selects the checker off, locks its PRBS7 checker.
+4. Write CTRL with start set. The logic calibrates the slicer offsets, chooses the boost and then lfeq, adapts
+   the tap and the thresholds and, unless CTRL selects the checker off, locks its PRBS7 checker. A setting written
+   to BOOST or LFEQ with its override set beforehand replaces that choice.
 5. Poll STATUS until ready or fail. On fail, the cause field says which step stopped (table under Bring-up).
    ERRORS then counts bit errors while the checker is locked.
 
-A bring-up took 11,966 to 12,422 clk156 cycles (77 to 80 us) at five corners (lane bench, rx_logic in Icarus on
-the model).
+A bring-up took 11,966 to 12,422 clk156 cycles (77 to 80 us) at five corners before the lfeq choice was added
+(lane bench, rx_logic in Icarus on the model). The lfeq choice adds about 10,900 cycles (70 us) on the logic
+bench's cases.
 
 ## Channel of the benches
 
@@ -188,23 +192,26 @@ appears one cycle after the address.
 | address | register | fields |
 |---|---|---|
 | 0x0 | CTRL | [0] start (pulse, restarts at calibration and clears ERRORS), [1] soft reset (pulse, register values kept), [2] prbs select (0: PRBS7 lock required for ready, 1: checker off, ready after adaptation) |
-| 0x1 | STATUS | [3:0] state (0 idle, 1 calibration, 2 boost choice, 3 adaptation, 4 PRBS lock, 5 ready, 6 fail), [7:4] fail cause, [8] ready, [9] fail, [10] PRBS lock, [11] refused (sticky, write 1 to clear), [14:12] slicer under search when a calibration cause was raised (bit 14 for the odd half) |
+| 0x1 | STATUS | [3:0] state (0 idle, 1 calibration, 2 boost choice, 3 adaptation, 4 PRBS lock, 5 ready, 6 fail, 7 lfeq choice), [7:4] fail cause, [8] ready, [9] fail, [10] PRBS lock, [11] refused (sticky, write 1 to clear), [14:12] slicer under search when a calibration cause was raised (bit 14 for the odd half) |
 | 0x2 | PRECODE | [0] capability, read-only 1; [1] tx_precode, reset 0; [2] rx_decode_en, reset 0, whose next value is the written value AND the written tx_precode. Writing 1 with tx_precode 0 sets refused |
 | 0x3 | ERRORS | [23:0] bit errors while locked, saturating at 0xffffff; any write clears it |
 | 0x4 | BOOST | [0] override enable (reset 0), [2:1] override setting (reset 0), [5:4] setting in use (read-only) |
 | 0x5 | TERM | [2:0] trim code, reset 4 (100.6 ohm at tt) |
-| 0x6 | CODES_TAP | [1:0] boost, [12:8] tap_e, [20:16] tap_o |
+| 0x6 | CODES_TAP | [1:0] boost, [3:2] lfeq, [12:8] tap_e, [20:16] tap_o |
 | 0x7 | CODES_LEVEL | upper and lower level of the even half, then of the odd half, one byte each, in codes from the error slicer's zero code |
 | 0x8, 0x9 | CODES_THR_E, CODES_THR_O | threshold codes 0 to 3, one byte each, two's complement |
 | 0xA, 0xB | CODES_ZERO_E, CODES_ZERO_O | zero codes 0 to 3 |
 | 0xC, 0xD | FIGURES | boost figure of each setting, 16 bits each: [14:0] count, [15] setting refused |
+| 0xE | LFEQ | [0] override enable (reset 0), [2:1] override setting (reset 0), [5:4] setting in use (read-only) |
+| 0xF | FIGURES_LFEQ | lfeq figure of each setting, one byte each from setting 0 in [7:0]: [6:0] count, saturating at 127, [7] setting met a rail |
 
 ERRORS takes a word's errors three clk156 cycles after the word reaches the PRBS checker, or four when they carry
 into its upper 16 bits. It never shows a partly carried count, and a write clears a carry that is still pending.
 
 ### Bring-up
 
-A write of start steps the sequencer through offset calibration, boost choice, adaptation and PRBS lock to ready.
+A write of start steps the sequencer through offset calibration, boost choice, lfeq choice, adaptation and PRBS
+lock to ready.
 Every step has a time-out in cycles and a fail cause.
 
 - Offset calibration closes cal, sets both taps to 0 and finds each slicer's zero code by binary search with a
@@ -212,7 +219,11 @@ Every step has a time-out in cycles and a fail cause.
   are forced by extreme codes. The transition is then confirmed at the zero code -3 and +3.
 - Boost choice runs adaptation at each setting and keeps the one with the fewest outer samples inside 13/16 of
   their level. A setting whose tap sits at code 0 with a negative first post-cursor correlation is refused, except
-  setting 0, which no setting equalizes less than. The BOOST override skips the choice.
+  setting 0, which no setting equalizes less than. It runs at lfeq 0, or at the LFEQ override when that is set.
+  The BOOST override skips the choice.
+- lfeq choice runs adaptation at each lfeq setting at the chosen boost and keeps the one with the fewest outer
+  samples inside 13/16 of their level, by that count alone. A first post-cursor that the shelf pulls below zero
+  does not refuse a setting. A tie goes to the lower setting. The LFEQ override skips the choice.
 - Adaptation runs one loop. The +3 and -3 levels follow the error slicer separately, which stays on one side for
   64 cycles and ignores its samples for 8 cycles after a swap while its threshold DAC settles. The first tap
   follows sign-sign LMS, and the data thresholds are the zero codes plus the scaled levels.
@@ -223,20 +234,25 @@ Every step has a time-out in cycles and a fail cause.
 | 2 | calibration unconfirmed | fewer than 56 ones of 64 at zero - 3, or more than 8 at zero + 3 |
 | 3 | calibration unknown count | a vote count is unknown |
 | 4 | calibration time-out | 1,024 cycles |
-| 5 | no boost setting | every setting meets a rail |
+| 5 | no boost setting | no setting kept and none met a rail |
 | 6 | boost time-out | 24,576 cycles |
 | 7 | level rail | an error slicer code reaches -128 or 127 |
 | 8 | threshold rail | a data threshold code reaches -128 or 127 |
 | 9 | tap rail | the tap reaches the top of code 31 |
 | 10 | adaptation time-out | levels and taps not within 1 code over 512 cycles after 16,384 cycles |
 | 11 | lock time-out | no PRBS lock in 4,096 cycles |
+| 12 | lfeq time-out | 24,576 cycles |
 
-The logic bench (bench rtl, cocotb on Icarus) closes these loops around the symbol-level lane model. Its 18 cases
+When every setting of a choice meets a rail, the bring-up fails with the first rail's cause (7 to 9).
+
+The logic bench (bench rtl, cocotb on Icarus) closes these loops around the symbol-level lane model. Its 21 cases
 cover bring-up with and without precoding, a slicer that decides at random and one that gives X, an outer level
 beyond the threshold DAC's reach, the PRECODE writes, a precoder change mid-stream, CTLE offset, random slicer
 offsets, a channel whose best boost is not the reset value, one that every boost over-equalizes, the slow
 threshold DAC, a lock time-out and the boost override, and ERRORS around a carry into its upper field, at
-saturation and through a relock after injected errors. A separate Icarus test checks that no output is unknown
+saturation and through a relock after injected errors. Three more cover lfeq: a slow corner whose first
+post-cursor turns slightly negative at the lfeq that cuts its tail, where the logic must pick lfeq above 0, a
+channel whose tail is already below zero at its best boost, where lfeq 0 is best, and the LFEQ override. A separate Icarus test checks that no output is unknown
 after reset. The training trace below is one bring-up on a case file (logic bench, model).
 
 ![Training trace](img/training_trace.png)

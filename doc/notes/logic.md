@@ -19,6 +19,7 @@ Every register-to-register path of rx_logic must fit one clk156 cycle at ss_100C
 | error slicer code while counting the boost figure | 2 cycles | levels are frozen while it counts |
 | correlation and boost-figure counts | 1 cycle | |
 | boost choice | 2 cycles | counts a cycle later, then the figure summed |
+| lfeq choice | 2 cycles | as the boost choice, on the same figure registers |
 | settling check of the adaptation | compares codes a cycle old | |
 | offset calibration | none | |
 | PRBS judgement of a word | 1 cycle | a reseed takes its seed from the next word |
@@ -27,6 +28,17 @@ Every register-to-register path of rx_logic must fit one clk156 cycle at ss_100C
 The loops stay as they were. A level moves by 1/32 of a code for each fine sample, at most 1/8 of a code a cycle, and takes hundreds of cycles to settle, while its loop through the code registers, the DAC and the slicer samples was already about seven cycles long. One more cycle lets a sign-sign level overshoot by one more update, at most 1/8 of a code, well inside the code's rounding. The tap moves by at most 1/16 of a code a cycle against its 3/4-code hysteresis. The outer thresholds are not inside a loop. They follow the levels a few cycles later, and the levels move by less than a code in that time. The boost and adaptation steps each end a cycle or two later, which shifts the lane's pattern and noise against the steps, so a code that sits on a rounding point can come out one code apart.
 
 That is what the bring-up shows. On the model with one saved set of block simulations for each of the five corners, through the lane bench's three bring-up rounds, the zero codes are the same as with the single-cycle logic everywhere, and ss_hot's last round is the same in every code. In the last round tt and ff_cold differ by one tap code and by one code on some thresholds, and ss_cold picks another sampling phase (475 and 100 ps instead of 750 and 450 ps) with thresholds one code apart. At ff_hot the last round chooses boost 1 instead of 0, with tap 0 instead of 2 and 3: there the single-cycle logic refused settings 1 to 3 because a tap rested on code 0 with a negative correlation, a near tie that the pipelined logic no longer meets, and its figures were 68 and 57 for settings 0 and 1. Earlier rounds also differ, among them the boost at ss_cold's second round and at ff_hot's first two. The lanes therefore must be run again with the pipelined logic.
+
+## Low-frequency equalizer choice
+The CTLE's lfeq field is chosen after the boost. At the chosen boost the sequencer runs adaptation at lfeq 0 to 3 in turn, each from cleared levels and tap with 768 coarse and 768 fine cycles, and then counts 1024 outer samples a half with the error slicer at 13/16 of its level, as for the boost figure. The setting with the fewest samples inside is kept, and a tie goes to the lower setting. A setting that meets a rail is marked and skipped, and if all four do, the first rail is the fail cause. The lfeq time-out is 24,576 cycles, as for the boost.
+
+The lfeq choice has no refusal at tap code 0. The shelf takes about 1.6 times as much off the first post-cursor as off the second, so at the slow corners, where boost 0 leaves only a few mV of first post-cursor, the setting that cuts the tail enough also makes the first post-cursor slightly negative and leaves the tap at code 0 with a negative correlation. The boost choice's refusal would therefore keep lfeq 0 there. A scratch build that correlated and refused during the lfeq choice as well did exactly that on the logic bench's negative post-cursor case (lfeq 0, 4.15 % of outer samples inside against 1.42 % at lfeq 3), and the case failed. The boost choice runs at the reset value of lfeq (LFEQ_RESET, 0) or at the written override.
+
+The lfeq figures are read back one byte a setting in FIGURES_LFEQ, the last free address, so a count above 127 reads 127. The comparison inside uses the full count.
+
+Each setting takes about 2,700 cycles, so the choice adds about 10,900 cycles (70 us) to a bring-up. The precoded tt case went from 12,958 cycles to 23,869, and the logic bench from 205 to 353 CPU seconds (logic bench on the model, clean-clone CI run of 78930ed against the run with the lfeq choice). The figure pipeline is shared with the boost choice, so no path gets longer. The new state is numbered 7, after fail, so the other states keep their codes.
+
+The logic bench judges lfeq by the same figure, worked out from the case's own pulses with the matching tap, each level at the median of its outer samples, random aggressors and the case's noise. A choice passes when its expected count lies within three square-root spreads of the best one's, plus 8 samples for the tap's dither. One setting measured twice reads differently: boost 2 at lfeq 0 of the undershoot case counted 20 in the boost choice and 39 in the lfeq choice, and the figures of the over-equalized case were 25, 7, 26 and 24 for lfeq 0 to 3, whose expected counts (5.5 to 4.0) lie within 1.5 samples of each other. The logic counts run above the expected ones (39 to 127 against 4 to 71 on the undershoot case, 110 to 37 against 85 to 29 on the negative post-cursor case) but rank the settings alike. The case files derive lfeq 1 to 3 from lfeq 0 with a first-order shelf whose zero matches the tail: each step takes 7 % of boost 0's second post-cursor off the second post-cursor and an exponential falling by 1.6 a UI after it, and 1.6 times that off the first post-cursor.
 
 ## Split error counter
 The error count is a low byte and an upper 16-bit field. A judged word's errors are added to the low byte, and its carry is added to the upper field in the next cycle. ERRORS reads a copy that loads only while no carry is pending, so a read never shows the low byte wrapped (250 plus 6 reads 250 and then 256, never 0). A write to ERRORS clears both fields and the pending carry, so no carry lands after a clear. A carry into an all-ones upper field sets the low byte to all ones instead, which holds the count at 0xffffff.
