@@ -85,11 +85,10 @@ def lfeq_tolerance(shares, chosen, best):
     return (FIGURE_SPREADS * np.sqrt(counts.sum()) + FIGURE_TAP_SAMPLES) / FIGURE_SAMPLES
 
 
-def bring_up_problems(parameters, result, name="bring_up", boost_lfeq=None, lfeq_override=None):
+def bring_up_problems(parameters, result, name="bring_up", lfeq_override=None):
     """Everything wrong with a bring-up that should reach ready, as a list of reasons.
 
-    boost_lfeq is the lfeq that the boost choice ran at (lfeq_reset unless overridden), and lfeq_override
-    the written setting that replaces the lfeq choice.
+    lfeq_override is the written setting that replaces the lfeq choice, and the boost choice runs at it.
     """
     record = result["record"]
     if "unknown_output" in result:
@@ -102,7 +101,7 @@ def bring_up_problems(parameters, result, name="bring_up", boost_lfeq=None, lfeq
     problems = []
     codes = record["codes"]
     boost, lfeq = codes["boost"], codes["lfeq"]
-    best, eyes = best_boost(parameters, boost_lfeq if boost_lfeq is not None else lfeq_override)
+    best, eyes = best_boost(parameters, lfeq_override)
     if boost != best:
         problems.append(f"chose boost {boost}, peak-distortion eye {eyes[boost]:.1f} mV, "
                         f"against boost {best} with {eyes[best]:.1f} mV")

@@ -37,7 +37,7 @@ def _number(value, name, positive=False):
     return float(value)
 
 
-def _setting(setting, name, length=None):
+def _setting(setting, name):
     """One pulse record (victim and both aggressors at both halves) with its cursor."""
     if not isinstance(setting, dict):
         raise ValueError(f"{name} must be a JSON object")
@@ -87,7 +87,8 @@ def check_parameters(parameters):
     for boost, row in enumerate(responses):
         if not isinstance(row, list) or len(row) != LFEQS:
             raise ValueError(f"responses[{boost}] must list the four lfeq settings")
-        checked["responses"].append([_setting(record, f"boost {boost} lfeq {lfeq}") for lfeq, record in enumerate(row)])
+        checked["responses"].append([_setting(record, f"boost {boost} lfeq {lfeq}")
+                                     for lfeq, record in enumerate(row)])
 
     checked["tap_outer_mv"] = as_vector(parameters["tap_outer_mv"], "tap_outer_mv", length=TAP_CODES)
     thresholds = parameters["thresholds_mv"]

@@ -67,7 +67,7 @@ module rx_sequencer #(
     localparam logic [3:0] LOCK   = 4'd4;
     localparam logic [3:0] READY  = 4'd5;
     localparam logic [3:0] FAIL   = 4'd6;
-    localparam logic [3:0] LFEQ   = 4'd7;           // numbered after the first six to keep their codes
+    localparam logic [3:0] LFEQ   = 4'd7;           // after FAIL, so the other states keep their codes
 
     localparam logic [3:0] NO_CAUSE          = 4'd0;
     localparam logic [3:0] CAL_RAIL          = 4'd1;
