@@ -20,7 +20,7 @@ from benches.termination import trim_levels                          # noqa: E40
 from latrel.bringup import bring_up                                  # noqa: E402
 from latrel.compare import compare                                   # noqa: E402
 from latrel.energy import picojoules_per_bit, supply_energy          # noqa: E402
-from latrel.eye import eye_heights, phase_scan, timing_margins       # noqa: E402
+from latrel.eye import eye_heights, phase_scan, scan_disagreement, timing_margins       # noqa: E402
 from latrel.model import LaneModel                                   # noqa: E402
 from latrel.pam4 import decode, gray_decode                          # noqa: E402
 from latrel.spice import SimulationError, read_wrdata, run           # noqa: E402
@@ -387,6 +387,20 @@ def main(model_only, ui=UI):
                                result["tap"], sequence.first_compared, sequence.compared, model_half).eyes
     middle_error = 100 * abs(model_eye.middle - eyes.middle) / abs(eyes.middle)
 
+    # Model beside the lane's own phase scan, wherever the lane's eye is open
+    opened = np.flatnonzero(scan > 0)
+    model_scan = np.array([model.lane_eye((boost, lfeq), delay + offsets[k], sequence.sent,
+                                          {name: (symbols, skew) for name, symbols, skew in aggressors},
+                                          result["tap"], sequence.first_compared, sequence.compared,
+                                          model_half).eyes.smallest
+                           for k in opened])
+    disagreement = None
+    if scan[offsets.size // 2] > 0:
+        disagreement = scan_disagreement(offsets[opened], scan[opened], model_scan)
+    else:
+        print("lane bench: the lane's eye is closed at its own phase, so the scan is not compared with the model",
+              file=sys.stderr)
+
     # Supply energy over the compared symbols
     window = (arrival + sequence.first_compared * ui, arrival + (sequence.first_compared + sequence.compared) * ui)
     energy = supply_energy(time, data["i(vvdd)"], vdd, *window)
@@ -418,8 +432,15 @@ def main(model_only, ui=UI):
     print(f"timing_margin_early_ps = {1e12 * early:.1f}")
     print(f"timing_margin_late_ps = {1e12 * late:.1f}")
     for offset, height in zip(offsets, scan):
-        if round(1e12 * offset) % 100 == 0:
+        if round(1e12 * offset) % 50 == 0:
             print(f"eye_at_{'m' if offset < 0 else 'p'}{abs(round(1e12 * offset))}ps_mv = {height:.2f}")
+    for offset, height in zip(offsets[opened], model_scan):
+        if round(1e12 * offset) % 50 == 0:
+            print(f"model_eye_at_{'m' if offset < 0 else 'p'}{abs(round(1e12 * offset))}ps_mv = {height:.2f}")
+    if disagreement is not None:
+        print(f"scan_disagreement_pct = {disagreement.pct:.2f}")
+        print(f"scan_disagreement_offset_ps = {1e12 * disagreement.offset:.0f}")
+        print(f"scan_points_compared = {disagreement.compared}")
     print(f"term_code = {blocks['term_code']}")
     for half in HALVES:
         print(f"tap_code_{half} = {result['tap'][half]}")

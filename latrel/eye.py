@@ -88,3 +88,34 @@ def timing_margins(offsets, smallest):
         raise ValueError(f"the eye is still open at the {'late' if side > 0 else 'early'} end of the scan")
 
     return closing(-1), closing(+1)
+
+
+@dataclass(frozen=True)
+class Disagreement:
+    offset: float           # scan offset of the largest disagreement
+    model: float
+    lane: float
+    pct: float              # |model - lane| over the lane's eye at offset 0
+    compared: int           # scan points where the lane's eye is open
+
+
+def scan_disagreement(offsets, lane, model):
+    """Largest difference of two phase scans over the points where the lane's eye is open.
+
+    Each difference is taken in percent of the lane's eye at offset 0, the phase at which model
+    agreement is judged, so a point near closing weighs no more than one at the centre.
+    """
+    offsets = as_vector(offsets, "offsets", minimum_length=2)
+    lane = as_vector(lane, "lane scan", length=offsets.size)
+    model = as_vector(model, "model scan", length=offsets.size)
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets must rise")
+    if not offsets[0] <= 0 <= offsets[-1]:
+        raise ValueError("the scan must span offset 0")
+    at_zero = float(np.interp(0.0, offsets, lane))
+    if at_zero <= 0:
+        raise ValueError("the lane's eye is closed at offset 0")
+    open_points = np.flatnonzero(lane > 0)
+    worst = open_points[int(np.argmax(np.abs(model[open_points] - lane[open_points])))]
+    return Disagreement(float(offsets[worst]), float(model[worst]), float(lane[worst]),
+                        float(100 * abs(model[worst] - lane[worst]) / at_zero), int(open_points.size))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from latrel.eye import eye_heights, phase_scan, timing_margins
+from latrel.eye import eye_heights, phase_scan, scan_disagreement, timing_margins
 
 SAMPLES = {0: [-300.0, -280.0], 1: [-120.0, -90.0], 2: [95.0, 110.0], 3: [290.0, 310.0]}
 
@@ -121,3 +121,29 @@ def test_phase_scan_refuses_mismatched_halves():
         phase_scan(time, [waveform, waveform], [edges], [levels, levels], [0.0])
     with pytest.raises(ValueError):
         phase_scan(time, [waveform], [edges + 5e-9], [levels], [0.0])
+
+
+def test_scan_disagreement_finds_the_largest_open_difference():
+    offsets = np.array([-20e-12, -10e-12, 0.0, 10e-12, 20e-12])
+    lane = np.array([-5.0, 20.0, 40.0, 30.0, 10.0])
+    model = np.array([30.0, 22.0, 38.0, 24.0, 11.0])
+    result = scan_disagreement(offsets, lane, model)
+    assert result.offset == 10e-12
+    assert result.pct == pytest.approx(15.0)
+    assert result.compared == 4
+    # the closed point at -20 ps differs by 35 mV and must not count
+    swapped = scan_disagreement(offsets, lane, np.array([30.0, 22.0, 38.0, 30.0, 1.0]))
+    assert swapped.offset == 20e-12
+    assert swapped.pct == pytest.approx(22.5)
+
+
+@pytest.mark.parametrize("offsets, lane, model", [
+    ([0.0, 1e-11], [10.0, 5.0], [10.0]),
+    ([1e-11, 2e-11], [10.0, 5.0], [10.0, 5.0]),
+    ([0.0, -1e-11], [10.0, 5.0], [10.0, 5.0]),
+    ([-1e-11, 0.0, 1e-11], [5.0, -1.0, 5.0], [5.0, 5.0, 5.0]),
+    ([-1e-11, 0.0, 1e-11], [5.0, float("nan"), 5.0], [5.0, 5.0, 5.0]),
+])
+def test_scan_disagreement_refuses_bad_scans(offsets, lane, model):
+    with pytest.raises(ValueError):
+        scan_disagreement(offsets, lane, model)
