@@ -50,7 +50,7 @@ JITTER_STEP = 0.125            # in steps of sigma / 8
 PDF_BIN_MV = 0.01
 # Least-estimate phase: a coarse search around the held-eye phase, then a fine one around its least
 COARSE_BIN_MV = 0.05
-COARSE_JITTER_STEP = 0.5        # sigma / 2, which moves the coarse estimates by a few percent and never their least
+COARSE_JITTER_STEP = 0.5        # sigma / 2: at tt the coarse estimates moved by at most 2 % and kept their least
 COARSE_STEP = 50e-12
 COARSE_REACH = 300e-12
 FINE_STEP = 10e-12
