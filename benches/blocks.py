@@ -88,6 +88,17 @@ APERTURE_RANGE = (0.008, 0.256) # pulse heights searched, differential volts
 APERTURE_ROUNDS = 5
 APERTURE_PULSE = (10e-12, 5e-12, 10e-12)    # rise, top, fall at the source
 
+# StrongARM trip against its DAC. The StrongARMs and DACs are one design whose trip is the same at
+# +code and -code, so each half's slicer copies cover one sign of each code, the other half the other.
+TRIP_CODES = {"e": (40, -100), "o": (-40, 100)}
+TRIP_PROBES = 8                 # halvings of the input bracket
+TRIP_HOLD = 2                   # cycles at each input, the last one read
+TRIP_SHORT = 0.02               # bracket from this fraction of the DAC voltage short of it
+TRIP_BEYOND = 0.06              # to this fraction beyond it
+TRIP_OFFSET_SPAN = 0.03         # widened by this many volts each way for the StrongARM's own offset
+TRIP_READY = 10e-12             # pause after the operating point to read the DACs
+TRIP_OPTIONS = ".options method=gear reltol=1e-3 klu"
+TRIP_STEP = 20e-12
 
 # DECK PIECES
 
@@ -861,7 +872,7 @@ def aperture_source_edge(cycle, ui=UI):
 
 
 def aperture_deck(env):
-    """Four StrongARMs with their own threshold DACs (code 0) and SR latches on one slicer clock, as in a half.
+    """Four StrongARMs with their own threshold DACs and SR latches on one slicer clock, as in a half.
 
     Each takes its input from a bench level behind the summer's load resistors, so a narrow pulse
     reaches it through the summer's output impedance. A chain of single-pulse sources gives each
@@ -884,9 +895,10 @@ def aperture_deck(env):
                              f"pulse(0 0 {aperture_source_edge(cycle, ui):.5e} {rise:.3e} {fall:.3e} {top:.3e} 1)")
                 chain[side] = node
         lines += [resistor_source(f"inp{k}", f"inp{k}", chain["p"]), resistor_source(f"inn{k}", f"inn{k}", chain["n"]),
-                  f"xthr{k} low low low low low low low low thp{k} thn{k} ib_thre{k} vdd 0 thr_dac",
+                  f"xthr{k} {' '.join(f'a{k}_{bit}' for bit in range(7, -1, -1))} thp{k} thn{k} ib_thre{k} vdd 0 thr_dac",
                   f"xsa{k} inp{k} inn{k} thp{k} thn{k} cke outp{k} outn{k} vdd 0 strongarm",
                   f"xlatch{k} outn{k} outp{k} q{k} qb{k} qo{k} vdd 0 sr_latch", f"cw_qo{k} qo{k} 0 5f"]
+        lines += [f"v{node} {node} 0 0" for node in code_bits(f"a{k}_", 0, 8)]
     lines += [APERTURE_OPTIONS, ".end"]
     return "\n".join(lines) + "\n"
 
@@ -961,9 +973,55 @@ class ApertureSearch:
         self.edge_offset = APERTURE_INSERTION_GUESS     # source edge to the slicer pin edge, less the pin delay
         self.rounds = 0
 
-    def set_common_mode(self, common):
-        self.session.command(f"alter vcmp dc = {common - APERTURE_UNDERDRIVE / 2}\n"
-                             f"alter vcmn dc = {common + APERTURE_UNDERDRIVE / 2}")
+    def set_common_mode(self, common, underdrive=APERTURE_UNDERDRIVE):
+        self.session.command(f"alter vcmp dc = {common - underdrive / 2}\n"
+                             f"alter vcmn dc = {common + underdrive / 2}")
+
+    def set_codes(self, codes):
+        commands = [f"alter v{node} dc = {self.vdd * level}"
+                    for k, code in enumerate(codes) for node, level in code_bits(f"a{k}_", int(code), 8).items()]
+        self.session.command("\n".join(commands))
+
+    def first_decisions(self):
+        """Each slicer's decision at the first clock edge, from a transient that stops before any pulse."""
+        start = aperture_source_edge(0, self.ui)
+        self.session.command(APERTURE_TRAN.format(stop=start + INSERTION_BOUND + DECISION_DELAY))
+        self.session.command(f"wrdata trim.txt {' '.join(self.vectors)}")
+        data = read_wrdata(self.folder / "trim.txt")
+        require(data, self.vectors, "aperture trim")
+        time = scale_of(data)
+        edge = rising_edges(time, data["v(cke)"], self.vdd, after=start)
+        if edge.size == 0:
+            raise SimulationError("no slicer clock edge in the aperture trim")
+        return [latch_decisions(time, data[f"v(qo{k})"], [edge[0] + DECISION_DELAY], self.vdd)[0]
+                for k in range(APERTURE_SLICERS)]
+
+    def trim(self, common):
+        """Zero code of every slicer, the highest code that decides 1 with its inputs shorted.
+
+        With mismatch a slicer's own offset exceeds the underdrive, so each threshold is moved onto its
+        offset first, as calibration does in the lane.
+        """
+        self.set_common_mode(common, underdrive=0.0)
+        low, high = [None] * APERTURE_SLICERS, [None] * APERTURE_SLICERS
+        trial = [0] * APERTURE_SLICERS
+        while any(code is not None for code in trial):
+            self.set_codes([code if code is not None else low[k] for k, code in enumerate(trial)])
+            for k, decided in enumerate(self.first_decisions()):
+                if trial[k] is None:
+                    continue
+                if decided is None:
+                    low[k], high[k] = trial[k], trial[k] + 1
+                elif decided:
+                    low[k] = trial[k]
+                else:
+                    high[k] = trial[k]
+                if clipped_flip(low[k], high[k]) is not None:
+                    raise SimulationError(f"aperture slicer {k}: offset beyond {OFFSET_LIMIT} codes")
+                trial[k] = next_trial(low[k], high[k])
+            self.rounds += 1
+        self.set_codes(low)
+        return low
 
     def round(self, positions, heights):
         """One transient with a pulse of each height centred at each position (from the slicer pin edge)."""
@@ -1019,6 +1077,7 @@ class ApertureSearch:
         return float(np.mean(delays))
 
     def run(self, common):
+        zero_codes = self.trim(common)
         self.set_common_mode(common)
 
         # Coarse scan at one height, its earliest positions well before the edge for the pin delay
@@ -1055,10 +1114,149 @@ class ApertureSearch:
         except ValueError as exc:
             raise SimulationError(f"aperture: {exc}") from exc
         return {"sampling_instant_s": instant, "aperture_s": width, "positions_s": grid, "heights_v": heights,
-                "pin_delay_s": delay, "rounds": self.rounds}
+                "pin_delay_s": delay, "rounds": self.rounds, "zero_codes": zero_codes}
 
     def close(self):
         self.session.close()
+
+
+# STRONGARM TRIP AGAINST ITS DAC
+
+def trip_names():
+    """(name, half, code, bias output index) of every trip slicer."""
+    return [(f"{half}{'m' if code < 0 else 'p'}{abs(code)}", half, code, k)
+            for half in HALVES for k, code in enumerate(TRIP_CODES[half])]
+
+
+def trip_deck(env):
+    """A StrongARM with its threshold DAC and SR latch for each half and code, on the half's own clock
+    and bias outputs. Each input comes from a bench level behind the summer's load resistors."""
+    lines = ["strongarm trip against its threshold DAC"] + includes(env)
+    lines += ["vvdd vdd 0 {vdd}"] + clock_sources(ui=unit_interval(env))
+    lines += bias_lines([f"ib_thr{half}{k}" for half in HALVES for k in range(len(TRIP_CODES[half]))])
+    for name, half, code, k in trip_names():
+        bits = " ".join(f"c{name}_{bit}" for bit in range(7, -1, -1))
+        lines += [f"vip{name} ip{name}_src 0 {SUMMER_CM}", f"vin{name} in{name}_src 0 {SUMMER_CM}",
+                  resistor_source(f"ip{name}", f"ip{name}", f"ip{name}_src"),
+                  resistor_source(f"in{name}", f"in{name}", f"in{name}_src"),
+                  f"xthr{name} {bits} thp{name} thn{name} ib_thr{half}{k} vdd 0 thr_dac",
+                  f"xsa{name} ip{name} in{name} thp{name} thn{name} ck{half} outp{name} outn{name} vdd 0 strongarm",
+                  f"xlatch{name} outn{name} outp{name} q{name} qb{name} t{name} vdd 0 sr_latch",
+                  f"cw_t{name} t{name} 0 5f"]
+        lines += [f"v{node} {node} 0 {{vdd * {level}}}" for node, level in code_bits(f"c{name}_", code, 8).items()]
+    lines += [TRIP_OPTIONS, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trip_bracket(dac_v):
+    """Input range searched for the trip of a StrongARM whose DAC gives dac_v, low end first."""
+    sign = 1 if dac_v >= 0 else -1
+    ends = (dac_v - sign * (TRIP_SHORT * abs(dac_v) + TRIP_OFFSET_SPAN),
+            dac_v + sign * (TRIP_BEYOND * abs(dac_v) + TRIP_OFFSET_SPAN))
+    return min(ends), max(ends)
+
+
+def trip_ratios(trips, dacs):
+    """Trip over DAC voltage of each half at the size of each code it was measured at, smaller code first."""
+    ratios = {}
+    for name, half, code, _ in trip_names():
+        if name not in trips or name not in dacs:
+            raise SimulationError(f"no trip of slicer {name}")
+        ratio = trips[name] / dacs[name]
+        if not np.isfinite(ratio) or ratio <= 0:
+            raise SimulationError(f"slicer {name} gives a trip-to-DAC ratio of {ratio}")
+        ratios.setdefault(half, {})[abs(code)] = float(ratio)
+    sizes = sorted({abs(code) for codes in TRIP_CODES.values() for code in codes})
+    return {"codes": sizes, **{half: [ratios[half][size] for size in sizes] for half in HALVES}}
+
+
+class TripSearch:
+    """Input at which each StrongARM flips against its own DAC, from a bracket halved once a probe.
+
+    A trip moves with the decisions before it, so each input is held for TRIP_HOLD cycles. The
+    search stops at an input where the decisions differ and otherwise follows the last one. Inputs
+    change while their slicer precharges.
+    """
+
+    def __init__(self, env, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.folder, self.vdd, self.ui = folder, env["vdd"], unit_interval(env)
+        self.common = SUMMER_CM
+        (folder / "trip.sp").write_text(trip_deck(env))
+        self.session = Session("trip.sp", folder)
+        self.names = [name for name, _, _, _ in trip_names()]
+        self.vectors = ["v(cke)", "v(cko)"] + [f"v(t{name})" for name in self.names]
+        self.vectors += [f"v(thp{name})" for name in self.names] + [f"v(thn{name})" for name in self.names]
+        self.session.command("save " + " ".join(self.vectors))
+
+    def pause(self, stop, first):
+        command = f"stop when time > {stop:.5e}\n"
+        if first:
+            command += f"tran 2p {stop + 2 * self.ui * (TRIP_PROBES * TRIP_HOLD + 1):.5e} 0 {TRIP_STEP:.3e}"
+        else:
+            command = "delete all\n" + command + "resume"
+        self.session.command(command, expect_stop=True)
+        self.session.command(f"wrdata trip.txt {' '.join(self.vectors)}")
+        data = read_wrdata(self.folder / "trip.txt")
+        require(data, self.vectors, "trip")
+        return data
+
+    def set_inputs(self, names, levels):
+        self.session.command("\n".join(f"alter vip{name} dc = {self.common + level / 2:.7f}\n"
+                                       f"alter vin{name} dc = {self.common - level / 2:.7f}"
+                                       for name, level in zip(names, levels)))
+
+    def run(self, common):
+        """Trip and DAC voltage (V) of every slicer at the input common mode, keyed by name."""
+        self.common = common
+        data = self.pause(TRIP_READY, first=True)
+        dacs = {name: float(data[f"v(thp{name})"][-1] - data[f"v(thn{name})"][-1]) for name in self.names}
+        brackets = {name: list(trip_bracket(dacs[name])) for name in self.names}
+        self.set_inputs(self.names, [sum(brackets[name]) / 2 for name in self.names])
+
+        for probe in range(TRIP_PROBES):
+            first_cycle, last_cycle = probe * TRIP_HOLD, (probe + 1) * TRIP_HOLD - 1
+            for index, half in enumerate(HALVES):
+                first_source = CLOCK_DELAY + (2 * first_cycle + index) * self.ui
+                source = CLOCK_DELAY + (2 * last_cycle + index) * self.ui
+                data = self.pause(source + CLOCK_EDGE / 2 + INSERTION_BOUND + DECISION_DELAY, first=False)
+                time = scale_of(data)
+                edges = rising_edges(time, data[f"v(ck{half})"], self.vdd, after=first_source)[:TRIP_HOLD]
+                if edges.size < TRIP_HOLD:
+                    raise SimulationError(f"too few clock edges at the {half} trip slicers in probe {probe}")
+                mine = [name for name, owner, _, _ in trip_names() if owner == half]
+                for name in mine:
+                    decided = latch_decisions(time, data[f"v(t{name})"], edges + DECISION_DELAY, self.vdd)
+                    middle = sum(brackets[name]) / 2
+                    # A slicer whose decisions alternate at one input sits on its trip, since each
+                    # decision moves the next trip by about a mV the other way
+                    if None in decided or len(set(decided)) > 1:
+                        brackets[name] = [middle, middle]
+                    elif decided[-1]:
+                        brackets[name][1] = middle
+                    else:
+                        brackets[name][0] = middle
+                self.set_inputs(mine, [sum(brackets[name]) / 2 for name in mine])
+
+        trips = {}
+        for name in self.names:
+            low, high = trip_bracket(dacs[name])
+            trip = sum(brackets[name]) / 2
+            if min(trip - low, high - trip) < (high - low) / 2 ** TRIP_PROBES:
+                raise SimulationError(f"slicer {name} does not trip inside {1e3 * low:.1f} to {1e3 * high:.1f} mV")
+            trips[name] = trip
+        return trips, dacs
+
+    def close(self):
+        self.session.close()
+
+
+def trip_results(trips, dacs):
+    """Trip-to-DAC ratios of both halves, with the trips and DAC voltages in mV."""
+    return {"ratios": trip_ratios(trips, dacs),
+            "trips_mv": {name: round(1e3 * value, 4) for name, value in trips.items()},
+            "dacs_mv": {name: round(1e3 * value, 4) for name, value in dacs.items()}}
 
 
 # ALL BLOCKS AT ONE CORNER
@@ -1107,6 +1305,17 @@ def run_blocks(env, folder):
             search.close()
             add_time("offsets", begin)
 
+    def trip_task(tap):
+        begin = time.monotonic()
+        search = TripSearch(env, folder / "trip")
+        try:
+            _, _, summer_cm = tap.result()
+            trips, dacs = search.run(summer_cm)
+        finally:
+            search.close()
+            add_time("trip", begin)
+        return trip_results(trips, dacs)
+
     def aperture_task(tap):
         begin = time.monotonic()
         search = ApertureSearch(env, folder / "aperture")
@@ -1124,7 +1333,8 @@ def run_blocks(env, folder):
         offsets = pool.submit(offsets_task, settling)
         aperture = pool.submit(aperture_task, tap)
         pulses = [pool.submit(timed, "pulse", pulse_responses, env, folder / f"pulse{boost}", boost) for boost in BOOSTS]
-        futures = [settling, tap, curves, offsets, aperture] + pulses
+        trip = pool.submit(trip_task, tap)
+        futures = [settling, tap, curves, offsets, aperture, trip] + pulses
         errors = [future.exception() for future in futures]
     failures = [error for error in errors if error is not None]
     if failures:
@@ -1135,6 +1345,7 @@ def run_blocks(env, folder):
     thresholds, dac_check_lsb = curves.result()
     search = offsets.result()
     window = aperture.result()
+    trips = trip.result()
     responses = [future.result() for future in pulses]
     for boost, response in enumerate(responses):
         if response["nonlinearity_pct"] > LINEARITY_LIMIT_PCT:
@@ -1150,6 +1361,7 @@ def run_blocks(env, folder):
                    for response in responses],
         "tap_outer_mv": rounded(tap_mv),
         "thresholds_mv": {half: [rounded(curve) for curve in thresholds[half]] for half in HALVES},
+        "trip_ratio": {"codes": trips["ratios"]["codes"]} | {half: rounded(trips["ratios"][half], 6) for half in HALVES},
         "dac_tau_s": max(taus.values()),
         "offsets_mv": {half: rounded(offsets_mv[half]) for half in HALVES},
         "offsets_clipped": int(sum(np.count_nonzero(search["clipped"][half]) for half in HALVES)),
@@ -1162,9 +1374,11 @@ def run_blocks(env, folder):
             "tap_sweep_code31_mv": float(tap_sweep_mv), "summer_cm_v": summer_cm,
             "dac_tau_s": {name: taus[name] for name in dac_names()},
             "dac_check_lsb": dac_check_lsb,
+            "trip_mv": trips["trips_mv"], "trip_dac_mv": trips["dacs_mv"],
             "offset_flip_codes": {half: [int(code) for code in search["flips"][half]] for half in HALVES},
             "offset_split": {half: [bool(flag) for flag in search["split"][half]] for half in HALVES},
             "offset_steps": search["steps"],
+            "aperture_zero_codes": [int(code) for code in window["zero_codes"]],
             "aperture_positions_s": rounded(window["positions_s"], 15),
             "aperture_heights_v": [None if not np.isfinite(value) else round(float(value), 6)
                                    for value in window["heights_v"]],

@@ -44,6 +44,10 @@ JITTER_SPAN = 7.0              # jitter integrated over +-7 sigma
 JITTER_STEP = 0.125            # in steps of sigma / 8
 PDF_BIN_MV = 0.01
 BRINGUP_NOISE_MV = 2.0
+# First-tap loop, clock edge to the other half's summer settled within 10 %, against the slicer's
+# overdrive at ss_cold on the schematics (design review, row W13)
+LOOP_OVERDRIVE_MV = (0.5, 2.0, 8.0, 20.0)
+LOOP_SETTLE_PS = (626.0, 502.0, 420.0, 386.0)
 # The phase must keep its eye over three sigma of the jitter that the error ratio estimate assumes,
 # so a narrow spike of eye on a pulse edge never wins over the top of the pulse.
 TIMING_WINDOW_UI = 3 * DER_JITTER_UI
@@ -70,6 +74,8 @@ class Blocks:
     aperture: float
     term_code: int
     term_ohm: float
+    trip_codes: np.ndarray = None   # code sizes at which the StrongARM trip was measured
+    trip_ratio: dict = None         # half: trip over DAC voltage at each of trip_codes
 
     @property
     def steps_per_ui(self):
@@ -157,6 +163,9 @@ def check_blocks(blocks):
             raise ValueError(f"blocks.thresholds_mv.{half} must be 4 finite curves of 256 codes")
         curves[half] = curve
 
+    trip_codes, trip_ratio = check_trip_ratio(_field(blocks, "trip_ratio", where))
+    curves = {half: scale_by_trip(curves[half], trip_codes, trip_ratio[half]) for half in HALVES}
+
     term_code = _field(blocks, "term_code", where)
     if isinstance(term_code, bool) or not isinstance(term_code, int) or not 0 <= term_code <= 7:
         raise ValueError(f"blocks.term_code must be a code 0..7, got {term_code!r}")
@@ -179,10 +188,35 @@ def check_blocks(blocks):
         aperture=_number(blocks, "aperture_s", where, minimum=0.0),
         term_code=term_code,
         term_ohm=_number(blocks, "term_ohm", where, positive=True),
+        trip_codes=trip_codes,
+        trip_ratio=trip_ratio,
     )
     if result.lsb_mv <= 0:
         raise ValueError("the threshold DACs have no step between codes -100 and 100")
     return result
+
+
+def check_trip_ratio(entry):
+    """Code sizes and each half's trip-to-DAC ratio from a trip_ratio entry."""
+    where = "blocks.trip_ratio"
+    codes = as_vector(_field(entry, "codes", where), f"{where}.codes", minimum_length=1)
+    if np.any(codes <= 0) or np.any(codes >= -DAC_LOW) or np.any(np.diff(codes) <= 0):
+        raise ValueError(f"{where}.codes must rise through code sizes 1..127")
+    ratios = {half: as_vector(_field(entry, half, where), f"{where}.{half}", length=codes.size) for half in HALVES}
+    for half, values in ratios.items():
+        if np.any(values < 0.8) or np.any(values > 1.25):
+            raise ValueError(f"{where}.{half} must lie in 0.8..1.25, got {values.tolist()}")
+    return codes, ratios
+
+
+def scale_by_trip(curves, codes, ratios):
+    """DAC curves (index code + 128) scaled to the StrongARM's trip, the ratio interpolated over the code's size.
+
+    The StrongARM and DAC trip alike at +code and -code, so one ratio serves both signs and every
+    threshold keeps its sign. Beyond the measured codes the nearest ratio holds.
+    """
+    sizes = np.abs(np.arange(DAC_CODES) + DAC_LOW)
+    return np.asarray(curves, dtype=float) * np.interp(sizes, codes, ratios)[None, :]
 
 
 def read_blocks(path):
@@ -691,6 +725,37 @@ class LaneModel:
             ratios.append(error)
         return float(np.mean(ratios))
 
+    def tap_unsettled(self, boost, delay, skew_a, skew_b, window_mv=None, noise_mv=DER_NOISE_MV, bin_mv=PDF_BIN_MV):
+        """Share of decisions whose slicer input lies within window_mv of a data threshold.
+
+        Below that overdrive the first-tap loop does not settle within one UI, so such decisions count
+        as tap errors. The interference distribution, thresholds, tap and noise are those of the error
+        ratio estimate at the nominal sampling instant. The window defaults to the one the loop figures
+        give at this UI.
+        """
+        blocks = self.blocks
+        boost = self._check_boost(boost)
+        skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
+        if window_mv is None:
+            window_mv = unsettled_window_mv(blocks.unit_interval)
+        if not (noise_mv > 0 and window_mv >= 0):
+            raise ValueError("the noise must be positive and the window not negative")
+        nominal, cursor = self.per_ui(boost, delay, skews)
+        if cursor + 1 >= nominal["victim"][HALVES[0]].size:
+            raise ValueError("the sampling delay leaves no first post-cursor in the record")
+        level_v = blocks.outer_level * LEVELS
+        shares = []
+        for half in HALVES:
+            victim = nominal["victim"][half]
+            code = int(nearest_tap_codes(blocks.outer_level * victim[cursor + 1], blocks.tap_outer_mv)[0])
+            thresholds = blocks.outer_level * victim[cursor] * (LEVELS[1:] + LEVELS[:-1]) / 2
+            interference = np.delete(victim, cursor)
+            interference[cursor] -= blocks.tap_outer_mv[code] / blocks.outer_level
+            interference = np.concatenate([interference] + [nominal[name][half] for name in AGGRESSORS])
+            values, probability = interference_distribution(interference, level_v, bin_mv)
+            shares.append(window_share(victim[cursor] * level_v, thresholds, values, probability, noise_mv, window_mv))
+        return float(np.mean(shares))
+
     # BRING-UP PARAMETERS AND FIGURES
 
     def lane_parameters(self, skew_a, skew_b, noise_mv_rms=BRINGUP_NOISE_MV, ctle_offset_mv=0.0):
@@ -745,12 +810,16 @@ class LaneModel:
         budget = self.budget(chosen, worst.skew_a, worst.skew_b, worst.delay)
         events = self.precoded_events(chosen, worst.delay, symbols, seed)
         der = self.detector_error_ratio(chosen, worst.delay, worst.skew_a, worst.skew_b)
+        window = unsettled_window_mv(self.blocks.unit_interval)
+        unsettled = self.tap_unsettled(chosen, worst.delay, worst.skew_a, worst.skew_b, window)
 
         pairs = [("events_over_two_pct", events.over_two_pct),
                  ("error_events", events.worst.events),
                  ("postcursor_ratio_used", events.worst.ratio),
                  ("event_noise_mv", events.worst.noise_mv),
                  ("der_ppm", 1e6 * der),
+                 ("tap_unsettled_ppm", 1e6 * unsettled),
+                 ("tap_window_mv", window),
                  ("boost", chosen),
                  ("best_boost", best),
                  ("eye_min_mv", worst.eye_mv),
@@ -769,6 +838,9 @@ class LaneModel:
             pairs += [(f"eye_boost{sweep.boost}_mv", phase.eye_mv),
                       (f"postcursor_ratio_boost{sweep.boost}", ratio),
                       (f"reach_boost{sweep.boost}", self.reach(sweep.boost))]
+        for half in HALVES:
+            pairs += [(f"trip_ratio_{half}{int(code)}", float(ratio))
+                      for code, ratio in zip(self.blocks.trip_codes, self.blocks.trip_ratio[half])]
         return pairs
 
 
@@ -823,6 +895,40 @@ def symbol_error(levels_mv, thresholds_mv, values_mv, probability, noise_mv):
         if index < len(levels_mv) - 1:
             error += np.sum(probability * tail(thresholds_mv[index] - received))
     return float(error / len(levels_mv))
+
+
+def window_share(levels_mv, thresholds_mv, values_mv, probability, noise_mv, window_mv):
+    """Probability that a sample of equally likely levels plus interference and noise lies within
+    window_mv of any threshold."""
+    below = lambda x: 0.5 * erfc(-x / (noise_mv * np.sqrt(2)))    # noqa: E731
+    share = 0.0
+    for level in levels_mv:
+        received = level + values_mv
+        for threshold in thresholds_mv:
+            inside = below(threshold + window_mv - received) - below(threshold - window_mv - received)
+            share += np.sum(probability * inside)
+    return float(share / len(levels_mv))
+
+
+def unsettled_window_mv(unit_interval, overdrives_mv=LOOP_OVERDRIVE_MV, settle_ps=LOOP_SETTLE_PS):
+    """Overdrive at which the first-tap loop takes exactly one UI.
+
+    The loop time is taken as linear in the logarithm of the overdrive between measured points and
+    along the nearest segment beyond them, as a regenerating latch behaves.
+    """
+    overdrives = as_vector(overdrives_mv, "loop overdrives", minimum_length=2)
+    settle = as_vector(settle_ps, "loop settling times", length=overdrives.size)
+    if np.any(overdrives <= 0) or np.any(np.diff(overdrives) <= 0):
+        raise ValueError("the loop overdrives must be positive and rise")
+    if np.any(np.diff(settle) >= 0):
+        raise ValueError("the loop must settle faster at every larger overdrive")
+    if not (isfinite(unit_interval) and unit_interval > 0):
+        raise ValueError("the UI must be positive")
+    target = 1e12 * unit_interval
+    logs = np.log(overdrives)
+    segment = int(np.clip(np.searchsorted(-settle, -target), 1, overdrives.size - 1))
+    slope = (settle[segment] - settle[segment - 1]) / (logs[segment] - logs[segment - 1])
+    return float(np.exp(logs[segment - 1] + (target - settle[segment - 1]) / slope))
 
 
 def write_eye_table(path, sweeps):

@@ -40,7 +40,7 @@ def make_blocks(victim, a=None, tap=None):
             "thresholds_mv": {"e": [curve] * 4, "o": [curve] * 4}, "dac_tau_s": 1.9e-9,
             "offsets_mv": {"e": [0.0] * 4, "o": [0.0] * 4},
             "clock_insertion_s": 100e-12, "sampling_instant_s": 30e-12, "aperture_s": 20e-12,
-            "term_code": 3, "term_ohm": 100.0}
+            "term_code": 3, "term_ohm": 100.0, "trip_ratio": {"codes": [40, 100], "e": [1.0, 1.0], "o": [1.0, 1.0]}}
 
 
 def q_tail(x):

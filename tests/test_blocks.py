@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -452,3 +453,85 @@ def test_dac_code_deck_sets_every_code():
     deck = blocks.dac_code_deck(ENV, [0, -1, 5])
     assert deck.count("\nop\n") == 3
     assert "alter vd7 dc = 1.8" in deck and 'echo "dac_point 7 5 $&value"' in deck
+
+
+# APERTURE SLICERS TRIMMED
+
+class TrimmedSlicers:
+    """Aperture search without ngspice: slicer k trips at lsb * code + trips_mv[k] with its inputs shorted."""
+
+    def __init__(self, trips_mv, lsb=3.7):
+        self.search = object.__new__(blocks.ApertureSearch)
+        self.search.rounds = 0
+        self.trips, self.lsb, self.codes, self.underdrives = trips_mv, lsb, None, []
+        self.search.set_codes = self.set_codes
+        self.search.set_common_mode = lambda common, underdrive=blocks.APERTURE_UNDERDRIVE: \
+            self.underdrives.append(underdrive)
+        self.search.first_decisions = self.decide
+
+    def set_codes(self, codes):
+        self.codes = [int(code) for code in codes]
+
+    def decide(self):
+        trips = [self.lsb * code + trip for code, trip in zip(self.codes, self.trips)]
+        return [None if trip == 0 else int(trip < 0) for trip in trips]
+
+
+def test_aperture_trim_sets_each_zero_code():
+    slicers = TrimmedSlicers([9.3, -20.0, 0.5, -0.5])
+    zero_codes = slicers.search.trim(1.3)
+    assert zero_codes == [-3, 5, -1, 0]
+    assert slicers.codes == zero_codes
+    assert slicers.underdrives == [0.0]
+
+
+def test_aperture_trim_of_a_slicer_on_its_flip_point():
+    slicers = TrimmedSlicers([7.4, 0.0, 0.0, 0.0])
+    assert slicers.search.trim(1.3) == [-2, 0, 0, 0]
+
+
+def test_aperture_trim_beyond_its_range_fails():
+    with pytest.raises(SimulationError, match="offset beyond"):
+        TrimmedSlicers([0.0, 0.0, 200.0, 0.0]).search.trim(1.3)
+
+
+def test_aperture_deck_drives_every_dac_code_bit():
+    deck = blocks.aperture_deck(ENV)
+    assert "xthr2 a2_7 a2_6 a2_5 a2_4 a2_3 a2_2 a2_1 a2_0 thp2 thn2 ib_thre2 vdd 0 thr_dac" in deck
+    assert sum(re.match(r"va\d_\d ", line) is not None for line in deck.splitlines()) == 32
+
+
+# STRONGARM TRIP
+
+def test_trip_ratios_known_answer():
+    dacs = {"ep40": 0.150, "em100": -0.380, "om40": -0.150, "op100": 0.380}
+    trips = {"ep40": 0.153, "em100": -0.3876, "om40": -0.1515, "op100": 0.3838}
+    ratios = blocks.trip_ratios(trips, dacs)
+    assert ratios["codes"] == [40, 100]
+    assert ratios["e"] == pytest.approx([1.02, 1.02])
+    assert ratios["o"] == pytest.approx([1.01, 1.01])
+
+
+def test_trip_ratios_missing_or_wrong_sign_fails():
+    dacs = {"ep40": 0.150, "em100": -0.380, "om40": -0.150, "op100": 0.380}
+    with pytest.raises(SimulationError, match="no trip"):
+        blocks.trip_ratios({"ep40": 0.153, "em100": -0.3876, "om40": -0.1515}, dacs)
+    with pytest.raises(SimulationError, match="ratio"):
+        blocks.trip_ratios({"ep40": 0.153, "em100": 0.3876, "om40": -0.1515, "op100": 0.3838}, dacs)
+
+
+@pytest.mark.parametrize("dac", [0.150, -0.150, 0.380, -0.380])
+def test_trip_bracket_reaches_further_beyond_the_dac(dac):
+    low, high = blocks.trip_bracket(dac)
+    beyond, short = (high - dac, dac - low) if dac > 0 else (dac - low, high - dac)
+    assert beyond == pytest.approx(blocks.TRIP_BEYOND * abs(dac) + blocks.TRIP_OFFSET_SPAN)
+    assert short == pytest.approx(blocks.TRIP_SHORT * abs(dac) + blocks.TRIP_OFFSET_SPAN)
+
+
+def test_trip_deck_sets_each_slicer_code_on_its_own_half():
+    deck = blocks.trip_deck(ENV)
+    levels = {line.split()[0][1:]: line.split(None, 3)[3] for line in deck.splitlines() if line.startswith("vcem100_")}
+    code = sum((1 << bit) for bit in range(8) if levels[f"cem100_{bit}"] == "{vdd * 1}")
+    assert code - 256 == -100
+    assert "xsaop100 ipop100 inop100 thpop100 thnop100 cko outpop100 outnop100 vdd 0 strongarm" in deck
+    assert "ib_thro1 vdd 0 thr_dac" in deck and "ib_thre1 vdd 0 thr_dac" in deck

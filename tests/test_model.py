@@ -11,7 +11,7 @@ from scipy.special import erfc
 
 import latrel
 from latrel.model import (LaneModel, check_blocks, interference_distribution, main, per_ui, read_blocks,
-                          superpose, write_eye_table)
+                          superpose, unsettled_window_mv, window_share, write_eye_table)
 
 UI = 800e-12
 STEP = 1e-12
@@ -60,7 +60,7 @@ def make_blocks(victim=None, victim_odd=None, a=None, b=None, tap=None, lsb=3.5)
             "thresholds_mv": {"e": [curve] * 4, "o": [curve] * 4}, "dac_tau_s": 1.9e-9,
             "offsets_mv": {"e": [5.0, -3.0, 0.0, 2.0], "o": [0.0, 1.0, -2.0, 4.0]},
             "clock_insertion_s": 100e-12, "sampling_instant_s": 30e-12, "aperture_s": 20e-12,
-            "term_code": 3, "term_ohm": 100.0}
+            "term_code": 3, "term_ohm": 100.0, "trip_ratio": {"codes": [40, 100], "e": [1.0, 1.0], "o": [1.0, 1.0]}}
 
 
 def q_tail(x):
@@ -486,13 +486,23 @@ def mutate(blocks, case):
         blocks["term_code"] = 8
     elif case == "offsets":
         blocks["offsets_mv"]["o"] = [1.0, 2.0]
+    elif case == "missing trip":
+        del blocks["trip_ratio"]
+    elif case == "trip half":
+        del blocks["trip_ratio"]["o"]
+    elif case == "trip length":
+        blocks["trip_ratio"]["e"] = [1.0]
+    elif case == "trip codes":
+        blocks["trip_ratio"]["codes"] = [100, 40]
+    elif case == "trip ratio":
+        blocks["trip_ratio"]["e"] = [1.0, 2.0]
     return blocks
 
 
 @pytest.mark.parametrize("case", ["format", "missing boost", "missing half", "missing aggressor", "NaN in response",
                                   "short record", "unequal lengths", "tap curve length", "threshold shape",
                                   "flat thresholds", "uneven step", "text value", "missing instant", "term code",
-                                  "offsets"])
+                                  "offsets", "missing trip", "trip half", "trip length", "trip codes", "trip ratio"])
 def test_garbled_blocks_are_refused(case):
     with pytest.raises(ValueError):
         check_blocks(mutate(make_blocks(), case))
@@ -531,3 +541,66 @@ def test_skew_sweep_is_made_once_for_each_boost_and_grid():
     assert model.skew_sweep(1, steps=2).boost == 1
     sweeps, _ = model.boost_sweep(steps=2)
     assert sweeps[0] is first
+
+
+# STRONGARM TRIP
+
+def test_trip_ratio_scales_each_dac_curve_with_its_sign():
+    blocks = make_blocks(lsb=3.5)
+    blocks["trip_ratio"] = {"codes": [40, 100], "e": [1.02, 1.04], "o": [1.0, 0.98]}
+    curves = check_blocks(blocks).thresholds_mv
+    for code, ratio in [(40, 1.02), (-40, 1.02), (10, 1.02), (70, 1.03), (-100, 1.04), (120, 1.04), (-128, 1.04)]:
+        assert curves["e"][2][code + 128] == pytest.approx(3.5 * code * ratio)
+    assert curves["o"][0][100 + 128] == pytest.approx(3.5 * 100 * 0.98)
+    assert curves["o"][0][-40 + 128] == pytest.approx(-3.5 * 40)
+
+
+def test_model_prints_the_trip_ratio(monkeypatch):
+    use_burst(monkeypatch, FakeBurst({0.75: 0, 0.85: 0, 1.0: 0}))
+    blocks = make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12))
+    blocks["trip_ratio"] = {"codes": [40, 100], "e": [1.02, 1.04], "o": [1.01, 1.03]}
+    pairs = dict(LaneModel(blocks).figures(symbols=100_000))
+    assert (pairs["trip_ratio_e40"], pairs["trip_ratio_e100"]) == (1.02, 1.04)
+    assert (pairs["trip_ratio_o40"], pairs["trip_ratio_o100"]) == (1.01, 1.03)
+
+
+# FIRST-TAP LOOP AT SMALL OVERDRIVE
+
+LOOP = ((0.5, 2.0, 8.0, 20.0), (626.0, 502.0, 420.0, 386.0))
+
+
+@pytest.mark.parametrize("ui_ps, window", [(502, 2.0), (420, 8.0), (461, 4.0), (626, 0.5),
+                                           (750, 0.125), (352, 50.0)])
+def test_loop_window_follows_the_logarithm_of_the_overdrive(ui_ps, window):
+    assert unsettled_window_mv(ui_ps * 1e-12, *LOOP) == pytest.approx(window, rel=1e-6)
+
+
+@pytest.mark.parametrize("settle", [(626.0, 502.0, 502.0, 386.0), (386.0, 420.0, 502.0, 626.0), (626.0, 502.0)])
+def test_loop_window_refuses_a_garbled_table(settle):
+    with pytest.raises(ValueError):
+        unsettled_window_mv(800e-12, LOOP[0], settle)
+
+
+def test_window_share_counts_samples_on_a_threshold():
+    # Half the interference puts a level exactly on a threshold, 6 of the 8 level and interference pairs
+    levels = np.array([-30.0, -10.0, 10.0, 30.0])
+    share = window_share(levels, [-20.0, 0.0, 20.0], np.array([-10.0, 10.0]), np.array([0.5, 0.5]), 0.01, 1.0)
+    assert share == pytest.approx(0.75)
+    assert window_share(levels, [-20.0, 0.0, 20.0], np.array([-5.0, 5.0]), np.array([0.5, 0.5]), 0.01, 1.0) == 0.0
+
+
+def test_tap_unsettled_of_a_clean_eye():
+    # Levels +-150 and +-50 mV, thresholds 0 and +-100 mV, each inner level with two neighbours 50 mV away
+    model = LaneModel(make_blocks(victim=staircase([0, 300])))
+    share = model.tap_unsettled(0, 1.2e-9, 0.0, 0.0, window_mv=2.0, noise_mv=10.0)
+    inside = q_tail(4.8) - q_tail(5.2)
+    assert share == pytest.approx(1.5 * inside, rel=1e-3)
+    assert model.tap_unsettled(0, 1.2e-9, 0.0, 0.0, window_mv=4.0, noise_mv=10.0) == pytest.approx(
+        1.5 * (q_tail(4.6) - q_tail(5.4)), rel=1e-3)
+
+
+def test_tap_unsettled_is_printed(monkeypatch):
+    use_burst(monkeypatch, FakeBurst({0.75: 0, 0.85: 0, 1.0: 0}))
+    pairs = dict(LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12))).figures(symbols=100_000))
+    assert pairs["tap_window_mv"] == pytest.approx(unsettled_window_mv(UI))
+    assert 0 <= pairs["tap_unsettled_ppm"] < 1e6
