@@ -91,11 +91,12 @@ APERTURE_PULSE = (10e-12, 5e-12, 10e-12)    # rise, top, fall at the source
 # StrongARM trip against its DAC. The StrongARMs and DACs are one design whose trip is the same at
 # +code and -code, so each half's slicer copies cover one sign of each code, the other half the other.
 TRIP_CODES = {"e": (40, -100), "o": (-40, 100)}
-TRIP_PROBES = 8                 # halvings of the input bracket
+TRIP_PROBES = (8, 7)            # halvings of the input bracket at code 0 and at the codes
 TRIP_HOLD = 2                   # cycles at each input, the last one read
 TRIP_SHORT = 0.02               # bracket from this fraction of the DAC voltage short of it
 TRIP_BEYOND = 0.06              # to this fraction beyond it
-TRIP_OFFSET_SPAN = 0.03         # widened by this many volts each way for the StrongARM's own offset
+TRIP_OFFSET_SPAN = 0.03         # widened by this many volts each way at code 0 for the StrongARM's own offset
+TRIP_MARGIN = 0.002             # and at the codes, about the trip found at code 0
 TRIP_READY = 10e-12             # pause after the operating point to read the DACs
 TRIP_OPTIONS = ".options method=gear reltol=1e-3 klu"
 TRIP_STEP = 20e-12
@@ -1148,21 +1149,24 @@ def trip_deck(env):
     return "\n".join(lines) + "\n"
 
 
-def trip_bracket(dac_v):
-    """Input range searched for the trip of a StrongARM whose DAC gives dac_v, low end first."""
+def trip_bracket(dac_v, offset_v=0.0, margin_v=TRIP_OFFSET_SPAN):
+    """Input range searched for the trip of a StrongARM whose DAC gives dac_v and whose own offset
+    is about offset_v, low end first."""
     sign = 1 if dac_v >= 0 else -1
-    ends = (dac_v - sign * (TRIP_SHORT * abs(dac_v) + TRIP_OFFSET_SPAN),
-            dac_v + sign * (TRIP_BEYOND * abs(dac_v) + TRIP_OFFSET_SPAN))
+    centre = dac_v + offset_v
+    ends = (centre - sign * (TRIP_SHORT * abs(dac_v) + margin_v), centre + sign * (TRIP_BEYOND * abs(dac_v) + margin_v))
     return min(ends), max(ends)
 
 
 def trip_ratios(trips, dacs):
-    """Trip over DAC voltage of each half at the size of each code it was measured at, smaller code first."""
+    """Trip over DAC voltage, both taken from code 0, of each half at the size of each code it was
+    measured at, smaller code first. trips and dacs map each name to its values at code 0 and at its code."""
     ratios = {}
     for name, half, code, _ in trip_names():
         if name not in trips or name not in dacs:
             raise SimulationError(f"no trip of slicer {name}")
-        ratio = trips[name] / dacs[name]
+        (trip_zero, trip), (dac_zero, dac) = trips[name], dacs[name]
+        ratio = (trip - trip_zero) / (dac - dac_zero)
         if not np.isfinite(ratio) or ratio <= 0:
             raise SimulationError(f"slicer {name} gives a trip-to-DAC ratio of {ratio}")
         ratios.setdefault(half, {})[abs(code)] = float(ratio)
@@ -1175,7 +1179,8 @@ class TripSearch:
 
     A trip moves with the decisions before it, so each input is held for TRIP_HOLD cycles. The
     search stops at an input where the decisions differ and otherwise follows the last one. Inputs
-    change while their slicer precharges.
+    change while their slicer precharges. Each slicer is searched at code 0 first, so that its own
+    offset drops out of the ratio.
     """
 
     def __init__(self, env, folder):
@@ -1190,10 +1195,10 @@ class TripSearch:
         self.vectors += [f"v(thp{name})" for name in self.names] + [f"v(thn{name})" for name in self.names]
         self.session.command("save " + " ".join(self.vectors))
 
-    def pause(self, stop, first):
+    def pause(self, stop, first, probes=0):
         command = f"stop when time > {stop:.5e}\n"
         if first:
-            command += f"tran 2p {stop + 2 * self.ui * (TRIP_PROBES * TRIP_HOLD + 1):.5e} 0 {TRIP_STEP:.3e}"
+            command += f"tran 2p {stop + 2 * self.ui * (probes * TRIP_HOLD + 1):.5e} 0 {TRIP_STEP:.3e}"
         else:
             command = "delete all\n" + command + "resume"
         self.session.command(command, expect_stop=True)
@@ -1207,15 +1212,29 @@ class TripSearch:
                                        f"alter vin{name} dc = {self.common - level / 2:.7f}"
                                        for name, level in zip(names, levels)))
 
+    def set_codes(self, codes):
+        self.session.command("\n".join(f"alter v{node} dc = {self.vdd * level}" for name, code in codes.items()
+                                       for node, level in code_bits(f"c{name}_", code, 8).items()))
+
     def run(self, common):
-        """Trip and DAC voltage (V) of every slicer at the input common mode, keyed by name."""
+        """Trip and DAC voltage (V) of every slicer at code 0 and at its code, keyed by name."""
         self.common = common
-        data = self.pause(TRIP_READY, first=True)
+        self.set_codes(dict.fromkeys(self.names, 0))
+        zero_trips, zero_dacs = self.search(TRIP_PROBES[0], dict.fromkeys(self.names, 0.0), TRIP_OFFSET_SPAN)
+        self.set_codes({name: code for name, _, code, _ in trip_names()})
+        offsets = {name: zero_trips[name] - zero_dacs[name] for name in self.names}
+        trips, dacs = self.search(TRIP_PROBES[1], offsets, TRIP_MARGIN)
+        return ({name: (zero_trips[name], trips[name]) for name in self.names},
+                {name: (zero_dacs[name], dacs[name]) for name in self.names})
+
+    def search(self, probes, offsets, margin):
+        """Trip and DAC voltage (V) of every slicer at the codes set, in one transient."""
+        data = self.pause(TRIP_READY, first=True, probes=probes)
         dacs = {name: float(data[f"v(thp{name})"][-1] - data[f"v(thn{name})"][-1]) for name in self.names}
-        brackets = {name: list(trip_bracket(dacs[name])) for name in self.names}
+        brackets = {name: list(trip_bracket(dacs[name], offsets[name], margin)) for name in self.names}
         self.set_inputs(self.names, [sum(brackets[name]) / 2 for name in self.names])
 
-        for probe in range(TRIP_PROBES):
+        for probe in range(probes):
             first_cycle, last_cycle = probe * TRIP_HOLD, (probe + 1) * TRIP_HOLD - 1
             for index, half in enumerate(HALVES):
                 first_source = CLOCK_DELAY + (2 * first_cycle + index) * self.ui
@@ -1239,11 +1258,12 @@ class TripSearch:
                         brackets[name][0] = middle
                 self.set_inputs(mine, [sum(brackets[name]) / 2 for name in mine])
 
+        self.session.command("delete all")
         trips = {}
         for name in self.names:
-            low, high = trip_bracket(dacs[name])
+            low, high = trip_bracket(dacs[name], offsets[name], margin)
             trip = sum(brackets[name]) / 2
-            if min(trip - low, high - trip) < (high - low) / 2 ** TRIP_PROBES:
+            if min(trip - low, high - trip) < (high - low) / 2 ** probes:
                 raise SimulationError(f"slicer {name} does not trip inside {1e3 * low:.1f} to {1e3 * high:.1f} mV")
             trips[name] = trip
         return trips, dacs
@@ -1253,10 +1273,10 @@ class TripSearch:
 
 
 def trip_results(trips, dacs):
-    """Trip-to-DAC ratios of both halves, with the trips and DAC voltages in mV."""
+    """Trip-to-DAC ratios of both halves, with the trips and DAC voltages at code 0 and at each code in mV."""
     return {"ratios": trip_ratios(trips, dacs),
-            "trips_mv": {name: round(1e3 * value, 4) for name, value in trips.items()},
-            "dacs_mv": {name: round(1e3 * value, 4) for name, value in dacs.items()}}
+            "trips_mv": {name: rounded(1e3 * np.asarray(values)) for name, values in trips.items()},
+            "dacs_mv": {name: rounded(1e3 * np.asarray(values)) for name, values in dacs.items()}}
 
 
 # ALL BLOCKS AT ONE CORNER

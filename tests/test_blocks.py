@@ -503,29 +503,44 @@ def test_aperture_deck_drives_every_dac_code_bit():
 
 # STRONGARM TRIP
 
-def test_trip_ratios_known_answer():
+def trip_points(ratios, offsets_mv):
+    """Trips and DAC voltages at code 0 and at each slicer's code for known ratios and offsets."""
     dacs = {"ep40": 0.150, "em100": -0.380, "om40": -0.150, "op100": 0.380}
-    trips = {"ep40": 0.153, "em100": -0.3876, "om40": -0.1515, "op100": 0.3838}
-    ratios = blocks.trip_ratios(trips, dacs)
-    assert ratios["codes"] == [40, 100]
-    assert ratios["e"] == pytest.approx([1.02, 1.02])
-    assert ratios["o"] == pytest.approx([1.01, 1.01])
+    trips, levels = {}, {}
+    for name, dac in dacs.items():
+        zero = 0.0005
+        offset = 1e-3 * offsets_mv[name]
+        trips[name] = (offset + zero, offset + zero + ratios[name] * (dac - zero))
+        levels[name] = (zero, dac)
+    return trips, levels
+
+
+def test_trip_ratios_take_the_trip_from_code_0():
+    ratios = {"ep40": 1.02, "em100": 1.03, "om40": 1.01, "op100": 0.99}
+    result = blocks.trip_ratios(*trip_points(ratios, {"ep40": 20.0, "em100": -15.0, "om40": 9.0, "op100": 0.0}))
+    assert result["codes"] == [40, 100]
+    assert result["e"] == pytest.approx([1.02, 1.03])
+    assert result["o"] == pytest.approx([1.01, 0.99])
 
 
 def test_trip_ratios_missing_or_wrong_sign_fails():
-    dacs = {"ep40": 0.150, "em100": -0.380, "om40": -0.150, "op100": 0.380}
+    trips, levels = trip_points(dict.fromkeys(("ep40", "em100", "om40", "op100"), 1.0), dict.fromkeys(
+        ("ep40", "em100", "om40", "op100"), 0.0))
     with pytest.raises(SimulationError, match="no trip"):
-        blocks.trip_ratios({"ep40": 0.153, "em100": -0.3876, "om40": -0.1515}, dacs)
+        blocks.trip_ratios({name: value for name, value in trips.items() if name != "op100"}, levels)
+    trips["em100"] = (trips["em100"][0], -trips["em100"][1])
     with pytest.raises(SimulationError, match="ratio"):
-        blocks.trip_ratios({"ep40": 0.153, "em100": 0.3876, "om40": -0.1515, "op100": 0.3838}, dacs)
+        blocks.trip_ratios(trips, levels)
 
 
 @pytest.mark.parametrize("dac", [0.150, -0.150, 0.380, -0.380])
-def test_trip_bracket_reaches_further_beyond_the_dac(dac):
-    low, high = blocks.trip_bracket(dac)
-    beyond, short = (high - dac, dac - low) if dac > 0 else (dac - low, high - dac)
-    assert beyond == pytest.approx(blocks.TRIP_BEYOND * abs(dac) + blocks.TRIP_OFFSET_SPAN)
-    assert short == pytest.approx(blocks.TRIP_SHORT * abs(dac) + blocks.TRIP_OFFSET_SPAN)
+@pytest.mark.parametrize("offset, margin", [(0.0, blocks.TRIP_OFFSET_SPAN), (0.012, blocks.TRIP_MARGIN)])
+def test_trip_bracket_reaches_further_beyond_the_dac(dac, offset, margin):
+    low, high = blocks.trip_bracket(dac, offset, margin)
+    centre = dac + offset
+    beyond, short = (high - centre, centre - low) if dac > 0 else (centre - low, high - centre)
+    assert beyond == pytest.approx(blocks.TRIP_BEYOND * abs(dac) + margin)
+    assert short == pytest.approx(blocks.TRIP_SHORT * abs(dac) + margin)
 
 
 def test_trip_deck_sets_each_slicer_code_on_its_own_half():
