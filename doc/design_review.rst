@@ -230,8 +230,9 @@ Review after the specification
 The landed slice was read again after every row but one was met: the pending list, the configurations and the CI
 script, the logic's flow notes and RTL, the model notes, the drawn bank's notes, the lane's figures and phase scans
 from a clean-clone CI run, and the lane transient's cost against the channel's alone. The rows below are the ones
-that concern the logic's timing and the CI budget. Rows W3 to W6, W8 and W10 to W13 concern the margin mode and
-the next drawn block, which are not built yet, and are not in this table.
+that concern the logic's timing, the CI budget, the lane with mismatch, the StrongARM's trip and the first-tap loop
+at small overdrive. Rows W3, W4, W6, W8, W10 and W12 concern the margin mode and the next drawn block, which are not
+built yet, and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +280,25 @@ the next drawn block, which are not built yet, and are not in this table.
        word late.
      - logic bench cases errors_carry_cycle (a read and a clear in the carry cycle), errors_saturation (a count
        driven to saturation) and lock_with_errors (lock and relock with injected errors)
+   * - W5
+     - The lane bench stopped with mismatch on, because the aperture search holds its slicers 10 mV below their
+       thresholds and untrimmed offsets are larger.
+     - the lane is never run with mismatch
+     - The aperture search first finds each of its slicers' zero codes with the inputs shorted, as calibration does,
+       and runs at those codes.
+     - blocks bench tests of the trim; the lane at tt with two fixed-seed mismatch samples, recorded outside CI (lane
+       notes)
+   * - W11
+     - The StrongARM trips 1 to 2 % beyond its DAC voltage (+1.0 % at tt, +2.0 % at ff_cold), while the model and the
+       logic bench took v(thp) - v(thn) as the threshold.
+     - risks prbs_every_corner and model_agreement at ff
+     - The block simulations measure the trip against the DAC at about ±40 and ±100 codes on one slicer a half, from
+       each slicer's own trip at code 0, and the model scales each DAC curve by the ratio.
+     - model tests with a known ratio and a missing entry; the model bench's trip_ratio figures (slicer notes)
+   * - W13
+     - The first-tap loop slows at small overdrive (626 ps at 0.5 mV at ss_cold on the schematics).
+     - minor at 1.25 GBd; risks the 1.6 GBd mode
+     - The model counts decisions within the window where the loop misses one UI as tap errors
+       (tap_unsettled_ppm). The timing bench could not be set at 2 and 0.5 mV on the extracted bank, whose trip
+       lies 0.6 to 1.8 mV above its DAC threshold depending on the previous decision, and stays at 20 and 8 mV.
+     - model tests with known answers; the timing bench attempt in the slicer notes

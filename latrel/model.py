@@ -46,8 +46,8 @@ PDF_BIN_MV = 0.01
 BRINGUP_NOISE_MV = 2.0
 # First-tap loop, clock edge to the other half's summer settled within 10 %, against the slicer's
 # overdrive at ss_cold on the schematics (design review, row W13)
-LOOP_OVERDRIVE_MV = (0.5, 2.0, 8.0, 20.0)
-LOOP_SETTLE_PS = (626.0, 502.0, 420.0, 386.0)
+LOOP_OVERDRIVE_MV = (0.1, 0.5, 2.0, 8.0, 20.0)
+LOOP_SETTLE_PS = (864.0, 626.0, 502.0, 420.0, 386.0)
 # The phase must keep its eye over three sigma of the jitter that the error ratio estimate assumes,
 # so a narrow spike of eye on a pulse edge never wins over the top of the pulse.
 TIMING_WINDOW_UI = 3 * DER_JITTER_UI

@@ -59,3 +59,36 @@ Cause: on the schematic every slicer's offset lies within one LSB of code 0, so 
 even half and 0 for the odd half, and at reltol 1e-4 the other way round.
 Fix: none needed. The deck keeps reltol 2e-3, the lane transient's own setting, and the model's
 offsets carry the resulting one-LSB uncertainty (about 1.6 to 2.0 mV either way).
+
+## The aperture search needs trimmed slicers
+Cause: the sampling-instant search holds each of its four StrongARMs 10 mV below its threshold and expects a 0
+without a pulse. With mismatch a slicer's own offset is larger than that, so the lane bench stopped with mismatch on
+(lane notes).
+Fix: the aperture deck drives each threshold DAC's code bits from bench sources. Before the coarse scan the search
+shorts the inputs and finds every slicer's zero code, the highest code that still decides 1, with the galloping
+search of the offset search, one short transient from the operating point a step. The scan and the halving then run
+at those codes. Without mismatch the slicers of the aperture deck keep code 0. We ran the aperture search alone on the
+tt block simulations' deck of fce3095 (schematic slicers): zero codes 0, 0, 0, 0 in two steps, and the sampling instant
+(28.96 ps) and aperture (31.85 ps) came out equal to main's to the last digit. In sample 1 of the first mismatch lane
+run the zero codes were -6, -5, -3 and 4.
+
+## The StrongARM trip is measured on its own slicers
+The trip deck holds four StrongARMs, each with its own threshold DAC and SR latch on its half's clock and bias outputs.
+The even half's slicers sit at codes +40 and -100 and the odd half's at -40 and +100, because the trip is the same
+at +code and -code (without mismatch the two signs agreed within 1e-5 at tt and ff_cold). Each input comes from a bench
+level behind the summer's load resistors at the summer's output common mode. One transient at code 0 and one at the
+codes halve each input's bracket once a probe, and the ratio is the trip step over the DAC step from code 0.
+
+- The trip moves by about a mV with the decisions before it. A slicer held at 148.4 mV at code 40 (tt) alternated 0
+  and 1. A halving that read one decision at each input found -157.4 and -161.5 mV at code -40 at ff_cold in two
+  runs that differed only in reltol (1e-3 and 2e-3). Each input is therefore held for two cycles, a probe whose two
+  decisions differ is taken as the trip, and otherwise the second decision counts.
+- Trapezoidal integration at reltol 2e-3 moved the tt ratio from 1.010 to 1.025, and gear at a 50 ps step limit by
+  0.4 %. The deck runs gear at reltol 1e-3 and a 20 ps limit, as the aperture deck does.
+
+## The first trip ratio carried the trip slicer's offset
+Cause: the first trip search took the trip over the DAC voltage at each code. Sample 1 of the first mismatch lane
+run (08c0fd4) read 1.139 on the even half at code 40, where the trip slicer's own offset added 20 mV to a
+148 mV threshold, and the model scaled that half's thresholds by it.
+Fix: each slicer is searched at code 0 first, and the ratio is the step between the two trips over the DAC step. That
+lane run was stopped and run again.

@@ -65,9 +65,8 @@ Cause: the sampling-instant search holds each StrongARM's input a small underdri
 it to decide 0 with no input pulse. With mismatch a slicer's own offset (up to about 20 mV before trim on the
 slicer bench) is larger than the underdrive and decides it the other way.
 
-Fix: not made yet. The aperture deck must first trim each of its slicers to its flip point, as the offset search
-does, and then sweep the pulse. Until then the lane with mismatch is not run, and the slicer_offset row (slicer
-bench, six samples at five corners) is the only mismatch figure.
+Fix: the aperture search sets each of its slicers to its zero code before it sweeps the pulse (block simulation
+notes). The lane with mismatch below ran with it.
 
 ## The lane with the slicer banks extracted
 Both halves now simulate the drawn bank's extraction, in the lane and in its block simulations. We ran the lane

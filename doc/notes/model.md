@@ -130,3 +130,25 @@ The worst pair here is the one with the smallest held eye. The estimate was not 
 ## Sampling phase on the pulse edge at ff_cold
 Cause: the lane's phase rule maximizes the smallest peak-distortion eye held over ±48 ps. At ff_cold with boost 1 that put the phase at 480 ps, on the rising edge of the pulse and 300 ps ahead of its top. The held eye is a worst case and hardly changes along that edge, but the statistical estimate there grows from 0.95 ppm without jitter to 2,595 ppm with 0.02 UI rms of it.
 Fix: not made. The phase of the least estimate (778 ps) gives 13.3 ppm at ff_cold (first attempt above). Taking it into the bring-up would change the lane's phase at every corner, so it needs the lane rerun at five corners first.
+
+## Thresholds at the StrongARM's trip
+The StrongARM trips 1 to 2 % beyond the DAC voltage across its threshold pair (slicer notes). The block simulations
+measure the ratio of the trip step to the DAC step from code 0 on one slicer a half, at codes 40 and 100 in size, and
+the model scales each DAC curve by it, linear in the code's size between those codes and held beyond them. The
+StrongARM and the DAC trip alike at +code and -code, so each threshold keeps its sign. The offsets, the LSB, the
+bring-up parameters and every figure then use the scaled curves. A blocks.json without the ratio is refused. The model
+bench prints the ratios as trip_ratio_e40, trip_ratio_e100, trip_ratio_o40 and trip_ratio_o100.
+
+## Tap errors from the first-tap loop
+A decision close to its threshold leaves the latch slow, and below some overdrive the other half's summer has not
+settled within one UI. The model takes that overdrive from a table of loop time against overdrive, linear in the
+logarithm of the overdrive between points and along the end segments beyond them. The table is the design review's
+ss_cold run on the schematics (864, 626, 502, 420 and 386 ps at 0.1, 0.5, 2, 8 and 20 mV), because the timing bench
+could not be set at small overdrive on the extracted bank (slicer notes). It gives a window of 0.154 mV at the 800 ps
+UI and 0.51 mV at 625 ps. The drawn bank added about 180 ps at 20 mV, so on the extracted bank the window is wider than
+this.
+
+The model bench prints the window as tap_window_mv and, as tap_unsettled_ppm, the share of decisions whose slicer
+input lies within it of a data threshold. The share uses the error ratio estimate's interference distribution,
+midway thresholds, tap code and 2 mV rms of noise at the same boost, skew pair and phase, at the nominal instant
+without jitter.

@@ -19,3 +19,33 @@ instead of a fixed 0.292 V across a copy of its load, the DAC gives an LSB of 3.
 (3.60 and 3.69 mV before), and 432 mV at code +127 at ss_cold.
 Fix: none. The rows hold with 1.2 % to spare on the LSB (at most 4 mV, ff_hot) and 2.8 % on the range (at least 420 mV,
 ss_cold).
+
+## StrongARM trips beyond its DAC voltage
+Cause: not traced. The trip moves by 1 to 2 % more than the DAC voltage across the threshold pair, and the design
+review found the same with an ideal source in place of the DAC, so the gain is the StrongARM's own. The trip search of the block simulations (schematic
+StrongARM and DAC, inputs at the summer's output common mode) run alone on fce3095's decks gave these ratios of trip
+step to DAC step:
+
+| corner | even half, +40 / -100 | odd half, -40 / +100 |
+|---|---|---|
+| tt | 1.0116 / 1.0086 | 1.0100 / 1.0086 |
+| ff_cold | 1.0200 / 1.0200 | 1.0192 / 1.0200 |
+
+At ff_cold code 40 moves the DAC voltage by 157.5 mV from code 0 and the trip by 160.7 mV, and code -100 moves them
+by -393.5 and -401.4 mV.
+Fix: none in the circuit. The model scales each DAC curve by the measured ratio (model notes), so the model and the
+bring-up on it place each threshold where the slicer trips.
+
+## Small overdrive in the timing bench
+Cause: we extended the timing bench with decisions at 2 and 0.5 mV, set from slicer 1's DAC threshold as the 8 mV ones
+are, and ran it at ss_cold with the slicer banks extracted. Copy b's slicer decided +2 mV the wrong way, because it
+trips above its DAC threshold. In a second run its differential StrongARM output at three quarters of the supply on
+the output common mode, a linear measure of the ±8 mV decisions, put the trip at +0.95 mV (+0.83 mV from the ±20 mV
+ones), and with the small decisions moved by that much the slicer decided +2.95 and -1.05 mV right and +1.45 mV wrong.
+Its StrongARM delays were 144.9, 143.5, 162.6 and 158.9 ps at +20, -20, +8 and -8 mV, and 190.6 and 188.0 ps at +2.95
+and -1.05 mV. A fit of a - tau ln(overdrive) to the rising decisions gives a trip of +1.8 mV and tau = 16 ps, and to
+the falling ones +0.6 mV, so the trip moves by about 1.2 mV with the previous decision. The 8 mV figure is therefore
+about 6 mV of overdrive on its rising decisions.
+Fix: not fixed. The timing bench stays at 20 and 8 mV. Setting 0.5 mV needs each direction's trip within about 0.1 mV.
+A three-point fit of the delays was 0.65 mV off on the timing bench's stand-in cells from a 1 ps error at 20 mV, and a
+halving search costs about 34 CPU s an edge on this deck, two edges a step in each direction.
