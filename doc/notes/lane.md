@@ -150,3 +150,37 @@ lanes again (slicer banks extracted, 127 compared symbols, 302 bits each):
   boost 1 instead of 2. The eye there is 9.5 mV smaller, still 20.8 mV above the specification's 40 mV.
 - At ff_hot boost 1 gives the larger lane eye, but the model's error ratio estimate at the lane's settings is
   higher (4,511 ppm against 93 ppm at boost 0). The cause was not looked into in this run.
+
+## The lane with mismatch at tt
+We ran the lane bench once outside CI at tt with two fixed-seed mismatch samples on 569efad
+(`signoff sim -j 1 signoff/latrel.toml lane --corner tt --samples 2`, slicer banks extracted, 302 bits a lane). The
+aperture search trimmed its slicers and every stage ran. The nominal lane ran beside the samples.
+
+| figure | sample 1 | sample 2 | nominal |
+|---|---|---|---|
+| symbol errors of 127 | 55 | SAMPLE2 | NOMINAL |
+| smallest eye at the summer outputs | 49.22 mV | | |
+| middle eye, model against lane | 0.62 % | | |
+| aperture slicers' zero codes | -6, -5, -3, 4 | | |
+| sampling instant, aperture | 32.2 ps, 25.8 ps | | |
+| trip ratio, even +40 / -100, odd -40 / +100 | 0.993 / 1.006, 1.020 / 1.012 | | |
+| bring-up boost, taps e/o | 0, 1/2 | | |
+
+Offsets from the offset search (mV) and the residual at each zero code that the lane prints, sample 1:
+
+| slicer | e0 | e1 | e2 | e3 | o0 | o1 | o2 | o3 |
+|---|---|---|---|---|---|---|---|---|
+| offset | 44.25 | 27.32 | 61.23 | 22.61 | 41.63 | 21.42 | 32.14 | -5.66 |
+| zero code | -13 | -6 | -16 | -6 | -11 | -5 | -9 | 1 |
+| residual | -1.55 | -1.90 | -1.92 | -1.74 | -1.90 | -1.91 | -1.93 | -1.94 |
+
+## Offsets found on the offset deck do not trim the lane's slicers
+Cause: every deck draws its own mismatch, so the offset deck's slicer banks and the lane's are different samples of
+the same design. The bring-up puts each threshold where the offset deck's slicer trips, and the lane's slicer trips
+elsewhere. Read from sample 1's own waveforms (summer output at the sampling instant against each latch's decision),
+the even half's data slicers e0 to e2 flip near -190, -92 and +75 mV where the bring-up placed them at -133, -2 and
++136 mV, and o2 flips near +71 mV against a planned +129 mV. o0 and o1 agree with their planned thresholds within the
+gaps of the eye. So sample 1 lost 55 of 127 symbols with an eye of 49.2 mV open at the summer outputs.
+Fix: not fixed. The offsets must be searched on the lane's own slicers, as the lane deck did before the search moved
+into the block simulations, or the lane must run rx_logic's own calibration on its transistors. Without mismatch every
+deck draws the same devices, so the CI lanes are not affected.
