@@ -67,10 +67,17 @@ without a pulse. With mismatch a slicer's own offset is larger than that, so the
 Fix: the aperture deck drives each threshold DAC's code bits from bench sources. Before the coarse scan the search
 shorts the inputs and finds every slicer's zero code, the highest code that still decides 1, with the galloping
 search of the offset search, one short transient from the operating point a step. The scan and the halving then run
-at those codes. Without mismatch the slicers of the aperture deck keep code 0. We ran the aperture search alone on the
-tt block simulations' deck of fce3095 (schematic slicers): zero codes 0, 0, 0, 0 in two steps, and the sampling instant
-(28.96 ps) and aperture (31.85 ps) came out equal to main's to the last digit. In sample 1 of the first mismatch lane
-run the zero codes were -6, -5, -3 and 4.
+at those codes. Without mismatch the slicers of the aperture deck keep code 0, found in two steps of about 2 CPU s.
+
+| run | zero codes | sampling instant | aperture | main (CI of fce3095) |
+|---|---|---|---|---|
+| nominal lane beside the mismatch samples, tt (569efad) | 0, 0, 0, 0 | 28.96 ps | 31.85 ps | 28.96 ps, 31.85 ps |
+| aperture search alone on fce3095's ff_cold decks | 0, 0, 0, 0 | 19.97 ps | 25.10 ps | 20.34 ps, 26.03 ps |
+| sample 1 of the mismatch lane, tt (569efad) | -6, -5, -3, 4 | 32.15 ps | 25.81 ps | |
+
+At tt every digit is main's. At ff_cold the two short transients of the trim change the operating points that the
+later rounds start from, and the halving settles one step differently at one position, which is within the 2 ps that
+the acceptance rule for the block simulations allows (bench notes).
 
 ## The StrongARM trip is measured on its own slicers
 The trip deck holds four StrongARMs, each with its own threshold DAC and SR latch on its half's clock and bias outputs.

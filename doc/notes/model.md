@@ -152,3 +152,17 @@ The model bench prints the window as tap_window_mv and, as tap_unsettled_ppm, th
 input lies within it of a data threshold. The share uses the error ratio estimate's interference distribution,
 midway thresholds, tap code and 2 mV rms of noise at the same boost, skew pair and phase, at the nominal instant
 without jitter.
+
+We ran the model of fec5f02 on the tt block simulations of the nominal lane beside the mismatch samples (569efad,
+slicer banks extracted) at the logic's boost 0:
+
+| figure | value |
+|---|---|
+| trip_ratio_e40, trip_ratio_e100 | 1.0116, 1.0086 |
+| trip_ratio_o40, trip_ratio_o100 | 1.0100, 1.0086 |
+| tap_window_mv | 0.154 |
+| tap_unsettled_ppm | 4.9 |
+| der_ppm | 52.10, as on main |
+
+The error ratio estimate and the eye figures use midway thresholds and so do not move with the trip ratio. The scaled
+curves reach the bring-up, whose threshold codes they move.

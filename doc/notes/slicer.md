@@ -24,12 +24,13 @@ ss_cold).
 Cause: not traced. The trip moves by 1 to 2 % more than the DAC voltage across the threshold pair, and the design
 review found the same with an ideal source in place of the DAC, so the gain is the StrongARM's own. The trip search of the block simulations (schematic
 StrongARM and DAC, inputs at the summer's output common mode) run alone on fce3095's decks gave these ratios of trip
-step to DAC step:
+step to DAC step, and the nominal tt lane of 569efad gave the tt row again to four digits:
 
 | corner | even half, +40 / -100 | odd half, -40 / +100 |
 |---|---|---|
 | tt | 1.0116 / 1.0086 | 1.0100 / 1.0086 |
 | ff_cold | 1.0200 / 1.0200 | 1.0192 / 1.0200 |
+| ff_hot | 1.0200 / 1.0144 | 1.0167 / 1.0172 |
 
 At ff_cold code 40 moves the DAC voltage by 157.5 mV from code 0 and the trip by 160.7 mV, and code -100 moves them
 by -393.5 and -401.4 mV.
