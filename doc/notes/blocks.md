@@ -75,9 +75,9 @@ at those codes. Without mismatch the slicers of the aperture deck keep code 0, f
 | aperture search alone on fce3095's ff_cold decks | 0, 0, 0, 0 | 19.97 ps | 25.10 ps | 20.34 ps, 26.03 ps |
 | sample 1 of the mismatch lane, tt (569efad) | -6, -5, -3, 4 | 32.15 ps | 25.81 ps | |
 
-At tt every digit is main's. At ff_cold the two short transients of the trim change the operating points that the
-later rounds start from, and the halving settles one step differently at one position, which is within the 2 ps that
-the acceptance rule for the block simulations allows (bench notes).
+At tt every digit is main's. At ff_cold the instant moved by 0.37 ps and the aperture by 0.93 ps with the zero codes
+unchanged, within the 2 ps that the acceptance rule for the block simulations allows (bench notes). The cause was not
+looked into.
 
 ## The StrongARM trip is measured on its own slicers
 The trip deck holds four StrongARMs, each with its own threshold DAC and SR latch on its half's clock and bias outputs.
