@@ -12,16 +12,21 @@ from scipy.special import erfc
 from latrel.checks import as_count, as_indices, as_vector
 from latrel.eye import eye_heights
 
-BLOCKS_FORMAT = "latrel-blocks-1"
-PARAMETERS_FORMAT = "latrel-lane-model-1"
+BLOCKS_FORMAT = "latrel-blocks-2"
+PARAMETERS_FORMAT = "latrel-lane-model-2"
 HALVES = ("e", "o")
 AGGRESSORS = ("a", "b")
 BOOSTS = 4
+LFEQS = 4
+SETTINGS = tuple((boost, lfeq) for boost in range(BOOSTS) for lfeq in range(LFEQS))
 TAP_CODES = 32
 DAC_CODES = 256
 DAC_LOW = -128
 SLICERS = 4
 RECORD_UIS = 16
+# A ratio outside this range is no shelf of a few dB, so the sweep that gave it is wrong
+LFEQ_RATIO_BOUNDS = (0.1, 10.0)
+LFEQ_REFERENCE_TOLERANCE = 1e-9
 LEVELS = np.array([-1.0, -1 / 3, 1 / 3, 1.0])     # of the outer level, index 0..3
 
 # FIXED IMPAIRMENTS
@@ -43,6 +48,13 @@ DER_JITTER_UI = 0.02
 JITTER_SPAN = 7.0              # jitter integrated over +-7 sigma
 JITTER_STEP = 0.125            # in steps of sigma / 8
 PDF_BIN_MV = 0.01
+# Least-estimate phase: a coarse search around the held-eye phase, then a fine one around its least
+COARSE_BIN_MV = 0.05
+COARSE_JITTER_STEP = 0.5        # sigma / 2: at tt the coarse estimates moved by at most 2 % and kept their least
+COARSE_STEP = 50e-12
+COARSE_REACH = 300e-12
+FINE_STEP = 10e-12
+FINE_REACH = 40e-12
 BRINGUP_NOISE_MV = 2.0
 # First-tap loop, clock edge to the other half's summer settled within 10 %, against the slicer's
 # overdrive at ss_cold on the schematics (design review, row W13)
@@ -62,8 +74,10 @@ class Blocks:
     unit_interval: float
     outer_level: float
     time_step: float
-    victim: list            # [boost][half], summer output mV per V of pulse, fine grid from the pulse start
+    victim: list            # [boost][half], summer output mV per V of pulse at lfeq 0, fine grid from the pulse start
     aggressor: list         # [boost][aggressor][half], same grid
+    lfeq_frequency: np.ndarray
+    lfeq_ratio: list        # [boost][lfeq], complex CTLE transfer over its transfer at lfeq 0
     ctle_cm: list
     tap_outer_mv: np.ndarray
     thresholds_mv: dict     # half: (4, 256), index code + 128
@@ -120,8 +134,34 @@ def _per_half(mapping, key, where, **vector_options):
     return {half: as_vector(halves[half], f"{where}.{key}.{half}", **vector_options) for half in HALVES}
 
 
+def _lfeq_ratios(blocks, where):
+    entry = _field(blocks, "lfeq_ratio", where)
+    where = f"{where}.lfeq_ratio"
+    frequency = as_vector(_field(entry, "frequency_hz", where), f"{where}.frequency_hz", minimum_length=2)
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{where}.frequency_hz must rise from above 0")
+    rows = _field(entry, "boosts", where)
+    if not isinstance(rows, list) or len(rows) != BOOSTS:
+        raise ValueError(f"{where}.boosts must list {BOOSTS} boost settings")
+    ratios = []
+    for boost, row in enumerate(rows):
+        if not isinstance(row, list) or len(row) != LFEQS:
+            raise ValueError(f"{where}.boosts[{boost}] must list {LFEQS} lfeq settings")
+        ratios.append([])
+        for lfeq, parts in enumerate(row):
+            here = f"{where}.boosts[{boost}][{lfeq}]"
+            ratio = (as_vector(_field(parts, "re", here), f"{here}.re", length=frequency.size)
+                     + 1j * as_vector(_field(parts, "im", here), f"{here}.im", length=frequency.size))
+            if not np.all((np.abs(ratio) > LFEQ_RATIO_BOUNDS[0]) & (np.abs(ratio) < LFEQ_RATIO_BOUNDS[1])):
+                raise ValueError(f"{here} leaves {LFEQ_RATIO_BOUNDS[0]:g} to {LFEQ_RATIO_BOUNDS[1]:g} in size")
+            if lfeq == 0 and np.max(np.abs(ratio - 1)) > LFEQ_REFERENCE_TOLERANCE:
+                raise ValueError(f"{here} is not 1, so it is not the reference setting")
+            ratios[-1].append(ratio)
+    return frequency, ratios
+
+
 def check_blocks(blocks):
-    """Validate a blocks dict (format latrel-blocks-1) and return it as Blocks."""
+    """Validate a blocks dict (format latrel-blocks-2) and return it as Blocks."""
     where = "blocks"
     if _field(blocks, "format", where) != BLOCKS_FORMAT:
         raise ValueError(f"blocks format is {blocks['format']!r}, not {BLOCKS_FORMAT!r}")
@@ -163,6 +203,7 @@ def check_blocks(blocks):
             raise ValueError(f"blocks.thresholds_mv.{half} must be 4 finite curves of 256 codes")
         curves[half] = curve
 
+    lfeq_frequency, lfeq_ratio = _lfeq_ratios(blocks, where)
     trip_codes, trip_ratio = check_trip_ratio(_field(blocks, "trip_ratio", where))
     curves = {half: scale_by_trip(curves[half], trip_codes, trip_ratio[half]) for half in HALVES}
 
@@ -178,6 +219,8 @@ def check_blocks(blocks):
         time_step=time_step,
         victim=victim,
         aggressor=aggressor,
+        lfeq_frequency=lfeq_frequency,
+        lfeq_ratio=lfeq_ratio,
         ctle_cm=ctle_cm,
         tap_outer_mv=as_vector(_field(blocks, "tap_outer_mv", where), "blocks.tap_outer_mv", length=TAP_CODES),
         thresholds_mv=curves,
@@ -261,6 +304,23 @@ def per_ui(response, time_step, unit_interval, delay, skew=0.0):
     return sample(response, time_step, np.minimum(instants, end)), cursor
 
 
+def filtered(response, time_step, frequency, ratio):
+    """y = IFFT(FFT(x) R(f)) for a response x and a filter R given on a rising frequency grid.
+
+    The record is zero-padded to at least four times its length, so the filter's own tail does not
+    wrap onto its start. R is interpolated in log frequency onto the FFT grid and held beyond the
+    grid's ends, and it takes the real part of its lowest point at DC.
+    """
+    size = 1 << int(np.ceil(np.log2(4 * response.size)))
+    bins = np.fft.rfftfreq(size, time_step)
+    on_bins = np.empty(bins.size, dtype=complex)
+    on_bins[0] = ratio[0].real
+    on_bins[1:] = (np.interp(np.log(bins[1:]), np.log(frequency), ratio.real)
+                   + 1j * np.interp(np.log(bins[1:]), np.log(frequency), ratio.imag))
+    on_bins[-1] = on_bins[-1].real
+    return np.fft.irfft(np.fft.rfft(response, size) * on_bins, size)[:response.size]
+
+
 def fold(response, steps_per_ui):
     """Rows of one UI: folded[m, j] is the response m UI and j time steps after the pulse start."""
     rows = response.size // steps_per_ui
@@ -284,7 +344,7 @@ def superpose(pulse, cursor, levels):
 
 @dataclass(frozen=True)
 class Phase:
-    boost: int
+    setting: tuple          # boost, lfeq
     skew_a: float
     skew_b: float
     delay: float            # sampling instant after the symbol start at the transmitter
@@ -317,11 +377,21 @@ class Budget:
 
 @dataclass(frozen=True)
 class SkewSweep:
-    boost: int
+    setting: tuple
     skews: np.ndarray
     eyes_mv: np.ndarray             # [skew A, skew B], smallest eye at the best phase
     delays: np.ndarray
     worst: Phase
+
+
+@dataclass(frozen=True)
+class PhaseSearch:
+    delay: float                    # sampling delay of the least estimate on the fine grid
+    error_ratio: float
+    coarse_delays: np.ndarray
+    coarse_error_ratios: np.ndarray
+    fine_delays: np.ndarray
+    fine_error_ratios: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -360,7 +430,10 @@ class Events:
 # THE MODEL
 
 class LaneModel:
-    """Peak-distortion budget, sampling phase, worst skew and burst figures of one corner."""
+    """Peak-distortion budget, sampling phase, worst skew and burst figures of one corner.
+
+    Every method that depends on the CTLE takes a setting, the pair (boost, lfeq).
+    """
 
     def __init__(self, blocks, timing_window_ui=TIMING_WINDOW_UI):
         self.blocks = blocks if isinstance(blocks, Blocks) else check_blocks(blocks)
@@ -369,12 +442,36 @@ class LaneModel:
         self.window_steps = int(round(timing_window_ui * self.blocks.steps_per_ui))
         self._terms = {}
         self._sweeps = {}
+        self._responses = {}
 
-    def _check_boost(self, boost):
-        boost = as_count(boost, "boost")
-        if boost >= BOOSTS:
-            raise ValueError(f"boost must be 0..{BOOSTS - 1}, got {boost}")
-        return boost
+    def _check_setting(self, setting):
+        if not isinstance(setting, (tuple, list)) or len(setting) != 2:
+            raise ValueError(f"a setting is a (boost, lfeq) pair, got {setting!r}")
+        boost, lfeq = as_count(setting[0], "boost"), as_count(setting[1], "lfeq")
+        if boost >= BOOSTS or lfeq >= LFEQS:
+            raise ValueError(f"boost must be 0..{BOOSTS - 1} and lfeq 0..{LFEQS - 1}, got {boost} and {lfeq}")
+        return boost, lfeq
+
+    def responses(self, setting):
+        """Victim and aggressor responses of each half at one setting, mV per V on the fine grid.
+
+        lfeq 0 gives the measured records themselves, and every other lfeq filters them by the
+        CTLE's transfer over its transfer at lfeq 0.
+        """
+        setting = self._check_setting(setting)
+        if setting not in self._responses:
+            blocks = self.blocks
+            boost, lfeq = setting
+            measured = {"victim": blocks.victim[boost]} | {name: blocks.aggressor[boost][name] for name in AGGRESSORS}
+            if lfeq == 0:
+                self._responses[setting] = measured
+            else:
+                ratio = blocks.lfeq_ratio[boost][lfeq]
+                self._responses[setting] = {
+                    kind: {half: filtered(records[half], blocks.time_step, blocks.lfeq_frequency, ratio)
+                           for half in HALVES}
+                    for kind, records in measured.items()}
+        return self._responses[setting]
 
     def _check_skew(self, skew, name):
         try:
@@ -399,34 +496,35 @@ class LaneModel:
 
     # PEAK DISTORTION ON THE FINE GRID
 
-    def terms(self, boost):
-        """Folded responses of one boost, with the aggressors' peak distortion at each phase in the UI.
+    def terms(self, setting):
+        """Folded responses of one setting, with the aggressors' peak distortion at each phase in the UI.
 
         Delay index i = c S + j (S steps a UI) puts the cursor on row c and column j of a folded
         response. An aggressor at skew s is sampled at phase (delay - s) mod UI, and its peak
         distortion sums every row of that column, so it depends on nothing else.
         """
-        boost = self._check_boost(boost)
-        if boost not in self._terms:
+        setting = self._check_setting(setting)
+        if setting not in self._terms:
             blocks = self.blocks
-            victim = {half: fold(blocks.victim[boost][half], blocks.steps_per_ui) for half in HALVES}
+            responses = self.responses(setting)
+            victim = {half: fold(responses["victim"][half], blocks.steps_per_ui) for half in HALVES}
             rows = victim[HALVES[0]].shape[0]
-            crosstalk = {name: {half: blocks.outer_level * np.abs(fold(blocks.aggressor[boost][name][half],
+            crosstalk = {name: {half: blocks.outer_level * np.abs(fold(responses[name][half],
                                                                        blocks.steps_per_ui)).sum(axis=0)
                                 for half in HALVES}
                          for name in AGGRESSORS}
             delays = blocks.time_step * np.arange((rows - 1) * blocks.steps_per_ui)
-            self._terms[boost] = {"victim": victim, "crosstalk": crosstalk, "delays": delays}
-        return self._terms[boost]
+            self._terms[setting] = {"victim": victim, "crosstalk": crosstalk, "delays": delays}
+        return self._terms[setting]
 
-    def victim_eye(self, boost, tap_codes=None):
+    def victim_eye(self, setting, tap_codes=None):
         """Eye of each half against sampling delay with the victim's own ISI only.
 
         The tap takes the code nearest the first post-cursor at each delay unless tap_codes fixes it.
         Returns delays and, per half, the eye, the outer cursor, the tap code and the eye lost to ISI.
         """
         blocks = self.blocks
-        terms = self.terms(boost)
+        terms = self.terms(setting)
         result = {}
         for half in HALVES:
             folded = blocks.outer_level * terms["victim"][half]
@@ -443,19 +541,19 @@ class LaneModel:
                             "isi": isi}
         return terms["delays"], result
 
-    def crosstalk_loss(self, boost, name, half, skew, delays):
+    def crosstalk_loss(self, setting, name, half, skew, delays):
         """Eye lost to one aggressor at each sampling delay, both sides of the eye."""
         blocks = self.blocks
         phases = blocks.time_step * np.arange(blocks.steps_per_ui)
-        worst = self.terms(boost)["crosstalk"][name][half]
+        worst = self.terms(setting)["crosstalk"][name][half]
         return 2 * np.interp(np.mod(delays - skew, blocks.unit_interval), phases, worst,
                              period=blocks.unit_interval)
 
-    def eye_against_delay(self, boost, skew_a, skew_b, tap_codes=None):
+    def eye_against_delay(self, setting, skew_a, skew_b, tap_codes=None):
         """Smallest eye of both halves with both aggressors, against sampling delay."""
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
-        delays, victim = self.victim_eye(boost, tap_codes)
-        eyes = [victim[half]["eye"] - sum(self.crosstalk_loss(boost, name, half, skews[name], delays)
+        delays, victim = self.victim_eye(setting, tap_codes)
+        eyes = [victim[half]["eye"] - sum(self.crosstalk_loss(setting, name, half, skews[name], delays)
                                           for name in AGGRESSORS)
                 for half in HALVES]
         return delays, np.minimum(*eyes), victim
@@ -466,34 +564,34 @@ class LaneModel:
             return eye
         return minimum_filter1d(eye, 2 * self.window_steps + 1, mode="constant", cval=-np.inf)
 
-    def best_phase(self, boost, skew_a, skew_b):
+    def best_phase(self, setting, skew_a, skew_b):
         """Sampling delay that maximizes the smallest eye held over the timing window at this skew pair.
 
         This is where a CDR with an eye monitor settles.
         """
-        boost = self._check_boost(boost)
-        delays, eye, victim = self.eye_against_delay(boost, skew_a, skew_b)
+        setting = self._check_setting(setting)
+        delays, eye, victim = self.eye_against_delay(setting, skew_a, skew_b)
         held = self.held(eye)
         best = int(np.argmax(held))
         codes = {half: int(victim[half]["codes"][best]) for half in HALVES}
-        return Phase(boost, float(skew_a), float(skew_b), float(delays[best]), self.clock_phase(float(delays[best])),
+        return Phase(setting, float(skew_a), float(skew_b), float(delays[best]), self.clock_phase(float(delays[best])),
                      float(eye[best]), codes, float(held[best]))
 
-    def skew_sweep(self, boost, steps=SKEW_STEPS):
+    def skew_sweep(self, setting, steps=SKEW_STEPS):
         """Best-phase smallest held eye over a grid of both aggressor skews across one UI, and its worst pair.
 
         The bring-up rounds and the figures ask for the same sweeps, so each is kept once made.
         """
-        boost = self._check_boost(boost)
+        setting = self._check_setting(setting)
         steps = as_count(steps, "steps", minimum=1)
-        if (boost, steps) not in self._sweeps:
-            self._sweeps[boost, steps] = self._skew_sweep(boost, steps)
-        return self._sweeps[boost, steps]
+        if (setting, steps) not in self._sweeps:
+            self._sweeps[setting, steps] = self._skew_sweep(setting, steps)
+        return self._sweeps[setting, steps]
 
-    def _skew_sweep(self, boost, steps):
+    def _skew_sweep(self, setting, steps):
         skews = self.blocks.unit_interval * np.arange(steps) / steps
-        delays, victim = self.victim_eye(boost)
-        losses = {name: {half: [self.crosstalk_loss(boost, name, half, skew, delays) for skew in skews]
+        delays, victim = self.victim_eye(setting)
+        losses = {name: {half: [self.crosstalk_loss(setting, name, half, skew, delays) for skew in skews]
                          for half in HALVES}
                   for name in AGGRESSORS}
 
@@ -507,34 +605,35 @@ class LaneModel:
                 eyes[a, b] = eye[best[a, b]]
 
         a, b = np.unravel_index(int(np.argmin(eyes)), eyes.shape)
-        worst = self.best_phase(boost, skews[a], skews[b])
-        return SkewSweep(boost, skews, eyes, delays[best], worst)
+        worst = self.best_phase(setting, skews[a], skews[b])
+        return SkewSweep(setting, skews, eyes, delays[best], worst)
 
-    def boost_sweep(self, steps=SKEW_STEPS):
-        sweeps = [self.skew_sweep(boost, steps) for boost in range(BOOSTS)]
-        best = int(np.argmax([sweep.worst.held_mv for sweep in sweeps]))
+    def setting_sweep(self, steps=SKEW_STEPS):
+        """Skew sweeps of every setting, and the first setting whose worst pair keeps the largest held eye."""
+        sweeps = {setting: self.skew_sweep(setting, steps) for setting in SETTINGS}
+        best = max(SETTINGS, key=lambda setting: sweeps[setting].worst.held_mv)
         return sweeps, best
 
-    def budget(self, boost, skew_a, skew_b, delay, tap_codes=None):
-        """Voltage and timing budget at one boost, skew pair and sampling delay.
+    def budget(self, setting, skew_a, skew_b, delay, tap_codes=None):
+        """Voltage and timing budget at one setting, skew pair and sampling delay.
 
         The tap takes the code nearest each half's first post-cursor at delay unless tap_codes
         fixes it. The timing span keeps those codes while the delay moves.
         """
         blocks = self.blocks
-        boost = self._check_boost(boost)
+        setting = self._check_setting(setting)
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
-        delays, victim = self.victim_eye(boost)
+        delays, victim = self.victim_eye(setting)
         index = int(round(delay / blocks.time_step))
         if not (isfinite(delay) and 0 <= index < delays.size):
             raise ValueError(f"sampling delay {delay!r} lies outside the swept record")
         if tap_codes is None:
             tap_codes = {half: int(victim[half]["codes"][index]) for half in HALVES}
-        delays, eye, fixed = self.eye_against_delay(boost, skews["a"], skews["b"], tap_codes)
+        delays, eye, fixed = self.eye_against_delay(setting, skews["a"], skews["b"], tap_codes)
 
         # Voltage at delay
         at = np.array([delays[index]])
-        crosstalk = {name: {half: float(self.crosstalk_loss(boost, name, half, skews[name], at)[0]) for half in HALVES}
+        crosstalk = {name: {half: float(self.crosstalk_loss(setting, name, half, skews[name], at)[0]) for half in HALVES}
                      for name in AGGRESSORS}
         cursor = {half: float(fixed[half]["cursor"][index]) for half in HALVES}
         isi = {half: float(fixed[half]["isi"][index]) for half in HALVES}
@@ -553,7 +652,7 @@ class LaneModel:
         # Timing with the codes held
         early, late = open_span(delays, eye, index)
 
-        phase = Phase(boost, skews["a"], skews["b"], float(delays[index]), self.clock_phase(float(delays[index])),
+        phase = Phase(setting, skews["a"], skews["b"], float(delays[index]), self.clock_phase(float(delays[index])),
                       float(eye[index]), dict(tap_codes))
         post = {half: float(fixed[half]["post"][index]) / cursor[half] if cursor[half] else float("nan")
                 for half in HALVES}
@@ -563,23 +662,23 @@ class LaneModel:
 
     # SAMPLES ONCE A UI
 
-    def per_ui(self, boost, delay, skews=None):
+    def per_ui(self, setting, delay, skews=None):
         """Victim and aggressor samples once a UI at one delay, mV per V, and the cursor index."""
-        boost = self._check_boost(boost)
+        responses = self.responses(setting)
         blocks = self.blocks
         skews = skews or {"a": 0.0, "b": 0.0}
         samples = {"victim": {}}
         for half in HALVES:
-            samples["victim"][half], cursor = per_ui(blocks.victim[boost][half], blocks.time_step,
+            samples["victim"][half], cursor = per_ui(responses["victim"][half], blocks.time_step,
                                                      blocks.unit_interval, delay)
         for name in AGGRESSORS:
             skew = self._check_skew(skews[name], f"skew_{name}")
-            samples[name] = {half: per_ui(blocks.aggressor[boost][name][half], blocks.time_step,
+            samples[name] = {half: per_ui(responses[name][half], blocks.time_step,
                                           blocks.unit_interval, delay, skew)[0]
                              for half in HALVES}
         return samples, cursor
 
-    def lane_eye(self, boost, delay, victim, aggressors, tap_codes, first_compared, compared, first_half="e"):
+    def lane_eye(self, setting, delay, victim, aggressors, tap_codes, first_compared, compared, first_half="e"):
         """Eyes on the lane's own symbols by superposition, measured as latrel.eye measures the lane.
 
         victim holds the level indices sent on the line. aggressors maps "a" and "b" to (indices,
@@ -609,7 +708,7 @@ class LaneModel:
             skews[name] = self._check_skew(skew, f"skew_{name}")
         tap_mv = {half: blocks.tap_outer_mv[code] for half, code in self._check_taps(tap_codes).items()}
 
-        samples, cursor = self.per_ui(boost, delay, skews)
+        samples, cursor = self.per_ui(setting, delay, skews)
         level_v = blocks.outer_level * LEVELS
         summed = {}
         for half in HALVES:
@@ -627,9 +726,9 @@ class LaneModel:
 
     # BURSTS, REACH AND ERROR RATIO
 
-    def event_pulse(self, boost, delay, half, ratio):
+    def event_pulse(self, setting, delay, half, ratio):
         """Per-UI pulse in mV per unit of level with its first post-cursor set to ratio times the cursor."""
-        samples, cursor = self.per_ui(boost, delay)
+        samples, cursor = self.per_ui(setting, delay)
         pulse = samples["victim"][half] * self.blocks.outer_level / 3
         if cursor + 1 >= pulse.size:
             raise ValueError("the sampling delay leaves no first post-cursor in the record")
@@ -638,7 +737,7 @@ class LaneModel:
         pulse[cursor + 1] = ratio * pulse[cursor]
         return pulse, cursor
 
-    def precoded_events(self, boost, delay, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, ratios=POSTCURSOR_RATIOS):
+    def precoded_events(self, setting, delay, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, ratios=POSTCURSOR_RATIOS):
         """Share of error events with more than two decoded errors, worst over post-cursor ratio and half.
 
         The tap matches the first post-cursor in size and takes the sign of the measured tap curve,
@@ -650,7 +749,7 @@ class LaneModel:
         cases = []
         for ratio in ratios:
             for half in HALVES:
-                pulse, cursor = self.event_pulse(boost, delay, half, ratio)
+                pulse, cursor = self.event_pulse(setting, delay, half, ratio)
                 tap = self.blocks.tap_polarity * pulse[cursor + 1]
                 noiseless = burst.simulate(pulse, cursor, tap, 0.0, symbols, seed, True)
                 if noiseless.raw_errors / noiseless.symbols > EVENT_SER:
@@ -667,16 +766,16 @@ class LaneModel:
         worst = max(cases, key=lambda case: case.over_two_pct)
         return Events(cases, worst)
 
-    def reach(self, boost):
+    def reach(self, setting):
         """Tap at code 31 over the largest outer cursor, the peak of either half's pulse response."""
-        boost = self._check_boost(boost)
-        largest = self.blocks.outer_level * max(self.blocks.victim[boost][half].max() for half in HALVES)
+        setting = self._check_setting(setting)
+        largest = self.blocks.outer_level * max(self.responses(setting)["victim"][half].max() for half in HALVES)
         if largest <= 0:
-            raise ValueError(f"no positive pulse response at boost {boost}")
+            raise ValueError(f"no positive pulse response at setting {setting}")
         return float(self.blocks.tap_outer_mv[-1] / largest)
 
-    def detector_error_ratio(self, boost, delay, skew_a, skew_b, noise_mv=DER_NOISE_MV, jitter_ui=DER_JITTER_UI,
-                             bin_mv=PDF_BIN_MV):
+    def detector_error_ratio(self, setting, delay, skew_a, skew_b, noise_mv=DER_NOISE_MV, jitter_ui=DER_JITTER_UI,
+                             bin_mv=PDF_BIN_MV, jitter_step=JITTER_STEP):
         """Estimated symbol error ratio of the slicers from a statistical eye.
 
         Every other symbol and both aggressors' symbols are independent and uniform over the four
@@ -687,17 +786,17 @@ class LaneModel:
         cursor-scaled levels with no offset, and the tap cancels on right decisions.
         """
         blocks = self.blocks
-        boost = self._check_boost(boost)
+        responses = self.responses(setting)
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
         if not (noise_mv > 0 and jitter_ui >= 0):
             raise ValueError("the noise must be positive and the jitter not negative")
-        nominal, cursor = self.per_ui(boost, delay, skews)
+        nominal, cursor = self.per_ui(setting, delay, skews)
         if cursor + 1 >= nominal["victim"][HALVES[0]].size:
             raise ValueError("the sampling delay leaves no first post-cursor in the record")
-        end = (blocks.victim[boost][HALVES[0]].size - 1) * blocks.time_step
+        end = (responses["victim"][HALVES[0]].size - 1) * blocks.time_step
         level_v = blocks.outer_level * LEVELS
         if jitter_ui > 0:
-            spread = np.arange(-JITTER_SPAN, JITTER_SPAN + JITTER_STEP / 2, JITTER_STEP)
+            spread = np.arange(-JITTER_SPAN, JITTER_SPAN + jitter_step / 2, jitter_step)
             weights = np.exp(-spread ** 2 / 2)
             offsets, weights = spread * jitter_ui * blocks.unit_interval, weights / weights.sum()
         else:
@@ -714,18 +813,48 @@ class LaneModel:
                 instant = delay + offset
                 count = nominal["victim"][half].size
                 instants = np.minimum(instant + (np.arange(count) - cursor) * blocks.unit_interval, end)
-                victim = sample(blocks.victim[boost][half], blocks.time_step, instants)
+                victim = sample(responses["victim"][half], blocks.time_step, instants)
                 interference = np.delete(victim, cursor)
                 interference[cursor] -= blocks.tap_outer_mv[code] / blocks.outer_level
                 for name in AGGRESSORS:
-                    aggressor = sample(blocks.aggressor[boost][name][half], blocks.time_step, instants - skews[name])
+                    aggressor = sample(responses[name][half], blocks.time_step, instants - skews[name])
                     interference = np.concatenate((interference, aggressor))
                 values, probability = interference_distribution(interference, level_v, bin_mv)
                 error += weight * symbol_error(victim[cursor] * level_v, thresholds, values, probability, noise_mv)
             ratios.append(error)
         return float(np.mean(ratios))
 
-    def tap_unsettled(self, boost, delay, skew_a, skew_b, window_mv=None, noise_mv=DER_NOISE_MV, bin_mv=PDF_BIN_MV):
+    def least_estimate_phase(self, setting, skew_a, skew_b, around, fine=True):
+        """Sampling delay with the least error ratio estimate near around, by a coarse then a fine search.
+
+        The coarse search steps COARSE_STEP over +-COARSE_REACH on a COARSE_BIN_MV grid with the jitter
+        in steps of COARSE_JITTER_STEP sigma, and the fine one FINE_STEP over +-FINE_REACH around the
+        coarse least with the estimate's own grids. Without fine, the coarse least is estimated once
+        on the full grids. Delays that leave no first post-cursor in the record are left out.
+        """
+        blocks = self.blocks
+        if not isfinite(around):
+            raise ValueError(f"the search must start from a delay, got {around!r}")
+        last = (self.responses(setting)["victim"][HALVES[0]].size - 1) * blocks.time_step - 2 * blocks.unit_interval
+
+        def grid(centre, step, reach):
+            count = int(round(reach / step))
+            delays = centre + step * np.arange(-count, count + 1)
+            return delays[(delays >= 0) & (delays <= last)]
+
+        coarse = grid(around, COARSE_STEP, COARSE_REACH)
+        if coarse.size == 0:
+            raise ValueError(f"no delay within {1e12 * COARSE_REACH:.0f} ps of {1e12 * around:.0f} ps lies in the record")
+        coarse_ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b, bin_mv=COARSE_BIN_MV,
+                                                            jitter_step=COARSE_JITTER_STEP)
+                                  for delay in coarse])
+        least = coarse[int(np.argmin(coarse_ratios))]
+        fine = grid(least, FINE_STEP, FINE_REACH) if fine else np.array([least])
+        fine_ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b) for delay in fine])
+        best = int(np.argmin(fine_ratios))
+        return PhaseSearch(float(fine[best]), float(fine_ratios[best]), coarse, coarse_ratios, fine, fine_ratios)
+
+    def tap_unsettled(self, setting, delay, skew_a, skew_b, window_mv=None, noise_mv=DER_NOISE_MV, bin_mv=PDF_BIN_MV):
         """Share of decisions whose slicer input lies within window_mv of a data threshold.
 
         Below that overdrive the first-tap loop does not settle within one UI, so such decisions count
@@ -734,13 +863,12 @@ class LaneModel:
         give at this UI.
         """
         blocks = self.blocks
-        boost = self._check_boost(boost)
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
         if window_mv is None:
             window_mv = unsettled_window_mv(blocks.unit_interval)
         if not (noise_mv > 0 and window_mv >= 0):
             raise ValueError("the noise must be positive and the window not negative")
-        nominal, cursor = self.per_ui(boost, delay, skews)
+        nominal, cursor = self.per_ui(setting, delay, skews)
         if cursor + 1 >= nominal["victim"][HALVES[0]].size:
             raise ValueError("the sampling delay leaves no first post-cursor in the record")
         level_v = blocks.outer_level * LEVELS
@@ -758,34 +886,42 @@ class LaneModel:
 
     # BRING-UP PARAMETERS AND FIGURES
 
-    def lane_parameters(self, skew_a, skew_b, noise_mv_rms=BRINGUP_NOISE_MV, ctle_offset_mv=0.0):
-        """Parameters of the symbol-level lane (format latrel-lane-model-1) at one skew pair.
+    def lane_parameters(self, skew_a, skew_b, noise_mv_rms=BRINGUP_NOISE_MV, ctle_offset_mv=0.0, fixed=None):
+        """Parameters of the symbol-level lane (format latrel-lane-model-2) at one skew pair.
 
-        Each boost is sampled at its own best phase at this pair. Offsets, DAC curves, tap curve and
-        DAC settling are the block results as measured. The noise is stated, not measured.
+        Each boost and lfeq is sampled at its own best phase at this pair, unless fixed maps it to a
+        sampling delay. Offsets, DAC curves, tap curve and DAC settling are the block results as
+        measured. The noise is stated, not measured.
         """
         blocks = self.blocks
         skews = {"a": self._check_skew(skew_a, "skew_a"), "b": self._check_skew(skew_b, "skew_b")}
-        records, delays = [], []
-        for boost in range(BOOSTS):
-            phase = self.best_phase(boost, skews["a"], skews["b"])
-            samples, cursor = self.per_ui(boost, phase.delay, skews)
+        fixed = {self._check_setting(setting): delay for setting, delay in (fixed or {}).items()}
+        records = [[None] * LFEQS for _ in range(BOOSTS)]
+        delays = []
+        for boost, lfeq in SETTINGS:
+            if (boost, lfeq) in fixed:
+                delay = fixed[boost, lfeq]
+            else:
+                delay = self.best_phase((boost, lfeq), skews["a"], skews["b"]).delay
+            samples, cursor = self.per_ui((boost, lfeq), delay, skews)
             record = {"victim_mv_per_v": {half: samples["victim"][half].tolist() for half in HALVES},
                       "cursor": cursor}
             for name in AGGRESSORS:
                 record[f"aggressor_{name}_mv_per_v"] = {half: samples[name][half].tolist() for half in HALVES}
-            records.append(record)
-            delays.append(f"{1e12 * phase.delay:.0f}")
+            records[boost][lfeq] = record
+            delays.append(f"{1e12 * delay:.0f}")
         return {
             "format": PARAMETERS_FORMAT,
             "corner": blocks.corner,
             "generated_by": (f"latrel.model from the {blocks.corner} block simulations, aggressor skews "
-                             f"A {1e12 * skews['a']:.0f} ps and B {1e12 * skews['b']:.0f} ps, each boost at its "
-                             f"best sampling delay ({', '.join(delays)} ps), noise stated"),
+                             f"A {1e12 * skews['a']:.0f} ps and B {1e12 * skews['b']:.0f} ps, each boost and lfeq "
+                             f"at its best sampling delay or a fixed one ({', '.join(delays)} ps, boost major), "
+                             "noise stated"),
             "unit_interval_s": blocks.unit_interval,
             "outer_level_v": blocks.outer_level,
             "boost_reset": 0,
-            "boosts": records,
+            "lfeq_reset": 0,
+            "responses": records,
             "tap_outer_mv": blocks.tap_outer_mv.tolist(),
             "thresholds_mv": {half: blocks.thresholds_mv[half].tolist() for half in HALVES},
             "offsets_mv": {half: blocks.offsets_mv[half].tolist() for half in HALVES},
@@ -799,29 +935,49 @@ class LaneModel:
         path.write_text(json.dumps(self.lane_parameters(skew_a, skew_b, **options), indent=1) + "\n")
         return path
 
-    def figures(self, boost=None, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, sweeps=None):
-        """The model bench's figures as (name, value) pairs, at boost or else at the best boost."""
+    def first_postcursor_mv(self, setting, delay):
+        """First post-cursor of the smaller half at one delay, mV for the outer symbol, before the tap."""
+        samples, cursor = self.per_ui(setting, delay)
+        return float(min(self.blocks.outer_level * samples["victim"][half][cursor + 1] for half in HALVES))
+
+    def figures(self, setting=None, symbols=EVENT_SYMBOLS, seed=EVENT_SEED, sweeps=None):
+        """The model bench's figures as (name, value) pairs, at a setting or else at the best one.
+
+        The error ratio estimate is taken at the phase of the least estimate, at every lfeq of the
+        chosen boost and each lfeq's own worst skew pair. Only the chosen setting gets the fine search.
+        """
         if sweeps is None:
-            sweeps, best = self.boost_sweep()
+            sweeps, best = self.setting_sweep()
         else:
-            best = int(np.argmax([sweep.worst.held_mv for sweep in sweeps]))
-        chosen = best if boost is None else self._check_boost(boost)
+            best = max(SETTINGS, key=lambda setting: sweeps[setting].worst.held_mv)
+        chosen = best if setting is None else self._check_setting(setting)
+        boost, lfeq = chosen
         worst = sweeps[chosen].worst
         budget = self.budget(chosen, worst.skew_a, worst.skew_b, worst.delay)
         events = self.precoded_events(chosen, worst.delay, symbols, seed)
-        der = self.detector_error_ratio(chosen, worst.delay, worst.skew_a, worst.skew_b)
+        der = {}
+        for other in range(LFEQS):
+            phase = sweeps[boost, other].worst
+            der[other] = self.least_estimate_phase((boost, other), phase.skew_a, phase.skew_b, phase.delay,
+                                                   fine=other == lfeq)
+        least = min(range(LFEQS), key=lambda other: der[other].error_ratio)
         window = unsettled_window_mv(self.blocks.unit_interval)
-        unsettled = self.tap_unsettled(chosen, worst.delay, worst.skew_a, worst.skew_b, window)
+        unsettled = self.tap_unsettled(chosen, der[lfeq].delay, worst.skew_a, worst.skew_b, window)
 
         pairs = [("events_over_two_pct", events.over_two_pct),
                  ("error_events", events.worst.events),
                  ("postcursor_ratio_used", events.worst.ratio),
                  ("event_noise_mv", events.worst.noise_mv),
-                 ("der_ppm", 1e6 * der),
+                 ("der_ppm", 1e6 * der[lfeq].error_ratio),
+                 ("der_delay_ps", 1e12 * der[lfeq].delay),
+                 ("der_least_ppm", 1e6 * der[least].error_ratio),
+                 ("der_least_lfeq", least),
                  ("tap_unsettled_ppm", 1e6 * unsettled),
                  ("tap_window_mv", window),
-                 ("boost", chosen),
-                 ("best_boost", best),
+                 ("boost", boost),
+                 ("lfeq", lfeq),
+                 ("best_boost", best[0]),
+                 ("best_lfeq", best[1]),
                  ("eye_min_mv", worst.eye_mv),
                  ("eye_held_mv", worst.held_mv),
                  ("eye_best_boost_mv", sweeps[best].worst.eye_mv),
@@ -831,13 +987,18 @@ class LaneModel:
                  ("sampling_delay_ps", 1e12 * worst.delay),
                  ("clock_phase_ps", 1e12 * worst.clock_phase),
                  ("timing_span_ps", 1e12 * budget.timing_span)]
-        for sweep in sweeps:
-            phase = sweep.worst
-            samples, cursor = self.per_ui(sweep.boost, phase.delay)
+        pairs += [(f"der_l{other}_ppm", 1e6 * der[other].error_ratio) for other in range(LFEQS)]
+        pairs += [(f"h1_der_l{other}_mv", self.first_postcursor_mv((boost, other), der[other].delay))
+                  for other in range(LFEQS)]
+        for other in range(BOOSTS):
+            phase = sweeps[other, 0].worst
+            samples, cursor = self.per_ui((other, 0), phase.delay)
             ratio = min(samples["victim"][half][cursor + 1] / samples["victim"][half][cursor] for half in HALVES)
-            pairs += [(f"eye_boost{sweep.boost}_mv", phase.eye_mv),
-                      (f"postcursor_ratio_boost{sweep.boost}", ratio),
-                      (f"reach_boost{sweep.boost}", self.reach(sweep.boost))]
+            pairs += [(f"eye_boost{other}_mv", phase.eye_mv),
+                      (f"postcursor_ratio_boost{other}", ratio),
+                      (f"reach_boost{other}", self.reach((other, 0)))]
+        pairs += [(f"h1_b{other}_l{level}_mv", self.first_postcursor_mv((other, level), sweeps[other, level].worst.delay))
+                  for other, level in SETTINGS]
         for half in HALVES:
             pairs += [(f"trip_ratio_{half}{int(code)}", float(ratio))
                       for code, ratio in zip(self.blocks.trip_codes, self.blocks.trip_ratio[half])]
@@ -932,12 +1093,12 @@ def unsettled_window_mv(unit_interval, overdrives_mv=LOOP_OVERDRIVE_MV, settle_p
 
 
 def write_eye_table(path, sweeps):
-    """Best-phase smallest eye against boost and both skews as CSV."""
-    lines = ["boost,skew_a_ps,skew_b_ps,sampling_delay_ps,eye_mv"]
-    for sweep in sweeps:
+    """Best-phase smallest eye against boost, lfeq and both skews as CSV."""
+    lines = ["boost,lfeq,skew_a_ps,skew_b_ps,sampling_delay_ps,eye_mv"]
+    for (boost, lfeq), sweep in sorted(sweeps.items()):
         for a, skew_a in enumerate(sweep.skews):
             for b, skew_b in enumerate(sweep.skews):
-                lines.append(f"{sweep.boost},{1e12 * skew_a:.1f},{1e12 * skew_b:.1f},"
+                lines.append(f"{boost},{lfeq},{1e12 * skew_a:.1f},{1e12 * skew_b:.1f},"
                              f"{1e12 * sweep.delays[a, b]:.1f},{sweep.eyes_mv[a, b]:.3f}")
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
@@ -947,17 +1108,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Peak-distortion model of one corner from its block results.")
     parser.add_argument("blocks", help="blocks.json written by the block simulations")
     parser.add_argument("--boost", type=int, help="boost for the event and error-ratio figures (default the best)")
+    parser.add_argument("--lfeq", type=int, default=0, help="lfeq with --boost (default 0)")
     parser.add_argument("--parameters", help="write the bring-up parameters here, at the worst skew pair")
-    parser.add_argument("--eye-table", help="write the eye against boost and skew here as CSV")
+    parser.add_argument("--eye-table", help="write the eye against boost, lfeq and skew here as CSV")
     arguments = parser.parse_args(argv)
 
     try:
         model = LaneModel(read_blocks(arguments.blocks))
-        sweeps, _ = model.boost_sweep()
-        pairs = model.figures(arguments.boost, sweeps=sweeps)
+        sweeps, _ = model.setting_sweep()
+        setting = None if arguments.boost is None else (arguments.boost, arguments.lfeq)
+        pairs = model.figures(setting, sweeps=sweeps)
         if arguments.parameters:
-            chosen = dict(pairs)["boost"]
-            worst = sweeps[chosen].worst
+            chosen = dict(pairs)
+            worst = sweeps[chosen["boost"], chosen["lfeq"]].worst
             model.write_lane_parameters(arguments.parameters, worst.skew_a, worst.skew_b)
         if arguments.eye_table:
             write_eye_table(arguments.eye_table, sweeps)

@@ -401,6 +401,11 @@ section above states:
 - flow: the pipelined logic with fewer repair buffers (15,066 to 13,270 cells) and global routing that leaves more
   of met1 to pin access (84 to 58 CPU minutes, logic flow notes).
 
+The lfeq settings add about 8 CPU minutes to a CI, measured at tt: the ac deck of the block simulations takes
+about 4 CPU s and the model step about 12 CPU s more in each of the 16 runs, and the least-estimate phase search
+about 30 to 36 CPU s in each of the six lane runs, with one more bring-up round there (about 14 CPU s, model
+notes).
+
 What is still over its budget, and why:
 
 - The block simulations cost 4 to 5 CPU minutes a run and run 16 times (five lanes, the 1.6 GBd lane, the model
@@ -409,3 +414,7 @@ What is still over its budget, and why:
 - The lane transient is 8 to 10 CPU minutes a corner on about 1,600 kit devices, most of it in the transistor
   models.
 - The flow's detailed routing takes about 37 CPU minutes. Cell padding and the placement settings were not tried.
+
+## The timing bench stops at tt
+Cause: at tt the other half's summer output still moves by about 5 % of its step between 1.3 and 1.5 ns after each clock edge (0.256 against 0.242 V at the first edge), past the bench's 2 % drift check, so the bench prints no figures. The CTLE cell from before the low-frequency equalizer gives the same stop in a scratch copy of the tt deck. clock_to_tap is judged at ss_cold and ss_hot only, where the bench runs through (572.5 and 515.8 ps).
+Not fixed: the check stays as it is, and the bench is run at the corners of its row.

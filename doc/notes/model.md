@@ -131,6 +131,72 @@ The worst pair here is the one with the smallest held eye. The estimate was not 
 Cause: the lane's phase rule maximizes the smallest peak-distortion eye held over ±48 ps. At ff_cold with boost 1 that put the phase at 480 ps, on the rising edge of the pulse and 300 ps ahead of its top. The held eye is a worst case and hardly changes along that edge, but the statistical estimate there grows from 0.95 ppm without jitter to 2,595 ppm with 0.02 UI rms of it.
 Fix: not made. The phase of the least estimate (778 ps) gives 13.3 ppm at ff_cold (first attempt above). Taking it into the bring-up would change the lane's phase at every corner, so it needs the lane rerun at five corners first.
 
+## Low-frequency equalizer study
+Before the low-frequency section was drawn into the CTLE we estimated what it would buy. A candidate section of ideal R and C was put into the transistor CTLE between each half of Rs and the middle node: 23 k ohm a side for strength k, with the capacitance between the two section nodes that puts the zero at 95 MHz. An AC run of the CTLE with its pads, termination and both summers as load gave the ratio of its transfer at each strength and boost to its transfer at strength 0. At tt and boost 0 the DC gain fell by 0.44, 0.86, 1.25 and 1.62 dB for k = 1 to 4, while the gain at 300 and 625 MHz moved by at most 0.11 dB. The pulse responses of the CI run of fce3095's block simulations (schematic, slicer bank extracted) were filtered by those ratios, and the model took each boost's worst skew pair by held eye and searched the phase of the least estimate (50 ps steps over ±300 ps, then 10 ps steps over ±40 ps). The estimate assumes 2 mV rms noise and 0.02 UI rms jitter, as the detector error ratio estimate above does.
+
+Estimate in ppm at the least-estimate phase, at boost 0 and at the best of boosts 0 to 2 (boost in brackets):
+
+| section | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| none | 41.7 / 14.6 (1) | 7.0 / 7.0 (0) | 25.0 / 25.0 (0) | 93.3 / 13.6 (1) | 93.2 / 21.3 (1) |
+| k = 1 | 1.2 / 1.2 (0) | 0.23 / 0.23 (0) | 2.1 / 2.1 (0) | 1.6 / 0.08 (1) | 7.3 / 1.1 (1) |
+| k = 2 | 0.0016 / 0.0016 (0) | 0.0083 / 0.0083 (0) | 0.03 / 0.03 (0) | 0.0031 / 0.0008 (1) | 0.28 / 0.0036 (1) |
+| k = 3 | <1e-4 / <1e-4 (0) | <1e-4 / <1e-4 (0) | 0.0063 / 0.0063 (0) | <1e-4 / <1e-4 (0) | 0.0003 / 0.0002 (1) |
+| k = 4 | <1e-4 / <1e-4 (0) | <1e-4 / <1e-4 (0) | 0.0024 / 0.0024 (0) | <1e-4 / <1e-4 (0) | <1e-4 / <1e-4 (0) |
+| second tap, no section | 0.0008 / 0.0008 (0) | 0.0032 / 0.0032 (0) | 0.02 / 0.02 (0) | 0.0038 / 0.0014 (1) | 0.64 / 0.04 (1) |
+
+The second-tap line cancels the second post-cursor with the first tap's DAC curve rounded to its nearest code.
+
+- Two steps of the section bring every corner below 1 ppm, and three steps leave at least two decades of room. A second tap does about as well as two steps, so it is not built. It would load the summer output, which carries the first-tap loop, and needs a third tap DAC and switch pair a half.
+- The first post-cursor at boost 0 stays positive at tt, ss_cold, ff_cold and ff_hot for every strength, but at ss_hot it reaches -7.4 mV at k = 2 with the held-eye phase. The estimate there is still 0.03 ppm, so the unsigned tap's refusal of a negative post-cursor must not veto the section. The logic judges the section by its count alone.
+- The held-eye phase rule is a poor guide once the section opens the eye. At tt with k = 2 it chose 499 ps, on the rising edge, with 1,700 ppm against 0.0016 ppm at 779 ps. The phase must follow the estimate.
+- The section costs no supply current, because the split tails keep DC current out of the degeneration, and adds no load to the summer. Its cost is MIM area and the DC gain it takes at its higher settings.
+
+We therefore build the section with four settings (0 to 3) of about 0.5 dB each and no second tap. The study ran as a scratch script outside the project, with ideal R and C for the section. The model bench prints the same estimates at each setting from the transistor section.
+## Responses at every lfeq
+The model needs the victim and crosstalk responses at every boost and lfeq, 16 settings. A pulse deck costs about 37 CPU s and the block simulations run 16 times in CI, so pulses are simulated at lfeq 0 only. One small-signal deck is added instead. It holds the ctle bench's front end (transmitter behind 50 Ω a side, both pads, the termination at its trim code, the CTLE, both summers as load and the bias cell on the 50 µA reference) and sweeps the CTLE's differential transfer H(boost, lfeq) from 1 MHz to 20 GHz at 20 points a decade, all 16 settings by alter in one ngspice run. blocks.json (format latrel-blocks-2) keeps the complex ratio H(boost, lfeq) / H(boost, 0) on that grid, and the model derives each response as
+
+    y = IFFT( FFT(x) · R(f) )
+
+where x is the measured lfeq-0 record (victim and both aggressors, each half), zero-padded to at least four times its length, and R is the ratio interpolated in log frequency onto the FFT grid, held beyond its ends and real at DC. lfeq 0 takes the records themselves. This treats the summer as linear between the CTLE output and the record, as the superposition of pulse responses already does.
+
+We checked lfeq 0 against the model before the change on the tt blocks.json of the clean-clone CI run of 78930ed, with a unit ratio added. Every figure of the model bench at boost 0 and lfeq 0 printed the same.
+
+| part | CPU s a run, tt |
+|---|---|
+| ac deck, 16 settings | 3.3 (4.3 s of wall time inside the block simulations) |
+| model step (16 skew sweeps, the estimate at four lfeq) | 30.9, against 18.7 before |
+| least-estimate phase search, lane bench only | 30 to 36 |
+
+### Figures with a stand-in section
+The CTLE's lfeq section is not in cells yet. The figures below come from a scratch copy of the tree whose CTLE carries an ideal stand-in section, R = 23·k Ω a side between each Rs half and sm with C = 1/(2π · 95 MHz · 2R) between the section nodes (k = 2·lfeq1 + lfeq0), and whose bring-up reads format 2 through its lfeq-0 records, so it always returns lfeq 0. They are schematic figures (slicer bank extracted) at tt and say nothing yet about the drawn section. The stand-in's pieces are conductances set by the control pins, because an ngspice voltage-controlled switch (sw) showed its off resistance in ac whatever its control voltage.
+
+The ac deck gave a shelf of -0.44, -0.86 and -1.25 dB at 1 MHz for lfeq 1 to 3 at every boost, and -0.18 to -0.08 dB at 95 MHz for lfeq 1 from boost 0 to boost 3.
+
+A pulse deck run directly at boost 0 and lfeq 3 differs from the derived responses by at most 1.25 mV per V in the victim (peak 378 mV per V, of which lfeq 3 moved up to 17.9) and 0.27 mV per V in crosstalk (lfeq 3 moved it by 0.8). Sampled once a UI at 495 ps, the outer symbol's cursor, first and second post-cursor are 152.8, 37.3 and 8.6 mV derived against 153.1, 37.5 and 8.6 mV direct.
+
+The model bench at tt (scratch copy above) printed der_l0_ppm to der_l3_ppm at boost 0, each lfeq at its own worst skew pair by held eye. The boost 1 rows and the last three columns were run by hand with the same model on the same blocks.json, the search at the same pair.
+
+| boost, lfeq | worst pair A, B (ps) | held-eye phase (ps) | estimate there (ppm) | least-estimate phase (ps) | estimate there (ppm) | first post-cursor there (mV) |
+|---|---|---|---|---|---|---|
+| 0, 0 | 200, 500 | 785 | 52.1 | 795 | 41.7 | 14.8 |
+| 0, 1 | 500, 200 | 1052 | 3.71 | 792 | 1.16 | 11.6 |
+| 0, 2 | 500, 200 | 499 | 1,701 | 779 | 0.0017 | 8.2 |
+| 0, 3 | 500, 200 | 495 | 1,460 | 795 | 1.0e-5 | 5.8 |
+| 1, 0 | 475, 150 | 1054 | 27.5 | 784 | 14.6 | -11.6 |
+| 1, 1 | 475, 150 | 454 | 12,290 | 784 | 4.32 | -14.7 |
+| 1, 2 | 475, 125 | 781 | 0.070 | 781 | 0.070 | -18.0 |
+| 1, 3 | 475, 125 | 1056 | 3.11 | 776 | 0.045 | -21.4 |
+
+- With the stand-in, lfeq 2 and 3 take tt below 1 ppm at boost 0 and 1 once the phase is the least estimate's. The worst pair is still the held eye's, and the estimate was not searched over pairs.
+- At boost 1 the shelf pushes the first post-cursor further below zero (-11.6 to -21.4 mV), which the unsigned tap can't cancel, and the estimate still falls.
+- The h1_b{B}_l{L}_mv figures are taken at each setting's own held-eye phase, so they jump where that phase moves (37 and 38 mV at boost 0, lfeq 2 and 3, on the rising edge).
+
+## Held-eye phase on the rising edge with lfeq
+Cause: at boost 0, lfeq 2 and 3 and at boost 1, lfeq 1 (tt, stand-in section) the held-eye phase of the worst pair lies at 454 to 499 ps, on the rising edge of the pulse, as at ff_cold before. The estimate there is 1,460 to 12,290 ppm, against 4.3 ppm and less at the least-estimate phase near 780 to 795 ps.
+
+Fix: the lane bench now samples at the phase of the least estimate, a search on a 0.05 mV grid in 50 ps steps over ±300 ps around the held-eye phase and then on the estimate's own 0.01 mV grid in 10 ps steps over ±40 ps around the coarse least. The bring-up's codes were found on records sampled at the held-eye phase, so the bring-up then runs once more with the chosen setting sampled at the lane's phase, and the lane stops with a failure if that round chooses another boost or lfeq. The lane prints der_ppm at its own phase, der_best_ppm at the best phase of the fine search and held_eye_delay_ps. The model bench's der_ppm and der_l{L}_ppm stay at the held-eye phase. The lane has not run with it at any corner yet.
+
 ## Thresholds at the StrongARM's trip
 The StrongARM trips 1 to 2 % beyond the DAC voltage across its threshold pair (slicer notes). The block simulations
 measure the ratio of the trip step to the DAC step from code 0 on one slicer a half, at codes 40 and 100 in size, and
@@ -150,8 +216,8 @@ this.
 
 The model bench prints the window as tap_window_mv and, as tap_unsettled_ppm, the share of decisions whose slicer
 input lies within it of a data threshold. The share uses the error ratio estimate's interference distribution,
-midway thresholds, tap code and 2 mV rms of noise at the same boost, skew pair and phase, at the nominal instant
-without jitter.
+midway thresholds, tap code and 2 mV rms of noise at the setting, skew pair and phase of der_ppm, at the nominal
+instant without jitter.
 
 We ran the model of fec5f02 on the tt block simulations of the nominal lane beside the mismatch samples (569efad,
 slicer banks extracted) at the logic's boost 0:
@@ -162,7 +228,7 @@ slicer banks extracted) at the logic's boost 0:
 | trip_ratio_o40, trip_ratio_o100 | 1.0100, 1.0086 |
 | tap_window_mv | 0.154 |
 | tap_unsettled_ppm | 4.9 |
-| der_ppm | 52.10, as on main |
+| der_ppm | 52.10, as on fce3095 |
 
 The error ratio estimate and the eye figures use midway thresholds and so do not move with the trip ratio. The scaled
 curves reach the bring-up, whose threshold codes they move.
