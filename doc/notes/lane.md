@@ -154,17 +154,19 @@ lanes again (slicer banks extracted, 127 compared symbols, 302 bits each):
 ## The lane with mismatch at tt
 We ran the lane bench once outside CI at tt with two fixed-seed mismatch samples on 569efad
 (`signoff sim -j 1 signoff/latrel.toml lane --corner tt --samples 2`, slicer banks extracted, 302 bits a lane). The
-aperture search trimmed its slicers and every stage ran. The nominal lane ran beside the samples.
+aperture search trimmed its slicers and every stage ran. The nominal lane ran beside the samples. Against the CI
+lane of fce3095 at tt it kept every threshold code and moved the even tap from 1 to 2, its smallest eye rose from
+49.09 to 49.63 mV, and the block simulations cost 269 CPU s against 254 s.
 
 | figure | sample 1 | sample 2 | nominal |
 |---|---|---|---|
-| symbol errors of 127 | 55 | SAMPLE2 | NOMINAL |
-| smallest eye at the summer outputs | 49.22 mV | | |
-| middle eye, model against lane | 0.62 % | | |
-| aperture slicers' zero codes | -6, -5, -3, 4 | | |
-| sampling instant, aperture | 32.2 ps, 25.8 ps | | |
-| trip ratio, even +40 / -100, odd -40 / +100 | 0.993 / 1.006, 1.020 / 1.012 | | |
-| bring-up boost, taps e/o | 0, 1/2 | | |
+| symbol errors of 127 | 55 | SAMPLE2 | 0 |
+| smallest eye at the summer outputs | 49.22 mV | | 49.63 mV |
+| middle eye, model against lane | 0.62 % | | 0.49 % |
+| aperture slicers' zero codes | -6, -5, -3, 4 | | 0, 0, 0, 0 |
+| sampling instant, aperture | 32.2 ps, 25.8 ps | | 29.0 ps, 31.8 ps |
+| trip ratio, even +40 / -100, odd -40 / +100 | 0.993 / 1.006, 1.020 / 1.012 | | 1.012 / 1.009, 1.010 / 1.009 |
+| bring-up boost, taps e/o | 0, 1/2 | | 0, 2/2 |
 
 Offsets from the offset search (mV) and the residual at each zero code that the lane prints, sample 1:
 

@@ -231,4 +231,5 @@ slicer banks extracted) at the logic's boost 0:
 | der_ppm | 52.10, as on fce3095 |
 
 The error ratio estimate and the eye figures use midway thresholds and so do not move with the trip ratio. The scaled
-curves reach the bring-up, whose threshold codes they move.
+curves reach the bring-up. In the same nominal lane it ended on the threshold codes of fce3095's CI lane, since 1 % of a threshold near
+code 34 is under half an LSB, and on tap code 2 instead of 1 on the even half.
