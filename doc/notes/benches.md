@@ -380,7 +380,8 @@ The trip search and the aperture trim of the block simulations (review rows W5 a
 to the lane, lane_1g6, model and fault lines, whose block simulations run 16 times a CI run. Run alone on fce3095's
 decks, the trip search took 41 CPU s at tt, 47 s at ff_cold and 31 s at ff_hot, and the trim takes two short transients
 of about 2 CPU s each without mismatch. That is about 45 CPU s a run and 12 CPU minutes a CI run, three times the
-15 CPU s a run that we aimed at. Nearly all of it is the 32 held clock cycles of the trip search's two transients (eight and
+15 CPU s a run that we aimed at. In the nominal tt lane of 569efad the block simulations printed 269 CPU s, against
+254 s in the CI lane of fce3095, which shared a busier machine. Nearly all of it is the 32 held clock cycles of the trip search's two transients (eight and
 seven halvings, two cycles each) on four slicers, each with its own threshold DAC. The timing line is unchanged.
 
 The run of 78930ed took 52 min 15 s of wall time and 16,719 CPU s. A scratch flow run outside CI shared the
