@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -522,3 +523,100 @@ def test_dac_code_deck_sets_every_code():
     deck = blocks.dac_code_deck(ENV, [0, -1, 5])
     assert deck.count("\nop\n") == 3
     assert "alter vd7 dc = 1.8" in deck and 'echo "dac_point 7 5 $&value"' in deck
+
+
+# APERTURE SLICERS TRIMMED
+
+class TrimmedSlicers:
+    """Aperture search without ngspice: slicer k trips at lsb * code + trips_mv[k] with its inputs shorted."""
+
+    def __init__(self, trips_mv, lsb=3.7):
+        self.search = object.__new__(blocks.ApertureSearch)
+        self.search.rounds = 0
+        self.trips, self.lsb, self.codes, self.underdrives = trips_mv, lsb, None, []
+        self.search.set_codes = self.set_codes
+        self.search.set_common_mode = lambda common, underdrive=blocks.APERTURE_UNDERDRIVE: \
+            self.underdrives.append(underdrive)
+        self.search.first_decisions = self.decide
+
+    def set_codes(self, codes):
+        self.codes = [int(code) for code in codes]
+
+    def decide(self):
+        trips = [self.lsb * code + trip for code, trip in zip(self.codes, self.trips)]
+        return [None if trip == 0 else int(trip < 0) for trip in trips]
+
+
+def test_aperture_trim_sets_each_zero_code():
+    slicers = TrimmedSlicers([9.3, -20.0, 0.5, -0.5])
+    zero_codes = slicers.search.trim(1.3)
+    assert zero_codes == [-3, 5, -1, 0]
+    assert slicers.codes == zero_codes
+    assert slicers.underdrives == [0.0]
+
+
+def test_aperture_trim_of_a_slicer_on_its_flip_point():
+    slicers = TrimmedSlicers([7.4, 0.0, 0.0, 0.0])
+    assert slicers.search.trim(1.3) == [-2, 0, 0, 0]
+
+
+def test_aperture_trim_beyond_its_range_fails():
+    with pytest.raises(SimulationError, match="offset beyond"):
+        TrimmedSlicers([0.0, 0.0, 200.0, 0.0]).search.trim(1.3)
+
+
+def test_aperture_deck_drives_every_dac_code_bit():
+    deck = blocks.aperture_deck(ENV)
+    assert "xthr2 a2_7 a2_6 a2_5 a2_4 a2_3 a2_2 a2_1 a2_0 thp2 thn2 ib_thre2 vdd 0 thr_dac" in deck
+    assert sum(re.match(r"va\d_\d ", line) is not None for line in deck.splitlines()) == 32
+
+
+# STRONGARM TRIP
+
+def trip_points(ratios, offsets_mv):
+    """Trips and DAC voltages at code 0 and at each slicer's code for known ratios and offsets."""
+    dacs = {"ep40": 0.150, "em100": -0.380, "om40": -0.150, "op100": 0.380}
+    trips, levels = {}, {}
+    for name, dac in dacs.items():
+        zero = 0.0005
+        offset = 1e-3 * offsets_mv[name]
+        trips[name] = (offset + zero, offset + zero + ratios[name] * (dac - zero))
+        levels[name] = (zero, dac)
+    return trips, levels
+
+
+def test_trip_ratios_take_the_trip_from_code_0():
+    ratios = {"ep40": 1.02, "em100": 1.03, "om40": 1.01, "op100": 0.99}
+    result = blocks.trip_ratios(*trip_points(ratios, {"ep40": 20.0, "em100": -15.0, "om40": 9.0, "op100": 0.0}))
+    assert result["codes"] == [40, 100]
+    assert result["e"] == pytest.approx([1.02, 1.03])
+    assert result["o"] == pytest.approx([1.01, 0.99])
+
+
+def test_trip_ratios_missing_or_wrong_sign_fails():
+    trips, levels = trip_points(dict.fromkeys(("ep40", "em100", "om40", "op100"), 1.0), dict.fromkeys(
+        ("ep40", "em100", "om40", "op100"), 0.0))
+    with pytest.raises(SimulationError, match="no trip"):
+        blocks.trip_ratios({name: value for name, value in trips.items() if name != "op100"}, levels)
+    trips["em100"] = (trips["em100"][0], -trips["em100"][1])
+    with pytest.raises(SimulationError, match="ratio"):
+        blocks.trip_ratios(trips, levels)
+
+
+@pytest.mark.parametrize("dac", [0.150, -0.150, 0.380, -0.380])
+@pytest.mark.parametrize("offset, margin", [(0.0, blocks.TRIP_OFFSET_SPAN), (0.012, blocks.TRIP_MARGIN)])
+def test_trip_bracket_reaches_further_beyond_the_dac(dac, offset, margin):
+    low, high = blocks.trip_bracket(dac, offset, margin)
+    centre = dac + offset
+    beyond, short = (high - centre, centre - low) if dac > 0 else (centre - low, high - centre)
+    assert beyond == pytest.approx(blocks.TRIP_BEYOND * abs(dac) + margin)
+    assert short == pytest.approx(blocks.TRIP_SHORT * abs(dac) + margin)
+
+
+def test_trip_deck_sets_each_slicer_code_on_its_own_half():
+    deck = blocks.trip_deck(ENV)
+    levels = {line.split()[0][1:]: line.split(None, 3)[3] for line in deck.splitlines() if line.startswith("vcem100_")}
+    code = sum((1 << bit) for bit in range(8) if levels[f"cem100_{bit}"] == "{vdd * 1}")
+    assert code - 256 == -100
+    assert "xsaop100 ipop100 inop100 thpop100 thnop100 cko outpop100 outnop100 vdd 0 strongarm" in deck
+    assert "ib_thro1 vdd 0 thr_dac" in deck and "ib_thre1 vdd 0 thr_dac" in deck

@@ -196,3 +196,40 @@ The model bench at tt (scratch copy above) printed der_l0_ppm to der_l3_ppm at b
 Cause: at boost 0, lfeq 2 and 3 and at boost 1, lfeq 1 (tt, stand-in section) the held-eye phase of the worst pair lies at 454 to 499 ps, on the rising edge of the pulse, as at ff_cold before. The estimate there is 1,460 to 12,290 ppm, against 4.3 ppm and less at the least-estimate phase near 780 to 795 ps.
 
 Fix: the lane bench now samples at the phase of the least estimate, a search on a 0.05 mV grid in 50 ps steps over ±300 ps around the held-eye phase and then on the estimate's own 0.01 mV grid in 10 ps steps over ±40 ps around the coarse least. The bring-up's codes were found on records sampled at the held-eye phase, so the bring-up then runs once more with the chosen setting sampled at the lane's phase, and the lane stops with a failure if that round chooses another boost or lfeq. The lane prints der_ppm at its own phase, der_best_ppm at the best phase of the fine search and held_eye_delay_ps. The model bench's der_ppm and der_l{L}_ppm stay at the held-eye phase. The lane has not run with it at any corner yet.
+
+## Thresholds at the StrongARM's trip
+The StrongARM trips 1 to 2 % beyond the DAC voltage across its threshold pair (slicer notes). The block simulations
+measure the ratio of the trip step to the DAC step from code 0 on one slicer a half, at codes 40 and 100 in size, and
+the model scales each DAC curve by it, linear in the code's size between those codes and held beyond them. The
+StrongARM and the DAC trip alike at +code and -code, so each threshold keeps its sign. The offsets, the LSB, the
+bring-up parameters and every figure then use the scaled curves. A blocks.json without the ratio is refused. The model
+bench prints the ratios as trip_ratio_e40, trip_ratio_e100, trip_ratio_o40 and trip_ratio_o100.
+
+## Tap errors from the first-tap loop
+A decision close to its threshold leaves the latch slow, and below some overdrive the other half's summer has not
+settled within one UI. The model takes that overdrive from a table of loop time against overdrive, linear in the
+logarithm of the overdrive between points and along the end segments beyond them. The table is the design review's
+ss_cold run on the schematics (864, 626, 502, 420 and 386 ps at 0.1, 0.5, 2, 8 and 20 mV), because the timing bench
+could not be set at small overdrive on the extracted bank (slicer notes). It gives a window of 0.154 mV at the 800 ps
+UI and 0.51 mV at 625 ps. The drawn bank added about 180 ps at 20 mV, so on the extracted bank the window is wider than
+this.
+
+The model bench prints the window as tap_window_mv and, as tap_unsettled_ppm, the share of decisions whose slicer
+input lies within it of a data threshold. The share uses the error ratio estimate's interference distribution,
+midway thresholds, tap code and 2 mV rms of noise at the setting, skew pair and phase of der_ppm, at the nominal
+instant without jitter.
+
+We ran the model of fec5f02 on the tt block simulations of the nominal lane beside the mismatch samples (569efad,
+slicer banks extracted) at the logic's boost 0:
+
+| figure | value |
+|---|---|
+| trip_ratio_e40, trip_ratio_e100 | 1.0116, 1.0086 |
+| trip_ratio_o40, trip_ratio_o100 | 1.0100, 1.0086 |
+| tap_window_mv | 0.154 |
+| tap_unsettled_ppm | 4.9 |
+| der_ppm | 52.10, as on fce3095 |
+
+The error ratio estimate and the eye figures use midway thresholds and so do not move with the trip ratio. The scaled
+curves reach the bring-up. In the same nominal lane it ended on the threshold codes of fce3095's CI lane, since 1 % of a threshold near
+code 34 is under half an LSB, and on tap code 2 instead of 1 on the even half.
