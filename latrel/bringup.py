@@ -23,8 +23,7 @@ SETTLED_RUN = 1024          # cycles run after ready before ERRORS is read
 
 REGISTERS = {"CTRL": 0x0, "STATUS": 0x1, "PRECODE": 0x2, "ERRORS": 0x3, "BOOST": 0x4, "TERM": 0x5,
              "CODES_TAP": 0x6, "CODES_LEVEL": 0x7, "CODES_THR_E": 0x8, "CODES_THR_O": 0x9,
-             "CODES_ZERO_E": 0xa, "CODES_ZERO_O": 0xb, "FIGURES_LOW": 0xc, "FIGURES_HIGH": 0xd, "LFEQ": 0xe,
-             "FIGURES_LFEQ": 0xf}
+             "CODES_ZERO_E": 0xa, "CODES_ZERO_O": 0xb, "FIGURES_LOW": 0xc, "FIGURES_HIGH": 0xd, "LFEQ": 0xe}
 STATES = ("idle", "calibration", "boost choice", "adaptation", "prbs lock", "ready", "fail", "lfeq choice")
 READY, FAIL = 5, 6
 CAUSES = (None, "calibration rail", "calibration unconfirmed", "calibration unknown count",
@@ -34,6 +33,7 @@ CALIBRATION_CAUSES = CAUSES[1:5]
 PRECODE_TX = 0b010
 PRECODE_DECODE = 0b100
 REFUSED = 1 << 11
+LFEQ_PAGE = 1 << 3          # FIGURES reads the lfeq figures
 START = 0b001
 
 OUTPUT_PORTS = ["reg_rdata", "cal", "boost", "lfeq", "term", "tap_e", "tap_o"] + [
@@ -80,26 +80,29 @@ def word_and_unknown(text):
     return value, unknown
 
 
+def figures_of(low, high):
+    """Four 16-bit figures of a FIGURES page, each a count and a refused bit."""
+    return [{"figure": part & 0x7fff, "refused": bool(part & 0x8000)}
+            for word in (low, high) for part in (word & 0xffff, word >> 16)]
+
+
 def decode_codes(words):
-    """Codes from the CODES and FIGURES registers, read as a dict of register name to word."""
+    """Codes from the CODES, LFEQ and both FIGURES pages, read as a dict of register name to word.
+
+    The lfeq page of FIGURES is named LFEQ_FIGURES_LOW and LFEQ_FIGURES_HIGH.
+    """
     tap = words["CODES_TAP"]
     levels = bytes_of(words["CODES_LEVEL"])
-    figures = []
-    for word in (words["FIGURES_LOW"], words["FIGURES_HIGH"]):
-        for part in (word & 0xffff, word >> 16):
-            figures.append({"figure": part & 0x7fff, "refused": bool(part & 0x8000)})
-    # One byte a setting, the count saturating at 127
-    lfeq_figures = [{"figure": part & 0x7f, "refused": bool(part & 0x80)} for part in bytes_of(words["FIGURES_LFEQ"])]
     return {"boost": tap & 0x3,
-            "lfeq": (tap >> 2) & 0x3,
+            "lfeq": (words["LFEQ"] >> 4) & 0x3,
             "tap": {"e": (tap >> 8) & 0x1f, "o": (tap >> 16) & 0x1f},
             "levels": {"e": {"up": levels[0], "down": levels[1]}, "o": {"up": levels[2], "down": levels[3]}},
             "thresholds": {half: [signed_byte(b) for b in bytes_of(words[f"CODES_THR_{half.upper()}"])]
                            for half in HALVES},
             "zero_codes": {half: [signed_byte(b) for b in bytes_of(words[f"CODES_ZERO_{half.upper()}"])]
                            for half in HALVES},
-            "boost_figures": figures,
-            "lfeq_figures": lfeq_figures}
+            "boost_figures": figures_of(words["FIGURES_LOW"], words["FIGURES_HIGH"]),
+            "lfeq_figures": figures_of(words["LFEQ_FIGURES_LOW"], words["LFEQ_FIGURES_HIGH"])}
 
 
 def inject_errors(dout_e, dout_o, count):
@@ -195,10 +198,17 @@ class Driver:
 
     async def read_codes(self):
         names = ["CODES_TAP", "CODES_LEVEL", "CODES_THR_E", "CODES_THR_O", "CODES_ZERO_E", "CODES_ZERO_O",
-                 "FIGURES_LOW", "FIGURES_HIGH", "FIGURES_LFEQ"]
+                 "FIGURES_LOW", "FIGURES_HIGH", "LFEQ"]
         words = {}
         for name in names:
             words[name] = await self.read(name)
+
+        # The override bits are written back unchanged, so the page turn leaves the lane as it is
+        control = words["LFEQ"] & 0x7
+        await self.write("LFEQ", control | LFEQ_PAGE)
+        for name in ("FIGURES_LOW", "FIGURES_HIGH"):
+            words[f"LFEQ_{name}"] = await self.read(name)
+        await self.write("LFEQ", control)
         return decode_codes(words)
 
     async def status(self):

@@ -79,7 +79,7 @@ module rx_logic #(
     logic        ready, fail, prbs_locked;
     logic [23:0] errors;
     logic [3:0][15:0] boost_figures;
-    logic [3:0][7:0]  lfeq_figures;
+    logic [3:0][15:0] lfeq_figures;
 
     logic [1:0][4:0]      tap;
     logic [1:0][3:0][7:0] adapt_code, cal_code, zero;

@@ -42,7 +42,7 @@ module rx_registers #(
     input  logic [3:0][7:0] zero_e,
     input  logic [3:0][7:0] zero_o,
     input  logic [3:0][15:0] boost_figures,        // bit 15 rejected
-    input  logic [3:0][7:0]  lfeq_figures          // bit 7 rejected
+    input  logic [3:0][15:0] lfeq_figures          // bit 15 met a rail
 );
 
     localparam logic [3:0] CTRL        = 4'h0;
@@ -60,9 +60,9 @@ module rx_registers #(
     localparam logic [3:0] FIGURES_LOW  = 4'hc;
     localparam logic [3:0] FIGURES_HIGH = 4'hd;
     localparam logic [3:0] LFEQ         = 4'he;
-    localparam logic [3:0] FIGURES_LFEQ = 4'hf;
 
     logic refused;
+    logic lfeq_page;                               // FIGURES reads the lfeq figures
 
     // WRITES
     // rx_decode_en takes the written value AND the written tx_precode, so a read-modify-write that
@@ -80,6 +80,7 @@ module rx_registers #(
             boost_setting <= BOOST_RESET;
             lfeq_override <= 1'b0;
             lfeq_setting <= LFEQ_RESET;
+            lfeq_page <= 1'b0;
             term <= TERM_RESET;
         end else begin
             start <= write && address == CTRL && write_data[0];
@@ -102,6 +103,7 @@ module rx_registers #(
                     LFEQ: begin
                         lfeq_override <= write_data[0];
                         lfeq_setting <= write_data[2:1];
+                        lfeq_page <= write_data[3];
                     end
                     default: ;
                 endcase
@@ -111,7 +113,8 @@ module rx_registers #(
 
     // READS
     // reg_addr arrives late in the cycle, so it is decoded once into one select a register, which picks
-    // among read words formed ahead of it.
+    // among read words formed ahead of it. The lfeq figures share the FIGURES words under a page bit, because
+    // two more words on that select missed setup at the slow corner.
     logic [15:0]       selected;
     logic [15:0][31:0] words;
 
@@ -122,16 +125,16 @@ module rx_registers #(
     assign words[ERRORS]       = {8'd0, errors};
     assign words[BOOST]        = {26'd0, boost_in_use, 1'b0, boost_setting, boost_override};
     assign words[TERM]         = {29'd0, term};
-    assign words[CODES_TAP]    = {11'd0, tap_o, 3'd0, tap_e, 4'd0, lfeq_in_use, boost_in_use};
+    assign words[CODES_TAP]    = {11'd0, tap_o, 3'd0, tap_e, 6'd0, boost_in_use};
     assign words[CODES_LEVEL]  = levels;
     assign words[CODES_THR_E]  = thresholds_e;
     assign words[CODES_THR_O]  = thresholds_o;
     assign words[CODES_ZERO_E] = zero_e;
     assign words[CODES_ZERO_O] = zero_o;
-    assign words[FIGURES_LOW]  = {boost_figures[1], boost_figures[0]};
-    assign words[FIGURES_HIGH] = {boost_figures[3], boost_figures[2]};
-    assign words[LFEQ]         = {26'd0, lfeq_in_use, 1'b0, lfeq_setting, lfeq_override};
-    assign words[FIGURES_LFEQ] = lfeq_figures;
+    assign words[FIGURES_LOW]  = lfeq_page ? {lfeq_figures[1], lfeq_figures[0]} : {boost_figures[1], boost_figures[0]};
+    assign words[FIGURES_HIGH] = lfeq_page ? {lfeq_figures[3], lfeq_figures[2]} : {boost_figures[3], boost_figures[2]};
+    assign words[LFEQ]         = {26'd0, lfeq_in_use, lfeq_page, lfeq_setting, lfeq_override};
+    assign words[15]           = '0;
 
     function automatic logic [31:0] pick(input logic [15:0] select, input logic [15:0][31:0] word);
         pick = '0;

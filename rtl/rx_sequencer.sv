@@ -57,7 +57,7 @@ module rx_sequencer #(
     output logic [3:0]  fail_cause,
     output logic [2:0]  fail_slicer,
     output logic [3:0][15:0] boost_figures,
-    output logic [3:0][7:0]  lfeq_figures
+    output logic [3:0][15:0] lfeq_figures
 );
 
     localparam logic [3:0] IDLE   = 4'd0;
@@ -332,10 +332,10 @@ module rx_sequencer #(
                             fail_cause <= LFEQ_TIME_OUT;
                         end else if (rail != NO_CAUSE || (phase == PHASE_MEASURE && figure_done)) begin
                             if (rail != NO_CAUSE) begin
-                                lfeq_figures[trial] <= 8'h80;
+                                lfeq_figures[trial] <= 16'h8000;
                                 if (rail_cause == NO_CAUSE) rail_cause <= rail;
                             end else begin
-                                lfeq_figures[trial] <= {1'b0, |figure[14:7] ? 7'h7f : figure[6:0]};
+                                lfeq_figures[trial] <= {1'b0, figure};
                                 if (lower) begin
                                     have_best <= 1'b1;
                                     best_figure <= figure;

@@ -45,9 +45,10 @@ def test_unknown_bits_are_found():
 
 
 def test_code_fields():
-    words = {"CODES_TAP": 2 | (1 << 2) | (5 << 8) | (31 << 16), "CODES_LEVEL": 0x2a2b2c2d,
+    words = {"CODES_TAP": 2 | (5 << 8) | (31 << 16), "CODES_LEVEL": 0x2a2b2c2d, "LFEQ": 0b011011,
              "CODES_THR_E": 0xff01e27f, "CODES_THR_O": 0x80000000, "CODES_ZERO_E": 0xfe, "CODES_ZERO_O": 0x01,
-             "FIGURES_LOW": (0x8000 | 7) << 16 | 100, "FIGURES_HIGH": 0x7fff, "FIGURES_LFEQ": 0x7f80_2a05}
+             "FIGURES_LOW": (0x8000 | 7) << 16 | 100, "FIGURES_HIGH": 0x7fff,
+             "LFEQ_FIGURES_LOW": 42 << 16 | 5, "LFEQ_FIGURES_HIGH": 300 << 16 | 0x8000}
     codes = decode_codes(words)
     assert codes["boost"] == 2 and codes["lfeq"] == 1 and codes["tap"] == {"e": 5, "o": 31}
     assert codes["levels"]["e"] == {"up": 0x2d, "down": 0x2c} and codes["levels"]["o"] == {"up": 0x2b, "down": 0x2a}
@@ -57,7 +58,7 @@ def test_code_fields():
     assert codes["boost_figures"][1] == {"figure": 7, "refused": True}
     assert codes["boost_figures"][2]["figure"] == 0x7fff
     assert codes["lfeq_figures"] == [{"figure": 5, "refused": False}, {"figure": 42, "refused": False},
-                                     {"figure": 0, "refused": True}, {"figure": 127, "refused": False}]
+                                     {"figure": 0, "refused": True}, {"figure": 300, "refused": False}]
     assert signed_byte(0x80) == -128 and signed_byte(0x7f) == 127
 
 
@@ -73,7 +74,9 @@ def test_precode_register_follows_the_written_tx_precode(tmp_path):
     steps = [{"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE}, {"read": "PRECODE", "as": "on"},
              {"write": "PRECODE", "value": PRECODE_DECODE}, {"read": "PRECODE", "as": "off"},
              {"read": "STATUS", "as": "status"}, {"read": "BOOST", "as": "boost"}, {"read": "TERM", "as": "term"},
-             {"write": "LFEQ", "value": 0b101}, {"read": "LFEQ", "as": "lfeq"}, {"read": "CODES_TAP", "as": "tap"}]
+             {"write": "LFEQ", "value": 0b1101}, {"read": "LFEQ", "as": "lfeq"},
+             {"read": "FIGURES_LOW", "as": "lfeq_page"}, {"write": "LFEQ", "value": 0b101},
+             {"read": "LFEQ", "as": "boost_page"}]
     job = {"parameters": str(CASES / "lane_tt.json"), "seed": 1, "precoding": True, "steps": steps}
     result = run(job, tmp_path, name="precode")
     record = result["record"]
@@ -82,9 +85,9 @@ def test_precode_register_follows_the_written_tx_precode(tmp_path):
     assert record["status"] & REFUSED
     assert record["boost"] == 0 and record["term"] == 4
     assert result["boost_reset"] == 0 and result["lfeq_reset"] == 0
-    # An override takes effect at once, in LFEQ and in the CODES read-back, with the sequencer idle
-    assert record["lfeq"] == 0b100101
-    assert (record["tap"] >> 2) & 0x3 == 2 and record["tap"] & 0x3 == 0
+    # An override takes effect at once with the sequencer idle, and the page bit reads back alone
+    assert record["lfeq"] == 0b101101 and record["boost_page"] == 0b100101
+    assert record["lfeq_page"] == 0
 
 
 def test_a_broken_job_fails(tmp_path):
