@@ -197,13 +197,12 @@ appears one cycle after the address.
 | 0x3 | ERRORS | [23:0] bit errors while locked, saturating at 0xffffff; any write clears it |
 | 0x4 | BOOST | [0] override enable (reset 0), [2:1] override setting (reset 0), [5:4] setting in use (read-only) |
 | 0x5 | TERM | [2:0] trim code, reset 4 (100.6 ohm at tt) |
-| 0x6 | CODES_TAP | [1:0] boost, [3:2] lfeq, [12:8] tap_e, [20:16] tap_o |
+| 0x6 | CODES_TAP | [1:0] boost, [12:8] tap_e, [20:16] tap_o |
 | 0x7 | CODES_LEVEL | upper and lower level of the even half, then of the odd half, one byte each, in codes from the error slicer's zero code |
 | 0x8, 0x9 | CODES_THR_E, CODES_THR_O | threshold codes 0 to 3, one byte each, two's complement |
 | 0xA, 0xB | CODES_ZERO_E, CODES_ZERO_O | zero codes 0 to 3 |
-| 0xC, 0xD | FIGURES | boost figure of each setting, 16 bits each: [14:0] count, [15] setting refused |
-| 0xE | LFEQ | [0] override enable (reset 0), [2:1] override setting (reset 0), [5:4] setting in use (read-only) |
-| 0xF | FIGURES_LFEQ | lfeq figure of each setting, one byte each from setting 0 in [7:0]: [6:0] count, saturating at 127, [7] setting met a rail |
+| 0xC, 0xD | FIGURES | figure of each setting, 16 bits each from setting 0 in [15:0]: [14:0] count, [15] setting refused. Boost figures, or lfeq figures while LFEQ [3] is set |
+| 0xE | LFEQ | [0] override enable (reset 0), [2:1] override setting (reset 0), [3] FIGURES page (reset 0, 1 for the lfeq figures), [5:4] setting in use (read-only) |
 
 ERRORS takes a word's errors three clk156 cycles after the word reaches the PRBS checker, or four when they carry
 into its upper 16 bits. It never shows a partly carried count, and a write clears a carry that is still pending.

@@ -34,11 +34,15 @@ The CTLE's lfeq field is chosen after the boost. At the chosen boost the sequenc
 
 The lfeq choice has no refusal at tap code 0. The shelf takes about 1.6 times as much off the first post-cursor as off the second, so at the slow corners, where boost 0 leaves only a few mV of first post-cursor, the setting that cuts the tail enough also makes the first post-cursor slightly negative and leaves the tap at code 0 with a negative correlation. The boost choice's refusal would therefore keep lfeq 0 there. A scratch build that correlated and refused during the lfeq choice as well did exactly that on the logic bench's negative post-cursor case (lfeq 0, 4.15 % of outer samples inside against 1.42 % at lfeq 3), and the case failed. The boost choice runs at the reset value of lfeq (LFEQ_RESET, 0) or at the written override.
 
-The lfeq figures are read back one byte a setting in FIGURES_LFEQ, the last free address, so a count above 127 reads 127. The comparison inside uses the full count.
+The lfeq figures are read through FIGURES, 16 bits a setting as the boost figures, while LFEQ bit 3 selects their page. The lane's setting in use is read back in LFEQ only, not in CODES_TAP.
 
-Each setting takes about 2,700 cycles, so the choice adds about 10,900 cycles (70 us) to a bring-up. The precoded tt case went from 12,958 cycles to 23,869, and the logic bench from 205 to 353 CPU seconds (logic bench on the model, clean-clone CI run of 78930ed against the run with the lfeq choice). The figure pipeline is shared with the boost choice, so no path gets longer. The new state is numbered 7, after fail, so the other states keep their codes.
+Each setting takes about 2,700 cycles, so the choice adds about 10,900 cycles (70 us) to a bring-up. The precoded tt case went from 12,958 cycles to 23,869, and the logic bench from 205 to 328 CPU seconds (logic bench on the model, clean-clone CI run of 78930ed against the run with the lfeq choice). The figure pipeline is shared with the boost choice, so no path gets longer. The new state is numbered 7, after fail, so the other states keep their codes.
 
 The logic bench judges lfeq by the same figure, worked out from the case's own pulses with the matching tap, each level at the median of its outer samples, random aggressors and the case's noise. A choice passes when its expected count lies within three square-root spreads of the best one's, plus 8 samples for the tap's dither. One setting measured twice reads differently: boost 2 at lfeq 0 of the undershoot case counted 20 in the boost choice and 39 in the lfeq choice, and the figures of the over-equalized case were 25, 7, 26 and 24 for lfeq 0 to 3, whose expected counts (5.5 to 4.0) lie within 1.5 samples of each other. The logic counts run above the expected ones (39 to 127 against 4 to 71 on the undershoot case, 110 to 37 against 85 to 29 on the negative post-cursor case) but rank the settings alike. The case files derive lfeq 1 to 3 from lfeq 0 with a first-order shelf whose zero matches the tail: each step takes 7 % of boost 0's second post-cursor off the second post-cursor and an exponential falling by 1.6 a UI after it, and 1.6 times that off the first post-cursor.
+
+## Read mux missed setup with the lfeq figures at their own address
+Cause: the first build read the lfeq figures at address 0xF, one byte a setting, and the lane's lfeq in CODES_TAP. The flow bench then missed setup at ss_100C_1v60 by 0.065 ns, and its four worst paths ran from reg_addr to read_data bits 26, 21, 9 and 13, each a bit to which the new word added a term (before the change the worst was 0.13 ns on the same kind of path, clean-clone CI run of 78930ed). The path is 3.0 ns of input delay, the address decode and its buffer tree, and an AND-OR of every word that drives the bit, and each word added to a bit lengthens that AND-OR.
+Fix: the lfeq figures share the FIGURES words under a page bit in LFEQ, so the page mux sits behind registers, and CODES_TAP stays as it was. The new LFEQ word adds one term to bits 0 to 5 alone.
 
 ## Split error counter
 The error count is a low byte and an upper 16-bit field. A judged word's errors are added to the low byte, and its carry is added to the upper field in the next cycle. ERRORS reads a copy that loads only while no carry is pending, so a read never shows the low byte wrapped (250 plus 6 reads 250 and then 256, never 0). A write to ERRORS clears both fields and the pending carry, so no carry lands after a clear. A carry into an all-ones upper field sets the low byte to all ones instead, which holds the count at 0xffffff.
