@@ -66,7 +66,7 @@ no CDR in the slice.
 | reg_write, reg_addr[3:0], reg_wdata[31:0] | in | register port, synchronous to clk156 |
 | reg_rdata[31:0] | out | read data, one cycle after the address |
 | cal, boost[1:0], term[2:0] | out | to the lane's cal, boost1..0 and term2..0 |
-| lfeq[1:0] | out | to the CTLE's low-frequency equalizer setting, 0 the least shelf |
+| lfeq[1:0] | out | to the lane's lfeq1..0 |
 | tap_e[4:0], tap_o[4:0] | out | to the lane's tap_e4..0 and tap_o4..0 |
 | thr_e0..thr_e3, thr_o0..thr_o3 [7:0] | out | to the lane's threshold codes |
 
