@@ -230,9 +230,9 @@ Review after the specification
 The landed slice was read again after every row but one was met: the pending list, the configurations and the CI
 script, the logic's flow notes and RTL, the model notes, the drawn bank's notes, the lane's figures and phase scans
 from a clean-clone CI run, and the lane transient's cost against the channel's alone. The rows below are the ones
-that concern the logic's timing, the CI budget, the lane with mismatch, the StrongARM's trip and the first-tap loop
-at small overdrive. Rows W3, W4, W6, W8, W10 and W12 concern the margin mode and the next drawn block, which are not
-built yet, and are not in this table.
+that concern the logic's timing, the CI budget, the low-frequency equalizer and the sampling phase, the lane with
+mismatch, the StrongARM's trip and the first-tap loop at small overdrive. Rows W6 and W12 concern the next drawn
+block, which is not built yet, and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,36 @@ built yet, and are not in this table.
        (tap_unsettled_ppm). The timing bench could not be set at 2 and 0.5 mV on the extracted bank, whose trip
        lies 0.6 to 1.8 mV above its DAC threshold depending on the previous decision, and stays at 20 and 8 mV.
      - model tests with known answers; the timing bench attempt in the slicer notes
+   * - W3
+     - The lane passed its 127 symbols at every corner while the peak-distortion eye at the worst skew pair was
+       closed (-4 to -15 mV) and the error ratio estimate was 7 to 2,595 ppm. The victim's slow tail and the
+       crosstalk at the worst pair exceeded half the level spacing by 2 to 8 mV.
+     - the slice's worth as a product
+     - A low-frequency section in the CTLE, two binary sections of 60.5 and 121 ohm with their zeros near 95 MHz,
+       bypassed by lvt switches at setting 0, chosen by the logic through the 2-bit lfeq field. A scratch study
+       found a second tap no better than two lfeq steps, so none is built.
+     - ctle bench shelf rows at five corners; model bench der_l0 to der_l3 and der_ppm at five corners; the lane
+       at five corners with the logic's lfeq and row der_lane (model notes, lane notes)
+   * - W4
+     - The held-eye phase rule put ff_cold on the rising edge of the pulse (2,595 ppm there, 13.3 ppm at the
+       least-estimate phase). With lfeq 2 and 3 it fell on the edge at tt as well (1,460 to 12,290 ppm).
+     - raises the error ratio at the fast corners
+     - The lane samples at the phase of the least estimate, a coarse search then a fine one, and the bring-up runs
+       once more with the chosen setting sampled there. The lane prints the model's eye beside its own phase scan
+       and their largest disagreement.
+     - lane bench der_ppm, der_best_ppm and scan_disagreement_pct at five corners; scan_disagreement tests
+   * - W8
+     - A shelf matched to the tail takes more from the first post-cursor than from the second, so at the slow
+       corners lfeq can drive the first post-cursor negative, and a choice that refused a setting with the tap at
+       code 0 would keep lfeq 0 there.
+     - blocks W3's fix at the slow corners
+     - Steps of about 0.5 dB. The logic judges lfeq by the count of outer samples inside 13/16 of their level
+       alone, with no refusal, and the model prints the first post-cursor at each boost and lfeq. The boost range
+       kept its four settings, because no corner needed less peaking than boost 0 once lfeq was chosen.
+     - ctle bench shelf rows; model bench h1_b*_l* figures at five corners; logic-bench cases lfeq_negative_postcursor,
+       lfeq_zero_best and lfeq_override
+   * - W10
+     - The lane rows were measured at the specification's design while the logic may choose another lfeq.
+     - minor
+     - The lane runs the lfeq and codes that the logic chose. Only the CTLE block rows stay at lfeq 0.
+     - the lane bench prints lfeq with its figures at five corners
