@@ -160,21 +160,27 @@ lane of fce3095 at tt it kept every threshold code and moved the even tap from 1
 
 | figure | sample 1 | sample 2 | nominal |
 |---|---|---|---|
-| symbol errors of 127 | 55 | SAMPLE2 | 0 |
-| smallest eye at the summer outputs | 49.22 mV | | 49.63 mV |
-| middle eye, model against lane | 0.62 % | | 0.49 % |
-| aperture slicers' zero codes | -6, -5, -3, 4 | | 0, 0, 0, 0 |
-| sampling instant, aperture | 32.2 ps, 25.8 ps | | 29.0 ps, 31.8 ps |
-| trip ratio, even +40 / -100, odd -40 / +100 | 0.993 / 1.006, 1.020 / 1.012 | | 1.012 / 1.009, 1.010 / 1.009 |
-| bring-up boost, taps e/o | 0, 1/2 | | 0, 2/2 |
+| symbol errors of 127 | 55 | 45 | 0 |
+| smallest eye at the summer outputs | 49.22 mV | 38.76 mV | 49.63 mV |
+| middle eye, model against lane | 0.62 % | 12.53 % | 0.49 % |
+| aperture slicers' zero codes | -6, -5, -3, 4 | -5, -3, 6, 1 | 0, 0, 0, 0 |
+| sampling instant, aperture | 32.2 ps, 25.8 ps | 32.9 ps, 19.2 ps | 29.0 ps, 31.8 ps |
+| trip ratio, even +40 / -100, odd -40 / +100 | 0.993 / 1.006, 1.020 / 1.012 | 1.014 / 1.020, 1.018 / 1.020 | 1.012 / 1.009, 1.010 / 1.009 |
+| bring-up boost, taps e/o | 0, 1/2 | 0, 1/2 | 0, 2/2 |
 
-Offsets from the offset search (mV) and the residual at each zero code that the lane prints, sample 1:
+Offsets from the offset search (mV) and the residual at each zero code that the lane prints:
 
 | slicer | e0 | e1 | e2 | e3 | o0 | o1 | o2 | o3 |
 |---|---|---|---|---|---|---|---|---|
-| offset | 44.25 | 27.32 | 61.23 | 22.61 | 41.63 | 21.42 | 32.14 | -5.66 |
-| zero code | -13 | -6 | -16 | -6 | -11 | -5 | -9 | 1 |
-| residual | -1.55 | -1.90 | -1.92 | -1.74 | -1.90 | -1.91 | -1.93 | -1.94 |
+| sample 1, offset | 44.25 | 27.32 | 61.23 | 22.61 | 41.63 | 21.42 | 32.14 | -5.66 |
+| sample 1, zero code | -13 | -6 | -16 | -6 | -11 | -5 | -9 | 1 |
+| sample 1, residual | -1.55 | -1.90 | -1.92 | -1.74 | -1.90 | -1.91 | -1.93 | -1.94 |
+| sample 2, offset | 0.23 | 6.48 | 42.40 | 41.80 | 26.21 | -22.31 | 31.56 | -3.93 |
+| sample 2, zero code | 0 | -3 | -12 | -12 | -6 | 4 | -9 | 2 |
+| sample 2, residual | -1.98 | -1.87 | -1.98 | -1.90 | -1.92 | -1.81 | -1.87 | -1.87 |
+
+The residuals are those of the offset deck's slicers at their zero codes, within one LSB as the search resolves them.
+Both samples fail prbs_typical, for the reason below.
 
 ## Offsets found on the offset deck do not trim the lane's slicers
 Cause: every deck draws its own mismatch, so the offset deck's slicer banks and the lane's are different samples of
@@ -182,7 +188,9 @@ the same design. The bring-up puts each threshold where the offset deck's slicer
 elsewhere. Read from sample 1's own waveforms (summer output at the sampling instant against each latch's decision),
 the even half's data slicers e0 to e2 flip near -190, -92 and +75 mV where the bring-up placed them at -133, -2 and
 +136 mV, and o2 flips near +71 mV against a planned +129 mV. o0 and o1 agree with their planned thresholds within the
-gaps of the eye. So sample 1 lost 55 of 127 symbols with an eye of 49.2 mV open at the summer outputs.
+gaps of the eye. So sample 1 lost 55 of 127 symbols with an eye of 49.2 mV open at the summer outputs. In sample 2 e2
+flips near +73 mV against +136 mV, o0 near -160 mV against -131 mV and o2 between +47 and +54 mV against +132 mV,
+and it lost 45 symbols.
 Fix: not fixed. The offsets must be searched on the lane's own slicers, as the lane deck did before the search moved
 into the block simulations, or the lane must run rx_logic's own calibration on its transistors. Without mismatch every
 deck draws the same devices, so the CI lanes are not affected.
