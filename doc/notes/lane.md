@@ -180,7 +180,7 @@ Offsets from the offset search (mV) and the residual at each zero code that the 
 | sample 2, residual | -1.98 | -1.87 | -1.98 | -1.90 | -1.92 | -1.81 | -1.87 | -1.87 |
 
 The residuals are those of the offset deck's slicers at their zero codes, within one LSB as the search resolves them.
-Both samples fail prbs_typical, for the reason below.
+Both samples lost symbols, for the reason below.
 
 ## Offsets found on the offset deck do not trim the lane's slicers
 Cause: every deck draws its own mismatch, so the offset deck's slicer banks and the lane's are different samples of
@@ -193,4 +193,4 @@ flips near +73 mV against +136 mV, o0 near -160 mV against -131 mV and o2 betwee
 and it lost 45 symbols.
 Fix: not fixed. The offsets must be searched on the lane's own slicers, as the lane deck did before the search moved
 into the block simulations, or the lane must run rx_logic's own calibration on its transistors. Without mismatch every
-deck draws the same devices, so the CI lanes are not affected.
+instance has the same devices, so the CI lanes are not affected.
