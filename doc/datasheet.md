@@ -172,15 +172,16 @@ The checker reseeds after a set count of errors in one word.
 
 The flow bench takes rx_logic through OpenROAD-flow-scripts on sky130hd to a routed block and times it with one
 Liberty loaded at a time, the routed parasitics and a 5 % on-chip-variation derate (`signoff sim
-signoff/latrel.toml flow`, 19 minutes and 55 CPU minutes on eight cores).
+signoff/latrel.toml flow`). The figures below are from the flow bench with the lfeq choice, run on two cores
+(33 minutes and 55 CPU minutes).
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| setup slack | 0.13 ns | 1.29 ns |
-| hold slack | 0.39 ns | 0.14 ns |
+| setup slack | 0.11 ns | 1.28 ns |
+| hold slack | 0.30 ns | 0.11 ns |
 
-The routed block has 13,270 cells in a core of 236,076 um2, and the router and the antenna check leave no
-violation. Each cycle of the adaptation, PRBS checker and threshold arithmetic holds at most one short add, and
+The routed block has 14,093 cells in a core of 249,120 um2, and the router and the antenna check leave no
+violation. The worst setup path at the slow corner runs from reg_addr to the read data register. Each cycle of the adaptation, PRBS checker and threshold arithmetic holds at most one short add, and
 the logic notes give the latency that this adds to each loop. The kit's Liberty has no slow corner at 1.71 V, so
 the logic is timed at 1.60 V and 100 °C, which is slower than the lane's own slow corners.
 

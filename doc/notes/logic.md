@@ -42,7 +42,7 @@ The logic bench judges lfeq by the same figure, worked out from the case's own p
 
 ## Read mux missed setup with the lfeq figures at their own address
 Cause: the first build read the lfeq figures at address 0xF, one byte a setting, and the lane's lfeq in CODES_TAP. The flow bench then missed setup at ss_100C_1v60 by 0.065 ns, and its four worst paths ran from reg_addr to read_data bits 26, 21, 9 and 13, each a bit to which the new word added a term (before the change the worst was 0.13 ns on the same kind of path, clean-clone CI run of 78930ed). The path is 3.0 ns of input delay, the address decode and its buffer tree, and an AND-OR of every word that drives the bit, and each word added to a bit lengthens that AND-OR.
-Fix: the lfeq figures share the FIGURES words under a page bit in LFEQ, so the page mux sits behind registers, and CODES_TAP stays as it was. The new LFEQ word adds one term to bits 0 to 5 alone.
+Fix: the lfeq figures share the FIGURES words under a page bit in LFEQ, so the page mux sits behind registers, and CODES_TAP stays as it was. The new LFEQ word adds one term to bits 0 to 5 alone. The flow bench then met setup at the slow corner by 0.11 ns (read_data bit 17 from reg_addr, then bits 9, 28 and 29 at 0.18 to 0.19 ns), with hold 0.30 ns there and 1.28 and 0.11 ns at the fast corner, 14,093 cells and no route or antenna violation.
 
 ## Split error counter
 The error count is a low byte and an upper 16-bit field. A judged word's errors are added to the low byte, and its carry is added to the upper field in the next cycle. ERRORS reads a copy that loads only while no carry is pending, so a read never shows the low byte wrapped (250 plus 6 reads 250 and then 256, never 0). A write to ERRORS clears both fields and the pending carry, so no carry lands after a clear. A carry into an all-ones upper field sets the low byte to all ones instead, which holds the count at 0xffffff.
