@@ -394,9 +394,10 @@ def main(model_only, ui=UI):
                                           result["tap"], sequence.first_compared, sequence.compared,
                                           model_half).eyes.smallest
                            for k in opened])
-    disagreement = None
+    disagreement = {}
     if scan[offsets.size // 2] > 0:
-        disagreement = scan_disagreement(offsets[opened], scan[opened], model_scan)
+        disagreement = {name: scan_disagreement(offsets[opened], scan[opened], model_scan, side)
+                        for name, side in (("", 0), ("_early", -1), ("_late", 1))}
     else:
         print("lane bench: the lane's eye is closed at its own phase, so the scan is not compared with the model",
               file=sys.stderr)
@@ -437,10 +438,10 @@ def main(model_only, ui=UI):
     for offset, height in zip(offsets[opened], model_scan):
         if round(1e12 * offset) % 50 == 0:
             print(f"model_eye_at_{'m' if offset < 0 else 'p'}{abs(round(1e12 * offset))}ps_mv = {height:.2f}")
-    if disagreement is not None:
-        print(f"scan_disagreement_pct = {disagreement.pct:.2f}")
-        print(f"scan_disagreement_offset_ps = {1e12 * disagreement.offset:.0f}")
-        print(f"scan_points_compared = {disagreement.compared}")
+    for name, found in disagreement.items():
+        print(f"scan_disagreement{name}_pct = {found.pct:.2f}")
+        print(f"scan_disagreement{name}_offset_ps = {1e12 * found.offset:.0f}")
+        print(f"scan_points_compared{name} = {found.compared}")
     print(f"term_code = {blocks['term_code']}")
     for half in HALVES:
         print(f"tap_code_{half} = {result['tap'][half]}")

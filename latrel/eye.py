@@ -99,11 +99,12 @@ class Disagreement:
     compared: int           # scan points where the lane's eye is open
 
 
-def scan_disagreement(offsets, lane, model):
+def scan_disagreement(offsets, lane, model, side=0):
     """Largest difference of two phase scans over the points where the lane's eye is open.
 
     Each difference is taken in percent of the lane's eye at offset 0, the phase at which model
-    agreement is judged, so a point near closing weighs no more than one at the centre.
+    agreement is judged, so a point near closing weighs no more than one at the centre. A negative
+    side keeps the offsets up to 0 and a positive one those from 0.
     """
     offsets = as_vector(offsets, "offsets", minimum_length=2)
     lane = as_vector(lane, "lane scan", length=offsets.size)
@@ -115,7 +116,9 @@ def scan_disagreement(offsets, lane, model):
     at_zero = float(np.interp(0.0, offsets, lane))
     if at_zero <= 0:
         raise ValueError("the lane's eye is closed at offset 0")
-    open_points = np.flatnonzero(lane > 0)
+    if side not in (-1, 0, 1):
+        raise ValueError(f"side must be -1, 0 or 1, got {side!r}")
+    open_points = np.flatnonzero((lane > 0) & (side * offsets >= 0))
     worst = open_points[int(np.argmax(np.abs(model[open_points] - lane[open_points])))]
     return Disagreement(float(offsets[worst]), float(model[worst]), float(lane[worst]),
                         float(100 * abs(model[worst] - lane[worst]) / at_zero), int(open_points.size))

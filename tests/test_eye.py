@@ -147,3 +147,16 @@ def test_scan_disagreement_finds_the_largest_open_difference():
 def test_scan_disagreement_refuses_bad_scans(offsets, lane, model):
     with pytest.raises(ValueError):
         scan_disagreement(offsets, lane, model)
+
+
+def test_scan_disagreement_by_side():
+    offsets = np.array([-20e-12, -10e-12, 0.0, 10e-12, 20e-12])
+    lane = np.array([10.0, 30.0, 40.0, 30.0, 10.0])
+    model = np.array([14.0, 30.0, 40.0, 30.0, 22.0])
+    assert scan_disagreement(offsets, lane, model, side=-1).offset == -20e-12
+    assert scan_disagreement(offsets, lane, model, side=-1).pct == pytest.approx(10.0)
+    assert scan_disagreement(offsets, lane, model, side=1).offset == 20e-12
+    assert scan_disagreement(offsets, lane, model, side=1).pct == pytest.approx(30.0)
+    assert scan_disagreement(offsets, lane, model).pct == pytest.approx(30.0)
+    with pytest.raises(ValueError):
+        scan_disagreement(offsets, lane, model, side=2)
