@@ -194,3 +194,26 @@ and it lost 45 symbols.
 Fix: not fixed. The offsets must be searched on the lane's own slicers, as the lane deck did before the search moved
 into the block simulations, or the lane must run rx_logic's own calibration on its transistors. Without mismatch every
 instance has the same devices, so the CI lanes are not affected.
+
+## Lanes with the low-frequency equalizer
+The five lanes ran with the lfeq that rx_logic chose on each corner's model (`signoff sim signoff/latrel.toml lane` at five corners on main at 04d6573, schematic with the slicer banks extracted, 302 bits a corner). The lane samples at the model's least-estimate phase at its skew pair.
+
+| corner | boost | lfeq | skew A, B (ps) | symbol errors | smallest eye (mV) | model agreement | estimate at the lane's settings (ppm) | model's estimate at the worst pair (ppm) | energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 2 | 50, 475 | 0 | 71.1 | 1.39 % | 4.3e-17 | 3.6e-5 | 8.80 |
+| ss_cold | 0 | 2 | 475, 100 | 0 | 84.4 | 0.18 % | 4.3e-10 | 4.5e-4 | 7.38 |
+| ss_hot | 0 | 1 | 75, 475 | 0 | 62.0 | 0.48 % | 9.8e-7 | 0.038 | 7.06 |
+| ff_cold | 1 | 2 | 100, 475 | 0 | 76.7 | 4.12 % | 7.5e-9 | 0.0012 | 11.22 |
+| ff_hot | 0 | 3 | 475, 100 | 0 | 54.7 | 1.28 % | 5.2e-10 | 4.1e-5 | 10.75 |
+
+Both estimates assume 2 mV rms noise and 0.02 UI rms jitter, and come from the model. The lanes themselves show only that 127 symbols a corner pass. Against the lanes with the pipelined logic and no lfeq the smallest eye grew by 8 to 27 mV at every corner.
+
+- The logic's lfeq figures at the chosen boost sit within counting noise of each other once lfeq is above 0 (4, 3, 4 and 4 outer samples inside 13/16 of their level at ss_hot, lfeq 0 to 3). The choice among settings 1 to 3 is therefore set by noise. The model gives 0.038 ppm at the lfeq 1 that ss_hot chose against 6.1e-4 ppm at lfeq 3, and 3.6e-5 against 2.8e-8 ppm at tt. Every corner still lies far below 1 ppm. A longer count at the lfeq choice would separate the settings, but it is not done.
+- The bring-up rounds did not settle at any corner. Each ran three rounds, and round 1 at the worst pair of round 0's setting chose boost 2 at tt, ff_cold and ff_hot and boost 1 at the slow corners. The lane therefore runs at the worst pair of round 1's setting, not of its own. This was so before lfeq as well.
+
+### Model beside the lane's phase scan
+The lane bench prints the model's smallest eye on the lane's own symbols beside the lane's phase scan, wherever the lane's eye is open, and the largest difference in percent of the lane's eye at its own phase. It is 41.6 to 65.0 % at the five corners, always on the late side, at +330 to +370 ps. Before the phase (offsets up to 0) the two agree within 11 mV except where the eye closes.
+
+Cause: the scan moves the sampling instants over a recorded waveform, while the lane's own slicers keep clocking at offset 0. After the clock edge each StrongARM of the half is in evaluation for one UI, and its input pair loads and kicks the summer output, so the recorded waveform after the edge is not what a slicer clocked later would see. The model has no such term. Near the lane's phase the late side also falls faster in the lane (55 against 70 mV at +50 ps at tt).
+
+Fix: not made. A lane rerun at shifted clock phases would measure the late side as a slicer sees it, at the cost of one transient a point. The least-estimate search moves the phase by at most 10 ps from the held-eye phase at every corner, so the lane's phase does not rest on the late side of the scan.
