@@ -212,8 +212,8 @@ Both estimates assume 2 mV rms noise and 0.02 UI rms jitter, and come from the m
 - The bring-up rounds did not settle at any corner. Each ran three rounds, and round 1 at the worst pair of round 0's setting chose boost 2 at tt, ff_cold and ff_hot and boost 1 at the slow corners. The lane therefore runs at the worst pair of round 1's setting, not of its own. This was so before lfeq as well.
 
 ### Model beside the lane's phase scan
-The lane bench prints the model's smallest eye on the lane's own symbols beside the lane's phase scan, wherever the lane's eye is open, and the largest difference in percent of the lane's eye at its own phase. It is 41.6 to 65.0 % at the five corners, always on the late side, at +330 to +370 ps. Before the phase (offsets up to 0) the two agree within 11 mV except where the eye closes.
+The lane bench prints the model's smallest eye on the lane's own symbols beside the lane's phase scan, wherever the lane's eye is open, and the largest difference in percent of the lane's eye at its own phase. It is 41.6 to 65.0 % at the five corners, always on the late side, at +330 to +370 ps. On the early side the two differ by 8.7 to 20.7 mV at most, largest where the eye closes at -150 to -200 ps. At the lane's own phase the model's smallest eye lies 1.5 to 12.2 mV above the lane's, while the middle eyes agree within 4.1 %.
 
-Cause: the scan moves the sampling instants over a recorded waveform, while the lane's own slicers keep clocking at offset 0. After the clock edge each StrongARM of the half is in evaluation for one UI, and its input pair loads and kicks the summer output, so the recorded waveform after the edge is not what a slicer clocked later would see. The model has no such term. Near the lane's phase the late side also falls faster in the lane (55 against 70 mV at +50 ps at tt).
+Cause: the scan moves the sampling instants over a recorded waveform, while the lane's own slicers keep clocking at offset 0. After the clock edge each StrongARM of the half is in evaluation for one UI, and its input pair loads and kicks the summer output, so the recorded waveform after the edge is not what a slicer clocked later would see. The model has no such term. Near the lane's phase the late side also falls faster in the lane (7 to 20 mV below the model at +50 ps).
 
 Fix: not made. A lane rerun at shifted clock phases would measure the late side as a slicer sees it, at the cost of one transient a point. The least-estimate search moves the phase by at most 10 ps from the held-eye phase at every corner, so the lane's phase does not rest on the late side of the scan.
