@@ -34,14 +34,16 @@ def main():
         print(f"bring-up failed: {result['fail_cause']}, scanning the model's best setting", file=sys.stderr)
         setting = model.setting_sweep()[1]
     worst = model.skew_sweep(setting).worst
+    delay = model.least_estimate_phase(setting, worst.skew_a, worst.skew_b, worst.delay).delay
 
     # SCAN
-    scan = error_scan(model, setting, worst.skew_a, worst.skew_b, worst.delay)
+    # The scan is centred where the lane samples, at the phase of the least estimate.
+    scan = error_scan(model, setting, worst.skew_a, worst.skew_b, delay)
     bring_up = {key: result.get(key) for key in ("ready", "boost", "lfeq", "tap", "thresholds", "zero_codes", "levels")}
     bring_up["rounds"] = [{"skews_s": list(entry["skews"]), "boost": entry["result"]["boost"],
                            "lfeq": entry["result"]["lfeq"]} for entry in rounds]
-    record = scan_record(env["corner"], setting, worst.skew_a, worst.skew_b, worst.delay, model.blocks.unit_interval,
-                         scan, extra={"bring_up": bring_up, "eye_held_at_delay_mv": worst.held_mv,
+    record = scan_record(env["corner"], setting, worst.skew_a, worst.skew_b, delay, model.blocks.unit_interval,
+                         scan, extra={"bring_up": bring_up, "held_eye_delay_s": worst.delay, "held_eye_mv": worst.held_mv,
                                       "generated_by": f"benches/bathtub.py on the {env['corner']} block simulations"})
     (work / "bathtub.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -53,7 +55,8 @@ def main():
     print(f"lfeq = {setting[1]}")
     print(f"skew_a_ps = {1e12 * worst.skew_a:.0f}")
     print(f"skew_b_ps = {1e12 * worst.skew_b:.0f}")
-    print(f"sampling_delay_ps = {1e12 * worst.delay:.1f}")
+    print(f"sampling_delay_ps = {1e12 * delay:.1f}")
+    print(f"held_eye_delay_ps = {1e12 * worst.delay:.1f}")
     print(f"eye_held_mv = {worst.held_mv:.3f}")
     print(f"der_ppm = {1e6 * scan.error_ratio[centre]:.6g}")
     print(f"least_error_ppm = {1e6 * scan.error_ratio[least]:.6g}")

@@ -23,17 +23,17 @@ its end. The slice can then run a dominant first tap.
 The slicer banks are drawn and extracted. Every bench that holds a slicer bank (the lane, its block simulations, the
 timing bench and the bank bench) simulates the extracted bank, and every other block is simulated on its schematic
 with junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
-the table comes from the clean-clone CI run of 78930ed (`.ci/run`, signoff on both configurations). At each
+the table comes from the clean-clone CI run of CIREF (`.ci/run`, signoff on both configurations). At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
-lane with the boost and codes that rx_logic found, at the worst aggressor skew pair that the model finds for that
-boost and at the model's sampling phase.
+lane with the boost, low-frequency equalizer (lfeq) and codes that rx_logic found, at the worst aggressor skew pair
+that the model finds for that setting and at the model's sampling phase of the least estimated error ratio.
 
 | figure | specification | result | run |
 |---|---|---|---|
 | symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicers extracted |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 60.8 mV at ss_cold, 53.4 mV at ss_hot (49.1 at tt, 49.9 at ff_cold, 46.1 at ff_hot) | lane, each corner, slicers extracted |
-| model against transistors, middle eye on the lane's symbols | within 20 % | 0.6 to 2.4 % | lane, each corner, model and slicers extracted |
-| energy, clock buffers included | at most 26 pJ/bit at tt | 8.85 pJ/bit at tt | lane, tt, slicers extracted |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 84.4 mV at ss_cold, 62.0 mV at ss_hot (71.1 at tt, 76.7 at ff_cold, 54.7 at ff_hot) | lane, each corner, slicers extracted |
+| model against transistors, middle eye on the lane's symbols | within 20 % | 0.18 to 4.12 % | lane, each corner, model and slicers extracted |
+| energy, clock buffers included | at most 26 pJ/bit at tt | 8.80 pJ/bit at tt | lane, tt, slicers extracted |
 | clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 573 and 516 ps | timing, ss_cold and ss_hot, slicers extracted |
 | CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 10.9 and 10.8 dB | ctle, ss_cold and ss_hot, schematic |
 | first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 222 and 224 mV | summer, ss_cold and ss_hot, schematic |
@@ -48,7 +48,8 @@ boost and at the model's sampling phase.
 | routing and antenna violations, derate applied | 0, at least 5 % | 0, 5 % | flow |
 | decoder size, 16 symbols | reported beside the published 281 NAND2 equivalents | 619 NAND2 equivalents, 366 without flip-flops | flow, Yosys |
 | termination, trimmed | 84 to 117 ohm | 98.3 to 101.2 ohm at five corners | rx_term, each corner, schematic |
-| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 7.0 to 4,511 ppm, not met; 7.0 to 23.9 ppm at best over three attempts (before the pipelined logic) | model, each corner; bathtub (sweeps), model |
+| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 3.6e-5 to 0.038 ppm at the worst skew pair with the lfeq that rx_logic chose (7.0 to 79 ppm at lfeq 0) | model, each corner |
+| the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 4.3e-17 to 9.8e-7 ppm | lane, each corner, model |
 | error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 26.3 mV | lane_1g6, tt, slicers extracted |
 
 The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows are the project's:
