@@ -190,7 +190,7 @@ def check_scan(record, where="scan"):
         raise ValueError(f"{where} is not a mapping")
     if record.get("format") != SCAN_FORMAT:
         raise ValueError(f"{where} format is {record.get('format')!r}, not {SCAN_FORMAT!r}")
-    for key in ("corner", "boost", "skew_a_s", "skew_b_s", "delay_s", "unit_interval_s", "noise_mv", "jitter_ui",
+    for key in ("corner", "boost", "lfeq", "skew_a_s", "skew_b_s", "delay_s", "unit_interval_s", "noise_mv", "jitter_ui",
                 "offsets_s", "error_ratio", "eye_mv", "held_mv"):
         if key not in record:
             raise ValueError(f"{where} has no {key!r}")

@@ -38,7 +38,7 @@ def plot(scans, output, run_name):
     figure, (errors, eyes) = plt.subplots(1, 2, figsize=(7, 4), sharex=True)
     for scan in scans:
         offsets = scan["offsets_s"] / unit_interval
-        label = f"{scan['corner']} b{scan['boost']}"
+        label = f"{scan['corner']} boost {scan['boost']}, lfeq {scan['lfeq']}"
         line, = errors.semilogy(offsets, np.maximum(scan["error_ratio"], FLOOR), lw=1.2, label=label)
         eyes.plot(offsets, scan["held_mv"], lw=1.2, color=line.get_color(), label=label)
         eyes.plot(offsets, scan["eye_mv"], lw=0.6, ls=":", color=line.get_color())
