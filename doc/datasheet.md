@@ -121,7 +121,7 @@ tools/plot_channel.py from an ngspice ac run of the model.
 |---|---|---|
 | rx_pad | kit ESD diodes (pd2nw and pw2nd wrappers) and 200 fF estimated pad capacitance | 205 to 210 fF a side at 1.3 V |
 | rx_term | 237 ohm res_high_po units, four fixed and three switched branches a side, PMOS trim switches at the centre tap, 2 pF MIM centre tap | 101.2 and 98.3 ohm trimmed (98.3 to 101.2 ohm at five corners) |
-| ctle | lvt pair 160/0.35 um, 2 x 430 ohm loads a side, Rs 690 ohm, boost by switched MIM from each source to vss, 40:1 tails | 10.9 and 10.8 dB peaking at boost 3 |
+| ctle | lvt pair 160/0.35 um, 2 x 430 ohm loads a side, Rs 690 ohm, boost by switched MIM from each source to vss, 40:1 tails; lfeq by two binary sections (60.5 ohm with 27.8 pF, 121 ohm with 13.9 pF, zero near 95 MHz) between the Rs halves, bypassed by lvt switches at setting 0 | 10.9 and 10.8 dB peaking at boost 3; lfeq shelf from 50 to 300 MHz 0.42, 0.81, 1.20 dB and 0.39, 0.76, 1.12 dB at settings 1 to 3 |
 | summer | lvt pair 40/0.35 um with split-tail degeneration of 0.64 of a load, 400 ohm loads | gain +2.56 and +1.38 dB, output CM 1.32 V |
 | tap_dac | 5-bit binary units that always conduct, steered on the drain side between iout and icomp | tap 222 and 224 mV at code 31 |
 | tap_switch | NMOS pair w = 4 um | part of the loop figure |
@@ -350,8 +350,10 @@ propagation at 0.4 on a noiseless single-tap channel, agrees with the three-stat
 shows at most two decoded errors per event under precoding (bench burst, model).
 
 The plot below scans the estimate, and the smallest held eye, across the sampling phase at the chosen setting with
-the tap and thresholds held (`make bathtub`, the bathtub bench of the sweeps configuration at five corners,
-model).
+the tap and thresholds held at the lane's phase (`make bathtub`, the bathtub bench of the sweeps configuration at
+five corners on c97d76f, model). The estimate stays below 1 ppm over 54 to 114 ps of phase and below 1,000 ppm
+over 194 to 526 ps. The phase of the largest held eye lies 270 to 310 ps from the lane's at every corner but ss_hot,
+four of them early on the rising edge and one late, which is why the lane no longer samples there.
 
 ![Estimated error ratio and held eye against sampling phase](img/bathtub.png)
 
