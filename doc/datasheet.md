@@ -351,9 +351,9 @@ shows at most two decoded errors per event under precoding (bench burst, model).
 
 The plot below scans the estimate, and the smallest held eye, across the sampling phase at the chosen setting with
 the tap and thresholds held at the lane's phase (`make bathtub`, the bathtub bench of the sweeps configuration at
-five corners on c97d76f, model). The estimate stays below 1 ppm over 54 to 114 ps of phase and below 1,000 ppm
-over 194 to 526 ps. The phase of the largest held eye lies 270 to 310 ps from the lane's at every corner but ss_hot,
-four of them early on the rising edge and one late, which is why the lane no longer samples there.
+five corners on 4edc4a0, model). The estimate stays below 1 ppm over 54 to 114 ps of phase and below 1,000 ppm
+over 194 to 526 ps. The phase of the largest held eye lies 290 and 310 ps early at tt and ss_cold, on the rising
+edge of the pulse, and 280 and 270 ps late at ff_cold and ff_hot. At ss_hot the two phases coincide.
 
 ![Estimated error ratio and held eye against sampling phase](img/bathtub.png)
 
