@@ -20,7 +20,7 @@ from benches.termination import trim_levels                          # noqa: E40
 from latrel.bringup import bring_up                                  # noqa: E402
 from latrel.compare import compare                                   # noqa: E402
 from latrel.energy import picojoules_per_bit, supply_energy          # noqa: E402
-from latrel.eye import eye_heights, phase_scan, scan_disagreement, timing_margins       # noqa: E402
+from latrel.eye import eye_heights, phase_scan, sampling_error, scan_disagreement, timing_margins  # noqa: E402
 from latrel.model import LaneModel                                   # noqa: E402
 from latrel.pam4 import decode, gray_decode                          # noqa: E402
 from latrel.spice import SimulationError, read_wrdata, run           # noqa: E402
@@ -33,6 +33,7 @@ BAUD = 1.25e9
 # beyond this range needs its own check first
 BAUD_RANGE = (1.0e9, 2.0e9)
 START = 4e-9                # first transmitted symbol, after bias and common mode settle
+CLOCK_EDGE = 100e-12        # bench clock rise and fall, 0 to 100 %
 HALVES = ("e", "o")
 TRAN = "tran 5p {stop:.4e} 0 40p"
 AGGRESSOR_SEED = 7
@@ -104,14 +105,16 @@ def scan_offsets(ui):
 
 
 def clock_pulse(phase, offset, ui=UI):
-    """Pulse fields of a bench clock at phase + offset, every time in whole femtoseconds.
+    """Pulse fields of a bench clock whose rising edge is halfway up at phase + offset, in whole femtoseconds.
 
-    On one grid the rising edge of ck0 falls on the same instant as the falling edge of ck180. Rounded
-    to four digits each, they lay up to 0.05 ps apart, and ngspice took about ten steps of under 1 ps at
-    every such pair of breakpoints, nearly a third of the lane transient's time points.
+    The block simulations measure the clock insertion from the clkbuf pin's crossing of vdd/2, so the pulse
+    starts half an edge earlier. Started at phase itself, every lane sampled about 52 ps later than the model
+    planned. On one grid the rising edge of ck0 falls on the same instant as the falling edge of ck180.
+    Rounded to four digits each, they lay up to 0.05 ps apart, and ngspice took about ten steps of under
+    1 ps at every such pair of breakpoints, nearly a third of the lane transient's time points.
     """
     period = round(2e15 * ui)
-    delay = (round(1e15 * phase) + round(1e15 * offset)) % period
+    delay = (round(1e15 * phase) + round(1e15 * offset) - round(1e15 * CLOCK_EDGE / 2)) % period
     width = round(1e15 * ui) - 100_000
     return f"0 {{vdd}} {delay / 1e3:.3f}p 100p 100p {width / 1e3:.3f}p {period / 1e3:.3f}p"
 
@@ -380,20 +383,27 @@ def main(model_only, ui=UI):
     scan = phase_scan(time, waveforms, instants, levels, offsets)
     early, late = timing_margins(offsets, scan)
 
-    # Model on the lane's own symbols
+    # Model on the lane's own symbols, at the delay where the lane's slicers sampled
+    # The delay comes from the lane's own clock edges, so a clock that arrives off its plan moves the model
+    # with it instead of showing as disagreement.
+    errors = {half: sampling_error(at, arrival, ui) for half, at in zip(HALVES, instants)}
+    sampled_delay = delay + float(np.mean(list(errors.values())))
     model_half = first_half if line_result.latency % 2 == 0 else ("o" if first_half == "e" else "e")
-    model_eye = model.lane_eye((boost, lfeq), delay, sequence.sent,
-                               {name: (symbols, skew) for name, symbols, skew in aggressors},
-                               result["tap"], sequence.first_compared, sequence.compared, model_half).eyes
+    streams = {name: (symbols, skew) for name, symbols, skew in aggressors}
+
+    def model_eyes(at):
+        return model.lane_eye((boost, lfeq), at, sequence.sent, streams, result["tap"], sequence.first_compared,
+                              sequence.compared, model_half).eyes
+
+    model_eye = model_eyes(sampled_delay)
     middle_error = 100 * abs(model_eye.middle - eyes.middle) / abs(eyes.middle)
+    planned_eye = model_eyes(delay)
+    planned_error = 100 * abs(planned_eye.middle - eyes.middle) / abs(eyes.middle)
+    der_sampled = model.detector_error_ratio((boost, lfeq), sampled_delay, skew_a, skew_b)
 
     # Model beside the lane's own phase scan, wherever the lane's eye is open
     opened = np.flatnonzero(scan > 0)
-    model_scan = np.array([model.lane_eye((boost, lfeq), delay + offsets[k], sequence.sent,
-                                          {name: (symbols, skew) for name, symbols, skew in aggressors},
-                                          result["tap"], sequence.first_compared, sequence.compared,
-                                          model_half).eyes.smallest
-                           for k in opened])
+    model_scan = np.array([model_eyes(sampled_delay + offsets[k]).smallest for k in opened])
     disagreement = {}
     if scan[offsets.size // 2] > 0:
         disagreement = {name: scan_disagreement(offsets[opened], scan[opened], model_scan, side)
@@ -414,6 +424,7 @@ def main(model_only, ui=UI):
         print(f"eye{k}_mv = {height:.2f}")
     print(f"eye_min_mv = {eyes.smallest:.2f}")
     print(f"middle_eye_error_pct = {middle_error:.2f}")
+    print(f"middle_eye_error_planned_pct = {planned_error:.2f}")
     print(f"model_own_middle_eye_mv = {model_eye.middle:.2f}")
     print(f"model_own_eye_min_mv = {model_eye.smallest:.2f}")
     print(f"energy_pj_per_bit = {picojoules_per_bit(energy, 2 * sequence.compared):.3f}")
@@ -428,6 +439,10 @@ def main(model_only, ui=UI):
     print(f"sampling_delay_ps = {1e12 * delay:.1f}")
     print(f"clock_phase_ps = {1e12 * clock_phase:.1f}")
     print(f"held_eye_delay_ps = {1e12 * held.delay:.1f}")
+    for half in HALVES:
+        print(f"sampling_error_{half}_ps = {1e12 * errors[half]:.1f}")
+    print(f"sampled_delay_ps = {1e12 * sampled_delay:.1f}")
+    print(f"der_sampled_ppm = {1e6 * der_sampled:.6g}")
     print(f"der_ppm = {1e6 * der:.6g}")
     print(f"der_best_ppm = {1e6 * search.error_ratio:.6g}")
     print(f"timing_margin_early_ps = {1e12 * early:.1f}")

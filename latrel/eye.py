@@ -122,3 +122,12 @@ def scan_disagreement(offsets, lane, model, side=0):
     worst = open_points[int(np.argmax(np.abs(model[open_points] - lane[open_points])))]
     return Disagreement(float(offsets[worst]), float(model[worst]), float(lane[worst]),
                         float(100 * abs(model[worst] - lane[worst]) / at_zero), int(open_points.size))
+
+
+def sampling_error(instants, arrival, unit_interval):
+    """Median of how far sampling instants fall from arrival plus whole UIs, in -UI/2..UI/2."""
+    instants = as_vector(instants, "instants")
+    if not (np.isfinite(arrival) and np.isfinite(unit_interval) and unit_interval > 0):
+        raise ValueError("the arrival must be finite and the UI positive")
+    errors = np.mod(instants - arrival + unit_interval / 2, unit_interval) - unit_interval / 2
+    return float(np.median(errors))

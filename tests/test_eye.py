@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from latrel.eye import eye_heights, phase_scan, scan_disagreement, timing_margins
+from latrel.eye import eye_heights, phase_scan, sampling_error, scan_disagreement, timing_margins
 
 SAMPLES = {0: [-300.0, -280.0], 1: [-120.0, -90.0], 2: [95.0, 110.0], 3: [290.0, 310.0]}
 
@@ -160,3 +160,25 @@ def test_scan_disagreement_by_side():
     assert scan_disagreement(offsets, lane, model).pct == pytest.approx(30.0)
     with pytest.raises(ValueError):
         scan_disagreement(offsets, lane, model, side=2)
+
+
+def test_sampling_error_known_offset_either_sign():
+    ui = 800e-12
+    arrival = 3e-9
+    late = arrival + ui * np.array([2, 3, 5, 8]) + 21e-12
+    assert sampling_error(late, arrival, ui) == pytest.approx(21e-12)
+    early = arrival + ui * np.array([2, 3, 5, 8]) - 17e-12
+    assert sampling_error(early, arrival, ui) == pytest.approx(-17e-12)
+    mixed = np.concatenate([late, early[:1]])
+    assert sampling_error(mixed, arrival, ui) == pytest.approx(21e-12)
+
+
+@pytest.mark.parametrize("instants, arrival, ui", [
+    ([], 0.0, 8e-10),
+    ([1e-9, float("nan")], 0.0, 8e-10),
+    ([1e-9], float("nan"), 8e-10),
+    ([1e-9], 0.0, 0.0),
+])
+def test_sampling_error_refuses_bad_input(instants, arrival, ui):
+    with pytest.raises(ValueError):
+        sampling_error(instants, arrival, ui)

@@ -103,8 +103,8 @@ def picoseconds(field):
 
 
 def test_clock_pulse_known_fields():
-    assert lane.clock_pulse(4.49966e-9, 0.0) == "0 {vdd} 1299.660p 100p 100p 700.000p 1600.000p"
-    assert lane.clock_pulse(4.49966e-9, 800e-12) == "0 {vdd} 499.660p 100p 100p 700.000p 1600.000p"
+    assert lane.clock_pulse(4.49966e-9, 0.0) == "0 {vdd} 1249.660p 100p 100p 700.000p 1600.000p"
+    assert lane.clock_pulse(4.49966e-9, 800e-12) == "0 {vdd} 449.660p 100p 100p 700.000p 1600.000p"
 
 
 @pytest.mark.parametrize("phase", [4.49966e-9, 4.4999999e-9, 5.123456789e-9, 3.3333333e-10])
@@ -115,7 +115,8 @@ def test_ck0_rises_as_ck180_falls(phase):
     falling = ck180[0] + ck180[1] + ck180[3]
     assert round(1000 * ((falling - ck0[0]) % 1600)) == 0
     assert (ck180[0] - ck0[0]) % 1600 == pytest.approx(800, abs=1e-9)
-    assert ck0[0] == pytest.approx(1e12 * phase % 1600, abs=1e-3)
+    # the edge is halfway up at the phase, so the pulse starts half its 100 ps rise earlier
+    assert ck0[0] == pytest.approx((1e12 * phase - 50) % 1600, abs=1e-3)
 
 
 def test_aggressors_keep_their_symbols_under_the_compared_ones():

@@ -65,7 +65,7 @@ def test_lane_clocks_at_1g6():
     fields = lane.clock_pulse(1.3e-9, FAST, FAST).split()
     delay, width, period = (1e-12 * float(fields[index].removesuffix("p")) for index in (2, 5, 6))
     # ck180 one UI after ck0, wrapped into one 1.25 ns clock period
-    assert delay == pytest.approx((1.3e-9 + FAST) % 1.25e-9)
+    assert delay == pytest.approx((1.3e-9 + FAST - 50e-12) % 1.25e-9)
     assert width == pytest.approx(525e-12)
     assert period == pytest.approx(1.25e-9)
 
