@@ -212,8 +212,11 @@ Both estimates assume 2 mV rms noise and 0.02 UI rms jitter, and come from the m
 - The bring-up rounds did not settle at any corner. Each ran three rounds, and round 1 at the worst pair of round 0's setting chose boost 2 at tt, ff_cold and ff_hot and boost 1 at the slow corners. The lane therefore runs at the worst pair of round 1's setting, not of its own. This was so before lfeq as well.
 
 ### Model beside the lane's phase scan
-The lane bench prints the model's smallest eye on the lane's own symbols beside the lane's phase scan, wherever the lane's eye is open, and the largest difference in percent of the lane's eye at its own phase. It is 41.6 to 65.0 % at the five corners, always on the late side, at +330 to +370 ps. On the early side the two differ by 8.7 to 20.7 mV at most, largest where the eye closes at -150 to -200 ps. At the lane's own phase the model's smallest eye lies 1.5 to 12.2 mV above the lane's, while the middle eyes agree within 4.1 %.
+The lane bench prints the model's smallest eye on the lane's own symbols beside the lane's phase scan, wherever the lane's eye is open, and the largest difference in percent of the lane's eye at its own phase, over the whole scan and over each side (scan_disagreement_pct, _early_pct, _late_pct). In the five lanes above it was 41.6 to 65.0 %, always at +330 to +370 ps. A fit of one time shift between the two scans, over -200 to +100 ps, left 2.4 to 5.9 mV rms and put the model's eye 14 to 28 ps behind the lane's offsets.
 
-Cause: the scan moves the sampling instants over a recorded waveform, while the lane's own slicers keep clocking at offset 0. After the clock edge each StrongARM of the half is in evaluation for one UI, and its input pair loads and kicks the summer output, so the recorded waveform after the edge is not what a slicer clocked later would see. The model has no such term. Near the lane's phase the late side also falls faster in the lane (7 to 20 mV below the model at +50 ps).
+That comparison hid two timing errors of opposite sign:
 
-Fix: not made. A lane rerun at shifted clock phases would measure the late side as a slicer sees it, at the cost of one transient a point. The least-estimate search moves the phase by at most 10 ps from the held-eye phase at every corner, so the lane's phase does not rest on the late side of the scan.
+- **Bench clocks half an edge late.** The block simulations measure the clock insertion from the clkbuf pin's crossing of vdd/2, while the lane bench started each clock pulse at the planned phase, so the edge was halfway up 50 ps later. Measured from the lane's own clock edges, every slicer sampled 51.6 to 52.8 ps after the model's planned delay (the tt lane of the five-lane run above, its saved waveforms read again with the new measurement). Fix: the pulse starts half its 100 ps edge early, and the lane prints sampling_error_e_ps and sampling_error_o_ps, 2.5 and 2.2 ps at tt after the fix (lane bench at tt on the fixed tree, schematic with the slicer banks extracted). The model is now also taken at the lane's measured sampling delay, so a clock off its plan no longer shows as disagreement.
+- **Model about 35 ps ahead of the lane.** With the clocks fixed, the same fit puts the model's eye 36 ps ahead of the lane's at tt: the lane's eye peaks 50 ps after its phase (73.3 mV against 72.4) and closes 150 ps before it, where the model still has 34 mV. Before the fix the 52 ps late clock nearly cancelled this. The summer outputs in the block simulations' pulse deck settle with every StrongARM held in reset, while in the lane the StrongARMs clock and load the summer more in evaluation. We take that as the likely cause, but it was not checked. Not fixed: the pulse deck would need its slicers clocked, which adds their kicks to the responses. The lane's phase is therefore about 35 ps early on its own eye. At tt that costs 1 mV of eye, and the middle-eye agreement reads 4.7 % against 1.4 % before the clock fix.
+
+The late side also carries the slicers' own evaluation: after the clock edge each StrongARM of the half loads and kicks the summer output for a UI, and the model has no such term, so the scan's late end disagrees most.
