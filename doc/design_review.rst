@@ -319,7 +319,9 @@ block, which is not built yet, and are not in this table.
      - The lane samples at the phase of the least estimate, a coarse search then a fine one, and the bring-up runs
        once more with the chosen setting sampled there. The lane prints the model's eye beside its own phase scan
        and their largest disagreement.
-     - lane bench der_ppm, der_best_ppm and scan_disagreement_pct at five corners; scan_disagreement tests
+     - lane bench der_ppm, der_best_ppm, sampling_error_e_ps, sampling_error_o_ps and scan_disagreement_pct at
+       five corners; scan_disagreement and sampling_error tests. The scan found the bench clocks half an edge
+       (52 ps) late, now fixed, and the model's eye about 35 ps ahead of the lane's, not yet corrected (lane notes).
    * - W8
      - A shelf matched to the tail takes more from the first post-cursor than from the second, so at the slow
        corners lfeq can drive the first post-cursor negative, and a choice that refused a setting with the tap at
