@@ -53,6 +53,7 @@ def main():
                       linewidth=0.4, alpha=0.5)
         axis.axvline(0, color="black", linewidth=0.8)
         axis.set_title(f"{run.name}, boost {printed.get('boost', float('nan')):.0f}, "
+                       f"lfeq {printed.get('lfeq', float('nan')):.0f}, "
                        f"eye {printed.get('eye_min_mv', float('nan')):.1f} mV", fontsize=8)
         axis.set_xlabel("ps from the clock edge", fontsize=8)
         axis.tick_params(labelsize=7)

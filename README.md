@@ -23,7 +23,7 @@ its end. The slice can then run a dominant first tap.
 The slicer banks are drawn and extracted. Every bench that holds a slicer bank (the lane, its block simulations, the
 timing bench and the bank bench) simulates the extracted bank, and every other block is simulated on its schematic
 with junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
-the table comes from the clean-clone CI run of CIREF (`.ci/run`, signoff on both configurations). At each
+the table comes from the clean-clone CI run of 29f2db3 (`.ci/run`, signoff on both configurations). At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
 lane with the boost, low-frequency equalizer (lfeq) and codes that rx_logic found, at the worst aggressor skew pair
 that the model finds for that setting and at the model's sampling phase of the least estimated error ratio.
@@ -31,8 +31,8 @@ that the model finds for that setting and at the model's sampling phase of the l
 | figure | specification | result | run |
 |---|---|---|---|
 | symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicers extracted |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 84.4 mV at ss_cold, 62.0 mV at ss_hot (71.1 at tt, 76.7 at ff_cold, 54.7 at ff_hot) | lane, each corner, slicers extracted |
-| model against transistors, middle eye on the lane's symbols | within 20 % | 0.18 to 4.12 % | lane, each corner, model and slicers extracted |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 88.7 mV at ss_cold, 68.9 mV at ss_hot (72.4 at tt, 82.1 at ff_cold, 50.1 at ff_hot) | lane, each corner, slicers extracted |
+| model against transistors, middle eye on the lane's symbols | within 20 % | 2.0 to 6.2 % | lane, each corner, model and slicers extracted |
 | energy, clock buffers included | at most 26 pJ/bit at tt | 8.80 pJ/bit at tt | lane, tt, slicers extracted |
 | clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 573 and 516 ps | timing, ss_cold and ss_hot, slicers extracted |
 | CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 10.9 and 10.8 dB | ctle, ss_cold and ss_hot, schematic |
@@ -42,15 +42,15 @@ that the model finds for that setting and at the model's sampling phase of the l
 | burst counter run ratio, noiseless single tap | 0.75 ± 0.02 at taps 1.0 and 0.7, 0 at 0.4 | 0.750, 0.750 and 0 | burst, model |
 | burst counter against the Markov chain, with noise | within 0.03 | 0.0033 | burst, model |
 | decoded errors per event under precoding | at most 2 | 2 | burst, model |
-| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 18, 0 | rtl, Icarus |
-| rx_logic routed, setup slack with a 5 % derate | at least 0 at the slow and fast corners | 0.13 ns at ss_100C_1v60, 1.29 ns at ff_n40C_1v95 | flow, OpenROAD-flow-scripts, sky130hd |
-| rx_logic routed, hold slack with a 5 % derate | at least 0 at the slow and fast corners | 0.39 and 0.14 ns | flow |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | rtl, Icarus |
+| rx_logic routed, setup slack with a 5 % derate | at least 0 at the slow and fast corners | 0.11 ns at ss_100C_1v60, 1.28 ns at ff_n40C_1v95 | flow, OpenROAD-flow-scripts, sky130hd |
+| rx_logic routed, hold slack with a 5 % derate | at least 0 at the slow and fast corners | 0.30 and 0.11 ns | flow |
 | routing and antenna violations, derate applied | 0, at least 5 % | 0, 5 % | flow |
 | decoder size, 16 symbols | reported beside the published 281 NAND2 equivalents | 619 NAND2 equivalents, 366 without flip-flops | flow, Yosys |
 | termination, trimmed | 84 to 117 ohm | 98.3 to 101.2 ohm at five corners | rx_term, each corner, schematic |
 | detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 3.6e-5 to 0.038 ppm at the worst skew pair with the lfeq that rx_logic chose (7.0 to 79 ppm at lfeq 0) | model, each corner |
 | the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 4.3e-17 to 9.8e-7 ppm | lane, each corner, model |
-| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 26.3 mV | lane_1g6, tt, slicers extracted |
+| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 59.7 mV | lane_1g6, tt, slicers extracted |
 
 The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows are the project's:
 
@@ -63,7 +63,7 @@ The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows 
 | clock to the later latch output at 20 mV overdrive, worst of three | at most 480 ps at ss | 441 and 444 ps | bank, ss_cold and ss_hot, extracted |
 
 The pending list (signoff/pending, printed by CI) says what is open and why. The eyes below are from the lane
-bench at each corner with the slicer banks extracted, in the CI run of 78930ed, drawn by tools/plot_eye.py from its
+bench at each corner with the slicer banks extracted, in the CI run of 29f2db3, drawn by tools/plot_eye.py from its
 run folders. The layout
 plot is drawn from the GDS by tools/plot_layout.py.
 
@@ -98,21 +98,19 @@ of rx_logic in Icarus and the model, and 8 to 10 minutes of lane transient. `mak
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
-The last CI run (`.ci/run` on a clean clone of 78930ed with an empty HOME, 8 cores) took 52 minutes of wall time
-and 279 CPU minutes, user and system time of every process (369 in the run of 9df1295 before the cuts). Both
-configurations ended in SIGNOFF PASS. Its split, in CPU minutes:
+The last CI run (`.ci/run` on a clean clone of 29f2db3 with an empty HOME, 8 cores) took 54 minutes 42 seconds of
+wall time and 313 CPU minutes, user and system time of every process (279 in the run of 78930ed, before the
+low-frequency equalizer). Both configurations ended in SIGNOFF PASS. Its split, in CPU minutes:
 
 | part | CPU minutes |
 |---|---|
-| five lanes and the 1.6 GBd lane | 88 |
-| model bench and the same bench under the tap DAC fault | 61 |
-| flow bench | 58 |
-| block benches, their fault and the logic bench with its fault | 59 |
-| drawn bank's configuration, tests, set-up | 10 |
+| five lanes and the 1.6 GBd lane | 98 |
+| model bench and the same bench under the tap DAC fault | 82 |
+| flow bench | 55 |
+| block benches, their fault and the logic bench with its fault | 64 |
+| drawn bank's configuration, tests, set-up | 15 |
 
-The spec check took 42.5 minutes and the faults 8.5 minutes after it. The flow bench started about 22 minutes in,
-because signoff starts the runs in row order and the flow's rows come last, and took 22 minutes. A scratch flow
-run outside CI shared the machine for the first 8 minutes. That is still over the 30-minute aim and over the
+The spec check took 41 minutes and the faults 12 minutes after it. That is over the 30-minute aim and over the
 180 CPU minutes that a 2-core CI machine allows in its 120 minutes. The budget table, the cuts and what is still
 over are in the bench notes.
 

@@ -26,14 +26,14 @@ on their schematics.
 | supply | 1.8 V ±5 %, one rail | | | |
 | temperature | -40 to 105 °C | | | |
 | symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew | 0 | five corners | lane | transistors, slicer banks extracted |
-| smallest eye at the slicer inputs after the tap | 62.0 mV (84.4 at ss_cold) | ss_hot | lane | transistors, slicer banks extracted |
+| smallest eye at the slicer inputs after the tap | 68.9 mV (88.7 at ss_cold) | ss_hot | lane | transistors, slicer banks extracted |
 | energy, clock buffers included | 8.80 pJ/bit (22 mW) | tt | lane | transistors, slicer banks extracted |
 | first-tap loop, clock edge to tap settled within 10 % | 573 ps of the 800 ps UI | ss_cold | timing | transistors, slicer banks extracted |
 | slicer offset after trim | at most 3.75 mV | five corners, six mismatch samples | slicer | schematic |
 | termination, trimmed | 98.3 to 101.2 ohm | five corners | rx_term | schematic |
 | drawn slicer bank | 111.5 x 112.7 um | | slicer_bank lvs | layout |
-| rx_logic, routed on sky130hd | 13,270 cells, 236,076 um2 core, setup slack 0.13 ns at the slow corner | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
-| error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 26.3 mV | tt | lane_1g6 | transistors, slicer banks extracted |
+| rx_logic, routed on sky130hd | 14,093 cells, 249,119 um2 core, setup slack 0.11 ns at the slow corner | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
+| error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 59.7 mV | tt | lane_1g6 | transistors, slicer banks extracted |
 | detector error ratio estimate (stretch) | 3.6e-5 to 0.038 ppm at the worst skew pair, 4.3e-17 to 9.8e-7 ppm at the lane's skew pair, against 1 ppm | five corners | model, lane | model, 2 mV rms noise, 0.02 UI rms jitter |
 
 ## Lane ports
@@ -100,9 +100,8 @@ code 4 and all codes 0.
 5. Poll STATUS until ready or fail. On fail, the cause field says which step stopped (table under Bring-up).
    ERRORS then counts bit errors while the checker is locked.
 
-A bring-up took 11,966 to 12,422 clk156 cycles (77 to 80 us) at five corners before the lfeq choice was added
-(lane bench, rx_logic in Icarus on the model). The lfeq choice adds about 10,900 cycles (70 us) on the logic
-bench's cases.
+A bring-up takes 22,829 to 23,341 clk156 cycles (146 to 149 us) at five corners (the lane bench's last bring-up in the
+clean-clone CI run of 29f2db3, rx_logic in Icarus on the model), of which the lfeq choice takes about 10,900.
 
 ## Channel of the benches
 
@@ -280,20 +279,22 @@ The model picks the phase of the least detector error ratio estimate, searched i
 around the phase of the largest smallest eye held over ±48 ps and then in 10 ps steps over ±40 ps. It counts the
 slicer's own sampling instant after its clock edge. The eye is measured at that instant on the summer outputs.
 
-The table comes from the lane bench at each corner with the slicer banks extracted, in the run of `signoff sim signoff/latrel.toml lane` at five corners on main at 04d6573. The skew pair
+The table comes from the lane bench at each corner with the slicer banks extracted, in the clean-clone CI run of 29f2db3. The skew pair
 is that of aggressors A and B against the victim's symbol clock, and the rounds list each bring-up's skew pair and
 the boost and lfeq it chose.
 
 | corner | rounds (skew A, B in ps: boost, lfeq) | boost, lfeq | taps e/o | term code | symbol errors (127, 302 bits) | smallest eye | middle eye, lane / model | timing margin early / late | energy |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 2 | 0, 2 | 1/0 | 4 | 0 | 71.1 mV | 91.2 / 92.5 mV | 203 / 375 ps | 8.80 pJ/bit |
-| ss_cold | 0, 0: 0, 0; 475, 175: 1, 1; 475, 100: 0, 2 | 0, 2 | 0/0 | 2 | 0 | 84.4 mV | 109.4 / 109.6 mV | 274 / 335 ps | 7.38 pJ/bit |
-| ss_hot | 0, 0: 0, 0; 475, 175: 1, 3; 75, 475: 0, 1 | 0, 1 | 0/0 | 0 | 0 | 62.0 mV | 82.5 / 82.9 mV | 237 / 331 ps | 7.06 pJ/bit |
-| ff_cold | 0, 0: 0, 1; 500, 225: 2, 1; 100, 475: 1, 2 | 1, 2 | 0/0 | 7 | 0 | 76.7 mV | 101.1 / 105.3 mV | 247 / 353 ps | 11.2 pJ/bit |
-| ff_hot | 0, 0: 0, 1; 225, 525: 2, 1; 475, 100: 0, 3 | 0, 3 | 1/1 | 6 | 0 | 54.7 mV | 78.3 / 79.3 mV | 220 / 364 ps | 10.8 pJ/bit |
+| tt | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 2 | 0, 2 | 1/0 | 4 | 0 | 72.4 mV | 88.5 / 92.7 mV | 153 / 424 ps | 8.80 pJ/bit |
+| ss_cold | 0, 0: 0, 0; 475, 175: 1, 1; 475, 100: 0, 2 | 0, 2 | 0/0 | 2 | 0 | 88.7 mV | 107.6 / 109.9 mV | 222 / 383 ps | 7.38 pJ/bit |
+| ss_hot | 0, 0: 0, 0; 475, 175: 1, 3; 75, 475: 0, 1 | 0, 1 | 0/0 | 0 | 0 | 68.9 mV | 84.6 / 82.9 mV | 188 / 381 ps | 7.06 pJ/bit |
+| ff_cold | 0, 0: 0, 1; 500, 225: 2, 1; 100, 475: 1, 2 | 1, 2 | 0/0 | 7 | 0 | 82.1 mV | 100.8 / 105.4 mV | 205 / 398 ps | 11.2 pJ/bit |
+| ff_hot | 0, 0: 0, 1; 225, 525: 2, 1; 475, 100: 0, 3 | 0, 3 | 1/1 | 6 | 0 | 50.1 mV | 75.0 / 79.6 mV | 174 / 407 ps | 10.8 pJ/bit |
 
 The timing margins are read from the lane's own waveforms: the shift of every sampling instant at which the
-smallest eye closes. The boost choice moves between rounds at every corner, because the worst pair for one setting
+smallest eye closes. Each slicer clock reached its edge 0.8 to 3.3 ps after the model planned. The model's eye
+leads the lane's by about 35 ps, so the lane samples early on its own eye and the late margin is the larger (lane
+notes). The boost choice moves between rounds at every corner, because the worst pair for one setting
 is a pair where another looks better to the logic (see the lane notes). The logic's lfeq figures at settings 1 to 3
 lie within counting noise of each other, so its choice among them is set by noise, and every one of them meets the
 estimate's 1 ppm aim at every corner.
@@ -305,21 +306,21 @@ A run of 302 bits proves no low error rate. It shows that the lane decodes every
 ### At 1.6 GBd (stretch)
 
 The same circuit, with the bench clocks at 800 MHz and clk156 at 200 MHz, ran the whole lane bench at tt once
-(lane_1g6 in the clean-clone CI run of 78930ed, slicer banks extracted, 127 compared symbols, 302 bits).
+(lane_1g6 in the clean-clone CI run of 29f2db3, slicer banks extracted, 127 compared symbols, 302 bits).
 
 | figure | 1.6 GBd | 1.25 GBd |
 |---|---|---|
 | symbol errors | 0 of 127 | 0 of 127 |
-| rounds (skew A, B in ps: boost) | 0, 0: 0; 371, 156: 2; 332, 20: 0 | 0, 0: 0; 200, 500: 2; 475, 50: 0 |
-| boost, taps e/o | 0, 1/1 | 0, 1/2 |
-| smallest eye | 26.3 mV | 49.1 mV |
-| middle eye, lane / model | 65.9 / 65.2 mV | 77.3 / 76.9 mV |
-| timing margin early / late | 74 / 294 ps | 181 / 348 ps |
-| detector error ratio estimate (model) | 2,651 ppm | 52 ppm |
-| energy | 7.29 pJ/bit | 8.85 pJ/bit |
+| rounds (skew A, B in ps: boost, lfeq) | 0, 0: 0, 3; 352, 137: 2, 1; 352, 20: 0, 3 | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 2 |
+| boost, lfeq, taps e/o | 0, 3, 0/0 | 0, 2, 1/0 |
+| smallest eye | 59.7 mV | 72.4 mV |
+| middle eye, lane / model | 92.5 / 96.4 mV | 88.5 / 92.7 mV |
+| timing margin early / late | 114 / 302 ps | 153 / 424 ps |
+| detector error ratio estimate at the worst pair (model) | 1.5 ppm | 3.6e-5 ppm |
+| energy | 7.29 pJ/bit | 8.80 pJ/bit |
 
-The taps settled at code 1, so this run says little about the first-tap loop at a 625 ps UI. The lane ran boost 0
-at the worst pair of boost 2, and boost 0's own worst pair was not run on transistors (lane notes).
+The taps settled at code 0, so this run says little about the first-tap loop at a 625 ps UI. The lane ran at the
+worst pair of boost 2, and the worst pair of its own setting was not run on transistors (lane notes).
 
 ## Model
 

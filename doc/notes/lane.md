@@ -196,7 +196,7 @@ into the block simulations, or the lane must run rx_logic's own calibration on i
 instance has the same devices, so the CI lanes are not affected.
 
 ## Lanes with the low-frequency equalizer
-The five lanes ran with the lfeq that rx_logic chose on each corner's model (`signoff sim signoff/latrel.toml lane` at five corners on main at 04d6573, schematic with the slicer banks extracted, 302 bits a corner). The lane samples at the model's least-estimate phase at its skew pair.
+The five lanes ran with the lfeq that rx_logic chose on each corner's model (`signoff sim signoff/latrel.toml lane` at five corners on main at 04d6573, before the clock fix below, schematic with the slicer banks extracted, 302 bits a corner). The lane samples at the model's least-estimate phase at its skew pair.
 
 | corner | boost | lfeq | skew A, B (ps) | symbol errors | smallest eye (mV) | model agreement | estimate at the lane's settings (ppm) | model's estimate at the worst pair (ppm) | energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -210,6 +210,19 @@ Both estimates assume 2 mV rms noise and 0.02 UI rms jitter, and come from the m
 
 - The logic's lfeq figures at the chosen boost sit within counting noise of each other once lfeq is above 0 (4, 3, 4 and 4 outer samples inside 13/16 of their level at ss_hot, lfeq 0 to 3). The choice among settings 1 to 3 is therefore set by noise. The model gives 0.038 ppm at the lfeq 1 that ss_hot chose against 6.1e-4 ppm at lfeq 3, and 3.6e-5 against 2.8e-8 ppm at tt. Every corner still lies far below 1 ppm. A longer count at the lfeq choice would separate the settings, but it is not done.
 - The bring-up rounds did not settle at any corner. Each ran three rounds, and round 1 at the worst pair of round 0's setting chose boost 2 at tt, ff_cold and ff_hot and boost 1 at the slow corners. The lane therefore runs at the worst pair of round 1's setting, not of its own. This was so before lfeq as well.
+
+### The lanes in CI after the clock fix
+The clean-clone CI run of 29f2db3 ran the same lanes with the bench clocks fixed (next section). Settings, skew pairs and codes were the same as above.
+
+| corner | boost, lfeq | symbol errors | smallest eye (mV) | model agreement | estimate at the lane's settings (ppm) | sampling error e / o (ps) | scan disagreement, early / whole |
+|---|---|---|---|---|---|---|---|
+| tt | 0, 2 | 0 | 72.4 | 4.72 % | 4.3e-17 | 2.5 / 2.2 | 42.1 / 50.6 % |
+| ss_cold | 0, 2 | 0 | 88.7 | 2.14 % | 4.3e-10 | 1.7 / 1.4 | 14.1 / 37.8 % |
+| ss_hot | 0, 1 | 0 | 68.9 | 2.03 % | 9.8e-7 | 1.4 / 0.8 | 33.2 / 34.3 % |
+| ff_cold | 1, 2 | 0 | 82.1 | 4.55 % | 7.5e-9 | 3.2 / 3.3 | 21.2 / 21.2 % |
+| ff_hot | 0, 3 | 0 | 50.1 | 6.19 % | 5.2e-10 | 3.1 / 2.3 | 18.4 / 31.0 % |
+
+The smallest eye grew at four corners and fell by 4.6 mV at ff_hot, and the middle-eye agreement went from 0.2 to 4.1 % to 2.0 to 6.2 %, because the lane now samples where the model plans and the model's eye leads the lane's by about 35 ps. The 1.6 GBd lane at tt passed its 127 symbols with a smallest eye of 59.7 mV (lfeq 3).
 
 ### Model beside the lane's phase scan
 The lane bench prints the model's smallest eye on the lane's own symbols beside the lane's phase scan, wherever the lane's eye is open, and the largest difference in percent of the lane's eye at its own phase, over the whole scan and over each side (scan_disagreement_pct, _early_pct, _late_pct). In the five lanes above it was 41.6 to 65.0 %, always at +330 to +370 ps. A fit of one time shift between the two scans, over -200 to +100 ps, left 2.4 to 5.9 mV rms and put the model's eye 14 to 28 ps behind the lane's offsets.
