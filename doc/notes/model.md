@@ -169,7 +169,7 @@ We checked lfeq 0 against the model before the change on the tt blocks.json of t
 | least-estimate phase search, lane bench only | 30 to 36 |
 
 ### Figures with a stand-in section
-The CTLE's lfeq section is not in cells yet. The figures below come from a scratch copy of the tree whose CTLE carries an ideal stand-in section, R = 23·k Ω a side between each Rs half and sm with C = 1/(2π · 95 MHz · 2R) between the section nodes (k = 2·lfeq1 + lfeq0), and whose bring-up reads format 2 through its lfeq-0 records, so it always returns lfeq 0. They are schematic figures (slicer bank extracted) at tt and say nothing yet about the drawn section. The stand-in's pieces are conductances set by the control pins, because an ngspice voltage-controlled switch (sw) showed its off resistance in ac whatever its control voltage.
+These figures were taken before the CTLE's lfeq section was in cells. They come from a scratch copy of the tree whose CTLE carries an ideal stand-in section, R = 23·k Ω a side between each Rs half and sm with C = 1/(2π · 95 MHz · 2R) between the section nodes (k = 2·lfeq1 + lfeq0), and whose bring-up reads format 2 through its lfeq-0 records, so it always returns lfeq 0. They are schematic figures (slicer bank extracted) at tt and say nothing about the transistor section, whose figures at five corners are in the lane notes and the datasheet. The stand-in's pieces are conductances set by the control pins, because an ngspice voltage-controlled switch (sw) showed its off resistance in ac whatever its control voltage.
 
 The ac deck gave a shelf of -0.44, -0.86 and -1.25 dB at 1 MHz for lfeq 1 to 3 at every boost, and -0.18 to -0.08 dB at 95 MHz for lfeq 1 from boost 0 to boost 3.
 
