@@ -266,21 +266,29 @@ def pulse_deck(env, folder, boost):
               "xctle rxp rxn ctle_p ctle_n low boost1 boost0 low low ib_ctle vdd 0 ctle",
               "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
     used = ["ib_ctle", "ib_sume", "ib_sumo"] + [f"ib_tap{half}{k}" for half in HALVES for k in range(3)]
-    used += [f"ib_thr{half}0" for half in HALVES]
+    used += [f"ib_thr{half}{k}" for half in HALVES for k in range(4)]
     lines += bias_lines(used)
 
-    # Summers with their tap DACs, the other half's tap switches held to one side, four StrongARMs.
-    # One threshold DAC a half holds the four threshold pairs, which carry no signal with the clocks low;
-    # eight would double the parse time.
-    for half in HALVES:
+    # Summers loaded as in the lane by both slicer banks with their wiring, the error slicers and the
+    # compensation switches, clocks low. Four schematic StrongARMs in place of the banks left out about
+    # 50 fF of wiring a summer output, and the victim pulse rose 24 ps early at tt.
+    for half, other in (("e", "o"), ("o", "e")):
         lines.append(f"xsum{half} ctle_p ctle_n sum{half}_p sum{half}_n ib_sum{half} vdd 0 summer")
         for k in range(3):
             lines += [f"xdac{half}{k} low low low low low is{half}{k} ic{half}{k} ib_tap{half}{k} vdd 0 tap_dac",
-                      f"xcomp{half}{k} vdd vdd sum{half}_p sum{half}_n ic{half}{k} 0 tap_switch",
-                      f"xtap{half}{k} low vdd sum{half}_p sum{half}_n is{half}{k} 0 tap_switch"]
-        lines.append(f"xthr{half} low low low low low low low low thp{half} thn{half} ib_thr{half}0 vdd 0 thr_dac")
-        lines += [f"xsa{half}{k} sum{half}_p sum{half}_n thp{half} thn{half} low op{half}{k} on{half}{k} vdd 0 strongarm"
-                  for k in range(4)]
+                      f"xcomp{half}{k} vdd vdd sum{half}_p sum{half}_n ic{half}{k} 0 tap_switch"]
+        codes = " ".join(["low"] * 24)
+        lines.append(f"xbank{half} sum{half}_p sum{half}_n low {codes} ib_thr{half}0 ib_thr{half}1 ib_thr{half}2 "
+                     f"t{half}0 t{half}1 t{half}2 sum{other}_p sum{other}_n is{other}0 is{other}1 is{other}2 "
+                     f"vdd 0 slicer_bank")
+        lines += [f"xdac{half}3 {' '.join(['low'] * 8)} thp{half}3 thn{half}3 ib_thr{half}3 vdd 0 thr_dac",
+                  f"xsa{half}3 sum{half}_p sum{half}_n thp{half}3 thn{half}3 low outp{half}3 outn{half}3 vdd 0 strongarm",
+                  f"xlatch{half}3 outn{half}3 outp{half}3 q{half}3 qb{half}3 t{half}3 vdd 0 sr_latch"]
+
+    # The operating point would leave the bank's latches half way, with every tap switch half on
+    vdd = env["vdd"]
+    lines.append(".ic " + " ".join(f"v(xbank{half}.q{k})={vdd} v(xbank{half}.qb{k})=0"
+                                   for half in HALVES for k in range(3)))
 
     lines += [PULSE_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               PULSE_TRAN.format(stop=stop),

@@ -21,7 +21,7 @@ from latrel.bringup import bring_up                                  # noqa: E40
 from latrel.compare import compare                                   # noqa: E402
 from latrel.energy import picojoules_per_bit, supply_energy          # noqa: E402
 from latrel.eye import eye_heights, phase_scan, sampling_error, scan_disagreement, timing_margins  # noqa: E402
-from latrel.model import LaneModel                                   # noqa: E402
+from latrel.model import BOOSTS, LFEQS, LaneModel                    # noqa: E402
 from latrel.pam4 import decode, gray_decode                          # noqa: E402
 from latrel.spice import SimulationError, read_wrdata, run           # noqa: E402
 from latrel.transmitter import lane_sequence, write_transmitter      # noqa: E402
@@ -38,6 +38,7 @@ HALVES = ("e", "o")
 TRAN = "tran 5p {stop:.4e} 0 40p"
 AGGRESSOR_SEED = 7
 ROUNDS = 3                  # bring-up rounds at most, until the boost and lfeq repeat
+PHASE_ATTEMPTS = 3          # bring-ups at the least-estimate phases, until the chosen setting is refined
 SCAN_STEP_PS = 10
 
 
@@ -214,14 +215,30 @@ def bring_up_rounds(model, folder, bring=bring_up):
     return rounds
 
 
-def phase_round(model, folder, setting, skew_a, skew_b, delay, bring=bring_up):
-    """The bring-up with one setting sampled at delay, which must choose that setting again."""
-    parameters = model.write_lane_parameters(folder / "phase.json", skew_a, skew_b, fixed={setting: delay})
-    result = bring(parameters, folder / "phase")
-    if not result["ready"] or (result["boost"], result["lfeq"]) != tuple(setting):
-        raise SimulationError(f"the bring-up at the least-estimate phase chose boost {result['boost']} and lfeq "
-                              f"{result['lfeq']} against {setting[0]} and {setting[1]} before")
-    return result
+def phase_round(model, folder, skew_a, skew_b, bring=bring_up, attempts=PHASE_ATTEMPTS):
+    """The bring-up with every boost and lfeq sampled at its own least-estimate phase.
+
+    Each setting starts at its coarse least. The setting that the logic chooses is refined by the fine
+    search and the bring-up runs again, until it chooses a setting already refined. Returns the result
+    and the chosen setting's search.
+    """
+    settings = [(boost, lfeq) for boost in range(BOOSTS) for lfeq in range(LFEQS)]
+    coarse = {setting: model.least_estimate_phase(setting, skew_a, skew_b,
+                                                  model.best_phase(setting, skew_a, skew_b).delay, fine=False)
+              for setting in settings}
+    refined = {}
+    for attempt in range(attempts):
+        delays = {setting: (refined.get(setting) or coarse[setting]).delay for setting in settings}
+        parameters = model.write_lane_parameters(folder / f"phase{attempt}.json", skew_a, skew_b, fixed=delays)
+        result = bring(parameters, folder / f"phase{attempt}")
+        if not result["ready"]:
+            raise SimulationError(f"the bring-up at the least-estimate phases failed: {result.get('fail_cause')}")
+        chosen = (result["boost"], result["lfeq"])
+        if chosen in refined:
+            return result, refined[chosen], attempt + 1
+        refined[chosen] = model.least_estimate_phase(chosen, skew_a, skew_b, coarse[chosen].delay)
+    raise SimulationError(f"the bring-up at the least-estimate phases chose another setting in each of {attempts} "
+                          f"attempts: {sorted(refined)}")
 
 
 # LANE RESULTS
@@ -342,16 +359,14 @@ def main(model_only, ui=UI):
         return
     if not result["ready"]:
         sys.exit(1)
-    boost, lfeq = result["boost"], result["lfeq"]
     skew_a, skew_b = last["skews"]
+    # The codes so far were found on samples at each setting's held-eye phase, so the bring-up runs
+    # again with every setting sampled where the lane would sample it.
+    result, search, phase_attempts = phase_round(model, work / "bringup", skew_a, skew_b)
+    boost, lfeq = result["boost"], result["lfeq"]
     held = model.best_phase((boost, lfeq), skew_a, skew_b)
-    search = model.least_estimate_phase((boost, lfeq), skew_a, skew_b, held.delay)
     delay, clock_phase = search.delay, model.clock_phase(search.delay)
     der = model.detector_error_ratio((boost, lfeq), delay, skew_a, skew_b)
-
-    # The codes so far were found on samples at the held-eye phase, so the bring-up runs once more
-    # with the chosen setting sampled where the lane will sample it.
-    result = phase_round(model, work / "bringup", (boost, lfeq), skew_a, skew_b, delay)
     split("phase")
 
     # THE LANE
@@ -429,6 +444,7 @@ def main(model_only, ui=UI):
     print(f"model_own_eye_min_mv = {model_eye.smallest:.2f}")
     print(f"energy_pj_per_bit = {picojoules_per_bit(energy, 2 * sequence.compared):.3f}")
     print(f"boost = {boost}")
+    print(f"phase_attempts = {phase_attempts}")
     print(f"lfeq = {lfeq}")
     for name, value in figures:
         if name in ("eye_min_mv", "eye_held_mv", "eye_best_boost_mv", "best_boost", "best_lfeq", "worst_skew_a_ps",

@@ -316,12 +316,14 @@ block, which is not built yet, and are not in this table.
      - The held-eye phase rule put ff_cold on the rising edge of the pulse (2,595 ppm there, 13.3 ppm at the
        least-estimate phase). With lfeq 2 and 3 it fell on the edge at tt as well (1,460 to 12,290 ppm).
      - raises the error ratio at the fast corners
-     - The lane samples at the phase of the least estimate, a coarse search then a fine one, and the bring-up runs
-       once more with the chosen setting sampled there. The lane prints the model's eye beside its own phase scan
-       and their largest disagreement.
-     - lane bench der_ppm, der_best_ppm, sampling_error_e_ps, sampling_error_o_ps and scan_disagreement_pct at
-       five corners; scan_disagreement and sampling_error tests. The scan found the bench clocks half an edge
-       (52 ps) late, now fixed, and the model's eye about 35 ps ahead of the lane's, not yet corrected (lane notes).
+     - The lane samples at the phase of the least estimate, a coarse search then a fine one. The bring-up runs
+       again with every setting sampled at its own least-estimate phase, and the lane runs the setting it chooses
+       there. The lane prints the model's eye beside its own phase scan and their largest disagreement.
+     - lane bench der_ppm, der_best_ppm, sampling_error_e_ps, sampling_error_o_ps at five corners, and project
+       row scan_agreement (at most 20 %) at five corners; scan_disagreement, sampling_error and phase round tests.
+       The scan found the bench clocks half an edge (52 ps) late and the pulse deck's summers without the slicer
+       banks' wiring (the model 24 to 36 ps ahead of the lane). Both are fixed, and the disagreement fell from 21 to
+       51 % to 6.8 to 10.6 % (lane notes).
    * - W8
      - A shelf matched to the tail takes more from the first post-cursor than from the second, so at the slow
        corners lfeq can drive the first post-cursor negative, and a choice that refused a setting with the tap at

@@ -222,22 +222,63 @@ def test_rounds_stop_at_a_failed_bring_up(tmp_path):
 
 
 class FixedModel(FakeModel):
+    """Held-eye delay of each setting, its coarse least 20 ps later and its fine least 3 ps after that."""
+
+    def __init__(self, worst):
+        super().__init__(worst)
+        self.searched = []
+
     def write_lane_parameters(self, path, skew_a, skew_b, fixed=None):
-        self.written.append((skew_a, skew_b, fixed))
+        self.written.append((skew_a, skew_b, dict(fixed)))
         return path
 
+    @staticmethod
+    def held_delay(setting):
+        return (600 + 40 * setting[0] + 7 * setting[1]) * 1e-12
 
-def test_phase_round_samples_the_setting_at_the_lane_delay(tmp_path):
+    def best_phase(self, setting, skew_a, skew_b):
+        return type("Phase", (), {"delay": self.held_delay(setting)})
+
+    def least_estimate_phase(self, setting, skew_a, skew_b, around, fine=True):
+        self.searched.append((setting, round(1e12 * around), fine))
+        delay = around + (3e-12 if fine else 20e-12)
+        return type("PhaseSearch", (), {"delay": delay, "error_ratio": 1e-9})
+
+
+def coarse_delay(setting):
+    return FixedModel.held_delay(setting) + 20e-12
+
+
+def test_phase_round_refines_the_chosen_setting_and_brings_up_again(tmp_path):
     model = FixedModel(WORST)
-    result = lane.phase_round(model, tmp_path, (1, 2), 25e-12, 650e-12, 790e-12, fake_bring_up([(1, 2)]))
-    assert (result["boost"], result["lfeq"]) == (1, 2)
-    assert model.written == [(25e-12, 650e-12, {(1, 2): 790e-12})]
+    result, search, attempts = lane.phase_round(model, tmp_path, 25e-12, 650e-12, fake_bring_up([(1, 2), (1, 2)]))
+    assert (result["boost"], result["lfeq"]) == (1, 2) and attempts == 2
+    assert search.delay == pytest.approx(coarse_delay((1, 2)) + 3e-12)
+    first, second = (fixed for _, _, fixed in model.written)
+    assert len(first) == 16 and first[(1, 2)] == pytest.approx(coarse_delay((1, 2)))
+    assert first[(2, 1)] == pytest.approx(coarse_delay((2, 1)))
+    assert second[(1, 2)] == pytest.approx(coarse_delay((1, 2)) + 3e-12)
+    assert second[(2, 1)] == first[(2, 1)]
+    assert ((1, 2), round(1e12 * coarse_delay((1, 2))), True) in model.searched
+    assert all((skew_a, skew_b) == (25e-12, 650e-12) for skew_a, skew_b, _ in model.written)
 
 
-@pytest.mark.parametrize("setting, ready", [((1, 3), True), ((0, 2), True), ((1, 2), False)])
-def test_phase_round_that_moves_or_fails_stops_the_lane(tmp_path, setting, ready):
-    with pytest.raises(SimulationError, match="least-estimate phase"):
-        lane.phase_round(FixedModel(WORST), tmp_path, (1, 2), 0.0, 0.0, 790e-12, fake_bring_up([setting], [ready]))
+def test_phase_round_follows_a_setting_that_moves(tmp_path):
+    model = FixedModel(WORST)
+    result, search, attempts = lane.phase_round(model, tmp_path, 0.0, 0.0, fake_bring_up([(1, 2), (0, 3), (0, 3)]))
+    assert (result["boost"], result["lfeq"]) == (0, 3) and attempts == 3
+    assert search.delay == pytest.approx(coarse_delay((0, 3)) + 3e-12)
+    assert model.written[-1][2][(1, 2)] == pytest.approx(coarse_delay((1, 2)) + 3e-12)
+
+
+def test_phase_round_that_never_repeats_stops_the_lane(tmp_path):
+    with pytest.raises(SimulationError, match="another setting in each of 3"):
+        lane.phase_round(FixedModel(WORST), tmp_path, 0.0, 0.0, fake_bring_up([(1, 2), (0, 3), (2, 0)]))
+
+
+def test_phase_round_that_fails_stops_the_lane(tmp_path):
+    with pytest.raises(SimulationError, match="least-estimate phases failed"):
+        lane.phase_round(FixedModel(WORST), tmp_path, 0.0, 0.0, fake_bring_up([(1, 2)], [False]))
 
 
 # LINE COMPARISON

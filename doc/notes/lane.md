@@ -230,6 +230,32 @@ The lane bench prints the model's smallest eye on the lane's own symbols beside 
 That comparison hid two timing errors of opposite sign:
 
 - **Bench clocks half an edge late.** The block simulations measure the clock insertion from the clkbuf pin's crossing of vdd/2, while the lane bench started each clock pulse at the planned phase, so the edge was halfway up 50 ps later. Measured from the lane's own clock edges, every slicer sampled 51.6 to 52.8 ps after the model's planned delay (the tt lane of the five-lane run above, its saved waveforms read again with the new measurement). Fix: the pulse starts half its 100 ps edge early, and the lane prints sampling_error_e_ps and sampling_error_o_ps, 2.5 and 2.2 ps at tt after the fix (lane bench at tt on the fixed tree, schematic with the slicer banks extracted). The model is now also taken at the lane's measured sampling delay, so a clock off its plan no longer shows as disagreement.
-- **Model about 35 ps ahead of the lane.** With the clocks fixed, the same fit puts the model's eye 36 ps ahead of the lane's at tt: the lane's eye peaks 50 ps after its phase (73.3 mV against 72.4) and closes 150 ps before it, where the model still has 34 mV. Before the fix the 52 ps late clock nearly cancelled this. The summer outputs in the block simulations' pulse deck settle with every StrongARM held in reset, while in the lane the StrongARMs clock and load the summer more in evaluation. We take that as the likely cause, but it was not checked. Not fixed: the pulse deck would need its slicers clocked, which adds their kicks to the responses. The lane's phase is therefore about 35 ps early on its own eye. At tt that costs 1 mV of eye, and the middle-eye agreement reads 4.7 % against 1.4 % before the clock fix.
+- **Model about 35 ps ahead of the lane.** With the clocks fixed, the same fit put the model's eye 36 ps ahead of the lane's at tt. The lane's eye peaked 50 ps after its phase (73.3 mV against 72.4) and closed 150 ps before it, where the model still had 34 mV. Before the fix the 52 ps late clock nearly cancelled this. The cause and its fix are in the next section.
 
 The late side also carries the slicers' own evaluation: after the clock edge each StrongARM of the half loads and kicks the summer output for a UI, and the model has no such term, so the scan's late end disagrees most.
+
+## The pulse deck's summers lacked the slicer banks' wiring
+Cause: the block simulations' pulse deck loaded each summer with four schematic StrongARMs and three tap switches, while in the lane each summer output carries its own slicer bank and the other half's tap switch drains, both extracted. The merged extraction holds about 24 fF on each bank input and 28 to 30 fF on each tap switch drain, about 50 fF a summer output in all that the model's responses never saw. Run side by side on the tt lane's own header and netlist at boost 0, the pulse deck with both extracted banks, the error slicers and the compensation switches in place of the StrongARMs put the victim pulse's half-height crossing 24 ps later. The best single shift between the two responses was also 24 ps, and the cursor moved from 381.0 to 377.8 mV per V and the first post-cursor from 25.3 to 27.4 mV per V.
+
+Fix: the pulse deck loads each summer as rx_half does, by both slicer banks (extracted wherever signoff extracts them), each half's error slicer with its threshold DAC and latch, and the three compensation switches, with the clocks low and the banks' latches started on one side. A deck takes 17 s against 8 s at tt, which adds about 36 CPU s to each run of the block simulations.
+
+Lane bench at tt on this tree (schematic with the slicer banks extracted, 302 bits): the scan disagreement fell from 50.6 % to 5.6 % (3.4 % on the early side), and the middle-eye agreement from 4.72 % to 0.18 %. The largest remaining difference lies on the late side at +330 ps, where the slicers' own evaluation loads the summer in the lane and not in the deck. That was not looked into further.
+
+## The phase round chose another setting at the slow corners
+With the new responses the slow-corner lanes stopped before their transient. The phase round sampled the chosen setting at its least-estimate phase and every other one at its held-eye phase, and rx_logic then chose another setting (boost 1 and lfeq 3 against boost 2 and lfeq 0 at ss_cold, boost 1 and lfeq 2 against boost 1 and lfeq 1 at ss_hot). The held-eye phase of a setting can lie far from its least-estimate phase (1,056 against 780 ps for boost 0 and lfeq 0 to 2 at ss_cold), so the settings were compared at phases where none of them would run.
+
+Fix: the phase round samples every boost and lfeq at its own coarse least-estimate phase. The setting that rx_logic chooses is refined by the fine search, and the bring-up runs again, until it chooses a setting that has been refined (three bring-ups at most, else the lane stops). The lane runs that setting with that bring-up's codes, at its refined phase. The 16 coarse searches took 38 CPU s at ss_cold, run alone, so a phase round takes 43 to 55 CPU s against 12 s before.
+
+## Lanes with the loaded pulse deck and the phase round
+`signoff sim -j 5 signoff/latrel.toml lane --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on main after 6d7f583 with both fixes above, schematic with the slicer banks extracted, 302 bits a corner.
+
+| corner | boost, lfeq | skew A, B (ps) | symbol errors | smallest eye (mV) | model agreement | scan disagreement, early / whole | estimate at the lane's settings (ppm) | energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0, 2 | 50, 475 | 0 | 74.5 | 0.62 % | 2.9 / 6.8 % | 1.4e-15 | 8.85 |
+| ss_cold | 0, 3 | 475, 175 | 0 | 75.0 | 1.85 % | 9.6 / 9.6 % | 3.2e-6 | 7.38 |
+| ss_hot | 0, 3 | 175, 500 | 0 | 60.9 | 1.20 % | 7.1 / 7.1 % | 1.0e-4 | 7.06 |
+| ff_cold | 0, 3 | 100, 475 | 0 | 72.2 | 0.19 % | 2.5 / 10.6 % | 7.0e-11 | 11.22 |
+| ff_hot | 0, 3 | 475, 100 | 0 | 53.2 | 0.77 % | 2.7 / 8.4 % | 2.1e-9 | 10.75 |
+
+The estimates assume 2 mV rms noise and 0.02 UI rms jitter and come from the model. Each phase round chose its setting in two bring-ups. Every corner now runs boost 0. The scan disagreement is a project row (scan_agreement, at most 20 %), so a model timing error of this size fails CI.
+
