@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.blocks import run_blocks                                # noqa: E402
-from benches.lane import bring_up_rounds, environment                # noqa: E402
+from benches.lane import bring_up_rounds, environment, phase_round   # noqa: E402
 from latrel.bathtub import error_scan, opening, scan_record          # noqa: E402
 from latrel.model import LaneModel                                   # noqa: E402
 from latrel.spice import SimulationError                             # noqa: E402
@@ -26,6 +26,8 @@ def main():
     model = LaneModel(blocks)
     rounds = bring_up_rounds(model, work / "bringup")
     result = rounds[-1]["result"]
+    if result["ready"]:
+        result, _, _ = phase_round(model, work / "bringup", *rounds[-1]["skews"])
 
     # Setting and skew pair as the model bench takes them for its error ratio figure
     if result["ready"]:

@@ -346,6 +346,14 @@ def main(model_only, ui=UI):
     if not result["ready"]:
         print(f"bring-up failed: {result['fail_cause']}", file=sys.stderr)
 
+    # The codes so far were found on samples at each setting's held-eye phase, so the bring-up runs
+    # again with every setting sampled where the lane would sample it.
+    if result["ready"]:
+        skew_a, skew_b = last["skews"]
+        result, search, phase_attempts = phase_round(model, work / "bringup", skew_a, skew_b)
+        print(f"phase_attempts = {phase_attempts}")
+    split("phase")
+
     # A failed bring-up leaves the model's own figures at its best setting, and no lane to run
     figures = model.figures((result["boost"], result["lfeq"]) if result["ready"] else None)
     split("model")
@@ -359,15 +367,10 @@ def main(model_only, ui=UI):
         return
     if not result["ready"]:
         sys.exit(1)
-    skew_a, skew_b = last["skews"]
-    # The codes so far were found on samples at each setting's held-eye phase, so the bring-up runs
-    # again with every setting sampled where the lane would sample it.
-    result, search, phase_attempts = phase_round(model, work / "bringup", skew_a, skew_b)
     boost, lfeq = result["boost"], result["lfeq"]
     held = model.best_phase((boost, lfeq), skew_a, skew_b)
     delay, clock_phase = search.delay, model.clock_phase(search.delay)
     der = model.detector_error_ratio((boost, lfeq), delay, skew_a, skew_b)
-    split("phase")
 
     # THE LANE
     sequence = lane_sequence(True, period=ui)
@@ -444,7 +447,6 @@ def main(model_only, ui=UI):
     print(f"model_own_eye_min_mv = {model_eye.smallest:.2f}")
     print(f"energy_pj_per_bit = {picojoules_per_bit(energy, 2 * sequence.compared):.3f}")
     print(f"boost = {boost}")
-    print(f"phase_attempts = {phase_attempts}")
     print(f"lfeq = {lfeq}")
     for name, value in figures:
         if name in ("eye_min_mv", "eye_held_mv", "eye_best_boost_mv", "best_boost", "best_lfeq", "worst_skew_a_ps",

@@ -262,16 +262,17 @@ after reset. The training trace below is one bring-up on a case file (logic benc
 The lane bench runs at each corner:
 
 1. the block simulations (slicer banks extracted, the rest schematic): pulse and crosstalk responses at both
-   summer outputs for every boost at lfeq 0, the CTLE's small-signal transfer at every boost and lfeq, from which
+   summer outputs, each loaded by both slicer banks as in the lane, for every boost at lfeq 0, the CTLE's small-signal transfer at every boost and lfeq, from which
    the model filters the responses at lfeq 1 to 3, the tap contribution against code, each threshold DAC's curve and settling,
    each slicer's offset on the slicer banks with the CTLE in calibration, the StrongARM's trip against its DAC at
    ±40 and ±100 codes, the slicer's sampling instant and aperture on trimmed slicers, and the termination trim code
    from a DC measurement;
 2. the model and rx_logic's bring-up on it in Icarus: first at zero aggressor skew, then at the worst skew pair
-   for the boost and lfeq chosen, until both repeat or three rounds have run, and once more with the chosen
-   setting sampled at the lane's phase;
-3. the whole transistor lane with the codes, boost and lfeq of the last round, at that round's skew pair and at
-   the sampling phase that the model picks, with 8 preamble symbols, 127 compared precoded PRBS7 symbols and
+   for the boost and lfeq chosen, until both repeat or three rounds have run, and then with every boost and lfeq
+   sampled at its own least-estimate phase at the last round's skew pair, until it chooses a setting whose phase
+   search is complete;
+3. the whole transistor lane with the codes, boost and lfeq of that last bring-up, at the last round's skew pair
+   and at the sampling phase that the model picks for that setting, with 8 preamble symbols, 127 compared precoded PRBS7 symbols and
    16 drain symbols (302 bits). The transmitters' streams and the precoder start 24 symbols before the first
    symbol sent, so the compared symbols and the aggressor symbols under them are those of a longer run.
 

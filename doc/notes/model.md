@@ -195,7 +195,7 @@ The model bench at tt (scratch copy above) printed der_l0_ppm to der_l3_ppm at b
 ## Held-eye phase on the rising edge with lfeq
 Cause: at boost 0, lfeq 2 and 3 and at boost 1, lfeq 1 (tt, stand-in section) the held-eye phase of the worst pair lies at 454 to 499 ps, on the rising edge of the pulse, as at ff_cold before. The estimate there is 1,460 to 12,290 ppm, against 4.3 ppm and less at the least-estimate phase near 780 to 795 ps.
 
-Fix: the lane bench now samples at the phase of the least estimate, a search on a 0.05 mV grid in 50 ps steps over ±300 ps around the held-eye phase and then on the estimate's own 0.01 mV grid in 10 ps steps over ±40 ps around the coarse least. The bring-up's codes were found on records sampled at the held-eye phase, so the bring-up then runs once more with the chosen setting sampled at the lane's phase, and the lane stops with a failure if that round chooses another boost or lfeq. The lane prints der_ppm at its own phase, der_best_ppm at the best phase of the fine search and held_eye_delay_ps. The model bench takes der_ppm at the chosen setting's worst pair with the same search, and der_l0_ppm to der_l3_ppm at every lfeq of the chosen boost with the coarse search alone, each estimated once more on the full grids at its least. The coarse search steps the jitter by sigma/2 instead of sigma/8. On the tt block simulations of the lane with lfeq, at six settings and 13 delays each, that moved the coarse estimates by at most 2 % and never moved their least, for a third of the time.
+Fix: the lane bench now samples at the phase of the least estimate, a search on a 0.05 mV grid in 50 ps steps over ±300 ps around the held-eye phase and then on the estimate's own 0.01 mV grid in 10 ps steps over ±40 ps around the coarse least. The bring-up's codes were found on records sampled at the held-eye phase, so the bring-up then runs once more with the chosen setting sampled at the lane's phase, and the lane stops with a failure if that round chooses another boost or lfeq. That rule later stopped both slow-corner lanes, and the phase round now samples every setting at its own least-estimate phase (lane notes). The lane prints der_ppm at its own phase, der_best_ppm at the best phase of the fine search and held_eye_delay_ps. The model bench takes der_ppm at the chosen setting's worst pair with the same search, and der_l0_ppm to der_l3_ppm at every lfeq of the chosen boost with the coarse search alone, each estimated once more on the full grids at its least. The coarse search steps the jitter by sigma/2 instead of sigma/8. On the tt block simulations of the lane with lfeq, at six settings and 13 delays each, that moved the coarse estimates by at most 2 % and never moved their least, for a third of the time.
 
 ## Thresholds at the StrongARM's trip
 The StrongARM trips 1 to 2 % beyond the DAC voltage across its threshold pair (slicer notes). The block simulations
