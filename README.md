@@ -23,7 +23,7 @@ its end. The slice can then run a dominant first tap.
 The slicer banks are drawn and extracted. Every bench that holds a slicer bank (the lane, its block simulations, the
 timing bench and the bank bench) simulates the extracted bank, and every other block is simulated on its schematic
 with junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
-the table comes from the clean-clone CI run of 29f2db3 (`.ci/run`, signoff on both configurations). At each
+the table comes from the clean-clone CI run of CIREV (`.ci/run`, signoff on both configurations). At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
 lane with the boost, low-frequency equalizer (lfeq) and codes that rx_logic found, at the worst aggressor skew pair
 that the model finds for that setting and at the model's sampling phase of the least estimated error ratio.
@@ -31,14 +31,15 @@ that the model finds for that setting and at the model's sampling phase of the l
 | figure | specification | result | run |
 |---|---|---|---|
 | symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicers extracted |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 88.7 mV at ss_cold, 68.9 mV at ss_hot (72.4 at tt, 82.1 at ff_cold, 50.1 at ff_hot) | lane, each corner, slicers extracted |
-| model against transistors, middle eye on the lane's symbols | within 20 % | 2.0 to 6.2 % | lane, each corner, model and slicers extracted |
-| energy, clock buffers included | at most 26 pJ/bit at tt | 8.80 pJ/bit at tt | lane, tt, slicers extracted |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 75.0 mV at ss_cold, 60.9 mV at ss_hot (74.5 at tt, 72.2 at ff_cold, 53.2 at ff_hot) | lane, each corner, slicers extracted |
+| model against transistors, middle eye on the lane's symbols | within 20 % | 0.19 to 1.85 % | lane, each corner, model and slicers extracted |
+| the same, largest difference over the lane's phase scan (project row scan_agreement) | at most 20 % | 6.8 to 10.6 % | lane, each corner, model and slicers extracted |
+| energy, clock buffers included | at most 26 pJ/bit at tt | 8.85 pJ/bit at tt | lane, tt, slicers extracted |
 | clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 573 and 516 ps | timing, ss_cold and ss_hot, slicers extracted |
 | CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 10.9 and 10.8 dB | ctle, ss_cold and ss_hot, schematic |
 | first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 222 and 224 mV | summer, ss_cold and ss_hot, schematic |
 | slicer offset after trim, worst of six mismatch samples | at most 12 mV | 3.75 mV over five corners | slicer, every corner, schematic |
-| error events with more than two decoded errors, precoded, tap 0.75 to 1.0 of the cursor, raw SER 1e-3 | at most 5 % | 0 % at every corner | model, each corner |
+| error events with more than two decoded errors, precoded, tap 0.75 to 1.0 of the cursor, raw SER 1e-3 | at most 5 % | 0.17 % at ss_cold, 0 % at the other corners | model, each corner |
 | burst counter run ratio, noiseless single tap | 0.75 ± 0.02 at taps 1.0 and 0.7, 0 at 0.4 | 0.750, 0.750 and 0 | burst, model |
 | burst counter against the Markov chain, with noise | within 0.03 | 0.0033 | burst, model |
 | decoded errors per event under precoding | at most 2 | 2 | burst, model |
@@ -48,9 +49,9 @@ that the model finds for that setting and at the model's sampling phase of the l
 | routing and antenna violations, derate applied | 0, at least 5 % | 0, 5 % | flow |
 | decoder size, 16 symbols | reported beside the published 281 NAND2 equivalents | 619 NAND2 equivalents, 366 without flip-flops | flow, Yosys |
 | termination, trimmed | 84 to 117 ohm | 98.3 to 101.2 ohm at five corners | rx_term, each corner, schematic |
-| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 3.6e-5 to 0.038 ppm at the worst skew pair with the lfeq that rx_logic chose (7.0 to 79 ppm at lfeq 0) | model, each corner |
-| the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 4.3e-17 to 9.8e-7 ppm | lane, each corner, model |
-| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 59.7 mV | lane_1g6, tt, slicers extracted |
+| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 2.0e-9 to 3.5e-4 ppm at the worst skew pair with the lfeq that rx_logic chose (39 to 260 ppm at lfeq 0) | model, each corner |
+| the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 1.4e-15 to 1.0e-4 ppm | lane, each corner, model |
+| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 64.6 mV | lane_1g6, tt, slicers extracted |
 
 The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows are the project's:
 
@@ -63,7 +64,7 @@ The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows 
 | clock to the later latch output at 20 mV overdrive, worst of three | at most 480 ps at ss | 441 and 444 ps | bank, ss_cold and ss_hot, extracted |
 
 The pending list (signoff/pending, printed by CI) says what is open and why. The eyes below are from the lane
-bench at each corner with the slicer banks extracted, in the CI run of 29f2db3, drawn by tools/plot_eye.py from its
+bench at each corner with the slicer banks extracted, in the CI run of CIREV, drawn by tools/plot_eye.py from its
 run folders. The layout
 plot is drawn from the GDS by tools/plot_layout.py.
 
