@@ -14,7 +14,7 @@ from scipy.optimize import curve_fit
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.termination import instance_line, measure as measure_termination  # noqa: E402
+from benches.termination import instance_line, measure as measure_termination, trim_levels  # noqa: E402
 from latrel import codes as lane_codes                               # noqa: E402
 from latrel.checks import as_time_axis, as_vector                    # noqa: E402
 from latrel.spice import Session, SimulationError, read_wrdata, run  # noqa: E402
@@ -79,6 +79,15 @@ INSERTION_MARGIN = 30e-12
 SEARCH_LIMIT = 150e-9           # end of the paused transient
 OFFSET_OPTIONS = ".options method=gear reltol=2e-3 klu"
 
+# Lane instance
+LANE_CELLS = ("demux4", "clkdiv4", "rx_half", "latrel_lane")
+DIVIDER_RESET = ["vrst div_rst_src 0 pwl(0 0 2n 0 2.1n {vdd})", "rrst div_rst_src div_rst_n 50"]
+# Mismatch draws compared between the offset deck and the lane deck: the CTLE's input pair comes early in
+# xlane's expansion and the error slicers' input pairs come late.
+DRAW_PROBES = ("m.xlane.xctle.xmip.msky130_fd_pr__nfet_01v8_lvt", "m.xlane.xe.xsa3.xm1.msky130_fd_pr__nfet_01v8",
+               "m.xlane.xo.xsa3.xm2.msky130_fd_pr__nfet_01v8")
+DRAW_TOLERANCE = 1e-9               # relative, for the printed digits
+
 # Aperture search
 APERTURE_SLICERS = 4
 APERTURE_CYCLES = 4
@@ -142,13 +151,18 @@ def unit_interval(env):
     return float(env.get("unit_interval", UI))
 
 
-def clock_sources(phase_delay=CLOCK_DELAY, ui=UI):
-    """Bench clock phases through 50 ohm into clkbuf, ck180 one UI after ck0."""
+def bench_clocks(phase_delay=CLOCK_DELAY, ui=UI):
+    """Bench clock phases through 50 ohm on ck0 and ck180, ck180 one UI after ck0."""
     lines = []
     for name, delay in (("ck0", phase_delay), ("ck180", phase_delay + ui)):
         lines += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
                   f"{ui - CLOCK_EDGE:.4e} {2 * ui:.4e})", f"r{name} {name}_src {name} 50"]
-    return lines + ["xclock ck0 ck180 cke cko cked ckod vdd 0 clkbuf"]
+    return lines
+
+
+def clock_sources(phase_delay=CLOCK_DELAY, ui=UI):
+    """Bench clock phases into clkbuf."""
+    return bench_clocks(phase_delay, ui) + ["xclock ck0 ck180 cke cko cked ckod vdd 0 clkbuf"]
 
 
 def step_points(times, levels, edge):
@@ -223,6 +237,69 @@ def latch_decisions(time, values, instants, vdd):
 def rising_edges(time, values, vdd, after=None):
     edges, _ = crossings(time, values, vdd / 2, direction=1)
     return edges if after is None else edges[edges >= after]
+
+
+# LANE INSTANCE
+
+def lane_ports():
+    ports = ["vdd", "vss", "rxp", "rxn", "ck0", "ck180", "iref", "cal", "boost1", "boost0", "lfeq1", "lfeq0",
+             "term2", "term1", "term0"]
+    for half in HALVES:
+        ports += [f"tap_{half}{bit}" for bit in range(4, -1, -1)]
+    for half in HALVES:
+        for slicer in range(4):
+            ports += [f"thr_{half}{slicer}_{bit}" for bit in range(7, -1, -1)]
+    ports.append("div_rst_n")
+    for half in HALVES:
+        ports += [f"dout_{half}{bit}" for bit in range(11, -1, -1)]
+    return ports + ["clk156"]
+
+
+def lane_includes(env):
+    return includes(env) + [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LANE_CELLS]
+
+
+def control_levels(codes, cal):
+    """Logic levels of the lane's static control pins, as rx_logic holds them."""
+    levels = {"cal": cal, **code_bits("boost", codes["boost"], 2), **code_bits("lfeq", codes["lfeq"], 2),
+              **trim_levels(codes["term"])}
+    for half in HALVES:
+        levels.update(code_bits(f"tap_{half}", codes["tap"][half], 5))
+        for slicer in range(4):
+            levels.update(code_bits(f"thr_{half}{slicer}_", codes["thresholds"][half][slicer], 8))
+    return levels
+
+
+def decision_nodes(half):
+    """Latch outputs of a half in xlane: the three data slicers, then the error slicer."""
+    return [f"xlane.x{half}.t0", f"xlane.x{half}.t1", f"xlane.x{half}.t2", f"xlane.x{half}.err"]
+
+
+def draw_commands():
+    return [f"print @{name}[delvto]" for name in DRAW_PROBES]
+
+
+def read_draws(text):
+    """Threshold shift (V) that the mismatch gave each probed device, from the output of draw_commands."""
+    draws = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0].startswith("@") and fields[0].endswith("[delvto]"):
+            try:
+                draws[fields[0][1:-len("[delvto]")]] = float(fields[2])
+            except ValueError as exc:
+                raise SimulationError(f"garbled mismatch draw: {line.strip()!r}") from exc
+    missing = [name for name in DRAW_PROBES if name not in draws]
+    if missing:
+        raise SimulationError(f"no mismatch draw printed for {', '.join(missing)}")
+    return {name: draws[name] for name in DRAW_PROBES}
+
+
+def same_draws(first, second):
+    """True when two runs gave every probed device the same mismatch draw."""
+    return all(name in first and name in second
+               and abs(first[name] - second[name]) <= DRAW_TOLERANCE * max(abs(first[name]), abs(second[name]), 1e-12)
+               for name in DRAW_PROBES)
 
 
 # PULSE RESPONSES
@@ -735,43 +812,22 @@ def settling_constants(data):
 # SLICER OFFSETS
 
 def offset_deck(env):
-    """Quiet line, CTLE in calibration, both summers with their tap DACs at code 0, both halves' slicer
-    banks and error slicers with therm2bin, clocked through clkbuf, code bits held the way rx_logic holds them.
+    """The lane's own instance in calibration, its line held at the transmitter's common mode through 50 ohm,
+    taps at code 0, clocks and divider reset driven as the lane bench drives them, and a source on every
+    threshold code bit.
 
-    demux4 and clkdiv4 are left out. They load only cked and ckod, and with them the slicer clock moved
-    by 0.7 ps at tt.
+    xlane must stay the first instance of a kit device here and in the lane deck. ngspice draws the
+    mismatch of each device in turn as it expands the netlist, so both decks then give xlane the same
+    draws and the offsets found here are those of the lane's own slicers.
     """
-    lines = ["slicer offsets in calibration"] + includes(env)
-    lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0", "vhigh high 0 {vdd}"]
-    lines += bias_lines(["ib_ctle", "ib_sume", "ib_sumo"] + [f"ib_tap{half}{k}" for half in HALVES for k in range(3)]
-                        + [f"ib_thr{half}{k}" for half in HALVES for k in range(4)])
-    lines += clock_sources(ui=unit_interval(env))
-
-    # Line, held at the transmitter's common mode through its 50 ohm
-    lines += [f"vline line 0 {COMMON_MODE}", "rlinep line rxp 50", "rlinen line rxn 50",
-              "xpadp rxp vdd 0 rx_pad", "xpadn rxn vdd 0 rx_pad",
-              instance_line("xterm", "rxp", "rxn", env["term_code"], "vdd", "0"),
-              "xctle rxp rxn ctle_p ctle_n high low low low low ib_ctle vdd 0 ctle",
-              "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
-
-    for half, other in (("e", "o"), ("o", "e")):
-        clock = f"ck{half}"
-        lines.append(f"xsum{half} ctle_p ctle_n sum{half}_p sum{half}_n ib_sum{half} vdd 0 summer")
-        for k in range(3):
-            lines += [f"xdac{half}{k} low low low low low is{half}{k} ic{half}{k} ib_tap{half}{k} vdd 0 tap_dac",
-                      f"xcomp{half}{k} vdd vdd sum{half}_p sum{half}_n ic{half}{k} 0 tap_switch"]
-        bits = [f"c{half}{slicer}_{bit}" for slicer in range(3) for bit in range(7, -1, -1)]
-        lines.append(f"xbank{half} sum{half}_p sum{half}_n {clock} {' '.join(bits)} "
-                     f"ib_thr{half}0 ib_thr{half}1 ib_thr{half}2 t{half}0 t{half}1 t{half}2 "
-                     f"sum{other}_p sum{other}_n is{other}0 is{other}1 is{other}2 vdd 0 slicer_bank")
-        error_bits = " ".join(f"c{half}3_{bit}" for bit in range(7, -1, -1))
-        lines += [f"xdac{half}3 {error_bits} thp{half}3 thn{half}3 ib_thr{half}3 vdd 0 thr_dac",
-                  f"xsa{half}3 sum{half}_p sum{half}_n thp{half}3 thn{half}3 {clock} outp{half}3 outn{half}3 vdd 0 strongarm",
-                  f"xlatch{half}3 outn{half}3 outp{half}3 q{half}3 qb{half}3 t{half}3 vdd 0 sr_latch",
-                  f"xlevel{half} t{half}0 t{half}1 t{half}2 b{half}1 b{half}0 vdd 0 therm2bin",
-                  f"cw_b{half}1 b{half}1 0 5f", f"cw_b{half}0 b{half}0 0 5f", f"cw_err{half} t{half}3 0 5f"]
-        for slicer in range(4):
-            lines += [f"v{node} {node} 0 0" for node in code_bits(f"c{half}{slicer}_", 0, 8)]
+    codes = {"boost": 0, "lfeq": 0, "term": env["term_code"], "tap": dict.fromkeys(HALVES, 0),
+             "thresholds": {half: [0] * 4 for half in HALVES}}
+    lines = ["slicer offsets in calibration"] + lane_includes(env)
+    lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", "iiref vdd iref 50u"] + DIVIDER_RESET
+    lines += bench_clocks(ui=unit_interval(env))
+    lines += [f"vline line 0 {COMMON_MODE}", "rlinep line rxp 50", "rlinen line rxn 50"]
+    lines += [f"v{node} {node} 0 {{vdd * {level}}}" for node, level in control_levels(codes, cal=1).items()]
+    lines.append("xlane " + " ".join(lane_ports()) + " latrel_lane")
     lines += [OFFSET_OPTIONS, ".end"]
     return "\n".join(lines) + "\n"
 
@@ -822,14 +878,21 @@ class OffsetSearch:
         self.env, self.folder, self.vdd, self.ui = env, folder, env["vdd"], unit_interval(env)
         (folder / "offsets.sp").write_text(offset_deck(env))
         self.session = Session("offsets.sp", folder)
-        self.vectors = ["v(ck0)", "v(cke)", "v(cko)"] + [f"v(t{half}{k})" for half in HALVES for k in range(4)]
+        try:
+            self.draws = read_draws(self.session.command("\n".join(draw_commands())))
+        except SimulationError:
+            self.session.close()
+            raise
+        self.clocks = {half: f"v(xlane.ck{half})" for half in HALVES}
+        self.decisions = {(half, k): f"v({node})" for half in HALVES for k, node in enumerate(decision_nodes(half))}
+        self.vectors = ["v(ck0)"] + list(self.clocks.values()) + list(self.decisions.values())
         self.session.command("save " + " ".join(self.vectors))
 
     def set_codes(self, codes):
         commands = []
         for half in HALVES:
             for slicer in range(4):
-                for node, level in code_bits(f"c{half}{slicer}_", int(codes[half][slicer]), 8).items():
+                for node, level in code_bits(f"thr_{half}{slicer}_", int(codes[half][slicer]), 8).items():
                     commands.append(f"alter v{node} dc = {self.vdd * level}")
         self.session.command("\n".join(commands))
 
@@ -868,7 +931,7 @@ class OffsetSearch:
             time = scale_of(data)
             read = {}
             for half in HALVES:
-                edge = rising_edges(time, data[f"v(ck{half})"], self.vdd, after=sources[half])
+                edge = rising_edges(time, data[self.clocks[half]], self.vdd, after=sources[half])
                 if edge.size == 0 or edge[0] - sources[half] > insertion:
                     raise SimulationError(f"no clock edge at the {half} slicers after {sources[half]:.4e} s")
                 insertion = min(insertion, edge[0] - sources[half] + INSERTION_MARGIN)
@@ -880,7 +943,7 @@ class OffsetSearch:
                 if trial[key] is None:
                     continue
                 half, k = key
-                decided = latch_decisions(time, data[f"v(t{half}{k})"], [read[half]], self.vdd)[0]
+                decided = latch_decisions(time, data[self.decisions[key]], [read[half]], self.vdd)[0]
                 if decided is None:
                     low[key], high[key], split[key] = trial[key], trial[key] + 1, True
                 elif decided:
@@ -906,14 +969,15 @@ class OffsetSearch:
 
         # Insertion delay, ck0 at the clkbuf pin to the slicer clock pin
         source = rising_edges(time, data["v(ck0)"], self.vdd)
-        slicer = rising_edges(time, data["v(cke)"], self.vdd)
+        slicer = rising_edges(time, data[self.clocks["e"]], self.vdd)
         delays = [t - s for s in source for t in slicer if 0 < t - s < ui]
         if len(delays) < 2:
             raise SimulationError("too few clock edges at the slicers in the offset search")
         return {"flips": {half: np.array([low[(half, k)] for k in range(4)]) for half in HALVES},
                 "split": {half: np.array([split[(half, k)] for k in range(4)]) for half in HALVES},
                 "clipped": {half: np.array([clipped[(half, k)] for k in range(4)]) for half in HALVES},
-                "insertion_s": float(np.median(delays)), "steps": steps, "simulated_s": float(time[-1])}
+                "insertion_s": float(np.median(delays)), "steps": steps, "simulated_s": float(time[-1]),
+                "draws": self.draws}
 
     def close(self):
         self.session.close()
@@ -1398,6 +1462,9 @@ def run_blocks(env, folder):
         finally:
             search.close()
             add_time("offsets", begin)
+            if search.session.cpu_seconds is not None:
+                with lock:
+                    times["offsets_cpu"] = search.session.cpu_seconds
 
     def trip_task(tap):
         begin = time.monotonic()
@@ -1474,6 +1541,7 @@ def run_blocks(env, folder):
             "offset_flip_codes": {half: [int(code) for code in search["flips"][half]] for half in HALVES},
             "offset_split": {half: [bool(flag) for flag in search["split"][half]] for half in HALVES},
             "offset_steps": search["steps"],
+            "draws": search["draws"],
             "aperture_zero_codes": [int(code) for code in window["zero_codes"]],
             "aperture_positions_s": rounded(window["positions_s"], 15),
             "aperture_heights_v": [None if not np.isfinite(value) else round(float(value), 6)

@@ -15,12 +15,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.blocks import TIME_STEP, run_blocks                     # noqa: E402
-from benches.termination import trim_levels                          # noqa: E402
+from benches.blocks import (DECISION_DELAY, DIVIDER_RESET, TIME_STEP, control_levels, decision_nodes,  # noqa: E402
+                            draw_commands, lane_includes, lane_ports, latch_decisions, read_draws, run_blocks,
+                            same_draws)
 from latrel.bringup import bring_up                                  # noqa: E402
 from latrel.compare import compare                                   # noqa: E402
 from latrel.energy import picojoules_per_bit, supply_energy          # noqa: E402
-from latrel.eye import eye_heights, phase_scan, sampling_error, scan_disagreement, timing_margins  # noqa: E402
+from latrel.eye import eye_heights, phase_scan, sampling_error, scan_disagreement, slicer_trip, timing_margins  # noqa: E402
 from latrel.model import LaneModel                                   # noqa: E402
 from latrel.pam4 import decode, gray_decode                          # noqa: E402
 from latrel.spice import SimulationError, read_wrdata, run           # noqa: E402
@@ -43,44 +44,9 @@ SCAN_STEP_PS = 10
 
 # DECK PIECES
 
-def lane_ports():
-    ports = ["vdd", "vss", "rxp", "rxn", "ck0", "ck180", "iref", "cal", "boost1", "boost0", "lfeq1", "lfeq0",
-             "term2", "term1", "term0"]
-    for half in HALVES:
-        ports += [f"tap_{half}{bit}" for bit in range(4, -1, -1)]
-    for half in HALVES:
-        for slicer in range(4):
-            ports += [f"thr_{half}{slicer}_{bit}" for bit in range(7, -1, -1)]
-    ports.append("div_rst_n")
-    for half in HALVES:
-        ports += [f"dout_{half}{bit}" for bit in range(11, -1, -1)]
-    return ports + ["clk156"]
-
-
 def includes(env):
-    lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    for name in ("demux4", "clkdiv4", "rx_half", "latrel_lane"):
-        lines.append(f".include {ROOT / 'cells' / (name + '.spice')}")
-    lines.append(f".include {ROOT / 'benches' / 'channel_segment.spice'}")
-    lines.append(f".include {ROOT / 'benches' / 'channel.spice'}")
-    return lines
-
-
-def code_bits(prefix, code, width):
-    """Two's complement bits of code on nodes prefix<bit>."""
-    word = code & ((1 << width) - 1)
-    return {f"{prefix}{bit}": (word >> bit) & 1 for bit in range(width - 1, -1, -1)}
-
-
-def control_levels(codes, cal):
-    """Logic levels of the lane's static control pins, as rx_logic holds them."""
-    levels = {"cal": cal, **code_bits("boost", codes["boost"], 2), **code_bits("lfeq", codes["lfeq"], 2),
-              **trim_levels(codes["term"])}
-    for half in HALVES:
-        levels.update(code_bits(f"tap_{half}", codes["tap"][half], 5))
-        for slicer in range(4):
-            levels.update(code_bits(f"thr_{half}{slicer}_", codes["thresholds"][half][slicer], 8))
-    return levels
+    return lane_includes(env) + [f".include {ROOT / 'benches' / 'channel_segment.spice'}",
+                                 f".include {ROOT / 'benches' / 'channel.spice'}"]
 
 
 def unit_interval(baud):
@@ -148,7 +114,7 @@ def aggressor_streams(sequence, skew_a, skew_b):
 def half_nodes(half):
     return {"sum": (f"xlane.sum{half}_p", f"xlane.sum{half}_n"),
             "clock": f"xlane.ck{half}",
-            "decisions": [f"xlane.x{half}.t0", f"xlane.x{half}.t1", f"xlane.x{half}.t2", f"xlane.x{half}.err"]}
+            "decisions": decision_nodes(half)}
 
 
 def saved_vectors():
@@ -169,9 +135,8 @@ def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
     folder.mkdir(parents=True, exist_ok=True)
     stop = START + (sequence.sent.size + 2) * ui + delay
     lines = ["latrel lane"] + includes(env)
-    lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", "iiref vdd iref 50u",
-              "vrst div_rst_src 0 pwl(0 0 2n 0 2.1n {vdd})", "rrst div_rst_src div_rst_n 50",
-              f"vck0 ck0_src 0 pulse({clock_pulse(phase, 0.0, ui)})",
+    lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", "iiref vdd iref 50u"] + DIVIDER_RESET
+    lines += [f"vck0 ck0_src 0 pulse({clock_pulse(phase, 0.0, ui)})",
               f"vck180 ck180_src 0 pulse({clock_pulse(phase, ui, ui)})",
               "rck0 ck0_src ck0 50", "rck180 ck180_src ck180 50"]
     lines += transmitters(folder, sequence.sent, aggressors, ui)
@@ -182,7 +147,8 @@ def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
     # integration at reltol 4e-3 and steps of up to 40 ps took 22 % fewer Newton iterations than gear at 20 ps
     # at tt, with the same decisions and the summer outputs at the sampling instants within 2.5 mV.
     lines += [".options method=trap reltol=4e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "save " + " ".join(saved_vectors()), TRAN.format(stop=stop),
+              "set wr_vecnames"] + draw_commands()
+    lines += ["save " + " ".join(saved_vectors()), TRAN.format(stop=stop),
               "wrdata lane.txt " + " ".join(saved_vectors()), ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(lines) + "\n")
     return folder / "lane.sp"
@@ -278,6 +244,32 @@ def sampled_halves(data, vdd, sequence, arrival, instant, ui=UI):
     return time, waveforms, instants, levels
 
 
+def slicer_trips(data, vdd, time, waveforms, instants, sampling_instant):
+    """Trip of every slicer, keyed by half and slicer, read from the lane's own summer outputs at the
+    sampling instants against the latch decisions of those edges.
+
+    A slicer whose decisions do not change over the samples is left out and reported.
+    """
+    trips = {}
+    for half, waveform, at in zip(HALVES, waveforms, instants):
+        inputs = value_at(time, waveform, at)
+        for k, node in enumerate(decision_nodes(half)):
+            if f"v({node})" not in data:
+                raise SimulationError(f"the lane run did not save v({node})")
+            decided = latch_decisions(time, data[f"v({node})"], at - sampling_instant + DECISION_DELAY, vdd)
+            known = np.array([value is not None for value in decided])
+            try:
+                trips[half, k] = slicer_trip(inputs[known], [value for value in decided if value is not None])
+            except ValueError as exc:
+                print(f"lane bench: no trip read for slicer {half}{k}: {exc}", file=sys.stderr)
+    return trips
+
+
+def planned_threshold(model, half, slicer, code):
+    """Input (mV) at which the model puts a slicer's flip at a code: its DAC threshold plus its offset."""
+    return float(model.blocks.thresholds_mv[half][slicer][code + 128] + model.blocks.offsets_mv[half][slicer])
+
+
 def environment(bench="lane bench"):
     env = {"corner": os.environ.get("SIGNOFF_CORNER"), "header": os.environ.get("SIGNOFF_HEADER"),
            "netlist": os.environ.get("SIGNOFF_NETLIST"), "dir": os.environ.get("SIGNOFF_DIR"),
@@ -312,6 +304,8 @@ def main(model_only, ui=UI):
     blocks = run_blocks(env, work / "blocks")
     split("blocks")
     print(f"offsets_clipped = {blocks['offsets_clipped']}")
+    if "offsets_cpu" in blocks["details"]["times_s"]:
+        print(f"cpu_offsets_s = {blocks['details']['times_s']['offsets_cpu']:.1f}")
     if blocks["offsets_clipped"] and not model_only:
         raise SimulationError(f"{blocks['offsets_clipped']} slicer offsets lie beyond the offset search range")
     model = LaneModel(blocks)
@@ -360,9 +354,16 @@ def main(model_only, ui=UI):
     codes = {"boost": boost, "lfeq": lfeq, "term": blocks["term_code"], "tap": result["tap"],
              "thresholds": result["thresholds"]}
     deck = lane_deck(env, work / "lane", sequence, aggressors, codes, START + clock_phase, delay, ui)
-    run(deck, deck.parent, outputs=["lane.txt"])
+    log = run(deck, deck.parent, outputs=["lane.txt"])
     data = read_wrdata(deck.parent / "lane.txt")
     split("lane")
+
+    # The offsets hold for these slicers only if the offset deck drew the same mismatch
+    draws = read_draws(log.read_text(errors="replace"))
+    if not same_draws(draws, blocks["details"]["draws"]):
+        raise SimulationError("the lane's devices drew other mismatch than the offset deck's: "
+                              + ", ".join(f"{name} {1e3 * value:.4f} against {1e3 * blocks['details']['draws'][name]:.4f} mV"
+                                          for name, value in draws.items()))
 
     # Decisions against what was sent
     words = received_symbols(data, vdd)
@@ -379,6 +380,9 @@ def main(model_only, ui=UI):
     time, waveforms, instants, levels = sampled_halves(data, vdd, sequence, arrival, blocks["sampling_instant_s"], ui)
     samples = [value_at(time, waveform, at) for waveform, at in zip(waveforms, instants)]
     eyes = eye_heights(np.concatenate(samples), np.concatenate(levels))
+    trips = slicer_trips(data, vdd, time, waveforms, instants, blocks["sampling_instant_s"])
+    plans = {(half, k): planned_threshold(model, half, k, result["thresholds"][half][k])
+             for half in HALVES for k in range(4)}
     offsets = scan_offsets(ui)
     scan = phase_scan(time, waveforms, instants, levels, offsets)
     early, late = timing_margins(offsets, scan)
@@ -467,6 +471,16 @@ def main(model_only, ui=UI):
             print(f"zero_code_{half}{k} = {zero}")
             print(f"offset_{half}{k}_mv = {blocks['offsets_mv'][half][k]:.2f}")
             print(f"residual_{half}{k}_mv = {residual:.2f}")
+    outside = []
+    for (half, k), trip in trips.items():
+        plan = plans[half, k]
+        print(f"plan_{half}{k}_mv = {plan:.2f}")
+        print(f"trip_{half}{k}_mv = {trip.middle:.2f}")
+        print(f"trip_{half}{k}_span_mv = {trip.span:.2f}")
+        print(f"trip_{half}{k}_disagreements = {trip.disagreements}")
+        outside.append(max(trip.below - plan, plan - trip.above, 0.0))
+    if outside:
+        print(f"plan_outside_worst_mv = {max(outside):.2f}")
     print(f"bring_up_cycles = {result['cycles']}")
     print(f"first_half_odd = {int(first_half == 'o')}")
     print(f"latency_symbols = {line_result.latency}")

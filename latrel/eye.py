@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from latrel.checks import as_indices, as_time_axis, as_vector
+from latrel.checks import as_indices, as_integers, as_time_axis, as_vector
 from latrel.waveform import value_at
 
 
@@ -131,3 +131,46 @@ def sampling_error(instants, arrival, unit_interval):
         raise ValueError("the arrival must be finite and the UI positive")
     errors = np.mod(instants - arrival + unit_interval / 2, unit_interval) - unit_interval / 2
     return float(np.median(errors))
+
+
+@dataclass(frozen=True)
+class Trip:
+    below: float            # input on the low side of the split
+    above: float            # input on the high side
+    disagreements: int      # decisions that the split contradicts
+
+    @property
+    def middle(self):
+        return (self.below + self.above) / 2
+
+    @property
+    def span(self):
+        return self.above - self.below
+
+
+def slicer_trip(inputs, decisions):
+    """Where a slicer trips, from its sampled inputs and its decisions on them (1 above the trip).
+
+    Every split between two neighbouring inputs counts the decisions that it contradicts, a 1 below it
+    or a 0 above it. The trip lies in the split with the fewest, the widest one on a tie. With no
+    contradiction that split is the gap from the highest input decided 0 to the lowest decided 1.
+    """
+    inputs = as_vector(inputs, "slicer inputs", minimum_length=2)
+    decisions = as_integers(decisions, "slicer decisions", 0, 1, minimum_length=2)
+    if decisions.size != inputs.size:
+        raise ValueError(f"{inputs.size} inputs but {decisions.size} decisions")
+    order = np.argsort(inputs, kind="stable")
+    inputs, decisions = inputs[order], decisions[order]
+
+    # Contradictions of the split after each input: ones at or below it, zeros above it
+    ones_below = np.cumsum(decisions)[:-1]
+    zeros_above = np.cumsum((1 - decisions)[::-1])[::-1][1:]
+    count = ones_below + zeros_above
+    valid = inputs[1:] > inputs[:-1]
+    outside = min(int(np.count_nonzero(decisions == 0)), int(np.count_nonzero(decisions == 1)))
+    if not valid.any() or count[valid].min() >= outside:
+        raise ValueError("no split between the inputs explains the decisions better than a trip outside them")
+    best = np.flatnonzero(valid & (count == count[valid].min()))
+    widths = inputs[best + 1] - inputs[best]
+    split = best[int(np.argmax(widths))]
+    return Trip(float(inputs[split]), float(inputs[split + 1]), int(count[split]))

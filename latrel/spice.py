@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -121,6 +122,21 @@ def read_wrdata(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
+def process_cpu_seconds(pid):
+    """User and system CPU seconds of a live process, from /proc."""
+    try:
+        text = Path(f"/proc/{pid}/stat").read_text()
+    except OSError as exc:
+        raise SimulationError(f"no process {pid} to time") from exc
+    # The command name may hold spaces and brackets, so the fields are counted after its last bracket
+    fields = text.rpartition(")")[2].split()
+    try:
+        ticks = int(fields[11]) + int(fields[12])
+    except (IndexError, ValueError) as exc:
+        raise SimulationError(f"garbled /proc/{pid}/stat") from exc
+    return ticks / os.sysconf("SC_CLK_TCK")
+
+
 # INTERACTIVE SESSION
 
 PAUSE_LINES = [re.compile(r"pause requested", re.IGNORECASE),
@@ -146,6 +162,7 @@ class Session:
             raise ValueError(f"no deck {deck_path}")
         self.log = self.folder / (deck_path.stem + ".log")
         self._count = 0
+        self.cpu_seconds = None
         try:
             self._process = subprocess.Popen([program, "-p", str(deck_path.resolve())], cwd=self.folder,
                                              stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -194,7 +211,12 @@ class Session:
         return output
 
     def close(self):
+        """Ends ngspice, and keeps its CPU time in cpu_seconds when it was still running."""
         if self._process.poll() is None:
+            try:
+                self.cpu_seconds = process_cpu_seconds(self._process.pid)
+            except SimulationError:
+                pass
             try:
                 self._process.stdin.write("quit\n")
                 self._process.stdin.flush()

@@ -393,12 +393,44 @@ def test_tap_path_deck_starts_the_latches_decided():
     assert "xbank inp inn cko" in deck and "sump sumn is0 is1 is2 vdd 0 slicer_bank" in deck
 
 
-def test_offset_deck_holds_every_slicer_and_calibrates():
-    deck = blocks.offset_deck(ENV)
-    assert "xctle rxp rxn ctle_p ctle_n high low low low low ib_ctle vdd 0 ctle" in deck
-    assert deck.count(" slicer_bank") == 2 and deck.count(" sr_latch") == 2 and deck.count(" therm2bin") == 2
-    assert sum(line.startswith("vce") or line.startswith("vco") for line in deck.splitlines()) == 64
-    assert blocks.instance_line("xterm", "rxp", "rxn", 4, "vdd", "0") in deck
+def test_offset_deck_calibrates_the_lane_itself():
+    lines = blocks.offset_deck(ENV).splitlines()
+    # xlane is the only instance, so ngspice gives it the draws that the lane deck gives its own
+    assert [line for line in lines if line.startswith("x")] == ["xlane " + " ".join(blocks.lane_ports()) + " latrel_lane"]
+    assert "vcal cal 0 {vdd * 1}" in lines
+    assert sum(line.startswith("vthr_") for line in lines) == 64
+    assert all(f"v{pin} {pin} 0 {{vdd * 0}}" in lines for pin in ("boost1", "boost0", "lfeq1", "lfeq0", "tap_e4", "tap_o0"))
+    assert ["vterm2 term2 0 {vdd * 1}", "vterm1 term1 0 {vdd * 0}", "vterm0 term0 0 {vdd * 0}"] == \
+        [line for line in lines if line.startswith("vterm")]
+    assert "rlinep line rxp 50" in lines and "rlinen line rxn 50" in lines
+    assert set(blocks.DIVIDER_RESET) <= set(lines)
+    assert any(line.startswith(".include") and line.endswith("latrel_lane.spice") for line in lines)
+
+
+DRAWN = """@m.xlane.xctle.xmip.msky130_fd_pr__nfet_01v8_lvt[delvto] = -1.437185090e-03
+@m.xlane.xe.xsa3.xm1.msky130_fd_pr__nfet_01v8[delvto] = 2.051226581e-03
+@m.xlane.xo.xsa3.xm2.msky130_fd_pr__nfet_01v8[delvto] = 0.000000000e+00
+"""
+
+
+def test_read_draws_known_values():
+    draws = blocks.read_draws("Circuit: lane\n" + DRAWN)
+    assert list(draws) == list(blocks.DRAW_PROBES)
+    assert draws["m.xlane.xe.xsa3.xm1.msky130_fd_pr__nfet_01v8"] == pytest.approx(2.051226581e-3)
+    assert blocks.same_draws(draws, dict(draws))
+
+
+@pytest.mark.parametrize("text", [DRAWN.replace("2.051226581e-03", "2.05x"), DRAWN.split("\n", 1)[1], ""])
+def test_read_draws_garbled_or_missing_fails(text):
+    with pytest.raises(SimulationError):
+        blocks.read_draws(text)
+
+
+def test_same_draws_sees_one_moved_device():
+    draws = blocks.read_draws(DRAWN)
+    moved = dict(draws) | {"m.xlane.xo.xsa3.xm2.msky130_fd_pr__nfet_01v8": 1e-6}
+    assert not blocks.same_draws(draws, moved)
+    assert not blocks.same_draws(draws, {name: value for name, value in draws.items() if "xo" not in name})
 
 
 # LOW-FREQUENCY EQUALIZER

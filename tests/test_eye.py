@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from latrel.eye import eye_heights, phase_scan, sampling_error, scan_disagreement, timing_margins
+from latrel.eye import eye_heights, phase_scan, sampling_error, scan_disagreement, slicer_trip, timing_margins
 
 SAMPLES = {0: [-300.0, -280.0], 1: [-120.0, -90.0], 2: [95.0, 110.0], 3: [290.0, 310.0]}
 
@@ -182,3 +182,32 @@ def test_sampling_error_known_offset_either_sign():
 def test_sampling_error_refuses_bad_input(instants, arrival, ui):
     with pytest.raises(ValueError):
         sampling_error(instants, arrival, ui)
+
+
+# SLICER TRIP
+
+def test_slicer_trip_in_the_gap_of_the_decisions():
+    trip = slicer_trip([40.0, -120.0, 10.0, -35.0, 90.0, -60.0], [1, 0, 1, 0, 1, 0])
+    assert (trip.below, trip.above, trip.disagreements) == (-35.0, 10.0, 0)
+    assert trip.middle == pytest.approx(-12.5) and trip.span == pytest.approx(45.0)
+
+
+def test_slicer_trip_counts_a_contradicting_decision():
+    # 15 decided 0 above 10 decided 1: splitting at either side of it contradicts one decision,
+    # and the wider of the two splits is taken
+    trip = slicer_trip([40.0, -120.0, 10.0, -35.0, 90.0, -60.0, 15.0], [1, 0, 1, 0, 1, 0, 0])
+    assert (trip.below, trip.above, trip.disagreements) == (-35.0, 10.0, 1)
+
+
+@pytest.mark.parametrize("inputs, decisions", [
+    ([1.0, 2.0, 3.0], [1, 1, 1]),           # never flips
+    ([1.0, 2.0, 3.0], [1, 0, 0]),           # flips the wrong way
+    ([1.0, 2.0], [1, 0, 1]),                # lengths differ
+    ([1.0, np.nan, 3.0], [0, 1, 1]),
+    ([1.0, 2.0, 3.0], [0, 2, 1]),
+    ([1.0], [1]),
+    (None, [0, 1]),
+])
+def test_slicer_trip_refuses_bad_input(inputs, decisions):
+    with pytest.raises(ValueError):
+        slicer_trip(inputs, decisions)

@@ -11,7 +11,7 @@ spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
 
-from benches.blocks import echoed_points  # noqa: E402  (importable once the lane bench put the root on the path)
+from benches.blocks import DRAW_PROBES, code_bits, echoed_points  # noqa: E402  (importable once the lane bench put the root on the path)
 
 VDD = 1.8
 WORD = 6.4e-9
@@ -90,10 +90,10 @@ def test_echoed_points_garbled_fails(tmp_path, text):
 
 
 def test_code_bits_twos_complement():
-    assert lane.code_bits("c", -1, 8) == {f"c{bit}": 1 for bit in range(7, -1, -1)}
-    bits = lane.code_bits("c", -128, 8)
+    assert code_bits("c", -1, 8) == {f"c{bit}": 1 for bit in range(7, -1, -1)}
+    bits = code_bits("c", -128, 8)
     assert bits["c7"] == 1 and all(bits[f"c{bit}"] == 0 for bit in range(7))
-    bits = lane.code_bits("t", 5, 5)
+    bits = code_bits("t", 5, 5)
     assert [bits[f"t{bit}"] for bit in range(4, -1, -1)] == [0, 0, 1, 0, 1]
 
 
@@ -142,6 +142,41 @@ def test_lane_ports_follow_the_cell():
     header = text[:text.index("\n\n")].replace("\n+", " ").split()
     assert header[:2] == [".subckt", "latrel_lane"]
     assert header[2:] == lane.lane_ports()
+
+
+def test_lane_deck_has_only_the_channel_before_xlane(tmp_path):
+    sequence = lane.lane_sequence(True)
+    codes = {"boost": 0, "lfeq": 2, "term": 4, "tap": {"e": 1, "o": 2},
+             "thresholds": {"e": [-40, 0, 40, 120], "o": [-40, 0, 40, 120]}}
+    env = {"header": "/nowhere/header.spice", "netlist": "/nowhere/cells.spice", "vdd": VDD}
+    deck = lane.lane_deck(env, tmp_path, sequence, lane.aggressor_streams(sequence, 50e-12, 475e-12), codes,
+                          4.3e-9, 0.5e-9).read_text().splitlines()
+    instances = [line.split()[0] for line in deck if line.startswith("x")]
+    assert instances == ["xchannel", "xlane"]
+    # The draws are printed before the transient
+    control = deck[deck.index(".control"):]
+    assert [line for line in control if line.startswith("print @")] == [f"print @{name}[delvto]" for name in DRAW_PROBES]
+    assert control.index(f"print @{DRAW_PROBES[-1]}[delvto]") < next(k for k, line in enumerate(control) if line.startswith("tran"))
+
+
+def test_slicer_trips_read_from_the_summer_output():
+    time = np.arange(0.0, 20e-9, 10e-12)
+    edges = 1e-9 + 1.6e-9 * np.arange(10)
+    levels = np.array([-150.0, -50.0, 50.0, 150.0, -150.0, 50.0, -50.0, 150.0, 50.0, -50.0])
+    summer = np.interp(time, edges + 30e-12, levels)
+    data = {"time": time}
+    for k, node in enumerate(lane.decision_nodes("e")):
+        trip = (-100.0, 0.0, 100.0, 200.0)[k]
+        decided = np.where(levels > trip, VDD, 0.0)
+        data[f"v({node})"] = np.interp(time, edges + 0.3e-9, decided)
+    instants = edges + 30e-12
+    trips = lane.slicer_trips(data, VDD, time, [summer], [instants], 30e-12)
+    # The error slicer at 200 mV decides 0 on every sample, so its trip is not read
+    assert sorted(trips) == [("e", 0), ("e", 1), ("e", 2)]
+    assert (trips["e", 0].below, trips["e", 0].above) == pytest.approx((-150.0, -50.0))
+    assert trips["e", 1].middle == pytest.approx(0.0) and trips["e", 2].span == pytest.approx(100.0)
+    with pytest.raises(SimulationError, match="did not save"):
+        lane.slicer_trips({"time": time}, VDD, time, [summer], [instants], 30e-12)
 
 
 def test_control_levels_carry_every_code():

@@ -1,10 +1,12 @@
+import os
 import shutil
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from latrel.spice import Session, SimulationError, failure_lines, read_wrdata, run
+from latrel.spice import Session, SimulationError, failure_lines, process_cpu_seconds, read_wrdata, run
 
 CASES = Path(__file__).parent / "cases"
 
@@ -133,3 +135,20 @@ def test_session_raises_on_a_bad_command(tmp_path):
 def test_session_needs_its_deck(tmp_path):
     with pytest.raises(ValueError, match="no deck"):
         Session("absent.sp", tmp_path)
+
+
+def test_process_cpu_seconds_of_this_process():
+    spent = time.process_time()
+    assert process_cpu_seconds(os.getpid()) == pytest.approx(spent, abs=0.05)
+
+
+def test_process_cpu_seconds_of_no_process_fails():
+    with pytest.raises(SimulationError):
+        process_cpu_seconds(2 ** 22 + 1)
+
+
+def test_session_keeps_its_cpu_time(tmp_path):
+    copy_case("spice_session.sp", tmp_path)
+    with Session("spice_session.sp", tmp_path) as session:
+        session.command("tran 10p 10n")
+    assert session.cpu_seconds is not None and session.cpu_seconds >= 0
