@@ -99,3 +99,29 @@ run (08c0fd4) read 1.139 on the even half at code 40, where the trip slicer's ow
 148 mV threshold, and the model scaled that half's thresholds by it.
 Fix: each slicer is searched at code 0 first, and the ratio is the step between the two trips over the DAC step. That
 lane run was stopped and run again.
+
+## The offset search runs on the lane's own instance
+Cause: with mismatch every deck draws its own devices, so the offsets searched on a deck of separate summers, DACs and
+slicer banks did not trim the lane's slicers (lane notes).
+Fix: the offset deck instantiates latrel_lane as xlane with the lane bench's ports. The CTLE is in calibration, the
+line is held at the transmitter's common mode through 50 ohm each side, the taps sit at code 0, the clocks and
+div_rst_n are driven as the lane bench drives them, and every threshold code bit has its own source, which the search
+alters. The latch outputs are read inside xlane (xlane.xe.t0 to xlane.xo.err). xlane must stay the first instance of
+a kit device in this deck and in the lane deck, because ngspice draws the mismatch in netlist order (lane notes).
+
+- Without mismatch every flip code, offset, residual and bring-up code at tt came out as before (lane bench on
+  6d7f583 and on 2ecda6a, `signoff sim signoff/latrel.toml lane --corner tt`, slicer banks extracted). The clock
+  insertion moved by 0.07 ps, since demux4 and clkdiv4 now load cked and ckod, and no eye of the lane moved by more
+  than 0.2 mV.
+- The deck holds 1,530 MOS devices against 953. Run alone at tt with the signoff start-up file, the search took
+  9.1 CPU s against 5.0 s without mismatch (two decisions, 5.8 ns of transient), and 39.3 s against 30.6 s on sample 1
+  (nine decisions against eleven, since the old deck's slicers are another sample). Parsing takes about 3 s instead of
+  1.8 s and every Newton iteration 1.9 times as long. Inside the lane bench it took 9.2 and 10.3 s at tt and 14.6 s
+  in lane_1g6, on a machine shared with other runs. Under the tap DAC fault at ss_cold, where five slicers stop at the
+  search limit after seven decisions, it took 66.3 s against 45.3 s with the same flip codes, and the model bench
+  still gave 68.6 % of events with more than two decoded errors. The 16 runs of the search in a CI run therefore
+  cost one to two CPU minutes more.
+- Trapezoidal integration, reltol 4e-3 and a 40 ps largest step each saved 10 to 14 % at tt, but only the 40 ps step
+  saved anything on sample 1 (8 %). Each moved a flip code: trapezoidal integration and reltol 4e-3 moved e0 of
+  sample 1 from 6 to 7, and the 40 ps step moved o3 at tt from -1 to 0 and e3 of sample 1 from 4 to -1. None was
+  taken.

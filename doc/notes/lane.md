@@ -191,9 +191,93 @@ the even half's data slicers e0 to e2 flip near -190, -92 and +75 mV where the b
 gaps of the eye. So sample 1 lost 55 of 127 symbols with an eye of 49.2 mV open at the summer outputs. In sample 2 e2
 flips near +73 mV against +136 mV, o0 near -160 mV against -131 mV and o2 between +47 and +54 mV against +132 mV,
 and it lost 45 symbols.
-Fix: not fixed. The offsets must be searched on the lane's own slicers, as the lane deck did before the search moved
-into the block simulations, or the lane must run rx_logic's own calibration on its transistors. Without mismatch every
-instance has the same devices, so the CI lanes are not affected.
+Fix: the offset search runs on the lane's own instance. Its deck holds latrel_lane as xlane with the lane bench's ports
+and nothing else of the kit (block simulation notes). This works because ngspice draws each device's mismatch in turn,
+from the seed, as it expands the netlist. We listed the expanded netlist (`listing e`) of the lane deck and of a
+calibration deck with xlane as its only instance, and compared all 4,458 instance lines inside xlane, the threshold
+shift (delvto) of its 1,530 MOS devices among them. Header and cells came from signoff for seeds 1 and 2 and without
+mismatch, and the runs used signoff's start-up file.
+
+| decks compared at tt | instance lines that differ |
+|---|---|
+| lane deck against calibration deck, seed 1, seed 2 and without mismatch | 0, 0 and 0 |
+| the same calibration deck twice, seed 1 | 0 |
+| lane deck, seed 1 against seed 2 | 1,556, every delvto among them |
+| calibration deck with one nfet_01v8 before xlane, seed 1 | 1,556 |
+| the same nfet_01v8 after xlane | 0 |
+| one res_high_po before xlane | 1,556 |
+| an ideal resistor, capacitor and pulse source before xlane | 0 |
+
+So the draws follow netlist order, and independent sources and ideal parts take none. The lane deck holds only the
+ideal channel before xlane. Both decks print the delvto of three probe devices (the CTLE's input pair, early in
+xlane, and the error slicers' input pairs, late), and the lane bench stops when the two runs differ. Without mismatch
+every shift is 0, so the check holds alike there.
+
+The lane bench also reads each slicer's trip from its own waveforms: the summer output at the sampling instant
+against the latch decision of that edge. It prints the trip beside the plan, the model's threshold at the slicer's
+code (DAC threshold plus offset). The samples on either side of a data slicer's trip are the levels around it, so its
+bracket is as wide as that eye. An error slicer's samples lie around its threshold, and its bracket is a few mV.
+
+We ran the lane with mismatch again on 2ecda6a (`signoff sim -j 1 signoff/latrel.toml lane --corner tt --samples 2`,
+schematic with the slicer banks extracted, 302 bits a lane). The lane has gained the low-frequency equalizer since
+569efad, so its draws differ from the run above. To compare on the same draws we also ran the unchanged bench of
+6d7f583 with the same command, and read its trips again with the new measurement.
+
+| figure | sample 1 | sample 2 | nominal |
+|---|---|---|---|
+| symbol errors of 127 | 0 | 0 | 0 |
+| the same, 6d7f583 | 40 | no lane | 0 |
+| smallest eye at the summer outputs | 73.53 mV | 36.91 mV | 72.47 mV |
+| middle eye, model against lane | 6.57 % | 26.12 % | 4.71 % |
+| bring-up boost and lfeq, taps e/o | 0 and 2, 1/1 | 0 and 1, 2/1 | 0 and 2, 1/0 |
+| offset search, decisions and CPU time | 9, 42.5 s | 7, 35.5 s | 2, 9.2 s |
+
+Sample 2 on 6d7f583 stopped before the lane, because the bring-up at the least-estimate phase chose lfeq 2 where the
+rounds had chosen 1.
+
+| slicer | e0 | e1 | e2 | e3 | o0 | o1 | o2 | o3 |
+|---|---|---|---|---|---|---|---|---|
+| sample 1, zero code | 6 | 4 | 5 | 4 | 4 | 11 | -7 | -2 |
+| sample 1, offset (mV) | -21.46 | -11.94 | -20.53 | -14.24 | -15.33 | -41.40 | 24.56 | 7.39 |
+| sample 1, residual (mV) | -1.84 | -1.90 | -1.90 | -1.74 | -1.87 | -1.91 | -1.99 | -1.86 |
+| sample 2, zero code | 4 | -6 | -1 | 0 | 4 | 7 | -1 | -1 |
+| sample 2, offset (mV) | -15.01 | 17.54 | -1.28 | -0.95 | -9.36 | -33.66 | -0.55 | 6.90 |
+| sample 2, residual (mV) | -1.98 | -1.92 | -1.78 | -1.90 | -1.92 | -2.06 | -2.76 | -1.00 |
+
+Trips read from the lane against the plan, in mV. A number in brackets counts the decisions that the trip contradicts.
+
+| slicer | e0 | e1 | e2 | e3 | o0 | o1 | o2 | o3 |
+|---|---|---|---|---|---|---|---|---|
+| sample 1, code | -30 | 4 | 41 | 58 | -30 | 11 | 27 | 49 |
+| sample 1, plan | -128.3 | -1.9 | 132.8 | 189.7 | -132.2 | -1.4 | 130.8 | 192.7 |
+| sample 1, trip | -161.2 to -72.2 | -39.0 to 53.0 | 97.6 to 173.4 | 180.2 to 183.7 (2) | -151.5 to -78.0 | -45.3 to 52.5 | 81.4 to 175.0 | 186.3 to 197.7 |
+| sample 2, code | -30 | -6 | 33 | 51 | -28 | 8 | 33 | 49 |
+| sample 2, plan | -132.7 | -2.3 | 133.7 | 191.3 | -123.8 | 2.8 | 133.2 | 191.8 |
+| sample 2, trip | -166.8 to -96.3 | -41.5 to 44.5 | 99.9 to 171.6 | 179.5 to 181.0 (1) | -133.2 to -65.8 | -23.7 to 58.4 | 97.5 to 192.5 | 192.9 to 201.2 |
+| nominal, code | -34 | 0 | 33 | -51 | -35 | -1 | 33 | -51 |
+| nominal, plan | -124.7 | 1.7 | 124.6 | -187.9 | -128.2 | -1.7 | 124.4 | -187.6 |
+| nominal, trip | -169.3 to -80.2 | -46.8 to 45.6 | 88.9 to 167.8 | -180.6 to -179.1 (2) | -155.1 to -82.6 | -44.4 to 44.2 | 78.2 to 169.1 | -185.1 to -179.1 (2) |
+| sample 1 on 6d7f583, code | -30 | -10 | 52 | 60 | -43 | -10 | 26 | 39 |
+| sample 1 on 6d7f583, plan | -124.6 | 1.9 | 134.1 | 189.5 | -133.7 | -2.4 | 130.9 | 192.5 |
+| sample 1 on 6d7f583, trip | -154.9 to -78.3 | -76.9 to -63.3 | 166.5 to 180.5 | 189.8 to 192.6 (1) | -162.6 to -156.3 | -52.7 to -48.0 | 82.4 to 169.1 | 82.4 to 169.1 |
+
+- Every data slicer's plan lies inside its trip bracket in both samples, as in the nominal lane. On 6d7f583 the same
+  draws put e1, e2, o0 and o1 23 to 65 mV outside their plans, and sample 1 lost 40 symbols.
+- The error slicers' plans lie up to 10.3 mV outside their brackets (o3 of sample 1 inside), and in the nominal lane
+  7.3 and 2.5 mV outside, with both trips nearer 0 than the plan. That part is not mismatch, and its cause was not
+  looked into. Under mismatch each error slicer's threshold pair also has its own gain, which the trip deck measures
+  on other devices.
+- Sample 2's smallest eye (36.9 mV, between levels 0 and 1) and its 26 % model disagreement come from the pulse
+  responses, tap curve and DAC curves, which the block decks still measure on other samples. The thresholds do not
+  enter the eye. Neither was looked into further.
+- The merged extraction of the bank gives each merged device one draw, with m but without the schematic's mult, so a
+  DAC cell of 128 units varies as much as a single unit would. In sample 1 the bank's merged DAC cells drew delvto of
+  0.4 to 7.6 mV against 0.03 and 0.19 mV for the 128-unit cells of the schematic error-slicer DACs. The StrongARM
+  input pair is two merged fingers of w=2, so its draw is also wider than the schematic's one w=4 device. These
+  samples therefore carry more bank mismatch than the drawn bank would. It was not changed in this run.
+
+The lane at 1.6 GBd ran once with the change (`signoff sim signoff/latrel.toml lane_1g6 --corner tt`): no symbol
+error and a smallest eye of 59.74 mV, as in CI.
 
 ## Lanes with the low-frequency equalizer
 The five lanes ran with the lfeq that rx_logic chose on each corner's model (`signoff sim signoff/latrel.toml lane` at five corners on main at 04d6573, before the clock fix below, schematic with the slicer banks extracted, 302 bits a corner). The lane samples at the model's least-estimate phase at its skew pair.
