@@ -285,9 +285,11 @@ block, which is not built yet, and are not in this table.
        thresholds and untrimmed offsets are larger.
      - the lane is never run with mismatch
      - The aperture search first finds each of its slicers' zero codes with the inputs shorted, as calibration does,
-       and runs at those codes.
-     - blocks bench tests of the trim; the lane at tt with two fixed-seed mismatch samples, recorded outside CI (lane
-       notes)
+       and runs at those codes. The offset search runs on the lane's own instance, which draws the same mismatch as
+       the lane deck, so the bring-up trims the lane's own slicers.
+     - blocks bench tests of the trim and of the draw check; the lane at tt with two fixed-seed mismatch samples,
+       recorded outside CI: 0 symbol errors of 127 in both samples, every data slicer's planned threshold inside the
+       trip read from the lane's own waveforms (lane notes)
    * - W11
      - The StrongARM trips 1 to 2 % beyond its DAC voltage (+1.0 % at tt, +2.0 % at ff_cold), while the model and the
        logic bench took v(thp) - v(thn) as the threshold.
