@@ -189,12 +189,12 @@ def phase_round(model, folder, skew_a, skew_b, bring=bring_up, attempts=PHASE_AT
     and the chosen setting's search.
     """
     settings = [(boost, lfeq) for boost in range(BOOSTS) for lfeq in range(LFEQS)]
-    coarse = {setting: model.least_estimate_phase(setting, skew_a, skew_b,
-                                                  model.best_phase(setting, skew_a, skew_b).delay, fine=False)
+    coarse = {setting: model.coarse_least_phase(setting, skew_a, skew_b,
+                                                model.best_phase(setting, skew_a, skew_b).delay)[0]
               for setting in settings}
     refined = {}
     for attempt in range(attempts):
-        delays = {setting: (refined.get(setting) or coarse[setting]).delay for setting in settings}
+        delays = {setting: refined[setting].delay if setting in refined else coarse[setting] for setting in settings}
         parameters = model.write_lane_parameters(folder / f"phase{attempt}.json", skew_a, skew_b, fixed=delays)
         result = bring(parameters, folder / f"phase{attempt}")
         if not result["ready"]:
@@ -202,7 +202,7 @@ def phase_round(model, folder, skew_a, skew_b, bring=bring_up, attempts=PHASE_AT
         chosen = (result["boost"], result["lfeq"])
         if chosen in refined:
             return result, refined[chosen], attempt + 1
-        refined[chosen] = model.least_estimate_phase(chosen, skew_a, skew_b, coarse[chosen].delay)
+        refined[chosen] = model.least_estimate_phase(chosen, skew_a, skew_b, coarse[chosen])
     raise SimulationError(f"the bring-up at the least-estimate phases chose another setting in each of {attempts} "
                           f"attempts: {sorted(refined)}")
 

@@ -824,35 +824,44 @@ class LaneModel:
             ratios.append(error)
         return float(np.mean(ratios))
 
+    def coarse_least_phase(self, setting, skew_a, skew_b, around):
+        """Delay of the least estimate on the coarse grids near around, with the delays and estimates searched.
+
+        The search steps COARSE_STEP over +-COARSE_REACH on a COARSE_BIN_MV grid with the jitter in steps of
+        COARSE_JITTER_STEP sigma. Delays that leave no first post-cursor in the record are left out.
+        """
+        if not isfinite(around):
+            raise ValueError(f"the search must start from a delay, got {around!r}")
+        count = int(round(COARSE_REACH / COARSE_STEP))
+        delays = around + COARSE_STEP * np.arange(-count, count + 1)
+        delays = delays[(delays >= 0) & (delays <= self._last_delay(setting))]
+        if delays.size == 0:
+            raise ValueError(f"no delay within {1e12 * COARSE_REACH:.0f} ps of {1e12 * around:.0f} ps lies in the record")
+        ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b, bin_mv=COARSE_BIN_MV,
+                                                     jitter_step=COARSE_JITTER_STEP)
+                           for delay in delays])
+        return float(delays[int(np.argmin(ratios))]), delays, ratios
+
+    def _last_delay(self, setting):
+        return (self.responses(setting)["victim"][HALVES[0]].size - 1) * self.blocks.time_step \
+            - 2 * self.blocks.unit_interval
+
     def least_estimate_phase(self, setting, skew_a, skew_b, around, fine=True):
         """Sampling delay with the least error ratio estimate near around, by a coarse then a fine search.
 
-        The coarse search steps COARSE_STEP over +-COARSE_REACH on a COARSE_BIN_MV grid with the jitter
-        in steps of COARSE_JITTER_STEP sigma, and the fine one FINE_STEP over +-FINE_REACH around the
-        coarse least with the estimate's own grids. Without fine, the coarse least is estimated once
-        on the full grids. Delays that leave no first post-cursor in the record are left out.
+        The fine search steps FINE_STEP over +-FINE_REACH around the coarse least with the estimate's own
+        grids. Without fine, the coarse least is estimated once on the full grids.
         """
-        blocks = self.blocks
-        if not isfinite(around):
-            raise ValueError(f"the search must start from a delay, got {around!r}")
-        last = (self.responses(setting)["victim"][HALVES[0]].size - 1) * blocks.time_step - 2 * blocks.unit_interval
-
-        def grid(centre, step, reach):
-            count = int(round(reach / step))
-            delays = centre + step * np.arange(-count, count + 1)
-            return delays[(delays >= 0) & (delays <= last)]
-
-        coarse = grid(around, COARSE_STEP, COARSE_REACH)
-        if coarse.size == 0:
-            raise ValueError(f"no delay within {1e12 * COARSE_REACH:.0f} ps of {1e12 * around:.0f} ps lies in the record")
-        coarse_ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b, bin_mv=COARSE_BIN_MV,
-                                                            jitter_step=COARSE_JITTER_STEP)
-                                  for delay in coarse])
-        least = coarse[int(np.argmin(coarse_ratios))]
-        fine = grid(least, FINE_STEP, FINE_REACH) if fine else np.array([least])
-        fine_ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b) for delay in fine])
-        best = int(np.argmin(fine_ratios))
-        return PhaseSearch(float(fine[best]), float(fine_ratios[best]), coarse, coarse_ratios, fine, fine_ratios)
+        least, coarse, coarse_ratios = self.coarse_least_phase(setting, skew_a, skew_b, around)
+        if fine:
+            count = int(round(FINE_REACH / FINE_STEP))
+            delays = least + FINE_STEP * np.arange(-count, count + 1)
+            delays = delays[(delays >= 0) & (delays <= self._last_delay(setting))]
+        else:
+            delays = np.array([least])
+        ratios = np.array([self.detector_error_ratio(setting, delay, skew_a, skew_b) for delay in delays])
+        best = int(np.argmin(ratios))
+        return PhaseSearch(float(delays[best]), float(ratios[best]), coarse, coarse_ratios, delays, ratios)
 
     def tap_unsettled(self, setting, delay, skew_a, skew_b, window_mv=None, noise_mv=DER_NOISE_MV, bin_mv=PDF_BIN_MV):
         """Share of decisions whose slicer input lies within window_mv of a data threshold.

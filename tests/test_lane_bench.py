@@ -274,10 +274,13 @@ class FixedModel(FakeModel):
     def best_phase(self, setting, skew_a, skew_b):
         return type("Phase", (), {"delay": self.held_delay(setting)})
 
+    def coarse_least_phase(self, setting, skew_a, skew_b, around):
+        self.searched.append((setting, round(1e12 * around), False))
+        return around + 20e-12, None, None
+
     def least_estimate_phase(self, setting, skew_a, skew_b, around, fine=True):
         self.searched.append((setting, round(1e12 * around), fine))
-        delay = around + (3e-12 if fine else 20e-12)
-        return type("PhaseSearch", (), {"delay": delay, "error_ratio": 1e-9})
+        return type("PhaseSearch", (), {"delay": around + 3e-12, "error_ratio": 1e-9})
 
 
 def coarse_delay(setting):

@@ -381,6 +381,20 @@ def test_least_estimate_phase_finds_the_peak(around):
     assert np.all(search.fine_error_ratios > 0)
 
 
+@pytest.mark.parametrize("around", [0.87e-9, 1.15e-9])
+def test_coarse_least_phase_is_where_the_fine_search_starts(around):
+    model = LaneModel(make_blocks(victim=triangle(300.0, 1.0e-9, 300e-12)))
+    least, delays, ratios = model.coarse_least_phase((0, 0), 0.0, 0.0, around)
+    assert delays.size == 13 and np.allclose(np.diff(delays), 50e-12)
+    assert least == delays[int(np.argmin(ratios))]
+    assert abs(least - 1.0e-9) <= 25e-12
+    search = model.least_estimate_phase((0, 0), 0.0, 0.0, around)
+    assert search.fine_delays[4] == pytest.approx(least)
+    assert model.least_estimate_phase((0, 0), 0.0, 0.0, around, fine=False).delay == least
+    with pytest.raises(ValueError):
+        model.coarse_least_phase((0, 0), 0.0, 0.0, float("inf"))
+
+
 def test_least_estimate_phase_stays_in_the_record():
     model = LaneModel(make_blocks(victim=triangle(300.0, 0.2e-9, 300e-12)))
     search = model.least_estimate_phase((0, 0), 0.0, 0.0, 0.1e-9)
