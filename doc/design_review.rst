@@ -325,7 +325,7 @@ block, which is not built yet, and are not in this table.
        row scan_agreement (at most 20 %) at five corners; scan_disagreement, sampling_error and phase round tests.
        The scan found the bench clocks half an edge (52 ps) late and the pulse deck's summers without the slicer
        banks' wiring (the model 24 to 36 ps ahead of the lane). Both are fixed, and the disagreement fell from 21 to
-       51 % to 6.8 to 10.6 % (lane notes).
+       51 % to 7.1 to 9.9 % in the clean-clone CI run of c29ce1c (lane notes).
    * - W8
      - A shelf matched to the tail takes more from the first post-cursor than from the second, so at the slow
        corners lfeq can drive the first post-cursor negative, and a choice that refused a setting with the tap at

@@ -23,7 +23,7 @@ its end. The slice can then run a dominant first tap.
 The slicer banks are drawn and extracted. Every bench that holds a slicer bank (the lane, its block simulations, the
 timing bench and the bank bench) simulates the extracted bank, and every other block is simulated on its schematic
 with junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
-the table comes from the clean-clone CI run of CIREV (`.ci/run`, signoff on both configurations). At each
+the table comes from the clean-clone CI run of c29ce1c (`.ci/run`, signoff on both configurations). At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
 lane with the boost, low-frequency equalizer (lfeq) and codes that rx_logic found, at the worst aggressor skew pair
 that the model finds for that setting and at the model's sampling phase of the least estimated error ratio.
@@ -31,9 +31,9 @@ that the model finds for that setting and at the model's sampling phase of the l
 | figure | specification | result | run |
 |---|---|---|---|
 | symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicers extracted |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 75.0 mV at ss_cold, 60.9 mV at ss_hot (74.5 at tt, 72.2 at ff_cold, 53.2 at ff_hot) | lane, each corner, slicers extracted |
-| model against transistors, middle eye on the lane's symbols | within 20 % | 0.19 to 1.85 % | lane, each corner, model and slicers extracted |
-| the same, largest difference over the lane's phase scan (project row scan_agreement) | at most 20 % | 6.8 to 10.6 % | lane, each corner, model and slicers extracted |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 75.2 mV at ss_cold, 61.0 mV at ss_hot (74.5 at tt, 72.2 at ff_cold, 53.2 at ff_hot) | lane, each corner, slicers extracted |
+| model against transistors, middle eye on the lane's symbols | within 20 % | 0.19 to 1.91 % | lane, each corner, model and slicers extracted |
+| the same, largest difference over the lane's phase scan (project row scan_agreement) | at most 20 % | 7.1 to 9.9 % | lane, each corner, model and slicers extracted |
 | energy, clock buffers included | at most 26 pJ/bit at tt | 8.85 pJ/bit at tt | lane, tt, slicers extracted |
 | clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 573 and 516 ps | timing, ss_cold and ss_hot, slicers extracted |
 | CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 10.9 and 10.8 dB | ctle, ss_cold and ss_hot, schematic |
@@ -64,7 +64,7 @@ The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows 
 | clock to the later latch output at 20 mV overdrive, worst of three | at most 480 ps at ss | 441 and 444 ps | bank, ss_cold and ss_hot, extracted |
 
 The pending list (signoff/pending, printed by CI) says what is open and why. The eyes below are from the lane
-bench at each corner with the slicer banks extracted, in the CI run of CIREV, drawn by tools/plot_eye.py from its
+bench at each corner with the slicer banks extracted, in the CI run of c29ce1c, drawn by tools/plot_eye.py from its
 run folders. The layout
 plot is drawn from the GDS by tools/plot_layout.py.
 
@@ -86,9 +86,10 @@ make lane     # set up, draw and extract the slicer bank, and run the transistor
 make check    # the same set-up, then the tests, the pending list and signoff on every configuration
 ```
 
-`make lane` prints the symbol errors over the compared symbols and the number of bits simulated. A lane run takes
-about 15 minutes of one core at one corner: 4 to 5 minutes of block simulations, about a minute for three bring-ups
-of rx_logic in Icarus and the model, and 8 to 10 minutes of lane transient. `make check` is what CI runs
+`make lane` prints the symbol errors over the compared symbols and the number of bits simulated. A lane run took
+about 11 minutes of one core at one corner in the CI run of c29ce1c: about 4 minutes of block simulations, about
+2 minutes for the bring-ups of rx_logic in Icarus, the phase search and the model, and about 5 minutes of lane
+transient. `make check` is what CI runs
 (`.ci/run`). It runs signoff on both configurations, the lane's (signoff/latrel.toml) and the drawn bank's
 (signoff/slicer_bank.toml), side by side, and prints the bank's report after the lane's. Other targets:
 
@@ -99,21 +100,23 @@ of rx_logic in Icarus and the model, and 8 to 10 minutes of lane transient. `mak
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
-The last CI run (`.ci/run` on a clean clone of 29f2db3 with an empty HOME, 8 cores) took 54 minutes 42 seconds of
-wall time and 313 CPU minutes, user and system time of every process (279 in the run of 78930ed, before the
-low-frequency equalizer). Both configurations ended in SIGNOFF PASS. Its split, in CPU minutes:
+The last CI run (`.ci/run` on a clean clone of c29ce1c with an empty HOME, 8 cores) took 34 minutes 13 seconds of
+wall time and 206 CPU minutes, user and system time of every process. Both configurations ended in SIGNOFF PASS.
+Its split, in CPU minutes, from the CPU time of every process sampled once a second (198 of the 206 minutes):
 
 | part | CPU minutes |
 |---|---|
-| five lanes and the 1.6 GBd lane | 98 |
-| model bench and the same bench under the tap DAC fault | 82 |
-| flow bench | 55 |
-| block benches, their fault and the logic bench with its fault | 64 |
-| drawn bank's configuration, tests, set-up | 15 |
+| five lanes and the 1.6 GBd lane | 67 |
+| model bench and the same bench under the tap DAC fault | 57 |
+| flow bench | 29 |
+| block benches, their fault and the logic bench with its fault | 29 |
+| drawn bank's configuration, tests, set-up | 17 |
 
-The spec check took 41 minutes and the faults 12 minutes after it. That is over the 30-minute aim and over the
-180 CPU minutes that a 2-core CI machine allows in its 120 minutes. The budget table, the cuts and what is still
-over are in the bench notes.
+The spec check took 25 minutes and the faults 8 minutes after it. The run of 8b7556a before it, whose phase round
+still estimated every setting on the full grids, took 30 minutes 29 seconds and 189 CPU minutes and also passed. Both are over the 30-minute aim and over the 180 CPU minutes
+that a 2-core CI machine allows in its 120 minutes. CPU times on this machine vary by up to 75 % from run to run, so
+these are not comparable one for one with the 313 CPU minutes of the run of 29f2db3. The budget table, the cuts and
+what is still over are in the bench notes.
 
 ## Planted faults
 

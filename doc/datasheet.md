@@ -26,7 +26,7 @@ on their schematics.
 | supply | 1.8 V ±5 %, one rail | | | |
 | temperature | -40 to 105 °C | | | |
 | symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew | 0 | five corners | lane | transistors, slicer banks extracted |
-| smallest eye at the slicer inputs after the tap | 60.9 mV (75.0 at ss_cold) | ss_hot | lane | transistors, slicer banks extracted |
+| smallest eye at the slicer inputs after the tap | 61.0 mV (75.2 at ss_cold) | ss_hot | lane | transistors, slicer banks extracted |
 | energy, clock buffers included | 8.85 pJ/bit (22 mW) | tt | lane | transistors, slicer banks extracted |
 | first-tap loop, clock edge to tap settled within 10 % | 573 ps of the 800 ps UI | ss_cold | timing | transistors, slicer banks extracted |
 | slicer offset after trim | at most 3.75 mV | five corners, six mismatch samples | slicer | schematic |
@@ -101,7 +101,7 @@ code 4 and all codes 0.
    ERRORS then counts bit errors while the checker is locked.
 
 A bring-up takes 22,813 to 22,845 clk156 cycles (146 us) at five corners (the lane bench's last bring-up in the
-clean-clone CI run of CIREV, rx_logic in Icarus on the model), of which the lfeq choice takes about 10,900.
+clean-clone CI run of c29ce1c, rx_logic in Icarus on the model), of which the lfeq choice takes about 10,900.
 
 ## Channel of the benches
 
@@ -280,21 +280,21 @@ The model picks the phase of the least detector error ratio estimate, searched i
 around the phase of the largest smallest eye held over ±48 ps and then in 10 ps steps over ±40 ps. It counts the
 slicer's own sampling instant after its clock edge. The eye is measured at that instant on the summer outputs.
 
-The table comes from the lane bench at each corner with the slicer banks extracted, in the clean-clone CI run of CIREV. The skew pair
+The table comes from the lane bench at each corner with the slicer banks extracted, in the clean-clone CI run of c29ce1c. The skew pair
 is that of aggressors A and B against the victim's symbol clock, and the rounds list each bring-up's skew pair and
 the boost and lfeq it chose.
 
 | corner | rounds (skew A, B in ps: boost, lfeq) | boost, lfeq | taps e/o | term code | symbol errors (127, 302 bits) | smallest eye | middle eye, lane / model | timing margin early / late | energy |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 3 | 0, 2 | 0/1 | 4 | 0 | 74.5 mV | 96.4 / 97.0 mV | 176 / 388 ps | 8.85 pJ/bit |
-| ss_cold | 0, 0: 0, 3; 475, 150: 0, 2; 475, 175: 2, 0 | 0, 3 | 0/0 | 2 | 0 | 75.0 mV | 105.5 / 103.5 mV | 279 / 364 ps | 7.38 pJ/bit |
-| ss_hot | 0, 0: 0, 3; 150, 500: 0, 2; 175, 500: 1, 1 | 0, 3 | 0/0 | 0 | 0 | 60.9 mV | 84.7 / 83.7 mV | 280 / 331 ps | 7.06 pJ/bit |
-| ff_cold | 0, 0: 0, 1; 225, 500: 2, 1; 100, 475: 0, 3 | 0, 3 | 2/2 | 7 | 0 | 72.2 mV | 88.2 / 88.4 mV | 181 / 384 ps | 11.2 pJ/bit |
+| tt | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 3 | 0, 2 | 0/1 | 4 | 0 | 74.5 mV | 96.4 / 97.0 mV | 177 / 388 ps | 8.85 pJ/bit |
+| ss_cold | 0, 0: 0, 3; 475, 150: 0, 2; 475, 175: 2, 0 | 0, 3 | 0/0 | 2 | 0 | 75.2 mV | 105.3 / 103.3 mV | 278 / 365 ps | 7.38 pJ/bit |
+| ss_hot | 0, 0: 0, 3; 150, 500: 0, 2; 175, 500: 1, 1 | 0, 3 | 0/0 | 0 | 0 | 61.0 mV | 85.0 / 83.8 mV | 280 / 330 ps | 7.06 pJ/bit |
+| ff_cold | 0, 0: 0, 1; 225, 500: 2, 1; 100, 475: 0, 3 | 0, 3 | 2/2 | 7 | 0 | 72.2 mV | 88.2 / 88.3 mV | 181 / 386 ps | 11.2 pJ/bit |
 | ff_hot | 0, 0: 0, 1; 225, 525: 2, 1; 475, 100: 0, 3 | 0, 3 | 1/1 | 6 | 0 | 53.2 mV | 78.0 / 78.6 mV | 198 / 380 ps | 10.7 pJ/bit |
 
 The timing margins are read from the lane's own waveforms: the shift of every sampling instant at which the
-smallest eye closes. Each slicer clock reached its edge -1.2 to 4.0 ps from the model's plan. The model's eye on the
-lane's symbols stays within 6.8 to 10.6 % of the lane's own eye over the whole phase scan (project row
+smallest eye closes. Each slicer clock reached its edge -0.6 to 3.9 ps from the model's plan. The model's eye on the
+lane's symbols stays within 7.1 to 9.9 % of the lane's own eye over the whole phase scan (project row
 scan_agreement). The boost and lfeq column is the choice of the last bring-up, in which every setting is sampled at
 its own least-estimate phase. The rounds before it sample each setting at its held-eye phase, and their choice moves
 between rounds at every corner (lane notes).
@@ -306,7 +306,7 @@ A run of 302 bits proves no low error rate. It shows that the lane decodes every
 ### At 1.6 GBd (stretch)
 
 The same circuit, with the bench clocks at 800 MHz and clk156 at 200 MHz, ran the whole lane bench at tt once
-(lane_1g6 in the clean-clone CI run of CIREV, slicer banks extracted, 127 compared symbols, 302 bits).
+(lane_1g6 in the clean-clone CI run of c29ce1c, slicer banks extracted, 127 compared symbols, 302 bits).
 
 | figure | 1.6 GBd | 1.25 GBd |
 |---|---|---|
@@ -317,7 +317,7 @@ The same circuit, with the bench clocks at 800 MHz and clk156 at 200 MHz, ran th
 | middle eye, lane / model | 95.0 / 95.7 mV | 96.4 / 97.0 mV |
 | timing margin early / late | 158 / 252 ps | 176 / 388 ps |
 | detector error ratio estimate at the lane's pair and phase (model) | 3.6e-11 ppm | 1.4e-15 ppm |
-| energy | 7.30 pJ/bit | 8.85 pJ/bit |
+| energy | 7.29 pJ/bit | 8.85 pJ/bit |
 
 The taps settled at code 0, so this run says little about the first-tap loop at a 625 ps UI. The lane ran at the
 worst pair of round 1's setting, and the worst pair of its own setting was not run on transistors (lane notes).

@@ -265,18 +265,18 @@ Before, at 56d70ae:
 
 | bench | runs a CI | CPU s a run | CPU s a CI | where the time goes |
 |---|---|---|---|---|
-| digital | 5 | 217 | 1,084 | 18.9 | two 84 ns transients of about 4,000 points, 101 and 118 s at tt |
+| digital | 5 | 217 | 1,084 | two 84 ns transients of about 4,000 points, 101 and 118 s at tt |
 | summer | 5, and 2 for the tap DAC fault | 152 | 1,061 | one 128 ns transient at a 10 ps largest step |
-| slicer | 30 samples | 25.1 | 752 | 10.7 | 27 transients of 3.4 ns, each an operating point by gmin stepping (0.27 s) and 199 points (0.55 s) |
-| timing | 2 | 313 | 625 | 6.2 | one 15.4 ns transient of both copies at a 5 ps largest step |
-| drawn bank's configuration | 1 | 563 | 563 | 4.1 | bank bench 100 s a corner (a 33 s decision transient and 24 offset steps of 3 s), DRC, LVS, extraction and the layout fault |
-| kickback | 5 | 73 | 364 | 4.0 | one 8.2 ns transient at a 2 ps largest step |
-| thr_dac | 5 | 61 | 303 | 2.7 | 4.1 us code sweep at a 200 ps largest step and a 70 ns settling run |
+| slicer | 30 samples | 25.1 | 752 | 27 transients of 3.4 ns, each an operating point by gmin stepping (0.27 s) and 199 points (0.55 s) |
+| timing | 2 | 313 | 625 | one 15.4 ns transient of both copies at a 5 ps largest step |
+| drawn bank's configuration | 1 | 563 | 563 | bank bench 100 s a corner (a 33 s decision transient and 24 offset steps of 3 s), DRC, LVS, extraction and the layout fault |
+| kickback | 5 | 73 | 364 | one 8.2 ns transient at a 2 ps largest step |
+| thr_dac | 5 | 61 | 303 | 4.1 us code sweep at a 200 ps largest step and a 70 ns settling run |
 | ctle | 5 | 17 | 85 | |
 | sr_latch | 2 | 16 | 32 | |
 | bias, rx_term, tspc_hold | 5, 5, 1 | 4.3, 2.0, 2.6 | 34 | |
-| tests | 1 | 277 | 277 | 4.4 | test_timing_bench 82 s, test_channel 22 s, 741 tests |
-| total | | | 5,180 (86 min) | 313 (user and system time of the whole run) | |
+| tests | 1 | 277 | 277 | test_timing_bench 82 s, test_channel 22 s, 741 tests |
+| total | | | 5,180 (86 min) | |
 
 The ctle, sr_latch, bias, rx_term and tspc_hold times and the test total are from the same commit measured on main.
 The fault's two summer runs are counted at the summer's mean time a run.
@@ -355,26 +355,26 @@ the CPU time of every process sampled once a second and summed by run folder. Th
 share of 180 CPU minutes, which a new mode or drawn block must take its cost from. CPU times rise by 10 to 30 % when
 every core is busy, so a line measured alone reads low.
 
-| bench | runs a CI | before, CPU min | after, CPU min | with lfeq, CPU min | budget, CPU min |
-|---|---|---|---|---|---|
-| lane, five corners | 5 | 109 | 74.0 | 82.6 | 50 |
-| lane_1g6 | 1 | 18 | 14.1 | 15.4 | 10 |
-| model | 5 | 30 | 28.5 | 40.8 | 17 |
-| model under tap_dac_msb_swapped | 5 | 30 | 32.6 | 41.2 | 17 |
-| flow | 1 | 87 | 57.9 | 54.5 | 30 |
-| digital | 5 | 18 | 16.5 | 18.9 | 12 |
-| slicer | 30 samples | 13 | 13.3 | 10.7 | 10 |
-| timing | 2 | 10 | 6.8 | 6.2 | 6 |
-| summer, and under tap_dac_unit_count | 5 and 2 | 18 | 7.3 | 6.4 | 6 |
-| kickback | 5 | 6 | 3.0 | 4.0 | 3 |
-| thr_dac | 5 | 5 | 2.9 | 2.7 | 3 |
-| ctle, sr_latch, bias, rx_term, tspc_hold | 5, 2, 5, 5, 1 | 2.5 | 2.1 | 2.2 | 2 |
-| rtl, and under tap_sign_current_decision | 2 | 4.7 | 6.9 | 12.6 | 4 |
-| burst | 1 | 0.2 | 0.2 | 0.2 | 0.2 |
-| drawn bank's configuration | 1 | 9.4 | 4.3 | 4.1 | 4 |
-| tests | 1 | 4.6 | 3.4 | 4.4 | 3 |
-| set-up, extraction, signoff itself | 1 | 2 | 2.5 | 6.1 (the rest of the run) | 2.8 |
-| total | | 368 (369 in the CI of 9df1295) | 279 (user and system time of the whole run) | 313 (user and system time of the whole run) | 180 |
+| bench | runs a CI | before, CPU min | after, CPU min | with lfeq, CPU min | c29ce1c, CPU min | budget, CPU min |
+|---|---|---|---|---|---|---|
+| lane, five corners | 5 | 109 | 74.0 | 82.6 | 56.3 | 50 |
+| lane_1g6 | 1 | 18 | 14.1 | 15.4 | 10.8 | 10 |
+| model | 5 | 30 | 28.5 | 40.8 | 25.7 | 17 |
+| model under tap_dac_msb_swapped | 5 | 30 | 32.6 | 41.2 | 30.9 | 17 |
+| flow | 1 | 87 | 57.9 | 54.5 | 29.0 | 30 |
+| digital | 5 | 18 | 16.5 | 18.9 | 6.6 | 12 |
+| slicer | 30 samples | 13 | 13.3 | 10.7 | 6.5 | 10 |
+| timing | 2 | 10 | 6.8 | 6.2 | 2.8 | 6 |
+| summer, and under tap_dac_unit_count | 5 and 2 | 18 | 7.3 | 6.4 | 3.1 | 6 |
+| kickback | 5 | 6 | 3.0 | 4.0 | 1.3 | 3 |
+| thr_dac | 5 | 5 | 2.9 | 2.7 | 1.8 | 3 |
+| ctle, sr_latch, bias, rx_term, tspc_hold | 5, 2, 5, 5, 1 | 2.5 | 2.1 | 2.2 | 1.3 | 2 |
+| rtl, and under tap_sign_current_decision | 2 | 4.7 | 6.9 | 12.6 | 5.5 | 4 |
+| burst | 1 | 0.2 | 0.2 | 0.2 | under 0.1 | 0.2 |
+| drawn bank's configuration | 1 | 9.4 | 4.3 | 4.1 | 1.8 | 4 |
+| tests | 1 | 4.6 | 3.4 | 4.4 | 14.6 with set-up and signoff | 3 |
+| set-up, extraction, signoff itself | 1 | 2 | 2.5 | 6.1 (the rest of the run) | (in the line above) | 2.8 |
+| total |  | 368 (369 in the CI of 9df1295) | 279 (user and system time of the whole run) | 313 (user and system time of the whole run) | 206 (user and system time of the whole run) | 180 |
 
 The "with lfeq" column is the clean-clone CI run of 29f2db3 (54 min 42 s of wall time, 18,780 CPU s), split the same
 way. It carries the lfeq choice in every bring-up, the model's estimates at every lfeq, the least-estimate phase search,
@@ -382,6 +382,17 @@ the trip search and the trimmed aperture slicers. The run of 1e88ada before the 
 51 min 46 s and 17,043 CPU s (lanes 78.4, model 32.9 and its fault 35.4 CPU minutes), so the split moves by up to
 a quarter from run to run on a shared machine. Against 78930ed the mode costs about 35 CPU minutes: the lanes and
 model benches with their fault about 30, and the logic bench, whose 21 cases each bring up the lfeq choice, about 6.
+
+The c29ce1c column is the clean-clone CI run of that commit (34 min 13 s of wall time, 12,354 CPU s), split the same
+way. It carries the pulse decks with both slicer banks as the summers' load (about twice
+the CPU time of a deck before), the offset search on the lane's own instance (about twice its CPU time), and the
+phase round with every setting at its own least-estimate phase. The run of 8b7556a before it, which differed
+only by the full-grid estimates that the phase round has since dropped, took 30 min 29 s and 11,355 CPU s (lanes
+49.0, model 25.6 and its fault 26.5, flow 28.1 CPU minutes). CPU times on this machine moved by up to 75 % from
+run to run with nothing else running: the tt lane transient's deck took 157 CPU s in one run and 274 s in a run of
+the same deck an hour later, and a pulse deck 17 and 23 s. Both runs took about two thirds of the CPU time of the
+run of 29f2db3, which ran on the same benches with fewer of the changes above, so the column does not compare one
+for one with the columns before it.
 
 The trip search and the aperture trim of the block simulations (review rows W5 and W11) came after that run and add
 to the lane, lane_1g6, model and fault lines, whose block simulations run 16 times a CI run. Run alone on fce3095's
@@ -417,11 +428,14 @@ notes).
 What is still over its budget, and why:
 
 - The block simulations cost 4 to 5 CPU minutes a run and run 16 times (five lanes, the 1.6 GBd lane, the model
-  bench and its fault). Every solver change tried on the pulse, aperture and offset decks moved bring-up codes or
-  model eyes beyond the acceptance rule, so they stay as they are.
-- The lane transient is 8 to 10 CPU minutes a corner on about 1,600 kit devices, most of it in the transistor
+  bench and its fault). The pulse decks are half of it since they carry the slicer banks. Every solver change tried
+  on the pulse, aperture and offset decks moved bring-up codes or model eyes beyond the acceptance rule, so they stay
+  as they are. A second transient in the same ngspice session as the first (boost 1 after boost 0, by alter) spent
+  as many iterations on its operating point as a new run, so the four boosts stay four decks.
+- The lane transient is 3 to 6 CPU minutes a corner on about 1,600 kit devices, most of it in the transistor
   models.
-- The flow's detailed routing takes about 37 CPU minutes. Cell padding and the placement settings were not tried.
+- The flow's detailed routing takes about two thirds of the flow bench. Cell padding and the placement settings
+  were not tried.
 
 ## The timing bench stops at tt
 Cause: at tt the other half's summer output still moves by about 5 % of its step between 1.3 and 1.5 ns after each clock edge (0.256 against 0.242 V at the first edge), past the bench's 2 % drift check, so the bench prints no figures. The CTLE cell from before the low-frequency equalizer gives the same stop in a scratch copy of the tt deck. clock_to_tap is judged at ss_cold and ss_hot only, where the bench runs through (572.5 and 515.8 ps).

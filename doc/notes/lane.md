@@ -328,7 +328,7 @@ Lane bench at tt on this tree (schematic with the slicer banks extracted, 302 bi
 ## The phase round chose another setting at the slow corners
 With the new responses the slow-corner lanes stopped before their transient. The phase round sampled the chosen setting at its least-estimate phase and every other one at its held-eye phase, and rx_logic then chose another setting (boost 1 and lfeq 3 against boost 2 and lfeq 0 at ss_cold, boost 1 and lfeq 2 against boost 1 and lfeq 1 at ss_hot). The held-eye phase of a setting can lie far from its least-estimate phase (1,056 against 780 ps for boost 0 and lfeq 0 to 2 at ss_cold), so the settings were compared at phases where none of them would run.
 
-Fix: the phase round samples every boost and lfeq at its own coarse least-estimate phase. The setting that rx_logic chooses is refined by the fine search, and the bring-up runs again, until it chooses a setting that has been refined (three bring-ups at most, else the lane stops). The lane runs that setting with that bring-up's codes, at its refined phase. The 16 coarse searches took 38 CPU s at ss_cold, run alone, so a phase round takes 43 to 55 CPU s against 12 s before.
+Fix: the phase round samples every boost and lfeq at its own coarse least-estimate phase. The setting that rx_logic chooses is refined by the fine search, and the bring-up runs again, until it chooses a setting that has been refined (three bring-ups at most, else the lane stops). The lane runs that setting with that bring-up's codes, at its refined phase. The 16 coarse searches took 38 CPU s at ss_cold, run alone, so a phase round took 43 to 55 CPU s against 12 s before. The settings that are not chosen need only the delay of their coarse least, so they now skip the estimate on the full grids there, which took 1.6 CPU s of each 2.9 s search. On the block results of the CI run of 8b7556a, run alone, a phase round then took 30 CPU s at ff_hot and 41 s at ss_cold, and chose the same settings, codes and phases.
 
 ## Lanes with the loaded pulse deck and the phase round
 `signoff sim -j 5 signoff/latrel.toml lane --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on main after 6d7f583 with both fixes above, schematic with the slicer banks extracted, 302 bits a corner.
@@ -342,4 +342,16 @@ Fix: the phase round samples every boost and lfeq at its own coarse least-estima
 | ff_hot | 0, 3 | 475, 100 | 0 | 53.2 | 0.77 % | 2.7 / 8.4 % | 2.1e-9 | 10.75 |
 
 The estimates assume 2 mV rms noise and 0.02 UI rms jitter and come from the model. Each phase round chose its setting in two bring-ups. Every corner now runs boost 0. The scan disagreement is a project row (scan_agreement, at most 20 %), so a model timing error of this size fails CI.
+
+The clean-clone CI run of c29ce1c, which also holds the offset search on the lane's own instance (see the offsets section above), chose the same settings, skew pairs and codes at every corner. The clock insertion moved by under 1 ps with the demultiplexers and divider now in the offset deck, and the figures moved as follows.
+
+| corner | smallest eye (mV) | model agreement | scan disagreement, early / whole | timing margin early / late (ps) |
+|---|---|---|---|---|
+| tt | 74.5 | 0.62 % | 2.9 / 7.1 % | 177 / 388 |
+| ss_cold | 75.2 | 1.91 % | 9.9 / 9.9 % | 278 / 365 |
+| ss_hot | 61.0 | 1.44 % | 9.8 / 9.8 % | 280 / 330 |
+| ff_cold | 72.2 | 0.19 % | 2.4 / 9.5 % | 181 / 386 |
+| ff_hot | 53.2 | 0.77 % | 2.7 / 8.4 % | 198 / 380 |
+
+The 1.6 GBd lane at tt passed its 127 symbols with a smallest eye of 64.6 mV (boost 0, lfeq 3), a model agreement of 0.79 % and a scan disagreement of 6.7 %.
 
