@@ -393,6 +393,20 @@ def test_tap_path_deck_starts_the_latches_decided():
     assert "xbank inp inn cko" in deck and "sump sumn is0 is1 is2 vdd 0 slicer_bank" in deck
 
 
+def test_pulse_deck_loads_each_summer_as_in_the_lane(tmp_path):
+    lines = blocks.pulse_deck(ENV, tmp_path, 2).read_text().splitlines()
+    banks = [line for line in lines if line.startswith("xbank")]
+    # Each bank reads its own summer and steers its tap switches into the other half's summer
+    assert [line.split()[:3] for line in banks] == [["xbanke", "sume_p", "sume_n"], ["xbanko", "sumo_p", "sumo_n"]]
+    assert "sumo_p sumo_n iso0 iso1 iso2 vdd 0 slicer_bank" in banks[0]
+    assert "sume_p sume_n ise0 ise1 ise2 vdd 0 slicer_bank" in banks[1]
+    assert all(line.split()[3] == "low" for line in banks)
+    assert sum(" strongarm" in line for line in lines) == 2 and sum(" tap_switch" in line for line in lines) == 6
+    assert "vboost1 boost1 0 {vdd * 1}" in lines and "vboost0 boost0 0 {vdd * 0}" in lines
+    ic = next(line for line in lines if line.startswith(".ic"))
+    assert ic.count("=") == 12 and f"v(xbanko.q2)={VDD}" in ic and "v(xbanke.qb0)=0" in ic
+
+
 def test_offset_deck_calibrates_the_lane_itself():
     lines = blocks.offset_deck(ENV).splitlines()
     # xlane is the only instance, so ngspice gives it the draws that the lane deck gives its own
