@@ -100,23 +100,24 @@ transient. `make check` is what CI runs
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
-The last CI run (`.ci/run` on a clean clone of c29ce1c with an empty HOME, 8 cores) took 34 minutes 13 seconds of
-wall time and 206 CPU minutes, user and system time of every process. Both configurations ended in SIGNOFF PASS.
-Its split, in CPU minutes, from the CPU time of every process sampled once a second (198 of the 206 minutes):
+The last CI run (`.ci/run` on a clean clone of 2d3ec11 with an empty HOME, 8 cores) took 30 minutes 46 seconds of
+wall time and 192 CPU minutes, user and system time of every process. Both configurations ended in SIGNOFF PASS, and
+every lane and model figure equalled that of the run of c29ce1c, whose commits after it add only documents and a
+test. Its split, in CPU minutes, from the CPU time of every process sampled once a second (184 of the 192 minutes):
 
 | part | CPU minutes |
 |---|---|
-| five lanes and the 1.6 GBd lane | 67 |
-| model bench and the same bench under the tap DAC fault | 57 |
-| flow bench | 29 |
-| block benches, their fault and the logic bench with its fault | 29 |
-| drawn bank's configuration, tests, set-up | 17 |
+| five lanes and the 1.6 GBd lane | 63 |
+| model bench and the same bench under the tap DAC fault | 53 |
+| flow bench | 27 |
+| block benches, their fault and the logic bench with its fault | 26 |
+| drawn bank's configuration, tests, set-up | 16 |
 
-The spec check took 25 minutes and the faults 8 minutes after it. The run of 8b7556a before it, whose phase round
-still estimated every setting on the full grids, took 30 minutes 29 seconds and 189 CPU minutes and also passed. Both are over the 30-minute aim and over the 180 CPU minutes
-that a 2-core CI machine allows in its 120 minutes. CPU times on this machine vary by up to 75 % from run to run, so
-these are not comparable one for one with the 313 CPU minutes of the run of 29f2db3. The budget table, the cuts and
-what is still over are in the bench notes.
+The spec check took 23 minutes and the faults 7 minutes after it. The runs of c29ce1c and 8b7556a took 34 minutes
+13 seconds with 206 CPU minutes and 30 minutes 29 seconds with 189. All are over the 30-minute aim and over the
+180 CPU minutes that a 2-core CI machine allows in its 120 minutes. CPU times on this machine vary by up to 75 % from
+run to run, so these are not comparable one for one with the 313 CPU minutes of the run of 29f2db3. The budget
+table, the cuts and what is still over are in the bench notes.
 
 ## Planted faults
 

@@ -386,7 +386,7 @@ model benches with their fault about 30, and the logic bench, whose 21 cases eac
 The c29ce1c column is the clean-clone CI run of that commit (34 min 13 s of wall time, 12,354 CPU s), split the same
 way. It carries the pulse decks with both slicer banks as the summers' load (about twice
 the CPU time of a deck before), the offset search on the lane's own instance (about twice its CPU time), and the
-phase round with every setting at its own least-estimate phase. The run of 8b7556a before it, which differed
+phase round with every setting at its own least-estimate phase. The run of 2d3ec11 after it, which adds one test, took 30 min 46 s and 11,531 CPU s with the same figures (lanes 53.0, model 26.2 and its fault 26.8, flow 26.8 CPU minutes). The run of 8b7556a before it, which differed
 only by the full-grid estimates that the phase round has since dropped, took 30 min 29 s and 11,355 CPU s (lanes
 49.0, model 25.6 and its fault 26.5, flow 28.1 CPU minutes). CPU times on this machine moved by up to 75 % from
 run to run with nothing else running: the tt lane transient's deck took 157 CPU s in one run and 274 s in a run of
