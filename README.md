@@ -102,7 +102,7 @@ transient. `make check` is what CI runs
 
 The last CI run (`.ci/run` on a clean clone of 2d3ec11 with an empty HOME, 8 cores) took 30 minutes 46 seconds of
 wall time and 192 CPU minutes, user and system time of every process. Both configurations ended in SIGNOFF PASS, and
-every lane and model figure equalled that of the run of c29ce1c, whose commits after it add only documents and a
+every lane and model figure of the datasheet's tables that was compared equalled that of the run of c29ce1c, whose commits after it add only documents and a
 test. Its split, in CPU minutes, from the CPU time of every process sampled once a second (184 of the 192 minutes):
 
 | part | CPU minutes |
