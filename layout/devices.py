@@ -23,6 +23,7 @@ RPM = (86, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+LVTN = (125, 44)
 
 METALS = ["li", "m1", "m2", "m3", "m4"]
 DRAWN = {"li": LI, "m1": M1, "m2": M2, "m3": M3, "m4": M4}
@@ -493,6 +494,36 @@ def res_high_po(cell, x, y, l, w=0.69):
 def res_size(l, w=0.69):
     """Outline (width, height) of res_high_po with its rpm."""
     return snap(w + 0.58), snap(l + 4.16 + 0.4)
+
+
+def res_high_po_wide(cell, x, y, l, w, across=False):
+    """sky130_fd_pr__res_high_po of any width, with a row of 0.19 x 2.0 um head slots
+    at a 0.71 um pitch. (x, y) is the lower-left of the poly. The body runs up, or to
+    the right with across. Returns the met1 boxes of the two heads (bottom or left first)."""
+    head = 2.0
+    length = snap(0.08 + head + l + head + 0.08)
+
+    def place(a0, b0, a1, b1):
+        return (x + b0, y + a0, x + b1, y + a1) if across else (x + a0, y + b0, x + a1, y + b1)
+
+    def r(layer, a0, b0, a1, b1):
+        return rect(cell, layer, *place(a0, b0, a1, b1))
+
+    r(POLY, 0, 0, w, length)
+    r(POLYRES, 0, 0.08 + head, w, 0.08 + head + l)
+    r(RPM, -0.29, -0.2, w + 0.29, length + 0.2)
+    r(PSDM, -0.11, -0.11, w + 0.11, length + 0.11)
+    r(NPC, -0.095, -0.095, w + 0.095, length + 0.095)
+    slots = int((w - 0.16 - 0.19) / 0.71 + 1e-6) + 1
+    a_first = snap((w - (slots - 1) * 0.71 - 0.19) / 2)
+    heads = []
+    for h0 in (0.08, snap(0.08 + head + l)):
+        for i in range(slots):
+            r(LICON, a_first + i * 0.71, h0, a_first + i * 0.71 + 0.19, h0 + head)
+        r(LI, 0, h0 - 0.08, w, h0 + head + 0.08)
+        cut_array(cell, MCON, 0.17, 0.19, *place(0.08, h0, w - 0.08, h0 + head))
+        heads.append(r(M1, 0.02, h0 - 0.06, w - 0.02, h0 + head + 0.06))
+    return heads[0], heads[1]
 
 
 # MIM CAPACITOR
