@@ -36,13 +36,16 @@ signoff: extracted
 	wait $$bank; drawn=$$?; cat build/slicer_bank_signoff.log; \
 	test $$lane -eq 0 -a $$drawn -eq 0
 
-# DRAWN SLICER BANK
+# DRAWN BLOCKS
 gds: setup
 	$(PY) layout/slicer_bank.py build/gds/slicer_bank.gds
+	$(PY) layout/summer_tap.py build/gds/summer_tap.gds
 
 extracted: gds
 	signoff extract layout/extract.toml slicer_bank
 	$(PY) tools/merge_devices.py build/extracted/slicer_bank.spice build/extracted/slicer_bank_merged.spice
+	signoff extract layout/summer_tap_extract.toml summer_tap
+	$(PY) tools/merge_devices.py build/extracted/summer_tap.spice build/extracted/summer_tap_merged.spice
 
 # SWEEPS OUTSIDE CI
 margins: setup
