@@ -132,15 +132,15 @@ def summer_half(cell, router):
     return dict(inp=pair["pads"][0], outn=drain_bar, vdd=high, comps=comps)
 
 
-def tail_row(cell, router, y, pattern, ref=False):
+def tail_row(cell, router, y, pattern, ref=False, flip=False):
     """One row of the tail mirror, diffusion bottom at y. pattern lists the left half's
     two-finger units from the centre out (a for sp, b for sn); the right half mirrors it
     with the nets swapped. Dummies end the row. With ref the row splits at the centre and
-    the reference device takes the inner end of its left part."""
+    the reference device takes the inner end of its left part. flip swaps the sp and sn tracks."""
     units = {"a": "sp", "b": "sn"}
     left = [units[u] for u in reversed(pattern)]
     right = [SWAP[n] for n in reversed(left)]
-    slots = ["vss", "sp", "sn", "ib"]
+    slots = ["vss", "sn", "sp", "ib"] if flip else ["vss", "sp", "sn", "ib"]
     arrays = []
     if ref:
         gates = ["vss"] + ["ib"] * (2 * len(left)) + ["ib"]
@@ -177,7 +177,7 @@ def summer(cell, router):
     rows = []
     for k, pattern in enumerate(TAIL_ROWS):
         y = snap(TAIL_TOP - 2 - k * TAIL_PITCH)
-        rows += tail_row(cell, R, y, pattern, ref=(k == len(TAIL_ROWS) - 1))
+        rows += tail_row(cell, R, y, pattern, ref=(k == len(TAIL_ROWS) - 1), flip=(k % 2 == 1))
     for net, x, head in (("sp", -LANE["sp"], sp_head), ("sn", LANE["sp"], sn_head)):
         R.riser(net, x, under([a.pin(net) for a in rows if net in a.pins], x) + [Box(head.x0, head.y1 - 0.6, head.x1, head.y1)])
     # the reference row is split at the centre; its tracks and gate bar bridge the gap
@@ -192,9 +192,14 @@ def summer(cell, router):
         R.riser("vss", x, under([p for a in rows for p in a.pins["vss"]], x), reach=[ring[0].cy])
         pad1(cell, R, "vss", x, ring[0].cy)
 
-    # vdd down the right side from the loads' top heads
-    rect(cell, M1, vdd_bar.x1, vdd_bar.y0, RIGHT_LANE["vdd"] + 0.3, vdd_bar.y1)
-    R.riser("vdd", RIGHT_LANE["vdd"], [Box(vdd_bar.x1, vdd_bar.y0, RIGHT_LANE["vdd"] + 0.3, vdd_bar.y1)], reach=[DAC_TOP])
+    # vdd down the right side from the loads' top heads. The left twin keeps the two loads' bottom
+    # heads, outp and outn, equally coupled to vdd.
+    for side in (-1, 1):
+        end = Box(vdd_bar.x1, vdd_bar.y0, RIGHT_LANE["vdd"] + 0.3, vdd_bar.y1)
+        if side < 0:
+            end = mirror_box(end, 0.0)
+        rect(cell, M1, end.x0, end.y0, end.x1, end.y1)
+        R.riser("vdd", side * RIGHT_LANE["vdd"], [end], reach=[DAC_TOP if side > 0 else RING_BOTTOM + 1.0])
 
     # compensation sources joined across the centre and taken down to their DACs
     for k, comp in enumerate(half["comps"]):
