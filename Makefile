@@ -27,14 +27,16 @@ check: extracted
 test: setup
 	$(PY) -m pytest -q tests
 
-# The drawn bank's run is short, so it goes beside the lane's and its report follows.
+# The drawn blocks' runs are short, so they go beside the lane's one after the other and their reports follow.
 signoff: extracted
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/slicer_bank.toml > build/slicer_bank_signoff.log 2>&1 & bank=$$!; \
+	( signoff run signoff/slicer_bank.toml > build/slicer_bank_signoff.log 2>&1; bank=$$?; \
+	  signoff run signoff/summer_tap.toml > build/summer_tap_signoff.log 2>&1; summer=$$?; \
+	  test $$bank -eq 0 -a $$summer -eq 0 ) & drawn=$$!; \
 	signoff run signoff/latrel.toml; lane=$$?; \
-	wait $$bank; drawn=$$?; cat build/slicer_bank_signoff.log; \
-	test $$lane -eq 0 -a $$drawn -eq 0
+	wait $$drawn; blocks=$$?; cat build/slicer_bank_signoff.log build/summer_tap_signoff.log; \
+	test $$lane -eq 0 -a $$blocks -eq 0
 
 # DRAWN BLOCKS
 gds: setup

@@ -88,3 +88,19 @@ def test_spice_numbers_with_suffixes(text, value):
 def test_missing_input_file_fails(tmp_path):
     assert merge_devices.main(["merge", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_lvt_fingers_merge_apart_from_standard_devices():
+    lvt = "sky130_fd_pr__nfet_01v8_lvt"
+    text = "\n".join([
+        f"X0 outn inp sp vss {lvt} ad=1.45 as=2.9 pd=10.29 ps=20.58 w=10 l=0.35",
+        f"X1 sp inp outn vss {lvt} ad=2.9 as=1.45 pd=20.58 ps=10.29 w=10 l=0.35",
+        f"X2 outn inp sp vss {NFET} w=10 l=0.35",
+        "X3 outp outn vss sky130_fd_pr__res_high_po_5p73 l=5.77",
+    ])
+    merged = merge_devices.merge(text)
+    by_model = {device["model"]: device for device in devices(merged)}
+    assert by_model[lvt]["parameters"]["m"] == 2
+    assert by_model[lvt]["parameters"]["ad"] * 2 == pytest.approx(1.45 + 1.45)
+    assert by_model[NFET]["parameters"]["m"] == 1
+    assert "X3 outp outn vss sky130_fd_pr__res_high_po_5p73 l=5.77" in merged
