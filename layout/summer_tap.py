@@ -213,7 +213,7 @@ def summer(cell, router):
 
 
 # TAP DACS
-# Each DAC is a band: substrate tap, the bit inverters, a p-well row of pmos, the steering switches and
+# Each DAC is a band: substrate tap, the bit inverters with their pmos in an n-well, the steering switches and
 # four rows of unit sources. Bit b has a column with its tap riser, its unit drain riser and its
 # complement riser. The bands share the tap bit lanes on the left and the supply and icomp lanes on the right.
 
