@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PACKAGES := numpy scipy numba scikit-rf pytest cocotb gdstk matplotlib
 
-.PHONY: setup lane check test signoff gds extracted margins bathtub tables plots clean
+.PHONY: setup lane check test signoff gds extracted margins bathtub lane_1g6_corners tables plots layout_plot clean
 
 setup: $(VENV)/.done
 
@@ -60,12 +60,21 @@ bathtub: extracted
 	signoff sim sweeps/latrel_sweeps.toml bathtub --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1
 	$(PY) tools/plot_bathtub.py
 
+# The 1.6 GBd lane at every corner, recorded in the lane notes. The lane bench runs up to three
+# ngspice processes at a time, so two corners run at once.
+lane_1g6_corners: extracted
+	signoff sim signoff/latrel.toml lane_1g6 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/lane_1g6_corners
+
 # GENERATED FILES
 tables: setup
 	$(PY) tools/sizing_tables.py
 
 plots: setup
 	$(PY) tools/plot_channel.py
+
+# KLayout's Python draws the layout plot
+layout_plot: gds
+	$(PYTHON_EXE) tools/plot_layout.py
 
 clean:
 	rm -rf build
