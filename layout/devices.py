@@ -398,6 +398,24 @@ def mos_array(cell, x, y, w, l, kind, gates, strips, slots=None, gate_below=Fals
     return Array(pins=pins, diff=diff, bbox=bbox, top=up, bottom=down)
 
 
+def mos_array_flipped(cell, x, y, w, l, kind, gates, strips, slots=None, well=True, implant=True):
+    """mos_array mirrored in y: tracks stacked from the bottom of the diffusion up
+    in the order of slots, gate bars below. (x, y) is the lower-left corner of the
+    diffusion, as for mos_array."""
+    scratch = gdstk.Cell("flipped")
+    drawn = mos_array(scratch, x, y, w, l, kind, gates, strips, slots=slots, well=well, implant=implant)
+    axis = y + snap(w) / 2
+    for polygon in scratch.polygons:
+        polygon.mirror((x, axis), (x + 1, axis))
+        cell.add(polygon)
+
+    def flip(b):
+        return Box(b.x0, snap(2 * axis - b.y1), b.x1, snap(2 * axis - b.y0), b.layer)
+
+    pins = {net: [flip(b) for b in boxes] for net, boxes in drawn.pins.items()}
+    return Array(pins=pins, diff=flip(drawn.diff), bbox=flip(drawn.bbox), top=drawn.bottom, bottom=drawn.top)
+
+
 def array_height(w, ntracks, two_gates):
     """Outline height of mos_array below and above the diffusion (below, above)."""
     below = 0.505 if two_gates else max(0.18, ntracks * TRACK_PITCH - 0.15 - 0.04 - w)
