@@ -4,11 +4,10 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (LI, M1, M3, NWELL, VIA1, VIA2, VIA3, Box, finish, guard_ring, label, mos_array,
-                     mos_width, ntap, ptap, rect, res_high_po, snap, via_stack)
+from devices import (LI, M1, M3, NWELL, POLY, SD, VIA1, VIA2, VIA3, Box, finish, guard_ring, label, mos_array,
+                     mos_array_flipped, mos_width, ntap, ptap, rect, res_high_po, snap, via_stack)
 
 RISER = 0.28        # met2 riser, wide enough for via2 (0.2 + 2 x 0.04)
-PITCH = 0.42
 LINE = 0.34         # met3 line
 SPACE = {"m1": 0.14, "m2": 0.14, "m3": 0.3}
 
@@ -244,96 +243,154 @@ def strongarm(cell, router, xc, y, tag, lines, jogs, dac=None):
 # SR LATCH
 
 # name, nmos (w, l, nf), pmos (w, l, nf), nmos gate, pmos gate, drain
-# The r half comes first and the s half is its mirror, so that outp and outn see equal routes.
+# Columns of the left half from its outer end to the centre line. The left half holds the r side
+# and its mirror image the s side, so outp and outn, r and s, rd and sd see equal routes.
 LATCH = [
-    ("inv_r", (0.84, 0.15, 1), (1.68, 0.15, 1), "rn", "rn", "r"),
-    ("inv_jr", (1.0, 0.15, 1), (2.0, 0.15, 1), "r", "r", "rd"),
+    ("inv_jr", (0.75, 0.15, 2), (1.5, 0.15, 2), "r", "r", "rd"),
     ("drv_qb", (1.25, 0.15, 2), (2.5, 0.15, 2), "s", "rd", "qb"),
+    ("inv_r", (0.63, 0.15, 2), (1.26, 0.15, 2), "rn", "rn", "r"),
+]
+# right end, beside the tap switches, so that q and qb span no more than the drivers and the switches
+LATCH_END_COLUMNS = [
+    ("keep_q", (0.42, 0.5, 1), (0.42, 0.5, 1), "qb", "qb", "q"),
     ("keep_qb", (0.42, 0.5, 1), (0.42, 0.5, 1), "q", "q", "qb"),
     ("buf", (0.84, 0.15, 1), (1.68, 0.15, 1), "qb", "qb", "qo"),
-    ("keep_q", (0.42, 0.5, 1), (0.42, 0.5, 1), "qb", "qb", "q"),
-    ("drv_q", (1.25, 0.15, 2), (2.5, 0.15, 2), "r", "sd", "q"),
-    ("inv_js", (1.0, 0.15, 1), (2.0, 0.15, 1), "s", "s", "sd"),
-    ("inv_s", (0.84, 0.15, 1), (1.68, 0.15, 1), "sn", "sn", "s"),
 ]
-PARTNER = {"s": "r", "r": "s", "sd": "rd", "rd": "sd", "q": "qb", "qb": "q", "sn": "rn", "rn": "sn"}
-LATCH_LINES = {"sn": -0.78, "rn": -0.78, "s": 0.9, "r": 1.54, "sd": 2.18, "rd": 2.82, "q": 7.4, "qb": 8.04}
+
+# y above the latch's p-tap: nmos tops, pmos bottoms, n-tap and met3 lines
+# r, s and rd/sd run in the gap between the rows, r over the nmos gate bars and s over the pmos
+# gate bars, so that rd/sd lie between them. q and qb run over the pmos row, 1 um apart.
+LATCH_N_TOP, LATCH_P_BOTTOM, LATCH_NTAP = 2.1, 4.02, 6.92
+LATCH_LINES = {"r": 2.42, "rd": 3.06, "sd": 3.06, "s": 3.7, "q": 5.22, "qb": 6.56}
+LATCH_GAP = 0.6     # between columns, 0.2 um of met1 for via landings on either side
+LATCH_END = 0.7     # room for the rail drops at both ends
+
+
+def latch_columns():
+    """Left x of every column of the left half and of the right end's columns
+    relative to the centre line, and the latch's left and right edges."""
+    width = lambda entry: mos_width(entry[1][1], entry[1][2])
+    # inv_r's outer strip lies under the StrongARM's outp riser
+    xs = [snap(-LANE["outp"] - SD / 2)]
+    for entry in reversed(LATCH[:-1]):
+        xs.insert(0, snap(xs[0] - LATCH_GAP - width(entry)))
+    end_xs = [snap(-xs[0] + LATCH_GAP)]
+    for entry in LATCH_END_COLUMNS[:-1]:
+        end_xs.append(snap(end_xs[-1] + width(entry) + LATCH_GAP))
+    right = snap(end_xs[-1] + width(LATCH_END_COLUMNS[-1]) + LATCH_END)
+    return xs, end_xs, snap(xs[0] - LATCH_END), right
+
+
+def latch_width():
+    _, _, left, right = latch_columns()
+    return snap(right - left)
+
+
+def latch_column(cell, x, y, entry):
+    """One inverter column at x: nmos below with its gate bar on top, pmos above with its
+    gate bar below. Gates of one net are joined in poly between the rows. Returns the
+    met1 boxes by role and the x of the outer strips and the drain strip."""
+    name, (wn, ln, nfn), (wp, lp, nfp), gate_n, gate_p, drain = entry
+    assert (ln, nfn) == (lp, nfp)
+    strips = ["vss", drain] if nfn == 1 else ["vss", drain, "vss"]
+    n_top, p_bottom = snap(y + LATCH_N_TOP), snap(y + LATCH_P_BOTTOM)
+    # source tracks next to the gate bars, which keeps the drain tracks off the gates
+    na = mos_array(cell, x, snap(n_top - wn), wn, ln, "n", [gate_n] * nfn, strips, slots=["vss", drain])
+    pa = mos_array_flipped(cell, x, p_bottom, wp, lp, "p", [gate_p] * nfp,
+                           [s.replace("vss", "vdd") for s in strips], slots=["vdd", drain], well=False)
+    width = mos_width(ln, nfn)
+    x0, x1 = snap(x - 0.2), snap(x + width + 0.2)
+    pins = {"nd": span(cell, [na.pin(drain)], x0, x1), "pd": span(cell, [pa.pin(drain)], x0, x1),
+            "ng": span(cell, [na.pin(gate_n)], x0, x1), "pg": span(cell, [pa.pin(gate_p)], x0, x1)}
+    if gate_n == gate_p:
+        g0, g1 = snap(x + SD), snap(x + SD + nfn * ln + (nfn - 1) * SD)
+        mid = (g0 + g1) / 2
+        rect(cell, POLY, snap(mid - 0.15), n_top + 0.155, snap(mid + 0.15), p_bottom - 0.155)
+    strip_x = [snap(x + i * (SD + ln) + SD / 2) for i in range(nfn + 1)]
+    return pins, dict(outer=strip_x[0], inner=strip_x[-1], drain=strip_x[strips.index(drain)])
 
 
 def sr_latch(cell, router, x, y, tag, sn, rn):
-    """Inverter columns, nmos below and pmos above, gates on top of both rows.
-    sn and rn are the StrongARM output risers (net, x, top y) to pick up.
-    Returns the met3 lines of q and qb, the qo riser box and the rails."""
+    """Latch with its left edge at x above the p-tap at y. sn and rn are the
+    StrongARM output risers (net, x, top y), which rise straight into the gates
+    of the input inverters. Returns the met3 lines of q and qb, the qo riser box
+    and the rails."""
     c = cell
     R = router
     names = {"sn": sn[0], "rn": rn[0]}
     n = lambda net: names.get(net, f"{net}{tag}")
     Y = lambda v: snap(y + v)
-    n_top, p_top = Y(2.12), Y(5.7)
     lines = {net: Y(v) for net, v in LATCH_LINES.items()}
-    taps = {}
-    vss_tracks, vdd_tracks = [], []
-    cx = snap(x + 0.7)
-    for index, (name, (wn, ln, nfn), (wp, lp, nfp), gate_n, gate_p, drain) in enumerate(LATCH):
-        strips_n = ["vss", drain] if nfn == 1 else ["vss", drain, "vss"]
-        strips_p = ["vdd", drain] if nfp == 1 else ["vdd", drain, "vdd"]
-        flip = index > len(LATCH) // 2
-        if flip:
-            strips_n, strips_p = strips_n[::-1], strips_p[::-1]
-        na = mos_array(c, cx, snap(n_top - wn), wn, ln, "n", [gate_n] * nfn, strips_n, slots=[drain, "vss"])
-        pa = mos_array(c, cx, snap(p_top - wp), wp, lp, "p", [gate_p] * nfp, strips_p, slots=[drain, "vdd"], well=False)
-        width = max(mos_width(ln, nfn), mos_width(lp, nfp))
-        x0, x1 = cx - 0.2, cx + width + 0.2
-        pins = {
-            "ng": span(c, [na.pin(gate_n)], x0, x1), "nd": span(c, [na.pin(drain)], x0, x1),
-            "pg": span(c, [pa.pin(gate_p)], x0, x1), "pd": span(c, [pa.pin(drain)], x0, x1),
-        }
-        vss_tracks.append(na.pin("vss"))
-        vdd_tracks.append(pa.pin("vdd"))
-        if flip:
-            slot = [snap(cx + width + 0.04 - k * PITCH) for k in range(3)]
-        else:
-            slot = [snap(cx - 0.04 + k * PITCH) for k in range(3)]
-        # every riser also reaches its partner's line, so that s and r, q and qb run alike
-        pair = lambda net: [lines[PARTNER[net]]]
-        if gate_n == gate_p:
-            R.riser(n(gate_n), slot[0], [pins["ng"], pins["pg"]], to=[lines[gate_n]], reach=pair(gate_n))
-            riser_d = slot[1]
-        else:
-            R.riser(n(gate_n), slot[0], [pins["ng"]], to=[lines[gate_n]], reach=pair(gate_n))
-            R.riser(n(gate_p), slot[1], [pins["pg"]], to=[lines[gate_p]], reach=pair(gate_p))
-            riser_d = slot[2]
-        if drain in lines:
-            R.riser(n(drain), riser_d, [pins["nd"], pins["pd"]], to=[lines[drain]], reach=pair(drain))
-        else:
-            R.riser(n(drain), riser_d, [pins["nd"], pins["pd"]])
-            taps[drain] = Box(riser_d - 0.14, pins["pd"].cy - 0.16, riser_d + 0.14, pins["pd"].cy + 0.16, "m2")
-        taps.setdefault("x_" + gate_n, slot[0])
-        taps.setdefault("x_" + drain, riser_d)
-        cx = snap(cx + width + 0.55)
-    right = cx - 0.55 + 0.7
+    xs, end_xs, left, right = latch_columns()
+    xc = snap(x - left)
+    X = lambda u: snap(xc + u)
+    swap = {}
+    for a, b in (("r", "s"), ("rd", "sd"), ("q", "qb"), ("rn", "sn")):
+        swap[n(a)], swap[n(b)] = n(b), n(a)
 
-    # rails: source tracks run across the rows and drop to the tap strips at the left end
-    vss_rail = span(c, vss_tracks, x, right)
-    vdd_rail = span(c, vdd_tracks, x, right)
-    tap_n = ptap(c, x, Y(0.0), right, Y(0.29))
-    tap_p = ntap(c, x, Y(6.55), right, Y(6.84), well=False)
-    rect(c, NWELL, x - 0.18, Y(2.5), right + 0.18, Y(7.02))
-    for edge in (x, right - 0.3):
+    def half(h):
+        at_x = {}
+        for entry, u in zip(LATCH, xs):
+            name, _, _, gate_n, gate_p, drain = entry
+            pins, strip = latch_column(h, X(u), y, entry)
+            at_x[name] = strip
+
+            # gates, each reaching both the r and the s track
+            if gate_n == "rn":
+                R.riser(n("rn"), strip["outer"], [pins["ng"]], reach=[rn[2]])
+            else:
+                R.riser(n(gate_n), strip["inner"], [pins["ng"]], reach=[lines["s"]])
+            if gate_p != gate_n:
+                R.riser(n(gate_p), strip["outer"], [pins["pg"]], to=[lines[gate_p]])
+
+            # drains, q and qb up to both lines
+            reach = [lines["q"], lines["qb"]] if drain in ("q", "qb") else []
+            to = [lines[drain]] if drain == "rd" else []
+            R.riser(n(drain), strip["drain"], [pins["nd"], pins["pd"]], to=to, reach=reach)
+        R.line(n("rd"), lines["rd"], at_x["inv_jr"]["drain"], at_x["drv_qb"]["outer"])
+        return at_x
+
+    at_x = mirrored(c, R, xc, swap, half)
+    mirror = lambda u: snap(2 * xc - u)
+
+    # r and s on their own tracks
+    r_taps = [at_x["inv_jr"]["inner"], at_x["inv_r"]["drain"], mirror(at_x["drv_qb"]["inner"])]
+    for u in r_taps:
+        R.via2(n("r"), u, lines["r"])
+        R.via2(n("s"), mirror(u), lines["s"])
+    R.line(n("r"), lines["r"], min(r_taps), max(r_taps))
+    R.line(n("s"), lines["s"], min(map(mirror, r_taps)), max(map(mirror, r_taps)))
+
+    # keepers and output buffer at the right end
+    taps = {"q": [mirror(at_x["drv_qb"]["drain"])], "qb": [at_x["drv_qb"]["drain"]]}
+    for entry, u in zip(LATCH_END_COLUMNS, end_xs):
+        _, _, _, gate, _, drain = entry
+        pins, strip = latch_column(c, X(u), y, entry)
+        R.riser(n(gate), strip["outer"], [pins["ng"]], to=[lines[gate]])
+        taps[gate].append(strip["outer"])
+        if drain in lines:
+            R.riser(n(drain), strip["drain"], [pins["nd"], pins["pd"]], to=[lines[drain]])
+            taps[drain].append(strip["drain"])
+        else:
+            R.riser(n(drain), strip["drain"], [pins["nd"], pins["pd"]])
+            qo = Box(strip["drain"] - 0.14, pins["pd"].cy - 0.16, strip["drain"] + 0.14, pins["pd"].cy + 0.16, "m2")
+    R.via2(n("q"), taps["q"][0], lines["q"])
+    R.via2(n("qb"), taps["qb"][0], lines["qb"])
+    for net in ("q", "qb"):
+        R.line(n(net), lines[net], min(taps[net]), max(taps[net]))
+
+    # rails: source tracks across the rows, dropped to the tap strips at both ends
+    x_left, x_right = X(left), X(right)
+    n_top, p_bottom = Y(LATCH_N_TOP), Y(LATCH_P_BOTTOM)
+    vss_rail = rect(c, M1, x_left, n_top - 0.22, x_right, n_top + 0.04)
+    vdd_rail = rect(c, M1, x_left, p_bottom - 0.04, x_right, p_bottom + 0.22)
+    tap_n = ptap(c, x_left, Y(0.0), x_right, Y(0.29))
+    tap_p = ntap(c, x_left, Y(LATCH_NTAP), x_right, Y(LATCH_NTAP + 0.29), well=False)
+    rect(c, NWELL, x_left - 0.18, p_bottom - 0.3, x_right + 0.18, tap_p.y1 + 0.22)
+    for edge in (x_left, x_right - 0.3):
         rect(c, M1, edge, tap_n.y0, edge + 0.3, vss_rail.y1)
         rect(c, M1, edge, vdd_rail.y0, edge + 0.3, tap_p.y1)
-
-    # input pick-up below the latch
-    for net, (riser_net, rx, ry) in (("sn", sn), ("rn", rn)):
-        R.riser(riser_net, rx, to=[lines[net]], reach=[ry])
-        gx = taps["x_" + net]
-        R.line(riser_net, lines[net], min(rx, gx), max(rx, gx))
-
-    # lines between the columns
-    for net in ("s", "r", "sd", "rd", "q", "qb"):
-        xs = [b.cx for m, nn, b in R.shapes if m == "m3" and nn == n(net) and abs(b.cy - lines[net]) < 1e-6]
-        R.line(n(net), lines[net], min(xs), max(xs))
-    return dict(lines=lines, qo=taps["qo"], vss=tap_n, vdd=tap_p, bbox=Box(x, Y(-1.4), right, Y(8.3)))
+    return dict(lines=lines, qo=qo, vss=tap_n, vdd=tap_p, bbox=Box(x_left, Y(0.0), x_right, tap_p.y1))
 
 
 # TAP SWITCHES
@@ -359,9 +416,11 @@ def tap_switch(cell, router, x, y, tag, q_line, qb_line, bus):
 
 # COLUMN AND BANK
 
-LATCH_Y = SA_TOP + 1.6      # pick-up lines clear of the StrongARM ring
-BUS_DP, BUS_DN = LATCH_Y + 8.7, LATCH_Y + 9.34
-RAIL_VSS, RAIL_VDD = LATCH_Y + 10.3, LATCH_Y + 11.3
+LATCH_Y = SA_TOP + 0.5
+# The vss rail shields the dp and dn bus from the latches' q and qb lines. dp and dn keep
+# 0.86 um from each other, because their coupling loads the other half's summer twice.
+RAIL_VSS, RAIL_VDD = LATCH_Y + 8.0, LATCH_Y + 11.3
+BUS_DP, BUS_DN = LATCH_Y + 9.05, LATCH_Y + 10.25
 
 # shared lines under the StrongARMs, bottom up, from the DAC top
 JOG_THN, JOG_THP = 1.06, 1.7
@@ -373,11 +432,6 @@ SA_BASE = 9.3
 def extent(router, net, y):
     xs = [b.cx for m, nn, b in router.shapes if m == "m3" and nn == net and abs(b.cy - y) < 1e-6]
     return min(xs), max(xs)
-
-
-def latch_width():
-    widths = [max(mos_width(ln, nfn), mos_width(lp, nfp)) for _, (_, ln, nfn), (_, lp, nfp), *_ in LATCH]
-    return snap(sum(widths) + 0.55 * (len(LATCH) - 1))
 
 
 def column(cell, router, x, y, k, width, dac=None):
@@ -392,7 +446,7 @@ def column(cell, router, x, y, k, width, dac=None):
     sa = strongarm(cell, R, xc, base, tag, lines, jogs, dac)
 
     latch_y = snap(base + LATCH_Y)
-    latch_x = snap(xc - 0.7 - latch_width() / 2)
+    latch_x = snap(xc + latch_columns()[2])
     latch = sr_latch(cell, R, latch_x, latch_y, tag,
                      (f"outn{k}", sa["outn"].cx, sa["outn"].cy), (f"outp{k}", sa["outp"].cx, sa["outp"].cy))
     # the switch's tap strip continues the latch's
