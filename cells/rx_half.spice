@@ -8,14 +8,7 @@
 + d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
 
 * SUMMER AND ITS TAP CURRENTS
-xsum inp inn sump sumn ib_sum vdd vss summer
-xdac0 tap4 tap3 tap2 tap1 tap0 is0 icomp0 ib_tap0 vdd vss tap_dac
-xdac1 tap4 tap3 tap2 tap1 tap0 is1 icomp1 ib_tap1 vdd vss tap_dac
-xdac2 tap4 tap3 tap2 tap1 tap0 is2 icomp2 ib_tap2 vdd vss tap_dac
-* The unused share of each tap DAC lands on both loads, so the output common mode does not move with the code.
-xcomp0 vdd vdd sump sumn icomp0 vss tap_switch
-xcomp1 vdd vdd sump sumn icomp1 vss tap_switch
-xcomp2 vdd vdd sump sumn icomp2 vss tap_switch
+xsum inp inn sump sumn tap4 tap3 tap2 tap1 tap0 is0 is1 is2 ib_sum ib_tap0 ib_tap1 ib_tap2 vdd vss summer_tap
 
 * DATA SLICERS
 * Their tap switches steer the other half's tap currents into the other half's summer.

@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +13,7 @@ spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
 
-from benches.blocks import DRAW_PROBES, code_bits, echoed_points  # noqa: E402  (importable once the lane bench put the root on the path)
+from benches.blocks import DRAW_PROBES, LANE_CELLS, code_bits, echoed_points  # noqa: E402  (importable once the lane bench put the root on the path)
 
 VDD = 1.8
 WORD = 6.4e-9
@@ -142,6 +144,30 @@ def test_lane_ports_follow_the_cell():
     header = text[:text.index("\n\n")].replace("\n+", " ").split()
     assert header[:2] == [".subckt", "latrel_lane"]
     assert header[2:] == lane.lane_ports()
+
+
+def test_listed_cells_come_from_the_netlist_and_the_levels_above_from_cells():
+    config = tomllib.loads((ROOT / "signoff" / "latrel.toml").read_text())
+    listed = config["library"]["cells"]
+    assert "summer_tap" in listed and "slicer_bank" in listed
+    for bench in config["bench"]:
+        if bench["name"] in ("lane", "model", "lane_1g6"):
+            assert bench["cell"] == listed, bench["name"]
+    assert not set(LANE_CELLS) & set(listed)
+    assert all((ROOT / "cells" / f"{name}.spice").exists() for name in LANE_CELLS)
+
+
+def test_rx_half_holds_its_summer_through_summer_tap():
+    text = (ROOT / "cells" / "rx_half.spice").read_text().replace("\n+", " ")
+    kinds = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    assert kinds.count("summer_tap") == 1
+    assert not {"summer", "tap_dac", "tap_switch"} & set(kinds)
+    line = next(line for line in text.splitlines() if line.endswith(" summer_tap"))
+    assert line.split()[1:-1] == ["inp", "inn", "sump", "sumn", "tap4", "tap3", "tap2", "tap1", "tap0", "is0", "is1",
+                                  "is2", "ib_sum", "ib_tap0", "ib_tap1", "ib_tap2", "vdd", "vss"]
+    ports = re.search(r"\.subckt summer_tap (.*)", (ROOT / "cells" / "summer_tap.spice").read_text()).group(1).split()
+    assert ports == ["inp", "inn", "outp", "outn", "tap4", "tap3", "tap2", "tap1", "tap0", "is0", "is1", "is2",
+                     "ib_sum", "ib_tap0", "ib_tap1", "ib_tap2", "vdd", "vss"]
 
 
 def test_lane_deck_has_only_the_channel_before_xlane(tmp_path):
