@@ -178,6 +178,13 @@ def pwl(points, scale=1.0):
     return "pwl(" + " ".join(f"{moment:.5e} {scale * level:.6g}" for moment, level in points) + ")"
 
 
+def summer_line(half, bits, taps, outputs=None):
+    """One half's summer_tap on the CTLE and its own bias outputs, tap code bits MSB first, tap currents on taps."""
+    outputs = outputs or f"sum{half}_p sum{half}_n"
+    return (f"xsum{half} ctle_p ctle_n {outputs} {bits} {taps} ib_sum{half} "
+            + " ".join(f"ib_tap{half}{k}" for k in range(3)) + " vdd 0 summer_tap")
+
+
 def resistor_source(name, node, source):
     """The summer's load resistor from a bench level, so a slicer input sees the summer's impedance."""
     return f"xr{name} {source} {node} 0 {SUMMER_LOAD}"
@@ -350,10 +357,7 @@ def pulse_deck(env, folder, boost):
     # compensation switches, clocks low. Four schematic StrongARMs in place of the banks left out about
     # 50 fF of wiring a summer output, and the victim pulse rose 24 ps early at tt.
     for half, other in (("e", "o"), ("o", "e")):
-        lines.append(f"xsum{half} ctle_p ctle_n sum{half}_p sum{half}_n ib_sum{half} vdd 0 summer")
-        for k in range(3):
-            lines += [f"xdac{half}{k} low low low low low is{half}{k} ic{half}{k} ib_tap{half}{k} vdd 0 tap_dac",
-                      f"xcomp{half}{k} vdd vdd sum{half}_p sum{half}_n ic{half}{k} 0 tap_switch"]
+        lines.append(summer_line(half, "low low low low low", f"is{half}0 is{half}1 is{half}2"))
         codes = " ".join(["low"] * 24)
         lines.append(f"xbank{half} sum{half}_p sum{half}_n low {codes} ib_thr{half}0 ib_thr{half}1 ib_thr{half}2 "
                      f"t{half}0 t{half}1 t{half}2 sum{other}_p sum{other}_n is{other}0 is{other}1 is{other}2 "
@@ -453,14 +457,18 @@ def lfeq_deck(env):
     pins = ("boost1", "boost0", "lfeq1", "lfeq0")
     lines = ["ctle transfer at every boost and lfeq"] + includes(env)
     lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0"] + [f"v{pin} {pin} 0 0" for pin in pins]
-    lines += bias_lines(["ib_ctle", "ib_sume", "ib_sumo"])
+    lines += bias_lines(["ib_ctle", "ib_sume", "ib_sumo"] + [f"ib_tap{half}{k}" for half in HALVES for k in range(3)])
     lines += [f"vcm cm 0 {COMMON_MODE}", "vdifp txp cm dc 0 ac 0.5", "vdifn cm txn dc 0 ac 0.5",
               "rtxp txp rxp 50", "rtxn txn rxn 50", "xpadp rxp vdd 0 rx_pad", "xpadn rxn vdd 0 rx_pad",
               instance_line("xterm", "rxp", "rxn", env["term_code"], "vdd", "0"),
               "xctle rxp rxn ctle_p ctle_n low boost1 boost0 lfeq1 lfeq0 ib_ctle vdd 0 ctle",
               "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
+
+    # Summers at tap code 0, so no current reaches is0 to is2, which are tied to vdd. The 50 fF on each
+    # output stands for the slicer banks' inputs and tap switch drains, as extracted. The banks are not
+    # in this deck, so no drawn net carries that load and the estimates stay.
     for half in HALVES:
-        lines += [f"xsum{half} ctle_p ctle_n sum{half}_p sum{half}_n ib_sum{half} vdd 0 summer",
+        lines += [summer_line(half, "low low low low low", "vdd vdd vdd"),
                   f"cs{half}_p sum{half}_p 0 50f", f"cs{half}_n sum{half}_n 0 50f"]
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -521,10 +529,7 @@ def tap_source_lines():
     lines = [f"vline line 0 {COMMON_MODE}", "rlinep line linep 50", "rlinen line linen 50",
              "xctle linep linen ctle_p ctle_n low low low low low ib_ctle vdd 0 ctle",
              "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f",
-             "xsum ctle_p ctle_n sump sumn ib_sume vdd 0 summer"]
-    for k in range(3):
-        lines += [f"xdac{k} b4 b3 b2 b1 b0 is{k} ic{k} ib_tape{k} vdd 0 tap_dac",
-                  f"xcomp{k} vdd vdd sump sumn ic{k} 0 tap_switch"]
+             summer_line("e", "b4 b3 b2 b1 b0", "is0 is1 is2", outputs="sump sumn")]
     return lines
 
 

@@ -391,6 +391,17 @@ def test_tap_path_deck_starts_the_latches_decided():
     deck = blocks.tap_path_deck(ENV)
     assert ".ic v(xbank.q0)=1.8 v(xbank.qb0)=0" in deck
     assert "xbank inp inn cko" in deck and "sump sumn is0 is1 is2 vdd 0 slicer_bank" in deck
+    assert "xsume ctle_p ctle_n sump sumn high high high high high is0 is1 is2 ib_sume ib_tape0 ib_tape1 ib_tape2 " \
+           "vdd 0 summer_tap" in deck.splitlines()
+
+
+def test_tap_sweep_deck_codes_the_summer_tap_bits():
+    lines = blocks.tap_sweep_deck(ENV).splitlines()
+    assert "xsume ctle_p ctle_n sump sumn b4 b3 b2 b1 b0 is0 is1 is2 ib_sume ib_tape0 ib_tape1 ib_tape2 " \
+           "vdd 0 summer_tap" in lines
+    assert [line for line in lines if line.startswith("xsw")] == [f"xsw{k} q qb sump sumn is{k} 0 tap_switch"
+                                                                  for k in range(3)]
+    assert not any(line.split()[-1] in ("summer", "tap_dac") for line in lines if line.startswith("x"))
 
 
 def test_pulse_deck_loads_each_summer_as_in_the_lane(tmp_path):
@@ -401,7 +412,14 @@ def test_pulse_deck_loads_each_summer_as_in_the_lane(tmp_path):
     assert "sumo_p sumo_n iso0 iso1 iso2 vdd 0 slicer_bank" in banks[0]
     assert "sume_p sume_n ise0 ise1 ise2 vdd 0 slicer_bank" in banks[1]
     assert all(line.split()[3] == "low" for line in banks)
-    assert sum(" strongarm" in line for line in lines) == 2 and sum(" tap_switch" in line for line in lines) == 6
+    assert sum(" strongarm" in line for line in lines) == 2 and not any(" tap_switch" in line for line in lines)
+    # Each summer at code 0, its tap currents into the other half's bank
+    summers = [line.split() for line in lines if line.endswith(" summer_tap")]
+    assert [fields[:5] for fields in summers] == [["xsume", "ctle_p", "ctle_n", "sume_p", "sume_n"],
+                                                 ["xsumo", "ctle_p", "ctle_n", "sumo_p", "sumo_n"]]
+    assert summers[0][5:] == ["low"] * 5 + ["ise0", "ise1", "ise2", "ib_sume", "ib_tape0", "ib_tape1", "ib_tape2",
+                                            "vdd", "0", "summer_tap"]
+    assert not any(line.startswith("c") and "sum" in line.split()[1] for line in lines)
     assert "vboost1 boost1 0 {vdd * 1}" in lines and "vboost0 boost0 0 {vdd * 0}" in lines
     ic = next(line for line in lines if line.startswith(".ic"))
     assert ic.count("=") == 12 and f"v(xbanko.q2)={VDD}" in ic and "v(xbanke.qb0)=0" in ic
@@ -454,7 +472,15 @@ def test_lfeq_deck_sweeps_every_setting():
     lines = deck.splitlines()
     assert "xctle rxp rxn ctle_p ctle_n low boost1 boost0 lfeq1 lfeq0 ib_ctle vdd 0 ctle" in lines
     assert blocks.instance_line("xterm", "rxp", "rxn", 4, "vdd", "0") in lines
-    assert deck.count(" summer") == 2 and "set num_threads=1" in lines
+    assert "set num_threads=1" in lines
+    summers = [line for line in lines if line.endswith(" summer_tap")]
+    assert summers == ["xsume ctle_p ctle_n sume_p sume_n low low low low low vdd vdd vdd ib_sume ib_tape0 ib_tape1 "
+                       "ib_tape2 vdd 0 summer_tap",
+                       "xsumo ctle_p ctle_n sumo_p sumo_n low low low low low vdd vdd vdd ib_sumo ib_tapo0 ib_tapo1 "
+                       "ib_tapo2 vdd 0 summer_tap"]
+    # The tap DACs draw from the bias cell, and the slicer banks' load stays as an estimate
+    assert not any(line.startswith("rib_tap") for line in lines)
+    assert sum(line.startswith("cs") and line.endswith(" 50f") for line in lines) == 4
     assert sum(line == blocks.LFEQ_AC for line in lines) == 16
     # boost 2, lfeq 1: the four pins set just before the sweep that writes its file
     end = lines.index("wrdata ctle_b2_l1.txt h_re h_im")
