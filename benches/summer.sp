@@ -16,9 +16,6 @@ xbias iref ib_ctle ib_sum ib_sumo ib_dac0 ib_dac1 ib_dac2 ib_tapo0 ib_tapo1 ib_t
 
 * UNUSED BIAS OUTPUTS
 * Each ends in a copy of the mirror input that takes it in the lane.
-xltapo0 ib_tapo0 ib_tapo0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xltapo1 ib_tapo1 ib_tapo1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xltapo2 ib_tapo2 ib_tapo2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
 xlthre0 ib_thre0 ib_thre0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlthre1 ib_thre1 ib_thre1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlthre2 ib_thre2 ib_thre2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -37,7 +34,8 @@ rinn inn_src rxn 50
 xctle rxp rxn inp inn vss vss vss vss vss ib_ctle vddf vss ctle
 cw_ctle_p inp vss 30f $ wire estimate, route to both summers
 cw_ctle_n inn vss 30f $ wire estimate, route to both summers
-xsumo inp inn sumo_p sumo_n ib_sumo vddf vss summer
+* The odd summer's taps are at code 0, so no current reaches its tap outputs, which are tied to vddf.
+xsumo inp inn sumo_p sumo_n vss vss vss vss vss vddf vddf vddf ib_sumo ib_tapo0 ib_tapo1 ib_tapo2 vddf vss summer_tap
 
 * TAP CODE
 * The five bit sources count up one code per slot, so slot n holds code n.
@@ -71,14 +69,11 @@ cw_q2 q2 vss 10f $ wire estimate
 cw_qb2 qb2 vss 10f $ wire estimate
 
 * DUT
-xsum inp inn outp outn ib_sum vdd vss summer
-xdac0 b4 b3 b2 b1 b0 is0 icomp ib_dac0 vdd vss tap_dac
-xdac1 b4 b3 b2 b1 b0 is1 icomp ib_dac1 vdd vss tap_dac
-xdac2 b4 b3 b2 b1 b0 is2 icomp ib_dac2 vdd vss tap_dac
+* The other half's tap switches steer is0 to is2 as its latches decide.
+xsum inp inn outp outn b4 b3 b2 b1 b0 is0 is1 is2 ib_sum ib_dac0 ib_dac1 ib_dac2 vdd vss summer_tap
 xsw0 q0 qb0 outp outn is0 vss tap_switch
 xsw1 q1 qb1 outp outn is1 vss tap_switch
 xsw2 q2 qb2 outp outn is2 vss tap_switch
-xcomp vdd vdd outp outn icomp vss tap_switch
 
 * SLICER LOAD
 * The slicers of this half are in precharge while the other half updates the taps.
@@ -90,8 +85,6 @@ xsa0 outp outn th th clk sa0p sa0n vddl vss strongarm
 xsa1 outp outn th th clk sa1p sa1n vddl vss strongarm
 xsa2 outp outn th th clk sa2p sa2n vddl vss strongarm
 xsa3 outp outn th th clk sa3p sa3n vddl vss strongarm
-cw_outp outp vss 20f $ wire estimate
-cw_outn outn vss 20f $ wire estimate
 
 .options klu
 .control
@@ -106,7 +99,7 @@ let vsupply = v(vdd)
 set vsupply = "$&vsupply"
 ac lin 1 1 1
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-set gain_dc_db = "$&gain"
+set gain_code0_db = "$&gain"
 ac lin 1 625e6 625e6
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 set gain_625_db = "$&gain"
@@ -120,6 +113,21 @@ alter @vb1[pulse] = [ $vsupply $vsupply 0 1e-10 1e-10 1e-9 2e-9 ]
 alter @vb2[pulse] = [ $vsupply $vsupply 0 1e-10 1e-10 1e-9 2e-9 ]
 alter @vb3[pulse] = [ $vsupply $vsupply 0 1e-10 1e-10 1e-9 2e-9 ]
 alter @vb4[pulse] = [ $vsupply $vsupply 0 1e-10 1e-10 1e-9 2e-9 ]
+
+* GAIN AT CODE 31
+* The tap current moves from the compensation switches to the other half's switches, whose output
+* resistance loads the summer differently, so the gain is judged at the farther of the two from 0 dB.
+ac lin 1 1 1
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+set gain_code31_db = "$&gain"
+let gain0 = $gain_code0_db
+let gain31 = $gain_code31_db
+let worse = gain0
+if abs(gain31) > abs(gain0)
+  let worse = gain31
+end
+set gain_dc_db = "$&worse"
+
 tran 2p 4n 0 10p
 let dout = v(outp) - v(outn)
 let vh = v(vdd)[0] / 2
@@ -290,6 +298,8 @@ echo "cm_min_v = $&cm_min_v"
 echo "cm_max_v = $&cm_max_v"
 echo "cm_shift_mv = $&cm_shift_mv"
 echo "gain_dc_db = $gain_dc_db"
+echo "gain_code0_db = $gain_code0_db"
+echo "gain_code31_db = $gain_code31_db"
 echo "gain_625_db = $gain_625_db"
 echo "supply_ma = $supply_ma"
 echo "settle_ps = $&settle_ps"

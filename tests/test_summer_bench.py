@@ -7,20 +7,33 @@ from latrel.spice import SimulationError, run
 from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "summer" / "ideal_cells.spice"
+SUMMER_TAP = Path(__file__).resolve().parents[1] / "cells" / "summer_tap.spice"
 
-# Stand-in values: 400 ohm loads, 100 fF on each output (80 fF in the cell, 20 fF of wire in the
-# bench), 6 uA a unit, three taps and a 1.5 mA tail.
+# Stand-in values: 400 ohm loads, 100 fF on each output, 6 uA a unit, three taps and a 1.5 mA tail.
 LOAD = 400
 TAU = LOAD * 100e-15
 UNIT = 6e-6
 
 
+def stand_in_cells():
+    """The ideal leaf cells under the real summer_tap, whose subcircuit holds only instances of them."""
+    return IDEAL.read_text() + SUMMER_TAP.read_text()
+
+
 def bench_deck(folder, vdd=1.8, **params):
+    params.setdefault("cells", stand_in_cells())
     return stand_in_deck("summer", IDEAL, folder, vdd=vdd, **params)
 
 
 def figures(folder, **params):
+    params.setdefault("cells", stand_in_cells())
     return stand_in_figures("summer", IDEAL, folder, **params)
+
+
+def loaded_gain_db(gain, extra_p, extra_n):
+    """Stand-in gain with extra conductance (S) on each output beside its 400 ohm load."""
+    parallel = [1 / (1 / LOAD + extra) for extra in (extra_p, extra_n)]
+    return 20 * math.log10(gain * sum(parallel) / (2 * LOAD))
 
 
 def test_known_tap_curve_gain_and_supply(tmp_path):
@@ -35,6 +48,8 @@ def test_known_tap_curve_gain_and_supply(tmp_path):
     assert result["cm_max_v"] == pytest.approx(cm, abs=1e-3)
     assert result["cm_shift_mv"] < 0.5
     assert result["gain_dc_db"] == pytest.approx(20 * math.log10(0.8), abs=0.02)
+    assert result["gain_code0_db"] == pytest.approx(20 * math.log10(0.8), abs=0.02)
+    assert result["gain_code31_db"] == pytest.approx(20 * math.log10(0.8), abs=0.02)
     pole = 1 / math.sqrt(1 + (2 * math.pi * 625e6 * TAU) ** 2)
     assert result["gain_625_db"] == pytest.approx(20 * math.log10(0.8 * pole), abs=0.02)
     assert result["supply_ma"] == pytest.approx(1.5 + 93 * UNIT * 1000, abs=0.005)
@@ -91,10 +106,25 @@ def test_a_latch_that_never_sets_fails(tmp_path):
         figures(tmp_path, ideal_never_set=1)
 
 
-def test_a_missing_cell_fails(tmp_path):
-    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "tap_switch"))
+@pytest.mark.parametrize("cell", ["tap_switch", "summer_tap"])
+def test_a_missing_cell_fails(tmp_path, cell):
+    deck = bench_deck(tmp_path, cells=without_cell(stand_in_cells(), cell))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)
+
+
+@pytest.mark.parametrize("gain, worse", [(1.0, "gain_code0_db"), (1.5, "gain_code31_db")])
+def test_gain_is_judged_at_the_code_farther_from_0db(tmp_path, gain, worse):
+    # At code 0 the three compensation switches put half of 93 units on each output; at code 31 the
+    # other half's switches, with q low, put all 93 on outn. Each drain adds its current over 0.5 V.
+    result = figures(tmp_path, ideal_gain=gain, ideal_va=0.5)
+    half_current = 93 * UNIT / 2 / 0.5
+    code0 = loaded_gain_db(gain, half_current, half_current)
+    code31 = loaded_gain_db(gain, 0, 2 * half_current)
+    assert result["gain_code0_db"] == pytest.approx(code0, abs=0.02)
+    assert result["gain_code31_db"] == pytest.approx(code31, abs=0.02)
+    assert result["gain_dc_db"] == result[worse]
+    assert abs(code31 - code0) > 0.25
 
 
 def test_tap_and_tail_currents_come_from_the_bias_cell(tmp_path):
@@ -107,6 +137,6 @@ def test_tap_and_tail_currents_come_from_the_bias_cell(tmp_path):
 
 @pytest.mark.parametrize("cell", ["bias", "ctle"])
 def test_a_missing_front_end_cell_fails(tmp_path, cell):
-    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), cell))
+    deck = bench_deck(tmp_path, cells=without_cell(stand_in_cells(), cell))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)

@@ -1,7 +1,7 @@
 * Ideal stand-ins for the summer and tap cells, used to check the summer bench's measurements
 .param ideal_gain=0.8 ideal_iu=6u ideal_comp=1 ideal_polarity=1 ideal_leak=0
 .param ideal_bump_code=1000 ideal_bump=0
-.param ideal_set_lag=1p ideal_reset_lag=1p ideal_never_set=0 ideal_bias=1
+.param ideal_set_lag=1p ideal_reset_lag=1p ideal_never_set=0 ideal_bias=1 ideal_va=1e9
 
 .subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
 r1 r0 r1 399.58
@@ -19,14 +19,14 @@ ep outp vss inp vss 1
 en outn vss inn vss 1
 .ends
 
-* LOADS OF 400 OHM AND 80 FF WITH A FIXED TRANSCONDUCTANCE
+* LOADS OF 400 OHM AND 100 FF WITH A FIXED TRANSCONDUCTANCE
 * The tail current scales with ib, so a bench that drops the 20 uA reference shows a wrong level.
 .subckt summer inp inn outp outn ib vdd vss
 rib ib vss 10k
 rl1 vdd outp 400
 rl2 vdd outn 400
-c1 outp vss 80f
-c2 outn vss 80f
+c1 outp vss 100f
+c2 outn vss 100f
 bp outp vss i = 0.75m*v(ib)/0.2 - ideal_gain/400*0.5*(v(inp) - v(inn))
 bn outn vss i = 0.75m*v(ib)/0.2 + ideal_gain/400*0.5*(v(inp) - v(inn))
 .ends
@@ -41,12 +41,13 @@ bcomp icomp vss i = ideal_comp*ideal_iu*v(ib)/0.1*(31 - v(code))
 .ends
 
 * STEERING BY THE MEAN OF Q AND NOT QB
-* The source node is held at 0.7 V and its current is copied into dp and dn.
+* The source node is held at 0.7 V and its current is copied into dp and dn. Each drain has an output
+* conductance of its current over ideal_va, as an Early voltage gives.
 .subckt tap_switch q qb dp dn is vss
 vhold is vss 0.7
 bshare share vss v = 0.5 + 0.5*ideal_polarity*(0.5*tanh((v(q) - 0.9)/20m) - 0.5*tanh((v(qb) - 0.9)/20m))
-bp dp vss i = -v(share)*i(vhold)
-bn dn vss i = -(1 - v(share))*i(vhold)
+bp dp vss i = -v(share)*i(vhold)*(1 + v(dp)/ideal_va)
+bn dn vss i = -(1 - v(share))*i(vhold)*(1 + v(dn)/ideal_va)
 .ends
 
 * SR LATCH WITH A SET OR RESET LAG ON QB
