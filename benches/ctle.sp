@@ -18,12 +18,6 @@ xbias iref ib_ctle ib_sume ib_sumo ib_tape0 ib_tape1 ib_tape2 ib_tapo0 ib_tapo1 
 
 * UNUSED BIAS OUTPUTS
 * Each ends in a copy of the mirror input that takes it in the lane.
-xltape0 ib_tape0 ib_tape0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xltape1 ib_tape1 ib_tape1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xltape2 ib_tape2 ib_tape2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xltapo0 ib_tapo0 ib_tapo0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xltapo1 ib_tapo1 ib_tapo1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xltapo2 ib_tapo2 ib_tapo2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
 xlthre0 ib_thre0 ib_thre0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlthre1 ib_thre1 ib_thre1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlthre2 ib_thre2 ib_thre2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -51,8 +45,11 @@ xctle rxp rxn outp outn cal boost1 boost0 lfeq1 lfeq0 ib_ctle vddc 0 ctle
 * LOAD
 cw_ctle_p outp 0 30f $ wire estimate, route to both summers
 cw_ctle_n outn 0 30f $ wire estimate, route to both summers
-xsume outp outn sump_e sumn_e ib_sume vdd 0 summer
-xsumo outp outn sump_o sumn_o ib_sumo vdd 0 summer
+* Summers at tap code 0, so no current reaches the tap outputs, which are tied to vdd. The 50 fF on each
+* output stands for the slicer banks' inputs and tap switch drains, as extracted. The banks are not in
+* this bench, so the estimates stay.
+xsume outp outn sump_e sumn_e 0 0 0 0 0 vdd vdd vdd ib_sume ib_tape0 ib_tape1 ib_tape2 vdd 0 summer_tap
+xsumo outp outn sump_o sumn_o 0 0 0 0 0 vdd vdd vdd ib_sumo ib_tapo0 ib_tapo1 ib_tapo2 vdd 0 summer_tap
 csump_e sump_e 0 50f
 csumn_e sumn_e 0 50f
 csump_o sump_o 0 50f

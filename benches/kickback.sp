@@ -42,21 +42,13 @@ xdrv_n clk clkin vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 cw_clk clk vss 20f $ wire estimate
 
 * SUMMER AND TAP DACS AT CODE 0
-xsum ctlep ctlen sump sumn ib_sum vdd vss summer
-xdac0 0 0 0 0 0 is0 icomp0 ib_tap0 vdd vss tap_dac
-xdac1 0 0 0 0 0 is1 icomp1 ib_tap1 vdd vss tap_dac
-xdac2 0 0 0 0 0 is2 icomp2 ib_tap2 vdd vss tap_dac
-xcomp0 vdd vdd sump sumn icomp0 vss tap_switch
-xcomp1 vdd vdd sump sumn icomp1 vss tap_switch
-xcomp2 vdd vdd sump sumn icomp2 vss tap_switch
+xsum ctlep ctlen sump sumn 0 0 0 0 0 is0 is1 is2 ib_sum ib_tap0 ib_tap1 ib_tap2 vdd vss summer_tap
 
 * OTHER HALF TAP SWITCHES
 * Held at a 1 decision, so their drains load the summer as in the lane.
 xtap0 vdd 0 sump sumn is0 vss tap_switch
 xtap1 vdd 0 sump sumn is1 vss tap_switch
 xtap2 vdd 0 sump sumn is2 vss tap_switch
-cw_sump sump vss 20f $ wire estimate
-cw_sumn sumn vss 20f $ wire estimate
 
 * SLICERS AT -34, 0, +34 AND +51 CODES
 xthr0 vdd vdd 0 vdd vdd vdd vdd 0 thp0 thn0 ib_thr0 vdd vss thr_dac

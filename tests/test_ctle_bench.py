@@ -8,14 +8,21 @@ from latrel.spice import SimulationError, run
 from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "frontend" / "ideal_ctle.spice"
-ROWS = Path(__file__).resolve().parents[1] / "signoff" / "latrel.toml"
+ROOT = Path(__file__).resolve().parents[1]
+ROWS = ROOT / "signoff" / "latrel.toml"
+
+
+def stand_in_cells():
+    """The ideal leaf cells under the real summer_tap, whose subcircuit holds only instances of them."""
+    return IDEAL.read_text() + (ROOT / "cells" / "summer_tap.spice").read_text()
 
 
 def bench_deck(folder, cells=None, **params):
-    return stand_in_deck("ctle", IDEAL, folder, cells=cells, **params)
+    return stand_in_deck("ctle", IDEAL, folder, cells=cells or stand_in_cells(), **params)
 
 
 def figures(folder, **params):
+    params.setdefault("cells", stand_in_cells())
     return stand_in_figures("ctle", IDEAL, folder, **params)
 
 
@@ -80,7 +87,7 @@ def test_switch_resistance_takes_the_worse_common_mode(tmp_path, slope, worst_oh
 
 
 def test_missing_lfeq_switch_fails(tmp_path):
-    cells = IDEAL.read_text().replace("xs2 lc vdd lb vss sky130_fd_pr__nfet_01v8_lvt\n", "")
+    cells = stand_in_cells().replace("xs2 lc vdd lb vss sky130_fd_pr__nfet_01v8_lvt\n", "")
     with pytest.raises(SimulationError):
         run(bench_deck(tmp_path, cells=cells), tmp_path)
 
@@ -105,7 +112,7 @@ def test_cal_residual_takes_the_larger_half(tmp_path, offset):
 
 def test_missing_ctle_fails(tmp_path):
     with pytest.raises(SimulationError):
-        run(bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "ctle")), tmp_path)
+        run(bench_deck(tmp_path, cells=without_cell(stand_in_cells(), "ctle")), tmp_path)
 
 
 def test_ctle_current_comes_from_the_bias_cell(tmp_path):
@@ -116,4 +123,4 @@ def test_ctle_current_comes_from_the_bias_cell(tmp_path):
 
 def test_missing_bias_fails(tmp_path):
     with pytest.raises(SimulationError):
-        run(bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), "bias")), tmp_path)
+        run(bench_deck(tmp_path, cells=without_cell(stand_in_cells(), "bias")), tmp_path)

@@ -6,13 +6,21 @@ from latrel.spice import SimulationError, run
 from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "kickback" / "ideal_cells.spice"
+SUMMER_TAP = Path(__file__).resolve().parents[1] / "cells" / "summer_tap.spice"
+
+
+def stand_in_cells():
+    """The ideal leaf cells under the real summer_tap, whose subcircuit holds only instances of them."""
+    return IDEAL.read_text() + SUMMER_TAP.read_text()
 
 
 def bench_deck(folder, vdd=1.8, **params):
+    params.setdefault("cells", stand_in_cells())
     return stand_in_deck("kickback", IDEAL, folder, vdd=vdd, **params)
 
 
 def figures(folder, **params):
+    params.setdefault("cells", stand_in_cells())
     return stand_in_figures("kickback", IDEAL, folder, **params)
 
 
@@ -55,8 +63,8 @@ def test_a_dead_summer_fails(tmp_path):
         figures(tmp_path, ideal_gain=0)
 
 
-@pytest.mark.parametrize("cell", ["thr_dac", "bias", "ctle"])
+@pytest.mark.parametrize("cell", ["thr_dac", "bias", "ctle", "summer_tap"])
 def test_a_missing_cell_fails(tmp_path, cell):
-    deck = bench_deck(tmp_path, cells=without_cell(IDEAL.read_text(), cell))
+    deck = bench_deck(tmp_path, cells=without_cell(stand_in_cells(), cell))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)

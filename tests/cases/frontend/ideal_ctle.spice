@@ -69,6 +69,16 @@ rlp vdd outp 400
 rln vdd outn 400
 .ends
 
+* TAP CURRENTS OFF
+.subckt tap_dac b4 b3 b2 b1 b0 iout icomp ib vdd vss
+rib ib vss 10k
+rout iout vss 1meg
+rcomp icomp vss 1meg
+.ends
+
+.subckt tap_switch q qb dp dn is vss
+.ends
+
 * BIAS
 * Copies of iref, scaled by ideal_bias: one for the CTLE, 0.4 for each summer and 0.2 for each DAC,
 * as the cell gives them at tt.
