@@ -39,18 +39,10 @@ rtxna txna rxna 50
 xctlea rxpa rxna ctlepa ctlena vss vss vss vss vss ib_ctlea vdd vss ctle
 cw_ctlepa ctlepa vss 30f $ wire estimate, route to both summers
 cw_ctlena ctlena vss 30f $ wire estimate, route to both summers
-xsumsa ctlepa ctlena inpa inna ib_sumsa vdd vss summer
-xdacsa0 vss vss vss vss vss issa0 icompsa0 ib_tapsa0 vdd vss tap_dac
-xdacsa1 vss vss vss vss vss issa1 icompsa1 ib_tapsa1 vdd vss tap_dac
-xdacsa2 vss vss vss vss vss issa2 icompsa2 ib_tapsa2 vdd vss tap_dac
+xsumsa ctlepa ctlena inpa inna vss vss vss vss vss issa0 issa1 issa2 ib_sumsa ib_tapsa0 ib_tapsa1 ib_tapsa2 vdd vss summer_tap
 xtapsa0 vdd vss inpa inna issa0 vss tap_switch
 xtapsa1 vdd vss inpa inna issa1 vss tap_switch
 xtapsa2 vdd vss inpa inna issa2 vss tap_switch
-xcompsa0 vdd vdd inpa inna icompsa0 vss tap_switch
-xcompsa1 vdd vdd inpa inna icompsa1 vss tap_switch
-xcompsa2 vdd vdd inpa inna icompsa2 vss tap_switch
-cw_inpa inpa vss 20f $ wire estimate
-cw_inna inna vss 20f $ wire estimate
 
 * COPY A ERROR SLICER
 * Near +dLev, so it decides 0 throughout and only its load and kickback matter.
@@ -76,18 +68,10 @@ rtxnb txnb rxnb 50
 xctleb rxpb rxnb ctlepb ctlenb vss vss vss vss vss ib_ctleb vdd vss ctle
 cw_ctlepb ctlepb vss 30f $ wire estimate, route to both summers
 cw_ctlenb ctlenb vss 30f $ wire estimate, route to both summers
-xsumsb ctlepb ctlenb inpb innb ib_sumsb vdd vss summer
-xdacsb0 vss vss vss vss vss issb0 icompsb0 ib_tapsb0 vdd vss tap_dac
-xdacsb1 vss vss vss vss vss issb1 icompsb1 ib_tapsb1 vdd vss tap_dac
-xdacsb2 vss vss vss vss vss issb2 icompsb2 ib_tapsb2 vdd vss tap_dac
+xsumsb ctlepb ctlenb inpb innb vss vss vss vss vss issb0 issb1 issb2 ib_sumsb ib_tapsb0 ib_tapsb1 ib_tapsb2 vdd vss summer_tap
 xtapsb0 vdd vss inpb innb issb0 vss tap_switch
 xtapsb1 vdd vss inpb innb issb1 vss tap_switch
 xtapsb2 vdd vss inpb innb issb2 vss tap_switch
-xcompsb0 vdd vdd inpb innb icompsb0 vss tap_switch
-xcompsb1 vdd vdd inpb innb icompsb1 vss tap_switch
-xcompsb2 vdd vdd inpb innb icompsb2 vss tap_switch
-cw_inpb inpb vss 20f $ wire estimate
-cw_innb innb vss 20f $ wire estimate
 
 * COPY B ERROR SLICER
 xthrb3 vss vss vdd vss vss vdd vdd vss thpb3 thnb3 ib_thrb3 vdd vss thr_dac
@@ -124,20 +108,8 @@ xrholdpb1 holds suminpb vss sky130_fd_pr__res_high_po w=2 l=1.42
 xrholdpb2 holds suminpb vss sky130_fd_pr__res_high_po w=2 l=1.42
 xrholdnb1 holds suminnb vss sky130_fd_pr__res_high_po w=2 l=1.42
 xrholdnb2 holds suminnb vss sky130_fd_pr__res_high_po w=2 l=1.42
-xsuma suminpa suminna sumpa sumna ib_suma vdd vss summer
-xsumb suminpb suminnb sumpb sumnb ib_sumb vdd vss summer
-xdaca0 vdd vdd vdd vdd vdd isa0 icompa0 ib_tapa0 vdd vss tap_dac
-xdaca1 vdd vdd vdd vdd vdd isa1 icompa1 ib_tapa1 vdd vss tap_dac
-xdaca2 vdd vdd vdd vdd vdd isa2 icompa2 ib_tapa2 vdd vss tap_dac
-xdacb0 vdd vdd vdd vdd vdd isb0 icompb0 ib_tapb0 vdd vss tap_dac
-xdacb1 vdd vdd vdd vdd vdd isb1 icompb1 ib_tapb1 vdd vss tap_dac
-xdacb2 vdd vdd vdd vdd vdd isb2 icompb2 ib_tapb2 vdd vss tap_dac
-xcompa0 vdd vdd sumpa sumna icompa0 vss tap_switch
-xcompa1 vdd vdd sumpa sumna icompa1 vss tap_switch
-xcompa2 vdd vdd sumpa sumna icompa2 vss tap_switch
-xcompb0 vdd vdd sumpb sumnb icompb0 vss tap_switch
-xcompb1 vdd vdd sumpb sumnb icompb1 vss tap_switch
-xcompb2 vdd vdd sumpb sumnb icompb2 vss tap_switch
+xsuma suminpa suminna sumpa sumna vdd vdd vdd vdd vdd isa0 isa1 isa2 ib_suma ib_tapa0 ib_tapa1 ib_tapa2 vdd vss summer_tap
+xsumb suminpb suminnb sumpb sumnb vdd vdd vdd vdd vdd isb0 isb1 isb2 ib_sumb ib_tapb0 ib_tapb1 ib_tapb2 vdd vss summer_tap
 
 * OTHER HALF SLICER LOAD
 * Three data slicers and the error slicer, held in precharge while this half updates the taps. The
@@ -158,10 +130,6 @@ xloadb0 sumpb sumnb thb thb clkob lpb0 lnb0 vdd vss strongarm
 xloadb1 sumpb sumnb thb thb clkob lpb1 lnb1 vdd vss strongarm
 xloadb2 sumpb sumnb thb thb clkob lpb2 lnb2 vdd vss strongarm
 xloadb3 sumpb sumnb thb thb clkob lpb3 lnb3 vdd vss strongarm
-cw_sumpa sumpa vss 20f $ wire estimate
-cw_sumna sumna vss 20f $ wire estimate
-cw_sumpb sumpb vss 20f $ wire estimate
-cw_sumnb sumnb vss 20f $ wire estimate
 
 * INITIAL STATE
 * The operating point otherwise leaves every latch balanced at mid-rail with its tap switches half
@@ -231,6 +199,9 @@ let index = vector(npoints)
 let sa = -1 * unitvec(2)
 let q = -1 * unitvec(2)
 let qb = -1 * unitvec(2)
+let later = -1 * unitvec(2)
+let latch = -1 * unitvec(2)
+let settle = -1 * unitvec(2)
 let tap_all = -1 * unitvec(2)
 let tap_single = -1 * unitvec(2)
 
@@ -240,7 +211,8 @@ let tap_single = -1 * unitvec(2)
 * time, so edges 5 to 8 are the clock edges of edges 1 to 4.
 let edge = 1
 while edge <= 8
-  let tedge = 1n + 1.6n * (edge - 4 * floor((edge - 1) / 4))
+  let order = edge - 4 * floor((edge - 1) / 4)
+  let tedge = 1n + 1.6n * order
   let tfrom = tedge - 0.3n
   let tto = tedge + 1.5n
   if edge <= 4
@@ -252,7 +224,7 @@ while edge <= 8
     let first = 1
     let last_slicer = 1
   end
-  let drive = floor((edge - 1 - 4 * floor((edge - 1) / 4)) / 2)
+  let drive = floor((order - 1) / 2)
   let rising = edge - 2 * floor(edge / 2)
 
   * clock reference at the StrongARM clock pins
@@ -264,6 +236,8 @@ while edge <= 8
   end
 
   * StrongARM and latch edges of every toggling slicer
+  * A wrong or missed decision leaves an edge unfound, which fails the run.
+  let tlatest = tclk
   let slicer = first
   while slicer <= last_slicer
     let tsa = -1
@@ -282,9 +256,13 @@ while edge <= 8
       echo "timing: slicer $copy$&slicer missed its decision at edge $&edge"
       let fail = 1
     end
+    let tlate = max(tq, tqb)
     let sa[drive] = max(sa[drive], tsa - tclk)
     let q[drive] = max(q[drive], tq - tclk)
     let qb[drive] = max(qb[drive], tqb - tclk)
+    let later[drive] = max(later[drive], tlate - tclk)
+    let latch[drive] = max(latch[drive], tlate - tsa)
+    let tlatest = max(tlatest, tlate)
     let slicer = slicer + 1
   end
 
@@ -338,6 +316,7 @@ while edge <= 8
   else
     let tap_single[drive] = max(tap_single[drive], tsettled - tclk)
   end
+  let settle[drive] = max(settle[drive], tsettled - tlatest)
   let edge = edge + 1
 end
 
@@ -352,12 +331,9 @@ let qb_ps = 1e12 * qb[0]
 let tap_all_ps = 1e12 * tap_all[0]
 let tap_single_ps = 1e12 * tap_single[0]
 let tap_ps = max(tap_all_ps, tap_single_ps)
-let sa_8mv_ps = 1e12 * sa[1]
-let q_8mv_ps = 1e12 * q[1]
-let qb_8mv_ps = 1e12 * qb[1]
-let tap_all_8mv_ps = 1e12 * tap_all[1]
-let tap_single_8mv_ps = 1e12 * tap_single[1]
-let tap_8mv_ps = max(tap_all_8mv_ps, tap_single_8mv_ps)
+let clock_to_latch_ps = 1e12 * later[0]
+let latch_ps = 1e12 * latch[0]
+let settle_ps = 1e12 * settle[0]
 echo "clock_to_tap_ps = $&tap_ps"
 echo "sa_ps = $&sa_ps"
 echo "q_ps = $&q_ps"
@@ -365,12 +341,23 @@ echo "qb_ps = $&qb_ps"
 echo "tap_ps = $&tap_ps"
 echo "tap_all_ps = $&tap_all_ps"
 echo "tap_single_ps = $&tap_single_ps"
-echo "clock_to_tap_8mv_ps = $&tap_8mv_ps"
-echo "sa_8mv_ps = $&sa_8mv_ps"
-echo "q_8mv_ps = $&q_8mv_ps"
-echo "qb_8mv_ps = $&qb_8mv_ps"
-echo "tap_8mv_ps = $&tap_8mv_ps"
-echo "tap_all_8mv_ps = $&tap_all_8mv_ps"
-echo "tap_single_8mv_ps = $&tap_single_8mv_ps"
+echo "clock_to_latch_ps = $&clock_to_latch_ps"
+echo "latch_ps = $&latch_ps"
+echo "settle_ps = $&settle_ps"
+
+* 8 MV DECISIONS
+let sa_ps = 1e12 * sa[1]
+let q_ps = 1e12 * q[1]
+let qb_ps = 1e12 * qb[1]
+let tap_all_ps = 1e12 * tap_all[1]
+let tap_single_ps = 1e12 * tap_single[1]
+let tap_ps = max(tap_all_ps, tap_single_ps)
+echo "clock_to_tap_8mv_ps = $&tap_ps"
+echo "sa_8mv_ps = $&sa_ps"
+echo "q_8mv_ps = $&q_ps"
+echo "qb_8mv_ps = $&qb_ps"
+echo "tap_8mv_ps = $&tap_ps"
+echo "tap_all_8mv_ps = $&tap_all_ps"
+echo "tap_single_8mv_ps = $&tap_single_ps"
 .endc
 .end

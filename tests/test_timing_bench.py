@@ -7,20 +7,27 @@ from latrel.spice import SimulationError, run
 from stand_ins import stand_in_deck, stand_in_figures, without_cell
 
 IDEAL = Path(__file__).parent / "cases" / "timing" / "ideal_cells.spice"
-BANK = Path(__file__).resolve().parents[1] / "cells" / "slicer_bank.spice"
+CELLS = Path(__file__).resolve().parents[1] / "cells"
 
-# Stand-in summer: 400 ohm loads with 80 fF in the cell and 20 fF of wire in the bench
+# Stand-in summer: 400 ohm loads with 100 fF in the cell
 SA_DELAY = 100
 TAU = 400 * 100e-15 * 1e12
+OVERDRIVES = ("", "_8mv")
 
 # Copy b's other-half summer takes the stand-in with ideal_c_late, because both copies step at once
-LATE_SUMMER = {"xsumb suminpb suminnb sumpb sumnb ib_sumb vdd vss summer":
-               "xsumb suminpb suminnb sumpb sumnb ib_sumb vdd vss summer_late"}
+OTHER_SUMMER_B = "xsumb suminpb suminnb sumpb sumnb vdd vdd vdd vdd vdd isb0 isb1 isb2 ib_sumb ib_tapb0 ib_tapb1 ib_tapb2 vdd vss"
+LATE_SUMMER = {f"{OTHER_SUMMER_B} summer_tap": f"{OTHER_SUMMER_B} summer_tap_late"}
 
 
 def stand_in_cells():
-    """The ideal leaf cells under the real slicer bank, whose subcircuit holds only instances of them."""
-    return IDEAL.read_text() + BANK.read_text()
+    """The ideal leaf cells under the real slicer bank and summer_tap, whose subcircuits hold only
+    instances of them, and a copy of summer_tap on the late summer."""
+    summer_tap = (CELLS / "summer_tap.spice").read_text()
+    late = summer_tap.replace(".subckt summer_tap ", ".subckt summer_tap_late ").replace(" summer\n", " summer_late\n")
+    late = late.replace(".ends summer_tap", ".ends summer_tap_late")
+    if late.count("summer_late") != 1:
+        raise ValueError("summer_tap does not hold exactly one summer")
+    return IDEAL.read_text() + (CELLS / "slicer_bank.spice").read_text() + summer_tap + late
 
 
 def bench_deck(folder, vdd=1.8, **params):
@@ -42,7 +49,7 @@ def settling(first, second, tau=TAU):
 def test_known_delays(tmp_path):
     result = figures(tmp_path)
     expected = SA_DELAY + 60 + TAU * math.log(10)
-    for suffix in ("", "_8mv"):
+    for suffix in OVERDRIVES:
         assert result[f"sa{suffix}_ps"] == pytest.approx(SA_DELAY, abs=3)
         assert result[f"q{suffix}_ps"] == pytest.approx(SA_DELAY + 60, abs=3)
         assert result[f"qb{suffix}_ps"] == pytest.approx(SA_DELAY + 60, abs=3)
@@ -50,6 +57,21 @@ def test_known_delays(tmp_path):
         assert result[f"tap_single{suffix}_ps"] == pytest.approx(expected, abs=4)
         assert result[f"clock_to_tap{suffix}_ps"] == pytest.approx(expected, abs=4)
     assert result["tap_ps"] == result["clock_to_tap_ps"]
+    assert result["clock_to_latch_ps"] == pytest.approx(SA_DELAY + 60, abs=3)
+    assert result["latch_ps"] == pytest.approx(60, abs=3)
+    assert result["settle_ps"] == pytest.approx(TAU * math.log(10), abs=4)
+
+
+@pytest.mark.parametrize("offset", ["10m", "-10m"])
+def test_a_wrong_decision_fails(tmp_path, offset):
+    # An offset beyond 8 mV turns one of the 8 mV decisions round
+    with pytest.raises(SimulationError):
+        figures(tmp_path, ideal_sa_offset=offset)
+
+
+def test_an_offset_inside_the_overdrive_passes(tmp_path):
+    result = figures(tmp_path, ideal_sa_offset="5m")
+    assert result["sa_8mv_ps"] == pytest.approx(SA_DELAY, abs=3)
 
 
 def test_small_overdrive_figures_come_from_the_8mv_decisions(tmp_path):
@@ -71,13 +93,17 @@ def test_worse_decision_direction_in_both_orders(tmp_path, q_rise, q_fall):
     assert result["qb_ps"] == pytest.approx(SA_DELAY + 70, abs=3)
     assert result["clock_to_tap_ps"] == pytest.approx(SA_DELAY + max(one, zero), abs=4)
     assert result["clock_to_tap_8mv_ps"] == pytest.approx(SA_DELAY + max(one, zero), abs=4)
+    # The split is taken from the later gate of each decision, 100 ps for the slower of the two
+    assert result["clock_to_latch_ps"] == pytest.approx(SA_DELAY + 100, abs=3)
+    assert result["latch_ps"] == pytest.approx(100, abs=3)
+    assert result["settle_ps"] == pytest.approx(max(one - max(q_rise, 70), zero - max(q_fall, 70)), abs=4)
 
 
-@pytest.mark.parametrize("c_early, c_late", [(80, 130), (130, 80)])
+@pytest.mark.parametrize("c_early, c_late", [(100, 150), (150, 100)])
 def test_worse_of_three_and_one_switch_in_both_orders(tmp_path, c_early, c_late):
     result = figures(tmp_path, ideal_c_early=f"{c_early}f", ideal_c_late=f"{c_late}f")
-    tap_all = SA_DELAY + 60 + 400 * (c_early + 20) * 1e-3 * math.log(10)
-    tap_single = SA_DELAY + 60 + 400 * (c_late + 20) * 1e-3 * math.log(10)
+    tap_all = SA_DELAY + 60 + 400 * c_early * 1e-3 * math.log(10)
+    tap_single = SA_DELAY + 60 + 400 * c_late * 1e-3 * math.log(10)
     assert result["tap_all_ps"] == pytest.approx(tap_all, abs=4)
     assert result["tap_single_ps"] == pytest.approx(tap_single, abs=4)
     assert result["clock_to_tap_ps"] == pytest.approx(max(tap_all, tap_single), abs=4)
@@ -98,8 +124,9 @@ def test_a_summer_that_never_settles_fails(tmp_path):
         figures(tmp_path, ideal_c_early="2p")
 
 
-def test_a_missing_cell_fails(tmp_path):
-    deck = bench_deck(tmp_path, cells=without_cell(stand_in_cells(), "tap_switch"))
+@pytest.mark.parametrize("cell", ["tap_switch", "summer_tap"])
+def test_a_missing_cell_fails(tmp_path, cell):
+    deck = bench_deck(tmp_path, cells=without_cell(stand_in_cells(), cell))
     with pytest.raises(SimulationError):
         run(deck, tmp_path)
 

@@ -1,6 +1,7 @@
 * Ideal stand-ins for the first-tap loop cells, used to check the timing bench's measurements
-.param ideal_sa_delay=100p ideal_sa_small_extra=0 ideal_q_rise=60p ideal_q_fall=60p ideal_qb_rise=60p ideal_qb_fall=60p
-.param ideal_never_set=0 ideal_polarity=1 ideal_c_early=80f ideal_c_late=80f
+.param ideal_sa_delay=100p ideal_sa_small_extra=0 ideal_sa_offset=0
+.param ideal_q_rise=60p ideal_q_fall=60p ideal_qb_rise=60p ideal_qb_fall=60p
+.param ideal_never_set=0 ideal_polarity=1 ideal_c_early=100f ideal_c_late=100f
 .param ideal_gain=0.8 ideal_bias=1
 
 .subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
@@ -25,27 +26,28 @@ bthn thn vss v = 1.35 - 0.5*3.5m*v(ib)/0.1*v(code)
 .ends
 
 * COMPARATOR WITH A KNOWN DELAY
-* Decisions closer than 12 mV to the threshold take ideal_sa_small_extra longer.
+* Decisions closer than 12 mV to the threshold take ideal_sa_small_extra longer. ideal_sa_offset is
+* referred to the input.
 .subckt strongarm inp inn thp thn clk outp outn vdd vss
-bdecision decision vss v = 0.5*(1 + tanh((v(inp) - v(inn) - v(thp) + v(thn))/1m))
-bsmall small vss v = 0.5*(1 + tanh((12m - abs(v(inp) - v(inn) - v(thp) + v(thn)))/0.5m))
+bdrive drive vss v = v(inp) - v(inn) - v(thp) + v(thn) - ideal_sa_offset
+bdecision decision vss v = 0.5*(1 + tanh(v(drive)/0.1m))
+bsmall small vss v = 0.5*(1 + tanh((12m - abs(v(drive)))/0.1m))
 benable enable vss v = 0.5*(1 + tanh((v(clk) - 0.5*v(vdd))/10m))
 bn nsource vss v = 2*v(vdd)*(1 - v(enable)*v(decision))
 bp psource vss v = 2*v(vdd)*(1 - v(enable)*(1 - v(decision)))
-rn nsource nline 50
-rp psource pline 50
-tn nline vss nfast vss z0=50 td={ideal_sa_delay}
-tp pline vss pfast vss z0=50 td={ideal_sa_delay}
-rnfast nfast vss 50
-rpfast pfast vss 50
-rn2 nsource nline2 50
-rp2 psource pline2 50
-tn2 nline2 vss nslow vss z0=50 td={ideal_sa_delay + ideal_sa_small_extra}
-tp2 pline2 vss pslow vss z0=50 td={ideal_sa_delay + ideal_sa_small_extra}
-rnslow nslow vss 50
-rpslow pslow vss 50
+xnfast nsource nfast vss delay_line td={ideal_sa_delay}
+xpfast psource pfast vss delay_line td={ideal_sa_delay}
+xnslow nsource nslow vss delay_line td={ideal_sa_delay + ideal_sa_small_extra}
+xpslow psource pslow vss delay_line td={ideal_sa_delay + ideal_sa_small_extra}
 bout_n outn vss v = v(small) > 0.5 ? v(nslow) : v(nfast)
 bout_p outp vss v = v(small) > 0.5 ? v(pslow) : v(pfast)
+.ends
+
+* MATCHED LINE, HALF THE SOURCE AT ITS END
+.subckt delay_line in out vss td=100p
+r1 in line 50
+t1 line vss out vss z0=50 td={td}
+r2 out vss 50
 .ends
 
 * SR LATCH WITH KNOWN EDGE DELAYS
