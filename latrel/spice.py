@@ -35,6 +35,19 @@ def failure_lines(text):
             if any(pattern.search(line) for pattern in FAILURE_PATTERNS)]
 
 
+def without_own_pauses(failures, text):
+    """Failure lines less one 'simulation interrupted' for each stop condition that text reports met,
+    so a batch deck may pause at its own breakpoints as a session does."""
+    pauses = len(STOP_MET.findall(text))
+    kept = []
+    for line in failures:
+        if pauses and any(pattern.search(line) for pattern in PAUSE_LINES):
+            pauses -= 1
+        else:
+            kept.append(line)
+    return kept
+
+
 def run(deck, folder, outputs=(), program="ngspice"):
     """Run ngspice in batch on deck inside folder and return the log path.
 
@@ -66,6 +79,7 @@ def run(deck, folder, outputs=(), program="ngspice"):
 
     log_text = log.read_text(errors="replace") if log.is_file() else ""
     failures = failure_lines(log_text) + failure_lines(result.stderr) + failure_lines(result.stdout)
+    failures = without_own_pauses(failures, log_text + result.stdout)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} on {deck_path.name}: "
                               + "; ".join(failures[:5]))

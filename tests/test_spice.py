@@ -50,6 +50,20 @@ def test_failed_measurement_raises_although_ngspice_exits_0(tmp_path):
         run(copy_case("spice_failed_meas.sp", tmp_path), tmp_path)
 
 
+def test_batch_deck_may_pause_at_its_own_stops(tmp_path):
+    log = run(copy_case("spice_paused.sp", tmp_path), tmp_path)
+    final = float(next(line for line in log.read_text().splitlines() if line.startswith("final = ")).split()[-1])
+    # 1 V from 1 ns and 2 V from 2 ns into 1 ns time constants
+    assert final == pytest.approx(2 - (1 + np.exp(-1)) * np.exp(-1), abs=0.01)
+
+
+def test_an_interruption_beyond_the_stops_met_fails(tmp_path):
+    deck = (CASES / "spice_paused.sp").read_text().replace("tran 10p 3n", "tran 10p 3n\necho simulation interrupted")
+    (tmp_path / "extra.sp").write_text(deck)
+    with pytest.raises(SimulationError, match="interrupted"):
+        run("extra.sp", tmp_path)
+
+
 def test_deck_without_one_thread_is_refused(tmp_path):
     with pytest.raises(ValueError, match="num_threads"):
         run(copy_case("spice_no_threads.sp", tmp_path), tmp_path)
