@@ -29,11 +29,14 @@ xltha3 ib_thoa3 ib_thoa3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 
 
 * COPY A CTLE AND SLICING HALF SUMMER
 * Plain sources behind 50 ohm drive the CTLE at boost 0. The control section sets their levels for the
-* overdrive wanted at the slicers. The summer's own tap DACs are at code 0, and their switches are held
-* as the other half's latches would hold them.
+* overdrive wanted at the slicers, through the pwl sources up to the fourth edge and the step sources
+* after it. The summer's own tap DACs are at code 0, and their switches are held as the other half's
+* latches would hold them.
 vcma cma 0 1.3
-vdifpa txpa cma dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
-vdifna cma txna dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
+vdifpa txpa0 cma dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
+vdifna cma txna0 dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
+vsteppa txpa txpa0 dc 0
+vstepna txna0 txna dc 0
 rtxpa txpa rxpa 50
 rtxna txna rxna 50
 xctlea rxpa rxna ctlepa ctlena vss vss vss vss vss ib_ctlea vdd vss ctle
@@ -61,8 +64,10 @@ xlthb3 ib_thob3 ib_thob3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 
 
 * COPY B CTLE AND SLICING HALF SUMMER
 vcmb cmb 0 1.3
-vdifpb txpb cmb dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
-vdifnb cmb txnb dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
+vdifpb txpb0 cmb dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
+vdifnb cmb txnb0 dc 0 pwl(0 0 2.1n 0 2.2n 0 3.7n 0 3.8n 0 5.3n 0 5.4n 0 6.9n 0 7.0n 0)
+vsteppb txpb txpb0 dc 0
+vstepnb txnb0 txnb dc 0
 rtxpb txpb rxpb 50
 rtxnb txnb rxnb 50
 xctleb rxpb rxnb ctlepb ctlenb vss vss vss vss vss ib_ctleb vdd vss ctle
@@ -148,7 +153,7 @@ let fail = 0
 * Two operating points give the gain from the CTLE input of copy a to the overdrive of its slicer 1,
 * the summer output less the threshold. Both copies have the same circuit, so each gets the same
 * levels: -20 mV before its first edge, then +20, -20, +8 and -8 mV, changed 0.5 ns before an edge
-* while the slicers are in precharge.
+* while the slicers are in precharge. These four edges are set from slicer 1's DAC threshold.
 let x1 = -0.04
 let x2 = 0.04
 let half = x1 / 2
@@ -187,7 +192,237 @@ alter vhold dc = $ctle_cm
 echo "ctle_cm_v = $ctle_cm"
 echo "input_gain = $&gain"
 
-tran 2p 9.0n 0 7p
+* TRIP SEARCH
+* The drawn slicers trip mV away from their DAC threshold, and the trip moves with the previous
+* decision (slicer notes), so the 2 and 0.5 mV decisions are set from each copy's own trips. From edge
+* 5 on the transient pauses 0.5 ns before each edge to set the step sources. Edges 5 to 18 halve two
+* brackets of the overdrive reached at the clock edge: the rising trip, probed after a 0, and the
+* falling trip, probed after a 1. Both start between the overdrives of edges 4 and 3. A bracket
+* narrower than 0.2 mV is left alone and its edge only turns the state over. A decision is read from
+* the latches when the next edge is set, and copy a counts one only when all three slicers agree, so a
+* slicer that has not settled by then counts as not having turned. Edge 19 decides 0, and edges 20 to
+* 23 decide +2, -2, +0.5 and -0.5 mV from the middle of the brackets. A bracket left wider than 1 mV
+* fails the run.
+* The overdrive at an edge lags its setting by a share of the step from the edge before, which is
+* fitted on edges 1 to 4 and taken off each setting.
+set map_y1 = "$&y1"
+set map_gain = "$&gain"
+set map_m8 = "$&m8"
+let tpause = 1n + 1.6n * 5 - 0.5n
+let tstop = 1n + 1.6n * 23 + 1.7n
+stop when time > $&tpause
+tran 2p $&tstop 0 7p
+
+* The vectors below belong to the transient's plot. Each holds copy a's entries first and then copy
+* b's: the commanded and the reached overdrive at every edge, the probe kind of every edge (1 rising,
+* -1 falling, 0 none), the brackets (rising low and high, falling low and high), the lag and miss of
+* the settings, and the last decision.
+let x1 = -0.04
+let y1 = $map_y1
+let gain = $map_gain
+let m8 = $map_m8
+let nedges = 23
+let search_last = 18
+let reset_edge = 19
+let goal = 0.2m
+let row = nedges + 1
+let cmd = 0 * vector(2 * row)
+let od = 0 * vector(2 * row)
+let probe = 0 * vector(2 * row)
+let bracket = 0 * vector(8)
+let lag = 0 * vector(4)
+let state = 0 * vector(2)
+let c = 0
+while c < 2
+  let cmd[c * row] = -0.02
+  let cmd[c * row + 1] = 0.02
+  let cmd[c * row + 2] = -0.02
+  let cmd[c * row + 3] = 0.008
+  let cmd[c * row + 4] = -0.008
+  let c = c + 1
+end
+
+let k = 5
+while k <= nedges
+  let n = length(time)
+  let index = vector(n)
+  let vh = v(vdd)[0] / 2
+  let c = 0
+  while c < 2
+    if c = 0
+      set copy = a
+      let first = 0
+      let last_slicer = 2
+    else
+      set copy = b
+      let first = 1
+      let last_slicer = 1
+    end
+    let base = c * row
+    let odv = v(inp$copy) - v(inn$copy) - v(xbank{$copy}.thp1) + v(xbank{$copy}.thn1)
+
+    * overdrive at the clock edges not yet read
+    let j = k - 1
+    if k = 5
+      let j = 1
+    end
+    while j < k
+      let tfrom = 1n + 1.6n * j - 0.3n
+      let above = (v(clk$copy) gt vh) * (time ge tfrom)
+      let iclk = vecmin(above * index + (1 - above) * 1e12)
+      if iclk >= n - 1
+        echo "timing: clock edge $&j of copy $copy not found in the trip search"
+        let fail = 1
+        let iclk = n - 1
+      end
+      let od[base + j] = odv[iclk]
+      let j = j + 1
+    end
+
+    * lag and first brackets from edges 1 to 4
+    if k = 5
+      let step = cmd[base + 1, base + 4] - cmd[base, base + 3]
+      let miss = od[base + 1, base + 4] - cmd[base + 1, base + 4]
+      let step_mean = mean(step)
+      let miss_mean = mean(miss)
+      let share = mean((step - step_mean) * (miss - miss_mean)) / mean((step - step_mean) * (step - step_mean))
+      let lag[2 * c] = share
+      let lag[2 * c + 1] = miss_mean - share * step_mean
+      let bracket[4 * c] = od[base + 4]
+      let bracket[4 * c + 1] = od[base + 3]
+      let bracket[4 * c + 2] = od[base + 4]
+      let bracket[4 * c + 3] = od[base + 3]
+    end
+
+    * decision of the edge before, 1, 0 or -1 when the slicers disagree or one is undecided
+    let high = 0
+    let low = 0
+    let slicer = first
+    while slicer <= last_slicer
+      let qv = v(xbank{$copy}.q$&slicer)
+      if qv[n - 1] > 1.6 * vh
+        let high = high + 1
+      end
+      if qv[n - 1] < 0.4 * vh
+        let low = low + 1
+      end
+      let slicer = slicer + 1
+    end
+    let decided = -1
+    if high = last_slicer - first + 1
+      let decided = 1
+    end
+    if low = last_slicer - first + 1
+      let decided = 0
+    end
+
+    * bracket update from a probe
+    let j = k - 1
+    let reached = od[base + j]
+    if j >= 5 & j <= search_last
+      if probe[base + j] = 1
+        if decided = 1
+          let bracket[4 * c + 1] = min(bracket[4 * c + 1], reached)
+        else
+          let bracket[4 * c] = max(bracket[4 * c], reached)
+        end
+      end
+      if probe[base + j] = -1
+        if decided = 0
+          let bracket[4 * c + 2] = max(bracket[4 * c + 2], reached)
+        else
+          let bracket[4 * c + 3] = min(bracket[4 * c + 3], reached)
+        end
+      end
+    end
+    if k > 5
+      let state[c] = decided
+    end
+
+    * overdrive wanted at edge k
+    let rise = (bracket[4 * c] + bracket[4 * c + 1]) / 2
+    let fall = (bracket[4 * c + 2] + bracket[4 * c + 3]) / 2
+    let direct = 0
+    let want = -0.008
+    if k <= search_last
+      if state[c] = 0
+        let probe[base + k] = 1
+        let want = rise
+        if bracket[4 * c + 1] - bracket[4 * c] < goal
+          let probe[base + k] = 0
+          let want = bracket[4 * c + 1] + 1m
+        end
+      end
+      if state[c] = 1
+        let probe[base + k] = -1
+        let want = fall
+        if bracket[4 * c + 3] - bracket[4 * c + 2] < goal
+          let probe[base + k] = 0
+          let want = bracket[4 * c + 2] - 1m
+        end
+      end
+      if state[c] = -1
+        let direct = 1
+      end
+    end
+    if k = reset_edge
+      let direct = 1
+    end
+    if k = reset_edge + 1
+      let want = rise + 2m
+    end
+    if k = reset_edge + 2
+      let want = fall - 2m
+    end
+    if k = reset_edge + 3
+      let want = rise + 0.5m
+    end
+    if k = reset_edge + 4
+      let want = fall - 0.5m
+    end
+    let setting = want
+    if direct = 0
+      let setting = (want - lag[2 * c + 1] + lag[2 * c] * cmd[base + k - 1]) / (1 + lag[2 * c])
+    end
+    let cmd[base + k] = setting
+    let level = (x1 + (setting - y1) / gain) / 2 - m8
+    alter vstepp$copy dc = $&level
+    alter vstepn$copy dc = $&level
+    let c = c + 1
+  end
+
+  let k = k + 1
+  delete all
+  if k <= nedges
+    let tpause = 1n + 1.6n * k - 0.5n
+    stop when time > $&tpause
+  end
+  resume
+end
+
+* overdrive at the last edge
+let n = length(time)
+let index = vector(n)
+let vh = v(vdd)[0] / 2
+let tfrom = 1n + 1.6n * nedges - 0.3n
+let odv = v(inpa) - v(inna) - v(xbanka.thp1) + v(xbanka.thn1)
+let above = (v(clka) gt vh) * (time ge tfrom)
+let od[nedges] = odv[vecmin(above * index + (1 - above) * 1e12)]
+let odv = v(inpb) - v(innb) - v(xbankb.thp1) + v(xbankb.thn1)
+let above = (v(clkb) gt vh) * (time ge tfrom)
+let od[row + nedges] = odv[vecmin(above * index + (1 - above) * 1e12)]
+
+let spans = 0 * vector(4)
+let spans[0] = bracket[1] - bracket[0]
+let spans[1] = bracket[3] - bracket[2]
+let spans[2] = bracket[5] - bracket[4]
+let spans[3] = bracket[7] - bracket[6]
+let trip_span = vecmax(spans)
+if trip_span > 1m
+  echo "timing: the trip search left a bracket of $&trip_span V, too wide for 0.5 mV"
+  let fail = 1
+end
+
 let douta = v(sumpa) - v(sumna)
 let doutb = v(sumpb) - v(sumnb)
 let vh = v(vdd)[0] / 2
@@ -195,27 +430,31 @@ let npoints = length(time)
 let index = vector(npoints)
 
 * WORST CASES
-* Element 0 holds the 20 mV decisions and element 1 the 8 mV ones.
-let sa = -1 * unitvec(2)
-let q = -1 * unitvec(2)
-let qb = -1 * unitvec(2)
-let later = -1 * unitvec(2)
-let latch = -1 * unitvec(2)
-let settle = -1 * unitvec(2)
-let tap_all = -1 * unitvec(2)
-let tap_single = -1 * unitvec(2)
+* Elements 0 to 3 hold the 20, 8, 2 and 0.5 mV decisions.
+let sa = -1 * unitvec(4)
+let q = -1 * unitvec(4)
+let qb = -1 * unitvec(4)
+let later = -1 * unitvec(4)
+let latch = -1 * unitvec(4)
+let settle = -1 * unitvec(4)
+let tap_all = -1 * unitvec(4)
+let tap_single = -1 * unitvec(4)
 
-* DECISIONS AT CLOCK EDGES 1 TO 8
-* Edges 1 and 2 (5 and 6) are the 20 mV decisions of copy a (b), edges 3 and 4 (7 and 8) the 8 mV
-* ones. Odd edges decide 1, even edges 0. The copies meet only at ideal sources and run at the same
-* time, so edges 5 to 8 are the clock edges of edges 1 to 4.
+* DECISIONS AT THE MEASURED EDGES
+* Decisions 1 to 8 are those of copy a and 9 to 16 those of copy b, at clock edges 1 to 4 and 20 to
+* 23. Odd decisions are 1, even ones 0. The copies meet only at ideal sources and run at the same
+* time, so both have the same clock edges.
 let edge = 1
-while edge <= 8
-  let order = edge - 4 * floor((edge - 1) / 4)
-  let tedge = 1n + 1.6n * order
+while edge <= 16
+  let order = edge - 8 * floor((edge - 1) / 8)
+  let clock_edge = order
+  if order > 4
+    let clock_edge = order + 15
+  end
+  let tedge = 1n + 1.6n * clock_edge
   let tfrom = tedge - 0.3n
   let tto = tedge + 1.5n
-  if edge <= 4
+  if edge <= 8
     set copy = a
     let first = 0
     let last_slicer = 2
@@ -311,7 +550,7 @@ while edge <= 8
   else
     let tsettled = time[last] + (time[last + 1] - time[last]) * (error[last] - band) / (error[last] - error[last + 1])
   end
-  if edge <= 4
+  if edge <= 8
     let tap_all[drive] = max(tap_all[drive], tsettled - tclk)
   else
     let tap_single[drive] = max(tap_single[drive], tsettled - tclk)
@@ -345,7 +584,7 @@ echo "clock_to_latch_ps = $&clock_to_latch_ps"
 echo "latch_ps = $&latch_ps"
 echo "settle_ps = $&settle_ps"
 
-* 8 MV DECISIONS
+* SMALLER OVERDRIVES
 let sa_ps = 1e12 * sa[1]
 let q_ps = 1e12 * q[1]
 let qb_ps = 1e12 * qb[1]
@@ -359,5 +598,60 @@ echo "qb_8mv_ps = $&qb_ps"
 echo "tap_8mv_ps = $&tap_ps"
 echo "tap_all_8mv_ps = $&tap_all_ps"
 echo "tap_single_8mv_ps = $&tap_single_ps"
+
+let sa_ps = 1e12 * sa[2]
+let q_ps = 1e12 * q[2]
+let qb_ps = 1e12 * qb[2]
+let tap_all_ps = 1e12 * tap_all[2]
+let tap_single_ps = 1e12 * tap_single[2]
+let tap_ps = max(tap_all_ps, tap_single_ps)
+echo "clock_to_tap_2mv_ps = $&tap_ps"
+echo "sa_2mv_ps = $&sa_ps"
+echo "q_2mv_ps = $&q_ps"
+echo "qb_2mv_ps = $&qb_ps"
+echo "tap_2mv_ps = $&tap_ps"
+echo "tap_all_2mv_ps = $&tap_all_ps"
+echo "tap_single_2mv_ps = $&tap_single_ps"
+
+let sa_ps = 1e12 * sa[3]
+let q_ps = 1e12 * q[3]
+let qb_ps = 1e12 * qb[3]
+let tap_all_ps = 1e12 * tap_all[3]
+let tap_single_ps = 1e12 * tap_single[3]
+let tap_ps = max(tap_all_ps, tap_single_ps)
+echo "clock_to_tap_0p5mv_ps = $&tap_ps"
+echo "sa_0p5mv_ps = $&sa_ps"
+echo "q_0p5mv_ps = $&q_ps"
+echo "qb_0p5mv_ps = $&qb_ps"
+echo "tap_0p5mv_ps = $&tap_ps"
+echo "tap_all_0p5mv_ps = $&tap_all_ps"
+echo "tap_single_0p5mv_ps = $&tap_single_ps"
+
+* TRIPS
+* Middles of the brackets from the DAC threshold, their widest width, and the smallest overdrive
+* past the middle that the 2 and 0.5 mV decisions of either copy reached at the clock edge.
+let trip_rise_a_mv = 1e3 * (bracket[0] + bracket[1]) / 2
+let trip_fall_a_mv = 1e3 * (bracket[2] + bracket[3]) / 2
+let trip_rise_b_mv = 1e3 * (bracket[4] + bracket[5]) / 2
+let trip_fall_b_mv = 1e3 * (bracket[6] + bracket[7]) / 2
+let trip_span_mv = 1e3 * trip_span
+let past = 0 * vector(4)
+let past[0] = 1e3 * od[20] - trip_rise_a_mv
+let past[1] = trip_fall_a_mv - 1e3 * od[21]
+let past[2] = 1e3 * od[row + 20] - trip_rise_b_mv
+let past[3] = trip_fall_b_mv - 1e3 * od[row + 21]
+let overdrive_2mv_mv = vecmin(past)
+let past[0] = 1e3 * od[22] - trip_rise_a_mv
+let past[1] = trip_fall_a_mv - 1e3 * od[23]
+let past[2] = 1e3 * od[row + 22] - trip_rise_b_mv
+let past[3] = trip_fall_b_mv - 1e3 * od[row + 23]
+let overdrive_0p5mv_mv = vecmin(past)
+echo "trip_rise_a_mv = $&trip_rise_a_mv"
+echo "trip_fall_a_mv = $&trip_fall_a_mv"
+echo "trip_rise_b_mv = $&trip_rise_b_mv"
+echo "trip_fall_b_mv = $&trip_fall_b_mv"
+echo "trip_span_mv = $&trip_span_mv"
+echo "overdrive_2mv_mv = $&overdrive_2mv_mv"
+echo "overdrive_0p5mv_mv = $&overdrive_0p5mv_mv"
 .endc
 .end

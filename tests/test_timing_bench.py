@@ -12,7 +12,8 @@ CELLS = Path(__file__).resolve().parents[1] / "cells"
 # Stand-in summer: 400 ohm loads with 100 fF in the cell
 SA_DELAY = 100
 TAU = 400 * 100e-15 * 1e12
-OVERDRIVES = ("", "_8mv")
+OVERDRIVES = ("", "_8mv", "_2mv", "_0p5mv")
+OFFSET = 0.37              # mV, the stand-in StrongARM's own
 
 # Copy b's other-half summer takes the stand-in with ideal_c_late, because both copies step at once
 OTHER_SUMMER_B = "xsumb suminpb suminnb sumpb sumnb vdd vdd vdd vdd vdd isb0 isb1 isb2 ib_sumb ib_tapb0 ib_tapb1 ib_tapb2 vdd vss"
@@ -62,16 +63,59 @@ def test_known_delays(tmp_path):
     assert result["settle_ps"] == pytest.approx(TAU * math.log(10), abs=4)
 
 
+
+
+def test_each_overdrive_takes_its_own_decisions(tmp_path):
+    # 50 ps more below 12 mV, 30 more below 4 mV and 20 more below 1 mV
+    result = figures(tmp_path, ideal_sa_small_extra="50p", ideal_sa_tiny_extra="30p", ideal_sa_least_extra="20p")
+    for suffix, extra in zip(OVERDRIVES, (0, 50, 80, 100)):
+        assert result[f"sa{suffix}_ps"] == pytest.approx(SA_DELAY + extra, abs=3)
+        assert result[f"q{suffix}_ps"] == pytest.approx(SA_DELAY + extra + 60, abs=3)
+        assert result[f"clock_to_tap{suffix}_ps"] == pytest.approx(SA_DELAY + extra + 60 + TAU * math.log(10), abs=4)
+    assert result["clock_to_latch_ps"] == pytest.approx(SA_DELAY + 60, abs=3)
+
+
+@pytest.mark.parametrize("offset", [1.3, -2.1])
+def test_small_decisions_are_set_from_the_searched_trip(tmp_path, offset):
+    # The stand-in trips at its offset in both directions, so each bracket must close on it and the
+    # small decisions land their overdrive past it, not past the DAC threshold.
+    result = figures(tmp_path, ideal_sa_offset=f"{offset}m", ideal_sa_tiny_extra="30p", ideal_sa_least_extra="20p")
+    assert result["trip_span_mv"] < 0.6
+    for name in ("trip_rise_a_mv", "trip_fall_a_mv", "trip_rise_b_mv", "trip_fall_b_mv"):
+        assert result[name] == pytest.approx(offset, abs=result["trip_span_mv"] / 2 + 0.01)
+    assert result["overdrive_2mv_mv"] == pytest.approx(2, abs=0.1)
+    assert result["overdrive_0p5mv_mv"] == pytest.approx(0.5, abs=0.1)
+    assert result["sa_2mv_ps"] == pytest.approx(SA_DELAY + 30, abs=3)
+    assert result["sa_0p5mv_ps"] == pytest.approx(SA_DELAY + 50, abs=3)
+
+
+def test_a_late_decision_at_half_a_millivolt_is_held(tmp_path):
+    # The slowest decision of the design review's table, about 626 ps from the clock edge at ss_cold
+    result = figures(tmp_path, ideal_sa_small_extra="200p", ideal_sa_tiny_extra="150p", ideal_sa_least_extra="116p")
+    assert result["sa_0p5mv_ps"] == pytest.approx(566, abs=3)
+    assert result["tap_0p5mv_ps"] == pytest.approx(626 + TAU * math.log(10), abs=4)
+
+
+def test_a_decision_past_the_window_fails(tmp_path):
+    # Every decision within 12 mV of the trip comes 1.6 ns after its clock edge
+    with pytest.raises(SimulationError):
+        figures(tmp_path, ideal_sa_small_extra="1.5n")
+
+
+def test_a_slicer_too_slow_near_its_trip_moves_the_trip(tmp_path):
+    # Within 1 mV of the trip a decision comes after the latches are read, so the search finds the
+    # overdrive at which the slicer still turns in time, 1 mV past the stand-in's own trip.
+    result = figures(tmp_path, ideal_sa_least_extra="1.5n")
+    assert result["trip_rise_b_mv"] == pytest.approx(OFFSET + 1, abs=result["trip_span_mv"] / 2 + 0.01)
+    assert result["trip_fall_b_mv"] == pytest.approx(OFFSET - 1, abs=result["trip_span_mv"] / 2 + 0.01)
+    assert result["sa_0p5mv_ps"] == pytest.approx(SA_DELAY, abs=3)
+
+
 @pytest.mark.parametrize("offset", ["10m", "-10m"])
 def test_a_wrong_decision_fails(tmp_path, offset):
     # An offset beyond 8 mV turns one of the 8 mV decisions round
     with pytest.raises(SimulationError):
         figures(tmp_path, ideal_sa_offset=offset)
-
-
-def test_an_offset_inside_the_overdrive_passes(tmp_path):
-    result = figures(tmp_path, ideal_sa_offset="5m")
-    assert result["sa_8mv_ps"] == pytest.approx(SA_DELAY, abs=3)
 
 
 def test_small_overdrive_figures_come_from_the_8mv_decisions(tmp_path):

@@ -1,5 +1,5 @@
 * Ideal stand-ins for the first-tap loop cells, used to check the timing bench's measurements
-.param ideal_sa_delay=100p ideal_sa_small_extra=0 ideal_sa_offset=0
+.param ideal_sa_delay=100p ideal_sa_small_extra=0 ideal_sa_tiny_extra=0 ideal_sa_least_extra=0 ideal_sa_offset=0.37m
 .param ideal_q_rise=60p ideal_q_fall=60p ideal_qb_rise=60p ideal_qb_fall=60p
 .param ideal_never_set=0 ideal_polarity=1 ideal_c_early=100f ideal_c_late=100f
 .param ideal_gain=0.8 ideal_bias=1
@@ -26,21 +26,29 @@ bthn thn vss v = 1.35 - 0.5*3.5m*v(ib)/0.1*v(code)
 .ends
 
 * COMPARATOR WITH A KNOWN DELAY
-* Decisions closer than 12 mV to the threshold take ideal_sa_small_extra longer. ideal_sa_offset is
-* referred to the input.
+* Decisions closer than 12 mV to the threshold take ideal_sa_small_extra longer, closer than 4 mV
+* ideal_sa_tiny_extra more and closer than 1 mV ideal_sa_least_extra more. ideal_sa_offset is
+* referred to the input, and its default keeps the trip off the points that the bench's trip search
+* probes first.
 .subckt strongarm inp inn thp thn clk outp outn vdd vss
 bdrive drive vss v = v(inp) - v(inn) - v(thp) + v(thn) - ideal_sa_offset
-bdecision decision vss v = 0.5*(1 + tanh(v(drive)/0.1m))
+bdecision decision vss v = 0.5*(1 + tanh(v(drive)/10u))
 bsmall small vss v = 0.5*(1 + tanh((12m - abs(v(drive)))/0.1m))
+btiny tiny vss v = 0.5*(1 + tanh((4m - abs(v(drive)))/0.1m))
+bleast least vss v = 0.5*(1 + tanh((1m - abs(v(drive)))/0.1m))
 benable enable vss v = 0.5*(1 + tanh((v(clk) - 0.5*v(vdd))/10m))
 bn nsource vss v = 2*v(vdd)*(1 - v(enable)*v(decision))
 bp psource vss v = 2*v(vdd)*(1 - v(enable)*(1 - v(decision)))
-xnfast nsource nfast vss delay_line td={ideal_sa_delay}
-xpfast psource pfast vss delay_line td={ideal_sa_delay}
-xnslow nsource nslow vss delay_line td={ideal_sa_delay + ideal_sa_small_extra}
-xpslow psource pslow vss delay_line td={ideal_sa_delay + ideal_sa_small_extra}
-bout_n outn vss v = v(small) > 0.5 ? v(nslow) : v(nfast)
-bout_p outp vss v = v(small) > 0.5 ? v(pslow) : v(pfast)
+xn0 nsource n0 vss delay_line td={ideal_sa_delay}
+xp0 psource p0 vss delay_line td={ideal_sa_delay}
+xn1 nsource n1 vss delay_line td={ideal_sa_delay + ideal_sa_small_extra}
+xp1 psource p1 vss delay_line td={ideal_sa_delay + ideal_sa_small_extra}
+xn2 nsource n2 vss delay_line td={ideal_sa_delay + ideal_sa_small_extra + ideal_sa_tiny_extra}
+xp2 psource p2 vss delay_line td={ideal_sa_delay + ideal_sa_small_extra + ideal_sa_tiny_extra}
+xn3 nsource n3 vss delay_line td={ideal_sa_delay + ideal_sa_small_extra + ideal_sa_tiny_extra + ideal_sa_least_extra}
+xp3 psource p3 vss delay_line td={ideal_sa_delay + ideal_sa_small_extra + ideal_sa_tiny_extra + ideal_sa_least_extra}
+bout_n outn vss v = v(least) > 0.5 ? v(n3) : v(tiny) > 0.5 ? v(n2) : v(small) > 0.5 ? v(n1) : v(n0)
+bout_p outp vss v = v(least) > 0.5 ? v(p3) : v(tiny) > 0.5 ? v(p2) : v(small) > 0.5 ? v(p1) : v(p0)
 .ends
 
 * MATCHED LINE, HALF THE SOURCE AT ITS END
