@@ -440,3 +440,67 @@ What is still over its budget, and why:
 ## The timing bench stops at tt
 Cause: at tt the other half's summer output still moves by about 5 % of its step between 1.3 and 1.5 ns after each clock edge (0.256 against 0.242 V at the first edge), past the bench's 2 % drift check, so the bench prints no figures. The CTLE cell from before the low-frequency equalizer gives the same stop in a scratch copy of the tt deck. clock_to_tap is judged at ss_cold and ss_hot only, where the bench runs through (572.5 and 515.8 ps).
 Not fixed: the check stays as it is, and the bench is run at the corners of its row.
+
+## Summers through summer_tap
+Every bench that holds a summer now holds it through summer_tap, the cell with one half's summer, its three tap DACs and their three compensation switches, as rx_half holds them. That covers the lane, model and lane_1g6 benches through rx_half, the pulse, lfeq, tap sweep and tap path decks of the block simulations, and the summer, timing, kickback and ctle benches. summer_tap is listed as a leaf cell beside slicer_bank, so it will come from its extraction once it is drawn. The wire estimates on summer outputs are gone, because that extraction will carry the wiring: 20 fF on each output in the summer and kickback benches, and on both summers of each timing copy. The lfeq deck and the ctle bench keep their 50 fF on each summer output, since it stands for the slicer banks, which those decks leave out.
+
+We ran the model bench at tt before (4eaa268) and after (6e108a7), slicer banks extracted:
+
+- The pulse responses, the tap curve, the offsets, the trip ratios, the aperture and the sampling instant are the same to the last printed digit, since the circuit is the same.
+- The lfeq deck's summers gained their tap DACs at code 0, which moved the lfeq ratios by 0.003 dB at most.
+- Of the 84 printed figures 54 are unchanged. der_ppm moved from 4.494e-05 to 4.515e-05 ppm, eye_min_mv from 15.62 to 15.58 mV, eye_held_mv from 7.674 to 7.625 mV and der_l1_ppm by 1.2 %, the largest move. Every choice (boost, lfeq, skew pairs, phase) is the same.
+- The bench took 367 CPU s before and 337 s after. Other work shared the machine.
+
+The kickback bench's kick grew by about a fifth without the wire estimate (4eaa268 against 6e108a7), and every decision stays right:
+
+| corner | kick_mv before | kick_mv after | margin_mv after |
+|---|---|---|---|
+| tt | 7.61 | 9.28 | -6.80 |
+| ss_cold | 7.08 | 8.89 | -6.36 |
+| ss_hot | 6.13 | 7.51 | -6.92 |
+| ff_cold | 8.76 | 10.75 | -6.79 |
+| ff_hot | 8.48 | 10.20 | -7.27 |
+
+The ctle bench at tt moved by 0.005 dB in peaking and 0.002 dB in the shelves. The summer bench's figures are in the summer notes.
+
+## Timing bench without the summer wire estimates
+The timing bench's summers were already wired as summer_tap, so the only change to its circuit is the 20 fF gone from each summer output. We ran it before (4eaa268) and after (e565ecb), slicer banks extracted:
+
+| figure | ss_cold before | ss_cold after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| clock_to_tap_ps | 572.5 | 600.1 | 515.8 | 604.6 |
+| sa_ps | 144.9 | 145.2 | 168.8 | 169.2 |
+| later of q and qb (ps) | 448.2 | 448.3 | 453.1 | 453.6 |
+| clock_to_tap_8mv_ps | 631.6 | 663.3 | 566.0 | 650.2 |
+
+The StrongARM and the latch are within 0.5 ps, and all of the change is in the settling of the other half's summer after the later latch output, which went from 124 to 152 ps at ss_cold and from 63 to 151 ps at ss_hot. We wrote out copy a's other-half summer output at ss_hot from both decks. Without the 20 fF the 20 mV steps overshoot by 9.8 and 11.3 % of the step instead of 6.3 and 7.8 %, so the rising step leaves the 10 % band only after its overshoot, 595 ps after the clock edge against 511 ps. This is the band-edge jump of the summer notes. clock_to_tap stays within its 720 ps row. The bench still stops at tt on its drift check, as before.
+
+The bench now prints the loop at 20 mV in three parts: clock_to_latch_ps (clock edge to the later of q and qb), latch_ps (StrongARM edge to the later of q and qb) and settle_ps (later of q and qb to the summer settled within 10 %), each the worst over the decisions. The three are worst cases of their own, so they need not add up to clock_to_tap_ps.
+
+## Timing bench at 2 and 0.5 mV
+The decisions at 2 and 0.5 mV are set from each copy's own trips, which a halving search finds in the same transient (slicer notes). The transient pauses before each edge from the fifth on, which the batch runner accepts as one 'simulation interrupted' for each stop condition met. We ran the bench of 6e108a7, slicer banks extracted:
+
+| figure | ss_cold | ss_hot |
+|---|---|---|
+| clock_to_tap_ps | 600.1 | 604.6 |
+| clock_to_latch_ps | 448.3 | 453.6 |
+| latch_ps | 304.5 | 286.2 |
+| settle_ps | 152.3 | 151.3 |
+| clock_to_tap_8mv_ps | 665.5 | 652.0 |
+| clock_to_tap_2mv_ps | 799.3 | 732.0 |
+| clock_to_tap_0p5mv_ps | 953.8 | 834.1 |
+| sa_2mv_ps, sa_0p5mv_ps | 177.0, 188.0 | 201.5, 210.4 |
+| later of q_ps and qb_ps at 2 and 0.5 mV | 648.2, 812.6 | 577.3, 673.2 |
+| overdrive reached at 2 and 0.5 mV (mV) | 1.90, 0.43 | 1.74, 0.35 |
+
+The 20 mV figures are those of the run without the search, and the 8 mV figure moved by 2 ps (663.3 to 665.5 ps at ss_cold, 650.2 to 652.0 ps at ss_hot). At 0.5 mV the loop takes 954 ps at ss_cold, beyond the 800 ps UI, against 626 ps on the schematic bank (design review, row W13).
+
+The search costs a longer transient, 39.5 ns against 9 ns. CPU seconds (user and system) of one run, measured with other work on the machine:
+
+| deck | ss_cold | ss_hot |
+|---|---|---|
+| 4eaa268 | 79 | 106 |
+| e565ecb, without the wire estimates | 86 | 104 |
+| 6e108a7, with the search | 264 | 212 |
+
+The timing bench's stand-in tests take 203 s instead of 77 s.

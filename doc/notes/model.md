@@ -212,7 +212,8 @@ logarithm of the overdrive between points and along the end segments beyond them
 ss_cold run on the schematics (864, 626, 502, 420 and 386 ps at 0.1, 0.5, 2, 8 and 20 mV), because the timing bench
 could not be set at small overdrive on the extracted bank (slicer notes). It gives a window of 0.154 mV at the 800 ps
 UI and 0.51 mV at 625 ps. The drawn bank added about 180 ps at 20 mV, so on the extracted bank the window is wider than
-this.
+this. The timing bench now sets 2 and 0.5 mV from the searched trips on the extracted bank (799 and 954 ps at ss_cold,
+bench notes), and the table has not taken those figures yet.
 
 The model bench prints the window as tap_window_mv and, as tap_unsettled_ppm, the share of decisions whose slicer
 input lies within it of a data threshold. The share uses the error ratio estimate's interference distribution,

@@ -47,6 +47,18 @@ Its StrongARM delays were 144.9, 143.5, 162.6 and 158.9 ps at +20, -20, +8 and -
 and -1.05 mV. A fit of a - tau ln(overdrive) to the rising decisions gives a trip of +1.8 mV and tau = 16 ps, and to
 the falling ones +0.6 mV, so the trip moves by about 1.2 mV with the previous decision. The 8 mV figure is therefore
 about 6 mV of overdrive on its rising decisions.
-Fix: not fixed. The timing bench stays at 20 and 8 mV. Setting 0.5 mV needs each direction's trip within about 0.1 mV.
-A three-point fit of the delays was 0.65 mV off on the timing bench's stand-in cells from a 1 ps error at 20 mV, and a
-halving search costs about 34 CPU s an edge on this deck, two edges a step in each direction.
+A three-point fit of the delays was 0.65 mV off on the timing bench's stand-in cells from a 1 ps error at 20 mV.
+Fix: the timing bench pauses its transient before each edge after the fourth and halves two brackets for each copy,
+the rising trip (probed after a 0) and the falling trip (probed after a 1), on the overdrive reached at the clock edge.
+It then sets the 2 and 0.5 mV decisions from the middle of the brackets. 14 probe edges leave brackets of 0.27 to
+0.35 mV. On the timing bench of 6e108a7 (slicer banks extracted, summer_tap on its schematic) the search gave:
+
+| corner | rising trip | falling trip | widest bracket | overdrive reached at 2 and 0.5 mV |
+|---|---|---|---|---|
+| ss_cold | +2.89 mV | -1.12 mV | 0.35 mV | 1.90 and 0.43 mV |
+| ss_hot | +3.06 mV | -1.20 mV | 0.27 mV | 1.74 and 0.35 mV |
+
+Both copies gave the same trips within 2 uV. The trips lie 4.0 and 4.3 mV apart, more than the 1.2 mV that the
+delay fit gave, so at ss_cold a decision repeats the one before while the input lies between -1.1 and +2.9 mV
+from the DAC threshold. A decision counts in the search only when the latches have settled 1.1 ns after the
+edge, which at these overdrives is far longer than the latch takes (under 0.82 ns at 0.5 mV).

@@ -44,4 +44,21 @@ What the gain costs:
 ## Summer gain rises with tap code
 Cause: at code 0 every DAC unit steers into the complement switch, whose two devices share one source and sit on both outputs. For a differential swing that source is a virtual ground, so each output sees the device's output resistance (8.7 kohm at ss_cold) beside its load. At code 31 the current flows in the tap switches, whose sources sit on the DAC units, and that load is gone. The gain at code 31 is 0.4 dB above that at code 0 (2.96 against 2.56 dB at ss_cold, 0.83 against 0.43 dB with the old resistor).
 
-Fix: not fixed. summer_gain is taken at code 0, the lowest gain, so the row does not see the rise. Splitting the complement current into one source for each output would remove it, and that change is in the tap DAC.
+Fix: not fixed. summer_gain was then taken at code 0, the lowest gain, so the row did not see the rise (it now takes both codes, below). Splitting the complement current into one source for each output would remove it, and that change is in the tap DAC.
+
+## Summer bench wired as rx_half
+Cause: the summer bench steered the complement currents of all three tap DACs through one shared switch, while rx_half gives each DAC its own (design review, row W12). The rise of the gain with the code was therefore 0.4 dB in the bench and 0.68 dB in rx_half at ss_cold.
+
+Fix: the bench's DUT is summer_tap, the cell that rx_half holds, with the other half's three tap switches on its tap outputs. The odd summer on the CTLE is a summer_tap at code 0 too. The bench prints the gain at code 0 and at code 31, and summer_gain judges the one farther from 0 dB. The 20 fF wire estimates on the outputs are gone, since the extracted cell will carry that wiring.
+
+We ran the summer bench of 014af92 at five corners (schematic summer_tap, schematic slicer load):
+
+| corner | gain at code 0 (dB) | gain at code 31 (dB) | settle_ps |
+|---|---|---|---|
+| tt | 1.48 | 2.22 | 111.7 |
+| ss_cold | 2.28 | 2.96 | 136.8 |
+| ss_hot | 1.17 | 1.72 | 147.4 |
+| ff_cold | 1.77 | 2.74 | 82.3 |
+| ff_hot | 0.58 | 1.36 | 92.9 |
+
+summer_gain is met at every corner, with 0.04 dB to spare at ss_cold. The rise with the code is 0.55 to 0.97 dB, and at ss_cold it matches rx_half (2.28 and 2.96 dB). The bench of 4eaa268 gave 1.79 and 2.56 dB at code 0 at tt and ss_cold, so the code-0 gain is now 0.3 dB lower. At tt the other figures moved by little: tap_outer_mv 238.72 to 238.69, tap_min_step_mv 7.06 to 6.86, cm_shift_mv 1.92 to 1.03, supply_ma 2.086 to 2.092. settle_ps rose from 102.1 to 111.7 ps at tt and from 133.1 to 136.8 ps at ss_cold although the wire estimate is gone. The timing bench showed the same kind of rise, where the lighter output overshoots further and leaves the 10 % band later (bench notes). The summer bench's waveforms were not written out.
