@@ -437,6 +437,8 @@ let qb = -1 * unitvec(4)
 let later = -1 * unitvec(4)
 let latch = -1 * unitvec(4)
 let settle = -1 * unitvec(4)
+let kick = -1 * unitvec(4)
+let drift = -1 * unitvec(4)
 let tap_all = -1 * unitvec(4)
 let tap_single = -1 * unitvec(4)
 
@@ -505,19 +507,38 @@ while edge <= 16
     let slicer = slicer + 1
   end
 
+  * LATCH RELEASE
+  * Once the clock falls, the deciding StrongARM output precharges, and as it passes the latch's
+  * input inverter the q or qb driver lets go of the tap gate. The gate is kicked past the rail and
+  * the keeper brings it back over nanoseconds, so the tap current moves by a few percent until the
+  * next decision drives the gate again. The other half samples before the release, so the level
+  * that counts is the one the latch drives.
+  let trel = -1
+  if rising = 1
+    meas tran trel when v(xbank{$copy}.outn$&last_slicer)=$&vh rise=1 from=$&tsa to=$&tto
+  else
+    meas tran trel when v(xbank{$copy}.outp$&last_slicer)=$&vh rise=1 from=$&tsa to=$&tto
+  end
+  if trel < 0
+    echo "timing: no latch release after edge $&edge"
+    let fail = 1
+    let trel = tclk + 1.2n
+  end
+
   * OTHER SUMMER SETTLING
   * The output is settled at the first time after which the differential output stays within 10 %
-  * of its step until 1.5 ns after the clock edge, 100 ps before the next one. The final value is
-  * its mean over 1.45 to 1.55 ns and the starting value its mean over the 100 ps before the edge.
-  * A final value that still drifts by more than 2 % of the step from the mean over 1.25 to 1.35 ns
-  * fails, because a slow tail would otherwise pass as settled.
+  * of its step until the release. The final value is its mean over the 100 ps before the release
+  * and the starting value its mean over the 100 ps before the edge. At 20 and 8 mV a final value
+  * more than 2 % of the step away from the mean 200 ps earlier fails, because a slow tail would
+  * otherwise pass as settled. At 2 and 0.5 mV the latch may still be resolving then, so that
+  * difference is printed instead.
   let t1 = tclk - 0.15n
   let t2 = tclk - 0.05n
-  let t3 = tclk + 1.45n
-  let t4 = tclk + 1.55n
-  let t5 = tclk + 1.25n
-  let t6 = tclk + 1.35n
-  let tend = tclk + 1.5n
+  let t3 = trel - 0.1n
+  let t4 = trel
+  let t5 = trel - 0.3n
+  let t6 = trel - 0.2n
+  let tend = trel
   let before = -1e3
   let after = -1e3
   let late = -1e3
@@ -534,12 +555,16 @@ while edge <= 16
     echo "timing: the summer did not step the right way at edge $&edge"
     let fail = 1
   end
-  if abs(after - late) > 0.02 * abs(step)
+  let drift[drive] = max(drift[drive], 100 * abs(after - late) / abs(step))
+  if drive < 2 & abs(after - late) > 0.02 * abs(step)
     echo "timing: the summer still drifts at the end of edge $&edge"
     let fail = 1
   end
   let band = 0.1 * abs(step)
   let error = abs(dout$copy - after)
+  let tnext = tclk + 1.5n
+  let released = (time ge trel) * (time le tnext)
+  let kick[drive] = max(kick[drive], 100 * vecmax(error * released) / abs(step))
   let outside = (error gt band) * (time ge tclk) * (time le tend)
   let last = vecmax(outside * index)
   let iend = vecmax((time le tend) * index)
@@ -583,6 +608,8 @@ echo "tap_single_ps = $&tap_single_ps"
 echo "clock_to_latch_ps = $&clock_to_latch_ps"
 echo "latch_ps = $&latch_ps"
 echo "settle_ps = $&settle_ps"
+let kick_pct = kick[0]
+echo "release_kick_pct = $&kick_pct"
 
 * SMALLER OVERDRIVES
 let sa_ps = 1e12 * sa[1]
@@ -612,6 +639,8 @@ echo "qb_2mv_ps = $&qb_ps"
 echo "tap_2mv_ps = $&tap_ps"
 echo "tap_all_2mv_ps = $&tap_all_ps"
 echo "tap_single_2mv_ps = $&tap_single_ps"
+let drift_pct = drift[2]
+echo "drift_2mv_pct = $&drift_pct"
 
 let sa_ps = 1e12 * sa[3]
 let q_ps = 1e12 * q[3]
@@ -626,6 +655,8 @@ echo "qb_0p5mv_ps = $&qb_ps"
 echo "tap_0p5mv_ps = $&tap_ps"
 echo "tap_all_0p5mv_ps = $&tap_all_ps"
 echo "tap_single_0p5mv_ps = $&tap_single_ps"
+let drift_pct = drift[3]
+echo "drift_0p5mv_pct = $&drift_pct"
 
 * TRIPS
 * Middles of the brackets from the DAC threshold, their widest width, and the smallest overdrive

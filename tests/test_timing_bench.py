@@ -65,6 +65,13 @@ def test_known_delays(tmp_path):
 
 
 
+def test_no_release_kick_and_no_drift_on_ideal_cells(tmp_path):
+    result = figures(tmp_path)
+    assert result["release_kick_pct"] == pytest.approx(0, abs=0.2)
+    assert result["drift_2mv_pct"] == pytest.approx(0, abs=0.2)
+    assert result["drift_0p5mv_pct"] == pytest.approx(0, abs=0.2)
+
+
 def test_each_overdrive_takes_its_own_decisions(tmp_path):
     # 50 ps more below 12 mV, 30 more below 4 mV and 20 more below 1 mV
     result = figures(tmp_path, ideal_sa_small_extra="50p", ideal_sa_tiny_extra="30p", ideal_sa_least_extra="20p")
