@@ -231,8 +231,8 @@ The landed slice was read again after every row but one was met: the pending lis
 script, the logic's flow notes and RTL, the model notes, the drawn bank's notes, the lane's figures and phase scans
 from a clean-clone CI run, and the lane transient's cost against the channel's alone. The rows below are the ones
 that concern the logic's timing, the CI budget, the low-frequency equalizer and the sampling phase, the lane with
-mismatch, the StrongARM's trip and the first-tap loop at small overdrive. Rows W6 and W12 concern the next drawn
-block, which is not built yet, and are not in this table.
+mismatch, the StrongARM's trip, the first-tap loop at small overdrive, and the drawn summer with its tap DACs
+(W6 and W12).
 
 .. list-table::
    :header-rows: 1
@@ -297,13 +297,35 @@ block, which is not built yet, and are not in this table.
      - The block simulations measure the trip against the DAC at about ±40 and ±100 codes on one slicer a half, from
        each slicer's own trip at code 0, and the model scales each DAC curve by the ratio.
      - model tests with a known ratio and a missing entry; the model bench's trip_ratio figures (slicer notes)
+   * - W6
+     - The drawn slicer bank nearly doubled the first-tap loop: 572.5 ps at ss_cold extracted against 291 ps on the
+       schematics. The latch's inner nets carried 4 to 7 fF of wiring each, q and qb 4.9 fF between them, and the
+       summer's own wiring was still an estimate.
+     - blocks the 1.6 GBd mode at the slow corners
+     - The loop was split by stage from the extraction and the latch redrawn in three recorded attempts (inverter
+       columns with joined gates, short s and r, q and qb apart, a vss rail under the tap bus, the input and pull-up
+       inverters 1.5 times wider). The summer with its tap DACs is drawn as summer_tap and extracted into every
+       bench that holds it.
+     - timing bench at ss_cold and ss_hot with both blocks extracted (clock_to_tap and project row loop_drawn at
+       450 ps): 449.2 and 465.7 ps, so loop_drawn stays on the pending list at ss_hot with its best figure; the
+       1.6 GBd lane at five corners as a recorded sweep (slicer bank layout notes, lane notes)
+   * - W12
+     - The summer bench steered all three tap DACs' complement currents through one shared compensation switch,
+       while rx_half has three, so the gain at code 31 was not measured as built.
+     - minor
+     - The summer bench holds summer_tap, wired as rx_half, and reports the gain at codes 0 and 31. The row
+       summer_gain judges the one farther from 0 dB.
+     - summer bench gain_code0_db and gain_code31_db at five corners on the extracted summer_tap: 2.28 and 2.96 dB
+       at ss_cold, the highest (summer notes)
    * - W13
-     - The first-tap loop slows at small overdrive (626 ps at 0.5 mV at ss_cold on the schematics).
+     - The first-tap loop slows at small overdrive (626 ps at 0.5 mV at ss_cold on the schematics), and the drawn
+       slicers trip 2.3 mV above their DAC threshold after a 0 and 0.4 to 0.6 mV below it after a 1.
      - minor at 1.25 GBd; risks the 1.6 GBd mode
-     - The model counts decisions within the window where the loop misses one UI as tap errors
-       (tap_unsettled_ppm). The timing bench could not be set at 2 and 0.5 mV on the extracted bank, whose trip
-       lies 0.6 to 1.8 mV above its DAC threshold depending on the previous decision, and stays at 20 and 8 mV.
-     - model tests with known answers; the timing bench attempt in the slicer notes
+     - The timing bench finds each slicer's rising and falling trip by a halving search inside its transient and
+       sets the 2 and 0.5 mV decisions from them. The model counts decisions within the window where the loop
+       misses one UI as tap errors (tap_unsettled_ppm).
+     - timing bench clock_to_tap_2mv_ps and clock_to_tap_0p5mv_ps with both blocks extracted: 662 and 864 ps at
+       ss_cold, 579 and 726 ps at ss_hot (slicer notes); model tests with known answers
    * - W3
      - The lane passed its 127 symbols at every corner while the peak-distortion eye at the worst skew pair was
        closed (-4 to -15 mV) and the error ratio estimate was 7 to 2,595 ppm. The victim's slow tail and the

@@ -62,3 +62,33 @@ Both copies gave the same trips within 2 uV. The trips lie 4.0 and 4.3 mV apart,
 delay fit gave, so at ss_cold a decision repeats the one before while the input lies between -1.1 and +2.9 mV
 from the DAC threshold. A decision counts in the search only when the latches have settled 1.1 ns after the
 edge, which at these overdrives is far longer than the latch takes (under 0.82 ns at 0.5 mV).
+
+With the latch redrawn and summer_tap extracted (timing bench of 7806ea8, both drawn blocks extracted), the trips are
+closer together, +2.32 and -0.35 mV at ss_cold and +2.37 and -0.57 mV at ss_hot, with brackets of 0.26 and 0.15 mV.
+
+| figure | ss_cold | ss_hot |
+|---|---|---|
+| clock to tap settled at 20 mV | 449.2 ps | 465.7 ps |
+| of which clock to StrongARM output, to the later latch output, latch output to settled | 145.6, 377.7, 71.5 ps | 170.0, 386.4, 79.3 ps |
+| at 8 mV | 518.5 ps | 507.3 ps |
+| at 2 mV (1.89 and 1.73 mV reached) | 662.4 ps | 578.5 ps |
+| at 0.5 mV (0.44 and 0.37 mV reached) | 863.9 ps | 725.7 ps |
+| release kick, largest, in % of the step | 9.0 % | 8.9 % |
+
+At 1.6 GBd (625 ps UI) a decision within about 2 mV of a trip at ss_cold, or within about 1 mV at ss_hot, leaves the
+tap unsettled at the other half's next sample.
+
+## Latch release moved the tap level
+Cause: with the redrawn latch the timing bench stopped on its drift check at both slow corners. Written out at
+ss_cold, the waveforms show the deciding StrongARM output precharging back through the latch's input inverter about
+1.2 ns after the clock edge. The q driver then lets go of the tap gate, the pull-up inverter's output rising past it
+kicks the gate about 0.15 V above the supply, and the weak keeper takes nanoseconds to bring it back. Through the tap
+switch the DAC's current node follows the gate, so the other summer's output moves by up to 9 % of the tap step and
+stays a few percent off until the next decision drives the gate again. The drift check compared the means over 1.25
+to 1.35 ns and 1.45 to 1.55 ns, which straddle that release.
+Fix: the other half samples its summer 0.8 ns after this half's clock edge, before the release, so the timing bench
+now takes the settled level as the mean over the 100 ps before the release and judges the settling up to it. The
+drift check compares that level with the mean 200 ps earlier, and fails at 2 % of the step for the 20 and 8 mV
+decisions. At 2 and 0.5 mV the latch may still be resolving 300 ps before its release, so the difference is printed
+(drift_2mv_pct, drift_0p5mv_pct) and the run does not stop on it. The kick is printed as release_kick_pct. The latch
+itself is unchanged: a keeper strong enough to hold the gate at the rail would slow every decision.

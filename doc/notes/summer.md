@@ -62,3 +62,16 @@ We ran the summer bench of 014af92 at five corners (schematic summer_tap, schema
 | ff_hot | 0.58 | 1.36 | 92.9 |
 
 summer_gain is met at every corner, with 0.04 dB to spare at ss_cold. The rise with the code is 0.55 to 0.97 dB, and at ss_cold it matches rx_half (2.28 and 2.96 dB). The bench of 4eaa268 gave 1.79 and 2.56 dB at code 0 at tt and ss_cold, so the code-0 gain is now 0.3 dB lower. At tt the other figures moved by little: tap_outer_mv 238.72 to 238.69, tap_min_step_mv 7.06 to 6.86, cm_shift_mv 1.92 to 1.03, supply_ma 2.086 to 2.092. settle_ps rose from 102.1 to 111.7 ps at tt and from 133.1 to 136.8 ps at ss_cold although the wire estimate is gone. The timing bench showed the same kind of rise, where the lighter output overshoots further and leaves the 10 % band later (bench notes). The summer bench's waveforms were not written out.
+
+## Summer drawn and extracted
+With the summer and its tap DACs drawn as summer_tap (summer_tap layout notes), we ran `signoff sim signoff/latrel.toml summer` at five corners on 7806ea8, with summer_tap and the slicer banks extracted and the slicer load still schematic:
+
+| corner | gain at code 0 (dB) | gain at code 31 (dB) | settle_ps | tap_outer_mv | tap_min_step_mv | cm_shift_mv |
+|---|---|---|---|---|---|---|
+| tt | 1.48 | 2.22 | 105.1 | 238.2 | 6.74 | 1.01 |
+| ss_cold | 2.28 | 2.96 | 146.0 | 222.0 | 6.22 | 1.81 |
+| ss_hot | 1.17 | 1.72 | 142.3 | 223.7 | 6.21 | 1.40 |
+| ff_cold | 1.76 | 2.74 | 45.1 | 253.1 | 7.10 | 1.37 |
+| ff_hot | 0.58 | 1.36 | 48.8 | 253.4 | 7.23 | 1.18 |
+
+Every summer row is met. The gains equal the schematic ones to 0.01 dB, so summer_gain still has only 0.04 dB to spare at ss_cold. The drawn outputs carry 11.7 fF of wiring each against the 20 fF estimate they replace.
