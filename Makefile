@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PACKAGES := numpy scipy numba scikit-rf pytest cocotb gdstk matplotlib
 
-.PHONY: setup lane check test signoff gds extracted margins bathtub lane_1g6_corners tables plots layout_plot clean
+.PHONY: setup lane check test signoff gds extracted summer_tap_netlist margins bathtub lane_1g6_corners tables plots layout_plot clean
 
 setup: $(VENV)/.done
 
@@ -46,6 +46,11 @@ gds: setup
 extracted: gds
 	signoff extract layout/extract.toml slicer_bank
 	$(PY) tools/merge_devices.py build/extracted/slicer_bank.spice build/extracted/slicer_bank_merged.spice
+	$(MAKE) --no-print-directory summer_tap_netlist
+
+# The tap DAC faults rebuild the drawn summer in their copy of the project with this target.
+summer_tap_netlist:
+	$(PY) layout/summer_tap.py build/gds/summer_tap.gds
 	signoff extract layout/summer_tap_extract.toml summer_tap
 	$(PY) tools/merge_devices.py build/extracted/summer_tap.spice build/extracted/summer_tap_merged.spice
 
