@@ -14,9 +14,9 @@ The far-end transmitter may precode with 1/(1+D) mod 4. The receiver then decode
 errors leaves one decoded error where it starts and one where it ends.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted
-layout. The slicer bank (one half's three data slicers, their threshold DACs and latches, and the tap switches they
-drive) is drawn, and every bench that holds a slicer bank simulates its extraction. The other blocks are simulated
-on their schematics.
+layout. Two blocks are drawn: the slicer bank (one half's three data slicers, their threshold DACs and latches, and
+the tap switches they drive) and summer_tap (one half's summer with its three tap DACs and compensation switches).
+Every bench that holds one of them simulates its extraction. The other blocks are simulated on their schematics.
 
 ## Key figures
 
@@ -28,10 +28,10 @@ on their schematics.
 | symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew | 0 | five corners | lane | transistors, slicer banks extracted |
 | smallest eye at the slicer inputs after the tap | 61.0 mV (75.2 at ss_cold) | ss_hot | lane | transistors, slicer banks extracted |
 | energy, clock buffers included | 8.85 pJ/bit (22 mW) | tt | lane | transistors, slicer banks extracted |
-| first-tap loop, clock edge to tap settled within 10 % | 573 ps of the 800 ps UI | ss_cold | timing | transistors, slicer banks extracted |
+| first-tap loop, clock edge to tap settled within 10 % | 449 and 466 ps of the 800 ps UI | ss_cold, ss_hot | timing | transistors, slicer banks and summers extracted |
 | slicer offset after trim | at most 3.75 mV | five corners, six mismatch samples | slicer | schematic |
 | termination, trimmed | 98.3 to 101.2 ohm | five corners | rx_term | schematic |
-| drawn slicer bank | 111.5 x 112.7 um | | slicer_bank lvs | layout |
+| drawn slicer bank, drawn summer with tap DACs | 111.5 x 111.6 um, 20.9 x 87.5 um | | slicer_bank lvs, summer_tap lvs | layout |
 | rx_logic, routed on sky130hd | 14,093 cells, 249,119 um2 core, setup slack 0.11 ns at the slow corner | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
 | error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 64.6 mV | tt | lane_1g6 | transistors, slicer banks extracted |
 | detector error ratio estimate (stretch) | 2.0e-9 to 3.5e-4 ppm at the worst skew pair, 1.4e-15 to 1.0e-4 ppm at the lane's skew pair, against 1 ppm | five corners | model, lane | model, 2 mV rms noise, 0.02 UI rms jitter |
@@ -121,44 +121,52 @@ tools/plot_channel.py from an ngspice ac run of the model.
 | rx_pad | kit ESD diodes (pd2nw and pw2nd wrappers) and 200 fF estimated pad capacitance | 205 to 210 fF a side at 1.3 V |
 | rx_term | 237 ohm res_high_po units, four fixed and three switched branches a side, PMOS trim switches at the centre tap, 2 pF MIM centre tap | 101.2 and 98.3 ohm trimmed (98.3 to 101.2 ohm at five corners) |
 | ctle | lvt pair 160/0.35 um, 2 x 430 ohm loads a side, Rs 690 ohm, boost by switched MIM from each source to vss, 40:1 tails; lfeq by two binary sections (60.5 ohm with 27.8 pF, 121 ohm with 13.9 pF, zero near 95 MHz) between the Rs halves, bypassed by lvt switches at setting 0 | 10.9 and 10.8 dB peaking at boost 3; lfeq shelf from 50 to 300 MHz 0.42, 0.81, 1.20 dB and 0.39, 0.76, 1.12 dB at settings 1 to 3 |
-| summer | lvt pair 40/0.35 um with split-tail degeneration of 0.64 of a load, 400 ohm loads | gain +2.56 and +1.38 dB, output CM 1.32 V |
-| tap_dac | 5-bit binary units that always conduct, steered on the drain side between iout and icomp | tap 222 and 224 mV at code 31 |
+| summer | lvt pair 40/0.35 um with split-tail degeneration of 0.64 of a load, 400 ohm loads | gain +2.28 and +1.17 dB at tap code 0, +2.96 and +1.72 dB at code 31, output CM 1.32 V (extracted) |
+| tap_dac | 5-bit binary units that always conduct, steered on the drain side between iout and icomp | tap 222 and 224 mV at code 31 (extracted) |
 | tap_switch | NMOS pair w = 4 um | part of the loop figure |
-| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails, neutralisation and a charge return on a delayed clock against kickback | 82 and 99 ps at 20 mV, sampling instant 44 and 37 ps after the clock edge, aperture 41 and 45 ps, offset after trim at most 3.75 mV |
+| strongarm | input and threshold pairs 4/0.15 um with separate clocked tails, neutralisation and a charge return on a delayed clock against kickback | 86 and 105 ps at 20 mV, sampling instant 44 and 37 ps after the clock edge, aperture 41 and 45 ps, offset after trim at most 3.75 mV |
 | thr_dac | binary NMOS cells of 0.625 uA into 2.9 kohm loads, 0.5 pF MIM on each output | LSB 3.40 and 3.43 mV, range +432 and +436 mV, settling time constant 1.96 and 2.09 ns |
-| sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb 174 and 167 ps |
+| sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb 161 and 154 ps |
 | therm2bin | AOI21 and inverter for b0, b1 = t1 | |
 | tspc_dff, demux4, clkdiv4 | four-stage shift register on each half's digital clock, output register loaded at 156.25 MHz | no word errors at five corners |
 | clkbuf | separate inverter chains for the slicers and the digital part | insertion 237 and 246 ps |
 | bias | vdd/6 forced across res_high_po by a PMOS-pair loop, PMOS mirror outputs | I·R within ±5.6 % of typical |
 
-Block figures are from the block benches and from the lane bench's block simulations (schematic), all with
-their currents from the bias cell. Every block row also held at six crossed corners run outside CI (crossed-corner
-notes, schematic). The first-tap loop, clock edge at the slicer to the other summer settled within 10 % at 20 mV
-overdrive, takes 573 ps at ss_cold and 516 ps at ss_hot against 720 ps (timing bench, slicer banks extracted). On
-the schematics it took 291 ps at ss_cold. Most of the difference is the wiring of the drawn latch.
+Block figures are from the block benches and from the lane bench's block simulations, all with their currents from
+the bias cell. The summer and tap DAC figures come from the extracted summer_tap, the others from schematics. Every
+block row also held at six crossed corners run outside CI (crossed-corner notes, schematic, before the summer and
+tap DACs were drawn). The first-tap loop, clock edge at the slicer to the other summer settled within 10 % at 20 mV
+overdrive, takes 449 ps at ss_cold and 466 ps at ss_hot against 720 ps (timing bench, slicer banks and summers
+extracted). The project aims at 450 ps, so that a 625 ps UI keeps room in the loop, and misses it by 16 ps at
+ss_hot after three recorded attempts (pending list). On the schematics the loop took 291 ps at ss_cold. Near a
+trip it slows: at 2 mV of overdrive it takes 662 and 579 ps, at 0.5 mV 864 and 726 ps. The drawn slicers trip
+2.3 mV above their DAC threshold after a 0 and 0.4 to 0.6 mV below it after a 1, and the timing bench sets those
+decisions from the trips it finds.
 
-## Drawn slicer bank
+## Drawn blocks
 
-The bank is drawn by layout/slicer_bank.py with gdstk and checked by signoff in its own configuration
-(signoff/slicer_bank.toml).
+Both blocks are drawn by short gdstk scripts (layout/slicer_bank.py, layout/summer_tap.py) and checked by signoff in
+their own configurations (signoff/slicer_bank.toml, signoff/summer_tap.toml). `make extracted` extracts them with
+Magic (capacitance only) and merges their parallel unit devices into devices with m, as many as the schematics have.
 
-| item | result | run |
-|---|---|---|
-| outline, area | 111.5 x 112.7 um, 12,572 um2 | slicer_bank lvs |
-| DRC, Magic full rules and the kit's KLayout deck | no error (antenna rules not run) | slicer_bank drc |
-| LVS against cells/slicer_bank.spice | match | slicer_bank lvs |
-| extraction | capacitance only, 1.38 pF of wiring in 1,206 capacitors | slicer_bank pex, `make extracted` |
-| systematic offset of the drawn slicers at code 0, worst of three | 1.1 mV at five corners (at most 3 mV) | bank, each corner, extracted |
-| clock to the later latch output at 20 mV overdrive, worst of three | 441 and 444 ps at ss_cold and ss_hot (at most 480 ps) | bank, extracted |
-| wiring on inp, inn / clk / q, qb | 23.9, 23.8 / 46.2 / 11.9, 14.0 fF | extraction |
+| item | slicer bank | summer_tap | run |
+|---|---|---|---|
+| outline, area | 111.5 x 111.6 um, 12,450 um2 | 20.9 x 87.5 um, 1,826 um2 | lvs |
+| DRC, Magic full rules and the kit's KLayout deck | no error (antenna rules not run) | no error (antenna rules not run) | drc |
+| LVS against the schematic | match | match | lvs |
+| extraction | 1.36 pF of wiring in 1,173 capacitors | 403 fF of wiring in 509 capacitors | pex, `make extracted` |
+| own row | offset at code 0 0.875 mV at five corners (at most 3 mV); clock to the later latch output at 20 mV 370.5 and 377.4 ps at ss_cold and ss_hot (at most 480 ps) | tap gate edge to the output within 10 % at code 31, 140.2 ps at ss_cold, 71.0 ps at ss_hot (at most 180 ps) | bank, settle, extracted |
+| wiring on the loop's nets | outp, outn 6.3 fF; s, r 5.4 to 5.6 fF; q, qb 8.8, 11.7 fF; dp, dn 24.2, 24.4 fF | outp, outn 11.7 fF; is0 to is2 3.4 fF | extraction |
 
-Each column holds a threshold DAC, a StrongARM, an SR latch and a tap switch pair. The StrongARM and the latch
+Each bank column holds a threshold DAC, a StrongARM, an SR latch and a tap switch pair. The StrongARM and the latch
 are drawn mirror-symmetric about the column's centre line, and clk runs between vss shields, so the clock edge
-reaches both inputs alike. The DAC's unit array is interleaved about its centre with a ring of dummies. The
-extracted netlist has its parallel unit devices merged into devices with m, as many as the schematic has.
+reaches both inputs alike. The latch is drawn as inverter columns with their gates joined between the rows, which
+keeps its inner nets short. The DAC's unit array is interleaved about its centre with a ring of dummies.
+summer_tap is mirrored about its centre line too, with the loads and input pair at the top, the degeneration
+resistor and the interleaved tail mirror below them, and the three tap DACs stacked underneath. Its DAC unit rows
+have no dummies and are not common-centroid (summer_tap layout notes).
 
-![Slicer bank layout](img/slicer_bank_layout.png)
+![Drawn blocks](img/drawn_blocks.png)
 
 ## rx_logic
 
