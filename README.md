@@ -20,9 +20,10 @@ its end. The slice can then run a dominant first tap.
 
 ## Results
 
-The slicer banks are drawn and extracted. Every bench that holds a slicer bank (the lane, its block simulations, the
-timing bench and the bank bench) simulates the extracted bank, and every other block is simulated on its schematic
-with junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
+Two blocks are drawn and extracted: the slicer bank and summer_tap (one half's summer with its three tap DACs and
+compensation switches). Every bench that holds one of them (the lane, its block simulations, the timing, summer,
+kickback, CTLE and bank benches) simulates its extraction, and every other block is simulated on its schematic with
+junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
 the table comes from the clean-clone CI run of c29ce1c (`.ci/run`, signoff on both configurations). At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
 lane with the boost, low-frequency equalizer (lfeq) and codes that rx_logic found, at the worst aggressor skew pair
@@ -53,15 +54,17 @@ that the model finds for that setting and at the model's sampling phase of the l
 | the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 1.4e-15 to 1.0e-4 ppm | lane, each corner, model |
 | error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 64.6 mV | lane_1g6, tt, slicers extracted |
 
-The drawn bank has its own configuration (signoff/slicer_bank.toml), whose rows are the project's:
+Each drawn block has its own configuration (signoff/slicer_bank.toml, signoff/summer_tap.toml), whose rows are the
+project's:
 
 | figure | limit | result | run |
 |---|---|---|---|
-| Magic DRC (full rules) and the kit's KLayout deck | no error | no error | slicer_bank drc |
-| LVS against cells/slicer_bank.spice | match | match | slicer_bank lvs |
-| area | | 12,572 um2 (111.5 x 112.7 um) | slicer_bank lvs |
-| systematic offset of the drawn slicers at code 0, worst of three | at most 3 mV | 1.1 mV at five corners | bank, each corner, extracted |
-| clock to the later latch output at 20 mV overdrive, worst of three | at most 480 ps at ss | 441 and 444 ps | bank, ss_cold and ss_hot, extracted |
+| Magic DRC (full rules) and the kit's KLayout deck | no error | no error on both blocks | slicer_bank drc, summer_tap drc |
+| LVS against cells/slicer_bank.spice and cells/summer_tap.spice | match | match | slicer_bank lvs, summer_tap lvs |
+| area | | 12,450 um2 (111.5 x 111.6 um) and 1,826 um2 (20.9 x 87.5 um) | lvs |
+| systematic offset of the drawn slicers at code 0, worst of three | at most 3 mV | 0.875 mV at five corners | bank, each corner, extracted |
+| clock to the later latch output at 20 mV overdrive, worst of three | at most 480 ps at ss | 370.5 and 377.4 ps | bank, ss_cold and ss_hot, extracted |
+| tap gate edge to the summer output within 10 % at code 31 | at most 180 ps | 140.2 ps at ss_cold, 48.6 to 71.0 ps elsewhere | settle, each corner, extracted |
 
 The pending list (signoff/pending, printed by CI) says what is open and why. The eyes below are from the lane
 bench at each corner with the slicer banks extracted, in the CI run of c29ce1c, drawn by tools/plot_eye.py from its
@@ -70,7 +73,7 @@ plot is drawn from the GDS by tools/plot_layout.py.
 
 ![Eyes at five corners](doc/img/eyes.png)
 
-![Slicer bank layout](doc/img/slicer_bank_layout.png)
+![Drawn slicer bank and summer_tap](doc/img/drawn_blocks.png)
 
 ## Getting started
 
@@ -82,7 +85,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 On a fresh machine:
 
 ```
-make lane     # set up, draw and extract the slicer bank, and run the transistor lane at the typical corner
+make lane     # set up, draw and extract the slicer bank and summer_tap, and run the transistor lane at the typical corner
 make check    # the same set-up, then the tests, the pending list and signoff on every configuration
 ```
 
@@ -90,13 +93,16 @@ make check    # the same set-up, then the tests, the pending list and signoff on
 about 11 minutes of one core at one corner in the CI run of c29ce1c: about 4 minutes of block simulations, about
 2 minutes for the bring-ups of rx_logic in Icarus, the phase search and the model, and about 5 minutes of lane
 transient. `make check` is what CI runs
-(`.ci/run`). It runs signoff on both configurations, the lane's (signoff/latrel.toml) and the drawn bank's
-(signoff/slicer_bank.toml), side by side, and prints the bank's report after the lane's. Other targets:
+(`.ci/run`). It runs signoff on every configuration, the lane's (signoff/latrel.toml) beside those of the drawn
+blocks (signoff/slicer_bank.toml, then signoff/summer_tap.toml), and prints the drawn blocks' reports after the
+lane's. Other targets:
 
 | target | does |
 |---|---|
-| `make gds` | draws the slicer bank (layout/slicer_bank.py) into build/gds/slicer_bank.gds |
-| `make extracted` | extracts it with Magic and merges its parallel unit devices (tools/merge_devices.py) into the netlist that both configurations simulate |
+| `make gds` | draws the slicer bank (layout/slicer_bank.py) and summer_tap (layout/summer_tap.py) into build/gds/ |
+| `make extracted` | extracts both with Magic and merges their parallel unit devices (tools/merge_devices.py) into the netlists that the configurations simulate |
+| `make layout_plot` | draws doc/img/drawn_blocks.png from the GDS with KLayout's Python ($PYTHON_EXE) |
+| `make lane_1g6_corners` | the 1.6 GBd lane at five corners, a sweep that CI does not run (lane notes) |
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
@@ -127,8 +133,8 @@ check into a failing one.
 | patch | slip | caught by |
 |---|---|---|
 | tap_sign_current_decision.patch | rx_logic's tap LMS takes the sign of the current decision instead of the previous one | logic bench (latrel) |
-| tap_dac_msb_swapped.patch | the gates of the tap DAC's most significant steering pair swapped | precoded_events, model bench at five corners (latrel) |
-| tap_dac_unit_count.patch | the tap DAC's bit 3 unit source with m=6 for m=16 | tap_monotonic, summer bench at ss_cold and ss_hot (latrel) |
+| tap_dac_msb_swapped.patch | the tap DAC's most significant steering pair wired the wrong way round, in the schematic and in the drawn summer_tap | precoded_events, model bench at five corners (latrel) |
+| tap_dac_unit_count.patch | five of the tap DAC's eight bit 3 unit pairs with their drains on vss, in the schematic and in the drawn summer_tap | tap_monotonic, summer bench at ss_cold and ss_hot (latrel) |
 | dac_ring_via_missing.patch | the via stack from each threshold DAC's guard ring to the vss strap left out | LVS of the drawn bank (slicer_bank) |
 
 ## Layout of the repository
