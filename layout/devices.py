@@ -1,3 +1,4 @@
+import os
 from dataclasses import dataclass, field
 
 import gdstk
@@ -595,3 +596,12 @@ def finish(cell):
         cell.remove(*nsdm)
         cell.add(*trimmed)
     return cell
+
+
+def write_layout(lib, cell, labels, path):
+    """Label every pin of cell, finish it and write lib to path."""
+    for net, box in labels.items():
+        label(cell, box.layer, net, box.cx, box.cy)
+    finish(cell)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    lib.write_gds(path)

@@ -4,8 +4,9 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (LI, M1, M3, NWELL, POLY, SD, VIA1, VIA2, VIA3, Box, finish, guard_ring, label, mos_array,
-                     mos_array_flipped, mos_width, ntap, ptap, rect, res_high_po, snap, via_stack)
+from devices import (LI, M1, M3, NWELL, POLY, SD, VIA1, VIA2, VIA3, Box, guard_ring, mos_array,
+                     mos_array_flipped, mos_width, ntap, ptap, rect, res_high_po, snap, via_stack,
+                     write_layout)
 
 RISER = 0.28        # met2 riser, wide enough for via2 (0.2 + 2 x 0.04)
 LINE = 0.34         # met3 line
@@ -565,11 +566,7 @@ def main(path):
     lib = gdstk.Library()
     cell = lib.new_cell("slicer_bank")
     labels, _ = bank(cell)
-    for net, b in labels.items():
-        label(cell, b.layer, net, b.cx, b.cy)
-    finish(cell)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    lib.write_gds(path)
+    write_layout(lib, cell, labels, path)
 
 
 if __name__ == "__main__":

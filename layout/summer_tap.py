@@ -4,8 +4,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (DIFF, LI, LICON, LVTN, M1, MCON, NPC, NSDM, NWELL, POLY, SD, Box, finish, guard_ring, label,
-                     mos_array, mos_width, ntap, ptap, rect, res_high_po_wide, snap)
+from devices import (DIFF, LI, LICON, LVTN, M1, MCON, NPC, NSDM, NWELL, POLY, SD, Box, guard_ring,
+                     mos_array, mos_width, ntap, ptap, rect, res_high_po_wide, snap, write_layout)
 from slicer_bank import Router, mirror_box, mirrored, span
 
 LOAD_W, LOAD_L = 5.73, 5.77
@@ -337,11 +337,7 @@ def main(path):
         x = TAP_LANE - 0.42 * bit
         y = dacs[-1]["tap_y"][bit]
         pins[f"tap{bit}"] = Box(x - 0.1, y - 0.1, x + 0.1, y + 0.1, "m2")
-    for net, b in pins.items():
-        label(cell, b.layer, net, b.cx, b.cy)
-    finish(cell)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    lib.write_gds(path)
+    write_layout(lib, cell, pins, path)
 
 
 if __name__ == "__main__":
