@@ -50,7 +50,9 @@ The loop runs from the clock edge to the other half's summer output settled with
 | Later latch output to tap settled | 44 ps | 124 ps | 64 ps | q, qb, dp, dn |
 | Clock to tap settled | 291 ps | 572.5 ps | 441.8 ps | |
 
-On 4eaa268 the latch nets carried s 6.5 fF, r 6.6, sd 3.7, rd 3.7, q 11.9 and qb 14.0 fF of wiring, 4.9 fF of it from q to qb, and outp and outn 7.3 fF each. Most of it was the met2 riser pairs of every inverter, gate and drain 0.42 um apart over the full height between the rows, and the met3 lines at 0.64 um pitch. The last part of the loop is set by the summer's overshoot after the tap switches change. Both tap gates are low for about 55 ps, the tap current node collapses, and the summer output overshoots by about 20 % of its step, at the edge of the 10 % band. The q and qb lines also coupled into dp and dn. We measured the following on copies of the merged extracted netlist of 4eaa268 with the bank bench at ss_cold (clock to the later latch output, 440.5 ps as drawn):
+With summer_tap drawn as well and both blocks extracted, the timing bench of 7806ea8 (which takes the settled level before the latch's release, slicer notes) gives 145.6, 377.7 and 449.2 ps at ss_cold and 170.0, 386.4 and 465.7 ps at ss_hot for the clock to the StrongARM output, to the later latch output and to the tap settled. The loop meets 450 ps at ss_cold and misses it by 16 ps at ss_hot, where the StrongARM is 25 ps slower.
+
+On 4eaa268 the latch nets carried s 6.5 fF, r 6.6, sd 3.7, rd 3.7, q 11.9 and qb 14.0 fF of wiring, 4.9 fF of it from q to qb, and outp and outn 7.3 fF each. Most of it was the met2 riser pairs of every inverter, gate and drain 0.42 um apart over the full height between the rows, and the met3 lines at 0.64 um pitch. The last part of the loop is set by the summer's overshoot after the tap switches change. Both tap gates are low for about 55 ps, the tap current node collapses, and the summer output overshoots by 8 to 10 % of its step, at the edge of the 10 % band, so a few mV decide whether the band is left again. The q and qb lines also coupled into dp and dn. We measured the following on copies of the merged extracted netlist of 4eaa268 with the bank bench at ss_cold (clock to the later latch output, 440.5 ps as drawn):
 
 | Change in the copy | Clock to q |
 |---|---|
@@ -216,7 +218,7 @@ Fix: dp and dn keep 0.86 um from each other. They now carry 24.2 and 24.4 fF, 9.
 Cause: with the keepers at the latch's two ends, q and qb ran from its left end to the tap switches, and the driver risers climbed above the n-tap to reach them. q carried 11.0 fF and qb 12.7 fF.
 Fix: the keepers sit beside the buffer at the right end, and q and qb run over the pmos row from the drivers. q now carries 8.8 fF and qb 11.7 fF.
 
-## Timing bench drift check trips on the other half's decision
-Cause: each summer of the timing bench carries the other half's tap switches, which change about 0.8 ns plus that half's clock to q after the edge. On 4eaa268 that kick arrived at about 1.3 ns, at the end of the 1.25 to 1.35 ns window whose mean the drift check compares with the final value, and moved that mean by at most 0.8 % of the step. With the redrawn latch the kick comes about 70 ps earlier, inside the window, and the mean moves by 1.9 to 4.5 % of the step against the 2 % limit, although the output settles sooner and overshoots less than before. `signoff sim signoff/latrel.toml timing --corner ss_cold,ss_hot` on the redrawn bank fails on the drift check at both corners and prints no clock_to_tap.
-Fix: none in the layout. The drift window of the timing bench has to be placed clear of the other half's decision before the clock_to_tap row can be measured on this bank.
+## Timing bench drift check tripped on the latch release
+Cause: with the redrawn latch the timing bench stopped on its drift check at both slow corners (1.9 to 4.5 % of the step against 2 %). Written out at ss_cold, the waveforms showed the deciding StrongARM output precharging back through the latch's input inverter about 1.2 ns after the clock edge. The q driver then lets go of the tap gate, which is kicked about 0.15 V above the supply, and the tap current follows it for nanoseconds. The check's window, 1.25 to 1.35 ns after the edge, lay on that release. On 4eaa268 the kick was smaller and came later.
+Fix: the timing bench takes the settled level and the drift check before the release, since the other half samples before it (slicer notes, Latch release moved the tap level). The loop figures of the attempts above come from the old deck with the check only reporting, and those with both blocks extracted from the bench as changed.
 
