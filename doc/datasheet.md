@@ -369,11 +369,13 @@ and lies 290 and 260 ps late at ff_cold and ff_hot, on the falling edge of the p
 ## Porting note
 
 - Rate: the slice runs at 1.25 GBd. The first-tap loop, clock edge to the other half's summer settled within
-  10 %, takes 573 ps of the 800 ps UI at ss_cold (timing bench, slicer banks extracted), so the loop sets the
-  rate. The same circuit decoded 127 symbols at 1.6 GBd at tt with no error (lane_1g6, under Lane), with the taps
-  at code 1, so that run hardly exercised the loop. At 1.6 GBd the UI of 625 ps leaves about 50 ps of the loop
-  budget at the slow corners, so a faster lane needs a faster latch or an unrolled first tap. The TSPC
-  demultiplexers hold their state for 3.2 ns at ff_hot, which sets the slowest clk156 that they allow.
+  10 %, takes 449 and 466 ps of the 800 ps UI at ss_cold and ss_hot at 20 mV of overdrive, and 662 and 579 ps at
+  2 mV (timing bench, slicer banks and summers extracted). The 1.6 GBd lane (625 ps UI) ran at five corners on the
+  same circuit as a sweep outside CI: no error at tt, ff_cold and ff_hot, but 8 and 6 decoded errors of 127
+  symbols at ss_cold and ss_hot, with every tap at code 0. There the odd bank's slicers trip 15 to 63 mV from where
+  the bring-up placed them, a history effect that is not traced yet (lane notes). A faster lane therefore needs that
+  effect found first, then a latch that meets 450 ps at ss_hot, and near a trip a faster latch or an unrolled first
+  tap. The TSPC demultiplexers hold their state for 3.2 ns at ff_hot, which sets the slowest clk156 that they allow.
 - Lane count: one lane a slice. A port of several lanes places one slice a lane. Slices share nothing but the
   iref reference and the clock phases, and each lane needs its own sampling phase, because the slice has no CDR.
   The neighbouring lanes' crosstalk is that of the channel model (two aggressors at -26 dB); coupling between

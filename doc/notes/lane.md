@@ -123,6 +123,32 @@ lane transient, with other benches sharing the 8 cores.
   after the tap grows from 74.6 to 87.8 mV and aggressor A's share from 48.9 to 75.1 mV. The PRBS7 stream and the
   seeded aggressors never line up that case, and the error ratio estimate (2 mV rms noise, 0.02 UI rms jitter) is
   50 times that at 1.25 GBd.
+
+### Five corners on both drawn blocks
+`make lane_1g6_corners` ran the 1.6 GBd lane at the five corners on 7806ea8, outside CI, with the slicer banks and
+summers extracted (302 bits a corner). The loop on those blocks takes 449 and 466 ps at ss_cold and ss_hot at
+20 mV of overdrive, inside the 625 ps UI, but 662 and 579 ps at 2 mV (timing bench, slicer notes).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| symbol errors of 127 (line decisions wrong) | 0 (0) | 8 (4) | 6 (3) | 0 (0) | 0 (0) |
+| smallest eye | 64.2 mV | 78.4 mV | 40.0 mV | 73.6 mV | 42.1 mV |
+| boost, lfeq, tap codes e/o | 0, 3, 0/0 | 0, 3, 0/0 | 0, 2, 0/0 | 1, 2, 0/0 | 0, 3, 1/1 |
+| middle eye, lane against model | 0.70 % | 2.80 % | 3.79 % | 1.45 % | 2.17 % |
+| scan disagreement | 6.8 % | 15.2 % | 34.7 % | 6.8 % | 8.6 % |
+| offsets in calibration, even and odd data slicers | 1.8, 1.8 mV | -1.6, 28.9 mV | -1.6, -15.4 mV | 2.0, -1.9 mV | 1.9, -1.9 mV |
+
+Both slow corners lose decisions, although the smallest eye at the planned thresholds is 78 and 40 mV. There every
+tap is at code 0, so the first-tap loop carries no current and is not the cause. At both slow corners the offset search
+found the odd bank's three data slicers 15 to 29 mV away from the even bank's and from the odd error slicer, all
+three by the same amount, and the slicers' trips read from the lane's own waveforms lie up to 63 mV (ss_cold, o0)
+and 49 mV (ss_hot, o2) from where the bring-up placed them. The same search at 1.25 GBd put the odd data slicers
+one code (3.4 mV) from the even ones at ss_cold (model bench of 7806ea8). The slicers therefore depend on their
+history far more at 800 MHz clocks than at 625 MHz. Not traced further. The clock low time, in which the StrongARM
+outputs precharge and the latches release, is about 578 ps for both halves at ss_cold (the same for cke and cko),
+and at ss_cold a StrongARM output took about 400 ps to precharge at 1.25 GBd in the timing bench. The precharge and
+the latch release inside that phase are the first things to check. The 1.6 GBd mode stays a stretch row at tt,
+where it passes.
 - At the lane's phase (624 ps) the model puts the first post-cursor at 0.05 of the 187 mV outer cursor, so both
   taps sit at code 1 (7.2 mV). The first-tap loop carries little, and this run does not show that the tap settles
   within the 625 ps UI. The timing bench measures the loop at the slow corners only (573 and 516 ps with the
