@@ -59,7 +59,7 @@ def main():
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("even summer output, differential (mV)", fontsize=8)
-    figure.suptitle("Transistor lane at the worst skew pair, slicer banks extracted, lane bench runs", fontsize=9)
+    figure.suptitle("Transistor lane at the worst skew pair, slicer banks and summers extracted, lane bench runs", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.output, dpi=64)
 

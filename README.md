@@ -24,23 +24,24 @@ Two blocks are drawn and extracted: the slicer bank and summer_tap (one half's s
 compensation switches). Every bench that holds one of them (the lane, its block simulations, the timing, summer,
 kickback, CTLE and bank benches) simulates its extraction, and every other block is simulated on its schematic with
 junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
-the table comes from the clean-clone CI run of c29ce1c (`.ci/run`, signoff on both configurations). At each
+the table comes from the clean-clone CI run of b3a5b10 (`.ci/run`, signoff on every configuration). At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
 lane with the boost, low-frequency equalizer (lfeq) and codes that rx_logic found, at the worst aggressor skew pair
 that the model finds for that setting and at the model's sampling phase of the least estimated error ratio.
 
 | figure | specification | result | run |
 |---|---|---|---|
-| symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicers extracted |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 75.2 mV at ss_cold, 61.0 mV at ss_hot (74.5 at tt, 72.2 at ff_cold, 53.2 at ff_hot) | lane, each corner, slicers extracted |
-| model against transistors, middle eye on the lane's symbols | within 20 % | 0.19 to 1.91 % | lane, each corner, model and slicers extracted |
-| the same, largest difference over the lane's phase scan (project row scan_agreement) | at most 20 % | 7.1 to 9.9 % | lane, each corner, model and slicers extracted |
-| energy, clock buffers included | at most 26 pJ/bit at tt | 8.85 pJ/bit at tt | lane, tt, slicers extracted |
-| clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 573 and 516 ps | timing, ss_cold and ss_hot, slicers extracted |
+| symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicer banks and summers extracted |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 87.1 mV at ss_cold, 71.9 mV at ss_hot (82.2 at tt, 73.9 at ff_cold, 53.6 at ff_hot) | lane, each corner, slicer banks and summers extracted |
+| model against transistors, middle eye on the lane's symbols | within 20 % | 0.14 to 1.69 % | lane, each corner, model and both drawn blocks extracted |
+| the same, largest difference over the lane's phase scan (project row scan_agreement) | at most 20 % | 5.8 to 17.6 % (17.6 % at ff_hot) | lane, each corner, model and both drawn blocks extracted |
+| energy, clock buffers included | at most 26 pJ/bit at tt | 8.85 pJ/bit at tt | lane, tt, slicer banks and summers extracted |
+| clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 449 and 466 ps | timing, ss_cold and ss_hot, slicer banks and summers extracted |
+| the same loop, project row loop_drawn, so that a 625 ps UI keeps room | at most 450 ps at ss | 449 ps at ss_cold, 466 ps at ss_hot, not met at ss_hot (pending list, three recorded attempts) | timing, ss_cold and ss_hot, slicer banks and summers extracted |
 | CTLE peaking at 625 MHz over DC, boost 3 | at least 7 dB at ss | 10.9 and 10.8 dB | ctle, ss_cold and ss_hot, schematic |
-| first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 222 and 224 mV | summer, ss_cold and ss_hot, schematic |
+| first-tap contribution, outer symbol, code 31 | at least 180 mV at ss | 222 and 224 mV | summer, ss_cold and ss_hot, summer_tap extracted |
 | slicer offset after trim, worst of six mismatch samples | at most 12 mV | 3.75 mV over five corners | slicer, every corner, schematic |
-| error events with more than two decoded errors, precoded, tap 0.75 to 1.0 of the cursor, raw SER 1e-3 | at most 5 % | 0.17 % at ss_cold, 0 % at the other corners | model, each corner |
+| error events with more than two decoded errors, precoded, tap 0.75 to 1.0 of the cursor, raw SER 1e-3 | at most 5 % | 0 % at every corner | model, each corner, both drawn blocks extracted in its block simulations |
 | burst counter run ratio, noiseless single tap | 0.75 ± 0.02 at taps 1.0 and 0.7, 0 at 0.4 | 0.750, 0.750 and 0 | burst, model |
 | burst counter against the Markov chain, with noise | within 0.03 | 0.0033 | burst, model |
 | decoded errors per event under precoding | at most 2 | 2 | burst, model |
@@ -50,9 +51,9 @@ that the model finds for that setting and at the model's sampling phase of the l
 | routing and antenna violations, derate applied | 0, at least 5 % | 0, 5 % | flow |
 | decoder size, 16 symbols | reported beside the published 281 NAND2 equivalents | 619 NAND2 equivalents, 366 without flip-flops | flow, Yosys |
 | termination, trimmed | 84 to 117 ohm | 98.3 to 101.2 ohm at five corners | rx_term, each corner, schematic |
-| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 2.0e-9 to 3.5e-4 ppm at the worst skew pair with the lfeq that rx_logic chose (39 to 260 ppm at lfeq 0) | model, each corner |
-| the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 1.4e-15 to 1.0e-4 ppm | lane, each corner, model |
-| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 64.6 mV | lane_1g6, tt, slicers extracted |
+| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 9.2e-8 to 0.035 ppm at the worst skew pair with the lfeq that rx_logic chose (33 to 496 ppm at lfeq 0) | model, each corner |
+| the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 5.8e-18 to 9.2e-8 ppm | lane, each corner, model |
+| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 64.2 mV; at five corners outside CI 8 and 6 decoded errors at ss_cold and ss_hot (lane notes) | lane_1g6, tt, slicer banks and summers extracted |
 
 Each drawn block has its own configuration (signoff/slicer_bank.toml, signoff/summer_tap.toml), whose rows are the
 project's:
@@ -67,9 +68,8 @@ project's:
 | tap gate edge to the summer output within 10 % at code 31 | at most 180 ps | 140.2 ps at ss_cold, 48.6 to 71.0 ps elsewhere | settle, each corner, extracted |
 
 The pending list (signoff/pending, printed by CI) says what is open and why. The eyes below are from the lane
-bench at each corner with the slicer banks extracted, in the CI run of c29ce1c, drawn by tools/plot_eye.py from its
-run folders. The layout
-plot is drawn from the GDS by tools/plot_layout.py.
+bench at each corner with the slicer banks and summers extracted, in the CI run of b3a5b10, drawn by
+tools/plot_eye.py from its run folders. The layout plot is drawn from the GDS of b3a5b10 by tools/plot_layout.py.
 
 ![Eyes at five corners](doc/img/eyes.png)
 
@@ -90,8 +90,8 @@ make check    # the same set-up, then the tests, the pending list and signoff on
 ```
 
 `make lane` prints the symbol errors over the compared symbols and the number of bits simulated. A lane run took
-about 11 minutes of one core at one corner in the CI run of c29ce1c: about 4 minutes of block simulations, about
-2 minutes for the bring-ups of rx_logic in Icarus, the phase search and the model, and about 5 minutes of lane
+about 13 minutes of one core at tt in the CI run of b3a5b10: about 5.5 minutes of block simulations, about
+2 minutes for the bring-ups of rx_logic in Icarus, the phase search and the model, and about 6 minutes of lane
 transient. `make check` is what CI runs
 (`.ci/run`). It runs signoff on every configuration, the lane's (signoff/latrel.toml) beside those of the drawn
 blocks (signoff/slicer_bank.toml, then signoff/summer_tap.toml), and prints the drawn blocks' reports after the
@@ -106,24 +106,26 @@ lane's. Other targets:
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
-The last CI run (`.ci/run` on a clean clone of 2d3ec11 with an empty HOME, 8 cores) took 30 minutes 46 seconds of
-wall time and 192 CPU minutes, user and system time of every process. Both configurations ended in SIGNOFF PASS, and
-every lane and model figure of the datasheet's tables that was compared equalled that of the run of c29ce1c, whose commits after it add only documents and a
-test. Its split, in CPU minutes, from the CPU time of every process sampled once a second (184 of the 192 minutes):
+The last CI run (`.ci/run` on a clean clone of b3a5b10 with an empty HOME, 8 cores) took 34 minutes 24 seconds of
+wall time and 226 CPU minutes, user and system time of every process. The lane's configuration ended in SIGNOFF
+OPEN, because the project row loop_drawn is on the pending list, with every other row met and the three faults
+caught. Both drawn blocks' configurations ended in SIGNOFF PASS. Its split, in CPU minutes, from the CPU time of every
+process sampled once a second (215 of the 226 minutes):
 
 | part | CPU minutes |
 |---|---|
-| five lanes and the 1.6 GBd lane | 63 |
-| model bench and the same bench under the tap DAC fault | 53 |
-| flow bench | 27 |
-| block benches, their fault and the logic bench with its fault | 26 |
-| drawn bank's configuration, tests, set-up | 16 |
+| five lanes and the 1.6 GBd lane | 75 |
+| model bench and the same bench under the tap DAC fault | 55 |
+| flow bench | 26 |
+| block benches, their fault and the logic bench with its fault | 41 |
+| drawn blocks' configurations, tests, set-up | 18 |
 
-The spec check took 23 minutes and the faults 7 minutes after it. The runs of c29ce1c and 8b7556a took 34 minutes
-13 seconds with 206 CPU minutes and 30 minutes 29 seconds with 189. All are over the 30-minute aim and over the
-180 CPU minutes that a 2-core CI machine allows in its 120 minutes. CPU times on this machine vary by up to 75 % from
-run to run, so these are not comparable one for one with the 313 CPU minutes of the run of 29f2db3. The budget
-table, the cuts and what is still over are in the bench notes.
+The spec check took 27 minutes and the faults 6.5 minutes after it. The run is over the 30-minute aim and over the
+180 CPU minutes that a 2-core CI machine allows in its 120 minutes. Against the run of 2d3ec11 (30 minutes
+46 seconds, 192 CPU minutes) the timing bench's trip search for its 2 and 0.5 mV decisions added about 7.5 CPU
+minutes and the drawn summer's tap DACs in the CTLE bench about 2. CPU times on this machine vary by up to 75 % from
+run to run, so the rest of the difference is not all the change's. The budget table, the cuts and what is still
+over are in the bench notes.
 
 ## Planted faults
 

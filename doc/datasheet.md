@@ -25,16 +25,16 @@ Every bench that holds one of them simulates its extraction. The other blocks ar
 | symbol rate, line rate | 1.25 GBd, 2.5 Gb/s | | | |
 | supply | 1.8 V ±5 %, one rail | | | |
 | temperature | -40 to 105 °C | | | |
-| symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew | 0 | five corners | lane | transistors, slicer banks extracted |
-| smallest eye at the slicer inputs after the tap | 61.0 mV (75.2 at ss_cold) | ss_hot | lane | transistors, slicer banks extracted |
-| energy, clock buffers included | 8.85 pJ/bit (22 mW) | tt | lane | transistors, slicer banks extracted |
+| symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew | 0 | five corners | lane | transistors, slicer banks and summers extracted |
+| smallest eye at the slicer inputs after the tap | 71.9 mV (87.1 at ss_cold) | ss_hot | lane | transistors, slicer banks and summers extracted |
+| energy, clock buffers included | 8.85 pJ/bit (22 mW) | tt | lane | transistors, slicer banks and summers extracted |
 | first-tap loop, clock edge to tap settled within 10 % | 449 and 466 ps of the 800 ps UI | ss_cold, ss_hot | timing | transistors, slicer banks and summers extracted |
 | slicer offset after trim | at most 3.75 mV | five corners, six mismatch samples | slicer | schematic |
 | termination, trimmed | 98.3 to 101.2 ohm | five corners | rx_term | schematic |
 | drawn slicer bank, drawn summer with tap DACs | 111.5 x 111.6 um, 20.9 x 87.5 um | | slicer_bank lvs, summer_tap lvs | layout |
 | rx_logic, routed on sky130hd | 14,093 cells, 249,119 um2 core, setup slack 0.11 ns at the slow corner | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
-| error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 64.6 mV | tt | lane_1g6 | transistors, slicer banks extracted |
-| detector error ratio estimate (stretch) | 2.0e-9 to 3.5e-4 ppm at the worst skew pair, 1.4e-15 to 1.0e-4 ppm at the lane's skew pair, against 1 ppm | five corners | model, lane | model, 2 mV rms noise, 0.02 UI rms jitter |
+| error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 64.2 mV | tt | lane_1g6 | transistors, slicer banks and summers extracted |
+| detector error ratio estimate (stretch) | 9.2e-8 to 0.035 ppm at the worst skew pair, 5.8e-18 to 9.2e-8 ppm at the lane's skew pair, against 1 ppm | five corners | model, lane | model, 2 mV rms noise, 0.02 UI rms jitter |
 
 ## Lane ports
 
@@ -100,8 +100,8 @@ code 4 and all codes 0.
 5. Poll STATUS until ready or fail. On fail, the cause field says which step stopped (table under Bring-up).
    ERRORS then counts bit errors while the checker is locked.
 
-A bring-up takes 22,813 to 22,845 clk156 cycles (146 us) at five corners (the lane bench's last bring-up in the
-clean-clone CI run of c29ce1c, rx_logic in Icarus on the model), of which the lfeq choice takes about 10,900.
+A bring-up takes 22,813 to 23,357 clk156 cycles (146 to 149 us) at five corners (the lane bench's last bring-up in
+the clean-clone CI run of b3a5b10, rx_logic in Icarus on the model), of which the lfeq choice takes about 10,900.
 
 ## Channel of the benches
 
@@ -269,7 +269,7 @@ after reset. The training trace below is one bring-up on a case file (logic benc
 
 The lane bench runs at each corner:
 
-1. the block simulations (slicer banks extracted, the rest schematic): pulse and crosstalk responses at both
+1. the block simulations (slicer banks and summers extracted, the rest schematic): pulse and crosstalk responses at both
    summer outputs, each loaded by both slicer banks as in the lane, for every boost at lfeq 0, the CTLE's small-signal transfer at every boost and lfeq, from which
    the model filters the responses at lfeq 1 to 3, the tap contribution against code, each threshold DAC's curve and settling,
    each slicer's offset on the slicer banks with the CTLE in calibration, the StrongARM's trip against its DAC at
@@ -288,21 +288,21 @@ The model picks the phase of the least detector error ratio estimate, searched i
 around the phase of the largest smallest eye held over ±48 ps and then in 10 ps steps over ±40 ps. It counts the
 slicer's own sampling instant after its clock edge. The eye is measured at that instant on the summer outputs.
 
-The table comes from the lane bench at each corner with the slicer banks extracted, in the clean-clone CI run of c29ce1c. The skew pair
+The table comes from the lane bench at each corner with the slicer banks and summers extracted, in the clean-clone CI run of b3a5b10. The skew pair
 is that of aggressors A and B against the victim's symbol clock, and the rounds list each bring-up's skew pair and
 the boost and lfeq it chose.
 
 | corner | rounds (skew A, B in ps: boost, lfeq) | boost, lfeq | taps e/o | term code | symbol errors (127, 302 bits) | smallest eye | middle eye, lane / model | timing margin early / late | energy |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 3 | 0, 2 | 0/1 | 4 | 0 | 74.5 mV | 96.4 / 97.0 mV | 177 / 388 ps | 8.85 pJ/bit |
-| ss_cold | 0, 0: 0, 3; 475, 150: 0, 2; 475, 175: 2, 0 | 0, 3 | 0/0 | 2 | 0 | 75.2 mV | 105.3 / 103.3 mV | 278 / 365 ps | 7.38 pJ/bit |
-| ss_hot | 0, 0: 0, 3; 150, 500: 0, 2; 175, 500: 1, 1 | 0, 3 | 0/0 | 0 | 0 | 61.0 mV | 85.0 / 83.8 mV | 280 / 330 ps | 7.06 pJ/bit |
-| ff_cold | 0, 0: 0, 1; 225, 500: 2, 1; 100, 475: 0, 3 | 0, 3 | 2/2 | 7 | 0 | 72.2 mV | 88.2 / 88.3 mV | 181 / 386 ps | 11.2 pJ/bit |
-| ff_hot | 0, 0: 0, 1; 225, 525: 2, 1; 475, 100: 0, 3 | 0, 3 | 1/1 | 6 | 0 | 53.2 mV | 78.0 / 78.6 mV | 198 / 380 ps | 10.7 pJ/bit |
+| tt | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 2 | 0, 3 | 1/0 | 4 | 0 | 82.2 mV | 99.8 / 99.7 mV | 192 / 393 ps | 8.85 pJ/bit |
+| ss_cold | 0, 0: 0, 3; 475, 150: 2, 1; 450, 0: 0, 1 | 0, 1 | 0/0 | 2 | 0 | 87.1 mV | 108.0 / 106.3 mV | 172 / 419 ps | 7.34 pJ/bit |
+| ss_hot | 0, 0: 0, 0; 500, 200: 1, 3; 75, 475: 0, 1 | 0, 2 | 0/0 | 0 | 0 | 71.9 mV | 87.6 / 86.8 mV | 210 / 371 ps | 7.05 pJ/bit |
+| ff_cold | 0, 0: 0, 1; 500, 225: 2, 0; 475, 125: 1, 2 | 1, 2 | 0/0 | 7 | 0 | 73.9 mV | 99.4 / 101.1 mV | 262 / 368 ps | 11.2 pJ/bit |
+| ff_hot | 0, 0: 0, 1; 225, 525: 2, 1; 475, 100: 0, 2 | 0, 3 | 1/1 | 6 | 0 | 53.6 mV | 77.8 / 78.7 mV | 202 / 376 ps | 10.8 pJ/bit |
 
 The timing margins are read from the lane's own waveforms: the shift of every sampling instant at which the
-smallest eye closes. Each slicer clock reached its edge -0.6 to 3.9 ps from the model's plan. The model's eye on the
-lane's symbols stays within 7.1 to 9.9 % of the lane's own eye over the whole phase scan (project row
+smallest eye closes. Each slicer clock reached its edge -0.1 to 3.3 ps from the model's plan. The model's eye on the
+lane's symbols stays within 5.8 to 17.6 % of the lane's own eye over the whole phase scan (project row
 scan_agreement). The boost and lfeq column is the choice of the last bring-up, in which every setting is sampled at
 its own least-estimate phase. The rounds before it sample each setting at its held-eye phase, and their choice moves
 between rounds at every corner (lane notes).
@@ -314,21 +314,23 @@ A run of 302 bits proves no low error rate. It shows that the lane decodes every
 ### At 1.6 GBd (stretch)
 
 The same circuit, with the bench clocks at 800 MHz and clk156 at 200 MHz, ran the whole lane bench at tt once
-(lane_1g6 in the clean-clone CI run of c29ce1c, slicer banks extracted, 127 compared symbols, 302 bits).
+(lane_1g6 in the clean-clone CI run of b3a5b10, slicer banks and summers extracted, 127 compared symbols, 302 bits).
 
 | figure | 1.6 GBd | 1.25 GBd |
 |---|---|---|
 | symbol errors | 0 of 127 | 0 of 127 |
-| rounds (skew A, B in ps: boost, lfeq) | 0, 0: 0, 1; 371, 156: 2, 1; 391, 59: 0, 3 | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 3 |
-| boost, lfeq, taps e/o | 0, 3, 0/0 | 0, 2, 0/1 |
-| smallest eye | 64.6 mV | 74.5 mV |
-| middle eye, lane / model | 95.0 / 95.7 mV | 96.4 / 97.0 mV |
-| timing margin early / late | 158 / 252 ps | 176 / 388 ps |
-| detector error ratio estimate at the lane's pair and phase (model) | 3.6e-11 ppm | 1.4e-15 ppm |
+| rounds (skew A, B in ps: boost, lfeq) | 0, 0: 0, 1; 371, 156: 2, 1; 391, 59: 0, 3 | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 2 |
+| boost, lfeq, taps e/o | 0, 3, 0/0 | 0, 3, 1/0 |
+| smallest eye | 64.2 mV | 82.2 mV |
+| middle eye, lane / model | 95.0 / 95.7 mV | 99.8 / 99.7 mV |
+| timing margin early / late | 157 / 253 ps | 192 / 393 ps |
+| detector error ratio estimate at the lane's pair and phase (model) | 9.2e-11 ppm | 5.8e-18 ppm |
 | energy | 7.29 pJ/bit | 8.85 pJ/bit |
 
 The taps settled at code 0, so this run says little about the first-tap loop at a 625 ps UI. The lane ran at the
-worst pair of round 1's setting, and the worst pair of its own setting was not run on transistors (lane notes).
+worst pair of round 1's setting, and the worst pair of its own setting was not run on transistors. Run outside CI at
+all five corners (`make lane_1g6_corners` on 7806ea8), the 1.6 GBd lane made no error at tt, ff_cold and ff_hot and
+lost 8 and 6 decoded symbols at ss_cold and ss_hot (lane notes, porting note).
 
 ## Model
 
@@ -339,22 +341,22 @@ transfer ratio, which a pulse deck run directly at boost 0 and lfeq 3 matched wi
 
 | corner | boost, lfeq used | peak-distortion eye at its worst pair, point / held | events over two decoded errors | estimate at lfeq 0 / 1 / 2 / 3 of the chosen boost (ppm) |
 |---|---|---|---|---|
-| tt | 0, 2 | 15.6 / 7.7 mV | 0 % | 110 / 1.7 / 4.5e-05 / 1.5e-06 |
-| ss_cold | 0, 3 | 29.7 / 21.6 mV | 0.17 % | 39 / 0.58 / 6.8e-04 / 2.0e-09 |
-| ss_hot | 0, 3 | 20.9 / 15.0 mV | 0 % | 41 / 0.11 / 3.3e-03 / 2.0e-07 |
-| ff_cold | 0, 3 | 26.6 / 12.1 mV | 0 % | 260 / 4.2 / 0.022 / 3.5e-04 |
-| ff_hot | 0, 3 | 18.0 / 7.4 mV | 0 % | 150 / 9.5 / 2.7 / 8.9e-05 |
+| tt | 0, 3 | 28.3 / 22.2 mV | 0 % | 120 / 1.6 / 4.3e-05 / 9.2e-08 |
+| ss_cold | 0, 1 | 10.9 / -2.0 mV | 0 % | 43 / 0.035 / 5.8e-04 / 8.7e-10 |
+| ss_hot | 0, 2 | 15.1 / 4.7 mV | 0 % | 40 / 0.11 / 1.4e-03 / 1.5e-05 |
+| ff_cold | 1, 2 | 23.5 / 9.8 mV | 0 % | 33 / 0.34 / 4.4e-04 / 3.5e-07 |
+| ff_hot | 0, 3 | 17.9 / 7.6 mV | 0 % | 500 / 10 / 2.2 / 2.4e-04 |
 
 The estimate is the detector error ratio of a statistical eye with 2 mV rms noise and 0.02 UI rms jitter, at each
 setting's worst skew pair and at the phase of the least estimate (model). It leaves out offsets, kickback and error
-propagation. The lfeq that the logic chose meets 1 ppm at every corner. Without lfeq the same corners gave 39 to
-260 ppm. The first post-cursor at every boost and lfeq is printed by the model bench (h1_b*_l*_mv). At the slow
+propagation. The lfeq that the logic chose meets 1 ppm at every corner. Without lfeq the same corners gave 33 to
+500 ppm. The first post-cursor at every boost and lfeq is printed by the model bench (h1_b*_l*_mv). At the slow
 corners a shelf that cuts the tail can make it slightly negative, which the unsigned tap leaves, and the estimate
 still falls (model notes).
 
 With precoding on, the first post-cursor set to 0.75, 0.85 and 1.0 of the cursor with a matching tap, and noise
-set for a raw symbol error ratio of 1e-3, at most 0.17 % of the error events in about 2 million symbols gave more
-than two decoded errors (ss_cold at a post-cursor of 1.0, none at the other corners, model). The burst counter gives a run ratio of 0.750 at taps 1.0 and 0.7 and no
+set for a raw symbol error ratio of 1e-3, none of the error events in about 2 million symbols gave more than two
+decoded errors at any corner (model). The burst counter gives a run ratio of 0.750 at taps 1.0 and 0.7 and no
 propagation at 0.4 on a noiseless single-tap channel, agrees with the three-state Markov chain within 0.0033, and
 shows at most two decoded errors per event under precoding (bench burst, model).
 

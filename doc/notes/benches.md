@@ -355,26 +355,26 @@ the CPU time of every process sampled once a second and summed by run folder. Th
 share of 180 CPU minutes, which a new mode or drawn block must take its cost from. CPU times rise by 10 to 30 % when
 every core is busy, so a line measured alone reads low.
 
-| bench | runs a CI | before, CPU min | after, CPU min | with lfeq, CPU min | c29ce1c, CPU min | budget, CPU min |
-|---|---|---|---|---|---|---|
-| lane, five corners | 5 | 109 | 74.0 | 82.6 | 56.3 | 50 |
-| lane_1g6 | 1 | 18 | 14.1 | 15.4 | 10.8 | 10 |
-| model | 5 | 30 | 28.5 | 40.8 | 25.7 | 17 |
-| model under tap_dac_msb_swapped | 5 | 30 | 32.6 | 41.2 | 30.9 | 17 |
-| flow | 1 | 87 | 57.9 | 54.5 | 29.0 | 30 |
-| digital | 5 | 18 | 16.5 | 18.9 | 6.6 | 12 |
-| slicer | 30 samples | 13 | 13.3 | 10.7 | 6.5 | 10 |
-| timing | 2 | 10 | 6.8 | 6.2 | 2.8 | 6 |
-| summer, and under tap_dac_unit_count | 5 and 2 | 18 | 7.3 | 6.4 | 3.1 | 6 |
-| kickback | 5 | 6 | 3.0 | 4.0 | 1.3 | 3 |
-| thr_dac | 5 | 5 | 2.9 | 2.7 | 1.8 | 3 |
-| ctle, sr_latch, bias, rx_term, tspc_hold | 5, 2, 5, 5, 1 | 2.5 | 2.1 | 2.2 | 1.3 | 2 |
-| rtl, and under tap_sign_current_decision | 2 | 4.7 | 6.9 | 12.6 | 5.5 | 4 |
-| burst | 1 | 0.2 | 0.2 | 0.2 | under 0.1 | 0.2 |
-| drawn bank's configuration | 1 | 9.4 | 4.3 | 4.1 | 1.8 | 4 |
-| tests | 1 | 4.6 | 3.4 | 4.4 | 14.6 with set-up and signoff | 3 |
-| set-up, extraction, signoff itself | 1 | 2 | 2.5 | 6.1 (the rest of the run) | (in the line above) | 2.8 |
-| total |  | 368 (369 in the CI of 9df1295) | 279 (user and system time of the whole run) | 313 (user and system time of the whole run) | 206 (user and system time of the whole run) | 180 |
+| bench | runs a CI | before, CPU min | after, CPU min | with lfeq, CPU min | c29ce1c, CPU min | b3a5b10, CPU min | budget, CPU min |
+|---|---|---|---|---|---|---|---|
+| lane, five corners | 5 | 109 | 74.0 | 82.6 | 56.3 | 63.6 | 50 |
+| lane_1g6 | 1 | 18 | 14.1 | 15.4 | 10.8 | 11.8 | 10 |
+| model | 5 | 30 | 28.5 | 40.8 | 25.7 | 30.4 | 17 |
+| model under tap_dac_msb_swapped | 5 | 30 | 32.6 | 41.2 | 30.9 | 24.7 | 17 |
+| flow | 1 | 87 | 57.9 | 54.5 | 29.0 | 25.7 | 30 |
+| digital | 5 | 18 | 16.5 | 18.9 | 6.6 | 7.3 | 12 |
+| slicer | 30 samples | 13 | 13.3 | 10.7 | 6.5 | 7.3 | 10 |
+| timing | 2 | 10 | 6.8 | 6.2 | 2.8 | 10.3 | 6 |
+| summer, and under tap_dac_unit_count | 5 and 2 | 18 | 7.3 | 6.4 | 3.1 | 4.0 | 6 |
+| kickback | 5 | 6 | 3.0 | 4.0 | 1.3 | 1.4 | 3 |
+| thr_dac | 5 | 5 | 2.9 | 2.7 | 1.8 | 1.4 | 3 |
+| ctle, sr_latch, bias, rx_term, tspc_hold | 5, 2, 5, 5, 1 | 2.5 | 2.1 | 2.2 | 1.3 | 3.9 | 2 |
+| rtl, and under tap_sign_current_decision | 2 | 4.7 | 6.9 | 12.6 | 5.5 | 4.9 | 4 |
+| burst | 1 | 0.2 | 0.2 | 0.2 | under 0.1 | under 0.1 | 0.2 |
+| drawn bank's configuration | 1 | 9.4 | 4.3 | 4.1 | 1.8 | 2.8, with summer_tap's | 4 |
+| tests | 1 | 4.6 | 3.4 | 4.4 | 14.6 with set-up and signoff | 15.3 with set-up and signoff | 3 |
+| set-up, extraction, signoff itself | 1 | 2 | 2.5 | 6.1 (the rest of the run) | (in the line above) | (in the line above) | 2.8 |
+| total |  | 368 (369 in the CI of 9df1295) | 279 (user and system time of the whole run) | 313 (user and system time of the whole run) | 206 (user and system time of the whole run) | 226 (user and system time of the whole run) | 180 |
 
 The "with lfeq" column is the clean-clone CI run of 29f2db3 (54 min 42 s of wall time, 18,780 CPU s), split the same
 way. It carries the lfeq choice in every bring-up, the model's estimates at every lfeq, the least-estimate phase search,
@@ -393,6 +393,15 @@ run to run with nothing else running: the tt lane transient's deck took 157 CPU 
 the same deck an hour later, and a pulse deck 17 and 23 s. Both runs took about two thirds of the CPU time of the
 run of 29f2db3, which ran on the same benches with fewer of the changes above, so the column does not compare one
 for one with the columns before it.
+
+The b3a5b10 column is the clean-clone CI run of that commit (34 min 24 s of wall time, 13,560 CPU s), split the same
+way (215 of the 226 minutes sampled). It carries both drawn blocks: summer_tap extracted in every bench that holds a
+summer, the redrawn latch, and the timing bench's halving search for the slicers' trips, whose transient covers 23
+clock edges instead of 9 so that it can set the 2 and 0.5 mV decisions (timing line 2.8 to 10.3 CPU minutes). The CTLE
+bench now holds its summers with their tap DACs (1.3 to 3.9 for its line). summer_tap's own configuration took
+0.4 CPU minutes. The lanes took 63.6 CPU minutes against 53.0 in the run of 2d3ec11, with block simulations of
+325 CPU s at tt against about 270 s. We did not measure how much of that is the drawn summer's larger netlist and
+how much the machine's spread.
 
 The trip search and the aperture trim of the block simulations (review rows W5 and W11) came after that run and add
 to the lane, lane_1g6, model and fault lines, whose block simulations run 16 times a CI run. Run alone on fce3095's
