@@ -106,26 +106,26 @@ lane's. Other targets:
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
-The last CI run (`.ci/run` on a clean clone of b3a5b10 with an empty HOME, 8 cores) took 34 minutes 24 seconds of
-wall time and 226 CPU minutes, user and system time of every process. The lane's configuration ended in SIGNOFF
+The last CI run (`.ci/run` on a clean clone of 08814d0 with an empty HOME, 8 cores) took 23 minutes 29 seconds of
+wall time and 148 CPU minutes, user and system time of every process. The lane's configuration ended in SIGNOFF
 OPEN, because the project row loop_drawn is on the pending list, with every other row met and the three faults
-caught. Both drawn blocks' configurations ended in SIGNOFF PASS. Its split, in CPU minutes, from the CPU time of every
-process sampled once a second (215 of the 226 minutes):
+caught. Both drawn blocks' configurations ended in SIGNOFF PASS. The run before it, of b3a5b10, which differs only
+in documents, gave the same lane and timing figures and took 34 minutes 24 seconds and 226 CPU minutes. The split,
+in CPU minutes, from the CPU time of every process sampled once a second:
 
-| part | CPU minutes |
-|---|---|
-| five lanes and the 1.6 GBd lane | 75 |
-| model bench and the same bench under the tap DAC fault | 55 |
-| flow bench | 26 |
-| block benches, their fault and the logic bench with its fault | 41 |
-| drawn blocks' configurations, tests, set-up | 18 |
+| part | 08814d0 (139 of 148 minutes sampled) | b3a5b10 (215 of 226 minutes sampled) |
+|---|---|---|
+| five lanes and the 1.6 GBd lane | 45 | 75 |
+| model bench and the same bench under the tap DAC fault | 38 | 55 |
+| flow bench | 20 | 26 |
+| block benches, their fault and the logic bench with its fault | 24 | 41 |
+| drawn blocks' configurations, tests, set-up | 12 | 18 |
 
-The spec check took 27 minutes and the faults 6.5 minutes after it. The run is over the 30-minute aim and over the
-180 CPU minutes that a 2-core CI machine allows in its 120 minutes. Against the run of 2d3ec11 (30 minutes
-46 seconds, 192 CPU minutes) the timing bench's trip search for its 2 and 0.5 mV decisions added about 7.5 CPU
-minutes and the drawn summer's tap DACs in the CTLE bench about 2. CPU times on this machine vary by up to 75 % from
-run to run, so the rest of the difference is not all the change's. The budget table, the cuts and what is still
-over are in the bench notes.
+Every line moved by about a third between the two runs, as CPU times on this machine do (up to 75 % from run to
+run), so one run inside the 30-minute aim and the 180 CPU minutes that a 2-core CI machine allows in its 120 minutes
+does not show that the budget holds. The timing bench's trip search for its 2 and 0.5 mV decisions added about
+7.5 CPU minutes in the slower run (the timing line went from 2.8 to 10.3). The budget table, the cuts and what is
+still over are in the bench notes.
 
 ## Planted faults
 

@@ -403,6 +403,12 @@ bench now holds its summers with their tap DACs (1.3 to 3.9 for its line). summe
 325 CPU s at tt against about 270 s. We did not measure how much of that is the drawn summer's larger netlist and
 how much the machine's spread.
 
+The clean-clone CI run of 08814d0 after it, which differs only in documents and gave the same lane and timing
+figures, took 23 min 29 s and 148 CPU minutes (8,855 CPU s): lanes 37.8, lane_1g6 6.9, model 18.6 and its fault 19.6,
+flow 19.9, timing 5.3, slicer 4.8, digital 3.7, tests with set-up and signoff 10.0 CPU minutes (139 of the 148
+sampled). Every line was about a third below that of b3a5b10, so the pair shows the machine's spread, not a cut,
+and the 180 CPU minutes are not shown to hold.
+
 The trip search and the aperture trim of the block simulations (review rows W5 and W11) came after that run and add
 to the lane, lane_1g6, model and fault lines, whose block simulations run 16 times a CI run. Run alone on fce3095's
 decks, the trip search took 41 CPU s at tt, 47 s at ff_cold and 31 s at ff_hot, and the trim takes two short transients
