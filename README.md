@@ -106,24 +106,25 @@ lane's. Other targets:
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
-The last CI run (`.ci/run` on a clean clone of 08814d0 with an empty HOME, 8 cores) took 23 minutes 29 seconds of
-wall time and 148 CPU minutes, user and system time of every process. The lane's configuration ended in SIGNOFF
+The last CI run (`.ci/run` on a clean clone of d70d0b5 with an empty HOME, 8 cores) took 24 minutes 52 seconds of
+wall time and 159 CPU minutes, user and system time of every process. The lane's configuration ended in SIGNOFF
 OPEN, because the project row loop_drawn is on the pending list, with every other row met and the three faults
-caught. Both drawn blocks' configurations ended in SIGNOFF PASS. The run before it, of b3a5b10, which differs only
-in documents, gave the same lane and timing figures and took 34 minutes 24 seconds and 226 CPU minutes. The split,
-in CPU minutes, from the CPU time of every process sampled once a second:
+caught. Both drawn blocks' configurations ended in SIGNOFF PASS. The two runs before it, of 08814d0 and b3a5b10,
+which differ from it only in documents, gave the same verdicts and the same lane and timing figures, and took
+23 minutes 29 seconds with 148 CPU minutes and 34 minutes 24 seconds with 226 CPU minutes. The split of the last
+two, in CPU minutes, from the CPU time of every process sampled once a second:
 
-| part | 08814d0 (139 of 148 minutes sampled) | b3a5b10 (215 of 226 minutes sampled) |
-|---|---|---|
-| five lanes and the 1.6 GBd lane | 45 | 75 |
-| model bench and the same bench under the tap DAC fault | 38 | 55 |
-| flow bench | 20 | 26 |
-| block benches, their fault and the logic bench with its fault | 24 | 41 |
-| drawn blocks' configurations, tests, set-up | 12 | 18 |
+| part | d70d0b5 (150 of 159 minutes sampled) | 08814d0 (139 of 148) | b3a5b10 (215 of 226) |
+|---|---|---|---|
+| five lanes and the 1.6 GBd lane | 50 | 45 | 75 |
+| model bench and the same bench under the tap DAC fault | 38 | 38 | 55 |
+| flow bench | 22 | 20 | 26 |
+| block benches, their fault and the logic bench with its fault | 27 | 24 | 41 |
+| drawn blocks' configurations, tests, set-up | 13 | 12 | 18 |
 
-Every line moved by about a third between the two runs, as CPU times on this machine do (up to 75 % from run to
-run), so one run inside the 30-minute aim and the 180 CPU minutes that a 2-core CI machine allows in its 120 minutes
-does not show that the budget holds. The timing bench's trip search for its 2 and 0.5 mV decisions added about
+Every line moved by about a third between the runs, as CPU times on this machine do (up to 75 % from run to run).
+Two of the three runs are inside the 30-minute aim and the 180 CPU minutes that a 2-core CI machine allows in its
+120 minutes and one is not, so the budget is not shown to hold. The timing bench's trip search for its 2 and 0.5 mV decisions added about
 7.5 CPU minutes in the slower run (the timing line went from 2.8 to 10.3). The budget table, the cuts and what is
 still over are in the bench notes.
 

@@ -406,8 +406,10 @@ how much the machine's spread.
 The clean-clone CI run of 08814d0 after it, which differs only in documents and gave the same lane and timing
 figures, took 23 min 29 s and 148 CPU minutes (8,855 CPU s): lanes 37.8, lane_1g6 6.9, model 18.6 and its fault 19.6,
 flow 19.9, timing 5.3, slicer 4.8, digital 3.7, tests with set-up and signoff 10.0 CPU minutes (139 of the 148
-sampled). Every line was about a third below that of b3a5b10, so the pair shows the machine's spread, not a cut,
-and the 180 CPU minutes are not shown to hold.
+sampled). The run of d70d0b5 after that, again with the same figures, took 24 min 52 s and 159 CPU minutes (lanes
+42.8, lane_1g6 7.6, model 19.6 and its fault 18.8, flow 21.5, timing 6.8). Every line of the two later runs was
+about a third below that of b3a5b10, so the runs show the machine's spread, not a cut, and the 180 CPU minutes are
+not shown to hold.
 
 The trip search and the aperture trim of the block simulations (review rows W5 and W11) came after that run and add
 to the lane, lane_1g6, model and fault lines, whose block simulations run 16 times a CI run. Run alone on fce3095's
