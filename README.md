@@ -106,11 +106,13 @@ lane's. Other targets:
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
-The last CI run (`.ci/run` on a clean clone of d70d0b5 with an empty HOME, 8 cores) took 24 minutes 52 seconds of
-wall time and 159 CPU minutes, user and system time of every process. The lane's configuration ended in SIGNOFF
+The last CI run (`.ci/run` on a clean clone of 5e6a630 with an empty HOME, 8 cores), which adds the tests of the
+drawn summer's settling deck (910 tests), took 23 minutes 40 seconds of wall time and 150 CPU minutes, user and
+system time of every process, with the verdicts and figures below. The run of d70d0b5 before it took 24 minutes
+52 seconds and 159 CPU minutes. The lane's configuration ended in SIGNOFF
 OPEN, because the project row loop_drawn is on the pending list, with every other row met and the three faults
-caught. Both drawn blocks' configurations ended in SIGNOFF PASS. The two runs before it, of 08814d0 and b3a5b10,
-which differ from it only in documents, gave the same verdicts and the same lane and timing figures, and took
+caught. Both drawn blocks' configurations ended in SIGNOFF PASS. The runs of 08814d0 and b3a5b10,
+which differ from d70d0b5 only in documents, gave the same verdicts and the same lane and timing figures, and took
 23 minutes 29 seconds with 148 CPU minutes and 34 minutes 24 seconds with 226 CPU minutes. The split of the last
 two, in CPU minutes, from the CPU time of every process sampled once a second:
 
@@ -123,7 +125,7 @@ two, in CPU minutes, from the CPU time of every process sampled once a second:
 | drawn blocks' configurations, tests, set-up | 13 | 12 | 18 |
 
 Every line moved by about a third between the runs, as CPU times on this machine do (up to 75 % from run to run).
-Two of the three runs are inside the 30-minute aim and the 180 CPU minutes that a 2-core CI machine allows in its
+Three of the four runs are inside the 30-minute aim and the 180 CPU minutes that a 2-core CI machine allows in its
 120 minutes and one is not, so the budget is not shown to hold. The timing bench's trip search for its 2 and 0.5 mV decisions added about
 7.5 CPU minutes in the slower run (the timing line went from 2.8 to 10.3). The budget table, the cuts and what is
 still over are in the bench notes.
