@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.blocks import run_blocks                                # noqa: E402
+from latrel.blocks import run_blocks                                # noqa: E402
 from benches.lane import bring_up_rounds, environment, phase_round   # noqa: E402
 from latrel.bathtub import error_scan, opening, scan_record          # noqa: E402
 from latrel.model import LaneModel                                   # noqa: E402

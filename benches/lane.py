@@ -2,9 +2,11 @@
 """Lane bench: block simulations, the model and rx_logic's bring-up on it, then the whole transistor lane.
 
 Run as `lane.py model` it stops after the model (bench model). `--baud RATE` runs everything at another
-symbol rate than 1.25 GBd.
+symbol rate than 1.25 GBd, `--route SEGMENTS[/COUPLED]` on another route than the specification's channel,
+and `--boost-override SETTING` holds the boost in the BOOST register as the dominant-tap mode does.
 """
 import argparse
+import functools
 import os
 import resource
 import sys
@@ -15,9 +17,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.blocks import (DECISION_DELAY, DIVIDER_RESET, TIME_STEP, control_levels, decision_nodes,  # noqa: E402
-                            draw_commands, lane_includes, lane_ports, latch_decisions, read_draws, run_blocks,
-                            same_draws)
+from latrel.blocks import (DECISION_DELAY, DIVIDER_RESET, TIME_STEP, channel_includes, control_levels,  # noqa: E402
+                            decision_nodes, draw_commands, lane_includes, lane_ports, latch_decisions, read_draws,
+                            run_blocks, same_draws)
+from latrel.channel import SPECIFIED, Route                          # noqa: E402
 from latrel.bringup import bring_up                                  # noqa: E402
 from latrel.compare import compare                                   # noqa: E402
 from latrel.energy import picojoules_per_bit, supply_energy          # noqa: E402
@@ -45,9 +48,8 @@ SCAN_STEP_PS = 10
 
 # DECK PIECES
 
-def includes(env):
-    return lane_includes(env) + [f".include {ROOT / 'benches' / 'channel_segment.spice'}",
-                                 f".include {ROOT / 'benches' / 'channel.spice'}"]
+def includes(env, folder):
+    return lane_includes(env) + channel_includes(env, folder)
 
 
 def unit_interval(baud):
@@ -135,7 +137,7 @@ def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
     """
     folder.mkdir(parents=True, exist_ok=True)
     stop = START + (sequence.sent.size + 2) * ui + delay
-    lines = ["latrel lane"] + includes(env)
+    lines = ["latrel lane"] + includes(env, folder)
     lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", "iiref vdd iref 50u"] + DIVIDER_RESET
     lines += [f"vck0 ck0_src 0 pulse({clock_pulse(phase, 0.0, ui)})",
               f"vck180 ck180_src 0 pulse({clock_pulse(phase, ui, ui)})",
@@ -181,14 +183,15 @@ def bring_up_rounds(model, folder, bring=bring_up):
     return rounds
 
 
-def phase_round(model, folder, skew_a, skew_b, bring=bring_up, attempts=PHASE_ATTEMPTS):
+def phase_round(model, folder, skew_a, skew_b, bring=bring_up, attempts=PHASE_ATTEMPTS, boosts=range(BOOSTS)):
     """The bring-up with every boost and lfeq sampled at its own least-estimate phase.
 
     Each setting starts at its coarse least. The setting that the logic chooses is refined by the fine
     search and the bring-up runs again, until it chooses a setting already refined. Returns the result
-    and the chosen setting's search.
+    and the chosen setting's search. With the boost held, boosts holds that setting alone, and the others
+    keep their held-eye phases, which the logic never samples.
     """
-    settings = [(boost, lfeq) for boost in range(BOOSTS) for lfeq in range(LFEQS)]
+    settings = [(boost, lfeq) for boost in boosts for lfeq in range(LFEQS)]
     coarse = {setting: model.coarse_least_phase(setting, skew_a, skew_b,
                                                 model.best_phase(setting, skew_a, skew_b).delay)[0]
               for setting in settings}
@@ -282,6 +285,22 @@ def slicer_trips(data, vdd, time, waveforms, instants, sampling_instant):
     return trips
 
 
+def trained_tap(model, setting, delay, taps):
+    """The trained tap against the outer cursor at the lane's delay: each half's tap over its outer cursor,
+    the smaller of the two, and the smaller half's first post-cursor over the cursor before the tap."""
+    samples, cursor = model.per_ui(setting, delay)
+    figures = {}
+    for half in HALVES:
+        victim = samples["victim"][half]
+        if victim[cursor] <= 0:
+            raise SimulationError(f"the cursor of half {half} is not positive at the lane's delay")
+        figures[f"tap_over_cursor_{half}"] = model.blocks.tap_outer_mv[taps[half]] / (model.blocks.outer_level * victim[cursor])
+        figures[f"h1_over_cursor_{half}"] = victim[cursor + 1] / victim[cursor]
+    figures["tap_over_cursor"] = min(figures[f"tap_over_cursor_{half}"] for half in HALVES)
+    figures["h1_over_cursor"] = min(figures[f"h1_over_cursor_{half}"] for half in HALVES)
+    return figures
+
+
 def planned_threshold(model, half, slicer, code):
     """Input (mV) at which the model puts a slicer's flip at a code: its DAC threshold plus its offset."""
     return float(model.blocks.thresholds_mv[half][slicer][code + 128] + model.blocks.offsets_mv[half][slicer])
@@ -303,9 +322,10 @@ def cpu_seconds():
     return sum(part.ru_utime + part.ru_stime for part in usage)
 
 
-def main(model_only, ui=UI):
+def main(model_only, ui=UI, route=SPECIFIED, boost_override=None):
     env = environment()
     env["unit_interval"] = ui
+    env["route"] = route
     vdd = env["vdd"]
     work = Path(env["dir"])
     spent = {}
@@ -326,7 +346,8 @@ def main(model_only, ui=UI):
     if blocks["offsets_clipped"] and not model_only:
         raise SimulationError(f"{blocks['offsets_clipped']} slicer offsets lie beyond the offset search range")
     model = LaneModel(blocks)
-    rounds = bring_up_rounds(model, work / "bringup")
+    bring = functools.partial(bring_up, boost_override=boost_override)
+    rounds = bring_up_rounds(model, work / "bringup", bring)
     split("bring_up")
     last = rounds[-1]
     result = last["result"]
@@ -344,13 +365,21 @@ def main(model_only, ui=UI):
     # again with every setting sampled where the lane would sample it.
     if result["ready"]:
         skew_a, skew_b = last["skews"]
-        result, search, phase_attempts = phase_round(model, work / "bringup", skew_a, skew_b)
+        boosts = range(BOOSTS) if boost_override is None else [boost_override]
+        result, search, phase_attempts = phase_round(model, work / "bringup", skew_a, skew_b, bring, boosts=boosts)
         print(f"phase_attempts = {phase_attempts}")
     split("phase")
 
     # A failed bring-up leaves the model's own figures at its best setting, and no lane to run
     figures = model.figures((result["boost"], result["lfeq"]) if result["ready"] else None)
     split("model")
+    print(f"route_segments = {route.segments}")
+    print(f"route_coupled = {route.coupled}")
+    print(f"boost_held = {-1 if boost_override is None else boost_override}")
+    if result["ready"]:
+        trained = trained_tap(model, (result["boost"], result["lfeq"]), search.delay, result["tap"])
+        for name, value in trained.items():
+            print(f"{name} = {value:.4g}")
     if model_only:
         for name, value in figures:
             print(f"{name} = {value:.6g}")
@@ -509,21 +538,26 @@ def main(model_only, ui=UI):
 
 
 def arguments(argv):
-    """(model_only, UI) from `[model] [--baud RATE]`; argparse exits with its usage on anything else."""
+    """(model_only, UI, route, boost_override) from `[model] [--baud RATE] [--route SEGMENTS[/COUPLED]]
+    [--boost-override SETTING]`; argparse exits with its usage on anything else."""
     parser = argparse.ArgumentParser(prog="lane.py", description="Lane bench, or with model only its model.")
     parser.add_argument("stage", nargs="?", choices=["model"], help="stop after the model")
     parser.add_argument("--baud", default=BAUD, help="symbol rate, symbols a second (default 1.25e9)")
+    parser.add_argument("--route", default=SPECIFIED.name,
+                        help="segments of the route, all coupled, or SEGMENTS/COUPLED with the rest apart (default 25)")
+    parser.add_argument("--boost-override", type=int, choices=range(BOOSTS), default=None,
+                        help="boost setting held in the BOOST register through the bring-up")
     parsed = parser.parse_args(argv)
     try:
-        return parsed.stage == "model", unit_interval(parsed.baud)
+        return parsed.stage == "model", unit_interval(parsed.baud), Route.parse(parsed.route), parsed.boost_override
     except ValueError as exc:
         parser.error(str(exc))
 
 
 if __name__ == "__main__":
-    model_only, ui = arguments(sys.argv[1:])
+    model_only, ui, route, boost_override = arguments(sys.argv[1:])
     try:
-        main(model_only, ui)
+        main(model_only, ui, route, boost_override)
     except (SimulationError, ValueError) as exc:
         print(f"lane bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -411,8 +411,14 @@ def clock_period_ps(unit_interval):
     return int(round(period))
 
 
-def bring_up_steps(precode=True):
-    return [{"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE if precode else 0},
+def bring_up_steps(precode=True, boost_override=None):
+    """Register steps of a bring-up; a boost_override setting is written to BOOST with its override bit first."""
+    held = []
+    if boost_override is not None:
+        if isinstance(boost_override, bool) or boost_override not in range(4):
+            raise ValueError(f"the boost override is a setting from 0 to 3, got {boost_override!r}")
+        held = [{"write": "BOOST", "value": 1 | boost_override << 1}]
+    return held + [{"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE if precode else 0},
             {"start": True},
             {"until": "done", "limit": BRING_UP_LIMIT, "as": "bring_up"},
             {"codes": "codes"},
@@ -421,11 +427,16 @@ def bring_up_steps(precode=True):
             {"status": "settled"}]
 
 
-def bring_up(params_path, folder, seed=1, precode=True):
-    """Bring rx_logic up on the symbol-level lane of a parameter file and return what it chose."""
+def bring_up(params_path, folder, seed=1, precode=True, boost_override=None):
+    """Bring rx_logic up on the symbol-level lane of a parameter file and return what it chose.
+
+    With boost_override the BOOST register holds that setting through the bring-up, as the dominant-tap
+    mode runs it.
+    """
     params_path = Path(params_path).resolve()
     parameters = load_parameters(params_path)
-    job = {"parameters": str(params_path), "seed": seed, "precoding": bool(precode), "steps": bring_up_steps(precode),
+    job = {"parameters": str(params_path), "seed": seed, "precoding": bool(precode),
+           "steps": bring_up_steps(precode, boost_override),
            "clock_ps": clock_period_ps(parameters["unit_interval_s"])}
     result = run(job, folder)
     check_resets(result, parameters)

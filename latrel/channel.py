@@ -1,4 +1,6 @@
+import re
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,11 @@ from latrel.spice import SimulationError, read_wrdata, run
 from latrel.transmitter import SYMBOL_PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
-CHANNEL_NETLIST = (ROOT / "benches" / "channel_segment.spice", ROOT / "benches" / "channel.spice")
+SEGMENT_FILES = (ROOT / "benches" / "channel_segment.spice", ROOT / "benches" / "channel_segment_apart.spice")
+CHANNEL_NETLIST = (SEGMENT_FILES[0], ROOT / "benches" / "channel.spice")
+SPECIFIED_SEGMENTS = 25         # 40 mm, 8 dB at 625 MHz
+SEGMENT_MM = 1.6
+MAX_SEGMENTS = 200
 
 PORTS = ("na_p", "na_n", "nv_p", "nv_n", "nb_p", "nb_n",
          "fa_p", "fa_n", "fv_p", "fv_n", "fb_p", "fb_n")
@@ -22,6 +28,78 @@ EDGE = 100e-12                  # 0-100 % ramp of a 60 ps 20-80 % edge
 # scikit-rf pairs neighbouring ports, so PORTS order gives differential ports
 # na nv nb fa fv fb (0..5) followed by the six common-mode ports
 DIFFERENTIAL = {"na": 0, "nv": 1, "nb": 2, "fa": 3, "fv": 4, "fb": 5}
+
+
+# ROUTES
+
+@dataclass(frozen=True)
+class Route:
+    """A route of segments in a chain, the first coupled ones from the transmitter on, the rest apart.
+
+    The specification's channel is 25 segments, all coupled.
+    """
+    segments: int = SPECIFIED_SEGMENTS
+    coupled: int = SPECIFIED_SEGMENTS
+
+    def __post_init__(self):
+        for name in ("segments", "coupled"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise ValueError(f"the route's {name} must be a whole number, got {value!r}")
+        if not 1 <= self.segments <= MAX_SEGMENTS:
+            raise ValueError(f"a route has 1 to {MAX_SEGMENTS} segments, got {self.segments}")
+        if not 0 <= self.coupled <= self.segments:
+            raise ValueError(f"{self.coupled} coupled segments do not fit a route of {self.segments}")
+
+    @classmethod
+    def parse(cls, text):
+        """Route from 'N' (every segment coupled) or 'N/C' (C coupled, the rest apart)."""
+        match = re.fullmatch(r"\s*(\d+)\s*(?:/\s*(\d+))?\s*", str(text))
+        if not match:
+            raise ValueError(f"a route is SEGMENTS or SEGMENTS/COUPLED, got {text!r}")
+        segments = int(match.group(1))
+        return cls(segments, segments if match.group(2) is None else int(match.group(2)))
+
+    @property
+    def specified(self):
+        return self.segments == SPECIFIED_SEGMENTS and self.coupled == SPECIFIED_SEGMENTS
+
+    @property
+    def name(self):
+        return f"{self.segments}" if self.coupled == self.segments else f"{self.segments}/{self.coupled}"
+
+    @property
+    def length_mm(self):
+        return SEGMENT_MM * self.segments
+
+
+SPECIFIED = Route()
+
+
+def route_subcircuit(route):
+    """Text of subcircuit channel for a route, on the segment subcircuits of SEGMENT_FILES."""
+    lines = [f"* {route.length_mm:g} mm route in {route.segments} sections of {SEGMENT_MM:g} mm, the first "
+             f"{route.coupled} coupled and the rest apart. Written by latrel.channel.route_subcircuit.",
+             ".subckt channel " + " ".join(PORTS) + " gnd"]
+    near = PORTS[:6]
+    for index in range(1, route.segments + 1):
+        far = PORTS[6:] if index == route.segments else [f"{port[1:]}{index:03d}" for port in PORTS[:6]]
+        cell = "channel_segment" if index <= route.coupled else "channel_segment_apart"
+        lines.append(f"xs{index:03d} {' '.join(near)} {' '.join(far)} gnd {cell}")
+        near = far
+    return "\n".join(lines + [".ends channel"]) + "\n"
+
+
+def route_netlist(route, folder):
+    """Files that define subcircuit channel for a route: the committed ones for the specification's
+    channel, otherwise the segment files and a route netlist written into folder."""
+    if route.specified:
+        return CHANNEL_NETLIST
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"route_{route.segments}_{route.coupled}.spice"
+    path.write_text(".option indverbosity=1\n" + route_subcircuit(route))
+    return SEGMENT_FILES + (path,)
 
 
 # DECKS

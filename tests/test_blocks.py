@@ -1,16 +1,13 @@
-import importlib.util
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from latrel import blocks
 from latrel.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
-blocks = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(blocks)
 
 VDD = 1.8
 UI = blocks.UI

@@ -216,3 +216,61 @@ def test_incomplete_ac_tables_raise():
 def test_frequency_outside_grid_raises(pads):
     with pytest.raises(ValueError, match="outside"):
         channel.channel_figures(pads["pads"], at=50e9)
+
+
+# ROUTES
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("xs")]
+
+
+def test_route_of_the_specified_length_chains_what_the_committed_channel_chains():
+    written = instances(channel.route_subcircuit(channel.Route(25, 25)))
+    committed = instances(channel.CHANNEL_NETLIST[1].read_text())
+    assert len(written) == len(committed) == 25
+    assert [row[-1] for row in written] == [row[-1] for row in committed]
+    # Same ends; only the inner node names differ
+    assert written[0][1:7] == committed[0][1:7] and written[-1][7:13] == committed[-1][7:13]
+
+
+def test_route_couples_its_first_segments_and_chains_every_node(tmp_path):
+    rows = instances(channel.route_subcircuit(channel.Route(40, 25)))
+    assert [row[-1] for row in rows] == ["channel_segment"] * 25 + ["channel_segment_apart"] * 15
+    for before, after in zip(rows, rows[1:]):
+        assert before[7:13] == after[1:7]
+    assert rows[0][1:7] == list(channel.PORTS[:6]) and rows[-1][7:13] == list(channel.PORTS[6:])
+    files = channel.route_netlist(channel.Route(40, 25), tmp_path)
+    assert files[-1].parent == tmp_path and files[:2] == channel.SEGMENT_FILES
+    assert channel.route_netlist(channel.SPECIFIED, tmp_path) == channel.CHANNEL_NETLIST
+
+
+@pytest.mark.parametrize("text, expected", [("25", (25, 25)), ("63/25", (63, 25)), (" 50 / 0 ", (50, 0))])
+def test_route_parse(text, expected):
+    route = channel.Route.parse(text)
+    assert (route.segments, route.coupled) == expected
+
+
+@pytest.mark.parametrize("text", ["25/26", "0", "x", "50/", "/25", "250", "-3", "2.5"])
+def test_garbled_route_fails(text):
+    with pytest.raises(ValueError):
+        channel.Route.parse(text)
+
+
+def test_apart_segment_keeps_each_pair_and_drops_the_coupling_between_pairs():
+    coupled = channel.SEGMENT_FILES[0].read_text()
+    apart = channel.SEGMENT_FILES[1].read_text()
+    for element in ("kav", "kvb", "cmav", "cmvb"):
+        assert f"\n{element} " in coupled and f"\n{element} " not in apart
+    for element in ("ka ", "kv ", "kb ", "cma ", "cmv ", "cmb "):
+        assert f"\n{element}" in apart
+
+    # Each conductor's capacitance to ground and to its neighbours is the same in both
+    def total(text, node):
+        farads = 0.0
+        for line in text.splitlines():
+            fields = line.split()
+            if fields and fields[0].startswith("c") and node in fields[1:3] and not fields[0].startswith("cd"):
+                farads += float(fields[3].rstrip("f"))
+        return farads
+    for node in ("fa_n", "fv_p", "fv_n", "fb_p", "fa_p"):
+        assert total(apart, node) == pytest.approx(total(coupled, node), abs=0.2)

@@ -13,7 +13,7 @@ spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
 
-from benches.blocks import DRAW_PROBES, LANE_CELLS, code_bits, echoed_points  # noqa: E402  (importable once the lane bench put the root on the path)
+from latrel.blocks import DRAW_PROBES, LANE_CELLS, code_bits, echoed_points  # noqa: E402  (importable once the lane bench put the root on the path)
 
 VDD = 1.8
 WORD = 6.4e-9

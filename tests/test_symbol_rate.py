@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from latrel import blocks
 from latrel.bringup import clock_period_ps
+from latrel.channel import SPECIFIED, Route
 from latrel.model import check_blocks, per_ui
 from latrel.symbol_lane import SymbolLane
 from latrel.transmitter import lane_sequence, pwl_waveform
@@ -22,7 +24,6 @@ def bench(name):
 
 
 lane = bench("lane")
-blocks = bench("blocks")
 
 
 # LANE BENCH ARGUMENTS
@@ -32,9 +33,27 @@ blocks = bench("blocks")
                                             (["model", "--baud=1.6e9"], (True, FAST)),
                                             (["--baud", "1.25e9"], (False, 800e-12))])
 def test_rate_arguments(argv, expected):
-    model_only, ui = lane.arguments(argv)
+    model_only, ui, route, held = lane.arguments(argv)
     # Exactly the literal, so the 1.25 GBd decks are written as before
     assert (model_only, ui) == expected
+    assert route == SPECIFIED and held is None
+
+
+@pytest.mark.parametrize("argv, expected", [(["--route", "50"], (Route(50, 50), None)),
+                                            (["model", "--route", "63/25", "--boost-override", "0"], (Route(63, 25), 0)),
+                                            (["--boost-override=2"], (SPECIFIED, 2))])
+def test_route_and_mode_arguments(argv, expected):
+    assert lane.arguments(argv)[2:] == expected
+
+
+@pytest.mark.parametrize("argv", [["--route", "25/30"], ["--route", "0"], ["--route", "50/"], ["--route", "fifty"],
+                                  ["--route", "-5"], ["--boost-override", "4"], ["--boost-override", "-1"],
+                                  ["--boost-override", "low"]])
+def test_garbled_route_and_mode_fail(argv, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        lane.arguments(argv)
+    assert stopped.value.code != 0
+    assert "usage" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("argv", [["--baud", "1.6x9"], ["--baud", "fast"], ["--baud", "nan"], ["--baud", "inf"],

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.termination import RESET_CODE, instance_line, measure, pick_code, read_points, trim_levels
+from latrel.termination import RESET_CODE, instance_line, measure, pick_code, read_points, trim_levels
 from latrel.spice import SimulationError
 from stand_ins import without_cell
 

@@ -1,8 +1,4 @@
-#!/usr/bin/env python3
 import json
-import os
-import resource
-import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,15 +7,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from latrel import codes as lane_codes
+from latrel.channel import SPECIFIED, route_netlist
+from latrel.checks import as_time_axis, as_vector
+from latrel.spice import Session, SimulationError, read_wrdata, run
+from latrel.termination import instance_line, measure as measure_termination, trim_levels
+from latrel.transmitter import COMMON_MODE, RAMP, differential_level, write_pwl_source, write_transmitter
+from latrel.waveform import crossings
 
-from benches.termination import instance_line, measure as measure_termination, trim_levels  # noqa: E402
-from latrel import codes as lane_codes                               # noqa: E402
-from latrel.checks import as_time_axis, as_vector                    # noqa: E402
-from latrel.spice import Session, SimulationError, read_wrdata, run  # noqa: E402
-from latrel.transmitter import COMMON_MODE, RAMP, differential_level, write_pwl_source, write_transmitter  # noqa: E402
-from latrel.waveform import crossings                                # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 UI = 800e-12
 SWING = 1.0                 # Vppd into 100 ohm
@@ -121,8 +117,9 @@ def includes(env):
     return [f".include {env['header']}", f".include {env['netlist']}"]
 
 
-def channel_includes():
-    return [f".include {ROOT / 'benches' / 'channel_segment.spice'}", f".include {ROOT / 'benches' / 'channel.spice'}"]
+def channel_includes(env, folder):
+    """Include lines of the route in env (the specification's channel unless env sets route)."""
+    return [f".include {path}" for path in route_netlist(env.get("route", SPECIFIED), folder)]
 
 
 def bias_lines(used):
@@ -331,7 +328,7 @@ def pulse_deck(env, folder, boost):
     write_transmitter(folder, "tv", symbols, period=ui)
     stop = plan["linearity"][0] + LINEARITY_UI * ui + 0.1e-9
 
-    lines = ["pulse responses"] + includes(env) + channel_includes()
+    lines = ["pulse responses"] + includes(env) + channel_includes(env, folder)
     lines += ["vvdd vdd 0 {vdd}", "vlow low 0 0",
               f"vboost1 boost1 0 {{vdd * {(boost >> 1) & 1}}}", f"vboost0 boost0 0 {{vdd * {boost & 1}}}"]
 
@@ -1565,59 +1562,3 @@ def run_blocks(env, folder):
     }
     (folder / "blocks.json").write_text(json.dumps(blocks) + "\n")
     return blocks
-
-
-def summary(blocks):
-    """Headline figures of a blocks dict as (name, value) pairs."""
-    figures = []
-    for boost, entry in enumerate(blocks["boosts"]):
-        response = np.asarray(entry["victim_mv_per_v"]["e"])
-        grid = blocks["time_step_s"] * np.arange(response.size)
-        cursor = lane_codes.cursor_timing(grid, response, 0.0, unit_interval=blocks["unit_interval_s"], precursors=0,
-                                          plateau=PLATEAU)
-        outer = blocks["outer_level_v"]
-        figures += [(f"cursor_b{boost}_mv", outer * cursor.samples[cursor.cursor]),
-                    (f"postcursor_ratio_b{boost}", cursor.samples[cursor.cursor + 1] / cursor.samples[cursor.cursor]),
-                    (f"cursor_delay_b{boost}_ps", 1e12 * cursor.delay)]
-        for name in ("a", "b"):
-            crosstalk = np.asarray(entry[f"aggressor_{name}_mv_per_v"]["e"])
-            figures.append((f"xtalk_{name}_peak_b{boost}_mv", outer * np.max(np.abs(crosstalk))))
-    for boost, row in enumerate(blocks["lfeq_ratio"]["boosts"]):
-        for lfeq, ratio in enumerate(row[1:], start=1):
-            figures.append((f"lfeq_shelf_b{boost}_l{lfeq}_db", 20 * np.log10(abs(complex(ratio["re"][0], ratio["im"][0])))))
-    details = blocks["details"]
-    figures.append(("pulse_nonlinearity_pct", max(details["pulse_nonlinearity_pct"])))
-    figures += [("tap_code31_mv", blocks["tap_outer_mv"][-1]), ("tap_sweep_code31_mv", details["tap_sweep_code31_mv"])]
-    curve = np.asarray(blocks["thresholds_mv"]["e"][0])
-    figures += [("dac_lsb_mv", (curve[228] - curve[28]) / 200), ("dac_tau_ns", 1e9 * blocks["dac_tau_s"])]
-    for half in HALVES:
-        figures += [(f"offset_{half}{k}_mv", value) for k, value in enumerate(blocks["offsets_mv"][half])]
-    figures += [("clock_insertion_ps", 1e12 * blocks["clock_insertion_s"]),
-                ("sampling_instant_ps", 1e12 * blocks["sampling_instant_s"]),
-                ("aperture_ps", 1e12 * blocks["aperture_s"]),
-                ("term_code", blocks["term_code"]), ("term_ohm", blocks["term_ohm"])]
-    return figures
-
-
-def main():
-    env = {"corner": os.environ.get("SIGNOFF_CORNER"), "header": os.environ.get("SIGNOFF_HEADER"),
-           "netlist": os.environ.get("SIGNOFF_NETLIST"), "dir": os.environ.get("SIGNOFF_DIR"),
-           "vdd": os.environ.get("SIGNOFF_VDD")}
-    missing = [key for key, value in env.items() if not value]
-    if missing:
-        raise SystemExit(f"blocks bench: {', '.join(missing)} not set; run it through signoff")
-    blocks = run_blocks(env, Path(env["dir"]))
-    for name, value in summary(blocks):
-        print(f"{name} = {value:.6g}")
-    for part, value in blocks["details"]["times_s"].items():
-        print(f"time_{part}_s = {value:.1f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_children_s = {usage.ru_utime + usage.ru_stime:.1f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as exc:
-        print(f"blocks bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)

@@ -9,7 +9,7 @@ Fix: a 3-bit trim (term2 the MSB). Every resistor is one 237 ohm unit (w=5.73, l
 
 The switches are pfet_01v8_lvt (l=0.35, 480, 240 and 120 um for term2, term1 and term0) placed between each branch and the centre tap, with their well on the centre tap. There the switch carries no differential swing, and its gate sees at least 1.25 V of drive. The term2 switch is 13 ohm at 1.25 V and ss_cold, 5 % of its unit, and the other two keep the same share of their branches. The centre tap keeps its 2 pF MIM and has no DC path.
 
-The code is chosen from a DC measurement at the pins (100 mV at a 1.3 V common mode, pads attached) at every code, taking the code nearest 100 ohm and the lower code on a tie. No step ratio is assumed, so switch resistance and segment mismatch are part of the choice. The rx_term bench and the trim procedure for the lane (benches/termination.py) apply the same rule.
+The code is chosen from a DC measurement at the pins (100 mV at a 1.3 V common mode, pads attached) at every code, taking the code nearest 100 ohm and the lower code on a tie. No step ratio is assumed, so switch resistance and segment mismatch are part of the choice. The rx_term bench and the trim procedure for the lane (latrel/termination.py) apply the same rule.
 
 The rx_term bench prints these as r_untrimmed_ohm, term_code, r_diff_ohm and line_cap_ff, with term_step_pct, term_large_signal_pct and pad_cap_ff.
 
