@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PACKAGES := numpy scipy numba scikit-rf pytest cocotb gdstk matplotlib
 
-.PHONY: setup lane check test signoff gds extracted summer_tap_netlist margins bathtub lane_1g6_corners tables plots layout_plot clean
+.PHONY: setup lane check test signoff gds extracted summer_tap_netlist margins bathtub lane_1g6_corners routes tables plots layout_plot clean
 
 setup: $(VENV)/.done
 
@@ -69,6 +69,11 @@ bathtub: extracted
 # ngspice processes at a time, so two corners run at once.
 lane_1g6_corners: extracted
 	signoff sim signoff/latrel.toml lane_1g6 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/lane_1g6_corners
+
+# Loss and crosstalk of the longer routes, recorded in the channel notes. The channel has no process
+# corner, so the bench runs outside signoff, three routes at a time.
+routes: setup
+	$(PY) benches/routes.py
 
 # GENERATED FILES
 tables: setup

@@ -1,5 +1,6 @@
 import re
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +17,7 @@ CHANNEL_NETLIST = (SEGMENT_FILES[0], ROOT / "benches" / "channel.spice")
 SPECIFIED_SEGMENTS = 25         # 40 mm, 8 dB at 625 MHz
 SEGMENT_MM = 1.6
 MAX_SEGMENTS = 200
+ROUTE_SEGMENTS = (25, 38, 50, 63, 75, 88, 100)     # 40 to 160 mm
 
 PORTS = ("na_p", "na_n", "nv_p", "nv_n", "nb_p", "nb_n",
          "fa_p", "fa_n", "fv_p", "fv_n", "fb_p", "fb_n")
@@ -74,6 +76,16 @@ class Route:
 
 
 SPECIFIED = Route()
+
+
+def both_ways(segments):
+    """The route of that length with every segment coupled, and with the coupled part held at the
+    specification's length and the rest apart."""
+    coupled = min(segments, SPECIFIED_SEGMENTS)
+    return Route(segments, segments), Route(segments, coupled)
+
+
+ROUTES = tuple(dict.fromkeys(route for segments in ROUTE_SEGMENTS for route in both_ways(segments)))
 
 
 def route_subcircuit(route):
@@ -267,6 +279,19 @@ def channel_figures(network, at=NYQUIST):
     return figures
 
 
+def fext_over_through(figures):
+    """The larger far-end crosstalk over the victim's through loss, in dB, and its aggressor ('a' or 'b')."""
+    try:
+        from_a = figures["fext_a_db"] - figures["victim_db"]
+        from_b = figures["fext_b_db"] - figures["victim_db"]
+    except KeyError as exc:
+        raise ValueError(f"channel figures lack {exc.args[0]}") from exc
+    values = (from_a, from_b)
+    if not all(np.isfinite(value) for value in values):
+        raise ValueError("far-end crosstalk over through loss is not finite")
+    return (float(from_a), "a") if from_a >= from_b else (float(from_b), "b")
+
+
 def group_delay(frequency, transfer, at):
     """Group delay from the phase slope at one frequency."""
     frequency = as_vector(frequency, "frequency", minimum_length=3)
@@ -354,3 +379,58 @@ def compare_pulses(time, reference, other, stop=None):
     _, other_peak = cursor(time, other)
     return {"peak_error": (other_peak - peak) / abs(peak),
             "rms_error": float(np.sqrt(np.mean((other - reference) ** 2)) / abs(peak))}
+
+
+# ROUTE FIGURES
+
+ROUTE_STEP = 125e6          # puts NYQUIST and DC on the grid
+ROUTE_STOP = 1.25e9
+ROUTE_WORKERS = 3
+
+
+def route_figures(route, folder):
+    """Loss at DC and at NYQUIST, return loss and far-end crosstalk of a route, in dB.
+
+    Losses are positive and crosstalk figures negative, as customary.
+    """
+    network = s_parameters(route_netlist(route, folder), step=ROUTE_STEP, stop=ROUTE_STOP)
+    nyquist = channel_figures(network)
+    direct = channel_figures(network, at=0.0)
+    over_through, _ = fext_over_through(nyquist)
+    figures = {"loss_db": -nyquist["victim_db"],
+               "dc_loss_db": -direct["victim_db"],
+               "return_loss_db": -nyquist["return_db"],
+               "fext_a_db": nyquist["fext_a_db"],
+               "fext_b_db": nyquist["fext_b_db"],
+               "fext_over_through_db": over_through}
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ValueError(f"route {route.name}: {name} is not finite")
+    return figures
+
+
+def route_figures_table(routes, folder, workers=ROUTE_WORKERS):
+    """route_figures of each route, one ngspice process a route and at most workers at a time."""
+    routes = list(dict.fromkeys(routes))
+    if not routes:
+        raise ValueError("no route given")
+    if not 1 <= workers <= ROUTE_WORKERS:
+        raise ValueError(f"run 1 to {ROUTE_WORKERS} routes at a time, got {workers}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = pool.map(lambda route: route_figures(route, folder), routes)
+        return dict(zip(routes, results))
+
+
+def dc_loss_db(route):
+    """Victim loss at DC between 100 ohm ends. Only the segments' series resistors are left at DC,
+    because the skin rungs' inductors short their resistors and the dielectric rungs' capacitors block."""
+    ohms = []
+    for path in map(Path, SEGMENT_FILES):
+        if not path.is_file():
+            raise ValueError(f"no channel netlist {path}")
+        values = re.findall(r"^rv_[pn]\s+\S+\s+\S+\s+([0-9.eE+-]+)\s*$", path.read_text(), re.MULTILINE)
+        if len(values) != 2:
+            raise ValueError(f"{path.name} lacks the victim's series resistors rv_p and rv_n")
+        ohms.append(sum(float(value) for value in values))
+    series = route.coupled * ohms[0] + (route.segments - route.coupled) * ohms[1]
+    return 20 * np.log10(1 + series / (4 * REFERENCE_OHMS))

@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -274,3 +275,130 @@ def test_apart_segment_keeps_each_pair_and_drops_the_coupling_between_pairs():
         return farads
     for node in ("fa_n", "fv_p", "fv_n", "fb_p", "fa_p"):
         assert total(apart, node) == pytest.approx(total(coupled, node), abs=0.2)
+
+
+# ROUTE FIGURES
+
+spec = importlib.util.spec_from_file_location("routes_bench", Path(__file__).resolve().parents[1] / "benches" / "routes.py")
+routes_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(routes_bench)
+
+
+def by_hand(tmp_path, cells):
+    """A channel of the given segment cells instanced one after the other without route_subcircuit."""
+    lines = [".subckt by_hand " + " ".join(channel.PORTS) + " gnd"]
+    near = channel.PORTS[:6]
+    for index, cell in enumerate(cells, start=1):
+        far = channel.PORTS[6:] if index == len(cells) else tuple(f"h{index}_{port}" for port in channel.PORTS[:6])
+        lines.append(f"xh{index} {' '.join(near)} {' '.join(far)} gnd {cell}")
+        near = far
+    path = tmp_path / "by_hand.spice"
+    path.write_text(".option indverbosity=1\n" + "\n".join(lines + [".ends by_hand"]) + "\n")
+    return channel.SEGMENT_FILES + (path,)
+
+
+def test_lengths_come_both_ways():
+    assert channel.ROUTE_SEGMENTS[0] == channel.SPECIFIED_SEGMENTS
+    assert len(channel.ROUTES) == 2 * len(channel.ROUTE_SEGMENTS) - 1
+    for segments in channel.ROUTE_SEGMENTS:
+        assert channel.Route(segments, segments) in channel.ROUTES
+        assert channel.Route(segments, channel.SPECIFIED_SEGMENTS) in channel.ROUTES
+
+
+def test_short_route_gives_the_figures_of_its_segments_by_hand(tmp_path):
+    route = channel.Route(2, 1)
+    figures = channel.route_figures(route, tmp_path / "route")
+    network = channel.s_parameters(by_hand(tmp_path, ["channel_segment", "channel_segment_apart"]), "by_hand",
+                                   step=channel.ROUTE_STEP, stop=channel.ROUTE_STOP)
+    nyquist = channel.channel_figures(network)
+    assert figures["loss_db"] == pytest.approx(-nyquist["victim_db"], abs=1e-6)
+    assert figures["dc_loss_db"] == pytest.approx(-channel.channel_figures(network, at=0.0)["victim_db"], abs=1e-6)
+    assert figures["return_loss_db"] == pytest.approx(-nyquist["return_db"], abs=1e-6)
+    assert figures["fext_a_db"] == pytest.approx(nyquist["fext_a_db"], abs=1e-6)
+    assert figures["fext_over_through_db"] == pytest.approx(nyquist["fext_b_db"] - nyquist["victim_db"], abs=1e-6)
+    assert figures["dc_loss_db"] == pytest.approx(channel.dc_loss_db(route), abs=1e-4)
+
+    # The coupled segment must sit at the transmitter's end
+    swapped = channel.s_parameters(by_hand(tmp_path, ["channel_segment_apart", "channel_segment"]), "by_hand",
+                                   step=channel.ROUTE_STEP, stop=channel.ROUTE_STOP)
+    assert abs(channel.channel_figures(swapped)["fext_a_db"] - figures["fext_a_db"]) > 0.01
+
+
+def test_written_route_of_the_specified_length_gives_the_committed_channel(tmp_path):
+    path = tmp_path / "written.spice"
+    path.write_text(".option indverbosity=1\n" + channel.route_subcircuit(channel.SPECIFIED))
+    written = channel.s_parameters(channel.SEGMENT_FILES + (path,), step=channel.ROUTE_STEP, stop=channel.ROUTE_STOP)
+    figures = channel.route_figures(channel.SPECIFIED, tmp_path)
+    assert figures["loss_db"] == pytest.approx(-channel.channel_figures(written)["victim_db"], abs=1e-6)
+    assert figures["loss_db"] == pytest.approx(8.0, abs=0.05)
+    assert figures["fext_a_db"] == pytest.approx(-26.0, abs=0.1)
+    assert figures["fext_over_through_db"] == pytest.approx(-18.0, abs=0.1)
+    assert figures["dc_loss_db"] == pytest.approx(20 * np.log10(1.3), abs=1e-3)   # 60 ohm between 200 ohm of ends
+
+
+def test_fext_over_through_takes_the_worse_aggressor_in_either_order():
+    figures = {"victim_db": -8.0, "fext_a_db": -20.0, "fext_b_db": -26.0}
+    assert channel.fext_over_through(figures) == (pytest.approx(-12.0), "a")
+    figures = {"victim_db": -8.0, "fext_a_db": -26.0, "fext_b_db": -20.0}
+    assert channel.fext_over_through(figures) == (pytest.approx(-12.0), "b")
+    with pytest.raises(ValueError, match="fext_b_db"):
+        channel.fext_over_through({"victim_db": -8.0, "fext_a_db": -20.0})
+    with pytest.raises(ValueError, match="finite"):
+        channel.fext_over_through({"victim_db": -8.0, "fext_a_db": -np.inf, "fext_b_db": -np.inf})
+
+
+def test_route_bench_prints_every_figure_and_its_table(tmp_path, capsys):
+    table = tmp_path / "routes.md"
+    assert routes_bench.main(["38/25", "--table", str(table)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for tag in ("25_25", "38_25"):
+        for name in routes_bench.FIGURES:
+            assert np.isfinite(float(printed[f"{name}_{tag}"]))
+    assert float(printed["loss_db_25_25"]) == pytest.approx(8.0, abs=0.05)
+    assert printed["route_check_failures"] == "0"
+    rows = [line for line in table.read_text().splitlines() if line[:3] in ("| 2", "| 3")]
+    assert [row.split(" | ")[:2] for row in rows] == [["| 25", "25"], ["| 38", "25"]]
+
+
+@pytest.mark.parametrize("text", ["63/", "x", "24", "50/0", "63/40", "250"])
+def test_route_bench_refuses_a_garbled_or_foreign_route(text):
+    with pytest.raises(SystemExit) as stop:
+        routes_bench.arguments([text])
+    assert stop.value.code != 0
+
+
+def test_route_bench_fails_on_a_missing_segment(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(channel, "SEGMENT_FILES", (tmp_path / "absent.spice", channel.SEGMENT_FILES[1]))
+    assert routes_bench.main(["38/25", "--table", str(tmp_path / "routes.md")]) == 1
+    assert "no channel netlist" in capsys.readouterr().err
+    assert not (tmp_path / "routes.md").exists()
+
+
+def test_route_checks_catch_figures_off_their_scaling():
+    def figures(loss, dc, over):
+        return {"loss_db": loss, "dc_loss_db": dc, "return_loss_db": 9.0, "fext_a_db": over - loss,
+                "fext_b_db": over - loss, "fext_over_through_db": over}
+    good = {channel.SPECIFIED: figures(8.0, 2.279, -18.0),
+            channel.Route(50, 50): figures(15.7, 4.082, -11.6),
+            channel.Route(50, 25): figures(14.9, 4.082, -18.2)}
+    good[channel.SPECIFIED]["fext_a_db"] = good[channel.SPECIFIED]["fext_b_db"] = -26.0
+    assert routes_bench.check_routes(good) == []
+
+    for route, name, value, wording in ((channel.Route(50, 25), "dc_loss_db", 4.2, "DC loss"),
+                                        (channel.Route(50, 50), "loss_db", 20.0, "per segment"),
+                                        (channel.Route(50, 25), "fext_over_through_db", -15.0, "held"),
+                                        (channel.Route(50, 50), "fext_over_through_db", -17.0, "rose only"),
+                                        (channel.SPECIFIED, "loss_db", 7.5, "route 25")):
+        bad = {key: dict(value_) for key, value_ in good.items()}
+        bad[route][name] = value
+        assert any(wording in failure for failure in routes_bench.check_routes(bad)), (route, name)
+
+    # Without the specified route nothing is scaled, which is a failure and not a pass
+    assert routes_bench.check_routes({channel.Route(50, 50): good[channel.Route(50, 50)]})
+
+
+def test_route_figures_keep_to_three_processes(tmp_path):
+    with pytest.raises(ValueError, match="at a time"):
+        channel.route_figures_table([channel.SPECIFIED], tmp_path, workers=4)
+    with pytest.raises(ValueError, match="no route"):
+        channel.route_figures_table([], tmp_path)
