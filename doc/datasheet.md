@@ -110,7 +110,8 @@ with a standard is claimed. It is a coupled RLGC ladder of six conductors (aggre
 pair) in 25 sections of 1.6 mm with skin-effect and dielectric branches. It gives 8.0 dB of differential loss and
 -26 dB of far-end crosstalk from each aggressor at 625 MHz, and 2.3 dB of loss at DC. The aggressors run from the
 victim's symbol clock with a fixed skew each, as lanes of one switch ASIC do. The plot is drawn by
-tools/plot_channel.py from an ngspice ac run of the model.
+tools/plot_channel.py from ngspice ac runs of the model at 063690e. Its right panel gives the longer routes of
+chained segments, every segment coupled or the coupled part held at 25 segments (channel notes).
 
 ![Channel loss and crosstalk](img/channel_loss.png)
 
