@@ -279,7 +279,8 @@ def test_apart_segment_keeps_each_pair_and_drops_the_coupling_between_pairs():
 
 # ROUTE FIGURES
 
-spec = importlib.util.spec_from_file_location("routes_bench", Path(__file__).resolve().parents[1] / "benches" / "routes.py")
+ROUTES_BENCH = Path(__file__).resolve().parents[1] / "benches" / "routes.py"
+spec = importlib.util.spec_from_file_location("routes_bench", ROUTES_BENCH)
 routes_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(routes_bench)
 

@@ -52,8 +52,8 @@ def length_panel(axes):
     with tempfile.TemporaryDirectory(prefix="latrel_routes_") as folder:
         table = channel.route_figures_table(channel.ROUTES, folder)
 
-    for coupled, style, way in ((None, "-o", "every segment coupled"),
-                                (channel.SPECIFIED_SEGMENTS, "--s", f"{channel.SPECIFIED_SEGMENTS} coupled, rest apart")):
+    held = channel.SPECIFIED_SEGMENTS
+    for coupled, style, way in ((None, "-o", "every segment coupled"), (held, "--s", f"{held} coupled, rest apart")):
         routes = [channel.Route(segments, segments if coupled is None else coupled)
                   for segments in channel.ROUTE_SEGMENTS]
         segments = [route.segments for route in routes]
