@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PACKAGES := numpy scipy numba scikit-rf pytest cocotb gdstk matplotlib
 
-.PHONY: setup lane check test signoff gds extracted summer_tap_netlist margins bathtub lane_1g6_corners routes tables plots layout_plot clean
+.PHONY: setup lane check test signoff gds extracted summer_tap_netlist margins bathtub lane_1g6_corners lane_tap_corners routes tables plots layout_plot clean
 
 setup: $(VENV)/.done
 
@@ -74,6 +74,10 @@ lane_1g6_corners: extracted
 # corner, so the bench runs outside signoff, three routes at a time.
 routes: setup
 	$(PY) benches/routes.py
+
+# The dominant-tap lane at every corner, recorded in the lane notes, two corners at a time as above.
+lane_tap_corners: extracted
+	signoff sim signoff/latrel.toml lane_tap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/lane_tap_corners
 
 # GENERATED FILES
 tables: setup
