@@ -381,3 +381,29 @@ The clean-clone CI run of c29ce1c, which also holds the offset search on the lan
 
 The 1.6 GBd lane at tt passed its 127 symbols with a smallest eye of 64.6 mV (boost 0, lfeq 3), a model agreement of 0.79 % and a scan disagreement of 6.7 %.
 
+
+## Dominant-tap lane
+In the dominant-tap mode the BOOST register holds boost 0 with its override bit set, and rx_logic chooses lfeq and trains the tap as usual, with precoding on. The lane bench runs it with `--boost-override 0` on a longer route given by `--route SEGMENTS/COUPLED`, where the first 25 segments are coupled as in the specification's channel and the rest run with the pairs apart (channel notes, longer routes). The bench prints the trained tap over the outer cursor of each half at the lane's phase (tap_over_cursor, the smaller half), with the tap taken from the logic's code on the extracted summer_tap's tap curve and the cursor from the transistor pulse response, and the first post-cursor over the cursor before the tap (h1_over_cursor).
+
+### Where the tap reaches half of the cursor
+We first ran the model bench at tt with the boost held at 0 on routes of 25 coupled segments and 19 to 75 more apart (`lane.py model --route N/25 --boost-override 0` from a scratch configuration, main at c265824, block simulations with both drawn blocks extracted). The estimate is the model's at 2 mV rms noise and 0.02 UI rms jitter, at the worst skew pair and the phase of the least estimate.
+
+| route (segments/coupled) | bring-up | lfeq | tap over outer cursor | first post-cursor over cursor | estimate |
+|---|---|---|---|---|---|
+| 44/25 | ready | 3 | 0.11 | 0.15 | 7.2e-5 |
+| 50/25 | ready | 3 | 0.18 | 0.20 | 1.7e-4 |
+| 56/25 | ready | 2 | 0.26 | 0.28 | 1.6e-3 |
+| 63/25 | ready | 3 | 0.38 | 0.36 | 2.1e-3 |
+| 69/25 | ready | 3 | 0.43 | 0.42 | 7.6e-3 |
+| 72/25 | lock time-out | | | | |
+| 75/25 | lock time-out | | | | |
+| 100/25 | lock time-out | | | | |
+
+The tap grows by about 0.07 of the cursor for every six segments, but the eye closes first. From 72 segments on, the logic reaches adaptation and then never locks its PRBS checker, because the interference that the first tap leaves (the second post-cursor and the slow tail that lfeq 3 only partly removes) and the crosstalk of the coupled part exceed half the level spacing. At 63 segments the peak-distortion eye at the worst pair is already -33 mV. At the setting the model finds best (boost 3 and lfeq 2) the estimate at 72 and 75 segments is 1.2 and 11 ppm, but there the boost takes the first post-cursor down again, which is why the mode holds the boost.
+
+### Three attempts at half of the cursor
+1. 63/25 on transistors, the lane_tap bench at tt (main at 9a65e6c with the bench of 99572a7, slicer banks and summers extracted, 302 bits): 0 symbol errors in 127, tap code 5 in both halves, tap 0.38 of the outer cursor, smallest eye 15.2 mV, middle-eye agreement 1.58 %, scan disagreement 4.05 % (late side), timing margins 145 ps early and 125 ps late, lfeq 3, skews 375 and 400 ps, 8.85 pJ/bit. The block simulations took 277 CPU s, the bring-ups and model 49 s and the transient 313 s.
+2. 69/25 on transistors at tt, the same bench from a scratch configuration (same tree, 302 bits): one line symbol error, which the 1+D decoder turned into two decoded symbol errors (two bit errors), tap code 5, tap 0.43 of the outer cursor, smallest eye 8.1 mV, middle-eye agreement 2.37 %, scan disagreement 9.23 %, timing margins 75 ps early and 95 ps late, estimate 7.6e-3.
+3. 72/25 and 75/25 on the model at tt (table above): the bring-up stops on its lock time-out, so no lane runs.
+
+A tap of half of the outer cursor therefore lies near 73 segments, past the point where one tap at boost 0 keeps the eye open. The row lane_tap_share stays on the pending list with its best figure, 0.38 on the CI route. The lane_tap bench in CI runs the 63-segment route, the longest one of the reach table at which the bring-up with the boost held was ready at tt on the model.
