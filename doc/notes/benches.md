@@ -359,11 +359,12 @@ every core is busy, so a line measured alone reads low.
 |---|---|---|---|---|---|---|---|
 | lane, five corners | 5 | 109 | 74.0 | 82.6 | 56.3 | 63.6 | 50 |
 | lane_1g6 | 1 | 18 | 14.1 | 15.4 | 10.8 | 11.8 | 10 |
+| lane_tap | 1 | | | | | | 10 |
 | model | 5 | 30 | 28.5 | 40.8 | 25.7 | 30.4 | 17 |
 | model under tap_dac_msb_swapped | 5 | 30 | 32.6 | 41.2 | 30.9 | 24.7 | 17 |
-| flow | 1 | 87 | 57.9 | 54.5 | 29.0 | 25.7 | 30 |
-| digital | 5 | 18 | 16.5 | 18.9 | 6.6 | 7.3 | 12 |
-| slicer | 30 samples | 13 | 13.3 | 10.7 | 6.5 | 7.3 | 10 |
+| flow | 1 | 87 | 57.9 | 54.5 | 29.0 | 25.7 | 25 |
+| digital | 5 | 18 | 16.5 | 18.9 | 6.6 | 7.3 | 8 |
+| slicer | 30 samples | 13 | 13.3 | 10.7 | 6.5 | 7.3 | 9 |
 | timing | 2 | 10 | 6.8 | 6.2 | 2.8 | 10.3 | 6 |
 | summer, and under tap_dac_unit_count | 5 and 2 | 18 | 7.3 | 6.4 | 3.1 | 4.0 | 6 |
 | kickback | 5 | 6 | 3.0 | 4.0 | 1.3 | 1.4 | 3 |
@@ -375,6 +376,11 @@ every core is busy, so a line measured alone reads low.
 | tests | 1 | 4.6 | 3.4 | 4.4 | 14.6 with set-up and signoff | 15.3 with set-up and signoff | 3 |
 | set-up, extraction, signoff itself | 1 | 2 | 2.5 | 6.1 (the rest of the run) | (in the line above) | (in the line above) | 2.8 |
 | total |  | 368 (369 in the CI of 9df1295) | 279 (user and system time of the whole run) | 313 (user and system time of the whole run) | 206 (user and system time of the whole run) | 226 (user and system time of the whole run) | 180 |
+
+The dominant-tap lane (lane_tap, the lane bench at tt on the 63-segment route with the boost held) took 10.7 CPU
+minutes in its first run (277 CPU s of block simulations, 49 s of bring-ups and model, 313 s of transient, lane notes),
+about as much as a lane on the specification's channel. Its 10 CPU minutes come from the flow (30 to 25), digital
+(12 to 8) and slicer (10 to 9) lines, which ran below their budgets in the four runs measured before it.
 
 The "with lfeq" column is the clean-clone CI run of 29f2db3 (54 min 42 s of wall time, 18,780 CPU s), split the same
 way. It carries the lfeq choice in every bring-up, the model's estimates at every lfeq, the least-estimate phase search,

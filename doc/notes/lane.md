@@ -407,3 +407,16 @@ The tap grows by about 0.07 of the cursor for every six segments, but the eye cl
 3. 72/25 and 75/25 on the model at tt (table above): the bring-up stops on its lock time-out, so no lane runs.
 
 A tap of half of the outer cursor therefore lies near 73 segments, past the point where one tap at boost 0 keeps the eye open. The row lane_tap_share stays on the pending list with its best figure, 0.38 on the CI route. The lane_tap bench in CI runs the 63-segment route, the longest one of the reach table at which the bring-up with the boost held was ready at tt on the model.
+
+### Five corners
+`make lane_tap_corners` on 283b249 (lane_tap at five corners, 63/25 with the boost held at 0, slicer banks and summers extracted, 302 bits a corner). The estimate is the model's at the lane's setting, skew pair and phase, 2 mV rms and 0.02 UI rms.
+
+| corner | lfeq | tap codes e, o | tap over outer cursor | line / decoded symbol errors | smallest eye (mV) | model agreement | scan disagreement, early / late | estimate |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 5, 5 | 0.38 | 0 / 0 | 15.2 | 1.58 % | 2.0 / 4.1 % | 2.1e-3 |
+| ss_cold | 3 | 5, 6 | 0.29 | 0 / 0 | 24.3 | 0.19 % | 56.0 / 3.9 % | 6.4e-4 |
+| ss_hot | 2 | 4, 5 | 0.29 | 1 / 2 | 11.3 | 0.96 % | 67.0 / 34.6 % | 2.0e-3 |
+| ff_cold | 3 | 5, 5 | 0.39 | 1 / 2 | 11.7 | 2.83 % | 4.9 / 9.0 % | 4.3e-3 |
+| ff_hot | 3 | 4, 4 | 0.38 | 1 / 2 | 10.1 | 3.17 % | 3.0 / 6.2 % | 4.4e-3 |
+
+Every bring-up with the boost held was ready. Three corners lost one line symbol each, which the 1+D decoder turned into exactly two decoded errors (two bit errors), its entry and its exit. That is what the estimates of 2e-3 to 4e-3 predict for 127 symbols, about one error in four runs of this length. The slow corners carry the smallest taps, 0.29 of the cursor, because their CTLE peaks least at boost 0 and lfeq keeps more of the first post-cursor off. The scan disagreement at the slow corners is large on the early side, where the lane's eyes of 11 to 24 mV close within 80 to 105 ps, so a few mV of difference are a large share. The block simulations took 274 to 351 CPU s a corner and the transients 265 to 335 s.
