@@ -9,7 +9,7 @@ from scipy.optimize import curve_fit
 
 from latrel import codes as lane_codes
 from latrel.channel import SPECIFIED, route_netlist
-from latrel.checks import as_time_axis, as_vector
+from latrel.checks import as_count, as_time_axis, as_vector
 from latrel.spice import Session, SimulationError, read_wrdata, run
 from latrel.termination import instance_line, measure as measure_termination, trim_levels
 from latrel.transmitter import COMMON_MODE, RAMP, differential_level, write_pwl_source, write_transmitter
@@ -107,6 +107,7 @@ TRIP_SHORT = 0.02               # bracket from this fraction of the DAC voltage 
 TRIP_BEYOND = 0.06              # to this fraction beyond it
 TRIP_OFFSET_SPAN = 0.03         # widened by this many volts each way at code 0 for the StrongARM's own offset
 TRIP_MARGIN = 0.002             # and at the codes, about the trip found at code 0
+TRIP_LSB_LIMIT = 4e-3           # largest threshold DAC step (thr_lsb row), for the widest bracket
 TRIP_READY = 10e-12             # pause after the operating point to read the DACs
 TRIP_OPTIONS = ".options method=gear reltol=1e-3 klu"
 TRIP_STEP = 20e-12
@@ -1322,8 +1323,119 @@ def trip_ratios(trips, dacs):
     return {"codes": sizes, **{half: [ratios[half][size] for size in sizes] for half in HALVES}}
 
 
+def trip_reach(code):
+    """Largest trip magnitude (V) searched at a code: the DAC's threshold there at the largest LSB, plus
+    the largest offset that the trim takes."""
+    return (abs(code) + OFFSET_LIMIT) * TRIP_LSB_LIMIT
+
+
+def trip_probe_limit(probes, margin):
+    """Most probes that a search of probes halvings can take: the halvings, one end check, the widenings
+    of the narrowest first bracket out to the widest reach and the halvings after them."""
+    largest = max(abs(code) for codes in TRIP_CODES.values() for code in codes)
+    widenings = int(np.ceil(np.log2(2 * trip_reach(largest) / (2 * margin) + 1)))
+    return 2 * (probes + widenings) + 1
+
+
+class TripBracket:
+    """Search of one slicer's trip (V). A decision of 1 means the input lies above the trip.
+
+    The first bracket is halved probes times. An end that no probe has reached is then probed, and
+    while it decides as the others did, the trip lies beyond it: the bracket moves out past that
+    end by its first width, doubled at each step, up to the reach. A bracket whose ends decide
+    opposite ways is halved again to the first one's final width. A trip inside the first bracket
+    therefore costs no probe more than the halving alone.
+    """
+
+    def __init__(self, name, low, high, probes, reach):
+        values = as_vector([low, high, reach], f"trip bracket of slicer {name}", length=3)
+        if not values[0] < values[1] or values[2] <= 0:
+            raise ValueError(f"trip bracket of slicer {name}: {low} to {high} V within {reach} V")
+        self.name = name
+        self.low, self.high, self.reach = (float(value) for value in values)
+        self.first = (self.low, self.high)
+        self.step = self.high - self.low
+        self.resolution = self.step / 2 ** as_count(probes, "probes", minimum=1)
+        self.halvings = probes
+        self.known = {"low": False, "high": False}      # low seen to decide 0, high to decide 1
+        self.probing = "middle"
+        self.level = (self.low + self.high) / 2
+        self.trip = None
+        self.probes = 0
+
+    def update(self, decided):
+        """Take the decisions at the level probed and choose the next level."""
+        if self.trip is not None:
+            return
+        decided = list(decided)
+        if not decided or any(value not in (0, 1, None) for value in decided):
+            raise ValueError(f"slicer {self.name}: decisions {decided}")
+        self.probes += 1
+
+        # A slicer whose decisions alternate at one input sits on its trip, since each
+        # decision moves the next trip by about a mV the other way
+        if None in decided or len(set(decided)) > 1:
+            self.trip = self.level
+            return
+        above = bool(decided[-1])
+        if self.probing == "middle":
+            self.halvings -= 1
+            side = "high" if above else "low"
+            setattr(self, side, self.level)
+            self.known[side] = True
+        elif self.probing == "high" and not above:
+            self.widen(1)
+        elif self.probing == "low" and above:
+            self.widen(-1)
+        else:
+            self.known[self.probing] = True
+        self.next_level()
+
+    def widen(self, sign):
+        """Move the bracket out past its end on the side of sign, which decided as the inner end."""
+        end = self.high if sign > 0 else self.low
+        if sign * end >= self.reach:
+            low, high = min(self.first[0], self.low), max(self.first[1], self.high)
+            raise SimulationError(f"slicer {self.name} does not trip inside {1e3 * low:.1f} to "
+                                  f"{1e3 * high:.1f} mV")
+        outer = end + sign * min(self.step, self.reach - sign * end)
+        self.step *= 2
+        if sign > 0:
+            self.low, self.high = end, outer
+            self.known = {"low": True, "high": False}
+        else:
+            self.low, self.high = outer, end
+            self.known = {"low": False, "high": True}
+
+    def next_level(self):
+        if self.halvings <= 0:
+            for side in ("low", "high"):
+                if not self.known[side]:
+                    self.probing, self.level = side, getattr(self, side)
+                    return
+            width = self.high - self.low
+            if width > self.resolution * (1 + 1e-6):
+                self.halvings = int(np.ceil(np.log2(width / self.resolution) - 1e-6))
+            else:
+                self.trip = self.level = (self.low + self.high) / 2
+                return
+        self.probing, self.level = "middle", (self.low + self.high) / 2
+
+
+def trip_decisions(data, half, probe, vdd, ui):
+    """Decisions of the half's trip slicers over the TRIP_HOLD cycles of a probe, keyed by name."""
+    mine = [name for name, owner, _, _ in trip_names() if owner == half]
+    require(data, [f"v(ck{half})"] + [f"v(t{name})" for name in mine], "trip")
+    time = scale_of(data)
+    first_source = CLOCK_DELAY + (2 * probe * TRIP_HOLD + HALVES.index(half)) * ui
+    edges = rising_edges(time, data[f"v(ck{half})"], vdd, after=first_source)[:TRIP_HOLD]
+    if edges.size < TRIP_HOLD:
+        raise SimulationError(f"too few clock edges at the {half} trip slicers in probe {probe}")
+    return {name: latch_decisions(time, data[f"v(t{name})"], edges + DECISION_DELAY, vdd) for name in mine}
+
+
 class TripSearch:
-    """Input at which each StrongARM flips against its own DAC, from a bracket halved once a probe.
+    """Input at which each StrongARM flips against its own DAC, one TripBracket a slicer.
 
     A trip moves with the decisions before it, so each input is held for TRIP_HOLD cycles. The
     search stops at an input where the decisions differ and otherwise follows the last one. Inputs
@@ -1342,6 +1454,7 @@ class TripSearch:
         self.vectors = ["v(cke)", "v(cko)"] + [f"v(t{name})" for name in self.names]
         self.vectors += [f"v(thp{name})" for name in self.names] + [f"v(thn{name})" for name in self.names]
         self.session.command("save " + " ".join(self.vectors))
+        self.probes = []
 
     def pause(self, stop, first, probes=0):
         command = f"stop when time > {stop:.5e}\n"
@@ -1355,6 +1468,16 @@ class TripSearch:
         require(data, self.vectors, "trip")
         return data
 
+    def start(self, limit):
+        """DAC voltage (V) of every slicer, read from a transient long enough for limit probes."""
+        data = self.pause(TRIP_READY, first=True, probes=limit)
+        return {name: float(data[f"v(thp{name})"][-1] - data[f"v(thn{name})"][-1]) for name in self.names}
+
+    def read(self, half, probe):
+        source = CLOCK_DELAY + (2 * ((probe + 1) * TRIP_HOLD - 1) + HALVES.index(half)) * self.ui
+        data = self.pause(source + CLOCK_EDGE / 2 + INSERTION_BOUND + DECISION_DELAY, first=False)
+        return trip_decisions(data, half, probe, self.vdd, self.ui)
+
     def set_inputs(self, names, levels):
         self.session.command("\n".join(f"alter vip{name} dc = {self.common + level / 2:.7f}\n"
                                        f"alter vin{name} dc = {self.common - level / 2:.7f}"
@@ -1367,54 +1490,38 @@ class TripSearch:
     def run(self, common):
         """Trip and DAC voltage (V) of every slicer at code 0 and at its code, keyed by name."""
         self.common = common
-        self.set_codes(dict.fromkeys(self.names, 0))
-        zero_trips, zero_dacs = self.search(TRIP_PROBES[0], dict.fromkeys(self.names, 0.0), TRIP_OFFSET_SPAN)
-        self.set_codes({name: code for name, _, code, _ in trip_names()})
+        zero = dict.fromkeys(self.names, 0)
+        self.set_codes(zero)
+        zero_trips, zero_dacs = self.search(TRIP_PROBES[0], zero, dict.fromkeys(self.names, 0.0), TRIP_OFFSET_SPAN)
+        codes = {name: code for name, _, code, _ in trip_names()}
+        self.set_codes(codes)
         offsets = {name: zero_trips[name] - zero_dacs[name] for name in self.names}
-        trips, dacs = self.search(TRIP_PROBES[1], offsets, TRIP_MARGIN)
+        trips, dacs = self.search(TRIP_PROBES[1], codes, offsets, TRIP_MARGIN)
         return ({name: (zero_trips[name], trips[name]) for name in self.names},
                 {name: (zero_dacs[name], dacs[name]) for name in self.names})
 
-    def search(self, probes, offsets, margin):
+    def search(self, probes, codes, offsets, margin):
         """Trip and DAC voltage (V) of every slicer at the codes set, in one transient."""
-        data = self.pause(TRIP_READY, first=True, probes=probes)
-        dacs = {name: float(data[f"v(thp{name})"][-1] - data[f"v(thn{name})"][-1]) for name in self.names}
-        brackets = {name: list(trip_bracket(dacs[name], offsets[name], margin)) for name in self.names}
-        self.set_inputs(self.names, [sum(brackets[name]) / 2 for name in self.names])
+        limit = trip_probe_limit(probes, margin)
+        dacs = self.start(limit)
+        brackets = {name: TripBracket(name, *trip_bracket(dacs[name], offsets[name], margin), probes,
+                                      trip_reach(codes[name])) for name in self.names}
+        self.set_inputs(self.names, [brackets[name].level for name in self.names])
 
-        for probe in range(probes):
-            first_cycle, last_cycle = probe * TRIP_HOLD, (probe + 1) * TRIP_HOLD - 1
-            for index, half in enumerate(HALVES):
-                first_source = CLOCK_DELAY + (2 * first_cycle + index) * self.ui
-                source = CLOCK_DELAY + (2 * last_cycle + index) * self.ui
-                data = self.pause(source + CLOCK_EDGE / 2 + INSERTION_BOUND + DECISION_DELAY, first=False)
-                time = scale_of(data)
-                edges = rising_edges(time, data[f"v(ck{half})"], self.vdd, after=first_source)[:TRIP_HOLD]
-                if edges.size < TRIP_HOLD:
-                    raise SimulationError(f"too few clock edges at the {half} trip slicers in probe {probe}")
-                mine = [name for name, owner, _, _ in trip_names() if owner == half]
-                for name in mine:
-                    decided = latch_decisions(time, data[f"v(t{name})"], edges + DECISION_DELAY, self.vdd)
-                    middle = sum(brackets[name]) / 2
-                    # A slicer whose decisions alternate at one input sits on its trip, since each
-                    # decision moves the next trip by about a mV the other way
-                    if None in decided or len(set(decided)) > 1:
-                        brackets[name] = [middle, middle]
-                    elif decided[-1]:
-                        brackets[name][1] = middle
-                    else:
-                        brackets[name][0] = middle
-                self.set_inputs(mine, [sum(brackets[name]) / 2 for name in mine])
+        probe = 0
+        while any(bracket.trip is None for bracket in brackets.values()):
+            if probe == limit:
+                raise SimulationError(f"the trip search ran past its {limit} probes")
+            for half in HALVES:
+                decisions = self.read(half, probe)
+                for name, decided in decisions.items():
+                    brackets[name].update(decided)
+                self.set_inputs(list(decisions), [brackets[name].level for name in decisions])
+            probe += 1
 
         self.session.command("delete all")
-        trips = {}
-        for name in self.names:
-            low, high = trip_bracket(dacs[name], offsets[name], margin)
-            trip = sum(brackets[name]) / 2
-            if min(trip - low, high - trip) < (high - low) / 2 ** probes:
-                raise SimulationError(f"slicer {name} does not trip inside {1e3 * low:.1f} to {1e3 * high:.1f} mV")
-            trips[name] = trip
-        return trips, dacs
+        self.probes.append({name: bracket.probes for name, bracket in brackets.items()})
+        return {name: bracket.trip for name, bracket in brackets.items()}, dacs
 
     def close(self):
         self.session.close()
@@ -1485,7 +1592,7 @@ def run_blocks(env, folder):
         finally:
             search.close()
             add_time("trip", begin)
-        return trip_results(trips, dacs)
+        return trip_results(trips, dacs) | {"probes": search.probes}
 
     def aperture_task(tap):
         begin = time.monotonic()
@@ -1547,7 +1654,7 @@ def run_blocks(env, folder):
             "tap_sweep_code31_mv": float(tap_sweep_mv), "summer_cm_v": summer_cm,
             "dac_tau_s": {name: taus[name] for name in dac_names()},
             "dac_check_lsb": dac_check_lsb,
-            "trip_mv": trips["trips_mv"], "trip_dac_mv": trips["dacs_mv"],
+            "trip_mv": trips["trips_mv"], "trip_dac_mv": trips["dacs_mv"], "trip_probes": trips["probes"],
             "offset_flip_codes": {half: [int(code) for code in search["flips"][half]] for half in HALVES},
             "offset_split": {half: [bool(flag) for flag in search["split"][half]] for half in HALVES},
             "offset_steps": search["steps"],

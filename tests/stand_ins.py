@@ -7,20 +7,28 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
-def stand_in_deck(bench, ideal, folder, vdd=1.8, cells=None, every=False, edits=None, **params):
-    """A committed bench deck with ideal stand-in cells in place of the real ones, as signoff assembles it.
-
-    Each keyword replaces the first name=value in the stand-ins (every one with every=True), and a
-    name that is not there raises, so a test can't pass on a value it never set. edits maps whole
-    lines of the deck to their replacements, and a line that is not there raises too.
-    """
+def stand_in_cells(ideal, folder, cells=None, every=False, **params):
+    """The ideal stand-in cells written into folder, each keyword replacing the first name=value in them
+    (every one with every=True). A name that is not there raises, so a test can't pass on a value it
+    never set."""
     text = Path(ideal).read_text() if cells is None else cells
     for name, value in params.items():
         pattern = re.compile(rf"\b{name}=\S+")
         if not pattern.search(text):
             raise KeyError(name)
         text = pattern.sub(f"{name}={value}", text, count=0 if every else 1)
-    (folder / Path(ideal).name).write_text(text)
+    path = folder / Path(ideal).name
+    path.write_text(text)
+    return path
+
+
+def stand_in_deck(bench, ideal, folder, vdd=1.8, cells=None, every=False, edits=None, **params):
+    """A committed bench deck with ideal stand-in cells in place of the real ones, as signoff assembles it.
+
+    The keywords set the stand-ins' parameters as stand_in_cells does. edits maps whole lines of the
+    deck to their replacements, and a line that is not there raises too.
+    """
+    stand_in_cells(ideal, folder, cells=cells, every=every, **params)
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     for old, new in (edits or {}).items():
         if old not in lines:

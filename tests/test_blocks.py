@@ -6,6 +6,7 @@ import pytest
 
 from latrel import blocks
 from latrel.spice import SimulationError
+from stand_ins import stand_in_cells, without_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -689,3 +690,147 @@ def test_trip_deck_sets_each_slicer_code_on_its_own_half():
     assert code - 256 == -100
     assert "xsaop100 ipop100 inop100 thpop100 thnop100 cko outpop100 outnop100 vdd 0 strongarm" in deck
     assert "ib_thro1 vdd 0 thr_dac" in deck and "ib_thre1 vdd 0 thr_dac" in deck
+
+
+# TRIP SEARCH
+
+def searched_trip(trip, low=-0.03, high=0.03, probes=8, reach=0.128):
+    """Trip found and levels probed by one slicer's search, on a slicer that trips at trip (V)."""
+    bracket = blocks.TripBracket("ep40", low, high, probes, reach)
+    levels = []
+    while bracket.trip is None:
+        levels.append(bracket.level)
+        bracket.update([int(bracket.level > trip)] * blocks.TRIP_HOLD)
+    return bracket.trip, levels
+
+
+def test_trip_inside_the_first_bracket_takes_the_halvings_alone():
+    trip, levels = searched_trip(0.0123)
+    assert trip == pytest.approx(0.0123, abs=0.06 / 2 ** 9)
+    low, high = -0.03, 0.03
+    for level in levels:
+        assert level == (low + high) / 2
+        low, high = (low, level) if level > 0.0123 else (level, high)
+    assert len(levels) == 8
+
+
+@pytest.mark.parametrize("known", [0.0437, -0.0971, 0.1262])
+def test_trip_beyond_the_first_bracket_is_found_by_widening(known):
+    trip, levels = searched_trip(known)
+    assert trip == pytest.approx(known, abs=0.06 / 2 ** 9)
+    assert 8 + 1 + 1 + 8 <= len(levels) <= blocks.trip_probe_limit(8, 0.03)
+    assert max(abs(level) for level in levels) <= 0.128
+
+
+def test_trip_in_the_outermost_step_takes_one_end_check():
+    trip, levels = searched_trip(-0.0299)
+    assert levels[-1] == -0.03 and len(levels) == 9
+    assert trip == pytest.approx(-0.0299, abs=0.06 / 2 ** 9)
+
+
+def test_slicer_alternating_at_a_level_trips_there():
+    bracket = blocks.TripBracket("om40", -0.16, -0.14, 7, 0.288)
+    bracket.update([1, 0])
+    assert bracket.trip == pytest.approx(-0.15) and bracket.probes == 1
+
+
+@pytest.mark.parametrize("known", [0.2, -0.2])
+def test_slicer_that_never_flips_fails(known):
+    with pytest.raises(SimulationError, match=r"ep40 does not trip inside -(30|128)\.0 to (30|128)\.0 mV"):
+        searched_trip(known)
+
+
+@pytest.mark.parametrize("low, high, reach", [(float("nan"), 0.03, 0.128), (0.03, -0.03, 0.128), (-0.03, 0.03, 0.0)])
+def test_trip_bracket_garbled_fails(low, high, reach):
+    with pytest.raises(ValueError):
+        blocks.TripBracket("ep40", low, high, 8, reach)
+
+
+@pytest.mark.parametrize("decided", [[], [1, 2], ["1", "1"]])
+def test_trip_bracket_garbled_decisions_fail(decided):
+    with pytest.raises(ValueError, match="decisions"):
+        blocks.TripBracket("ep40", -0.03, 0.03, 8, 0.128).update(decided)
+
+
+def test_trip_probe_limit_covers_the_widest_search():
+    for probes, margin in zip(blocks.TRIP_PROBES, (blocks.TRIP_OFFSET_SPAN, blocks.TRIP_MARGIN)):
+        reach = blocks.trip_reach(100)
+        for known in (-reach + 1e-4, reach - 1e-4):
+            _, levels = searched_trip(known, -margin, margin, probes, reach)
+            assert len(levels) <= blocks.trip_probe_limit(probes, margin)
+
+
+def trip_record(levels, probe=0, step=5e-12):
+    """Clocks of both halves and each even trip latch held at its level (V), over one probe."""
+    stop = blocks.CLOCK_DELAY + (2 * (probe + 1) * blocks.TRIP_HOLD + 2) * UI
+    time = np.arange(0.0, stop, step)
+    record = {"time": time}
+    for index, half in enumerate(blocks.HALVES):
+        phase = (time - blocks.CLOCK_DELAY - index * UI - 100e-12) % (2 * UI)
+        record[f"v(ck{half})"] = np.where(phase < UI, VDD, 0.0)
+    for name, level in levels.items():
+        record[f"v(t{name})"] = np.full(time.size, level)
+    return record
+
+
+def test_trip_decisions_read_each_latch_over_the_probe():
+    decisions = blocks.trip_decisions(trip_record({"ep40": VDD, "em100": 0.0}, probe=2), "e", 2, VDD, UI)
+    assert decisions == {"ep40": [1] * blocks.TRIP_HOLD, "em100": [0] * blocks.TRIP_HOLD}
+
+
+def test_trip_decisions_missing_or_garbled_fails():
+    with pytest.raises(SimulationError, match="tem100"):
+        blocks.trip_decisions(trip_record({"ep40": VDD}), "e", 0, VDD, UI)
+    with pytest.raises(ValueError, match="NaN"):
+        blocks.trip_decisions(trip_record({"ep40": VDD, "em100": float("nan")}), "e", 0, VDD, UI)
+    with pytest.raises(SimulationError, match="clock edges"):
+        blocks.trip_decisions(trip_record({"ep40": VDD, "em100": 0.0}), "e", 3, VDD, UI)
+
+
+# TRIP SEARCH ON STAND-IN CELLS
+
+IDEAL_TRIP = ROOT / "tests" / "cases" / "trip" / "ideal_cells.spice"
+TRIP_SLICERS = [name for name, _, _, _ in blocks.trip_names()]
+
+
+def stand_in_trips(folder, cells=None, **params):
+    """Trips and DAC voltages of the trip search on the stand-in cells, and its probes a slicer."""
+    netlist = stand_in_cells(IDEAL_TRIP, folder, cells=cells, **params)
+    header = folder / "header.spice"
+    header.write_text(f".param vdd={VDD}\n")
+    search = blocks.TripSearch({"corner": "tt", "header": str(header), "netlist": str(netlist), "vdd": VDD},
+                               folder / "trip")
+    try:
+        trips, dacs = search.run(1.4)
+    finally:
+        search.close()
+    return trips, dacs, search.probes
+
+
+def test_stand_in_trips_inside_the_brackets_take_the_halvings_alone(tmp_path):
+    trips, dacs, probes = stand_in_trips(tmp_path, ideal_offset="4.3m")
+    assert probes == [dict.fromkeys(TRIP_SLICERS, blocks.TRIP_PROBES[0]), dict.fromkeys(TRIP_SLICERS, blocks.TRIP_PROBES[1])]
+    for name in TRIP_SLICERS:
+        assert trips[name][0] == pytest.approx(4.3e-3, abs=2e-4)
+    ratios = blocks.trip_ratios(trips, dacs)
+    assert ratios["e"] + ratios["o"] == pytest.approx([1.0] * 4, abs=2e-3)
+
+
+def test_stand_in_trips_beyond_the_brackets_are_found_by_widening(tmp_path):
+    trips, dacs, probes = stand_in_trips(tmp_path, ideal_offset="43.7m", ideal_ratio=0.93)
+    assert all(count > blocks.TRIP_PROBES[0] for count in probes[0].values())
+    assert all(count > blocks.TRIP_PROBES[1] for count in probes[1].values())
+    for name in TRIP_SLICERS:
+        assert trips[name][0] == pytest.approx(43.7e-3, abs=2e-4)
+    ratios = blocks.trip_ratios(trips, dacs)
+    assert ratios["e"] + ratios["o"] == pytest.approx([0.93] * 4, abs=2e-3)
+
+
+def test_stand_in_slicer_that_never_flips_fails(tmp_path):
+    with pytest.raises(SimulationError, match="does not trip inside"):
+        stand_in_trips(tmp_path, ideal_stuck=1)
+
+
+def test_stand_in_trip_deck_without_its_latch_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        stand_in_trips(tmp_path, cells=without_cell(IDEAL_TRIP.read_text(), "sr_latch"))
