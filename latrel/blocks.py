@@ -1398,7 +1398,7 @@ class TripBracket:
             low, high = min(self.first[0], self.low), max(self.first[1], self.high)
             raise SimulationError(f"slicer {self.name} does not trip inside {1e3 * low:.1f} to "
                                   f"{1e3 * high:.1f} mV")
-        outer = end + sign * min(self.step, self.reach - sign * end)
+        outer = sign * self.reach if sign * end + self.step >= self.reach else end + sign * self.step
         self.step *= 2
         if sign > 0:
             self.low, self.high = end, outer
