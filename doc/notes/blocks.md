@@ -92,6 +92,9 @@ codes halve each input's bracket once a probe, and the ratio is the trip step ov
   decisions differ is taken as the trip, and otherwise the second decision counts.
 - Trapezoidal integration at reltol 2e-3 moved the tt ratio from 1.010 to 1.025, and gear at a 50 ps step limit by
   0.4 %. The deck runs gear at reltol 1e-3 and a 20 ps limit, as the aperture deck does.
+- A bracket end that the halving never reached is probed, and while it decides as the others did the bracket widens
+  past it, out to the DAC's threshold at the code plus the offset that the trim takes (lane notes, the lane with
+  mismatch stops in the trip search).
 
 ## The first trip ratio carried the trip slicer's offset
 Cause: the first trip search took the trip over the DAC voltage at each code. Sample 1 of the first mismatch lane

@@ -381,3 +381,86 @@ The clean-clone CI run of c29ce1c, which also holds the offset search on the lan
 
 The 1.6 GBd lane at tt passed its 127 symbols with a smallest eye of 64.6 mV (boost 0, lfeq 3), a model agreement of 0.79 % and a scan disagreement of 6.7 %.
 
+## The lane with mismatch stops in the trip search
+We ran the model bench outside CI at tt with the mismatch samples of seeds 5 and 3 on c265824
+(`signoff sim -j 1 signoff/latrel.toml model --corner tt --samples 2 --seed N`, slicer banks and summers extracted).
+Both samples of seed 5 passed. In the block simulations of seed 3, before the bring-up and the model, sample 1
+stopped with "slicer ep40 does not trip inside -27.5 to 32.7 mV" and sample 2 with "slicer op100 does not trip inside
+337.8 to 370.0 mV".
+
+Cause: the trip search halved a fixed bracket and stopped the bench when the trip fell in its outermost step. At code
+0 the bracket reaches 30 mV either side of the DAC voltage, and under mismatch the trip deck's schematic StrongARMs
+trip up to 48.5 mV away in the 20 samples below (ep40 of sample 1 at -38.7 mV in the lane run of the next section). At
+the codes the bracket stops 2 mV plus 2 % of the DAC voltage short of the trip expected from code 0, and under mismatch
+the trip step can fall 4 to 6 % short of the DAC step (op100 of sample 2, ratio 0.960 in that lane run).
+
+Fix: after the halving, a bracket end that no probe has reached is probed. While it decides as the others did, the
+bracket moves out past it by the first bracket's width, doubled at each step, and the new bracket is then halved to
+the first one's resolution. The search widens no further than the DAC's threshold at the slicer's code at the largest
+LSB that the thr_lsb row allows (4 mV), plus the 32 codes that the offset search trims. That is ±128 mV at code 0 and
+±288 and ±528 mV at codes 40 and 100. A slicer that does not flip inside it still stops the bench. A trip inside the
+first bracket costs no probe more than before, and a transient now ends as soon as every slicer has its trip.
+The probes of each slicer at code 0 and at its code are kept in blocks.json (trip_probes under details).
+
+We ran the trip deck alone before and after the fix, with signoff's header and cells of the tt model bench and the
+nominal run's summer common mode (1.3821 V). Samples were drawn as signoff draws them for seeds 2 to 4 and 6 to 12, and sample 1
+of seed 3 gave the bench's failure to the digit.
+
+| trip deck at tt, 20 samples | before (c265824) | after |
+|---|---|---|
+| samples stopped | 12 (9 at code 0, 3 at the codes) | 0 |
+| trips of the 8 samples that passed before | | the same to every digit |
+| probes of a widened slicer, code 0 / codes | | 9 to 18 / 8 to 14, against 8 / 7 |
+| trip deck CPU time, widened samples | | 20 to 32 s |
+| trip deck CPU time, other samples | 14.1 to 16.1 s | 13.0 to 20.8 s |
+
+Over the 20 samples the code-0 trips reached 48.5 mV and the trip ratios lay between 0.943 and 1.068. Without
+mismatch (nominal tt deck) the search took the same probes before and after, and its last waveform file came out
+the same byte for byte. The CPU time of the other samples spreads with the load of the shared machine.
+
+## The lane with mismatch at tt, seed 3
+We ran the lane bench outside CI at tt with the two mismatch samples of seed 3, the ones that stopped in the trip
+search above (`signoff sim -j 1 signoff/latrel.toml lane --corner tt --samples 2 --seed 3`, transistor lane with the
+slicer banks and summers extracted, 302 bits a lane). Sample 1 ran on b2fd846. The nominal lane and sample 2 started
+after 12f05da, whose only change, a widening step cut short at the reach, no slicer of these runs came near. Every
+lane decoded its 127 compared symbols with no error.
+
+| figure | sample 1 | sample 2 | nominal |
+|---|---|---|---|
+| symbol errors of 127 compared | 0 | 0 | 0 |
+| smallest eye at the summer outputs | 59.55 mV | 63.49 mV | 82.21 mV |
+| middle eye, model against lane | 34.55 % | 8.33 % | 0.14 % |
+| scan disagreement | 29.63 % | 22.99 % | 5.76 % |
+| bring-up boost and lfeq, taps e/o | 0 and 2, 0/1 | 0 and 2, 1/1 | 0 and 3, 1/0 |
+| trip ratio, even +40 / -100, odd -40 / +100 | 0.990 / 1.020, 1.003 / 1.001 | 0.997 / 1.006, 1.005 / 0.960 | 1.011 / 1.009, 1.011 / 1.009 |
+| trip search probes of the widest slicer, code 0 / codes | 18 (ep40, om40) / 6 | 8 / 14 (op100) | 8 / 7 |
+| residual offsets at the zero codes | -1.71 to -1.93 mV | -1.34 to -2.32 mV | -1.70 and -1.86 mV |
+| CPU time of the blocks, bring-up and phase round, model and lane transient | 294, 70, 20, 303 s | 286, 63, 25, 291 s | 281, 55, 22, 246 s |
+| CPU time in all | 688 s | 666 s | 604 s |
+
+The nominal lane's blocks.json matched that of the c265824 model bench at tt in every figure. Only the times and the
+new probe counts differ, and the trip search took the same probes as before.
+
+Offsets from the offset search and the plans against the trips read from the lane, in mV. Every data slicer's plan
+lies inside its trip in both samples and in the nominal lane.
+
+| slicer | e0 | e1 | e2 | e3 | o0 | o1 | o2 | o3 |
+|---|---|---|---|---|---|---|---|---|
+| sample 1, zero code | 0 | -2 | 11 | 1 | -13 | -13 | -6 | -2 |
+| sample 1, offset | 5.25 | -1.66 | -38.47 | -12.29 | 43.34 | 48.33 | 20.72 | 6.44 |
+| sample 1, plan | -123.55 | 1.78 | 122.46 | 189.36 | -124.31 | -1.98 | 130.30 | 188.64 |
+| sample 1, trip | -150.1 to -68.6 | -34.3 to 64.5 | 104.8 to 181.1 | 207.3 to 209.8 | -168.0 to -90.3 | -59.7 to 37.9 | 67.0 to 164.4 | 172.8 to 183.3 |
+| sample 2, zero code | 13 | -1 | 4 | -1 | 8 | 14 | 23 | 3 |
+| sample 2, offset | -51.71 | -8.40 | -13.97 | 2.48 | -26.28 | -58.14 | -88.96 | -15.04 |
+| sample 2, plan | -124.24 | -2.33 | 119.37 | 185.57 | -124.14 | 2.08 | 126.27 | 184.38 |
+| sample 2, trip | -157.9 to -70.7 | -35.7 to 55.8 | 98.8 to 176.6 | 176.6 to 181.6 | -134.2 to -58.2 | -29.5 to 63.2 | 92.3 to 183.3 | 183.2 to 189.4 |
+
+- The error slicers' plans lie 17.9 mV (e3) and 5.3 mV (o3) outside their trips in sample 1, 4.0 mV (e3) in sample 2
+  and 4.6 mV (e3) in the nominal lane. The lane notes above saw the same in the mismatch run of 2ecda6a, and its cause
+  was not looked into in this run.
+- The middle-eye agreement of sample 1 and the scan disagreement of both samples are beyond the 20 % of the
+  model_agreement and scan_agreement rows, which CI judges on the nominal lane only. As in the run of 2ecda6a, the
+  pulse responses, tap curve and DAC curves of the block decks come from other devices than the lane's. It was not
+  looked into further.
+- Sample 2 trims offsets of up to -88.96 mV (o2, zero code 23), inside the offset search's 32 codes.
+- The CPU times were taken with other benches sharing the 8 cores.
