@@ -1343,8 +1343,8 @@ class TripBracket:
     The first bracket is halved probes times. An end that no probe has reached is then probed, and
     while it decides as the others did, the trip lies beyond it: the bracket moves out past that
     end by its first width, doubled at each step, up to the reach. A bracket whose ends decide
-    opposite ways is halved again to the first one's final width. A trip inside the first bracket
-    therefore costs no probe more than the halving alone.
+    opposite ways is halved again to the first one's final width. A trip that lies between two levels
+    of the first halving therefore costs no probe more than the halving alone.
     """
 
     def __init__(self, name, low, high, probes, reach):
