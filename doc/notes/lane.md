@@ -464,3 +464,19 @@ lies inside its trip in both samples and in the nominal lane.
   looked into further.
 - Sample 2 trims offsets of up to -88.96 mV (o2, zero code 23), inside the offset search's 32 codes.
 - The CPU times were taken with other benches sharing the 8 cores.
+
+We also ran seed 4 on f70b76e (same command with `--seed 4`), whose two samples held the largest code-0 trip (ep40
+of sample 2, 48.5 mV) and the smallest trip ratio (op100 of sample 1, 0.943) of the 20 samples above, both with the
+search alone. The nominal lane gave every figure of the nominal lane of seed 3 again.
+
+- Sample 1 decoded its 127 compared symbols with no error (302 bits). The smallest eye was 64.60 mV, the middle eye
+  of the model 16.85 % from the lane's and the scan disagreement 24.05 %. The trip search widened ep40 and op100 at
+  code 0 (18 probes each) and op100 at code 100 (12 probes, ratio 0.940). The residual offsets lay between -1.15 and
+  -2.07 mV, every data slicer's plan lay inside its trip read from the lane, and the error slicers' plans lay 1.0 mV
+  (e3) and 7.7 mV (o3) outside theirs. It took 615 CPU s (blocks 265 s, lane transient 267 s).
+- Sample 2 stopped in the block simulations with "aperture: the smallest pulse searched, about 9 mV, still flips the
+  decision", so no lane ran. Its trip search had finished. The deck's log gives a code-0 trip of 48.0 mV on ep40 after
+  17 probes and the trips at the codes after 6. The aperture slicers were trimmed to zero codes -12, -4, 4 and 7. The
+  trim leaves each aperture slicer up to one LSB (about 3.6 mV) short of its 10 mV underdrive, so a slicer can sit
+  about 6.4 mV below its trip, under the 8 mV smallest pulse of the search. That was not checked on this sample, and
+  the aperture search was not changed.
