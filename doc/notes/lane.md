@@ -403,8 +403,8 @@ first bracket costs no probe more than before, and a transient now ends as soon 
 The probes of each slicer at code 0 and at its code are kept in blocks.json (trip_probes under details).
 
 We ran the trip deck alone before and after the fix, with signoff's header and cells of the tt model bench and the
-nominal run's summer common mode (1.3821 V). Samples were drawn as signoff draws them for seeds 2 to 4 and 6 to 12, and sample 1
-of seed 3 gave the bench's failure to the digit.
+nominal run's summer common mode (1.3821 V). The header's seed was set as signoff sets it for samples 1 and 2 of seeds
+2 to 4 and 6 to 12 (N0001 and N0002), and sample 1 of seed 3 gave the bench's failure to the digit.
 
 | trip deck at tt, 20 samples | before (c265824) | after |
 |---|---|---|
@@ -416,7 +416,8 @@ of seed 3 gave the bench's failure to the digit.
 
 Over the 20 samples the code-0 trips reached 48.5 mV and the trip ratios lay between 0.943 and 1.068. Without
 mismatch (nominal tt deck) the search took the same probes before and after, and its last waveform file came out
-the same byte for byte. The CPU time of the other samples spreads with the load of the shared machine.
+the same byte for byte. The CPU time of the other samples spreads with the load of the shared machine, and a
+transient whose slicers all settle early now ends sooner.
 
 ## The lane with mismatch at tt, seed 3
 We ran the lane bench outside CI at tt with the two mismatch samples of seed 3, the ones that stopped in the trip
@@ -476,7 +477,7 @@ search alone. The nominal lane gave every figure of the nominal lane of seed 3 a
   (e3) and 7.7 mV (o3) outside theirs. It took 615 CPU s (blocks 265 s, lane transient 267 s).
 - Sample 2 stopped in the block simulations with "aperture: the smallest pulse searched, about 9 mV, still flips the
   decision", so no lane ran. Its trip search had finished. The deck's log gives a code-0 trip of 48.0 mV on ep40 after
-  17 probes and the trips at the codes after 6. The aperture slicers were trimmed to zero codes -12, -4, 4 and 7. The
-  trim leaves each aperture slicer up to one LSB (about 3.6 mV) short of its 10 mV underdrive, so a slicer can sit
-  about 6.4 mV below its trip, under the 8 mV smallest pulse of the search. That was not checked on this sample, and
-  the aperture search was not changed.
+  17 probes, and every trip at the codes after 6 probes. The aperture slicers were trimmed to zero codes -12, -4, 4
+  and 7. The trim leaves each aperture slicer up to one LSB (about 3.6 mV) short of its 10 mV underdrive, so a slicer
+  can sit about 6.4 mV below its trip, under the 8 mV smallest pulse of the search. That was not checked on this
+  sample, and the aperture search was not changed.
