@@ -333,6 +333,30 @@ worst pair of round 1's setting, and the worst pair of its own setting was not r
 all five corners (`make lane_1g6_corners` on 7806ea8), the 1.6 GBd lane made no error at tt, ff_cold and ff_hot and
 lost 8 and 6 decoded symbols at ss_cold and ss_hot (lane notes, porting note).
 
+### Dominant-tap mode
+
+With the BOOST register's override holding boost 0, rx_logic chooses lfeq and trains the first tap, and on a route
+longer than the specification's channel the tap carries a large share of the interference. The lane bench runs this
+mode as lane_tap on a route of 63 segments (101 mm, 18.6 dB at 625 MHz), whose first 25 segments are coupled as in
+the specification's channel and whose other 38 run with the pairs apart (channel notes). Precoding is on. The table
+comes from `make lane_tap_corners` on 283b249 (slicer banks and summers extracted, 127 compared symbols and 302 bits
+a corner). The tap share is the trained tap over the outer cursor at the lane's phase, the smaller half. The
+estimate is the model's at the lane's setting, pair and phase, with 2 mV rms noise and 0.02 UI rms jitter.
+
+| corner | lfeq | taps e/o | tap share | line / decoded symbol errors | smallest eye | middle eye, model against lane | estimate |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 5/5 | 0.38 | 0 / 0 | 15.2 mV | 1.58 % | 2.1e-3 |
+| ss_cold | 3 | 5/6 | 0.29 | 0 / 0 | 24.3 mV | 0.19 % | 6.4e-4 |
+| ss_hot | 2 | 4/5 | 0.29 | 1 / 2 | 11.3 mV | 0.96 % | 2.0e-3 |
+| ff_cold | 3 | 5/5 | 0.39 | 1 / 2 | 11.7 mV | 2.83 % | 4.3e-3 |
+| ff_hot | 3 | 4/4 | 0.38 | 1 / 2 | 10.1 mV | 3.17 % | 4.4e-3 |
+
+Each line error came out of the 1+D decoder as exactly two decoded errors. The tap does not reach half of the
+outer cursor on any route on which the lane still brings up with the boost held (0.43 at 69 segments at tt with
+one line error, and no PRBS lock from 72 segments on, lane notes), because the interference after the first
+post-cursor and the crosstalk close the eye first. The project row lane_tap_share (at least 0.5 at tt) is therefore
+on the pending list with its best figure. CI runs lane_tap at tt.
+
 ## Model
 
 The model is a peak-distortion budget and a statistical eye built from each corner's block simulations (bench
