@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PACKAGES := numpy scipy numba scikit-rf pytest cocotb gdstk matplotlib
 
-.PHONY: setup lane check test signoff gds extracted summer_tap_netlist margins bathtub lane_1g6_corners tables plots layout_plot clean
+.PHONY: setup lane check test signoff gds extracted summer_tap_netlist margins bathtub reach lane_1g6_corners tables plots layout_plot clean
 
 setup: $(VENV)/.done
 
@@ -64,6 +64,12 @@ margins: setup
 bathtub: extracted
 	signoff sim sweeps/latrel_sweeps.toml bathtub --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1
 	$(PY) tools/plot_bathtub.py
+
+# Dominant-tap reach of every route on the model, recorded in the datasheet. Each corner's run keeps up
+# to three ngspice or Icarus processes busy, so two corners run at once.
+reach: extracted
+	signoff sim sweeps/latrel_sweeps.toml reach --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/reach
+	$(PY) tools/plot_reach.py --commit $$(git rev-parse --short HEAD)
 
 # The 1.6 GBd lane at every corner, recorded in the lane notes. The lane bench runs up to three
 # ngspice processes at a time, so two corners run at once.

@@ -159,6 +159,10 @@ def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
 
 # BRING-UP ON THE MODEL
 
+class BringUpFailure(SimulationError):
+    """rx_logic's bring-up ended without a setting to run, which is a result of the logic and not of a simulation."""
+
+
 def bring_up_rounds(model, folder, bring=bring_up):
     """rx_logic's bring-up at zero skew, then at the worst skew pair for the boost and lfeq it chose.
 
@@ -201,12 +205,12 @@ def phase_round(model, folder, skew_a, skew_b, bring=bring_up, attempts=PHASE_AT
         parameters = model.write_lane_parameters(folder / f"phase{attempt}.json", skew_a, skew_b, fixed=delays)
         result = bring(parameters, folder / f"phase{attempt}")
         if not result["ready"]:
-            raise SimulationError(f"the bring-up at the least-estimate phases failed: {result.get('fail_cause')}")
+            raise BringUpFailure(f"the bring-up at the least-estimate phases failed: {result.get('fail_cause')}")
         chosen = (result["boost"], result["lfeq"])
         if chosen in refined:
             return result, refined[chosen], attempt + 1
         refined[chosen] = model.least_estimate_phase(chosen, skew_a, skew_b, coarse[chosen])
-    raise SimulationError(f"the bring-up at the least-estimate phases chose another setting in each of {attempts} "
+    raise BringUpFailure(f"the bring-up at the least-estimate phases chose another setting in each of {attempts} "
                           f"attempts: {sorted(refined)}")
 
 

@@ -428,6 +428,23 @@ def pulse_responses(env, folder, boost):
             "aggressor_b": windows["aggressor_b"], "ctle_cm_v": ctle_cm, "nonlinearity_pct": worst_nonlinearity(windows)}
 
 
+def boost_records(responses):
+    """Entries of a blocks dict's boosts list from the pulse responses at boosts 0 to 3, in that order.
+
+    A boost whose two pulse heights disagree beyond LINEARITY_LIMIT_PCT is refused, because the model
+    superposes the responses.
+    """
+    if len(responses) != len(BOOSTS):
+        raise ValueError(f"pulse responses of {len(BOOSTS)} boosts are needed, got {len(responses)}")
+    for boost, response in enumerate(responses):
+        if not response["nonlinearity_pct"] <= LINEARITY_LIMIT_PCT:
+            raise SimulationError(f"pulse responses at boost {boost} differ by {response['nonlinearity_pct']:.2f} % "
+                                  f"between heights, beyond {LINEARITY_LIMIT_PCT} %, so superposition does not hold")
+    return [{f"{name}_mv_per_v": {half: rounded(response[name][half]) for half in HALVES}
+             for name in ("victim", "aggressor_a", "aggressor_b")} | {"ctle_cm_v": response["ctle_cm_v"]}
+            for response in responses]
+
+
 def worst_nonlinearity(windows):
     """Worse half's difference between the victim pulse and the linearity pulse, in percent."""
     return max(nonlinearity_pct(windows["victim"][half], windows["linearity"][half]) for half in HALVES)
@@ -1519,18 +1536,12 @@ def run_blocks(env, folder):
     window = aperture.result()
     trips = trip.result()
     responses = [future.result() for future in pulses]
-    for boost, response in enumerate(responses):
-        if response["nonlinearity_pct"] > LINEARITY_LIMIT_PCT:
-            raise SimulationError(f"pulse responses at boost {boost} differ by {response['nonlinearity_pct']:.2f} % "
-                                  f"between heights, beyond {LINEARITY_LIMIT_PCT} %, so superposition does not hold")
     offsets_mv = offsets_from_flips(thresholds, search["flips"])
 
     blocks = {
         "format": "latrel-blocks-2", "corner": env["corner"], "vdd": env["vdd"],
         "unit_interval_s": unit_interval(env), "outer_level_v": OUTER_LEVEL, "time_step_s": TIME_STEP,
-        "boosts": [{f"{name}_mv_per_v": {half: rounded(response[name][half]) for half in HALVES}
-                    for name in ("victim", "aggressor_a", "aggressor_b")} | {"ctle_cm_v": response["ctle_cm_v"]}
-                   for response in responses],
+        "boosts": boost_records(responses),
         "lfeq_ratio": lfeq.result(),
         "tap_outer_mv": rounded(tap_mv),
         "thresholds_mv": {half: [rounded(curve) for curve in thresholds[half]] for half in HALVES},

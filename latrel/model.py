@@ -744,25 +744,32 @@ class LaneModel:
         so a tap that adds ISI shows here. Noise is set for a raw symbol error ratio of EVENT_SER, or
         left at 0 when the noiseless ratio is already higher.
         """
-        from latrel import burst
-
         cases = []
         for ratio in ratios:
             for half in HALVES:
                 pulse, cursor = self.event_pulse(setting, delay, half, ratio)
                 tap = self.blocks.tap_polarity * pulse[cursor + 1]
-                noiseless = burst.simulate(pulse, cursor, tap, 0.0, symbols, seed, True)
-                if noiseless.raw_errors / noiseless.symbols > EVENT_SER:
-                    noise = 0.0
-                else:
-                    noise = float(burst.noise_for_ser(pulse, cursor, tap, EVENT_SER, symbols, seed))
-                result = noiseless if noise == 0 else burst.simulate(pulse, cursor, tap, noise, symbols, seed, True)
-                per_event = np.asarray(result.decoded_errors_per_event)
-                if per_event.size == 0:
-                    raise ValueError(f"no error events in {symbols} symbols at ratio {ratio}, half {half}")
-                cases.append(EventCase(half, float(ratio), float(tap), noise, int(result.raw_errors),
-                                       int(result.symbols), int(per_event.size),
-                                       int(np.count_nonzero(per_event > 2))))
+                cases.append(event_case(half, ratio, pulse, cursor, tap, symbols, seed))
+        worst = max(cases, key=lambda case: case.over_two_pct)
+        return Events(cases, worst)
+
+    def trained_events(self, setting, delay, tap_codes, symbols=EVENT_SYMBOLS, seed=EVENT_SEED):
+        """precoded_events on each half's own pulse at delay, with the tap at the trained codes.
+
+        The pulse keeps its measured first post-cursor, and the tap is what the code puts on the summer,
+        sign included. The worse half is reported.
+        """
+        codes = self._check_taps(tap_codes)
+        samples, cursor = self.per_ui(setting, delay)
+        cases = []
+        for half in HALVES:
+            pulse = samples["victim"][half] * self.blocks.outer_level / 3
+            if cursor + 1 >= pulse.size:
+                raise ValueError("the sampling delay leaves no first post-cursor in the record")
+            if pulse[cursor] <= 0:
+                raise ValueError(f"the cursor of half {half} is not positive at delay {delay:.4g} s")
+            tap = self.blocks.tap_outer_mv[codes[half]] / 3
+            cases.append(event_case(half, pulse[cursor + 1] / pulse[cursor], pulse, cursor, tap, symbols, seed))
         worst = max(cases, key=lambda case: case.over_two_pct)
         return Events(cases, worst)
 
@@ -1012,6 +1019,25 @@ class LaneModel:
             pairs += [(f"trip_ratio_{half}{int(code)}", float(ratio))
                       for code, ratio in zip(self.blocks.trip_codes, self.blocks.trip_ratio[half])]
         return pairs
+
+
+def event_case(half, ratio, pulse, cursor, tap, symbols, seed):
+    """Error events of one half's pulse (mV per unit of level, first post-cursor at ratio of the cursor)
+    and tap, precoded, with noise for a raw symbol error ratio of EVENT_SER, or none where the noiseless
+    ratio is already higher."""
+    from latrel import burst
+
+    noiseless = burst.simulate(pulse, cursor, tap, 0.0, symbols, seed, True)
+    if noiseless.raw_errors / noiseless.symbols > EVENT_SER:
+        noise = 0.0
+    else:
+        noise = float(burst.noise_for_ser(pulse, cursor, tap, EVENT_SER, symbols, seed))
+    result = noiseless if noise == 0 else burst.simulate(pulse, cursor, tap, noise, symbols, seed, True)
+    per_event = np.asarray(result.decoded_errors_per_event)
+    if per_event.size == 0:
+        raise ValueError(f"no error events in {symbols} symbols at ratio {ratio:.3g}, half {half}")
+    return EventCase(half, float(ratio), float(tap), noise, int(result.raw_errors),
+                     int(result.symbols), int(per_event.size), int(np.count_nonzero(per_event > 2)))
 
 
 def open_span(delays, eye, index):

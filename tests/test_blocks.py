@@ -83,6 +83,34 @@ def test_nonlinearity_garbled_fails():
         blocks.nonlinearity_pct([1.0, np.nan], [1.0])
 
 
+
+def boost_response(boost, nonlinearity=0.5):
+    shape = {half: [float(boost), 1.23456, -2.0 if half == "o" else 2.0] for half in blocks.HALVES}
+    return {"victim": shape, "aggressor_a": shape, "aggressor_b": shape, "ctle_cm_v": 1.1 + 0.01 * boost,
+            "nonlinearity_pct": nonlinearity}
+
+
+def test_boost_records_keep_the_boost_order():
+    records = blocks.boost_records([boost_response(boost) for boost in blocks.BOOSTS])
+    assert [record["victim_mv_per_v"]["e"][0] for record in records] == [0.0, 1.0, 2.0, 3.0]
+    assert records[2]["ctle_cm_v"] == pytest.approx(1.12)
+    assert records[0]["aggressor_b_mv_per_v"]["o"] == [0.0, 1.2346, -2.0]
+
+
+@pytest.mark.parametrize("nonlinear", [0, 3])
+def test_boost_records_refuse_a_nonlinear_boost(nonlinear):
+    responses = [boost_response(boost, 9.0 if boost == nonlinear else 0.5) for boost in blocks.BOOSTS]
+    with pytest.raises(SimulationError, match=f"boost {nonlinear}"):
+        blocks.boost_records(responses)
+
+
+def test_boost_records_refuse_a_missing_boost_or_a_garbled_figure():
+    with pytest.raises(ValueError, match="4 boosts"):
+        blocks.boost_records([boost_response(boost) for boost in range(3)])
+    with pytest.raises(SimulationError):
+        blocks.boost_records([boost_response(boost, float("nan")) for boost in blocks.BOOSTS])
+
+
 # TAP CONTRIBUTION
 
 def tap_log(path, low, high, common=1.38, skip=None):

@@ -336,12 +336,12 @@ def test_phase_round_follows_a_setting_that_moves(tmp_path):
 
 
 def test_phase_round_that_never_repeats_stops_the_lane(tmp_path):
-    with pytest.raises(SimulationError, match="another setting in each of 3"):
+    with pytest.raises(lane.BringUpFailure, match="another setting in each of 3"):
         lane.phase_round(FixedModel(WORST), tmp_path, 0.0, 0.0, fake_bring_up([(1, 2), (0, 3), (2, 0)]))
 
 
 def test_phase_round_that_fails_stops_the_lane(tmp_path):
-    with pytest.raises(SimulationError, match="least-estimate phases failed"):
+    with pytest.raises(lane.BringUpFailure, match="least-estimate phases failed"):
         lane.phase_round(FixedModel(WORST), tmp_path, 0.0, 0.0, fake_bring_up([(1, 2)], [False]))
 
 

@@ -332,6 +332,53 @@ def test_swapped_tap_switch_fails_the_precoded_events():
     assert events.over_two_pct > 5.0
 
 
+
+@pytest.mark.parametrize("worse", ["e", "o"])
+def test_trained_events_take_the_route_pulse_and_the_trained_codes(monkeypatch, worse):
+    fake = FakeBurst({0.2: 3, 0.4: 7})
+    use_burst(monkeypatch, fake)
+    steep, shallow = staircase([0, 300, 120, 6]), staircase([0, 300, 60, 6])
+    victims = {"victim": steep, "victim_odd": shallow} if worse == "e" else {"victim": shallow, "victim_odd": steep}
+    codes = {"e": 30, "o": 15} if worse == "e" else {"e": 15, "o": 30}
+    events = LaneModel(make_blocks(**victims)).trained_events((0, 0), 1.2e-9, codes, symbols=100_000)
+    assert events.worst.half == worse
+    assert events.over_two_pct == pytest.approx(7.0)
+    assert events.worst.ratio == pytest.approx(0.4)
+    # 300 mV per V at the cursor is 50 mV per unit of level, and code 30 puts 60 mV on an outer symbol
+    assert sorted((ratio, tap) for ratio, tap, _, _ in fake.calls)[-1] == (0.4, pytest.approx(20.0))
+    assert events.worst.tap == pytest.approx(20.0)
+    assert events.worst.noise_mv == pytest.approx(5.0)
+
+
+def test_trained_events_with_the_burst_counter():
+    model = LaneModel(make_blocks(victim=staircase([0, 300, 60, 6])))
+    matched = model.trained_events((0, 0), 1.2e-9, {"e": 15, "o": 15}, symbols=1 << 17)
+    assert matched.worst.events >= 30
+    assert matched.over_two_pct <= 5.0
+    assert all(abs(case.raw_errors / case.symbols - 1e-3) < 3e-4 for case in matched.cases)
+    assert all(case.tap == pytest.approx(10.0) for case in matched.cases)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trained_events_of_a_dominant_tap_and_its_swapped_curve(sign):
+    model = LaneModel(make_blocks(victim=staircase([0, 300, 225, 6]), tap=sign * 7.5 * np.arange(32)))
+    events = model.trained_events((0, 0), 1.2e-9, {"e": 15, "o": 15}, symbols=1 << 17)
+    assert events.worst.tap == pytest.approx(sign * 37.5)
+    assert events.worst.ratio == pytest.approx(0.75)
+    assert (events.over_two_pct <= 5.0) == (sign > 0)
+
+
+@pytest.mark.parametrize("codes", [{"e": 15}, {"e": 15, "o": 32}, {"e": -1, "o": 3}, {"e": "x", "o": 3}])
+def test_trained_events_refuse_garbled_codes(codes):
+    with pytest.raises(ValueError):
+        LaneModel(make_blocks()).trained_events((0, 0), 1.2e-9, codes, symbols=100_000)
+
+
+def test_trained_events_refuse_a_negative_cursor():
+    model = LaneModel(make_blocks(victim=staircase([0, -300, 60])))
+    with pytest.raises(ValueError, match="cursor"):
+        model.trained_events((0, 0), 1.2e-9, {"e": 15, "o": 15}, symbols=100_000)
+
 @pytest.mark.parametrize("larger", ["e", "o"])
 def test_reach_is_code_31_over_the_largest_cursor(larger):
     large, small = triangle(300.0, 1.0e-9, 300e-12), triangle(240.0, 1.1e-9, 300e-12)
