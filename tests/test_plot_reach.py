@@ -54,3 +54,40 @@ def test_plot_needs_every_corner(tmp_path):
     assert output.stat().st_size > 1000
     assert plot_reach.main(["--run", str(tmp_path), "--corners", "tt,ff_hot", "--commit", "abc1234",
                             "--output", str(output)]) == 1
+
+
+# DATASHEET TABLE
+
+def own_figures(prefix):
+    return (f"{prefix}_own_boost = 1\n{prefix}_own_lfeq = 2\n{prefix}_own_tap_e = 2\n{prefix}_own_tap_o = 3\n"
+            f"{prefix}_own_tap_over_cursor = 0.1\n{prefix}_own_der_ppm = 0\n{prefix}_own_events_over_two_pct = 0\n")
+
+
+def table_log(tmp_path, corner, text):
+    (tmp_path / corner).mkdir(parents=True)
+    (tmp_path / corner / "command.log").write_text(text)
+
+
+HELD = ("r50c25_segments = 50\nr50c25_loss_db = 14.93\nr50c25_held_ready = 1\nr50c25_held_boost = 0\n"
+        "r50c25_held_lfeq = 3\nr50c25_held_tap_e = 3\nr50c25_held_tap_o = 4\nr50c25_held_tap_over_cursor = 0.1779\n"
+        "r50c25_held_der_ppm = 165.5\nr50c25_held_events_over_two_pct = 0.25\nr50c25_own_ready = 1\n")
+FAILED = ("r100c100_segments = 100\nr100c100_loss_db = 34.06\nr100c100_held_ready = 0\n"
+          "r100c100_held: bring-up failed: lock time-out\nr100c100_own_ready = 1\n")
+
+
+def test_table_rows_of_a_ready_and_a_failed_bring_up(tmp_path):
+    table_log(tmp_path, "tt", HELD + own_figures("r50c25") + FAILED + own_figures("r100c100"))
+    rows = plot_reach.table(tmp_path, ["tt"]).splitlines()
+    assert rows[2] == "| 50, 25 | 14.9 dB | tt | 3; 3 / 4 | 0.18 | 1.7e-04 | 0.2 % | 1, 2; 2 / 3 | 0.10 | 0 | 0.0 % |"
+    assert rows[3].startswith("| 100, 100 | 34.1 dB | tt | failed (lock time-out) |  |  |  | 1, 2; 2 / 3 |")
+
+
+def test_table_refuses_a_failure_without_its_cause_or_a_missing_route(tmp_path):
+    table_log(tmp_path, "tt", FAILED.replace("r100c100_held: bring-up failed: lock time-out\n", "")
+              + own_figures("r100c100"))
+    with pytest.raises(ValueError, match="no cause"):
+        plot_reach.table(tmp_path, ["tt"])
+    table_log(tmp_path / "two", "tt", HELD + own_figures("r50c25") + FAILED + own_figures("r100c100"))
+    table_log(tmp_path / "two", "ff_hot", HELD + own_figures("r50c25"))
+    with pytest.raises(ValueError, match="ff_hot's command log lacks route r100c100"):
+        plot_reach.table(tmp_path / "two", ["ff_hot", "tt"])

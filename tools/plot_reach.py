@@ -15,6 +15,7 @@ RUN = ROOT / "build" / "reach" / "spec" / "reach"
 FLOOR = 1e-20                            # drawn floor of the log axis
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 ROUTE = re.compile(r"^r(\d+)c(\d+)_segments$")
+FAILED = re.compile(r"^(r\d+c\d+_(?:held|own)): bring-up failed: (.+)$")
 MODE = "held"
 STYLES = {"coupled": "-", "apart": "--"}
 
@@ -74,6 +75,59 @@ def corner_routes(figures, where):
     if not rows:
         raise ValueError(f"{where} holds no route")
     return sorted(rows)
+
+
+def failure_causes(path):
+    """Cause of each failed bring-up, keyed by route and mode (r50c25_held), from the bench's messages."""
+    causes = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = FAILED.match(line)
+        if match:
+            causes[match.group(1)] = match.group(2)
+    return causes
+
+
+def estimate_text(ppm):
+    ratio = 1e-6 * ppm
+    return "0" if ratio == 0 else f"{ratio:.1e}"
+
+
+def mode_cells(figures, causes, key, own):
+    """Table cells of one route and mode: setting and taps, tap over cursor, estimate, events over two."""
+    if figures[f"{key}_ready"] != 1:
+        if key not in causes:
+            raise ValueError(f"{key} failed with no cause printed")
+        return [f"failed ({causes[key]})", "", "", ""]
+    needed = ["boost", "lfeq", "tap_e", "tap_o", "tap_over_cursor", "der_ppm", "events_over_two_pct"]
+    missing = [name for name in needed if f"{key}_{name}" not in figures]
+    if missing:
+        raise ValueError(f"{key} lacks {', '.join(missing)}")
+    value = {name: figures[f"{key}_{name}"] for name in needed}
+    setting = f"{value['boost']:.0f}, {value['lfeq']:.0f}" if own else f"{value['lfeq']:.0f}"
+    return [f"{setting}; {value['tap_e']:.0f} / {value['tap_o']:.0f}", f"{value['tap_over_cursor']:.2f}",
+            estimate_text(value["der_ppm"]), f"{value['events_over_two_pct']:.1f} %"]
+
+
+def table(run, corners):
+    """Markdown rows of every route, corner and mode, for the datasheet."""
+    logs = {corner: Path(run) / corner / "command.log" for corner in corners}
+    figures = {corner: read_figures(path) for corner, path in logs.items()}
+    causes = {corner: failure_causes(path) for corner, path in logs.items()}
+    routes = sorted({(int(match.group(1)), int(match.group(2))) for values in figures.values() for name in values
+                     for match in [ROUTE.match(name)] if match}, key=lambda route: (route[0], -route[1]))
+    lines = ["| route (segments, coupled) | loss at 625 MHz | corner | held: lfeq; taps e / o | tap / cursor | "
+             "estimate | events over two | own: boost, lfeq; taps e / o | tap / cursor | estimate | events over two |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for segments, coupled in routes:
+        prefix = f"r{segments}c{coupled}"
+        for corner in corners:
+            if f"{prefix}_loss_db" not in figures[corner]:
+                raise ValueError(f"{corner}'s command log lacks route {prefix}")
+            cells = [f"{segments}, {coupled}", f"{figures[corner][f'{prefix}_loss_db']:.1f} dB", corner]
+            cells += mode_cells(figures[corner], causes[corner], f"{prefix}_held", False)
+            cells += mode_cells(figures[corner], causes[corner], f"{prefix}_own", True)
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
 
 
 def read_run(run, corners):
@@ -137,10 +191,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the dominant-tap reach from the reach bench's command logs.")
     parser.add_argument("--run", default=str(RUN), help="folder holding CORNER/command.log")
     parser.add_argument("--corners", default=",".join(CORNERS))
-    parser.add_argument("--commit", required=True, help="commit the run was made on")
+    parser.add_argument("--commit", help="commit the run was made on, which the plot names")
     parser.add_argument("--output", default=str(ROOT / "doc" / "img" / "reach.png"))
+    parser.add_argument("--table", action="store_true", help="print the datasheet's table instead of drawing")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.table:
+            print(table(arguments.run, arguments.corners.split(",")), end="")
+            return 0
+        if not arguments.commit:
+            raise ValueError("the plot needs --commit")
         results = read_run(arguments.run, arguments.corners.split(","))
     except ValueError as exc:
         print(f"plot_reach failed: {exc}", file=sys.stderr)
