@@ -177,6 +177,8 @@ def bring_up_route(blocks, folder, held):
     if held is not None and result["boost"] != held:
         return False, figures, f"boost {result['boost']} in use with {held} held", None
     figures |= mode_figures(model, setting, search.delay, skews, result["tap"])
+    # The phase was searched at the last round's skew pair, which can differ from the chosen setting's worst one
+    figures["der_round_ppm"] = 1e6 * search.error_ratio
     return True, figures, None, folder / f"phase{attempts - 1}.json"
 
 

@@ -91,3 +91,13 @@ def test_table_refuses_a_failure_without_its_cause_or_a_missing_route(tmp_path):
     table_log(tmp_path / "two", "ff_hot", HELD + own_figures("r50c25"))
     with pytest.raises(ValueError, match="ff_hot's command log lacks route r100c100"):
         plot_reach.table(tmp_path / "two", ["ff_hot", "tt"])
+
+
+@pytest.mark.parametrize("cause, short", [
+    ("lock time-out", "lock time-out"),
+    ("the bring-up at the least-estimate phases failed: lock time-out", "lock time-out at the least-estimate phases"),
+    ("the bring-up at the least-estimate phases chose another setting in each of 3 attempts: [(1, 2), (2, 0)]",
+     "no setting repeated at the least-estimate phases"),
+])
+def test_failure_causes_are_cut_to_their_gist(cause, short):
+    assert plot_reach.short_cause(cause) == short

@@ -17,6 +17,8 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 ROUTE = re.compile(r"^r(\d+)c(\d+)_segments$")
 FAILED = re.compile(r"^(r\d+c\d+_(?:held|own)): bring-up failed: (.+)$")
 MODE = "held"
+PHASE_FAILED = "the bring-up at the least-estimate phases failed: "
+PHASE_UNSETTLED = "the bring-up at the least-estimate phases chose another setting"
 STYLES = {"coupled": "-", "apart": "--"}
 
 
@@ -87,6 +89,15 @@ def failure_causes(path):
     return causes
 
 
+def short_cause(cause):
+    """A failure cause as the table gives it; the phase round's own messages are cut to their gist."""
+    if cause.startswith(PHASE_FAILED):
+        return f"{cause[len(PHASE_FAILED):]} at the least-estimate phases"
+    if cause.startswith(PHASE_UNSETTLED):
+        return "no setting repeated at the least-estimate phases"
+    return cause
+
+
 def estimate_text(ppm):
     ratio = 1e-6 * ppm
     return "0" if ratio == 0 else f"{ratio:.1e}"
@@ -97,7 +108,7 @@ def mode_cells(figures, causes, key, own):
     if figures[f"{key}_ready"] != 1:
         if key not in causes:
             raise ValueError(f"{key} failed with no cause printed")
-        return [f"failed ({causes[key]})", "", "", ""]
+        return [f"failed ({short_cause(causes[key])})", "", "", ""]
     needed = ["boost", "lfeq", "tap_e", "tap_o", "tap_over_cursor", "der_ppm", "events_over_two_pct"]
     missing = [name for name in needed if f"{key}_{name}" not in figures]
     if missing:
@@ -177,6 +188,8 @@ def plot(results, output, title):
         if len(known[0]) >= 2:
             top = axes.secondary_xaxis("top", functions=(lambda x: np.interp(x, *known),
                                                          lambda y: np.interp(y, known[1], known[0])))
+            # Ticks only inside the routes' own losses, because the mapping is clamped beyond them
+            top.set_xticks([loss for loss in range(5, 60, 5) if known[1][0] <= loss <= known[1][-1]])
             top.set_xlabel("loss at 625 MHz, every segment coupled (dB)", fontsize=8)
             top.tick_params(labelsize=7)
     errors.legend(fontsize=6, loc="lower left", ncol=2)
