@@ -105,6 +105,7 @@ lane's. Other targets:
 | `make lane_1g6_corners` | the 1.6 GBd lane at five corners, a sweep that CI does not run (lane notes) |
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
+| `make reach` | the dominant-tap reach on the model at every route length both ways and five corners, with the boost held at 0 and the logic's own, drawn as doc/img/reach.png, outside CI (datasheet) |
 
 The last CI run (`.ci/run` on a clean clone of 5e6a630 with an empty HOME, 8 cores), which adds the tests of the
 drawn summer's settling deck (910 tests), took 23 minutes 40 seconds of wall time and 150 CPU minutes, user and

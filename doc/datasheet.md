@@ -368,6 +368,140 @@ and lies 290 and 260 ps late at ff_cold and ff_hot, on the falling edge of the p
 
 ![Estimated error ratio and held eye against sampling phase](img/bathtub.png)
 
+### Dominant-tap mode on longer routes
+
+In the dominant-tap mode the BOOST override holds the CTLE at boost 0 while rx_logic trains lfeq and the first tap
+as usual, so that a longer route leaves a first post-cursor for the tap to take. The reach bench of the sweeps
+configuration (`make reach`) ran on 3cede58 at five corners. At each corner it runs the block simulations once on the
+specification's route, with both drawn blocks extracted, and then only the pulse responses at the four boosts on
+every other route, which the model takes in place of the specification's. On each route rx_logic's bring-up runs
+as in the lane bench (rounds up to the worst skew pair, then the round at the least-estimate phases), once with the
+boost held at 0 and once with the logic's own boost choice. A route chains 25 to 100 segments of 1.6 mm, either
+with every segment coupled or with the first 25 coupled and the rest apart.
+
+All figures below are the model's. The estimate is the detector error ratio with 2 mV rms noise and 0.02 UI rms
+jitter at the chosen setting's worst skew pair, at the sampling phase of the bring-up's last round. That phase is
+searched at the last round's skew pair, and where this pair differs from the worst one the estimate can lie far
+above the model bench's figure for the same setting (3.7e-5 here against 3.5e-8 in the model table above, at
+ss_cold on the specification's route at boost 0 and lfeq 1). The events column is the share of precoded error
+events with more than two decoded errors on each half's own pulse at that phase, with the tap at the trained code
+and noise set for a raw symbol error ratio of 1e-3 (about 2 million symbols and 1,100 to 2,250 events in the worse
+half). Loss is the victim's at 625 MHz from each route's own ac run.
+
+| route (segments, coupled) | loss at 625 MHz | corner | held: lfeq; taps e / o | tap / cursor | estimate | events over two | own: boost, lfeq; taps e / o | tap / cursor | estimate | events over two |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 25, 25 | 8.0 dB | tt | 3; 0 / 1 | 0.00 | 9.2e-14 | 0.1 % | 0, 3; 1 / 0 | 0.00 | 5.1e-11 | 0.1 % |
+| 25, 25 | 8.0 dB | ss_cold | 3; 0 / 0 | 0.00 | 9.1e-16 | 0.1 % | 0, 1; 0 / 0 | 0.00 | 3.7e-05 | 0.0 % |
+| 25, 25 | 8.0 dB | ss_hot | 2; 0 / 0 | 0.00 | 1.4e-09 | 0.0 % | 0, 2; 0 / 0 | 0.00 | 3.6e-07 | 0.0 % |
+| 25, 25 | 8.0 dB | ff_cold | 0; 3 / 3 | 0.11 | 2.6e-04 | 0.0 % | 1, 2; 0 / 0 | 0.00 | 1.4e-09 | 0.0 % |
+| 25, 25 | 8.0 dB | ff_hot | 1; 2 / 2 | 0.09 | 2.8e-05 | 0.0 % | 0, 3; 1 / 1 | 0.05 | 1.3e-08 | 0.1 % |
+| 38, 38 | 11.9 dB | tt | 3; 2 / 2 | 0.10 | 5.1e-03 | 0.0 % | 0, 3; 2 / 2 | 0.10 | 5.0e-03 | 0.0 % |
+| 38, 38 | 11.9 dB | ss_cold | 2; 2 / 3 | 0.08 | 5.7e-03 | 0.0 % | failed (no setting repeated at the least-estimate phases) |  |  |  |
+| 38, 38 | 11.9 dB | ss_hot | 2; 2 / 2 | 0.10 | 1.4e-02 | 0.0 % | 0, 3; 2 / 1 | 0.05 | 3.9e-03 | 0.0 % |
+| 38, 38 | 11.9 dB | ff_cold | 3; 3 / 3 | 0.15 | 6.8e-03 | 0.0 % | 2, 2; 4 / 3 | 0.14 | 3.5e-02 | 0.0 % |
+| 38, 38 | 11.9 dB | ff_hot | 1; 3 / 3 | 0.18 | 1.6e-02 | 0.0 % | 1, 3; 1 / 1 | 0.06 | 7.2e-03 | 0.0 % |
+| 38, 25 | 11.6 dB | tt | 3; 2 / 2 | 0.10 | 2.0e-05 | 0.0 % | 1, 3; 1 / 1 | 0.04 | 9.1e-05 | 0.0 % |
+| 38, 25 | 11.6 dB | ss_cold | 2; 2 / 3 | 0.07 | 5.6e-05 | 0.0 % | 0, 2; 2 / 2 | 0.07 | 6.5e-05 | 0.0 % |
+| 38, 25 | 11.6 dB | ss_hot | 2; 1 / 2 | 0.05 | 5.5e-05 | 0.0 % | 0, 3; 2 / 2 | 0.09 | 2.4e-04 | 0.0 % |
+| 38, 25 | 11.6 dB | ff_cold | 3; 2 / 3 | 0.10 | 1.9e-04 | 0.0 % | 2, 0; 0 / 0 | 0.00 | 8.8e-04 | 0.4 % |
+| 38, 25 | 11.6 dB | ff_hot | 0; 3 / 4 | 0.18 | 5.4e-03 | 0.0 % | 2, 2; 0 / 0 | 0.00 | 1.6e-06 | 0.0 % |
+| 50, 50 | 15.7 dB | tt | 1; 4 / 4 | 0.24 | 5.7e-02 | 0.0 % | 1, 1; 3 / 3 | 0.16 | 4.8e-02 | 0.0 % |
+| 50, 50 | 15.7 dB | ss_cold | 3; 4 / 4 | 0.19 | 3.5e-02 | 0.0 % | 0, 2; 4 / 4 | 0.19 | 4.0e-02 | 0.0 % |
+| 50, 50 | 15.7 dB | ss_hot | failed (lock time-out) |  |  |  | 0, 3; 3 / 2 | 0.12 | 3.6e-02 | 0.0 % |
+| 50, 50 | 15.7 dB | ff_cold | failed (lock time-out) |  |  |  | failed (lock time-out at the least-estimate phases) |  |  |  |
+| 50, 50 | 15.7 dB | ff_hot | failed (lock time-out) |  |  |  | 3, 2; 0 / 0 | 0.00 | 3.1e-02 | 0.0 % |
+| 50, 25 | 14.9 dB | tt | 3; 3 / 4 | 0.18 | 1.7e-04 | 0.0 % | 1, 3; 2 / 2 | 0.10 | 2.8e-06 | 0.0 % |
+| 50, 25 | 14.9 dB | ss_cold | 2; 4 / 4 | 0.18 | 2.3e-04 | 0.0 % | 1, 3; 2 / 2 | 0.08 | 4.4e-09 | 0.0 % |
+| 50, 25 | 14.9 dB | ss_hot | 2; 2 / 3 | 0.11 | 2.5e-04 | 0.0 % | 1, 3; 1 / 1 | 0.05 | 3.3e-09 | 0.0 % |
+| 50, 25 | 14.9 dB | ff_cold | 3; 4 / 4 | 0.24 | 4.6e-04 | 0.0 % | 3, 2; 0 / 1 | 0.00 | 2.0e-07 | 0.0 % |
+| 50, 25 | 14.9 dB | ff_hot | 3; 3 / 4 | 0.23 | 5.4e-04 | 0.0 % | 2, 3; 1 / 1 | 0.06 | 4.3e-07 | 0.0 % |
+| 63, 63 | 20.1 dB | tt | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 63, 63 | 20.1 dB | ss_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 63, 63 | 20.1 dB | ss_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 63, 63 | 20.1 dB | ff_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 63, 63 | 20.1 dB | ff_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 63, 25 | 18.6 dB | tt | 3; 5 / 5 | 0.38 | 2.1e-03 | 0.0 % | 3, 2; 1 / 2 | 0.05 | 7.8e-09 | 0.0 % |
+| 63, 25 | 18.6 dB | ss_cold | 3; 5 / 6 | 0.29 | 6.1e-04 | 0.0 % | 2, 0; 2 / 2 | 0.08 | 4.7e-06 | 0.0 % |
+| 63, 25 | 18.6 dB | ss_hot | 2; 4 / 5 | 0.29 | 2.0e-03 | 0.0 % | 2, 0; 2 / 2 | 0.10 | 2.4e-06 | 0.0 % |
+| 63, 25 | 18.6 dB | ff_cold | 3; 5 / 5 | 0.39 | 4.3e-03 | 0.0 % | 3, 3; 2 / 2 | 0.11 | 4.5e-07 | 0.0 % |
+| 63, 25 | 18.6 dB | ff_hot | 3; 4 / 4 | 0.38 | 4.4e-03 | 0.0 % | 2, 3; 2 / 3 | 0.15 | 3.2e-05 | 0.0 % |
+| 75, 75 | 24.4 dB | tt | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 75, 75 | 24.4 dB | ss_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 75, 75 | 24.4 dB | ss_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 75, 75 | 24.4 dB | ff_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 75, 75 | 24.4 dB | ff_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 75, 25 | 22.0 dB | tt | failed (lock time-out) |  |  |  | 2, 3; 4 / 4 | 0.28 | 5.8e-05 | 0.0 % |
+| 75, 25 | 22.0 dB | ss_cold | 3; 6 / 6 | 0.44 | 1.5e-02 | 0.0 % | 3, 2; 3 / 3 | 0.14 | 8.8e-07 | 0.0 % |
+| 75, 25 | 22.0 dB | ss_hot | 3; 5 / 5 | 0.46 | 1.5e-02 | 0.0 % | 3, 2; 4 / 3 | 0.17 | 4.4e-06 | 0.0 % |
+| 75, 25 | 22.0 dB | ff_cold | failed (lock time-out) |  |  |  | 3, 3; 4 / 4 | 0.28 | 1.5e-04 | 0.0 % |
+| 75, 25 | 22.0 dB | ff_hot | failed (lock time-out) |  |  |  | 2, 3; 4 / 3 | 0.28 | 1.1e-03 | 0.0 % |
+| 88, 88 | 29.3 dB | tt | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 88, 88 | 29.3 dB | ss_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 88, 88 | 29.3 dB | ss_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 88, 88 | 29.3 dB | ff_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 88, 88 | 29.3 dB | ff_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 88, 25 | 25.6 dB | tt | failed (lock time-out) |  |  |  | 3, 3; 4 / 4 | 0.32 | 9.4e-04 | 0.0 % |
+| 88, 25 | 25.6 dB | ss_cold | failed (lock time-out) |  |  |  | 3, 3; 5 / 5 | 0.30 | 1.6e-04 | 0.0 % |
+| 88, 25 | 25.6 dB | ss_hot | failed (lock time-out) |  |  |  | 3, 3; 5 / 5 | 0.38 | 2.8e-04 | 0.0 % |
+| 88, 25 | 25.6 dB | ff_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 88, 25 | 25.6 dB | ff_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 100, 100 | 34.1 dB | tt | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 100, 100 | 34.1 dB | ss_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 100, 100 | 34.1 dB | ss_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 100, 100 | 34.1 dB | ff_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 100, 100 | 34.1 dB | ff_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 100, 25 | 29.0 dB | tt | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 100, 25 | 29.0 dB | ss_cold | failed (lock time-out) |  |  |  | 3, 3; 6 / 6 | 0.45 | 6.1e-03 | 0.0 % |
+| 100, 25 | 29.0 dB | ss_hot | failed (lock time-out) |  |  |  | failed (no setting repeated at the least-estimate phases) |  |  |  |
+| 100, 25 | 29.0 dB | ff_cold | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+| 100, 25 | 29.0 dB | ff_hot | failed (lock time-out) |  |  |  | failed (lock time-out) |  |  |  |
+
+The reach is the longest length whose held-boost estimate is at most 1e-6 (bench figures reach_*_segments).
+
+| corner | reach at 1e-6, every segment coupled / 25 coupled | longest length at 1e-12, every segment coupled / 25 coupled |
+|---|---|---|
+| tt | 25 / 25 | 25 / 25 |
+| ss_cold | 25 / 25 | 25 / 25 |
+| ss_hot | 25 / 25 | none / none |
+| ff_cold | none / none | none / none |
+| ff_hot | none / none | none / none |
+
+We draw these conclusions from the run:
+
+- With the boost held at 0 the estimate meets 1e-6 on the specification's route alone, and there only at tt,
+  ss_cold and ss_hot. At ff_cold and ff_hot the held boost gives 2.6e-4 and 2.8e-5 on the 8 dB route, where the
+  logic's own setting gives 1.4e-9 and 1.3e-8. The mode therefore has no reach at every corner, either way.
+- The trained tap grows with length but stays below half of the outer cursor on every route where the held
+  bring-up ends ready, at most 0.38 to 0.46 of it (63 segments with 25 coupled at tt, ff_cold and ff_hot, 75 with 25
+  coupled at ss_cold and ss_hot). Every held bring-up on a longer route ends in a lock time-out, as do those on the
+  fully coupled 50-segment route at ss_hot, ff_cold and ff_hot, and every fully coupled route from 63 segments on
+  fails in both modes. No route with 25 coupled segments trains the tap to half of the cursor at every corner, so
+  the dominant-tap lane has no channel in this sweep.
+- The reach is set by the later post-cursors and by crosstalk, not by the first post-cursor. Where the held
+  estimate first exceeds 1e-6 (38 segments with 25 coupled at tt, ss_cold and ss_hot) the first post-cursor left
+  after the tap is at most 0.03 of the cursor, while the second post-cursor is 0.036 to 0.043 of it and the two
+  aggressors at the worst pair take 69 to 87 mV of a 147 to 177 mV cursor. From 50 segments on, the crosstalk falls
+  with the cursor while the ISI left after the tap does not, and at 63 and 75 segments the ISI, mostly the second
+  and later post-cursors (the second at 0.10 to 0.17 of the cursor), is about as large as the crosstalk or larger
+  (bench figures
+  h1_left_over_cursor, h2_over_cursor, isi_mv and crosstalk_mv). On fully coupled routes the crosstalk takes 88 to
+  133 mV at 38 and 50 segments.
+- Code 31 never falls short at boost 0. The trained codes are 0 to 6 on every ready route, and code 31 covers
+  0.96 (ss_cold, specification's route) to 3.2 (ff_hot, 63 segments with 25 coupled) of the largest outer cursor
+  at the held setting, so the tap DAC stays as it is.
+- At the trained taps at most 0.1 % of the error events gave more than two decoded errors with the boost held, and
+  at most 0.44 % with the logic's own setting (ff_cold, 38 segments with 25 coupled).
+- With its own boost choice the logic takes boost 0 to 3 on the routes with 25 coupled (2 and 3 from 63 segments
+  on), and its estimate meets 1e-6 out to 50 to 75 segments depending on the corner. Those estimates do not fall
+  steadily with length, because the setting and the skew pair move from route to route.
+
+The plot shows the held-boost estimate and the trained tap over the outer cursor against length (`make reach` on
+3cede58, model, both drawn blocks extracted). The run took 80 minutes and 5.1 CPU hours on a shared 8-core machine,
+two corners at a time with up to three ngspice or Icarus processes each, and most of it went to the pulse decks of
+the longer routes.
+
+![Dominant-tap reach on the model](img/reach.png)
+
 ## Porting note
 
 - Rate: the slice runs at 1.25 GBd. The first-tap loop, clock edge to the other half's summer settled within
