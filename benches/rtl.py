@@ -85,10 +85,11 @@ def lfeq_tolerance(shares, chosen, best):
     return (FIGURE_SPREADS * np.sqrt(counts.sum()) + FIGURE_TAP_SAMPLES) / FIGURE_SAMPLES
 
 
-def bring_up_problems(parameters, result, name="bring_up", lfeq_override=None):
+def bring_up_problems(parameters, result, name="bring_up", lfeq_override=None, boost_override=None):
     """Everything wrong with a bring-up that should reach ready, as a list of reasons.
 
     lfeq_override is the written setting that replaces the lfeq choice, and the boost choice runs at it.
+    boost_override is the written boost, which replaces the boost choice.
     """
     record = result["record"]
     if "unknown_output" in result:
@@ -101,10 +102,14 @@ def bring_up_problems(parameters, result, name="bring_up", lfeq_override=None):
     problems = []
     codes = record["codes"]
     boost, lfeq = codes["boost"], codes["lfeq"]
-    best, eyes = best_boost(parameters, lfeq_override)
-    if boost != best:
-        problems.append(f"chose boost {boost}, peak-distortion eye {eyes[boost]:.1f} mV, "
-                        f"against boost {best} with {eyes[best]:.1f} mV")
+    if boost_override is not None:
+        if boost != boost_override:
+            problems.append(f"boost {boost} in use against the written override {boost_override}")
+    else:
+        best, eyes = best_boost(parameters, lfeq_override)
+        if boost != best:
+            problems.append(f"chose boost {boost}, peak-distortion eye {eyes[boost]:.1f} mV, "
+                            f"against boost {best} with {eyes[best]:.1f} mV")
 
     if lfeq_override is not None:
         if lfeq != lfeq_override:
@@ -281,6 +286,31 @@ def boost_override_case(folder, name):
     return problems, result
 
 
+def dominant_tap_case(folder, name):
+    """The dominant-tap mode on a longer route: the boost held at 0 through BOOST, lfeq chosen and the tap trained.
+
+    The tap must match the first post-cursor as in every bring-up, and the standard checks run at the held boost.
+    """
+    parameters_file = "dominant_tap.json"
+    steps = bring_up_steps(True, boost_override=0) + [{"read": "BOOST", "as": "boost"}]
+    result = run(job(parameters_file, 25, steps=steps), folder, name=name)
+    parameters = load_parameters(CASES / parameters_file)
+    problems = bring_up_problems(parameters, result, boost_override=0)
+    record = result["record"]
+    if "boost" in record and record["boost"] & 0b111 != 0b001:
+        problems.append(f"BOOST reads {record['boost']:#08b}, not the override of setting 0")
+    if "boost" in record and (record["boost"] >> 4) & 0x3 != 0:
+        problems.append(f"BOOST reads {record['boost']:#08b}, setting 0 not in use")
+    codes = record.get("codes")
+    if codes is None:
+        return problems + ["no codes read"], result
+    if any(entry["figure"] or entry["refused"] for entry in codes["boost_figures"]):
+        problems.append("boost figures measured although the override was set")
+    if not any(codes["tap"][half] for half in HALVES):
+        problems.append("both taps stayed at code 0 on a route whose first post-cursor the tap must carry")
+    return problems, result
+
+
 def lfeq_override_case(folder, name):
     """The lfeq override skips the lfeq choice, the boost choice runs at it, and LFEQ reads it back in use."""
     parameters_file = "lane_tt.json"
@@ -422,6 +452,7 @@ CASE_LIST = [
     ("lfeq_negative_postcursor", bring_up_case("slow_tail.json", 22)),
     ("lfeq_zero_best", bring_up_case("undershoot.json", 23)),
     ("lfeq_override", lfeq_override_case),
+    ("dominant_tap", dominant_tap_case),
 ]
 
 

@@ -415,7 +415,7 @@ def bring_up_steps(precode=True, boost_override=None):
     """Register steps of a bring-up; a boost_override setting is written to BOOST with its override bit first."""
     held = []
     if boost_override is not None:
-        if isinstance(boost_override, bool) or boost_override not in range(4):
+        if isinstance(boost_override, bool) or not isinstance(boost_override, int) or boost_override not in range(4):
             raise ValueError(f"the boost override is a setting from 0 to 3, got {boost_override!r}")
         held = [{"write": "BOOST", "value": 1 | boost_override << 1}]
     return held + [{"write": "PRECODE", "value": PRECODE_TX | PRECODE_DECODE if precode else 0},

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from latrel import bringup
 from latrel.bringup import (PRECODE_DECODE, PRECODE_TX, REFUSED, SimulationError, UnknownOutput, bring_up,
                             check_resets, decode_codes, decode_status, run, signed_byte, word_and_unknown)
 from latrel.symbol_lane import (HALVES, check_parameters, level_code, load_parameters, matching_tap, response,
@@ -183,6 +184,16 @@ def test_bench_holds_an_overridden_lfeq_to_the_written_one():
     assert any("override" in problem for problem in bench.bring_up_problems(parameters, result, lfeq_override=1))
 
 
+
+def test_bench_holds_an_overridden_boost_to_the_written_one():
+    bench = bench_module()
+    parameters = load_parameters(CASES / "lane_tt.json")
+    held = ideal_result(parameters, 0, bench.best_lfeq(parameters, 0)[0])
+    assert any("boost 0" in problem for problem in bench.bring_up_problems(parameters, held))
+    assert bench.bring_up_problems(parameters, held, boost_override=0) == []
+    assert any("override 2" in problem for problem in bench.bring_up_problems(parameters, held, boost_override=2))
+
+
 def share_parameters(second_postcursor=80.0):
     """Cursor 150 mV, first post-cursor 60 mV (tap 12), second post-cursor 40 mV at the outer level, no noise."""
     victim = [0.0, 300.0, 120.0, second_postcursor]
@@ -238,3 +249,17 @@ def test_job_counts_one_cycle_for_each_falling_clock_edge(tmp_path):
     assert result["cycles"] == 2 + 40 + 3
     assert result["record"]["after"]["cycle"] == result["cycles"]
     assert result["record"]["after"]["state"] == "idle"
+
+
+def test_held_boost_is_written_before_the_bring_up():
+    plain = bringup.bring_up_steps(True)
+    held = bringup.bring_up_steps(True, boost_override=0)
+    assert held[0] == {"write": "BOOST", "value": 0b001} and held[1:] == plain
+    assert bringup.bring_up_steps(False, boost_override=2)[0] == {"write": "BOOST", "value": 0b101}
+    assert all(step.get("write") != "BOOST" for step in plain)
+
+
+@pytest.mark.parametrize("setting", [4, -1, True, 1.0, "0"])
+def test_garbled_held_boost_fails(setting):
+    with pytest.raises(ValueError):
+        bringup.bring_up_steps(True, boost_override=setting)

@@ -2,7 +2,10 @@
 """Write the bring-up parameter files of the logic bench from the first lane's figures typed in below.
 
 Run from the project root: .venv/bin/python tests/cases/rtl/make_cases.py
+With --dominant-tap PARAMETERS --run TEXT it copies a reach run's held-boost parameter file into
+dominant_tap.json instead, and says in the file which run made it.
 """
+import argparse
 import json
 from pathlib import Path
 
@@ -128,7 +131,30 @@ def parameters(corner, family, tau, offsets=None, ctle_offset=0.0, scale=1.0):
             "dac_tau_s": tau, "noise_mv_rms": NOISE_MV_RMS, "ctle_offset_mv": ctle_offset}
 
 
+# DOMINANT TAP
+# dominant_tap.json is not typed in here. It is the held-boost parameter file that the reach bench (make reach)
+# writes at tt, parameters/r38c25_held.json: the longest route with 25 coupled segments whose held-boost estimate
+# at tt (2e-5) leaves the case's 8,192 settled symbols free of errors on average, which the case requires.
+def copy_reach_case(source, run):
+    parameters = json.loads(Path(source).read_text())
+    if parameters.get("format") != "latrel-lane-model-2" or parameters.get("corner") != "tt":
+        raise SystemExit(f"{source} is no tt parameter file of the lane model")
+    parameters["generated_by"] = (f"{parameters['generated_by']}; written by benches/reach.py ({run}, "
+                                  f"{Path(source).name}) and copied by tests/cases/rtl/make_cases.py --dominant-tap")
+    (HERE / "dominant_tap.json").write_text(json.dumps(parameters, indent=1) + "\n")
+
+
 def main():
+    arguments = argparse.ArgumentParser(description="Write the logic bench's parameter files.")
+    arguments.add_argument("--dominant-tap", metavar="PARAMETERS", help="held-boost parameter file of a reach run")
+    arguments.add_argument("--run", help="the reach run that wrote it, with its commit")
+    parsed = arguments.parse_args()
+    if parsed.dominant_tap:
+        if not parsed.run:
+            raise SystemExit("--dominant-tap needs --run")
+        copy_reach_case(parsed.dominant_tap, parsed.run)
+        return
+
     rng = np.random.default_rng(20)
     random_offsets = {h: rng.uniform(-10, 10, 4).round(2).tolist() for h in "eo"}
     cases = {
