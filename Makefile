@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PACKAGES := numpy scipy numba scikit-rf pytest cocotb gdstk matplotlib
 
-.PHONY: setup lane check test signoff gds extracted summer_tap_netlist margins bathtub lane_1g6_corners tables plots layout_plot clean
+.PHONY: setup lane check test signoff gds extracted summer_tap_netlist margins bathtub lane_1g6_corners lane_skews tables plots layout_plot clean
 
 setup: $(VENV)/.done
 
@@ -69,6 +69,11 @@ bathtub: extracted
 # ngspice processes at a time, so two corners run at once.
 lane_1g6_corners: extracted
 	signoff sim signoff/latrel.toml lane_1g6 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/lane_1g6_corners
+
+# The lane at one aggressor skew pair instead of the worst one, recorded in the lane notes
+SKEWS ?= 350,225
+lane_skews: extracted
+	signoff sim sweeps/lane_skews.toml lane -D skews=$(SKEWS) --corner tt --out build/lane_skews
 
 # GENERATED FILES
 tables: setup

@@ -4,6 +4,7 @@
 Run as `lane.py model` it stops after the model (bench model). `--baud RATE` runs everything at another
 symbol rate than 1.25 GBd, `--route SEGMENTS[/COUPLED]` on another route than the specification's channel,
 and `--boost-override SETTING` holds the boost in the BOOST register as the dominant-tap mode does.
+`--skews A_PS,B_PS` runs the bring-up and the lane at that aggressor skew pair instead of the worst one.
 """
 import argparse
 import functools
@@ -159,15 +160,16 @@ def lane_deck(env, folder, sequence, aggressors, codes, phase, delay, ui=UI):
 
 # BRING-UP ON THE MODEL
 
-def bring_up_rounds(model, folder, bring=bring_up):
+def bring_up_rounds(model, folder, bring=bring_up, skews=None):
     """rx_logic's bring-up at zero skew, then at the worst skew pair for the boost and lfeq it chose.
 
     Rounds stop when the boost and lfeq repeat, after ROUNDS at most. The lane runs at the skew pair
-    of the last round, with that round's codes.
+    of the last round, with that round's codes. A given pair of skews takes one round at that pair.
     """
     rounds = []
-    skews = (0.0, 0.0)
-    for number in range(ROUNDS):
+    held = skews is not None
+    skews = tuple(skews) if held else (0.0, 0.0)
+    for number in range(1 if held else ROUNDS):
         folder.mkdir(parents=True, exist_ok=True)
         parameters = model.write_lane_parameters(folder / f"round{number}.json", *skews)
         result = bring(parameters, folder / f"round{number}")
@@ -177,7 +179,7 @@ def bring_up_rounds(model, folder, bring=bring_up):
         setting = (result["boost"], result["lfeq"])
         if number > 0 and setting == (rounds[-2]["result"]["boost"], rounds[-2]["result"]["lfeq"]):
             break
-        if number + 1 < ROUNDS:
+        if not held and number + 1 < ROUNDS:
             worst = model.skew_sweep(setting).worst
             skews = (worst.skew_a, worst.skew_b)
     return rounds
@@ -322,7 +324,7 @@ def cpu_seconds():
     return sum(part.ru_utime + part.ru_stime for part in usage)
 
 
-def main(model_only, ui=UI, route=SPECIFIED, boost_override=None):
+def main(model_only, ui=UI, route=SPECIFIED, boost_override=None, skews=None):
     env = environment()
     env["unit_interval"] = ui
     env["route"] = route
@@ -347,7 +349,7 @@ def main(model_only, ui=UI, route=SPECIFIED, boost_override=None):
         raise SimulationError(f"{blocks['offsets_clipped']} slicer offsets lie beyond the offset search range")
     model = LaneModel(blocks)
     bring = functools.partial(bring_up, boost_override=boost_override)
-    rounds = bring_up_rounds(model, work / "bringup", bring)
+    rounds = bring_up_rounds(model, work / "bringup", bring, skews)
     split("bring_up")
     last = rounds[-1]
     result = last["result"]
@@ -537,9 +539,27 @@ def main(model_only, ui=UI, route=SPECIFIED, boost_override=None):
         print(f"cpu_{part}_s = {seconds:.1f}")
 
 
+def skew_pair(text, ui):
+    """Aggressor skews A and B in seconds from "A_PS,B_PS", whole picoseconds within one UI from 0."""
+    fields = str(text).split(",")
+    if len(fields) != 2:
+        raise ValueError(f"the skews must be two whole picosecond counts A_PS,B_PS, got {text!r}")
+    reach = round(1e12 * ui)
+    pair = []
+    for name, field in zip("AB", fields):
+        field = field.strip()
+        if not field.isdecimal() or not field.isascii():
+            raise ValueError(f"skew {name} must be a whole number of picoseconds, got {field!r}")
+        value = int(field)
+        if value >= reach:
+            raise ValueError(f"skew {name} of {value} ps must lie below the {reach} ps UI")
+        pair.append(1e-12 * value)
+    return tuple(pair)
+
+
 def arguments(argv):
-    """(model_only, UI, route, boost_override) from `[model] [--baud RATE] [--route SEGMENTS[/COUPLED]]
-    [--boost-override SETTING]`; argparse exits with its usage on anything else."""
+    """(model_only, UI, route, boost_override, skews) from `[model] [--baud RATE] [--route SEGMENTS[/COUPLED]]
+    [--boost-override SETTING] [--skews A_PS,B_PS]`; argparse exits with its usage on anything else."""
     parser = argparse.ArgumentParser(prog="lane.py", description="Lane bench, or with model only its model.")
     parser.add_argument("stage", nargs="?", choices=["model"], help="stop after the model")
     parser.add_argument("--baud", default=BAUD, help="symbol rate, symbols a second (default 1.25e9)")
@@ -547,17 +567,21 @@ def arguments(argv):
                         help="segments of the route, all coupled, or SEGMENTS/COUPLED with the rest apart (default 25)")
     parser.add_argument("--boost-override", type=int, choices=range(BOOSTS), default=None,
                         help="boost setting held in the BOOST register through the bring-up")
+    parser.add_argument("--skews", default=None,
+                        help="aggressor skews A_PS,B_PS in whole picoseconds, in place of the worst pair")
     parsed = parser.parse_args(argv)
     try:
-        return parsed.stage == "model", unit_interval(parsed.baud), Route.parse(parsed.route), parsed.boost_override
+        ui = unit_interval(parsed.baud)
+        skews = None if parsed.skews is None else skew_pair(parsed.skews, ui)
+        return parsed.stage == "model", ui, Route.parse(parsed.route), parsed.boost_override, skews
     except ValueError as exc:
         parser.error(str(exc))
 
 
 if __name__ == "__main__":
-    model_only, ui, route, boost_override = arguments(sys.argv[1:])
+    model_only, ui, route, boost_override, skews = arguments(sys.argv[1:])
     try:
-        main(model_only, ui, route, boost_override)
+        main(model_only, ui, route, boost_override, skews)
     except (SimulationError, ValueError) as exc:
         print(f"lane bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

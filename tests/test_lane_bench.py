@@ -282,6 +282,13 @@ def test_rounds_stop_at_a_failed_bring_up(tmp_path):
     assert len(rounds) == 2 and not rounds[-1]["result"]["ready"]
 
 
+def test_given_skews_take_one_round_at_that_pair(tmp_path):
+    model = FakeModel(WORST)
+    rounds = lane.bring_up_rounds(model, tmp_path, fake_bring_up([(1, 0), (1, 2)]), (475e-12, 50e-12))
+    assert [entry["skews"] for entry in rounds] == [(475e-12, 50e-12)]
+    assert model.written == [(475e-12, 50e-12)]
+
+
 class FixedModel(FakeModel):
     """Held-eye delay of each setting, its coarse least 20 ps later and its fine least 3 ps after that."""
 

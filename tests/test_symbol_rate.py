@@ -33,17 +33,35 @@ lane = bench("lane")
                                             (["model", "--baud=1.6e9"], (True, FAST)),
                                             (["--baud", "1.25e9"], (False, 800e-12))])
 def test_rate_arguments(argv, expected):
-    model_only, ui, route, held = lane.arguments(argv)
+    model_only, ui, route, held, skews = lane.arguments(argv)
     # Exactly the literal, so the 1.25 GBd decks are written as before
     assert (model_only, ui) == expected
-    assert route == SPECIFIED and held is None
+    assert route == SPECIFIED and held is None and skews is None
 
 
 @pytest.mark.parametrize("argv, expected", [(["--route", "50"], (Route(50, 50), None)),
                                             (["model", "--route", "63/25", "--boost-override", "0"], (Route(63, 25), 0)),
                                             (["--boost-override=2"], (SPECIFIED, 2))])
 def test_route_and_mode_arguments(argv, expected):
-    assert lane.arguments(argv)[2:] == expected
+    assert lane.arguments(argv)[2:4] == expected
+
+
+@pytest.mark.parametrize("argv, expected", [(["--skews", "475,50"], (475e-12, 50e-12)),
+                                            (["model", "--skews=0,799"], (0.0, 799e-12)),
+                                            (["--skews", "600, 624", "--baud", "1.6e9"], (600e-12, 624e-12))])
+def test_skew_arguments(argv, expected):
+    assert lane.arguments(argv)[4] == pytest.approx(expected, abs=1e-18)
+
+
+@pytest.mark.parametrize("argv", [["--skews", "475"], ["--skews", "475,50,25"], ["--skews", "475,"],
+                                  ["--skews", "-25,50"], ["--skews", "47.5,50"], ["--skews", "800,0"],
+                                  ["--skews", "625,0", "--baud", "1.6e9"], ["--skews", "a,b"], ["--skews", "1e2,0"],
+                                  ["--skews", "475;50"], ["--skews"]])
+def test_garbled_skews_fail(argv, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        lane.arguments(argv)
+    assert stopped.value.code != 0
+    assert "usage" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("argv", [["--route", "25/30"], ["--route", "0"], ["--route", "50/"], ["--route", "fifty"],

@@ -103,6 +103,7 @@ lane's. Other targets:
 | `make extracted` | extracts both with Magic and merges their parallel unit devices (tools/merge_devices.py) into the netlists that the configurations simulate |
 | `make layout_plot` | draws doc/img/drawn_blocks.png from the GDS with KLayout's Python ($PYTHON_EXE) |
 | `make lane_1g6_corners` | the 1.6 GBd lane at five corners, a sweep that CI does not run (lane notes) |
+| `make lane_skews SKEWS=A_PS,B_PS` | the lane at tt at that aggressor skew pair instead of the worst one, outside CI (lane notes) |
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 
@@ -154,6 +155,6 @@ check into a failing one.
 | tables/ | gm/ID and inverter delay tables, made by tools/sizing_tables.py |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | layout/ | the gdstk script of the slicer bank, its threshold DAC and primitives, and the Magic extraction's configuration |
-| sweeps/ | a configuration for sweeps outside CI |
+| sweeps/ | configurations for sweeps and recorded lane runs outside CI |
 | doc/ | datasheet, design review, design notes, plots |
 | tests/ | pytest tests and the inputs they use (tests/cases/) |
