@@ -438,7 +438,8 @@ def main(model_only, ui=UI, route=SPECIFIED, boost_override=None, skews=None):
 
     # Model on the lane's own symbols, at the delay where the lane's slicers sampled
     # The delay comes from the lane's own clock edges, so a clock that arrives off its plan moves the model
-    # with it instead of showing as disagreement.
+    # with it instead of showing as disagreement. Away from that delay the tap follows the other half's
+    # flips in time, as the phase scan reads the summer outputs between the clock edges.
     errors = {half: sampling_error(at, arrival, ui) for half, at in zip(HALVES, instants)}
     sampled_delay = delay + float(np.mean(list(errors.values())))
     model_half = first_half if line_result.latency % 2 == 0 else ("o" if first_half == "e" else "e")
@@ -446,7 +447,7 @@ def main(model_only, ui=UI, route=SPECIFIED, boost_override=None, skews=None):
 
     def model_eyes(at):
         return model.lane_eye((boost, lfeq), at, sequence.sent, streams, result["tap"], sequence.first_compared,
-                              sequence.compared, model_half).eyes
+                              sequence.compared, model_half, edge=sampled_delay).eyes
 
     model_eye = model_eyes(sampled_delay)
     middle_error = 100 * abs(model_eye.middle - eyes.middle) / abs(eyes.middle)

@@ -56,6 +56,12 @@ TAP_READ = 0.1e-9               # before each phase ends
 TAP_INPUT_V = 0.15              # per side at the bank's input, far beyond every threshold at code 0
 TAP_PATH_OPTIONS = ".options method=gear reltol=1e-3 klu"
 
+# Tap transient: the odd bank flips from the bottom level to the top with the even tap DAC at full code, then
+# the even bank does the same with the odd DAC at code 0, each about half a level spacing from its thresholds
+TAP_CODES_FULL = 31
+TAP_STEP_THRESHOLD = -18        # code, about 60 mV below a summer output at code 0
+TAP_STEP_MARGIN = 0.3e-9        # clock insertion and the falling edge's delay past the last record
+
 # Threshold DACs: operating points at code 0, each bit alone and some checks, then a step of about 2 dLev
 DAC_BASIS = [0, 1, 2, 4, 8, 16, 32, 64, -128]
 DAC_CHECKS = [-1, 127, -127, 100, -100, 85, -86, 41, -41, 7, -7]
@@ -586,6 +592,96 @@ def tap_path_deck(env):
               "set wr_vecnames", f"tran 5p {sum(TAP_PHASES):.4e} 0 50p",
               "wrdata path.txt v(sump) v(sumn) v(t0) v(t1) v(t2)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tap_step_deck(env):
+    """Both banks, clocked as in the lane, flipping the other summer's tap currents one after the other.
+
+    The summers carry their slicer banks, error slicers and compensation switches as in the lane. The odd
+    bank flips first with the even tap DAC at code 31. The even DAC then goes to code 0, so the even summer
+    output returns near 0, and the even bank flips with the odd DAC at code 0, which leaves only the charge
+    that the tap switches couple onto the odd summer.
+    """
+    vdd, ui = env["vdd"], unit_interval(env)
+    lines = ["tap steps"] + includes(env) + ["vvdd vdd 0 {vdd}", "vlow low 0 0", "vhigh high 0 {vdd}"]
+    lines += bias_lines(["ib_ctle", "ib_sume", "ib_sumo"] + [f"ib_tap{half}{k}" for half in HALVES for k in range(3)]
+                        + [f"ib_thr{half}{k}" for half in HALVES for k in range(4)])
+    lines += [f"vline line 0 {COMMON_MODE}", "rlinep line linep 50", "rlinen line linen 50",
+              "xctle linep linen ctle_p ctle_n low low low low low ib_ctle vdd 0 ctle",
+              "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
+
+    # Even tap DAC at code 31 until the odd record ends
+    change = TAP_CLOCK + 1.5 * ui
+    lines.append(f"vtap tap 0 {pwl(step_points([change], [1, 0], LOGIC_EDGE), vdd)}")
+    lines += [summer_line("e", "tap tap tap tap tap", "ise0 ise1 ise2"),
+              summer_line("o", "low low low low low", "iso0 iso1 iso2")]
+
+    # Banks and error slicers, every latch at the bottom level
+    bits = ["high" if level else "low" for level in code_bits("c", TAP_STEP_THRESHOLD, 8).values()]
+    thresholds = " ".join(bits * 3)
+    for half, other, clock in (("e", "o", "cke"), ("o", "e", "cko")):
+        lines.append(f"xbank{half} sum{half}_p sum{half}_n {clock} {thresholds} ib_thr{half}0 ib_thr{half}1 "
+                     f"ib_thr{half}2 t{half}0 t{half}1 t{half}2 sum{other}_p sum{other}_n is{other}0 is{other}1 "
+                     f"is{other}2 vdd 0 slicer_bank")
+        lines += [f"xdac{half}3 {' '.join(['low'] * 8)} thp{half}3 thn{half}3 ib_thr{half}3 vdd 0 thr_dac",
+                  f"xsa{half}3 sum{half}_p sum{half}_n thp{half}3 thn{half}3 {clock} outp{half}3 outn{half}3 "
+                  f"vdd 0 strongarm",
+                  f"xlatch{half}3 outn{half}3 outp{half}3 q{half}3 qb{half}3 t{half}3 vdd 0 sr_latch"]
+        lines += [f"cw_t{half}{k} t{half}{k} 0 5f" for k in range(3)]
+    lines.append(".ic " + " ".join(f"v(xbank{half}.q{k})=0 v(xbank{half}.qb{k})={vdd}"
+                                   for half in HALVES for k in range(3)))
+
+    # One clock edge on each half through clkbuf, the even one two UIs after the odd one has fallen
+    for name, moment in (("ck180", TAP_CLOCK), ("ck0", TAP_CLOCK + 3 * ui)):
+        points = [(0.0, 0), (moment - CLOCK_EDGE / 2, 0), (moment + CLOCK_EDGE / 2, 1),
+                  (moment + ui - CLOCK_EDGE / 2, 1), (moment + ui + CLOCK_EDGE / 2, 0)]
+        lines += [f"v{name} {name}_src 0 {pwl(points, vdd)}", f"r{name} {name}_src {name} 50"]
+    lines.append("xclock ck0 ck180 cke cko cked ckod vdd 0 clkbuf")
+    stop = TAP_CLOCK + 4 * ui + TAP_STEP_MARGIN
+    saved = " ".join(["v(cke)", "v(cko)"] + [f"v(sum{half}_{side})" for half in HALVES for side in "pn"]
+                     + [f"v(t{half}{k})" for half in HALVES for k in range(3)])
+    lines += [TAP_PATH_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 5p {stop:.4e} 0 50p", f"wrdata step.txt {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tap_step_records(data, vdd):
+    """Each summer's step per unit of level (mV), from the flipping bank's clock crossing to its fall.
+
+    The odd bank's flip gives the even summer's step at code 31, and the even bank's flip the odd summer's
+    charge alone at code 0. Both are signed as the tap contribution and cut to the shorter record.
+    """
+    names = ["v(cke)", "v(cko)"] + [f"v(sum{half}_{side})" for half in HALVES for side in "pn"]
+    require(data, names + [f"v(t{half}{k})" for half in HALVES for k in range(3)], "tap step")
+    time = as_time_axis(scale_of(data))
+    records = {}
+    for flipping, measured in (("o", "e"), ("e", "o")):
+        clock = data[f"v(ck{flipping})"]
+        rising, _ = crossings(time, clock, vdd / 2, direction=1)
+        falling, _ = crossings(time, clock, vdd / 2, direction=-1)
+        if rising.size != 1 or falling.size != 1 or falling[0] <= rising[0]:
+            raise SimulationError(f"the tap step deck gave ck{flipping} {rising.size} rising and {falling.size} "
+                                  f"falling edges, not one pulse")
+        edge, fall = rising[0], falling[0]
+        for k in range(3):
+            before, after = latch_decisions(time, data[f"v(t{flipping}{k})"], [edge, fall], vdd)
+            if (before, after) != (0, 1):
+                raise SimulationError(f"slicer {flipping}{k} of the tap step deck went from {before} to {after}, "
+                                      f"not from the bottom level to the top")
+        grid = edge + TIME_STEP * np.arange(int((fall - edge) / TIME_STEP))
+        output = 1e3 * (data[f"v(sum{measured}_p)"] - data[f"v(sum{measured}_n)"])
+        # A flip from -1 to +1 of the outer level is two units, and the tap contribution is subtracted
+        records[measured] = -(np.interp(grid, time, output) - np.interp(edge, time, output)) / 2
+    length = min(record.size for record in records.values())
+    return {"code": TAP_CODES_FULL, "at_code_mv": records["e"][:length], "at_zero_mv": records["o"][:length]}
+
+
+def tap_step_run(env, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "step.sp").write_text(tap_step_deck(env))
+    run(folder / "step.sp", folder, outputs=["step.txt"])
+    return tap_step_records(read_wrdata(folder / "step.txt"), env["vdd"])
 
 
 def tap_sweep_points(log):
@@ -1505,8 +1601,9 @@ def run_blocks(env, folder):
         aperture = pool.submit(aperture_task, tap)
         pulses = [pool.submit(timed, "pulse", pulse_responses, env, folder / f"pulse{boost}", boost) for boost in BOOSTS]
         lfeq = pool.submit(timed, "lfeq", lfeq_run, env, folder / "lfeq")
+        step = pool.submit(timed, "tap_step", tap_step_run, env, folder / "step")
         trip = pool.submit(trip_task, tap)
-        futures = [settling, tap, curves, offsets, aperture, lfeq, trip] + pulses
+        futures = [settling, tap, curves, offsets, aperture, lfeq, trip, step] + pulses
         errors = [future.exception() for future in futures]
     failures = [error for error in errors if error is not None]
     if failures:
@@ -1518,6 +1615,7 @@ def run_blocks(env, folder):
     search = offsets.result()
     window = aperture.result()
     trips = trip.result()
+    steps = step.result()
     responses = [future.result() for future in pulses]
     for boost, response in enumerate(responses):
         if response["nonlinearity_pct"] > LINEARITY_LIMIT_PCT:
@@ -1533,6 +1631,7 @@ def run_blocks(env, folder):
                    for response in responses],
         "lfeq_ratio": lfeq.result(),
         "tap_outer_mv": rounded(tap_mv),
+        "tap_step": {"code": steps["code"]} | {name: rounded(steps[name]) for name in ("at_code_mv", "at_zero_mv")},
         "thresholds_mv": {half: [rounded(curve) for curve in thresholds[half]] for half in HALVES},
         "trip_ratio": {"codes": trips["ratios"]["codes"]} | {half: rounded(trips["ratios"][half], 6) for half in HALVES},
         "dac_tau_s": max(taus.values()),

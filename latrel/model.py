@@ -37,6 +37,10 @@ OFFSET_RESIDUAL_LSB = 1.0       # the zero-code search resolves the flip point t
 THRESHOLD_LSB = 1.0             # rounding of the scaled levels and DAC INL
 LSB_CODES = (-100, 100)         # span over which a DAC step is averaged
 
+# First-tap transient, from the tap step deck of the block simulations
+TAP_STEP_SETTLED = 100e-12      # end of each record, averaged for its settled level
+TAP_STEP_SHORTEST = 0.5         # of a UI
+
 # SWEEPS AND FIGURES
 SKEW_STEPS = 32                 # grid of each aggressor skew across one UI, 25 ps at 1.25 GBd
 POSTCURSOR_RATIOS = (0.75, 0.85, 1.0)
@@ -90,6 +94,7 @@ class Blocks:
     term_ohm: float
     trip_codes: np.ndarray = None   # code sizes at which the StrongARM trip was measured
     trip_ratio: dict = None         # half: trip over DAC voltage at each of trip_codes
+    tap_step: dict = None           # code, at_code_mv, at_zero_mv: tap contribution per unit of level after a flip
 
     @property
     def steps_per_ui(self):
@@ -207,6 +212,11 @@ def check_blocks(blocks):
     trip_codes, trip_ratio = check_trip_ratio(_field(blocks, "trip_ratio", where))
     curves = {half: scale_by_trip(curves[half], trip_codes, trip_ratio[half]) for half in HALVES}
 
+    tap_outer = as_vector(_field(blocks, "tap_outer_mv", where), "blocks.tap_outer_mv", length=TAP_CODES)
+    tap_step = None
+    if "tap_step" in blocks:
+        tap_step = check_tap_step(blocks["tap_step"], tap_outer, time_step, unit_interval)
+
     term_code = _field(blocks, "term_code", where)
     if isinstance(term_code, bool) or not isinstance(term_code, int) or not 0 <= term_code <= 7:
         raise ValueError(f"blocks.term_code must be a code 0..7, got {term_code!r}")
@@ -222,7 +232,7 @@ def check_blocks(blocks):
         lfeq_frequency=lfeq_frequency,
         lfeq_ratio=lfeq_ratio,
         ctle_cm=ctle_cm,
-        tap_outer_mv=as_vector(_field(blocks, "tap_outer_mv", where), "blocks.tap_outer_mv", length=TAP_CODES),
+        tap_outer_mv=tap_outer,
         thresholds_mv=curves,
         dac_tau=_number(blocks, "dac_tau_s", where, positive=True),
         offsets_mv=_per_half(blocks, "offsets_mv", where, length=SLICERS),
@@ -233,6 +243,7 @@ def check_blocks(blocks):
         term_ohm=_number(blocks, "term_ohm", where, positive=True),
         trip_codes=trip_codes,
         trip_ratio=trip_ratio,
+        tap_step=tap_step,
     )
     if result.lsb_mv <= 0:
         raise ValueError("the threshold DACs have no step between codes -100 and 100")
@@ -250,6 +261,24 @@ def check_trip_ratio(entry):
         if np.any(values < 0.8) or np.any(values > 1.25):
             raise ValueError(f"{where}.{half} must lie in 0.8..1.25, got {values.tolist()}")
     return codes, ratios
+
+
+def check_tap_step(entry, tap_outer_mv, time_step, unit_interval):
+    """The tap step records of a blocks file, the full-code one settling where the tap curve has its code."""
+    where = "blocks.tap_step"
+    code = _field(entry, "code", where)
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 < code < TAP_CODES:
+        raise ValueError(f"{where}.code must be a tap code 1..{TAP_CODES - 1}, got {code!r}")
+    shortest = int(round(TAP_STEP_SHORTEST * unit_interval / time_step))
+    at_code = as_vector(_field(entry, "at_code_mv", where), f"{where}.at_code_mv", minimum_length=shortest)
+    at_zero = as_vector(_field(entry, "at_zero_mv", where), f"{where}.at_zero_mv", length=at_code.size)
+    settled = int(round(TAP_STEP_SETTLED / time_step))
+    swing = at_code[-settled:].mean() - at_zero[-settled:].mean()
+    expected = tap_outer_mv[code] - tap_outer_mv[0]
+    if expected == 0 or swing / expected < 0.5 or swing / expected > 2:
+        raise ValueError(f"{where} settles {swing:.3f} mV apart at codes {code} and 0, against {expected:.3f} mV "
+                         f"on the tap curve")
+    return {"code": code, "at_code_mv": at_code, "at_zero_mv": at_zero}
 
 
 def scale_by_trip(curves, codes, ratios):
@@ -678,13 +707,35 @@ class LaneModel:
                              for half in HALVES}
         return samples, cursor
 
-    def lane_eye(self, setting, delay, victim, aggressors, tap_codes, first_compared, compared, first_half="e"):
+    def tap_course(self, code, after):
+        """Tap contribution (mV per unit of level change) at times after the other half's clock crossing.
+
+        It is 0 before the crossing and the tap curve's value once the record has ended. The switches'
+        charge is the record at code 0, and the DAC current's share follows the full-code record scaled
+        to the code.
+        """
+        blocks = self.blocks
+        if blocks.tap_step is None:
+            raise ValueError("the blocks hold no tap step records, so the tap's time course is unknown")
+        step = blocks.tap_step
+        settled = int(round(TAP_STEP_SETTLED / blocks.time_step))
+        charge = step["at_zero_mv"] - step["at_zero_mv"][-settled:].mean()
+        current = step["at_code_mv"] - step["at_zero_mv"]
+        course = charge + blocks.tap_outer_mv[code] * current / current[-settled:].mean()
+        index = np.rint(np.asarray(after, dtype=float) / blocks.time_step).astype(int)
+        inside = course[np.clip(index, 0, course.size - 1)]
+        return np.where(index < 0, 0.0, np.where(index >= course.size, blocks.tap_outer_mv[code], inside))
+
+    def lane_eye(self, setting, delay, victim, aggressors, tap_codes, first_compared, compared, first_half="e",
+                 edge=None):
         """Eyes on the lane's own symbols by superposition, measured as latrel.eye measures the lane.
 
         victim holds the level indices sent on the line. aggressors maps "a" and "b" to (indices,
         skew), or to None for an aggressor that sends its common mode. Symbol n is sampled by
         first_half when n is even and by the other half otherwise, at delay after its start, with
-        each half's tap acting on the previous symbol as sent.
+        each half's tap acting on the previous symbol as sent. With edge, the delay at which the
+        slicers sample, the tap follows the other half's decisions in time from their clock edges,
+        so a delay away from edge reads the summer output as the lane's phase scan reads it.
         """
         blocks = self.blocks
         sent = as_indices(victim, "victim symbols")
@@ -706,23 +757,43 @@ class LaneModel:
             if streams[name].size != sent.size:
                 raise ValueError(f"aggressor {name} sends {streams[name].size} symbols, the victim {sent.size}")
             skews[name] = self._check_skew(skew, f"skew_{name}")
-        tap_mv = {half: blocks.tap_outer_mv[code] for half, code in self._check_taps(tap_codes).items()}
+        codes = self._check_taps(tap_codes)
+        if edge is not None and not isfinite(edge):
+            raise ValueError("the sampling edge must be a finite delay")
 
         samples, cursor = self.per_ui(setting, delay, skews)
         level_v = blocks.outer_level * LEVELS
+        previous = LEVELS[np.concatenate(([sent[0]], sent[:-1]))]
         summed = {}
         for half in HALVES:
             output = superpose(samples["victim"][half], cursor, level_v[sent])
             for name in AGGRESSORS:
                 if streams[name] is not None:
                     output += superpose(samples[name][half], cursor, level_v[streams[name]])
-            previous = np.concatenate(([sent[0]], sent[:-1]))
-            summed[half] = output - tap_mv[half] * LEVELS[previous]
+            if edge is None:
+                summed[half] = output - blocks.tap_outer_mv[codes[half]] * previous
+            else:
+                summed[half] = output - self._tap_in_time(codes[half], delay - edge, sent)
 
         other = HALVES[1] if first_half == HALVES[0] else HALVES[0]
         index = np.arange(first_compared, first_compared + compared)
         values = np.where(index % 2 == 0, summed[first_half][index], summed[other][index])
         return LaneEye(eye_heights(values, sent[index]), values, sent[index])
+
+    def _tap_in_time(self, code, offset, sent):
+        """Each symbol's tap contribution at offset from its sampling instant, from the other half's flips.
+
+        The other half decided the previous symbol one UI before this half's edge and the next one a UI
+        after it. Its tap stood on the symbol before the previous one until that flip.
+        """
+        blocks = self.blocks
+        since = offset + blocks.sampling_instant + blocks.unit_interval
+        last, following = self.tap_course(code, [since, since - 2 * blocks.unit_interval])
+        held = np.concatenate((sent[:1], sent[:1], sent[:1], sent[:-3]))
+        previous = np.concatenate((sent[:1], sent[:-1]))
+        following_sent = np.concatenate((sent[1:], sent[-1:]))
+        return (blocks.tap_outer_mv[code] * LEVELS[held] + last * (LEVELS[previous] - LEVELS[held])
+                + following * (LEVELS[following_sent] - LEVELS[previous]))
 
     # BURSTS, REACH AND ERROR RATIO
 

@@ -172,6 +172,75 @@ def test_scaled_tap_curve_takes_sign_and_size_from_the_path():
         blocks.scaled_tap_curve(sweep[:31], 120.0)
 
 
+# TAP STEP
+
+def step_record(odd_high=(0.6e-9, 1.42e-9), even_high=(3.0e-9, 3.83e-9), step=1e-12, flips=("o", "e")):
+    """One clock pulse on each half, every latch of the flipping half going from 0 to 1 180 ps after its edge,
+    and each measured summer output stepping by -0.2 V with a 20 mV bump 200 ps after its edge."""
+    time = np.arange(0.0, 4.2e-9, step)
+    record = {"time": time}
+    highs = {"o": odd_high, "e": even_high}
+    for half, (rise, fall) in highs.items():
+        record[f"v(ck{half})"] = np.where((time >= rise) & (time < fall), VDD, 0.0)
+        level = np.where(time >= rise + 180e-12, VDD, 0.0) if half in flips else np.zeros(time.size)
+        for k in range(3):
+            record[f"v(t{half}{k})"] = level
+    for measured, flipping in (("e", "o"), ("o", "e")):
+        rise = highs[flipping][0]
+        output = 0.1 - 0.2 * (time >= rise + 150e-12) + 0.02 * (np.abs(time - rise - 200e-12) < 10e-12)
+        record[f"v(sum{measured}_p)"] = 1.4 + output / 2
+        record[f"v(sum{measured}_n)"] = 1.4 - output / 2
+    return record
+
+
+def test_tap_step_records_known_answer():
+    steps = blocks.tap_step_records(step_record(), VDD)
+    assert steps["code"] == 31
+    # The even bank's pulse is 10 ps longer, so both records take the odd bank's 820 ps
+    assert steps["at_code_mv"].size == steps["at_zero_mv"].size
+    assert steps["at_code_mv"].size in (819, 820)
+    for name in ("at_code_mv", "at_zero_mv"):
+        record = steps[name]
+        assert np.allclose(record[:140], 0.0) and np.allclose(record[400:], 100.0)
+        assert record[200] == pytest.approx(90.0)
+
+
+def test_tap_step_records_take_the_shorter_pulse_either_way():
+    longer_odd = blocks.tap_step_records(step_record(odd_high=(0.6e-9, 1.45e-9)), VDD)
+    assert longer_odd["at_code_mv"].size in (829, 830)
+
+
+def test_tap_step_bank_that_does_not_flip_fails():
+    with pytest.raises(SimulationError, match="slicer e0"):
+        blocks.tap_step_records(step_record(flips=("o",)), VDD)
+
+
+def test_tap_step_missing_vector_or_clock_fails():
+    record = step_record()
+    del record["v(to2)"]
+    with pytest.raises(SimulationError, match="did not save"):
+        blocks.tap_step_records(record, VDD)
+    record = step_record()
+    record["v(cko)"] = np.zeros(record["time"].size)
+    with pytest.raises(SimulationError, match="cko"):
+        blocks.tap_step_records(record, VDD)
+
+
+def test_tap_step_deck_clocks_each_bank_once():
+    deck = blocks.tap_step_deck({"header": "h.spice", "netlist": "n.spice", "vdd": VDD})
+    assert "set num_threads=1" in deck
+    clocks = {name: next(line for line in deck.splitlines() if line.startswith(f"v{name} "))
+              for name in ("ck0", "ck180")}
+    for name, first in (("ck180", blocks.TAP_CLOCK), ("ck0", blocks.TAP_CLOCK + 3 * UI)):
+        corners = [float(value) for value in clocks[name].split("pwl(")[1].rstrip(")").split()[0::2]]
+        assert corners[1] == pytest.approx(first - blocks.CLOCK_EDGE / 2) and len(corners) == 5
+    # Thresholds 18 codes below 0 on every slicer of both banks, every latch at the bottom level
+    thresholds = " ".join(["high high high low high high high low"] * 3)
+    assert all(f"xbank{half} sum{half}_p sum{half}_n ck{half} {thresholds} " in deck for half in "eo")
+    assert "v(xbanke.q0)=0" in deck and "v(xbanko.qb2)=1.8" in deck
+    assert "xsume ctle_p ctle_n sume_p sume_n tap tap tap tap tap" in deck
+
+
 # THRESHOLD DAC SETTLING
 
 def exponential_step(time, start, initial, final, tau):

@@ -268,6 +268,103 @@ def test_lane_eye_refuses_bad_symbols():
         model.lane_eye((0, 0), 1.2e-9, sent, {"a": None, "b": None}, {"e": 3}, 32, 127)
 
 
+# FIRST-TAP TRANSIENT
+
+def tap_step(charge_mv=-20.0, rise_ps=300, length=700):
+    """Step records with a 100 ps charge pulse from 200 ps and the code-31 current rising linearly from 0."""
+    after = np.arange(length)
+    charge = np.where((after >= 200) & (after < 300), charge_mv, 0.0)
+    current = 62.0 * np.clip(after / rise_ps, 0.0, 1.0)
+    return {"code": 31, "at_code_mv": (charge + current).tolist(), "at_zero_mv": charge.tolist()}
+
+
+def tapped_blocks(step=None):
+    blocks = make_blocks(victim=staircase([0, 300, 60, -20, 10]))
+    blocks["tap_step"] = tap_step() if step is None else step
+    return blocks
+
+
+def test_tap_course_known_answer():
+    model = LaneModel(tapped_blocks())
+    course = model.tap_course(10, np.array([-5, 0, 150, 250, 450, 699, 700, 2000]) * 1e-12)
+    # Code 10 is 20 mV on the tap curve, so the current's share rises to 20 mV over 300 ps
+    assert np.allclose(course, [0.0, 0.0, 10.0, -20.0 + 250 / 15, 20.0, 20.0, 20.0, 20.0])
+
+
+def test_lane_eye_at_its_edge_keeps_the_settled_tap():
+    model = LaneModel(tapped_blocks())
+    sent, quiet = lane_symbols(1), {"a": None, "b": None}
+    settled = model.lane_eye((0, 0), 1.2e-9, sent, quiet, {"e": 12, "o": 10}, 32, 127)
+    timed = model.lane_eye((0, 0), 1.2e-9, sent, quiet, {"e": 12, "o": 10}, 32, 127, edge=1.2e-9)
+    assert np.allclose(timed.samples_mv, settled.samples_mv, atol=1e-9)
+
+
+@pytest.mark.parametrize("offset_ps, share", [(-830, 0.0), (-630, None), (-330, 1.0)])
+def test_lane_eye_off_its_edge_follows_the_other_half(offset_ps, share):
+    model = LaneModel(tapped_blocks())
+    sent, quiet = lane_symbols(1), {"a": None, "b": None}
+    delay = 1.2e-9 + 1e-12 * offset_ps
+    timed = model.lane_eye((0, 0), delay, sent, quiet, {"e": 12, "o": 12}, 32, 127, edge=1.2e-9)
+    plain = model.lane_eye((0, 0), delay, sent, {"a": None, "b": None}, {"e": 0, "o": 0}, 32, 127)
+
+    # The other half's crossing lies 830 ps before this half's sampling instant (30 ps after its own)
+    since = offset_ps + 830
+    level = lambda index: (2 * index - 3) / 3       # noqa: E731
+    tap = 24.0
+    course = {0.0: 0.0, 1.0: tap}.get(share)
+    if course is None:
+        course = -20.0 + tap * since / 300
+    index = np.arange(32, 159)
+    expected = plain.samples_mv - (tap * level(sent[index - 3])
+                                   + course * (level(sent[index - 1]) - level(sent[index - 3])))
+    assert np.allclose(timed.samples_mv, expected)
+
+
+def test_lane_eye_after_the_next_flip_takes_the_next_symbol():
+    model = LaneModel(tapped_blocks())
+    sent, quiet = lane_symbols(1), {"a": None, "b": None}
+    delay = 1.2e-9 + 920e-12
+    timed = model.lane_eye((0, 0), delay, sent, quiet, {"e": 12, "o": 12}, 32, 127, edge=1.2e-9)
+    plain = model.lane_eye((0, 0), delay, sent, quiet, {"e": 0, "o": 0}, 32, 127)
+    level = lambda index: (2 * index - 3) / 3       # noqa: E731
+    index = np.arange(32, 159)
+    # 150 ps after the other half's next crossing: no charge yet and half of the current
+    expected = plain.samples_mv - (24.0 * level(sent[index - 1])
+                                   + 12.0 * (level(sent[index + 1]) - level(sent[index - 1])))
+    assert np.allclose(timed.samples_mv, expected)
+
+
+def test_lane_eye_off_its_edge_needs_the_tap_step():
+    model = LaneModel(make_blocks())
+    sent = lane_symbols(1)
+    with pytest.raises(ValueError, match="tap step"):
+        model.lane_eye((0, 0), 1.0e-9, sent, {"a": None, "b": None}, {"e": 1, "o": 1}, 32, 127, edge=1.2e-9)
+    with pytest.raises(ValueError, match="edge"):
+        LaneModel(tapped_blocks()).lane_eye((0, 0), 1.0e-9, sent, {"a": None, "b": None}, {"e": 1, "o": 1}, 32,
+                                            127, edge=float("nan"))
+
+
+@pytest.mark.parametrize("case", ["code", "short", "unequal", "NaN", "missing", "settles elsewhere", "wrong sign"])
+def test_garbled_tap_step_is_refused(case):
+    step = tap_step()
+    if case == "code":
+        step["code"] = 32
+    elif case == "short":
+        step = {key: value[:300] if isinstance(value, list) else value for key, value in step.items()}
+    elif case == "unequal":
+        step["at_zero_mv"] = step["at_zero_mv"][:-1]
+    elif case == "NaN":
+        step["at_code_mv"][650] = float("nan")
+    elif case == "missing":
+        del step["at_zero_mv"]
+    elif case == "settles elsewhere":
+        step["at_code_mv"] = [5 * value for value in step["at_code_mv"]]
+    elif case == "wrong sign":
+        step["at_code_mv"] = [-value for value in step["at_code_mv"]]
+    with pytest.raises(ValueError):
+        check_blocks(tapped_blocks(step))
+
+
 # PRECODED EVENTS
 
 class FakeBurst:
