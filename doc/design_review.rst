@@ -363,3 +363,16 @@ mismatch, the StrongARM's trip, the first-tap loop at small overdrive, and the d
      - minor
      - The lane runs the lfeq and codes that the logic chose. Only the CTLE block rows stay at lfeq 0.
      - the lane bench prints lfeq with its figures at five corners
+   * - W19
+     - At skew pairs other than the worst one the lane at tt sampled 258 to 264 ps later, and the model's eye across
+       the phase scan differed from the lane's by 29.8 and 39.5 %. The difference lay on the early side, 480 to 510
+       ps before the phase, where the other half's tap switches flip and couple their gate charge onto the summer
+       outputs (-20.8 mV per unit of level 276 ps after its clock edge), while the model held the settled tap at
+       every offset. The slicers' own evaluation lowers the cursor by 1.0 to 1.6 % for 100 ps after the edge.
+     - risks scan_agreement wherever the worst pair is not the one in use
+     - The block simulations record the other half's flip on a summer loaded as in the lane, at tap codes 31 and 0,
+       and the model's tap follows that course from the other half's clock edges across the scan. The lane bench
+       takes a skew pair (--skews) for recorded runs.
+     - lane at tt at the worst pair and at 325, 275 and 350, 225 ps before and after, slicer banks and summers
+       extracted: 5.76, 29.82 and 39.49 % before, 5.76, 6.37 and 7.97 % after, middle eye within 0.14 to 0.61 %
+       (lane notes); tests of the step records, the tap's course and the skew option

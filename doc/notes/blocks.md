@@ -125,3 +125,24 @@ a kit device in this deck and in the lane deck, because ngspice draws the mismat
   saved anything on sample 1 (8 %). Each moved a flip code: trapezoidal integration and reltol 4e-3 moved e0 of
   sample 1 from 6 to 7, and the 40 ps step moved o3 at tt from -1 to 0 and e3 of sample 1 from 4 to -1. None was
   taken.
+
+## The tap step deck
+The lane's phase scan reads each summer output while the other half's tap switches flip, and the model needs the
+tap's course in time for that (lane notes). The tap step deck holds the CTLE on a quiet line, both summers with
+their slicer banks, error slicers and compensation switches as the pulse deck loads them, and clkbuf. Every bank
+latch starts at the bottom level, and every threshold sits at code -18, about 60 mV below a summer output at tap
+code 0, which is about half a level spacing as most flips in the lane see it. One ck180 pulse flips the odd bank
+with the even tap DAC at code 31, the even DAC then goes to code 0, and one ck0 pulse two UIs later flips the even
+bank with the odd DAC at code 0. Each summer output is recorded from the flipping bank's clock crossing to its fall,
+per unit of level and signed as the tap contribution (blocks.json, tap_step).
+
+- The tap path deck of the tap curve drives its bank from bench levels 300 mV apart and has no bank of its own on the
+  summer. Its code-31 current reached half its step 33 ps earlier than in this deck, and its switch charge peaked
+  25 ps earlier. With its record the model's scan at the 325, 275 ps pair stayed at 28.6 % against the lane
+  (lane notes), so the path deck could not serve.
+- At tt (lane bench on 60f9123, slicer banks and summers extracted) the switch charge at code 0 peaks at -20.8 mV per
+  unit of level 276 ps after the clock crossing and stays beyond 1 mV from 180 to 466 ps. The code-31 current
+  passes 10, 50 and 90 % of its step at 199, 290 and 333 ps and overshoots by 7.5 % at 409 ps.
+- The deck runs 3.9 ns of transient and took 8.3 s at tt inside the block simulations, beside 155 s for the four
+  pulse decks. Two separate decks, one a code, took about half as long again, since each deck's parse and operating
+  point cost more than its transient.

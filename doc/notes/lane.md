@@ -381,3 +381,84 @@ The clean-clone CI run of c29ce1c, which also holds the offset search on the lan
 
 The 1.6 GBd lane at tt passed its 127 symbols with a smallest eye of 64.6 mV (boost 0, lfeq 3), a model agreement of 0.79 % and a scan disagreement of 6.7 %.
 
+
+## The first-tap transient in the phase scan
+The lane bench takes an aggressor skew pair with `--skews A_PS,B_PS` in whole picoseconds, for recorded runs outside
+CI (`make lane_skews SKEWS=A_PS,B_PS`, configuration sweeps/lane_skews.toml). That configuration extracts both drawn
+blocks as signoff/latrel.toml does, and its cell netlist at tt was the same file. Given a pair, the bench runs one
+bring-up round at that pair and the phase round after it. Without the option it runs at the worst pair as before.
+
+We chose the other pairs on the model. On the block results of the worst-pair lane below, the bench's bring-up round
+and phase round ran at eleven pairs with skews of 150 to 375 ps, where the model's held eye is widest at boost 1.
+Every pair sampled 243 to 274 ps later than the worst pair, and four chose boost 1 and lfeq 1 (275, 250; 350, 225;
+375, 250 and 225, 375 ps). We ran the transistor lane at 350, 225 ps, where the logic chose the setting of the run in
+design review row W19, and at 325, 275 ps, where it chose boost 0 and lfeq 3 as at the worst pair. Every lane below
+ran at tt with the slicer banks and summers extracted, 302 bits, and decoded its 127 compared symbols with no error.
+
+| skew pair A, B | 50, 475 ps (worst) | 325, 275 ps | 350, 225 ps |
+|---|---|---|---|
+| boost, lfeq, tap codes e/o | 0, 3, 1/0 | 0, 3, 1/1 | 1, 1, 0/0 |
+| sampling delay | 760 ps | 1,018 ps | 1,024 ps |
+| smallest eye | 82.21 mV | 82.30 mV | 83.78 mV |
+| timing margin early / late | 192 / 393 ps | 486 / 149 ps | 208 / 123 ps |
+| scan disagreement before, whole (early / late) | 5.76 % (3.28 / 5.76 %) | 29.82 % (29.82 / 5.33 %) | 39.49 % (39.49 / 7.84 %) |
+| offset of the largest difference before | +320 ps | -480 ps | -510 ps |
+| scan disagreement after, whole (early / late) | 5.76 % (3.22 / 5.76 %) | 6.37 % (6.37 / 5.33 %) | 7.97 % (7.97 / 7.84 %) |
+| offset of the largest difference after | +320 ps | -340 ps | -410 ps |
+| middle eye, model against lane, before / after | 0.14 / 0.14 % | 0.61 / 0.61 % | 0.31 / 0.31 % |
+
+The runs before the fix are the lane bench on c265824 for the worst pair and on 2f03f08 for the others, and the runs
+after it are on 60f9123.
+
+### Trace
+At both late pairs the largest difference was on the early side, not the late one. There the lane's eye opens a
+second time 400 to 500 ps before its phase, and the model opened that window earlier and wider (55.9 mV against
+31.9 mV at -500 ps at 350, 225 ps). The late side stayed at 5.3 and 7.8 %.
+
+We took each compared symbol's summer output from the lane's saved waveforms and from the model on the same symbols
+across the scan, and fitted their difference to the levels sent around the symbol (lane at 325, 275 ps on 2f03f08).
+From -650 to -450 ps the difference follows the other half's last decision. At -550 ps it has 26 mV rms, of which the
+fit takes 21.6 mV per unit of outer level on L(m-1) - L(m-3) and 9.6 mV on L(m-1), while from -250 to -50 ps it stays
+under 1 mV rms. The other half's clock crosses 829 ps before the sampling instant, so -550 ps lies 279 ps after its edge,
+and in that lane its latches flipped 236 to 322 ps after their edges. The model had applied the tap of the previous
+symbol at every offset, while the summer output carries the tap of the symbol before until the other half's flip has
+passed through the tap switches.
+
+Most of that transient is charge, not tap current. In the tap step deck (block simulation notes) the other half's
+bank flips as in the lane, and at tap code 0 the summer output moves by -20.8 mV per unit of level 276 ps after the
+clock crossing, against 7.2 mV per unit for the tap itself at code 1. The tap switch gates swing rail to rail and
+couple through the switch devices onto the summer outputs, against the tap's direction. The late pairs ran the tap at
+codes 0 and 1, so the charge was nearly all that the model missed.
+
+The slicers' own evaluation is smaller. A copy of the pulse deck with both halves' slicers clocked at the worst pair's
+phase and threshold codes (run by hand on that lane's tt header and cells, not kept in the project) lowered the even
+half's cursor by 4.7, 6.1 and 3.7 mV/V at 0, 50 and 100 ps after its sampling instant and by 2.2 to 2.6 mV/V from 150
+to 300 ps, on a cursor of 377 mV/V. The fit on the lanes gave the same, -1.8 to -3.6 mV per unit of level on the
+sampled symbol from 0 to 100 ps. Added to the model's cursor, that term moved the late-side figure by 0.3 to 0.6
+points (5.76 to 5.14 %, 5.33 to 4.98 % and 7.84 to 7.55 %, model on the lanes' saved waveforms), so it was not taken
+into the model. The other half's clock falls near this half's sampling instant, and the release of its latches reaches
+the summer output 320 to 420 ps later (up to -6.4 mV per unit of level on L(m-1) at +390 ps in the fit at 325, 275
+ps). Taken from the tap step deck, that release did not lower any of the figures either, so it is not modelled.
+
+### Fix
+The block simulations run the tap step deck, which records the other half's flip on a summer loaded as in the lane at
+tap codes 31 and 0. The model's eye on the lane's own symbols takes the delay at which the lane's slicers sampled.
+Away from that delay each symbol's tap is the settled tap of the symbol before the previous one, plus the recorded
+course times the other half's change of level, from the other half's clock crossing. The course is the code-0 charge
+plus the code-31 current scaled to the lane's tap code, and it settles at the tap curve's value. The next flip, one UI
+after the sampling instant, is taken the same way.
+
+- A record from a lighter summer or at a larger overdrive put the transient too early, and the disagreement at
+  325, 275 ps stayed at 28.6 % with the tap curve's path deck (bench levels, 300 mV apart) and fell only to 14.1 %
+  with this deck's load at 340 mV of overdrive. At about 60 mV it fell to 6.3 % (model on the lane's saved waveforms
+  of 2f03f08).
+- At the sampling instant the course has settled, so the model's phase choice, the bring-up, the estimates and the
+  middle eye do not change. At the worst pair every figure that the lane bench printed came out the same apart from
+  scan_disagreement_early_pct (3.28 to 3.22 %) and the CPU times, and at the other pairs apart from the scan figures
+  and the model's eye beside the scan. The pulse decks did not change.
+- The deck took 8.3 s at tt inside the block simulations, beside 155 s for the four pulse decks. cpu_blocks_s went
+  from 179.6 to 213.6 s at the worst pair, on a machine shared with other runs, where the unchanged offset search
+  alone went from 14.8 to 20.9 s.
+
+The late side keeps 5 to 8 % from the slicers' own evaluation and smaller terms. The other corners and 1.6 GBd were
+not run with the fix.
