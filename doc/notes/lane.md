@@ -419,8 +419,8 @@ We took each compared symbol's summer output from the lane's saved waveforms and
 across the scan, and fitted their difference to the levels sent around the symbol (lane at 325, 275 ps on 2f03f08).
 From -650 to -450 ps the difference follows the other half's last decision. At -550 ps it has 26 mV rms, of which the
 fit takes 21.6 mV per unit of outer level on L(m-1) - L(m-3) and 9.6 mV on L(m-1), while from -250 to -50 ps it stays
-under 1 mV rms. The other half's clock crosses 829 ps before the sampling instant, so -550 ps lies 279 ps after its edge,
-and in that lane its latches flipped 236 to 322 ps after their edges. The model had applied the tap of the previous
+under 1 mV rms. The other half's clock crosses 829 ps before the sampling instant, so -550 ps lies 279 ps after its
+edge, and in that lane its latches flipped 236 to 322 ps after their edges. The model had applied the tap of the previous
 symbol at every offset, while the summer output carries the tap of the symbol before until the other half's flip has
 passed through the tap switches.
 
@@ -460,5 +460,28 @@ after the sampling instant, is taken the same way.
   from 179.6 to 213.6 s at the worst pair, on a machine shared with other runs, where the unchanged offset search
   alone went from 14.8 to 20.9 s.
 
-The late side keeps 5 to 8 % from the slicers' own evaluation and smaller terms. The other corners and 1.6 GBd were
-not run with the fix.
+### The worst pair at the other corners
+We ran the lane at the worst pair at the other corners on 60f9123 (`signoff sim signoff/latrel.toml lane --corner
+CORNER`, slicer banks and summers extracted, 302 bits). The figures before the fix come from the same lanes' saved
+waveforms with the settled tap, since the fix changes the model only (model on the lanes' waveforms). Every lane
+decoded its 127 compared symbols with no error.
+
+| corner | boost, lfeq, tap codes e/o | skew pair A, B | scan disagreement before, whole (early / late) | after | middle eye |
+|---|---|---|---|---|---|
+| ss_cold | 0, 1, 0/0 | 450, 0 ps | 8.29 % (2.76 / 8.29 %) | 8.29 % (2.69 / 8.29 %) | 1.58 % |
+| ss_hot | 0, 2, 0/0 | 75, 475 ps | 6.32 % (5.57 / 6.32 %) | 6.32 % (4.81 / 6.32 %) | 0.92 % |
+| ff_cold | 1, 2, 0/0 | 475, 125 ps | 13.13 % (5.83 / 13.13 %) | 13.13 % (5.88 / 13.13 %) | 1.69 % |
+| ff_hot | 0, 3, 1/1 | 475, 100 ps | 17.57 % (2.09 / 17.57 %) | 17.57 % (2.09 / 17.57 %) | 1.12 % |
+
+At the worst pair the other half's flip reaches the summer where the lane's eye is already closed, so only the early
+side moved, by under 0.8 points. The largest difference lies on the late side at every corner, at +290 to +370 ps,
+where fits on the lanes' waveforms show terms of about 2 mV per unit of level on the sampled symbol and its
+neighbours, as at tt. At ff_hot the late side stays at 17.57 % at +350 ps, as in the clean-clone CI run (17.6 %).
+There the difference follows the other half's held decisions alone, -4.4 mV for each of its three slicers that holds
+a 1 (-6.6 mV per unit of level on L(m-1)), from about 300 to 450 ps after the other half's clock falls, which is also
+this half's rise.
+The tap step deck shows that half's latch release on this summer at about -1.6 mV per unit of level at tap code 1, of
+the other sign, and with the release taken from the deck the figure rose to 18.6 %, so the release is not modelled.
+A copy of the deck with both halves as rx_half, with their demultiplexers and the divider (run by hand at ff_hot, not
+kept), showed no step on the odd summer after the even clock's fall either. The cause of this term is not traced, and
+the 1.6 GBd lane was not run with the fix.
