@@ -60,6 +60,7 @@ TAP_PATH_OPTIONS = ".options method=gear reltol=1e-3 klu"
 # the even bank does the same with the odd DAC at code 0, each about half a level spacing from its thresholds
 TAP_CODES_FULL = 31
 TAP_STEP_THRESHOLD = -18        # code, about 60 mV below a summer output at code 0
+TAP_STEP_CHANGE = 0.4e-9        # even DAC's change past the odd clock's fall at the source, for the slow corners
 TAP_STEP_MARGIN = 0.3e-9        # clock insertion and the falling edge's delay past the last record
 
 # Threshold DACs: operating points at code 0, each bit alone and some checks, then a step of about 2 dLev
@@ -611,7 +612,7 @@ def tap_step_deck(env):
               "cw_ctle_p ctle_p 0 30f", "cw_ctle_n ctle_n 0 30f"]
 
     # Even tap DAC at code 31 until the odd record ends
-    change = TAP_CLOCK + 1.5 * ui
+    change = TAP_CLOCK + ui + TAP_STEP_CHANGE
     lines.append(f"vtap tap 0 {pwl(step_points([change], [1, 0], LOGIC_EDGE), vdd)}")
     lines += [summer_line("e", "tap tap tap tap tap", "ise0 ise1 ise2"),
               summer_line("o", "low low low low low", "iso0 iso1 iso2")]

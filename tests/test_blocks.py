@@ -226,6 +226,15 @@ def test_tap_step_missing_vector_or_clock_fails():
         blocks.tap_step_records(record, VDD)
 
 
+@pytest.mark.parametrize("ui", [800e-12, 625e-12])
+def test_tap_step_even_dac_changes_after_the_odd_record(ui):
+    deck = blocks.tap_step_deck({"header": "h.spice", "netlist": "n.spice", "vdd": VDD, "unit_interval": ui})
+    corners = [float(value) for value in next(line for line in deck.splitlines() if line.startswith("vtap "))
+               .split("pwl(")[1].rstrip(")").split()[0::2]]
+    # The odd clock falls one UI after its rise at the source, and reaches the bank up to 0.3 ns later
+    assert corners[1] >= blocks.TAP_CLOCK + ui + blocks.CLOCK_EDGE / 2 + 0.3e-9
+
+
 def test_tap_step_deck_clocks_each_bank_once():
     deck = blocks.tap_step_deck({"header": "h.spice", "netlist": "n.spice", "vdd": VDD})
     assert "set num_threads=1" in deck
