@@ -273,7 +273,8 @@ def check_tap_step(entry, tap_outer_mv, time_step, unit_interval):
     at_code = as_vector(_field(entry, "at_code_mv", where), f"{where}.at_code_mv", minimum_length=shortest)
     at_zero = as_vector(_field(entry, "at_zero_mv", where), f"{where}.at_zero_mv", length=at_code.size)
     settled = int(round(TAP_STEP_SETTLED / time_step))
-    swing = at_code[-settled:].mean() - at_zero[-settled:].mean()
+    end = min(at_code.size, int(round(unit_interval / time_step)))
+    swing = at_code[end - settled:end].mean() - at_zero[end - settled:end].mean()
     expected = tap_outer_mv[code] - tap_outer_mv[0]
     if expected == 0 or swing / expected < 0.5 or swing / expected > 2:
         raise ValueError(f"{where} settles {swing:.3f} mV apart at codes {code} and 0, against {expected:.3f} mV "
@@ -710,21 +711,23 @@ class LaneModel:
     def tap_course(self, code, after):
         """Tap contribution (mV per unit of level change) at times after the other half's clock crossing.
 
-        It is 0 before the crossing and the tap curve's value once the record has ended. The switches'
-        charge is the record at code 0, and the DAC current's share follows the full-code record scaled
-        to the code.
+        It is 0 before the crossing and the tap curve's value from one UI after it or the record's end. The
+        switches' charge is the record at code 0, and the DAC current's share follows the full-code record
+        scaled to the code.
         """
         blocks = self.blocks
         if blocks.tap_step is None:
             raise ValueError("the blocks hold no tap step records, so the tap's time course is unknown")
         step = blocks.tap_step
-        settled = int(round(TAP_STEP_SETTLED / blocks.time_step))
-        charge = step["at_zero_mv"] - step["at_zero_mv"][-settled:].mean()
-        current = step["at_code_mv"] - step["at_zero_mv"]
-        course = charge + blocks.tap_outer_mv[code] * current / current[-settled:].mean()
+        # The record is used for one UI, so this half's own sampling instant always sees the settled tap
+        end = min(step["at_code_mv"].size, blocks.steps_per_ui)
+        settled = slice(end - int(round(TAP_STEP_SETTLED / blocks.time_step)), end)
+        charge = step["at_zero_mv"][:end] - step["at_zero_mv"][settled].mean()
+        current = step["at_code_mv"][:end] - step["at_zero_mv"][:end]
+        course = charge + blocks.tap_outer_mv[code] * current / current[settled].mean()
         index = np.rint(np.asarray(after, dtype=float) / blocks.time_step).astype(int)
-        inside = course[np.clip(index, 0, course.size - 1)]
-        return np.where(index < 0, 0.0, np.where(index >= course.size, blocks.tap_outer_mv[code], inside))
+        inside = course[np.clip(index, 0, end - 1)]
+        return np.where(index < 0, 0.0, np.where(index >= end, blocks.tap_outer_mv[code], inside))
 
     def lane_eye(self, setting, delay, victim, aggressors, tap_codes, first_compared, compared, first_half="e",
                  edge=None):
