@@ -374,6 +374,6 @@ mismatch, the StrongARM's trip, the first-tap loop at small overdrive, and the d
        and the model's tap follows that course from the other half's clock edges across the scan. The lane bench
        takes a skew pair (--skews) for recorded runs.
      - lane at tt at the worst pair and at 325, 275 and 350, 225 ps before and after, slicer banks and summers
-       extracted: 5.76, 29.82 and 39.49 % before, 5.76, 6.37 and 7.97 % after, middle eye within 0.14 to 0.61 %;
+       extracted: 5.76, 29.82 and 39.49 % before, 5.76, 6.37 and 7.98 % after, middle eye within 0.14 to 0.61 %;
        the worst pair at the other corners after, 6.32 to 17.57 %, the late side at ff_hot not traced (lane notes);
        tests of the step records, the tap's course and the skew option

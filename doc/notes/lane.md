@@ -403,12 +403,14 @@ ran at tt with the slicer banks and summers extracted, 302 bits, and decoded its
 | timing margin early / late | 192 / 393 ps | 486 / 149 ps | 208 / 123 ps |
 | scan disagreement before, whole (early / late) | 5.76 % (3.28 / 5.76 %) | 29.82 % (29.82 / 5.33 %) | 39.49 % (39.49 / 7.84 %) |
 | offset of the largest difference before | +320 ps | -480 ps | -510 ps |
-| scan disagreement after, whole (early / late) | 5.76 % (3.22 / 5.76 %) | 6.37 % (6.37 / 5.33 %) | 7.97 % (7.97 / 7.84 %) |
+| scan disagreement after, whole (early / late) | 5.76 % (3.23 / 5.76 %) | 6.37 % (6.37 / 5.33 %) | 7.98 % (7.98 / 7.84 %) |
 | offset of the largest difference after | +320 ps | -340 ps | -410 ps |
 | middle eye, model against lane, before / after | 0.14 / 0.14 % | 0.61 / 0.61 % | 0.31 / 0.31 % |
 
-The runs before the fix are the lane bench on c265824 for the worst pair and on 2f03f08 for the others, and the runs
-after it are on 60f9123.
+The runs before the fix are the lane bench on c265824 for the worst pair and on 2f03f08 for the others. The runs after
+it are the lane bench on 60f9123, whose lanes gave the same waveforms, and the figures after are those of the model of
+6c68916 on those waveforms. 6c68916 takes the tap step record for one UI instead of up to the clock fall, and moved
+the figures that 60f9123 printed at these pairs by at most 0.01 points.
 
 ### Trace
 At both late pairs the largest difference was on the early side, not the late one. There the lane's eye opens a
@@ -420,9 +422,9 @@ across the scan, and fitted their difference to the levels sent around the symbo
 From -650 to -450 ps the difference follows the other half's last decision. At -550 ps it has 26 mV rms, of which the
 fit takes 21.6 mV per unit of outer level on L(m-1) - L(m-3) and 9.6 mV on L(m-1), while from -250 to -50 ps it stays
 under 1 mV rms. The other half's clock crosses 829 ps before the sampling instant, so -550 ps lies 279 ps after its
-edge, and in that lane its latches flipped 236 to 322 ps after their edges. The model had applied the tap of the previous
-symbol at every offset, while the summer output carries the tap of the symbol before until the other half's flip has
-passed through the tap switches.
+edge, and in that lane its latches flipped 236 to 322 ps after their edges. The model had applied the tap of the
+previous symbol at every offset, while the summer output carries the tap of the symbol before until the other half's
+flip has passed through the tap switches.
 
 Most of that transient is charge, not tap current. In the tap step deck (block simulation notes) the other half's
 bank flips as in the lane, and at tap code 0 the summer output moves by -20.8 mV per unit of level 276 ps after the
@@ -454,27 +456,27 @@ after the sampling instant, is taken the same way.
   of 2f03f08).
 - At the sampling instant the course has settled, so the model's phase choice, the bring-up, the estimates and the
   middle eye do not change. At the worst pair every figure that the lane bench printed came out the same apart from
-  scan_disagreement_early_pct (3.28 to 3.22 %) and the CPU times, and at the other pairs apart from the scan figures
-  and the model's eye beside the scan. The pulse decks did not change.
+  scan_disagreement_early_pct (3.28 to 3.22 % on 60f9123) and the CPU times, and at the other pairs apart from the
+  scan figures and the model's eye beside the scan. The pulse decks did not change.
 - The deck took 8.3 s at tt inside the block simulations, beside 155 s for the four pulse decks. cpu_blocks_s went
   from 179.6 to 213.6 s at the worst pair, on a machine shared with other runs, where the unchanged offset search
   alone went from 14.8 to 20.9 s.
 
 ### The worst pair at the other corners
 We ran the lane at the worst pair at the other corners on 60f9123 (`signoff sim signoff/latrel.toml lane --corner
-CORNER`, slicer banks and summers extracted, 302 bits). The figures before the fix come from the same lanes' saved
-waveforms with the settled tap, since the fix changes the model only (model on the lanes' waveforms). Every lane
-decoded its 127 compared symbols with no error.
+CORNER`, slicer banks and summers extracted, 302 bits). The fix changes the model only, so the figures before and
+after are the model of 2f03f08 and of 6c68916 on the same lanes' saved waveforms. Every lane decoded its 127 compared
+symbols with no error.
 
 | corner | boost, lfeq, tap codes e/o | skew pair A, B | scan disagreement before, whole (early / late) | after | middle eye |
 |---|---|---|---|---|---|
-| ss_cold | 0, 1, 0/0 | 450, 0 ps | 8.29 % (2.76 / 8.29 %) | 8.29 % (2.69 / 8.29 %) | 1.58 % |
-| ss_hot | 0, 2, 0/0 | 75, 475 ps | 6.32 % (5.57 / 6.32 %) | 6.32 % (4.81 / 6.32 %) | 0.92 % |
+| ss_cold | 0, 1, 0/0 | 450, 0 ps | 8.29 % (2.76 / 8.29 %) | 8.29 % (2.76 / 8.29 %) | 1.58 % |
+| ss_hot | 0, 2, 0/0 | 75, 475 ps | 6.32 % (5.57 / 6.32 %) | 6.32 % (4.92 / 6.32 %) | 0.92 % |
 | ff_cold | 1, 2, 0/0 | 475, 125 ps | 13.13 % (5.83 / 13.13 %) | 13.13 % (5.88 / 13.13 %) | 1.69 % |
 | ff_hot | 0, 3, 1/1 | 475, 100 ps | 17.57 % (2.09 / 17.57 %) | 17.57 % (2.09 / 17.57 %) | 1.12 % |
 
 At the worst pair the other half's flip reaches the summer where the lane's eye is already closed, so only the early
-side moved, by under 0.8 points. The largest difference lies on the late side at every corner, at +290 to +370 ps,
+side moved, by under 0.7 points. The largest difference lies on the late side at every corner, at +290 to +370 ps,
 where fits on the lanes' waveforms show terms of about 2 mV per unit of level on the sampled symbol and its
 neighbours, as at tt. At ff_hot the late side stays at 17.57 % at +350 ps, as in the clean-clone CI run (17.6 %).
 There the difference follows the other half's held decisions alone, -4.4 mV for each of its three slicers that holds
@@ -483,5 +485,11 @@ this half's rise.
 The tap step deck shows that half's latch release on this summer at about -1.6 mV per unit of level at tap code 1, of
 the other sign, and with the release taken from the deck the figure rose to 18.6 %, so the release is not modelled.
 A copy of the deck with both halves as rx_half, with their demultiplexers and the divider (run by hand at ff_hot, not
-kept), showed no step on the odd summer after the even clock's fall either. The cause of this term is not traced, and
-the 1.6 GBd lane was not run with the fix.
+kept), showed no step on the odd summer after the even clock's fall either. The cause of this term is not traced.
+
+The 1.6 GBd lane at tt on d74725c (`signoff sim signoff/latrel.toml lane_1g6 --corner tt`, boost 0, lfeq 3, taps 0/0)
+decoded its 127 symbols with no error and a smallest eye of 64.21 mV. On its waveforms the model of 6c68916 gives a
+scan disagreement of 6.69 % (1.93 % early, 6.69 % late at +200 ps) and a middle eye within 0.65 %, against 6.69 %
+(1.64 %) and 0.65 % with the settled tap. d74725c moves the even DAC's change in the tap step deck to 0.4 ns past the
+odd clock's fall at the source, which is the same deck at 1.25 GBd and leaves the odd record clear of the change at
+1.6 GBd. The tap step deck took 6.2 s in that run.
