@@ -483,6 +483,118 @@ search alone. The nominal lane gave every figure of the nominal lane of seed 3 a
   can sit about 6.4 mV below its trip, under the 8 mV smallest pulse of the search. That was not checked on this
   sample, and the aperture search was not changed.
 
+## The first-tap transient in the phase scan
+The lane bench takes an aggressor skew pair with `--skews A_PS,B_PS` in whole picoseconds, for recorded runs outside
+CI (`make lane_skews SKEWS=A_PS,B_PS`, configuration sweeps/lane_skews.toml). That configuration extracts both drawn
+blocks as signoff/latrel.toml does, and its cell netlist at tt was the same file. Given a pair, the bench runs one
+bring-up round at that pair and the phase round after it. Without the option it runs at the worst pair as before.
+
+We chose the other pairs on the model. On the block results of the worst-pair lane below, the bench's bring-up round
+and phase round ran at eleven pairs with skews of 150 to 375 ps, where the model's held eye is widest at boost 1.
+Every pair sampled 243 to 274 ps later than the worst pair, and four chose boost 1 and lfeq 1 (275, 250; 350, 225;
+375, 250 and 225, 375 ps). We ran the transistor lane at 350, 225 ps, where the logic chose the setting of the run in
+design review row W19, and at 325, 275 ps, where it chose boost 0 and lfeq 3 as at the worst pair. Every lane below
+ran at tt with the slicer banks and summers extracted, 302 bits, and decoded its 127 compared symbols with no error.
+
+| skew pair A, B | 50, 475 ps (worst) | 325, 275 ps | 350, 225 ps |
+|---|---|---|---|
+| boost, lfeq, tap codes e/o | 0, 3, 1/0 | 0, 3, 1/1 | 1, 1, 0/0 |
+| sampling delay | 760 ps | 1,018 ps | 1,024 ps |
+| smallest eye | 82.21 mV | 82.30 mV | 83.78 mV |
+| timing margin early / late | 192 / 393 ps | 486 / 149 ps | 208 / 123 ps |
+| scan disagreement before, whole (early / late) | 5.76 % (3.28 / 5.76 %) | 29.82 % (29.82 / 5.33 %) | 39.49 % (39.49 / 7.84 %) |
+| offset of the largest difference before | +320 ps | -480 ps | -510 ps |
+| scan disagreement after, whole (early / late) | 5.76 % (3.23 / 5.76 %) | 6.37 % (6.37 / 5.33 %) | 7.98 % (7.98 / 7.84 %) |
+| offset of the largest difference after | +320 ps | -340 ps | -410 ps |
+| middle eye, model against lane, before / after | 0.14 / 0.14 % | 0.61 / 0.61 % | 0.31 / 0.31 % |
+
+The runs before the fix are the lane bench on c265824 for the worst pair and on 2f03f08 for the others. The runs after
+it are the lane bench on 60f9123, whose lanes gave the same waveforms, and the figures after are those of the model of
+6c68916 on those waveforms. 6c68916 takes the tap step record for one UI instead of up to the clock fall, and moved
+the figures that 60f9123 printed at these pairs by at most 0.01 points.
+
+### Trace
+At both late pairs the largest difference was on the early side, not the late one. There the lane's eye opens a
+second time 400 to 500 ps before its phase, and the model opened that window earlier and wider (55.9 mV against
+31.9 mV at -500 ps at 350, 225 ps). The late side stayed at 5.3 and 7.8 %.
+
+We took each compared symbol's summer output from the lane's saved waveforms and from the model on the same symbols
+across the scan, and fitted their difference to the levels sent around the symbol (lane at 325, 275 ps on 2f03f08).
+From -650 to -450 ps the difference follows the other half's last decision. At -550 ps it has 26 mV rms, of which the
+fit takes 21.6 mV per unit of outer level on L(m-1) - L(m-3) and 9.6 mV on L(m-1), while from -250 to -50 ps it stays
+under 1 mV rms. The other half's clock crosses 829 ps before the sampling instant, so -550 ps lies 279 ps after its
+edge, and in that lane its latches flipped 236 to 322 ps after their edges. The model had applied the tap of the
+previous symbol at every offset, while the summer output carries the tap of the symbol before until the other half's
+flip has passed through the tap switches.
+
+Most of that transient is charge, not tap current. In the tap step deck (block simulation notes) the other half's
+bank flips as in the lane, and at tap code 0 the summer output moves by -20.8 mV per unit of level 276 ps after the
+clock crossing, against 7.2 mV per unit for the tap itself at code 1. The tap switch gates swing rail to rail and
+couple through the switch devices onto the summer outputs, against the tap's direction. The late pairs ran the tap at
+codes 0 and 1, so the charge was nearly all that the model missed.
+
+The slicers' own evaluation is smaller. A copy of the pulse deck with both halves' slicers clocked at the worst pair's
+phase and threshold codes (run by hand on that lane's tt header and cells, not kept in the project) lowered the even
+half's cursor by 4.7, 6.1 and 3.7 mV/V at 0, 50 and 100 ps after its sampling instant and by 2.2 to 2.6 mV/V from 150
+to 300 ps, on a cursor of 377 mV/V. The fit on the lanes gave the same, -1.8 to -3.6 mV per unit of level on the
+sampled symbol from 0 to 100 ps. Added to the model's cursor, that term moved the late-side figure by 0.3 to 0.6
+points (5.76 to 5.14 %, 5.33 to 4.98 % and 7.84 to 7.55 %, model on the lanes' saved waveforms), so it was not taken
+into the model. The other half's clock falls near this half's sampling instant, and the release of its latches reaches
+the summer output 320 to 420 ps later (up to -6.4 mV per unit of level on L(m-1) at +390 ps in the fit at 325, 275
+ps). Taken from the tap step deck, that release did not lower any of the figures either, so it is not modelled.
+
+### Fix
+The block simulations run the tap step deck, which records the other half's flip on a summer loaded as in the lane at
+tap codes 31 and 0. The model's eye on the lane's own symbols takes the delay at which the lane's slicers sampled.
+Away from that delay each symbol's tap is the settled tap of the symbol before the previous one, plus the recorded
+course times the other half's change of level, from the other half's clock crossing. The course is the code-0 charge
+plus the code-31 current scaled to the lane's tap code, and it settles at the tap curve's value. The next flip, one UI
+after the sampling instant, is taken the same way.
+
+- A record from a lighter summer or at a larger overdrive put the transient too early, and the disagreement at
+  325, 275 ps stayed at 28.6 % with the tap curve's path deck (bench levels, 300 mV apart) and fell only to 14.1 %
+  with this deck's load at 340 mV of overdrive. At about 60 mV it fell to 6.3 % (model on the lane's saved waveforms
+  of 2f03f08).
+- At the sampling instant the course has settled, so the model's phase choice, the bring-up, the estimates and the
+  middle eye do not change. At the worst pair every figure that the lane bench printed came out the same apart from
+  scan_disagreement_early_pct (3.28 to 3.22 % on 60f9123) and the CPU times, and at the other pairs apart from the
+  scan figures and the model's eye beside the scan. The pulse decks did not change.
+- The deck took 8.3 s at tt inside the block simulations, beside 155 s for the four pulse decks. cpu_blocks_s went
+  from 179.6 to 213.6 s at the worst pair, on a machine shared with other runs, where the unchanged offset search
+  alone went from 14.8 to 20.9 s.
+
+### The worst pair at the other corners
+We ran the lane at the worst pair at the other corners on 60f9123 (`signoff sim signoff/latrel.toml lane --corner
+CORNER`, slicer banks and summers extracted, 302 bits). The fix changes the model only, so the figures before and
+after are the model of 2f03f08 and of 6c68916 on the same lanes' saved waveforms. Every lane decoded its 127 compared
+symbols with no error.
+
+| corner | boost, lfeq, tap codes e/o | skew pair A, B | scan disagreement before, whole (early / late) | after | middle eye |
+|---|---|---|---|---|---|
+| ss_cold | 0, 1, 0/0 | 450, 0 ps | 8.29 % (2.76 / 8.29 %) | 8.29 % (2.76 / 8.29 %) | 1.58 % |
+| ss_hot | 0, 2, 0/0 | 75, 475 ps | 6.32 % (5.57 / 6.32 %) | 6.32 % (4.92 / 6.32 %) | 0.92 % |
+| ff_cold | 1, 2, 0/0 | 475, 125 ps | 13.13 % (5.83 / 13.13 %) | 13.13 % (5.88 / 13.13 %) | 1.69 % |
+| ff_hot | 0, 3, 1/1 | 475, 100 ps | 17.57 % (2.09 / 17.57 %) | 17.57 % (2.09 / 17.57 %) | 1.12 % |
+
+At the worst pair the other half's flip reaches the summer where the lane's eye is already closed, so only the early
+side moved, by under 0.7 points. The largest difference lies on the late side at every corner, at +290 to +370 ps,
+where fits on the lanes' waveforms show terms of about 2 mV per unit of level on the sampled symbol and its
+neighbours, as at tt. At ff_hot the late side stays at 17.57 % at +350 ps, as in the clean-clone CI run (17.6 %).
+There the difference follows the other half's held decisions alone, -4.4 mV for each of its three slicers that holds
+a 1 (-6.6 mV per unit of level on L(m-1)), from about 300 to 450 ps after the other half's clock falls, which is also
+this half's rise.
+The tap step deck shows that half's latch release on this summer at about -1.6 mV per unit of level at tap code 1, of
+the other sign, and with the release taken from the deck the figure rose to 18.6 %, so the release is not modelled.
+A copy of the deck with both halves as rx_half, with their demultiplexers and the divider (run by hand at ff_hot, not
+kept), showed no step on the odd summer after the even clock's fall either. The cause of this term is not traced.
+
+The 1.6 GBd lane at tt on d74725c (`signoff sim signoff/latrel.toml lane_1g6 --corner tt`, boost 0, lfeq 3, taps 0/0)
+decoded its 127 symbols with no error and a smallest eye of 64.21 mV. On its waveforms the model of 6c68916 gives a
+scan disagreement of 6.69 % (1.93 % early, 6.69 % late at +200 ps) and a middle eye within 0.65 %, against 6.69 %
+(1.64 %) and 0.65 % with the settled tap. d74725c moves the even DAC's change in the tap step deck to 0.4 ns past the
+odd clock's fall at the source, which is the same deck at 1.25 GBd and leaves the odd record clear of the change at
+1.6 GBd. The tap step deck took 6.2 s in that run.
+
 ## Dominant-tap lane
 In the dominant-tap mode the BOOST register holds boost 0 with its override bit set, and rx_logic chooses lfeq and trains the tap as usual, with precoding on. The lane bench runs it with `--boost-override 0` on a longer route given by `--route SEGMENTS/COUPLED`, where the first 25 segments are coupled as in the specification's channel and the rest run with the pairs apart (channel notes, longer routes). The bench prints the trained tap over the outer cursor of each half at the lane's phase (tap_over_cursor, the smaller half), with the tap taken from the logic's code on the extracted summer_tap's tap curve and the cursor from the transistor pulse response, and the first post-cursor over the cursor before the tap (h1_over_cursor).
 
