@@ -363,6 +363,57 @@ mismatch, the StrongARM's trip, the first-tap loop at small overdrive, and the d
      - minor
      - The lane runs the lfeq and codes that the logic chose. Only the CTLE block rows stay at lfeq 0.
      - the lane bench prints lfeq with its figures at five corners
+
+Review once the specification was met
+-------------------------------------
+
+With every row of the specification met, the slice was read again for what a retimer would ask next: the
+dominant first tap on transistors over longer routes, the drawn front end and the faster rate at every corner.
+The plan was read by hand for W14 to W18, and W19 came from a lane run at another skew pair. The rows below are
+the ones built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W14
+     - A longer route alone gives no dominant tap. With its own boost the logic takes more peaking on a longer
+       route (boost 1 at 50 coupled segments and at 38 and 50 segments with 25 coupled, at tt on the model), which
+       trains the tap to only 0.04 to 0.16 of the cursor.
+     - blocks the dominant-tap mode
+     - The dominant-tap mode holds boost 0 through the BOOST override, and the logic chooses lfeq and trains the
+       tap. The lane and model benches take the route (--route) and the held boost (--boost-override), and the
+       logic bench brings rx_logic up with the override held on a 38-segment route's parameters.
+     - reach bench (make reach on 3cede58, model, five corners, every length both ways, boost held and the
+       logic's own): the held tap reaches at most 0.38 to 0.46 of the outer cursor where the bring-up still locks,
+       and the held estimate meets 1e-6 on the specification's route alone, at tt, ss_cold and ss_hot (datasheet);
+       the lane_tap bench on 63 segments with 25 coupled at tt in CI (tap 0.38, 0 errors), at five corners on
+       283b249 (0.29 to 0.39, one line error at three corners) and at 69 segments at tt (0.43), so the row
+       lane_tap_share (at least 0.5) is on the pending list after three recorded attempts (lane notes); logic-bench
+       case dominant_tap
+   * - W15
+     - Growing the tap DAC would pull the summer's output common mode below 1.2 V at the slow corners, because the
+       compensation switches send each DAC's full code-31 current into the loads.
+     - would block summer_cm
+     - The tap DAC was not grown. At boost 0 on every route of the reach table code 31 covers 0.96 to 3.2 of the
+       largest outer cursor, and the trained codes are 0 to 6.
+     - reach bench code31_reach figures at five corners (datasheet); the summer rows unchanged in CI
+   * - W16
+     - On a fully coupled longer route the crosstalk grows with the coupled length while the victim is attenuated,
+       so the reach would report the crosstalk's limit near 25 segments.
+     - would mislabel the reach
+     - Every length is built two ways, all segments coupled and 25 coupled with the rest apart. The routes bench
+       prints loss, return loss and far-end crosstalk over through loss at each, and the datasheet gives the reach
+       both ways. The dominant-tap lane runs the second way.
+     - routes bench (make routes, channel model in ngspice ac): far-end crosstalk over through loss from -18.0 dB at
+       25 segments to -11.6 dB at 50 and -2.7 dB at 100 coupled, and -17.4 to -18.3 dB with 25 coupled (channel
+       notes); reach table both ways, where every fully coupled route from 63 segments on fails to lock at every
+       corner
    * - W19
      - At skew pairs other than the worst one the lane at tt sampled 258 to 264 ps later, and the model's eye across
        the phase scan differed from the lane's by 29.8 and 39.5 %. The difference lay on the early side, 480 to 510
