@@ -45,7 +45,7 @@ that the model finds for that setting and at the model's sampling phase of the l
 | burst counter run ratio, noiseless single tap | 0.75 ± 0.02 at taps 1.0 and 0.7, 0 at 0.4 | 0.750, 0.750 and 0 | burst, model |
 | burst counter against the Markov chain, with noise | within 0.03 | 0.0033 | burst, model |
 | decoded errors per event under precoding | at most 2 | 2 | burst, model |
-| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 21, 0 | rtl, Icarus |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 22, 0 | rtl, Icarus |
 | rx_logic routed, setup slack with a 5 % derate | at least 0 at the slow and fast corners | 0.11 ns at ss_100C_1v60, 1.28 ns at ff_n40C_1v95 | flow, OpenROAD-flow-scripts, sky130hd |
 | rx_logic routed, hold slack with a 5 % derate | at least 0 at the slow and fast corners | 0.30 and 0.11 ns | flow |
 | routing and antenna violations, derate applied | 0, at least 5 % | 0, 5 % | flow |
@@ -107,6 +107,7 @@ lane's. Other targets:
 | `make margins` | the digital slice's word margins at five corners, a sweep that CI does not run |
 | `make bathtub` | the model's estimated error ratio and held eye against sampling phase at five corners, drawn as doc/img/bathtub.png, outside CI |
 | `make routes` | loss, return loss and far-end crosstalk of the longer routes at every length both ways (benches/routes.py), outside CI (channel notes) |
+| `make lane_tap_corners` | the dominant-tap lane (boost held at 0, 63-segment route with 25 coupled) at five corners, outside CI (lane notes) |
 | `make reach` | the dominant-tap reach on the model at every route length both ways and five corners, with the boost held at 0 and the logic's own, drawn as doc/img/reach.png, outside CI (datasheet) |
 
 The last CI run (`.ci/run` on a clean clone of 5e6a630 with an empty HOME, 8 cores), which adds the tests of the
@@ -150,10 +151,10 @@ check into a failing one.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, leaf blocks and the levels above them |
-| benches/ | ngspice decks, the block simulations, the lane, logic and burst bench scripts, the channel model |
+| benches/ | ngspice decks, the lane, reach, routes, logic and burst bench scripts, the channel segments |
 | tools/ | plots, sizing tables and the device merge of the extracted bank |
 | rtl/ | rx_logic in SystemVerilog, one module a file |
-| latrel/ | Python package: PRBS, PAM4 coding, transmitter, eye, energy, channel fit, the model, the burst counter, the symbol-level lane and the bring-up call |
+| latrel/ | Python package: PRBS, PAM4 coding, transmitter, eye, energy, channel and routes, the block simulations and the termination trim, the model, the burst counter, the symbol-level lane and the bring-up call |
 | tables/ | gm/ID and inverter delay tables, made by tools/sizing_tables.py |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | layout/ | the gdstk script of the slicer bank, its threshold DAC and primitives, and the Magic extraction's configuration |
