@@ -254,14 +254,14 @@ Every step has a time-out in cycles and a fail cause.
 
 When every setting of a choice meets a rail, the bring-up fails with the first rail's cause (7 to 9).
 
-The logic bench (bench rtl, cocotb on Icarus) closes these loops around the symbol-level lane model. Its 21 cases
+The logic bench (bench rtl, cocotb on Icarus) closes these loops around the symbol-level lane model. Its 22 cases
 cover bring-up with and without precoding, a slicer that decides at random and one that gives X, an outer level
 beyond the threshold DAC's reach, the PRECODE writes, a precoder change mid-stream, CTLE offset, random slicer
 offsets, a channel whose best boost is not the reset value, one that every boost over-equalizes, the slow
 threshold DAC, a lock time-out and the boost override, and ERRORS around a carry into its upper field, at
 saturation and through a relock after injected errors. Three more cover lfeq: a slow corner whose first
 post-cursor turns slightly negative at the lfeq that cuts its tail, where the logic must pick lfeq above 0, a
-channel whose tail is already below zero at its best boost, where lfeq 0 is best, and the LFEQ override. A separate Icarus test checks that no output is unknown
+channel whose tail is already below zero at its best boost, where lfeq 0 is best, and the LFEQ override. The last brings the lane up in the dominant-tap mode, with the boost held at 0 through BOOST on the parameters of a 38-segment route from the reach run, where the logic must still choose lfeq and train a tap that matches the first post-cursor. A separate Icarus test checks that no output is unknown
 after reset. The training trace below is one bring-up on a case file (logic bench, model).
 
 ![Training trace](img/training_trace.png)
