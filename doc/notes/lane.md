@@ -632,4 +632,4 @@ A tap of half of the outer cursor therefore lies near 73 segments, past the poin
 | ff_cold | 3 | 5, 5 | 0.39 | 1 / 2 | 11.7 | 2.83 % | 4.9 / 9.0 % | 4.3e-3 |
 | ff_hot | 3 | 4, 4 | 0.38 | 1 / 2 | 10.1 | 3.17 % | 3.0 / 6.2 % | 4.4e-3 |
 
-Every bring-up with the boost held was ready. Three corners lost one line symbol each, which the 1+D decoder turned into exactly two decoded errors (two bit errors), its entry and its exit. That is what the estimates of 2e-3 to 4e-3 predict for 127 symbols, about one error in four runs of this length. The slow corners carry the smallest taps, 0.29 of the cursor, because their CTLE peaks least at boost 0 and lfeq keeps more of the first post-cursor off. The scan disagreement at the slow corners is large on the early side, where the lane's eyes of 11 to 24 mV close within 80 to 105 ps, so a few mV of difference are a large share. The block simulations took 274 to 351 CPU s a corner and the transients 265 to 335 s.
+Every bring-up with the boost held was ready. Three corners lost one line symbol each, which the 1+D decoder turned into exactly two decoded errors (two bit errors), its entry and its exit. That is what the estimates of 2e-3 to 4e-3 predict for 127 symbols, about one error in four runs of this length. The slow corners carry the smallest taps, 0.29 of the cursor, because their CTLE peaks least at boost 0 and lfeq keeps more of the first post-cursor off. The scan disagreement at the slow corners is large on the early side, where the lane's eyes of 11 to 24 mV close within 80 to 105 ps, so a few mV of difference are a large share. The block simulations took 274 to 351 CPU s a corner and the transients 265 to 335 s. This sweep ran before the model's tap followed the other half's flips across the scan (the first-tap transient above), so its scan figures are those of the older model, and the sweep was not run again after that change.
