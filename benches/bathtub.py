@@ -22,7 +22,7 @@ def main():
     work = Path(env["dir"])
 
     # BLOCKS, MODEL AND BRING-UP
-    blocks = run_blocks(env, work / "blocks")
+    blocks = run_blocks(env, work / "blocks", tap_step=False)
     model = LaneModel(blocks)
     rounds = bring_up_rounds(model, work / "bringup")
     result = rounds[-1]["result"]

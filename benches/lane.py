@@ -344,7 +344,7 @@ def main(model_only, ui=UI, route=SPECIFIED, boost_override=None, skews=None):
         mark = now
 
     # BLOCKS AND MODEL
-    blocks = run_blocks(env, work / "blocks")
+    blocks = run_blocks(env, work / "blocks", tap_step=not model_only)
     split("blocks")
     print(f"offsets_clipped = {blocks['offsets_clipped']}")
     if "offsets_cpu" in blocks["details"]["times_s"]:

@@ -210,7 +210,7 @@ def main():
     started = time.monotonic()
 
     # BLOCKS ON THE SPECIFICATION'S ROUTE
-    blocks = run_blocks(env, work / "blocks")
+    blocks = run_blocks(env, work / "blocks", tap_step=False)
     print(f"offsets_clipped = {blocks['offsets_clipped']}")
 
     # PULSES AND LOSS OF EVERY ROUTE

@@ -1654,11 +1654,12 @@ def rounded(values, digits=4):
     return [round(float(value), digits) for value in values]
 
 
-def run_blocks(env, folder):
+def run_blocks(env, folder, tap_step=True):
     """Block simulations for the model at the corner of env; writes folder/blocks.json and returns its dict.
 
     env holds corner, header, netlist and vdd, unit_interval for another symbol rate, and term_code with
-    term_ohm when the trim is already known.
+    term_ohm when the trim is already known. The tap step deck serves only the comparison with the lane's
+    phase scan, so a run without a lane leaves it out with tap_step False.
     At most WORKERS ngspice processes run at a time. The offset search waits for the DAC time constant,
     and the aperture search for the summer's output common mode, while their own decks parse.
     """
@@ -1726,9 +1727,9 @@ def run_blocks(env, folder):
         aperture = pool.submit(aperture_task, tap)
         pulses = [pool.submit(timed, "pulse", pulse_responses, env, folder / f"pulse{boost}", boost) for boost in BOOSTS]
         lfeq = pool.submit(timed, "lfeq", lfeq_run, env, folder / "lfeq")
-        step = pool.submit(timed, "tap_step", tap_step_run, env, folder / "step")
+        step = pool.submit(timed, "tap_step", tap_step_run, env, folder / "step") if tap_step else None
         trip = pool.submit(trip_task, tap)
-        futures = [settling, tap, curves, offsets, aperture, lfeq, trip, step] + pulses
+        futures = [settling, tap, curves, offsets, aperture, lfeq, trip] + ([step] if tap_step else []) + pulses
         errors = [future.exception() for future in futures]
     failures = [error for error in errors if error is not None]
     if failures:
@@ -1740,7 +1741,7 @@ def run_blocks(env, folder):
     search = offsets.result()
     window = aperture.result()
     trips = trip.result()
-    steps = step.result()
+    steps = step.result() if tap_step else None
     responses = [future.result() for future in pulses]
     offsets_mv = offsets_from_flips(thresholds, search["flips"])
 
@@ -1750,7 +1751,6 @@ def run_blocks(env, folder):
         "boosts": boost_records(responses),
         "lfeq_ratio": lfeq.result(),
         "tap_outer_mv": rounded(tap_mv),
-        "tap_step": {"code": steps["code"]} | {name: rounded(steps[name]) for name in ("at_code_mv", "at_zero_mv")},
         "thresholds_mv": {half: [rounded(curve) for curve in thresholds[half]] for half in HALVES},
         "trip_ratio": {"codes": trips["ratios"]["codes"]} | {half: rounded(trips["ratios"][half], 6) for half in HALVES},
         "dac_tau_s": max(taus.values()),
@@ -1778,5 +1778,7 @@ def run_blocks(env, folder):
             | {"wall": round(time.monotonic() - started, 1)},
         },
     }
+    if steps is not None:
+        blocks["tap_step"] = {"code": steps["code"]} | {name: rounded(steps[name]) for name in ("at_code_mv", "at_zero_mv")}
     (folder / "blocks.json").write_text(json.dumps(blocks) + "\n")
     return blocks
