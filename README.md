@@ -54,6 +54,8 @@ that the model finds for that setting and at the model's sampling phase of the l
 | detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 9.2e-8 to 0.035 ppm at the worst skew pair with the lfeq that rx_logic chose (33 to 496 ppm at lfeq 0) | model, each corner |
 | the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 5.8e-18 to 9.2e-8 ppm | lane, each corner, model |
 | error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 64.2 mV; at five corners outside CI 8 and 6 decoded errors at ss_cold and ss_hot (lane notes) | lane_1g6, tt, slicer banks and summers extracted |
+| dominant-tap lane: boost held at 0, 63-segment route with 25 coupled, 127 precoded PRBS7 symbols (project rows) | 0 errors, tap at least 0.5 of the outer cursor, middle eye within 20 % of the model, at tt | 0 errors (302 bits), tap 0.38 of the outer cursor (not met, pending list after three recorded attempts), smallest eye 15.2 mV, middle eye within 1.58 %; at five corners outside CI one line error (two decoded) at ss_hot, ff_cold and ff_hot, taps 0.29 to 0.39 (lane notes) | lane_tap, tt, slicer banks and summers extracted |
+| dominant-tap reach: longest route with the boost held at 0 whose estimate at 2 mV rms and 0.02 UI rms is at most 1e-6 (project figure) | | 25 segments, the specification's route, at tt, ss_cold and ss_hot, none at ff_cold and ff_hot; the held tap stays below 0.5 of the cursor wherever the logic still locks (datasheet) | reach, five corners, model, recorded outside CI on 3cede58 |
 
 Each drawn block has its own configuration (signoff/slicer_bank.toml, signoff/summer_tap.toml), whose rows are the
 project's:

@@ -359,7 +359,7 @@ every core is busy, so a line measured alone reads low.
 |---|---|---|---|---|---|---|---|
 | lane, five corners | 5 | 109 | 74.0 | 82.6 | 56.3 | 63.6 | 50 |
 | lane_1g6 | 1 | 18 | 14.1 | 15.4 | 10.8 | 11.8 | 10 |
-| lane_tap | 1 | | | | | | 10 |
+| lane_tap | 1 | | | | | 11.6 (clean-clone CI of 78c7f40) | 10 |
 | model | 5 | 30 | 28.5 | 40.8 | 25.7 | 30.4 | 17 |
 | model under tap_dac_msb_swapped | 5 | 30 | 32.6 | 41.2 | 30.9 | 24.7 | 17 |
 | flow | 1 | 87 | 57.9 | 54.5 | 29.0 | 25.7 | 25 |
@@ -379,7 +379,7 @@ every core is busy, so a line measured alone reads low.
 
 The dominant-tap lane (lane_tap, the lane bench at tt on the 63-segment route with the boost held) took 10.7 CPU
 minutes in its first run (277 CPU s of block simulations, 49 s of bring-ups and model, 313 s of transient, lane notes),
-about as much as a lane on the specification's channel. Its 10 CPU minutes come from the flow (30 to 25), digital
+about as much as a lane on the specification's channel, and 11.6 CPU minutes in the clean-clone CI run of 78c7f40 (289 CPU s of block simulations, 58 s of bring-ups and model, 346 s of transient). Its 10 CPU minutes come from the flow (30 to 25), digital
 (12 to 8) and slicer (10 to 9) lines, which ran below their budgets in the four runs measured before it.
 
 The "with lfeq" column is the clean-clone CI run of 29f2db3 (54 min 42 s of wall time, 18,780 CPU s), split the same
