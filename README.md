@@ -24,7 +24,8 @@ Two blocks are drawn and extracted: the slicer bank and summer_tap (one half's s
 compensation switches). Every bench that holds one of them (the lane, its block simulations, the timing, summer,
 kickback, CTLE and bank benches) simulates its extraction, and every other block is simulated on its schematic with
 junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
-the table comes from the clean-clone CI run of b3a5b10 (`.ci/run`, signoff on every configuration). At each
+the table comes from the clean-clone CI run of de90035 (`.ci/run`, signoff on every configuration), which gave the
+same lane, model and timing figures as the run of b3a5b10, except the rows that name a run outside CI. At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
 lane with the boost, low-frequency equalizer (lfeq) and codes that rx_logic found, at the worst aggressor skew pair
 that the model finds for that setting and at the model's sampling phase of the least estimated error ratio.
@@ -112,15 +113,16 @@ lane's. Other targets:
 | `make lane_tap_corners` | the dominant-tap lane (boost held at 0, 63-segment route with 25 coupled) at five corners, outside CI (lane notes) |
 | `make reach` | the dominant-tap reach on the model at every route length both ways and five corners, with the boost held at 0 and the logic's own, drawn as doc/img/reach.png, outside CI (datasheet) |
 
-The last CI run (`.ci/run` on a clean clone of 5e6a630 with an empty HOME, 8 cores), which adds the tests of the
-drawn summer's settling deck (910 tests), took 23 minutes 40 seconds of wall time and 150 CPU minutes, user and
-system time of every process, with the verdicts and figures below. The run of d70d0b5 before it took 24 minutes
-52 seconds and 159 CPU minutes. The lane's configuration ended in SIGNOFF
-OPEN, because the project row loop_drawn is on the pending list, with every other row met and the three faults
-caught. Both drawn blocks' configurations ended in SIGNOFF PASS. The runs of 08814d0 and b3a5b10,
-which differ from d70d0b5 only in documents, gave the same verdicts and the same lane and timing figures, and took
-23 minutes 29 seconds with 148 CPU minutes and 34 minutes 24 seconds with 226 CPU minutes. The split of the last
-two, in CPU minutes, from the CPU time of every process sampled once a second:
+The last CI run (`.ci/run` on a clean clone of de90035 with an empty HOME, 8 cores, nothing else running) took
+29 minutes 20 seconds of wall time and 193 CPU minutes (11,332 s user and 243 s system time of every process),
+with 1,058 tests passed. The lane's configuration ended in SIGNOFF OPEN, because the project rows loop_drawn and
+lane_tap_share are on the pending list, with every other row met and the three faults caught. Both drawn blocks'
+configurations ended in SIGNOFF PASS. It adds the dominant-tap lane (lane_tap, 11.6 CPU minutes in the run of
+78c7f40) and the tap step deck of the block simulations. The run of 78c7f40 before it took 29 minutes 19 seconds
+and 198 CPU minutes and failed, because the model bench stopped in the tap step deck under the tap DAC MSB fault
+(bench notes). The model bench no longer runs that deck. The runs before these, without the dominant-tap lane,
+took 23.5 to 34.4 minutes and 148 to 226 CPU minutes. Their split, in CPU minutes, from the CPU time of every
+process sampled once a second:
 
 | part | d70d0b5 (150 of 159 minutes sampled) | 08814d0 (139 of 148) | b3a5b10 (215 of 226) |
 |---|---|---|---|
@@ -131,8 +133,8 @@ two, in CPU minutes, from the CPU time of every process sampled once a second:
 | drawn blocks' configurations, tests, set-up | 13 | 12 | 18 |
 
 Every line moved by about a third between the runs, as CPU times on this machine do (up to 75 % from run to run).
-Three of the four runs are inside the 30-minute aim and the 180 CPU minutes that a 2-core CI machine allows in its
-120 minutes and one is not, so the budget is not shown to hold. The timing bench's trip search for its 2 and 0.5 mV decisions added about
+Both runs with the dominant-tap lane are inside the 30-minute aim but over the 180 CPU minutes that a 2-core CI
+machine allows in its 120 minutes, so the budget is not met. The timing bench's trip search for its 2 and 0.5 mV decisions added about
 7.5 CPU minutes in the slower run (the timing line went from 2.8 to 10.3). The budget table, the cuts and what is
 still over are in the bench notes.
 

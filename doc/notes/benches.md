@@ -527,3 +527,10 @@ The search costs a longer transient, 39.5 ns against 9 ns. CPU seconds (user and
 | 6e108a7, with the search | 264 | 212 |
 
 The timing bench's stand-in tests take 203 s instead of 77 s.
+
+## The model bench stopped in the tap step deck under a fault
+Cause: the tap step deck that the block simulations gained for the lane's phase scan flips the other half's bank with about 60 mV of overdrive and checks that its slicer went from the bottom level to the top. Under tests/faults/tap_dac_msb_swapped.patch the swapped steering pair puts a large tap current on the summer, the slicer never flips, and the deck stops the bench. In the clean-clone CI run of 78c7f40 the model bench under that fault therefore printed no precoded_events at any corner, and signoff's fault check failed for want of a value.
+
+Fix: the deck only serves the comparison with the lane's phase scan, so the model, reach and bathtub benches leave it out (`run_blocks(..., tap_step=False)`), and the lane benches keep it. The fault's model runs then gave 68.6 to 68.9 % of events over two decoded errors at the five corners, and the clean-clone CI run of de90035 caught all three faults. The lane bench under the same fault would still stop in the deck, which is a failure of the lane as it should be. Leaving the deck out of the five model runs and their five fault runs also saves about 1.4 CPU minutes a CI run.
+
+The clean-clone CI run of de90035, with the dominant-tap lane and this change, took 29 min 20 s of wall time and 193 CPU minutes (11,575 s), on a machine with nothing else running. It was not split by bench. The dominant-tap lane took 11.4 CPU minutes there (261 s of block simulations, 65 s of bring-ups and model, 326 s of transient).
