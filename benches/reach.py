@@ -27,7 +27,6 @@ LIMITS = {"": 1e-6, "_1e12": 1e-12}     # estimate at the reach, by figure suffi
 WAYS = ("coupled", "apart")
 # While designing, LATREL_REACH_ROUTES limits the run to some routes, for example "25,50/25"
 ROUTES_VARIABLE = "LATREL_REACH_ROUTES"
-LOSS_STEP = 125e6                       # ac grid of the route's loss, 625 MHz on it
 
 
 # ROUTES
@@ -79,13 +78,6 @@ def reach_segments(estimates, limit):
 
 # SIMULATIONS OF THE ROUTES
 
-def route_loss(route, folder):
-    """Victim loss and far-end crosstalk of both aggressors at 625 MHz, dB, from the route's own ac run."""
-    netlist = channel.route_netlist(route, folder)
-    network = channel.s_parameters(netlist, step=LOSS_STEP, stop=10 * LOSS_STEP)
-    return channel.channel_figures(network)
-
-
 def route_simulations(env, blocks, routes, folder):
     """Each route's blocks dict, with its own pulse responses in place of the specification's, and its
     channel figures. Every ngspice run goes through one pool of WORKERS."""
@@ -95,7 +87,7 @@ def route_simulations(env, blocks, routes, folder):
         pulses = {(route, boost): pool.submit(pulse_responses, dict(env, route=route),
                                               folder / tag(route) / f"pulse{boost}", boost)
                   for route in longest_first if not route.specified for boost in BOOSTS}
-        losses = {route: pool.submit(route_loss, route, folder / tag(route)) for route in routes}
+        losses = {route: pool.submit(channel.route_figures, route, folder / tag(route)) for route in routes}
         futures = list(losses.values()) + list(pulses.values())
         errors = [future.exception() for future in futures]
     failures = [error for error in errors if error is not None]
@@ -190,7 +182,7 @@ def print_route(route, loss, outcomes):
     name = tag(route)
     print(f"{name}_segments = {route.segments}")
     print(f"{name}_coupled = {route.coupled}")
-    print(f"{name}_loss_db = {-loss['victim_db']:.3f}")
+    print(f"{name}_loss_db = {loss['loss_db']:.3f}")
     print(f"{name}_fext_a_db = {loss['fext_a_db']:.3f}")
     print(f"{name}_fext_b_db = {loss['fext_b_db']:.3f}")
     for mode, outcome in outcomes.items():
