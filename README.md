@@ -24,7 +24,7 @@ Two blocks are drawn and extracted: the slicer bank and summer_tap (one half's s
 compensation switches). Every bench that holds one of them (the lane, its block simulations, the timing, summer,
 kickback, CTLE and bank benches) simulates its extraction, and every other block is simulated on its schematic with
 junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
-the table comes from the clean-clone CI run of de90035 (`.ci/run`, signoff on every configuration), which gave the
+the table comes from the clean-clone CI run of 120285e (`.ci/run`, signoff on every configuration), which gave the
 same lane, model and timing figures as the run of b3a5b10, except the rows that name a run outside CI. At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
 lane with the boost, low-frequency equalizer (lfeq) and codes that rx_logic found, at the worst aggressor skew pair
@@ -113,9 +113,10 @@ lane's. Other targets:
 | `make lane_tap_corners` | the dominant-tap lane (boost held at 0, 63-segment route with 25 coupled) at five corners, outside CI (lane notes) |
 | `make reach` | the dominant-tap reach on the model at every route length both ways and five corners, with the boost held at 0 and the logic's own, drawn as doc/img/reach.png, outside CI (datasheet) |
 
-The last CI run (`.ci/run` on a clean clone of de90035 with an empty HOME, 8 cores, nothing else running) took
-29 minutes 20 seconds of wall time and 193 CPU minutes (11,332 s user and 243 s system time of every process),
-with 1,058 tests passed. The lane's configuration ended in SIGNOFF OPEN, because the project rows loop_drawn and
+The last CI run (`.ci/run` on a clean clone of 120285e with an empty HOME, 8 cores, nothing else running) took
+29 minutes 0 seconds of wall time and 194 CPU minutes (11,409 s user and 246 s system time of every process),
+with 1,058 tests passed. The run of de90035 before it, which differs only in the reach bench and documents, took
+29 minutes 20 seconds and 193 CPU minutes with the same verdicts and figures. The lane's configuration ended in SIGNOFF OPEN, because the project rows loop_drawn and
 lane_tap_share are on the pending list, with every other row met and the three faults caught. Both drawn blocks'
 configurations ended in SIGNOFF PASS. It adds the dominant-tap lane (lane_tap, 11.6 CPU minutes in the run of
 78c7f40) and the tap step deck of the block simulations. The run of 78c7f40 before it took 29 minutes 19 seconds

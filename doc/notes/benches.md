@@ -533,4 +533,4 @@ Cause: the tap step deck that the block simulations gained for the lane's phase 
 
 Fix: the deck only serves the comparison with the lane's phase scan, so the model, reach and bathtub benches leave it out (`run_blocks(..., tap_step=False)`), and the lane benches keep it. The fault's model runs then gave 68.6 to 68.9 % of events over two decoded errors at the five corners, and the clean-clone CI run of de90035 caught all three faults. The lane bench under the same fault would still stop in the deck, which is a failure of the lane as it should be. Leaving the deck out of the five model runs and their five fault runs also saves about 1.4 CPU minutes a CI run.
 
-The clean-clone CI run of de90035, with the dominant-tap lane and this change, took 29 min 20 s of wall time and 193 CPU minutes (11,575 s), on a machine with nothing else running. It was not split by bench. The dominant-tap lane took 11.4 CPU minutes there (261 s of block simulations, 65 s of bring-ups and model, 326 s of transient).
+The clean-clone CI run of de90035, with the dominant-tap lane and this change, took 29 min 20 s of wall time and 193 CPU minutes (11,575 s), on a machine with nothing else running, and the run of 120285e, whose reach bench takes its route figures from latrel/channel.py, 29 min 0 s and 194 CPU minutes (11,655 s). It was not split by bench. The dominant-tap lane took 11.4 CPU minutes there (261 s of block simulations, 65 s of bring-ups and model, 326 s of transient).
