@@ -240,19 +240,15 @@ def received_symbols(data, vdd):
 
 
 def line_comparison(sequence, words):
-    """Interleave the halves both ways and keep the order with fewer line errors."""
+    """Line symbols in the order that rx_logic reads a dout pair, the even symbol before the odd one,
+    against those sent at the best latency."""
     count = min(words["e"].size, words["o"].size)
-    best = None
-    for first in HALVES:
-        second = "o" if first == "e" else "e"
-        stream = np.empty(2 * count, dtype=int)
-        stream[0::2], stream[1::2] = words[first][:count], words[second][:count]
-        result = compare(sequence.sent, stream, sequence.first_compared, sequence.compared,
-                         max_latency=stream.size - sequence.first_compared - sequence.compared,
-                         min_latency=1 - sequence.first_compared)
-        if best is None or result.errors < best[0].errors:
-            best = (result, stream, first)
-    return best
+    stream = np.empty(2 * count, dtype=int)
+    stream[0::2], stream[1::2] = words["e"][:count], words["o"][:count]
+    result = compare(sequence.sent, stream, sequence.first_compared, sequence.compared,
+                     max_latency=stream.size - sequence.first_compared - sequence.compared,
+                     min_latency=1 - sequence.first_compared)
+    return result, stream
 
 
 def sampled_halves(data, vdd, sequence, arrival, instant, ui=UI):
@@ -420,7 +416,7 @@ def main(model_only, ui=UI, route=SPECIFIED, boost_override=None, skews=None):
 
     # Decisions against what was sent
     words = received_symbols(data, vdd)
-    line_result, stream, first_half = line_comparison(sequence, words)
+    line_result, stream = line_comparison(sequence, words)
     start = sequence.first_compared + line_result.latency
     received = stream[start - 1:start + sequence.compared]
     decoded = decode(received[1:], previous=received[0])
@@ -446,7 +442,7 @@ def main(model_only, ui=UI, route=SPECIFIED, boost_override=None, skews=None):
     # flips in time, as the phase scan reads the summer outputs between the clock edges.
     errors = {half: sampling_error(at, arrival, ui) for half, at in zip(HALVES, instants)}
     sampled_delay = delay + float(np.mean(list(errors.values())))
-    model_half = first_half if line_result.latency % 2 == 0 else ("o" if first_half == "e" else "e")
+    model_half = "e" if line_result.latency % 2 == 0 else "o"
     streams = {name: (symbols, skew) for name, symbols, skew in aggressors}
 
     def model_eyes(at):
@@ -536,7 +532,6 @@ def main(model_only, ui=UI, route=SPECIFIED, boost_override=None, skews=None):
     if outside:
         print(f"plan_outside_worst_mv = {max(outside):.2f}")
     print(f"bring_up_cycles = {result['cycles']}")
-    print(f"first_half_odd = {int(first_half == 'o')}")
     print(f"latency_symbols = {line_result.latency}")
     print(f"line_symbol_errors = {line_result.errors}")
     print(f"bit_errors = {bit_errors}")
