@@ -75,7 +75,8 @@ def expected_word(levels, errors, last_capture):
 
 
 def check_half(run, half, vdd):
-    """Word errors and words compared for one half of one run."""
+    """Word errors and words compared for one half of one run, and the source clock edge of the newest
+    symbol of the word read at each clk156 edge."""
     time = run["time"]
     offset = (constant(run, "offset_ns") + constant(run, "clock_delay_ns")) * 1e-9
     edges, levels, errors = symbols(run, half, vdd, offset)
@@ -86,6 +87,7 @@ def check_half(run, half, vdd):
 
     wrong = 0
     checked = 0
+    newest = {}
     for read in reads:
         earlier = loads[loads < read]
         if earlier.size == 0:
@@ -99,6 +101,7 @@ def check_half(run, half, vdd):
         word = expected_word(levels, errors, last_capture)
         if word is None:
             continue
+        newest[read] = edges[last_capture - 1]
         checked += 1
         for instant in (read - STABLE, read, read + STABLE):
             seen = np.array([value_at(time, column(run, f"v(dout_{half}{bit})"), instant)[0] > vdd / 2
@@ -106,7 +109,7 @@ def check_half(run, half, vdd):
             if np.any(seen != word):
                 wrong += 1
                 break
-    return wrong, checked
+    return wrong, checked, newest
 
 
 def load_spacing(run, vdd):
@@ -130,19 +133,35 @@ def load_spacing(run, vdd):
     return min(after), min(before)
 
 
+def pair_order_errors(newest_e, newest_o):
+    """clk156 edges at which the odd word's newest symbol is not the one sent a UI after the even word's.
+
+    rx_logic reads each pair even symbol first, so the odd symbol of a pair must be the later one.
+    """
+    wrong = 0
+    for read in sorted(set(newest_e) & set(newest_o)):
+        if not 0 < newest_o[read] - newest_e[read] < PERIOD:
+            wrong += 1
+    return wrong
+
+
 def check_run(run):
+    """Word errors over both halves, words compared, and clk156 edges whose pairs are out of order."""
     vdd = float(np.max(column(run, "v(ck0s)")))
     if vdd <= 0:
         raise ValueError("source clock never rises")
     wrong = 0
     checked = 0
+    newest = {}
     for half in HALVES:
-        half_wrong, half_checked = check_half(run, half, vdd)
+        half_wrong, half_checked, newest[half] = check_half(run, half, vdd)
         if half_checked == 0:
             raise ValueError(f"half {half}: no word could be compared")
         wrong += half_wrong
         checked += half_checked
-    return wrong, checked
+    if not set(newest["e"]) & set(newest["o"]):
+        raise ValueError("no clk156 edge has words of both halves")
+    return wrong, checked, pair_order_errors(newest["e"], newest["o"])
 
 
 def margin(results, nominal, direction):
@@ -173,11 +192,12 @@ def margin(results, nominal, direction):
 def figures(runs):
     results = {}
     checked = {}
+    order = {}
     for run in runs:
         offset = round(constant(run, "offset_ns"), 6)
         if offset in results:
             raise ValueError(f"two runs at offset {offset}")
-        results[offset], checked[offset] = check_run(run)
+        results[offset], checked[offset], order[offset] = check_run(run)
     for nominal in (EARLY, LATE):
         if nominal not in results:
             raise ValueError(f"no run at the nominal offset {nominal}")
@@ -186,6 +206,7 @@ def figures(runs):
     values = {
         "word_errors": results[EARLY] + results[LATE],
         "words_checked": checked[EARLY] + checked[LATE],
+        "pair_order_errors": order[EARLY] + order[LATE],
         "load_after_shift_ps": 1e12 * after,
         "load_before_shift_ps": 1e12 * before,
     }

@@ -14,8 +14,9 @@ xf1 next ckod f1 vdd vss tspc_dff
 xf2 f1 ckod f2 vdd vss tspc_dff
 
 * ODD LOAD RETIMING
-* f1 is taken again on the ck0 phase so that ld_o rises halfway between two odd shift edges.
-xf3 f1 cked f3 vdd vss tspc_dff
+* f2 is taken again on the ck0 phase, so ld_o rises one UI after ld_e and halfway between two odd shift
+* edges. Each odd symbol of a word then follows the even symbol of the same index on the line.
+xf3 f2 cked f3 vdd vss tspc_dff
 
 * LOAD DRIVERS
 xm7 f2b f2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ fanout near 3 into the driver
@@ -28,9 +29,10 @@ xm13 ld_o f3b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.5
 xm14 ld_o f3b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of the even driver
 
 * WORD CLOCK
-* clk156 is the complement of ld_o, so every dout bit changes within 1 ns after its falling edge.
-xm15 clk156 ld_o vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 50 fF of route to the logic
-xm16 clk156 ld_o vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 50 fF of route to the logic
+* clk156 is the complement of ld_e, the earlier load, so dout_e changes just after its falling edge and dout_o
+* one UI later.
+xm15 clk156 ld_e vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 50 fF of route to the logic
+xm16 clk156 ld_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 50 fF of route to the logic
 
 * WIRES
 cw_next next vss 1f $ wire estimate

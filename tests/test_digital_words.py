@@ -34,7 +34,7 @@ def clock(time, first):
     return ramp_wave(time, edges, [1, 0] * rises.size, 0)
 
 
-def synthetic_run(levels, errors, offset_ns=0.6, shift=0, swap=False, late_change=False):
+def synthetic_run(levels, errors, offset_ns=0.6, shift=0, swap=False, late_change=False, odd_first=False):
     """A run as the bench writes it, with dout driven as the design intends."""
     time = np.arange(0, 40e-9, STEP)
     run = {"time": time, "offset_ns": np.full(time.size, offset_ns),
@@ -52,8 +52,11 @@ def synthetic_run(levels, errors, offset_ns=0.6, shift=0, swap=False, late_chang
             run[f"v({name}{half}s)"] = ramp_wave(time, changes[1:], bits[1:], bits[0])
         run[f"v(err{half}s)"] = ramp_wave(time, changes[1:], errors[1:], errors[0])
 
-        # Loads four shift edges apart, half a period after a shift edge
+        # Loads four shift edges apart, half a period after a shift edge, the odd one a UI after the even
+        # one, or a UI before it with odd_first
         loads = first + DELAY + PERIOD * np.arange(5, 22, 4) + PERIOD / 2
+        if half == "o" and odd_first:
+            loads = loads - PERIOD
         run[f"v(ld_{half})"] = ramp_wave(time, np.sort(np.concatenate([loads, loads + 3.2e-9])),
                                          [1, 0] * len(loads), 0)
         words = [np.zeros(12, dtype=int)]
@@ -67,8 +70,8 @@ def synthetic_run(levels, errors, offset_ns=0.6, shift=0, swap=False, late_chang
                 column = [w[bit + 1 if bit % 3 == 0 else bit - 1] for w in words]
             change = loads + (2.6e-9 if late_change else 0.2e-9)
             run[f"v(dout_{half}{bit})"] = ramp_wave(time, change, column[1:], column[0])
-        if half == "o":
-            run["v(clk156)"] = VDD - run["v(ld_o)"]
+        if half == "e":
+            run["v(clk156)"] = VDD - run["v(ld_e)"]
     return run
 
 
@@ -79,24 +82,24 @@ def sequence():
 
 
 def test_clean_run_has_no_errors(sequence):
-    wrong, checked = digital_words.check_run(synthetic_run(*sequence))
+    wrong, checked, _ = digital_words.check_run(synthetic_run(*sequence))
     assert wrong == 0
     assert checked == 8
 
 
 def test_word_one_symbol_off_fails(sequence):
     for shift in (1, -1):
-        wrong, checked = digital_words.check_run(synthetic_run(*sequence, shift=shift))
+        wrong, checked, _ = digital_words.check_run(synthetic_run(*sequence, shift=shift))
         assert wrong == checked
 
 
 def test_swapped_level_bits_fail(sequence):
-    wrong, _ = digital_words.check_run(synthetic_run(*sequence, swap=True))
+    wrong, _, _ = digital_words.check_run(synthetic_run(*sequence, swap=True))
     assert wrong > 0
 
 
 def test_dout_change_near_read_edge_fails(sequence):
-    wrong, checked = digital_words.check_run(synthetic_run(*sequence, late_change=True))
+    wrong, checked, _ = digital_words.check_run(synthetic_run(*sequence, late_change=True))
     assert wrong == checked
 
 
@@ -104,20 +107,45 @@ def test_errors_in_either_half_count(sequence):
     for half in ("e", "o"):
         run = synthetic_run(*sequence)
         run[f"v(dout_{half}4)"] = VDD - run[f"v(dout_{half}4)"]
-        wrong, checked = digital_words.check_run(run)
+        wrong, checked, _ = digital_words.check_run(run)
         assert wrong == 4
         assert checked == 8
 
 
 def test_early_offset_reads_the_same_words(sequence):
-    wrong, checked = digital_words.check_run(synthetic_run(*sequence, offset_ns=0.2))
+    wrong, checked, _ = digital_words.check_run(synthetic_run(*sequence, offset_ns=0.2))
     assert (wrong, checked) == (0, 8)
+
+
+def test_pairs_in_order_read_the_even_symbol_first(sequence):
+    wrong, checked, disorder = digital_words.check_run(synthetic_run(*sequence))
+    assert (wrong, disorder) == (0, 0)
+
+
+def test_odd_word_loaded_a_ui_early_is_out_of_order(sequence):
+    wrong, checked, disorder = digital_words.check_run(synthetic_run(*sequence, odd_first=True))
+    assert wrong == 0
+    assert disorder == 4
+
+
+def test_pair_order_in_both_orders():
+    assert digital_words.pair_order_errors({1.0: 5.0e-9, 2.0: 8.2e-9}, {1.0: 5.8e-9, 2.0: 9.0e-9}) == 0
+    assert digital_words.pair_order_errors({1.0: 5.8e-9, 2.0: 9.0e-9}, {1.0: 5.0e-9, 2.0: 8.2e-9}) == 2
+    # An odd symbol two pairs later is out of order too
+    assert digital_words.pair_order_errors({1.0: 5.0e-9}, {1.0: 6.6e-9}) == 1
+
+
+def test_halves_read_at_no_common_edge_fail(sequence):
+    run = synthetic_run(*sequence)
+    run["v(ld_o)"] = np.zeros(run["time"].size)
+    with pytest.raises(ValueError):
+        digital_words.check_run(run)
 
 
 def test_nominal_runs_alone_give_words_and_no_margin(sequence):
     values = digital_words.figures([synthetic_run(*sequence, offset_ns=0.6),
                                     synthetic_run(*sequence, offset_ns=0.2)])
-    assert (values["word_errors"], values["words_checked"]) == (0, 16)
+    assert (values["word_errors"], values["words_checked"], values["pair_order_errors"]) == (0, 16, 0)
     assert "setup_margin_ps" not in values and "hold_margin_ps" not in values
 
 
