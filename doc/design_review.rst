@@ -369,8 +369,8 @@ Review once the specification was met
 
 With every row of the specification met, the slice was read again for what a retimer would ask next: the
 dominant first tap on transistors over longer routes, the drawn front end and the faster rate at every corner.
-The plan was read by hand for W14 to W18, and W19 came from a lane run at another skew pair. The rows below are
-the ones built so far.
+The plan was read by hand for W14 to W18. W19 came from a lane run at another skew pair, and W20 from the
+lane's dout read in the order that rx_logic reads it. The rows below are the ones built so far.
 
 .. list-table::
    :header-rows: 1
@@ -428,3 +428,8 @@ the ones built so far.
        extracted: 5.76, 29.82 and 39.49 % before, 5.76, 6.37 and 7.98 % after, middle eye within 0.14 to 0.61 %;
        the worst pair at the other corners after, 6.32 to 17.57 %, the late side at ff_hot not traced (lane notes);
        tests of the step records, the tap's course and the skew option
+   * - W20
+     - clkdiv4 loaded ld_o a UI before ld_e, so each dout pair arrived odd symbol first, swapped for rx_logic.
+     - blocks prbs_every_corner
+     - ld_o retimes f2, a UI after ld_e.
+     - lane bench in the logic's order; digital bench demux_pair_order (lane notes)

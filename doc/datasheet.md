@@ -51,8 +51,8 @@ Every bench that holds one of them simulates its extraction. The other blocks ar
 | tap_e4..0, tap_o4..0 | in | first-tap magnitude of each half's summer, unsigned |
 | thr_e0_7..0 .. thr_o3_7..0 | in | two's-complement threshold codes, index 0 to 2 the data slicers (-2/3 dLev, 0, +2/3 dLev), 3 the error slicer |
 | div_rst_n | in | synchronous reset of clkdiv4 (clocks running), which fixes word alignment |
-| dout_e11..0, dout_o11..0 | out | four symbols a half, symbol k (k = 0 oldest) with its level index on bits 3k+2 (MSB) and 3k+1 and its error bit on 3k |
-| clk156 | out | 156.25 MHz. dout changes on its falling edge |
+| dout_e11..0, dout_o11..0 | out | four symbols a half, symbol k (k = 0 oldest) with its level index on bits 3k+2 (MSB) and 3k+1 and its error bit on 3k. Of each pair k the even symbol is the older one, sent one UI before the odd symbol, so a cycle's line order is e0 o0 e1 o1 e2 o2 e3 o3 |
+| clk156 | out | 156.25 MHz. dout_e changes just after its falling edge and dout_o one UI later |
 
 The two clock phases come from the bench, which delays them to the sampling phase that the model finds. There is
 no CDR in the slice.
@@ -86,8 +86,8 @@ code 4 and all codes 0.
   model (the phase that maximizes the smallest eye held over ±48 ps), and the chip must supply an equivalent.
 - Word alignment: div_rst_n is taken low for a few ck0 cycles with the clocks running, then high. This resets
   clkdiv4, so the symbols of each half land in the dout bits in a fixed order.
-- Logic clock: clk156 from the lane clocks rx_logic. dout changes on its falling edge and is taken on the rising
-  edge, which leaves half a cycle (3.2 ns) for the wires between the two.
+- Logic clock: clk156 from the lane clocks rx_logic. dout_e changes just after its falling edge and dout_o one UI
+  (800 ps) later, and both are taken on the rising edge, which leaves 2.4 ns for the wires from dout_o.
 
 ### Bring-up sequence
 
@@ -129,7 +129,7 @@ chained segments, every segment coupled or the coupled part held at 25 segments 
 | thr_dac | binary NMOS cells of 0.625 uA into 2.9 kohm loads, 0.5 pF MIM on each output | LSB 3.40 and 3.43 mV, range +432 and +436 mV, settling time constant 1.96 and 2.09 ns |
 | sr_latch | input inverters drive the pull-downs, a second inverter the pull-ups, weak keeper | later of q and qb 161 and 154 ps |
 | therm2bin | AOI21 and inverter for b0, b1 = t1 | |
-| tspc_dff, demux4, clkdiv4 | four-stage shift register on each half's digital clock, output register loaded at 156.25 MHz | no word errors at five corners |
+| tspc_dff, demux4, clkdiv4 | four-stage shift register on each half's digital clock, output register loaded at 156.25 MHz, the odd half's one UI after the even half's | no word errors and every pair even symbol first at five corners |
 | clkbuf | separate inverter chains for the slicers and the digital part | insertion 237 and 246 ps |
 | bias | vdd/6 forced across res_high_po by a PMOS-pair loop, PMOS mirror outputs | I·R within ±5.6 % of typical |
 
@@ -284,6 +284,8 @@ The lane bench runs at each corner:
    and at the sampling phase that the model picks for that setting, with 8 preamble symbols, 127 compared precoded PRBS7 symbols and
    16 drain symbols (302 bits). The transmitters' streams and the precoder start 24 symbols before the first
    symbol sent, so the compared symbols and the aggressor symbols under them are those of a longer run.
+   dout is read at the rising edges of clk156 and compared in the order that rx_logic reads it, each pair even
+   symbol first, at the latency with the fewest errors.
 
 The model picks the phase of the least detector error ratio estimate, searched in 50 ps steps over ±300 ps
 around the phase of the largest smallest eye held over ±48 ps and then in 10 ps steps over ±40 ps. It counts the

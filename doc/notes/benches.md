@@ -53,7 +53,8 @@ Fix:
 - A reltol of 1e-3 on the pulse decks moved their outputs by over 100 mV, so they keep 3e-4.
 
 ## Word margins of the digital slice
-`make margins` at five corners (schematic) gave no word errors at either nominal latch output time, and these margins in ps:
+`make margins` at five corners on 80f6242 (schematic) gave no word errors and no pair out of order at either nominal latch
+output time, and these margins in ps, the same as on the divider before it:
 
 | corner | setup | hold |
 |---|---|---|

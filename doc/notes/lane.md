@@ -595,6 +595,27 @@ scan disagreement of 6.69 % (1.93 % early, 6.69 % late at +200 ps) and a middle 
 odd clock's fall at the source, which is the same deck at 1.25 GBd and leaves the odd record clear of the change at
 1.6 GBd. The tap step deck took 6.2 s in that run.
 
+## dout pairs reached rx_logic swapped
+The lane bench interleaved the two halves' dout both ways and kept the order with fewer errors, so it compared the
+latches' decisions in line order, odd symbol of each pair first. rx_logic reads each pair even symbol first (its
+word assembly, previous decisions and carried symbol), and its codes came from the symbol-level lane model, which
+delivers that order. No bench put the transistor lane's dout in the logic's order.
+
+Cause: clkdiv4 retimed f1 on cked for the odd load, so ld_o rose one UI before ld_e. Each output register takes its
+shift register as it stood after its own half's last shift edge before the load, so odd symbol k of every word was
+sampled one UI before even symbol k. With the comparison fixed to the logic's order, `signoff sim
+signoff/latrel.toml lane --corner tt` on 6d57848 gave 93 decoded and 46 line symbol errors of 127, with the eyes
+unchanged (smallest 82.21 mV). The digital words bench on the same divider found every one of its 22 clk156 edges
+with the pair out of order.
+
+Fix: the odd load retimes f2 on cked, so ld_o rises one UI after ld_e, still halfway between two odd shift edges,
+and clk156 comes from ld_e. dout_e now changes just after the falling edge and dout_o one UI later, as the flow's
+port delays already allowed, and rx_logic is unchanged. On 80f6242 the lane at tt gave 0 decoded and 0 line
+errors of 127 in the logic's order (smallest eye 82.24 mV, middle eye within 0.21 %, scan 5.74 %, 8.850 pJ/bit),
+and the digital bench 0 pair order errors at five corners. The lane bench now compares in the logic's order only,
+and the digital bench's row demux_pair_order holds the order at every corner. Lane figures in these notes from
+runs before 80f6242 count the latches' decisions in line order, which the divider change does not move.
+
 ## Dominant-tap lane
 In the dominant-tap mode the BOOST register holds boost 0 with its override bit set, and rx_logic chooses lfeq and trains the tap as usual, with precoding on. The lane bench runs it with `--boost-override 0` on a longer route given by `--route SEGMENTS/COUPLED`, where the first 25 segments are coupled as in the specification's channel and the rest run with the pairs apart (channel notes, longer routes). The bench prints the trained tap over the outer cursor of each half at the lane's phase (tap_over_cursor, the smaller half), with the tap taken from the logic's code on the extracted summer_tap's tap curve and the cursor from the transistor pulse response, and the first post-cursor over the cursor before the tap (h1_over_cursor).
 
