@@ -453,6 +453,7 @@ CASE_LIST = [
     ("lfeq_zero_best", bring_up_case("undershoot.json", 23)),
     ("lfeq_override", lfeq_override_case),
     ("dominant_tap", dominant_tap_case),
+    ("restart_above_inner_level", bring_up_case("tight_levels.json", 27)),
 ]
 
 
