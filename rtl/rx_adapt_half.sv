@@ -44,21 +44,34 @@ module rx_adapt_half #(
     // ERROR SAMPLES
     // A sample counts when the error slicer is settled on the side of its decided outer level. The sign
     // product is +1 when the error bit agrees with the sign of the previous decision.
-    wire [3:0] valid, high, low, agree, disagree;
+    wire [3:0] valid, high, low, inner, agree, disagree;
 
     for (genvar k = 0; k < 4; k++) begin : sample
         assign valid[k]     = sample_ok && (side ? level[k] == 2'd0 : level[k] == 2'd3);
         assign high[k]      = valid[k] && error[k];
         assign low[k]       = valid[k] && !error[k];
+        assign inner[k]     = sample_ok && (side ? level[k] == 2'd1 : level[k] == 2'd2);
         assign agree[k]     = valid[k] && error[k] == previous[k][1];
         assign disagree[k]  = valid[k] && error[k] != previous[k][1];
     end
 
-    logic signed [3:0] level_step, sign_product;
+    // LEVEL STEP
+    // Each outer sample moves its level 3 units toward the sample, and each outer or inner decision of that side
+    // moves it 1 unit toward equal counts of the two (a unit is 1/16 code coarse, 1/64 fine). The count term
+    // lifts a level that restarted between its inner and outer level, where the inner samples, decided outer,
+    // cancel the outer samples' pull. It is balanced once the data threshold lies between the two groups.
+    logic signed [3:0] level_vote [4];
+    logic signed [5:0] level_step;
+    logic signed [3:0] sign_product;
     logic [2:0] valid_count, intruding_count;
 
-    assign level_step   = 4'(high[0]) + 4'(high[1]) + 4'(high[2]) + 4'(high[3])
-                          - 4'(low[0]) - 4'(low[1]) - 4'(low[2]) - 4'(low[3]);
+    for (genvar k = 0; k < 4; k++) begin : vote
+        assign level_vote[k] = high[k]  ? (side ? 4'sd2 : 4'sd4) :
+                               low[k]   ? (side ? -4'sd4 : -4'sd2) :
+                               inner[k] ? (side ? 4'sd1 : -4'sd1) : 4'sd0;
+    end
+
+    assign level_step   = 6'(level_vote[0]) + 6'(level_vote[1]) + 6'(level_vote[2]) + 6'(level_vote[3]);
     assign sign_product = 4'(agree[0]) + 4'(agree[1]) + 4'(agree[2]) + 4'(agree[3])
                           - 4'(disagree[0]) - 4'(disagree[1]) - 4'(disagree[2]) - 4'(disagree[3]);
     assign valid_count  = 3'(valid[0]) + 3'(valid[1]) + 3'(valid[2]) + 3'(valid[3]);
@@ -68,7 +81,8 @@ module rx_adapt_half #(
     // REGISTERED COUNTS
     // Every update below adds a count registered and gated in the cycle before, so no sample logic sits in
     // front of an adder.
-    logic signed [3:0] level_count, tap_count, correlation_step;
+    logic signed [5:0] level_count;
+    logic signed [3:0] tap_count, correlation_step;
     logic [2:0]        valid_step, intruding_step;
     logic              count_down, count_coarse, adapting, counting;
 
@@ -85,7 +99,7 @@ module rx_adapt_half #(
             valid_step <= '0;
             intruding_step <= '0;
         end else begin
-            level_count      <= adapting ? level_step : 4'sd0;
+            level_count      <= adapting ? level_step : 6'sd0;
             tap_count        <= adapting ? sign_product : 4'sd0;
             count_down       <= side;
             count_coarse     <= coarse;
@@ -96,9 +110,9 @@ module rx_adapt_half #(
     end
 
     // LEVEL AND TAP STEPS
-    // Steps of 1/4 and 1/32 of a code for the levels and 1/16 and 1/64 for the tap, coarse and fine. A level
-    // stays within codes 1 and 254 and moves by at most a code a cycle, and the tap sum stays within 0 and
-    // TAP_HIGH and moves by at most a quarter code. So each bound is a short compare of the upper or lower
+    // Units of the level count are 1/16 and 1/64 of a code and tap steps 1/16 and 1/64, coarse and fine. A
+    // level stays within codes 1 and 254 and moves by at most a code a cycle, and the tap sum stays within 0
+    // and TAP_HIGH and moves by at most a quarter code. So each bound is a short compare of the upper or lower
     // bits of the sum with a bound that depends on the step alone, taken beside the add.
     logic signed [7:0] level_delta, up_step, down_change;
     logic signed [6:0] tap_step;
@@ -106,7 +120,7 @@ module rx_adapt_half #(
     logic [11:0]       tap_next;
     logic              up_below, up_above, down_below, down_above, tap_below, tap_above;
 
-    assign level_delta = count_coarse ? 8'(level_count) <<< 4 : 8'(level_count) <<< 1;
+    assign level_delta = count_coarse ? 8'(level_count) <<< 2 : 8'(level_count);
     assign up_step     = count_down ? 8'sd0 : level_delta;
     assign down_change = count_down ? -level_delta : 8'sd0;
     assign tap_step    = count_coarse ? 7'(tap_count) <<< 3 : 7'(tap_count) <<< 1;
