@@ -56,19 +56,24 @@ module rx_adapt_half #(
     end
 
     // LEVEL STEP
-    // Each outer sample moves its level 3 units toward the sample, and each outer or inner decision of that side
-    // moves it 1 unit toward equal counts of the two (a unit is 1/16 code coarse, 1/64 fine). The count term
-    // lifts a level that restarted between its inner and outer level, where the inner samples, decided outer,
-    // cancel the outer samples' pull. It is balanced once the data threshold lies between the two groups.
+    // Each outer sample moves its level toward the sample, and each outer or inner decision of that side moves
+    // it 1 unit toward equal counts of the two: outer samples beyond the level vote +4 coarse and +3 fine,
+    // those inside it -2 and -1, inner decisions -1, in units of 1/16 code coarse and 1/64 fine. The count
+    // term lifts a level that restarted between its inner and outer level, where the inner samples, decided
+    // outer, cancel the outer samples' pull, and it is balanced once the data threshold lies between the two
+    // groups. The fine step toward a sample stays 1/32 code, as without the count term.
+    wire [3:0] beyond, inward;                    // outer samples beyond and inside the level of this side
     logic signed [3:0] level_vote [4];
-    logic signed [5:0] level_step;
+    logic signed [5:0] level_step;                 // change of this side's level, units
     logic signed [3:0] sign_product;
     logic [2:0] valid_count, intruding_count;
 
     for (genvar k = 0; k < 4; k++) begin : vote
-        assign level_vote[k] = high[k]  ? (side ? 4'sd2 : 4'sd4) :
-                               low[k]   ? (side ? -4'sd4 : -4'sd2) :
-                               inner[k] ? (side ? 4'sd1 : -4'sd1) : 4'sd0;
+        assign beyond[k]     = side ? low[k] : high[k];
+        assign inward[k]     = side ? high[k] : low[k];
+        assign level_vote[k] = beyond[k] ? (coarse ? 4'sd4 : 4'sd3) :
+                               inward[k] ? (coarse ? -4'sd2 : -4'sd1) :
+                               inner[k]  ? -4'sd1 : 4'sd0;
     end
 
     assign level_step   = 6'(level_vote[0]) + 6'(level_vote[1]) + 6'(level_vote[2]) + 6'(level_vote[3]);
@@ -79,29 +84,29 @@ module rx_adapt_half #(
                                : 3'(low[0]) + 3'(low[1]) + 3'(low[2]) + 3'(low[3]);
 
     // REGISTERED COUNTS
-    // Every update below adds a count registered and gated in the cycle before, so no sample logic sits in
-    // front of an adder.
-    logic signed [5:0] level_count;
+    // Every update below adds a step or count registered and gated in the cycle before, so no sample logic sits
+    // in front of an adder. The level steps are registered already scaled, so no mux sits there either.
+    logic signed [7:0] up_step, down_step;        // level changes, 1/64 code
     logic signed [3:0] tap_count, correlation_step;
     logic [2:0]        valid_step, intruding_step;
-    logic              count_down, count_coarse, adapting, counting;
+    logic              count_coarse, adapting, counting;
 
     assign adapting = enable && !measure && !clear;
     assign counting = enable && measure && !measure_clear;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            level_count <= '0;
+            up_step <= '0;
+            down_step <= '0;
             tap_count <= '0;
-            count_down <= 1'b0;
             count_coarse <= 1'b0;
             correlation_step <= '0;
             valid_step <= '0;
             intruding_step <= '0;
         end else begin
-            level_count      <= adapting ? level_step : 6'sd0;
+            up_step          <= adapting && !side ? (coarse ? 8'(level_step) <<< 2 : 8'(level_step)) : 8'sd0;
+            down_step        <= adapting && side ? (coarse ? 8'(level_step) <<< 2 : 8'(level_step)) : 8'sd0;
             tap_count        <= adapting ? sign_product : 4'sd0;
-            count_down       <= side;
             count_coarse     <= coarse;
             correlation_step <= enable && correlate && !measure_clear ? sign_product : 4'sd0;
             valid_step       <= counting ? valid_count : 3'd0;
@@ -110,19 +115,15 @@ module rx_adapt_half #(
     end
 
     // LEVEL AND TAP STEPS
-    // Units of the level count are 1/16 and 1/64 of a code and tap steps 1/16 and 1/64, coarse and fine. A
-    // level stays within codes 1 and 254 and moves by at most a code a cycle, and the tap sum stays within 0
-    // and TAP_HIGH and moves by at most a quarter code. So each bound is a short compare of the upper or lower
-    // bits of the sum with a bound that depends on the step alone, taken beside the add.
-    logic signed [7:0] level_delta, up_step, down_change;
+    // Tap steps of 1/16 and 1/64 of a code, coarse and fine. A level stays within codes 1 and 254 and moves by
+    // at most a code a cycle, and the tap sum stays within 0 and TAP_HIGH and moves by at most a quarter code.
+    // So each bound is a short compare of the upper or lower bits of the sum with a bound that depends on the
+    // step alone, taken beside the add.
     logic signed [6:0] tap_step;
     logic [13:0]       up_next, down_next;
     logic [11:0]       tap_next;
     logic              up_below, up_above, down_below, down_above, tap_below, tap_above;
 
-    assign level_delta = count_coarse ? 8'(level_count) <<< 2 : 8'(level_count);
-    assign up_step     = count_down ? 8'sd0 : level_delta;
-    assign down_change = count_down ? -level_delta : 8'sd0;
     assign tap_step    = count_coarse ? 7'(tap_count) <<< 3 : 7'(tap_count) <<< 1;
 
     function automatic logic below_low(input logic [13:0] level, input logic signed [7:0] change);
@@ -152,12 +153,12 @@ module rx_adapt_half #(
     endfunction
 
     assign up_next    = level_add(up, up_step);
-    assign down_next  = level_add(down, down_change);
+    assign down_next  = level_add(down, down_step);
     assign tap_next   = tap_add(tap_sum, tap_step);
     assign up_below   = below_low(up, up_step);
     assign up_above   = above_high(up, up_step);
-    assign down_below = below_low(down, down_change);
-    assign down_above = above_high(down, down_change);
+    assign down_below = below_low(down, down_step);
+    assign down_above = above_high(down, down_step);
     assign tap_below  = tap_step < 7'sd0 && tap_sum[11:6] == 6'd0 && 7'(tap_sum[5:0]) < -tap_step;
     assign tap_above  = tap_sum[11:8] == 4'hf && tap_sum[7:0] > 8'h7f - 8'(tap_step);    // TAP_HIGH
 
