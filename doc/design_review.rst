@@ -370,7 +370,8 @@ Review once the specification was met
 With every row of the specification met, the slice was read again for what a retimer would ask next: the
 dominant first tap on transistors over longer routes, the drawn front end and the faster rate at every corner.
 The plan was read by hand for W14 to W18. W19 came from a lane run at another skew pair, and W20 from the
-lane's dout read in the order that rx_logic reads it. The rows below are the ones built so far.
+lane's dout read in the order that rx_logic reads it, and W21 from rx_logic on the lane model over skew pairs.
+The rows below are the ones built so far.
 
 .. list-table::
    :header-rows: 1
@@ -433,3 +434,8 @@ lane's dout read in the order that rx_logic reads it. The rows below are the one
      - blocks prbs_every_corner
      - ld_o retimes f2, a UI after ld_e.
      - lane bench in the logic's order; digital bench demux_pair_order (lane notes)
+   * - W21
+     - A level restarting between a tight +1 level and the outer level saw equal sign-sign pulls and stayed there.
+     - blocks prbs_every_corner
+     - Each decision also votes toward equal outer and inner counts.
+     - logic bench case restart_above_inner_level (logic notes)

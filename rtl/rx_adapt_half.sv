@@ -61,22 +61,32 @@ module rx_adapt_half #(
     // those inside it -2 and -1, inner decisions -1, in units of 1/16 code coarse and 1/64 fine. The count
     // term lifts a level that restarted between its inner and outer level, where the inner samples, decided
     // outer, cancel the outer samples' pull, and it is balanced once the data threshold lies between the two
-    // groups. The fine step toward a sample stays 1/32 code, as without the count term.
-    wire [3:0] beyond, inward;                    // outer samples beyond and inside the level of this side
-    logic signed [3:0] level_vote [4];
-    logic signed [5:0] level_step;                 // change of this side's level, units
+    // groups. The fine step toward a sample stays 1/32 code, as without the count term. Both sides' sums are
+    // formed from the samples alone, and side, sample_ok and coarse pick among them just before the register.
+    wire [3:0] up_beyond, up_inside, up_inner, down_beyond, down_inside, down_inner;
+    logic signed [5:0] up_fine, up_coarse, down_fine, down_coarse;     // units
     logic signed [3:0] sign_product;
     logic [2:0] valid_count, intruding_count;
 
     for (genvar k = 0; k < 4; k++) begin : vote
-        assign beyond[k]     = side ? low[k] : high[k];
-        assign inward[k]     = side ? high[k] : low[k];
-        assign level_vote[k] = beyond[k] ? (coarse ? 4'sd4 : 4'sd3) :
-                               inward[k] ? (coarse ? -4'sd2 : -4'sd1) :
-                               inner[k]  ? -4'sd1 : 4'sd0;
+        assign up_beyond[k]   = level[k] == 2'd3 && error[k];
+        assign up_inside[k]   = level[k] == 2'd3 && !error[k];
+        assign up_inner[k]    = level[k] == 2'd2;
+        assign down_beyond[k] = level[k] == 2'd0 && !error[k];
+        assign down_inside[k] = level[k] == 2'd0 && error[k];
+        assign down_inner[k]  = level[k] == 2'd1;
     end
 
-    assign level_step   = 6'(level_vote[0]) + 6'(level_vote[1]) + 6'(level_vote[2]) + 6'(level_vote[3]);
+    function automatic logic signed [5:0] ones(input logic [3:0] bits);
+        ones = 6'(bits[0]) + 6'(bits[1]) + 6'(bits[2]) + 6'(bits[3]);
+    endfunction
+
+    // fine: +3 = 4 - 1 for a sample beyond, -1 for every other decision of the side
+    assign up_fine     = (ones(up_beyond) <<< 2) - ones(up_beyond | up_inside | up_inner);
+    assign up_coarse   = (ones(up_beyond) <<< 2) - (ones(up_inside) <<< 1) - ones(up_inner);
+    assign down_fine   = (ones(down_beyond) <<< 2) - ones(down_beyond | down_inside | down_inner);
+    assign down_coarse = (ones(down_beyond) <<< 2) - (ones(down_inside) <<< 1) - ones(down_inner);
+
     assign sign_product = 4'(agree[0]) + 4'(agree[1]) + 4'(agree[2]) + 4'(agree[3])
                           - 4'(disagree[0]) - 4'(disagree[1]) - 4'(disagree[2]) - 4'(disagree[3]);
     assign valid_count  = 3'(valid[0]) + 3'(valid[1]) + 3'(valid[2]) + 3'(valid[3]);
@@ -104,8 +114,10 @@ module rx_adapt_half #(
             valid_step <= '0;
             intruding_step <= '0;
         end else begin
-            up_step          <= adapting && !side ? (coarse ? 8'(level_step) <<< 2 : 8'(level_step)) : 8'sd0;
-            down_step        <= adapting && side ? (coarse ? 8'(level_step) <<< 2 : 8'(level_step)) : 8'sd0;
+            up_step          <= adapting && sample_ok && !side ? (coarse ? 8'(up_coarse) <<< 2 : 8'(up_fine))
+                                                                : 8'sd0;
+            down_step        <= adapting && sample_ok && side ? (coarse ? 8'(down_coarse) <<< 2 : 8'(down_fine))
+                                                               : 8'sd0;
             tap_count        <= adapting ? sign_product : 4'sd0;
             count_coarse     <= coarse;
             correlation_step <= enable && correlate && !measure_clear ? sign_product : 4'sd0;

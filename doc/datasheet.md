@@ -234,8 +234,10 @@ Every step has a time-out in cycles and a fail cause.
   samples inside 13/16 of their level, by that count alone. A first post-cursor that the shelf pulls below zero
   does not refuse a setting. A tie goes to the lower setting. The LFEQ override skips the choice.
 - Adaptation runs one loop. The +3 and -3 levels follow the error slicer separately, which stays on one side for
-  64 cycles and ignores its samples for 8 cycles after a swap while its threshold DAC settles. The first tap
-  follows sign-sign LMS, and the data thresholds are the zero codes plus the scaled levels.
+  64 cycles and ignores its samples for 8 cycles after a swap while its threshold DAC settles. Each outer sample
+  of that side moves its level toward the sample, and each outer or inner decision of that side moves it toward
+  equal counts of the two, so a level that restarts between its inner and outer level still rises to the outer
+  one. The first tap follows sign-sign LMS, and the data thresholds are the zero codes plus the scaled levels.
 
 | cause | name | condition |
 |---|---|---|
@@ -254,14 +256,14 @@ Every step has a time-out in cycles and a fail cause.
 
 When every setting of a choice meets a rail, the bring-up fails with the first rail's cause (7 to 9).
 
-The logic bench (bench rtl, cocotb on Icarus) closes these loops around the symbol-level lane model. Its 22 cases
+The logic bench (bench rtl, cocotb on Icarus) closes these loops around the symbol-level lane model. Its 23 cases
 cover bring-up with and without precoding, a slicer that decides at random and one that gives X, an outer level
 beyond the threshold DAC's reach, the PRECODE writes, a precoder change mid-stream, CTLE offset, random slicer
 offsets, a channel whose best boost is not the reset value, one that every boost over-equalizes, the slow
 threshold DAC, a lock time-out and the boost override, and ERRORS around a carry into its upper field, at
 saturation and through a relock after injected errors. Three more cover lfeq: a slow corner whose first
 post-cursor turns slightly negative at the lfeq that cuts its tail, where the logic must pick lfeq above 0, a
-channel whose tail is already below zero at its best boost, where lfeq 0 is best, and the LFEQ override. The last brings the lane up in the dominant-tap mode, with the boost held at 0 through BOOST on the parameters of a 38-segment route from the reach run, where the logic must still choose lfeq and train a tap that matches the first post-cursor. A separate Icarus test checks that no output is unknown
+channel whose tail is already below zero at its best boost, where lfeq 0 is best, and the LFEQ override. The last brings the lane up in the dominant-tap mode, with the boost held at 0 through BOOST on the parameters of a 38-segment route from the reach run, where the logic must still choose lfeq and train a tap that matches the first post-cursor. Another has a clean channel whose +1 level lies wholly below the levels' restart value of 24 codes, with the outer level near 57 codes, where every restart at a boost or lfeq change must still end at the right levels. A separate Icarus test checks that no output is unknown
 after reset. The training trace below is one bring-up on a case file (logic bench, model).
 
 ![Training trace](img/training_trace.png)

@@ -3,7 +3,7 @@
 ## Pipelined arithmetic
 Every register-to-register path of rx_logic must fit one clk156 cycle at ss_100C_1v60 with the 5 % derate. At that corner Yosys's ABC pass turns any add that shares its inputs with other arithmetic into a ripple chain of 0.4 to 0.9 ns a bit, so each cycle now holds at most one add of up to about 14 bits, and no sample logic sits in front of an adder.
 
-- The adaptation counts its samples (level step, sign product, valid and intruding counts) and registers them, gated by the enables of that cycle. The level, tap, correlation and boost-figure sums add the registered step a cycle later.
+- The adaptation counts its samples (each level's step, already scaled for coarse or fine, the sign product, valid and intruding counts) and registers them, gated by the enables of that cycle. The level, tap, correlation and boost-figure sums add the registered step a cycle later.
 - A level stays within codes 1 and 254 and moves at most one code a cycle, and the tap sum stays within 0 and 31 codes and moves at most a quarter code. So each clamp bound is a short compare of a few upper or lower bits of the old value with a bound that depends on the step alone, taken beside the add. The upper bits of each sum pick their value plus or minus one, made ahead, by the carry or borrow of the low bits. The tap hysteresis compares against {tap, 96} and {tap - 1, 32}, which needs no adder.
 - The threshold pipeline holds one add of at most about 12 bits a stage. The level step h = (683 (L + M) + 2048) / 4096 is taken as 8 x 85 (L + M) + 3 (L + M) + 2048 over four stages, with 85 (L + M) summed in two halves and the carry of the low 12 bits added in the last. The eye centre is the difference of the integer codes plus the borrow of the six fraction bits.
 - The calibration engines register the count of ones of each cycle in place of the samples, so their vote sums keep their timing.
@@ -25,7 +25,7 @@ Every register-to-register path of rx_logic must fit one clk156 cycle at ss_100C
 | PRBS judgement of a word | 1 cycle | a reseed takes its seed from the next word |
 | ERRORS | 2 cycles, 3 while a carry is pending | the judgement's cycle and the copy's |
 
-The loops stay as they were. A level moves by 1/32 of a code for each fine sample, at most 1/8 of a code a cycle, and takes hundreds of cycles to settle, while its loop through the code registers, the DAC and the slicer samples was already about seven cycles long. One more cycle lets a sign-sign level overshoot by one more update, at most 1/8 of a code, well inside the code's rounding. The tap moves by at most 1/16 of a code a cycle against its 3/4-code hysteresis. The outer thresholds are not inside a loop. They follow the levels a few cycles later, and the levels move by less than a code in that time. The boost and adaptation steps each end a cycle or two later, which shifts the lane's pattern and noise against the steps, so a code that sits on a rounding point can come out one code apart.
+The loops stay as they were. A level moves by at most 3/64 of a code for each fine sample and 3/16 of a code a cycle, and takes hundreds of cycles to settle, while its loop through the code registers, the DAC and the slicer samples was already about seven cycles long. One more cycle lets a sign-sign level overshoot by one more update, at most 3/16 of a code, inside the code's rounding. The tap moves by at most 1/16 of a code a cycle against its 3/4-code hysteresis. The outer thresholds are not inside a loop. They follow the levels a few cycles later, and the levels move by less than a code in that time. The boost and adaptation steps each end a cycle or two later, which shifts the lane's pattern and noise against the steps, so a code that sits on a rounding point can come out one code apart.
 
 That is what the bring-up shows. On the model with one saved set of block simulations for each of the five corners, through the lane bench's three bring-up rounds, the zero codes are the same as with the single-cycle logic everywhere, and ss_hot's last round is the same in every code. In the last round tt and ff_cold differ by one tap code and by one code on some thresholds, and ss_cold picks another sampling phase (475 and 100 ps instead of 750 and 450 ps) with thresholds one code apart. At ff_hot the last round chooses boost 1 instead of 0, with tap 0 instead of 2 and 3: there the single-cycle logic refused settings 1 to 3 because a tap rested on code 0 with a negative correlation, a near tie that the pipelined logic no longer meets, and its figures were 68 and 57 for settings 0 and 1. Earlier rounds also differ, among them the boost at ss_cold's second round and at ff_hot's first two. The lanes therefore must be run again with the pipelined logic.
 
@@ -75,3 +75,43 @@ The bring-up on the ss_cold and ss_hot models (block simulations of the schemati
 Cause: the refusal was meant to skip settings that over-equalize, but it had no setting to fall back to when all of them do.
 
 Fix: setting 0 is never refused, because no setting equalizes less. A logic-bench case (every_boost_over_equalizes) has a negative first post-cursor at every boost and must reach ready at boost 0.
+
+## A level at rest between two levels after a restart
+Cause: at every boost and lfeq change both levels of each half restart at LEVEL_INIT (24 codes). When the other
+level of the half gets back to its outer level first (near 57 codes), the upper data threshold L - h sits near
+10 codes, below every +1 sample. The +1 samples are then decided outer and lie below L, and their sign-sign votes
+cancel those of the +3 samples above L, because precoded PRBS7 sends both equally often. A +1 level with a few
+codes of spread, wholly below L, leaves L at rest anywhere between the two levels. The logic bench's case
+restart_above_inner_level (tight_levels.json, outer level near 57 codes at its best boost, +1 level near 19 codes)
+ended in lock time-out with the even half's upper level at 21 codes (logic bench on 971dda1), and over seeds 26 to
+33 of that file four of eight bring-ups ended so. rx_logic on the lane model written from the tt block simulations
+of a lane run on 80f6242, aggressors at 300 and 525 ps, ended so in one seed of twelve (odd upper level at 21
+codes).
+
+Fix: each sample of the error slicer's side votes twice. An outer sample moves its level toward itself, and every
+outer or inner decision of that side moves it 1 unit toward equal counts of the two. Outer samples beyond the level
+vote +4 coarse and +3 fine, those inside it -2 and -1, and inner decisions -1, in units of 1/16 code coarse and 1/64
+fine. Inside the band twice as many decisions land outer as inner, so the level rises until the threshold passes
+the inner samples, and from there the count term is balanced and the level settles on the median of its outer
+samples. The fine step toward a sample stays 1/32 code, as before, and four samples still move a level by at most a
+code a cycle. Both sides' sums are formed from the samples alone, side, sample_ok and coarse pick among them just
+before a register, and the level adds that registered step.
+
+- The first build (15773dc) voted +4, -2 and -1 in both modes, so the fine step toward a sample was 3/64 code. The
+  flow bench missed setup at the slow corner by 0.051 ns on the level update, through the coarse/fine mux behind
+  its registered count. At ff_cold the lane's bring-up refused boosts 1 to 3, because a tap rested on code 0 with a
+  negative correlation at boost 1, where the first post-cursor is only about +7 mV, and it ran at boost 0 and lfeq
+  3. The lane was error-free there, but the model's phase scan missed the lane's by 31.67 % at +330 ps late, where
+  the difference followed the other half's held decision (-8.0 mV per unit of level on L(m-1), fit on that lane's
+  waveforms), the late-side term that is not traced (lane notes).
+- The second build (9fd6cfe) kept the old fine step and registered each side's step already scaled, but it formed
+  the step from the side-selected samples through a coarse-dependent vote and the scaling in one cycle. The flow
+  bench missed setup at the slow corner by 0.39 ns from the side register into the step registers. The third forms
+  both sides' fine and coarse sums from the samples alone (fine as 4 per sample beyond less 1 per decision of the
+  side), and a yosys equivalence check (equiv_make, equiv_simple and equiv_induct on rx_adapt_half) proved it
+  cycle for cycle equal to the second. Its flow run met setup at ss_100C_1v60 by 0.16 ns (worst path reg_addr to
+  read_data, as before), hold by 0.49 ns, and 1.26 and 0.10 ns at ff_n40C_1v95, with 14,417 cells and no route or
+  antenna violation.
+- On 9fd6cfe the logic bench passed all 23 cases (246 CPU s), tight_levels.json reached ready in all of seeds 26 to
+  41, and the lanes (slicer banks and summers extracted, 302 bits) decoded their 127 symbols with no error at five
+  corners, with scan disagreement 5.73 to 18.40 % (18.40 % at ff_cold), and so did lane_tap and lane_1g6 at tt.
