@@ -32,7 +32,7 @@ that the model finds for that setting and at the model's sampling phase of the l
 
 | figure | specification | result | run |
 |---|---|---|---|
-| symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicer banks and summers extracted |
+| symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair with the sampling phase chosen at that pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicer banks and summers extracted |
 | smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 87.1 mV at ss_cold, 71.9 mV at ss_hot (82.2 at tt, 73.9 at ff_cold, 53.6 at ff_hot) | lane, each corner, slicer banks and summers extracted |
 | model against transistors, middle eye on the lane's symbols | within 20 % | 0.14 to 1.69 % | lane, each corner, model and both drawn blocks extracted |
 | the same, largest difference over the lane's phase scan (project row scan_agreement) | at most 20 % | 5.8 to 17.6 % (17.6 % at ff_hot) | lane, each corner, model and both drawn blocks extracted |

@@ -25,7 +25,7 @@ Every bench that holds one of them simulates its extraction. The other blocks ar
 | symbol rate, line rate | 1.25 GBd, 2.5 Gb/s | | | |
 | supply | 1.8 V ±5 %, one rail | | | |
 | temperature | -40 to 105 °C | | | |
-| symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew | 0 | five corners | lane | transistors, slicer banks and summers extracted |
+| symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew pair with the sampling phase chosen at that pair | 0 | five corners | lane | transistors, slicer banks and summers extracted |
 | smallest eye at the slicer inputs after the tap | 71.9 mV (87.1 at ss_cold) | ss_hot | lane | transistors, slicer banks and summers extracted |
 | energy, clock buffers included | 8.85 pJ/bit (22 mW) | tt | lane | transistors, slicer banks and summers extracted |
 | first-tap loop, clock edge to tap settled within 10 % | 449 and 466 ps of the 800 ps UI | ss_cold, ss_hot | timing | transistors, slicer banks and summers extracted |
@@ -82,8 +82,11 @@ code 4 and all codes 0.
 - Input: DC coupled from a transmitter with 50 ohm a side whose common mode lies in 1.25 to 1.40 V. The benches
   drive 1.0 Vppd into 100 ohm through the channel model below.
 - Clocks: ck0 and ck180 are 625 MHz phases of the transmit symbol clock, delivered to the slice with the sampling
-  phase already set. The slice has no CDR and no phase interpolator. In the benches the phase comes from the
-  model (the phase that maximizes the smallest eye held over ±48 ps), and the chip must supply an equivalent.
+  phase already set. The slice has no CDR and no phase interpolator. The lane bench samples at the model's phase of
+  the least detector error ratio estimate at the aggressors' skew pair in use, searched in 50 ps steps over ±300 ps
+  around the phase of the largest smallest eye held over ±48 ps and then in 10 ps steps over ±40 ps (Lane). The
+  error-free result and the eye figures hold at that phase. The phase of the largest held eye alone is not
+  equivalent, since at the fast corners it lies 260 to 290 ps later, on the falling edge of the pulse (Model).
 - Word alignment: div_rst_n is taken low for a few ck0 cycles with the clocks running, then high. This resets
   clkdiv4, so the symbols of each half land in the dout bits in a fixed order.
 - Logic clock: clk156 from the lane clocks rx_logic. dout_e changes just after its falling edge and dout_o one UI
