@@ -354,26 +354,26 @@ def test_phase_round_that_fails_stops_the_lane(tmp_path):
 
 # LINE COMPARISON
 
-def test_line_comparison_reads_the_even_symbol_first():
+def two_symbols_late():
+    """The lane sequence and the line two symbols late, as the lane's latches decide it."""
     sequence = lane.lane_sequence(True)
-    sent = sequence.sent
-    stream = np.concatenate((np.zeros(2, dtype=int), sent))[:sent.size]
-    words = {"e": stream[0::2], "o": stream[1::2]}
-    result, interleaved = lane.line_comparison(sequence, words)
+    return sequence, np.concatenate((np.zeros(2, dtype=int), sequence.sent))[:sequence.sent.size]
+
+
+def test_line_comparison_reads_the_even_symbol_first():
+    sequence, stream = two_symbols_late()
+    result, interleaved = lane.line_comparison(sequence, {"e": stream[0::2], "o": stream[1::2]})
     assert result.errors == 0 and result.latency == 2
     assert np.array_equal(interleaved, stream[:interleaved.size])
 
 
 def test_line_comparison_keeps_its_order_when_the_odd_symbol_comes_first():
-    sequence = lane.lane_sequence(True)
-    sent = sequence.sent
+    sequence, stream = two_symbols_late()
     # The lane delivers each pair odd symbol first, which rx_logic would read swapped
-    stream = np.concatenate((np.zeros(2, dtype=int), sent))[:sent.size]
-    words = {"o": stream[0::2], "e": stream[1::2]}
-    result, _ = lane.line_comparison(sequence, words)
+    result, _ = lane.line_comparison(sequence, {"o": stream[0::2], "e": stream[1::2]})
     swapped = stream[:stream.size // 2 * 2].reshape(-1, 2)[:, ::-1].reshape(-1)
+    window = slice(sequence.first_compared, sequence.first_compared + sequence.compared)
+    latencies = range(1 - sequence.first_compared, swapped.size - window.stop + 1)
     assert result.errors > sequence.compared // 4
-    assert result.errors == min(
-        int(np.count_nonzero(swapped[sequence.first_compared + latency:][:sequence.compared]
-                             != sent[sequence.first_compared:sequence.first_compared + sequence.compared]))
-        for latency in range(1 - sequence.first_compared, swapped.size - sequence.first_compared - sequence.compared + 1))
+    assert result.errors == min(int(np.count_nonzero(swapped[window.start + latency:window.stop + latency]
+                                                     != sequence.sent[window])) for latency in latencies)
