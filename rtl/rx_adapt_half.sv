@@ -44,13 +44,12 @@ module rx_adapt_half #(
     // ERROR SAMPLES
     // A sample counts when the error slicer is settled on the side of its decided outer level. The sign
     // product is +1 when the error bit agrees with the sign of the previous decision.
-    wire [3:0] valid, high, low, inner, agree, disagree;
+    wire [3:0] valid, high, low, agree, disagree;
 
     for (genvar k = 0; k < 4; k++) begin : sample
         assign valid[k]     = sample_ok && (side ? level[k] == 2'd0 : level[k] == 2'd3);
         assign high[k]      = valid[k] && error[k];
         assign low[k]       = valid[k] && !error[k];
-        assign inner[k]     = sample_ok && (side ? level[k] == 2'd1 : level[k] == 2'd2);
         assign agree[k]     = valid[k] && error[k] == previous[k][1];
         assign disagree[k]  = valid[k] && error[k] != previous[k][1];
     end
