@@ -24,8 +24,8 @@ Two blocks are drawn and extracted: the slicer bank and summer_tap (one half's s
 compensation switches). Every bench that holds one of them (the lane, its block simulations, the timing, summer,
 kickback, CTLE and bank benches) simulates its extraction, and every other block is simulated on its schematic with
 junction areas and estimated wire loads. Figures from the model and the logic bench say so. Every figure in
-the table comes from the clean-clone CI run of 120285e (`.ci/run`, signoff on every configuration), which gave the
-same lane, model and timing figures as the run of b3a5b10, except the rows that name a run outside CI. At each
+the table comes from the clean-clone CI run of 3b71630 (`.ci/run`, signoff on every configuration), except the
+rows that name a run outside CI. At each
 corner the lane bench runs the block simulations, the model and rx_logic's bring-up on it, and then the transistor
 lane with the boost, low-frequency equalizer (lfeq) and codes that rx_logic found, at the worst aggressor skew pair
 that the model finds for that setting and at the model's sampling phase of the least estimated error ratio.
@@ -33,9 +33,9 @@ that the model finds for that setting and at the model's sampling phase of the l
 | figure | specification | result | run |
 |---|---|---|---|
 | symbol errors, 127 precoded PRBS7 symbols with both aggressors at the worst skew pair with the sampling phase chosen at that pair | 0 at every corner | 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (302 bits simulated at each) | lane, each corner, slicer banks and summers extracted |
-| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 87.1 mV at ss_cold, 71.9 mV at ss_hot (82.2 at tt, 73.9 at ff_cold, 53.6 at ff_hot) | lane, each corner, slicer banks and summers extracted |
-| model against transistors, middle eye on the lane's symbols | within 20 % | 0.14 to 1.69 % | lane, each corner, model and both drawn blocks extracted |
-| the same, largest difference over the lane's phase scan (project row scan_agreement) | at most 20 % | 5.8 to 17.6 % (17.6 % at ff_hot) | lane, each corner, model and both drawn blocks extracted |
+| smallest eye at the slicer inputs after the tap | at least 40 mV at ss | 97.8 mV at ss_cold, 71.9 mV at ss_hot (82.3 at tt, 71.9 at ff_cold, 60.9 at ff_hot) | lane, each corner, slicer banks and summers extracted |
+| model against transistors, middle eye on the lane's symbols | within 20 % | 0.00 to 1.95 % | lane, each corner, model and both drawn blocks extracted |
+| the same, largest difference over the lane's phase scan (project row scan_agreement) | at most 20 % | 5.7 to 18.4 % (18.4 % at ff_cold) | lane, each corner, model and both drawn blocks extracted |
 | energy, clock buffers included | at most 26 pJ/bit at tt | 8.85 pJ/bit at tt | lane, tt, slicer banks and summers extracted |
 | clock edge to tap settled within 10 %, 20 mV overdrive | at most 720 ps at ss | 449 and 466 ps | timing, ss_cold and ss_hot, slicer banks and summers extracted |
 | the same loop, project row loop_drawn, so that a 625 ps UI keeps room | at most 450 ps at ss | 449 ps at ss_cold, 466 ps at ss_hot, not met at ss_hot (pending list, three recorded attempts) | timing, ss_cold and ss_hot, slicer banks and summers extracted |
@@ -46,16 +46,16 @@ that the model finds for that setting and at the model's sampling phase of the l
 | burst counter run ratio, noiseless single tap | 0.75 ± 0.02 at taps 1.0 and 0.7, 0 at 0.4 | 0.750, 0.750 and 0 | burst, model |
 | burst counter against the Markov chain, with noise | within 0.03 | 0.0033 | burst, model |
 | decoded errors per event under precoding | at most 2 | 2 | burst, model |
-| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 22, 0 | rtl, Icarus |
-| rx_logic routed, setup slack with a 5 % derate | at least 0 at the slow and fast corners | 0.11 ns at ss_100C_1v60, 1.28 ns at ff_n40C_1v95 | flow, OpenROAD-flow-scripts, sky130hd |
-| rx_logic routed, hold slack with a 5 % derate | at least 0 at the slow and fast corners | 0.30 and 0.11 ns | flow |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0, 23, 0 | rtl, Icarus |
+| rx_logic routed, setup slack with a 5 % derate | at least 0 at the slow and fast corners | 0.08 ns at ss_100C_1v60, 1.22 ns at ff_n40C_1v95 | flow, OpenROAD-flow-scripts, sky130hd |
+| rx_logic routed, hold slack with a 5 % derate | at least 0 at the slow and fast corners | 0.30 and 0.13 ns | flow |
 | routing and antenna violations, derate applied | 0, at least 5 % | 0, 5 % | flow |
 | decoder size, 16 symbols | reported beside the published 281 NAND2 equivalents | 619 NAND2 equivalents, 366 without flip-flops | flow, Yosys |
 | termination, trimmed | 84 to 117 ohm | 98.3 to 101.2 ohm at five corners | rx_term, each corner, schematic |
-| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 9.2e-8 to 0.035 ppm at the worst skew pair with the lfeq that rx_logic chose (33 to 496 ppm at lfeq 0) | model, each corner |
-| the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 5.8e-18 to 9.2e-8 ppm | lane, each corner, model |
-| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 64.2 mV; at five corners outside CI 8 and 6 decoded errors at ss_cold and ss_hot (lane notes) | lane_1g6, tt, slicer banks and summers extracted |
-| dominant-tap lane: boost held at 0, 63-segment route with 25 coupled, 127 precoded PRBS7 symbols (project rows) | 0 errors, tap at least 0.5 of the outer cursor, middle eye within 20 % of the model, at tt | 0 errors (302 bits), tap 0.38 of the outer cursor (not met, pending list after three recorded attempts), smallest eye 15.2 mV, middle eye within 1.58 %; at five corners outside CI one line error (two decoded) at ss_hot, ff_cold and ff_hot, taps 0.29 to 0.39 (lane notes) | lane_tap, tt, slicer banks and summers extracted |
+| detector error ratio estimate at 2 mV rms and 0.02 UI rms (stretch) | at most 1 ppm | 9.2e-8 to 0.0014 ppm at the worst skew pair with the lfeq that rx_logic chose (40 to 496 ppm at lfeq 0) | model, each corner |
+| the same estimate at the lane's own setting, skew pair and phase (project row der_lane) | at most 1 ppm | 1.7e-22 to 8.9e-11 ppm | lane, each corner, model |
+| error-free at 1.6 GBd (stretch) | 0 errors at tt | 0 errors in 127 symbols (302 bits), smallest eye 40.2 mV; at five corners outside CI, on the logic before the level adaptation's count term, 8 and 6 decoded errors at ss_cold and ss_hot (lane notes) | lane_1g6, tt, slicer banks and summers extracted |
+| dominant-tap lane: boost held at 0, 63-segment route with 25 coupled, 127 precoded PRBS7 symbols (project rows) | 0 errors, tap at least 0.5 of the outer cursor, middle eye within 20 % of the model, at tt | 0 errors (302 bits), tap 0.30 of the outer cursor (not met, pending list after three recorded attempts), smallest eye 15.1 mV, middle eye within 3.06 %; at five corners outside CI, on the logic before the level adaptation's count term, one line error (two decoded) at ss_hot, ff_cold and ff_hot, taps 0.29 to 0.39 (lane notes) | lane_tap, tt, slicer banks and summers extracted |
 | dominant-tap reach: longest route with the boost held at 0 whose estimate at 2 mV rms and 0.02 UI rms is at most 1e-6 (project figure) | | 25 segments, the specification's route, at tt, ss_cold and ss_hot, none at ff_cold and ff_hot; the held tap stays below 0.5 of the cursor wherever the logic still locks (datasheet) | reach, five corners, model, recorded outside CI on 3cede58 |
 
 Each drawn block has its own configuration (signoff/slicer_bank.toml, signoff/summer_tap.toml), whose rows are the
@@ -113,15 +113,15 @@ lane's. Other targets:
 | `make lane_tap_corners` | the dominant-tap lane (boost held at 0, 63-segment route with 25 coupled) at five corners, outside CI (lane notes) |
 | `make reach` | the dominant-tap reach on the model at every route length both ways and five corners, with the boost held at 0 and the logic's own, drawn as doc/img/reach.png, outside CI (datasheet) |
 
-The last CI run (`.ci/run` on a clean clone of 120285e with an empty HOME, 8 cores, nothing else running) took
-29 minutes 0 seconds of wall time and 194 CPU minutes (11,409 s user and 246 s system time of every process),
-with 1,058 tests passed. The run of de90035 before it, which differs only in the reach bench and documents, took
-29 minutes 20 seconds and 193 CPU minutes with the same verdicts and figures. The lane's configuration ended in SIGNOFF OPEN, because the project rows loop_drawn and
+The last CI run (`.ci/run` on a clean clone of 3b71630 with an empty HOME, 8 cores, nothing else running) took
+54 minutes 38 seconds of wall time and 383 CPU minutes (22,637 s user and 320 s system time of every process),
+with 1,063 tests passed. The lane's configuration ended in SIGNOFF OPEN, because the project rows loop_drawn and
 lane_tap_share are on the pending list, with every other row met and the three faults caught. Both drawn blocks'
-configurations ended in SIGNOFF PASS. It adds the dominant-tap lane (lane_tap, 11.6 CPU minutes in the run of
-78c7f40) and the tap step deck of the block simulations. The run of 78c7f40 before it took 29 minutes 19 seconds
-and 198 CPU minutes and failed, because the model bench stopped in the tap step deck under the tap DAC MSB fault
-(bench notes). The model bench no longer runs that deck. The runs before these, without the dominant-tap lane,
+configurations ended in SIGNOFF PASS. Against the run of 120285e (29 minutes and 194 CPU minutes) it adds one logic
+bench case (about 12 CPU s a run, run twice) and the digital bench's pair order count, but every part took longer: the lanes' block simulations 513 to 637 CPU s against
+260 to 290 s, their transients 449 to 487 s against about 330 s, and the tests 17.6 minutes beside signoff against
+8.1 minutes alone on the tree of c6e668d. The tt lane bench of 6d57848, run alone on this machine the same day, took 273 s
+of block simulations and 308 s of transient. The runs before these, without the dominant-tap lane,
 took 23.5 to 34.4 minutes and 148 to 226 CPU minutes. Their split, in CPU minutes, from the CPU time of every
 process sampled once a second:
 
@@ -134,8 +134,9 @@ process sampled once a second:
 | drawn blocks' configurations, tests, set-up | 13 | 12 | 18 |
 
 Every line moved by about a third between the runs, as CPU times on this machine do (up to 75 % from run to run).
-Both runs with the dominant-tap lane are inside the 30-minute aim but over the 180 CPU minutes that a 2-core CI
-machine allows in its 120 minutes, so the budget is not met. The timing bench's trip search for its 2 and 0.5 mV decisions added about
+The runs of 120285e and de90035 with the dominant-tap lane were inside the 30-minute aim but over the 180 CPU
+minutes that a 2-core CI machine allows in its 120 minutes, and the run of 3b71630 missed both, so the budget is not
+met. The timing bench's trip search for its 2 and 0.5 mV decisions added about
 7.5 CPU minutes in the slower run (the timing line went from 2.8 to 10.3). The budget table, the cuts and what is
 still over are in the bench notes.
 

@@ -26,15 +26,15 @@ Every bench that holds one of them simulates its extraction. The other blocks ar
 | supply | 1.8 V ±5 %, one rail | | | |
 | temperature | -40 to 105 °C | | | |
 | symbol errors, 127 precoded PRBS7 symbols, aggressors at their worst skew pair with the sampling phase chosen at that pair | 0 | five corners | lane | transistors, slicer banks and summers extracted |
-| smallest eye at the slicer inputs after the tap | 71.9 mV (87.1 at ss_cold) | ss_hot | lane | transistors, slicer banks and summers extracted |
+| smallest eye at the slicer inputs after the tap | 71.9 mV (97.8 at ss_cold) | ss_hot | lane | transistors, slicer banks and summers extracted |
 | energy, clock buffers included | 8.85 pJ/bit (22 mW) | tt | lane | transistors, slicer banks and summers extracted |
 | first-tap loop, clock edge to tap settled within 10 % | 449 and 466 ps of the 800 ps UI | ss_cold, ss_hot | timing | transistors, slicer banks and summers extracted |
 | slicer offset after trim | at most 3.75 mV | five corners, six mismatch samples | slicer | schematic |
 | termination, trimmed | 98.3 to 101.2 ohm | five corners | rx_term | schematic |
 | drawn slicer bank, drawn summer with tap DACs | 111.5 x 111.6 um, 20.9 x 87.5 um | | slicer_bank lvs, summer_tap lvs | layout |
-| rx_logic, routed on sky130hd | 14,093 cells, 249,119 um2 core, setup slack 0.11 ns at the slow corner | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
-| error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 64.2 mV | tt | lane_1g6 | transistors, slicer banks and summers extracted |
-| detector error ratio estimate (stretch) | 9.2e-8 to 0.035 ppm at the worst skew pair, 5.8e-18 to 9.2e-8 ppm at the lane's skew pair, against 1 ppm | five corners | model, lane | model, 2 mV rms noise, 0.02 UI rms jitter |
+| rx_logic, routed on sky130hd | 14,406 cells, 257,392 um2 core, setup slack 0.08 ns at the slow corner | ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow | OpenROAD-flow-scripts |
+| error-free at 1.6 GBd (stretch) | 0 errors in 127 symbols, smallest eye 40.2 mV | tt | lane_1g6 | transistors, slicer banks and summers extracted |
+| detector error ratio estimate (stretch) | 9.2e-8 to 0.0014 ppm at the worst skew pair, 1.7e-22 to 8.9e-11 ppm at the lane's skew pair, against 1 ppm | five corners | model, lane | model, 2 mV rms noise, 0.02 UI rms jitter |
 
 ## Lane ports
 
@@ -103,8 +103,8 @@ code 4 and all codes 0.
 5. Poll STATUS until ready or fail. On fail, the cause field says which step stopped (table under Bring-up).
    ERRORS then counts bit errors while the checker is locked.
 
-A bring-up takes 22,813 to 23,357 clk156 cycles (146 to 149 us) at five corners (the lane bench's last bring-up in
-the clean-clone CI run of b3a5b10, rx_logic in Icarus on the model), of which the lfeq choice takes about 10,900.
+A bring-up takes 22,813 to 23,365 clk156 cycles (146 to 150 us) at five corners (the lane bench's last bring-up in
+the clean-clone CI run of 3b71630, rx_logic in Icarus on the model), of which the lfeq choice takes about 10,900.
 
 ## Channel of the benches
 
@@ -189,10 +189,10 @@ signoff/latrel.toml flow`). The figures below are from the flow bench with the l
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| setup slack | 0.11 ns | 1.28 ns |
-| hold slack | 0.30 ns | 0.11 ns |
+| setup slack | 0.08 ns | 1.22 ns |
+| hold slack | 0.30 ns | 0.13 ns |
 
-The routed block has 14,093 cells in a core of 249,120 um2, and the router and the antenna check leave no
+The routed block has 14,406 cells in a core of 257,392 um2, and the router and the antenna check leave no
 violation. The worst setup path at the slow corner runs from reg_addr to the read data register. Each cycle of the adaptation, PRBS checker and threshold arithmetic holds at most one short add, and
 the logic notes give the latency that this adds to each loop. The kit's Liberty has no slow corner at 1.71 V, so
 the logic is timed at 1.60 V and 100 °C, which is slower than the lane's own slow corners.
@@ -296,21 +296,21 @@ The model picks the phase of the least detector error ratio estimate, searched i
 around the phase of the largest smallest eye held over ±48 ps and then in 10 ps steps over ±40 ps. It counts the
 slicer's own sampling instant after its clock edge. The eye is measured at that instant on the summer outputs.
 
-The table comes from the lane bench at each corner with the slicer banks and summers extracted, in the clean-clone CI run of b3a5b10. The skew pair
+The table comes from the lane bench at each corner with the slicer banks and summers extracted, in the clean-clone CI run of 3b71630. The skew pair
 is that of aggressors A and B against the victim's symbol clock, and the rounds list each bring-up's skew pair and
 the boost and lfeq it chose.
 
 | corner | rounds (skew A, B in ps: boost, lfeq) | boost, lfeq | taps e/o | term code | symbol errors (127, 302 bits) | smallest eye | middle eye, lane / model | timing margin early / late | energy |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 2 | 0, 3 | 1/0 | 4 | 0 | 82.2 mV | 99.8 / 99.7 mV | 192 / 393 ps | 8.85 pJ/bit |
-| ss_cold | 0, 0: 0, 3; 475, 150: 2, 1; 450, 0: 0, 1 | 0, 1 | 0/0 | 2 | 0 | 87.1 mV | 108.0 / 106.3 mV | 172 / 419 ps | 7.34 pJ/bit |
-| ss_hot | 0, 0: 0, 0; 500, 200: 1, 3; 75, 475: 0, 1 | 0, 2 | 0/0 | 0 | 0 | 71.9 mV | 87.6 / 86.8 mV | 210 / 371 ps | 7.05 pJ/bit |
-| ff_cold | 0, 0: 0, 1; 500, 225: 2, 0; 475, 125: 1, 2 | 1, 2 | 0/0 | 7 | 0 | 73.9 mV | 99.4 / 101.1 mV | 262 / 368 ps | 11.2 pJ/bit |
-| ff_hot | 0, 0: 0, 1; 225, 525: 2, 1; 475, 100: 0, 2 | 0, 3 | 1/1 | 6 | 0 | 53.6 mV | 77.8 / 78.7 mV | 202 / 376 ps | 10.8 pJ/bit |
+| tt | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 2 | 0, 3 | 1/0 | 4 | 0 | 82.2 mV | 99.9 / 99.7 mV | 192 / 393 ps | 8.85 pJ/bit |
+| ss_cold | 0, 0: 0, 2; 475, 175: 2, 1; 450, 0: 0, 2 | 0, 2 | 0/0 | 2 | 0 | 97.8 mV | 111.4 / 109.2 mV | 184 / 422 ps | 7.37 pJ/bit |
+| ss_hot | 0, 0: 0, 0; 500, 200: 1, 3; 75, 475: 0, 3 | 0, 2 | 0/0 | 0 | 0 | 71.9 mV | 87.1 / 86.8 mV | 211 / 371 ps | 7.01 pJ/bit |
+| ff_cold | 0, 0: 0, 1; 500, 225: 2, 1; 100, 475: 0, 3 | 0, 3 | 2/2 | 7 | 0 | 71.9 mV | 88.3 / 88.3 mV | 179 / 384 ps | 11.2 pJ/bit |
+| ff_hot | 0, 0: 1, 1; 500, 200: 3, 1; 50, 475: 0, 3 | 0, 3 | 2/1 | 6 | 0 | 60.9 mV | 75.7 / 75.7 mV | 184 / 386 ps | 10.8 pJ/bit |
 
 The timing margins are read from the lane's own waveforms: the shift of every sampling instant at which the
-smallest eye closes. Each slicer clock reached its edge -0.1 to 3.3 ps from the model's plan. The model's eye on the
-lane's symbols stays within 5.8 to 17.6 % of the lane's own eye over the whole phase scan (project row
+smallest eye closes. Each slicer clock reached its edge 1.3 to 3.3 ps from the model's plan. The model's eye on the
+lane's symbols stays within 5.7 to 18.4 % of the lane's own eye over the whole phase scan (project row
 scan_agreement). The boost and lfeq column is the choice of the last bring-up, in which every setting is sampled at
 its own least-estimate phase. The rounds before it sample each setting at its held-eye phase, and their choice moves
 between rounds at every corner (lane notes).
@@ -322,23 +322,24 @@ A run of 302 bits proves no low error rate. It shows that the lane decodes every
 ### At 1.6 GBd (stretch)
 
 The same circuit, with the bench clocks at 800 MHz and clk156 at 200 MHz, ran the whole lane bench at tt once
-(lane_1g6 in the clean-clone CI run of b3a5b10, slicer banks and summers extracted, 127 compared symbols, 302 bits).
+(lane_1g6 in the clean-clone CI run of 3b71630, slicer banks and summers extracted, 127 compared symbols, 302 bits).
 
 | figure | 1.6 GBd | 1.25 GBd |
 |---|---|---|
 | symbol errors | 0 of 127 | 0 of 127 |
-| rounds (skew A, B in ps: boost, lfeq) | 0, 0: 0, 1; 371, 156: 2, 1; 391, 59: 0, 3 | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 2 |
-| boost, lfeq, taps e/o | 0, 3, 0/0 | 0, 3, 1/0 |
-| smallest eye | 64.2 mV | 82.2 mV |
-| middle eye, lane / model | 95.0 / 95.7 mV | 99.8 / 99.7 mV |
-| timing margin early / late | 157 / 253 ps | 192 / 393 ps |
-| detector error ratio estimate at the lane's pair and phase (model) | 9.2e-11 ppm | 5.8e-18 ppm |
+| rounds (skew A, B in ps: boost, lfeq) | 0, 0: 0, 3; 137, 352: 0, 3 | 0, 0: 0, 1; 500, 200: 2, 1; 50, 475: 0, 2 |
+| boost, lfeq, taps e/o | 0, 3, 1/0 | 0, 3, 1/0 |
+| smallest eye | 40.2 mV | 82.2 mV |
+| middle eye, lane / model | 67.5 / 70.6 mV | 99.9 / 99.7 mV |
+| timing margin early / late | 295 / 74 ps | 192 / 393 ps |
+| detector error ratio estimate at the lane's pair and phase (model) | 3.9 ppm | 5.8e-18 ppm |
 | energy | 7.29 pJ/bit | 8.85 pJ/bit |
 
-The taps settled at code 0, so this run says little about the first-tap loop at a 625 ps UI. The lane ran at the
-worst pair of round 1's setting, and the worst pair of its own setting was not run on transistors. Run outside CI at
-all five corners (`make lane_1g6_corners` on 7806ea8), the 1.6 GBd lane made no error at tt, ff_cold and ff_hot and
-lost 8 and 6 decoded symbols at ss_cold and ss_hot (lane notes, porting note).
+The taps settled at codes 1 and 0, so this run says little about the first-tap loop at a 625 ps UI. Its estimate of
+3.9 ppm at the lane's pair and phase misses 1 ppm, and 302 bits cannot show that rate. Run outside CI at all five
+corners on the logic before the level adaptation's count term (`make lane_1g6_corners` on 7806ea8), the 1.6 GBd lane
+made no error at tt, ff_cold and ff_hot and lost 8 and 6 decoded symbols at ss_cold and ss_hot (lane notes, porting
+note).
 
 ### Dominant-tap mode
 
@@ -369,19 +370,20 @@ on the pending list with its best figure. CI runs lane_tap at tt.
 The model is a peak-distortion budget and a statistical eye built from each corner's block simulations (bench
 model, and the first part of the lane bench). It sweeps both aggressor skews over one UI in 25 ps steps at every
 boost and lfeq. The responses at lfeq 1 to 3 are the lfeq-0 pulse responses filtered by the CTLE's measured
-transfer ratio, which a pulse deck run directly at boost 0 and lfeq 3 matched within 1.25 mV per V (model notes).
+transfer ratio, which a pulse deck run directly at boost 0 and lfeq 3 matched within 1.25 mV per V (model notes). The table
+is the model bench in the clean-clone CI run of 3b71630.
 
 | corner | boost, lfeq used | peak-distortion eye at its worst pair, point / held | events over two decoded errors | estimate at lfeq 0 / 1 / 2 / 3 of the chosen boost (ppm) |
 |---|---|---|---|---|
 | tt | 0, 3 | 28.3 / 22.2 mV | 0 % | 120 / 1.6 / 4.3e-05 / 9.2e-08 |
-| ss_cold | 0, 1 | 10.9 / -2.0 mV | 0 % | 43 / 0.035 / 5.8e-04 / 8.7e-10 |
+| ss_cold | 0, 2 | 29.8 / 15.5 mV | 0 % | 43 / 0.45 / 5.9e-05 / 8.7e-10 |
 | ss_hot | 0, 2 | 15.1 / 4.7 mV | 0 % | 40 / 0.11 / 1.4e-03 / 1.5e-05 |
-| ff_cold | 1, 2 | 23.5 / 9.8 mV | 0 % | 33 / 0.34 / 4.4e-04 / 3.5e-07 |
+| ff_cold | 0, 3 | 26.4 / 12.0 mV | 0 % | 260 / 4.6 / 0.026 / 3.4e-04 |
 | ff_hot | 0, 3 | 17.9 / 7.6 mV | 0 % | 500 / 10 / 2.2 / 2.4e-04 |
 
 The estimate is the detector error ratio of a statistical eye with 2 mV rms noise and 0.02 UI rms jitter, at each
 setting's worst skew pair and at the phase of the least estimate (model). It leaves out offsets, kickback and error
-propagation. The lfeq that the logic chose meets 1 ppm at every corner. Without lfeq the same corners gave 33 to
+propagation. The lfeq that the logic chose meets 1 ppm at every corner. Without lfeq the same corners gave 40 to
 500 ppm. The first post-cursor at every boost and lfeq is printed by the model bench (h1_b*_l*_mv). At the slow
 corners a shelf that cuts the tail can make it slightly negative, which the unsigned tap leaves, and the estimate
 still falls (model notes).
