@@ -461,6 +461,14 @@ What is still over its budget, and why:
 - The flow's detailed routing takes about two thirds of the flow bench. Cell padding and the placement settings
   were not tried.
 
+The clean-clone CI run of 3b71630 took 54 min 38 s of wall time and 383 CPU minutes (22,637 s user and 320 s system
+time), not split by bench. It adds the logic bench's case restart_above_inner_level (about 12 CPU s a run, two runs a
+CI, from the rtl line) and the digital bench's pair order count, which reads the same runs. Every part it printed ran
+slower than before: the lanes' block simulations took 513 to 637 CPU s (260 to 290 s in the run of 120285e), their
+transients 449 to 487 s (about 330 s), the flow 2,838 CPU s, the logic bench 362 s and the tests 1,058 s of wall time
+beside signoff (487 s alone the same day). The tt lane of 6d57848 run alone that day took 273 s of block simulations
+and 308 s of transient, so most of the rise is the machine under full load, which we did not measure further.
+
 ## The timing bench stops at tt
 Cause: at tt the other half's summer output still moves by about 5 % of its step between 1.3 and 1.5 ns after each clock edge (0.256 against 0.242 V at the first edge), past the bench's 2 % drift check, so the bench prints no figures. The CTLE cell from before the low-frequency equalizer gives the same stop in a scratch copy of the tt deck. clock_to_tap is judged at ss_cold and ss_hot only, where the bench runs through (572.5 and 515.8 ps).
 Not fixed: the check stays as it is, and the bench is run at the corners of its row.
