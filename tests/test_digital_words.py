@@ -118,12 +118,12 @@ def test_early_offset_reads_the_same_words(sequence):
 
 
 def test_pairs_in_order_read_the_even_symbol_first(sequence):
-    wrong, checked, disorder = digital_words.check_run(synthetic_run(*sequence))
+    wrong, _, disorder = digital_words.check_run(synthetic_run(*sequence))
     assert (wrong, disorder) == (0, 0)
 
 
 def test_odd_word_loaded_a_ui_early_is_out_of_order(sequence):
-    wrong, checked, disorder = digital_words.check_run(synthetic_run(*sequence, odd_first=True))
+    wrong, _, disorder = digital_words.check_run(synthetic_run(*sequence, odd_first=True))
     assert wrong == 0
     assert disorder == 4
 
@@ -135,10 +135,10 @@ def test_pair_order_in_both_orders():
     assert digital_words.pair_order_errors({1.0: 5.0e-9}, {1.0: 6.6e-9}) == 1
 
 
-def test_halves_read_at_no_common_edge_fail(sequence):
+def test_odd_load_that_never_rises_fails(sequence):
     run = synthetic_run(*sequence)
     run["v(ld_o)"] = np.zeros(run["time"].size)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="half o"):
         digital_words.check_run(run)
 
 
